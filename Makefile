@@ -1,0 +1,44 @@
+# PrescalerSliceGenerator. Quick start: `make prescaler`, then `make test`.
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON311 ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
+JOBS ?= $(shell nproc)
+
+.PHONY: prescaler cells arrays test tools clean help
+help:
+	@echo "make prescaler  generate the default divide-by-8/9 prescaler (params/dmp8_9.yaml)"
+	@echo "make cells      build and verify every slice into build/cells/"
+	@echo "make test       run the test suite"
+
+$(STAMP): requirements.txt
+	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) not found (Python 3.11 is needed for the venv)"; exit 2; }
+	rm -rf $(VENV)
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# One clear line per missing tool or kit file, then stop.
+tools:
+	@ok=1; for t in magic ngspice klayout; do command -v $$t >/dev/null || { echo "error: required tool '$$t' not found on PATH"; ok=0; }; done; \
+	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "error: IHP SG13G2 kit not found at $(PDK_ROOT)/ihp-sg13g2"; ok=0; }; \
+	[ -x /opt/eda/bin/python ] || [ -n "$$PSG_KIT_PYTHON" ] || { echo "error: kit python /opt/eda/bin/python not found (runs the kit's run_drc.py/run_lvs.py)"; ok=0; }; \
+	[ $$ok = 1 ]
+
+prescaler: $(STAMP) tools
+	$(PY) -m psg.build prescaler --jobs $(JOBS)
+
+cells: $(STAMP) tools
+	$(PY) -m psg.build cells --jobs $(JOBS)
+
+arrays: $(STAMP) tools
+	$(PY) -m psg.build arrays
+
+test: $(STAMP) tools
+	$(PY) -m pytest -n $(JOBS) -q tests
+
+clean:
+	rm -rf build

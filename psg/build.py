@@ -1,0 +1,248 @@
+"""Build slices into build/cells/<cell>/ and run the verification loop on each.
+
+parameters -> schematic (CDL, SPICE) and layout (GDS) -> kit DRC, kit LVS, Magic RC extraction,
+ngspice on the extracted netlist -> report.json per cell and a summary table.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import shutil
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import klayout.db as db
+
+from . import layout, netlist, paths
+from .cells import registry
+from .cells.base import Slice
+from .params import ParamError, load_yaml
+from .template import Template, load as load_template
+
+TAP = "psg_tap"
+PROBE = "psg_bias_mirror"   # device-carrying slice that device-less slices are LVS-checked beside
+
+
+def corners() -> dict:
+    return load_yaml(paths.PARAMS / "corners.yaml")
+
+
+def write_views(s: Slice, t: Template, out: Path) -> None:
+    """GDS, CDL and SPICE of one slice, written to a staging folder then moved into place, so a
+    failure leaves no half-written cell behind."""
+    stage = out.parent / f".{out.name}.staging"
+    if stage.exists():
+        shutil.rmtree(stage)
+    stage.mkdir(parents=True)
+    try:
+        layout.write_slice(s, t, stage / f"{s.name}.gds")
+        circ = s.circuit()
+        (stage / f"{s.name}.cdl").write_text(netlist.render([circ], "cdl"))
+        (stage / f"{s.name}.spice").write_text(netlist.render([circ], "spice"))
+    except Exception:
+        shutil.rmtree(stage, ignore_errors=True)
+        raise
+    if out.exists():
+        shutil.rmtree(out)
+    stage.rename(out)
+
+
+def context_row(s: Slice, reg: dict) -> tuple[list, Slice]:
+    """The row a slice is verified in, and the slice whose schematic that row must match.
+
+    A tapless slice sits between two tap slices (LU.b needs ties; LVS needs the bulk tied).
+    A slice without devices has nothing to compare on its own, so it is checked beside a probe
+    slice that has devices: the tap as the probe's only ties (tap | probe | tap mirrored), fill
+    between the probe and the ties (tap | fill | probe | fill | tap). A fill that broke a rail, or
+    a tap that tied nothing, leaves the probe's bulk apart from its sources and LVS fails."""
+    tap, probe = reg[TAP], reg[PROBE]
+    if s.circuit().devices:
+        return ([tap, s, tap] if s.tapless else [s]), s
+    if s.name == TAP:
+        return [s, probe, (s, True)], probe
+    return [tap, s, probe, (s, True), tap], probe
+
+
+def write_context(s: Slice, reg: dict, t: Template, out: Path) -> tuple[str, Path, Path]:
+    """The flattened context row and its flat schematic (written from parameters)."""
+    name = f"{s.name}_ctx"
+    row, ref = context_row(s, reg)
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = layout.array(ly, name, [row], t)
+    top.flatten(-1, True)
+    gds = out / f"{name}.gds"
+    ly.write(str(gds))
+    circ = ref.circuit()
+    circ.name = name
+    cdl = out / f"{name}.cdl"
+    cdl.write_text(netlist.render([circ], "cdl"))
+    return name, gds, cdl
+
+
+def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
+    from .verify import drc, lvs, pex
+    t = load_template()
+    reg = registry()
+    s = reg[name]
+    out = root / name
+    t0 = time.time()
+    write_views(s, t, out)
+    rep: dict = {"cell": name, "width_um": s.width, "height_um": t.height,
+                 "area_um2": round(s.width * t.height, 3), "tapless": s.tapless}
+    row, _ = context_row(s, reg)
+    if row != [s]:
+        top, gds, cdl = write_context(s, reg, t, out)
+        rep["checked_as"] = f"{top}: " + " | ".join(e[0].name + " (mirrored)" if isinstance(e, tuple)
+                                                   else e.name for e in row) + " (flattened)"
+    else:
+        top, gds, cdl = name, out / f"{name}.gds", out / f"{name}.cdl"
+        rep["checked_as"] = name
+    if "drc" in checks:
+        rep["drc"] = drc.run(gds, top, out / "drc")
+        rep["drc"]["pass"] = rep["drc"]["errors"] == 0
+    if "lvs" in checks:
+        rep["lvs"] = lvs.run(gds, cdl, top, out / "lvs")
+        rep["lvs"]["pass"] = bool(rep["lvs"]["match"])
+    if "pex" in checks:
+        rep["pex"] = pex.run(gds, top, out / "pex", mode="rc")
+        rep["pex"]["pass"] = True
+        _, ref = context_row(s, reg)
+        if ref.dc_test is not None and "sim" in checks:
+            cs = corners()
+            rep["dc_test"] = {}
+            if ref is not s:
+                rep["dc_test_on"] = f"{ref.name} extracted in the context row above"
+            for c in ref.test_corners:
+                if c not in cs:
+                    raise ParamError(f"{paths.PARAMS / 'corners.yaml'}: no corner '{c}' (asked by {ref.name})")
+                rep["dc_test"][c] = ref.dc_test(rep["pex"]["netlist"], rep["pex"]["subckt"], cs[c], c,
+                                                out / "sim")
+    rep["pass"] = all(v.get("pass", True) for k, v in rep.items() if k in ("drc", "lvs", "pex")) and \
+        all(r["pass"] for r in rep.get("dc_test", {}).values())
+    rep["seconds"] = round(time.time() - t0, 1)
+    (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
+    return rep
+
+
+def with_taps(seq: list[tuple[Slice, bool]], t: Template, tap: Slice) -> list[tuple[Slice, bool]]:
+    """The tap policy as code: a tap slice at both ends and wherever the tapless run would
+    grow past the template's max_tapless_run."""
+    out, run = [(tap, False)], 0.0
+    for s, flip in seq:
+        if s.tapless and run + s.width > t.max_tapless_run + 1e-9:
+            out.append((tap, False))
+            run = 0.0
+        out.append((s, flip))
+        run = run + s.width if s.tapless else 0.0
+    out.append((tap, True))
+    return out
+
+
+def arrays(t: Template, reg: dict) -> dict[str, list[list[tuple[Slice, bool]]]]:
+    """Abutment arrays: every slice beside every other and beside its own mirror image, and two
+    rows flipped against each other, with taps placed by the tap policy."""
+    tap = reg[TAP]
+    others = [s for n, s in reg.items() if n != TAP]
+    seq = []
+    for s in others:
+        seq += [(s, False), (s, True)]
+    row = with_taps(seq, t, tap)
+    pseq = []
+    for a in [tap, *others]:
+        for b in [tap, *others]:
+            pseq += [(a, False), (b, False)]
+    pairs = with_taps(pseq, t, tap)
+    return {"psg_abut_row": [row], "psg_abut_rows_flipped": [row, list(reversed(row))],
+            "psg_abut_pairs": [pairs]}
+
+
+def check_arrays(root: Path) -> dict:
+    from .verify import drc
+    t = load_template()
+    reg = registry()
+    out = {}
+    for name, rows in arrays(t, reg).items():
+        gds = root / "arrays" / f"{name}.gds"
+        layout.write_array(name, rows, t, gds)
+        r = drc.run(gds, name, root / "arrays" / f"drc_{name}")
+        r["pass"] = r["errors"] == 0
+        r["rows"] = len(rows)
+        r["slices"] = sum(len(x) for x in rows)
+        out[name] = r
+    (root / "arrays" / "report.json").write_text(json.dumps(out, indent=2) + "\n")
+    return out
+
+
+def table(reports: list[dict]) -> str:
+    lines = ["| cell | size (µm) | DRC errors | LVS | extracted DC test | pass |",
+             "|---|---|---|---|---|---|"]
+    for r in reports:
+        dc = "; ".join(f"{c}: {v['iout_min_uA']}..{v['iout_max_uA']} µA (err {v['max_error']:.1%})"
+                       for c, v in r.get("dc_test", {}).items()) or "no DC function (ties/fill)"
+        lines.append(f"| {r['cell']} | {r['width_um']} × {r['height_um']} | {r.get('drc', {}).get('errors', '-')} | "
+                     f"{'match' if r.get('lvs', {}).get('match') else 'MISMATCH'} | {dc} | "
+                     f"{'yes' if r['pass'] else 'NO'} |")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m psg.build", description=__doc__)
+    ap.add_argument("what", choices=["cells", "arrays", "prescaler"], help="what to build")
+    ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
+    ap.add_argument("--checks", default="drc,lvs,pex,sim")
+    ap.add_argument("--jobs", type=int, default=0, help="parallel cells (default: CPU count)")
+    args = ap.parse_args(argv)
+    problems = paths.check_environment()
+    if problems:
+        for p in problems:
+            print(f"error: {p}", file=sys.stderr)
+        return 2
+    try:
+        reg = registry()
+        load_template()
+    except ParamError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    root = paths.BUILD / "cells"
+    root.mkdir(parents=True, exist_ok=True)
+    if args.what == "prescaler":
+        print("note: the divide-by-8/9 assembly (params/dmp8_9.yaml) is not generated yet (issue 5); "
+              "building and verifying the slices that exist so far.")
+    if args.what == "arrays":
+        res = check_arrays(root)
+        for n, r in res.items():
+            print(f"{n}: {r['slices']} slices in {r['rows']} row(s), DRC errors {r['errors']} {r['by_rule']}")
+        return 0 if all(r["pass"] for r in res.values()) else 1
+    names = [n for n in args.cells.split(",") if n] or list(reg)
+    unknown = [n for n in names if n not in reg]
+    if unknown:
+        print(f"error: unknown cell(s) {unknown}; known: {list(reg)}", file=sys.stderr)
+        return 2
+    checks = tuple(c for c in args.checks.split(",") if c)
+    import os
+    jobs = args.jobs or os.cpu_count() or 1
+    reports = []
+    with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+        futs = {ex.submit(check_cell, n, checks, root): n for n in names}
+        for i, f in enumerate(as_completed(futs), 1):
+            r = f.result()
+            reports.append(r)
+            print(f"[{i}/{len(names)}] {r['cell']}: {'pass' if r['pass'] else 'FAIL'} ({r['seconds']} s)", flush=True)
+    reports.sort(key=lambda r: names.index(r["cell"]))
+    summary = table(reports)
+    (root / "summary.md").write_text(summary + "\n")
+    print(summary)
+    ok = all(r["pass"] for r in reports)
+    if args.what == "prescaler":
+        res = check_arrays(root)
+        for n, r in res.items():
+            print(f"{n}: {r['slices']} slices, DRC errors {r['errors']}")
+        ok = ok and all(r["pass"] for r in res.values())
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

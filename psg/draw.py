@@ -1,0 +1,246 @@
+"""Shared drawing primitives (klayout.db, µm in, 1 nm database unit).
+
+Every spacing and enclosure comes from the kit's rule file through tech.rule(); the only
+numbers here are how primitives compose.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+from .template import Template
+
+DBU = 0.001
+R = tech.rule
+
+
+def new_layout() -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = DBU
+    return ly
+
+
+def _li(ly: db.Layout, name: str) -> int:
+    l, d = tech.layer(name)
+    return ly.layer(l, d)
+
+
+def snap(x: float) -> float:
+    g = tech.grid()
+    return round(round(x / g) * g, 4)
+
+
+def box(cell: db.Cell, layer: str, x0: float, y0: float, x1: float, y1: float) -> db.DBox:
+    b = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+    cell.shapes(_li(cell.layout(), layer)).insert(b)
+    return b
+
+
+def label(cell: db.Cell, layer: str, net: str, x: float, y: float) -> None:
+    """Net label on LAYER.text (the purpose the kit LVS reads)."""
+    cell.shapes(_li(cell.layout(), f"{layer}.text")).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+
+def pin(cell: db.Cell, layer: str, net: str, x0: float, y0: float, x1: float, y1: float) -> db.DBox:
+    """Drawn shape + pin shape + label, the way kit cells carry their ports."""
+    b = box(cell, layer, x0, y0, x1, y1)
+    box(cell, f"{layer}.pin", x0, y0, x1, y1)
+    label(cell, layer, net, b.center().x, b.center().y)
+    return b
+
+
+def cut_array(cell: db.Cell, layer: str, size: float, space: float,
+              x0: float, y0: float, x1: float, y1: float) -> int:
+    """As many SIZE cuts at SIZE+SPACE pitch as fit in the box, centred; returns the count."""
+    pitch = size + space
+    nx = max(0, int(math.floor((x1 - x0 + space) / pitch + 1e-9)))
+    ny = max(0, int(math.floor((y1 - y0 + space) / pitch + 1e-9)))
+    if nx == 0 or ny == 0:
+        return 0
+    ox = (x0 + x1) / 2 - (nx * pitch - space) / 2
+    oy = (y0 + y1) / 2 - (ny * pitch - space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = snap(ox + i * pitch), snap(oy + j * pitch)
+            box(cell, layer, cx, cy, cx + size, cy + size)
+    return nx * ny
+
+
+def via1(cell: db.Cell, x: float, y: float) -> None:
+    """One Via1 at (x, y) with its Metal1/Metal2 landings (endcaps along x for M1, y for M2)."""
+    v, h = R("V1_a"), R("V1_a") / 2
+    box(cell, "Via1", x - h, y - h, x + h, y + h)
+    box(cell, "Metal1", x - h - R("V1_c1"), y - h - R("V1_c"), x + h + R("V1_c1"), y + h + R("V1_c"))
+    _m2_landing(cell, x, y, h)
+    del v
+
+
+def _m2_landing(cell, x, y, h):
+    # Metal2 landing: endcap along y, at least Mn.a wide, area >= Mn.d
+    w = max(h + R("Vn_c"), R("Mn_a") / 2)
+    hh = max(h + R("Vn_c1"), R("Mn_d") / (4 * w))
+    box(cell, "Metal2", x - w, y - hh, x + w, y + hh)
+
+
+def via2(cell: db.Cell, x: float, y: float) -> None:
+    """One Via2 at (x, y) with Metal2 (endcap along y) and Metal3 (endcap along x) landings."""
+    h = R("Vn_a") / 2
+    box(cell, "Via2", x - h, y - h, x + h, y + h)
+    _m2_landing(cell, x, y, h)
+    w = max(h + R("Vn_c"), R("Mn_a") / 2)
+    hh = max(h + R("Vn_c1"), R("Mn_d") / (4 * w))
+    box(cell, "Metal3", x - hh, y - w, x + hh, y + w)
+
+
+def frame(cell: db.Cell, t: Template, width: float) -> None:
+    """Boundary, Metal1 rails (pins), NWell band and bias tracks common to every slice."""
+    box(cell, "prBoundary.boundary", 0, 0, width, t.height)
+    hw = t.rail_w / 2
+    for i, net in enumerate(t.rail_nets):
+        y = t.rail_y(i)
+        pin(cell, t.rail_layer, net, 0, y - hw, width, y + hw)
+    box(cell, "NWell", -t.nw_overhang, t.nw_y0, width + t.nw_overhang, t.nw_y1)
+    for net in t.bias_nets:
+        y = t.bias_track_y(net)
+        pin(cell, t.bias_layer, net, 0, y - t.bias_w / 2, width, y + t.bias_w / 2)
+
+
+def tie_strip(cell: db.Cell, t: Template, x0: float, x1: float, y: float, kind: str,
+              psd_x: tuple[float, float] | None = None) -> None:
+    """Substrate (kind 'p', under VSS) or well (kind 'n', under VDD) tie along a rail at y.
+    psd_x widens the pSD (e.g. to the cell edges, so abutted ties merge instead of violating pSD.b)."""
+    h = t.tap_activ_h / 2
+    box(cell, "Activ", x0, y - h, x1, y + h)
+    cut_array(cell, "Cont", R("Cnt_a"), R("Cnt_b"), x0 + R("Cnt_c"), y - h + R("Cnt_c"),
+              x1 - R("Cnt_c"), y + h - R("Cnt_c"))
+    if kind == "p":
+        e = R("pSD_c1")
+        px0, px1 = psd_x or (x0 - e, x1 + e)
+        box(cell, "pSD", min(px0, x0 - e), y - h - e, max(px1, x1 + e), y + h + e)
+
+
+@dataclass
+class Mos:
+    """Geometry of one drawn multi-finger transistor (lower-row orientation, gates vertical)."""
+    kind: str
+    x0: float
+    y0: float
+    wf: float
+    l: float
+    nf: int
+    gates: list[tuple[float, float]] = field(default_factory=list)   # (x0, x1) of each gate
+    cols: list[float] = field(default_factory=list)                  # x centre of each S/D column
+    strap_y: tuple[float, float] = (0.0, 0.0)                        # Metal1 strap extent
+    gate_bar_y: tuple[float, float] = (0.0, 0.0)                     # Metal1 gate bar extent
+
+    @property
+    def x1(self) -> float:
+        return self.activ[2]
+
+    @property
+    def activ(self) -> tuple[float, float, float, float]:
+        end = R("Cnt_c") + R("Cnt_a") + R("Cnt_f")
+        mid = 2 * R("Cnt_f") + R("Cnt_a")
+        return (self.x0, self.y0, snap(self.x0 + 2 * end + self.nf * self.l + (self.nf - 1) * mid),
+                snap(self.y0 + self.wf))
+
+    def sources(self) -> list[float]:
+        return self.cols[0::2]
+
+    def drains(self) -> list[float]:
+        return self.cols[1::2]
+
+
+STRAP_W = 0.22  # S/D Metal1 strap: wide enough to land a Via1 (V1.a + 2*V1.c), fits between gates
+
+
+def mos(cell: db.Cell, kind: str, x0: float, y0: float, wf: float, l: float, nf: int) -> Mos:
+    """Draw a multi-finger MOS: Activ, gates joined by a poly bar above the Activ with contacts,
+    a Metal1 gate bar, and a Metal1 strap with contacts on every source/drain column.
+    Columns alternate S, D, S, ... from the left; routing of straps is the caller's."""
+    if kind not in ("nmos", "pmos"):
+        raise ValueError(f"unknown device kind {kind!r}")
+    m = Mos(kind, snap(x0), snap(y0), wf, l, nf)
+    ax0, ay0, ax1, ay1 = m.activ
+    box(cell, "Activ", ax0, ay0, ax1, ay1)
+    end = R("Cnt_c") + R("Cnt_a") + R("Cnt_f")
+    mid = 2 * R("Cnt_f") + R("Cnt_a")
+    # gate contact row above the Activ: Cnt.e from Activ, GatPoly encloses by Cnt.d
+    gc0 = ay1 + R("Cnt_e")
+    gc1 = gc0 + R("Cnt_a")
+    bar0, bar1 = gc0 - R("Cnt_d"), gc1 + R("Cnt_d")
+    for i in range(nf):
+        gx0 = snap(ax0 + end + i * (l + mid))
+        m.gates.append((gx0, snap(gx0 + l)))
+        box(cell, "GatPoly", gx0, ay0 - R("Gat_c"), gx0 + l, bar1)
+    box(cell, "GatPoly", m.gates[0][0], bar0, m.gates[-1][1], bar1)
+    # one contact centred over each gate, widened poly where the gate is narrower than the head
+    for gx0, gx1 in m.gates:
+        cx = (gx0 + gx1) / 2
+        box(cell, "Cont", cx - R("Cnt_a") / 2, gc0, cx + R("Cnt_a") / 2, gc1)
+        box(cell, "GatPoly", cx - R("Cnt_a") / 2 - R("Cnt_d"), bar0, cx + R("Cnt_a") / 2 + R("Cnt_d"), bar1)
+    gx_first = (m.gates[0][0] + m.gates[0][1]) / 2
+    gx_last = (m.gates[-1][0] + m.gates[-1][1]) / 2
+    m.gate_bar_y = (snap(gc0), snap(gc1))
+    bar_x0, bar_x1 = gx_first - R("Cnt_a") / 2 - R("M1_c1"), gx_last + R("Cnt_a") / 2 + R("M1_c1")
+    short = R("M1_d") / (gc1 - gc0) - (bar_x1 - bar_x0)   # a one-finger bar is below M1.d area
+    if short > 0:
+        bar_x0, bar_x1 = bar_x0 - short / 2 - 0.005, bar_x1 + short / 2 + 0.005
+    box(cell, "Metal1", bar_x0, gc0, bar_x1, gc1)
+    # source/drain columns; the strap top keeps M1.b from the gate bar
+    cols = [ax0 + R("Cnt_c") + R("Cnt_a") / 2]
+    for gx0, gx1 in m.gates:
+        cols.append(gx1 + R("Cnt_f") + R("Cnt_a") / 2)
+    m.cols = [snap(c) for c in cols]
+    strap_top = gc0 - R("M1_b")
+    c_lo, c_hi = ay0 + R("Cnt_c"), strap_top - R("M1_c1")
+    m.strap_y = (snap(c_lo - R("M1_c1")), snap(strap_top))
+    if (m.strap_y[1] - m.strap_y[0]) * STRAP_W < R("M1_d"):
+        raise ValueError(f"finger width {wf} µm gives source/drain straps below the M1.d area")
+    for c in m.cols:
+        n = cut_array(cell, "Cont", R("Cnt_a"), R("Cnt_b"), c - R("Cnt_a") / 2, c_lo, c + R("Cnt_a") / 2, c_hi)
+        if n == 0:
+            raise ValueError(f"finger width {wf} µm too small for a source/drain contact")
+        box(cell, "Metal1", c - STRAP_W / 2, m.strap_y[0], c + STRAP_W / 2, m.strap_y[1])
+    if kind == "pmos":
+        e = R("pSD_c")
+        box(cell, "pSD", ax0 - e, ay0 - e, ax1 + e, ay1 + e)
+    return m
+
+
+def mos_width(nf: int, l: float) -> float:
+    """Activ length along x of an nf-finger device."""
+    end = R("Cnt_c") + R("Cnt_a") + R("Cnt_f")
+    mid = 2 * R("Cnt_f") + R("Cnt_a")
+    return snap(2 * end + nf * l + (nf - 1) * mid)
+
+
+class upper_row:
+    """Draw in lower-row coordinates; the shapes land mirrored in the upper row (y -> H - y).
+
+        with upper_row(cell, t) as up:
+            mos(up, ...)
+    """
+
+    def __init__(self, cell: db.Cell, t: Template):
+        self.cell, self.t = cell, t
+
+    def __enter__(self) -> db.Cell:
+        self.tmp = self.cell.layout().create_cell(f"{self.cell.name}$upper")
+        return self.tmp
+
+    def __exit__(self, *exc) -> None:
+        ly = self.cell.layout()
+        if exc[0] is None:
+            inst = self.cell.insert(db.DCellInstArray(self.tmp.cell_index(),
+                                                      db.DCplxTrans(1, 0, True, 0, self.t.height)))
+            inst.flatten()
+        ly.delete_cell(self.tmp.cell_index())
+
+
+def upper_y(t: Template, y: float) -> float:
+    """Where lower-row y lands in the upper row."""
+    return snap(t.height - y)

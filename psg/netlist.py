@@ -1,0 +1,74 @@
+"""Circuit description written from parameters, rendered to CDL (LVS) and SPICE (ngspice).
+
+A schematic here is never derived from a layout: cell modules build a Circuit from their
+parameters, and LVS compares the layout against it.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+TEMPLATES = Path(__file__).resolve().parent / "views" / "templates"
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str          # without the M/XM prefix, e.g. "REF"
+    kind: str          # "nmos" | "pmos"
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float           # total width in µm (all fingers)
+    l: float           # µm
+    ng: int = 1        # fingers
+    m: int = 1         # parallel devices
+
+    @property
+    def model(self) -> str:
+        return MODELS[self.kind]
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str          # without the X prefix
+    subckt: str
+    nets: tuple[str, ...]
+
+
+@dataclass
+class Circuit:
+    name: str
+    ports: list[str]
+    devices: list[Mos] = field(default_factory=list)
+    instances: list[Instance] = field(default_factory=list)
+    comment: str = ""
+
+    def nets(self) -> set[str]:
+        out = set(self.ports)
+        for d in self.devices:
+            out |= {d.d, d.g, d.s, d.b}
+        for i in self.instances:
+            out |= set(i.nets)
+        return out
+
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, trim_blocks=True,
+                              lstrip_blocks=True, keep_trailing_newline=True)
+
+
+def fmt(x: float) -> str:
+    """µm value with no float noise: 4.0 -> '4', 0.13 -> '0.13'."""
+    return f"{x:.4f}".rstrip("0").rstrip(".")
+
+
+def render(circuits: list[Circuit], flavour: str) -> str:
+    """flavour 'cdl' (M cards, kit LVS) or 'spice' (X cards, ngspice)."""
+    if flavour not in ("cdl", "spice"):
+        raise ValueError(f"unknown netlist flavour '{flavour}'")
+    return _env().get_template(f"{flavour}.j2").render(circuits=circuits, fmt=fmt)

@@ -1,0 +1,1 @@
+"""Verification: kit DRC and LVS, Magic extraction, ngspice, project QA decks."""

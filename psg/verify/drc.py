@@ -1,0 +1,47 @@
+"""The kit's KLayout DRC (run_drc.py), with the verdict read from its report database."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from .. import paths
+
+
+class DrcError(RuntimeError):
+    pass
+
+
+def run(gds: Path, topcell: str, run_dir: Path, density: bool = False) -> dict:
+    """Run kit DRC on GDS/TOPCELL; returns {'errors': n, 'by_rule': {...}, 'seconds': s}."""
+    paths.require_file(paths.RUN_DRC, "kit run_drc.py")
+    paths.require_file(paths.KIT_PYTHON, "kit python")
+    run_dir = Path(run_dir).resolve()
+    gds = Path(gds).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [str(paths.KIT_PYTHON), str(paths.RUN_DRC), f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--mp=1"]
+    if not density:
+        cmd.append("--no_density")
+    t0 = time.time()
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    (run_dir / "run_drc.log").write_text(proc.stdout + proc.stderr)
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise DrcError(f"kit DRC wrote no report for {gds} (exit {proc.returncode}); see {run_dir}/run_drc.log")
+    by_rule: Counter = Counter()
+    for db in dbs:
+        root = ET.parse(db).getroot()
+        for item in root.iter("item"):
+            by_rule[item.findtext("category", "").strip("'")] += 1
+    errors = sum(by_rule.values())
+    # the script exits 1 on violations and 0 when clean: both must agree with the database
+    if (errors == 0) != (proc.returncode == 0):
+        raise DrcError(f"kit DRC exit {proc.returncode} disagrees with {errors} items in {dbs[0]}")
+    return {"errors": errors, "by_rule": dict(by_rule), "seconds": round(time.time() - t0, 1),
+            "report": str(dbs[0])}

@@ -1,0 +1,68 @@
+"""The kit's KLayout LVS (run_lvs.py --run_mode=deep). The script exits 0 on a mismatch, so the
+verdict is read from the cross-reference in the .lvsdb, never from the exit code."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .. import paths
+
+
+class LvsError(RuntimeError):
+    pass
+
+
+def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> dict:
+    paths.require_file(paths.RUN_LVS, "kit run_lvs.py")
+    run_dir = Path(run_dir).resolve()
+    gds = Path(gds).resolve()
+    cdl = Path(cdl).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    cmd = [str(paths.KIT_PYTHON), str(paths.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    t0 = time.time()
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    log = proc.stdout + proc.stderr
+    (run_dir / "run_lvs.log").write_text(log)
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise LvsError(f"kit LVS wrote no .lvsdb for {gds} (exit {proc.returncode}); see {run_dir}/run_lvs.log")
+    verdict = read_lvsdb(dbs[0], topcell)
+    verdict["log_says_pass"] = "Comparison mode: PASS" in log or "Congratulations! Netlists match" in log
+    verdict["seconds"] = round(time.time() - t0, 1)
+    verdict["report"] = str(dbs[0])
+    return verdict
+
+
+def read_lvsdb(path: Path, topcell: str) -> dict:
+    """Match verdict and the mismatching objects, from the LVS database's cross-reference."""
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(path))
+    xref = lvs.xref()
+    problems = []
+    circuits = 0
+    ok = True
+    for cp in xref.each_circuit_pair():
+        circuits += 1
+        first, second = cp.first(), cp.second()
+        name = (first or second).name
+        if cp.status() != db.NetlistCrossReference.Match:
+            ok = False
+        for kind, it in (("net", xref.each_net_pair(cp)), ("device", xref.each_device_pair(cp)),
+                         ("pin", xref.each_pin_pair(cp)), ("subcircuit", xref.each_subcircuit_pair(cp))):
+            for pair in it:
+                if pair.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+                    a = pair.first().expanded_name() if pair.first() and hasattr(pair.first(), "expanded_name") else \
+                        (pair.first().name if pair.first() else "-")
+                    b = pair.second().expanded_name() if pair.second() and hasattr(pair.second(), "expanded_name") else \
+                        (pair.second().name if pair.second() else "-")
+                    problems.append(f"{name}: {kind} layout={a} schematic={b}")
+    if circuits == 0:
+        ok = False
+        problems.append("no circuits cross-referenced")
+    return {"match": ok, "circuits": circuits, "problems": problems[:40]}

@@ -1,0 +1,56 @@
+"""Run an ngspice deck with the kit's models and read back its measurements."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import paths
+
+# corner name -> (model section, supply V, temperature °C); values come from params/corners.yaml
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> dict[str, float]:
+    """Write DECK into WORKDIR/NAME.sp, run ngspice in batch, return {measure: value}.
+
+    Measurements are read from the log (lines 'name = value'); a measure that ngspice
+    reports as failed is absent from the result, so callers can tell.
+    """
+    paths.require_tool("ngspice")
+    paths.require_file(paths.SPICEINIT, "kit .spiceinit")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(paths.SPICEINIT, workdir / ".spiceinit")  # ngspice reads it from the deck's folder
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck)
+    log = workdir / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT))
+    proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=workdir, env=env,
+                          capture_output=True, text=True, timeout=timeout)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if proc.returncode != 0 or "fatal" in text.lower():
+        tail = "\n".join((text or proc.stderr).splitlines()[-15:])
+        raise SimulationError(f"ngspice failed on {sp} (exit {proc.returncode}):\n{tail}")
+    return {k.lower(): float(v) for k, v in _MEAS.findall(text)}
+
+
+def read_wrdata(path: Path) -> dict[str, "list[float]"]:
+    """Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
+
+    Returns {column name: values}; the first column is 'time' (or the sweep variable).
+    """
+    import numpy as np
+
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    return {n.lower(): data[:, k] for k, n in enumerate(names)}

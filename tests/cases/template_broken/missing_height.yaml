@@ -1,0 +1,3 @@
+# drop the slice height
+drop: height
+expect: "missing key 'height'"

@@ -1,0 +1,2 @@
+set: {rails.nets: [VSS, VDD]}
+expect: "'rails.nets' needs 3 entries"

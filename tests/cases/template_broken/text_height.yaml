@@ -1,0 +1,2 @@
+set: {height: "tall"}
+expect: "'height' must be int/float"

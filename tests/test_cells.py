@@ -1,0 +1,188 @@
+"""Every registered slice through kit DRC, kit LVS, Magic RC extraction and its extracted DC test,
+plus abutment arrays, the tap policy, and damaged copies that each check must catch."""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from psg import build, layout, netlist, paths, tech
+from psg.cells import registry
+from psg.cells.base import Slice
+from psg.draw import frame, mos
+from psg.template import load as load_template
+from psg.verify import drc, lvs, pex
+
+REG = registry()
+T = load_template()
+
+
+@pytest.mark.parametrize("name", list(REG))
+def test_slice_verifies(name):
+    """DRC clean, LVS match against the parameter-written schematic, extracted DC test at tt and ss."""
+    rep = build.check_cell(name, ("drc", "lvs", "pex", "sim"), paths.BUILD / "cells")
+    assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
+    assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
+    assert rep["pex"]["devices"] > 0 and rep["pex"]["resistors"] > 0 and rep["pex"]["capacitors"] > 0
+    assert set(rep["dc_test"]) == {"tt", "ss"}
+    for corner, r in rep["dc_test"].items():
+        assert r["pass"], (corner, r)
+    saved = json.loads((paths.BUILD / "cells" / name / "report.json").read_text())
+    assert saved["pass"] is True
+    for view in (f"{name}.gds", f"{name}.cdl", f"{name}.spice"):
+        assert (paths.BUILD / "cells" / name / view).exists()
+
+
+def test_schematic_is_written_from_parameters_not_layout():
+    """The CDL follows the parameter file: change nf_ref and only the schematic's W moves."""
+    from psg.cells import bias_mirror
+    p = bias_mirror.params()
+    q = dict(p, nf_ref=p["nf_ref"] + 1)
+    a = netlist.render([bias_mirror.circuit_of(p)], "cdl")
+    b = netlist.render([bias_mirror.circuit_of(q)], "cdl")
+    assert f"W={p['nf_ref'] * p['wf']:g}u" in a and f"W={q['nf_ref'] * q['wf']:g}u" in b
+
+
+def test_abutment_arrays_drc_clean(tmp_path):
+    for name, rows in build.arrays(T, REG).items():
+        gds = layout.write_array(name, rows, T, tmp_path / f"{name}.gds")
+        r = drc.run(gds, name, tmp_path / f"drc_{name}")
+        assert r["errors"] == 0, (name, r["by_rule"])
+
+
+# ---- tap policy: the longest tapless run keeps LU.b clean, a longer one does not --------------
+
+def _probe() -> Slice:
+    """A tapless slice with one small NMOS island: the worst case for LU.b (test-only)."""
+    width = 1.44
+
+    def draw(cell, t):
+        frame(cell, t, width)
+        mos(cell, "nmos", 0.3, t.nmos_y0, 0.5, 0.13, 1)
+    return Slice("lu_probe", width, True, draw, lambda: netlist.Circuit("lu_probe", []))
+
+
+def _run_row(run: float) -> list:
+    """tap | fill... | probe | fill... | tap with the probe centred in a tapless run of RUN µm."""
+    probe, f4, f1 = _probe(), REG["psg_fill_4"], REG["psg_fill_1"]
+    side = (run - probe.width) / 2
+    fills = []
+    n4 = int(side // f4.width)
+    fills += [f4] * n4
+    fills += [f1] * round((side - n4 * f4.width) / f1.width)
+    assert abs(sum(s.width for s in fills) - side) < 1e-6
+    return [REG["psg_tap"], *fills, probe, *fills, REG["psg_tap"]]
+
+
+@pytest.mark.parametrize("extra,expect_lu", [(0.0, False), (4.8, True)], ids=["max_run", "max_run_plus_4.8"])
+def test_tapless_run_limit(tmp_path, extra, expect_lu):
+    run = T.max_tapless_run + extra
+    gds = layout.write_array("lu_row", [_run_row(run)], T, tmp_path / "lu_row.gds")
+    r = drc.run(gds, "lu_row", tmp_path / "drc")
+    assert ("LU.b" in r["by_rule"]) == expect_lu, r["by_rule"]
+    assert set(r["by_rule"]) <= {"LU.b"}
+
+
+# ---- damaged copies -------------------------------------------------------------------------
+
+def _context(tmp_path, name="psg_bias_mirror"):
+    out = tmp_path / name
+    out.mkdir()
+    return build.write_context(REG[name], REG, T, out)
+
+
+def _layer(ly, name):
+    l, d = tech.layer(name)
+    return ly.layer(l, d)
+
+
+def test_drc_catches_metal1_spacing_cut(tmp_path):
+    top, gds, _ = _context(tmp_path)
+    assert drc.run(gds, top, tmp_path / "drc_ok")["errors"] == 0
+    ly = db.Layout()
+    ly.read(str(gds))
+    m1 = ly.cell(top).shapes(_layer(ly, "Metal1"))
+    # the lower row's gate line: move it down so it sits M1.b - 0.08 from the source straps
+    gate_y0 = T.nmos_y0 + 1.0 + tech.rule("Cnt_e")
+    bars = [s for s in m1.each() if s.is_box() and abs(s.dbox.bottom - gate_y0) < 1e-6]
+    assert bars
+    for s in bars:
+        m1.replace(s, s.dbox.moved(0, -0.08))
+    ly.write(str(gds))
+    r = drc.run(gds, top, tmp_path / "drc_bad")
+    assert r["by_rule"].get("M1.b", 0) > 0, r["by_rule"]
+
+
+def test_lvs_catches_changed_width(tmp_path):
+    top, gds, cdl = _context(tmp_path)
+    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
+    text = cdl.read_text()
+    bad = re.sub(r"(MOUT .*?W=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 1:g}u", text)
+    assert bad != text
+    cdl.write_text(bad)
+    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
+    assert not r["match"] and not r["log_says_pass"]
+
+
+@pytest.mark.parametrize("cell,layer", [("psg_tap", "pSD"), ("psg_fill_2", "Metal1")],
+                         ids=["tap_without_substrate_ties", "fill_with_cut_rail"])
+def test_lvs_catches_broken_device_less_slice(tmp_path, cell, layer):
+    """A tap that ties nothing, or a fill that cuts the VSS rail, leaves the probe's bulk or
+    sources apart: the context LVS fails."""
+    top, gds, cdl = _context(tmp_path, cell)
+    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    row = build.context_row(REG[cell], REG)[0]
+    x, spans = 0.0, []
+    for e in row:
+        s = e[0] if isinstance(e, tuple) else e
+        if s.name == cell:
+            spans.append((x, x + s.width))
+        x += s.width
+    region = db.Region()
+    for x0, x1 in spans:    # the slice's own area, lower VSS rail band
+        region.insert(db.DBox(x0, -0.5, x1, 0.5).to_itype(ly.dbu))
+    if layer == "pSD":      # remove the p-ties (Activ+pSD) under both VSS rails of every tap
+        for x0, x1 in spans:
+            region.insert(db.DBox(x0, T.height - 0.5, x1, T.height + 0.5).to_itype(ly.dbu))
+        targets = ["Activ", "pSD"]
+    else:
+        region = db.Region()
+        for x0, x1 in spans:   # cut every VSS rail over the fill
+            for y in (0.0, T.height):
+                region.insert(db.DBox(x0 + 0.1, y - 0.5, x1 - 0.1, y + 0.5).to_itype(ly.dbu))
+        targets = ["Metal1", "Activ", "Metal1.pin"]
+    for name in targets:
+        li = _layer(ly, name)
+        shapes = db.Region(c.shapes(li)) - region
+        c.shapes(li).clear()
+        c.shapes(li).insert(shapes)
+    ly.write(str(gds))
+    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
+    assert not r["match"], r
+
+
+def test_dc_test_catches_missing_output_fingers(tmp_path):
+    """Remove two output fingers from the extracted netlist: the mirror check must fail."""
+    from psg.cells import bias_mirror
+    top, gds, _ = _context(tmp_path)
+    res = pex.run(gds, top, tmp_path / "pex")
+    corners = build.corners()
+    p = bias_mirror.params()
+    ok = bias_mirror.dc_test(p, res["netlist"], res["subckt"], corners["tt"], "tt", tmp_path / "sim_ok")
+    assert ok["pass"], ok
+    text = Path(res["netlist"]).read_text()
+    lines = text.splitlines()
+    out_fingers = [i for i, l in enumerate(lines) if l.startswith("X") and l.split()[1].startswith("IOUT")]
+    assert len(out_fingers) >= 2
+    for i in out_fingers[:2]:
+        lines[i] = "* removed: " + lines[i]
+    bad = tmp_path / "damaged.spice"
+    bad.write_text("\n".join(lines) + "\n")
+    r = bias_mirror.dc_test(p, bad, res["subckt"], corners["tt"], "tt", tmp_path / "sim_bad")
+    assert not r["pass"] and r["max_error"] > 0.15, r

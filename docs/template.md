@@ -1,0 +1,47 @@
+# The slice template
+
+Every slice is drawn on one template, fixed in numbers in `params/template.yaml` and checked
+against the kit's own files when loaded (`psg/template.py`). Units are µm.
+
+```
+ y
+7.56 ─┬══════════════════════ VSS rail, Metal1, 0.44 wide (shared with the row above) ═══════┬─
+      │  NMOS zone (upper row, mirror image of the lower)           6.12 .. 7.14          │
+5.81 ─┼ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ NWell top (MX row edge) ┼─
+      │  PMOS zone (upper row)                                      4.26 .. 5.50          │
+3.78 ─┼══════════════════════ VDD rail, Metal1, 0.44 wide ═════════════════════════════════┼─
+      │  PMOS zone (lower row)                                      2.06 .. 3.30          │
+1.75 ─┼ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ NWell bottom (R0 edge) ┼─
+      │  NMOS zone (lower row)                                      0.42 .. 1.44          │
+0.96  │≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡ bias track VBN, Metal3, 0.26 wide, edge to edge ≡≡≡≡≡≡≡≡≡≡≡≡≡│
+0.00 ─┴══════════════════════ VSS rail, Metal1, 0.44 wide ═════════════════════════════════┴─
+      x = 0                                                       x = n × 0.48
+```
+
+| number | value | why |
+|---|---|---|
+| site | CoreSite, 0.48 × 3.78 | read from the kit's `sg13g2_stdcell.lef`, not retyped; slices land on the same placement grid as kit cells, so OpenROAD places them in kit rows |
+| `height` | 7.56 = 2 × 3.78 | two kit rows, lower R0 and upper MX: VSS–VDD–VSS rails where kit rows have them. A CML stage needs NMOS pairs for both halves; two rows give two NMOS zones (left/right halves stay mirror images) and one shared PMOS/NWell band. Loading checks it is a whole number of rows |
+| `width_pitch` | 0.48 | one site; loading checks it is a multiple of the kit site width, and every slice width is checked against it |
+| rails | Metal1, 0.44 wide, centred on y = 0, 3.78, 7.56 | the kit's own rail width and position (kit cells: VSS −0.22..0.22, VDD 3.56..4.00), so rails join kit cells and our slices by abutment and OpenROAD's power straps line up |
+| `nwell` | y 1.75 .. 5.81, 0.24 beyond both edges | the union of a kit R0 cell's NWell (1.75..4.17) and its MX mirror (3.39..5.81); same edges and overhang as kit cells so wells merge with either neighbour |
+| NMOS zone | y 0.42 .. 1.44 | top: NW.d (0.31, N+ Activ to NWell) below the NWell at 1.75; bottom: leaves the p-tie strip under the VSS rail Act.b clear. Holds 1.0 µm fingers |
+| PMOS zone | y 2.06 .. 3.30 | bottom: NW.c (0.31, NWell enclosure of P+ Activ) above 1.75; top: clear of the n-tie under the VDD rail |
+| `edge_keepout` | 0.12 | Activ/GatPoly/pSD inside this from the left/right boundary: two abutted slices then keep Act.b (0.21) |
+| bias track | Metal3, 0.26 wide, y = 0.96, pitch 0.48, net VBN | horizontal like the platform's Metal3 routing direction and on its 0.48 track grid (ORFS `make_tracks Metal3 -y_pitch 0.48`); Metal3 is above the cells' own Metal1/Metal2 wiring so it crosses every slice edge to edge and connects by abutment; 0.26 + Mn.b (0.21) ≤ pitch 0.48, so further tracks (reserved) fit at y + k·0.48; over the lower NMOS zone, next to the tails it feeds |
+| tap policy | tap slices only | only `psg_tap` carries ties (p-ties under both VSS rails, n-tie under VDD); all other slices are tapless, so CML slices stay dense and ties go where the policy says |
+| longest tapless run | 2 × (LU.b − 1.0) = 37.92 (79 sites) | LU.b (20 µm, read from the kit's rule file) bounds the distance from any N+ Activ to a p-tie; with ties on both sides the middle is the worst point; 1.0 µm margin per side covers the tie Activ's inset and the octagonal sizing in the kit deck. `psg.build.with_taps` inserts taps by this rule; `tests/test_cells.py::test_tapless_run_limit` shows a minimum NMOS island centred in a 37.92 µm run is LU.b clean and in a 42.72 µm run is not |
+| tie strips | Activ 0.30 tall under the rail, pSD to the slice edges | 0.30 = Cnt.a + 2·Cnt.c; pSD runs edge to edge so abutted taps merge rather than violate pSD.b (0.31) |
+
+## How slices are checked
+- **DRC**: the kit's `run_drc.py --no_density`. A tapless slice is checked between two tap slices
+  (tap | slice | tap); every slice is also checked abutted to every other, to its own mirror image,
+  and in two rows flipped against each other (`python -m psg.build arrays`).
+- **LVS**: the kit's `run_lvs.py --run_mode=deep` against a schematic written from the parameters
+  (`psg/cells/*.py` → `psg/views/templates/cdl.j2`). The verdict is read from the `.lvsdb` cross
+  reference and the log, never from the exit code. A slice without devices (tap, fill) has nothing to
+  compare by itself; it is checked beside the bias mirror as a probe (tap | mirror | tap, or
+  tap | fill | mirror | fill | tap): a tap that ties nothing or a fill that cuts a rail leaves the probe's
+  bulk apart from its sources and LVS fails (tests show both).
+- **Extraction and DC test**: Magic RC extraction of the same context row, then ngspice at tt and ss
+  on the extracted netlist: the mirror's output current against its reference across 0.3 V..VDD.
