@@ -206,8 +206,9 @@ def mos(cell: db.Cell, kind: str, x0: float, y0: float, wf: float, l: float, nf:
             raise ValueError(f"finger width {wf} µm too small for a source/drain contact")
         box(cell, "Metal1", c - STRAP_W / 2, m.strap_y[0], c + STRAP_W / 2, m.strap_y[1])
     if kind == "pmos":
-        e = R("pSD_c")
-        box(cell, "pSD", ax0 - e, ay0 - e, ax1 + e, ay1 + e)
+        ex = R("pSD_c")                      # enclosure of P+ Activ
+        ey = max(R("pSD_c"), R("pSD_i"))     # pSD.i: enclosure of the PFET gate, across the fingers
+        box(cell, "pSD", ax0 - ex, ay0 - ey, ax1 + ex, ay1 + ey)
     return m
 
 
