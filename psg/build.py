@@ -38,9 +38,9 @@ def write_views(s: Slice, t: Template, out: Path) -> None:
     stage.mkdir(parents=True)
     try:
         layout.write_slice(s, t, stage / f"{s.name}.gds")
-        circ = s.circuit()
-        (stage / f"{s.name}.cdl").write_text(netlist.render([circ], "cdl"))
-        (stage / f"{s.name}.spice").write_text(netlist.render([circ], "spice"))
+        circs = s.schematic()
+        (stage / f"{s.name}.cdl").write_text(netlist.render(circs, "cdl"))
+        (stage / f"{s.name}.spice").write_text(netlist.render(circs, "spice"))
     except Exception:
         shutil.rmtree(stage, ignore_errors=True)
         raise
@@ -58,7 +58,7 @@ def context_row(s: Slice, reg: dict) -> tuple[list, Slice]:
     between the probe and the ties (tap | fill | probe | fill | tap). A fill that broke a rail, or
     a tap that tied nothing, leaves the probe's bulk apart from its sources and LVS fails."""
     tap, probe = reg[TAP], reg[PROBE]
-    if s.circuit().devices:
+    if s.has_devices():
         return ([tap, s, tap] if s.tapless else [s]), s
     if s.name == TAP:
         return [s, probe, (s, True)], probe
@@ -75,10 +75,8 @@ def write_context(s: Slice, reg: dict, t: Template, out: Path) -> tuple[str, Pat
     top.flatten(-1, True)
     gds = out / f"{name}.gds"
     ly.write(str(gds))
-    circ = ref.circuit()
-    circ.name = name
     cdl = out / f"{name}.cdl"
-    cdl.write_text(netlist.render([circ], "cdl"))
+    cdl.write_text(netlist.render(ref.schematic(name), "cdl"))
     return name, gds, cdl
 
 

@@ -169,7 +169,9 @@ def mos(cell: db.Cell, kind: str, x0: float, y0: float, wf: float, l: float, nf:
     end = R("Cnt_c") + R("Cnt_a") + R("Cnt_f")
     mid = 2 * R("Cnt_f") + R("Cnt_a")
     # gate contact row above the Activ: Cnt.e from Activ, GatPoly encloses by Cnt.d
-    gc0 = ay1 + R("Cnt_e")
+    strap_min = snap(R("M1_d") / STRAP_W + 0.005)      # a signal strap alone must meet M1.d
+    strap_bot = ay0 + R("Cnt_c") - R("M1_c1")
+    gc0 = snap(max(ay1 + R("Cnt_e"), strap_bot + strap_min + R("M1_b")))  # narrow fingers: bar higher
     gc1 = gc0 + R("Cnt_a")
     bar0, bar1 = gc0 - R("Cnt_d"), gc1 + R("Cnt_d")
     for i in range(nf):
@@ -196,7 +198,7 @@ def mos(cell: db.Cell, kind: str, x0: float, y0: float, wf: float, l: float, nf:
         cols.append(gx1 + R("Cnt_f") + R("Cnt_a") / 2)
     m.cols = [snap(c) for c in cols]
     strap_top = gc0 - R("M1_b")
-    c_lo, c_hi = ay0 + R("Cnt_c"), strap_top - R("M1_c1")
+    c_lo, c_hi = ay0 + R("Cnt_c"), min(strap_top - R("M1_c1"), ay1 - R("Cnt_c"))
     m.strap_y = (snap(c_lo - R("M1_c1")), snap(strap_top))
     if (m.strap_y[1] - m.strap_y[0]) * STRAP_W < R("M1_d"):
         raise ValueError(f"finger width {wf} µm gives source/drain straps below the M1.d area")

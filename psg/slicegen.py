@@ -29,6 +29,7 @@ TRACK_PITCH = 0.42    # Metal3 tracks inside a slice: Mn.a + Mn.b (0.41) on the 
 END_CHANNEL_PITCH = 0.48
 LANDING = 0.36       # half length of a Via2's Metal3 landing (Mn.d area at Mn.a width)
 BRIDGE_PITCH = 0.48  # Metal4 bridges: Mn.a + Mn.b, on the 0.48 grid
+PIN_ACCESS = 0.96    # a port's Metal3 track runs this much past its last via, for block routing
 EDGE_M3 = 0.6        # first end-channel column: landing + Mn.b/2 from the cell edge
 
 
@@ -145,6 +146,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
             x += slot_width(by_name[n])
     for p in placed:
         _draw_device(cell, t, p)
+    _close_implant_gaps(cell)
     _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left)
     return width
 
@@ -204,6 +206,17 @@ def _draw_device(cell: db.Cell, t: Template, p: Placed) -> None:
         pt = base * db.DPoint(term.x, term.y)
         term.x, term.y = snap(pt.x), snap(pt.y)
     p.terms = terms
+
+
+def _close_implant_gaps(cell: db.Cell) -> None:
+    """Merge pSD of neighbouring PMOS devices whose gap is below pSD.b (a closing by pSD.b/2)."""
+    ly = cell.layout()
+    li = ly.layer(*tech.layer("pSD"))
+    d = int(round((R("pSD_b") / 2 + 0.005) / ly.dbu))
+    region = db.Region(cell.shapes(li)).merged()
+    closed = region.sized(d).sized(-d)
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(closed)
 
 
 def _tracks(t: Template) -> list[float]:
@@ -271,7 +284,9 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left):
         xs = [tm.x for tm in terms] + ([bridge_x[net]] if net in bridge_x else [])
         if net in pins and not xs:
             xs = [axis]
-        spans[(net, row)] = (min(xs) - LANDING, max(xs) + LANDING)
+        extra = PIN_ACCESS if net in pins else 0.0   # room for the block router's Metal4 stub
+        spans[(net, row)] = (max(EDGE_M3 - LANDING, min(xs) - LANDING - extra),
+                             min(width - EDGE_M3 + LANDING, max(xs) + LANDING + extra))
     assign: dict[tuple[str, int], float] = {}
     for row in (0, 1):
         keys = sorted([k for k in spans if k[1] == row], key=lambda k: spans[k][0])

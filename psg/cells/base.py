@@ -19,6 +19,20 @@ class Slice:
     circuit: Callable[[], Circuit]                 # schematic from parameters
     dc_test: Callable | None = None                # (netlist, subckt line, corner, name, workdir) -> dict
     test_corners: tuple[str, ...] = ("tt", "ss")
+    subcircuits: Callable[[], list[Circuit]] | None = None   # library under a hierarchical schematic
+    pairs: Callable[[], list[dict]] | None = None            # differential/load pairs for the QA deck
+
+    def schematic(self, top_name: str | None = None) -> list[Circuit]:
+        """Subcircuits then the top circuit (optionally renamed), ready for netlist.render."""
+        import copy
+        top = copy.copy(self.circuit())
+        if top_name:
+            top.name = top_name
+        return [*(self.subcircuits() if self.subcircuits else []), top]
+
+    def has_devices(self) -> bool:
+        c = self.circuit()
+        return bool(c.devices or c.instances)
 
 
 def load_cell_params(key: str) -> dict:

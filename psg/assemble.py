@@ -1,0 +1,171 @@
+"""Assemble a block from abutted slices: one row, taps by the tap policy, the bias track continuous,
+signal nets routed over the cells (Metal4 stubs from each slice's Metal3 pin up to Metal5 tracks).
+
+Inside a slice Metal1–Metal3 (and Metal4 bridges) are the slice's own; between slices the block uses
+Metal4 vertical stubs and Metal5 horizontal tracks, so no slice has to know its neighbours.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from . import tech
+from .cells.base import Slice
+from .draw import box, label, new_layout, snap
+from .layout import slice_cell
+from .params import ParamError
+from .template import Template
+
+R = tech.rule
+M5_PITCH = 0.42          # Mn.a + Mn.b on the 5 nm grid
+STUB_PITCH = 0.42        # Metal4 stubs: Mn.a + Mn.b
+RAILS = ("VDD", "VSS")
+
+
+@dataclass
+class Placement:
+    inst: str            # instance name in the block schematic
+    slice: Slice
+    nets: dict[str, str]  # slice port -> block net
+    x: float = 0.0
+    mirrored: bool = False
+
+
+def slice_pins(ly: db.Layout, cell: db.Cell) -> dict[str, list[db.DBox]]:
+    """Signal pins of a slice: Metal3.pin boxes holding a Metal3.text label."""
+    pin_li = ly.layer(*tech.layer("Metal3.pin"))
+    txt_li = ly.layer(*tech.layer("Metal3.text"))
+    boxes = [s.dbox for s in cell.shapes(pin_li).each() if s.is_box()]
+    out: dict[str, list[db.DBox]] = {}
+    for s in cell.shapes(txt_li).each():
+        if not s.is_text():
+            continue
+        p = db.DPoint(s.dtext.x, s.dtext.y)
+        for b in boxes:
+            if b.contains(p):
+                out.setdefault(s.dtext.string, []).append(b)
+    return out
+
+
+def _m4_obstacles(ly: db.Layout, cell: db.Cell, trans: db.DCplxTrans) -> list[db.DBox]:
+    li = ly.layer(*tech.layer("Metal4"))
+    return [trans * s.dbox for s in cell.shapes(li).each() if s.is_box()]
+
+
+def assemble(name: str, t: Template, row: list[Placement], ports: list[str], taps: Slice,
+             bias_nets: tuple[str, ...] = ("VBN",)) -> tuple[db.Layout, db.Cell, float]:
+    """Place ROW left to right (taps inserted by the tap policy), route block nets, label PORTS."""
+    ly = new_layout()
+    top = ly.create_cell(name)
+    # tap policy over the row
+    seq: list[Placement] = [Placement("TAP0", taps, {})]
+    run = 0.0
+    k = 1
+    for p in row:
+        if p.slice.tapless and run + p.slice.width > t.max_tapless_run + 1e-9:
+            seq.append(Placement(f"TAP{k}", taps, {}))
+            k += 1
+            run = 0.0
+        seq.append(p)
+        run = run + p.slice.width if p.slice.tapless else 0.0
+    seq.append(Placement(f"TAP{k}", taps, {}, mirrored=True))
+    x = 0.0
+    pins: dict[str, list[tuple[db.DBox, str]]] = {}
+    obstacles: list[db.DBox] = []
+    for p in seq:
+        c = slice_cell(ly, p.slice, t)
+        tr = db.DCplxTrans(1, 0, False, x, 0)
+        if p.mirrored:
+            tr = db.DCplxTrans(1, 0, False, x + p.slice.width, 0) * db.DCplxTrans(1, 180, True, 0, 0)
+        top.insert(db.DCellInstArray(c.cell_index(), tr))
+        p.x = x
+        obstacles += _m4_obstacles(ly, c, tr)
+        for port, boxes in slice_pins(ly, c).items():
+            if port in bias_nets or port in RAILS:
+                continue
+            if port not in p.nets:
+                raise ParamError(f"{name}: instance {p.inst} ({p.slice.name}) pin {port} is not connected")
+            for b in boxes:
+                pins.setdefault(p.nets[port], []).append((tr * b, p.inst))
+        x = snap(x + p.slice.width)
+    width = x
+    routed = {n: v for n, v in pins.items() if len(v) > 1 or n in ports}
+    # Metal5 tracks: left-edge packing over each net's x span
+    ys = []
+    y = M5_PITCH + 0.1
+    while y < t.height - 0.3:
+        ys.append(snap(y))
+        y += M5_PITCH
+    spans = {}
+    for n, v in routed.items():
+        xs = [b.center().x for b, _ in v]
+        spans[n] = (min(xs) - 0.6, max(xs) + 0.6)
+    free = {y: -1e9 for y in ys}
+    track = {}
+    for n in sorted(routed, key=lambda n: spans[n][0]):
+        for y in ys:
+            if free[y] + R("Mn_b") <= spans[n][0]:
+                track[n], free[y] = y, spans[n][1]
+                break
+        else:
+            raise ParamError(f"{name}: out of Metal5 tracks for net {n}")
+    # Metal4 stubs from each pin to its net's track, at an x clear of other Metal4
+    used: list[db.DBox] = list(obstacles)
+    stub_x: dict[str, list[float]] = {}
+    for n, v in routed.items():
+        yt = track[n]
+        for b, inst in v:
+            yp = b.center().y
+            lo, hi = min(yp, yt) - 0.145, max(yp, yt) + 0.145
+            pad = max(0.0, (R("Mn_d") / 0.2 - (hi - lo)) / 2 + 0.005)   # a short stub still meets Mn.d
+            lo, hi = snap(lo - pad), snap(hi + pad)
+            y0, y1 = lo - 0.05, hi + 0.05
+            cands = []
+            xx = b.left + 0.25
+            while xx <= b.right - 0.25 + 1e-9:
+                cands.append(snap(xx))
+                xx += 0.05
+            cands.sort(key=lambda c: abs(c - b.center().x))
+            for cx in cands:
+                stub = db.DBox(cx - 0.1, y0, cx + 0.1, y1)
+                if all(not _too_close(stub, u) for u in used):
+                    break
+            else:
+                raise ParamError(f"{name}: no free Metal4 column for {n} at {inst}")
+            used.append(stub)
+            _via(top, "Via3", "Metal3", "Metal4", cx, yp)
+            _via(top, "Via4", "Metal4", "Metal5", cx, yt)
+            box(top, "Metal4", cx - 0.1, lo, cx + 0.1, hi)
+            stub_x.setdefault(n, []).append(cx)
+    for n, xs in stub_x.items():
+        yt = track[n]
+        box(top, "Metal5", min(xs) - 0.36, yt - 0.1, max(xs) + 0.36, yt + 0.1)
+        label(top, "Metal5", n, min(xs), yt)
+        if n in ports:
+            box(top, "Metal5.pin", min(xs) - 0.36, yt - 0.1, max(xs) + 0.36, yt + 0.1)
+    missing = [p for p in ports if p not in RAILS and p not in bias_nets and p not in stub_x]
+    if missing:
+        raise ParamError(f"{name}: block ports with no pin in any slice: {missing}")
+    return ly, top, width
+
+
+def _too_close(a: db.DBox, b: db.DBox) -> bool:
+    s = R("Mn_b")
+    return not (a.right + s <= b.left or b.right + s <= a.left or a.top + s <= b.bottom or b.top + s <= a.bottom)
+
+
+def _via(cell, via, lower, upper, x, y):
+    """A cut with endcap landings: LOWER (horizontal) along x, UPPER (vertical) along y."""
+    h = R("Vn_a") / 2
+    box(cell, via, x - h, y - h, x + h, y + h)
+    c, c1 = R("Vn_c"), R("Vn_c1")
+    if lower == "Metal3":        # pin segment on Metal3 (horizontal)
+        box(cell, lower, x - h - c1, y - 0.1, x + h + c1, y + 0.1)
+    else:                        # Metal4 stub (vertical)
+        box(cell, lower, x - 0.1, y - h - c1, x + 0.1, y + h + c1)
+    if upper == "Metal4":
+        box(cell, upper, x - 0.1, y - h - c1, x + 0.1, y + h + c1)
+    else:                        # Metal5 track (horizontal)
+        box(cell, upper, x - h - c1, y - 0.1, x + h + c1, y + 0.1)
+    del c

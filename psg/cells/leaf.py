@@ -1,0 +1,60 @@
+"""A CML leaf slice: the schematic from psg/circuits, the layout from slicegen, the placement from
+params/layout.yaml. Each leaf module only names its circuit and its placement entry."""
+from __future__ import annotations
+
+from typing import Callable
+
+from .. import paths, slicegen
+from ..draw import new_layout
+from ..netlist import Circuit
+from ..params import ParamError, get, load_yaml
+from ..template import Template, check_width
+from .base import Slice
+
+LAYOUT_YAML = paths.PARAMS / "layout.yaml"
+
+
+def placement(name: str) -> dict:
+    d = load_yaml(LAYOUT_YAML)
+    src = f"{LAYOUT_YAML}: {name}"
+    if name not in d or not isinstance(d[name], dict):
+        raise ParamError(f"{LAYOUT_YAML}: missing placement for '{name}'")
+    rows = get(d[name], "rows", list, src=src)
+    for i, r in enumerate(rows):
+        if not isinstance(r, dict) or not isinstance(r.get("left", []), list) or \
+                not isinstance(r.get("middle", []), list):
+            raise ParamError(f"{src}: 'rows[{i}]' needs lists 'left' and/or 'middle'")
+    partners = get(d[name], "partners", dict, src=src)
+    return {"rows": rows, "partners": partners, "src": src}
+
+
+def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
+               bias_nets: tuple[str, ...] = ("VBN",), dc_test=None) -> Slice:
+    """Slice for the hierarchical schematic whose top circuit is TOP (last of CIRCUITS())."""
+    lib = {c.name: c for c in circuits()}
+    if top not in lib:
+        raise ParamError(f"no schematic named {top}")
+    pl = placement(top)
+    devices = slicegen.flatten(lib[top], lib)
+    pins = list(lib[top].ports)
+
+    def draw_into(cell) -> float:
+        return slicegen.generate(cell, t, devices, pl["rows"], pins, pl["partners"], bias_nets)
+
+    scratch = new_layout()
+    width = check_width(t, draw_into(scratch.create_cell(top)), pl["src"])
+
+    def pairs() -> list[dict]:
+        """Each pair: its two devices (flattened names) and the nets that tell the halves apart."""
+        by = {d.name: d for d in devices}
+        out = []
+        for a, b in pl["partners"].items():
+            da, db_ = by[a], by[b]
+            kind = "gate" if da.g != db_.g and da.g not in ("VSS", "VDD") else "drain"
+            nets = [da.g, db_.g] if kind == "gate" else [da.d, db_.d]
+            out.append({"name": f"{a}/{b}", "devices": [a, b], "by": kind, "nets": nets})
+        return out
+
+    subs = [c for c in circuits() if c.name != top]
+    return Slice(top, width, tapless=True, draw=lambda cell, t: draw_into(cell),
+                 circuit=lambda: lib[top], subcircuits=lambda: subs, pairs=pairs, dc_test=dc_test)
