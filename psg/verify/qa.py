@@ -1,0 +1,153 @@
+"""Project QA decks (qa/*.lydrc, issue 4): spec written from parameters, klayout run in batch.
+
+    spec = spec_for(slice, template, pairs=[{"name": "in", "nets": ["D", "DB"], "by": "gate"}])
+    r = run("bias_track", gds, top, spec, run_dir)      # {"pass", "violations", "notes", "seconds", ...}
+
+Every layer number in the spec comes from psg.tech (the kit's sg13g2.lyp); the bias gate counts
+come from the slice's schematic (psg.netlist.Circuit), never from the layout. The verdict needs
+both the exit status and the deck's text report to agree.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+from .. import paths, tech
+from ..netlist import Circuit
+from ..template import Template
+
+DECKS = ("bias_track", "pair_symmetry")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
+SYM_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")      # compared inside the device window
+ROUTE_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")   # compared over the whole net
+PAIR_BY = ("gate", "drain")
+
+
+class QaError(RuntimeError):
+    """The deck could not give a verdict (bad input, no report, exit status and report disagree)."""
+
+
+def _layers() -> dict[str, list[int]]:
+    names = ["Activ", "GatPoly", "Cont", *METALS, *VIAS] + [f"{m}.text" for m in METALS]
+    return {n: list(tech.layer(n)) for n in names}
+
+
+def _connect() -> list[list[str]]:
+    """The connect stack, bottom up: SD (Activ outside gates, derived in the deck) and GatPoly
+    through Cont to Metal1, then MetalN - ViaN - MetalN+1."""
+    out = [["Cont", "SD"], ["Cont", "GatPoly"], ["Cont", "Metal1"]]
+    for i, v in enumerate(VIAS):
+        out += [[METALS[i], v], [v, METALS[i + 1]]]
+    return out
+
+
+def bias_expectations(circ: Circuit, nets: tuple[str, ...]) -> tuple[dict[str, int], dict[str, bool]]:
+    """From the schematic: gate fingers per bias net (sum of ng*m of devices gated by it) and
+    whether the net may touch source/drain Activ (a device has drain or source on it)."""
+    fingers = {n: sum(d.ng * d.m for d in circ.devices if d.g == n) for n in nets}
+    sd = {n: any(n in (d.d, d.s) for d in circ.devices) for n in nets}
+    return fingers, sd
+
+
+def check_pairs(pairs: list[dict], circ: Circuit | None = None) -> list[dict]:
+    out = []
+    for p in pairs:
+        if not isinstance(p, dict) or set(p) - {"name", "nets", "by"} or not {"name", "nets", "by"} <= set(p):
+            raise ValueError(f"pair entry needs exactly name, nets, by: {p!r}")
+        if len(p["nets"]) != 2 or p["nets"][0] == p["nets"][1]:
+            raise ValueError(f"pair {p['name']!r}: nets must be two different names, got {p['nets']!r}")
+        if p["by"] not in PAIR_BY:
+            raise ValueError(f"pair {p['name']!r}: 'by' must be one of {PAIR_BY}, got {p['by']!r}")
+        if circ is not None:
+            for n in p["nets"]:
+                if n not in circ.nets():
+                    raise ValueError(f"pair {p['name']!r}: net {n!r} not in schematic {circ.name}")
+            for n in p["nets"]:
+                role = [d for d in circ.devices if (d.g if p["by"] == "gate" else d.d) == n]
+                if not role:
+                    raise ValueError(f"pair {p['name']!r}: no device in {circ.name} has its {p['by']} on {n!r}")
+        out.append({"name": str(p["name"]), "nets": [str(n) for n in p["nets"]], "by": p["by"]})
+    return out
+
+
+def spec_for(s, t: Template, pairs: list[dict] | None = None, margin: float = 0.5,
+             circuit: Circuit | None = None) -> dict:
+    """The JSON spec of both decks for one slice (a psg.cells.base.Slice).
+
+    pairs: per-cell pair description, e.g. [{"name": "in", "nets": ["D", "DB"], "by": "gate"},
+    {"name": "load", "nets": ["Q", "QB"], "by": "drain"}]; checked against the schematic.
+    margin: µm around the pair's Activ in which Activ/GatPoly/Cont/Metal1 must mirror."""
+    circ = circuit or s.circuit()
+    fingers, sd = bias_expectations(circ, t.bias_nets)
+    return {
+        "cell": s.name,
+        "width": s.width,
+        "height": t.height,
+        "layers": _layers(),
+        "connect": _connect(),
+        "rails": [{"net": n, "layer": t.rail_layer, "y": t.rail_y(i), "width": t.rail_w}
+                  for i, n in enumerate(t.rail_nets)],
+        "bias": {"layer": t.bias_layer, "width": t.bias_w,
+                 "tracks": [{"net": n, "y": t.bias_track_y(n)} for n in t.bias_nets],
+                 "gate_fingers": fingers, "sd_allowed": sd},
+        "pairs": check_pairs(pairs or [], circ),
+        "axis_x": round(s.width / 2, 4),
+        "margin": margin,
+        "sym_layers": list(SYM_LAYERS),
+        "route_layers": list(ROUTE_LAYERS),
+        "label_layers": list(METALS),
+    }
+
+
+def deck_path(deck: str) -> Path:
+    if deck not in DECKS:
+        raise ValueError(f"unknown QA deck {deck!r} (have {DECKS})")
+    return paths.QA / f"{deck}.lydrc"
+
+
+def parse_text(path: Path) -> dict:
+    viol, notes, result = [], [], None
+    for line in path.read_text().splitlines():
+        f = line.split("\t")
+        if f[0] == "VIOLATION" and len(f) >= 3:
+            viol.append({"check": f[1], "message": "\t".join(f[2:])})
+        elif f[0] == "NOTE":
+            notes.append("\t".join(f[1:]))
+        elif f[0] == "RESULT":
+            result = f[1]
+    return {"violations": viol, "notes": notes, "result": result}
+
+
+def run(deck: str, gds: Path, top: str, spec: dict, run_dir: Path, timeout: float = 300) -> dict:
+    """Run qa/DECK.lydrc in klayout batch on GDS/TOP; returns
+    {"pass", "violations": [{"check", "message"}], "notes", "seconds", "exit", "report", "text"}.
+    Raises QaError when the deck gives no usable verdict."""
+    klayout = paths.require_tool("klayout")
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    spec_file = run_dir / "spec.json"
+    spec_file.write_text(json.dumps(spec, indent=1) + "\n")
+    report, text = run_dir / f"{deck}.lyrdb", run_dir / f"{deck}.txt"
+    cmd = [klayout, "-b", "-r", str(deck_path(deck)), "-rd", f"gds={Path(gds).resolve()}", "-rd", f"top={top}",
+           "-rd", f"spec={spec_file}", "-rd", f"report={report}", "-rd", f"text={text}"]
+    t0 = time.time()
+    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=run_dir)
+    seconds = round(time.time() - t0, 2)
+    (run_dir / f"{deck}.log").write_text(proc.stdout + proc.stderr)
+    if not text.exists() or not report.exists():
+        raise QaError(f"{deck}: no report written (exit {proc.returncode}); see {run_dir / (deck + '.log')}\n"
+                      f"{proc.stderr[-2000:]}")
+    r = parse_text(text)
+    clean = r["result"] == "PASS" and not r["violations"]
+    if r["result"] not in ("PASS", "FAIL") or clean != (proc.returncode == 0) or \
+            (not clean and proc.returncode != 1):
+        raise QaError(f"{deck}: exit {proc.returncode} disagrees with report {text} ({r['result']}, "
+                      f"{len(r['violations'])} violations)")
+    return {"pass": clean, "violations": r["violations"], "notes": r["notes"], "seconds": seconds,
+            "exit": proc.returncode, "report": str(report), "text": str(text)}
