@@ -80,6 +80,35 @@ def write_context(s: Slice, reg: dict, t: Template, out: Path) -> tuple[str, Pat
     return name, gds, cdl
 
 
+def flat_circuit(s: Slice):
+    """The slice's schematic with subcircuits expanded (what the QA decks count against)."""
+    from .netlist import Circuit
+    from .slicegen import flatten
+    top = s.circuit()
+    lib = {c.name: c for c in s.schematic()}
+    return Circuit(top.name, list(top.ports), flatten(top, lib))
+
+
+def run_qa(s: Slice, t: Template, out: Path) -> dict:
+    """Both project QA decks on the slice's own GDS: bias track always, pair symmetry where the
+    slice names pairs."""
+    from .verify import qa
+    pairs = []
+    seen = set()
+    for p in (s.pairs() if s.pairs else []):
+        key = (tuple(p["nets"]), p["by"])
+        if key not in seen:
+            seen.add(key)
+            pairs.append({k: v for k, v in p.items() if k in ("name", "nets", "by", "route", "why")})
+    spec = qa.spec_for(s, t, pairs=pairs, circuit=flat_circuit(s))
+    gds = out / f"{s.name}.gds"
+    res = {"qa_bias_track": qa.run("bias_track", gds, s.name, spec, out / "qa_bias_track")}
+    if pairs:
+        res["qa_pair_symmetry"] = qa.run("pair_symmetry", gds, s.name, spec, out / "qa_pair_symmetry")
+        res["qa_pair_symmetry"]["pairs"] = [p["name"] for p in pairs]
+    return res
+
+
 def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     from .verify import drc, lvs, pex
     t = load_template()
@@ -104,6 +133,8 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     if "lvs" in checks:
         rep["lvs"] = lvs.run(gds, cdl, top, out / "lvs")
         rep["lvs"]["pass"] = bool(rep["lvs"]["match"])
+    if "qa" in checks:
+        rep.update(run_qa(s, t, out))
     if "pex" in checks:
         rep["pex"] = pex.run(gds, top, out / "pex", mode="rc")
         rep["pex"]["pass"] = True
@@ -118,7 +149,8 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
                     raise ParamError(f"{paths.PARAMS / 'corners.yaml'}: no corner '{c}' (asked by {ref.name})")
                 rep["dc_test"][c] = ref.dc_test(rep["pex"]["netlist"], rep["pex"]["subckt"], cs[c], c,
                                                 out / "sim")
-    rep["pass"] = all(v.get("pass", True) for k, v in rep.items() if k in ("drc", "lvs", "pex")) and \
+    rep["pass"] = all(v.get("pass", True) for k, v in rep.items()
+                      if k in ("drc", "lvs", "pex", "qa_bias_track", "qa_pair_symmetry")) and \
         all(r["pass"] for r in rep.get("dc_test", {}).values())
     rep["seconds"] = round(time.time() - t0, 1)
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
@@ -190,7 +222,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.build", description=__doc__)
     ap.add_argument("what", choices=["cells", "arrays", "prescaler"], help="what to build")
     ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
-    ap.add_argument("--checks", default="drc,lvs,pex,sim")
+    ap.add_argument("--checks", default="drc,lvs,qa,pex,sim")
     ap.add_argument("--jobs", type=int, default=0, help="parallel cells (default: CPU count)")
     args = ap.parse_args(argv)
     problems = paths.check_environment()

@@ -27,7 +27,8 @@ RAILS = ("VDD", "VSS")
 GATE_COL = 0.285      # Activ edge to gate-via column: strap + M1.b + half the Via1 landing
 TRACK_PITCH = 0.42    # Metal3 tracks inside a slice: Mn.a + Mn.b (0.41) on the 5 nm grid, rounded up
 END_CHANNEL_PITCH = 0.48
-LANDING = 0.36       # half length of a Via2's Metal3 landing (Mn.d area at Mn.a width)
+LANDING = 0.145      # half length of a Via2's Metal3 landing on a track: Vn.a/2 + Vn.c1
+MIN_TRACK = 0.725    # shortest Metal3 piece: Mn.d / Mn.a, on the grid
 BRIDGE_PITCH = 0.48  # Metal4 bridges: Mn.a + Mn.b, on the 0.48 grid
 PIN_ACCESS = 0.96    # a port's Metal3 track runs this much past its last via, for block routing
 EDGE_M3 = 0.6        # first end-channel column: landing + Mn.b/2 from the cell edge
@@ -147,7 +148,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     for p in placed:
         _draw_device(cell, t, p)
     _close_implant_gaps(cell)
-    _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left)
+    _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partners)
     return width
 
 
@@ -237,10 +238,58 @@ def _tracks(t: Template) -> list[float]:
     return sorted(out)
 
 
-def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left):
+def _net_partners(placed: list[Placed], partners: dict[str, str]) -> dict[str, str]:
+    return net_mirror_map([p.dev for p in placed], partners)
+
+
+def net_mirror_map(devices: list[Mos], partners: dict[str, str]) -> dict[str, str]:
+    """Net mirror map from the device partners: a pair's drains, gates and sources pair up.
+    Nets whose mapping is inconsistent (e.g. a current-mirror load) are left unpaired."""
+    by = {d.name: d for d in devices}
+    cand: dict[str, set] = {}
+    for a, b in partners.items():
+        da, db_ = by[a], by[b]
+        for na, nb in ((da.d, db_.d), (da.g, db_.g), (da.s, db_.s)):
+            cand.setdefault(na, set()).add(nb)
+            cand.setdefault(nb, set()).add(na)
+    out = {}
+    for n, c in cand.items():
+        if n in RAILS or len(c) != 1:
+            continue
+        m = next(iter(c))
+        if m != n and len(cand.get(m, ())) == 1:
+            out[n] = m
+    return out
+
+
+@dataclass
+class Piece:
+    net: str
+    row: int
+    xs: list
+    lo: float            # clip of the track span
+    hi: float
+    extra: float = 0.0   # pin access
+    y: float | None = None
+
+    def span(self) -> tuple[float, float]:
+        x0 = max(self.lo, min(self.xs) - LANDING - self.extra)
+        x1 = min(self.hi, max(self.xs) + LANDING + self.extra)
+        short = MIN_TRACK - (x1 - x0)          # a lone piece must still meet Mn.d
+        if short > 0:
+            if x1 + short <= self.hi:
+                x1 += short
+            else:
+                x0 -= short
+        return (snap(x0), snap(x1))
+
+
+def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partners=None):
+    """Tracks per row half. A pair's nets are routed as mirror images: nets on one side each share a
+    track y with their partner; nets on both sides swap tracks at the axis through a Metal4/Metal5
+    crossover of equal length for both, so Metal1-Metal3 of one half mirror the other exactly."""
     lower = _tracks(t)
     halves = {0: [y for y in lower], 1: sorted(snap(t.height - y) for y in lower + [t.bias_y])}
-    # terminals per (net, row)
     groups: dict[tuple[str, int], list[Terminal]] = {}
     for p in placed:
         for term in p.terms:
@@ -256,87 +305,253 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left):
                     box(cell, "Metal2", term.x - 0.1, min(yg, rail) - 0.145, term.x + 0.1, max(yg, rail) + 0.145)
                 continue
             groups.setdefault((term.net, term.row), []).append(term)
-    # bridges: a Metal4 column joining the net's lower and upper tracks, at an x both rows reach
-    bridge_x: dict[str, float] = {}
-    taken: list[float] = []
-    for n in bridged:
-        lo_xs = sorted(tm.x for tm in groups.get((n, 0), []))
-        hi_xs = sorted(tm.x for tm in groups.get((n, 1), []))
-        pool = lo_xs + hi_xs or [axis]
-        both = [x for x in pool if (not lo_xs or lo_xs[0] - 1e-6 <= x <= lo_xs[-1] + 1e-6) and
-                (not hi_xs or hi_xs[0] - 1e-6 <= x <= hi_xs[-1] + 1e-6)]
-        cands = sorted(both or pool, key=lambda x: abs(x - axis))
-        for x in cands:
-            if all(abs(x - o) >= BRIDGE_PITCH for o in taken):
+    mate = _net_partners(placed, partners or {})
+    lo_edge, hi_edge = EDGE_M3 - LANDING, width - EDGE_M3 + LANDING
+    gap = 0.3                                   # one-sided pieces stay this far off the axis
+    pieces: dict[tuple, Piece] = {}             # (net, row, side) -> Piece; side 'L', 'R' or 'A' (all)
+    requests: list[list[tuple]] = []            # pieces that share one track y
+    crossovers: list[tuple] = []                # (row, A, B, g, g2, k)
+    done = set()
+    k_row = {0: 0, 1: 0}
+    for (net, row), terms in sorted(groups.items()):
+        if (net, row) in done:
+            continue
+        xs = [tm.x for tm in terms]
+        extra = PIN_ACCESS if net in pins else 0.0
+        other = mate.get(net)
+        if other is None or (other, row) not in groups:
+            pieces[(net, row, "A")] = Piece(net, row, xs, lo_edge, hi_edge, extra)
+            requests.append([(net, row, "A")])
+            done.add((net, row))
+            continue
+        oxs = [tm.x for tm in groups[(other, row)]]
+        done |= {(net, row), (other, row)}
+        if max(xs) < axis and min(oxs) > axis:
+            a, b, axs, bxs = net, other, xs, oxs
+        elif max(oxs) < axis and min(xs) > axis:
+            a, b, axs, bxs = other, net, oxs, xs
+        else:
+            a, b = sorted((net, other))
+            axs = [tm.x for tm in groups[(a, row)]]
+            bxs = [tm.x for tm in groups[(b, row)]]
+            k = k_row[row]
+            k_row[row] += 1
+            g, g2 = snap(0.48 + 0.96 * k), snap(0.96 + 0.96 * k)
+            ea, eb = (PIN_ACCESS if a in pins else 0.0), (PIN_ACCESS if b in pins else 0.0)
+            al = [x for x in axs if x < axis] + [snap(axis - g)]
+            ar = [x for x in axs if x > axis] + [snap(axis + g2)]
+            bl = [x for x in bxs if x < axis] + [snap(axis - g2)]
+            br = [x for x in bxs if x > axis] + [snap(axis + g)]
+            pieces[(a, row, "L")] = Piece(a, row, al, lo_edge, axis - g + LANDING, ea)
+            pieces[(b, row, "R")] = Piece(b, row, br, axis + g - LANDING, hi_edge, eb)
+            pieces[(b, row, "L")] = Piece(b, row, bl, lo_edge, axis - g2 + LANDING, eb)
+            pieces[(a, row, "R")] = Piece(a, row, ar, axis + g2 - LANDING, hi_edge, ea)
+            requests.append([(a, row, "L"), (b, row, "R")])
+            requests.append([(b, row, "L"), (a, row, "R")])
+            crossovers.append((row, a, b, g, g2, k))
+            continue
+        ea, eb = (PIN_ACCESS if a in pins else 0.0), (PIN_ACCESS if b in pins else 0.0)
+        pieces[(a, row, "L")] = Piece(a, row, axs, lo_edge, axis - gap, ea)
+        pieces[(b, row, "R")] = Piece(b, row, bxs, axis + gap, hi_edge, eb)
+        requests.append([(a, row, "L"), (b, row, "R")])
+    # bridges between rows (nets used in both): pairs bridge on mirrored sides
+    taken = [snap(axis + sgn * g) for (_, _, _, g, g2, _) in crossovers for sgn in (-1, 1)] + \
+        [snap(axis + sgn * g2) for (_, _, _, g, g2, _) in crossovers for sgn in (-1, 1)]
+    bridges: list[tuple] = []          # (net, x lower, x upper, lower piece, upper piece)
+    nets_both = sorted({n for (n, r) in groups if (n, 1 - r) in groups} | set(bridged))
+    handled = set()
+    for n in nets_both:
+        if n in handled:
+            continue
+        if n in bias_nets and (n, 0) not in groups:
+            groups[(n, 0)] = []
+        m = mate.get(n)
+        keys0 = [k for k in pieces if k[0] == n and k[1] == 0]
+        keys1 = [k for k in pieces if k[0] == n and k[1] == 1]
+        if n in bias_nets and not keys0:      # the bias track itself is the lower piece
+            keys0 = [("__bias__", n)]
+        if not keys1 and not keys0:
+            continue
+        common = [s_ for s_ in ("L", "A", "R") if (n, 0, s_) in pieces and (n, 1, s_) in pieces]
+        if keys0 == [("__bias__", n)]:
+            k1 = keys1[0]
+            x = _free_x(pieces[k1].xs, taken)
+            bridges.append((n, x, x, ("__bias__", n), k1))
+            taken.append(x)
+            handled.add(n)
+            continue
+        paired = m is not None and any(k[0] == m for k in pieces)
+        if common:
+            side = common[0]
+            k0, k1 = (n, 0, side), (n, 1, side)
+            cand = sorted(set(pieces[k0].xs) | set(pieces[k1].xs), key=lambda x: abs(x - axis))
+            x = _free_x(cand, taken, mirror_axis=axis if paired else None)
+            links = [(n, x, x, k0, k1)]
+        else:   # the net changes side between rows: Metal4 up, Metal5 across, Metal4 down
+            k0 = keys0[0]
+            k1 = keys1[0]
+            x0 = _free_x(sorted(pieces[k0].xs, key=lambda x: abs(x - axis)), taken,
+                         mirror_axis=axis if paired else None)
+            x1 = _free_x(sorted(pieces[k1].xs, key=lambda x: abs(x - axis)), taken + [x0, 2 * axis - x0],
+                         mirror_axis=axis if paired else None)
+            links = [(n, x0, x1, k0, k1)]
+        if paired:
+            _, x0, x1, k0, k1 = links[0]
+            mk0, mk1 = (m, 0, _mirror_side(k0[2])), (m, 1, _mirror_side(k1[2]))
+            if mk0 not in pieces or mk1 not in pieces:
+                raise ParamError(f"{cell.name}: nets {n}/{m} are not mirror images across the rows")
+            links.append((m, snap(2 * axis - x0), snap(2 * axis - x1), mk0, mk1))
+            handled |= {n, m}
+        else:
+            handled.add(n)
+        for ln in links:
+            bridges.append(ln)
+            taken += [ln[1], ln[2]]
+    for n, x0, x1, k0, k1 in bridges:
+        if k0 in pieces:
+            pieces[k0].xs.append(x0)
+        if k1 in pieces:
+            pieces[k1].xs.append(x1)
+    # track packing: every request takes one y where all its pieces fit
+    occupied: dict[float, list[tuple[float, float]]] = {}
+    for req in sorted(requests, key=lambda r: min(pieces[k].span()[0] for k in r)):
+        row = req[0][1]
+        net = req[0][0]
+        if row == 0 and net in bias_nets and len(req) == 1:
+            pieces[req[0]].y = t.bias_track_y(net)
+            continue
+        for y in halves[row]:
+            occ = occupied.setdefault(y, [])
+            if all(_fits(pieces[k].span(), occ) for k in req):
+                for k in req:
+                    pieces[k].y = y
+                    occ.append(pieces[k].span())
                 break
         else:
-            x = cands[0]
-            while any(abs(x - o) < BRIDGE_PITCH for o in taken):
-                x = snap(x + BRIDGE_PITCH)
-        bridge_x[n] = x
-        taken.append(x)
-    for n in bridged:
-        for r in (0, 1):
-            groups.setdefault((n, r), [])
-    # left-edge track packing per row half
-    spans = {}
+            raise ParamError(f"{cell.name}: out of Metal3 tracks in row {row} for net {net}")
+    # draw tracks and risers
+    for key, pc in pieces.items():
+        net, row, side = key
+        x0, x1 = pc.span()
+        if not (row == 0 and net in bias_nets and pc.y == t.bias_track_y(net)):
+            box(cell, "Metal3", x0, pc.y - 0.1, x1, pc.y + 0.1)
     for (net, row), terms in groups.items():
-        xs = [tm.x for tm in terms] + ([bridge_x[net]] if net in bridge_x else [])
-        if net in pins and not xs:
-            xs = [axis]
-        extra = PIN_ACCESS if net in pins else 0.0   # room for the block router's Metal4 stub
-        spans[(net, row)] = (max(EDGE_M3 - LANDING, min(xs) - LANDING - extra),
-                             min(width - EDGE_M3 + LANDING, max(xs) + LANDING + extra))
-    assign: dict[tuple[str, int], float] = {}
-    for row in (0, 1):
-        keys = sorted([k for k in spans if k[1] == row], key=lambda k: spans[k][0])
-        free_after = {y: -1e9 for y in halves[row]}
-        for k in keys:
-            net = k[0]
-            if row == 0 and net in bias_nets:
-                assign[k] = t.bias_track_y(net)
-                continue
-            x0, x1 = spans[k]
-            for y in halves[row]:
-                if free_after[y] + R("Mn_b") <= x0:
-                    assign[k] = y
-                    free_after[y] = x1
-                    break
-            else:
-                raise ParamError(f"{cell.name}: out of Metal3 tracks in row {row} for net {net}")
-    # draw risers, tracks, bridges
-    for (net, row), terms in groups.items():
-        y_t = assign[(net, row)]
-        x0, x1 = spans[(net, row)]
-        if not (row == 0 and net in bias_nets):
-            box(cell, "Metal3", x0, y_t - 0.1, x1, y_t + 0.1)
         for tm in terms:
+            pc = _piece_for(pieces, net, row, tm.x, axis)
             ys = tm.y if row == 0 else snap(t.height - tm.y)
             _via1_only(cell, tm.x, ys, tm.kind)
-            box(cell, "Metal2", tm.x - 0.1, min(ys, y_t) - 0.145, tm.x + 0.1, max(ys, y_t) + 0.145)
-            via2(cell, tm.x, y_t)
-    for net, x in bridge_x.items():
-        y0, y1 = assign[(net, 0)], assign[(net, 1)]
-        for y in (y0, y1):
-            _via3(cell, x, y)
-        box(cell, "Metal4", x - 0.1, min(y0, y1) - 0.145, x + 0.1, max(y0, y1) + 0.145)
-    # pins: label the lower-row track (or the upper one if the net lives only there)
-    for net in pins:
-        if net in RAILS or net in bias_nets:
+            lo, hi = min(ys, pc.y) - 0.145, max(ys, pc.y) + 0.145
+            if hi - lo < MIN_TRACK:            # a riser whose ends nearly meet must still meet Mn.d
+                lo, hi = (lo + hi) / 2 - MIN_TRACK / 2, (lo + hi) / 2 + MIN_TRACK / 2
+            box(cell, "Metal2", tm.x - 0.1, lo, tm.x + 0.1, hi)
+            _via2_on_track(cell, tm.x, pc.y)
+    m5_pool = sorted(set(halves[0] + halves[1]))
+    m5_occ: dict[float, list] = {}
+
+    def m5_take(x0, x1):
+        span = (min(x0, x1) - 0.145, max(x0, x1) + 0.145)
+        for y in m5_pool:
+            occ = m5_occ.setdefault(y, [])
+            if _fits(span, occ):
+                occ.append(span)
+                return y
+        raise ParamError(f"{cell.name}: out of Metal5 crossover tracks")
+
+    def m4(x, ya, yb):
+        lo, hi = min(ya, yb) - 0.145, max(ya, yb) + 0.145
+        if hi - lo < MIN_TRACK:
+            lo, hi = (lo + hi) / 2 - MIN_TRACK / 2, (lo + hi) / 2 + MIN_TRACK / 2
+        box(cell, "Metal4", x - 0.1, lo, x + 0.1, hi)
+
+    for n, x0, x1, k0, k1 in bridges:
+        y0 = t.bias_track_y(n) if k0 == ("__bias__", n) else pieces[k0].y
+        y1 = pieces[k1].y
+        _via3(cell, x0, y0)
+        _via3(cell, x1, y1)
+        if abs(x0 - x1) < 1e-6:
+            m4(x0, y0, y1)
+        else:
+            ym = m5_take(x0, x1)
+            for x, yt in ((x0, y0), (x1, y1)):
+                _via4(cell, x, ym)
+                m4(x, yt, ym)
+            box(cell, "Metal5", min(x0, x1) - 0.145, ym - 0.1, max(x0, x1) + 0.145, ym + 0.1)
+    for row, a, b, g, g2, k in crossovers:
+        for net, xl, xr in ((a, axis - g, axis + g2), (b, axis - g2, axis + g)):
+            yc = m5_take(xl, xr)
+            yl, yr = pieces[(net, row, "L")].y, pieces[(net, row, "R")].y
+            for x, yt in ((snap(xl), yl), (snap(xr), yr)):
+                _via3(cell, x, yt)
+                _via4(cell, x, yc)
+                m4(x, yt, yc)
+            box(cell, "Metal5", snap(xl) - 0.145, yc - 0.1, snap(xr) + 0.145, yc + 0.1)
+    # pins on one Metal3 piece (left piece for a pair's first net); every net labelled
+    labelled = set()
+    for key in sorted(pieces, key=lambda k: (k[1], {"L": 0, "A": 1, "R": 2}[k[2]])):
+        net, row, side = key
+        if net in labelled or (net in bias_nets and row == 0):
             continue
-        key = (net, 0) if (net, 0) in assign else (net, 1)
-        if key not in assign:
+        pc = pieces[key]
+        x0, x1 = pc.span()
+        if net in pins and net not in RAILS:
+            box(cell, "Metal3.pin", x0, pc.y - 0.1, x1, pc.y + 0.1)
+        label(cell, "Metal3", net, (x0 + x1) / 2, pc.y)
+        labelled.add(net)
+    for net in pins:
+        if net not in RAILS and net not in bias_nets and net not in labelled:
             raise ParamError(f"{cell.name}: pin {net} has no track")
-        y_t = assign[key]
-        x0, x1 = spans[key]
-        box(cell, "Metal3.pin", x0, y_t - 0.1, x1, y_t + 0.1)
-        label(cell, "Metal3", net, (x0 + x1) / 2, y_t)
-    # internal nets are labelled too, so both pair halves cross-reference in LVS
-    for (net, row), terms in groups.items():
-        if net not in pins and row == min(r for (n, r) in groups if n == net):
-            y_t = assign[(net, row)]
-            x0, x1 = spans[(net, row)]
-            label(cell, "Metal3", net.replace(".", "_"), (x0 + x1) / 2, y_t)
+
+
+def _mirror_side(side: str) -> str:
+    return {"L": "R", "R": "L", "A": "A"}[side]
+
+
+def _fits(span, occ) -> bool:
+    return all(span[1] + R("Mn_b") <= o[0] or o[1] + R("Mn_b") <= span[0] for o in occ)
+
+
+def _free_x(cands, taken, mirror_axis=None) -> float:
+    """A Metal4 column among CANDS clear of TAKEN (and, with MIRROR_AXIS, its mirror too)."""
+    def ok(x):
+        xs = [x] + ([2 * mirror_axis - x] if mirror_axis is not None else [])
+        if mirror_axis is not None and abs(x - mirror_axis) < BRIDGE_PITCH / 2:
+            return False
+        return all(abs(a - o) >= BRIDGE_PITCH for a in xs for o in taken)
+    for x in cands:
+        if ok(x):
+            return snap(x)
+    x = cands[0] if cands else 0.0
+    for step in range(1, 200):
+        for c in (x - step * 0.05, x + step * 0.05):
+            if ok(c):
+                return snap(c)
+    raise ParamError("no free Metal4 column for a bridge")
+
+
+def _piece_for(pieces, net, row, x, axis) -> Piece:
+    if (net, row, "A") in pieces:
+        return pieces[(net, row, "A")]
+    side = "L" if x < axis else "R"
+    if (net, row, side) in pieces:
+        return pieces[(net, row, side)]
+    return pieces[(net, row, _mirror_side(side))]
+
+
+def _via2_on_track(cell, x, y):
+    """Via2 from a Metal2 riser (endcap along y) onto a Metal3 track (endcap along x, the track
+    itself gives the area)."""
+    h = R("Vn_a") / 2
+    box(cell, "Via2", x - h, y - h, x + h, y + h)
+    box(cell, "Metal2", x - 0.1, y - h - R("Vn_c1"), x + 0.1, y + h + R("Vn_c1"))
+    box(cell, "Metal3", x - h - R("Vn_c1"), y - 0.1, x + h + R("Vn_c1"), y + 0.1)
+
+
+def _via4(cell, x, y):
+    """Via4 from a Metal4 column (endcap along y) up to a Metal5 crossover (endcap along x)."""
+    h = R("Vn_a") / 2
+    box(cell, "Via4", x - h, y - h, x + h, y + h)
+    box(cell, "Metal4", x - 0.1, y - h - R("Vn_c1"), x + 0.1, y + h + R("Vn_c1"))
+    box(cell, "Metal5", x - h - R("Vn_c1"), y - 0.1, x + h + R("Vn_c1"), y + 0.1)
 
 
 def _via3(cell, x, y):

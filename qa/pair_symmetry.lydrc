@@ -169,7 +169,13 @@ end
     end
   end
 
-  # routing: the pair's own nets (pair net + unshared source/drain nets), mirrored, over the whole net
+  # routing: the pair's own nets (pair net + unshared source/drain nets), mirrored, over the whole net;
+  # skipped only where the spec says the halves' own nets are not mirror partners in the schematic
+  # (e.g. a latch's clock pair, whose drains feed two different pairs)
+  if pair.fetch("route", true) == false
+    notes << "pair #{pname}: devices compared; routing not compared (#{pair['why'] || 'spec: route false'})"
+    next
+  end
   sa, sb = sd_nets.call(a["islands"]), sd_nets.call(b["islands"])
   ids_a, ids_b = sa.map(&:cluster_id), sb.map(&:cluster_id)
   own_a = [a["net"]] + sa.reject { |n| ids_b.include?(n.cluster_id) || n.cluster_id == a["net"].cluster_id }

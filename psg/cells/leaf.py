@@ -45,14 +45,21 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
     width = check_width(t, draw_into(scratch.create_cell(top)), pl["src"])
 
     def pairs() -> list[dict]:
-        """Each pair: its two devices (flattened names) and the nets that tell the halves apart."""
+        """Each pair: its two devices and the nets that tell the halves apart. Routing is compared
+        only where the halves' own nets are mirror partners in the schematic."""
+        from ..slicegen import net_mirror_map
         by = {d.name: d for d in devices}
+        mate = net_mirror_map(devices, pl["partners"])
         out = []
         for a, b in pl["partners"].items():
             da, db_ = by[a], by[b]
             kind = "gate" if da.g != db_.g and da.g not in ("VSS", "VDD") else "drain"
             nets = [da.g, db_.g] if kind == "gate" else [da.d, db_.d]
-            out.append({"name": f"{a}/{b}", "devices": [a, b], "by": kind, "nets": nets})
+            entry = {"name": f"{a}/{b}", "devices": [a, b], "by": kind, "nets": nets}
+            own = [(da.d, db_.d)] + ([(da.g, db_.g)] if kind == "gate" else [])
+            if not all(mate.get(x) == y for x, y in own):
+                entry.update(route=False, why=f"{da.d} and {db_.d} are not mirror partners in the schematic")
+            out.append(entry)
         return out
 
     subs = [c for c in circuits() if c.name != top]

@@ -56,8 +56,11 @@ def bias_expectations(circ: Circuit, nets: tuple[str, ...]) -> tuple[dict[str, i
 def check_pairs(pairs: list[dict], circ: Circuit | None = None) -> list[dict]:
     out = []
     for p in pairs:
-        if not isinstance(p, dict) or set(p) - {"name", "nets", "by"} or not {"name", "nets", "by"} <= set(p):
-            raise ValueError(f"pair entry needs exactly name, nets, by: {p!r}")
+        if not isinstance(p, dict) or set(p) - {"name", "nets", "by", "route", "why"} or \
+                not {"name", "nets", "by"} <= set(p):
+            raise ValueError(f"pair entry needs name, nets, by (and optionally route, why): {p!r}")
+        if "route" in p and (not isinstance(p["route"], bool) or (p["route"] is False and not p.get("why"))):
+            raise ValueError(f"pair {p.get('name')!r}: 'route' must be true/false, and false needs a 'why'")
         if len(p["nets"]) != 2 or p["nets"][0] == p["nets"][1]:
             raise ValueError(f"pair {p['name']!r}: nets must be two different names, got {p['nets']!r}")
         if p["by"] not in PAIR_BY:
@@ -70,7 +73,10 @@ def check_pairs(pairs: list[dict], circ: Circuit | None = None) -> list[dict]:
                 role = [d for d in circ.devices if (d.g if p["by"] == "gate" else d.d) == n]
                 if not role:
                     raise ValueError(f"pair {p['name']!r}: no device in {circ.name} has its {p['by']} on {n!r}")
-        out.append({"name": str(p["name"]), "nets": [str(n) for n in p["nets"]], "by": p["by"]})
+        entry = {"name": str(p["name"]), "nets": [str(n) for n in p["nets"]], "by": p["by"]}
+        if p.get("route") is False:
+            entry.update(route=False, why=str(p["why"]))
+        out.append(entry)
     return out
 
 
