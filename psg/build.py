@@ -171,22 +171,35 @@ def with_taps(seq: list[tuple[Slice, bool]], t: Template, tap: Slice) -> list[tu
     return out
 
 
+def every_ordered_pair(n: int) -> list[int]:
+    """A walk 0..n-1 in which every ordered pair (i, j), i == j included, is adjacent once: an
+    Eulerian circuit of the complete digraph with loops (Hierholzer), n*n + 1 visits."""
+    out_edges = {i: list(range(n)) for i in range(n)}
+    stack, walk = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
 def arrays(t: Template, reg: dict) -> dict[str, list[list[tuple[Slice, bool]]]]:
-    """Abutment arrays: every slice beside every other and beside its own mirror image, and two
-    rows flipped against each other, with taps placed by the tap policy."""
+    """Abutment arrays, taps placed by the tap policy: every slice beside every slice (each ordered
+    pair once), every slice beside its own mirror image on both sides, and two rows flipped
+    against each other."""
     tap = reg[TAP]
-    others = [s for n, s in reg.items() if n != TAP]
-    seq = []
-    for s in others:
-        seq += [(s, False), (s, True)]
-    row = with_taps(seq, t, tap)
-    pseq = []
-    for a in [tap, *others]:
-        for b in [tap, *others]:
-            pseq += [(a, False), (b, False)]
-    pairs = with_taps(pseq, t, tap)
-    return {"psg_abut_row": [row], "psg_abut_rows_flipped": [row, list(reversed(row))],
-            "psg_abut_pairs": [pairs]}
+    names = list(reg)
+    walk = every_ordered_pair(len(names))
+    pairs = [(reg[names[i]], False) for i in walk]
+    mirrored = []
+    for s in reg.values():
+        mirrored += [(s, False), (s, True), (s, False)]
+    row = [(s, False) for s in reg.values()]
+    return {"psg_abut_pairs": [with_taps(pairs, t, tap)],
+            "psg_abut_mirrored": [with_taps(mirrored, t, tap)],
+            "psg_abut_rows_flipped": [with_taps(row, t, tap), with_taps(row[::-1], t, tap)]}
 
 
 def check_arrays(root: Path) -> dict:
@@ -207,15 +220,20 @@ def check_arrays(root: Path) -> dict:
 
 
 def table(reports: list[dict]) -> str:
-    lines = ["| cell | size (µm) | DRC errors | LVS | extracted DC test | pass |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| cell | size (µm) | DRC errors | LVS | QA bias / pairs | extracted DC test (mirror) | pass |",
+             "|---|---|---|---|---|---|---|"]
     for r in reports:
         dc = "; ".join(f"{c}: {v['iout_min_uA']}..{v['iout_max_uA']} µA (err {v['max_error']:.1%})"
-                       for c, v in r.get("dc_test", {}).items()) or "no DC function (ties/fill)"
+                       for c, v in r.get("dc_test", {}).items()) or "-"
         lines.append(f"| {r['cell']} | {r['width_um']} × {r['height_um']} | {r.get('drc', {}).get('errors', '-')} | "
-                     f"{'match' if r.get('lvs', {}).get('match') else 'MISMATCH'} | {dc} | "
+                     f"{'match' if r.get('lvs', {}).get('match') else 'MISMATCH'} | "
+                     f"{_ok(r, 'qa_bias_track')} / {_ok(r, 'qa_pair_symmetry')} | {dc} | "
                      f"{'yes' if r['pass'] else 'NO'} |")
     return "\n".join(lines)
+
+
+def _ok(r: dict, key: str) -> str:
+    return "-" if key not in r else ("clean" if r[key]["pass"] else "FAIL")
 
 
 def main(argv: list[str] | None = None) -> int:

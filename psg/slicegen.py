@@ -70,11 +70,14 @@ class Placed:
     row: int
     x0: float
     mirrored: bool
+    middle: bool = False
     terms: list[Terminal] = field(default_factory=list)
 
 
-def slot_width(d: Mos) -> float:
-    return snap(mos_width(d.ng, d.l) + 2 * GATE_COL)
+def slot_width(d: Mos, middle: bool = False) -> float:
+    """Left/right slots: Activ then one gate column. Middle slots: Activ centred between two gate
+    columns, so a lone middle device (a tail) is its own mirror image."""
+    return snap(mos_width(d.ng, d.l) + (4 if middle else 2) * GATE_COL)
 
 
 def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], pins: list[str],
@@ -95,10 +98,19 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
                 if n not in partners:
                     raise ParamError(f"{cell.name}: left-half device '{n}' has no partner")
                 placed_names.add(partners[n])
+    if partners:
+        for r in rows:
+            for n in r.get("middle", []):
+                if by_name[n].ng % 2:
+                    raise ParamError(f"{cell.name}: centre device {n} has {by_name[n].ng} fingers; a centre "
+                                     f"device of a differential slice needs an even count to be its own mirror")
     missing = set(by_name) - placed_names
     if missing:
         raise ParamError(f"{cell.name}: devices not placed: {sorted(missing)}")
     for d in devices:
+        if abs(snap(d.w / d.ng) * d.ng - d.w) > 1e-9:
+            raise ParamError(f"{cell.name}: device {d.name} W={d.w:g} µm in {d.ng} fingers is off the "
+                             f"{tech.grid()} µm grid; choose ng so that W/ng is on it")
         zone = (t.nmos_y0, t.nmos_y1) if d.kind == "nmos" else (t.pmos_y0, t.pmos_y1)
         if d.w / d.ng > zone[1] - zone[0] + 1e-9:
             raise ParamError(f"{cell.name}: device {d.name} finger width {d.w / d.ng:g} µm exceeds the "
@@ -125,7 +137,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     half = []
     for r in rows:
         lw = sum(slot_width(by_name[n]) for n in r.get("left", []))
-        mw = sum(slot_width(by_name[n]) for n in r.get("middle", []))
+        mw = sum(slot_width(by_name[n], True) for n in r.get("middle", []))
         half.append(lw + mw / 2)
     raw = 2 * (max(half) + channel + t.edge_keepout)
     width = snap(-(-raw // t.pitch) * t.pitch)
@@ -134,7 +146,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
 
     placed: list[Placed] = []
     for i, r in enumerate(rows):
-        mw = sum(slot_width(by_name[n]) for n in r.get("middle", []))
+        mw = sum(slot_width(by_name[n], True) for n in r.get("middle", []))
         x = axis - mw / 2
         for n in reversed(r.get("left", [])):     # from the centre outward
             sw = slot_width(by_name[n])
@@ -143,8 +155,8 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
             x -= sw
         x = axis - mw / 2
         for n in r.get("middle", []):
-            placed.append(Placed(by_name[n], i, snap(x), False))
-            x += slot_width(by_name[n])
+            placed.append(Placed(by_name[n], i, snap(x), False, middle=True))
+            x += slot_width(by_name[n], True)
     for p in placed:
         _draw_device(cell, t, p)
     _close_implant_gaps(cell)
@@ -162,17 +174,22 @@ def _draw_device(cell: db.Cell, t: Template, p: Placed) -> None:
         y0 = t.nmos_y0
     else:   # PMOS top-aligned under the VDD rail; drawn gate-bar-up then flipped about its Activ centre
         y0 = snap(t.pmos_y1 - wf)
-    m = mos(tmp, d.kind, 0.0, y0, wf, d.l, d.ng)
+    m = mos(tmp, d.kind, 2 * GATE_COL if p.middle else 0.0, y0, wf, d.l, d.ng)
     flip_y = d.kind == "pmos"
     yc = y0 + wf / 2
 
     def fy(y):
         return snap(2 * yc - y) if flip_y else y
     ax0, ay0, ax1, ay1 = m.activ
-    sw = slot_width(d)
+    sw = slot_width(d, p.middle)
     gcol = snap(ax1 + GATE_COL)            # gate-via column right of the device (before mirroring)
     gy = snap((m.gate_bar_y[0] + m.gate_bar_y[1]) / 2)
     box(tmp, "Metal1", (m.gates[-1][0] + m.gates[-1][1]) / 2, m.gate_bar_y[0], gcol + 0.145, m.gate_bar_y[1])
+    gcols = [gcol]
+    if p.middle:                           # a second column on the left keeps the device symmetric
+        gleft = snap(ax0 - GATE_COL)
+        box(tmp, "Metal1", gleft - 0.145, m.gate_bar_y[0], (m.gates[0][0] + m.gates[0][1]) / 2, m.gate_bar_y[1])
+        gcols.append(gleft)
     terms = []
     rail_y = 0.0 if d.kind == "nmos" else t.row_h
     for i, c in enumerate(m.cols):
@@ -185,7 +202,8 @@ def _draw_device(cell: db.Cell, t: Template, p: Placed) -> None:
                 ytop if not flip_y else snap(2 * yc - rail_y))
         else:
             terms.append(Terminal(net, c, snap((m.strap_y[0] + m.strap_y[1]) / 2), "sd", p.row))
-    terms.append(Terminal(d.g, gcol, gy, "gate", p.row))
+    for gc in gcols:
+        terms.append(Terminal(d.g, gc, gy, "gate", p.row))
     # place: optional x-mirror within the slot, then flip in y for PMOS, then row
     tr = db.DCplxTrans(1, 0, False, p.x0, 0)
     if p.mirrored:
@@ -271,13 +289,16 @@ class Piece:
     hi: float
     extra: float = 0.0   # pin access
     y: float | None = None
+    side: str = "A"      # 'L' / 'R' half of a mirrored pair, 'A' otherwise
 
     def span(self) -> tuple[float, float]:
         x0 = max(self.lo, min(self.xs) - LANDING - self.extra)
         x1 = min(self.hi, max(self.xs) + LANDING + self.extra)
         short = MIN_TRACK - (x1 - x0)          # a lone piece must still meet Mn.d
-        if short > 0:
-            if x1 + short <= self.hi:
+        if short > 0:                          # grow the way the mirror image grows
+            if self.side == "A":
+                x0, x1 = x0 - short / 2, x1 + short / 2
+            elif self.side == "L" and x1 + short <= self.hi or self.side == "R" and x0 - short < self.lo:
                 x1 += short
             else:
                 x0 -= short
@@ -294,15 +315,13 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
     for p in placed:
         for term in p.terms:
             if term.net in RAILS:
-                if term.kind == "gate":     # a gate tied to a rail: Metal2 riser onto the rail
-                    rail = 0.0 if term.net == "VSS" else t.row_h
-                    yg = term.y
+                if term.kind == "gate":     # a gate tied to a rail: a Metal1 strip down/up its own
+                    rail = 0.0 if term.net == "VSS" else t.row_h     # column (no via on a rail that a
+                    yg = term.y                                       # flipped neighbour row shares)
                     if term.row == 1:
                         yg, rail = snap(t.height - yg), snap(t.height - rail)
-                    _via1_only(cell, term.x, yg, "gate")
-                    h = R("V1_a") / 2
-                    box(cell, "Via1", term.x - h, rail - h, term.x + h, rail + h)
-                    box(cell, "Metal2", term.x - 0.1, min(yg, rail) - 0.145, term.x + 0.1, max(yg, rail) + 0.145)
+                    w = R("Cnt_a") / 2 + R("M1_c1")
+                    box(cell, "Metal1", term.x - w, min(yg, rail), term.x + w, max(yg, rail))
                 continue
             groups.setdefault((term.net, term.row), []).append(term)
     mate = _net_partners(placed, partners or {})
@@ -334,25 +353,25 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
             a, b = sorted((net, other))
             axs = [tm.x for tm in groups[(a, row)]]
             bxs = [tm.x for tm in groups[(b, row)]]
-            k = k_row[row]
-            k_row[row] += 1
+            k = k_row[0]                # crossover columns are unique across both rows
+            k_row[0] += 1
             g, g2 = snap(0.48 + 0.96 * k), snap(0.96 + 0.96 * k)
             ea, eb = (PIN_ACCESS if a in pins else 0.0), (PIN_ACCESS if b in pins else 0.0)
             al = [x for x in axs if x < axis] + [snap(axis - g)]
             ar = [x for x in axs if x > axis] + [snap(axis + g2)]
             bl = [x for x in bxs if x < axis] + [snap(axis - g2)]
             br = [x for x in bxs if x > axis] + [snap(axis + g)]
-            pieces[(a, row, "L")] = Piece(a, row, al, lo_edge, axis - g + LANDING, ea)
-            pieces[(b, row, "R")] = Piece(b, row, br, axis + g - LANDING, hi_edge, eb)
-            pieces[(b, row, "L")] = Piece(b, row, bl, lo_edge, axis - g2 + LANDING, eb)
-            pieces[(a, row, "R")] = Piece(a, row, ar, axis + g2 - LANDING, hi_edge, ea)
+            pieces[(a, row, "L")] = Piece(a, row, al, lo_edge, axis - g + LANDING, ea, side="L")
+            pieces[(b, row, "R")] = Piece(b, row, br, axis + g - LANDING, hi_edge, eb, side="R")
+            pieces[(b, row, "L")] = Piece(b, row, bl, lo_edge, axis - g2 + LANDING, eb, side="L")
+            pieces[(a, row, "R")] = Piece(a, row, ar, axis + g2 - LANDING, hi_edge, ea, side="R")
             requests.append([(a, row, "L"), (b, row, "R")])
             requests.append([(b, row, "L"), (a, row, "R")])
             crossovers.append((row, a, b, g, g2, k))
             continue
         ea, eb = (PIN_ACCESS if a in pins else 0.0), (PIN_ACCESS if b in pins else 0.0)
-        pieces[(a, row, "L")] = Piece(a, row, axs, lo_edge, axis - gap, ea)
-        pieces[(b, row, "R")] = Piece(b, row, bxs, axis + gap, hi_edge, eb)
+        pieces[(a, row, "L")] = Piece(a, row, axs, lo_edge, axis - gap, ea, side="L")
+        pieces[(b, row, "R")] = Piece(b, row, bxs, axis + gap, hi_edge, eb, side="R")
         requests.append([(a, row, "L"), (b, row, "R")])
     # bridges between rows (nets used in both): pairs bridge on mirrored sides
     taken = [snap(axis + sgn * g) for (_, _, _, g, g2, _) in crossovers for sgn in (-1, 1)] + \

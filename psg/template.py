@@ -123,8 +123,10 @@ def _check(t: Template, src: str) -> None:
         raise ParamError(f"{src}: 'nwell' band narrower than NW.a")
     if t.nmos_y1 > t.nw_y0 - tech.rule("NW_d") + 1e-9:
         raise ParamError(f"{src}: 'device_zones.nmos.y_top' {t.nmos_y1} closer than NW.d to the NWell at {t.nw_y0}")
-    if t.nmos_y0 < t.rail_w / 2:
-        raise ParamError(f"{src}: 'device_zones.nmos.y_bottom' under the VSS rail")
+    tie_reach = t.tap_activ_h / 2 + tech.rule("pSD_c1")    # p-tie pSD around a VSS rail (ours or a kit cell's)
+    if t.nmos_y0 < tie_reach + tech.rule("pSD_j") - 1e-9:
+        raise ParamError(f"{src}: 'device_zones.nmos.y_bottom' {t.nmos_y0} closer than pSD.j to the p-tie pSD "
+                         f"that reaches {tie_reach} from a VSS rail (a row flipped against this one has one)")
     if t.pmos_y0 < t.nw_y0 + tech.rule("NW_c") - 1e-9:
         raise ParamError(f"{src}: 'device_zones.pmos.y_bottom' closer than NW.c to the NWell edge")
     if not t.bias_y + t.bias_w / 2 < t.row_h - t.rail_w / 2:

@@ -23,13 +23,17 @@ T = load_template()
 @pytest.mark.parametrize("name", list(REG))
 def test_slice_verifies(name):
     """DRC clean, LVS match against the parameter-written schematic, extracted DC test at tt and ss."""
-    rep = build.check_cell(name, ("drc", "lvs", "pex", "sim"), paths.BUILD / "cells")
+    rep = build.check_cell(name, ("drc", "lvs", "qa", "pex", "sim"), paths.BUILD / "cells")
     assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["pex"]["devices"] > 0 and rep["pex"]["resistors"] > 0 and rep["pex"]["capacitors"] > 0
-    assert set(rep["dc_test"]) == {"tt", "ss"}
-    for corner, r in rep["dc_test"].items():
-        assert r["pass"], (corner, r)
+    assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
+    if REG[name].pairs and REG[name].pairs():
+        assert rep["qa_pair_symmetry"]["pass"], rep["qa_pair_symmetry"]["violations"]
+    if build.context_row(REG[name], REG)[1].dc_test is not None:
+        assert set(rep["dc_test"]) == {"tt", "ss"}
+        for corner, r in rep["dc_test"].items():
+            assert r["pass"], (corner, r)
     saved = json.loads((paths.BUILD / "cells" / name / "report.json").read_text())
     assert saved["pass"] is True
     for view in (f"{name}.gds", f"{name}.cdl", f"{name}.spice"):
@@ -106,7 +110,12 @@ def test_drc_catches_metal1_spacing_cut(tmp_path):
     ly.read(str(gds))
     m1 = ly.cell(top).shapes(_layer(ly, "Metal1"))
     # the lower row's gate line: move it down so it sits M1.b - 0.08 from the source straps
-    gate_y0 = T.nmos_y0 + 1.0 + tech.rule("Cnt_e")
+    from psg.cells import bias_mirror
+    from psg.draw import new_layout
+    p = bias_mirror.params()
+    scratch = new_layout()
+    probe = mos(scratch.create_cell("probe"), "nmos", 0, T.nmos_y0, p["wf"], p["l"], p["nf_ref"])
+    gate_y0 = probe.gate_bar_y[0]
     bars = [s for s in m1.each() if s.is_box() and abs(s.dbox.bottom - gate_y0) < 1e-6]
     assert bars
     for s in bars:
@@ -168,7 +177,7 @@ def test_lvs_catches_broken_device_less_slice(tmp_path, cell, layer):
 
 
 def test_dc_test_catches_missing_output_fingers(tmp_path):
-    """Remove two output fingers from the extracted netlist: the mirror check must fail."""
+    """Remove one output finger from the extracted netlist: the mirror check must fail."""
     from psg.cells import bias_mirror
     top, gds, _ = _context(tmp_path)
     res = pex.run(gds, top, tmp_path / "pex")
@@ -178,9 +187,10 @@ def test_dc_test_catches_missing_output_fingers(tmp_path):
     assert ok["pass"], ok
     text = Path(res["netlist"]).read_text()
     lines = text.splitlines()
-    out_fingers = [i for i, l in enumerate(lines) if l.startswith("X") and l.split()[1].startswith("IOUT")]
+    out_fingers = [i for i, l in enumerate(lines)
+                   if l.startswith("X") and any(n.startswith("IOUT") for n in l.split()[1:4:2])]
     assert len(out_fingers) >= 2
-    for i in out_fingers[:2]:
+    for i in out_fingers[:1]:
         lines[i] = "* removed: " + lines[i]
     bad = tmp_path / "damaged.spice"
     bad.write_text("\n".join(lines) + "\n")

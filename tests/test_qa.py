@@ -54,7 +54,8 @@ def _li(cell, name):
 def test_bias_track_clean_slices(name, tmp_path):
     r = _run("bias_track", REG[name], tmp_path)
     assert r["pass"] and r["exit"] == 0, r["violations"]
-    want = qa.bias_expectations(REG[name].circuit(), T.bias_nets)[0]["VBN"]
+    from psg.build import flat_circuit
+    want = qa.bias_expectations(flat_circuit(REG[name]), T.bias_nets)[0]["VBN"]
     assert any(f"{want} gate finger(s) on the net" in n for n in r["notes"]), r["notes"]
 
 
@@ -159,7 +160,7 @@ def _cut_out_gates(cell):
     (_move_track(-0.02), {"placement", "edges"}, "full-width Metal3 spans y=0.81..1.07, template says 0.83..1.09"),
     (_shorten_track, {"edges", "placement"}, "does not reach the cell edge x=0"),
     (_widen_track, {"placement"}, "full-width Metal3 spans y=0.83..1.14, template says 0.83..1.09"),
-    (_cut_out_gates, {"gates"}, "8 gate finger(s) reach the track"),
+    (_cut_out_gates, {"gates"}, f"{bias_mirror.params()['nf_ref']} gate finger(s) reach the track"),
 ], ids=["m2_via_stub_to_vss", "m1_short_to_vss_in_device_area", "track_up_0.48", "track_down_0.02",
         "track_short_of_left_edge",
         "track_wider", "out_gate_bar_cut"])

@@ -87,7 +87,10 @@ def spec_for(s, t: Template, pairs: list[dict] | None = None, margin: float = 0.
     pairs: per-cell pair description, e.g. [{"name": "in", "nets": ["D", "DB"], "by": "gate"},
     {"name": "load", "nets": ["Q", "QB"], "by": "drain"}]; checked against the schematic.
     margin: µm around the pair's Activ in which Activ/GatPoly/Cont/Metal1 must mirror."""
-    circ = circuit or s.circuit()
+    if circuit is None:                      # count devices inside subcircuits too
+        from ..build import flat_circuit
+        circuit = flat_circuit(s)
+    circ = circuit
     fingers, sd = bias_expectations(circ, t.bias_nets)
     return {
         "cell": s.name,

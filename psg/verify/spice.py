@@ -32,6 +32,7 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> d
     sp.write_text(deck)
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT))
+    env.setdefault("OMP_NUM_THREADS", "1")  # one thread per deck: parallel decks must not oversubscribe cores
     proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=workdir, env=env,
                           capture_output=True, text=True, timeout=timeout)
     text = log.read_text(errors="replace") if log.exists() else ""

@@ -1,0 +1,14 @@
+"""Tail-less full-speed CML divide-by-2: master (lower row) and slave (upper row)."""
+from __future__ import annotations
+
+from ..circuits import fs_div2, load_leaves
+from ..template import Template, load as load_template
+from .base import Slice
+from .leaf import leaf_slice
+
+
+def slices(t: Template | None = None) -> dict[str, Slice]:
+    t = t or load_template()
+    p = load_leaves()
+    s = leaf_slice(t, lambda: fs_div2.circuits(p), fs_div2.DIV2)
+    return {s.name: s}

@@ -1,0 +1,39 @@
+"""Biased CML divide-by-2: tail NMOS on VBN, CMOS-level clocks switch the tail between the
+track and hold pairs. The clock switches are fully on (gate at VDD) so they drop only tens of mV:
+effectively 2 saturated levels (pair + tail) under the load, which is what fits 1.08 V."""
+from __future__ import annotations
+
+from ..netlist import Circuit, Instance
+from .devices import cml_core, nmos
+
+
+def latch_name(drive: str) -> str:
+    return f"psg_b_latch_{drive}"
+
+
+def name(drive: str) -> str:
+    return f"psg_bdiv2_{drive}"
+
+
+def latch(p: dict, drive: str) -> Circuit:
+    q = p["biased"]["drives"][drive]
+    devs = cml_core("", q, "D", "DB", "Q", "QB", "nt", "nh")
+    devs += [nmos("CK", "nt", "CK", "ntail", q["clk"]), nmos("CKB", "nh", "CKB", "ntail", q["clk"]),
+             nmos("TAIL", "ntail", "VBN", "VSS", q["tail"])]
+    return Circuit(latch_name(drive), ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"], devs,
+                   comment=f"biased CML latch ({drive}): tail on VBN, CMOS clock switches")
+
+
+def circuit(p: dict, drive: str) -> Circuit:
+    ln = latch_name(drive)
+    return Circuit(name(drive), ["CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"], instances=[
+        Instance("MASTER", ln, ("QB", "Q", "CK", "CKB", "M", "MB", "VBN", "VDD", "VSS")),
+        Instance("SLAVE", ln, ("M", "MB", "CKB", "CK", "Q", "QB", "VBN", "VDD", "VSS")),
+    ], comment=f"biased CML divide-by-2 ({drive})")
+
+
+def circuits(p: dict) -> list[Circuit]:
+    out = []
+    for d in p["biased"]["drives"]:
+        out += [latch(p, d), circuit(p, d)]
+    return out

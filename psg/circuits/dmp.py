@@ -1,0 +1,58 @@
+"""Divide-by-8/9 prescaler at schematic level.
+
+CLK -> selective latch (L) -> full-speed ÷2 (X2) -> c2c -> biased ÷2 d2 (X3) -> c2c ->
+biased ÷2 d4 (F) -> c2c -> FOUT. Control gate CTL = X2c & X3c & Fc & MODE feeds the control
+window (clocked by CLK), whose ON/OFF select the selective latch's hold for one Clk period.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ..netlist import Circuit, Instance
+from ..params import ParamError, get, load_yaml
+from . import DMP_YAML, biased_div2, c2c, ctrl_gate, ctrl_window, fs_div2, sel_latch
+
+PORTS = ["CLK", "CLKB", "MODE", "FOUT", "FOUTB", "VBN", "VDD", "VSS"]
+
+
+def load_dmp(path: Path | str = DMP_YAML) -> dict:
+    d = load_yaml(Path(path))
+    c = get(d, "circuit", dict, src=path)
+    get(c, "name", str, src=f"{path}: circuit")
+    stages = get(c, "biased_stages", list, src=f"{path}: circuit")
+    if len(stages) != 2:
+        raise ParamError(f"{path}: 'circuit.biased_stages' must list 2 drives, got {stages!r}")
+    for k in ("settle_fout_periods", "count_fout_periods", "steps_per_clk"):
+        get(c, f"bench.{k}", int, src=f"{path}: circuit", positive=True)
+    get(c, "bench.load_ff", src=f"{path}: circuit", positive=True)
+    return c
+
+
+def circuit(p: dict, d: dict, swap_select: bool = False, name: str | None = None) -> Circuit:
+    """swap_select=True crosses ON/ONB (a deliberately broken control path for negative tests)."""
+    s2, s4 = d["biased_stages"]
+    for s in (s2, s4):
+        if s not in p["biased"]["drives"]:
+            raise ParamError(f"params/dmp8_9.yaml: biased stage '{s}' not in leaves.yaml biased.drives")
+    on, onb = ("ONB", "ON") if swap_select else ("ON", "ONB")
+    I = Instance
+    inst = [
+        I("SL", sel_latch.NAME, ("CLK", "CLKB", on, onb, "OFF", "OFFB", "L", "LB", "VDD", "VSS")),
+        I("FS", fs_div2.DIV2, ("L", "LB", "X2", "X2B", "X2M", "X2MB", "VDD", "VSS")),
+        I("C2", c2c.DIFF, ("X2", "X2B", "X2C", "X2CB", "VBN", "VDD", "VSS")),
+        I("B2", biased_div2.name(s2), ("X2C", "X2CB", "X3", "X3B", "VBN", "VDD", "VSS")),
+        I("C3", c2c.DIFF, ("X3", "X3B", "X3C", "X3CB", "VBN", "VDD", "VSS")),
+        I("B4", biased_div2.name(s4), ("X3C", "X3CB", "F", "FB", "VBN", "VDD", "VSS")),
+        I("CF", c2c.DIFF, ("F", "FB", "FOUT", "FOUTB", "VBN", "VDD", "VSS")),
+        I("CG", ctrl_gate.NAME, ("X2C", "X3C", "FOUT", "MODE", "CTL", "CTLB", "VDD", "VSS")),
+        I("CW", ctrl_window.NAME, ("CTL", "CTLB", "CLK", "CLKB", "ON", "ONB", "OFF", "OFFB", "VDD", "VSS")),
+    ]
+    return Circuit(name or d["name"], PORTS, instances=inst,
+                   comment="divide-by-8/9: MODE low -> 8, MODE high -> 9 Clk cycles per FOUT period")
+
+
+def circuits(p: dict, d: dict, swap_select: bool = False) -> list[Circuit]:
+    """All subcircuits the DMP needs, leaves first."""
+    out = fs_div2.circuits(p) + sel_latch.circuits(p) + biased_div2.circuits(p) + \
+        c2c.circuits(p) + ctrl_gate.circuits(p) + ctrl_window.circuits(p)
+    return out + [circuit(p, d, swap_select)]

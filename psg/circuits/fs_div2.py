@@ -1,0 +1,32 @@
+"""Full-speed tail-less CML latch and the divide-by-2 of two of them (input-rate stage).
+
+Clock switches have their sources on VSS (no tail): two levels only, so the stage keeps
+headroom at 1.08 V; the clock common mode (params clock_in / the driving stage) sets the current.
+"""
+from __future__ import annotations
+
+from ..netlist import Circuit, Instance
+from .devices import cml_core, nmos
+
+LATCH = "psg_fs_latch"
+DIV2 = "psg_fs_div2"
+
+
+def latch(p: dict, sizes: dict | None = None, name: str = LATCH) -> Circuit:
+    q = sizes or p["fs_latch"]
+    devs = cml_core("", q, "D", "DB", "Q", "QB", "nt", "nh")
+    devs += [nmos("CK", "nt", "CK", "VSS", q["clk"]), nmos("CKB", "nh", "CKB", "VSS", q["clk"])]
+    return Circuit(name, ["D", "DB", "CK", "CKB", "Q", "QB", "VDD", "VSS"], devs,
+                   comment="tail-less CML latch: transparent while CK high, holds while CKB high")
+
+
+def circuit(p: dict) -> Circuit:
+    """Master transparent on CK high, slave on CKB high; Q toggles on every CK fall."""
+    return Circuit(DIV2, ["CK", "CKB", "Q", "QB", "M", "MB", "VDD", "VSS"], instances=[
+        Instance("MASTER", LATCH, ("QB", "Q", "CK", "CKB", "M", "MB", "VDD", "VSS")),
+        Instance("SLAVE", LATCH, ("M", "MB", "CKB", "CK", "Q", "QB", "VDD", "VSS")),
+    ], comment="tail-less full-speed CML divide-by-2")
+
+
+def circuits(p: dict) -> list[Circuit]:
+    return [latch(p), circuit(p)]

@@ -1,0 +1,151 @@
+"""Bench runners for the CML leaves and the 8/9 prescaler (ngspice via psg.verify.spice)."""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import paths
+from ..netlist import Circuit, render
+from ..params import get, load_yaml
+from ..verify import spice
+from ..verify.benches import render_bench
+from . import dmp as dmp_mod
+
+CORNERS_YAML = paths.PARAMS / "corners.yaml"
+
+
+def corners() -> dict:
+    c = load_yaml(CORNERS_YAML)
+    for k in c:
+        for f in ("vdd", "temp"):
+            get(c, f"{k}.{f}", src=CORNERS_YAML)
+        get(c, f"{k}.mos", str, src=CORNERS_YAML)
+    return c
+
+
+def write_netlist(circuits: list[Circuit], folder: Path, stem: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{stem}.cdl").write_text(render(circuits, "cdl"))
+    path = folder / f"{stem}.spice"
+    path.write_text(render(circuits, "spice"))
+    return path
+
+
+def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times where v crosses level upwards (linear interpolation)."""
+    above = v > level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def windows(t: np.ndarray, on: np.ndarray) -> list[tuple[float, float]]:
+    """(start, end) of intervals where the boolean array is true (interpolated to samples)."""
+    out, start = [], None
+    for k in range(len(on)):
+        if on[k] and start is None:
+            start = t[k]
+        elif not on[k] and start is not None:
+            out.append((start, t[k]))
+            start = None
+    return out
+
+
+def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
+            swap_select: bool = False, mode_high: bool = True) -> dict:
+    """Simulate the DMP: MODE low for settle+count Fout periods of 8, then (if mode_high) high.
+
+    Returns counts of Clk cycles per Fout period in each mode, select-pulse widths, supply current.
+    """
+    c = corners()[corner]
+    b = d["bench"]
+    T = 1e-9 / f_ghz
+    per_mode = b["settle_fout_periods"] + b["count_fout_periods"]
+    t_mode = (per_mode + 2) * 8 * T      # 2 spare periods: start-up and the mode-change period
+    tstop = t_mode + (per_mode + 2) * 9 * T
+    stem = f"dmp_{corner}_{f_ghz:g}g" + ("_swapped" if swap_select else "") + ("" if mode_high else "_m0")
+    workdir.mkdir(parents=True, exist_ok=True)
+    net = write_netlist(dmp_mod.circuits(p, d, swap_select), workdir, f"{stem}_net")
+    deck = render_bench("dmp_count.sp.j2", title=stem, corner=c, netlist=net.name,
+                        vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz,
+                        t_mode=t_mode, mode_high=c["vdd"] if mode_high else 0.0,
+                        iref_ua=p["biased"]["iref_ua"], ref=p["biased"]["ref"], dut=d["name"],
+                        load_ff=b["load_ff"], tstep=T / b["steps_per_clk"], tstop=tstop,
+                        wave=f"{stem}.txt", options="")
+    t0 = time.time()
+    meas = spice.run(deck, workdir, stem, timeout=3600)
+    w = spice.read_wrdata(workdir / f"{stem}.txt")
+    t = w["time"]
+    clk_edges = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
+    fout_edges = rising_edges(t, w["v(fout)"], c["vdd"] / 2)
+    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in zip(fout_edges[:-1], fout_edges[1:])]
+    mid_periods = [(a, e) for a, e in zip(fout_edges[:-1], fout_edges[1:])]
+    low = [n for n, (a, e) in zip(counts, mid_periods) if e < t_mode][b["settle_fout_periods"]:]
+    high = [n for n, (a, e) in zip(counts, mid_periods) if a > t_mode][b["settle_fout_periods"]:]
+    on, off = w["v(xdut.on)"], w["v(xdut.off)"]
+    hold = (on > (on.max() + on.min()) / 2) & (off < (off.max() + off.min()) / 2)
+    widths = [e - a for a, e in windows(t, hold) if a > T * 2]
+    return {
+        "corner": corner, "f_ghz": f_ghz, "period_ps": T * 1e12,
+        "counts_mode_low": low, "counts_mode_high": high,
+        "select_widths_ps": [x * 1e12 for x in widths],
+        "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
+        "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
+        "sim_s": round(time.time() - t0, 1),
+    }
+
+
+LEAF_KINDS = ("fs_div2", "bdiv2_d2", "bdiv2_d4", "dfrbp_1")
+
+
+def leaf_run(p: dict, kind: str, corner: str, f_ghz: float, workdir: Path) -> dict:
+    """Toggle bench of one divide-by-2 into load_ff per output; returns swing, supply current,
+    clock-to-output delay and whether every output period spans exactly 2 clock periods."""
+    from . import biased_div2, fs_div2
+
+    c = corners()[corner]
+    b = p["bench"]
+    T = 1e-9 / f_ghz
+    stem = f"{kind}_{corner}_{f_ghz:g}g"
+    workdir.mkdir(parents=True, exist_ok=True)
+    if kind == "fs_div2":
+        net = write_netlist(fs_div2.circuits(p), workdir, f"{stem}_net")
+        clock, dut = "sine", "XDUT clk clkb q qb m mb vdd 0 psg_fs_div2"
+    elif kind.startswith("bdiv2_"):
+        drive = kind.split("_")[1]
+        net = write_netlist(biased_div2.circuits(p), workdir, f"{stem}_net")
+        clock, dut = "cmos", f"XDUT clk clkb q qb vbn vdd 0 {biased_div2.name(drive)}"
+    elif kind == "dfrbp_1":
+        net = paths.STDCELL_SPICE
+        clock, dut = "cmos", "XDUT q qb clk qb vdd vdd 0 sg13g2_dfrbp_1"
+    else:
+        raise ValueError(f"unknown leaf bench '{kind}'")
+    deck = render_bench("div2_toggle.sp.j2", title=stem, corner=c, netlist=str(Path(net).resolve()), clock=clock,
+                        vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz, period=T,
+                        iref_ua=p["biased"]["iref_ua"], ref=p["biased"]["ref"], dut=dut,
+                        load_ff=b["load_ff"], tstep=T / b["steps_per_period"], tstop=b["cycles"] * T,
+                        wave=f"{stem}.txt", t_meas=b["settle_cycles"] * T)
+    t0 = time.time()
+    meas = spice.run(deck, workdir, stem, timeout=3600)
+    w = spice.read_wrdata(workdir / f"{stem}.txt")
+    t = w["time"]
+    keep = t >= b["settle_cycles"] * T
+    ck = w["v(clk)"] - w["v(clkb)"] if clock == "sine" else w["v(clk)"] - c["vdd"] / 2
+    q, qb = w["v(q)"][keep], w["v(qb)"][keep]
+    vd = q - qb
+    ck_edges = rising_edges(t[keep], ck[keep], 0.0)
+    q_edges = rising_edges(t[keep], vd, 0.0)
+    per_q = [int(np.sum((ck_edges >= a) & (ck_edges < e))) for a, e in zip(q_edges[:-1], q_edges[1:])]
+    ok = len(per_q) >= (b["cycles"] - b["settle_cycles"]) // 2 - 2 and all(n == 2 for n in per_q)
+    # delay: each Q crossing (either direction) to the latest preceding clock crossing
+    ck_all = np.sort(np.concatenate([rising_edges(t[keep], ck[keep], 0.0), rising_edges(t[keep], -ck[keep], 0.0)]))
+    q_all = np.sort(np.concatenate([q_edges, rising_edges(t[keep], -vd, 0.0)]))
+    delays = [x - ck_all[ck_all < x].max() for x in q_all if np.any(ck_all < x)]
+    return {
+        "kind": kind, "corner": corner, "f_ghz": f_ghz, "divides": bool(ok), "out_periods": len(per_q),
+        "swing_diff_pp": float(vd.max() - vd.min()), "v_high": float(q.max()), "v_low": float(q.min()),
+        "i_supply_ua": -meas.get("ivdd_avg", float("nan")) * 1e6,
+        "delay_ps": float(np.median(delays) * 1e12) if delays else float("nan"),
+        "sim_s": round(time.time() - t0, 1),
+    }

@@ -1,0 +1,138 @@
+"""Schematic-level CML leaves and the divide-by-8/9 (issue 3).
+
+The DMP counting checks run ngspice for ~1–2 min each; the full frequency sweep is
+`python -m psg.characterize` (make characterize), not part of this suite.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from psg import paths
+from psg.circuits import dmp as dmp_mod
+from psg.circuits import load_leaves
+from psg.circuits.dmp import load_dmp
+from psg.characterize import dmp_ok
+from psg.netlist import render
+from psg.params import ParamError
+
+os.environ.setdefault("PDK", "ihp-sg13g2")
+needs_ngspice = pytest.mark.skipif(not paths.SPICEINIT.exists(), reason="kit .spiceinit missing")
+
+
+@pytest.fixture(scope="module")
+def p():
+    return load_leaves()
+
+
+@pytest.fixture(scope="module")
+def d():
+    return load_dmp()
+
+
+# ---------------------------------------------------------------- parameters and netlists
+
+def _broken(tmp_path: Path, edit) -> Path:
+    data = yaml.safe_load((paths.PARAMS / "leaves.yaml").read_text())
+    edit(data)
+    path = tmp_path / "leaves.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_missing_key_is_named(tmp_path):
+    path = _broken(tmp_path, lambda x: x["fs_latch"]["pair"].pop("w"))
+    with pytest.raises(ParamError, match=r"fs_latch\.pair\.w"):
+        load_leaves(path)
+
+
+def test_negative_width_is_named(tmp_path):
+    path = _broken(tmp_path, lambda x: x["biased"]["drives"]["d2"]["tail"].update(w=-1.0))
+    with pytest.raises(ParamError, match=r"biased\.drives\.d2\.tail\.w.*> 0"):
+        load_leaves(path)
+
+
+def test_broken_params_write_nothing(tmp_path):
+    path = _broken(tmp_path, lambda x: x["sel_latch"]["load"].update(w=-0.5))
+    build = tmp_path / "build"
+    env = dict(os.environ, PSG_BUILD=str(build), PYTHONPATH=str(paths.ROOT))
+    proc = subprocess.run([sys.executable, "-m", "psg.characterize", "--leaves", str(path), "--quick"],
+                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 2
+    assert "sel_latch.load.w" in proc.stderr
+    assert not build.exists()
+
+
+def test_good_params_load(p, d):
+    assert p["fs_latch"]["pair"]["w"] > 0 and d["name"].startswith("psg_")
+
+
+def test_netlists_render_with_psg_names(p, d):
+    cs = dmp_mod.circuits(p, d)
+    cdl, sp = render(cs, "cdl"), render(cs, "spice")
+    names = [c.name for c in cs]
+    assert all(n.startswith("psg_") for n in names), names
+    assert ".SUBCKT psg_sel_latch" in cdl and "\nMSTA " in cdl
+    assert ".subckt psg_dmp8_9" in sp and "\nXMSTA " in sp
+    # the swapped-select variant really differs (negative test below relies on it)
+    assert render(dmp_mod.circuits(p, d, swap_select=True), "spice") != sp
+
+
+# ---------------------------------------------------------------- leaf toggle benches
+
+@needs_ngspice
+@pytest.mark.parametrize("kind", ["fs_div2", "bdiv2_d2", "bdiv2_d4", "dfrbp_1"])
+def test_leaf_divides_at_2ghz_tt(p, tmp_path, kind):
+    from psg.circuits.sim import leaf_run
+    r = leaf_run(p, kind, "tt", 2.0, tmp_path)
+    assert r["divides"], r
+    assert r["i_supply_ua"] > 0
+
+
+@needs_ngspice
+def test_leaf_check_fails_beyond_max_toggle(p, tmp_path):
+    """Negative case: far above its max toggle rate the divide check must fail."""
+    from psg.circuits.sim import leaf_run
+    r = leaf_run(p, "bdiv2_d4", "ss", 20.0, tmp_path)
+    assert not r["divides"], r
+
+
+# ---------------------------------------------------------------- divide-by-8/9 counting
+
+COUNT_CASES = [("tt", f) for f in load_dmp()["bench"]["freqs_ghz_quick"]["tt"]] + \
+              [("ss", f) for f in load_dmp()["bench"]["freqs_ghz_quick"]["ss"]]
+
+
+@needs_ngspice
+@pytest.mark.parametrize("corner,f", COUNT_CASES)
+def test_dmp_counts_8_then_9(p, d, tmp_path, corner, f):
+    from psg.circuits.sim import dmp_run
+    r = dmp_run(p, d, corner, f, tmp_path)
+    print(r)
+    assert set(r["counts_mode_low"]) == {8} and len(r["counts_mode_low"]) >= d["bench"]["count_fout_periods"]
+    assert set(r["counts_mode_high"]) == {9} and len(r["counts_mode_high"]) >= d["bench"]["count_fout_periods"]
+    T = r["period_ps"]
+    assert r["select_widths_ps"] and all(T <= w < 1.5 * T for w in r["select_widths_ps"]), r["select_widths_ps"]
+    assert dmp_ok(r, d["bench"]["count_fout_periods"])
+
+
+@needs_ngspice
+def test_dmp_swapped_select_fails(p, d, tmp_path):
+    """Negative case: ON/ONB crossed at the selective latch must break the count."""
+    from psg.circuits.sim import dmp_run
+    r = dmp_run(p, d, "tt", 4.0, tmp_path, swap_select=True)
+    assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
+
+
+@needs_ngspice
+def test_dmp_mode_ignored_fails(p, d, tmp_path):
+    """Negative case: MODE never asserted -> no 9 periods, the 8/9 check must fail."""
+    from psg.circuits.sim import dmp_run
+    r = dmp_run(p, d, "tt", 4.0, tmp_path, mode_high=False)
+    assert set(r["counts_mode_low"]) == {8}
+    assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r

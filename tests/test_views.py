@@ -1,0 +1,172 @@
+"""Views: LEF from the GDS and its LEF-vs-GDS check; Verilog models and the 8/9 logic bench."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from psg import layout
+from psg.cells import registry
+from psg.template import load as load_template
+from psg.views import lef, lefcheck, verilog
+
+ROOT = lef.paths.ROOT
+CELLS = list(registry())
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Fresh GDS and LEF of every registered slice in a private folder."""
+    root = tmp_path_factory.mktemp("views")
+    t = load_template()
+    dirs = verilog.directions()
+    out = {}
+    for n, s in registry().items():
+        gds = layout.write_slice(s, t, root / n / f"{n}.gds")
+        out[n] = (lef.write(gds, root / n / f"{n}.lef", n, dirs.get(n, {})), gds)
+    return out
+
+
+# ---- LEF ----------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_matches_gds(built, cell):
+    f, gds = built[cell]
+    assert lefcheck.check(f, gds, cell) == []
+    m = lefcheck.parse(f.read_text())
+    t = load_template()
+    assert set(m["pins"]) >= {"VDD", "VSS", *t.bias_nets}
+    text = f.read_text()
+    assert re.search(r"PIN VBN\s+DIRECTION INOUT ;\s+USE ANALOG ;", text)
+    assert re.search(r"PIN VDD\s+DIRECTION INOUT ;\s+USE POWER ;\s+SHAPE ABUTMENT ;", text)
+    assert re.search(r"PIN VSS\s+DIRECTION INOUT ;\s+USE GROUND ;\s+SHAPE ABUTMENT ;", text)
+    assert f"SITE {lef.site()} ;" in text and "SYMMETRY X Y ;" in text
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_lef_is_current(built, cell):
+    f, _ = built[cell]
+    committed = ROOT / "lib" / "lef" / f"{cell}.lef"
+    assert committed.exists(), f"{committed} missing: run python -m psg.views.lef"
+    assert committed.read_text() == f.read_text(), f"{committed} stale: run python -m psg.views.lef"
+
+
+def _first_rect(text: str, pin: str) -> re.Match:
+    block = re.search(rf"PIN {pin}\b.*?END {pin}\b", text, re.S)
+    r = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", text[block.start():block.end()])
+    return block.start() + r.start(), block.start() + r.end(), [float(v) for v in r.groups()]
+
+
+@pytest.mark.parametrize("pin", ["VDD", "VBN"])
+def test_lefcheck_catches_moved_pin(built, tmp_path, pin):
+    """One pin rect moved 1 µm up, off its shape, must fail (every registered slice has VDD, VBN)."""
+    f, gds = built["psg_bias_mirror"]
+    text = f.read_text()
+    a, b, (x0, y0, x1, y1) = _first_rect(text, pin)
+    bad = text[:a] + f"RECT {x0:g} {y0 + 1:g} {x1:g} {y1 + 1:g} ;" + text[b:]
+    broken = tmp_path / "moved.lef"
+    broken.write_text(bad)
+    problems = lefcheck.check(broken, gds, "psg_bias_mirror")
+    assert any(f"pin {pin}:" in p for p in problems), problems
+
+
+def test_lefcheck_catches_pin_on_other_net(built, tmp_path):
+    """IOUT's port replaced by the VSS rail (real drawn Metal1, but of net VSS) must fail."""
+    f, gds = built["psg_bias_mirror"]
+    text = f.read_text()
+    _, _, vss = _first_rect(text, "VSS")
+    port = re.search(r"(PIN IOUT\b.*?PORT\n)(.*?)(    END\n)", text, re.S)
+    bad = text[:port.start(2)] + "      LAYER Metal1 ;\n        RECT " + \
+        " ".join(f"{v:g}" for v in vss) + " ;\n" + text[port.end(2):]
+    broken = tmp_path / "wrongnet.lef"
+    broken.write_text(bad)
+    problems = lefcheck.check(broken, gds, "psg_bias_mirror")
+    assert any("pin IOUT" in p and "not covered by drawn Metal1 of net IOUT" in p for p in problems), problems
+
+
+def test_lefcheck_catches_size_and_missing_pin(built, tmp_path):
+    f, gds = built["psg_bias_mirror"]
+    text = f.read_text()
+    wrong = tmp_path / "size.lef"
+    wrong.write_text(re.sub(r"SIZE (\S+) BY", lambda m: f"SIZE {float(m.group(1)) + 0.48:g} BY", text))
+    assert any(p.startswith("SIZE") for p in lefcheck.check(wrong, gds, "psg_bias_mirror"))
+    missing = tmp_path / "missing.lef"
+    missing.write_text(re.sub(r"\n  PIN IOUT\b.*?END IOUT", "", text, flags=re.S))
+    assert any("pin IOUT" in p and "missing" in p for p in lefcheck.check(missing, gds, "psg_bias_mirror"))
+
+
+# ---- Verilog ------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    return verilog.write_all(tmp_path_factory.mktemp("verilog"))
+
+
+def test_every_slice_has_a_model(models):
+    names = {f.stem for f in models}
+    assert set(CELLS) <= names
+    for f in models:
+        committed = ROOT / "lib" / "verilog" / f.name
+        assert committed.exists() and committed.read_text() == f.read_text(), \
+            f"{committed} stale or missing: run python -m psg.views.verilog"
+
+
+def test_models_compile_without_warnings(models):
+    r = verilog.compile_models(models)
+    assert r.returncode == 0 and r.stderr.strip() == "", r.stderr
+
+
+def test_compile_check_sees_a_warning(models, tmp_path):
+    """Negative case of the -Wall check: an undeclared (implicit) net in a structural model."""
+    src = next(f for f in models if f.stem == "psg_fs_div2").read_text()
+    bad = tmp_path / "bad.v"
+    bad.write_text(src.replace(".DB(Q)", ".DB(Q_typo)"))
+    leaf = next(f for f in models if f.stem == "psg_fs_latch")
+    r = verilog.compile_models([leaf, bad])
+    assert r.stderr.strip() != ""
+
+
+def test_leaf_without_model_is_refused():
+    from psg.netlist import Circuit, Mos
+    c = Circuit("psg_unknown", ["A", "VDD", "VSS"], [Mos("N", "nmos", "A", "A", "VSS", "VSS", 1, 0.13)])
+    with pytest.raises(KeyError, match="no behavioural model"):
+        verilog.directions({"psg_unknown": c})
+
+
+def test_dmp_structure_comes_from_the_schematic(tmp_path):
+    """The generated 8/9 netlist has one instance per schematic instance with the same nets."""
+    lib, top = verilog.dmp_library()
+    text = verilog.render(lib[top], lib, verilog.directions(lib))
+    lines = {m.group(2): (m.group(1), m.group(3)) for m in re.finditer(r"^  (\w+) (\w+) \((.*)\);$", text, re.M)}
+    assert set(lines) == {i.name for i in lib[top].instances}
+    for i in lib[top].instances:
+        sub, conn = lines[i.name]
+        assert sub == i.subckt
+        got = dict(re.findall(r"\.(\w+)\((\w+)\)", conn))
+        assert {p: got[p] for p in lib[i.subckt].ports} == dict(zip(lib[i.subckt].ports, i.nets))
+        extra = set(got) - set(lib[i.subckt].ports)      # feed-through bias ports only, on their own net
+        assert all(got[p] == p for p in extra) and extra <= set(load_template().bias_nets)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lef_and_verilog_have_the_same_pins(built, models, cell):
+    f, _ = built[cell]
+    lef_pins = set(lefcheck.parse(f.read_text())["pins"])
+    v = next(m for m in models if m.stem == cell).read_text()
+    ports = re.search(rf"module {cell} \((.*?)\);", v).group(1).split(", ")
+    assert lef_pins == set(ports)
+
+
+def test_dmp_counts_8_and_9(tmp_path):
+    res = verilog.run_dmp_bench(tmp_path)
+    for r in res:
+        assert r.counts == [r.expected] * r.want_periods and r.ok, (r.mode, r.counts, r.log[-400:])
+    assert [r.expected for r in res] == [8, 9]
+
+
+@pytest.mark.parametrize("damage,vbn", [("swap_select", "1"), ("mode_ignored", "1"), (None, "z")])
+def test_damaged_dmp_fails_the_count(tmp_path, damage, vbn):
+    """ON/ONB crossed, MODE ignored, or the bias left undriven: the count must fail."""
+    res = verilog.run_dmp_bench(tmp_path, damage, vbn)
+    assert not all(r.ok for r in res), [(r.mode, r.counts) for r in res]
+

@@ -1,0 +1,73 @@
+# Views: LEF and Verilog
+
+    .venv/bin/python -m psg.views.lef               # build/cells/<cell>/<cell>.lef -> lib/lef/, then LEF-vs-GDS check
+    .venv/bin/python -m psg.views.verilog --check   # build/verilog/*.v -> lib/verilog/, iverilog -Wall, 8/9 bench
+    .venv/bin/python -m psg.views.lefcheck <cell.lef> <cell.gds> [cell]
+
+Everything is generated over `psg.cells.registry()` (LEF) and the schematic library
+(registered slices + `psg/circuits/dmp.py`, Verilog); `lib/` holds committed copies, and
+`tests/test_views.py` fails when they are stale.
+
+## LEF (`psg/views/lef.py`, `templates/lef.j2`)
+
+Read from the **built GDS** with `klayout.db`, never from the generator:
+
+- `CLASS CORE`, `SITE` = `params/template.yaml` `site` (the kit's CoreSite; a slice is two sites
+  high), `ORIGIN 0 0`, `SIZE` = the `prBoundary.boundary` box (must start at the origin).
+- `SYMMETRY X Y`: slices are VSS | VDD | VSS with edge-to-edge bias tracks, so flipping about x
+  keeps every rail on its net and flipping about y keeps tracks aligned (the abutment DRC arrays
+  place mirrored copies).
+- Pins: a label on `<Metal>.text` whose point lies in a `<Metal>.pin` shape; the PORT holds the
+  pin shapes carrying that label (merged, written as RECTs). Labels that sit on drawn metal only
+  (internal nets kept for LVS) are not pins.
+  - VDD / VSS: `USE POWER` / `USE GROUND`, `SHAPE ABUTMENT`, `DIRECTION INOUT`.
+  - Template bias nets (VBN): `USE ANALOG`, `DIRECTION INOUT`.
+  - Others: `USE SIGNAL`, `DIRECTION` from the Verilog port directions (below), INOUT if unknown.
+- `OBS`: all drawn metal of the kit's routing layers (tech LEF order), merged, minus the pin
+  shapes, as RECTs (Manhattan decomposition; slivers of a few nm can appear).
+
+The LEF-vs-GDS check (`psg/views/lefcheck.py`) fails when: SIZE differs from the prBoundary; a
+GDS pin is missing from the LEF or a LEF pin has no labelled pin shape; a PIN RECT is not covered
+by the drawn metal that GDS connectivity (metals through the kit's cut layers, nets named by the
+labels) puts on that pin's net, or not covered by that layer's pin shapes; an OBS RECT is not on
+drawn metal. Tests move a pin rect off its shape, put a pin on another net's metal, change the
+SIZE and drop a pin: each must fail.
+
+## Verilog (`psg/views/verilog.py`, `templates/verilog/`)
+
+One module per schematic, ports in schematic order; VDD, VSS and the bias net VBN are `inout`.
+A slice whose schematic has no VBN still gets a VBN port (the bias track is a feed-through; the
+LEF has the pin), so LEF pins and Verilog ports agree (tested). Differential signals stay two
+ports (CK/CKB, Q/QB, ...).
+
+- Device-level leaves get a behavioural model picked by cell name in `behaviours()`; a
+  device-level cell without one is refused. Hierarchical schematics (÷2 stages, control window,
+  the 8/9 prescaler) become **structural** netlists generated from the same `Circuit` objects as
+  the CDL/SPICE, so the Verilog wiring is never hand-written. Port directions: from the model's
+  inputs/outputs for leaves; for hierarchical cells a port is an output when an instance output
+  drives it.
+- What they model (logic only, unit delay `TD` = 1 time unit per stage, not timing):
+  - latch (`psg_fs_latch`, `psg_win_off_latch`, `psg_b_latch_*`): transparent while CK=1/CKB=0,
+    holds while CKB high; x on an invalid clock pair when D differs from the state.
+  - ÷2 (`psg_fs_div2`, `psg_bdiv2_*`): master + slave latches as in the schematic, Q toggles on
+    each CK fall.
+  - selective latch: Q follows CLK unless ON & !OFF, then holds; with the control window (ON, and
+    OFF one Clk period later) it swallows one input pulse per control pulse.
+  - control gate: CTLB = NAND4(A, B, C, MODE), CTL its inverse.
+  - c2c: OUT = IN, OUTB = INB; c2c_diff: OUT = (IN, INB) decoded, OUTB = !OUT.
+  - bias mirror: IOUT = 1 while supplies and VBN are valid (it passes the bias), x otherwise.
+  - tap / fill: ports only.
+- Outputs are x unless VDD = 1 and VSS = 0, and for cells whose schematic uses VBN also VBN = 1.
+  Latches start in state 0 and move only after the supplies have been valid for one delay (the
+  power-up x must not be latched forever; a real latch settles to either state).
+
+### 8/9 logic bench
+`run_dmp_bench()` renders every module under `psg_dmp8_9` plus `templates/verilog/dmp_count_tb.v.j2`,
+compiles with `iverilog -Wall` (any message fails) and runs `vvp` per mode: a differential Clk of
+`bench.steps_per_clk` time units (`params/dmp8_9.yaml`), `settle_fout_periods` ignored, then
+`count_fout_periods` Fout periods must each hold 8 (MODE 0) / 9 (MODE 1) Clk rising edges, with no
+x on Fout. Damaged copies must fail: ON/ONB crossed (`dmp.circuit(swap_select=True)`), MODE tied
+to VDD at the control gate, VBN left undriven.
+Not a negative case: crossing CLK/CLKB at the control window alone still counts 8/9 in this
+unit-delay model (the swallow window moves by half a period but still covers one pulse); only the
+transistor-level bench can judge that path's timing.
