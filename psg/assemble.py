@@ -48,8 +48,8 @@ def slice_pins(ly: db.Layout, cell: db.Cell) -> dict[str, list[db.DBox]]:
     return out
 
 
-def _m4_obstacles(ly: db.Layout, cell: db.Cell, trans: db.DCplxTrans) -> list[db.DBox]:
-    li = ly.layer(*tech.layer("Metal4"))
+def _obstacles(ly: db.Layout, cell: db.Cell, trans: db.DCplxTrans, layer: str) -> list[db.DBox]:
+    li = ly.layer(*tech.layer(layer))
     return [trans * s.dbox for s in cell.shapes(li).each() if s.is_box()]
 
 
@@ -73,6 +73,7 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
     x = 0.0
     pins: dict[str, list[tuple[db.DBox, str]]] = {}
     obstacles: list[db.DBox] = []
+    m5_cells: list[db.DBox] = []
     for p in seq:
         c = slice_cell(ly, p.slice, t)
         tr = db.DCplxTrans(1, 0, False, x, 0)
@@ -80,7 +81,8 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
             tr = db.DCplxTrans(1, 0, False, x + p.slice.width, 0) * db.DCplxTrans(1, 180, True, 0, 0)
         top.insert(db.DCellInstArray(c.cell_index(), tr))
         p.x = x
-        obstacles += _m4_obstacles(ly, c, tr)
+        obstacles += _obstacles(ly, c, tr, "Metal4")
+        m5_cells += _obstacles(ly, c, tr, "Metal5")
         for port, boxes in slice_pins(ly, c).items():
             if port in bias_nets or port in RAILS:
                 continue
@@ -101,12 +103,14 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
     for n, v in routed.items():
         xs = [b.center().x for b, _ in v]
         spans[n] = (min(xs) - 0.6, max(xs) + 0.6)
-    free = {y: -1e9 for y in ys}
+    occ = {y: [(b.left, b.right) for b in m5_cells if abs(b.center().y - y) < 0.2 + R("Mn_b")] for y in ys}
     track = {}
     for n in sorted(routed, key=lambda n: spans[n][0]):
-        for y in ys:
-            if free[y] + R("Mn_b") <= spans[n][0]:
-                track[n], free[y] = y, spans[n][1]
+        mid = sum(b.center().y for b, _ in routed[n]) / len(routed[n])
+        for y in sorted(ys, key=lambda y: abs(y - mid)):      # near its pins: short stubs
+            if all(spans[n][1] + R("Mn_b") <= a or b + R("Mn_b") <= spans[n][0] for a, b in occ[y]):
+                track[n] = y
+                occ[y].append(spans[n])
                 break
         else:
             raise ParamError(f"{name}: out of Metal5 tracks for net {n}")
@@ -126,7 +130,7 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
             while xx <= b.right - 0.25 + 1e-9:
                 cands.append(snap(xx))
                 xx += 0.05
-            cands.sort(key=lambda c: abs(c - b.center().x))
+            cands.sort(key=lambda c: min(c - b.left, b.right - c))   # the piece's free ends first
             for cx in cands:
                 stub = db.DBox(cx - 0.1, y0, cx + 0.1, y1)
                 if all(not _too_close(stub, u) for u in used):

@@ -290,6 +290,8 @@ class Piece:
     extra: float = 0.0   # pin access
     y: float | None = None
     side: str = "A"      # 'L' / 'R' half of a mirrored pair, 'A' otherwise
+    grow_lo: float = 0.0  # free track a port's piece is run out along (block access)
+    grow_hi: float = 0.0
 
     def span(self) -> tuple[float, float]:
         x0 = max(self.lo, min(self.xs) - LANDING - self.extra)
@@ -302,7 +304,45 @@ class Piece:
                 x1 += short
             else:
                 x0 -= short
-        return (snap(x0), snap(x1))
+        return (snap(x0 - self.grow_lo), snap(x1 + self.grow_hi))
+
+
+def _grow_pins(pieces: dict, pins: list[str], bias_nets, mate: dict) -> None:
+    """Run each port's Metal3 piece outward along its free track toward the cell edge, so the block
+    router finds a Metal4 column clear of the slice's own; a pair's two pieces grow alike. Pieces
+    grow one after another, each against the others as grown so far."""
+    by_y: dict[float, list] = {}
+    for k, pc in pieces.items():
+        by_y.setdefault(pc.y, []).append(k)
+
+    def room(k):
+        pc = pieces[k]
+        x0, x1 = pc.span()
+        others = [pieces[o].span() for o in by_y[pc.y] if o != k]
+        left = max([b for a, b in others if b <= x0] + [pc.lo - R("Mn_b")]) + R("Mn_b")
+        right = min([a for a, b in others if a >= x1] + [pc.hi + R("Mn_b")]) - R("Mn_b")
+        return (max(0.0, x0 - left) if pc.side in ("L", "A") else 0.0,
+                max(0.0, right - x1) if pc.side in ("R", "A") else 0.0)
+
+    done = set()
+    for k in sorted(pieces):
+        net, row, side = k
+        if k in done or net not in pins or net in bias_nets:
+            continue
+        m = mate.get(net)
+        twin = (m, row, {"L": "R", "R": "L", "A": "A"}[side]) if m else None
+        group = [k] + ([twin] if twin in pieces and pieces[twin].y == pieces[k].y else [])
+        lo, hi = room(k)
+        if len(group) == 2:
+            tlo, thi = room(twin)
+            lo, hi = min(lo, thi), min(hi, tlo)
+        if side == "A" and m:
+            lo = hi = min(lo, hi)
+        lo, hi = snap(max(0.0, lo - 0.005)), snap(max(0.0, hi - 0.005))
+        pieces[k].grow_lo, pieces[k].grow_hi = lo, hi
+        if len(group) == 2:
+            pieces[twin].grow_lo, pieces[twin].grow_hi = hi, lo
+        done |= set(group)
 
 
 def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partners=None):
@@ -448,6 +488,7 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
                 break
         else:
             raise ParamError(f"{cell.name}: out of Metal3 tracks in row {row} for net {net}")
+    _grow_pins(pieces, pins, bias_nets, mate)
     # draw tracks and risers
     for key, pc in pieces.items():
         net, row, side = key
@@ -512,7 +553,7 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
             continue
         pc = pieces[key]
         x0, x1 = pc.span()
-        if net in pins and net not in RAILS:
+        if net in pins and net not in RAILS and net not in bias_nets:
             box(cell, "Metal3.pin", x0, pc.y - 0.1, x1, pc.y + 0.1)
         label(cell, "Metal3", net, (x0 + x1) / 2, pc.y)
         labelled.add(net)
