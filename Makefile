@@ -8,10 +8,13 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells arrays test tools clean help
+.PHONY: prescaler cells arrays views characterize test tools clean help
+PARAMS ?= params/dmp8_9.yaml
 help:
-	@echo "make prescaler  generate the default divide-by-8/9 prescaler (params/dmp8_9.yaml)"
+	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
 	@echo "make cells      build and verify every slice into build/cells/"
+	@echo "make views      regenerate the committed LEF/Verilog views in lib/"
+	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
 	@echo "make test       run the test suite"
 
 $(STAMP): requirements.txt
@@ -29,13 +32,20 @@ tools:
 	[ $$ok = 1 ]
 
 prescaler: $(STAMP) tools
-	$(PY) -m psg.build prescaler --jobs $(JOBS)
+	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
 
 cells: $(STAMP) tools
 	$(PY) -m psg.build cells --jobs $(JOBS)
 
 arrays: $(STAMP) tools
 	$(PY) -m psg.build arrays
+
+views: $(STAMP) tools
+	$(PY) -m psg.views.lef
+	$(PY) -m psg.views.verilog --check
+
+characterize: $(STAMP) tools
+	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)
 
 test: $(STAMP) tools
 	$(PY) -m pytest -n $(JOBS) -q tests

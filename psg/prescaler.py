@@ -26,6 +26,7 @@ SPLIT = {
     ],
 }
 LAYOUT_KEYS = {"row"}
+CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench"}
 
 
 def load(path: Path | None = None) -> tuple[dict, dict, dict]:
@@ -36,11 +37,22 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
         if k not in ("circuit", "layout"):
             raise ParamError(f"{path}: unknown key '{k}'")
     d = dmp.load_dmp(path)
+    for k in d:
+        if k not in CIRCUIT_KEYS:
+            raise ParamError(f"{path}: unknown key 'circuit.{k}'")
     lay = get(raw, "layout", dict, src=path)
     for k in lay:
         if k not in LAYOUT_KEYS:
             raise ParamError(f"{path}: unknown key 'layout.{k}'")
     row = get(lay, "row", list, src=path)
+    mod = get(d, "modulus", list, src=f"{path}: circuit")
+    p_div = 2 ** (1 + len(d["biased_stages"]))
+    if len(mod) != 2 or any(not isinstance(m, int) or isinstance(m, bool) for m in mod) or mod[1] != mod[0] + 1:
+        raise ParamError(f"{path}: 'circuit.modulus' must be two integers P, P+1, got {mod!r}")
+    if mod[0] != p_div:
+        raise ParamError(f"{path}: 'circuit.modulus' {mod[0]}/{mod[1]} cannot be made by this structure: the "
+                         f"full-speed ÷2 and {len(d['biased_stages'])} biased ÷2 stages give "
+                         f"{p_div}/{p_div + 1}")
     return load_leaves(), d, {"row": row, "src": str(path)}
 
 
@@ -101,3 +113,284 @@ def build_layout(t: Template, p: dict, d: dict, lay: dict):
     reg = registry()
     ly, cell, width = assemble.assemble(top.name, t, row, top.ports, reg["psg_tap"])
     return ly, cell, width, circs, row
+
+
+# ---- the build: views, checks, extracted count ------------------------------------------------
+
+def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f_ghz: float,
+              workdir: Path, mode_high: bool = True) -> dict:
+    """The 8/9 count on a block netlist (extracted or not): MODE low for settle+count Fout periods,
+    then high; counts of Clk cycles per Fout period, select pulse widths d, supply current."""
+    import time
+
+    import numpy as np
+
+    from .circuits.sim import corners, rising_edges, windows
+    from .verify import spice
+    from .verify.benches import render_bench
+    c = corners()[corner]
+    b = d["bench"]
+    T = 1e-9 / f_ghz
+    per_mode = b["settle_fout_periods"] + b["count_fout_periods"]
+    t_mode = (per_mode + 2) * 8 * T
+    tstop = t_mode + (per_mode + 2) * 9 * T
+    node = {"CLK": "clk", "CLKB": "clkb", "MODE": "mode", "FOUT": "fout", "FOUTB": "foutb", "VBN": "vbn",
+            "VDD": "vdd", "VSS": "0"}
+    ports = [node.get(pn, f"nc_{pn.lower()}") for pn in subckt[1:]]
+    missing = {"CLK", "CLKB", "MODE", "FOUT", "VBN", "VDD", "VSS"} - set(subckt[1:])
+    if missing:
+        raise ParamError(f"{netlist}: block subckt lacks ports {sorted(missing)}")
+    stem = f"count_{corner}_{f_ghz:g}g" + ("" if mode_high else "_m0")
+    deck = render_bench("dmp_block_count.sp.j2", title=stem, corner=c, netlist=str(Path(netlist).resolve()),
+                        vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz, t_mode=t_mode,
+                        mode_high=c["vdd"] if mode_high else 0.0, iref_ua=p["biased"]["iref_ua"],
+                        ports=ports, subckt=subckt[0], load_ff=b["load_ff"], tstep=T / b["steps_per_clk"],
+                        tstop=tstop, wave=f"{stem}.txt")
+    t0 = time.time()
+    meas = spice.run(deck, workdir, stem, timeout=3600)
+    w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
+    t = w["time"]
+    clk_edges = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
+    fout_edges = rising_edges(t, w["v(fout)"], c["vdd"] / 2)
+    periods = list(zip(fout_edges[:-1], fout_edges[1:]))
+    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in periods]
+    low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][b["settle_fout_periods"]:]
+    high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][b["settle_fout_periods"]:]
+    on, off = w["v(xdut.on)"], w["v(xdut.off)"]
+    hold = (on > (on.max() + on.min()) / 2) & (off < (off.max() + off.min()) / 2)
+    widths = [e - a for a, e in windows(t, hold) if a > T * 2]
+    need = b["count_fout_periods"]
+    r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
+         "counts_mode_low": low, "counts_mode_high": high,
+         "select_widths_ps": [round(x * 1e12, 1) for x in widths],
+         "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
+         "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
+         "sim_s": round(time.time() - t0, 1)}
+    r["d_ok"] = bool(widths) and all(T <= x < 1.5 * T for x in widths)
+    r["pass"] = len(low) >= need and len(high) >= need and set(low) == {8} and set(high) == {9} and r["d_ok"]
+    return r
+
+
+def build(params_path: Path | None = None, corners_freqs: dict | None = None, jobs: int = 2,
+          checks: tuple[str, ...] = ("drc", "lvs", "qa", "pex", "sim"), out_root: Path | None = None) -> dict:
+    """Generate and verify the block; everything lands in build/<name>/ only when generation worked
+    (a staging folder is moved into place), and report.json records each measured result."""
+    import json
+    import shutil
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+
+    import klayout.db as db
+
+    from . import netlist
+    from .build import flat_circuit
+    from .cells.base import Slice
+    from .template import load as load_template
+    from .verify import drc, lvs, pex, qa
+    t0 = time.time()
+    t = load_template()
+    p, d, lay = load(params_path)                 # every key checked before anything is written
+    ly, cell, width, circs, row = build_layout(t, p, d, lay)
+    name = cell.name
+    root = Path(out_root or paths.BUILD)
+    out = root / name
+    stage = root / f".{name}.staging"
+    if stage.exists():
+        shutil.rmtree(stage)
+    stage.mkdir(parents=True)
+    try:
+        ly.write(str(stage / f"{name}.gds"))
+        clips = _slice_clips(ly, cell, row, t, stage / "clips")
+        cell.flatten(-1, True)
+        _scope_labels(ly, cell, row)
+        ly.write(str(stage / f"{name}_flat.gds"))
+        (stage / f"{name}.cdl").write_text(netlist.render(circs, "cdl"))
+        (stage / f"{name}.spice").write_text(netlist.render(circs, "spice"))
+    except Exception:
+        shutil.rmtree(stage, ignore_errors=True)
+        raise
+    if out.exists():
+        shutil.rmtree(out)
+    stage.rename(out)
+    clips = {i: (out / "clips" / g.name, sl) for i, (g, sl) in clips.items()}
+    flat = out / f"{name}_flat.gds"
+    rep: dict = {"block": name, "params": lay["src"], "width_um": width, "height_um": t.height,
+                 "area_um2": round(width * t.height, 2), "row": [r.inst for r in row]}
+
+    def step(msg):
+        print(f"[{time.time() - t0:6.1f} s] {msg}", flush=True)
+    if "drc" in checks:
+        step("kit DRC")
+        rep["drc"] = drc.run(flat, name, out / "drc")
+        rep["drc"]["pass"] = rep["drc"]["errors"] == 0
+    if "lvs" in checks:
+        step("kit LVS")
+        rep["lvs"] = lvs.run(flat, out / f"{name}.cdl", name, out / "lvs")
+        rep["lvs"]["pass"] = bool(rep["lvs"]["match"])
+    if "qa" in checks:
+        step("QA: bias track over the block")
+        lib = {c.name: c for c in circs}
+        block = Slice(name, width, False, lambda c, t: None, lambda: lib[name], subcircuits=lambda: circs[:-1])
+        spec = qa.spec_for(block, t, circuit=flat_circuit(block))
+        rep["qa_bias_track"] = qa.run("bias_track", flat, name, spec, out / "qa_bias_track")
+    if "qa" in checks:
+        step(f"QA: pair symmetry of {len(clips)} slices as placed in the block")
+        rep["qa_pair_symmetry"] = {"pass": True, "slices": {}}
+        for inst, (gds, sl) in clips.items():
+            pairs = [{k: v for k, v in pr.items() if k in ("name", "nets", "by", "route", "why")}
+                     for pr in sl.pairs()]
+            uniq = list({(tuple(pr["nets"]), pr["by"]): pr for pr in pairs}.values())
+            spec = qa.spec_for(sl, t, pairs=uniq)
+            r = qa.run("pair_symmetry", gds, gds.stem, spec, out / "qa_pair_symmetry" / inst)
+            rep["qa_pair_symmetry"]["slices"][inst] = {"pass": r["pass"], "violations": r["violations"][:5]}
+            rep["qa_pair_symmetry"]["pass"] &= r["pass"]
+    if "pex" in checks:
+        step("Magic RC extraction")
+        rep["pex"] = pex.run(flat, name, out / "pex", mode="rc")
+        rep["pex"]["pass"] = rep["pex"]["devices"] > 0
+    if "sim" in checks and "pex" in checks:
+        freqs = corners_freqs or d["bench"]["freqs_ghz_quick"]
+        runs = [(c, f) for c, fs in freqs.items() for f in fs]
+        step(f"ngspice on the extracted netlist: {len(runs)} runs {runs}")
+
+        def one(cf):
+            c, f = cf
+            r = count_run(p, d, Path(rep["pex"]["netlist"]), rep["pex"]["subckt"], c, f, out / "sim" / f"{c}_{f:g}g")
+            step(f"  {c} {f:g} GHz: mode 0 {r['counts_mode_low']}, mode 1 {r['counts_mode_high']}, "
+                 f"d/T {[round(x / r['period_ps'], 2) for x in r['select_widths_ps']][:4]}, "
+                 f"{r['ivdd_ma_mode_high']} mA -> {'pass' if r['pass'] else 'FAIL'}")
+            return r
+        with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+            rep["count"] = list(ex.map(one, runs))
+    rep["signoff_pass"] = all(rep[k]["pass"] for k in ("drc", "lvs", "qa_bias_track", "qa_pair_symmetry", "pex")
+                              if k in rep)
+    rep["function_pass"] = all(r["pass"] for r in rep.get("count", [])) if rep.get("count") else None
+    rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
+    rep["seconds"] = round(time.time() - t0, 1)
+    (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
+    (out / "report.md").write_text(report_md(rep) + "\n")
+    return rep
+
+
+def _slice_clips(ly, cell, row, t, folder: Path) -> dict:
+    """Each differential slice as placed in the block (with the block's wiring over it), cut out
+    and moved to the origin, for the pair-symmetry deck."""
+    import klayout.db as db
+    folder.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for pl in row:
+        sl = pl.slice
+        if not sl.pairs or not sl.pairs() or pl.mirrored:
+            continue
+        box = db.DBox(pl.x, -0.5, pl.x + sl.width, t.height + 0.5).to_itype(ly.dbu)
+        clip_ly = db.Layout()
+        clip_ly.dbu = ly.dbu
+        for li in ly.layer_indexes():
+            clip_ly.layer(ly.get_info(li))
+        idx = ly.clip_into(cell.cell_index(), clip_ly, box)
+        clip = clip_ly.cell(idx)
+        clip.flatten(-1, True)
+        clip.name = f"{pl.inst}_clip"
+        clip.transform(db.DTrans(-pl.x, 0))
+        gds = folder / f"{clip.name}.gds"
+        clip_ly.write(str(gds), db.SaveLayoutOptions())
+        out[pl.inst] = (gds, sl)
+    return out
+
+
+def _scope_labels(ly, cell, row) -> None:
+    """In the flattened block only the block's own net names stay: a slice's internal labels (Q in
+    FS and Q in B2 are different nets) are dropped, so extraction can never merge two nets by name.
+    Supplies and the bias keep theirs; block nets carry their Metal5 labels."""
+    from . import tech
+    keep = {"VDD", "VSS", "VBN"}
+    for layer in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        li = ly.layer(*tech.layer(f"{layer}.text"))
+        shapes = cell.shapes(li)
+        for sh in list(shapes.each()):
+            if sh.is_text() and sh.text_string not in keep:
+                shapes.erase(sh)
+
+
+def report_md(rep: dict) -> str:
+    L = [f"# {rep['block']} (from {Path(rep['params']).name})", "",
+         f"Area {rep['width_um']} × {rep['height_um']} µm = {rep['area_um2']} µm²; slices: {' '.join(rep['row'])}", "",
+         "| check | result |", "|---|---|"]
+    if "drc" in rep:
+        L.append(f"| kit DRC (--no_density) | {rep['drc']['errors']} errors {rep['drc']['by_rule'] or ''} |")
+    if "lvs" in rep:
+        L.append(f"| kit LVS vs parameter schematic | {'match' if rep['lvs']['match'] else 'MISMATCH'} |")
+    if "qa_bias_track" in rep:
+        L.append(f"| QA bias track | {'clean' if rep['qa_bias_track']['pass'] else 'FAIL'} |")
+    if "qa_pair_symmetry" in rep:
+        bad = [i for i, r in rep["qa_pair_symmetry"]["slices"].items() if not r["pass"]]
+        L.append(f"| QA pair symmetry ({len(rep['qa_pair_symmetry']['slices'])} slices as placed) | "
+                 f"{'clean' if not bad else 'FAIL: ' + ', '.join(bad)} |")
+    if "pex" in rep:
+        L.append(f"| Magic RC extraction | {rep['pex']['devices']} devices, {rep['pex']['resistors']} R, "
+                 f"{rep['pex']['capacitors']} C |")
+    if rep.get("count"):
+        L += ["", "Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):", "",
+              "| corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | I(VDD) mA (mode 1) | verdict |",
+              "|---|---|---|---|---|---|---|"]
+        for r in rep["count"]:
+            dt = sorted({round(x / r["period_ps"], 2) for x in r["select_widths_ps"]})
+            L.append(f"| {r['corner']} | {r['f_ghz']:g} | {_runs(r['counts_mode_low'])} | {_runs(r['counts_mode_high'])} | "
+                     f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | {r['ivdd_ma_mode_high']} | "
+                     f"{'pass' if r['pass'] else 'FAIL'} |")
+    fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
+    L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
+              f"extracted 8/9 count: {fn} ({rep['seconds']} s)"]
+    return "\n".join(L)
+
+
+def _runs(xs: list[int]) -> str:
+    if not xs:
+        return "none"
+    return ", ".join(f"{v}×{n}" for v, n in _rle(xs))
+
+
+def _rle(xs):
+    out = []
+    for x in xs:
+        if out and out[-1][0] == x:
+            out[-1][1] += 1
+        else:
+            out.append([x, 1])
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    import os
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m psg.prescaler", description=__doc__)
+    ap.add_argument("--params", default=str(paths.PARAMS / "dmp8_9.yaml"), help="block parameter file")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--checks", default="drc,lvs,qa,pex,sim")
+    ap.add_argument("--freqs", default="", help="corner:GHz,... for the extracted count, e.g. tt:1,tt:2,ss:1 "
+                    "(default: circuit.bench.freqs_ghz_quick)")
+    a = ap.parse_args(argv)
+    problems = paths.check_environment()
+    if problems:
+        for pr in problems:
+            print(f"error: {pr}", file=sys.stderr)
+        return 2
+    freqs = None
+    if a.freqs:
+        freqs = {}
+        for item in a.freqs.split(","):
+            c, f = item.split(":")
+            freqs.setdefault(c, []).append(float(f))
+    try:
+        rep = build(Path(a.params), freqs, a.jobs, tuple(x for x in a.checks.split(",") if x))
+    except ParamError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(report_md(rep))
+    # exit status: generation and sign-off; the measured count is reported above and in report.json
+    return 0 if rep["signoff_pass"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
