@@ -1,42 +1,58 @@
 # PrescalerSliceGenerator
 
 A generator of current-mode-logic (CML) slices and dual-modulus prescalers for the IHP SG13G2 open
-process kit: parameters → schematic and layout → kit DRC, kit LVS, Magic extraction, ngspice →
-views. Architecture: the selective-latch pulse remover of the reference paper
+process kit: parameters → schematic and layout → kit DRC, kit LVS, project QA decks, Magic
+extraction, ngspice → views. Architecture: the selective-latch pulse remover of the reference paper
 (`../shared/seeds/INDEX.md`), re-sized for `sg13_lv_nmos`/`sg13_lv_pmos` at 1.2 V.
 
 ## Quick start (fresh machine)
 
-    make prescaler     # main job: generate the default divide-by-8/9 prescaler (params/dmp8_9.yaml)
+    make prescaler     # main job: generate and verify the divide-by-8/9 prescaler (params/dmp8_9.yaml)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
 Both create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use and stop with one line
 per missing tool (magic, ngspice, klayout, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
 for the kit's DRC/LVS scripts). `PDK=ihp-sg13g2` is exported by the Makefile.
+`make prescaler PARAMS=other.yaml` builds another parameter file; a broken file stops with one line
+naming the key and writes nothing.
 
-Status: the 8/9 assembly is not generated yet (issue 5). `make prescaler` builds and verifies the
-slices that exist (tap, fill, bias mirror) and their abutment arrays, and says so.
+`make prescaler` writes `build/psg_dmp8_9/`: the block GDS (hierarchical and flat), the schematic
+(CDL/SPICE, written from parameters), kit DRC and LVS runs, both QA decks, the Magic RC-extracted
+netlist, the ngspice 8/9 count on that netlist, and `report.md` / `report.json`, and prints the
+table. Its exit status follows generation and sign-off (DRC, LVS, QA, extraction); the measured
+count is reported in the table (see Status: it does not pass yet after extraction).
 
-Other targets: `make cells` (every slice into `build/cells/<cell>/`), `make arrays` (abutment DRC).
+Other targets: `make cells` (every slice into `build/cells/<cell>/`), `make arrays` (abutment DRC),
+`make views` (regenerate `lib/lef`, `lib/verilog`), `make characterize` (schematic-level sweep of
+the leaves and the 8/9 into `reports/circuits.md`).
 
-## Where things are
+## Status (measured; details in docs/ and reports/)
+
+| what | state |
+|---|---|
+| Slice template (`params/template.yaml`, `docs/template.md`) | fixed in numbers, checked against the kit's LEF and rule file |
+| 17 slices: tap, fill ×3, bias mirror, full-speed latch and ÷2, selective latch, biased latch and ÷2 in drives d2/d4, control gate, control-window flip-flops ×2, CML→CMOS ×2 | every one kit-DRC clean (tapless ones between taps), kit-LVS match against its parameter-written schematic, bias-track and pair-symmetry decks clean; abutment arrays (every ordered pair, each beside its mirror image, two rows flipped) DRC clean |
+| Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %) |
+| Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 at tt up to 4 GHz and at ss up to 3 GHz; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
+| 8/9 block layout (196.8 × 7.56 µm) | kit DRC 0, kit LVS match, both QA decks clean |
+| 8/9 block after Magic RC extraction | tt 1 GHz: mode low divides by 8 correctly; **mode high does not swallow** (no select pulse after extraction); 2 GHz and ss fail. Open |
+| Views | LEF per slice (checked against GDS), behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty and datasheets in progress |
+
+## Where things are (the data flow)
 
 | folder | what |
 |---|---|
-| `params/` | the numbers: `template.yaml` (slice template, see `docs/template.md`), `cells.yaml`, `corners.yaml` |
-| `psg/tech.py`, `psg/template.py` | kit layers (from `sg13g2.lyp`) and rule values (from `sg13g2_tech_default.json`), template loading and checks |
-| `psg/draw.py` | shared drawing primitives (rails, ties, multi-finger MOS, vias) |
-| `psg/cells/` | one module per slice: layout and schematic from parameters |
-| `psg/netlist.py`, `psg/views/templates/` | schematic → CDL (M cards, LVS) and SPICE (X cards, ngspice) |
-| `psg/verify/` | kit DRC, kit LVS (verdict from the lvsdb), Magic extraction (`magic/extract.tcl`), ngspice |
-| `bench/` | SPICE bench templates |
-| `psg/build.py` | the flow: `python -m psg.build cells|arrays|prescaler` |
+| `params/` | the numbers: `template.yaml`, `cells.yaml` (tap, fill, bias mirror), `leaves.yaml` (CML circuit sizes), `layout.yaml` (placement of each leaf), `dmp8_9.yaml` (block: circuit and slice order), `corners.yaml` |
+| `psg/tech.py`, `psg/template.py` | kit layers (from `sg13g2.lyp`) and rule values (from `sg13g2_tech_default.json`); template loading and checks |
+| `psg/circuits/` | schematics of the CML leaves and the 8/9 from parameters (the LVS reference) and their benches |
+| `psg/draw.py`, `psg/slicegen.py` | shared drawing primitives; placement and mirror-symmetric routing of a leaf on the template |
+| `psg/cells/` | one module per slice |
+| `psg/assemble.py`, `psg/prescaler.py` | a row of abutted slices with block routing over them; the prescaler build |
+| `psg/verify/`, `qa/`, `magic/`, `bench/` | kit DRC, kit LVS (verdict from the lvsdb), QA decks (KLayout Ruby), Magic extraction, ngspice benches |
+| `psg/views/`, `lib/` | LEF, Verilog (committed under `lib/`), layout pictures |
 | `tests/` | pytest; `tests/cases/` inputs written by the project |
-| `build/` | every output (git-ignored): `build/cells/<cell>/{<cell>.gds,.cdl,.spice,report.json,drc/,lvs/,pex/,sim/}` |
-
-Each cell's `report.json` holds its measured results (DRC errors by rule, LVS verdict, extraction
-counts, the extracted DC test at tt and ss); `build/cells/summary.md` is the table.
+| `build/` | every output (git-ignored) |
 
 ## Environment knobs
 `PSG_PARAMS` (another parameter folder), `PSG_BUILD` (another build folder), `PSG_KIT_PYTHON`
-(interpreter with klayout+pandas+docopt for the kit scripts), `JOBS` (make: parallel cells).
+(interpreter with klayout+pandas+docopt for the kit scripts), `JOBS` (make: parallel jobs).
