@@ -30,6 +30,7 @@ END_CHANNEL_PITCH = 0.48
 LANDING = 0.145      # half length of a Via2's Metal3 landing on a track: Vn.a/2 + Vn.c1
 MIN_TRACK = 0.725    # shortest Metal3 piece: Mn.d / Mn.a, on the grid
 BRIDGE_PITCH = 0.48  # Metal4 bridges: Mn.a + Mn.b, on the 0.48 grid
+PIN_GROW_MAX = 2.4   # a port's piece grows at most this far: enough for a block stub, little extra C
 PIN_ACCESS = 0.96    # a port's Metal3 track runs this much past its last via, for block routing
 EDGE_M3 = 0.6        # first end-channel column: landing + Mn.b/2 from the cell edge
 
@@ -338,7 +339,7 @@ def _grow_pins(pieces: dict, pins: list[str], bias_nets, mate: dict) -> None:
             lo, hi = min(lo, thi), min(hi, tlo)
         if side == "A" and m:
             lo = hi = min(lo, hi)
-        lo, hi = snap(max(0.0, lo - 0.005)), snap(max(0.0, hi - 0.005))
+        lo, hi = snap(min(PIN_GROW_MAX, max(0.0, lo - 0.005))), snap(min(PIN_GROW_MAX, max(0.0, hi - 0.005)))
         pieces[k].grow_lo, pieces[k].grow_hi = lo, hi
         if len(group) == 2:
             pieces[twin].grow_lo, pieces[twin].grow_hi = hi, lo

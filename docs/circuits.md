@@ -33,7 +33,8 @@ input-rate latches the paper does not have.
   ~0.15–0.25 V, so the next stage's switches turn fully off.
 * Biased ÷2 (`psg_bdiv2_d2`, `psg_bdiv2_d4`): tail NMOS on VBN, but the clock switches are driven by
   CMOS levels from a converter, so they sit in deep triode; the stack is load + pair + (switch) +
-  tail. Tail widths are scaled with input frequency: d2 (f/2) tail 6×… see YAML; d4 (f/4) half of it.
+  tail. Tail current is scaled with input frequency by tail width against the 1 µm/0.5 µm reference
+  diode: d2 (clocked at f/2) 4 µm → ~4× Iref, d4 (clocked at f/4) 2 µm → ~2× Iref.
 * VBN: in the benches an ideal `biased.iref_ua` (20 µA) into a diode NMOS `biased.ref` (stand-in for
   `psg_bias_mirror`'s MREF).
 
@@ -69,4 +70,68 @@ input-rate latches the paper does not have.
   output swing collapses (0.64–0.98 V at 10 GHz): a bigger selective latch fixed that but made the
   tail-less ÷2 self-oscillate at 1 GHz (both clock switches on during slow edges).
 * Supply current 1.15 mA at tt 4 GHz meets ≤2.5 mA.
-* Headroom (Vds − Vdsat of every stacked device at tt/ss) is NOT measured yet — no table.
+* 1 GHz: counts are right at tt/ss, but the ON node of the window glitches once per Clk cycle
+  (slow sine edges leave both clock switches of the tail-less window latch on); the hold-select
+  detector then sees ~33 ps blips (one 1/30-T sample), so the d check passed in the characterize
+  run and failed in a later rerun at tt 1 GHz; ff 1 GHz fails (one 8 in mode high). Not fixed.
+* d is measured with T/30 resolution (±3 %).
+* Headroom (Vds − Vdsat of every stacked device at tt/ss): measured below — the CML pairs, hold pairs and tails are NOT saturated (margins −0.18 to −0.46 V); the target "every stacked device saturated" is missed.
+
+## Headroom (measured)
+
+`python -m psg.circuits.headroom` (parameters `params/headroom.yaml`, bench `bench/op_headroom.sp.j2`)
+holds each leaf with stacked devices in each static state and records, for every conducting device
+(|Id| > 1 µA), Id, Vds, Vdsat (PSP `vdss`) and the margin Vds − Vdsat, at tt (1.2 V, 25 °C) and ss
+(1.08 V, 125 °C). States: tail-less clocks at `clock_in.vcm ± vamp` (0.95 / 0.15 V), biased-latch
+clocks at VDD / 0, selective-latch ON/OFF and c2c_diff inputs at the output levels of the driving
+stage measured in the same run. A latch's DC `.op` lands on its metastable point even with
+`.nodeset`, so each state is settled by a short transient with static inputs from a held `.ic`
+(drift over the last 20 % must be < 1 mV, and Q/QB must have the intended polarity). Pairs, hold
+pairs, tails (VBN tails and the clock switches of the tail-less latches, which are their tails),
+the c2c mirror diode and the bias diode must have margin ≥ 0.05 V; PMOS loads, the biased latch's
+CMOS clock switches, the selective latch's middle hold switch (SHA) and the c2c output side
+(PB, LM) are reported only. Full table, per state and device: `reports/headroom.md`.
+
+| leaf | tail current tt / ss (µA per latch) | output high / low tt; ss (V) | worst saturated-role margin tt / ss (V) |
+|---|---|---|---|
+| fs_div2 (2 × psg_fs_latch) | 103 / 59 | 1.200 / 0.164; 1.080 / 0.135 | pair −0.417 / −0.359 (Vds 45 mV) |
+| sel_latch | 102–104 / 58–59 | 1.200 / 0.181; 1.080 / 0.166 | clock/select switch to VSS −0.458 / −0.388 |
+| bdiv2_d2 (2 × psg_b_latch_d2) | 29.5 / 16.7 | 1.200 / 0.128; 1.080 / 0.103 | pair −0.433 / −0.374; tail −0.185 / −0.266 |
+| bdiv2_d4 (2 × psg_b_latch_d4) | 16.5 / 9.1 | 1.200 / 0.131; 1.080 / 0.100 | pair −0.433 / −0.376; tail −0.178 / −0.263 |
+| c2c_diff (IN high) | 74.9 / 66.0 | OUT rail to rail | pair PA −0.200 / −0.217; tail +0.120 / **−0.077** |
+| bias reference diode | 20 | — | +0.307 / +0.298 (ok) |
+
+What this shows (measured, static states):
+
+* **No pair, hold pair or tail of the CML latches is saturated in any static state, at tt or ss.**
+  The outputs swing from VDD to 0.10–0.18 V, so the conducting pair device has Vds 20–100 mV
+  against a Vdsat of 0.35–0.46 V (margins −0.27 to −0.46 V); its tail or clock switch below it
+  sits at 35–70 mV (margins −0.18 to −0.46 V). The latches work as current-steering switches in
+  triode, not as saturated CML; the "2 levels, no headroom to lose" statement above holds only
+  in the sense that they still switch.
+* The PMOS "triode" loads (gate at VSS) are the opposite: on the low output they have Vds ≈ VDD
+  − Vlow ≈ 0.9–1.1 V against Vdsat ≈ 0.54–0.65 V, i.e. saturated (+0.37 to +0.47 V). They are
+  what sets the static current.
+* Biased ÷2: with its tail in triode the tail does not set the current. Static tail current is
+  29.5 µA (d2) and 16.5 µA (d4) at tt, 16.7 / 9.1 µA at ss, not the ~4× / ~2× Iref (80 / 40 µA)
+  the tail widths were sized for: the 0.3 µm PMOS loads limit it.
+* c2c_diff: the tail is saturated at tt (+0.120 V) but not at ss (−0.077 V, Vds 0.224 V vs
+  Vdsat 0.301 V) with IN at the driver's high level (= VDD); PA (gate at VDD) is in triode
+  (−0.20 / −0.22 V). With IN low the output node sits at VSS and the stage carries no current.
+* Only the bias diode passes everywhere (+0.31 / +0.30 V).
+* 77 of the judged device-states fail the 0.05 V margin (tt + ss); all 36 states were reached.
+
+Runtime: 36 settled operating points, 87–110 s with 4 jobs (tt + ss). Test: `tests/test_headroom.py`
+(c2c_diff at tt: tail ok at 1.2 V; the same with VDD lowered to 0.8 V reports the tail as FAIL,
+−0.163 V in a check run; an intentionally wrong state is reported as not reached; bad
+parameters are rejected).
+
+## After layout and extraction (measured, see reports/leaves.md and build/psg_dmp8_9/report.md)
+
+* Every leaf still does its function on its Magic RC-extracted netlist at tt and ss, but only at
+  reduced speed: full-speed ÷2 2 GHz tt / 1 GHz ss, biased ÷2 0.25–0.5 GHz (schematic: 8 / 4 / 2 GHz).
+  Routing parasitics dominate (≈30 fF on a ÷2 output, 6.5 fF Q–QB coupling, against a 5 fF load).
+* The assembled 8/9 block after extraction divides by 8 at tt 1 GHz (11 periods of 8) but does not
+  swallow with MODE high: CTL rises to only ≈0.63 V in the ≈1 ns overlap of X2C·X3C·FOUT, so the
+  window never fires. Doubling the NAND4 pull-down (wn 2.4 µm) made it worse (erratic counts) and was
+  reverted. This is the open problem of issue 5.
