@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells arrays views characterize test tools clean help
+.PHONY: prescaler cells arrays views liberty characterize test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
@@ -43,6 +43,10 @@ arrays: $(STAMP) tools
 views: $(STAMP) tools
 	$(PY) -m psg.views.lef
 	$(PY) -m psg.views.verilog --check
+
+liberty: $(STAMP) tools
+	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)
+	$(PY) -m psg.views.libcheck --corners tt,ss --skip-regen
 
 characterize: $(STAMP) tools
 	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)

@@ -80,6 +80,13 @@ def write_context(s: Slice, reg: dict, t: Template, out: Path) -> tuple[str, Pat
     return name, gds, cdl
 
 
+def _function_cells() -> set[str]:
+    """Slices with a functional bench on their extracted netlist (psg/verify/function.py)."""
+    from .verify import function
+    return set(function.DIV2) | set(function.LATCHES) | set(function.C2C) | set(function.FFS) | \
+        {"psg_sel_latch", "psg_ctrl_gate"}
+
+
 def flat_circuit(s: Slice):
     """The slice's schematic with subcircuits expanded (what the QA decks count against)."""
     from .netlist import Circuit
@@ -149,8 +156,21 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
                     raise ParamError(f"{paths.PARAMS / 'corners.yaml'}: no corner '{c}' (asked by {ref.name})")
                 rep["dc_test"][c] = ref.dc_test(rep["pex"]["netlist"], rep["pex"]["subckt"], cs[c], c,
                                                 out / "sim")
+    if "sim" in checks and "pex" in checks and name in _function_cells():
+        from .verify import function
+        cs = corners()
+        rep["function"] = {}
+        for c in ("tt", "ss"):
+            if c not in cs:
+                raise ParamError(f"{paths.PARAMS / 'corners.yaml'}: no corner '{c}'")
+            rep["function"][c] = function.check(name, c, out / "function" / c, Path(rep["pex"]["netlist"]),
+                                                rep["pex"]["subckt"])
+        rep["function"]["pass"] = all(rep["function"][c]["pass"] for c in ("tt", "ss"))
+    if "png" in checks:
+        from .views.png import render
+        rep["png"] = str(render(out / f"{name}.gds", out / f"{name}.png", topcell=name))
     rep["pass"] = all(v.get("pass", True) for k, v in rep.items()
-                      if k in ("drc", "lvs", "pex", "qa_bias_track", "qa_pair_symmetry")) and \
+                      if k in ("drc", "lvs", "pex", "qa_bias_track", "qa_pair_symmetry", "function")) and \
         all(r["pass"] for r in rep.get("dc_test", {}).values())
     rep["seconds"] = round(time.time() - t0, 1)
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
@@ -220,14 +240,15 @@ def check_arrays(root: Path) -> dict:
 
 
 def table(reports: list[dict]) -> str:
-    lines = ["| cell | size (µm) | DRC errors | LVS | QA bias / pairs | extracted DC test (mirror) | pass |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| cell | size (µm) | DRC errors | LVS | QA bias / pairs | extracted function tt+ss | extracted DC test (mirror) | pass |",
+             "|---|---|---|---|---|---|---|---|"]
     for r in reports:
         dc = "; ".join(f"{c}: {v['iout_min_uA']}..{v['iout_max_uA']} µA (err {v['max_error']:.1%})"
                        for c, v in r.get("dc_test", {}).items()) or "-"
         lines.append(f"| {r['cell']} | {r['width_um']} × {r['height_um']} | {r.get('drc', {}).get('errors', '-')} | "
                      f"{'match' if r.get('lvs', {}).get('match') else 'MISMATCH'} | "
-                     f"{_ok(r, 'qa_bias_track')} / {_ok(r, 'qa_pair_symmetry')} | {dc} | "
+                     f"{_ok(r, 'qa_bias_track')} / {_ok(r, 'qa_pair_symmetry')} | "
+                     f"{'-' if 'function' not in r else ('pass' if r['function']['pass'] else 'FAIL')} | {dc} | "
                      f"{'yes' if r['pass'] else 'NO'} |")
     return "\n".join(lines)
 
@@ -240,7 +261,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.build", description=__doc__)
     ap.add_argument("what", choices=["cells", "arrays", "prescaler"], help="what to build")
     ap.add_argument("--cells", default="", help="comma-separated cell names (default: all)")
-    ap.add_argument("--checks", default="drc,lvs,qa,pex,sim")
+    ap.add_argument("--checks", default="drc,lvs,qa,pex,sim,png")
     ap.add_argument("--jobs", type=int, default=0, help="parallel cells (default: CPU count)")
     args = ap.parse_args(argv)
     problems = paths.check_environment()

@@ -22,7 +22,7 @@ netlist, the ngspice 8/9 count on that netlist, and `report.md` / `report.json`,
 table. Its exit status follows generation and sign-off (DRC, LVS, QA, extraction); the measured
 count is reported in the table (see Status: it does not pass yet after extraction).
 
-Other targets: `make cells` (every slice into `build/cells/<cell>/`), `make arrays` (abutment DRC),
+Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice into `build/cells/<cell>/`), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make characterize` (schematic-level sweep of
 the leaves and the 8/9 into `reports/circuits.md`).
 
@@ -36,7 +36,18 @@ the leaves and the 8/9 into `reports/circuits.md`).
 | Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 at tt up to 4 GHz and at ss up to 3 GHz; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
 | 8/9 block layout (196.8 × 7.56 µm) | kit DRC 0, kit LVS match, both QA decks clean |
 | 8/9 block after Magic RC extraction | tt 1 GHz: mode low divides by 8 correctly; **mode high does not swallow** (no select pulse after extraction); 2 GHz and ss fail. Open |
-| Views | LEF per slice (checked against GDS), behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty and datasheets in progress |
+| Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
+| Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
+| Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C` and `slow_1p08V_125C` characterized on the extracted netlists (NLDM 3×3); datasheets not yet |
+
+## What OpenSTA and OpenROAD do with our Liberty (measured, docs/liberty.md)
+Each pin states its levels with Liberty's own constructs: `output_voltage` groups with the measured
+CML swing, `input_voltage` groups for CML (0.15–0.95 V) and CMOS inputs, `complementary_pin` on
+differential inputs, and `pg_pin` VDD/VSS plus VBN (the bias, `pg_type internal_power`, with its
+measured voltage in `voltage_map`). OpenSTA and OpenROAD read both files with no warning and report
+paths through the cells, but they only list VDD/VSS/VBN as power/ground: `input_voltage`,
+`output_voltage` and `complementary_pin` are read and then ignored, so nothing in the flow checks
+that a CML output never drives a CMOS input directly. That is why the converters are explicit slices.
 
 ## Where things are (the data flow)
 
