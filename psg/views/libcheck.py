@@ -1,0 +1,268 @@
+"""Checks of the Liberty views (lib/liberty/psg_<corner>.lib).
+
+    python -m psg.views.libcheck [--corners tt,ss] [--lib FILE --corner tt] [--skip-regen]
+
+(a) sta:    OpenSTA reads the kit's stdcell Liberty of the same corner and ours with no Error or
+            Warning line, links tests/cases/liberty_top.v and reports a path through our cells.
+(b) regen:  one cell re-characterized (fresh ngspice runs) equals the committed cell group: the
+            text outside numbers is identical and every number agrees within params/liberty.yaml
+            regen_tolerance (relative, or absolute per kind: time, voltage, capacitance).
+(c) resim:  per characterized cell, its first timing arc re-simulated on the extracted netlist at
+            the check_point (slew, load) lands within check_tolerance of the table entries
+            (cell_rise, cell_fall, rise_transition, fall_transition).
+A copy with one delay halved fails (c): tests/test_liberty.py.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from .. import paths
+from . import liberty as L
+
+STA_TOP = paths.ROOT / "tests" / "cases" / "liberty_top.v"
+KIT_LIB = paths.KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
+
+
+# ---------------------------------------------------------------- a tiny Liberty reader
+
+class Group:
+    def __init__(self, kind: str, args: str):
+        self.kind, self.args = kind, args.strip().strip('"')
+        self.attrs: dict[str, str] = {}
+        self.groups: list[Group] = []
+        self.text = ""
+
+    def find(self, kind: str, args: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (args is None or g.args == args)]
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|(\\\n)|([A-Za-z_][\w]*)\s*\(([^()]*)\)\s*(\{|;)|([A-Za-z_][\w]*)\s*:\s*([^;]*);|(\}))', re.S)
+
+
+def parse(text: str) -> Group:
+    """Liberty text -> tree of groups (attributes as raw strings); complex attributes like
+    values (...) and voltage_map (...) land in attrs with their parenthesised argument."""
+    text = text.replace("\\\n", " ")
+    root = Group("root", "")
+    stack = [root]
+    starts = [0]
+    pos = 0
+    while True:
+        m = _TOK.match(text, pos)
+        if not m:
+            if text[pos:].strip():
+                raise ValueError(f"Liberty parse error near: {text[pos:pos + 80]!r}")
+            break
+        pos = m.end()
+        if m.group(1) or m.group(2):
+            continue
+        if m.group(3):
+            if m.group(5) == "{":
+                g = Group(m.group(3), m.group(4))
+                stack[-1].groups.append(g)
+                stack.append(g)
+                starts.append(m.start())
+            else:
+                stack[-1].attrs.setdefault(m.group(3), m.group(4))
+                stack[-1].attrs.setdefault(m.group(3) + "#all", "")
+                stack[-1].attrs[m.group(3) + "#all"] += m.group(4) + "|"
+        elif m.group(6):
+            stack[-1].attrs[m.group(6)] = m.group(7).strip().strip('"')
+        elif m.group(8):
+            g = stack.pop()
+            g.text = text[starts.pop():m.end()]
+    if len(stack) != 1:
+        raise ValueError("Liberty parse error: unbalanced braces")
+    return root
+
+
+def library(path: Path) -> Group:
+    root = parse(Path(path).read_text())
+    libs = root.find("library")
+    if len(libs) != 1:
+        raise ValueError(f"{path}: expected one library group")
+    return libs[0]
+
+
+def table(g: Group) -> list[list[float]]:
+    vals = g.attrs["values"]
+    return [[float(x) for x in row.split(",")] for row in re.findall(r'"([^"]*)"', vals)]
+
+
+def arcs(lib: Group, cell: str) -> list[dict]:
+    """[{pin, related, type, tables: {cell_rise: [[...]], ...}}] of CELL."""
+    out = []
+    for c in lib.find("cell", cell):
+        for p in c.find("pin"):
+            for t in p.find("timing"):
+                out.append({"pin": p.args, "related": t.attrs["related_pin"], "type": t.attrs.get("timing_type"),
+                            "tables": {tg.kind: table(tg) for tg in t.groups}})
+    return out
+
+
+# ---------------------------------------------------------------- (a) OpenSTA
+
+def kit_lib(corner: str) -> Path:
+    return KIT_LIB / f"sg13g2_stdcell_{L.config()['corners'][corner]}.lib"
+
+
+def sta_check(lib_file: Path, corner: str, workdir: Path | None = None) -> dict:
+    """Run OpenSTA on the kit lib + LIB_FILE and the small top; return {ok, problems, report}."""
+    paths.require_tool("sta")
+    wd = Path(workdir or L.WORK / "sta" / corner)
+    wd.mkdir(parents=True, exist_ok=True)
+    tcl = wd / "check.tcl"
+    tcl.write_text(f"""read_liberty {kit_lib(corner)}
+read_liberty {Path(lib_file).resolve()}
+read_verilog {STA_TOP}
+link_design liberty_top
+create_clock -name clk -period 4 [get_ports clk]
+set_input_transition 0.08 [get_ports {{clk clkb}}]
+set_input_delay 0 -clock clk [get_ports {{b c mode}}]
+set_output_delay 0 -clock clk [get_ports {{ctl ctlb}}]
+set_load 0.005 [get_ports {{ctl ctlb}}]
+report_checks -path_delay max -through [get_pins u_c2c/OUT] -fields {{slew cap input_pins}} -digits 4
+report_checks -path_delay min -through [get_pins u_div/Q] -fields {{slew cap input_pins}} -digits 4
+""")
+    proc = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], cwd=wd, capture_output=True, text=True,
+                          timeout=300)
+    text = proc.stdout + proc.stderr
+    (wd / "sta.log").write_text(text)
+    problems = [ln for ln in text.splitlines() if re.match(r"\s*(Warning|Error)\b", ln)]
+    if proc.returncode != 0:
+        problems.append(f"sta exit {proc.returncode}")
+    if "No paths found" in text or "Startpoint:" not in text:
+        problems.append("no path reported")
+    for inst in ("u_div/Q", "u_c2c/OUT", "u_gate/CTL"):
+        if inst not in text:
+            problems.append(f"reported path does not pass {inst}")
+    return {"ok": not problems, "problems": problems, "report": text}
+
+
+# ---------------------------------------------------------------- (b) regenerated == committed
+
+_NUM = re.compile(r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?|[-+]?\d+(?:[eE][-+]?\d+)?")
+
+
+def _kind_of(ctx: str) -> str:
+    if re.search(r"\b(capacitance)\s*:\s*$", ctx):
+        return "cap"
+    if re.search(r"\b(vol|voh|vomin|vomax|vil|vih|vimin|vimax)\s*:\s*$", ctx):
+        return "volt"
+    return "time"
+
+
+def compare_text(new: str, old: str, tol: dict) -> list[str]:
+    """Differences between two Liberty fragments: text outside numbers must match exactly,
+    numbers within tol (rel, or abs per kind: abs_ps time in ns, abs_mv, abs_ff)."""
+    na, oa = _NUM.split(new), _NUM.split(old)
+    nn, on = _NUM.findall(new), _NUM.findall(old)
+    if na != oa or len(nn) != len(on):
+        import difflib
+        diff = [d for d in difflib.unified_diff(old.splitlines(), new.splitlines(), lineterm="", n=0)][:20]
+        return ["text differs:", *diff]
+    absol = {"time": tol["abs_ps"] * 1e-3, "volt": tol["abs_mv"] * 1e-3, "cap": tol["abs_ff"] * 1e-3}
+    out = []
+    for k, (x, y) in enumerate(zip(nn, on)):
+        a, b = float(x), float(y)
+        kind = _kind_of(na[k])          # the text just before the number names its attribute
+        lim = max(tol["rel"] * abs(b), absol[kind])
+        ctx = na[k].strip()[-30:]
+        if abs(a - b) > lim + 1e-12:
+            out.append(f"number #{k} ({kind}, after ...{ctx!r}): regenerated {x} vs committed {y} (limit {lim:.3g})")
+    return out
+
+
+def cell_fragments(lib: Group, cell: str) -> str:
+    parts = [g.text for g in lib.find("cell", cell)]
+    parts += [g.text for g in lib.groups if g.kind == "output_voltage" and g.args.startswith(cell + "_")]
+    return "\n".join(parts)
+
+
+def regen_check(corner: str, cell: str, lib_file: Path | None = None, jobs: int = 2) -> dict:
+    cfg = L.config()
+    lib_file = Path(lib_file or L.lib_path(corner, cfg))
+    data = L.characterize(corner, [cell], jobs)
+    new = parse(L.render_lib(corner, data, cfg)).find("library")[0]
+    old = library(lib_file)
+    if not old.find("cell", cell):
+        return {"ok": False, "problems": [f"{cell} not in {lib_file}"]}
+    probs = compare_text(cell_fragments(new, cell), cell_fragments(old, cell), cfg["regen_tolerance"])
+    return {"ok": not probs, "problems": probs, "cell": cell}
+
+
+# ---------------------------------------------------------------- (c) re-simulation of one arc per cell
+
+def resim_check(corner: str, lib_file: Path | None = None, cells: list[str] | None = None,
+                jobs: int = 8) -> dict:
+    from concurrent.futures import ProcessPoolExecutor
+    cfg = L.config()
+    lib_file = Path(lib_file or L.lib_path(corner, cfg))
+    lib = library(lib_file)
+    si, li = cfg["check_point"]
+    tol = cfg["check_tolerance"]
+    cells = cells or [c for c in cfg["cells"] if lib.find("cell", c)]
+    picks, problems = {}, []
+    for cell in cells:
+        a = arcs(lib, cell)
+        if not a:
+            problems.append(f"{cell}: no timing arc in {lib_file.name}")
+            continue
+        picks[cell] = a[0]
+    rows = []
+    base = L.WORK / "resim" / corner
+    base.mkdir(parents=True, exist_ok=True)
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = {cell: ex.submit(L.simulate, cell, corner, arc["related"], si, li, None,
+                                tempfile.mkdtemp(prefix=f"{cell}_", dir=base)) for cell, arc in picks.items()}
+        for cell, f in futs.items():
+            arc = picks[cell]
+            sim = f.result()["arcs"][f"{arc['related']}->{arc['pin']}"]
+            for q, tab in arc["tables"].items():
+                libv = tab[si][li]
+                simv = sim[q] * 1e9
+                err = abs(simv - libv) / abs(libv) if libv else float("inf")
+                rows.append({"cell": cell, "arc": f"{arc['related']}->{arc['pin']}", "quantity": q,
+                             "lib_ns": libv, "sim_ns": round(simv, 5), "err": round(err, 4)})
+                if err > tol:
+                    problems.append(f"{cell} {arc['related']}->{arc['pin']} {q}: Liberty {libv} ns, "
+                                    f"re-simulated {simv:.5f} ns ({100 * err:.1f} % > {100 * tol:.0f} %)")
+    return {"ok": not problems, "problems": problems, "rows": rows}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corners", default=None)
+    ap.add_argument("--lib", default=None, help="check this file instead (needs one corner)")
+    ap.add_argument("--regen-cell", default="psg_c2c_diff")
+    ap.add_argument("--skip-regen", action="store_true")
+    ap.add_argument("--jobs", type=int, default=8)
+    a = ap.parse_args(argv)
+    cfg = L.config()
+    cs = a.corners.split(",") if a.corners else list(cfg["default_corners"])
+    bad = 0
+    for corner in cs:
+        f = Path(a.lib) if a.lib else L.lib_path(corner, cfg)
+        r = sta_check(f, corner)
+        print(f"[{corner}] sta: {'ok' if r['ok'] else 'FAIL'} {r['problems']}")
+        bad += not r["ok"]
+        r = resim_check(corner, f, jobs=a.jobs)
+        for row in r["rows"]:
+            print(f"[{corner}] resim {row['cell']:16s} {row['arc']:10s} {row['quantity']:16s} lib {row['lib_ns']:.4f} "
+                  f"sim {row['sim_ns']:.4f} err {100 * row['err']:.2f} %")
+        print(f"[{corner}] resim: {'ok' if r['ok'] else 'FAIL'} {r['problems']}")
+        bad += not r["ok"]
+        if not a.skip_regen:
+            r = regen_check(corner, a.regen_cell, f, a.jobs)
+            print(f"[{corner}] regen {a.regen_cell}: {'ok' if r['ok'] else 'FAIL'} {r['problems'][:10]}")
+            bad += not r["ok"]
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+"""Liberty views (lib/liberty/): OpenSTA reads them cleanly and reports a path through our cells;
+one arc per cell re-simulated on the extracted netlist matches its table; a copy with a delay
+halved is caught; one cell regenerated equals the committed one (docs/liberty.md)."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+
+import pytest
+
+from psg import paths
+from psg.views import libcheck as C
+from psg.views import liberty as L
+
+CORNER = "tt"
+JOBS = int(os.environ.get("PSG_TEST_JOBS", "2"))
+
+needs_tools = pytest.mark.skipif(shutil.which("sta") is None or shutil.which("ngspice") is None
+                                 or shutil.which("magic") is None, reason="sta/ngspice/magic not on PATH")
+
+
+def committed(corner: str = CORNER):
+    f = L.lib_path(corner)
+    assert f.exists(), f"{f} missing: run python -m psg.views.liberty"
+    return f
+
+
+def test_every_slice_in_every_corner_file():
+    from psg.cells import registry
+    cfg = L.config()
+    for corner in cfg["default_corners"]:
+        lib = C.library(committed(corner))
+        names = {g.args for g in lib.find("cell")}
+        assert set(registry()) <= names, f"{corner}: missing {set(registry()) - names}"
+        for cell in cfg["cells"]:
+            assert C.arcs(lib, cell), f"{corner}: {cell} has no timing arc"
+            c = lib.find("cell", cell)[0]
+            assert {g.args for g in c.find("pg_pin")} == {"VDD", "VSS", "VBN"}
+
+
+def test_levels_are_measured_not_rail_to_rail():
+    lib = C.library(committed())
+    og = {g.args: g.attrs for g in lib.groups if g.kind == "output_voltage"}
+    # the full-speed divider is CML: its low level sits well above VSS
+    assert float(og["psg_fs_div2_Q"]["vol"]) > 0.05
+    # each output pin names its group, each differential input its complementary pin
+    c = lib.find("cell", "psg_fs_div2")[0]
+    assert c.find("pin", "Q")[0].attrs["output_voltage"] == "psg_fs_div2_Q"
+    assert c.find("pin", "CK")[0].attrs["complementary_pin"] == "CKB"
+
+
+@needs_tools
+def test_sta_reads_without_warnings_and_reports_path(tmp_path):
+    cfg = L.config()
+    for corner in cfg["default_corners"]:
+        r = C.sta_check(committed(corner), corner, tmp_path / corner)
+        assert r["ok"], r["problems"]
+
+
+@needs_tools
+def test_sta_check_catches_a_broken_library(tmp_path):
+    bad = tmp_path / "bad.lib"
+    text = committed().read_text()
+    # a timing arc related to a pin that does not exist: OpenSTA warns
+    bad.write_text(text.replace('related_pin : "IN";', 'related_pin : "INX";', 1))
+    r = C.sta_check(bad, CORNER, tmp_path / "sta")
+    assert not r["ok"] and any("Warning" in p or "Error" in p for p in r["problems"])
+
+
+@needs_tools
+def test_resimulated_arcs_match_tables():
+    r = C.resim_check(CORNER, committed(), jobs=JOBS)
+    assert r["rows"], "no arcs re-simulated"
+    assert r["ok"], r["problems"]
+
+
+def _halve_first_arc(text: str, cell: str, si: int, li: int) -> tuple[str, float]:
+    """Halve cell_rise[si][li] of CELL's first timing arc; return (text, old value)."""
+    start = text.index(f"cell ({cell}) {{")
+    k = text.index("cell_rise (", start)
+    vals_start = text.index("values (", k)
+    vals_end = text.index(");", vals_start)
+    block = text[vals_start:vals_end]
+    rows = re.findall(r'"([^"]*)"', block)
+    nums = [r.split(", ") for r in rows]
+    old = float(nums[si][li])
+    nums[si][li] = f"{old / 2:.5f}"
+    new_block = block
+    for r, n in zip(rows, nums):
+        new_block = new_block.replace(f'"{r}"', f'"{", ".join(n)}"', 1)
+    return text[:vals_start] + new_block + text[vals_end:], old
+
+
+@needs_tools
+def test_halved_delay_is_caught(tmp_path):
+    cfg = L.config()
+    si, li = cfg["check_point"]
+    cell = "psg_c2c_diff"
+    text, old = _halve_first_arc(committed().read_text(), cell, si, li)
+    bad = tmp_path / "halved.lib"
+    bad.write_text(text)
+    assert C.arcs(C.library(bad), cell)[0]["tables"]["cell_rise"][si][li] == pytest.approx(old / 2, abs=1e-5)
+    r = C.resim_check(CORNER, bad, cells=[cell], jobs=JOBS)
+    assert not r["ok"]
+    assert any("cell_rise" in p for p in r["problems"])
+
+
+def test_regen_comparison_catches_a_changed_number():
+    lib = C.library(committed())
+    frag = C.cell_fragments(lib, "psg_c2c_diff")
+    tol = L.config()["regen_tolerance"]
+    assert C.compare_text(frag, frag, tol) == []
+    m = re.search(r"capacitance : ([0-9.]+);", frag)
+    changed = frag.replace(m.group(0), f"capacitance : {float(m.group(1)) * 1.2:.6f};", 1)
+    assert C.compare_text(changed, frag, tol)
+    assert C.compare_text(frag.replace("positive_unate", "negative_unate", 1), frag, tol)
+
+
+@needs_tools
+def test_regenerated_cell_equals_committed():
+    r = C.regen_check(CORNER, "psg_c2c_diff", committed(), jobs=JOBS)
+    assert r["ok"], r["problems"]

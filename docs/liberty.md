@@ -1,0 +1,152 @@
+# Liberty views (issue 6)
+
+    .venv/bin/python -m psg.views.liberty [--corners tt,ss] [--jobs 8] [--check]   # characterize -> lib/liberty/
+    .venv/bin/python -m psg.views.libcheck [--corners tt,ss] [--skip-regen]        # the three checks below
+    .venv/bin/python -m pytest tests/test_liberty.py                               # the same, as tests
+
+One library per corner, named like the kit's stdcell corners (`params/liberty.yaml` `corners`):
+
+| corner key (`params/corners.yaml`) | file | models, supply, temperature |
+|---|---|---|
+| tt | `lib/liberty/psg_typ_1p20V_25C.lib` | mos_tt, 1.20 V, 25 °C |
+| ss | `lib/liberty/psg_slow_1p08V_125C.lib` | mos_ss, 1.08 V, 125 °C |
+
+(ff has no library yet: add `ff: fast_1p32V_m40C` to `corners` in `params/liberty.yaml`.)
+
+Every registered slice is in every file. Units as the kit's (ns, pF, V, µA); `area` = slice width ×
+template height.
+
+## How the numbers are made
+
+`psg/views/liberty.py` extracts each cell with Magic (RC, the cell between two tap slices, the
+same call as `psg.build.check_cell(cell, ('pex',), ...)`, into `build/liberty/cells/<cell>/pex/` —
+not into `build/cells/`, because `check_cell` rewrites the whole cell folder and would delete the
+DRC/LVS results other runs keep there) and runs one ngspice transient per (arc input, input slew,
+output load) with `bench/lib_arc.sp.j2`. The DUT is instantiated **by port name** from the
+extracted `.subckt` line. VBN comes from an ideal `biased.iref_ua` (20 µA) into the diode
+`biased.ref` (`params/leaves.yaml`), as in the circuit benches. Grid, bench and arcs per cell:
+`params/liberty.yaml`.
+
+* Input drive: linear ramps (0–100 % in slew/0.6) between the levels of the input's kind —
+  `cml`: `leaves.yaml clock_in` (vcm ± vamp = 0.15 … 0.95 V, the VCO buffer's levels);
+  `cmos`: 0 … VDD. A differential pair (CK/CKB, D/DB, IN/INB, CLK/CLKB) is driven by complementary
+  ramps. Static inputs sit at their `static` level (e.g. the selective latch is characterized in
+  track mode, ON = OFF = low).
+* Delay: from the input reference (the P = N crossing of a differential pair, the middle of a
+  single-ended swing — both the middle of the ramp) to the output crossing the **middle of its own
+  measured swing** (not VDD/2). Transition: 20–80 % of the pin's own swing. The median over the
+  measured periods (after `bench.settle` periods) is written.
+* Sequential cells: ÷2 cells toggle on the clock (Q/QB on the CK fall — master transparent on CK
+  high — the master outputs M/MB of `psg_fs_div2` on the CK rise); latches and `psg_win_ff*` get a
+  data input that toggles once per period at `d_phase`, so every clock edge moves the output. The
+  arcs are `falling_edge` / `rising_edge` from CK; the state is an `ff` (÷2: `next_state: IQN`,
+  `clocked_on: "!CK"`; win_ff: `clocked_on: CK`, `next_state: D`) or a `latch` (`enable: CK`).
+  No setup/hold/recovery constraints are characterized (missing, see below).
+* Combinational arcs (`psg_ctrl_gate` A/B/C/MODE → CTL/CTLB, `psg_c2c*` IN → OUT, `psg_sel_latch`
+  CLK → Q/QB in track mode): `timing_type: combinational` with the unateness from the yaml.
+* Input `capacitance`: the charge the source delivers during its ramps divided by the swing, at
+  the check point (middle slew and load): an effective switching capacitance including Miller
+  charge, not a small-signal gate capacitance. Static inputs (ON/OFF of the selective latch) are
+  not measured and carry no capacitance (library default 0).
+* Output levels: min/max of each output pin in the check-point run: the `output_voltage` group
+  `<cell>_<pin>`.
+* Clock period per run: `bench.period_ps` (2 ns) or the cell's own `period_ps` (biased ÷2 d2: 4 ns,
+  d4: 8 ns; ctrl_gate 8 ns): the biased d4 stage at ss needs ~1–3 ns per edge.
+
+## Pin levels: what is declared
+
+* `voltage_map (VDD, <vdd>)`, `voltage_map (VSS, 0)`, `voltage_map (VBN, <measured VBN>)`; every cell
+  has `pg_pin (VDD) {pg_type: primary_power}`, `pg_pin (VSS) {pg_type: primary_ground}` and
+  `pg_pin (VBN) {pg_type: internal_power}`. VBN is a **bias reference** (gate voltage of the tail
+  current sources, made by `psg_bias_mirror`'s diode), not a supply: Liberty has no pg_type for a
+  bias; OpenSTA refuses unknown pg_types (`Error 1291 ... unknown pg_type`, tried), and accepts the
+  standard ones silently; `internal_power` was chosen as the least wrong (`pwell`/`nwell` would
+  claim a well). Its voltage_map value is the VBN measured in the runs (median over the cells).
+  Cells whose schematic has no VBN (tail-less latches) still have the pg_pin: the bias track
+  passes through every slice, and the LEF/Verilog views have the pin.
+* `input_voltage (cml_in)` (vil/vih = clock_in levels) and `input_voltage (cmos_in)` (0/VDD): each
+  input names the group of the levels it was characterized with.
+* `output_voltage (<cell>_<pin>)`: vol/voh = the measured swing (vomin/vomax the same).
+* `complementary_pin` on the non-inverting input of each differential pair names the inverting one
+  (CK → CKB, D → DB, IN → INB, CLK → CLKB). Only the non-inverting pin has timing arcs.
+* Thresholds (`slew_*_threshold_pct`, `input/output_threshold_pct`) are the usual 20/80 and 50 %,
+  but (comment at the top of each file) they are percentages of the pin's own swing, not of VDD.
+
+## What OpenSTA and OpenROAD do with them (measured with `sta` 3.1.0 on PATH)
+
+Run with both libraries (`sta -no_splash`, `report_lib_cell`, `get_property`, `report_checks`):
+
+* Both files read with **no** Error/Warning line (check (a)); OpenSTA validates `pg_type` values
+  (an unknown one is `Error 1291`), and a `related_pin` naming a missing pin is `Warning 1294`.
+* `pg_pin`: kept; `report_lib_cell psg_typ_1p20V_25C/psg_fs_div2` lists `VDD power`, `VSS ground`,
+  `VBN power` and no timing for them. pg pins are not Verilog-connected in the test netlist and
+  OpenSTA asks for no connection. `voltage_map` values are not used for delay (NLDM tables only).
+* `input_voltage` / `output_voltage` groups and the pins' references to them: parsed without a
+  message and **ignored** — they appear in no report and no property; OpenSTA does no level
+  compatibility check. Driving a CMOS kit cell from a CML output is not flagged: the designer must
+  keep a `psg_c2c*` converter in between (the views say so, the tool does not).
+* `complementary_pin`: ignored likewise. CKB/INB/DB are plain inputs with a capacitance and no
+  arcs, so a path can start only from the non-inverting pin; a clock must be defined on CK (or
+  the net driving it).
+* Thresholds: OpenSTA takes slews and delays straight from the tables. Slews on CML nets are in
+  our own-swing 20–80 % convention, so a slew handed from our CML output to a kit cell would be in
+  the wrong convention; in the chain only CMOS-level pins (`psg_c2c*` outputs, `psg_ctrl_gate`)
+  drive kit cells, where the two conventions coincide (swing ≈ 0..VDD).
+* `ff` / `latch` groups: `psg_fs_div2` is a "falling edge-triggered flip-flop" start point
+  (`report_checks`), clock→Q arcs are `Reg Clk to Q`.
+* OpenROAD (same OpenSTA inside, `openroad -exit`, kit tech+stdcell LEF and `lib/lef/*.lef`,
+  both Liberty files): reads with no message beyond the LEF INFO lines, links `liberty_top`,
+  and reports the same path (u_div/Q → u_c2c/OUT → u_buf → u_gate/CTL, 3.55 ns arrival with a 4 ns
+  clock, no output load). LEF `USE ANALOG` VBN and Liberty pg_pin VBN coexist without a message.
+
+
+## Checks (`psg/views/libcheck.py`, `tests/test_liberty.py`)
+
+(a) **OpenSTA**: `sta -no_splash -exit` reads the kit's `sg13g2_stdcell_<corner>.lib` and ours,
+links `tests/cases/liberty_top.v` (clk/clkb → `psg_fs_div2` → `psg_c2c_diff` → kit `sg13g2_buf_1`
+→ `psg_ctrl_gate` → ctl) and reports max and min paths. Fails on any `Warning`/`Error` line, no
+path, or a path that does not pass u_div/Q, u_c2c/OUT and u_gate/CTL. Negative test: a copy whose
+timing arc names a pin that does not exist (`related_pin : "INX"`) fails.
+
+(b) **Committed = regenerated**: one cell (`psg_c2c_diff` by default) re-characterized with fresh
+ngspice runs and rendered; its cell group and its output_voltage groups are compared with the
+committed file: all text outside numbers must be identical, every number within
+`regen_tolerance` = max(0.5 % relative, absolute 0.2 ps for times / 1 mV for levels / 0.01 fF for
+capacitances). (ngspice on the same netlist is deterministic here; the tolerance covers other
+machines/ngspice builds.) Negative test: a capacitance changed by 20 %, a unateness changed.
+
+(c) **Re-simulation**: each characterized cell's first timing arc is re-simulated at the check
+point (`check_point`: middle slew, middle load) on the extracted netlist; cell_rise, cell_fall,
+rise_transition and fall_transition must be within `check_tolerance` (10 %) of the table entry.
+Negative test: a copy with that cell_rise halved (psg_c2c_diff) fails.
+
+## Measured tables (check point: 80 ps input transition, 5 fF; first arc per cell)
+
+Delays in ns (rise/fall of the output); output levels = min..max of the pin in that run
+(including the coupling spikes of the input edges, hence slightly outside 0..VDD for CMOS outputs).
+
+| cell | arc | tt rise/fall | ss rise/fall | tt vol..voh (V) | ss vol..voh (V) |
+|---|---|---|---|---|---|
+| psg_fs_div2 | CK↓→Q | 0.305/0.208 | 0.475/0.260 | 0.130..1.216 | 0.119..1.057 |
+| psg_bdiv2_d2 | CK↓→Q | 1.077/0.458 | 1.549/0.561 | 0.142..1.144 | 0.112..0.961 |
+| psg_bdiv2_d4 | CK↓→Q | 1.564/0.896 | 2.514/0.912 | 0.121..1.183 | 0.101..1.021 |
+| psg_fs_latch | CK↑→Q | 0.198/0.214 | 0.339/0.217 | 0.151..1.220 | 0.112..1.092 |
+| psg_b_latch_d2 | CK↑→Q | 0.736/0.344 | 1.174/0.389 | 0.090..1.209 | 0.075..1.069 |
+| psg_b_latch_d4 | CK↑→Q | 1.118/0.576 | 1.897/0.593 | 0.097..1.207 | 0.071..1.082 |
+| psg_win_ff | CK↑→Q | 0.267/0.174 | 0.421/0.206 | 0.129..1.227 | 0.113..1.081 |
+| psg_win_ff_off | CK↑→Q | 0.478/0.214 | 0.719/0.260 | 0.105..1.180 | 0.095..1.029 |
+| psg_sel_latch (track) | CLK→Q | 0.151/0.150 | 0.259/0.153 | 0.173..1.219 | 0.114..1.091 |
+| psg_c2c_diff | IN→OUT | 0.653/0.684 | 0.870/0.845 | -0.015..1.215 | -0.017..1.097 |
+| psg_c2c | IN→OUT | 0.183/0.161 | 0.231/0.260 | -0.034..1.247 | -0.042..1.125 |
+| psg_ctrl_gate | A→CTL | 0.347/0.744 | 0.561/1.220 | -0.024..1.207 | -0.023..1.086 |
+
+VBN (voltage_map): 0.543 V tt, 0.599 V ss. The biased ÷2/latch levels are at 4–8 ns periods
+(they settle); at their operating rates the swing is smaller (docs/circuits.md).
+
+## Not done / limits
+
+* No setup/hold (or latch D→Q) constraints, no internal/leakage power, no ff corner.
+* The re-simulation check (c) uses the same bench and measurement code as the characterization,
+  so it guards the committed numbers (stale or edited files), not the method itself.
+* vol/voh are extremes of the run (spikes included), not settled levels.
+* The selective latch's hold mode (ON & !OFF) is not modelled; ON/OFF have no arcs or capacitance.
