@@ -23,7 +23,11 @@ T = load_template()
 @pytest.mark.parametrize("name", list(REG))
 def test_slice_verifies(name):
     """DRC clean, LVS match against the parameter-written schematic, extracted DC test at tt and ss."""
-    rep = build.check_cell(name, ("drc", "lvs", "qa", "pex", "sim", "png"), paths.BUILD / "cells")
+    # the leaves' functional benches on the extracted netlists run in tests/test_function.py
+    # (with their negative cases); here "sim" is the bias mirror's DC test in each context row
+    functional = name in build._function_cells()
+    checks = ("drc", "lvs", "qa", "pex", "png") + (() if functional else ("sim",))
+    rep = build.check_cell(name, checks, paths.BUILD / "cells")
     assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["pex"]["devices"] > 0 and rep["pex"]["resistors"] > 0 and rep["pex"]["capacitors"] > 0
@@ -34,8 +38,6 @@ def test_slice_verifies(name):
         assert set(rep["dc_test"]) == {"tt", "ss"}
         for corner, r in rep["dc_test"].items():
             assert r["pass"], (corner, r)
-    if name in build._function_cells():      # does its function on its RC netlist at tt and ss
-        assert rep["function"]["pass"], {c: rep["function"][c] for c in ("tt", "ss")}
     assert Path(rep["png"]).stat().st_size > 1000
     saved = json.loads((paths.BUILD / "cells" / name / "report.json").read_text())
     assert saved["pass"] is True
