@@ -10,6 +10,7 @@ import json
 import shutil
 import sys
 import time
+from contextlib import contextmanager
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -29,24 +30,31 @@ def corners() -> dict:
     return load_yaml(paths.PARAMS / "corners.yaml")
 
 
-def write_views(s: Slice, t: Template, out: Path) -> None:
-    """GDS, CDL and SPICE of one slice, written to a staging folder then moved into place, so a
-    failure leaves no half-written cell behind."""
+@contextmanager
+def staged(out: Path):
+    """Write into a staging folder that replaces OUT only when the block succeeds, so a failure
+    leaves no half-written output behind."""
     stage = out.parent / f".{out.name}.staging"
     if stage.exists():
         shutil.rmtree(stage)
     stage.mkdir(parents=True)
     try:
-        layout.write_slice(s, t, stage / f"{s.name}.gds")
-        circs = s.schematic()
-        (stage / f"{s.name}.cdl").write_text(netlist.render(circs, "cdl"))
-        (stage / f"{s.name}.spice").write_text(netlist.render(circs, "spice"))
-    except Exception:
+        yield stage
+    except BaseException:
         shutil.rmtree(stage, ignore_errors=True)
         raise
     if out.exists():
         shutil.rmtree(out)
     stage.rename(out)
+
+
+def write_views(s: Slice, t: Template, out: Path) -> None:
+    """GDS, CDL and SPICE of one slice, written through a staging folder."""
+    with staged(out) as stage:
+        layout.write_slice(s, t, stage / f"{s.name}.gds")
+        circs = s.schematic()
+        (stage / f"{s.name}.cdl").write_text(netlist.render(circs, "cdl"))
+        (stage / f"{s.name}.spice").write_text(netlist.render(circs, "spice"))
 
 
 def context_row(s: Slice, reg: dict) -> tuple[list, Slice]:

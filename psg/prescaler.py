@@ -176,14 +176,13 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     """Generate and verify the block; everything lands in build/<name>/ only when generation worked
     (a staging folder is moved into place), and report.json records each measured result."""
     import json
-    import shutil
     import time
     from concurrent.futures import ThreadPoolExecutor
 
     import klayout.db as db
 
     from . import netlist
-    from .build import flat_circuit
+    from .build import flat_circuit, staged
     from .cells.base import Slice
     from .template import load as load_template
     from .verify import drc, lvs, pex, qa
@@ -194,11 +193,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     name = cell.name
     root = Path(out_root or paths.BUILD)
     out = root / name
-    stage = root / f".{name}.staging"
-    if stage.exists():
-        shutil.rmtree(stage)
-    stage.mkdir(parents=True)
-    try:
+    with staged(out) as stage:
         ly.write(str(stage / f"{name}.gds"))
         clips = _slice_clips(ly, cell, row, t, stage / "clips")
         cell.flatten(-1, True)
@@ -206,12 +201,6 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         ly.write(str(stage / f"{name}_flat.gds"))
         (stage / f"{name}.cdl").write_text(netlist.render(circs, "cdl"))
         (stage / f"{name}.spice").write_text(netlist.render(circs, "spice"))
-    except Exception:
-        shutil.rmtree(stage, ignore_errors=True)
-        raise
-    if out.exists():
-        shutil.rmtree(out)
-    stage.rename(out)
     clips = {i: (out / "clips" / g.name, sl) for i, (g, sl) in clips.items()}
     flat = out / f"{name}_flat.gds"
     rep: dict = {"block": name, "params": lay["src"], "width_um": width, "height_um": t.height,
