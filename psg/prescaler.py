@@ -7,6 +7,7 @@ layout places the slices of its instances in the given order and routes the bloc
 from __future__ import annotations
 
 import copy
+import os
 from pathlib import Path
 
 from . import assemble, paths
@@ -210,7 +211,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         print(f"[{time.time() - t0:6.1f} s] {msg}", flush=True)
     if "drc" in checks:
         step("kit DRC")
-        rep["drc"] = drc.run(flat, name, out / "drc")
+        rep["drc"] = drc.run(flat, name, out / "drc", threads=os.cpu_count() or 1)
         rep["drc"]["pass"] = rep["drc"]["errors"] == 0
     if "lvs" in checks:
         step("kit LVS")

@@ -15,8 +15,13 @@ class DrcError(RuntimeError):
     pass
 
 
-def run(gds: Path, topcell: str, run_dir: Path, density: bool = False) -> dict:
-    """Run kit DRC on GDS/TOPCELL; returns {'errors': n, 'by_rule': {...}, 'seconds': s}."""
+def run(gds: Path, topcell: str, run_dir: Path, density: bool = False, threads: int = 1) -> dict:
+    """Run kit DRC on GDS/TOPCELL; returns {'errors': n, 'by_rule': {...}, 'seconds': s}.
+
+    THREADS goes to every deck the script runs (its --density_thr sets $threads for all of them);
+    the kit's default is one thread per CPU in each run, which oversubscribes the machine when
+    the tests run several DRCs at once.
+    """
     paths.require_file(paths.RUN_DRC, "kit run_drc.py")
     paths.require_file(paths.KIT_PYTHON, "kit python")
     run_dir = Path(run_dir).resolve()
@@ -25,7 +30,7 @@ def run(gds: Path, topcell: str, run_dir: Path, density: bool = False) -> dict:
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [str(paths.KIT_PYTHON), str(paths.RUN_DRC), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--mp=1"]
+           f"--run_dir={run_dir}", "--mp=1", f"--density_thr={threads}"]
     if not density:
         cmd.append("--no_density")
     t0 = time.time()
@@ -42,6 +47,8 @@ def run(gds: Path, topcell: str, run_dir: Path, density: bool = False) -> dict:
     errors = sum(by_rule.values())
     # the script exits 1 on violations and 0 when clean: both must agree with the database
     if (errors == 0) != (proc.returncode == 0):
-        raise DrcError(f"kit DRC exit {proc.returncode} disagrees with {errors} items in {dbs[0]}")
+        tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-15:])
+        raise DrcError(f"kit DRC exit {proc.returncode} disagrees with {errors} items in {dbs[0]}; "
+                       f"the run's last lines:\n{tail}")
     return {"errors": errors, "by_rule": dict(by_rule), "seconds": round(time.time() - t0, 1),
             "report": str(dbs[0])}
