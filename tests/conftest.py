@@ -53,3 +53,24 @@ def run_cli(args, params_dir=None, build_dir=None, path=None):
 
 def load_case(path: Path) -> dict:
     return yaml.safe_load(path.read_text())
+
+
+# ---- the damage suite's report (reports/damage.md) is written from this session's runs ----------
+def _controller(config) -> bool:
+    return not hasattr(config, "workerinput")
+
+
+def pytest_sessionstart(session):
+    if _controller(session.config):
+        from psg.verify import damage
+        shutil.rmtree(damage.WORK, ignore_errors=True)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not _controller(session.config):
+        return
+    import json
+    from psg.verify import damage
+    found = {p.parent.name: json.loads(p.read_text()) for p in damage.WORK.glob("*/result.json")}
+    if set(found) == set(damage.BY_ID):
+        damage.write_report(list(found.values()))

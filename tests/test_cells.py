@@ -2,12 +2,10 @@
 plus abutment arrays, the tap policy, and damaged copies that each check must catch."""
 import json
 import re
-import shutil
 from pathlib import Path
 
 import klayout.db as db
 import pytest
-import yaml
 
 from psg import build, layout, netlist, paths, tech
 from psg.cells import registry
@@ -108,26 +106,7 @@ def _layer(ly, name):
     return ly.layer(l, d)
 
 
-def test_drc_catches_metal1_spacing_cut(tmp_path):
-    top, gds, _ = _context(tmp_path)
-    assert drc.run(gds, top, tmp_path / "drc_ok")["errors"] == 0
-    ly = db.Layout()
-    ly.read(str(gds))
-    m1 = ly.cell(top).shapes(_layer(ly, "Metal1"))
-    # the lower row's gate line: move it down so it sits M1.b - 0.08 from the source straps
-    from psg.cells import bias_mirror
-    from psg.draw import new_layout
-    p = bias_mirror.params()
-    scratch = new_layout()
-    probe = mos(scratch.create_cell("probe"), "nmos", 0, T.nmos_y0, p["wf"], p["l"], p["nf_ref"])
-    gate_y0 = probe.gate_bar_y[0]
-    bars = [s for s in m1.each() if s.is_box() and abs(s.dbox.bottom - gate_y0) < 1e-6]
-    assert bars
-    for s in bars:
-        m1.replace(s, s.dbox.moved(0, -0.08))
-    ly.write(str(gds))
-    r = drc.run(gds, top, tmp_path / "drc_bad")
-    assert r["by_rule"].get("M1.b", 0) > 0, r["by_rule"]
+# A Metal1 spacing cut below M1.b: the damage suite (tests/test_damage.py, 5_metal1_spacing).
 
 
 def test_lvs_catches_changed_width(tmp_path):

@@ -1,6 +1,6 @@
 """Liberty views (lib/liberty/): OpenSTA reads them cleanly and reports a path through our cells;
 one arc per cell re-simulated on the extracted netlist matches its table; a copy with a delay
-halved is caught; one cell regenerated equals the committed one (docs/liberty.md)."""
+halved is caught (tests/test_damage.py); one cell regenerated equals the committed one (docs/liberty.md)."""
 from __future__ import annotations
 
 import os
@@ -9,7 +9,6 @@ import shutil
 
 import pytest
 
-from psg import paths
 from psg.views import libcheck as C
 from psg.views import liberty as L
 
@@ -75,35 +74,7 @@ def test_resimulated_arcs_match_tables():
     assert r["ok"], r["problems"]
 
 
-def _halve_first_arc(text: str, cell: str, si: int, li: int) -> tuple[str, float]:
-    """Halve cell_rise[si][li] of CELL's first timing arc; return (text, old value)."""
-    start = text.index(f"cell ({cell}) {{")
-    k = text.index("cell_rise (", start)
-    vals_start = text.index("values (", k)
-    vals_end = text.index(");", vals_start)
-    block = text[vals_start:vals_end]
-    rows = re.findall(r'"([^"]*)"', block)
-    nums = [r.split(", ") for r in rows]
-    old = float(nums[si][li])
-    nums[si][li] = f"{old / 2:.5f}"
-    new_block = block
-    for r, n in zip(rows, nums):
-        new_block = new_block.replace(f'"{r}"', f'"{", ".join(n)}"', 1)
-    return text[:vals_start] + new_block + text[vals_end:], old
-
-
-@needs_tools
-def test_halved_delay_is_caught(tmp_path):
-    cfg = L.config()
-    si, li = cfg["check_point"]
-    cell = "psg_c2c_diff"
-    text, old = _halve_first_arc(committed().read_text(), cell, si, li)
-    bad = tmp_path / "halved.lib"
-    bad.write_text(text)
-    assert C.arcs(C.library(bad), cell)[0]["tables"]["cell_rise"][si][li] == pytest.approx(old / 2, abs=1e-5)
-    r = C.resim_check(CORNER, bad, cells=[cell], jobs=JOBS)
-    assert not r["ok"]
-    assert any("cell_rise" in p for p in r["problems"])
+# A copy with a delay halved: the damage suite (tests/test_damage.py, 9_liberty_delay_halved).
 
 
 def test_regen_comparison_catches_a_changed_number():

@@ -1,7 +1,5 @@
 """The divide-by-8/9 block from params/dmp8_9.yaml: sign-off on the assembled row, refused
-parameter files, and damaged copies that LVS must catch."""
-import dataclasses
-import shutil
+parameter files (damaged blocks: tests/test_damage.py)."""
 import subprocess
 import sys
 from pathlib import Path
@@ -10,14 +8,9 @@ import pytest
 import yaml
 
 from conftest import ROOT
-from psg import assemble, netlist, paths, prescaler
-from psg.cells import registry
-from psg.cells.leaf import leaf_slice
-from psg.circuits import load_leaves, sel_latch
-from psg.netlist import Mos
+from psg import prescaler
 from psg.params import ParamError
 from psg.template import load as load_template
-from psg.verify import lvs
 
 T = load_template()
 
@@ -73,53 +66,5 @@ def test_cli_broken_params_exit_2(tmp_path):
     assert not (tmp_path / "build" / "psg_dmp8_9").exists()
 
 
-# ---- damaged copies: the block's LVS must catch them -----------------------------------------
-
-def _damaged_block_lvs(tmp_path, row_edit) -> dict:
-    p, d, lay = prescaler.load()
-    circs = prescaler.block_schematic(p, d)
-    lib = {c.name: c for c in circs}
-    top = circs[-1]
-    row = prescaler.placements(top, lib, lay["row"], lay["src"])
-    row = row_edit(row)
-    ly, cell, _ = assemble.assemble(top.name, T, row, top.ports, registry()["psg_tap"])
-    cell.flatten(-1, True)
-    gds = tmp_path / "damaged.gds"
-    ly.write(str(gds))
-    cdl = tmp_path / "block.cdl"
-    cdl.write_text(netlist.render(circs, "cdl"))
-    return lvs.run(gds, cdl, top.name, tmp_path / "lvs")
-
-
-def test_lvs_catches_c_cb_swapped_on_selective_latch(tmp_path):
-    def swap(row):
-        for pl in row:
-            if pl.inst == "SL":
-                pl.nets = dict(pl.nets, ON=pl.nets["ONB"], ONB=pl.nets["ON"])
-        return row
-    r = _damaged_block_lvs(tmp_path, swap)
-    assert not r["match"] and not r["log_says_pass"]
-
-
-def test_lvs_catches_hold_feedback_cut(tmp_path):
-    """The selective latch drawn with its hold pair's gates off Q/QB (feedback to a/ab cut)."""
-    p = load_leaves()
-
-    def cut_circuits():
-        c = sel_latch.circuit(p)
-        devs = [dataclasses.replace(m, g=f"CUT_{m.name}") if m.name in ("HP", "HN") else m for m in c.devices]
-        return [dataclasses.replace(c, devices=devs)]
-    damaged = leaf_slice(T, cut_circuits, sel_latch.NAME)
-
-    def use(row):
-        for pl in row:
-            if pl.inst == "SL":
-                pl.slice = damaged
-        return row
-    r = _damaged_block_lvs(tmp_path, use)
-    assert not r["match"] and not r["log_says_pass"]
-
-
-def test_undamaged_block_passes_the_same_lvs(tmp_path):
-    r = _damaged_block_lvs(tmp_path, lambda row: row)
-    assert r["match"]
+# The block's damaged copies (c/cb swapped, hold feedback cut) are in the damage suite:
+# tests/test_damage.py, psg/verify/damage.py.

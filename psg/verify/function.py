@@ -203,17 +203,19 @@ def _cml(c: dict, f: dict, bit: int) -> float:
 
 # ---------------------------------------------------------------- ÷2 leaves
 def div2_run(cell: str, netlist: Path, subckt: list[str], corner: str, f_ghz: float, workdir: Path,
-             cycles: int | None = None, settle: int | None = None, stem: str | None = None) -> dict:
+             cycles: int | None = None, settle: int | None = None, stem: str | None = None,
+             nodes: dict[str, str] | None = None) -> dict:
     """Toggle bench on the extracted ÷2: divides (every output period spans exactly 2 clock
-    periods), swing, currents, clock-to-output delay."""
+    periods), swing, currents, clock-to-output delay. NODES: port -> bench node for a DUT whose
+    ports are not the leaves' (the kit's sg13g2_dfrbp_1 wired as a toggle: D on QB, psg/verify/reference.py)."""
     f, p = settings(), leaves()
     b = f["div2"]
     cycles, settle = cycles or b["cycles"], settle or b["settle_cycles"]
     c = corners()[corner]
     T = 1e-9 / f_ghz
     clock = "sine" if cell == "psg_fs_div2" else "cmos"
-    nodes = {"CK": "clk", "CKB": "clkb", "Q": "q", "QB": "qb", "M": "m", "MB": "mb", "VBN": "vbn",
-             "VDD": "vdd", "VSS": "0"}
+    nodes = nodes or {"CK": "clk", "CKB": "clkb", "Q": "q", "QB": "qb", "M": "m", "MB": "mb", "VBN": "vbn",
+                      "VDD": "vdd", "VSS": "0"}
     stem = stem or f"div2_{corner}_{f_ghz:g}g"
     t0 = time.time()
     meas, w = _run("x_div2.sp.j2", workdir, stem, netlist=str(Path(netlist).resolve()), clock=clock,
@@ -349,9 +351,17 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
     extra = [float(x * 1e12) for x in q_up if (x / T) % 1.0 >= 0.5]
     missing = [kk for kk in range(s["settle_cycles"], lastk) if kk not in seen]
     keep = t >= s["settle_cycles"] * T
+    # while ON & !OFF the hold pair must keep the state: |Q - QB| stays a logic level through the
+    # held period (from half a period after ON rises to OFF), not just "no new Q rise"
+    hold_min = []
+    for a, b in zip(on_ev[0::2], off_ev[0::2]):
+        w_ = (t >= a[0] + T / 2) & (t <= b[0])
+        hold_min.append(float(np.abs(vd[w_]).min()))
+    held = all(h >= f["diff_threshold"] for h in hold_min)
     return {"cell": "psg_sel_latch", "corner": corner, "f_ghz": s["f_ghz"], "control_pulses": len(expect),
             "swap_on": swap_on, "swallowed_periods": missing, "expected_swallowed": expect,
-            "stray_q_rises_ps": extra, "pass": missing == expect and not extra,
+            "stray_q_rises_ps": extra, "hold_min_diff_v": [round(h, 3) for h in hold_min], "holds": held,
+            "pass": missing == expect and not extra and held,
             "swing_diff_pp": float(vd[keep].max() - vd[keep].min()), "sim_s": round(time.time() - t0, 1)}
 
 
@@ -576,8 +586,12 @@ def verdict(cell: str, r: dict) -> str:
         return f"transparent {'yes' if r['transparent'] else 'NO'}, holds {'yes' if r['holds'] else 'NO'}"
     if cell == "psg_sel_latch":
         a, b = r["with_pulses"], r["without_pulses"]
+        held = "" if not a["hold_min_diff_v"] else \
+            f", state held (min |Q-QB| {min(a['hold_min_diff_v']):.2f} V)" if a["holds"] else \
+            f", state NOT held (min |Q-QB| {min(a['hold_min_diff_v']):.2f} V)"
+        exact = "exact" if a["swallowed_periods"] == a["expected_swallowed"] and not a["stray_q_rises_ps"] else "WRONG"
         return (f"{len(a['swallowed_periods'])} swallowed for {a['control_pulses']} control pulses "
-                f"({'exact' if a['pass'] else 'WRONG'}), {len(b['swallowed_periods'])} without")
+                f"({exact}){held}, {len(b['swallowed_periods'])} without")
     if cell == "psg_ctrl_gate":
         return f"truth table {sum(x['ok'] for x in r['rows'])}/16"
     if cell in C2C:

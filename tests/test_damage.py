@@ -1,0 +1,38 @@
+"""Damage suite (issue 7, psg/verify/damage.py): each damaged copy, made fresh in build/damage/<id>/,
+is reported by every check named for it, and its undamaged original passes the same checks.
+The session writes reports/damage.md from these runs (tests/conftest.py)."""
+import shutil
+
+import pytest
+
+from psg.verify import damage as D
+
+pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ngspice")),
+                                reason="magic and ngspice are needed")
+
+
+@pytest.mark.parametrize("damage_id", list(D.BY_ID))
+def test_damage_is_caught(damage_id):
+    r = D.run(damage_id)
+    d = D.BY_ID[damage_id]
+    assert r["rows"], "no check ran"
+    named = {x["check"] for x in r["rows"] if x["required"]}
+    assert set(d.checks) <= named or damage_id in D.OWN, (d.checks, named)
+    for x in r["rows"]:
+        assert x["original_passes"], f"{damage_id}: the undamaged original fails {x['check']}: {x['detail']}"
+        if x["required"]:
+            assert x["damaged_fails"], f"{damage_id}: {x['check']} does not see it: {x['detail']}"
+
+
+def test_swap_labels_needs_the_labels():
+    """A damage that edits nothing must not pass for one."""
+    import klayout.db as db
+    ly = db.Layout()
+    with pytest.raises(ValueError, match="no label"):
+        D.swap_labels("ON", "ONB")(ly.create_cell("empty"))
+
+
+def test_report_marks_uncaught_and_failing_original():
+    rows = [D._row("kit LVS", True, True, "match", True), D._row("kit DRC", False, False, "M1.b", True)]
+    text = D.report([{"id": "x", "what": "w", "cell": "c", "rows": rows, "note": ""}])
+    assert "NOT caught" in text and "FAILS" in text and "**caught**" not in text
