@@ -8,12 +8,13 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells arrays views liberty characterize test tools clean help
+.PHONY: prescaler cells arrays views liberty characterize datasheets datasheet-data test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
 	@echo "make cells      build and verify every slice into build/cells/"
 	@echo "make views      regenerate the committed LEF/Verilog views in lib/"
+	@echo "make datasheets measure what the datasheets need (after make cells) and write lib/datasheet/"
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
 	@echo "make test       run the test suite"
 
@@ -43,6 +44,18 @@ arrays: $(STAMP) tools
 views: $(STAMP) tools
 	$(PY) -m psg.views.lef
 	$(PY) -m psg.views.verilog --check
+
+# Datasheets (lib/datasheet/): the measurements they read, then the generator. Needs `make cells`
+# first (report.json, PNG, extracted netlists). Not run by `make cells`: the extracted ÷2 sweeps
+# and the kit flip-flop reference take minutes.
+datasheet-data: $(STAMP) tools
+	$(PY) -m psg.characterize --leaves-only --corners tt,ss --jobs $(JOBS)
+	$(PY) -m psg.circuits.headroom --no-report --jobs $(JOBS)
+	$(PY) -m psg.verify.reference --jobs $(JOBS)
+	$(PY) -m psg.verify.function --sweep --no-report --jobs $(JOBS)
+
+datasheets: datasheet-data
+	$(PY) -m psg.views.datasheet
 
 liberty: $(STAMP) tools
 	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)

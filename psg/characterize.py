@@ -2,6 +2,8 @@
 
 python -m psg.characterize [--quick] [--corners tt,ss,ff] [--jobs N]
 --quick: DMP at the test-suite frequencies (params/dmp8_9.yaml bench.freqs_ghz_quick) only.
+--leaves-only: the ÷2 leaf toggle sweep alone (no DMP), merged into build/circuits/results.json
+(entries of the same leaf, corner and frequency replaced); reports/circuits.md is not rewritten.
 """
 from __future__ import annotations
 
@@ -32,6 +34,7 @@ def dmp_ok(r: dict, need: int) -> bool:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--quick", action="store_true")
+    ap.add_argument("--leaves-only", action="store_true", help="leaf sweep only, merged; no report")
     ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--leaves", default=str(paths.PARAMS / "leaves.yaml"), help="leaf parameter file")
@@ -48,7 +51,8 @@ def main(argv: list[str] | None = None) -> int:
         for k in LEAF_KINDS:
             for f in p["bench"]["toggle_freqs_ghz"]:
                 jobs.append(("leaf", k, c, f))
-        dmp_f = d["bench"]["freqs_ghz_quick"].get(c, []) if a.quick else d["bench"]["freqs_ghz_full"]
+        dmp_f = [] if a.leaves_only else \
+            d["bench"]["freqs_ghz_quick"].get(c, []) if a.quick else d["bench"]["freqs_ghz_full"]
         for f in dmp_f:
             jobs.append(("dmp", "dmp8_9", c, f))
     t0 = time.time()
@@ -70,6 +74,13 @@ def main(argv: list[str] | None = None) -> int:
     with ThreadPoolExecutor(a.jobs) as ex:
         results = list(ex.map(one, jobs))
     OUT.mkdir(parents=True, exist_ok=True)
+    if a.leaves_only:
+        key = lambda r: (r["what"], r.get("kind"), r["corner"], r["f_ghz"])
+        new = {key(r) for r in results}
+        old = json.loads((OUT / "results.json").read_text()) if (OUT / "results.json").exists() else []
+        (OUT / "results.json").write_text(json.dumps([r for r in old if key(r) not in new] + results, indent=1))
+        print(f"merged {len(results)} leaf results into {OUT / 'results.json'}")
+        return 0
     (OUT / "results.json").write_text(json.dumps(results, indent=1))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(report(results, p, d, corners))

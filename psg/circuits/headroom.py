@@ -335,6 +335,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--leaves", default=str(paths.PARAMS / "leaves.yaml"), help="leaf parameter file")
     ap.add_argument("--headroom", default=str(HEADROOM_YAML), help="headroom parameter file")
+    ap.add_argument("--no-report", action="store_true", help="write build/circuits/headroom.json only")
     a = ap.parse_args(argv)
     os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
@@ -355,12 +356,13 @@ def main(argv: list[str] | None = None) -> int:
             "min_margin_v": h["min_margin_v"], "min_id_ua": h["min_id_ua"]}
     JSON_OUT.parent.mkdir(parents=True, exist_ok=True)
     JSON_OUT.write_text(json.dumps({"meta": meta, "results": results}, indent=1))
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(markdown(results, h, meta))
+    if not a.no_report:
+        REPORT.parent.mkdir(parents=True, exist_ok=True)
+        REPORT.write_text(markdown(results, h, meta))
     n_fail = sum(r["n_fail"] for r in results)
     n_unreached = sum(not r["state_reached"] for r in results)
     print(f"{len(results)} states, {n_fail} saturation FAILs, {n_unreached} states not reached, "
-          f"{meta['runtime_s']:.1f} s -> {REPORT}")
+          f"{meta['runtime_s']:.1f} s -> {JSON_OUT if a.no_report else REPORT}")
     return 0
 
 

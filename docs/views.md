@@ -71,3 +71,41 @@ to VDD at the control gate, VBN left undriven.
 Not a negative case: crossing CLK/CLKB at the control window alone still counts 8/9 in this
 unit-delay model (the swallow window moves by half a period but still covers one pulse); only the
 transistor-level bench can judge that path's timing.
+
+## Datasheets (`psg/views/datasheet.py`, `templates/datasheet.md.j2`)
+
+    make cells && make datasheets                      # measure, then write lib/datasheet/
+    .venv/bin/python -m psg.views.datasheet [--cells a,b] [--check] [--from-inputs] [--out DIR]
+
+One Markdown sheet per registered slice, `lib/datasheet/<cell>.md`, and the index
+`lib/datasheet/README.md`. The words (one paragraph of function, the cell's kind, "no tail" for the
+CMOS cells) are in `params/datasheet.yaml`; every number is read from a json the build wrote:
+
+| what | from | made by |
+|---|---|---|
+| area, sign-off (DRC/LVS/QA), DC test (tap, fill, bias mirror) | `build/cells/<cell>/report.json` | `make cells` |
+| pins (name, direction, use, layer) | `lib/lef/<cell>.lef`, directions checked against the Verilog | `make views` |
+| layout picture (linked, not committed) | `build/cells/<cell>/<cell>.png` | `make cells` |
+| extracted function, swing, delay, current, max toggle (÷2 sweep) | `build/cells/<cell>/function.json` | `python -m psg.verify.function --sweep --no-report` |
+| schematic swing, delay, supply, max toggle of the ÷2 leaves and of the kit's dfrbp_1 | `build/circuits/results.json` | `python -m psg.characterize --leaves-only --corners tt,ss` |
+| tail current, static output levels, margins per role | `build/circuits/headroom.json` | `python -m psg.circuits.headroom --no-report` |
+| `sg13g2_dfrbp_1` as a toggle ÷2 (D on Q_N), extracted from the kit GDS | `build/reference/sg13g2_dfrbp_1/function.json` | `python -m psg.verify.reference` |
+
+`make datasheet-data` runs the four measuring commands (tt and ss); `make datasheets` runs them and
+the generator. `make cells` does not: the extracted ÷2 sweeps and the reference take minutes.
+The reference is extracted with the project's Magic run (`psg.verify.pex`, RC) into `build/reference/`
+and simulated with the same extracted ÷2 bench as the leaves (`function.div2_run`, ports by name,
+CMOS clock, same load, cycles, delay frequency and sweep); its area is the kit LEF's SIZE.
+
+A figure a cell does not have is written "— (reason)": `unbenched` (no bench measures it for this
+cell), `unmeasured`, `none` (a CMOS cell has no tail), `fails` (delay or max toggle where the ÷2
+does not divide), `shared` (the schematic bench's supply also feeds the bias reference).
+
+When an input is missing the generator prints each missing file with the command that makes it and
+exits 2, writing nothing (files go to temporary names and are renamed only when all are rendered).
+`lib/datasheet/inputs.json` keeps the excerpt of every input it read, so `--from-inputs --check`
+re-renders the committed sheets without a build. `tests/test_datasheet.py`: the committed sheets
+equal the ones rendered from `inputs.json`; `psg_bias_mirror` is measured afresh into a private
+build folder and must give its committed sheet; with a full build every sheet is regenerated from
+`build/`; a `function.json` with a swing changed makes `psg_fs_div2.md` differ (reported with
+the line); a missing `function.json` is refused (exit 2, file and command named, nothing written).
