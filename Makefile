@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells arrays views liberty characterize datasheets datasheet-data test tools clean help
+.PHONY: prescaler cells arrays views liberty characterize datasheets datasheet-data damage test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
@@ -16,6 +16,7 @@ help:
 	@echo "make views      regenerate the committed LEF/Verilog views in lib/"
 	@echo "make datasheets measure what the datasheets need (after make cells) and write lib/datasheet/"
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
+	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
 	@echo "make test       run the test suite"
 
 $(STAMP): requirements.txt
@@ -56,6 +57,10 @@ datasheet-data: $(STAMP) tools
 
 datasheets: datasheet-data
 	$(PY) -m psg.views.datasheet
+
+# Every damage of issue 7 on a fresh copy, checked beside its original -> reports/damage.md
+damage: $(STAMP) tools
+	$(PY) -m psg.verify.damage --jobs $(JOBS)
 
 liberty: $(STAMP) tools
 	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)

@@ -24,7 +24,7 @@ count is reported in the table (see Status: it does not pass yet after extractio
 
 Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice into `build/cells/<cell>/`), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make cells`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
-the leaves and the 8/9 into `reports/circuits.md`).
+the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`).
 
 ## Status (measured; details in docs/ and reports/)
 
@@ -38,6 +38,7 @@ the leaves and the 8/9 into `reports/circuits.md`).
 | 8/9 block after Magic RC extraction | tt 1 GHz: mode low divides by 8 correctly; **mode high does not swallow** (no select pulse after extraction); 2 GHz and ss fail. Open |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
+| Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C` and `slow_1p08V_125C` characterized on the extracted netlists (NLDM 3×3); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
 
 ## What OpenSTA and OpenROAD do with our Liberty (measured, docs/liberty.md)
