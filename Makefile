@@ -8,11 +8,12 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells arrays views liberty characterize datasheets datasheet-data damage test tools clean help
+.PHONY: prescaler cells slices arrays views liberty characterize datasheets datasheet-data damage test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
-	@echo "make cells      build and verify every slice into build/cells/"
+	@echo "make cells      build and verify every slice into build/cells/, then write every view (LEF, Verilog, Liberty, datasheets)"
+	@echo "make slices     only build and verify the slices"
 	@echo "make views      regenerate the committed LEF/Verilog views in lib/"
 	@echo "make datasheets measure what the datasheets need (after make cells) and write lib/datasheet/"
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
@@ -36,7 +37,12 @@ tools:
 prescaler: $(STAMP) tools
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
 
-cells: $(STAMP) tools
+# Every slice built and signed off (build/cells/), then every view written from it: LEF and
+# Verilog (lib/lef, lib/verilog), Liberty characterized on the extracted netlists (lib/liberty),
+# datasheets (lib/datasheet). `make slices` stops after the build.
+cells: slices views liberty datasheets
+
+slices: $(STAMP) tools
 	$(PY) -m psg.build cells --jobs $(JOBS)
 
 arrays: $(STAMP) tools
@@ -46,9 +52,8 @@ views: $(STAMP) tools
 	$(PY) -m psg.views.lef
 	$(PY) -m psg.views.verilog --check
 
-# Datasheets (lib/datasheet/): the measurements they read, then the generator. Needs `make cells`
-# first (report.json, PNG, extracted netlists). Not run by `make cells`: the extracted ÷2 sweeps
-# and the kit flip-flop reference take minutes.
+# Datasheets (lib/datasheet/): the measurements they read, then the generator. Needs the slices
+# built first (report.json, PNG, extracted netlists): `make cells` runs it last.
 datasheet-data: $(STAMP) tools
 	$(PY) -m psg.characterize --leaves-only --corners tt,ss --jobs $(JOBS)
 	$(PY) -m psg.circuits.headroom --no-report --jobs $(JOBS)

@@ -22,8 +22,8 @@ netlist, the ngspice 8/9 count on that netlist, and `report.md` / `report.json`,
 table. Its exit status follows generation and sign-off (DRC, LVS, QA, extraction); the measured
 count is reported in the table (see Status: it does not pass yet after extraction).
 
-Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice into `build/cells/<cell>/`), `make arrays` (abutment DRC),
-`make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make cells`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
+Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
+`make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
 the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`).
 
 ## Status (measured; details in docs/ and reports/)
