@@ -10,6 +10,7 @@ pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ngs
                                 reason="magic and ngspice are needed")
 
 CORNERS = ("tt", "ss")
+BIASED = ("psg_bdiv2_d2", "psg_bdiv2_d4", "psg_b_latch_d2", "psg_b_latch_d4", "psg_c2c_diff")
 
 
 @pytest.fixture(scope="module")
@@ -34,6 +35,21 @@ def test_extracted_function(cell, corner, pex, tmp_path):
         for x in r["runs"]:
             assert x["clock_periods_per_out_period"] == [2]
             assert x["swing_diff_pp"] > 1.0, x       # the next stage's switches turn fully off
+    # the figures the datasheets show, from the same runs: tail current (operating point) on the
+    # biased cells only, per latch in the ÷2s; clock/input->output delay and supply of the others
+    b = r["runs"][0] if cell in F.DIV2 else r.get("with_pulses", r)
+    if cell in BIASED:
+        assert b["tail"] and b["tail"]["ua"] > 1.0, b["tail"]
+        if cell in F.DIV2:
+            assert set(b["tail"]["by_group"]) == {"MASTER", "SLAVE"}
+            lo, hi = sorted(b["tail"]["by_group"].values())
+            assert hi < 1.2 * lo, b["tail"]             # both latches in a state (not the metastable point)
+    else:
+        assert b["tail"] is None
+    assert b["i_static_ua"] >= 0
+    if cell not in F.DIV2:
+        assert b["delay_ps"] and 0 < b["delay_ps"] < 2000, b["delay_ps"]
+        assert b["i_cell_ua"] > 0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -95,3 +111,44 @@ def test_max_toggle_stops_at_first_failure():
     pts = [{"f_ghz": 1, "divides": True}, {"f_ghz": 2, "divides": False}, {"f_ghz": 4, "divides": True}]
     assert F.max_toggle(pts) == 1
     assert F.max_toggle([{"f_ghz": 1, "divides": False}]) is None
+
+
+TAIL_NET = """* two latches' tails, Magic names and D/S order
+.subckt top VSS VDD VBN CK Q
+X0 MASTER.ntail.t4 VBN.t0 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+X1 VSS.t20 VBN.t1 SLAVE.ntail.t7 VSS.t19 sg13_lv_nmos w=0.5u l=0.5u
+X2 MASTER.ntail.t3 CK.t0 MASTER.nh.t1 VSS sg13_lv_nmos w=0.5u l=0.13u
+X3 MASTER.nh VBN.t2 Q.t1 VSS sg13_lv_nmos w=0.5u l=0.13u
+X4 VSS VBN VSS.t3 VSS sg13_lv_nmos w=0.5u l=0.5u
+X5 Q.t2 VBN.t3 VSS VDD sg13_lv_pmos w=0.5u l=0.13u
+X6 nt.t1 CK.t2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends
+.subckt other VSS VBN
+X0 n1 VBN VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+.ends
+"""
+
+
+def test_tail_devices_selected_by_connectivity():
+    """NMOS, gate on VBN, VSS on either source/drain terminal, in the asked subcircuit: X0, X1.
+    Not: a clock switch to VSS (X2, X6), a VBN-gated device between signal nets (X3), one shorted
+    to VSS (X4), a PMOS (X5), another subcircuit's device."""
+    t = F.tail_devices(TAIL_NET, "top")
+    assert [d["device"] for d in t] == ["X0", "X1"]
+    assert [(d["drain"], d["group"]) for d in t] == [("MASTER.ntail", "MASTER"), ("SLAVE.ntail", "SLAVE")]
+    assert [d["path"] for d in F.op_devices(t)] == ["n.xdut.x0.nsg13_lv_nmos", "n.xdut.x1.nsg13_lv_nmos"]
+    tied, what = F.damage_tie_gate(TAIL_NET, "VBN", "VSS")
+    assert F.tail_devices(tied, "top") == [] and not what.startswith("0 ")
+
+
+def test_tail_gate_on_vss_reports_no_tail_current(pex, tmp_path):
+    """The extracted biased latch with every VBN gate tied to VSS: no tail device found, and the
+    operating point draws no supply current (measured with the latch bench of the datasheet)."""
+    net, sub = pex("psg_b_latch_d2")
+    text, what = F.damage_tie_gate(net.read_text(), "VBN", "VSS")
+    assert not what.startswith("0 ")
+    bad = tmp_path / "tail_off.spice"
+    bad.write_text(text)
+    r = F.latch_run("psg_b_latch_d2", bad, sub, "tt", tmp_path)
+    assert r["tail"] is None
+    assert abs(r["i_static_ua"]) < 1.0, r["i_static_ua"]

@@ -96,10 +96,19 @@ def dc_test(p: dict, netlist, subckt_line: list[str], corner: dict, corner_name:
     vdd = corner["vdd"]
     hi = vdd if hi == "vdd" else float(hi)
     lo = vdd if lo == "vdd" else float(lo)
+    from ..verify.function import op_devices, op_result, tail_devices
+    devs = op_devices(tail_devices(Path(netlist).read_text(), subckt_line[0]))
+    vop = (lo + hi) / 2
     deck = render_bench("bias_mirror_dc.sp.j2", netlist=str(Path(netlist).resolve()), subckt=subckt_line[0],
                         ports=subckt_line[1:], corner=corner, iref=p["iref"], vlo=lo, vhi=hi,
-                        vstep=(hi - lo) / p["dc"]["steps"])
+                        vstep=(hi - lo) / p["dc"]["steps"], vop=vop, op_devices=devs)
     meas = spice.run(deck, workdir, f"dc_{corner_name}")
+    op = op_result(meas, devs, f"dc_{corner_name}")["tail"] or {"by_drain": {}}
+    # devices with gate VBN and source VSS: the reference diode (drain VBN) and the output copy
+    # (drain IOUT); the copy is the mirror's "tail" current, read at mid-compliance
+    op_fields = {"op_vout_V": round(vop, 3), "tail_iout_uA": round(op["by_drain"].get("IOUT", 0.0), 2),
+                 "tail_diode_uA": round(op["by_drain"].get("VBN", 0.0), 2),
+                 "tail_devices": len(op.get("devices", []))}
     expect = p["iref"] * p["nf_out"] / p["nf_ref"]
     if "iout_min" not in meas or "iout_max" not in meas:
         return {"pass": False, "error": "measurement missing", "corner": corner_name}
@@ -107,5 +116,5 @@ def dc_test(p: dict, netlist, subckt_line: list[str], corner: dict, corner_name:
     err = max(abs(imin / expect - 1), abs(imax / expect - 1))
     return {"corner": corner_name, "vout_range": [round(lo, 3), round(hi, 3)], "iout_expected_uA": expect,
             "iout_min_uA": round(imin, 2), "iout_max_uA": round(imax, 2), "vbn_V": round(meas.get("vbn", 0), 4),
-            "max_error": round(err, 4), "tolerance": p["dc"]["tolerance"],
+            "max_error": round(err, 4), "tolerance": p["dc"]["tolerance"], **op_fields,
             "pass": err <= p["dc"]["tolerance"]}

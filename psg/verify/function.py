@@ -190,11 +190,125 @@ def _bench_common(corner: str) -> dict:
             "load_ff": p["bench"]["load_ff"]}
 
 
-def _run(template: str, workdir: Path, stem: str, **kw) -> tuple[dict, dict]:
+def _run(template: str, workdir: Path, stem: str, nodesets: dict | None = None, **kw) -> tuple[dict, dict]:
+    """Render and run an x_* bench; (measurements, waveforms). The same bench is also run as its
+    operating-point variant (op_only, bench/x_op.sp.j2: the DC point of its t=0 inputs, NODESETS
+    on the outputs so a latch takes a state): measurements 'op' = op_result() (static supply,
+    tail devices). The transient deck is unchanged by it."""
     workdir.mkdir(parents=True, exist_ok=True)
-    deck = render_bench(template, title=stem, wave=f"{stem}.txt", **kw)
+    sub = kw["dut"].split()[-1]
+    devs = op_devices(tail_devices(Path(kw["netlist"]).read_text(), sub))
+    op_deck = render_bench(template, title=f"{stem} (operating point)", wave="", op_only=True, op_devices=devs,
+                           nodesets=nodesets or {}, **kw)
+    op = op_result(spice.run(op_deck, workdir, f"{stem}_op", timeout=600), devs, f"{stem}_op")
+    deck = render_bench(template, title=stem, wave=f"{stem}.txt", op_only=False, **kw)
     meas = spice.run(deck, workdir, stem, timeout=1800)
+    meas["op"] = op
     return meas, spice.read_wrdata(workdir / f"{stem}.txt")
+
+
+def state_nodesets(subckt: list[str], nodes: dict[str, str], netlist: Path, high: float, low: float) -> dict:
+    """.nodeset for the operating point of a CML bench: Q (and the master output M, when the cell
+    has one) high, QB / MB low; a port by its bench node, an internal net as xdut.<net>."""
+    internal = {base(x) for ln in Path(netlist).read_text().splitlines() if (m := _DEV.match(ln))
+                for x in (m.group(2), m.group(3), m.group(4))}
+    out = {}
+    for net, v in (("Q", high), ("QB", low), ("M", high), ("MB", low)):
+        if net in subckt[1:]:
+            out[nodes[net]] = v
+        elif net in internal:
+            out[f"xdut.{net}"] = v
+    return out
+
+
+# ---------------------------------------------------------------- tail devices, operating point
+def tail_devices(text: str, subckt: str | None = None, bias: str = "VBN", ground: str = "VSS") -> list[dict]:
+    """Tail devices of an extracted netlist, selected by connectivity (Magic names devices X0..):
+    sg13_lv_nmos instances of subcircuit SUBCKT (default: every line) whose gate is BIAS and one
+    of whose source/drain terminals is GROUND (Magic's order of D and S is arbitrary). Each:
+    {device, drain (the other terminal's net), group (the drain's hierarchical prefix, e.g.
+    'MASTER'; '' when flat)}. A device with both terminals on GROUND carries no current: skipped."""
+    out, inside = [], subckt is None
+    for ln in text.splitlines():
+        w = ln.split()
+        if w and w[0].lower() == ".subckt":
+            inside = subckt is None or (len(w) > 1 and w[1] == subckt)
+            continue
+        if w and w[0].lower() == ".ends":
+            inside = subckt is None
+            continue
+        m = _DEV.match(ln)
+        if not inside or not m or m.group(6) != "sg13_lv_nmos":
+            continue
+        d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
+        if g != bias or ground not in (d, s) or d == s:
+            continue
+        drain = s if d == ground else d
+        out.append({"device": m.group(1), "drain": drain, "group": drain.rsplit(".", 1)[0] if "." in drain else ""})
+    return out
+
+
+def op_devices(tails: list[dict], inst: str = "XDUT") -> list[dict]:
+    """ngspice paths of the PSP device inside each tail instance of the DUT."""
+    return [dict(t, key=f"tail{i}", path=f"n.{inst.lower()}.{t['device'].lower()}.nsg13_lv_nmos")
+            for i, t in enumerate(tails)]
+
+
+def op_result(meas: dict, devs: list[dict], stem: str = "") -> dict:
+    """{i_static_ua: DUT supply current at the DC point, tail: None (no tail device) or
+    {devices, ua (sum of |Id|), by_group {prefix: µA}, by_drain {net: µA}}}."""
+    if "op_ivdd" not in meas:
+        raise spice.SimulationError(f"{stem}: no operating point (op_ivdd) in the log")
+    tail = None
+    if devs:
+        missing = [d["path"] for d in devs if f"{d['key']}_ids" not in meas]
+        if missing:
+            raise spice.SimulationError(f"{stem}: no drain current for {missing}")
+        grp: dict[str, float] = {}
+        drn: dict[str, float] = {}
+        for d in devs:
+            i = abs(meas[f"{d['key']}_ids"]) * 1e6
+            grp[d["group"]] = grp.get(d["group"], 0.0) + i
+            drn[d["drain"]] = drn.get(d["drain"], 0.0) + i
+        tail = {"devices": [d["device"] for d in devs], "ua": round(sum(grp.values()), 3),
+                "by_group": {k: round(v, 3) for k, v in sorted(grp.items())},
+                "by_drain": {k: round(v, 3) for k, v in sorted(drn.items())}}
+    return {"i_static_ua": round(meas["op_ivdd"] * 1e6, 3), "tail": tail}
+
+
+def edges(t: np.ndarray, v: np.ndarray, level: float = 0.0) -> np.ndarray:
+    """Times V crosses LEVEL in either direction."""
+    return np.sort(np.concatenate([crossings(t, v, level), crossings(t, -v, -level)]))
+
+
+def delays_after(out_times, events) -> list[float]:
+    """For each output crossing, the time since the latest input event before it."""
+    ev = np.sort(np.asarray(list(events), dtype=float))
+    return [float(x - ev[ev < x].max()) for x in out_times if np.any(ev < x)]
+
+
+def median_ps(ds: list[float]) -> float | None:
+    return round(float(np.median(ds)) * 1e12, 1) if ds else None
+
+
+def avg_ua(t: np.ndarray, i: np.ndarray, t0: float = 0.0) -> float:
+    """Average DUT supply current (µA) from the bench's i(vdd) column, from T0 to the end."""
+    k = t >= t0
+    return round(float(-np.trapezoid(i[k], t[k]) / (t[k][-1] - t[k][0])) * 1e6, 2)
+
+
+def pwl_events(values: list[float], seg: float, edge: float, delay: float = 0.0) -> list[float]:
+    """Mid-ramp times of the changes of a pwl() source."""
+    return [delay + i * seg + edge / 2 for i in range(1, len(values)) if values[i] != values[i - 1]]
+
+
+def bench_figures(meas: dict, t: np.ndarray, ivdd: np.ndarray, delays: list[float], t0: float = 0.0,
+                  point: str = "") -> dict:
+    """The keys every x_tran bench adds to its result: delay_ps (median input->output, None when
+    no output crossed), delays_n, i_cell_ua (average DUT supply over the bench from T0),
+    i_static_ua and tail (operating point), bench_point (words: where it was measured)."""
+    return {"delay_ps": median_ps(delays), "delays_n": len(delays), "i_cell_ua": avg_ua(t, ivdd, t0),
+            "i_static_ua": meas["op"]["i_static_ua"], "tail": meas["op"]["tail"], "bench_point": point}
 
 
 def _cml(c: dict, f: dict, bit: int) -> float:
@@ -218,7 +332,9 @@ def div2_run(cell: str, netlist: Path, subckt: list[str], corner: str, f_ghz: fl
                       "VDD": "vdd", "VSS": "0"}
     stem = stem or f"div2_{corner}_{f_ghz:g}g"
     t0 = time.time()
-    meas, w = _run("x_div2.sp.j2", workdir, stem, netlist=str(Path(netlist).resolve()), clock=clock,
+    meas, w = _run("x_div2.sp.j2", workdir, stem,
+                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                   netlist=str(Path(netlist).resolve()), clock=clock,
                    vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz, period=T,
                    dut=dut_line(subckt, nodes), tstep=T / b["steps_per_period"], tstop=cycles * T,
                    t_meas=settle * T, **_bench_common(corner))
@@ -243,6 +359,7 @@ def div2_run(cell: str, netlist: Path, subckt: list[str], corner: str, f_ghz: fl
             "swing_diff_pp": float(vd.max() - vd.min()), "v_high": float(q.max()), "v_low": float(q.min()),
             "i_cell_ua": i_dut, "i_supply_ua": i_dut + i_ref,
             "delay_ps": float(np.median(delays) * 1e12) if delays else float("nan"),
+            "i_static_ua": meas["op"]["i_static_ua"], "tail": meas["op"]["tail"],
             "sim_s": round(time.time() - t0, 1)}
 
 
@@ -282,7 +399,9 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
              "VDD": "vdd", "VSS": "0"}
     stem = stem or f"latch_{corner}" + ("_swapped" if swap_clock else "")
     t0 = time.time()
-    _, w = _run("x_tran.sp.j2", workdir, stem, what="latch: transparent on CK, holds on CKB",
+    meas, w = _run("x_tran.sp.j2", workdir, stem,
+                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                   what="latch: transparent on CK, holds on CKB",
                 netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
                 loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=seg / 100,
                 tstop=len(pat) * seg, **_bench_common(corner))
@@ -298,10 +417,23 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
         rows.append({"segment": i, "ck": ckv, "d": dv, "expect_q": state, "q_diff_v": round(v, 4), "ok": bool(good)})
     tr = [r for r in rows if r["ck"]]
     hd = [r for r in rows if not r["ck"]]
+    # clock->Q: output crossings whose latest input event is the CK rise (D differs from the held
+    # state); D->Q: those whose latest event is a D change while transparent
+    ck_up = [(i * seg + edge / 2) for i in range(1, len(pat)) if pat[i][0] and not pat[i - 1][0]]
+    d_ev = [(i * seg + edge / 2) for i in range(1, len(pat)) if pat[i][1] != pat[i - 1][1]]
+    ev = sorted([(x, "ck") for x in ck_up] + [(x, "d") for x in d_ev] +
+                [(i * seg + edge / 2, "ckdown") for i in range(1, len(pat)) if pat[i - 1][0] and not pat[i][0]])
+    ck_q, d_q = [], []
+    for x in edges(t, vd):
+        before = [e for e in ev if e[0] < x]
+        if before:
+            (ck_q if before[-1][1] == "ck" else d_q if before[-1][1] == "d" else []).append(x - before[-1][0])
+    fig = bench_figures(meas, t, w["i(vdd)"], ck_q, point=f"latch pattern, {seg * 1e12:g} ps segments")
+    fig["d_to_q_ps"] = median_ps(d_q)
     return {"cell": cell, "corner": corner, "swap_clock": swap_clock,
             "transparent": all(r["ok"] for r in tr), "holds": all(r["ok"] for r in hd),
             "pass": all(r["ok"] for r in rows) and bool(tr) and bool(hd), "segments": rows,
-            "swing_diff_pp": float(vd.max() - vd.min()), "sim_s": round(time.time() - t0, 1)}
+            "swing_diff_pp": float(vd.max() - vd.min()), **fig, "sim_s": round(time.time() - t0, 1)}
 
 
 # ---------------------------------------------------------------- selective latch
@@ -338,7 +470,9 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
              "Q": "q", "QB": "qb", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
     stem = stem or f"sel_{corner}" + ("" if pulses else "_nopulse") + ("_swapped" if swap_on else "")
     t0 = time.time()
-    _, w = _run("x_tran.sp.j2", workdir, stem, what="selective latch: one pulse swallowed per control pulse",
+    meas, w = _run("x_tran.sp.j2", workdir, stem,
+                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                   what="selective latch: one pulse swallowed per control pulse",
                 netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
                 loads=["q", "qb"], probes=["clk", "clkb", "on", "off", "q", "qb"],
                 tstep=T / s["steps_per_period"], tstop=s["cycles"] * T, **_bench_common(corner))
@@ -362,7 +496,13 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
             "swap_on": swap_on, "swallowed_periods": missing, "expected_swallowed": expect,
             "stray_q_rises_ps": extra, "hold_min_diff_v": [round(h, 3) for h in hold_min], "holds": held,
             "pass": missing == expect and not extra and held,
-            "swing_diff_pp": float(vd[keep].max() - vd[keep].min()), "sim_s": round(time.time() - t0, 1)}
+            "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
+            # clock->Q: each output crossing after settling, from the latest CLK/CLKB crossing (k T/2)
+            **bench_figures(meas, t, w["i(vdd)"], delays_after(
+                edges(t[keep], vd[keep]), np.arange(1, 2 * s["cycles"] + 1) * T / 2),
+                t0=s["settle_cycles"] * T,
+                point=f"{s['f_ghz']:g} GHz sine clock" + (", control pulses" if pulses else "")),
+            "sim_s": round(time.time() - t0, 1)}
 
 
 # ---------------------------------------------------------------- control gate
@@ -378,7 +518,7 @@ def gate_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, stem:
              "VDD": "vdd", "VSS": "0"}
     stem = stem or f"gate_{corner}"
     t0 = time.time()
-    _, w = _run("x_tran.sp.j2", workdir, stem, what="control gate truth table",
+    meas, w = _run("x_tran.sp.j2", workdir, stem, what="control gate truth table",
                 netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
                 loads=["ctl", "ctlb"], probes=["a", "b", "c", "mode", "ctl", "ctlb"], tstep=seg / 50,
                 tstop=16 * seg, **_bench_common(corner))
@@ -392,7 +532,12 @@ def gate_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, stem:
             return v > c["vdd"] - m if bit else v < m
         rows.append({"a_b_c_mode": "".join(map(str, x)), "ctl": round(ctl, 3), "ctlb": round(ctlb, 3),
                      "ok": bool(lvl(ctl, want) and lvl(ctlb, 1 - want))})
+    # input->output: CTL/CTLB crossings of VDD/2 from the latest input change
+    ev = sorted({x for i in range(4) for x in pwl_events([v[i] for v in combos], seg, edge)})
+    out = np.concatenate([edges(t, w["v(ctl)"], c["vdd"] / 2), edges(t, w["v(ctlb)"], c["vdd"] / 2)])
     return {"cell": "psg_ctrl_gate", "corner": corner, "pass": all(r["ok"] for r in rows), "rows": rows,
+            **bench_figures(meas, t, w["i(vdd)"], delays_after(out, ev),
+                            point=f"truth table, {seg * 1e12:g} ps per input combination"),
             "sim_s": round(time.time() - t0, 1)}
 
 
@@ -414,7 +559,7 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
     nodes = {"IN": "in", "INB": "inb", "OUT": "out", "OUTB": "outb", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
     stem = stem or f"c2c_{corner}" + ("_swapped" if swap_in else "")
     t0 = time.time()
-    _, w = _run("x_tran.sp.j2", workdir, stem, what="CML to CMOS: OUT follows IN",
+    meas, w = _run("x_tran.sp.j2", workdir, stem, what="CML to CMOS: OUT follows IN",
                 netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
                 loads=["out", "outb"], probes=["in", "inb", "out", "outb"], tstep=seg / 50,
                 tstop=len(vin) * seg, **_bench_common(corner))
@@ -424,8 +569,12 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
         o, ob = at(t, w["v(out)"], (i + 0.95) * seg), at(t, w["v(outb)"], (i + 0.95) * seg)
         ok = (o > c["vdd"] - m and ob < m) if b else (o < m and ob > c["vdd"] - m)
         rows.append({"in": b, "out": round(o, 3), "outb": round(ob, 3), "ok": bool(ok)})
+    out = np.concatenate([edges(t, w["v(out)"], c["vdd"] / 2), edges(t, w["v(outb)"], c["vdd"] / 2)])
     return {"cell": cell, "corner": corner, "swap_in": swap_in, "in_levels_v": [lo, hi],
-            "pass": all(r["ok"] for r in rows), "rows": rows, "sim_s": round(time.time() - t0, 1)}
+            "pass": all(r["ok"] for r in rows), "rows": rows,
+            **bench_figures(meas, t, w["i(vdd)"], delays_after(out, pwl_events(vin, seg, edge)),
+                            point=f"input pattern, {seg * 1e12:g} ps per bit"),
+            "sim_s": round(time.time() - t0, 1)}
 
 
 # ---------------------------------------------------------------- window flip-flops
@@ -450,7 +599,9 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
              "VDD": "vdd", "VSS": "0"}
     stem = stem or f"ff_{corner}" + ("_swapped" if swap_clock else "")
     t0 = time.time()
-    _, w = _run("x_tran.sp.j2", workdir, stem, what="flip-flop: Q takes D at CK rise",
+    meas, w = _run("x_tran.sp.j2", workdir, stem,
+                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                   what="flip-flop: Q takes D at CK rise",
                 netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
                 loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=T / s["steps_per_period"],
                 tstop=len(pat) * T, **_bench_common(corner))
@@ -465,9 +616,14 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
     keep = t >= s["settle_cycles"] * T
     moves = np.concatenate([hyst_rising(t[keep], vd[keep], h), hyst_rising(t[keep], -vd[keep], h)])
     late = [float(x * 1e12) for x in moves if (x / T) % 1.0 >= 0.5]
+    # clock->Q: output crossings after settling, from the latest CK rise (k T)
     return {"cell": cell, "corner": corner, "swap_clock": swap_clock, "captures": all(r["ok"] for r in rows),
             "q_moves_outside_rise_half_ps": late, "pass": all(r["ok"] for r in rows) and not late,
-            "rows": rows, "sim_s": round(time.time() - t0, 1)}
+            "rows": rows, "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
+            **bench_figures(meas, t, w["i(vdd)"], delays_after(edges(t[keep], vd[keep]),
+                                                               np.arange(1, len(pat) + 1) * T),
+                            t0=s["settle_cycles"] * T, point=f"{s['f_ghz']:g} GHz sine clock"),
+            "sim_s": round(time.time() - t0, 1)}
 
 
 # ---------------------------------------------------------------- per cell
@@ -554,7 +710,7 @@ def run_cell(cell: str, cs: list[str], sweep: bool, pics: dict | None = None) ->
             ext = next((x for x in r["runs"] if x["f_ghz"] == fd), None) or \
                 div2_run(cell, netlist, subckt, c, fd, work / c)
             entry["extracted"] = {k: ext[k] for k in ("f_ghz", "divides", "swing_diff_pp", "v_high", "v_low",
-                                                      "i_cell_ua", "i_supply_ua", "delay_ps")}
+                                                      "i_cell_ua", "i_supply_ua", "delay_ps", "i_static_ua", "tail")}
             sch = schematic_leaf(SCHEMATIC_KIND[cell], c, fd)
             entry["schematic"] = {k: sch.get(k) for k in ("f_ghz", "divides", "swing_diff_pp", "v_high", "v_low",
                                                           "i_supply_ua", "delay_ps", "source")}

@@ -11,7 +11,7 @@ Every number comes from a json file the build wrote; none is typed here or in th
 | input | made by |
 |---|---|
 | build/cells/<cell>/report.json (area, sign-off, DC test, PNG) | `make cells` |
-| build/cells/<cell>/function.json (extracted benches, ÷2 sweep) | `python -m psg.verify.function --sweep --no-report` |
+| build/cells/<cell>/function.json (extracted benches, ÷2 sweep, operating point: tail and static current) | `python -m psg.verify.function --sweep --no-report` |
 | build/circuits/results.json (schematic ÷2 toggle incl. kit dfrbp_1 netlist) | `python -m psg.characterize --leaves-only --corners tt,ss` |
 | build/circuits/headroom.json (tail current, margins) | `python -m psg.circuits.headroom --no-report` |
 | build/reference/sg13g2_dfrbp_1/function.json (extracted kit flip-flop as ÷2) | `python -m psg.verify.reference` |
@@ -198,6 +198,17 @@ def _dash(why: str) -> dict:
     return {"none": why}
 
 
+def _tail(b: dict, c: dict):
+    """Extracted tail current of a bench result: {"ua", "by_group"} from its operating point, or a
+    reason: "none" (no NMOS with gate VBN and source VSS in the netlist), "unmeasured" (no op)."""
+    if "tail" not in b:
+        return _dash("unmeasured")
+    t = b["tail"]
+    if not t:
+        return _dash("none")
+    return {"ua": t["ua"], "by_group": t["by_group"]}
+
+
 def _num(x):
     return _dash("unmeasured") if x is None or (isinstance(x, float) and x != x) else x
 
@@ -355,7 +366,6 @@ def measured(n: str, kind: str, c: dict, fjs: dict | None, hr: dict | None, resu
         h = (hr or {}).get(cc)
         tail_sch = (list(h["tail_ua"]) if h and h["tail_ua"] else _dash("off" if h else ("none" if c.get("no_tail")
                                                                                          else "unbenched")))
-        tail_ext = _dash("none") if c.get("no_tail") else _dash("unmeasured")
         if kind == "div2":
             x = e.get("extracted", {})
             if not src.need("max_toggle_ghz" in x, f"build/cells/{n}/function.json", CMD_FUNCTION,
@@ -368,32 +378,43 @@ def measured(n: str, kind: str, c: dict, fjs: dict | None, hr: dict | None, resu
             smax, _ = _sch_max(results, c["schematic"], cc)
             s_at = _sch_point(results, c["schematic"], cc, smax) if smax is not None else None
             x_at = next((p for p in e.get("sweep", []) if p["f_ghz"] == x["max_toggle_ghz"]), None)
+            tail_ext = _tail(x, c)
             out[cc] = {
                 "schematic": {"divides": sp["divides"], "swing_diff_pp": sp["swing_diff_pp"],
                               "levels": [sp["v_high"], sp["v_low"]], "tail_ua": tail_sch,
+                              "i_static_ua": _dash("unbenched"),
                               "delay_ps": sp["delay_ps"] if sp["divides"] else _dash("fails"),
                               "max_toggle_ghz": smax if smax is not None else _dash("fails"),
                               "delay_at_max_ps": s_at["delay_ps"] if s_at else _dash("fails"),
                               "i_supply_ua": sp["i_supply_ua"], "i_cell_ua": _dash("shared")},
                 "extracted": {"divides": x["divides"], "swing_diff_pp": x["swing_diff_pp"],
                               "levels": [x["v_high"], x["v_low"]], "tail_ua": tail_ext,
+                              "i_static_ua": _num(x.get("i_static_ua")),
                               "delay_ps": x["delay_ps"] if x["divides"] else _dash("fails"),
                               "max_toggle_ghz": x["max_toggle_ghz"] if x["max_toggle_ghz"] is not None else _dash("fails"),
                               "delay_at_max_ps": x_at["delay_ps"] if x_at else _dash("fails"),
                               "i_supply_ua": x["i_supply_ua"], "i_cell_ua": x["i_cell_ua"]}}
         elif kind in ("latch", "logic"):
             f = e.get("function", {})
-            sw = f.get("with_pulses", {}).get("swing_diff_pp", f.get("swing_diff_pp"))
+            b = f.get("with_pulses", f)          # the bench whose figures are shown (sel latch: with pulses)
+            sw = b.get("swing_diff_pp")
             lv = f.get("levels")
             out[cc] = {
                 "schematic": {"swing_diff_pp": _dash("unbenched"),
                               "levels": [h["q_high"], h["q_low"]] if h and h["q_high"] is not None else _dash("unbenched"),
-                              "tail_ua": tail_sch, "delay_ps": _dash("unbenched"), "max_toggle_ghz": _dash("unbenched"),
-                              "i_supply_ua": _dash("unbenched")},
+                              "tail_ua": tail_sch, "i_static_ua": _dash("unbenched"), "bench_point": _dash("unbenched"),
+                              "delay_bench_ps": _dash("unbenched"), "i_bench_ua": _dash("unbenched"),
+                              "max_toggle_ghz": _dash("nondivider")},
                 "extracted": {"swing_diff_pp": sw if sw is not None else _dash("CMOS" if lv else "unmeasured"),
                               "levels": [lv["high_min"], lv["low_max"]] if lv else _dash("unmeasured"),
-                              "tail_ua": tail_ext, "delay_ps": _dash("unbenched"), "max_toggle_ghz": _dash("unbenched"),
-                              "i_supply_ua": _dash("unbenched")}}
+                              "tail_ua": _tail(b, c), "i_static_ua": _num(b.get("i_static_ua")),
+                              "bench_point": b.get("bench_point") or _dash("unmeasured"),
+                              "delay_bench_ps": _num(b.get("delay_ps")) if b.get("delays_n", 1)
+                              else _dash("nocrossing"),
+                              "i_bench_ua": _num(b.get("i_cell_ua")), "max_toggle_ghz": _dash("nondivider")}}
+            if "d_to_q_ps" in b:
+                out[cc]["extracted"]["d_to_q_ps"] = _num(b["d_to_q_ps"])
+                out[cc]["schematic"]["d_to_q_ps"] = _dash("unbenched")
     return out
 
 
@@ -401,6 +422,9 @@ def measured(n: str, kind: str, c: dict, fjs: dict | None, hr: dict | None, resu
 def _fmt(v, f: str = "{:.2f}") -> str:
     if isinstance(v, dict) and "none" in v:
         return f"— ({v['none']})"
+    if isinstance(v, dict) and "ua" in v:       # extracted tail current: sum, per latch when there are several
+        g = {k: x for k, x in v["by_group"].items() if k}
+        return f"{v['ua']:.1f}" + (" (" + ", ".join(f"{k} {x:.1f}" for k, x in g.items()) + ")" if len(g) > 1 else "")
     if v is None:
         return "— (unmeasured)"
     if isinstance(v, bool):
@@ -421,7 +445,12 @@ ROWS = [  # key, label, format
     ("swing_diff_pp", "output swing, differential p-p (V)", "{:.2f}"),
     ("levels", "output high / low (V)", "{:.2f}"),
     ("tail_ua", "tail current (µA)", "range"),
+    ("i_static_ua", "static supply current, DC point (µA)", "{:.1f}"),
     ("delay_ps", "clock→output delay at {fd:g} GHz (ps)", "{:.0f}"),
+    ("bench_point", "bench point", "{}"),
+    ("delay_bench_ps", "clock (input)→output delay at the bench point (ps)", "{:.0f}"),
+    ("d_to_q_ps", "D→output delay while transparent (ps)", "{:.0f}"),
+    ("i_bench_ua", "cell supply current at the bench point, average (µA)", "{:.1f}"),
     ("max_toggle_ghz", "max toggle rate (GHz)", "{:g}"),
     ("delay_at_max_ps", "clock→output delay at the max toggle rate (ps)", "{:.0f}"),
     ("i_supply_ua", "supply current at {fd:g} GHz incl. bench reference (µA)", "{:.0f}"),

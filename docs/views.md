@@ -86,7 +86,8 @@ CMOS cells) are in `params/datasheet.yaml`; every number is read from a json the
 | area, sign-off (DRC/LVS/QA), DC test (tap, fill, bias mirror) | `build/cells/<cell>/report.json` | `make cells` |
 | pins (name, direction, use, layer) | `lib/lef/<cell>.lef`, directions checked against the Verilog | `make views` |
 | layout picture (linked, not committed) | `build/cells/<cell>/<cell>.png` | `make cells` |
-| extracted function, swing, delay, current, max toggle (÷2 sweep) | `build/cells/<cell>/function.json` | `python -m psg.verify.function --sweep --no-report` |
+| extracted function, swing, delay, current, max toggle (÷2 sweep), tail and static supply current (operating point) | `build/cells/<cell>/function.json` | `python -m psg.verify.function --sweep --no-report` |
+| bias mirror output copy: DC test and its tail (output device) current | `build/cells/<cell>/report.json` `dc_test` | `make cells` |
 | schematic swing, delay, supply, max toggle of the ÷2 leaves and of the kit's dfrbp_1 | `build/circuits/results.json` | `python -m psg.characterize --leaves-only --corners tt,ss` |
 | tail current, static output levels, margins per role | `build/circuits/headroom.json` | `python -m psg.circuits.headroom --no-report` |
 | `sg13g2_dfrbp_1` as a toggle ÷2 (D on Q_N), extracted from the kit GDS | `build/reference/sg13g2_dfrbp_1/function.json` | `python -m psg.verify.reference` |
@@ -97,9 +98,47 @@ The reference is extracted with the project's Magic run (`psg.verify.pex`, RC) i
 and simulated with the same extracted ÷2 bench as the leaves (`function.div2_run`, ports by name,
 CMOS clock, same load, cycles, delay frequency and sweep); its area is the kit LEF's SIZE.
 
+### Extracted figures of the non-÷2 leaves, tail current
+
+Every extracted figure comes from the functional bench that judges the cell (`psg.verify.function`:
+`latch_run`, `sel_run`, `ff_run`, `gate_run`, `c2c_run`, `div2_run`), recorded as extra keys of its
+result in `function.json` (existing keys unchanged):
+
+- `delay_ps`: median time from the latest input event before an output crossing (mid-ramp of a PWL
+  edge, or the clock's zero crossing for sine clocks) to that crossing (differential zero for CML
+  outputs, VDD/2 for CMOS outputs). Latches: only crossings whose latest event is the CK rise that opens
+  the latch onto a different D (clock→Q); `d_to_q_ps` for D changes while transparent. Flip-flops and
+  the selective latch: from the latest CK rise / CLK crossing, after the settling periods. Control gate
+  and converters: input→output. `delays_n` counts the crossings used; `bench_point` names the bench
+  (pattern, segment length or clock frequency).
+- `i_cell_ua`: average of the DUT's own VDD current over the bench (the bias reference has its own
+  source), after the settling periods where the bench has them.
+- `swing_diff_pp`: the latches and (new) the window flip-flops; CMOS outputs (gate, converters) show
+  their levels instead.
+- `i_static_ua`, `tail`: the **operating point** of the same bench (its `op_only` variant,
+  `bench/x_op.sp.j2`: same circuit and sources, no transient, the DC point of the t=0 inputs, with
+  `.nodeset` Q/M high and QB/MB low so a latch settles into a state rather than its metastable
+  Q = QB point; measured: without it the extracted `psg_bdiv2_d2` reads 42.7 / 52.0 µA per latch at tt
+  instead of 29.4). Tail devices are selected by **connectivity** in the extracted netlist
+  (`function.tail_devices`, Magic names devices X0..): `sg13_lv_nmos` instances of the DUT subcircuit
+  with gate on VBN and VSS on one source/drain terminal (Magic's D/S order is arbitrary); their drain
+  currents (`@n.xdut.<dev>.nsg13_lv_nmos[ids]`) are summed per cell and per drain prefix (`MASTER`,
+  `SLAVE`: per latch in the ÷2s). A netlist with no such device gives `tail: null` ("— (none)"): the
+  tail-less and CMOS cells, and a copy with the VBN gates tied to VSS (tested). The transient decks
+  are not changed by this (the op runs as its own small deck).
+- Bias mirror: its DC test (`bench/bias_mirror_dc.sp.j2`, `make cells`) solves the operating point at
+  mid-compliance first and reports the drain current of the same device selection split by drain:
+  `tail_iout_uA` (the output copy, drain IOUT) and `tail_diode_uA` (the reference diode, drain VBN,
+  which must read the reference current).
+
+Max toggle rate is only swept for the ÷2 leaves; other cells show "— (nondivider)". The schematic
+columns of the latch and logic sheets stay "— (unbenched)" except the headroom figures.
+
 A figure a cell does not have is written "— (reason)": `unbenched` (no bench measures it for this
-cell), `unmeasured`, `none` (a CMOS cell has no tail), `fails` (delay or max toggle where the ÷2
-does not divide), `shared` (the schematic bench's supply also feeds the bias reference).
+cell), `unmeasured`, `none` (no tail device: CMOS or tail-less cells), `fails` (delay or max toggle
+where the ÷2 does not divide), `shared` (the schematic bench's supply also feeds the bias reference),
+`nondivider` (max toggle of a cell that does not divide), `nocrossing` (the bench saw no output
+crossing to time).
 
 When an input is missing the generator prints each missing file with the command that makes it and
 exits 2, writing nothing (files go to temporary names and are renamed only when all are rendered).

@@ -58,12 +58,23 @@ each output. "—" = no such figure, with the reason in one word.
 |---|---|---|---|---|
 | output swing, differential p-p (V) | — (unbenched) | 2.18 | — (unbenched) | 1.99 |
 | output high / low (V) | 1.20 / 0.13 | — (unmeasured) | 1.08 / 0.10 | — (unmeasured) |
-| tail current (µA) | 16.5 | — (unmeasured) | 9.1 | — (unmeasured) |
-| clock→output delay at 2 GHz (ps) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| max toggle rate (GHz) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| supply current at 2 GHz incl. bench reference (µA) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
+| tail current (µA) | 16.5 | 16.5 | 9.1 | 9.1 |
+| static supply current, DC point (µA) | — (unbenched) | 16.5 | — (unbenched) | 9.1 |
+| bench point | — (unbenched) | latch pattern, 2000 ps segments | — (unbenched) | latch pattern, 2000 ps segments |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 832 | — (unbenched) | 1043 |
+| D→output delay while transparent (ps) | — (unbenched) | 608 | — (unbenched) | 602 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 22.0 | — (unbenched) | 13.5 |
+| max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (latch pattern).
+Extracted bench figures (`psg.verify.function`, the same functional bench, "bench point" row): delay = median
+time from the latest input event (mid-ramp of a clock or data edge; for the latches the CK rise that opens
+it onto a different D) to the next output crossing (differential zero, or VDD/2 for CMOS outputs); cell
+supply = average of the DUT's own VDD current over the bench (after the settling periods where it has
+them). Tail current and static supply current: the DC point solved before the transient (the bench's t=0
+inputs), drain currents summed over the NMOS devices with gate VBN and source VSS in the extracted
+netlist (selected by connectivity; "none": the cell has no such device). Max toggle rate: only the ÷2
+leaves are swept.
 Schematic output high / low and tail current: static operating points of the cell
 (`psg.circuits.headroom`, leaf bdiv2_d4; lowest high, highest low over its states).
 

@@ -57,7 +57,8 @@ each output. "—" = no such figure, with the reason in one word.
 | divides at 2 GHz | yes | NO | yes | NO |
 | output swing, differential p-p (V) | 1.86 | 1.39 | 1.36 | 0.84 |
 | output high / low (V) | 1.09 / 0.15 | 1.02 / 0.29 | 0.90 / 0.21 | 0.76 / 0.41 |
-| tail current (µA) | 29.4–29.5 | — (unmeasured) | 16.7 | — (unmeasured) |
+| tail current (µA) | 29.4–29.5 | 58.8 (MASTER 29.4, SLAVE 29.4) | 16.7 | 33.3 (MASTER 16.6, SLAVE 16.7) |
+| static supply current, DC point (µA) | — (unbenched) | 58.8 | — (unbenched) | 33.3 |
 | clock→output delay at 2 GHz (ps) | 133 | — (fails) | 160 | — (fails) |
 | max toggle rate (GHz) | 4 | 0.5 | 2 | 0.25 |
 | clock→output delay at the max toggle rate (ps) | 98 | 603 | 160 | 886 |
@@ -69,8 +70,10 @@ CMOS clock pair. Delay: median time from
 a clock crossing to the next output crossing. Max toggle: highest swept frequency with it and every
 lower swept point dividing ("fails": not even the lowest). Supply incl. bench reference: the schematic bench feeds the bias reference from
 VDD; cell current: the extracted bench's VDD feeds the cell alone. Output high / low: Q maximum / minimum.
-Delay at the max toggle rate: the same measurement at that swept point. Tail current: per latch,
-static operating points (`psg.circuits.headroom`).
+Delay at the max toggle rate: the same measurement at that swept point. Tail current: schematic per latch,
+static operating points (`psg.circuits.headroom`); extracted: sum (per latch) of the drain currents of the
+NMOS devices with gate VBN and source VSS in the extracted netlist, at the DC point solved before the
+transient of the 2 GHz bench (clock at its t=0 value), where the static supply current is read too.
 
 ## Headroom (schematic, static states)
 

@@ -57,7 +57,8 @@ each output. "—" = no such figure, with the reason in one word.
 | divides at 2 GHz | yes | NO | yes | NO |
 | output swing, differential p-p (V) | 1.54 | 0.84 | 1.20 | 0.51 |
 | output high / low (V) | 1.06 / 0.31 | 0.91 / 0.45 | 0.89 / 0.26 | 0.81 / 0.52 |
-| tail current (µA) | 16.5 | — (unmeasured) | 9.1 | — (unmeasured) |
+| tail current (µA) | 16.5 | 32.9 (MASTER 16.4, SLAVE 16.5) | 9.1 | 18.2 (MASTER 9.1, SLAVE 9.1) |
+| static supply current, DC point (µA) | — (unbenched) | 32.9 | — (unbenched) | 18.2 |
 | clock→output delay at 2 GHz (ps) | 168 | — (fails) | 191 | — (fails) |
 | max toggle rate (GHz) | 2 | 0.25 | 2 | 0.25 |
 | clock→output delay at the max toggle rate (ps) | 168 | 1064 | 191 | 1328 |
@@ -69,8 +70,10 @@ CMOS clock pair. Delay: median time from
 a clock crossing to the next output crossing. Max toggle: highest swept frequency with it and every
 lower swept point dividing ("fails": not even the lowest). Supply incl. bench reference: the schematic bench feeds the bias reference from
 VDD; cell current: the extracted bench's VDD feeds the cell alone. Output high / low: Q maximum / minimum.
-Delay at the max toggle rate: the same measurement at that swept point. Tail current: per latch,
-static operating points (`psg.circuits.headroom`).
+Delay at the max toggle rate: the same measurement at that swept point. Tail current: schematic per latch,
+static operating points (`psg.circuits.headroom`); extracted: sum (per latch) of the drain currents of the
+NMOS devices with gate VBN and source VSS in the extracted netlist, at the DC point solved before the
+transient of the 2 GHz bench (clock at its t=0 value), where the static supply current is read too.
 
 ## Headroom (schematic, static states)
 

@@ -57,11 +57,21 @@ each output. "—" = no such figure, with the reason in one word.
 | output swing, differential p-p (V) | — (unbenched) | — (CMOS) | — (unbenched) | — (CMOS) |
 | output high / low (V) | — (unbenched) | 1.20 / 0.00 | — (unbenched) | 1.08 / 0.00 |
 | tail current (µA) | — (none) | — (none) | — (none) | — (none) |
-| clock→output delay at 2 GHz (ps) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| max toggle rate (GHz) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| supply current at 2 GHz incl. bench reference (µA) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
+| static supply current, DC point (µA) | — (unbenched) | 0.0 | — (unbenched) | 0.0 |
+| bench point | — (unbenched) | input pattern, 2000 ps per bit | — (unbenched) | input pattern, 2000 ps per bit |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 129 | — (unbenched) | 216 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 9.4 | — (unbenched) | 8.5 |
+| max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.
+Extracted bench figures (`psg.verify.function`, the same functional bench, "bench point" row): delay = median
+time from the latest input event (mid-ramp of a clock or data edge; for the latches the CK rise that opens
+it onto a different D) to the next output crossing (differential zero, or VDD/2 for CMOS outputs); cell
+supply = average of the DUT's own VDD current over the bench (after the settling periods where it has
+them). Tail current and static supply current: the DC point solved before the transient (the bench's t=0
+inputs), drain currents summed over the NMOS devices with gate VBN and source VSS in the extracted
+netlist (selected by connectivity; "none": the cell has no such device). Max toggle rate: only the ÷2
+leaves are swept.
 
 
 ## Sources

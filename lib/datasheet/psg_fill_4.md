@@ -38,10 +38,14 @@ From `lib/lef/psg_fill_4.lef` (directions agree with `lib/verilog/psg_fill_4.v`)
 Run on psg_bias_mirror extracted in the context row above (the sign-off row): it passes only if this slice keeps the rails, wells and bias track of its neighbours.
 Output copy current of the bias mirror over the output voltage range, reference current into VBN.
 
-| corner | Vout range (V) | Iout expected (µA) | Iout min – max (µA) | VBN (V) | max error | limit | result |
-|---|---|---|---|---|---|---|---|
-| tt | 0.3–1.2 | 20.0 | 18.25 – 22.93 | 0.5438 | 14.7 % | 15 % | pass |
-| ss | 0.3–1.08 | 20.0 | 17.87 – 21.9 | 0.5992 | 10.7 % | 15 % | pass |
+| corner | Vout range (V) | Iout expected (µA) | Iout min – max (µA) | VBN (V) | max error | limit | result | output tail Id at Vout (µA) | diode Id (µA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3–1.2 | 20.0 | 18.25 – 22.93 | 0.5438 | 14.7 % | 15 % | pass | 21.14 at 0.75 V | 20.00 |
+| ss | 0.3–1.08 | 20.0 | 17.87 – 21.9 | 0.5992 | 10.7 % | 15 % | pass | 20.45 at 0.69 V | 20.00 |
+
+Output tail / diode Id: operating point of the same extracted netlist at mid-compliance, drain current of
+the NMOS devices with gate VBN and source VSS (by connectivity), split by drain: IOUT (the output copy) and
+VBN (the reference diode).
 
 ## Sources
 

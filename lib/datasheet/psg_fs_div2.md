@@ -59,7 +59,8 @@ each output. "—" = no such figure, with the reason in one word.
 | divides at 2 GHz | yes | yes | yes | NO |
 | output swing, differential p-p (V) | 1.94 | 1.02 | 1.65 | 1.03 |
 | output high / low (V) | 1.26 / 0.20 | 1.17 / 0.61 | 1.09 / 0.18 | 1.02 / 0.50 |
-| tail current (µA) | 102.7–103.9 | — (unmeasured) | 58.7–59.3 | — (unmeasured) |
+| tail current (µA) | 102.7–103.9 | — (none) | 58.7–59.3 | — (none) |
+| static supply current, DC point (µA) | — (unbenched) | 68.9 | — (unbenched) | 57.3 |
 | clock→output delay at 2 GHz (ps) | 79 | 180 | 104 | — (fails) |
 | max toggle rate (GHz) | 8 | 2 | 6 | 1 |
 | clock→output delay at the max toggle rate (ps) | 45 | 180 | 64 | 321 |
@@ -71,8 +72,10 @@ differential sine clock. Delay: median time from
 a clock crossing to the next output crossing. Max toggle: highest swept frequency with it and every
 lower swept point dividing ("fails": not even the lowest). Supply incl. bench reference: the schematic bench feeds the bias reference from
 VDD; cell current: the extracted bench's VDD feeds the cell alone. Output high / low: Q maximum / minimum.
-Delay at the max toggle rate: the same measurement at that swept point. Tail current: per latch,
-static operating points (`psg.circuits.headroom`).
+Delay at the max toggle rate: the same measurement at that swept point. Tail current: schematic per latch,
+static operating points (`psg.circuits.headroom`); extracted: sum (per latch) of the drain currents of the
+NMOS devices with gate VBN and source VSS in the extracted netlist, at the DC point solved before the
+transient of the 2 GHz bench (clock at its t=0 value), where the static supply current is read too.
 
 ## Headroom (schematic, static states)
 

@@ -60,12 +60,22 @@ each output. "—" = no such figure, with the reason in one word.
 |---|---|---|---|---|
 | output swing, differential p-p (V) | — (unbenched) | 1.70 | — (unbenched) | 1.34 |
 | output high / low (V) | 1.20 / 0.18 | — (unmeasured) | 1.08 / 0.17 | — (unmeasured) |
-| tail current (µA) | 102.3–103.7 | — (unmeasured) | 58.2–59.3 | — (unmeasured) |
-| clock→output delay at 2 GHz (ps) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| max toggle rate (GHz) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| supply current at 2 GHz incl. bench reference (µA) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
+| tail current (µA) | 102.3–103.7 | — (none) | 58.2–59.3 | — (none) |
+| static supply current, DC point (µA) | — (unbenched) | 38.1 | — (unbenched) | 31.7 |
+| bench point | — (unbenched) | 2 GHz sine clock, control pulses | — (unbenched) | 2 GHz sine clock, control pulses |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 98 | — (unbenched) | 114 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 127.7 | — (unbenched) | 90.2 |
+| max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (selective latch with control pulses).
+Extracted bench figures (`psg.verify.function`, the same functional bench, "bench point" row): delay = median
+time from the latest input event (mid-ramp of a clock or data edge; for the latches the CK rise that opens
+it onto a different D) to the next output crossing (differential zero, or VDD/2 for CMOS outputs); cell
+supply = average of the DUT's own VDD current over the bench (after the settling periods where it has
+them). Tail current and static supply current: the DC point solved before the transient (the bench's t=0
+inputs), drain currents summed over the NMOS devices with gate VBN and source VSS in the extracted
+netlist (selected by connectivity; "none": the cell has no such device). Max toggle rate: only the ÷2
+leaves are swept.
 Schematic output high / low and tail current: static operating points of the cell
 (`psg.circuits.headroom`, leaf sel_latch; lowest high, highest low over its states).
 

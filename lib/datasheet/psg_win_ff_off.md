@@ -56,14 +56,24 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | — (unmeasured) | — (unbenched) | — (unmeasured) |
+| output swing, differential p-p (V) | — (unbenched) | 2.16 | — (unbenched) | 1.97 |
 | output high / low (V) | — (unbenched) | — (unmeasured) | — (unbenched) | — (unmeasured) |
-| tail current (µA) | — (unbenched) | — (unmeasured) | — (unbenched) | — (unmeasured) |
-| clock→output delay at 2 GHz (ps) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| max toggle rate (GHz) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
-| supply current at 2 GHz incl. bench reference (µA) | — (unbenched) | — (unbenched) | — (unbenched) | — (unbenched) |
+| tail current (µA) | — (unbenched) | — (none) | — (unbenched) | — (none) |
+| static supply current, DC point (µA) | — (unbenched) | 52.0 | — (unbenched) | 43.6 |
+| bench point | — (unbenched) | 0.5 GHz sine clock | — (unbenched) | 0.5 GHz sine clock |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 377 | — (unbenched) | 474 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 149.9 | — (unbenched) | 94.6 |
+| max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.
+Extracted bench figures (`psg.verify.function`, the same functional bench, "bench point" row): delay = median
+time from the latest input event (mid-ramp of a clock or data edge; for the latches the CK rise that opens
+it onto a different D) to the next output crossing (differential zero, or VDD/2 for CMOS outputs); cell
+supply = average of the DUT's own VDD current over the bench (after the settling periods where it has
+them). Tail current and static supply current: the DC point solved before the transient (the bench's t=0
+inputs), drain currents summed over the NMOS devices with gate VBN and source VSS in the extracted
+netlist (selected by connectivity; "none": the cell has no such device). Max toggle rate: only the ÷2
+leaves are swept.
 
 
 ## Sources
