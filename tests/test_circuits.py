@@ -136,3 +136,20 @@ def test_dmp_mode_ignored_fails(p, d, tmp_path):
     r = dmp_run(p, d, "tt", 4.0, tmp_path, mode_high=False)
     assert set(r["counts_mode_low"]) == {8}
     assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
+
+
+@needs_ngspice
+def test_decks_run_on_one_thread(tmp_path):
+    """ngspice defaults to 2 OpenMP threads whatever OMP_NUM_THREADS says; several decks on 2 cores
+    then spin-wait for minutes. spice.run's .spiceinit sets one; without that line ngspice says 2."""
+    from psg.verify import spice
+    deck = "* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
+    spice.run(deck, tmp_path / "ours", "nt")
+    assert "threads=1" in (tmp_path / "ours" / "nt.log").read_text()
+    kit_only = tmp_path / "kit"
+    kit_only.mkdir()
+    (kit_only / ".spiceinit").write_text(paths.SPICEINIT.read_text())
+    (kit_only / "nt.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "nt.sp", "-o", "nt.log"], cwd=kit_only, check=True, capture_output=True,
+                   env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert "threads=1" not in (kit_only / "nt.log").read_text()

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,6 +16,9 @@ class SimulationError(RuntimeError):
     pass
 
 
+NUM_THREADS_LINE = "set num_threads=1"   # one thread per deck: parallel decks must not oversubscribe cores
+
+
 def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> dict[str, float]:
     """Write DECK into WORKDIR/NAME.sp, run ngspice in batch, return {measure: value}.
 
@@ -27,12 +29,15 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> d
     paths.require_file(paths.SPICEINIT, "kit .spiceinit")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(paths.SPICEINIT, workdir / ".spiceinit")  # ngspice reads it from the deck's folder
+    # ngspice reads .spiceinit from the deck's folder: the kit's, plus one line of ours. ngspice
+    # runs 2 OpenMP threads unless num_threads says otherwise (OMP_NUM_THREADS is overridden);
+    # measured: 3 decks on 2 cores took 142-193 s each with 2 threads, 2.5-3.8 s with 1.
+    (workdir / ".spiceinit").write_text(paths.SPICEINIT.read_text() + "\n" + NUM_THREADS_LINE + "\n")
     sp = workdir / f"{name}.sp"
     sp.write_text(deck)
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT))
-    env.setdefault("OMP_NUM_THREADS", "1")  # one thread per deck: parallel decks must not oversubscribe cores
+    env.setdefault("OMP_NUM_THREADS", "1")
     proc = subprocess.run(["ngspice", "-b", sp.name, "-o", log.name], cwd=workdir, env=env,
                           capture_output=True, text=True, timeout=timeout)
     text = log.read_text(errors="replace") if log.exists() else ""
