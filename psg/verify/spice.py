@@ -32,7 +32,10 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> d
     # ngspice reads .spiceinit from the deck's folder: the kit's, plus one line of ours. ngspice
     # runs 2 OpenMP threads unless num_threads says otherwise (OMP_NUM_THREADS is overridden);
     # measured: 3 decks on 2 cores took 142-193 s each with 2 threads, 2.5-3.8 s with 1.
-    (workdir / ".spiceinit").write_text(paths.SPICEINIT.read_text() + "\n" + NUM_THREADS_LINE + "\n")
+    # Written aside and renamed: decks running in parallel in one folder never read a half-written file.
+    tmp = workdir / f".spiceinit.{os.getpid()}.{name}"
+    tmp.write_text(paths.SPICEINIT.read_text() + "\n" + NUM_THREADS_LINE + "\n")
+    os.replace(tmp, workdir / ".spiceinit")
     sp = workdir / f"{name}.sp"
     sp.write_text(deck)
     log = workdir / f"{name}.log"
