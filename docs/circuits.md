@@ -135,3 +135,22 @@ parameters are rejected).
   swallow with MODE high: CTL rises to only ≈0.63 V in the ≈1 ns overlap of X2C·X3C·FOUT, so the
   window never fires. Doubling the NAND4 pull-down (wn 2.4 µm) made it worse (erratic counts) and was
   reverted. This is the open problem of issue 5.
+
+## After extraction: why the 8/9 block does not swallow (measured, tt, 1 GHz, session of 2026-12-16)
+
+Block of this commit (`make prescaler`), Magic RC netlist, mode high, internal nets probed:
+
+| edge | time (ns) | delay |
+|---|---|---|
+| X2C falls | 13.79 | — |
+| X3 (B2 output, differential) crosses | 14.23 | B2: 0.44 ns |
+| X3C (C3 output) crosses | 15.33 | C3 (`psg_c2c_diff`): 1.10 ns |
+
+X3 changes on X2C's fall by design, but here it arrives 1.5 ns later, after X2C has risen again
+(T(X2) = 2 ns): the X2C·X3C overlap shrinks to 0.28 ns (12.73–13.01 ns), CTL never completes a
+rise, and no select pulse reaches the latch. The converter's delay, not the gate, is the limit.
+Two trials on a scratch copy (not committed): the converter tail 3× wider raised the block current
+by only 0.09 mA and changed nothing (its tail sits in triode at the ~0.65 V input common mode);
+`iref_ua` 60 instead of 20 made the block swallow, but the counts alternated 9/7 and d ranged
+0.1–0.9 T (1.26 mA). Next step: a converter that keeps its tail saturated at that common mode, or
+a gate input retimed so the stage delays do not eat the X2C half-period.
