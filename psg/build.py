@@ -104,9 +104,8 @@ def flat_circuit(s: Slice):
     return Circuit(top.name, list(top.ports), flatten(top, lib))
 
 
-def run_qa(s: Slice, t: Template, out: Path) -> dict:
-    """Both project QA decks on the slice's own GDS: bias track always, pair symmetry where the
-    slice names pairs."""
+def qa_spec(s: Slice, t: Template) -> tuple[dict, list[dict]]:
+    """The QA decks' description of slice S (from its parameters) and the pairs it names."""
     from .verify import qa
     pairs = []
     seen = set()
@@ -115,7 +114,14 @@ def run_qa(s: Slice, t: Template, out: Path) -> dict:
         if key not in seen:
             seen.add(key)
             pairs.append({k: v for k, v in p.items() if k in ("name", "nets", "by", "route", "why")})
-    spec = qa.spec_for(s, t, pairs=pairs, circuit=flat_circuit(s))
+    return qa.spec_for(s, t, pairs=pairs, circuit=flat_circuit(s)), pairs
+
+
+def run_qa(s: Slice, t: Template, out: Path) -> dict:
+    """Both project QA decks on the slice's own GDS: bias track always, pair symmetry where the
+    slice names pairs."""
+    from .verify import qa
+    spec, pairs = qa_spec(s, t)
     gds = out / f"{s.name}.gds"
     res = {"qa_bias_track": qa.run("bias_track", gds, s.name, spec, out / "qa_bias_track")}
     if pairs:

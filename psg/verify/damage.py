@@ -202,13 +202,9 @@ def check_sim(c: Copy, out: Path) -> tuple[bool, str]:
 
 def _qa(deck: str):
     def check(c: Copy, out: Path) -> tuple[bool, str]:
-        from ..build import flat_circuit
+        from ..build import qa_spec
         from . import qa
-        s = registry()[c.name]
-        pairs = [{k: v for k, v in p.items() if k in ("name", "nets", "by", "route", "why")}
-                 for p in (s.pairs() if s.pairs else [])]
-        pairs = list({(tuple(p["nets"]), p["by"]): p for p in pairs}.values())
-        spec = qa.spec_for(s, load_template(), pairs=pairs, circuit=flat_circuit(s))
+        spec, _ = qa_spec(registry()[c.name], load_template())
         r = qa.run(deck, c.slice_gds, c.name, spec, out)
         if r["pass"]:
             return True, "clean"
