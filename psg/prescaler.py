@@ -106,11 +106,15 @@ def placements(top: Circuit, lib: dict, row: list[str], src: str) -> list[Placem
     return out
 
 
-def build_layout(t: Template, p: dict, d: dict, lay: dict):
+def build_layout(t: Template, p: dict, d: dict, lay: dict, edit_row=None):
+    """The assembled row (hierarchical). edit_row(row) may alter the placements first
+    (the damage suite's broken copies)."""
     circs = block_schematic(p, d)
     lib = {c.name: c for c in circs}
     top = circs[-1]
     row = placements(top, lib, lay["row"], lay["src"])
+    if edit_row:
+        edit_row(row)
     reg = registry()
     ly, cell, width = assemble.assemble(top.name, t, row, top.ports, reg["psg_tap"])
     return ly, cell, width, circs, row
@@ -159,16 +163,25 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][b["settle_fout_periods"]:]
     on, off = w["v(xdut.on)"], w["v(xdut.off)"]
     hold = (on > (on.max() + on.min()) / 2) & (off < (off.max() + off.min()) / 2)
-    widths = [e - a for a, e in windows(t, hold) if a > T * 2]
+    spans = [(a, e) for a, e in windows(t, hold) if a > T * 2]
+    widths = [e - a for a, e in spans]
+    # the selective latch must hold a logic level through each hold (from T/2 after it starts),
+    # not let L and LB float together: the ÷2 after it would then toggle or not by chance
+    from .verify.function import settings
+    vl = w["v(xdut.l)"] - w["v(xdut.lb)"]
+    hold_min = [float(np.abs(vl[(t >= a + T / 2) & (t <= e)]).min()) for a, e in spans if e - a > T / 2]
     need = b["count_fout_periods"]
     r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
          "counts_mode_low": low, "counts_mode_high": high,
          "select_widths_ps": [round(x * 1e12, 1) for x in widths],
+         "hold_min_diff_v": [round(x, 3) for x in hold_min],
          "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
          "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
          "sim_s": round(time.time() - t0, 1)}
     r["d_ok"] = bool(widths) and all(T <= x < 1.5 * T for x in widths)
-    r["pass"] = len(low) >= need and len(high) >= need and set(low) == {8} and set(high) == {9} and r["d_ok"]
+    r["holds"] = bool(hold_min) and min(hold_min) >= settings()["diff_threshold"]
+    r["pass"] = len(low) >= need and len(high) >= need and set(low) == {8} and set(high) == {9} and \
+        r["d_ok"] and r["holds"]
     return r
 
 
@@ -197,8 +210,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     with staged(out) as stage:
         ly.write(str(stage / f"{name}.gds"))
         clips = _slice_clips(ly, cell, row, t, stage / "clips")
-        cell.flatten(-1, True)
-        _scope_labels(ly, cell, row)
+        flatten_block(ly, cell, row)
         ly.write(str(stage / f"{name}_flat.gds"))
         (stage / f"{name}.cdl").write_text(netlist.render(circs, "cdl"))
         (stage / f"{name}.spice").write_text(netlist.render(circs, "spice"))
@@ -239,7 +251,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         rep["pex"] = pex.run(flat, name, out / "pex", mode="rc")
         rep["pex"]["pass"] = rep["pex"]["devices"] > 0
     if "sim" in checks and "pex" in checks:
-        freqs = corners_freqs or d["bench"]["freqs_ghz_quick"]
+        freqs = corners_freqs or d["bench"]["freqs_ghz_extracted"]
         runs = [(c, f) for c, fs in freqs.items() for f in fs]
         step(f"ngspice on the extracted netlist: {len(runs)} runs {runs}")
 
@@ -288,6 +300,12 @@ def _slice_clips(ly, cell, row, t, folder: Path) -> dict:
     return out
 
 
+def flatten_block(ly, cell, row) -> None:
+    """Flatten the row for the kit decks and Magic, keeping only block-level labels."""
+    cell.flatten(-1, True)
+    _scope_labels(ly, cell, row)
+
+
 def _scope_labels(ly, cell, row) -> None:
     """In the flattened block only the block's own net names stay: a slice's internal labels (Q in
     FS and Q in B2 are different nets) are dropped, so extraction can never merge two nets by name.
@@ -321,12 +339,14 @@ def report_md(rep: dict) -> str:
                  f"{rep['pex']['capacitors']} C |")
     if rep.get("count"):
         L += ["", "Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):", "",
-              "| corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | I(VDD) mA (mode 1) | verdict |",
-              "|---|---|---|---|---|---|---|"]
+              "| corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | min abs(L-LB) in hold (V) | "
+              "I(VDD) mA (mode 1) | verdict |",
+              "|---|---|---|---|---|---|---|---|"]
         for r in rep["count"]:
             dt = sorted({round(x / r["period_ps"], 2) for x in r["select_widths_ps"]})
             L.append(f"| {r['corner']} | {r['f_ghz']:g} | {_runs(r['counts_mode_low'])} | {_runs(r['counts_mode_high'])} | "
-                     f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | {r['ivdd_ma_mode_high']} | "
+                     f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | "
+                     f"{min(r['hold_min_diff_v'], default=float('nan')):.2f} | {r['ivdd_ma_mode_high']} | "
                      f"{'pass' if r['pass'] else 'FAIL'} |")
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
     L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
@@ -359,7 +379,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--checks", default="drc,lvs,qa,pex,sim")
     ap.add_argument("--freqs", default="", help="corner:GHz,... for the extracted count, e.g. tt:1,tt:2,ss:1 "
-                    "(default: circuit.bench.freqs_ghz_quick)")
+                    "(default: circuit.bench.freqs_ghz_extracted)")
     a = ap.parse_args(argv)
     problems = paths.check_environment()
     if problems:

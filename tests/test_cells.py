@@ -19,13 +19,14 @@ T = load_template()
 
 
 @pytest.mark.parametrize("name", list(REG))
-def test_slice_verifies(name):
+def test_slice_verifies(name, tmp_path):
     """DRC clean, LVS match against the parameter-written schematic, extracted DC test at tt and ss."""
     # the leaves' functional benches on the extracted netlists run in tests/test_function.py
     # (with their negative cases); here "sim" is the bias mirror's DC test in each context row
     functional = name in build._function_cells()
     checks = ("drc", "lvs", "qa", "pex", "png") + (() if functional else ("sim",))
-    rep = build.check_cell(name, checks, paths.BUILD / "cells")
+    # into tmp_path, not build/: a full build there is read by tests/test_datasheet.py meanwhile
+    rep = build.check_cell(name, checks, tmp_path / "cells")
     assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["pex"]["devices"] > 0 and rep["pex"]["resistors"] > 0 and rep["pex"]["capacitors"] > 0
@@ -37,10 +38,10 @@ def test_slice_verifies(name):
         for corner, r in rep["dc_test"].items():
             assert r["pass"], (corner, r)
     assert Path(rep["png"]).stat().st_size > 1000
-    saved = json.loads((paths.BUILD / "cells" / name / "report.json").read_text())
+    saved = json.loads((tmp_path / "cells" / name / "report.json").read_text())
     assert saved["pass"] is True
     for view in (f"{name}.gds", f"{name}.cdl", f"{name}.spice"):
-        assert (paths.BUILD / "cells" / name / view).exists()
+        assert (tmp_path / "cells" / name / view).exists()
 
 
 def test_schematic_is_written_from_parameters_not_layout():

@@ -97,7 +97,7 @@ def test_ctrl_gate_fails_with_input_a_tied_high(pex, tmp_path):
     bad.write_text(text)
     r = F.gate_run(bad, sub, "tt", tmp_path)
     assert not r["pass"]
-    assert [x["a_b_c_mode"] for x in r["rows"] if not x["ok"]] == ["0111"]
+    assert [x["inputs"] for x in r["rows"] if not x["ok"]] == ["01"]   # A low, MODE high
 
 
 def test_dut_line_connects_by_name():

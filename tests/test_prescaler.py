@@ -29,6 +29,18 @@ def test_block_signoff(tmp_path):
     assert rep["width_um"] > 100
 
 
+EXTRACTED_TT = [f for f in prescaler.load()[1]["bench"]["freqs_ghz_extracted"]["tt"] if f <= 0.5]
+
+
+def test_extracted_block_counts_8_then_9_at_tt(tmp_path):
+    """Magic RC-extracted block: exactly 8, then 9 after MODE rises, d in [T, 1.5T), L held."""
+    rep = prescaler.build(corners_freqs={"tt": EXTRACTED_TT}, checks=("pex", "sim"), out_root=tmp_path)
+    for r in rep["count"]:
+        assert r["pass"], r
+        assert set(r["counts_mode_low"]) == {8} and set(r["counts_mode_high"]) == {9}
+        assert len(r["counts_mode_high"]) >= 10 and r["holds"] and r["d_ok"]
+
+
 def _write(params_dir: Path, mutate) -> Path:
     d = yaml.safe_load((ROOT / "params" / "dmp8_9.yaml").read_text())
     mutate(d)

@@ -14,6 +14,6 @@ module psg_dmp8_9 (CLK, CLKB, MODE, FOUT, FOUTB, VBN, VDD, VSS);
   psg_c2c_diff C3 (.IN(X3), .INB(X3B), .OUT(X3C), .OUTB(X3CB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
   psg_bdiv2_d4 B4 (.CK(X3C), .CKB(X3CB), .Q(F), .QB(FB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
   psg_c2c_diff CF (.IN(F), .INB(FB), .OUT(FOUT), .OUTB(FOUTB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  psg_ctrl_gate CG (.A(X2C), .B(X3C), .C(FOUT), .MODE(MODE), .CTL(CTL), .CTLB(CTLB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  psg_ctrl_gate CG (.A(FOUT), .MODE(MODE), .CTL(CTL), .CTLB(CTLB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
   psg_ctrl_window CW (.CTL(CTL), .CTLB(CTLB), .CLK(CLK), .CLKB(CLKB), .ON(ON), .ONB(ONB), .OFF(OFF), .OFFB(OFFB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 endmodule

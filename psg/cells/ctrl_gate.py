@@ -1,4 +1,4 @@
-"""Control gate: NAND4 plus inverter, skewed for fast rise and slow fall."""
+"""Control gate: NAND2 plus inverter, skewed for fast rise and slow fall."""
 from __future__ import annotations
 
 from ..circuits import ctrl_gate, load_leaves

@@ -1,4 +1,8 @@
-"""Control gate: NAND4(A, B, C, MODE) then an inverter; CTL = A & B & C & MODE, CTLB = NAND.
+"""Control gate: NAND2(A, MODE) then an inverter; CTL = A & MODE, CTLB = NAND.
+In the prescaler A is FOUT: the control window (psg_ctrl_window) turns each CTL rise into one
+select pulse of one Clk period, so the gate only has to rise once per Fout period. Gating on
+faster stage outputs too (the paper's X2·X3·F) needs each ripple delay below that stage's half
+period, which the chain misses (docs/circuits.md).
 Skew: strong NAND pull-down and inverter pull-up make CTL rise fast; weak NAND pull-up and
 inverter pull-down make it fall slowly. CTL/CTLB are a CMOS-level differential pair that drives
 the data input of the control window's first latch."""
@@ -7,21 +11,21 @@ from __future__ import annotations
 from ..netlist import Circuit, Mos
 
 NAME = "psg_ctrl_gate"
-INPUTS = ("A", "B", "C", "MODE")
+INPUTS = ("A", "MODE")
 
 
 def circuit(p: dict) -> Circuit:
     g = p["ctrl_gate"]
     n, i = g["nand"], g["inv"]
     devs = []
-    chain = ["CTLB", "s1", "s2", "s3", "VSS"]
+    chain = ["CTLB", *(f"s{k}" for k in range(1, len(INPUTS))), "VSS"]
     for k, a in enumerate(INPUTS):
         devs.append(Mos(f"N{a}", "nmos", chain[k], a, chain[k + 1], "VSS", n["wn"], n["l"], n.get("ngn", 1)))
         devs.append(Mos(f"P{a}", "pmos", "CTLB", a, "VDD", "VDD", n["wp"], n["l"]))
     devs += [Mos("IN", "nmos", "CTL", "CTLB", "VSS", "VSS", i["wn"], i["l"]),
              Mos("IP", "pmos", "CTL", "CTLB", "VDD", "VDD", i["wp"], i["l"])]
     return Circuit(NAME, [*INPUTS, "CTL", "CTLB", "VDD", "VSS"], devs,
-                   comment="control gate: NAND4 + inverter, fast-rise / slow-fall CTL")
+                   comment="control gate: NAND2 + inverter, fast-rise / slow-fall CTL")
 
 
 def circuits(p: dict) -> list[Circuit]:

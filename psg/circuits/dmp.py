@@ -1,7 +1,7 @@
 """Divide-by-8/9 prescaler at schematic level.
 
 CLK -> selective latch (L) -> full-speed ÷2 (X2) -> c2c -> biased ÷2 d2 (X3) -> c2c ->
-biased ÷2 d4 (F) -> c2c -> FOUT. Control gate CTL = X2c & X3c & Fc & MODE feeds the control
+biased ÷2 d4 (F) -> c2c -> FOUT. Control gate CTL = FOUT & MODE feeds the control
 window (clocked by CLK), whose ON/OFF select the selective latch's hold for one Clk period.
 """
 from __future__ import annotations
@@ -25,6 +25,11 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
     for k in ("settle_fout_periods", "count_fout_periods", "steps_per_clk"):
         get(c, f"bench.{k}", int, src=f"{path}: circuit", positive=True)
     get(c, "bench.load_ff", src=f"{path}: circuit", positive=True)
+    for k in ("freqs_ghz_quick", "freqs_ghz_extracted"):
+        for corner, fs in get(c, f"bench.{k}", dict, src=f"{path}: circuit").items():
+            if not isinstance(fs, list) or not fs or \
+                    any(not isinstance(f, (int, float)) or isinstance(f, bool) or f <= 0 for f in fs):
+                raise ParamError(f"{path}: 'circuit.bench.{k}.{corner}' must list frequencies > 0 (GHz), got {fs!r}")
     return c
 
 
@@ -44,7 +49,7 @@ def circuit(p: dict, d: dict, swap_select: bool = False, name: str | None = None
         I("C3", c2c.DIFF, ("X3", "X3B", "X3C", "X3CB", "VBN", "VDD", "VSS")),
         I("B4", biased_div2.name(s4), ("X3C", "X3CB", "F", "FB", "VBN", "VDD", "VSS")),
         I("CF", c2c.DIFF, ("F", "FB", "FOUT", "FOUTB", "VBN", "VDD", "VSS")),
-        I("CG", ctrl_gate.NAME, ("X2C", "X3C", "FOUT", "MODE", "CTL", "CTLB", "VDD", "VSS")),
+        I("CG", ctrl_gate.NAME, ("FOUT", "MODE", "CTL", "CTLB", "VDD", "VSS")),
         I("CW", ctrl_window.NAME, ("CTL", "CTLB", "CLK", "CLKB", "ON", "ONB", "OFF", "OFFB", "VDD", "VSS")),
     ]
     return Circuit(name or d["name"], PORTS, instances=inst,

@@ -249,50 +249,61 @@ def _pair(cell: str, drawn=None, edit=None):
     return make
 
 
-def _block_lvs_rows(kind: str) -> Callable[[Path], list[dict]]:
-    """The same damage inside the assembled 8/9 block, checked by the block's kit LVS."""
+BLOCK_COUNT = ("tt", 0.5)   # extracted 8/9 count of the damage suite's blocks (corner, GHz)
+
+
+def _block_rows(kind: str) -> Callable[[Path], list[dict]]:
+    """The same damage inside the assembled 8/9 block: the block's kit LVS, and the 8/9 count on
+    its Magic RC-extracted netlist at BLOCK_COUNT."""
     def run(out: Path) -> list[dict]:
-        from .. import assemble, prescaler
-        from . import lvs
+        from concurrent.futures import ThreadPoolExecutor
+
+        from .. import prescaler
+        from . import lvs, pex
         t = load_template()
         p, d, lay = prescaler.load()
-        circs = prescaler.block_schematic(p, d)
-        lib = {c.name: c for c in circs}
-        top = circs[-1]
-        cdl = out / "block.cdl"
         out.mkdir(parents=True, exist_ok=True)
-        cdl.write_text(netlist.render(circs, "cdl"))
-        verdicts = {}
-        for which in ("original", "damaged"):
-            row = prescaler.placements(top, lib, lay["row"], lay["src"])
-            if which == "damaged":
-                for pl in row:
-                    if pl.inst == "SL":
-                        if kind == "swap":
-                            pl.nets = dict(pl.nets, ON=pl.nets["ONB"], ONB=pl.nets["ON"])
-                        else:
-                            pl.slice = hold_cut_sel_latch()
-            ly, cell, _ = assemble.assemble(top.name, t, row, top.ports, registry()["psg_tap"])
-            cell.flatten(-1, True)
-            prescaler._scope_labels(ly, cell, row)       # as the block build does
+
+        def damage(row):
+            for pl in row:
+                if pl.inst == "SL":
+                    if kind == "swap":
+                        pl.nets = dict(pl.nets, ON=pl.nets["ONB"], ONB=pl.nets["ON"])
+                    else:
+                        pl.slice = hold_cut_sel_latch()
+
+        name, cdl = "", out / "block.cdl"
+        for which in ("original", "damaged"):        # layouts one after the other (one KLayout db)
+            ly, cell, _, circs, row = prescaler.build_layout(t, p, d, lay, damage if which == "damaged" else None)
+            prescaler.flatten_block(ly, cell, row)
+            ly.write(str(out / f"block_{which}.gds"))
+            name = circs[-1].name
+            cdl.write_text(netlist.render(circs, "cdl"))
+
+        def one(which: str) -> tuple[bool, bool, str]:
             gds = out / f"block_{which}.gds"
-            ly.write(str(gds))
-            r = lvs.run(gds, cdl, top.name, out / f"lvs_{which}")
-            verdicts[which] = bool(r["match"]) and r["log_says_pass"]
-        return [_row("kit LVS (8/9 block)", verdicts["original"], verdicts["damaged"],
-                     "match" if verdicts["damaged"] else "mismatch", True)]
+            r = lvs.run(gds, cdl, name, out / f"lvs_{which}")
+            x = pex.run(gds, name, out / f"pex_{which}", mode="rc")
+            c = prescaler.count_run(p, d, Path(x["netlist"]), x["subckt"], *BLOCK_COUNT, out / f"count_{which}")
+            counts = f"mode low {sorted(set(c['counts_mode_low']))}, mode high {sorted(set(c['counts_mode_high']))}" + \
+                (f", L held (min |L-LB| {min(c['hold_min_diff_v']):.2f} V)" if c["holds"] else
+                 f", L NOT held (min |L-LB| {min(c['hold_min_diff_v'], default=0):.2f} V)")
+            return bool(r["match"]) and r["log_says_pass"], c["pass"], counts
+        with ThreadPoolExecutor(2) as ex:
+            (lo, co, _), (ld, cd, counts) = ex.map(one, ("original", "damaged"))
+        corner, f = BLOCK_COUNT
+        return [_row("kit LVS (8/9 block)", lo, ld, "match" if ld else "mismatch", True),
+                _row(f"extracted 8/9 count (block, {corner} {f:g} GHz)", co, cd, counts, True)]
     return run
 
 
 DAMAGES: list[Damage] = [
     Damage("1_c_cb_swapped", "c and cb (ON/ONB) swapped on the selective latch", "psg_sel_latch",
            ("kit LVS", "extracted simulation"), _pair("psg_sel_latch", edit=swap_labels("ON", "ONB")),
-           note="the extracted 8/9 block does not swallow yet (issue 5), so the swallow count of the "
-                "extracted selective latch stands in for the block's cycle count",
-           custom=_block_lvs_rows("swap")),
+           custom=_block_rows("swap")),
     Damage("2_hold_feedback_cut", "the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB)",
            "psg_sel_latch", ("kit LVS", "extracted simulation"), _pair("psg_sel_latch", drawn=hold_cut_sel_latch),
-           custom=_block_lvs_rows("hold")),
+           custom=_block_rows("hold")),
     Damage("3_bias_on_vss", "the bias track merged onto VSS (Metal2 riser from the rail to the track)",
            "psg_bdiv2_d2", ("QA bias track", "kit LVS"), _pair("psg_bdiv2_d2", edit=short_track_to_vss)),
     Damage("4a_tail_half_width", "one tail-switch half (STB) of the selective latch 20 % wider",

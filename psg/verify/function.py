@@ -507,21 +507,23 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
 
 # ---------------------------------------------------------------- control gate
 def gate_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, stem: str | None = None) -> dict:
-    """Slow transient through all 16 input combinations: CTL = A&B&C&MODE, CTLB = !CTL, CMOS levels."""
+    """Slow transient through every input combination: CTL = AND of the inputs, CTLB = !CTL, CMOS levels."""
+    from ..circuits.ctrl_gate import INPUTS
     f = settings()
     c = corners()[corner]
     seg, edge = f["ctrl_gate"]["seg_ps"] * 1e-12, f["edge_ps"] * 1e-12
-    combos = [tuple((n >> b) & 1 for b in (3, 2, 1, 0)) for n in range(16)]
+    n_in = len(INPUTS)
+    combos = [tuple((n >> b) & 1 for b in reversed(range(n_in))) for n in range(2 ** n_in)]
     srcs = [f"V{name} {name.lower()} 0 {pwl([c['vdd'] * x[i] for x in combos], seg, edge)}"
-            for i, name in enumerate(("A", "B", "C", "MODE"))]
-    nodes = {"A": "a", "B": "b", "C": "c", "MODE": "mode", "CTL": "ctl", "CTLB": "ctlb", "VBN": "vbn",
+            for i, name in enumerate(INPUTS)]
+    nodes = {**{x: x.lower() for x in INPUTS}, "CTL": "ctl", "CTLB": "ctlb", "VBN": "vbn",
              "VDD": "vdd", "VSS": "0"}
     stem = stem or f"gate_{corner}"
     t0 = time.time()
     meas, w = _run("x_tran.sp.j2", workdir, stem, what="control gate truth table",
                 netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["ctl", "ctlb"], probes=["a", "b", "c", "mode", "ctl", "ctlb"], tstep=seg / 50,
-                tstop=16 * seg, **_bench_common(corner))
+                loads=["ctl", "ctlb"], probes=[*(x.lower() for x in INPUTS), "ctl", "ctlb"], tstep=seg / 50,
+                tstop=len(combos) * seg, **_bench_common(corner))
     t, m = w["time"], f["logic_margin"] * c["vdd"]
     rows = []
     for i, x in enumerate(combos):
@@ -530,10 +532,10 @@ def gate_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, stem:
 
         def lvl(v, bit):
             return v > c["vdd"] - m if bit else v < m
-        rows.append({"a_b_c_mode": "".join(map(str, x)), "ctl": round(ctl, 3), "ctlb": round(ctlb, 3),
+        rows.append({"inputs": "".join(map(str, x)), "ctl": round(ctl, 3), "ctlb": round(ctlb, 3),
                      "ok": bool(lvl(ctl, want) and lvl(ctlb, 1 - want))})
     # input->output: CTL/CTLB crossings of VDD/2 from the latest input change
-    ev = sorted({x for i in range(4) for x in pwl_events([v[i] for v in combos], seg, edge)})
+    ev = sorted({x for i in range(n_in) for x in pwl_events([v[i] for v in combos], seg, edge)})
     out = np.concatenate([edges(t, w["v(ctl)"], c["vdd"] / 2), edges(t, w["v(ctlb)"], c["vdd"] / 2)])
     return {"cell": "psg_ctrl_gate", "corner": corner, "pass": all(r["ok"] for r in rows), "rows": rows,
             **bench_figures(meas, t, w["i(vdd)"], delays_after(out, ev),
@@ -749,7 +751,7 @@ def verdict(cell: str, r: dict) -> str:
         return (f"{len(a['swallowed_periods'])} swallowed for {a['control_pulses']} control pulses "
                 f"({exact}){held}, {len(b['swallowed_periods'])} without")
     if cell == "psg_ctrl_gate":
-        return f"truth table {sum(x['ok'] for x in r['rows'])}/16"
+        return f"truth table {sum(x['ok'] for x in r['rows'])}/{len(r['rows'])}"
     if cell in C2C:
         return f"follows at CMOS levels {sum(x['ok'] for x in r['rows'])}/{len(r['rows'])}"
     if cell in FFS:

@@ -123,7 +123,7 @@ read_verilog {STA_TOP}
 link_design liberty_top
 create_clock -name clk -period 4 [get_ports clk]
 set_input_transition 0.08 [get_ports {{clk clkb}}]
-set_input_delay 0 -clock clk [get_ports {{b c mode}}]
+set_input_delay 0 -clock clk [get_ports {{mode}}]
 set_output_delay 0 -clock clk [get_ports {{ctl ctlb}}]
 set_load 0.005 [get_ports {{ctl ctlb}}]
 report_checks -path_delay max -through [get_pins u_c2c/OUT] -fields {{slew cap input_pins}} -digits 4

@@ -36,7 +36,7 @@ KIND_PORTS = {
     "sel_latch": (("CLK", "CLKB", "ON", "ONB", "OFF", "OFFB"), ("Q", "QB")),
     "c2c": (("IN", "INB"), ("OUT", "OUTB")),
     "c2c_diff": (("IN", "INB"), ("OUT", "OUTB")),
-    "ctrl_gate": (("A", "B", "C", "MODE"), ("CTL", "CTLB")),
+    "ctrl_gate": (("A", "MODE"), ("CTL", "CTLB")),
     "bias_mirror": ((), ("IOUT",)),
 }
 IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")

@@ -10,7 +10,7 @@ this page explains the design and copies the headline numbers from that run.
 ```
 CLK ─ psg_sel_latch ─L─ psg_fs_div2 ─X2─ psg_c2c_diff ─X2C─ psg_bdiv2_d2 ─X3─ psg_c2c_diff ─X3C─
       ▲ ON/OFF                                                   psg_bdiv2_d4 ─F─ psg_c2c_diff ─ FOUT
-      └── psg_ctrl_window (4 latches on CLK) ◄─ CTL/CTLB ─ psg_ctrl_gate (X2C · X3C · FOUT · MODE)
+      └── psg_ctrl_window (4 latches on CLK) ◄─ CTL/CTLB ─ psg_ctrl_gate (FOUT · MODE)
 ```
 
 ## Deviation from the paper: the control window
@@ -43,11 +43,18 @@ input-rate latches the paper does not have.
 * CML→CMOS: `psg_c2c_diff` — NMOS pair on a VBN tail with a PMOS mirror load, then two inverters;
   it works at the ~0.6–0.9 V common modes of the divider outputs (a plain inverter, `psg_c2c`, failed
   at ss because X2's common mode sits near the inverter threshold; it is kept as a leaf but unused).
-* `psg_ctrl_gate`: NAND4(X2C, X3C, FOUT, MODE) + inverter, strong NAND pull-down / inverter pull-up,
+* `psg_ctrl_gate`: NAND2(FOUT, MODE) + inverter, strong NAND pull-down / inverter pull-up,
   weak NAND pull-up / inverter pull-down (fast CTL rise, slow fall). CTL and CTLB (the NAND output)
   are a CMOS differential pair into the data input of the first window latch.
-* X3 changes on X2C's falling edge and Fout on X3C's falling edge, so all three are stable while X2C
-  is high (X3 and Fout are high "before" X2, as in the paper).
+* Why only FOUT (deviation from the paper's X2·X3·F, and from the issue's "3 inputs plus mode"):
+  the window turns each CTL rise into one select pulse of one Clk period, so the gate only has to
+  rise once per Fout period; FOUT alone does that at any stage delay. Gating on the faster outputs
+  too needs every ripple delay below that stage's half period: X3C toggles a delay D after X2C
+  falls, and X2C·X3C is one clean pulse per X3 period only while D < T (with X3C·F: D' < 2T).
+  Measured: the extracted block has D = 1.54 ns at 1 GHz (0.44 ns in B2, 1.10 ns in C3), so
+  X2C·X3C gave two partial pulses or none and the block never swallowed (section below); at
+  schematic level the NAND4 version stopped at 4 GHz tt (count 10 at 6 GHz). With FOUT·MODE the
+  schematic counts to 5 GHz at tt and the extracted block swallows (tt 0.25 and 0.5 GHz).
 
 ## Measured (run of this commit, 5 fF loads; see reports/circuits.md for every point)
 

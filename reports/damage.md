@@ -8,9 +8,11 @@ Each damage is made on a fresh copy in `build/damage/<id>/`; a check **catches**
 | 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | kit LVS | passes | mismatch | **caught** |
 | 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | extracted simulation | passes | tt: 14 swallowed for 2 control pulses (WRONG), state NOT held (min /Q-QB/ 0.01 V), 24 without | **caught** |
 | 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | kit LVS (8/9 block) | passes | mismatch | **caught** |
+| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | extracted 8/9 count (block, tt 0.5 GHz) | passes | mode low [], mode high [], L NOT held (min /L-LB/ 0.00 V) | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | kit LVS | passes | mismatch; psg_sel_latch_ctx: net layout=CUT_HN schematic=-; psg_sel_latch_ctx: net layout=CUT_HP schematic=- | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | extracted simulation | passes | tt: 2 swallowed for 2 control pulses (exact), state NOT held (min /Q-QB/ 0.00 V), 0 without | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | kit LVS (8/9 block) | passes | mismatch | **caught** |
+| 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | extracted 8/9 count (block, tt 0.5 GHz) | passes | mode low [8], mode high [9], L NOT held (min /L-LB/ 0.00 V) | **caught** |
 | 3_bias_on_vss: the bias track merged onto VSS (Metal2 riser from the rail to the track) (Metal2 riser at x=0.30 µm from the VSS rail to the VBN track) | psg_bdiv2_d2 | QA bias track | passes | VBN (Metal3, y=0.96): 18 gate finger(s) reach the track through its own connection, the schematic has 16; VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
 | 3_bias_on_vss: the bias track merged onto VSS (Metal2 riser from the rail to the track) (Metal2 riser at x=0.30 µm from the VSS rail to the VBN track) | psg_bdiv2_d2 | kit LVS | passes | mismatch; psg_bdiv2_d2_ctx: net layout=- schematic=VBN; psg_bdiv2_d2_ctx: net layout=MASTER.ntail schematic=MASTER.NTAIL | **caught** |
 | 4a_tail_half_width: one tail-switch half (STB) of the selective latch 20 % wider | psg_sel_latch | QA pair symmetry | passes | pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.234 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (18 region(s), 0.208 um2) | **caught** |
@@ -18,12 +20,11 @@ Each damage is made on a fresh copy in `build/damage/<id>/`; a check **catches**
 | 4b_tail_half_finger: one tail-switch half (STB) with one finger more at the same total W | psg_sel_latch | QA pair symmetry | passes | pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.438 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (20 region(s), 0.1472 um2) | **caught** |
 | 4b_tail_half_finger: one tail-switch half (STB) with one finger more at the same total W | psg_sel_latch | kit LVS | passes | match | NOT caught (not required) |
 | 5_metal1_spacing: a Metal1 shape moved closer than M1.b to its neighbour | psg_bias_mirror | kit DRC (M1.b) | passes | M1.b ×1, Cnt.h ×2, M1.c ×2, M1.c1 ×2 | **caught** |
-| 6_contact_removed: the only poly contact of a gate on CTLB removed (the output inverter's) (the Cont at (10.540, 5.600) µm, 1 of 2 lone ones on CTLB) | psg_ctrl_gate | kit LVS | passes | mismatch; psg_ctrl_gate_ctx: net layout=$13 schematic=-; psg_ctrl_gate_ctx: net layout=CTL schematic=CTL | **caught** |
-| 6_contact_removed: the only poly contact of a gate on CTLB removed (the output inverter's) (the Cont at (10.540, 5.600) µm, 1 of 2 lone ones on CTLB) | psg_ctrl_gate | extracted simulation | passes | tt: truth table 15/16 | **caught** |
+| 6_contact_removed: the only poly contact of a gate on CTLB removed (the output inverter's) (the Cont at (5.950, 5.600) µm, 1 of 2 lone ones on CTLB) | psg_ctrl_gate | kit LVS | passes | mismatch; psg_ctrl_gate_ctx: net layout=$9 schematic=-; psg_ctrl_gate_ctx: net layout=CTL schematic=CTL | **caught** |
+| 6_contact_removed: the only poly contact of a gate on CTLB removed (the output inverter's) (the Cont at (5.950, 5.600) µm, 1 of 2 lone ones on CTLB) | psg_ctrl_gate | extracted simulation | passes | tt: truth table 3/4 | **caught** |
 | 7_ctrl_inputs_swapped: inputs A and MODE of the control gate swapped (2 labels renamed) | psg_ctrl_gate | kit LVS | passes | mismatch | **caught** |
 | 8_lef_pin_moved: a LEF pin rect moved 1 µm up, off its shape | psg_sel_latch | LEF-vs-GDS check | passes | pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by drawn Metal3 of net Q; pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by its Metal3.pin shapes | **caught** |
 | 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved | psg_c2c_diff | Liberty arc re-simulation (10 %) | passes | psg_c2c_diff IN->OUT cell_rise: Liberty 0.32349 ns, re-simulated 0.64697 ns (100.0 % > 10 %) | **caught** |
 
 Notes:
-- 1_c_cb_swapped: the extracted 8/9 block does not swallow yet (issue 5), so the swallow count of the extracted selective latch stands in for the block's cycle count
 - 4b_tail_half_finger: total W is equal, so the kit LVS is not required to see it: this is the symmetry deck's case

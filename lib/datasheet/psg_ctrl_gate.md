@@ -5,13 +5,13 @@ the end).
 
 ## Function
 
-Control gate: CMOS NAND4 of A, B, C and MODE followed by an inverter, skewed for a fast CTL rise and a slow fall. CTL = A·B·C·MODE and CTLB its complement drive the control window; MODE low keeps CTL low (divide by 8).
+Control gate: CMOS NAND2 of A (FOUT in the prescaler) and MODE followed by an inverter, skewed for a fast CTL rise and a slow fall. CTL = A·MODE and CTLB its complement drive the control window; MODE low keeps CTL low (divide by 8).
 
 ## Area
 
 | width × height (µm) | area (µm²) | area / sg13g2_dfrbp_1 (13.92 × 3.78 µm, kit LEF) |
 |---|---|---|
-| 13.44 × 7.56 | 101.61 | 1.93 |
+| 8.16 × 7.56 | 61.69 | 1.17 |
 
 Sign-off (`make cells`, checked as psg_ctrl_gate_ctx: psg_tap | psg_ctrl_gate | psg_tap (flattened)): kit DRC 0 errors,
 kit LVS match, bias-track QA clean.
@@ -24,8 +24,6 @@ From `lib/lef/psg_ctrl_gate.lef` (directions agree with `lib/verilog/psg_ctrl_ga
 | pin | direction | use | layer |
 |---|---|---|---|
 | A | INPUT | SIGNAL | Metal3 |
-| B | INPUT | SIGNAL | Metal3 |
-| C | INPUT | SIGNAL | Metal3 |
 | CTL | OUTPUT | SIGNAL | Metal3 |
 | CTLB | OUTPUT | SIGNAL | Metal3 |
 | MODE | INPUT | SIGNAL | Metal3 |
@@ -46,8 +44,8 @@ Magic RC extraction between two tap slices, ngspice, benches in `bench/x_*.sp.j2
 
 | corner | verdict |
 |---|---|
-| tt | pass: truth table 16/16 |
-| ss | pass: truth table 16/16 |
+| tt | pass: truth table 4/4 |
+| ss | pass: truth table 4/4 |
 
 ## Measured
 
@@ -61,8 +59,8 @@ each output. "—" = no such figure, with the reason in one word.
 | tail current (µA) | — (none) | — (none) | — (none) | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 0.0 | — (unbenched) | 0.0 |
 | bench point | — (unbenched) | truth table, 1000 ps per input combination | — (unbenched) | truth table, 1000 ps per input combination |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 320 | — (unbenched) | 517 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 1.3 | — (unbenched) | 1.1 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 138 | — (unbenched) | 223 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 4.4 | — (unbenched) | 3.9 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.
