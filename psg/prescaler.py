@@ -22,8 +22,10 @@ MIRROR = "psg_bias_mirror"
 # a schematic instance drawn as several slices: (suffix, slice, slice port -> instance port)
 SPLIT = {
     ctrl_window.NAME: [
-        ("_ON", "psg_win_ff", {"D": "CTL", "DB": "CTLB", "CK": "CLK", "CKB": "CLKB", "Q": "ON", "QB": "ONB"}),
-        ("_OFF", "psg_win_ff_off", {"D": "ON", "DB": "ONB", "CK": "CLK", "CKB": "CLKB", "Q": "OFF", "QB": "OFFB"}),
+        ("_ON", "psg_win_ff", {"D": "CTL", "DB": "CTLB", "CK": "CLK", "CKB": "CLKB", "Q": "ON", "QB": "ONB",
+                               "S": "ONS", "SB": "ONSB"}),
+        ("_OFF", "psg_win_ff_off", {"D": "ONS", "DB": "ONSB", "CK": "CLK", "CKB": "CLKB", "Q": "OFF", "QB": "OFFB",
+                                    "S": "OFFS", "SB": "OFFSB"}),
     ],
 }
 LAYOUT_KEYS = {"row"}
@@ -90,7 +92,8 @@ def placements(top: Circuit, lib: dict, row: list[str], src: str) -> list[Placem
                 raise ParamError(f"{src}: '{entry}': {i.subckt} is placed as "
                                  f"{[base + s for s, _, _ in SPLIT[i.subckt]]}")
             _, slice_name, pmap = part[0]
-            nets = {sp: ports[ip] for sp, ip in pmap.items()}
+            # a net inside the split instance (between its slices) is named after the instance
+            nets = {sp: ports.get(ip, f"{base}_{ip}") for sp, ip in pmap.items()}
         else:
             slice_name = i.subckt
             nets = dict(ports)
@@ -130,7 +133,7 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
 
     import numpy as np
 
-    from .circuits.sim import corners, rising_edges, windows
+    from .circuits.sim import corners, rising_edges, select_spans
     from .verify import spice
     from .verify.benches import render_bench
     c = corners()[corner]
@@ -161,15 +164,17 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in periods]
     low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][b["settle_fout_periods"]:]
     high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][b["settle_fout_periods"]:]
-    on, off = w["v(xdut.on)"], w["v(xdut.off)"]
-    hold = (on > (on.max() + on.min()) / 2) & (off < (off.max() + off.min()) / 2)
-    spans = [(a, e) for a, e in windows(t, hold) if a > T * 2]
+    # d and the hold are judged in the counted mode-high periods: like the count, they skip the
+    # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
+    counted = [a for a, e in periods if a > t_mode][b["settle_fout_periods"]:]
+    spans = select_spans(t, w, counted[0] if counted else tstop)
     widths = [e - a for a, e in spans]
     # the selective latch must hold a logic level through each hold (from T/2 after it starts),
     # not let L and LB float together: the ÷2 after it would then toggle or not by chance
     from .verify.function import settings
     vl = w["v(xdut.l)"] - w["v(xdut.lb)"]
-    hold_min = [float(np.abs(vl[(t >= a + T / 2) & (t <= e)]).min()) for a, e in spans if e - a > T / 2]
+    inside = [(t >= a + T / 2) & (t <= e) for a, e in spans]
+    hold_min = [float(np.abs(vl[k]).min()) for k in inside if k.any()]
     need = b["count_fout_periods"]
     r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
          "counts_mode_low": low, "counts_mode_high": high,

@@ -7,9 +7,7 @@ module psg_ctrl_window (CTL, CTLB, CLK, CLKB, ON, ONB, OFF, OFFB, VBN, VDD, VSS)
   input CTL, CTLB, CLK, CLKB;
   output ON, ONB, OFF, OFFB;
   inout VBN, VDD, VSS;
-  wire W1, W1B, W3, W3B;
-  psg_fs_latch WA (.D(CTL), .DB(CTLB), .CK(CLKB), .CKB(CLK), .Q(W1), .QB(W1B), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  psg_fs_latch WB (.D(W1), .DB(W1B), .CK(CLK), .CKB(CLKB), .Q(ON), .QB(ONB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  psg_fs_latch WC (.D(ON), .DB(ONB), .CK(CLKB), .CKB(CLK), .Q(W3), .QB(W3B), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  psg_win_off_latch WD (.D(W3), .DB(W3B), .CK(CLK), .CKB(CLKB), .Q(OFF), .QB(OFFB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  wire OFFS, OFFSB, ONS, ONSB;
+  psg_win_ff FON (.D(CTL), .DB(CTLB), .CK(CLK), .CKB(CLKB), .Q(ON), .QB(ONB), .S(ONS), .SB(ONSB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  psg_win_ff_off FOFF (.D(ONS), .DB(ONSB), .CK(CLK), .CKB(CLKB), .Q(OFF), .QB(OFFB), .S(OFFS), .SB(OFFSB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 endmodule

@@ -40,14 +40,28 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def windows(t: np.ndarray, on: np.ndarray) -> list[tuple[float, float]]:
-    """(start, end) of intervals where the boolean array is true (interpolated to samples)."""
+def select_spans(t: np.ndarray, w: dict, t_from: float) -> list[tuple[float, float]]:
+    """(start, end) of each hold select starting after t_from: the selective latch's hold path
+    (series switches on ON and OFFB) is enabled while both are above their mid levels. The window's
+    NAND outputs make before they break, so the track path (OFF) is back on a little before the
+    hold path is cut (OFFB falls). Each edge is interpolated between samples on the signal that
+    made it."""
+    a_on = w["v(xdut.on)"] - (w["v(xdut.on)"].max() + w["v(xdut.on)"].min()) / 2
+    a_offb = w["v(xdut.offb)"] - (w["v(xdut.offb)"].max() + w["v(xdut.offb)"].min()) / 2
+    hold = (a_on > 0) & (a_offb > 0)
+
+    def cross(k: int) -> float:       # boundary between samples k-1 and k
+        for x in (a_on, a_offb):
+            if (x[k - 1] > 0) != (x[k] > 0):
+                return float(t[k - 1] + x[k - 1] * (t[k] - t[k - 1]) / (x[k - 1] - x[k]))
+        return float(t[k])
     out, start = [], None
-    for k in range(len(on)):
-        if on[k] and start is None:
-            start = t[k]
-        elif not on[k] and start is not None:
-            out.append((start, t[k]))
+    for k in range(1, len(t)):
+        if hold[k] and not hold[k - 1]:
+            start = cross(k)
+        elif not hold[k] and hold[k - 1] and start is not None:
+            if start > t_from:
+                out.append((start, cross(k)))
             start = None
     return out
 
@@ -83,9 +97,10 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
     mid_periods = [(a, e) for a, e in zip(fout_edges[:-1], fout_edges[1:])]
     low = [n for n, (a, e) in zip(counts, mid_periods) if e < t_mode][b["settle_fout_periods"]:]
     high = [n for n, (a, e) in zip(counts, mid_periods) if a > t_mode][b["settle_fout_periods"]:]
-    on, off = w["v(xdut.on)"], w["v(xdut.off)"]
-    hold = (on > (on.max() + on.min()) / 2) & (off < (off.max() + off.min()) / 2)
-    widths = [e - a for a, e in windows(t, hold) if a > T * 2]
+    # d is judged on the pulses of the counted mode-high periods: like the count, it skips the
+    # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
+    counted = [a for a, e in mid_periods if a > t_mode][b["settle_fout_periods"]:]
+    widths = [e - a for a, e in select_spans(t, w, counted[0] if counted else tstop)]
     return {
         "corner": corner, "f_ghz": f_ghz, "period_ps": T * 1e12,
         "counts_mode_low": low, "counts_mode_high": high,

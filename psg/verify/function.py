@@ -583,7 +583,7 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
 def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
            swap_clock: bool = False, stem: str | None = None) -> dict:
     """Sine clock; D changes d_change_periods after each CK rise. Q must equal D-at-the-last-CK-rise
-    and change only in the half period after a CK rise."""
+    when read at sample_phase of the period, and not move between that read and the next rise."""
     f, p = settings(), leaves()
     s = f["win_ff"]
     c = corners()[corner]
@@ -597,8 +597,8 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
             f"VCKB ckb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 {ph[1]})",
             f"VD d 0 {pwl(d, T, edge, s['d_change_periods'] * T)}",
             f"VDB db 0 {pwl(db, T, edge, s['d_change_periods'] * T)}"]
-    nodes = {"CK": "ck", "CKB": "ckb", "D": "d", "DB": "db", "Q": "q", "QB": "qb", "VBN": "vbn",
-             "VDD": "vdd", "VSS": "0"}
+    nodes = {"CK": "ck", "CKB": "ckb", "D": "d", "DB": "db", "Q": "q", "QB": "qb", "S": "s", "SB": "sb",
+             "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
     stem = stem or f"ff_{corner}" + ("_swapped" if swap_clock else "")
     t0 = time.time()
     meas, w = _run("x_tran.sp.j2", workdir, stem,
@@ -612,15 +612,15 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
     rows = []
     for k in range(max(1, s["settle_cycles"]), len(pat)):
         want = pat[k - 1]            # D at the rise k*T was set at (k-1+d_change)*T
-        v = at(t, vd, (k + 0.45) * T)
+        v = at(t, vd, (k + s["sample_phase"]) * T)
         rows.append({"rise": k, "expect_q": want, "q_diff_v": round(v, 4),
                      "ok": bool(v > h if want else v < -h)})
     keep = t >= s["settle_cycles"] * T
     moves = np.concatenate([hyst_rising(t[keep], vd[keep], h), hyst_rising(t[keep], -vd[keep], h)])
-    late = [float(x * 1e12) for x in moves if (x / T) % 1.0 >= 0.5]
+    late = [float(x * 1e12) for x in moves if (x / T) % 1.0 >= s["sample_phase"]]
     # clock->Q: output crossings after settling, from the latest CK rise (k T)
     return {"cell": cell, "corner": corner, "swap_clock": swap_clock, "captures": all(r["ok"] for r in rows),
-            "q_moves_outside_rise_half_ps": late, "pass": all(r["ok"] for r in rows) and not late,
+            "q_moves_after_read_ps": late, "pass": all(r["ok"] for r in rows) and not late,
             "rows": rows, "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
             **bench_figures(meas, t, w["i(vdd)"], delays_after(edges(t[keep], vd[keep]),
                                                                np.arange(1, len(pat) + 1) * T),
@@ -756,7 +756,7 @@ def verdict(cell: str, r: dict) -> str:
         return f"follows at CMOS levels {sum(x['ok'] for x in r['rows'])}/{len(r['rows'])}"
     if cell in FFS:
         return f"captures at CK rise {sum(x['ok'] for x in r['rows'])}/{len(r['rows'])}" + \
-            ("" if not r["q_moves_outside_rise_half_ps"] else ", Q moves late")
+            ("" if not r["q_moves_after_read_ps"] else ", Q moves late")
     return ""
 
 

@@ -37,6 +37,7 @@ KIND_PORTS = {
     "c2c": (("IN", "INB"), ("OUT", "OUTB")),
     "c2c_diff": (("IN", "INB"), ("OUT", "OUTB")),
     "ctrl_gate": (("A", "MODE"), ("CTL", "CTLB")),
+    "win_ff": (("D", "DB", "CK", "CKB"), ("Q", "QB", "S", "SB")),
     "bias_mirror": ((), ("IOUT",)),
 }
 IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_$]*$")
@@ -49,6 +50,7 @@ def behaviours() -> dict[str, str]:
     p = load_leaves()
     out = {fs_div2.LATCH: "latch", ctrl_window.OFF_LATCH: "latch", sel_latch.NAME: "sel_latch",
            c2c.NAME: "c2c", c2c.DIFF: "c2c_diff", ctrl_gate.NAME: "ctrl_gate",
+           ctrl_window.FF_ON: "win_ff", ctrl_window.FF_OFF: "win_ff",
            bias_mirror.NAME: "bias_mirror"}
     for d in p["biased"]["drives"]:
         out[biased_div2.latch_name(d)] = "latch"

@@ -5,16 +5,16 @@ the end).
 
 ## Function
 
-Control-window flip-flop (two tail-less input-rate latches in one two-row slice): Q/QB take D/DB at the CK rise. In the 8/9 it takes CTL/CTLB from the control gate and gives ON/ONB. First half of the window that selects the pulse the selective latch swallows.
+Control-window flip-flop (two tail-less input-rate latches in one two-row slice): Q/QB take D/DB at the CK rise. S/SB are the slave latch's CML outputs; Q/QB come from a cross-coupled NAND2 pair, so the output that rises always leads the one that falls and the selective latch's switches make before they break. In the 8/9 it takes CTL/CTLB from the control gate, gives ON/ONB to the selective latch and S/SB to the OFF flip-flop. First half of the window that selects the pulse the selective latch swallows.
 
 ## Area
 
 | width × height (µm) | area (µm²) | area / sg13g2_dfrbp_1 (13.92 × 3.78 µm, kit LEF) |
 |---|---|---|
-| 19.68 × 7.56 | 148.78 | 2.83 |
+| 25.92 × 7.56 | 195.96 | 3.72 |
 
 Sign-off (`make cells`, checked as psg_win_ff_ctx: psg_tap | psg_win_ff | psg_tap (flattened)): kit DRC 0 errors,
-kit LVS match, bias-track QA clean, pair-symmetry QA clean (MASTER.LP/MASTER.LN, MASTER.TP/MASTER.TN, MASTER.HP/MASTER.HN, MASTER.CK/MASTER.CKB, SLAVE.LP/SLAVE.LN, SLAVE.HP/SLAVE.HN, SLAVE.CK/SLAVE.CKB).
+kit LVS match, bias-track QA clean, pair-symmetry QA clean (MASTER.LP/MASTER.LN, MASTER.TP/MASTER.TN, MASTER.HP/MASTER.HN, MASTER.CK/MASTER.CKB, SLAVE.LP/SLAVE.LN, SLAVE.HP/SLAVE.HN, SLAVE.CK/SLAVE.CKB, NQA/NQBA, NQB/NQBB).
 Tapless: place within the template's tapless run of a tap slice.
 
 ## Pins
@@ -29,6 +29,8 @@ From `lib/lef/psg_win_ff.lef` (directions agree with `lib/verilog/psg_win_ff.v`)
 | DB | INPUT | SIGNAL | Metal3 |
 | Q | OUTPUT | SIGNAL | Metal3 |
 | QB | OUTPUT | SIGNAL | Metal3 |
+| S | OUTPUT | SIGNAL | Metal3 |
+| SB | OUTPUT | SIGNAL | Metal3 |
 | VBN | INOUT | ANALOG | Metal3 |
 | VDD | INOUT | POWER | Metal1 |
 | VSS | INOUT | GROUND | Metal1 |
@@ -56,13 +58,13 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 2.09 | — (unbenched) | 1.92 |
+| output swing, differential p-p (V) | — (unbenched) | 2.45 | — (unbenched) | 2.22 |
 | output high / low (V) | — (unbenched) | — (unmeasured) | — (unbenched) | — (unmeasured) |
 | tail current (µA) | — (unbenched) | — (none) | — (unbenched) | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 69.3 | — (unbenched) | 58.1 |
 | bench point | — (unbenched) | 0.5 GHz sine clock | — (unbenched) | 0.5 GHz sine clock |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 271 | — (unbenched) | 352 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 205.9 | — (unbenched) | 129.7 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 757 | — (unbenched) | 992 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 226.6 | — (unbenched) | 147.4 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.
