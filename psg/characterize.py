@@ -120,7 +120,7 @@ def report(results: list[dict], p: dict, d: dict, corners: list[str]) -> str:
     L += ["", f"Swing, levels, current and delay at {df:g} GHz.", "",
           "## Divide-by-8/9", "",
           f"Count check: {d['bench']['count_fout_periods']} consecutive Fout periods per mode after "
-          f"{d['bench']['settle_fout_periods']} settling periods; d = width of the selective latch's hold select (ON & !OFF).", "",
+          f"{d['bench']['settle_fout_periods']} settling periods; d = time the selective latch's hold path is enabled (ON and OFFB high; edges interpolated), over the counted mode-high periods.", "",
           "| corner | f (GHz) | Clk/Fout mode low | Clk/Fout mode high | d / T | supply (mA) | pass |",
           "|---|---|---|---|---|---|---|"]
     for r in sorted((r for r in results if r["what"] == "dmp"), key=lambda r: (r["corner"], r["f_ghz"])):

@@ -29,7 +29,7 @@ SPLIT = {
     ],
 }
 LAYOUT_KEYS = {"row"}
-CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench"}
+CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "paper"}
 
 
 def load(path: Path | None = None) -> tuple[dict, dict, dict]:
@@ -271,7 +271,12 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
             rep["count"] = list(ex.map(one, runs))
     rep["signoff_pass"] = all(rep[k]["pass"] for k in ("drc", "lvs", "qa_bias_track", "qa_pair_symmetry", "pex")
                               if k in rep)
-    rep["function_pass"] = all(r["pass"] for r in rep.get("count", [])) if rep.get("count") else None
+    # the claim: every swept point up to bench.extracted_must_pass_ghz counts right (higher points
+    # are the sweep that finds the maximum)
+    upto = d["bench"]["extracted_must_pass_ghz"]
+    claimed = [r for r in rep.get("count", []) if r["f_ghz"] <= upto]
+    rep["function_pass"] = all(r["pass"] for r in claimed) if claimed else None
+    rep["function_upto_ghz"] = upto
     rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
     rep["seconds"] = round(time.time() - t0, 1)
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
@@ -353,10 +358,53 @@ def report_md(rep: dict) -> str:
                      f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | "
                      f"{min(r['hold_min_diff_v'], default=float('nan')):.2f} | {r['ivdd_ma_mode_high']} | "
                      f"{'pass' if r['pass'] else 'FAIL'} |")
+        L += fmax_table(rep)
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
     L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
-              f"extracted 8/9 count: {fn} ({rep['seconds']} s)"]
+              f"extracted 8/9 count up to {rep.get('function_upto_ghz', '-')} GHz: {fn} ({rep['seconds']} s)"]
     return "\n".join(L)
+
+
+def fmax_table(rep: dict) -> list[str]:
+    """Maximum input frequency per corner (every lower swept point passing too), its supply, beside
+    the schematic-level figure (build/circuits/results.json, make characterize), the targets and
+    the paper."""
+    import json
+    from .circuits.sim import corners
+    d = dmp.load_dmp(rep["params"])
+    tg, pp = d.get("targets", {}), d.get("paper", {})
+    sch = {}
+    res = paths.BUILD / "circuits" / "results.json"
+    if res.exists():
+        for r in json.loads(res.read_text()):
+            if r.get("what") == "dmp":
+                sch.setdefault(r["corner"], []).append(r)
+    L = ["", "Maximum input frequency (both modes count right there and at every lower swept point):", "",
+         "| corner | extracted max (GHz) | I(VDD) there (mA) | power (mW) | schematic max (GHz) | target (GHz) |",
+         "|---|---|---|---|---|---|"]
+    for c in sorted({r["corner"] for r in rep["count"]}, key=["tt", "ss", "ff"].index):
+        best = None
+        for r in sorted((r for r in rep["count"] if r["corner"] == c), key=lambda r: r["f_ghz"]):
+            if not r["pass"]:
+                break
+            best = r
+        s_best = None
+        for r in sorted(sch.get(c, []), key=lambda r: r["f_ghz"]):
+            if not r.get("ok"):
+                break
+            s_best = r["f_ghz"]
+        vdd = corners()[c]["vdd"]
+        L.append(f"| {c} | {best['f_ghz'] if best else 'none'} | {best['ivdd_ma_mode_high'] if best else '-'} | "
+                 f"{round(best['ivdd_ma_mode_high'] * vdd, 2) if best else '-'} | "
+                 f"{s_best if s_best is not None else ('-' if not sch else 'none')} | "
+                 f"{tg.get('fmax_ghz', {}).get(c, '-')} |")
+    if pp:
+        L += ["", f"Paper: {pp['fmax_ghz']} GHz at {pp['supply_ma']} mA from {pp['vdd']} V "
+                  f"({round(pp['supply_ma'] * pp['vdd'], 1)} mW), {pp['process']}. Target supply at tt: "
+                  f"≤ {tg.get('supply_ma_tt', '-')} mA at the maximum frequency."]
+    if not sch:
+        L.append("Schematic-level maxima: run `make characterize` (build/circuits/results.json).")
+    return L
 
 
 def _runs(xs: list[int]) -> str:

@@ -29,12 +29,16 @@ def test_block_signoff(tmp_path):
     assert rep["width_um"] > 100
 
 
-EXTRACTED_TT = [f for f in prescaler.load()[1]["bench"]["freqs_ghz_extracted"]["tt"] if f <= 0.5]
+_BENCH = prescaler.load()[1]["bench"]
+EXTRACTED = {c: [f for f in fs if f <= _BENCH["extracted_must_pass_ghz"]]
+             for c, fs in _BENCH["freqs_ghz_extracted"].items()}
 
 
-def test_extracted_block_counts_8_then_9_at_tt(tmp_path):
-    """Magic RC-extracted block: exactly 8, then 9 after MODE rises, d in [T, 1.5T), L held."""
-    rep = prescaler.build(corners_freqs={"tt": EXTRACTED_TT}, checks=("pex", "sim"), out_root=tmp_path)
+def test_extracted_block_counts_8_then_9(tmp_path):
+    """Magic RC-extracted block at tt and ss: exactly 8, then 9 after MODE rises, d in [T, 1.5T),
+    L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
+    assert set(EXTRACTED) >= {"tt", "ss"} and all(EXTRACTED.values())
+    rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path)
     for r in rep["count"]:
         assert r["pass"], r
         assert set(r["counts_mode_low"]) == {8} and set(r["counts_mode_high"]) == {9}

@@ -18,12 +18,34 @@ CLK ─ psg_sel_latch ─L─ psg_fs_div2 ─X2─ psg_c2c_diff ─X2C─ psg_bd
 The paper derives the latch select directly from the divider outputs. At schematic level this
 deadlocks: while the selective latch holds, L stops, so X2, X3 and Fout stop too and the control
 signal never falls. Only CLK still runs, so the select pulse is made on CLK:
-`psg_ctrl_window` is four tail-less latches on CLK (transparent low, high, low, high). The second
-output ON rises just after a CLK rise once CTL is high; the fourth, OFF, rises one CLK period later.
-The selective latch holds while ON & !OFF (series switches ON, OFFB under the hold pair; parallel
-switches ONB, OFF under the CLK pair), so d = T plus the skew of the deliberately slower OFF latch
-(`ctrl_window.off_latch`): measured d = 1.03–1.17 T wherever the count passes. This costs four
+`psg_ctrl_window` is two flip-flops on CLK (`psg_win_ff`, `psg_win_ff_off`, four tail-less latches).
+ON rises just after a CLK rise once CTL is high; OFF (the second flip-flop, fed by the first one's
+slave outputs S/SB) rises one CLK period later. The selective latch's hold path is two series
+switches on ON and OFFB; its track path two parallel switches on ONB and OFF. This costs four
 input-rate latches the paper does not have.
+
+Each flip-flop drives ON/ONB (OFF/OFFB) through a cross-coupled NAND2 pair (`ctrl_window.out_nand`),
+for three measured reasons:
+
+* **Make before break.** Driven straight from the latch (or through plain inverters) ONB fell
+  ~100 ps before ON rose at 1 GHz (schematic, tt): for that time neither path of the selective
+  latch conducted, L stalled near zero differential and the tail-less ÷2 after it toggled twice
+  (count 8 in mode high). In the NAND pair the output that rises always leads the one that falls.
+* **CMOS drive onto the select wires.** After extraction at ss the latch's PMOS load alone took
+  1.5–2 ns to charge ON/OFF, longer than a 0.25 GHz half period; the selective latch then held a
+  half-swung L (counts 10 at ss 0.25 GHz).
+* **Glitch immunity.** While the sine clock crosses, both outputs of a tail-less latch drift up;
+  with both inputs high the NAND pair keeps its state.
+
+**d, measured at the select:** the time the hold path is enabled, ON and OFFB both above their
+mid levels, each edge interpolated between samples, over the counted periods (the first pulse
+after the asynchronous MODE rise is a settling period, as for the count). Because the pairs make
+before they break, OFFB falls a little after OFF rises: d = 1.10–1.37 T at tt (1–4 GHz),
+1.15–1.49 T at ss (1–3 GHz). The ON/OFF single-ended or differential crossings alone give
+≈ 0.97–1.05 T: the two flip-flops are identical, so that width is one period by construction.
+Tried and measured: a weaker OFF NAND pull-up (longer ON/OFF spacing) made OFF settle in 1.9 ns at
+ss (the flip-flop's own bench then fails) and d ≥ 1.2 T at 3 GHz swallowed a second pulse (count 10):
+the hold must end before the next Clk phase.
 
 ## Headroom at 1.08 V
 
@@ -60,8 +82,8 @@ input-rate latches the paper does not have.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| DMP max input (8 and 9 correct, all lower points pass) | 4 GHz | 3 GHz | none (1 GHz fails; 2–5 GHz pass) |
-| DMP supply at that frequency (incl. 20 µA ref) | 1.15 mA | 0.70 mA | — |
+| DMP max input (8 and 9 correct, d in window, all lower points pass) | 4 GHz | 3 GHz | 4 GHz |
+| DMP supply at that frequency (incl. 20 µA ref) | 1.19 mA | 0.72 mA | 1.81 mA |
 | fs_div2 max toggle (sine clock) / supply @2 GHz | 8 GHz / 240 µA | 6 GHz / 166 µA | 6 GHz / 354 µA |
 | bdiv2_d2 max toggle (CMOS clock) / supply | 4 GHz / 108 µA | 2 GHz / 73 µA | 6 GHz / 149 µA |
 | bdiv2_d4 max toggle / supply | 2 GHz / 70 µA | <2 GHz / 49 µA | 4 GHz / 92 µA |
@@ -69,19 +91,23 @@ input-rate latches the paper does not have.
 
 ## Targets not met
 
-* Max input at tt 4 GHz vs ≥12 GHz (short by 8 GHz); ss 3 GHz vs ≥8 GHz (short by 5 GHz).
-  The divider chain itself divides by 8 up to 8 GHz at tt (mode-low counts correct at 5–8 GHz);
-  what fails first is the swallow: at 5 GHz tt no select pulse forms (the CTL overlap of X2C, X3C,
-  FOUT is too short after the converter delays), at 6 GHz two pulses are swallowed (count 10).
-  The full-speed ÷2 fed by the selective latch fails ≥10 GHz tt because the selective latch's
-  output swing collapses (0.64–0.98 V at 10 GHz): a bigger selective latch fixed that but made the
-  tail-less ÷2 self-oscillate at 1 GHz (both clock switches on during slow edges).
-* Supply current 1.15 mA at tt 4 GHz meets ≤2.5 mA.
-* 1 GHz: counts are right at tt/ss, but the ON node of the window glitches once per Clk cycle
-  (slow sine edges leave both clock switches of the tail-less window latch on); the hold-select
-  detector then sees ~33 ps blips (one 1/30-T sample), so the d check passed in the characterize
-  run and failed in a later rerun at tt 1 GHz; ff 1 GHz fails (one 8 in mode high). Not fixed.
-* d is measured with T/30 resolution (±3 %).
+* Max input at tt 4 GHz vs ≥ 12 GHz (short by 8 GHz, ×3); ss 3 GHz vs ≥ 8 GHz (short by 5 GHz).
+  What limits it now is the select timing, not the chain (mode low counts 8 up to 8 GHz at tt):
+  * The hold starts a window delay δ after a CLK rise (slave latch, then the NAND pair) and must
+    end, δ plus one period later, before the next CLK fall has moved L: δ plus the switch-over must
+    stay below T/2 (62 ps at 8 GHz, 42 ps at 12 GHz). Measured in a 5 GHz tt run during tuning:
+    the slave output crossed 61 ps and ON 187 ps after the CLK rise. At 5 GHz tt the counts are
+    still right but a second, 4 ps wide select blip appears (d check fails); at 6 GHz two pulses
+    are swallowed.
+  * Reaching 12 GHz this way needs a window delay near 20 ps, i.e. several times the latch
+    current (the fs latch runs ~100 µA per latch), or a select that changes mid-phase (a quadrature
+    clock, which the input does not provide).
+  * The full-speed ÷2 fed by the selective latch fails ≥ 10 GHz tt on its own (swing collapse,
+    0.64–0.98 V at 10 GHz), and the biased ÷2 d2 toggles only to 4 GHz tt / 2 GHz ss on a CMOS
+    clock (it would need 6 GHz for a 12 GHz input).
+* Supply current 1.19 mA at tt 4 GHz meets ≤ 2.5 mA.
+* 1 GHz now passes at tt, ss and ff (before the NAND pairs the window's ON glitched once per Clk
+  cycle at 1 GHz and ff 1 GHz failed).
 * Headroom (Vds − Vdsat of every stacked device at tt/ss): measured below — the CML pairs, hold pairs and tails are NOT saturated (margins −0.18 to −0.46 V); the target "every stacked device saturated" is missed.
 
 ## Headroom (measured)
@@ -138,26 +164,12 @@ parameters are rejected).
 * Every leaf still does its function on its Magic RC-extracted netlist at tt and ss, but only at
   reduced speed: full-speed ÷2 2 GHz tt / 1 GHz ss, biased ÷2 0.25–0.5 GHz (schematic: 8 / 4 / 2 GHz).
   Routing parasitics dominate (≈30 fF on a ÷2 output, 6.5 fF Q–QB coupling, against a 5 fF load).
-* The assembled 8/9 block after extraction divides by 8 at tt 1 GHz (11 periods of 8) but does not
-  swallow with MODE high: CTL rises to only ≈0.63 V in the ≈1 ns overlap of X2C·X3C·FOUT, so the
-  window never fires. Doubling the NAND4 pull-down (wn 2.4 µm) made it worse (erratic counts) and was
-  reverted. This is the open problem of issue 5.
-
-## After extraction: why the 8/9 block does not swallow (measured, tt, 1 GHz, session of 2026-12-16)
-
-Block of this commit (`make prescaler`), Magic RC netlist, mode high, internal nets probed:
-
-| edge | time (ns) | delay |
-|---|---|---|
-| X2C falls | 13.79 | — |
-| X3 (B2 output, differential) crosses | 14.23 | B2: 0.44 ns |
-| X3C (C3 output) crosses | 15.33 | C3 (`psg_c2c_diff`): 1.10 ns |
-
-X3 changes on X2C's fall by design, but here it arrives 1.5 ns later, after X2C has risen again
-(T(X2) = 2 ns): the X2C·X3C overlap shrinks to 0.28 ns (12.73–13.01 ns), CTL never completes a
-rise, and no select pulse reaches the latch. The converter's delay, not the gate, is the limit.
-Two trials on a scratch copy (not committed): the converter tail 3× wider raised the block current
-by only 0.09 mA and changed nothing (its tail sits in triode at the ~0.65 V input common mode);
-`iref_ua` 60 instead of 20 made the block swallow, but the counts alternated 9/7 and d ranged
-0.1–0.9 T (1.26 mA). Next step: a converter that keeps its tail saturated at that common mode, or
-a gate input retimed so the stage delays do not eat the X2C half-period.
+* The assembled 8/9 block after extraction counts 8 and 9 (10 periods each, after a mode change,
+  d in [T, 1.5T), L held through each hold) at tt 0.25 and 0.5 GHz and at ss 0.25 and 0.5 GHz.
+  At tt 0.75 GHz the counts are right but d = 0.89 T (ON's wire from CW_ON, the slice farthest
+  from the selective latch, is longer than OFF's); at tt 1 GHz mode low already miscounts (the
+  extracted biased stages stop near 0.5 / 0.25 GHz toggle). Targets 10 / 7 GHz: missed by ×20 / ×14.
+* History (same session): with the paper's X2C·X3C·FOUT gate the extracted block never swallowed —
+  X3C arrived 1.54 ns after X2C fell at 1 GHz (0.44 ns in B2, 1.10 ns in the converter C3), so the
+  overlap was 0.28 ns and CTL never rose. The FOUT·MODE gate (above) removed that; the NAND-driven
+  window then made the swallow clean after extraction.
