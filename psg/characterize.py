@@ -19,16 +19,13 @@ from . import paths
 from .circuits import load_leaves
 from .params import ParamError
 from .circuits.dmp import load_dmp
-from .circuits.sim import LEAF_KINDS, dmp_run, leaf_run
+from .circuits.sim import LEAF_KINDS, dmp_run, leaf_run, dmp_ok
 
 OUT = paths.BUILD / "circuits"
 REPORT = paths.ROOT / "reports" / "circuits.md"
-
-
-def dmp_ok(r: dict, need: int) -> bool:
-    lo, hi = r["counts_mode_low"], r["counts_mode_high"]
-    d_ok = all(r["period_ps"] <= w < 1.5 * r["period_ps"] for w in r["select_widths_ps"]) and bool(r["select_widths_ps"])
-    return len(lo) >= need and len(hi) >= need and set(lo) == {8} and set(hi) == {9} and d_ok
+# negative cases of the 8/9 bench (issue 3): damaged schematics that the check must fail
+NEGATIVE = {"c_cb_swapped": {"swap_select": True}, "hold_feedback_cut": {"hold_cut": True}}
+NEGATIVE_F_GHZ = 2.0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -55,15 +52,22 @@ def main(argv: list[str] | None = None) -> int:
             d["bench"]["freqs_ghz_quick"].get(c, []) if a.quick else d["bench"]["freqs_ghz_full"]
         for f in dmp_f:
             jobs.append(("dmp", "dmp8_9", c, f))
+    if not a.leaves_only:       # negative cases: each must fail the 8/9 check
+        for k in NEGATIVE:
+            jobs.append(("negative", k, "tt", NEGATIVE_F_GHZ))
     t0 = time.time()
     done = []
 
     def one(j):
         what, k, c, f = j
         folder = OUT / k / f"{c}_{f:g}g"
-        r = leaf_run(p, k, c, f, folder) if what == "leaf" else dmp_run(p, d, c, f, folder)
+        if what == "leaf":
+            r = leaf_run(p, k, c, f, folder)
+        else:
+            r = dmp_run(p, d, c, f, folder, **NEGATIVE.get(k, {}))
+            r["kind"] = k
         r["what"] = what
-        if what == "dmp":
+        if what in ("dmp", "negative"):
             r["ok"] = dmp_ok(r, d["bench"]["count_fout_periods"])
         done.append(r)
         print(f"[{len(done)}/{len(jobs)} {time.time() - t0:6.0f}s] {k} {c} {f:g} GHz "
@@ -133,6 +137,17 @@ def report(results: list[dict], p: dict, d: dict, corners: list[str]) -> str:
         rows = [r for r in results if r["what"] == "dmp" and r["corner"] == c]
         if rows:
             L.append(f"\nMax input frequency with correct 8 and 9 at {c} (all lower swept points passing): {fmax(rows, 'ok')} GHz")
+    neg = [r for r in results if r["what"] == "negative"]
+    if neg:
+        L += ["", "## Negative cases (the same 8/9 check on damaged schematics)", "",
+              "| damage | corner | f (GHz) | Clk/Fout mode low | Clk/Fout mode high | d / T | min abs(L-LB) in hold (V) | check |",
+              "|---|---|---|---|---|---|---|---|"]
+        for r in neg:
+            w, h = r["select_widths_ps"], r["hold_min_diff_v"]
+            dT = f"{min(w) / r['period_ps']:.2f}–{max(w) / r['period_ps']:.2f}" if w else "no pulse"
+            L.append(f"| {r['kind']} | {r['corner']} | {r['f_ghz']:g} | {sorted(set(r['counts_mode_low']))} | "
+                     f"{sorted(set(r['counts_mode_high']))} | {dT} | {min(h) if h else '-'} | "
+                     f"{'fails (caught)' if not r['ok'] else 'PASSES (not caught)'} |")
     return "\n".join(L) + "\n"
 
 

@@ -133,7 +133,8 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
 
     import numpy as np
 
-    from .circuits.sim import corners, rising_edges, select_spans
+    from .circuits.sim import corners, dmp_ok, hold_levels, rising_edges, select_spans
+    from .verify.function import settings
     from .verify import spice
     from .verify.benches import render_bench
     c = corners()[corner]
@@ -169,12 +170,7 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     counted = [a for a, e in periods if a > t_mode][b["settle_fout_periods"]:]
     spans = select_spans(t, w, counted[0] if counted else tstop)
     widths = [e - a for a, e in spans]
-    # the selective latch must hold a logic level through each hold (from T/2 after it starts),
-    # not let L and LB float together: the ÷2 after it would then toggle or not by chance
-    from .verify.function import settings
-    vl = w["v(xdut.l)"] - w["v(xdut.lb)"]
-    inside = [(t >= a + T / 2) & (t <= e) for a, e in spans]
-    hold_min = [float(np.abs(vl[k]).min()) for k in inside if k.any()]
+    hold_min = hold_levels(t, w, spans, T)
     need = b["count_fout_periods"]
     r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
          "counts_mode_low": low, "counts_mode_high": high,
@@ -185,8 +181,7 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
          "sim_s": round(time.time() - t0, 1)}
     r["d_ok"] = bool(widths) and all(T <= x < 1.5 * T for x in widths)
     r["holds"] = bool(hold_min) and min(hold_min) >= settings()["diff_threshold"]
-    r["pass"] = len(low) >= need and len(high) >= need and set(low) == {8} and set(high) == {9} and \
-        r["d_ok"] and r["holds"]
+    r["pass"] = dmp_ok(r, need)
     return r
 
 

@@ -17,7 +17,7 @@ from psg import paths
 from psg.circuits import dmp as dmp_mod
 from psg.circuits import load_leaves
 from psg.circuits.dmp import load_dmp
-from psg.characterize import dmp_ok
+from psg.circuits.sim import dmp_ok
 from psg.netlist import render
 from psg.params import ParamError
 
@@ -127,6 +127,17 @@ def test_dmp_swapped_select_fails(p, d, tmp_path):
     from psg.circuits.sim import dmp_run
     r = dmp_run(p, d, "tt", 4.0, tmp_path, swap_select=True)
     assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
+
+
+@needs_ngspice
+def test_dmp_hold_cut_fails(p, d, tmp_path):
+    """Negative case: the selective latch's hold pair gates off Q/QB (feedback to a/ab cut). L then
+    floats through each hold; the count alone can still come out 9, the hold level must not."""
+    from psg.circuits.sim import dmp_run
+    r = dmp_run(p, d, "tt", 2.0, tmp_path, hold_cut=True)
+    assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
+    from psg.verify.function import settings
+    assert r["hold_min_diff_v"] and min(r["hold_min_diff_v"]) < settings()["diff_threshold"], r["hold_min_diff_v"]
 
 
 @needs_ngspice

@@ -124,7 +124,8 @@ def run_state(p: dict, h: dict, corner: str, leaf: str, state: dict, workdir: Pa
     stem = f"{leaf}_{corner}_{state['name']}" + ("" if vdd == c["vdd"] else f"_vdd{vdd:g}")
     tstop = h["tran"]["tstop_ns"] * 1e-9
     workdir.mkdir(parents=True, exist_ok=True)
-    net = write_netlist(circs or fs_div2.circuits(p), workdir, f"{leaf}_net")
+    # one netlist per state: states of one leaf run in parallel threads in the same folder
+    net = write_netlist(circs or fs_div2.circuits(p), workdir, f"{stem}_net")
     deck = render_bench("op_headroom.sp.j2", title=stem, corner=c, vdd=vdd, netlist=str(net.resolve()),
                         sources=[{"name": n.upper(), "node": n, "value": v} for n, v in state["sources"].items()],
                         iref_ua=p["biased"]["iref_ua"], ref=p["biased"]["ref"], dut=dut,

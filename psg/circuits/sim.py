@@ -66,8 +66,16 @@ def select_spans(t: np.ndarray, w: dict, t_from: float) -> list[tuple[float, flo
     return out
 
 
+def hold_levels(t: np.ndarray, w: dict, spans: list[tuple[float, float]], T: float) -> list[float]:
+    """min |L - LB| through each hold, from T/2 after it starts: the selective latch must keep a
+    logic level, not let L and LB float together (the ÷2 after it would toggle or not by chance)."""
+    vl = w["v(xdut.l)"] - w["v(xdut.lb)"]
+    inside = [(t >= a + T / 2) & (t <= e) for a, e in spans]
+    return [float(np.abs(vl[k]).min()) for k in inside if k.any()]
+
+
 def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
-            swap_select: bool = False, mode_high: bool = True) -> dict:
+            swap_select: bool = False, mode_high: bool = True, hold_cut: bool = False) -> dict:
     """Simulate the DMP: MODE low for settle+count Fout periods of 8, then (if mode_high) high.
 
     Returns counts of Clk cycles per Fout period in each mode, select-pulse widths, supply current.
@@ -78,9 +86,10 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
     per_mode = b["settle_fout_periods"] + b["count_fout_periods"]
     t_mode = (per_mode + 2) * 8 * T      # 2 spare periods: start-up and the mode-change period
     tstop = t_mode + (per_mode + 2) * 9 * T
-    stem = f"dmp_{corner}_{f_ghz:g}g" + ("_swapped" if swap_select else "") + ("" if mode_high else "_m0")
+    stem = f"dmp_{corner}_{f_ghz:g}g" + ("_swapped" if swap_select else "") + ("" if mode_high else "_m0") + \
+        ("_holdcut" if hold_cut else "")
     workdir.mkdir(parents=True, exist_ok=True)
-    net = write_netlist(dmp_mod.circuits(p, d, swap_select), workdir, f"{stem}_net")
+    net = write_netlist(dmp_mod.circuits(p, d, swap_select, hold_cut), workdir, f"{stem}_net")
     deck = render_bench("dmp_count.sp.j2", title=stem, corner=c, netlist=net.name,
                         vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz,
                         t_mode=t_mode, mode_high=c["vdd"] if mode_high else 0.0,
@@ -100,15 +109,26 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
     # d is judged on the pulses of the counted mode-high periods: like the count, it skips the
     # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
     counted = [a for a, e in mid_periods if a > t_mode][b["settle_fout_periods"]:]
-    widths = [e - a for a, e in select_spans(t, w, counted[0] if counted else tstop)]
+    spans = select_spans(t, w, counted[0] if counted else tstop)
+    widths = [e - a for a, e in spans]
     return {
         "corner": corner, "f_ghz": f_ghz, "period_ps": T * 1e12,
         "counts_mode_low": low, "counts_mode_high": high,
         "select_widths_ps": [x * 1e12 for x in widths],
+        "hold_min_diff_v": [round(x, 3) for x in hold_levels(t, w, spans, T)],
         "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
         "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
         "sim_s": round(time.time() - t0, 1),
     }
+
+
+def dmp_ok(r: dict, need: int) -> bool:
+    """Exactly 8 then 9 over NEED periods each, d in [T, 1.5T), and L held through every hold."""
+    from ..verify.function import settings
+    lo, hi = r["counts_mode_low"], r["counts_mode_high"]
+    d_ok = all(r["period_ps"] <= w < 1.5 * r["period_ps"] for w in r["select_widths_ps"]) and bool(r["select_widths_ps"])
+    held = bool(r["hold_min_diff_v"]) and min(r["hold_min_diff_v"]) >= settings()["diff_threshold"]
+    return len(lo) >= need and len(hi) >= need and set(lo) == {8} and set(hi) == {9} and d_ok and held
 
 
 LEAF_KINDS = ("fs_div2", "bdiv2_d2", "bdiv2_d4", "dfrbp_1")

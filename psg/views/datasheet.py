@@ -87,6 +87,18 @@ def _rel(p: Path) -> str:
         return str(p)
 
 
+VOLATILE = {"sim_s", "runtime_s", "seconds"}   # wall-clock times: differ on every run, never on a sheet
+
+
+def _steady(x):
+    """The json without its wall-clock fields, so a rebuild gives the same snapshot."""
+    if isinstance(x, dict):
+        return {k: _steady(v) for k, v in x.items() if k not in VOLATILE}
+    if isinstance(x, list):
+        return [_steady(v) for v in x]
+    return x
+
+
 class Inputs:
     """Reads the build's json files (and committed LEFs) by repository-relative name, keeps the
     excerpt it used, and records what is missing instead of failing on the first gap."""
@@ -119,7 +131,7 @@ class Inputs:
                 self.missing.append((_rel(p), command, "missing"))
                 return None
             text = p.read_text()
-            val = text if p.suffix == ".lef" else (trim or (lambda x: x))(json.loads(text))
+            val = text if p.suffix == ".lef" else (trim or (lambda x: x))(_steady(json.loads(text)))
         self.used[key] = val
         return val
 
