@@ -99,10 +99,12 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
     while y < t.height - 0.3:
         ys.append(snap(y))
         y += M5_PITCH
+    # a net's Metal5 runs between its outermost stubs, and a stub may sit anywhere along its pin
+    # (0.25 in from either end), plus the 0.36 track end beyond the stub: reserve all of that.
+    # (Reserving only the pin centres ± 0.6 let two nets share a track and short: CW_ONSB / OFF.)
     spans = {}
     for n, v in routed.items():
-        xs = [b.center().x for b, _ in v]
-        spans[n] = (min(xs) - 0.6, max(xs) + 0.6)
+        spans[n] = (min(b.left for b, _ in v) + 0.25 - 0.36, max(b.right for b, _ in v) - 0.25 + 0.36)
     occ = {y: [(b.left, b.right) for b in m5_cells if abs(b.center().y - y) < 0.2 + R("Mn_b")] for y in ys}
     track = {}
     for n in sorted(routed, key=lambda n: spans[n][0]):
