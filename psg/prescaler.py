@@ -269,7 +269,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     # the claim: every swept point up to bench.extracted_must_pass_ghz counts right (higher points
     # are the sweep that finds the maximum)
     upto = d["bench"]["extracted_must_pass_ghz"]
-    claimed = [r for r in rep.get("count", []) if r["f_ghz"] <= upto]
+    claimed = [r for r in rep.get("count", []) if r["f_ghz"] <= upto.get(r["corner"], 0)]
     rep["function_pass"] = all(r["pass"] for r in claimed) if claimed else None
     rep["function_upto_ghz"] = upto
     rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
@@ -356,7 +356,8 @@ def report_md(rep: dict) -> str:
         L += fmax_table(rep)
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
     L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
-              f"extracted 8/9 count up to {rep.get('function_upto_ghz', '-')} GHz: {fn} ({rep['seconds']} s)"]
+              f"extracted 8/9 count up to {', '.join(f'{c} {f:g} GHz' for c, f in rep.get('function_upto_ghz', {}).items())}: "
+              f"{fn} ({rep['seconds']} s)"]
     return "\n".join(L)
 
 

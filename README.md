@@ -34,9 +34,9 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | Slice template (`params/template.yaml`, `docs/template.md`) | fixed in numbers, checked against the kit's LEF and rule file |
 | 17 slices: tap, fill ×3, bias mirror, full-speed latch and ÷2, selective latch, biased latch and ÷2 in drives d2/d4, control gate, control-window flip-flops ×2, CML→CMOS ×2 | every one kit-DRC clean (tapless ones between taps), kit-LVS match against its parameter-written schematic, bias-track and pair-symmetry decks clean; abutment arrays (every ordered pair, each beside its mirror image, two rows flipped) DRC clean |
 | Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %) |
-| Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T)) from 1 GHz up to 4 GHz at tt, 3 GHz at ss, 4 GHz at ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
+| Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T), L held) from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
 | 8/9 block layout (196.8 × 7.56 µm) | kit DRC 0, kit LVS match, both QA decks clean |
-| 8/9 block after Magic RC extraction | counts 8 and 9 (10 periods each, mode change in the run, d in [T, 1.5T), L held) at tt and ss 0.25 and 0.5 GHz; 0.75 GHz and up fail; targets (10 / 7 GHz) **not met** (docs/circuits.md) |
+| 8/9 block after Magic RC extraction | counts 8 and 9 (10 periods each, mode change in the run, d in [T, 1.5T), L held) at tt 0.25–0.75 GHz and ss 0.25–0.5 GHz; 1 GHz tt and 0.75 GHz ss fail; targets (10 / 7 GHz) **not met** (docs/circuits.md) |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |

@@ -82,30 +82,34 @@ the hold must end before the next Clk phase.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| DMP max input (8 and 9 correct, d in window, all lower points pass) | 4 GHz | 3 GHz | 4 GHz |
-| DMP supply at that frequency (incl. 20 µA ref) | 1.19 mA | 0.72 mA | 1.81 mA |
-| fs_div2 max toggle (sine clock) / supply @2 GHz | 8 GHz / 240 µA | 6 GHz / 166 µA | 6 GHz / 354 µA |
-| bdiv2_d2 max toggle (CMOS clock) / supply | 4 GHz / 108 µA | 2 GHz / 73 µA | 6 GHz / 149 µA |
-| bdiv2_d4 max toggle / supply | 2 GHz / 70 µA | <2 GHz / 49 µA | 4 GHz / 92 µA |
+| DMP max input (8 and 9 correct, d in window, L held, all lower points pass) | 5 GHz | 3 GHz | 3 GHz (4 GHz: counts right, one 0.19 T select blip) |
+| DMP supply at that frequency (incl. 20 µA ref) | 1.32 mA | 0.77 mA | 1.84 mA |
+| fs_div2 max toggle (sine clock) / supply @2 GHz | 8 GHz / 231 µA | 6 GHz / 158 µA | 8 GHz / 343 µA |
+| bdiv2_d2 max toggle (CMOS clock) / supply | 4 GHz / 177 µA | 2 GHz / 120 µA | 8 GHz / 252 µA |
+| bdiv2_d4 max toggle / supply | 2 GHz / 70 µA | 2 GHz / 49 µA | 4 GHz / 90 µA |
 | sg13g2_dfrbp_1 toggle, same bench / supply | 2 GHz / 113 µA | <2 GHz / 94 µA | 4 GHz / 126 µA |
 
 ## Targets not met
 
-* Max input at tt 4 GHz vs ≥ 12 GHz (short by 8 GHz, ×3); ss 3 GHz vs ≥ 8 GHz (short by 5 GHz).
+* Max input at tt 5 GHz vs ≥ 12 GHz (short by 7 GHz, ×2.4); ss 3 GHz vs ≥ 8 GHz (short by 5 GHz).
   What limits it now is the select timing, not the chain (mode low counts 8 up to 8 GHz at tt):
   * The hold starts a window delay δ after a CLK rise (slave latch, then the NAND pair) and must
     end, δ plus one period later, before the next CLK fall has moved L: δ plus the switch-over must
     stay below T/2 (62 ps at 8 GHz, 42 ps at 12 GHz). Measured in a 5 GHz tt run during tuning:
-    the slave output crossed 61 ps and ON 187 ps after the CLK rise. At 5 GHz tt the counts are
-    still right but a second, 4 ps wide select blip appears (d check fails); at 6 GHz two pulses
-    are swallowed.
+    the slave output crossed 61 ps and ON 187 ps after the CLK rise. Past the maximum the counts
+    are often still right but a second, narrow select blip appears (tt 6 GHz: 0.17 T; ss 4 GHz:
+    0.20 T) and pulses are lost or doubled.
   * Reaching 12 GHz this way needs a window delay near 20 ps, i.e. several times the latch
     current (the fs latch runs ~100 µA per latch), or a select that changes mid-phase (a quadrature
     clock, which the input does not provide).
   * The full-speed ÷2 fed by the selective latch fails ≥ 10 GHz tt on its own (swing collapse,
     0.64–0.98 V at 10 GHz), and the biased ÷2 d2 toggles only to 4 GHz tt / 2 GHz ss on a CMOS
     clock (it would need 6 GHz for a 12 GHz input).
-* Supply current 1.19 mA at tt 4 GHz meets ≤ 2.5 mA.
+* Supply current 1.32 mA at tt 5 GHz meets ≤ 2.5 mA.
+* The biased ÷2 d2 (clocked at f/2) was doubled in this session (pair, hold, clock switch, tail
+  and load width ×2): its extracted toggle at ss went from 0.25 to 0.5 GHz, the schematic 8/9
+  from 4 to 5 GHz at tt, and the extracted block from 0.5 to 0.75 GHz at tt (+0.2 mA). Wider
+  loads alone (0.3 → 0.6 µm at l 0.13) stopped the stage (no Fout at all).
 * 1 GHz now passes at tt, ss and ff (before the NAND pairs the window's ON glitched once per Clk
   cycle at 1 GHz and ff 1 GHz failed).
 * Headroom (Vds − Vdsat of every stacked device at tt/ss): measured below — the CML pairs, hold pairs and tails are NOT saturated (margins −0.18 to −0.46 V); the target "every stacked device saturated" is missed.
@@ -165,10 +169,17 @@ parameters are rejected).
   reduced speed: full-speed ÷2 2 GHz tt / 1 GHz ss, biased ÷2 0.25–0.5 GHz (schematic: 8 / 4 / 2 GHz).
   Routing parasitics dominate (≈30 fF on a ÷2 output, 6.5 fF Q–QB coupling, against a 5 fF load).
 * The assembled 8/9 block after extraction counts 8 and 9 (10 periods each, after a mode change,
-  d in [T, 1.5T), L held through each hold) at tt 0.25 and 0.5 GHz and at ss 0.25 and 0.5 GHz.
-  At tt 0.75 GHz the counts are right but d = 0.89 T (ON's wire from CW_ON, the slice farthest
-  from the selective latch, is longer than OFF's); at tt 1 GHz mode low already miscounts (the
-  extracted biased stages stop near 0.5 / 0.25 GHz toggle). Targets 10 / 7 GHz: missed by ×20 / ×14.
+  d in [T, 1.5T), L held through each hold) at tt 0.25–0.75 GHz (1.22 mA, 1.46 mW at 0.75) and at
+  ss 0.25–0.5 GHz (0.74 mA). At tt 1 GHz mode low still counts 8, but mode high alternates 8 / 10
+  (select blips, L not held); at ss 0.75 GHz two pulses are swallowed. Targets 10 / 7 GHz: missed
+  by ×13 / ×14. What limits it is the routing capacitance every net carries after extraction
+  (≈30 fF on a ÷2 output: slicegen routes every net to Metal3 tracks across the slice) against
+  latch currents of 30–100 µA, and the window's clock-to-select delay (above) once that grows.
+* The row places CW_ON next to the selective latch (CW_OFF, CW_ON, SL, ...): with CW_ON outermost
+  its ON wire was the longest select net and d fell to 0.89 T at tt 0.75 GHz. That order first
+  shorted two block nets on one Metal5 track (kit LVS and DRC M5.a caught it): the block router
+  reserved only pin centres ± 0.6 µm per net although a stub may sit anywhere along a pin; it now
+  reserves the whole pin extent.
 * History (same session): with the paper's X2C·X3C·FOUT gate the extracted block never swallowed —
   X3C arrived 1.54 ns after X2C fell at 1 GHz (0.44 ns in B2, 1.10 ns in the converter C3), so the
   overlap was 0.28 ns and CTL never rose. The FOUT·MODE gate (above) removed that; the NAND-driven

@@ -9,15 +9,15 @@ Area reference: sg13g2_dfrbp_1 13.92 × 3.78 µm = 52.62 µm².
 | cell | size (µm) | area (µm²) | × dfrbp_1 | function tt | function ss | PNG |
 |---|---|---|---|---|---|---|
 | psg_fs_div2 | 19.68 × 7.56 | 148.78 | 2.83 | pass: divides 1 GHz yes | pass: divides 1 GHz yes | `build/cells/psg_fs_div2/psg_fs_div2.png` |
-| psg_bdiv2_d2 | 23.52 × 7.56 | 177.81 | 3.38 | pass: divides 0.25 GHz yes | pass: divides 0.25 GHz yes | `build/cells/psg_bdiv2_d2/psg_bdiv2_d2.png` |
+| psg_bdiv2_d2 | 35.52 × 7.56 | 268.53 | 5.10 | pass: divides 0.25 GHz yes | pass: divides 0.25 GHz yes | `build/cells/psg_bdiv2_d2/psg_bdiv2_d2.png` |
 | psg_bdiv2_d4 | 18.24 × 7.56 | 137.89 | 2.62 | pass: divides 0.25 GHz yes | pass: divides 0.25 GHz yes | `build/cells/psg_bdiv2_d4/psg_bdiv2_d4.png` |
 | psg_fs_latch | 12.96 × 7.56 | 97.98 | 1.86 | pass: transparent yes, holds yes | pass: transparent yes, holds yes | `build/cells/psg_fs_latch/psg_fs_latch.png` |
-| psg_b_latch_d2 | 17.28 × 7.56 | 130.64 | 2.48 | pass: transparent yes, holds yes | pass: transparent yes, holds yes | `build/cells/psg_b_latch_d2/psg_b_latch_d2.png` |
+| psg_b_latch_d2 | 28.8 × 7.56 | 217.73 | 4.14 | pass: transparent yes, holds yes | pass: transparent yes, holds yes | `build/cells/psg_b_latch_d2/psg_b_latch_d2.png` |
 | psg_b_latch_d4 | 12.0 × 7.56 | 90.72 | 1.72 | pass: transparent yes, holds yes | pass: transparent yes, holds yes | `build/cells/psg_b_latch_d4/psg_b_latch_d4.png` |
 | psg_sel_latch | 14.4 × 7.56 | 108.86 | 2.07 | pass: 2 swallowed for 2 control pulses (exact), state held (min |Q-QB| 0.80 V), 0 without | pass: 2 swallowed for 2 control pulses (exact), state held (min |Q-QB| 0.36 V), 0 without | `build/cells/psg_sel_latch/psg_sel_latch.png` |
-| psg_ctrl_gate | 13.44 × 7.56 | 101.61 | 1.93 | pass: truth table 16/16 | pass: truth table 16/16 | `build/cells/psg_ctrl_gate/psg_ctrl_gate.png` |
-| psg_win_ff | 19.68 × 7.56 | 148.78 | 2.83 | pass: captures at CK rise 12/12 | pass: captures at CK rise 12/12 | `build/cells/psg_win_ff/psg_win_ff.png` |
-| psg_win_ff_off | 19.68 × 7.56 | 148.78 | 2.83 | pass: captures at CK rise 12/12 | pass: captures at CK rise 12/12 | `build/cells/psg_win_ff_off/psg_win_ff_off.png` |
+| psg_ctrl_gate | 8.16 × 7.56 | 61.69 | 1.17 | pass: truth table 4/4 | pass: truth table 4/4 | `build/cells/psg_ctrl_gate/psg_ctrl_gate.png` |
+| psg_win_ff | 25.92 × 7.56 | 195.96 | 3.72 | pass: captures at CK rise 12/12 | pass: captures at CK rise 12/12 | `build/cells/psg_win_ff/psg_win_ff.png` |
+| psg_win_ff_off | 25.92 × 7.56 | 195.96 | 3.72 | pass: captures at CK rise 12/12 | pass: captures at CK rise 12/12 | `build/cells/psg_win_ff_off/psg_win_ff_off.png` |
 | psg_c2c | 6.72 × 7.56 | 50.80 | 0.97 | pass: follows at CMOS levels 8/8 | pass: follows at CMOS levels 8/8 | `build/cells/psg_c2c/psg_c2c.png` |
 | psg_c2c_diff | 18.72 × 7.56 | 141.52 | 2.69 | pass: follows at CMOS levels 8/8 | pass: follows at CMOS levels 8/8 | `build/cells/psg_c2c_diff/psg_c2c_diff.png` |
 
@@ -31,8 +31,8 @@ Swing, delay and current at a point that does not divide describe a failing circ
 |---|---|---|---|---|---|---|---|---|
 | psg_fs_div2 | tt | yes / yes | 1.94 / 1.02 | 1.26/0.20 / 1.17/0.61 | 231 / 262 | 242 | 79 / 180 | 8 / 2 |
 | psg_fs_div2 | ss | yes / NO | 1.65 / 1.03 | 1.09/0.18 / 1.02/0.50 | 158 / 169 | 149 | 104 / 82 | 6 / 1 |
-| psg_bdiv2_d2 | tt | yes / NO | 1.86 / 1.39 | 1.09/0.15 / 1.02/0.29 | 106 / 112 | 92 | 133 / 70 | 4 / 0.5 |
-| psg_bdiv2_d2 | ss | yes / NO | 1.36 / 0.84 | 0.90/0.21 / 0.76/0.41 | 72 / 74 | 54 | 160 / 153 | 2 / 0.25 |
+| psg_bdiv2_d2 | tt | yes / NO | 2.00 / 1.69 | 1.13/0.12 / 1.08/0.22 | 177 / 192 | 172 | 104 / 168 | 4 / 0.5 |
+| psg_bdiv2_d2 | ss | yes / NO | 1.65 / 1.04 | 0.95/0.12 / 0.93/0.32 | 120 / 123 | 103 | 134 / 173 | 2 / 0.5 |
 | psg_bdiv2_d4 | tt | yes / NO | 1.54 / 0.84 | 1.06/0.31 / 0.91/0.45 | 70 / 71 | 51 | 168 / 163 | 2 / 0.25 |
 | psg_bdiv2_d4 | ss | yes / NO | 1.20 / 0.51 | 0.89/0.26 / 0.81/0.52 | 49 / 50 | 30 | 191 / 145 | 2 / 0.25 |
 
@@ -42,8 +42,8 @@ Swing, delay and current at a point that does not divide describe a failing circ
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | psg_fs_div2 | tt | ÷2 2.13 V | ÷2 1.93 V | ÷2 1.78 V | ÷2 0.97 V | no 0.87 V | no 0.82 V | no 0.47 V | no 0.24 V | no 0.20 V | no 0.14 V | no 0.07 V |
 | psg_fs_div2 | ss | ÷2 1.91 V | ÷2 1.71 V | ÷2 1.32 V | no 1.08 V | no 1.00 V | no 0.51 V | no 0.26 V | no 0.16 V | no 0.08 V | no 0.06 V | no 0.04 V |
-| psg_bdiv2_d2 | tt | ÷2 1.99 V | ÷2 1.71 V | no 1.55 V | no 1.54 V | no 1.43 V | no 1.15 V | no 0.72 V | no 0.66 V | no 0.32 V | no 0.26 V | no 0.26 V |
-| psg_bdiv2_d2 | ss | ÷2 1.65 V | no 1.40 V | no 1.50 V | no 1.46 V | no 0.82 V | no 0.63 V | no 0.38 V | no 0.28 V | no 0.12 V | no 0.10 V | no 0.11 V |
+| psg_bdiv2_d2 | tt | ÷2 2.10 V | ÷2 1.89 V | no 1.52 V | no 1.65 V | no 1.71 V | no 1.70 V | no 1.83 V | no 1.93 V | no 1.84 V | no 1.58 V | no 1.32 V |
+| psg_bdiv2_d2 | ss | ÷2 1.82 V | ÷2 1.50 V | no 1.68 V | no 1.59 V | no 1.20 V | no 0.68 V | no 0.66 V | no 0.25 V | no 0.27 V | no 0.18 V | no 0.09 V |
 | psg_bdiv2_d4 | tt | ÷2 1.89 V | no 1.16 V | no 1.41 V | no 1.41 V | no 0.98 V | no 0.83 V | no 0.48 V | no 0.48 V | no 0.45 V | no 0.33 V | no 0.22 V |
 | psg_bdiv2_d4 | ss | ÷2 1.42 V | no 1.61 V | no 1.45 V | no 1.16 V | no 0.69 V | no 0.67 V | no 0.31 V | no 0.16 V | no 0.19 V | no 0.20 V | no 0.19 V |
 
@@ -53,8 +53,8 @@ Swing, delay and current at a point that does not divide describe a failing circ
 |---|---|---|
 | psg_fs_latch | tt | 2.19 |
 | psg_fs_latch | ss | 1.97 |
-| psg_b_latch_d2 | tt | 2.21 |
-| psg_b_latch_d2 | ss | 2.02 |
+| psg_b_latch_d2 | tt | 2.26 |
+| psg_b_latch_d2 | ss | 2.06 |
 | psg_b_latch_d4 | tt | 2.18 |
 | psg_b_latch_d4 | ss | 1.99 |
 | psg_sel_latch | tt | 1.70 |

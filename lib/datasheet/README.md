@@ -15,8 +15,8 @@ pictures are built by `make cells` into `build/cells/<cell>/<cell>.png`.
 | [psg_fs_latch](psg_fs_latch.md) | 12.96 × 7.56 | 97.98 | 1.86 | pass | pass / pass |
 | [psg_fs_div2](psg_fs_div2.md) | 19.68 × 7.56 | 148.78 | 2.83 | pass | pass / pass |
 | [psg_sel_latch](psg_sel_latch.md) | 14.4 × 7.56 | 108.86 | 2.07 | pass | pass / pass |
-| [psg_b_latch_d2](psg_b_latch_d2.md) | 17.28 × 7.56 | 130.64 | 2.48 | pass | pass / pass |
-| [psg_bdiv2_d2](psg_bdiv2_d2.md) | 23.52 × 7.56 | 177.81 | 3.38 | pass | pass / pass |
+| [psg_b_latch_d2](psg_b_latch_d2.md) | 28.8 × 7.56 | 217.73 | 4.14 | pass | pass / pass |
+| [psg_bdiv2_d2](psg_bdiv2_d2.md) | 35.52 × 7.56 | 268.53 | 5.10 | pass | pass / pass |
 | [psg_b_latch_d4](psg_b_latch_d4.md) | 12.0 × 7.56 | 90.72 | 1.72 | pass | pass / pass |
 | [psg_bdiv2_d4](psg_bdiv2_d4.md) | 18.24 × 7.56 | 137.89 | 2.62 | pass | pass / pass |
 | [psg_ctrl_gate](psg_ctrl_gate.md) | 8.16 × 7.56 | 61.69 | 1.17 | pass | pass / pass |

@@ -11,7 +11,7 @@ Biased CML latch, drive d2: tail NMOS on the VBN bias track, clock switches driv
 
 | width × height (µm) | area (µm²) | area / sg13g2_dfrbp_1 (13.92 × 3.78 µm, kit LEF) |
 |---|---|---|
-| 17.28 × 7.56 | 130.64 | 2.48 |
+| 28.8 × 7.56 | 217.73 | 4.14 |
 
 Sign-off (`make cells`, checked as psg_b_latch_d2_ctx: psg_tap | psg_b_latch_d2 | psg_tap (flattened)): kit DRC 0 errors,
 kit LVS match, bias-track QA clean, pair-symmetry QA clean (LP/LN, TP/TN, HP/HN, CK/CKB).
@@ -56,14 +56,14 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 2.21 | — (unbenched) | 2.02 |
-| output high / low (V) | 1.20 / 0.13 | — (unmeasured) | 1.08 / 0.10 | — (unmeasured) |
-| tail current (µA) | 29.4–29.5 | 29.4 | 16.7 | 16.7 |
-| static supply current, DC point (µA) | — (unbenched) | 29.4 | — (unbenched) | 16.7 |
+| output swing, differential p-p (V) | — (unbenched) | 2.26 | — (unbenched) | 2.06 |
+| output high / low (V) | 1.20 / 0.12 | — (unmeasured) | 1.08 / 0.10 | — (unmeasured) |
+| tail current (µA) | 55.4–55.6 | 55.4 | 32.3 | 32.3 |
+| static supply current, DC point (µA) | — (unbenched) | 55.4 | — (unbenched) | 32.3 |
 | bench point | — (unbenched) | latch pattern, 2000 ps segments | — (unbenched) | latch pattern, 2000 ps segments |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 492 | — (unbenched) | 643 |
-| D→output delay while transparent (ps) | — (unbenched) | 380 | — (unbenched) | 495 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 36.3 | — (unbenched) | 22.6 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 300 | — (unbenched) | 398 |
+| D→output delay while transparent (ps) | — (unbenched) | 215 | — (unbenched) | 312 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 64.2 | — (unbenched) | 40.2 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (latch pattern).
@@ -85,16 +85,16 @@ saturated roles are judged (ok / FAIL), triode roles reported.
 
 | corner | role | margin (V) | device, state | verdict |
 |---|---|---|---|---|
-| tt | load | +0.440 | SLAVE.LN, ck_high | sat |
-| tt | pair | -0.433 | MASTER.TN, ck_high | FAIL |
-| tt | clk_switch | -0.447 | SLAVE.CKB, ck_high | triode (intended) |
-| tt | tail | -0.185 | SLAVE.TAIL, ck_high | FAIL |
-| tt | hold | -0.405 | SLAVE.HP, ck_high | FAIL |
-| ss | load | +0.415 | SLAVE.LN, ck_high | sat |
-| ss | pair | -0.374 | MASTER.TN, ck_high | FAIL |
-| ss | clk_switch | -0.385 | SLAVE.CKB, ck_high | triode (intended) |
-| ss | tail | -0.266 | SLAVE.TAIL, ck_high | FAIL |
-| ss | hold | -0.350 | SLAVE.HP, ck_high | FAIL |
+| tt | load | +0.444 | SLAVE.LN, ck_high | sat |
+| tt | pair | -0.437 | MASTER.TN, ck_high | FAIL |
+| tt | clk_switch | -0.450 | SLAVE.CKB, ck_high | triode (intended) |
+| tt | tail | -0.189 | SLAVE.TAIL, ck_high | FAIL |
+| tt | hold | -0.412 | SLAVE.HP, ck_high | FAIL |
+| ss | load | +0.412 | SLAVE.LN, ck_high | sat |
+| ss | pair | -0.375 | MASTER.TN, ck_high | FAIL |
+| ss | clk_switch | -0.386 | SLAVE.CKB, ck_high | triode (intended) |
+| ss | tail | -0.267 | SLAVE.TAIL, ck_high | FAIL |
+| ss | hold | -0.352 | SLAVE.HP, ck_high | FAIL |
 
 ## Sources
 

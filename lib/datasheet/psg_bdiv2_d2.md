@@ -11,7 +11,7 @@ Biased CML divide-by-2 for the half-rate stage: two psg_b_latch_d2 in a master�
 
 | width × height (µm) | area (µm²) | area / sg13g2_dfrbp_1 (13.92 × 3.78 µm, kit LEF) |
 |---|---|---|
-| 23.52 × 7.56 | 177.81 | 3.38 |
+| 35.52 × 7.56 | 268.53 | 5.10 |
 
 Sign-off (`make cells`, checked as psg_bdiv2_d2_ctx: psg_tap | psg_bdiv2_d2 | psg_tap (flattened)): kit DRC 0 errors,
 kit LVS match, bias-track QA clean, pair-symmetry QA clean (MASTER.LP/MASTER.LN, MASTER.TP/MASTER.TN, MASTER.HP/MASTER.HN, MASTER.CK/MASTER.CKB, SLAVE.LP/SLAVE.LN, SLAVE.HP/SLAVE.HN, SLAVE.CK/SLAVE.CKB).
@@ -55,15 +55,15 @@ each output. "—" = no such figure, with the reason in one word.
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
 | divides at 2 GHz | yes | NO | yes | NO |
-| output swing, differential p-p (V) | 1.86 | 1.39 | 1.36 | 0.84 |
-| output high / low (V) | 1.09 / 0.15 | 1.02 / 0.29 | 0.90 / 0.21 | 0.76 / 0.41 |
-| tail current (µA) | 29.4–29.5 | 58.8 (MASTER 29.4, SLAVE 29.4) | 16.7 | 33.3 (MASTER 16.6, SLAVE 16.7) |
-| static supply current, DC point (µA) | — (unbenched) | 58.8 | — (unbenched) | 33.3 |
-| clock→output delay at 2 GHz (ps) | 133 | — (fails) | 160 | — (fails) |
-| max toggle rate (GHz) | 4 | 0.5 | 2 | 0.25 |
-| clock→output delay at the max toggle rate (ps) | 98 | 603 | 160 | 886 |
-| supply current at 2 GHz incl. bench reference (µA) | 106 | 112 | 72 | 74 |
-| cell current at 2 GHz (µA) | — (shared) | 92 | — (shared) | 54 |
+| output swing, differential p-p (V) | 2.00 | 1.69 | 1.65 | 1.04 |
+| output high / low (V) | 1.13 / 0.12 | 1.08 / 0.22 | 0.95 / 0.12 | 0.93 / 0.32 |
+| tail current (µA) | 55.4–55.6 | 110.6 (MASTER 55.2, SLAVE 55.4) | 32.3 | 64.5 (MASTER 32.2, SLAVE 32.3) |
+| static supply current, DC point (µA) | — (unbenched) | 110.6 | — (unbenched) | 64.5 |
+| clock→output delay at 2 GHz (ps) | 104 | — (fails) | 134 | — (fails) |
+| max toggle rate (GHz) | 4 | 0.5 | 2 | 0.5 |
+| clock→output delay at the max toggle rate (ps) | 91 | 460 | 134 | 698 |
+| supply current at 2 GHz incl. bench reference (µA) | 177 | 192 | 120 | 123 |
+| cell current at 2 GHz (µA) | — (shared) | 172 | — (shared) | 103 |
 
 ÷2 toggle bench (`psg.verify.function.div2_run` extracted, `psg.circuits.sim.leaf_run` schematic),
 CMOS clock pair. Delay: median time from
@@ -82,16 +82,16 @@ saturated roles are judged (ok / FAIL), triode roles reported.
 
 | corner | role | margin (V) | device, state | verdict |
 |---|---|---|---|---|
-| tt | load | +0.440 | SLAVE.LN, ck_high | sat |
-| tt | pair | -0.433 | MASTER.TN, ck_high | FAIL |
-| tt | clk_switch | -0.447 | SLAVE.CKB, ck_high | triode (intended) |
-| tt | tail | -0.185 | SLAVE.TAIL, ck_high | FAIL |
-| tt | hold | -0.405 | SLAVE.HP, ck_high | FAIL |
-| ss | load | +0.415 | SLAVE.LN, ck_high | sat |
-| ss | pair | -0.374 | MASTER.TN, ck_high | FAIL |
-| ss | clk_switch | -0.385 | SLAVE.CKB, ck_high | triode (intended) |
-| ss | tail | -0.266 | SLAVE.TAIL, ck_high | FAIL |
-| ss | hold | -0.350 | SLAVE.HP, ck_high | FAIL |
+| tt | load | +0.444 | SLAVE.LN, ck_high | sat |
+| tt | pair | -0.437 | MASTER.TN, ck_high | FAIL |
+| tt | clk_switch | -0.450 | SLAVE.CKB, ck_high | triode (intended) |
+| tt | tail | -0.189 | SLAVE.TAIL, ck_high | FAIL |
+| tt | hold | -0.412 | SLAVE.HP, ck_high | FAIL |
+| ss | load | +0.412 | SLAVE.LN, ck_high | sat |
+| ss | pair | -0.375 | MASTER.TN, ck_high | FAIL |
+| ss | clk_switch | -0.386 | SLAVE.CKB, ck_high | triode (intended) |
+| ss | tail | -0.267 | SLAVE.TAIL, ck_high | FAIL |
+| ss | hold | -0.352 | SLAVE.HP, ck_high | FAIL |
 
 ## Side by side with sg13g2_dfrbp_1 (toggle divider)
 
@@ -101,14 +101,14 @@ run and simulated on the same extracted bench (CMOS clock, 5 fF on Q and Q_N, sa
 
 | | psg_bdiv2_d2 tt | sg13g2_dfrbp_1 tt | psg_bdiv2_d2 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
-| area (µm²) | 177.81 | 52.62 | 177.81 | 52.62 |
+| area (µm²) | 268.53 | 52.62 | 268.53 | 52.62 |
 | divides at 2 GHz | NO | yes | NO | NO |
 | clock→output delay at 2 GHz (ps) | — (fails) | 203 | — (fails) | — (fails) |
-| cell current at 2 GHz (µA) | 92 | 117 | 54 | 67 |
-| power at 2 GHz (µW) | 110 | 140 | 58 | 72 |
-| clock→output delay at the max toggle rate (ps) | 603 | 203 | 886 | 329 |
-| max toggle rate (GHz) | 0.5 | 2 | 0.25 | 1 |
-| output swing, differential p-p (V) | 1.39 | 2.44 | 0.84 | 2.20 |
+| cell current at 2 GHz (µA) | 172 | 117 | 103 | 67 |
+| power at 2 GHz (µW) | 207 | 140 | 112 | 72 |
+| clock→output delay at the max toggle rate (ps) | 460 | 203 | 698 | 329 |
+| max toggle rate (GHz) | 0.5 | 2 | 0.5 | 1 |
+| output swing, differential p-p (V) | 1.69 | 2.44 | 1.04 | 2.20 |
 
 Schematic level (sg13g2_dfrbp_1 from the kit's SPICE netlist, `psg.characterize`): max toggle tt 2 GHz, ss — (fails); clock→Q tt 176 ps, ss — (fails) at 2 GHz
 ("fails": it does not divide there, or for max toggle not even at the lowest swept frequency).
