@@ -24,7 +24,7 @@ SPLIT = {
     ctrl_window.NAME: [
         ("_ON", "psg_win_ff", {"D": "CTL", "DB": "CTLB", "CK": "CLK", "CKB": "CLKB", "Q": "ON", "QB": "ONB",
                                "S": "ONS", "SB": "ONSB"}),
-        ("_OFF", "psg_win_ff_off", {"D": "ONS", "DB": "ONSB", "CK": "CLK", "CKB": "CLKB", "Q": "OFF", "QB": "OFFB",
+        ("_OFF", "psg_win_ff", {"D": "ONS", "DB": "ONSB", "CK": "CLK", "CKB": "CLKB", "Q": "OFF", "QB": "OFFB",
                                     "S": "OFFS", "SB": "OFFSB"}),
     ],
 }

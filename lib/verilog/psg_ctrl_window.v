@@ -9,5 +9,5 @@ module psg_ctrl_window (CTL, CTLB, CLK, CLKB, ON, ONB, OFF, OFFB, VBN, VDD, VSS)
   inout VBN, VDD, VSS;
   wire OFFS, OFFSB, ONS, ONSB;
   psg_win_ff FON (.D(CTL), .DB(CTLB), .CK(CLK), .CKB(CLKB), .Q(ON), .QB(ONB), .S(ONS), .SB(ONSB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  psg_win_ff_off FOFF (.D(ONS), .DB(ONSB), .CK(CLK), .CKB(CLKB), .Q(OFF), .QB(OFFB), .S(OFFS), .SB(OFFSB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  psg_win_ff FOFF (.D(ONS), .DB(ONSB), .CK(CLK), .CKB(CLKB), .Q(OFF), .QB(OFFB), .S(OFFS), .SB(OFFSB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 endmodule

@@ -1,6 +1,7 @@
 """Control window: two flip-flops on Clk (four tail-less latches: transparent low, high, low, high).
 ON = first flip-flop's output: it rises right after a Clk rise once CTL is high; OFF = second
-flip-flop's output, one Clk period later (it takes the first one's slave outputs S/SB). The
+flip-flop's output (the same cell), one Clk period later: it takes the first one's slave outputs
+S/SB. The
 selective latch holds while ON & OFFB (its hold path), so the select pulse lasts about one Clk
 period, independent of frequency.
 
@@ -18,12 +19,9 @@ pulse derived only from the divider outputs would never end; only Clk still runs
 from __future__ import annotations
 
 from ..netlist import Circuit, Instance, Mos
-from . import fs_div2
 from .fs_div2 import LATCH
 
-OFF_LATCH = "psg_win_off_latch"
-FF_ON = "psg_win_ff"
-FF_OFF = "psg_win_ff_off"
+FF = "psg_win_ff"
 FF_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "S", "SB", "VDD", "VSS"]
 
 NAME = "psg_ctrl_window"
@@ -51,16 +49,15 @@ def ff(p: dict, name: str, slave: str) -> Circuit:
 def circuit(p: dict) -> Circuit:
     return Circuit(NAME, ["CTL", "CTLB", "CLK", "CLKB", "ON", "ONB", "OFF", "OFFB", "VDD", "VSS"],
                    instances=[
-                       Instance("FON", FF_ON, ("CTL", "CTLB", "CLK", "CLKB", "ON", "ONB", "ONS", "ONSB", "VDD", "VSS")),
-                       Instance("FOFF", FF_OFF, ("ONS", "ONSB", "CLK", "CLKB", "OFF", "OFFB", "OFFS", "OFFSB",
+                       Instance("FON", FF, ("CTL", "CTLB", "CLK", "CLKB", "ON", "ONB", "ONS", "ONSB", "VDD", "VSS")),
+                       Instance("FOFF", FF, ("ONS", "ONSB", "CLK", "CLKB", "OFF", "OFFB", "OFFS", "OFFSB",
                                                  "VDD", "VSS")),
                    ], comment="control window: ON, and OFF one Clk period later")
 
 
 def flip_flops(p: dict) -> list[Circuit]:
-    """The off latch and both flip-flops (the fs latch comes with fs_div2)."""
-    return [fs_div2.latch(p, p["ctrl_window"]["off_latch"], OFF_LATCH),
-            ff(p, FF_ON, LATCH), ff(p, FF_OFF, OFF_LATCH)]
+    """The window flip-flop (the fs latch it uses comes with fs_div2)."""
+    return [ff(p, FF, LATCH)]
 
 
 def circuits(p: dict) -> list[Circuit]:

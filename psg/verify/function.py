@@ -35,7 +35,7 @@ DFRBP_W, DFRBP_H = 13.92, 3.78          # sg13g2_dfrbp_1 footprint (kit LEF), µ
 
 DIV2 = ("psg_fs_div2", "psg_bdiv2_d2", "psg_bdiv2_d4")
 LATCHES = ("psg_fs_latch", "psg_b_latch_d2", "psg_b_latch_d4")
-FFS = ("psg_win_ff", "psg_win_ff_off")
+FFS = ("psg_win_ff",)
 C2C = ("psg_c2c", "psg_c2c_diff")
 CELLS = DIV2 + LATCHES + ("psg_sel_latch", "psg_ctrl_gate") + FFS + C2C
 SCHEMATIC_KIND = {"psg_fs_div2": "fs_div2", "psg_bdiv2_d2": "bdiv2_d2", "psg_bdiv2_d4": "bdiv2_d4"}

@@ -18,7 +18,7 @@ CLK ─ psg_sel_latch ─L─ psg_fs_div2 ─X2─ psg_c2c_diff ─X2C─ psg_bd
 The paper derives the latch select directly from the divider outputs. At schematic level this
 deadlocks: while the selective latch holds, L stops, so X2, X3 and Fout stop too and the control
 signal never falls. Only CLK still runs, so the select pulse is made on CLK:
-`psg_ctrl_window` is two flip-flops on CLK (`psg_win_ff`, `psg_win_ff_off`, four tail-less latches).
+`psg_ctrl_window` is two flip-flops on CLK (the same slice `psg_win_ff` twice, four tail-less latches).
 ON rises just after a CLK rise once CTL is high; OFF (the second flip-flop, fed by the first one's
 slave outputs S/SB) rises one CLK period later. The selective latch's hold path is two series
 switches on ON and OFFB; its track path two parallel switches on ONB and OFF. This costs four

@@ -47,7 +47,7 @@ ports (CK/CKB, Q/QB, ...).
   inputs/outputs for leaves; for hierarchical cells a port is an output when an instance output
   drives it.
 - What they model (logic only, unit delay `TD` = 1 time unit per stage, not timing):
-  - latch (`psg_fs_latch`, `psg_win_off_latch`, `psg_b_latch_*`): transparent while CK=1/CKB=0,
+  - latch (`psg_fs_latch`, `psg_b_latch_*`): transparent while CK=1/CKB=0,
     holds while CKB high; x on an invalid clock pair when D differs from the state.
   - ÷2 (`psg_fs_div2`, `psg_bdiv2_*`): master + slave latches as in the schematic, Q toggles on
     each CK fall.

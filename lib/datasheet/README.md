@@ -21,7 +21,6 @@ pictures are built by `make cells` into `build/cells/<cell>/<cell>.png`.
 | [psg_bdiv2_d4](psg_bdiv2_d4.md) | 18.24 × 7.56 | 137.89 | 2.62 | pass | pass / pass |
 | [psg_ctrl_gate](psg_ctrl_gate.md) | 8.16 × 7.56 | 61.69 | 1.17 | pass | pass / pass |
 | [psg_win_ff](psg_win_ff.md) | 25.92 × 7.56 | 195.96 | 3.72 | pass | pass / pass |
-| [psg_win_ff_off](psg_win_ff_off.md) | 25.92 × 7.56 | 195.96 | 3.72 | pass | pass / pass |
 | [psg_c2c](psg_c2c.md) | 6.72 × 7.56 | 50.80 | 0.97 | pass | pass / pass |
 | [psg_c2c_diff](psg_c2c_diff.md) | 18.72 × 7.56 | 141.52 | 2.69 | pass | pass / pass |
 

@@ -5,7 +5,7 @@ the end).
 
 ## Function
 
-Control-window flip-flop (two tail-less input-rate latches in one two-row slice): Q/QB take D/DB at the CK rise. S/SB are the slave latch's CML outputs; Q/QB come from a cross-coupled NAND2 pair, so the output that rises always leads the one that falls and the selective latch's switches make before they break. In the 8/9 it takes CTL/CTLB from the control gate, gives ON/ONB to the selective latch and S/SB to the OFF flip-flop. First half of the window that selects the pulse the selective latch swallows.
+Control-window flip-flop (two tail-less input-rate latches in one two-row slice): Q/QB take D/DB at the CK rise. S/SB are the slave latch's CML outputs; Q/QB come from a cross-coupled NAND2 pair, so the output that rises always leads the one that falls and the selective latch's switches make before they break. The 8/9 uses it twice: the first takes CTL/CTLB from the control gate and gives ON/ONB to the selective latch; the second takes the first one's S/SB and gives OFF/OFFB one clock period later. Together they make the window that selects the pulse the selective latch swallows.
 
 ## Area
 
