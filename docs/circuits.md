@@ -56,7 +56,7 @@ the hold must end before the next Clk phase.
 * Biased ÷2 (`psg_bdiv2_d2`, `psg_bdiv2_d4`): tail NMOS on VBN, but the clock switches are driven by
   CMOS levels from a converter, so they sit in deep triode; the stack is load + pair + (switch) +
   tail. Tail current is scaled with input frequency by tail width against the 1 µm/0.5 µm reference
-  diode: d2 (clocked at f/2) 4 µm → ~4× Iref, d4 (clocked at f/4) 2 µm → ~2× Iref.
+  diode: d2 (clocked at f/2) 8 µm → ~8× Iref, d4 (clocked at f/4) 2 µm → ~2× Iref.
 * VBN: in the benches an ideal `biased.iref_ua` (20 µA) into a diode NMOS `biased.ref` (stand-in for
   `psg_bias_mirror`'s MREF).
 
@@ -133,7 +133,7 @@ CMOS clock switches, the selective latch's middle hold switch (SHA) and the c2c 
 |---|---|---|---|
 | fs_div2 (2 × psg_fs_latch) | 103 / 59 | 1.200 / 0.164; 1.080 / 0.135 | pair −0.417 / −0.359 (Vds 45 mV) |
 | sel_latch | 102–104 / 58–59 | 1.200 / 0.181; 1.080 / 0.166 | clock/select switch to VSS −0.458 / −0.388 |
-| bdiv2_d2 (2 × psg_b_latch_d2) | 29.5 / 16.7 | 1.200 / 0.128; 1.080 / 0.103 | pair −0.433 / −0.374; tail −0.185 / −0.266 |
+| bdiv2_d2 (2 × psg_b_latch_d2) | 55.5 / 32.3 | 1.200 / 0.120; 1.080 / 0.099 | pair −0.437 / −0.375; tail −0.189 / −0.267 |
 | bdiv2_d4 (2 × psg_b_latch_d4) | 16.5 / 9.1 | 1.200 / 0.131; 1.080 / 0.100 | pair −0.433 / −0.376; tail −0.178 / −0.263 |
 | c2c_diff (IN high) | 74.9 / 66.0 | OUT rail to rail | pair PA −0.200 / −0.217; tail +0.120 / **−0.077** |
 | bias reference diode | 20 | — | +0.307 / +0.298 (ok) |
@@ -150,8 +150,8 @@ What this shows (measured, static states):
   − Vlow ≈ 0.9–1.1 V against Vdsat ≈ 0.54–0.65 V, i.e. saturated (+0.37 to +0.47 V). They are
   what sets the static current.
 * Biased ÷2: with its tail in triode the tail does not set the current. Static tail current is
-  29.5 µA (d2) and 16.5 µA (d4) at tt, 16.7 / 9.1 µA at ss, not the ~4× / ~2× Iref (80 / 40 µA)
-  the tail widths were sized for: the 0.3 µm PMOS loads limit it.
+  55.5 µA (d2) and 16.5 µA (d4) at tt, 32.3 / 9.1 µA at ss, not the ~8× / ~2× Iref (160 / 40 µA)
+  the tail widths were sized for: the PMOS loads (0.6 µm / 0.3 µm wide) limit it.
 * c2c_diff: the tail is saturated at tt (+0.120 V) but not at ss (−0.077 V, Vds 0.224 V vs
   Vdsat 0.301 V) with IN at the driver's high level (= VDD); PA (gate at VDD) is in triode
   (−0.20 / −0.22 V). With IN low the output node sits at VSS and the stage carries no current.
