@@ -10,8 +10,8 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make prescaler     # main job: generate and verify the divide-by-8/9 prescaler (params/dmp8_9.yaml)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
-`make test` measured on a clean clone: 21 min 23 s on 2 cores (`taskset -c 0,1 .ci/run`, commit f049a19, with other
-work on the remaining cores), 7 min 58 s on 6 cores (working tree); `make prescaler` 2 min 45 s on 8 cores. Both create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use and stop with one line
+`make test` measured on a clean clone: 23 min 7 s on 2 cores (`taskset -c 0,1 .ci/run`, commit 4221025),
+7 min 58 s on 6 cores (working tree); `make prescaler` 2 min 45 s on 8 cores. Both create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use and stop with one line
 per missing tool (magic, ngspice, klayout, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
 for the kit's DRC/LVS scripts). `PDK=ihp-sg13g2` is exported by the Makefile.
 `make prescaler PARAMS=other.yaml` builds another parameter file; a broken file stops with one line
