@@ -131,18 +131,13 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     then high; counts of Clk cycles per Fout period, select pulse widths d, supply current."""
     import time
 
-    import numpy as np
-
-    from .circuits.sim import corners, dmp_ok, hold_levels, rising_edges, select_spans
-    from .verify.function import settings
+    from .circuits.sim import corners, count_times, count_waves, dmp_checks
     from .verify import spice
     from .verify.benches import render_bench
     c = corners()[corner]
     b = d["bench"]
     T = 1e-9 / f_ghz
-    per_mode = b["settle_fout_periods"] + b["count_fout_periods"]
-    t_mode = (per_mode + 2) * 8 * T
-    tstop = t_mode + (per_mode + 2) * 9 * T
+    t_mode, tstop = count_times(b, T)
     node = {"CLK": "clk", "CLKB": "clkb", "MODE": "mode", "FOUT": "fout", "FOUTB": "foutb", "VBN": "vbn",
             "VDD": "vdd", "VSS": "0"}
     ports = [node.get(pn, f"nc_{pn.lower()}") for pn in subckt[1:]]
@@ -158,30 +153,15 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     t0 = time.time()
     meas = spice.run(deck, workdir, stem, timeout=3600)
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
-    t = w["time"]
-    clk_edges = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
-    fout_edges = rising_edges(t, w["v(fout)"], c["vdd"] / 2)
-    periods = list(zip(fout_edges[:-1], fout_edges[1:]))
-    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in periods]
-    low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][b["settle_fout_periods"]:]
-    high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][b["settle_fout_periods"]:]
-    # d and the hold are judged in the counted mode-high periods: like the count, they skip the
-    # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
-    counted = [a for a, e in periods if a > t_mode][b["settle_fout_periods"]:]
-    spans = select_spans(t, w, counted[0] if counted else tstop)
-    widths = [e - a for a, e in spans]
-    hold_min = hold_levels(t, w, spans, T)
-    need = b["count_fout_periods"]
+    x = count_waves(w, T, c["vdd"], t_mode, tstop, b)
     r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
-         "counts_mode_low": low, "counts_mode_high": high,
-         "select_widths_ps": [round(x * 1e12, 1) for x in widths],
-         "hold_min_diff_v": [round(x, 3) for x in hold_min],
+         "counts_mode_low": x["low"], "counts_mode_high": x["high"],
+         "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
+         "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
          "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
          "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
          "sim_s": round(time.time() - t0, 1)}
-    r["d_ok"] = bool(widths) and all(T <= x < 1.5 * T for x in widths)
-    r["holds"] = bool(hold_min) and min(hold_min) >= settings()["diff_threshold"]
-    r["pass"] = dmp_ok(r, need)
+    r.update(dmp_checks(r, b["count_fout_periods"]))
     return r
 
 

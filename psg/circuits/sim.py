@@ -74,6 +74,32 @@ def hold_levels(t: np.ndarray, w: dict, spans: list[tuple[float, float]], T: flo
     return [float(np.abs(vl[k]).min()) for k in inside if k.any()]
 
 
+def count_times(b: dict, T: float) -> tuple[float, float]:
+    """(MODE rise, end) of an 8/9 count run: settle + count Fout periods per mode, plus 2 spare
+    periods each (start-up, and the mode-change period)."""
+    per_mode = b["settle_fout_periods"] + b["count_fout_periods"]
+    t_mode = (per_mode + 2) * 8 * T
+    return t_mode, t_mode + (per_mode + 2) * 9 * T
+
+
+def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: dict) -> dict:
+    """From an 8/9 run's waves: Clk cycles per Fout period in each mode after the settling periods,
+    the hold selects of the counted mode-high periods and the L level held through each."""
+    t = w["time"]
+    clk_edges = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
+    fout_edges = rising_edges(t, w["v(fout)"], vdd / 2)
+    periods = list(zip(fout_edges[:-1], fout_edges[1:]))
+    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in periods]
+    settle = b["settle_fout_periods"]
+    low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][settle:]
+    high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][settle:]
+    # d and the hold are judged in the counted mode-high periods: like the count, they skip the
+    # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
+    counted = [a for a, e in periods if a > t_mode][settle:]
+    spans = select_spans(t, w, counted[0] if counted else tstop)
+    return {"low": low, "high": high, "spans": spans, "hold_min": hold_levels(t, w, spans, T)}
+
+
 def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
             swap_select: bool = False, mode_high: bool = True, hold_cut: bool = False) -> dict:
     """Simulate the DMP: MODE low for settle+count Fout periods of 8, then (if mode_high) high.
@@ -83,9 +109,7 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
     c = corners()[corner]
     b = d["bench"]
     T = 1e-9 / f_ghz
-    per_mode = b["settle_fout_periods"] + b["count_fout_periods"]
-    t_mode = (per_mode + 2) * 8 * T      # 2 spare periods: start-up and the mode-change period
-    tstop = t_mode + (per_mode + 2) * 9 * T
+    t_mode, tstop = count_times(b, T)
     stem = f"dmp_{corner}_{f_ghz:g}g" + ("_swapped" if swap_select else "") + ("" if mode_high else "_m0") + \
         ("_holdcut" if hold_cut else "")
     workdir.mkdir(parents=True, exist_ok=True)
@@ -99,36 +123,33 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
     t0 = time.time()
     meas = spice.run(deck, workdir, stem, timeout=3600)
     w = spice.read_wrdata(workdir / f"{stem}.txt")
-    t = w["time"]
-    clk_edges = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
-    fout_edges = rising_edges(t, w["v(fout)"], c["vdd"] / 2)
-    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in zip(fout_edges[:-1], fout_edges[1:])]
-    mid_periods = [(a, e) for a, e in zip(fout_edges[:-1], fout_edges[1:])]
-    low = [n for n, (a, e) in zip(counts, mid_periods) if e < t_mode][b["settle_fout_periods"]:]
-    high = [n for n, (a, e) in zip(counts, mid_periods) if a > t_mode][b["settle_fout_periods"]:]
-    # d is judged on the pulses of the counted mode-high periods: like the count, it skips the
-    # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
-    counted = [a for a, e in mid_periods if a > t_mode][b["settle_fout_periods"]:]
-    spans = select_spans(t, w, counted[0] if counted else tstop)
-    widths = [e - a for a, e in spans]
+    a = count_waves(w, T, c["vdd"], t_mode, tstop, b)
+    widths = [e - x for x, e in a["spans"]]
     return {
         "corner": corner, "f_ghz": f_ghz, "period_ps": T * 1e12,
-        "counts_mode_low": low, "counts_mode_high": high,
+        "counts_mode_low": a["low"], "counts_mode_high": a["high"],
         "select_widths_ps": [x * 1e12 for x in widths],
-        "hold_min_diff_v": [round(x, 3) for x in hold_levels(t, w, spans, T)],
+        "hold_min_diff_v": [round(x, 3) for x in a["hold_min"]],
         "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
         "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
         "sim_s": round(time.time() - t0, 1),
     }
 
 
+def dmp_checks(r: dict, need: int) -> dict:
+    """The 8/9 verdict of a count run: d in [T, 1.5T) for every counted select, L held through
+    every hold, and pass = exactly 8 then 9 over NEED periods each, with both of those."""
+    from ..verify.function import settings
+    lo, hi, w, h = r["counts_mode_low"], r["counts_mode_high"], r["select_widths_ps"], r["hold_min_diff_v"]
+    d_ok = bool(w) and all(r["period_ps"] <= x < 1.5 * r["period_ps"] for x in w)
+    holds = bool(h) and min(h) >= settings()["diff_threshold"]
+    ok = len(lo) >= need and len(hi) >= need and set(lo) == {8} and set(hi) == {9} and d_ok and holds
+    return {"d_ok": d_ok, "holds": holds, "pass": ok}
+
+
 def dmp_ok(r: dict, need: int) -> bool:
     """Exactly 8 then 9 over NEED periods each, d in [T, 1.5T), and L held through every hold."""
-    from ..verify.function import settings
-    lo, hi = r["counts_mode_low"], r["counts_mode_high"]
-    d_ok = all(r["period_ps"] <= w < 1.5 * r["period_ps"] for w in r["select_widths_ps"]) and bool(r["select_widths_ps"])
-    held = bool(r["hold_min_diff_v"]) and min(r["hold_min_diff_v"]) >= settings()["diff_threshold"]
-    return len(lo) >= need and len(hi) >= need and set(lo) == {8} and set(hi) == {9} and d_ok and held
+    return dmp_checks(r, need)["pass"]
 
 
 LEAF_KINDS = ("fs_div2", "bdiv2_d2", "bdiv2_d4", "dfrbp_1")
