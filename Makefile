@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells slices arrays views liberty characterize datasheets datasheet-data damage test tools clean help
+.PHONY: prescaler cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
@@ -18,6 +18,7 @@ help:
 	@echo "make datasheets measure what the datasheets need (after make cells) and write lib/datasheet/"
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
 	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
+	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
 	@echo "make test       run the test suite"
 
 $(STAMP): requirements.txt
@@ -66,6 +67,10 @@ datasheets: datasheet-data
 # Every damage of issue 7 on a fresh copy, checked beside its original -> reports/damage.md
 damage: $(STAMP) tools
 	$(PY) -m psg.verify.damage --jobs $(JOBS)
+
+# No kit cell copied: every slice XORed against every kit stdcell -> reports/kitxor.md
+kitxor: $(STAMP) tools
+	$(PY) -m psg.verify.kitxor
 
 liberty: $(STAMP) tools
 	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)

@@ -25,7 +25,7 @@ count is reported in the table (see Status: it does not pass yet after extractio
 
 Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
-the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`).
+the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`).
 
 ## Status (measured; details in docs/ and reports/)
 
