@@ -28,7 +28,7 @@ SPLIT = {
                                     "S": "OFFS", "SB": "OFFSB"}),
     ],
 }
-LAYOUT_KEYS = {"row"}
+LAYOUT_KEYS = {"row", "input_rate"}
 CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "paper"}
 
 
@@ -56,7 +56,13 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
         raise ParamError(f"{path}: 'circuit.modulus' {mod[0]}/{mod[1]} cannot be made by this structure: the "
                          f"full-speed ÷2 and {len(d['biased_stages'])} biased ÷2 stages give "
                          f"{p_div}/{p_div + 1}")
-    return load_leaves(), d, {"row": row, "src": str(path)}
+    ir = get(lay, "input_rate", dict, src=path)
+    slices = get(ir, "slices", list, src=f"{path}: layout")
+    budget = get(ir, "budget_ff", src=f"{path}: layout", positive=True)
+    for s in slices:
+        if s not in row:
+            raise ParamError(f"{path}: 'layout.input_rate.slices' names '{s}', not in 'layout.row'")
+    return load_leaves(), d, {"row": row, "src": str(path), "input_rate": {"slices": slices, "budget_ff": budget}}
 
 
 def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit]:
@@ -230,6 +236,15 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         step("Magic RC extraction")
         rep["pex"] = pex.run(flat, name, out / "pex", mode="rc")
         rep["pex"]["pass"] = rep["pex"]["devices"] > 0
+    if "caps" in checks and "pex" in checks:
+        from .circuits.sim import corners
+        from .verify import parasitics
+        step("capacitance of the input-rate nets (extracted wire + coupling, device junctions at tt)")
+        ir = lay["input_rate"]
+        rep["parasitics"] = parasitics.table(Path(rep["pex"]["netlist"]), rep["pex"]["subckt"], corners()["tt"],
+                                             p["clock_in"], p["biased"]["iref_ua"], out / "caps", row,
+                                             ir["slices"], ir["budget_ff"])
+        (out / "parasitics.md").write_text(parasitics.report_md(rep["parasitics"], name, "tt"))
     if "sim" in checks and "pex" in checks:
         freqs = corners_freqs or d["bench"]["freqs_ghz_extracted"]
         runs = [(c, f) for c, fs in freqs.items() for f in fs]
@@ -291,17 +306,44 @@ def flatten_block(ly, cell, row) -> None:
     _scope_labels(ly, cell, row)
 
 
+def scoped_name(inst: str, net: str) -> str:
+    """Block-level name of a slice-internal net ('MASTER.nt' in FS -> 'FS_MASTER_nt')."""
+    return f"{inst}_{net}".replace(".", "_")
+
+
 def _scope_labels(ly, cell, row) -> None:
-    """In the flattened block only the block's own net names stay: a slice's internal labels (Q in
-    FS and Q in B2 are different nets) are dropped, so extraction can never merge two nets by name.
-    Supplies and the bias keep theirs; block nets carry their Metal5 labels."""
+    """In the flattened block a slice's port labels are dropped (Q in FS and Q in B2 are different
+    nets; block nets carry their Metal5 labels; a port no other slice shares takes its block net's
+    name) and its internal labels are renamed INST_net, so
+    extraction can never merge two nets by name and every internal net keeps a name the
+    parasitics report can find. Supplies and the bias keep theirs."""
     from . import tech
     keep = {"VDD", "VSS", "VBN"}
+    spans = [(pl.x, pl.x + pl.slice.width, pl) for pl in row]
+    users: dict[str, int] = {}
+    for pl in row:
+        for net in set(pl.nets.values()):
+            users[net] = users.get(net, 0) + 1
     for layer in ("Metal1", "Metal2", "Metal3", "Metal4"):
         li = ly.layer(*tech.layer(f"{layer}.text"))
         shapes = cell.shapes(li)
         for sh in list(shapes.each()):
-            if sh.is_text() and sh.text_string not in keep:
+            if not sh.is_text() or sh.text_string in keep:
+                continue
+            x = sh.dtext.x
+            owner = [pl for x0, x1, pl in spans if x0 <= x <= x1]
+            name = None
+            if len(owner) == 1:
+                pl = owner[0]
+                if sh.text_string not in pl.nets:
+                    name = scoped_name(pl.inst, sh.text_string)
+                elif users[pl.nets[sh.text_string]] == 1:   # a port no other slice shares (X2M)
+                    name = pl.nets[sh.text_string]
+            if name:
+                t = sh.dtext
+                t.string = name
+                shapes.replace(sh, t)
+            else:
                 shapes.erase(sh)
 
 
@@ -322,6 +364,12 @@ def report_md(rep: dict) -> str:
     if "pex" in rep:
         L.append(f"| Magic RC extraction | {rep['pex']['devices']} devices, {rep['pex']['resistors']} R, "
                  f"{rep['pex']['capacitors']} C |")
+    if "parasitics" in rep:
+        pz = rep["parasitics"]
+        over = [r for r in pz["nets"] if not r["within_budget"]]
+        worst = max(pz["nets"], key=lambda r: r["total_ff"])
+        L.append(f"| input-rate nets ≤ {pz['budget_ff']:g} fF (parasitics.md) | {len(pz['nets']) - len(over)} of "
+                 f"{len(pz['nets'])} within; worst {worst['net']} {worst['total_ff']} fF |")
     if rep.get("count"):
         L += ["", "Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):", "",
               "| corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | min abs(L-LB) in hold (V) | "
@@ -406,7 +454,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.prescaler", description=__doc__)
     ap.add_argument("--params", default=str(paths.PARAMS / "dmp8_9.yaml"), help="block parameter file")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
-    ap.add_argument("--checks", default="drc,lvs,qa,pex,sim")
+    ap.add_argument("--checks", default="drc,lvs,qa,pex,caps,sim")
     ap.add_argument("--freqs", default="", help="corner:GHz,... for the extracted count, e.g. tt:1,tt:2,ss:1 "
                     "(default: circuit.bench.freqs_ghz_extracted)")
     a = ap.parse_args(argv)
@@ -427,6 +475,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     print(report_md(rep))
+    if "parasitics" in rep and Path(a.params).resolve() == (paths.PARAMS / "dmp8_9.yaml").resolve():
+        (paths.ROOT / "reports" / "parasitics.md").write_text((paths.BUILD / rep["block"] / "parasitics.md").read_text())
     # exit status: generation and sign-off; the measured count is reported above and in report.json
     return 0 if rep["signoff_pass"] else 1
 

@@ -1,0 +1,153 @@
+"""Capacitance per net of an extracted block, against the input-rate budget (issue 11).
+
+Three parts per net, all from the extraction:
+- wire: Magic's capacitors from the net to VDD/VSS (substrate),
+- coupling: Magic's capacitors from the net to every other signal net (counted whole, as seen by a
+  net whose neighbour switches the other way it is more, quiet less),
+- junction: the drain/source junctions of the extracted devices on the net, as the kit's PSP model
+  computes them (`cjd`, `cjs`) at the block's operating point, read from ngspice.
+Gate capacitance (`cgg`, at the same operating point) is listed beside them, not in the total: it is
+the load of the next stage, which the speed tables of ../shared/TOOLCHAIN.md count in the device,
+not in the "+C per node" column the budget is taken from.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from . import spice
+from .benches import render_bench
+
+SUPPLIES = {"VDD", "VSS", "0"}
+_CARD = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-zA-Z]*)\s*$")
+_DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.I)
+_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+
+
+def base(node: str) -> str:
+    """The net a Magic RC node belongs to: 'L.n3' and 'L.t2' are pieces of L."""
+    return node.split(".")[0]
+
+
+def _value(num: str, unit: str) -> float:
+    return float(num) * _SCALE[unit.lower()[:1]] if unit else float(num)
+
+
+def wire_caps(text: str, subckt: str) -> dict[str, dict]:
+    """{net: {'wire': F, 'coupling': F, 'to': {other net: F}}} from the C cards of SUBCKT."""
+    out: dict[str, dict] = {}
+    inside = False
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = line.split()[1] == subckt
+            continue
+        if low.startswith(".ends"):
+            inside = False
+            continue
+        m = _CARD.match(line) if inside else None
+        if not m:
+            continue
+        a, b, c = base(m.group(1)), base(m.group(2)), _value(m.group(3), m.group(4))
+        if a == b:
+            continue
+        for x, y in ((a, b), (b, a)):
+            if x in SUPPLIES:
+                continue
+            e = out.setdefault(x, {"wire": 0.0, "coupling": 0.0, "to": {}})
+            if y in SUPPLIES:
+                e["wire"] += c
+            else:
+                e["coupling"] += c
+                e["to"][y] = e["to"].get(y, 0.0) + c
+    return out
+
+
+def devices(text: str, subckt: str) -> list[tuple[str, str, str, str, str]]:
+    """(name, drain net, gate net, source net, model) of every device in SUBCKT."""
+    out = []
+    inside = False
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = line.split()[1] == subckt
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and (m := _DEV.match(line)):
+            out.append((m.group(1), base(m.group(2)), base(m.group(3)), base(m.group(4)), m.group(6).lower()))
+    return out
+
+
+def device_caps(netlist: Path, subckt: list[str], corner: dict, clock: dict, iref_ua: float,
+                workdir: Path) -> dict[str, dict]:
+    """{net: {'junction': F, 'gate': F}} at the operating point of the block with a static clock
+    (CLK high, CLKB low) and MODE low."""
+    text = Path(netlist).read_text()
+    devs = devices(text, subckt[0])
+    node = {"CLK": "clk", "CLKB": "clkb", "MODE": "0", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
+    ports = [node.get(pn, f"nc_{pn.lower()}") for pn in subckt[1:]]
+    probes = []
+    for k, (name, *_, model) in enumerate(devs):
+        dev = f"@n.xdut.{name.lower()}.n{model}"
+        probes += [(f"cjd_{k}", f"{dev}[cjd]"), (f"cjs_{k}", f"{dev}[cjs]"), (f"cgg_{k}", f"{dev}[cgg]")]
+    deck = render_bench("op_caps.sp.j2", netlist=str(Path(netlist).resolve()), corner=corner,
+                        clk=clock["vcm"] + clock["vamp"], clkb=clock["vcm"] - clock["vamp"], iref_ua=iref_ua,
+                        ports=ports, subckt=subckt[0], probes=probes)
+    meas = spice.run(deck, workdir, "op_caps", timeout=600)
+    out: dict[str, dict] = {}
+    for k, (_, d, g, s, _) in enumerate(devs):
+        for net, key, part in ((d, f"cjd_{k}", "junction"), (s, f"cjs_{k}", "junction"), (g, f"cgg_{k}", "gate")):
+            if key not in meas:
+                raise spice.SimulationError(f"ngspice gave no {key} for device {devs[k][0]} in {netlist}")
+            if net not in SUPPLIES:
+                e = out.setdefault(net, {"junction": 0.0, "gate": 0.0})
+                e[part] += meas[key]
+    return out
+
+
+def input_rate_nets(row, input_slices: list[str], nets: set[str]) -> list[str]:
+    """Block nets that touch an input-rate slice (its ports, and its internal nets INST_*)."""
+    want = set()
+    for pl in row:
+        if pl.inst in input_slices:
+            want |= {n for n in pl.nets.values() if n not in SUPPLIES and n != "VBN"}
+            want |= {n for n in nets if n.startswith(pl.inst + "_")}
+    return sorted(n for n in want if n in nets)
+
+
+def table(netlist: Path, subckt: list[str], corner: dict, clock: dict, iref_ua: float, workdir: Path,
+          row, input_slices: list[str], budget_ff: float) -> dict:
+    text = Path(netlist).read_text()
+    wc = wire_caps(text, subckt[0])
+    dc = device_caps(netlist, subckt, corner, clock, iref_ua, workdir)
+    nets = set(wc) | set(dc)
+    rows = []
+    for n in input_rate_nets(row, input_slices, nets):
+        w, j = wc.get(n, {"wire": 0.0, "coupling": 0.0, "to": {}}), dc.get(n, {"junction": 0.0, "gate": 0.0})
+        total = w["wire"] + w["coupling"] + j["junction"]
+        top = sorted(w["to"].items(), key=lambda kv: -kv[1])[:2]
+        rows.append({"net": n, "wire_ff": round(w["wire"] * 1e15, 2), "coupling_ff": round(w["coupling"] * 1e15, 2),
+                     "junction_ff": round(j["junction"] * 1e15, 2), "total_ff": round(total * 1e15, 2),
+                     "gate_ff": round(j["gate"] * 1e15, 2),
+                     "largest_coupling": [[m, round(c * 1e15, 2)] for m, c in top],
+                     "within_budget": total * 1e15 <= budget_ff})
+    return {"budget_ff": budget_ff, "input_slices": input_slices, "nets": rows,
+            "pass": all(r["within_budget"] for r in rows) and bool(rows)}
+
+
+def report_md(res: dict, block: str, corner_name: str) -> str:
+    n_over = sum(not r["within_budget"] for r in res["nets"])
+    L = [f"# Parasitics of the input-rate nets of {block} (Magic RC extraction)", "",
+         "Generated by `make prescaler` (psg/verify/parasitics.py). Per net: wire = extracted C to VDD/VSS; "
+         "coupling = extracted C to other signal nets; junction = drain/source junctions of the devices on "
+         f"the net (PSP `cjd`/`cjs` at the {corner_name} operating point, CLK high, MODE low); total = the three; "
+         "gate = gate capacitance on the net (PSP `cgg`), listed, not in the total.", "",
+         f"Budget per input-rate net: ≤ {res['budget_ff']:g} fF total (params/dmp8_9.yaml `layout.input_rate`); "
+         f"input-rate slices: {', '.join(res['input_slices'])}. **{n_over} of {len(res['nets'])} nets over budget.**", "",
+         "| net | wire fF | coupling fF | junction fF | total fF | gate fF | largest coupling (fF) | budget |",
+         "|---|---|---|---|---|---|---|---|"]
+    for r in sorted(res["nets"], key=lambda r: -r["total_ff"]):
+        L.append(f"| {r['net']} | {r['wire_ff']} | {r['coupling_ff']} | {r['junction_ff']} | **{r['total_ff']}** | "
+                 f"{r['gate_ff']} | {', '.join(f'{m} {c}' for m, c in r['largest_coupling'])} | "
+                 f"{'ok' if r['within_budget'] else 'OVER'} |")
+    return "\n".join(L) + "\n"
