@@ -20,8 +20,10 @@ help:
 	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
 	@echo "make test       run the test suite"
+	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
-$(STAMP): requirements.txt
+# the tool check comes first (order-only): a newcomer sees every missing tool before the venv is built
+$(STAMP): requirements.txt | tools
 	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) not found (Python 3.11 is needed for the venv)"; exit 2; }
 	rm -rf $(VENV)
 	$(PYTHON311) -m venv $(VENV)
@@ -30,12 +32,12 @@ $(STAMP): requirements.txt
 
 # One clear line per missing tool or kit file, then stop.
 tools:
-	@ok=1; for t in magic ngspice klayout; do command -v $$t >/dev/null || { echo "error: required tool '$$t' not found on PATH"; ok=0; }; done; \
+	@ok=1; for t in magic ngspice klayout sta iverilog; do command -v $$t >/dev/null || { echo "error: required tool '$$t' not found on PATH"; ok=0; }; done; \
 	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "error: IHP SG13G2 kit not found at $(PDK_ROOT)/ihp-sg13g2"; ok=0; }; \
 	[ -x /opt/eda/bin/python ] || [ -n "$$PSG_KIT_PYTHON" ] || { echo "error: kit python /opt/eda/bin/python not found (runs the kit's run_drc.py/run_lvs.py)"; ok=0; }; \
 	[ $$ok = 1 ]
 
-prescaler: $(STAMP) tools
+prescaler: tools $(STAMP)
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
 
 # Every slice built and signed off (build/cells/), then every view written from it: LEF and
@@ -43,19 +45,19 @@ prescaler: $(STAMP) tools
 # datasheets (lib/datasheet). `make slices` stops after the build.
 cells: slices views liberty datasheets
 
-slices: $(STAMP) tools
+slices: tools $(STAMP)
 	$(PY) -m psg.build cells --jobs $(JOBS)
 
-arrays: $(STAMP) tools
+arrays: tools $(STAMP)
 	$(PY) -m psg.build arrays
 
-views: $(STAMP) tools
+views: tools $(STAMP)
 	$(PY) -m psg.views.lef
 	$(PY) -m psg.views.verilog --check
 
 # Datasheets (lib/datasheet/): the measurements they read, then the generator. Needs the slices
 # built first (report.json, PNG, extracted netlists): `make cells` runs it last.
-datasheet-data: $(STAMP) tools
+datasheet-data: tools $(STAMP)
 	$(PY) -m psg.characterize --leaves-only --corners tt,ss --jobs $(JOBS)
 	$(PY) -m psg.circuits.headroom --no-report --jobs $(JOBS)
 	$(PY) -m psg.verify.reference --jobs $(JOBS)
@@ -65,22 +67,26 @@ datasheets: datasheet-data
 	$(PY) -m psg.views.datasheet
 
 # Every damage of issue 7 on a fresh copy, checked beside its original -> reports/damage.md
-damage: $(STAMP) tools
+damage: tools $(STAMP)
 	$(PY) -m psg.verify.damage --jobs $(JOBS)
 
 # No kit cell copied: every slice XORed against every kit stdcell -> reports/kitxor.md
-kitxor: $(STAMP) tools
+kitxor: tools $(STAMP)
 	$(PY) -m psg.verify.kitxor
 
-liberty: $(STAMP) tools
-	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)
-	$(PY) -m psg.views.libcheck --corners tt,ss --skip-regen
+liberty: tools $(STAMP)
+	$(PY) -m psg.views.liberty --corners tt,ss,ff --jobs $(JOBS)
+	$(PY) -m psg.views.libcheck --corners tt,ss,ff --skip-regen
 
-characterize: $(STAMP) tools
+characterize: tools $(STAMP)
 	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)
 
-test: $(STAMP) tools
+test: tools $(STAMP)
 	$(PY) -m pytest -n $(JOBS) -q tests
+
+# The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
+targets: $(STAMP)
+	$(PY) -m psg.targets
 
 clean:
 	rm -rf build

@@ -66,6 +66,17 @@ def pytest_sessionstart(session):
         shutil.rmtree(damage.WORK, ignore_errors=True)
 
 
+def require_tools(*names: str, spiceinit: bool = False) -> None:
+    """Fail (not skip) when a tool the test needs is absent: `make tools` names every missing one."""
+    from psg import paths
+    missing = [n for n in names if shutil.which(n) is None]
+    if spiceinit and not paths.SPICEINIT.exists():
+        missing.append(f"the kit's ngspice .spiceinit ({paths.SPICEINIT})")
+    if missing:
+        pytest.fail("required tool(s) missing: " + ", ".join(missing) + " (run `make tools` for the full list)",
+                    pytrace=False)
+
+
 def pytest_sessionfinish(session, exitstatus):
     if not _controller(session.config):
         return

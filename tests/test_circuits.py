@@ -13,6 +13,8 @@ from pathlib import Path
 import pytest
 import yaml
 
+from conftest import require_tools
+
 from psg import paths
 from psg.circuits import dmp as dmp_mod
 from psg.circuits import load_leaves
@@ -22,7 +24,14 @@ from psg.netlist import render
 from psg.params import ParamError
 
 os.environ.setdefault("PDK", "ihp-sg13g2")
-needs_ngspice = pytest.mark.skipif(not paths.SPICEINIT.exists(), reason="kit .spiceinit missing")
+
+
+@pytest.fixture
+def _ngspice():
+    require_tools("ngspice", spiceinit=True)
+
+
+needs_ngspice = pytest.mark.usefixtures("_ngspice")
 
 
 @pytest.fixture(scope="module")

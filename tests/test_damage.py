@@ -1,14 +1,16 @@
 """Damage suite (issue 7, psg/verify/damage.py): each damaged copy, made fresh in build/damage/<id>/,
 is reported by every check named for it, and its undamaged original passes the same checks.
 The session writes reports/damage.md from these runs (tests/conftest.py)."""
-import shutil
 
 import pytest
 
+from conftest import require_tools
 from psg.verify import damage as D
 
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ngspice")),
-                                reason="magic and ngspice are needed")
+
+@pytest.fixture(autouse=True)
+def _magic_ngspice():
+    require_tools("magic", "ngspice")
 
 
 @pytest.mark.parametrize("damage_id", list(D.BY_ID))

@@ -4,7 +4,9 @@ missing inputs refused.
 Without a full build (CI) the committed sheets are re-rendered from lib/datasheet/inputs.json (the
 excerpt of the build files they were made from), and one slice (psg_bias_mirror: sign-off, extraction,
 DC test, headroom of its reference diode, ~30 s) is measured afresh and must give the committed sheet.
-With a full build (after `make datasheets`) every sheet is regenerated from build/ and compared.
+Every sheet regenerated from a full build and compared needs `make cells` first, which `make test`
+does not run: it is the stated figure `views_equal_regenerated` in params/targets.yaml (not met until
+measured), not a test here.
 """
 import json
 import os
@@ -14,7 +16,6 @@ from pathlib import Path
 
 import pytest
 
-from psg import paths
 from psg.cells import registry
 from psg.views import datasheet as ds
 
@@ -107,14 +108,6 @@ def test_fresh_measurement_of_one_slice_gives_the_committed_sheet(tmp_path):
         (build / key.split("/", 1)[1]).write_text(json.dumps(snap[key]))
     files = ds.render(ds.collect([cell], ds.Inputs(build=build)))
     assert ds.differences({f"{cell}.md": files[f"{cell}.md"]}) == []
-
-
-@pytest.mark.skipif(not (paths.BUILD / "reference" / ds.REF / "function.json").exists(),
-                    reason="no full build here (make datasheets); the committed sheets are checked from "
-                           "inputs.json and one fresh slice above")
-def test_full_build_gives_the_committed_sheets():
-    files = ds.generate()
-    assert ds.differences(files) == []
 
 
 def test_damaged_function_json_is_reported(tmp_path):

@@ -1,13 +1,15 @@
 """Functional checks on the Magic RC-extracted leaf slices (psg/verify/function.py), at tt and ss,
 each with a negative case. Every cell is extracted into the test's own folder (Magic, ~0.5 s)."""
-import shutil
 
 import pytest
 
+from conftest import require_tools
 from psg.verify import function as F
 
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("ngspice")),
-                                reason="magic and ngspice are needed")
+
+@pytest.fixture(autouse=True)
+def _magic_ngspice():
+    require_tools("magic", "ngspice")
 
 CORNERS = ("tt", "ss")
 BIASED = ("psg_bdiv2_d2", "psg_bdiv2_d4", "psg_b_latch_d2", "psg_b_latch_d4", "psg_c2c_diff")

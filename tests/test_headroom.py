@@ -4,16 +4,19 @@ Fast: c2c_diff at tt (its inputs come from the fs_div2 / bdiv2 levels measured i
 once at the corner's VDD and once with VDD lowered to 0.8 V (the negative case).
 """
 import math
-import shutil
 
 import pytest
 import yaml
 
+from conftest import require_tools
 from psg.circuits import headroom as H
 from psg.circuits import load_leaves
 from psg.params import ParamError
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+@pytest.fixture(autouse=True)
+def _ngspice():
+    require_tools("ngspice", spiceinit=True)
 
 STARVED_VDD = 0.8  # the negative case: supply lowered until the c2c_diff tail leaves saturation
 

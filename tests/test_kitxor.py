@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from psg import tech
+from psg import targets, tech
 from psg.verify import kitxor
 
 ROOT = kitxor.paths.ROOT
@@ -33,12 +33,15 @@ def _fake(kit: db.Layout, src: str, name: str, trans: db.Trans = db.Trans.R0,
 
 def test_our_cells_equal_no_kit_cell():
     results = kitxor.check_layout(kitxor.our_layout())
+    # this run's figure for params/targets.yaml (row kit_xor_equal_cells)
+    missed = targets.record("kitxor", {"cells": results})
     from psg.cells import registry
     assert {r["cell"] for r in results} == set(registry())
     for r in results:
         assert r["nearest"] is not None, r
         assert not r["equal"] and not r["suspicious"], r
         assert r["anchor"] == "prBoundary.boundary", r
+    assert missed == [], [f"{r.id}: {r.measured_text()} vs {r.target}" for r in missed]
 
 
 def test_renamed_kit_cell_is_caught_in_every_orientation():

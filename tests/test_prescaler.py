@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from conftest import ROOT
-from psg import prescaler
+from psg import prescaler, targets
 from psg.params import ParamError
 from psg.template import load as load_template
 
@@ -17,6 +17,11 @@ T = load_template()
 
 def test_block_signoff(tmp_path):
     rep = prescaler.build(checks=("drc", "lvs", "qa"), out_root=tmp_path)
+    # this run's figures for params/targets.yaml (rows block_drc, block_lvs, block_qa)
+    missed = targets.record("dmp8_9_signoff", {
+        "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
+        "qa_pass": bool(rep["qa_bias_track"]["pass"] and rep["qa_pair_symmetry"]["pass"]),
+        "width_um": rep["width_um"], "area_um2": rep["area_um2"]})
     assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
@@ -27,6 +32,7 @@ def test_block_signoff(tmp_path):
         assert (out / f).exists()
     # the bias track runs unbroken along the whole row
     assert rep["width_um"] > 100
+    assert missed == [], [f"{r.id}: {r.measured_text()} vs {r.target}" for r in missed]
 
 
 _BENCH = prescaler.load()[1]["bench"]
@@ -39,10 +45,13 @@ def test_extracted_block_counts_8_then_9(tmp_path):
     L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
     assert set(EXTRACTED) >= {"tt", "ss"} and all(EXTRACTED.values())
     rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path)
+    # this run's figures for params/targets.yaml (ext_must_pass_*, ext_fmax_*, goal_fmax_*)
+    missed = targets.record("dmp8_9_extracted", {"count": rep["count"]})
     for r in rep["count"]:
         assert r["pass"], r
         assert set(r["counts_mode_low"]) == {8} and set(r["counts_mode_high"]) == {9}
         assert len(r["counts_mode_high"]) >= 10 and r["holds"] and r["d_ok"]
+    assert missed == [], [f"{r.id}: {r.measured_text()} vs {r.target}" for r in missed]
 
 
 def _write(params_dir: Path, mutate) -> Path:

@@ -12,7 +12,7 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
 
 `make test` measured on a clean clone: 23 min 7 s on 2 cores (`taskset -c 0,1 .ci/run`, commit 4221025),
 7 min 58 s on 6 cores (working tree); `make prescaler` 2 min 45 s on 8 cores. Both create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use and stop with one line
-per missing tool (magic, ngspice, klayout, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
+per missing tool (magic, ngspice, klayout, sta, iverilog, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
 for the kit's DRC/LVS scripts). `PDK=ihp-sg13g2` is exported by the Makefile.
 `make prescaler PARAMS=other.yaml` builds another parameter file; a broken file stops with one line
 naming the key and writes nothing.
@@ -41,6 +41,18 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C` and `slow_1p08V_125C` characterized on the extracted netlists (NLDM 3×3); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
+
+## Targets not met, and releases
+Every target the project states (speed and power goals, the extracted and schematic 8/9 figures,
+headroom, the landing-check items of issue 12, the 16/17, 32/33 and shuttle blocks, the CI time) is one
+row of `params/targets.yaml`: the figure, the target value and unit, how it is measured and where the
+measurement is read from. `python -m psg.targets` (or `make targets`) reads each row's measurement from
+what the runs wrote (`build/measured/` from `make test`, `build/psg_dmp8_9/report.json`, ... and
+committed snapshots such as `lib/datasheet/inputs.json`), prints the rows not met (a row with no
+measurement is not met) and writes `build/targets.json`. `.ci/run` prints that table at its end,
+from the run's own measurements, and exits with `make test`'s status. A row marked `met` that its
+measurement misses fails the tests (`tests/test_targets.py` and the test that writes it).
+**No release is tagged while this list has a row not met.**
 
 ## What OpenSTA and OpenROAD do with our Liberty (measured, docs/liberty.md)
 Each pin states its levels with Liberty's own constructs: `output_voltage` groups with the measured
