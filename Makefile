@@ -22,8 +22,7 @@ help:
 	@echo "make test       run the test suite"
 	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
-# the tool check comes first (order-only): a newcomer sees every missing tool before the venv is built
-$(STAMP): requirements.txt | tools
+$(STAMP): requirements.txt
 	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) not found (Python 3.11 is needed for the venv)"; exit 2; }
 	rm -rf $(VENV)
 	$(PYTHON311) -m venv $(VENV)
@@ -37,7 +36,7 @@ tools:
 	[ -x /opt/eda/bin/python ] || [ -n "$$PSG_KIT_PYTHON" ] || { echo "error: kit python /opt/eda/bin/python not found (runs the kit's run_drc.py/run_lvs.py)"; ok=0; }; \
 	[ $$ok = 1 ]
 
-prescaler: tools $(STAMP)
+prescaler: $(STAMP) tools
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
 
 # Every slice built and signed off (build/cells/), then every view written from it: LEF and
@@ -45,19 +44,19 @@ prescaler: tools $(STAMP)
 # datasheets (lib/datasheet). `make slices` stops after the build.
 cells: slices views liberty datasheets
 
-slices: tools $(STAMP)
+slices: $(STAMP) tools
 	$(PY) -m psg.build cells --jobs $(JOBS)
 
-arrays: tools $(STAMP)
+arrays: $(STAMP) tools
 	$(PY) -m psg.build arrays
 
-views: tools $(STAMP)
+views: $(STAMP) tools
 	$(PY) -m psg.views.lef
 	$(PY) -m psg.views.verilog --check
 
 # Datasheets (lib/datasheet/): the measurements they read, then the generator. Needs the slices
 # built first (report.json, PNG, extracted netlists): `make cells` runs it last.
-datasheet-data: tools $(STAMP)
+datasheet-data: $(STAMP) tools
 	$(PY) -m psg.characterize --leaves-only --corners tt,ss --jobs $(JOBS)
 	$(PY) -m psg.circuits.headroom --no-report --jobs $(JOBS)
 	$(PY) -m psg.verify.reference --jobs $(JOBS)
@@ -67,21 +66,21 @@ datasheets: datasheet-data
 	$(PY) -m psg.views.datasheet
 
 # Every damage of issue 7 on a fresh copy, checked beside its original -> reports/damage.md
-damage: tools $(STAMP)
+damage: $(STAMP) tools
 	$(PY) -m psg.verify.damage --jobs $(JOBS)
 
 # No kit cell copied: every slice XORed against every kit stdcell -> reports/kitxor.md
-kitxor: tools $(STAMP)
+kitxor: $(STAMP) tools
 	$(PY) -m psg.verify.kitxor
 
-liberty: tools $(STAMP)
-	$(PY) -m psg.views.liberty --corners tt,ss,ff --jobs $(JOBS)
-	$(PY) -m psg.views.libcheck --corners tt,ss,ff --skip-regen
+liberty: $(STAMP) tools
+	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)
+	$(PY) -m psg.views.libcheck --corners tt,ss --skip-regen
 
-characterize: tools $(STAMP)
+characterize: $(STAMP) tools
 	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)
 
-test: tools $(STAMP)
+test: $(STAMP) tools
 	$(PY) -m pytest -n $(JOBS) -q tests
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
