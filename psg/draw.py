@@ -109,13 +109,23 @@ def frame(cell: db.Cell, t: Template, width: float) -> None:
 
 
 def tie_strip(cell: db.Cell, t: Template, x0: float, x1: float, y: float, kind: str,
-              psd_x: tuple[float, float] | None = None) -> None:
+              psd_x: tuple[float, float] | None = None, site_cuts: bool = False) -> None:
     """Substrate (kind 'p', under VSS) or well (kind 'n', under VDD) tie along a rail at y.
-    psd_x widens the pSD (e.g. to the cell edges, so abutted ties merge instead of violating pSD.b)."""
+    psd_x widens the pSD (e.g. to the cell edges, so abutted ties merge instead of violating pSD.b).
+    site_cuts: one contact centred in each placement site (x0 on the site grid), the way the kit's
+    cells put their rail ties, so a kit cell sharing the rail (row above/below, or abutted) puts its
+    contacts on exactly the same spots instead of half over ours."""
     h = t.tap_activ_h / 2
     box(cell, "Activ", x0, y - h, x1, y + h)
-    cut_array(cell, "Cont", R("Cnt_a"), R("Cnt_b"), x0 + R("Cnt_c"), y - h + R("Cnt_c"),
-              x1 - R("Cnt_c"), y + h - R("Cnt_c"))
+    if site_cuts:
+        a = R("Cnt_a")
+        n = int(round((x1 - x0) / t.pitch))
+        for i in range(n):
+            cx = snap(x0 + i * t.pitch + (t.pitch - a) / 2)
+            box(cell, "Cont", cx, snap(y - a / 2), cx + a, snap(y + a / 2))
+    else:
+        cut_array(cell, "Cont", R("Cnt_a"), R("Cnt_b"), x0 + R("Cnt_c"), y - h + R("Cnt_c"),
+                  x1 - R("Cnt_c"), y + h - R("Cnt_c"))
     if kind == "p":
         e = R("pSD_c1")
         px0, px1 = psd_x or (x0 - e, x1 + e)

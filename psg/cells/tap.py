@@ -20,8 +20,10 @@ def slices(t: Template | None = None) -> dict[str, Slice]:
     def draw(cell, t: Template) -> None:
         frame(cell, t, width)
         for i, net in enumerate(t.rail_nets):
-            tie_strip(cell, t, t.edge_keepout, width - t.edge_keepout, t.rail_y(i),
-                      "p" if net == "VSS" else "n", psd_x=(0.0, width))
+            # edge to edge, contacts on the site grid: the ties of kit cells sharing these
+            # rails (rows above and below, cells abutted at a row end) coincide with ours
+            tie_strip(cell, t, 0.0, width, t.rail_y(i), "p" if net == "VSS" else "n",
+                      psd_x=(0.0, width), site_cuts=True)
 
     def circuit() -> Circuit:
         return Circuit(NAME, [*t.bias_nets, "VDD", "VSS"], comment="ties only: no devices")

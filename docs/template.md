@@ -31,7 +31,7 @@ against the kit's own files when loaded (`psg/template.py`). Units are µm.
 | bias track | Metal3, 0.26 wide, y = 0.96, pitch 0.48, net VBN | horizontal like the platform's Metal3 routing direction and on its 0.48 track grid (ORFS `make_tracks Metal3 -y_pitch 0.48`); Metal3 is above the cells' own Metal1/Metal2 wiring so it crosses every slice edge to edge and connects by abutment; 0.26 + Mn.b (0.21) ≤ pitch 0.48, so further tracks (reserved) fit at y + k·0.48; over the lower NMOS zone, next to the tails it feeds |
 | tap policy | tap slices only | only `psg_tap` carries ties (p-ties under both VSS rails, n-tie under VDD); all other slices are tapless, so CML slices stay dense and ties go where the policy says |
 | longest tapless run | 2 × (LU.b − 1.0) = 37.92 (79 sites) | LU.b (20 µm, read from the kit's rule file) bounds the distance from any N+ Activ to a p-tie; with ties on both sides the middle is the worst point; 1.0 µm margin per side covers the tie Activ's inset and the octagonal sizing in the kit deck. `psg.build.with_taps` inserts taps by this rule; `tests/test_cells.py::test_tapless_run_limit` shows a minimum NMOS island centred in a 37.92 µm run is LU.b clean and in a 42.72 µm run is not |
-| tie strips | Activ 0.30 tall under the rail, pSD to the slice edges | 0.30 = Cnt.a + 2·Cnt.c; pSD runs edge to edge so abutted taps merge rather than violate pSD.b (0.31) |
+| tie strips | Activ 0.30 tall under the rail and pSD, both edge to edge; one contact centred in each site | 0.30 = Cnt.a + 2·Cnt.c; edge to edge so abutted taps merge rather than violate pSD.b (0.31). The kit's cells tie every rail the same way (Activ edge to edge, a contact at 0.16 + k·0.48): a kit cell beside a tap or in the row above/below then puts its rail contacts on exactly ours. Drawn 0.12 in from the edges and with centred contacts (before), the routed block had Act.b next to a kit cell and CntB.a1/CntB.b where kit contacts half-overlapped ours (measured in the ORFS block, `make block`) |
 
 ## How slices are checked
 - **DRC**: the kit's `run_drc.py --no_density`. A tapless slice is checked between two tap slices
