@@ -29,7 +29,7 @@ SPLIT = {
     ],
 }
 LAYOUT_KEYS = {"row", "input_rate"}
-CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "paper"}
+CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "must_fmax_ghz", "paper"}
 
 
 def load(path: Path | None = None) -> tuple[dict, dict, dict]:
@@ -56,6 +56,8 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
         raise ParamError(f"{path}: 'circuit.modulus' {mod[0]}/{mod[1]} cannot be made by this structure: the "
                          f"full-speed ÷2 and {len(d['biased_stages'])} biased ÷2 stages give "
                          f"{p_div}/{p_div + 1}")
+    from .verify import speed
+    speed.load_spec(d["bench"], str(path))
     ir = get(lay, "input_rate", dict, src=path)
     slices = get(ir, "slices", list, src=f"{path}: layout")
     budget = get(ir, "budget_ff", src=f"{path}: layout", positive=True)
@@ -132,9 +134,10 @@ def build_layout(t: Template, p: dict, d: dict, lay: dict, edit_row=None):
 # ---- the build: views, checks, extracted count ------------------------------------------------
 
 def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f_ghz: float,
-              workdir: Path, mode_high: bool = True) -> dict:
+              workdir: Path, mode_high: bool = True, vamp: float | None = None) -> dict:
     """The 8/9 count on a block netlist (extracted or not): MODE low for settle+count Fout periods,
-    then high; counts of Clk cycles per Fout period, select pulse widths d, supply current."""
+    then high; counts of Clk cycles per Fout period, select pulse widths d, supply current.
+    VAMP: clock amplitude per side (V), the stated clock_in.vamp unless given."""
     import time
 
     from .circuits.sim import corners, count_times, count_waves, dmp_checks
@@ -150,9 +153,10 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     missing = {"CLK", "CLKB", "MODE", "FOUT", "VBN", "VDD", "VSS"} - set(subckt[1:])
     if missing:
         raise ParamError(f"{netlist}: block subckt lacks ports {sorted(missing)}")
-    stem = f"count_{corner}_{f_ghz:g}g" + ("" if mode_high else "_m0")
+    amp = p["clock_in"]["vamp"] if vamp is None else vamp
+    stem = f"count_{corner}_{f_ghz:g}g" + ("" if mode_high else "_m0") + ("" if vamp is None else f"_a{amp:g}")
     deck = render_bench("dmp_block_count.sp.j2", title=stem, corner=c, netlist=str(Path(netlist).resolve()),
-                        vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz, t_mode=t_mode,
+                        vcm=p["clock_in"]["vcm"], vamp=amp, f_ghz=f_ghz, t_mode=t_mode,
                         mode_high=c["vdd"] if mode_high else 0.0, iref_ua=p["biased"]["iref_ua"],
                         ports=ports, subckt=subckt[0], load_ff=b["load_ff"], tstep=T / b["steps_per_clk"],
                         tstop=tstop, wave=f"{stem}.txt")
@@ -160,7 +164,7 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     meas = spice.run(deck, workdir, stem, timeout=3600)
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
     x = count_waves(w, T, c["vdd"], t_mode, tstop, b)
-    r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
+    r = {"corner": corner, "f_ghz": f_ghz, "vamp_v": amp, "period_ps": round(T * 1e12, 2),
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
@@ -259,6 +263,20 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
             return r
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
             rep["count"] = list(ex.map(one, runs))
+    if "speed" in checks and "pex" in checks:
+        from .circuits.sim import corners
+        from .verify import speed
+        spec = speed.load_spec(d["bench"], lay["src"])
+        netl, sub = Path(rep["pex"]["netlist"]), rep["pex"]["subckt"]
+
+        def point(c, f, amp):
+            tag = f"{c}_{f:g}g" + ("" if amp is None else f"_a{amp:g}")
+            return count_run(p, d, netl, sub, c, f, out / "speed" / tag, vamp=amp)
+        step(f"benchmark: maximum input frequency at {', '.join(spec.corners)}, sensitivity at {spec.sens_corner}, "
+             f"{spec.reduced_amplitude:g} × clock amplitude")
+        rep["speed"] = speed.run(point, spec, p["clock_in"]["vamp"], d["bench"]["extracted_must_pass_ghz"], jobs,
+                                 {c: corners()[c]["vdd"] for c in spec.corners}, log=step)
+        speed.plot_sensitivity(rep["speed"], out / "sensitivity.png")
     rep["signoff_pass"] = all(rep[k]["pass"] for k in ("drc", "lvs", "qa_bias_track", "qa_pair_symmetry", "pex")
                               if k in rep)
     # the claim: every swept point up to bench.extracted_must_pass_ghz counts right (higher points
@@ -382,6 +400,12 @@ def report_md(rep: dict) -> str:
                      f"{min(r['hold_min_diff_v'], default=float('nan')):.2f} | {r['ivdd_ma_mode_high']} | "
                      f"{'pass' if r['pass'] else 'FAIL'} |")
         L += fmax_table(rep)
+    if rep.get("speed"):
+        from .verify import speed
+        d = dmp.load_dmp(rep["params"])
+        goal = d.get("targets", {}).get("fmax_ghz", {})
+        must = d.get("must_fmax_ghz", {})
+        L += speed.report_md(rep["speed"], {c: f"≥ {must.get(c, '-')} (goal {goal.get(c, '-')})" for c in rep["speed"]["fmax"]})
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
     L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
               f"extracted 8/9 count up to {', '.join(f'{c} {f:g} GHz' for c, f in rep.get('function_upto_ghz', {}).items())}: "
@@ -454,7 +478,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.prescaler", description=__doc__)
     ap.add_argument("--params", default=str(paths.PARAMS / "dmp8_9.yaml"), help="block parameter file")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
-    ap.add_argument("--checks", default="drc,lvs,qa,pex,caps,sim")
+    ap.add_argument("--checks", default="drc,lvs,qa,pex,caps,sim,speed")
     ap.add_argument("--freqs", default="", help="corner:GHz,... for the extracted count, e.g. tt:1,tt:2,ss:1 "
                     "(default: circuit.bench.freqs_ghz_extracted)")
     a = ap.parse_args(argv)
@@ -475,8 +499,16 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     print(report_md(rep))
-    if "parasitics" in rep and Path(a.params).resolve() == (paths.PARAMS / "dmp8_9.yaml").resolve():
-        (paths.ROOT / "reports" / "parasitics.md").write_text((paths.BUILD / rep["block"] / "parasitics.md").read_text())
+    if Path(a.params).resolve() == (paths.PARAMS / "dmp8_9.yaml").resolve():   # the default block's reports
+        built = paths.BUILD / rep["block"]
+        if "parasitics" in rep:
+            (paths.ROOT / "reports" / "parasitics.md").write_text((built / "parasitics.md").read_text())
+        if "speed" in rep:
+            import shutil
+            (paths.ROOT / "reports" / "benchmark.md").write_text(
+                "# Extracted 8/9 benchmark (generated by `make prescaler`)\n\n" + (built / "report.md").read_text()
+                + "\n![input sensitivity](sensitivity_tt.png)\n")
+            shutil.copy(built / "sensitivity.png", paths.ROOT / "reports" / "sensitivity_tt.png")
     # exit status: generation and sign-off; the measured count is reported above and in report.json
     return 0 if rep["signoff_pass"] else 1
 
