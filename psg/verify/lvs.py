@@ -14,7 +14,9 @@ class LvsError(RuntimeError):
     pass
 
 
-def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> dict:
+def run(gds: Path, cdl: Path, topcell: str, run_dir: Path, implicit_nets: str = "") -> dict:
+    """IMPLICIT_NETS: the kit script's --implicit_nets (same-named nets inside a cell joined, e.g.
+    a cell's two VSS rails that the block's power grid connects)."""
     paths.require_file(paths.RUN_LVS, "kit run_lvs.py")
     run_dir = Path(run_dir).resolve()
     gds = Path(gds).resolve()
@@ -24,6 +26,8 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> dict:
     run_dir.mkdir(parents=True)
     cmd = [str(paths.KIT_PYTHON), str(paths.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    if implicit_nets:
+        cmd.append(f"--implicit_nets={implicit_nets}")
     t0 = time.time()
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     log = proc.stdout + proc.stderr

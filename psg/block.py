@@ -1,0 +1,681 @@
+"""`make block`: a block with every row cell of the library, placed and routed by
+OpenROAD-flow-scripts (platform ihp-sg13g2), then signed off on its merged GDS with the kit's DRC
+and the kit's LVS (deep, hierarchical) against the routed netlist.
+
+    python -m psg.block [--params params/block.yaml] [--jobs N] [--out build/block]
+
+From params/block.yaml (and the 8/9's own parameter file) it writes into build/block/:
+  psg_blk.v        the block's Verilog: our slices as instances (kept through synthesis), the counter
+                   as RTL that synthesis maps to kit cells
+  psg_blk.sdc      the counter clock on the CML->CMOS converter output
+  psg_cells.gds    our slices, drawn from parameters (ADDITIONAL_GDS)
+  hooks/*.tcl      PRE_FLOORPLAN (dont_touch our cells and the nets between them; VBN onto the bias
+                   pins) and POST_FLOORPLAN (the slice row placed FIRM on an even row pair, taps by
+                   the tap policy, so rails and the Metal3 bias track join by abutment)
+  config.mk        the ORFS design config (ADDITIONAL_LEFS/GDS/TYP/SLOW/FAST_LIBS)
+  orfs/            the flow's work folder (results, logs, reports)
+  psg_blk.cdl      the LVS reference: 6_final.v with every instance's schematic: ours written from
+                   parameters with separate body pins (VNB/VPB, see with_body_pins), the kit's
+                   from its CDL
+  drc/, lvs/       the kit decks' runs; sta.log per corner; report.json, report.md
+
+Our slices are tapless library cells: a slice's NMOS bulk is the substrate and its PMOS bulk the
+NWell it shares with its neighbours; the ties live in psg_tap. So each slice's schematic, as a
+library cell, has body pins of its own (VNB, VPB) that the block ties to VSS/VDD: compared as a
+subcircuit of the hierarchical layout it then matches, and the ties are checked where they are, in
+the block. A slice's two VSS rails (bottom and top edge) are one pin in two places (LEF: one PIN
+with two shapes, joined by the power grid's followpins): the LVS joins them with the kit script's
+--implicit_nets=VSS, which connects same-named nets inside a cell.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import netlist, paths
+from .assemble import Placement
+from .netlist import Circuit, Instance, Mos
+from .params import ParamError, get, load_yaml
+
+KIT_CDL = paths.KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+LIB = paths.ROOT / "lib"
+CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
+SUPPLIES = ("VDD", "VSS")
+BIAS = "VBN"
+BODY = {"nmos": ("VNB", "VSS"), "pmos": ("VPB", "VDD")}   # body pin, the rail it is tied to
+
+
+# ---- parameters --------------------------------------------------------------------------------
+
+def load(path: Path | None = None) -> dict:
+    path = Path(path or paths.PARAMS / "block.yaml")
+    raw = load_yaml(path)
+    b = get(raw, "block", dict, src=path)
+    src = f"{path}: block"
+    known = {"name", "prescaler", "extra", "row", "ports", "counter", "clock_ns", "floorplan"}
+    for k in b:
+        if k not in known:
+            raise ParamError(f"{src}: unknown key '{k}'")
+    cfg = {"src": str(path), "name": get(b, "name", str, src=src),
+           "prescaler": paths.PARAMS / get(b, "prescaler", str, src=src),
+           "extra": get(b, "extra", list, src=src), "row": get(b, "row", list, src=src),
+           "ports": get(b, "ports", dict, src=src), "counter": get(b, "counter", dict, src=src),
+           "clock_ns": get(b, "clock_ns", src=src, positive=True),
+           "floorplan": get(b, "floorplan", dict, src=src)}
+    for i, e in enumerate(cfg["extra"]):
+        if not isinstance(e, dict) or set(e) != {"inst", "cell", "nets"}:
+            raise ParamError(f"{src}: 'extra[{i}]' needs exactly inst, cell, nets")
+    for k in ("core_margin_um", "rows_below", "rows_above", "side_sites", "place_density"):
+        get(cfg["floorplan"], k, src=f"{src}.floorplan", positive=True)
+    if cfg["floorplan"]["rows_below"] % 2:
+        raise ParamError(f"{src}.floorplan: 'rows_below' must be even (a slice is VSS|VDD|VSS: it "
+                         f"starts on an R0 row, i.e. an even row)")
+    for k in ("clock", "reset_n", "out"):
+        get(cfg["counter"], k, str, src=f"{src}.counter")
+    get(cfg["counter"], "bits", int, src=f"{src}.counter", positive=True)
+    return cfg
+
+
+def row_placements(cfg: dict) -> tuple[list[Placement], list[str], Circuit]:
+    """The slice row left to right with taps by the tap policy, the block's ports, and the 8/9's
+    block schematic top (for its port list)."""
+    from . import prescaler
+    from .cells import registry
+    from .template import load as load_template
+    t = load_template()
+    reg = registry()
+    p, d, lay = prescaler.load(cfg["prescaler"])
+    circs = prescaler.block_schematic(p, d)
+    lib = {c.name: c for c in circs}
+    top = circs[-1]
+    dmp_names = [r for r in cfg["row"] if r in lay["row"]]
+    missing = [r for r in lay["row"] if r not in cfg["row"]]
+    if missing:
+        raise ParamError(f"{cfg['src']}: 'row' leaves out 8/9 instances {missing}")
+    dmp = {pl.inst: pl for pl in prescaler.placements(top, lib, dmp_names, lay["src"])}
+    extra = {}
+    for e in cfg["extra"]:
+        if e["cell"] not in reg:
+            raise ParamError(f"{cfg['src']}: extra '{e['inst']}': no slice '{e['cell']}'")
+        s = reg[e["cell"]]
+        sig = [pn for pn in s.circuit().ports if pn not in (*SUPPLIES, BIAS)]
+        if set(e["nets"]) != set(sig):
+            raise ParamError(f"{cfg['src']}: extra '{e['inst']}' ({e['cell']}) must connect exactly {sig}, "
+                             f"got {sorted(e['nets'])}")
+        extra[e["inst"]] = Placement(e["inst"], s, dict(e["nets"]))
+    seq = []
+    for r in cfg["row"]:
+        if r in dmp:
+            seq.append(dmp[r])
+        elif r in extra:
+            seq.append(extra[r])
+        else:
+            raise ParamError(f"{cfg['src']}: 'row' names '{r}': neither an 8/9 row entry nor an extra")
+    unused = set(extra) - set(cfg["row"])
+    if unused:
+        raise ParamError(f"{cfg['src']}: extras {sorted(unused)} are not in 'row'")
+    # the tap policy (as psg.assemble / psg.build.with_taps): a tap at both ends and wherever the
+    # tapless run would grow past the template's max_tapless_run
+    tap = reg["psg_tap"]
+    out, run, k = [Placement("XTAP0", tap, {})], 0.0, 1
+    for pl in seq:
+        if pl.slice.tapless and run + pl.slice.width > t.max_tapless_run + 1e-9:
+            out.append(Placement(f"XTAP{k}", tap, {}))
+            k, run = k + 1, 0.0
+        out.append(pl)
+        run = run + pl.slice.width if pl.slice.tapless else 0.0
+    out.append(Placement(f"XTAP{k}", tap, {}, mirrored=True))
+    used = {pl.slice.name for pl in out}
+    if used != set(reg):
+        raise ParamError(f"{cfg['src']}: the row leaves out row cells {sorted(set(reg) - used)}")
+    ports = [pn for pn in top.ports if pn not in SUPPLIES]
+    return out, ports, top
+
+
+# ---- generated design files -------------------------------------------------------------------
+
+def _vname(inst: str) -> str:
+    return inst if inst.startswith("X") else f"X{inst}"
+
+
+def verilog(cfg: dict, row: list[Placement], dmp_ports: list[str]) -> str:
+    """The block's Verilog. Our instances carry (* keep *) (synthesis would drop a cell whose outputs
+    it cannot see used, and taps/fill have none); their supply and bias pins are Liberty pg_pins,
+    so they are not in the netlist: VDD/VSS join through the power grid, VBN is put on the bias
+    pins by the floorplan hook."""
+    c = cfg["counter"]
+    n = int(c["bits"])
+    ins = [pn for pn in dmp_ports if pn in ("CLK", "CLKB", "MODE")]
+    outs = [pn for pn in dmp_ports if pn not in ins and pn != BIAS]
+    extra_out = [k for k, v in cfg["ports"].items() if v == "output"]
+    lines = [f"// {cfg['name']}: generated by psg/block.py from {Path(cfg['src']).name} (do not edit)",
+             f"module {cfg['name']} ({', '.join([*ins, c['reset_n'], *outs, *extra_out, c['out'], BIAS])});",
+             f"  input {', '.join([*ins, c['reset_n']])};",
+             f"  output {', '.join([*outs, *extra_out])};",
+             f"  output [{n - 1}:0] {c['out']};",
+             f"  inout {BIAS};  // bias reference current in; reaches the slices' bias pins by the floorplan hook"]
+    ports = set(ins) | set(outs) | set(extra_out) | {BIAS}
+    nets = sorted({v for pl in row for k, v in pl.nets.items() if k not in (*SUPPLIES, BIAS)} - ports)
+    if nets:
+        lines.append(f"  wire {', '.join(nets)};")
+    for pl in row:
+        conns = [f".{k}({v})" for k, v in pl.nets.items() if k not in (*SUPPLIES, BIAS)]
+        lines.append(f"  (* keep *) {pl.slice.name} {_vname(pl.inst)} ({', '.join(conns)});")
+    lines += [f"  reg [{n - 1}:0] cnt;",
+              f"  always @(posedge {c['clock']} or negedge {c['reset_n']})",
+              f"    if (!{c['reset_n']}) cnt <= {n}'d0; else cnt <= cnt + {n}'d1;",
+              f"  assign {c['out']} = cnt;", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def sdc(cfg: dict, row: list[Placement]) -> str:
+    c = cfg["counter"]
+    drv = [pl for pl in row if any(v == c["clock"] and k in ("OUT", "Q") for k, v in pl.nets.items())]
+    if len(drv) != 1:
+        raise ParamError(f"{cfg['src']}: counter clock '{c['clock']}' must be driven by one slice output")
+    pin = next(k for k, v in drv[0].nets.items() if v == c["clock"])
+    return "\n".join([
+        f"# {cfg['name']}: generated by psg/block.py. The counter runs on the CML->CMOS converter output.",
+        f"create_clock -name cclk -period {cfg['clock_ns']} [get_pins {_vname(drv[0].inst)}/{pin}]",
+        f"set_input_delay 0 -clock cclk [get_ports {c['reset_n']}]",
+        f"set_output_delay 0 -clock cclk [get_ports {c['out']}*]", ""])
+
+
+def post_pdn(x0: float, y0: float, width: float, height: float) -> str:
+    """POST_PDN Tcl: no power-grid via over the slice row. The platform grid drops Metal1..TopMetal1
+    via stacks wherever a TopMetal1 strap crosses a followpin rail; over a slice they would land
+    on its own Metal2..Metal5 wiring (shorts, spacing errors). The slices' rails still join the
+    grid: they are the followpin rails themselves, which run on to kit cells and the core ring."""
+    return f"""# generated by psg/block.py
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+set rx1 [expr round({x0:.4f}*$dbu)]; set rx2 [expr round({x0 + width:.4f}*$dbu)]
+set ry1 [expr round({y0 - 0.22:.4f}*$dbu)]; set ry2 [expr round({y0 + height + 0.22:.4f}*$dbu)]
+set k 0
+set doomed {{}}
+foreach name {{VDD VSS}} {{
+  set net [$block findNet $name]
+  foreach sw [$net getSWires] {{
+    foreach b [$sw getWires] {{
+      # keep the rails (Metal1 followpins) and the straps above Metal5; drop vias and the
+      # Metal2..Metal5 patches the grid adds around them
+      if {{![$b isVia] && [lsearch {{Metal1 TopMetal1 TopMetal2}} [[$b getTechLayer] getName]] >= 0}} {{ continue }}
+      if {{[$b xMax] <= $rx1 || [$b xMin] >= $rx2 || [$b yMax] <= $ry1 || [$b yMin] >= $ry2}} {{ continue }}
+      lappend doomed $b
+    }}
+  }}
+}}
+# destroyed after the walk: destroying while walking a wire's boxes skips some
+foreach b $doomed {{ odb::dbSBox_destroy $b; incr k }}
+puts "psg: removed $k power-grid vias and via patches over the slice row"
+"""
+
+
+def hooks(cfg: dict, row: list[Placement], x0: float, y0: float,
+          bias: tuple[float, float]) -> tuple[str, str]:
+    """(PRE_FLOORPLAN, POST_FLOORPLAN) Tcl. BIAS: the bias track's y extent in a slice."""
+    ours = " ".join(_vname(pl.inst) for pl in row)
+    pre = f"""# generated by psg/block.py: our slices and the nets among them are left as drawn
+set block [ord::get_db_block]
+set ours {{{ours}}}
+# the bias: the port VBN onto every slice's VBN pin (a Liberty pg_pin, so not in the netlist);
+# the pins abut along the row (the Metal3 track edge to edge), the router joins the port to them
+set vbn [$block findNet {BIAS}]
+if {{$vbn == "NULL"}} {{ error "psg: no net {BIAS}" }}
+foreach name $ours {{
+  set inst [$block findInst $name]
+  if {{$inst == "NULL"}} {{ error "psg: instance $name missing after synthesis" }}
+  set it [$inst findITerm {BIAS}]
+  if {{$it != "NULL"}} {{ $it connect $vbn }}
+}}
+$vbn setDoNotTouch 1
+# supplies first (a dont_touch instance is skipped by the platform's global_connect)
+add_global_connection -net VDD -pin_pattern {{^VDD$}} -power
+add_global_connection -net VSS -pin_pattern {{^VSS$}} -ground
+global_connect
+foreach name $ours {{
+  set inst [$block findInst $name]
+  if {{$inst == "NULL"}} {{ error "psg: instance $name missing after synthesis" }}
+  $inst setDoNotTouch 1
+}}
+# a net whose every instance pin is on one of our slices is a CML (or converter) net: no buffer,
+# no resizing. Nets reaching kit cells (the converter output clocking the counter) stay free.
+foreach net [$block getNets] {{
+  set all 1
+  foreach it [$net getITerms] {{
+    if {{![string match psg_* [[[$it getInst] getMaster] getName]]}} {{ set all 0 }}
+  }}
+  if {{$all && [llength [$net getITerms]] > 0}} {{ $net setDoNotTouch 1 }}
+}}
+"""
+    lines = ["# generated by psg/block.py: the slice row, left to right, FIRM on an even (R0) row so",
+             "# every slice's VSS|VDD|VSS rails lie on the kit rows' rails",
+             "set block [ord::get_db_block]", "set dbu [$block getDefUnits]"]
+    x = x0
+    for pl in row:
+        orient = "MY" if pl.mirrored else "R0"
+        lines.append(f"set inst [$block findInst {_vname(pl.inst)}]; $inst setOrient {orient}; "
+                     f"$inst setLocation [expr round({x:.4f}*$dbu)] [expr round({y0:.4f}*$dbu)]; "
+                     f"$inst setPlacementStatus FIRM")
+        x = round(x + pl.slice.width, 4)
+    # the bias track leaves the row on its own layer: a Metal3 wire from the first tap's track
+    # edge (it runs edge to edge through every slice) to the die edge, where the port VBN sits.
+    # VBN is a special net: the router neither routes it nor puts anything over this wire.
+    lines += [
+        "set vbn [$block findNet VBN]",
+        "set m3 [[$block getTech] findLayer Metal3]",
+        f"set y1 [expr round({y0 + bias[0]:.4f}*$dbu)]; set y2 [expr round({y0 + bias[1]:.4f}*$dbu)]",
+        f"set xr [expr round({x0:.4f}*$dbu) + round(0.2*$dbu)]",
+        "set sw [odb::dbSWire_create $vbn ROUTED]",
+        "odb::dbSBox_create $sw $m3 0 $y1 $xr $y2 STRIPE",
+        "$vbn setSpecial",
+        "foreach it [$vbn getITerms] { $it setSpecial }",
+        "set bt [$block findBTerm VBN]",
+        "set bp [odb::dbBPin_create $bt]",
+        "odb::dbBox_create $bp $m3 0 $y1 [expr round(0.5*$dbu)] $y2",
+        "$bp setPlacementStatus FIRM",
+    ]
+    return pre, "\n".join(lines) + "\n"
+
+
+def bias_track(row: list[Placement]) -> tuple[float, float]:
+    """The VBN pin's y extent, read from the committed LEF of the first slice (the tap)."""
+    lef = (LIB / "lef" / f"{row[0].slice.name}.lef").read_text()
+    m = re.search(rf"PIN {BIAS}\b.*?RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", lef, re.S)
+    if not m:
+        raise ParamError(f"{row[0].slice.name}.lef has no {BIAS} pin")
+    return float(m.group(2)), float(m.group(4))
+
+
+def floorplan(cfg: dict, row: list[Placement]) -> dict:
+    from .template import load as load_template
+    t = load_template()
+    f = cfg["floorplan"]
+    site_w, row_h = t.pitch, t.height / 2
+    width = sum(pl.slice.width for pl in row)
+    core_w = math.ceil(width / site_w + 2 * f["side_sites"]) * site_w
+    nrows = int(f["rows_below"]) + 2 + int(f["rows_above"])
+    core_h = nrows * row_h
+    m = f["core_margin_um"]
+    mx = math.ceil(m / site_w) * site_w
+    my = math.ceil(m / row_h) * row_h
+    core = (mx, my, mx + core_w, my + core_h)
+    die = (0, 0, core[2] + mx, core[3] + my)
+    return {"die": die, "core": core, "row_x": mx + f["side_sites"] * site_w,
+            "row_y": my + int(f["rows_below"]) * row_h, "row_width": round(width, 4)}
+
+
+def config_mk(cfg: dict, out: Path, fp: dict, gds: Path, row: list[Placement]) -> str:
+    lefs = sorted({str(LIB / "lef" / f"{pl.slice.name}.lef") for pl in row})
+    libs = {k: LIB / "liberty" / f"psg_{v}.lib" for k, v in CORNERS.items()}
+    r = lambda v: " ".join(f"{x:.2f}" for x in v)  # noqa: E731
+    lines = [f"# generated by psg/block.py from {Path(cfg['src']).name}",
+             "export PLATFORM = ihp-sg13g2",
+             f"export DESIGN_NAME = {cfg['name']}", f"export DESIGN_NICKNAME = {cfg['name']}",
+             f"export VERILOG_FILES = {out / (cfg['name'] + '.v')}",
+             f"export SDC_FILE = {out / (cfg['name'] + '.sdc')}",
+             f"export ADDITIONAL_LEFS = {' '.join(lefs)}",
+             f"export ADDITIONAL_GDS = {gds}",
+             f"export ADDITIONAL_TYP_LIBS = {libs['typ']}",
+             f"export ADDITIONAL_SLOW_LIBS = {libs['slow']}"]
+    if libs["fast"].exists():
+        lines.append(f"export ADDITIONAL_FAST_LIBS = {libs['fast']}")
+    lines += ["# our cells are instanced, never picked by synthesis or the resizer",
+              "export DONT_USE_CELLS += psg_*",
+              f"export DIE_AREA = {r(fp['die'])}", f"export CORE_AREA = {r(fp['core'])}",
+              f"export PLACE_DENSITY = {cfg['floorplan']['place_density']}",
+              "# fill cells alone (the kit's decap cells break M1.b next to other cells)",
+              "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2",
+              f"export PRE_FLOORPLAN_TCL = {out / 'hooks' / 'pre_floorplan.tcl'}",
+              f"export POST_FLOORPLAN_TCL = {out / 'hooks' / 'post_floorplan.tcl'}",
+              f"export POST_PDN_TCL = {out / 'hooks' / 'post_pdn.tcl'}", ""]
+    return "\n".join(lines)
+
+
+# ---- the LVS reference: the routed netlist with every cell's schematic -------------------------
+
+def with_body_pins(circs: list[Circuit]) -> list[Circuit]:
+    """Library-cell schematics: every circuit holding devices (directly or below) gets body pins
+    VNB (NMOS bulk) and VPB (PMOS bulk) in place of its bulk connections to VSS / VDD. A bulk
+    on any other net is refused (it would not be a tapless cell's body)."""
+    by = {c.name: c for c in circs}
+    has = {}
+
+    def holds(name: str) -> bool:
+        if name not in has:
+            c = by[name]
+            has[name] = bool(c.devices) or any(holds(i.subckt) for i in c.instances if i.subckt in by)
+        return has[name]
+
+    out = []
+    for c in circs:
+        if not holds(c.name):
+            out.append(c)
+            continue
+        devs = []
+        for d in c.devices:
+            pin, rail = BODY[d.kind]
+            if d.b != rail:
+                raise ParamError(f"{c.name}: device {d.name} has its bulk on {d.b}, not {rail}")
+            devs.append(Mos(d.name, d.kind, d.d, d.g, d.s, pin, d.w, d.l, d.ng, d.m))
+        insts = [Instance(i.name, i.subckt, (*i.nets, "VNB", "VPB")) if i.subckt in by and holds(i.subckt)
+                 else i for i in c.instances]
+        out.append(Circuit(c.name, [*c.ports, "VNB", "VPB"], devs, insts,
+                           (c.comment + "; " if c.comment else "") + "body pins VNB/VPB (tapless library cell)"))
+    return out
+
+
+def parse_verilog(text: str) -> tuple[str, list[str], list[tuple[str, str, dict]], dict]:
+    """A structural netlist as OpenROAD writes it: (module, ports bit-blasted, [(cell, inst, {pin: net})]).
+    `assign a = b;` aliases are folded into the nets."""
+    text = re.sub(r"//.*", "", re.sub(r"/\*.*?\*/", "", text, flags=re.S))
+    ident = r"(\\\S+\s|[A-Za-z_][\w$]*(?:\[\d+\])?)"
+    m = re.search(r"module\s+(\w+)\s*\((.*?)\);", text, re.S)
+    name = m.group(1)
+    body = text[m.end():text.index("endmodule")]
+    widths = {}
+    for kind, rng, names in re.findall(r"\b(input|output|inout)\s*(\[\d+:\d+\])?\s*([^;]+);", body):
+        for nm in names.split(","):
+            nm = nm.strip()
+            if rng:
+                a, b = map(int, rng[1:-1].split(":"))
+                widths[nm] = [f"{nm}[{i}]" for i in range(min(a, b), max(a, b) + 1)]
+            else:
+                widths[nm] = [nm]
+    ports = []
+    for nm in (x.strip() for x in m.group(2).split(",")):
+        ports += widths.get(nm, [nm])
+    alias = {}
+    for a, b in re.findall(rf"assign\s+{ident}\s*=\s*{ident}\s*;", body):
+        alias[_clean(a)] = _clean(b)
+    insts = []
+    for cell, inst, conns in re.findall(rf"(\w+)\s+{ident}\s*\(((?:\s*\.\w+\s*\([^)]*\)\s*,?)*)\s*\)\s*;", body):
+        if cell in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        pins = {}
+        for pin, net in re.findall(r"\.(\w+)\s*\(([^)]*)\)", conns):
+            net = _clean(net)
+            if net:
+                pins[pin] = net
+        insts.append((cell, _clean(inst), pins))
+    return name, ports, insts, alias
+
+
+def _clean(n: str) -> str:
+    n = n.strip()
+    if n.startswith("\\"):
+        n = n[1:].strip()
+    return n
+
+
+def kit_subckts(names: set[str]) -> tuple[str, dict[str, list[str]]]:
+    """The kit CDL's subcircuits NAMES (read at run time, written into build/ only) and their ports."""
+    text = KIT_CDL.read_text()
+    out, ports = [], {}
+    for m in re.finditer(r"^\.SUBCKT\s+(\S+)([^\n]*)\n(.*?)^\.ENDS", text, re.S | re.M | re.I):
+        if m.group(1) in names:
+            out.append(m.group(0))
+            ports[m.group(1)] = m.group(2).split()
+    return "\n".join(out) + "\n", ports
+
+
+def block_cdl(v_text: str, break_net: str | None = None) -> tuple[str, dict]:
+    """CDL of the routed block (6_final.v): top subcircuit with the instances, our cells'
+    parameter-written schematics with body pins, the kit cells' from the kit CDL. BREAK_NET: the
+    negative case, one pin of that net moved onto a net of its own."""
+    from .cells import registry
+    reg = registry()
+    top, ports, insts, alias = parse_verilog(v_text)
+    ours = {c for c, _, _ in insts if c in reg}
+    kit = {c for c, _, _ in insts if c not in reg}
+    kit_text, kit_ports = kit_subckts(kit)
+    unknown = kit - set(kit_ports)
+    if unknown:
+        raise ParamError(f"cells in the routed netlist with no schematic: {sorted(unknown)}")
+    # each slice is drawn as one flat cell, so its schematic is flattened too (a slice built from
+    # two latches would otherwise hold instances of a latch that is also a cell of its own here)
+    from .build import flat_circuit
+    circs = with_body_pins([flat_circuit(reg[c]) for c in sorted(ours)])
+    our_ports = {c.name: c.ports for c in circs}
+    fixed = {"VDD": "VDD", "VSS": "VSS", "VPB": "VDD", "VNB": "VSS", BIAS: BIAS}
+    lines = []
+    n_open = 0
+    broken = None
+    for cell, inst, pins in insts:
+        plist = our_ports[cell] if cell in reg else kit_ports[cell]
+        nets = []
+        for pn in plist:
+            if pn in pins:
+                net = alias.get(pins[pn], pins[pn])
+                if break_net and broken is None and net == break_net:
+                    broken = f"{inst}.{pn}"
+                    net = f"{net}_broken"
+            elif pn in fixed and (cell in reg or pn in SUPPLIES):
+                net = fixed[pn]
+            else:
+                n_open += 1
+                net = f"nc_{n_open}"
+            nets.append(net)
+        lines.append(f"X{re.sub(r'[^A-Za-z0-9_]', '_', inst)} {' '.join(nets)} {cell}")
+    if break_net and broken is None:
+        raise ParamError(f"net '{break_net}' is not in the routed netlist")
+    allp = [*ports, *(s for s in SUPPLIES if s not in ports)]
+    text = ("* " + top + ": LVS reference written by psg/block.py from the routed netlist (6_final.v);\n"
+            "* our cells from parameters (body pins VNB/VPB), kit cells from the kit CDL\n"
+            + netlist.render(circs, "cdl") + "\n" + kit_text +
+            f"\n.SUBCKT {top} {' '.join(allp)}\n" + "\n".join(lines) + f"\n.ENDS {top}\n")
+    return text, {"instances": len(insts), "ours": sum(1 for c, _, _ in insts if c in reg),
+                  "kit": sum(1 for c, _, _ in insts if c not in reg), "broken_pin": broken}
+
+
+# ---- timing per corner -------------------------------------------------------------------------
+
+def sta_corners(res: Path, name: str, out: Path) -> dict:
+    """Worst setup/hold slack per corner on the routed block (its SPEF) with OpenROAD's STA."""
+    kit_lib = paths.KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
+    lefs = [paths.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef", paths.STDCELL_LEF]
+    res_out = {}
+    for corner, suffix in CORNERS.items():
+        ours = LIB / "liberty" / f"psg_{suffix}.lib"
+        if not ours.exists():
+            res_out[corner] = {"status": f"no Liberty {ours.name}"}
+            continue
+        script = out / f"sta_{corner}.tcl"
+        script.write_text("\n".join([
+            f"read_liberty {kit_lib / f'sg13g2_stdcell_{suffix}.lib'}",
+            f"read_liberty {ours}",
+            f"read_db {res / '6_final.odb'}",
+            f"read_sdc {res / '6_final.sdc'}",
+            f"read_spef {res / '6_final.spef'}" if (res / "6_final.spef").exists() else "estimate_parasitics -placement",
+            "puts \"PSG setup [sta::worst_slack_cmd max]\"",
+            "puts \"PSG hold [sta::worst_slack_cmd min]\"",
+            "exit", ""]))
+        p = subprocess.run(["openroad", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
+        m1 = re.search(r"PSG setup (\S+)", p.stdout)
+        m2 = re.search(r"PSG hold (\S+)", p.stdout)
+        if not (m1 and m2):
+            res_out[corner] = {"status": f"STA failed, see sta_{corner}.log"}
+            continue
+        # worst_slack_cmd answers in seconds
+        res_out[corner] = {"setup_ns": round(float(m1.group(1)) * 1e9, 3),
+                           "hold_ns": round(float(m2.group(1)) * 1e9, 3)}
+    return res_out
+
+
+# ---- the run -----------------------------------------------------------------------------------
+
+def generate(cfg: dict, out: Path) -> dict:
+    from . import layout
+    from .cells import registry
+    from .draw import new_layout
+    from .template import load as load_template
+    row, dmp_ports, _ = row_placements(cfg)
+    fp = floorplan(cfg, row)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "hooks").mkdir(exist_ok=True)
+    t = load_template()
+    ly = new_layout()
+    for s in registry().values():
+        layout.slice_cell(ly, s, t)
+    gds = out / "psg_cells.gds"
+    ly.write(str(gds))
+    (out / f"{cfg['name']}.v").write_text(verilog(cfg, row, dmp_ports))
+    (out / f"{cfg['name']}.sdc").write_text(sdc(cfg, row))
+    pre, post = hooks(cfg, row, fp["row_x"], fp["row_y"], bias_track(row))
+    (out / "hooks" / "pre_floorplan.tcl").write_text(pre)
+    (out / "hooks" / "post_floorplan.tcl").write_text(post)
+    (out / "hooks" / "post_pdn.tcl").write_text(post_pdn(fp["row_x"], fp["row_y"], fp["row_width"], t.height))
+    (out / "config.mk").write_text(config_mk(cfg, out, fp, gds, row))
+    return {"row": row, "floorplan": fp}
+
+
+def run_orfs(cfg: dict, out: Path, jobs: int) -> tuple[Path, float]:
+    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    paths.require_file(flow / "Makefile", "OpenROAD-flow-scripts ($FLOW_HOME/Makefile)")
+    work = out / "orfs"
+    if work.exists():
+        shutil.rmtree(work)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    t0 = time.time()
+    cmd = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={out / 'config.mk'}",
+           f"WORK_HOME={work}", f"NUM_CORES={jobs}"]
+    with open(out / "orfs.log", "w") as log:
+        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=out)
+    res = work / "results" / "ihp-sg13g2" / cfg["name"] / "base"
+    if p.returncode != 0 or not (res / "6_final.gds").exists():
+        tail = "\n".join((out / "orfs.log").read_text().splitlines()[-20:])
+        raise RuntimeError(f"ORFS failed (exit {p.returncode}); see {out / 'orfs.log'}:\n{tail}")
+    return res, time.time() - t0
+
+
+def lvs_block(gds: Path, v_text: str, name: str, run_dir: Path, break_net: str | None = None) -> dict:
+    from .verify import lvs
+    text, info = block_cdl(v_text, break_net)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cdl = run_dir.parent / (run_dir.name + ".cdl")
+    cdl.write_text(text)
+    r = lvs.run(gds, cdl, name, run_dir, implicit_nets="VSS")
+    r.update(info)
+    # both the cross-reference and the script's own verdict (it adds the top-port check)
+    r["pass"] = bool(r["match"]) and bool(r["log_says_pass"])
+    return r
+
+
+def without_taps(gds: Path, out: Path) -> Path:
+    """The negative case for the body pins: the routed GDS with every tap slice instance deleted.
+    The slices' bodies are then tied to nothing, and the LVS must say so."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    tap = ly.cell("psg_tap")
+    for ci in list(tap.each_parent_cell()):
+        parent = ly.cell(ci)
+        for inst in [i for i in parent.each_inst() if i.cell_index == tap.cell_index()]:
+            inst.delete()
+    ly.write(str(out))
+    return out
+
+
+def report_table(rep: dict) -> str:
+    sl = rep.get("slack", {})
+    corners = "; ".join(f"{c}: setup {v['setup_ns']} / hold {v['hold_ns']} ns" if "setup_ns" in v
+                        else f"{c}: {v['status']}" for c, v in sl.items())
+    cells = ", ".join(f"{k} ×{v}" for k, v in sorted(rep["cells_used"].items()))
+    rows = [("cells used (ours)", cells),
+            ("kit cells", f"{rep['kit_instances']} instances"),
+            ("area", f"die {rep['die_um'][0]} × {rep['die_um'][1]} µm, core {rep['core_um'][0]} × "
+                     f"{rep['core_um'][1]} µm, slice row {rep['row_width_um']} × 7.56 µm"),
+            ("worst slack (cclk, routed + SPEF)", corners),
+            ("kit DRC (--no_density)", f"{rep['drc']['errors']} errors {rep['drc']['by_rule'] or ''}"),
+            ("kit LVS (deep, hierarchical)", ("match" if rep["lvs"]["pass"] else "NO MATCH") +
+             f", {rep['lvs']['circuits']} circuits"),
+            ("negative case: one net broken in the netlist", ("LVS fails (as it must)" if not rep["lvs_broken"]["pass"]
+                                                              else "LVS PASSES: the check is blind") +
+             f" ({rep['lvs_broken']['broken_pin']})"),
+            ("negative case: tap slices deleted from the routed GDS", ("LVS fails (as it must)" if not
+             rep["lvs_no_taps"]["pass"] else "LVS PASSES: the body pins are not checked")),
+            ("time", f"ORFS {rep['seconds']['orfs']} s, DRC {rep['seconds']['drc']} s, LVS "
+                     f"{rep['seconds']['lvs']} s, total {rep['seconds']['total']} s")]
+    return "\n".join(["| what | result |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows])
+
+
+def build(params: Path | None = None, out: Path | None = None, jobs: int = 2,
+          break_net: str = "X2") -> dict:
+    from .verify import drc
+    t0 = time.time()
+    cfg = load(params)
+    out = Path(out or paths.BUILD / "block")
+    gen = generate(cfg, out)
+    res, t_orfs = run_orfs(cfg, out, jobs)
+    gds = res / "6_final.gds"
+    v_text = (res / "6_final.v").read_text()
+    rep: dict = {"block": cfg["name"], "params": cfg["src"], "gds": str(gds)}
+    _, _, insts, _ = parse_verilog(v_text)
+    from .cells import registry
+    reg = registry()
+    used: dict = {}
+    for c, _, _ in insts:
+        if c in reg:
+            used[c] = used.get(c, 0) + 1
+    rep["cells_used"] = used
+    rep["all_row_cells"] = set(used) == set(reg)
+    rep["kit_instances"] = sum(1 for c, _, _ in insts if c not in reg)
+    fp = gen["floorplan"]
+    rep["die_um"] = [round(fp["die"][2], 2), round(fp["die"][3], 2)]
+    rep["core_um"] = [round(fp["core"][2] - fp["core"][0], 2), round(fp["core"][3] - fp["core"][1], 2)]
+    rep["row_width_um"] = fp["row_width"]
+    t1 = time.time()
+    rep["drc"] = drc.run(gds, cfg["name"], out / "drc", threads=jobs)
+    rep["drc"]["pass"] = rep["drc"]["errors"] == 0
+    t2 = time.time()
+    rep["lvs"] = lvs_block(gds, v_text, cfg["name"], out / "lvs")
+    t3 = time.time()
+    rep["lvs_broken"] = lvs_block(gds, v_text, cfg["name"], out / "lvs_broken", break_net=break_net)
+    rep["lvs_no_taps"] = lvs_block(without_taps(gds, out / "no_taps.gds"), v_text, cfg["name"], out / "lvs_no_taps")
+    rep["slack"] = sta_corners(res, cfg["name"], out)
+    rep["seconds"] = {"orfs": round(t_orfs), "drc": round(t2 - t1), "lvs": round(t3 - t2),
+                      "total": round(time.time() - t0)}
+    rep["pass"] = rep["drc"]["pass"] and rep["lvs"]["pass"] and not rep["lvs_broken"]["pass"] and \
+        not rep["lvs_no_taps"]["pass"] and rep["all_row_cells"]
+    (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
+    table = report_table(rep)
+    (out / "report.md").write_text(f"# {cfg['name']}: OpenROAD block with every row cell\n\n{table}\n")
+    return rep
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m psg.block", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--params", type=Path, default=None)
+    ap.add_argument("--out", type=Path, default=None)
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--break-net", default="X2", help="net broken in the negative LVS case")
+    args = ap.parse_args(argv)
+    problems = paths.check_environment()
+    for tool in ("openroad", "yosys"):
+        if shutil.which(tool) is None:
+            problems.append(f"required tool '{tool}' not found on PATH")
+    if problems:
+        for p in problems:
+            print(f"error: {p}", file=sys.stderr)
+        return 2
+    try:
+        rep = build(args.params, args.out, args.jobs, args.break_net)
+    except ParamError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(report_table(rep))
+    return 0 if rep["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
