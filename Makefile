@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor test tools clean help
+.PHONY: prescaler cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor block test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
@@ -19,6 +19,7 @@ help:
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
 	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
+	@echo "make block      every row cell in a block placed and routed by OpenROAD-flow-scripts; kit DRC and LVS on its GDS (build/block/)"
 	@echo "make test       run the test suite"
 	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
@@ -72,6 +73,11 @@ damage: $(STAMP) tools
 # No kit cell copied: every slice XORed against every kit stdcell -> reports/kitxor.md
 kitxor: $(STAMP) tools
 	$(PY) -m psg.verify.kitxor
+
+# A block with every row cell, placed and routed by OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2),
+# its merged GDS through the kit DRC (--no_density) and the kit LVS (deep) -> build/block/report.md
+block: $(STAMP) tools
+	$(PY) -m psg.block --jobs $(JOBS)
 
 liberty: $(STAMP) tools
 	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)

@@ -557,6 +557,18 @@ def run_orfs(cfg: dict, out: Path, jobs: int) -> tuple[Path, float]:
     return res, time.time() - t0
 
 
+def circuit_status(lvsdb: Path) -> dict[str, str]:
+    """Each circuit pair of the LVS cross-reference and its status (Match, NoMatch, Skipped, ...)."""
+    import klayout.db as db
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    out = {}
+    for cp in lvs.xref().each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        out[(a or b).name] = str(cp.status()).split(".")[-1]
+    return out
+
+
 def lvs_block(gds: Path, v_text: str, name: str, run_dir: Path, break_net: str | None = None) -> dict:
     from .verify import lvs
     text, info = block_cdl(v_text, break_net)
@@ -565,6 +577,7 @@ def lvs_block(gds: Path, v_text: str, name: str, run_dir: Path, break_net: str |
     cdl.write_text(text)
     r = lvs.run(gds, cdl, name, run_dir, implicit_nets="VSS")
     r.update(info)
+    r["circuit_status"] = circuit_status(Path(r["report"]))
     # both the cross-reference and the script's own verdict (it adds the top-port check)
     r["pass"] = bool(r["match"]) and bool(r["log_says_pass"])
     return r
