@@ -25,7 +25,7 @@ count is reported in the table (see Status: it does not pass yet after extractio
 
 Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
-the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`).
+the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md).
 
 ## Status (measured; details in docs/ and reports/)
 
@@ -37,6 +37,7 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T), L held) from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
 | 8/9 block layout (196.8 × 7.56 µm) | kit DRC 0, kit LVS match, both QA decks clean |
 | 8/9 block after Magic RC extraction | counts 8 and 9 (10 periods each, mode change in the run, d in [T, 1.5T), L held) at tt 0.25–0.75 GHz and ss 0.25–0.5 GHz; 1 GHz tt and 0.75 GHz ss fail; targets (10 / 7 GHz) **not met** (docs/circuits.md) |
+| OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
