@@ -577,9 +577,22 @@ def lvs_block(gds: Path, v_text: str, name: str, run_dir: Path, break_net: str |
     cdl.write_text(text)
     r = lvs.run(gds, cdl, name, run_dir, implicit_nets="VSS")
     r.update(info)
+    return judge(r)
+
+
+def judge(r: dict) -> dict:
+    """The block LVS verdict on a kit-LVS result (psg.verify.lvs.run): the cross-reference matches,
+    the script says PASS (it adds the strict top-port check), and the extraction logged nothing.
+    The last one matters with --implicit_nets=VSS: a cell whose two VSS rails are not joined in the
+    block is only reported as a 'Must-connect subnets of VSS' warning in the .lvsdb's log, which the
+    kit script neither counts nor prints (measured: such a row otherwise matches)."""
+    import klayout.db as db
+    lvsdb = db.LayoutVsSchematic()
+    lvsdb.read(str(r["report"]))
+    r["extraction_log"] = [f"{e.severity}: {e.message}" for e in lvsdb.each_log_entry()
+                           if str(e.severity) in ("Warning", "Error")]
     r["circuit_status"] = circuit_status(Path(r["report"]))
-    # both the cross-reference and the script's own verdict (it adds the top-port check)
-    r["pass"] = bool(r["match"]) and bool(r["log_says_pass"])
+    r["pass"] = bool(r["match"]) and bool(r["log_says_pass"]) and not r["extraction_log"]
     return r
 
 

@@ -49,3 +49,50 @@ def test_body_pins_refuse_a_foreign_bulk():
                                        [Mos("N1", "nmos", "A", "A", "VSS", "VSS", 1.0, 0.13),
                                         Mos("P1", "pmos", "A", "A", "VDD", "VDD", 1.0, 0.13)])])[0]
     assert ok.ports[-2:] == ["VNB", "VPB"] and [d.b for d in ok.devices] == ["VNB", "VPB"]
+
+
+def _row_with_upper_ties(tmp_path, cut: bool):
+    """tap | full-speed latch | tap, hierarchical, the latch's pins labelled at the top; CUT removes
+    the taps' contacts under the upper VSS rail, so nothing joins that rail to VSS."""
+    import klayout.db as db
+    from psg import layout, netlist
+    from psg.build import flat_circuit
+    from psg.netlist import Circuit, Instance
+    from psg.template import load as load_template
+    from psg.verify import lvs
+    t, reg = load_template(), registry()
+    s, tap = reg["psg_fs_latch"], reg["psg_tap"]
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = layout.array(ly, "top", [[tap, s, (tap, True)]], t)
+    if cut:
+        tc, li = ly.cell("psg_tap"), ly.find_layer(6, 0)
+        for sh in list(tc.shapes(li).each()):
+            if sh.dbox.center().y > t.height - 0.5:
+                sh.delete()
+    sig = [p for p in s.circuit().ports if p not in ("VSS", "VDD", "VBN")]
+    for li in ly.layer_indexes():
+        if ly.get_info(li).datatype == 25:
+            for sh in ly.cell(s.name).shapes(li).each():
+                if sh.is_text() and sh.text_string in sig:
+                    top.shapes(li).insert(sh.dtext.moved(tap.width, 0))
+    top.shapes(ly.layer(8, 25)).insert(db.DText("VSS", db.DTrans(1.0, 0)))
+    top.shapes(ly.layer(8, 25)).insert(db.DText("VDD", db.DTrans(1.0, 3.78)))
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    gds, cdl = tmp_path / "top.gds", tmp_path / "top.cdl"
+    ly.write(str(gds))
+    inst = Instance("I0", s.name, (*s.circuit().ports, "VSS", "VDD"))
+    ports = [p for p in s.circuit().ports if p != "VBN"]
+    cdl.write_text(netlist.render([*block.with_body_pins([flat_circuit(s)]), Circuit("top", ports, instances=[inst])],
+                                  "cdl"))
+    return block.judge(lvs.run(gds, cdl, "top", tmp_path / "lvs", implicit_nets="VSS"))
+
+
+def test_implicit_vss_join_still_sees_an_unjoined_rail(tmp_path):
+    """--implicit_nets=VSS joins a slice's two VSS rails inside the cell; the block verdict must
+    still fail when the block does not join them (the kit script alone reports a match)."""
+    ok = _row_with_upper_ties(tmp_path / "ok", cut=False)
+    assert ok["pass"], (ok["problems"], ok["extraction_log"])
+    cut = _row_with_upper_ties(tmp_path / "cut", cut=True)
+    assert cut["match"] and cut["log_says_pass"], "the kit script itself was expected to pass this"
+    assert not cut["pass"] and any("Must-connect" in m for m in cut["extraction_log"]), cut["extraction_log"]

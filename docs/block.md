@@ -39,8 +39,13 @@ implicit VSS join it matches.
 A slice's two VSS rails (bottom and top edge) are one LEF pin with two shapes; inside the cell they
 are not joined (the power grid's followpins and the taps' substrate ties join them in the block).
 The LVS runs with the kit script's `--implicit_nets=VSS`, which joins same-named nets of a cell;
-without it every slice has two VSS pins against one in the schematic. The verdict needs both the
-cross-reference match and the script's own PASS (its strict top-port check).
+without it every slice has two VSS pins against one in the schematic. That join would hide a
+rail the block leaves unjoined: KLayout then logs "Must-connect subnets of VSS ... must be connected
+further up" as a warning in the .lvsdb, and the kit script still reports PASS (measured on a
+tap | latch | tap row with the taps' upper-rail contacts removed). So the block verdict
+(`psg.block.judge`) needs the cross-reference match, the script's own PASS (its strict top-port
+check) **and** no warning or error in the extraction log; `tests/test_block.py` shows the cut row
+failing it and the intact row passing.
 
 Negative cases, on the same routed block each run: a pin of net X2 moved onto a net of its own in
 the netlist → LVS fails; every tap slice deleted from the GDS → LVS fails.
@@ -51,5 +56,3 @@ the netlist → LVS fails; every tap slice deleted from the GDS → LVS fails.
   cells would not know about LU.b.
 - The counter clock is the only constrained clock: the CML paths (CLK → dividers) are not timed by
   OpenSTA here (docs/liberty.md: it ignores the CML levels anyway).
-- No negative case isolates the implicit VSS join (a slice whose top rail is cut in the block): in
-  this block both rails are always joined by the followpins and the taps.
