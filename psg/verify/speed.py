@@ -163,6 +163,7 @@ def run(point: Point, spec: SpeedSpec, vamp: float, must_pass: dict, jobs: int, 
             mw = best["ivdd_ma_mode_high"] * vdd[c]
             r.update(ivdd_ma=best["ivdd_ma_mode_high"], power_mw=round(mw, 3),
                      ghz_per_mw=round(r["fmax_ghz"] / mw, 3) if mw > 0 else None)
+    out["reduced_amplitude_pass"] = all(r["pass"] for r in out["reduced_amplitude"].values())
     out["sensitivity_corner"] = spec.sens_corner
     out["stated_vamp_v"] = vamp
     return out
