@@ -23,7 +23,8 @@ help:
 	@echo "make test       run the test suite"
 	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
-$(STAMP): requirements.txt
+# the tool check comes first (order-only): a newcomer sees every missing tool before the venv is built
+$(STAMP): requirements.txt | tools
 	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) not found (Python 3.11 is needed for the venv)"; exit 2; }
 	rm -rf $(VENV)
 	$(PYTHON311) -m venv $(VENV)
@@ -37,7 +38,7 @@ tools:
 	[ -x /opt/eda/bin/python ] || [ -n "$$PSG_KIT_PYTHON" ] || { echo "error: kit python /opt/eda/bin/python not found (runs the kit's run_drc.py/run_lvs.py)"; ok=0; }; \
 	[ $$ok = 1 ]
 
-prescaler: $(STAMP) tools
+prescaler: tools $(STAMP)
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
 
 # Every slice built and signed off (build/cells/), then every view written from it: LEF and
@@ -45,19 +46,19 @@ prescaler: $(STAMP) tools
 # datasheets (lib/datasheet). `make slices` stops after the build.
 cells: slices views liberty datasheets
 
-slices: $(STAMP) tools
+slices: tools $(STAMP)
 	$(PY) -m psg.build cells --jobs $(JOBS)
 
-arrays: $(STAMP) tools
+arrays: tools $(STAMP)
 	$(PY) -m psg.build arrays
 
-views: $(STAMP) tools
+views: tools $(STAMP)
 	$(PY) -m psg.views.lef
 	$(PY) -m psg.views.verilog --check
 
 # Datasheets (lib/datasheet/): the measurements they read, then the generator. Needs the slices
 # built first (report.json, PNG, extracted netlists): `make cells` runs it last.
-datasheet-data: $(STAMP) tools
+datasheet-data: tools $(STAMP)
 	$(PY) -m psg.characterize --leaves-only --corners tt,ss --jobs $(JOBS)
 	$(PY) -m psg.circuits.headroom --no-report --jobs $(JOBS)
 	$(PY) -m psg.verify.reference --jobs $(JOBS)
@@ -67,26 +68,26 @@ datasheets: datasheet-data
 	$(PY) -m psg.views.datasheet
 
 # Every damage of issue 7 on a fresh copy, checked beside its original -> reports/damage.md
-damage: $(STAMP) tools
+damage: tools $(STAMP)
 	$(PY) -m psg.verify.damage --jobs $(JOBS)
 
 # No kit cell copied: every slice XORed against every kit stdcell -> reports/kitxor.md
-kitxor: $(STAMP) tools
+kitxor: tools $(STAMP)
 	$(PY) -m psg.verify.kitxor
 
 # A block with every row cell, placed and routed by OpenROAD-flow-scripts ($FLOW_HOME, ihp-sg13g2),
 # its merged GDS through the kit DRC (--no_density) and the kit LVS (deep) -> build/block/report.md
-block: $(STAMP) tools
+block: tools $(STAMP)
 	$(PY) -m psg.block --jobs $(JOBS)
 
-liberty: $(STAMP) tools
-	$(PY) -m psg.views.liberty --corners tt,ss --jobs $(JOBS)
-	$(PY) -m psg.views.libcheck --corners tt,ss --skip-regen
+liberty: tools $(STAMP)
+	$(PY) -m psg.views.liberty --corners tt,ss,ff --jobs $(JOBS)
+	$(PY) -m psg.views.libcheck --corners tt,ss,ff --skip-regen
 
-characterize: $(STAMP) tools
+characterize: tools $(STAMP)
 	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)
 
-test: $(STAMP) tools
+test: tools $(STAMP)
 	$(PY) -m pytest -n $(JOBS) -q tests
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.

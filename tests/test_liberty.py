@@ -1,6 +1,6 @@
 """Liberty views (lib/liberty/): OpenSTA reads them cleanly and reports a path through our cells;
-one arc per cell re-simulated on the extracted netlist matches its table; a copy with a delay
-halved is caught (tests/test_damage.py); one cell regenerated equals the committed one (docs/liberty.md)."""
+every corner file holds every slice. One arc per cell re-simulated and the whole tt library regenerated
+against the committed one: tests/test_views_regen.py; a copy with a delay halved: tests/test_damage.py."""
 from __future__ import annotations
 
 import os
@@ -72,11 +72,7 @@ def test_sta_check_catches_a_broken_library(tmp_path):
     assert not r["ok"] and any("Warning" in p or "Error" in p for p in r["problems"])
 
 
-@needs_tools
-def test_resimulated_arcs_match_tables():
-    r = C.resim_check(CORNER, committed(), jobs=JOBS)
-    assert r["rows"], "no arcs re-simulated"
-    assert r["ok"], r["problems"]
+# One arc per cell re-simulated within 10 %, and the whole tt library regenerated: tests/test_views_regen.py.
 
 
 # A copy with a delay halved: the damage suite (tests/test_damage.py, 9_liberty_delay_halved).
@@ -92,8 +88,3 @@ def test_regen_comparison_catches_a_changed_number():
     assert C.compare_text(changed, frag, tol)
     assert C.compare_text(frag.replace("positive_unate", "negative_unate", 1), frag, tol)
 
-
-@needs_tools
-def test_regenerated_cell_equals_committed():
-    r = C.regen_check(CORNER, "psg_c2c_diff", committed(), jobs=JOBS)
-    assert r["ok"], r["problems"]

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ..netlist import Circuit, Instance
 from ..params import ParamError, get, load_yaml
-from . import DMP_YAML, biased_div2, c2c, ctrl_gate, ctrl_window, fs_div2, sel_latch
+from . import DMP_YAML, LEAVES_YAML, biased_div2, c2c, ctrl_gate, ctrl_window, fs_div2, sel_latch
 
 PORTS = ["CLK", "CLKB", "MODE", "FOUT", "FOUTB", "VBN", "VDD", "VSS"]
 
@@ -24,6 +24,11 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
     stages = get(c, "biased_stages", list, src=f"{path}: circuit")
     if len(stages) != 2:
         raise ParamError(f"{path}: 'circuit.biased_stages' must list 2 drives, got {stages!r}")
+    drives = get(load_yaml(LEAVES_YAML), "biased.drives", dict, src=LEAVES_YAML)
+    for s in stages:
+        if s not in drives:
+            raise ParamError(f"{path}: 'circuit.biased_stages' names '{s}', not a drive of {LEAVES_YAML} "
+                             f"biased.drives ({', '.join(drives)})")
     for k in ("settle_fout_periods", "count_fout_periods", "steps_per_clk"):
         get(c, f"bench.{k}", int, src=f"{path}: circuit", positive=True)
     get(c, "bench.load_ff", src=f"{path}: circuit", positive=True)
@@ -48,7 +53,8 @@ def circuit(p: dict, d: dict, swap_select: bool = False, name: str | None = None
     s2, s4 = d["biased_stages"]
     for s in (s2, s4):
         if s not in p["biased"]["drives"]:
-            raise ParamError(f"params/dmp8_9.yaml: biased stage '{s}' not in leaves.yaml biased.drives")
+            raise ParamError(f"'circuit.biased_stages' names '{s}', not a drive of the leaf parameters' "
+                             f"biased.drives ({', '.join(p['biased']['drives'])})")
     on, onb = ("ONB", "ON") if swap_select else ("ON", "ONB")
     I = Instance
     inst = [

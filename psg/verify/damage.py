@@ -370,18 +370,22 @@ def _run_m1_spacing(out: Path) -> list[dict]:
     return [_row("kit DRC (M1.b)", ok, not caught_m1b, detail, True)]
 
 
+def move_pin(text: str, pin: str = "Q", dy: float = 1.0) -> str:
+    """LEF TEXT with the first RECT of PIN moved DY µm up."""
+    m = re.search(rf"(PIN {pin}\b.*?RECT\s+)([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", text, re.S)
+    if not m:
+        raise RuntimeError(f"no RECT for pin {pin}")
+    x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
+    return text[:m.start(2)] + f"{x0:.3f} {y0 + dy:.3f} {x1:.3f} {y1 + dy:.3f}" + text[m.end(5):]
+
+
 def _run_lef_pin(out: Path) -> list[dict]:
     from ..views import lefcheck
     cell = "psg_sel_latch"
     lef = paths.ROOT / "lib" / "lef" / f"{cell}.lef"
     c = draw_copy(registry()[cell], out / "original")
     orig = lefcheck.check(lef, c.slice_gds, cell)
-    text = lef.read_text()
-    m = re.search(r"(PIN Q\b.*?RECT\s+)([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", text, re.S)
-    if not m:
-        raise RuntimeError(f"no RECT for pin Q in {lef}")
-    x0, y0, x1, y1 = (float(v) for v in m.groups()[1:])
-    moved = text[:m.start(2)] + f"{x0:.3f} {y0 + 1:.3f} {x1:.3f} {y1 + 1:.3f}" + text[m.end(5):]
+    moved = move_pin(lef.read_text(), "Q")
     bad = out / f"{cell}_moved.lef"
     bad.write_text(moved)
     probs = lefcheck.check(bad, c.slice_gds, cell)

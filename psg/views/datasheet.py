@@ -88,14 +88,24 @@ def _rel(p: Path) -> str:
 
 
 VOLATILE = {"sim_s", "runtime_s", "seconds"}   # wall-clock times: differ on every run, never on a sheet
+DIGITS = 6      # significant digits kept of every measured number (docs/views.md, "Regeneration")
+
+
+def _round(x: float) -> float:
+    if x != x or x in (float("inf"), float("-inf")) or x == 0:
+        return x
+    return float(f"{x:.{DIGITS}g}")
 
 
 def _steady(x):
-    """The json without its wall-clock fields, so a rebuild gives the same snapshot."""
+    """The json without its wall-clock fields and with every float rounded to DIGITS significant
+    digits, so a rebuild gives the same snapshot (the sheets print at most 4 digits)."""
     if isinstance(x, dict):
         return {k: _steady(v) for k, v in x.items() if k not in VOLATILE}
     if isinstance(x, list):
         return [_steady(v) for v in x]
+    if isinstance(x, float):
+        return _round(x)
     return x
 
 
@@ -186,7 +196,12 @@ def _trim_function(r: dict) -> dict:
 
 
 def _trim_results(rs: list) -> list:
-    return [r for r in rs if r.get("what") == "leaf"]
+    """The leaf runs at the sheets' corners, in a fixed order: build/circuits/results.json also holds
+    whatever corners `make characterize` ran (ff), in the order its runs finished."""
+    from ..verify import function as fn
+    corners = fn.settings()["corners"]
+    keep = [r for r in rs if r.get("what") == "leaf" and r["corner"] in corners]
+    return sorted(keep, key=lambda r: (r["kind"], corners.index(r["corner"]), r["f_ghz"]))
 
 
 def _trim_headroom(h: dict) -> dict:

@@ -150,3 +150,14 @@ def main(argv: list[str] | None = None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def differences(new: str, old: str) -> list[str]:
+    """Regenerated LEF NEW against committed OLD: identical text required (tolerance 0). Every number
+    in a LEF is a drawn coordinate on the 5 nm grid, written by psg.views.lef from the layout alone
+    (no simulation), so a rebuild reproduces it exactly; any difference is a changed view."""
+    if new == old:
+        return []
+    a, b = old.splitlines(), new.splitlines()
+    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    return [f"line {k + 1}: committed {a[k] if k < len(a) else '<end>'!r}, regenerated {b[k] if k < len(b) else '<end>'!r}"]

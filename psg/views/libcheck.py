@@ -196,7 +196,54 @@ def regen_check(corner: str, cell: str, lib_file: Path | None = None, jobs: int 
     return {"ok": not probs, "problems": probs, "cell": cell}
 
 
+def same_structure(new: str, old: str) -> list[str]:
+    """Text outside numbers (groups, pins, arcs, table shapes) identical: [] or the first differences."""
+    if _NUM.split(new) == _NUM.split(old) and len(_NUM.findall(new)) == len(_NUM.findall(old)):
+        return []
+    import difflib
+    a, b = _NUM.sub("#", old).splitlines(), _NUM.sub("#", new).splitlines()
+    return ["structure differs:", *list(difflib.unified_diff(a, b, "committed", "regenerated", lineterm="", n=0))[:20]]
+
+
 # ---------------------------------------------------------------- (c) re-simulation of one arc per cell
+
+def arc_rows(cell: str, arc: dict, sim_ns: dict, si: int, li: int, tol: float) -> tuple[list[dict], list[str]]:
+    """Rows and problems of one arc's tables at [si][li] against SIM_NS {quantity: ns}."""
+    rows, problems = [], []
+    for q, tab in arc["tables"].items():
+        libv = tab[si][li]
+        simv = sim_ns[q]
+        err = abs(simv - libv) / abs(libv) if libv else float("inf")
+        rows.append({"cell": cell, "arc": f"{arc['related']}->{arc['pin']}", "quantity": q,
+                     "lib_ns": libv, "sim_ns": round(simv, 5), "err": round(err, 4)})
+        if err > tol:
+            problems.append(f"{cell} {arc['related']}->{arc['pin']} {q}: Liberty {libv} ns, "
+                            f"re-simulated {simv:.5f} ns ({100 * err:.1f} % > {100 * tol:.0f} %)")
+    return rows, problems
+
+
+def resim_compare(fresh: Group, lib: Group, cells: list[str] | None = None) -> dict:
+    """(c) from a fresh characterization: per cell, LIB's first arc at the check_point against the
+    same arc of FRESH (re-simulated on freshly extracted netlists), within check_tolerance."""
+    cfg = L.config()
+    si, li = cfg["check_point"]
+    cells = cells or [c for c in cfg["cells"] if lib.find("cell", c)]
+    rows, problems = [], []
+    for cell in cells:
+        a = arcs(lib, cell)
+        if not a:
+            problems.append(f"{cell}: no timing arc")
+            continue
+        arc = a[0]
+        f = [x for x in arcs(fresh, cell) if (x["related"], x["pin"]) == (arc["related"], arc["pin"])]
+        if not f:
+            problems.append(f"{cell}: arc {arc['related']}->{arc['pin']} not in the fresh characterization")
+            continue
+        r, p = arc_rows(cell, arc, {q: t[si][li] for q, t in f[0]["tables"].items()}, si, li, cfg["check_tolerance"])
+        rows += r
+        problems += p
+    return {"ok": not problems, "problems": problems, "rows": rows}
+
 
 def resim_check(corner: str, lib_file: Path | None = None, cells: list[str] | None = None,
                 jobs: int = 8) -> dict:
@@ -223,15 +270,9 @@ def resim_check(corner: str, lib_file: Path | None = None, cells: list[str] | No
         for cell, f in futs.items():
             arc = picks[cell]
             sim = f.result()["arcs"][f"{arc['related']}->{arc['pin']}"]
-            for q, tab in arc["tables"].items():
-                libv = tab[si][li]
-                simv = sim[q] * 1e9
-                err = abs(simv - libv) / abs(libv) if libv else float("inf")
-                rows.append({"cell": cell, "arc": f"{arc['related']}->{arc['pin']}", "quantity": q,
-                             "lib_ns": libv, "sim_ns": round(simv, 5), "err": round(err, 4)})
-                if err > tol:
-                    problems.append(f"{cell} {arc['related']}->{arc['pin']} {q}: Liberty {libv} ns, "
-                                    f"re-simulated {simv:.5f} ns ({100 * err:.1f} % > {100 * tol:.0f} %)")
+            r, p = arc_rows(cell, arc, {q: v * 1e9 for q, v in sim.items()}, si, li, tol)
+            rows += r
+            problems += p
     return {"ok": not problems, "problems": problems, "rows": rows}
 
 

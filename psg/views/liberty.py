@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -84,7 +85,7 @@ def drive_levels(kind: str, corner: dict) -> tuple[float, float]:
 
 # ---------------------------------------------------------------- extracted netlists
 
-def extracted(cell: str) -> tuple[Path, list[str]]:
+def extracted(cell: str, root: Path | None = None) -> tuple[Path, list[str]]:
     """(netlist, [subckt, ports...]) of CELL's RC extraction (cell between tap slices).
 
     Extracted into build/liberty/cells/<cell>/ with psg.build.check_cell(..., ('pex',)): that
@@ -92,7 +93,7 @@ def extracted(cell: str) -> tuple[Path, list[str]]:
     keep DRC/LVS results. Magic extraction takes < 1 s per cell."""
     from ..build import check_cell
     from ..verify.pex import subckt_line
-    root = WORK / "cells"
+    root = Path(root or WORK / "cells")
     pex_dir = root / cell / "pex"
     nets = sorted(pex_dir.glob("*_rc.spice")) if pex_dir.exists() else []
     if not nets:
@@ -135,7 +136,7 @@ def plan_runs(cell: str, cfg: dict) -> list[dict]:
 
 
 def simulate(cell: str, corner: str, input_pin: str, si: int, li: int, cfg: dict | None = None,
-             workdir: Path | None = None, reuse: bool = False) -> dict:
+             workdir: Path | None = None, reuse: bool = False, cells_root: Path | None = None) -> dict:
     """One transient on the extracted CELL: INPUT_PIN toggling at slew index SI, load index LI.
 
     Returns {'arcs': {(related, out): {cell_rise, cell_fall, rise_transition, fall_transition}} (s),
@@ -153,7 +154,7 @@ def simulate(cell: str, corner: str, input_pin: str, si: int, li: int, cfg: dict
     t0 = 0.1 * T
     n = b["periods"]
     lo, hi = drive_levels(c["levels"], corner_d)
-    netlist, sub = extracted(cell)
+    netlist, sub = extracted(cell, cells_root)
     name, ports = sub[0], sub[1:]
 
     # sources
@@ -268,18 +269,23 @@ def simulate(cell: str, corner: str, input_pin: str, si: int, li: int, cfg: dict
 
 
 def _job(args: tuple) -> tuple:
-    cell, corner, inp, si, li, reuse = args
-    return args[:5], simulate(cell, corner, inp, si, li, reuse=reuse)
+    cell, corner, inp, si, li, reuse, work = args
+    wd = Path(work) / "sim" / corner / cell if work else None
+    return args[:5], simulate(cell, corner, inp, si, li, None, wd, reuse, Path(work) / "cells" if work else None)
 
 
 # ---------------------------------------------------------------- characterize and write
 
-def characterize(corner: str, cells: list[str] | None = None, jobs: int = 8, reuse: bool = False) -> dict:
+def characterize(corner: str, cells: list[str] | None = None, jobs: int = 8, reuse: bool = False,
+                 work: Path | None = None) -> dict:
+    """{cell: data} of CELLS at CORNER. WORK: a private folder for the extractions (WORK/cells) and
+    the runs (WORK/sim), instead of build/liberty/ (tests run beside other users of that folder)."""
     cfg = config()
     cells = cells or list(cfg["cells"])
     for cell in cells:          # extraction first, serially (shared build folder)
-        extracted(cell)
-    todo = [(r["cell"], corner, r["input"], r["si"], r["li"], reuse) for cell in cells for r in plan_runs(cell, cfg)]
+        extracted(cell, Path(work) / "cells" if work else None)
+    todo = [(r["cell"], corner, r["input"], r["si"], r["li"], reuse, str(work) if work else None)
+            for cell in cells for r in plan_runs(cell, cfg)]
     results = {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         for args, res in ex.map(_job, todo):
@@ -314,9 +320,42 @@ def assemble(corner: str, cells: list[str], results: dict, cfg: dict) -> dict:
     return data
 
 
-def _f(x: float, nd: int = 5) -> str:
+# Written precision of measured numbers (docs/liberty.md, "Regeneration"): times in ns to 4
+# decimals (0.1 ps), capacitances in pF to 5 decimals (0.01 fF), voltages and areas to 4 decimals
+# (0.1 mV, 0.0001 µm²).
+TIME_DEC, CAP_DEC, VOLT_DEC, AREA_DEC = 4, 5, 4, 4
+
+
+def _f(x: float, nd: int = TIME_DEC) -> str:
     s = f"{x:.{nd}f}"
     return "0" if float(s) == 0 else s
+
+
+STICKY_MIN_DEC = 4      # only measured numbers (4 or 5 decimals) may keep their committed text
+_NUMBER = re.compile(r"[-+]?\d+\.\d+|[-+]?\d+")
+
+
+def keep_committed(new: str, old: str) -> str:
+    """NEW, except that every number within one unit of its last written digit of the number at the
+    same place in OLD keeps OLD's text. Only when the text outside numbers is identical (else NEW).
+
+    A re-characterization on the same netlists gives the same numbers on this machine; on another
+    machine (libm, CPU) a value can move by a few 1e-6 relative and, near a rounding boundary, flip
+    its last digit. With this rule such a flip does not change the committed file, while any change
+    of two units or more of the last digit (0.2 ps, 0.02 fF, 0.2 mV) is written."""
+    ns, os_ = _NUMBER.split(new), _NUMBER.split(old)      # numbers with fewer decimals (parameters,
+    # names like 1p20V_25C, thresholds) are always written as computed
+    nn, on = _NUMBER.findall(new), _NUMBER.findall(old)
+    if ns != os_ or len(nn) != len(on):
+        return new
+    out = [ns[0]]
+    for k, (a, b) in enumerate(zip(nn, on)):
+        dec = len(a.split(".")[1]) if "." in a else 0
+        same_dec = dec == (len(b.split(".")[1]) if "." in b else 0)
+        keep = dec >= STICKY_MIN_DEC and same_dec and abs(float(a) - float(b)) <= 10 ** -dec + 1e-12
+        out.append(b if keep else a)
+        out.append(ns[k + 1])
+    return "".join(out)
 
 
 def render_lib(corner: str, data: dict, cfg: dict | None = None) -> str:
@@ -334,7 +373,7 @@ def render_lib(corner: str, data: dict, cfg: dict | None = None) -> str:
     out_groups = {}
     in_groups = {}
     for name, s in reg.items():
-        e = {"name": name, "area": _f(s.width * height, 4), "pins": [], "state": None, "attrs": []}
+        e = {"name": name, "area": _f(s.width * height, AREA_DEC), "pins": [], "state": None, "attrs": []}
         if name in cfg.get("physical_only", []):
             e["attrs"] = ["dont_touch : true;", "dont_use : true;"] + \
                 (["is_filler_cell : true;"] if "fill" in name else [])
@@ -363,7 +402,7 @@ def render_lib(corner: str, data: dict, cfg: dict | None = None) -> str:
                 if p in seen:
                     continue
                 seen.append(p)
-                e["pins"].append({"name": p, "direction": "input", "cap": _f(d["cap"][p] * 1e12, 6) if p in d["cap"] else None,
+                e["pins"].append({"name": p, "direction": "input", "cap": _f(d["cap"][p] * 1e12, CAP_DEC) if p in d["cap"] else None,
                                   "clock": c["kind"] != "comb" and p == c["clock"][0],
                                   "complementary": diff.get(p), "input_voltage": ig, "timing": []})
             for o, spec in c["outputs"].items():
@@ -397,19 +436,23 @@ def render_lib(corner: str, data: dict, cfg: dict | None = None) -> str:
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     return env.get_template("liberty.j2").render(
-        lib=lib_name(corner, cfg), corner=corner, cd=cd, vbn=_f(vbn, 4),
+        lib=lib_name(corner, cfg), corner=corner, cd=cd, vbn=_f(vbn, VOLT_DEC),
         slews=", ".join(_f(x * 1e-3) for x in cfg["slews_ps"]),
         loads=", ".join(_f(x * 1e-3, 6) for x in cfg["loads_ff"]),
-        in_groups={k: (_f(a, 4), _f(b, 4)) for k, (a, b) in sorted(in_groups.items())},
-        out_groups={k: (_f(a, 4), _f(b, 4)) for k, (a, b) in sorted(out_groups.items())},
+        in_groups={k: (_f(a, VOLT_DEC), _f(b, VOLT_DEC)) for k, (a, b) in sorted(in_groups.items())},
+        out_groups={k: (_f(a, VOLT_DEC), _f(b, VOLT_DEC)) for k, (a, b) in sorted(out_groups.items())},
         cells=cells, iref=leaves()["biased"]["iref_ua"],
         thr=[round(100 * x) for x in cfg["bench"].get("slew_thresholds", [0.2, 0.8])])
 
 
-def generate(corners_: list[str], jobs: int = 8, cells: list[str] | None = None, reuse: bool = False) -> dict:
+def generate(corners_: list[str], jobs: int = 8, cells: list[str] | None = None, reuse: bool = False,
+             out_dir: Path | None = None) -> dict:
+    """Characterize CORNERS_ and write one library per corner into OUT_DIR (default lib/liberty/;
+    with CELLS, a partial library into build/liberty/)."""
     cfg = config()
     out = {}
-    LIB.mkdir(parents=True, exist_ok=True)
+    lib_dir = Path(out_dir) if out_dir else LIB
+    lib_dir.mkdir(parents=True, exist_ok=True)
     if not reuse:                       # extract afresh: a cached netlist may predate a layout edit
         import shutil
         shutil.rmtree(WORK / "cells", ignore_errors=True)
@@ -419,7 +462,10 @@ def generate(corners_: list[str], jobs: int = 8, cells: list[str] | None = None,
         text = render_lib(corner, data, cfg)
         WORK.mkdir(parents=True, exist_ok=True)
         (WORK / f"{lib_name(corner, cfg)}.json").write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-        dst = lib_path(corner, cfg) if cells is None else WORK / f"{lib_name(corner, cfg)}_partial.lib"
+        dst = lib_dir / f"{lib_name(corner, cfg)}.lib" if cells is None else WORK / f"{lib_name(corner, cfg)}_partial.lib"
+        committed = lib_path(corner, cfg)
+        if cells is None and committed.exists():    # a last-digit flip keeps the committed text
+            text = keep_committed(text, committed.read_text())
         dst.write_text(text)
         out[corner] = {"file": str(dst), "seconds": round(time.time() - t0, 1)}
         print(f"{corner}: {dst} ({out[corner]['seconds']} s)", flush=True)
@@ -432,11 +478,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=8)
     ap.add_argument("--cells", default=None, help="comma list: characterize only these (written to build/liberty/)")
     ap.add_argument("--reuse", action="store_true", help="reuse runs whose deck is unchanged in build/liberty/sim")
+    ap.add_argument("--out", default=None, help="write the libraries into this folder (default lib/liberty/)")
     ap.add_argument("--check", action="store_true", help="then run psg.views.libcheck on the written files")
     a = ap.parse_args(argv)
     cfg = config()
     cs = a.corners.split(",") if a.corners else list(cfg["default_corners"])
-    generate(cs, a.jobs, a.cells.split(",") if a.cells else None, a.reuse)
+    generate(cs, a.jobs, a.cells.split(",") if a.cells else None, a.reuse, a.out)
     if a.check:
         from . import libcheck
         return libcheck.main(["--corners", ",".join(cs)])

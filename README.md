@@ -11,9 +11,9 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make test          # the test suite (CI runs exactly this via .ci/run)
 
 `make test` measured on a clean clone: 23 min 7 s on 2 cores (`taskset -c 0,1 .ci/run`, commit 4221025),
-7 min 58 s on 6 cores (working tree); `make prescaler` 2 min 45 s on 8 cores. Both create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use and stop with one line
+7 min 58 s on 6 cores (working tree); `make prescaler` 2 min 45 s on 8 cores. Both first check the tools (`make tools`) and stop with one line
 per missing tool (magic, ngspice, klayout, sta, iverilog, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
-for the kit's DRC/LVS scripts). `PDK=ihp-sg13g2` is exported by the Makefile.
+for the kit's DRC/LVS scripts), before anything else, then create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use. `PDK=ihp-sg13g2` is exported by the Makefile.
 `make prescaler PARAMS=other.yaml` builds another parameter file; a broken file stops with one line
 naming the key and writes nothing.
 
@@ -23,7 +23,7 @@ netlist, the ngspice 8/9 count on that netlist, and `report.md` / `report.json`,
 table. Its exit status follows generation and sign-off (DRC, LVS, QA, extraction); the measured
 count is reported in the table (see Status: it does not pass yet after extraction).
 
-Other targets: `make liberty` (re-characterize `lib/liberty/` on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
+Other targets: `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
 the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md).
 
@@ -41,7 +41,7 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
-| Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C` and `slow_1p08V_125C` characterized on the extracted netlists (NLDM 3×3); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
+| Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
 
 ## Targets not met, and releases
 Every target the project states (speed and power goals, the extracted and schematic 8/9 figures,

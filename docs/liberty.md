@@ -1,8 +1,8 @@
 # Liberty views (issue 6)
 
-    .venv/bin/python -m psg.views.liberty [--corners tt,ss] [--jobs 8] [--check]   # characterize -> lib/liberty/
-    .venv/bin/python -m psg.views.libcheck [--corners tt,ss] [--skip-regen]        # the three checks below
-    .venv/bin/python -m pytest tests/test_liberty.py                               # the same, as tests
+    .venv/bin/python -m psg.views.liberty [--corners tt,ss,ff] [--jobs 8] [--out DIR] [--check]   # characterize -> lib/liberty/
+    .venv/bin/python -m psg.views.libcheck [--corners tt,ss,ff] [--skip-regen]        # the three checks below
+    .venv/bin/python -m pytest tests/test_liberty.py tests/test_views_regen.py        # the same, as tests
 
 One library per corner, named like the kit's stdcell corners (`params/liberty.yaml` `corners`):
 
@@ -10,8 +10,9 @@ One library per corner, named like the kit's stdcell corners (`params/liberty.ya
 |---|---|---|
 | tt | `lib/liberty/psg_typ_1p20V_25C.lib` | mos_tt, 1.20 V, 25 °C |
 | ss | `lib/liberty/psg_slow_1p08V_125C.lib` | mos_ss, 1.08 V, 125 °C |
+| ff | `lib/liberty/psg_fast_1p32V_m40C.lib` | mos_ff (res_bcs), 1.32 V, −40 °C |
 
-(ff has no library yet: add `ff: fast_1p32V_m40C` to `corners` in `params/liberty.yaml`.)
+`make liberty` (and `make cells`) characterizes all three and runs (a) and (c) on each.
 
 Every registered slice is in every file. Units as the kit's (ns, pF, V, µA); `area` = slice width ×
 template height.
@@ -108,43 +109,74 @@ links `tests/cases/liberty_top.v` (clk/clkb → `psg_fs_div2` → `psg_c2c_diff`
 path, or a path that does not pass u_div/Q, u_c2c/OUT and u_gate/CTL. Negative test: a copy whose
 timing arc names a pin that does not exist (`related_pin : "INX"`) fails.
 
-(b) **Committed = regenerated**: one cell (`psg_c2c_diff` by default) re-characterized with fresh
-ngspice runs and rendered; its cell group and its output_voltage groups are compared with the
-committed file: all text outside numbers must be identical, every number within
+(b) **Committed = regenerated** (`make test`: `tests/test_views_regen.py`): the whole tt library is
+re-characterized from freshly drawn and extracted slices (every cell, the 3×3 grid, 117 ngspice
+runs, in a private folder) and compared with `lib/liberty/psg_typ_1p20V_25C.lib`: all text outside
+numbers (groups, pins, arcs, table shapes) must be identical, every number within
 `regen_tolerance` = max(0.5 % relative, absolute 0.2 ps for times / 1 mV for levels / 0.01 fF for
-capacitances). (ngspice on the same netlist is deterministic here; the tolerance covers other
-machines/ngspice builds.) Negative test: a capacitance changed by 20 %, a unateness changed.
+capacitances). The ss and ff files are rendered from the same runs and must have the same structure
+(numbers not compared: that would take two more characterizations). Why this tolerance: with canonical
+netlists (below) the runs on one machine are deterministic, so the tolerance only has to absorb
+what another machine's floating point may move; the changes seen before the netlists were made
+canonical (commit c2be506: 0.30390 → 0.30389 ns) were 0.01 ps, and the rounding of the written
+value adds 0.05 ps at most — 0.2 ps covers both. 0.5 % is 20× below the 10 % of (c), so a stale
+table is still caught.
+`python -m psg.views.libcheck` (without `--skip-regen`) does the same for one cell
+(`--regen-cell`). Negative tests: a copy with one delay halved (the damage suite's
+`halve_first_arc`) and a copy with one timing arc removed fail; a capacitance changed by 20 % and a
+unateness changed fail; a flip of the last digit passes.
 
-(c) **Re-simulation**: each characterized cell's first timing arc is re-simulated at the check
-point (`check_point`: middle slew, middle load) on the extracted netlist; cell_rise, cell_fall,
-rise_transition and fall_transition must be within `check_tolerance` (10 %) of the table entry.
-Negative test: a copy with that cell_rise halved (psg_c2c_diff) fails.
+(c) **Re-simulation**: each characterized cell's first timing arc at the check point
+(`check_point`: middle slew, middle load), re-simulated on the freshly extracted netlist (in
+`make test`: taken from the runs of (b)); cell_rise, cell_fall, rise_transition and fall_transition
+must be within `check_tolerance` (10 %) of the table entry. `make liberty` runs it on all three
+corners with runs of its own. Negative tests: a copy with that cell_rise halved (psg_c2c_diff)
+fails, in `tests/test_views_regen.py` and in the damage suite (9_liberty_delay_halved).
 
-## Measured tables (check point: 80 ps input transition, 5 fF; first arc per cell)
+## Regeneration: written precision
+
+A regeneration on a clean clone (`make cells`) must reproduce the committed files byte for byte:
+
+* Extracted netlists are written in one canonical order (`psg.verify.pex.canonical`): Magic
+  writes the coupling capacitors in a different order from run to run (and their sums move in the
+  6th digit), so ngspice summed the same matrix in another order and a regenerated Liberty
+  differed in its last digit (issue 12). Every parasitic R/C card now has its nodes sorted, the
+  cards are sorted and renumbered, and each value is rounded to 4 significant digits.
+* Liberty numbers are written with: times 4 decimals of ns (0.1 ps), capacitances 5 decimals of
+  pF (0.01 fF), voltages and areas 4 decimals (0.1 mV, 0.0001 µm²).
+* When `lib/liberty/` is rewritten, a number that differs from the committed one by at most one
+  unit of its last written digit keeps the committed text (`liberty.keep_committed`, only for
+  numbers with 4 or more decimals, only when the text outside numbers is unchanged). A change of
+  two units or more is written. This holds a last-digit flip at a rounding boundary; it is not
+  used by the checks, which compare with the tolerance above.
+
+## Measured tables (check point: 80 ps input transition, 5 fF; first arc per cell; read from lib/liberty/)
 
 Delays in ns (rise/fall of the output); output levels = min..max of the pin in that run
 (including the coupling spikes of the input edges, hence slightly outside 0..VDD for CMOS outputs).
 
-| cell | arc | tt rise/fall | ss rise/fall | tt vol..voh (V) | ss vol..voh (V) |
-|---|---|---|---|---|---|
-| psg_fs_div2 | CK↓→Q | 0.268/0.188 | 0.405/0.239 | 0.129..1.217 | 0.112..1.051 |
-| psg_bdiv2_d2 | CK↓→Q | 0.799/0.333 | 1.167/0.393 | 0.109..1.175 | 0.103..1.023 |
-| psg_bdiv2_d4 | CK↓→Q | 1.551/0.897 | 2.502/0.911 | 0.120..1.182 | 0.100..1.024 |
-| psg_fs_latch | CK↑→Q | 0.198/0.214 | 0.339/0.217 | 0.151..1.220 | 0.112..1.092 |
-| psg_b_latch_d2 | CK↑→Q | 0.434/0.203 | 0.666/0.251 | 0.079..1.217 | 0.057..1.097 |
-| psg_b_latch_d4 | CK↑→Q | 1.118/0.576 | 1.897/0.593 | 0.097..1.207 | 0.071..1.081 |
-| psg_win_ff | CK↑→Q | 0.423/0.851 | 0.558/1.285 | -0.034..1.254 | -0.016..1.133 |
-| psg_sel_latch (track) | CLK→Q | 0.150/0.149 | 0.257/0.152 | 0.173..1.219 | 0.114..1.090 |
-| psg_c2c_diff | IN→OUT | 0.647/0.675 | 0.860/0.832 | -0.014..1.214 | -0.016..1.096 |
-| psg_c2c | IN→OUT | 0.183/0.161 | 0.231/0.260 | -0.034..1.247 | -0.042..1.125 |
-| psg_ctrl_gate | A→CTL | 0.189/0.581 | 0.292/0.950 | -0.050..1.211 | -0.049..1.090 |
+| cell | arc | tt rise/fall | ss rise/fall | ff rise/fall | tt vol..voh (V) | ss vol..voh (V) | ff vol..voh (V) |
+|---|---|---|---|---|---|---|---|
+| psg_fs_div2 | CK↓→Q | 0.301/0.203 | 0.469/0.252 | 0.174/0.176 | 0.130..1.214 | 0.119..1.053 | 0.181..1.366 |
+| psg_bdiv2_d2 | CK↓→Q | 0.799/0.333 | 1.167/0.393 | 0.518/0.365 | 0.109..1.175 | 0.103..1.023 | 0.163..1.317 |
+| psg_bdiv2_d4 | CK↓→Q | 1.550/0.897 | 2.502/0.911 | 0.963/1.129 | 0.120..1.182 | 0.100..1.024 | 0.205..1.314 |
+| psg_fs_latch | CK↑→Q | 0.198/0.214 | 0.339/0.217 | 0.113/0.210 | 0.151..1.220 | 0.112..1.092 | 0.233..1.364 |
+| psg_b_latch_d2 | CK↑→Q | 0.434/0.203 | 0.666/0.252 | 0.278/0.200 | 0.079..1.217 | 0.058..1.097 | 0.131..1.337 |
+| psg_b_latch_d4 | CK↑→Q | 1.118/0.576 | 1.897/0.593 | 0.654/0.770 | 0.097..1.207 | 0.071..1.081 | 0.165..1.327 |
+| psg_win_ff | CK↑→Q | 0.423/0.851 | 0.558/1.285 | 0.341/0.616 | -0.034..1.254 | -0.016..1.133 | -0.029..1.359 |
+| psg_sel_latch (track) | CLK→Q | 0.150/0.149 | 0.258/0.152 | 0.073/0.134 | 0.173..1.219 | 0.114..1.090 | 0.350..1.344 |
+| psg_c2c_diff | IN→OUT | 0.647/0.675 | 0.860/0.832 | 0.517/0.579 | -0.014..1.214 | -0.016..1.096 | -0.011..1.331 |
+| psg_c2c | IN→OUT | 0.183/0.161 | 0.232/0.260 | 0.149/0.102 | -0.034..1.247 | -0.042..1.125 | -0.027..1.355 |
+| psg_ctrl_gate | A→CTL | 0.189/0.581 | 0.292/0.950 | 0.134/0.365 | -0.050..1.211 | -0.049..1.090 | -0.047..1.331 |
 
-VBN (voltage_map): 0.543 V tt, 0.599 V ss. The biased ÷2/latch levels are at 4–8 ns periods
+VBN (voltage_map): 0.543 V tt, 0.599 V ss, 0.492 V ff. The biased ÷2/latch levels are at 4–8 ns periods
 (they settle); at their operating rates the swing is smaller (docs/circuits.md).
 
 ## Not done / limits
 
-* No setup/hold (or latch D→Q) constraints, no internal/leakage power, no ff corner.
+* No setup/hold (or latch D→Q) constraints, no internal/leakage power.
+* Only the tt file's numbers are compared with a regeneration in `make test`; ss and ff are checked
+  by structure, OpenSTA and `make liberty`'s re-simulation (c).
 * The re-simulation check (c) uses the same bench and measurement code as the characterization,
   so it guards the committed numbers (stale or edited files), not the method itself.
 * vol/voh are extremes of the run (spikes included), not settled levels.

@@ -148,3 +148,23 @@ equal the ones rendered from `inputs.json`; `psg_bias_mirror` is measured afresh
 build folder and must give its committed sheet; with a full build every sheet is regenerated from
 `build/`; a `function.json` with a swing changed makes `psg_fs_div2.md` differ (reported with
 the line); a missing `function.json` is refused (exit 2, file and command named, nothing written).
+
+## Regeneration: committed views equal regenerated ones (issue 12)
+
+`make cells` on a clean clone rewrites `lib/` and must leave `git status` clean. What each writer
+rounds to, and what `make test` compares:
+
+| view | written precision | compared in `make test` | tolerance |
+|---|---|---|---|
+| LEF (`lib/lef/`) | coordinates as drawn (5 nm grid, `%g` µm) | every cell rebuilt from parameters and its LEF written (`tests/test_views.py::test_committed_lef_is_current`, `lefcheck.differences`) | none: identical text. The LEF is read from the drawn layout alone, no simulation, so a rebuild reproduces it exactly |
+| Verilog (`lib/verilog/`) | no numbers | identical text (`tests/test_views.py`) | none |
+| Liberty (`lib/liberty/`) | ns 4 decimals, pF 5, V and µm² 4 (docs/liberty.md, "Regeneration") | tt re-characterized in full from freshly extracted slices; ss/ff structure (`tests/test_views_regen.py`) | structure identical; numbers max(0.5 %, 0.2 ps / 1 mV / 0.01 fF) (docs/liberty.md) |
+| datasheet inputs (`lib/datasheet/inputs.json`) | every measured float to 6 significant digits (`datasheet.DIGITS`); schematic sweep results only at the sheets' corners (tt, ss), in a fixed order | sheets re-rendered from the committed inputs (`tests/test_datasheet.py`) | identical text |
+
+Before: `make cells` on a clean clone dropped the ff entries of `inputs.json` (they came from an
+earlier `make characterize --corners tt,ss,ff`, merged into `build/circuits/results.json`, which a
+clean clone does not have; the sheets never read them) and changed the typ Liberty in its last
+digit (Magic wrote the same parasitics in another order: see `psg.verify.pex.canonical`).
+Negative cases: a LEF with a pin moved (the damage suite's `move_pin`), a Liberty with one delay
+halved (the damage suite's `halve_first_arc`) or one timing arc removed each fail their comparison
+(`tests/test_views_regen.py`).

@@ -55,8 +55,8 @@ each output. "—" = no such figure, with the reason in one word.
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
 | divides at 2 GHz | yes | NO | yes | NO |
-| output swing, differential p-p (V) | 1.54 | 0.84 | 1.20 | 0.51 |
-| output high / low (V) | 1.06 / 0.31 | 0.91 / 0.45 | 0.89 / 0.26 | 0.81 / 0.52 |
+| output swing, differential p-p (V) | 1.54 | 0.83 | 1.20 | 0.51 |
+| output high / low (V) | 1.06 / 0.31 | 0.90 / 0.45 | 0.89 / 0.26 | 0.81 / 0.52 |
 | tail current (µA) | 16.5 | 32.9 (MASTER 16.4, SLAVE 16.5) | 9.1 | 18.2 (MASTER 9.1, SLAVE 9.1) |
 | static supply current, DC point (µA) | — (unbenched) | 32.9 | — (unbenched) | 18.2 |
 | clock→output delay at 2 GHz (ps) | 168 | — (fails) | 191 | — (fails) |
@@ -108,7 +108,7 @@ run and simulated on the same extracted bench (CMOS clock, 5 fF on Q and Q_N, sa
 | power at 2 GHz (µW) | 61 | 140 | 32 | 72 |
 | clock→output delay at the max toggle rate (ps) | 1064 | 203 | 1328 | 329 |
 | max toggle rate (GHz) | 0.25 | 2 | 0.25 | 1 |
-| output swing, differential p-p (V) | 0.84 | 2.44 | 0.51 | 2.20 |
+| output swing, differential p-p (V) | 0.83 | 2.44 | 0.51 | 2.20 |
 
 Schematic level (sg13g2_dfrbp_1 from the kit's SPICE netlist, `psg.characterize`): max toggle tt 2 GHz, ss — (fails); clock→Q tt 176 ps, ss — (fails) at 2 GHz
 ("fails": it does not divide there, or for max toggle not even at the lowest swept frequency).

@@ -81,7 +81,7 @@ saturated roles are judged (ok / FAIL), triode roles reported.
 
 | corner | role | margin (V) | device, state | verdict |
 |---|---|---|---|---|
-| tt | pair | -0.200 | PA, bdiv2_d4_in_high | FAIL |
+| tt | pair | -0.200 | PA, bdiv2_d2_in_high | FAIL |
 | tt | diode | +0.447 | LD, fs_div2_in_high | ok |
 | tt | tail | +0.120 | TAIL, fs_div2_in_high | ok |
 | ss | pair | -0.217 | PA, bdiv2_d4_in_high | FAIL |
