@@ -24,23 +24,80 @@ def run(gds: Path, topcell: str, run_dir: Path, mode: str = "rc") -> dict:
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    out = run_dir / f"{topcell}_{mode}.spice"
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT), PSG_GDS=str(Path(gds).resolve()),
-               PSG_TOP=topcell, PSG_MODE=mode, PSG_OUT=str(out))
     t0 = time.time()
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC),
-                           str(paths.MAGIC_DIR / "extract.tcl")], cwd=run_dir, env=env,
-                          capture_output=True, text=True, timeout=600)
-    (run_dir / "magic.log").write_text(proc.stdout + proc.stderr)
-    if not out.exists():
-        raise PexError(f"Magic wrote no netlist for {topcell}; see {run_dir}/magic.log")
-    text = canonical(out.read_text())
+    out = _magic(gds, topcell, run_dir, mode)
+    text = out.read_text()
+    if mode == "rc":    # Magic's RC netlist counts each coupling capacitance twice: see substrate_from()
+        text = substrate_from(_magic(gds, topcell, run_dir / "c_only", "c").read_text(), text)
+    text = canonical(text)
     out.write_text(text)
     sub = subckt_line(text, topcell)
     return {"netlist": str(out), "subckt": sub, "mode": mode, "seconds": round(time.time() - t0, 1),
             "devices": len(re.findall(r"^X\S*\s.*sg13_lv_[np]mos", text, re.M)),
             "resistors": len(re.findall(r"^R", text, re.M)),
             "capacitors": len(re.findall(r"^C", text, re.M))}
+
+
+def _magic(gds: Path, topcell: str, run_dir: Path, mode: str) -> Path:
+    """One Magic run in RUN_DIR (one per folder: several ext2spice calls in one run skip netlists)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = run_dir / f"{topcell}_{mode}.spice"
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT), PSG_GDS=str(Path(gds).resolve()),
+               PSG_TOP=topcell, PSG_MODE=mode, PSG_OUT=str(out))
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(paths.MAGICRC),
+                           str(paths.MAGIC_DIR / "extract.tcl")], cwd=run_dir, env=env,
+                          capture_output=True, text=True, timeout=600)
+    (run_dir / "magic.log").write_text(proc.stdout + proc.stderr)
+    if not out.exists():
+        raise PexError(f"Magic wrote no netlist for {topcell}; see {run_dir}/magic.log")
+    return out
+
+
+SUPPLIES = ("VDD", "VSS", "0", "sub")
+_CAP = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a-zA-Z]*)\s*$")
+_UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
+
+
+def _supply_caps(text: str) -> dict[str, float]:
+    """{net: capacitance from all its pieces (NET, NET.n3, NET.t1) to VDD/VSS}, in F."""
+    out: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _CAP.match(line)
+        if not m:
+            continue
+        a, b = m.group(2), m.group(3)
+        net = a if b in SUPPLIES and a not in SUPPLIES else b if a in SUPPLIES and b not in SUPPLIES else None
+        if net:
+            base = net.split(".")[0]
+            out[base] = out.get(base, 0.0) + float(m.group(4)) * _UNIT[m.group(5).lower()[:1]]
+    return out
+
+
+def substrate_from(c_text: str, rc_text: str) -> str:
+    """The RC netlist with each net's capacitance to VDD/VSS scaled to what the C-only extraction of
+    the same layout gives, keeping its distribution over the resistor network.
+
+    Magic's `extresist` adds every coupling capacitor of a net to that net's substrate capacitance
+    and spreads the sum over the network's nodes, while ext2spice still writes the coupling
+    capacitors themselves (RTimothyEdwards/magic issue #550): each coupling C is counted twice. Measured
+    on psg_dmp8_9: CLK 42.4 fF to VDD/VSS in the RC netlist, 5.0 fF in the C-only one, beside 36.2 fF
+    of coupling in both. Coupling capacitors are kept as they are."""
+    true = _supply_caps(c_text)
+    total = _supply_caps(rc_text)
+    out = []
+    for line in rc_text.splitlines():
+        m = _CAP.match(line)
+        if m:
+            a, b = m.group(2), m.group(3)
+            net = a if b in SUPPLIES and a not in SUPPLIES else b if a in SUPPLIES and b not in SUPPLIES else None
+            if net:
+                base = net.split(".")[0]
+                scale = true.get(base, 0.0) / total[base] if total[base] > 0 else 0.0
+                value = float(m.group(4)) * _UNIT[m.group(5).lower()[:1]] * scale
+                out.append(f"{m.group(1)} {a} {b} {value * 1e15:.6g}f")
+                continue
+        out.append(line)
+    return "\n".join(out) + ("\n" if rc_text.endswith("\n") else "")
 
 
 _RC = re.compile(r"^([RC])\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")

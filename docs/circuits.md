@@ -165,6 +165,22 @@ parameters are rejected).
 
 ## After layout and extraction (measured, see reports/leaves.md and build/psg_dmp8_9/report.md)
 
+* **Magic's RC netlists counted every coupling capacitance twice** (found in this project's own
+  numbers; known upstream as RTimothyEdwards/magic issue #550): `extresist` adds each coupling C of a
+  net to its substrate C and spreads the sum over the resistor network, while ext2spice still writes
+  the coupling capacitors. On psg_dmp8_9: CLK had 42.4 fF to VDD/VSS in the RC netlist against 5.0 fF
+  in the C-only extraction of the same layout, beside 36.2 fF of coupling in both. `psg/verify/pex.py`
+  now runs the C-only extraction beside each RC one and scales every net's capacitance to VDD/VSS to
+  the C-only value, keeping its distribution over the network (`substrate_from`; test:
+  tests/test_parasitics.py, with Magic's raw RC netlist as the negative case). Every extracted figure
+  older than this change is pessimistic. Measured once with the corrected block netlist
+  (prescaler.count_run): tt 1 GHz now counts 8/9 (it alternated 8/10 before) and ss 0.75 GHz counts 8/9
+  (10 before); tt 1.5 GHz (9 → 10) and ss 1 GHz fail. The must-pass points in params are unchanged
+  until a full `make prescaler` sweep on the corrected netlists has been run.
+* Per-net capacitance of the input-rate nets: reports/parasitics.md (`make prescaler`); after the
+  correction CLK carries 41 fF, the select nets ON/OFFB 31–34 fF, L/LB 22–23 fF, mostly coupling to
+  neighbouring Metal3/Metal5 tracks, against the 20 fF budget.
+
 * Every leaf still does its function on its Magic RC-extracted netlist at tt and ss, but only at
   reduced speed: full-speed ÷2 2 GHz tt / 1 GHz ss, biased ÷2 0.25–0.5 GHz (schematic: 8 / 4 / 2 GHz).
   Routing parasitics dominate (≈30 fF on a ÷2 output, 6.5 fF Q–QB coupling, against a 5 fF load).

@@ -1,0 +1,57 @@
+# Speed of the extracted 8/9 (issue 11): where it stands and what was tried
+
+## Benchmark (make prescaler, reports/benchmark.md)
+
+`make prescaler` now ends with the figures a prescaler user reads (psg/verify/speed.py, parameters
+`circuit.bench.speed` in params/dmp8_9.yaml): the maximum input frequency of the Magic-RC-extracted
+block per corner (grid from 0.5 GHz in steps of ×1.25, every grid point below the maximum counting
+right, then bisection to 2 %), the supply current and power there, GHz per mW, the input sensitivity
+curve at tt (minimum clock amplitude per side by bisection to 10 mV) with a PNG, and the count at
+75 % of the stated amplitude at each corner's must-pass frequency. Every point is the full count
+(exactly 8 then 9 over 10 Fout periods each, d in [T, 1.5T), L held).
+
+Measured on the current cells (run of 16 Dec, RC netlist with the coupling correction below, 33 min
+on 8 loaded cores):
+
+| corner | max input | supply there | power | GHz/mW | issue-11 must-pass |
+|---|---|---|---|---|---|
+| tt | 1.259 GHz (1.278 fails) | 1.287 mA | 1.54 mW | 0.82 | ≥ 6 GHz |
+| ss | 0.762 GHz (0.771 fails) | 0.761 mA | 0.82 mW | 0.93 | ≥ 4 GHz |
+| ff | none: 0.5 GHz counts 6 (mode low) and 5 (mode high) | 1.742 mA at 0.5 GHz | | | ≥ 6 GHz |
+
+Input sensitivity at tt: 299 / 305 / 323 / 358 mV per side at 0.5 / 0.75 / 1 / 1.25 GHz against the
+stated 400 mV. The tail-less input latches switch only with a large clock: at 75 % amplitude (300 mV)
+tt 0.75 GHz fails, ss 0.5 GHz passes. The ff failure is in the divider chain (mode low counts 6), not
+in the swallow; it was never swept before this benchmark.
+
+## The extraction over-counted capacitance
+
+Magic's RC netlists carried every coupling capacitor twice (docs/circuits.md, "After layout and
+extraction"; `psg/verify/pex.py: substrate_from`). With the correction the extracted block counts to
+1.26 GHz at tt instead of 0.75–1 GHz. reports/parasitics.md gives the per-net figures: CLK 41 fF,
+the select nets 29–34 fF, L/LB 22–23 fF, mostly coupling to neighbouring Metal3 tracks inside the
+slices and the block's Metal5 tracks.
+
+## What was tried at schematic level (scratch decks, not in the repository)
+
+A quick exploration of the issue's architecture, all devices `sg13_lv_*`, rppd loads, 20 fF added on
+every latch output, ideal sine clock 0.6 ± 0.25 V, to find what limits it before any layout:
+
+* Full-speed ÷2 clocked by a selective latch in track mode (rppd w 0.5 l 2, CK 12 µm):
+  tailed (400 µA tail, pairs 8 µm, load l 2.6 µm): 6 GHz tt / 4 GHz ss; tail-less, its clock
+  switches (4 µm) driven straight by L: 8 GHz tt / 6 GHz ss, 2.3 mA with the selective latch. The
+  tail-less ÷2 needs L near full swing: the selective latch's bandwidth sets it.
+* The chain after it coupled CML to CML (no converters; tailed biased ÷2 at 400 and 200 µA, loads for
+  0.45 V swing) counted 8 up to 6 GHz tt and 5 GHz ss in mode low.
+* The swallow was the limit. A selective latch whose select compares the window outputs single-ended
+  against a reference (hold while ONB and OFF are both below VREF) swallowed at tt 3–4 GHz, not at
+  ss: the tail-less window latches' outputs carry 0.07–0.17 V of common-mode ripple at the clock rate,
+  so the hold width d moved from 0.3 T to 1.9 T with the reference. A differential select made by a
+  reference-compare AND gate (and retimed by one latch) did not switch with 0.4 V window swing. The
+  next design step is a differential select from full-swing window latches (or a CML AND with
+  level-shifted inputs) and a hold pair strong enough to regenerate a mid-level capture within one
+  period.
+* PMOS-loaded tail-less ÷2 (today's cells) with 25 fF per node, sine clock 0.55 ± 0.4 V: 3 GHz tt at
+  today's sizes (0.25 mA), 5 GHz at 2× (0.5 mA), 8 GHz at 4× (1 mA).
+
+Power at these currents (3–5 mA) is above the 3 mW goal; the targets stay in params/targets.yaml.
