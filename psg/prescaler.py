@@ -62,8 +62,8 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
     slices = get(ir, "slices", list, src=f"{path}: layout")
     budget = get(ir, "budget_ff", src=f"{path}: layout", positive=True)
     for s in slices:
-        if s not in row:
-            raise ParamError(f"{path}: 'layout.input_rate.slices' names '{s}', not in 'layout.row'")
+        if not isinstance(s, str):
+            raise ParamError(f"{path}: 'layout.input_rate.slices' entries must be slice names, got {s!r}")
     return load_leaves(), d, {"row": row, "src": str(path), "input_rate": {"slices": slices, "budget_ff": budget}}
 
 
@@ -194,6 +194,9 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     t = load_template()
     p, d, lay = load(params_path)                 # every key checked before anything is written
     ly, cell, width, circs, row = build_layout(t, p, d, lay)
+    unplaced = set(lay["input_rate"]["slices"]) - {r.inst for r in row}
+    if unplaced:
+        raise ParamError(f"{lay['src']}: 'layout.input_rate.slices' names {sorted(unplaced)}, not in 'layout.row'")
     name = cell.name
     root = Path(out_root or paths.BUILD)
     out = root / name

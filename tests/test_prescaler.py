@@ -70,6 +70,8 @@ BROKEN = [
     ("load_negative", lambda d: d["circuit"]["bench"].update(load_ff=-5), "'bench.load_ff' must be > 0"),
     ("row_unknown_instance", lambda d: d["layout"].update(row=d["layout"]["row"] + ["ZZ"]), "names 'ZZ'"),
     ("row_missing_instance", lambda d: d["layout"].update(row=d["layout"]["row"][1:]), "leaves out"),
+    ("input_rate_not_in_row", lambda d: d["layout"]["input_rate"].update(slices=["SL", "ZZ"]),
+     "'layout.input_rate.slices' names ['ZZ']"),
 ]
 
 

@@ -25,4 +25,4 @@ pictures are built by `make cells` into `build/cells/<cell>/<cell>.png`.
 | [psg_c2c_diff](psg_c2c_diff.md) | 18.72 × 7.56 | 141.52 | 2.69 | pass | pass / pass |
 
 Reference: sg13g2_dfrbp_1 (toggle divider: D tied to Q_N, RESET_B high), 13.92 × 3.78 µm from the kit LEF, extracted from
-the kit GDS (Magic RC, 34 devices): max toggle tt 2 GHz, ss 1 GHz at the ÷2 leaves' extracted bench (2 GHz point: clock→Q tt 203 ps, ss — (fails)).
+the kit GDS (Magic RC, 34 devices): max toggle tt 2 GHz, ss 1 GHz at the ÷2 leaves' extracted bench (2 GHz point: clock→Q tt 178 ps, ss — (fails)).

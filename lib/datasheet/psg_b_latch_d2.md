@@ -56,14 +56,14 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 2.26 | — (unbenched) | 2.06 |
+| output swing, differential p-p (V) | — (unbenched) | 2.27 | — (unbenched) | 2.09 |
 | output high / low (V) | 1.20 / 0.12 | — (unmeasured) | 1.08 / 0.10 | — (unmeasured) |
 | tail current (µA) | 55.4–55.6 | 55.4 | 32.3 | 32.3 |
 | static supply current, DC point (µA) | — (unbenched) | 55.4 | — (unbenched) | 32.3 |
 | bench point | — (unbenched) | latch pattern, 2000 ps segments | — (unbenched) | latch pattern, 2000 ps segments |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 300 | — (unbenched) | 398 |
-| D→output delay while transparent (ps) | — (unbenched) | 215 | — (unbenched) | 312 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 64.2 | — (unbenched) | 40.2 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 227 | — (unbenched) | 309 |
+| D→output delay while transparent (ps) | — (unbenched) | 179 | — (unbenched) | 264 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 61.6 | — (unbenched) | 38.0 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (latch pattern).

@@ -56,14 +56,14 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 2.18 | — (unbenched) | 1.99 |
+| output swing, differential p-p (V) | — (unbenched) | 2.20 | — (unbenched) | 2.02 |
 | output high / low (V) | 1.20 / 0.13 | — (unmeasured) | 1.08 / 0.10 | — (unmeasured) |
 | tail current (µA) | 16.5 | 16.5 | 9.1 | 9.1 |
 | static supply current, DC point (µA) | — (unbenched) | 16.5 | — (unbenched) | 9.1 |
 | bench point | — (unbenched) | latch pattern, 2000 ps segments | — (unbenched) | latch pattern, 2000 ps segments |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 832 | — (unbenched) | 1043 |
-| D→output delay while transparent (ps) | — (unbenched) | 608 | — (unbenched) | 602 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 22.0 | — (unbenched) | 13.5 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 624 | — (unbenched) | 831 |
+| D→output delay while transparent (ps) | — (unbenched) | 531 | — (unbenched) | 598 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 20.7 | — (unbenched) | 12.7 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (latch pattern).

@@ -55,15 +55,15 @@ each output. "—" = no such figure, with the reason in one word.
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
 | divides at 2 GHz | yes | NO | yes | NO |
-| output swing, differential p-p (V) | 2.00 | 1.44 | 1.65 | 1.04 |
-| output high / low (V) | 1.13 / 0.12 | 1.07 / 0.33 | 0.95 / 0.12 | 0.93 / 0.32 |
+| output swing, differential p-p (V) | 2.00 | 1.67 | 1.65 | 1.47 |
+| output high / low (V) | 1.13 / 0.12 | 1.09 / 0.26 | 0.95 / 0.12 | 0.97 / 0.16 |
 | tail current (µA) | 55.4–55.6 | 110.6 (MASTER 55.2, SLAVE 55.4) | 32.3 | 64.5 (MASTER 32.2, SLAVE 32.3) |
 | static supply current, DC point (µA) | — (unbenched) | 110.6 | — (unbenched) | 64.5 |
 | clock→output delay at 2 GHz (ps) | 104 | — (fails) | 134 | — (fails) |
-| max toggle rate (GHz) | 4 | 1 | 2 | 0.5 |
-| clock→output delay at the max toggle rate (ps) | 91 | 429 | 134 | 698 |
-| supply current at 2 GHz incl. bench reference (µA) | 177 | 193 | 120 | 123 |
-| cell current at 2 GHz (µA) | — (shared) | 173 | — (shared) | 103 |
+| max toggle rate (GHz) | 4 | 1 | 2 | 1 |
+| clock→output delay at the max toggle rate (ps) | 91 | 326 | 134 | 425 |
+| supply current at 2 GHz incl. bench reference (µA) | 177 | 190 | 120 | 122 |
+| cell current at 2 GHz (µA) | — (shared) | 170 | — (shared) | 102 |
 
 ÷2 toggle bench (`psg.verify.function.div2_run` extracted, `psg.circuits.sim.leaf_run` schematic),
 CMOS clock pair. Delay: median time from
@@ -103,12 +103,12 @@ run and simulated on the same extracted bench (CMOS clock, 5 fF on Q and Q_N, sa
 |---|---|---|---|---|
 | area (µm²) | 268.53 | 52.62 | 268.53 | 52.62 |
 | divides at 2 GHz | NO | yes | NO | NO |
-| clock→output delay at 2 GHz (ps) | — (fails) | 203 | — (fails) | — (fails) |
-| cell current at 2 GHz (µA) | 173 | 117 | 103 | 67 |
-| power at 2 GHz (µW) | 207 | 140 | 112 | 72 |
-| clock→output delay at the max toggle rate (ps) | 429 | 203 | 698 | 329 |
-| max toggle rate (GHz) | 1 | 2 | 0.5 | 1 |
-| output swing, differential p-p (V) | 1.44 | 2.44 | 1.04 | 2.20 |
+| clock→output delay at 2 GHz (ps) | — (fails) | 178 | — (fails) | — (fails) |
+| cell current at 2 GHz (µA) | 170 | 94 | 102 | 77 |
+| power at 2 GHz (µW) | 204 | 112 | 110 | 83 |
+| clock→output delay at the max toggle rate (ps) | 326 | 178 | 425 | 289 |
+| max toggle rate (GHz) | 1 | 2 | 1 | 1 |
+| output swing, differential p-p (V) | 1.67 | 2.46 | 1.47 | 2.21 |
 
 Schematic level (sg13g2_dfrbp_1 from the kit's SPICE netlist, `psg.characterize`): max toggle tt 2 GHz, ss — (fails); clock→Q tt 176 ps, ss — (fails) at 2 GHz
 ("fails": it does not divide there, or for max toggle not even at the lowest swept frequency).

@@ -55,13 +55,13 @@ each output. "—" = no such figure, with the reason in one word.
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
 | divides at 2 GHz | yes | NO | yes | NO |
-| output swing, differential p-p (V) | 1.54 | 0.83 | 1.20 | 0.51 |
-| output high / low (V) | 1.06 / 0.31 | 0.90 / 0.45 | 0.89 / 0.26 | 0.81 / 0.52 |
+| output swing, differential p-p (V) | 1.54 | 1.07 | 1.20 | 1.06 |
+| output high / low (V) | 1.06 / 0.31 | 1.06 / 0.52 | 0.89 / 0.26 | 0.83 / 0.27 |
 | tail current (µA) | 16.5 | 32.9 (MASTER 16.4, SLAVE 16.5) | 9.1 | 18.2 (MASTER 9.1, SLAVE 9.1) |
 | static supply current, DC point (µA) | — (unbenched) | 32.9 | — (unbenched) | 18.2 |
 | clock→output delay at 2 GHz (ps) | 168 | — (fails) | 191 | — (fails) |
-| max toggle rate (GHz) | 2 | 0.25 | 2 | 0.25 |
-| clock→output delay at the max toggle rate (ps) | 168 | 1064 | 191 | 1328 |
+| max toggle rate (GHz) | 2 | 0.5 | 2 | 0.5 |
+| clock→output delay at the max toggle rate (ps) | 168 | 665 | 191 | 769 |
 | supply current at 2 GHz incl. bench reference (µA) | 70 | 71 | 49 | 50 |
 | cell current at 2 GHz (µA) | — (shared) | 51 | — (shared) | 30 |
 
@@ -103,12 +103,12 @@ run and simulated on the same extracted bench (CMOS clock, 5 fF on Q and Q_N, sa
 |---|---|---|---|---|
 | area (µm²) | 137.89 | 52.62 | 137.89 | 52.62 |
 | divides at 2 GHz | NO | yes | NO | NO |
-| clock→output delay at 2 GHz (ps) | — (fails) | 203 | — (fails) | — (fails) |
-| cell current at 2 GHz (µA) | 51 | 117 | 30 | 67 |
-| power at 2 GHz (µW) | 61 | 140 | 32 | 72 |
-| clock→output delay at the max toggle rate (ps) | 1064 | 203 | 1328 | 329 |
-| max toggle rate (GHz) | 0.25 | 2 | 0.25 | 1 |
-| output swing, differential p-p (V) | 0.83 | 2.44 | 0.51 | 2.20 |
+| clock→output delay at 2 GHz (ps) | — (fails) | 178 | — (fails) | — (fails) |
+| cell current at 2 GHz (µA) | 51 | 94 | 30 | 77 |
+| power at 2 GHz (µW) | 61 | 112 | 32 | 83 |
+| clock→output delay at the max toggle rate (ps) | 665 | 178 | 769 | 289 |
+| max toggle rate (GHz) | 0.5 | 2 | 0.5 | 1 |
+| output swing, differential p-p (V) | 1.07 | 2.46 | 1.06 | 2.21 |
 
 Schematic level (sg13g2_dfrbp_1 from the kit's SPICE netlist, `psg.characterize`): max toggle tt 2 GHz, ss — (fails); clock→Q tt 176 ps, ss — (fails) at 2 GHz
 ("fails": it does not divide there, or for max toggle not even at the lowest swept frequency).

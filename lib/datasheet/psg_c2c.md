@@ -59,8 +59,8 @@ each output. "—" = no such figure, with the reason in one word.
 | tail current (µA) | — (none) | — (none) | — (none) | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 0.0 | — (unbenched) | 0.0 |
 | bench point | — (unbenched) | input pattern, 2000 ps per bit | — (unbenched) | input pattern, 2000 ps per bit |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 129 | — (unbenched) | 216 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 9.4 | — (unbenched) | 8.5 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 104 | — (unbenched) | 174 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 7.5 | — (unbenched) | 7.0 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.

@@ -59,8 +59,8 @@ each output. "—" = no such figure, with the reason in one word.
 | tail current (µA) | 74.9 | 73.3 | 66.0 | 62.1 |
 | static supply current, DC point (µA) | — (unbenched) | 73.3 | — (unbenched) | 62.1 |
 | bench point | — (unbenched) | input pattern, 2000 ps per bit | — (unbenched) | input pattern, 2000 ps per bit |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 528 | — (unbenched) | 682 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 64.8 | — (unbenched) | 55.1 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 349 | — (unbenched) | 458 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 61.5 | — (unbenched) | 52.1 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.

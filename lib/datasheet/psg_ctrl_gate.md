@@ -59,8 +59,8 @@ each output. "—" = no such figure, with the reason in one word.
 | tail current (µA) | — (none) | — (none) | — (none) | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 0.0 | — (unbenched) | 0.0 |
 | bench point | — (unbenched) | truth table, 1000 ps per input combination | — (unbenched) | truth table, 1000 ps per input combination |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 138 | — (unbenched) | 223 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 4.4 | — (unbenched) | 3.9 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 103 | — (unbenched) | 166 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 3.4 | — (unbenched) | 3.0 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.

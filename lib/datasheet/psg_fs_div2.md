@@ -56,16 +56,16 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| divides at 2 GHz | yes | yes | yes | NO |
-| output swing, differential p-p (V) | 1.94 | 1.02 | 1.65 | 1.03 |
-| output high / low (V) | 1.26 / 0.20 | 1.17 / 0.61 | 1.09 / 0.18 | 1.02 / 0.50 |
+| divides at 2 GHz | yes | yes | yes | yes |
+| output swing, differential p-p (V) | 1.94 | 1.42 | 1.65 | 0.95 |
+| output high / low (V) | 1.26 / 0.20 | 1.25 / 0.42 | 1.09 / 0.18 | 1.07 / 0.54 |
 | tail current (µA) | 102.7–103.9 | — (none) | 58.7–59.3 | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 68.9 | — (unbenched) | 57.3 |
-| clock→output delay at 2 GHz (ps) | 79 | 180 | 104 | — (fails) |
-| max toggle rate (GHz) | 8 | 2 | 6 | 1 |
-| clock→output delay at the max toggle rate (ps) | 45 | 180 | 64 | 321 |
-| supply current at 2 GHz incl. bench reference (µA) | 231 | 262 | 158 | 169 |
-| cell current at 2 GHz (µA) | — (shared) | 242 | — (shared) | 149 |
+| clock→output delay at 2 GHz (ps) | 79 | 151 | 104 | 187 |
+| max toggle rate (GHz) | 8 | 2 | 6 | 2 |
+| clock→output delay at the max toggle rate (ps) | 45 | 151 | 64 | 187 |
+| supply current at 2 GHz incl. bench reference (µA) | 231 | 260 | 158 | 166 |
+| cell current at 2 GHz (µA) | — (shared) | 240 | — (shared) | 146 |
 
 ÷2 toggle bench (`psg.verify.function.div2_run` extracted, `psg.circuits.sim.leaf_run` schematic),
 differential sine clock. Delay: median time from
@@ -102,13 +102,13 @@ run and simulated on the same extracted bench (CMOS clock, 5 fF on Q and Q_N, sa
 | | psg_fs_div2 tt | sg13g2_dfrbp_1 tt | psg_fs_div2 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
 | area (µm²) | 148.78 | 52.62 | 148.78 | 52.62 |
-| divides at 2 GHz | yes | yes | NO | NO |
-| clock→output delay at 2 GHz (ps) | 180 | 203 | — (fails) | — (fails) |
-| cell current at 2 GHz (µA) | 242 | 117 | 149 | 67 |
-| power at 2 GHz (µW) | 290 | 140 | 161 | 72 |
-| clock→output delay at the max toggle rate (ps) | 180 | 203 | 321 | 329 |
-| max toggle rate (GHz) | 2 | 2 | 1 | 1 |
-| output swing, differential p-p (V) | 1.02 | 2.44 | 1.03 | 2.20 |
+| divides at 2 GHz | yes | yes | yes | NO |
+| clock→output delay at 2 GHz (ps) | 151 | 178 | 187 | — (fails) |
+| cell current at 2 GHz (µA) | 240 | 94 | 146 | 77 |
+| power at 2 GHz (µW) | 288 | 112 | 158 | 83 |
+| clock→output delay at the max toggle rate (ps) | 151 | 178 | 187 | 289 |
+| max toggle rate (GHz) | 2 | 2 | 2 | 1 |
+| output swing, differential p-p (V) | 1.42 | 2.46 | 0.95 | 2.21 |
 
 Schematic level (sg13g2_dfrbp_1 from the kit's SPICE netlist, `psg.characterize`): max toggle tt 2 GHz, ss — (fails); clock→Q tt 176 ps, ss — (fails) at 2 GHz
 ("fails": it does not divide there, or for max toggle not even at the lowest swept frequency).

@@ -56,14 +56,14 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 2.19 | — (unbenched) | 1.97 |
+| output swing, differential p-p (V) | — (unbenched) | 2.22 | — (unbenched) | 2.03 |
 | output high / low (V) | 1.20 / 0.16 | — (unmeasured) | 1.08 / 0.13 | — (unmeasured) |
 | tail current (µA) | 102.7–103.9 | — (none) | 58.7–59.3 | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 103.0 | — (unbenched) | 59.0 |
 | bench point | — (unbenched) | latch pattern, 400 ps segments | — (unbenched) | latch pattern, 400 ps segments |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 155 | — (unbenched) | 212 |
-| D→output delay while transparent (ps) | — (unbenched) | 119 | — (unbenched) | 134 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 133.7 | — (unbenched) | 83.4 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 120 | — (unbenched) | 167 |
+| D→output delay while transparent (ps) | — (unbenched) | 104 | — (unbenched) | 127 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 126.9 | — (unbenched) | 79.2 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (latch pattern).

@@ -48,8 +48,8 @@ Magic RC extraction between two tap slices, ngspice, benches in `bench/x_*.sp.j2
 
 | corner | verdict |
 |---|---|
-| tt | pass: 2 swallowed for 2 control pulses (exact), state held (min |Q-QB| 0.80 V), 0 without |
-| ss | pass: 2 swallowed for 2 control pulses (exact), state held (min |Q-QB| 0.36 V), 0 without |
+| tt | pass: 2 swallowed for 2 control pulses (exact), state held (min |Q-QB| 0.94 V), 0 without |
+| ss | pass: 2 swallowed for 2 control pulses (exact), state held (min |Q-QB| 0.56 V), 0 without |
 
 ## Measured
 
@@ -58,13 +58,13 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 1.70 | — (unbenched) | 1.34 |
+| output swing, differential p-p (V) | — (unbenched) | 1.85 | — (unbenched) | 1.54 |
 | output high / low (V) | 1.20 / 0.18 | — (unmeasured) | 1.08 / 0.17 | — (unmeasured) |
 | tail current (µA) | 102.3–103.7 | — (none) | 58.2–59.3 | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 38.1 | — (unbenched) | 31.7 |
 | bench point | — (unbenched) | 2 GHz sine clock, control pulses | — (unbenched) | 2 GHz sine clock, control pulses |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 98 | — (unbenched) | 114 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 127.7 | — (unbenched) | 90.2 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 90 | — (unbenched) | 109 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 123.1 | — (unbenched) | 87.7 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Swing: the extracted functional bench (selective latch with control pulses).

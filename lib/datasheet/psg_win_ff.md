@@ -58,13 +58,13 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| output swing, differential p-p (V) | — (unbenched) | 2.45 | — (unbenched) | 2.22 |
+| output swing, differential p-p (V) | — (unbenched) | 2.47 | — (unbenched) | 2.25 |
 | output high / low (V) | — (unbenched) | — (unmeasured) | — (unbenched) | — (unmeasured) |
 | tail current (µA) | — (unbenched) | — (none) | — (unbenched) | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 69.3 | — (unbenched) | 58.1 |
 | bench point | — (unbenched) | 0.5 GHz sine clock | — (unbenched) | 0.5 GHz sine clock |
-| clock (input)→output delay at the bench point (ps) | — (unbenched) | 757 | — (unbenched) | 992 |
-| cell supply current at the bench point, average (µA) | — (unbenched) | 226.6 | — (unbenched) | 147.4 |
+| clock (input)→output delay at the bench point (ps) | — (unbenched) | 588 | — (unbenched) | 741 |
+| cell supply current at the bench point, average (µA) | — (unbenched) | 209.5 | — (unbenched) | 134.7 |
 | max toggle rate (GHz) | — (nondivider) | — (nondivider) | — (nondivider) | — (nondivider) |
 
 Output high / low (extracted): lowest high and highest low of the outputs at the end of each bench segment.
