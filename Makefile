@@ -87,8 +87,12 @@ liberty: tools $(STAMP)
 characterize: tools $(STAMP)
 	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)
 
+# Progress: one line per test as it ends (worker, its own time, verdict); the slowest tests at the end;
+# pytest's junit file for reports/ci-time.md (python -m psg.citime, run by .ci/run).
 test: tools $(STAMP)
-	$(PY) -m pytest -n $(JOBS) -q tests
+	@mkdir -p $${PSG_BUILD:-build}/measured
+	$(PY) -m pytest -n $(JOBS) -v -o console_output_style=times --durations=15 \
+	  --junitxml=$${PSG_BUILD:-build}/measured/junit.xml tests
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
 targets: $(STAMP)
