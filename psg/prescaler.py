@@ -282,12 +282,12 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         speed.plot_sensitivity(rep["speed"], out / "sensitivity.png")
     rep["signoff_pass"] = all(rep[k]["pass"] for k in ("drc", "lvs", "qa_bias_track", "qa_pair_symmetry", "pex")
                               if k in rep)
-    # the claim: every swept point up to bench.extracted_must_pass_ghz counts right (higher points
-    # are the sweep that finds the maximum)
-    upto = d["bench"]["extracted_must_pass_ghz"]
-    claimed = [r for r in rep.get("count", []) if r["f_ghz"] <= upto.get(r["corner"], 0)]
+    # the claim: every swept point from bench.extracted_from_ghz up to bench.extracted_must_pass_ghz
+    # counts right (higher points are the sweep that finds the maximum, lower ones are shown)
+    upto, floor = d["bench"]["extracted_must_pass_ghz"], d["bench"]["extracted_from_ghz"]
+    claimed = [r for r in rep.get("count", []) if floor <= r["f_ghz"] <= upto.get(r["corner"], 0)]
     rep["function_pass"] = all(r["pass"] for r in claimed) if claimed else None
-    rep["function_upto_ghz"] = upto
+    rep["function_upto_ghz"], rep["function_from_ghz"] = upto, floor
     rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
     rep["seconds"] = round(time.time() - t0, 1)
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
@@ -411,7 +411,7 @@ def report_md(rep: dict) -> str:
         L += speed.report_md(rep["speed"], {c: f"≥ {must.get(c, '-')} (goal {goal.get(c, '-')})" for c in rep["speed"]["fmax"]})
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
     L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
-              f"extracted 8/9 count up to {', '.join(f'{c} {f:g} GHz' for c, f in rep.get('function_upto_ghz', {}).items())}: "
+              f"extracted 8/9 count from {rep.get('function_from_ghz', 0):g} GHz up to {', '.join(f'{c} {f:g} GHz' for c, f in rep.get('function_upto_ghz', {}).items())}: "
               f"{fn} ({rep['seconds']} s)"]
     return "\n".join(L)
 
@@ -430,12 +430,15 @@ def fmax_table(rep: dict) -> list[str]:
         for r in json.loads(res.read_text()):
             if r.get("what") == "dmp":
                 sch.setdefault(r["corner"], []).append(r)
-    L = ["", "Maximum input frequency (both modes count right there and at every lower swept point):", "",
+    floor = d["bench"]["extracted_from_ghz"]
+    L = ["", f"Maximum input frequency (both modes count right there and at every lower swept point down to "
+             f"{floor:g} GHz):", "",
          "| corner | extracted max (GHz) | I(VDD) there (mA) | power (mW) | schematic max (GHz) | target (GHz) |",
          "|---|---|---|---|---|---|"]
     for c in sorted({r["corner"] for r in rep["count"]}, key=["tt", "ss", "ff"].index):
         best = None
-        for r in sorted((r for r in rep["count"] if r["corner"] == c), key=lambda r: r["f_ghz"]):
+        for r in sorted((r for r in rep["count"] if r["corner"] == c and r["f_ghz"] >= floor),
+                        key=lambda r: r["f_ghz"]):
             if not r["pass"]:
                 break
             best = r

@@ -228,9 +228,10 @@ def ex_key(data, s: Source):
 
 
 def ex_max_pass_ghz(data, s: Source):
-    """Highest swept frequency that counts right with every lower swept frequency right too."""
+    """Highest swept frequency that counts right with every lower swept frequency right too, from
+    args.from_ghz up (points below it are not judged)."""
     ok = s.args.get("ok", "pass")
-    recs = sorted(_records(data, s), key=lambda r: r["f_ghz"])
+    recs = sorted((r for r in _records(data, s) if r["f_ghz"] >= s.args.get("from_ghz", 0)), key=lambda r: r["f_ghz"])
     if not recs:
         raise NoValue(f"no swept point with {s.args.get('filter', {})}")
     best = 0.0

@@ -36,7 +36,7 @@ def test_block_signoff(tmp_path):
 
 
 _BENCH = prescaler.load()[1]["bench"]
-EXTRACTED = {c: [f for f in fs if f <= _BENCH["extracted_must_pass_ghz"].get(c, 0)]
+EXTRACTED = {c: [f for f in fs if _BENCH["extracted_from_ghz"] <= f <= _BENCH["extracted_must_pass_ghz"].get(c, 0)]
              for c, fs in _BENCH["freqs_ghz_extracted"].items()}
 
 

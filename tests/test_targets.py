@@ -52,6 +52,10 @@ def test_must_pass_rows_follow_the_parameter_file():
     rows = {r.id: r for r in targets.load()}
     for c, f in must.items():
         assert rows[f"ext_must_pass_{c}"].target.value == f
+    floor = prescaler.load()[1]["bench"]["extracted_from_ghz"]
+    sweeps = [src for r in rows.values() for src in r.measure
+              if src.extract == "max_pass_ghz" and "dmp8_9" in src.file]         # the extracted block's sweeps
+    assert sweeps and all(src.args.get("from_ghz") == floor for src in sweeps)   # same sweep floor
 
 
 def _producers() -> dict[str, str]:

@@ -32,6 +32,7 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
     for k in ("settle_fout_periods", "count_fout_periods", "steps_per_clk"):
         get(c, f"bench.{k}", int, src=f"{path}: circuit", positive=True)
     get(c, "bench.load_ff", src=f"{path}: circuit", positive=True)
+    get(c, "bench.extracted_from_ghz", src=f"{path}: circuit", positive=True)
     for corner, f in get(c, "bench.extracted_must_pass_ghz", dict, src=f"{path}: circuit").items():
         if not isinstance(f, (int, float)) or isinstance(f, bool) or f <= 0:
             raise ParamError(f"{path}: 'circuit.bench.extracted_must_pass_ghz.{corner}' must be > 0 (GHz), got {f!r}")

@@ -20,8 +20,11 @@ naming the key and writes nothing.
 `make prescaler` writes `build/psg_dmp8_9/`: the block GDS (hierarchical and flat), the schematic
 (CDL/SPICE, written from parameters), kit DRC and LVS runs, both QA decks, the Magic RC-extracted
 netlist, the ngspice 8/9 count on that netlist, and `report.md` / `report.json`, and prints the
-table. Its exit status follows generation and sign-off (DRC, LVS, QA, extraction); the measured
-count is reported in the table (see Status: it does not pass yet after extraction).
+table. It ends with the benchmark (psg/verify/speed.py): the maximum input frequency per corner by
+bisection, the supply and power there, the input sensitivity curve (table and PNG) and the count at
+75 % clock amplitude; for the default parameter file it also writes `reports/benchmark.md`,
+`reports/sensitivity_tt.png` and `reports/parasitics.md`. Its exit status follows generation and
+sign-off (DRC, LVS, QA, extraction); the measured figures are reported, not judged by the exit status.
 
 Other targets: `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
@@ -35,11 +38,12 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | 17 slices: tap, fill ×3, bias mirror, full-speed latch and ÷2, selective latch, biased latch and ÷2 in drives d2/d4, control gate, control-window flip-flops ×2, CML→CMOS ×2 | every one kit-DRC clean (tapless ones between taps), kit-LVS match against its parameter-written schematic, bias-track and pair-symmetry decks clean; abutment arrays (every ordered pair, each beside its mirror image, two rows flipped) DRC clean |
 | Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %) |
 | Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T), L held) from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
-| 8/9 block layout (196.8 × 7.56 µm) | kit DRC 0, kit LVS match, both QA decks clean |
-| 8/9 block after Magic RC extraction | counts 8 and 9 (10 periods each, mode change in the run, d in [T, 1.5T), L held) at tt 0.25–0.75 GHz and ss 0.25–0.5 GHz; 1 GHz tt and 0.75 GHz ss fail; targets (10 / 7 GHz) **not met** (docs/circuits.md) |
+| 8/9 block layout (216.0 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
+| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.259 GHz tt** (1.287 mA, 1.54 mW, 0.82 GHz/mW), **0.762 GHz ss** (0.82 mW), **ff fails at 0.5 GHz** (the chain counts 6); input sensitivity at tt 299–358 mV per side (0.5–1.25 GHz) against the stated 400 mV, so 75 % amplitude fails at tt 0.75 GHz; `make test` counts every point up to tt 0.75 / ss 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met** |
+| Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
-| Leaves after extraction (`reports/leaves.md`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed (full-speed ÷2 2 GHz tt; biased ÷2 0.25–0.5 GHz) |
+| Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 2 GHz ss, biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt: ratio 1×, issue-11 figure 3× **not met** |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
 

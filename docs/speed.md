@@ -19,6 +19,16 @@ on 8 loaded cores):
 | ss | 0.762 GHz (0.771 fails) | 0.761 mA | 0.82 mW | 0.93 | ≥ 4 GHz |
 | ff | none: 0.5 GHz counts 6 (mode low) and 5 (mode high) | 1.742 mA at 0.5 GHz | | | ≥ 6 GHz |
 
+**Low-frequency limit found by the corrected extraction.** At tt 0.25 GHz the block now counts 6–7
+in mode low (it passed on the old, over-counted netlist): the full-speed ÷2's output X2 glitches at the
+edges of L, and one glitch in two becomes a full toggle that the converter and the next stage count.
+The sine at 0.25 GHz crosses slowly, L's transition lasts longer than the tail-less ÷2's own
+half-period, and while both latches are half transparent it toggles by itself, the familiar
+minimum-slew limit of a CML divider; the extra capacitance of the old netlist had slowed the latches
+enough to hide it. ff fails the same way at 0.5 GHz. make test judges the extracted count from
+0.5 GHz up (issue 11's floor, `bench.extracted_from_ghz`); make prescaler still runs 0.25 GHz and
+shows it, and params/targets.yaml has the row `ext_low_slew_tt`.
+
 Input sensitivity at tt: 299 / 305 / 323 / 358 mV per side at 0.5 / 0.75 / 1 / 1.25 GHz against the
 stated 400 mV. The tail-less input latches switch only with a large clock: at 75 % amplitude (300 mV)
 tt 0.75 GHz fails, ss 0.5 GHz passes. The ff failure is in the divider chain (mode low counts 6), not
