@@ -15,22 +15,12 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import spice
+from . import pex, spice
 from .benches import render_bench
 
 SUPPLIES = {"VDD", "VSS", "0"}
-_CARD = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([a-zA-Z]*)\s*$")
 _DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.I)
-_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
-
-
-def base(node: str) -> str:
-    """The net a Magic RC node belongs to: 'L.n3' and 'L.t2' are pieces of L."""
-    return node.split(".")[0]
-
-
-def _value(num: str, unit: str) -> float:
-    return float(num) * _SCALE[unit.lower()[:1]] if unit else float(num)
+base = pex.net_of
 
 
 def wire_caps(text: str, subckt: str) -> dict[str, dict]:
@@ -45,10 +35,10 @@ def wire_caps(text: str, subckt: str) -> dict[str, dict]:
         if low.startswith(".ends"):
             inside = False
             continue
-        m = _CARD.match(line) if inside else None
-        if not m:
+        card = pex.cap_card(line) if inside else None
+        if not card:
             continue
-        a, b, c = base(m.group(1)), base(m.group(2)), _value(m.group(3), m.group(4))
+        a, b, c = base(card[1]), base(card[2]), card[3]
         if a == b:
             continue
         for x, y in ((a, b), (b, a)):

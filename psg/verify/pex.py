@@ -58,18 +58,32 @@ _CAP = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([a
 _UNIT = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 
 
+def net_of(node: str) -> str:
+    """The net a Magic RC node belongs to: 'L.n3' and 'L.t2' are pieces of L."""
+    return node.split(".")[0]
+
+
+def cap_card(line: str) -> tuple[str, str, str, float] | None:
+    """(card name, node a, node b, farads) of a capacitor card, else None."""
+    m = _CAP.match(line)
+    if not m:
+        return None
+    return m.group(1), m.group(2), m.group(3), float(m.group(4)) * _UNIT[m.group(5).lower()[:1]]
+
+
+def _to_supply(a: str, b: str) -> str | None:
+    """The non-supply node of a card between a node and VDD/VSS, else None."""
+    return a if b in SUPPLIES and a not in SUPPLIES else b if a in SUPPLIES and b not in SUPPLIES else None
+
+
 def _supply_caps(text: str) -> dict[str, float]:
     """{net: capacitance from all its pieces (NET, NET.n3, NET.t1) to VDD/VSS}, in F."""
     out: dict[str, float] = {}
     for line in text.splitlines():
-        m = _CAP.match(line)
-        if not m:
-            continue
-        a, b = m.group(2), m.group(3)
-        net = a if b in SUPPLIES and a not in SUPPLIES else b if a in SUPPLIES and b not in SUPPLIES else None
-        if net:
-            base = net.split(".")[0]
-            out[base] = out.get(base, 0.0) + float(m.group(4)) * _UNIT[m.group(5).lower()[:1]]
+        card = cap_card(line)
+        node = card and _to_supply(card[1], card[2])
+        if node:
+            out[net_of(node)] = out.get(net_of(node), 0.0) + card[3]
     return out
 
 
@@ -86,17 +100,14 @@ def substrate_from(c_text: str, rc_text: str) -> str:
     total = _supply_caps(rc_text)
     out = []
     for line in rc_text.splitlines():
-        m = _CAP.match(line)
-        if m:
-            a, b = m.group(2), m.group(3)
-            net = a if b in SUPPLIES and a not in SUPPLIES else b if a in SUPPLIES and b not in SUPPLIES else None
-            if net:
-                base = net.split(".")[0]
-                scale = true.get(base, 0.0) / total[base] if total[base] > 0 else 0.0
-                value = float(m.group(4)) * _UNIT[m.group(5).lower()[:1]] * scale
-                out.append(f"{m.group(1)} {a} {b} {value * 1e15:.6g}f")
-                continue
-        out.append(line)
+        card = cap_card(line)
+        node = card and _to_supply(card[1], card[2])
+        if node:
+            name, a, b, farads = card
+            t = total[net_of(node)]
+            out.append(f"{name} {a} {b} {farads * (true.get(net_of(node), 0.0) / t if t > 0 else 0.0) * 1e15:.6g}f")
+        else:
+            out.append(line)
     return "\n".join(out) + ("\n" if rc_text.endswith("\n") else "")
 
 

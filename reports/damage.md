@@ -6,9 +6,9 @@ Each damage is made on a fresh copy in `build/damage/<id>/`; a check **catches**
 | damage | cell | check | original | damaged | verdict |
 |---|---|---|---|---|---|
 | 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | kit LVS | passes | mismatch | **caught** |
-| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | extracted simulation | passes | tt: 14 swallowed for 2 control pulses (WRONG), state NOT held (min /Q-QB/ 0.01 V), 24 without | **caught** |
+| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | extracted simulation | passes | tt: 14 swallowed for 2 control pulses (WRONG), state NOT held (min /Q-QB/ 0.04 V), 24 without | **caught** |
 | 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | kit LVS (8/9 block) | passes | mismatch | **caught** |
-| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | extracted 8/9 count (block, tt 0.5 GHz) | passes | mode low [], mode high [11], L NOT held (min /L-LB/ 0.07 V) | **caught** |
+| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch (2 labels renamed) | psg_sel_latch | extracted 8/9 count (block, tt 0.5 GHz) | passes | mode low [], mode high [], L NOT held (min /L-LB/ 0.00 V) | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | kit LVS | passes | mismatch; psg_sel_latch_ctx: net layout=CUT_HN schematic=-; psg_sel_latch_ctx: net layout=CUT_HP schematic=- | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | extracted simulation | passes | tt: 2 swallowed for 2 control pulses (exact), state NOT held (min /Q-QB/ 0.00 V), 0 without | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | kit LVS (8/9 block) | passes | mismatch | **caught** |
@@ -24,7 +24,7 @@ Each damage is made on a fresh copy in `build/damage/<id>/`; a check **catches**
 | 6_contact_removed: the only poly contact of a gate on CTLB removed (the output inverter's) (the Cont at (5.950, 5.600) µm, 1 of 2 lone ones on CTLB) | psg_ctrl_gate | extracted simulation | passes | tt: truth table 3/4 | **caught** |
 | 7_ctrl_inputs_swapped: inputs A and MODE of the control gate swapped (2 labels renamed) | psg_ctrl_gate | kit LVS | passes | mismatch | **caught** |
 | 8_lef_pin_moved: a LEF pin rect moved 1 µm up, off its shape | psg_sel_latch | LEF-vs-GDS check | passes | pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by drawn Metal3 of net Q; pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by its Metal3.pin shapes | **caught** |
-| 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved | psg_c2c_diff | Liberty arc re-simulation (10 %) | passes | psg_c2c_diff IN->OUT cell_rise: Liberty 0.32349 ns, re-simulated 0.64697 ns (100.0 % > 10 %) | **caught** |
+| 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved | psg_c2c_diff | Liberty arc re-simulation (10 %) | passes | psg_c2c_diff IN->OUT cell_rise: Liberty 0.226 ns, re-simulated 0.45203 ns (100.0 % > 10 %) | **caught** |
 
 Notes:
 - 4b_tail_half_finger: total W is equal, so the kit LVS is not required to see it: this is the symmetry deck's case
