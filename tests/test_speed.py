@@ -78,3 +78,22 @@ def test_broken_speed_section_refused(bad, says):
     with pytest.raises(ParamError) as exc:
         speed.load_spec(dict(bench, speed=s), "x.yaml")
     assert says in str(exc.value)
+
+
+def test_run_keeps_at_most_jobs_simulations_at_once():
+    import threading
+    import time
+    point, _ = fake(1.37, a_limit=0.2)
+    lock, now, peak = threading.Lock(), [0], [0]
+
+    def slow(corner, f, amp):
+        with lock:
+            now[0] += 1
+            peak[0] = max(peak[0], now[0])
+        time.sleep(0.005)
+        with lock:
+            now[0] -= 1
+        return point(corner, f, amp)
+    speed.run(slow, SPEC, 0.4, {"tt": 0.75, "ss": 0.5}, jobs=2, vdd={"tt": 1.2, "ss": 1.08, "ff": 1.32},
+              log=lambda m: None)
+    assert peak[0] == 2

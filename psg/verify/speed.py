@@ -142,17 +142,22 @@ def min_amplitude(point: Point, corner: str, f_ghz: float, vamp: float, spec: Sp
 def run(point: Point, spec: SpeedSpec, vamp: float, must_pass: dict, jobs: int, vdd: dict, log=print) -> dict:
     """Every search of the benchmark, in parallel: fmax per corner, sensitivity, reduced amplitude."""
     lock = threading.Lock()
+    slots = threading.BoundedSemaphore(max(1, jobs))      # at most JOBS simulations at a time
 
     def say(msg):
         with lock:
             log(msg)
+
+    def limited(corner, f, amp):
+        with slots:
+            return point(corner, f, amp)
     n = len(spec.corners) + len(spec.sens_freqs_ghz) + len(must_pass)
     batch = max(1, jobs // max(1, len(spec.corners) + len(spec.sens_freqs_ghz)))
     with ThreadPoolExecutor(max_workers=n) as ex:
-        fm = {c: ex.submit(fmax, point, c, spec, batch, say) for c in spec.corners}
-        sens = [ex.submit(min_amplitude, point, spec.sens_corner, f, vamp, spec, batch, say)
+        fm = {c: ex.submit(fmax, limited, c, spec, batch, say) for c in spec.corners}
+        sens = [ex.submit(min_amplitude, limited, spec.sens_corner, f, vamp, spec, batch, say)
                 for f in spec.sens_freqs_ghz]
-        red = {c: ex.submit(point, c, f, spec.reduced_amplitude * vamp) for c, f in must_pass.items()}
+        red = {c: ex.submit(limited, c, f, spec.reduced_amplitude * vamp) for c, f in must_pass.items()}
         out = {"fmax": {c: f.result() for c, f in fm.items()}, "sensitivity": [s.result() for s in sens],
                "reduced_amplitude": {c: {"f_ghz": must_pass[c], "vamp_v": spec.reduced_amplitude * vamp,
                                          "pass": r.result()["pass"],
