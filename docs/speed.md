@@ -10,12 +10,12 @@ curve at tt (minimum clock amplitude per side by bisection to 10 mV) with a PNG,
 75 % of the stated amplitude at each corner's must-pass frequency. Every point is the full count
 (exactly 8 then 9 over 10 Fout periods each, d in [T, 1.5T), L held).
 
-Measured on the current cells (run of 16 Dec, RC netlist with the coupling correction below, 33 min
-on 8 loaded cores):
+Measured on the current cells (`make prescaler` on a clean clone of de9433f, 2 cores, 61 min 40 s;
+RC netlist with the coupling correction below; reports/benchmark.md):
 
 | corner | max input | supply there | power | GHz/mW | issue-11 must-pass |
 |---|---|---|---|---|---|
-| tt | 1.259 GHz (1.278 fails) | 1.287 mA | 1.54 mW | 0.82 | ≥ 6 GHz |
+| tt | 1.392 GHz (1.411 fails) | 1.318 mA | 1.58 mW | 0.88 | ≥ 6 GHz |
 | ss | 0.762 GHz (0.771 fails) | 0.761 mA | 0.82 mW | 0.93 | ≥ 4 GHz |
 | ff | none: 0.5 GHz counts 6 (mode low) and 5 (mode high) | 1.742 mA at 0.5 GHz | | | ≥ 6 GHz |
 
@@ -28,6 +28,10 @@ minimum-slew limit of a CML divider; the extra capacitance of the old netlist ha
 enough to hide it. ff fails the same way at 0.5 GHz. make test judges the extracted count from
 0.5 GHz up (issue 11's floor, `bench.extracted_from_ghz`); make prescaler still runs 0.25 GHz and
 shows it, and params/targets.yaml has the row `ext_low_slew_tt`.
+
+At tt the edge is a band, not a point: an earlier run of the same search on the same layout (8 shared
+cores, before the netlists were written in canonical order) tried 1.297 and 1.278 GHz and both failed,
+and stopped at 1.259 GHz.
 
 Input sensitivity at tt: 299 / 305 / 323 / 358 mV per side at 0.5 / 0.75 / 1 / 1.25 GHz against the
 stated 400 mV. The tail-less input latches switch only with a large clock: at 75 % amplitude (300 mV)
