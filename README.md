@@ -40,7 +40,7 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %) |
 | Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T), L held) from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
 | 8/9 block layout (216.0 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
-| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.392 GHz tt** (1.318 mA, 1.58 mW, 0.88 GHz/mW; an earlier run of the same search found 1.278 GHz failing: the edge is a band, 1.26–1.41 GHz), **0.762 GHz ss** (0.82 mW), **ff fails at 0.5 GHz** (the chain counts 6); input sensitivity at tt 299–358 mV per side (0.5–1.25 GHz) against the stated 400 mV, so 75 % amplitude fails at tt 0.75 GHz; `make test` counts every point up to tt 0.75 / ss 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met** |
+| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.392 GHz tt** (1.318 mA, 1.58 mW, 0.88 GHz/mW; an earlier run of the same search found 1.278 GHz failing: the edge is a band, 1.26–1.41 GHz), **0.762 GHz ss** (0.82 mW), **ff fails at 0.5 GHz** (the chain counts 6); input sensitivity at tt 299–358 mV per side (0.5–1.25 GHz) against the stated 400 mV, so 75 % amplitude fails at tt 0.75 GHz; below 0.5 GHz the slow sine makes the tail-less ÷2 self-toggle (tt 0.25 GHz counts 5–7, docs/speed.md); `make test` counts every swept point from 0.5 GHz up to tt 0.75 / ss 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met** |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
