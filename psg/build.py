@@ -97,11 +97,12 @@ def _function_cells() -> set[str]:
 
 def flat_circuit(s: Slice):
     """The slice's schematic with subcircuits expanded (what the QA decks count against)."""
-    from .netlist import Circuit
+    from .netlist import Circuit, split
     from .slicegen import flatten
     top = s.circuit()
     lib = {c.name: c for c in s.schematic()}
-    return Circuit(top.name, list(top.ports), flatten(top, lib))
+    mos, res = split(flatten(top, lib))
+    return Circuit(top.name, list(top.ports), mos, resistors=res)
 
 
 def qa_spec(s: Slice, t: Template) -> tuple[dict, list[dict]]:
@@ -133,7 +134,7 @@ def run_qa(s: Slice, t: Template, out: Path) -> dict:
 def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     from .verify import drc, lvs, pex
     t = load_template()
-    reg = registry()
+    reg = registry(demo=True)
     s = reg[name]
     out = root / name
     t0 = time.time()
@@ -239,7 +240,7 @@ def arrays(t: Template, reg: dict) -> dict[str, list[list[tuple[Slice, bool]]]]:
 def check_arrays(root: Path) -> dict:
     from .verify import drc
     t = load_template()
-    reg = registry()
+    reg = registry(demo=True)
     out = {}
     for name, rows in arrays(t, reg).items():
         gds = root / "arrays" / f"{name}.gds"
@@ -284,7 +285,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"error: {p}", file=sys.stderr)
         return 2
     try:
-        reg = registry()
+        reg = registry(demo=True)
         load_template()
     except ParamError as exc:
         print(f"error: {exc}", file=sys.stderr)

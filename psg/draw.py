@@ -33,6 +33,12 @@ def snap(x: float) -> float:
     return round(round(x / g) * g, 4)
 
 
+def snap_up(x: float) -> float:
+    """X rounded up to the grid."""
+    g = tech.grid()
+    return round(math.ceil(round(x / g, 6)) * g, 4)
+
+
 def box(cell: db.Cell, layer: str, x0: float, y0: float, x1: float, y1: float) -> db.DBox:
     b = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
     cell.shapes(_li(cell.layout(), layer)).insert(b)
@@ -257,3 +263,81 @@ class upper_row:
 def upper_y(t: Template, y: float) -> float:
     """Where lower-row y lands in the upper row."""
     return snap(t.height - y)
+
+
+# ---- poly resistor (rppd) -----------------------------------------------------------------------
+# Drawn from the kit's rules (no kit cell): body on PolyRes, heads on GatPoly, the body under
+# SalBlock, the whole under pSD and EXTBlock. The kit's LVS measures w on the body/head edge and l
+# along the body (PolyRes & EXTBlock & pSD & SalBlock); Magic's `pres` is the same overlap.
+
+def res_head() -> float:
+    """GatPoly head beyond the body: Rppd.c (SalBlock to Cont, min and max), the contact, Cnt.d."""
+    return snap(R("Rppd_c") + R("Cnt_a") + R("Cnt_d"))
+
+
+def res_implant() -> float:
+    """pSD (Rppd.b) and EXTBlock (Rppd.d) beyond the GatPoly along the body."""
+    return max(R("Rppd_b"), R("Rppd_d"))
+
+
+def res_implant_y() -> float:
+    """Half height of the implants beyond the body's half width: pSD (Rppd.b), EXTBlock (Rppd.d) and
+    SalBlock (Sal.c) around the poly."""
+    return max(R("Rppd_b"), R("Rppd_d"), R("Sal_c"))
+
+
+def res_length(l: float) -> float:
+    """x extent of a drawn resistor with body length L, implants included."""
+    return snap(l + 2 * (res_head() + res_implant()))
+
+
+@dataclass
+class PolyRes:
+    """Geometry of one drawn poly resistor, body along x."""
+    x0: float                 # left edge of the implants
+    yc: float                 # body centre line
+    w: float
+    l: float
+    body: tuple[float, float] = (0.0, 0.0)        # x of the body (the SalBlock / PolyRes edges)
+    ends: tuple[float, float] = (0.0, 0.0)        # x centre of the left and right contact columns
+    pad: tuple[float, float] = (0.0, 0.0)         # Metal1 pad half sizes (x, y) around (end, yc)
+
+
+def rppd(cell: db.Cell, x0: float, yc: float, w: float, l: float) -> PolyRes:
+    """Draw an rppd resistor whose implants start at X0, body W x L (µm) centred on YC along x.
+    Each head gets a contact column and a Metal1 pad; connecting the pads is the caller's."""
+    if w < R("Rppd_a") - 1e-9:
+        raise ValueError(f"rppd width {w} µm is below Rppd.a ({R('Rppd_a')} µm)")
+    if l < R("Rppd_e") - 1e-9:
+        raise ValueError(f"rppd length {l} µm is below Rppd.e, the SalBlock length ({R('Rppd_e')} µm)")
+    if snap(w) != round(w, 4) or snap(l) != round(l, 4):
+        raise ValueError(f"rppd w={w} l={l} µm off the {tech.grid()} µm grid")
+    g = PolyRes(snap(x0), snap(yc), w, l)
+    head, imp, imp_y = res_head(), res_implant(), res_implant_y()
+    gx0 = g.x0 + imp                       # left end of the GatPoly
+    bx0, bx1 = snap(gx0 + head), snap(gx0 + head + l)
+    gx1 = snap(bx1 + head)
+    y0, y1 = snap(yc - w / 2), snap(yc + w / 2)
+    g.body = (bx0, bx1)
+    box(cell, "PolyRes", bx0, y0, bx1, y1)
+    box(cell, "GatPoly", gx0, y0, bx0, y1)
+    box(cell, "GatPoly", bx1, y0, gx1, y1)
+    box(cell, "SalBlock", bx0, y0 - R("Sal_c"), bx1, y1 + R("Sal_c"))
+    box(cell, "pSD", gx0 - R("Rppd_b"), y0 - R("Rppd_b"), gx1 + R("Rppd_b"), y1 + R("Rppd_b"))
+    box(cell, "EXTBlock", gx0 - R("Rppd_d"), y0 - imp_y, gx1 + R("Rppd_d"), y1 + imp_y)
+    a = R("Cnt_a")
+    cl, cr = snap(bx0 - R("Rppd_c") - a / 2), snap(bx1 + R("Rppd_c") + a / 2)
+    g.ends = (cl, cr)
+    hx = a / 2 + R("M1_c1")
+    hy = 0.0
+    for c in (cl, cr):
+        n = cut_array(cell, "Cont", a, R("Cnt_b"), c - a / 2, y0 + R("Cnt_d"), c + a / 2, y1 - R("Cnt_d"))
+        if n == 0:
+            raise ValueError(f"rppd width {w} µm leaves no room for a head contact")
+        rows = n                           # one column: n contacts along y
+        span = rows * a + (rows - 1) * R("Cnt_b")
+        hy = max(snap(span / 2 + R("M1_c1")), snap_up(R("M1_d") / (4 * hx)))   # M1.d area
+    for c in (cl, cr):
+        box(cell, "Metal1", c - hx, yc - hy, c + hx, yc + hy)
+    g.pad = (snap(hx), hy)
+    return g

@@ -11,6 +11,9 @@ from pathlib import Path
 import jinja2
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+# Poly resistors: the kit's model names (ngspice subcircuit `rppd 1 2 bn`, KLayout LVS device class
+# of the same name, Magic `rsubcircuit rppd`). Only rppd is drawn by the slice generator so far.
+RES_MODELS = ("rppd", "rsil", "rhigh")
 TEMPLATES = Path(__file__).resolve().parent / "views" / "templates"
 
 
@@ -33,6 +36,27 @@ class Mos:
 
 
 @dataclass(frozen=True)
+class Res:
+    """A poly resistor between nets A and B. The kit's poly resistors are three-terminal: BULK is the
+    well or substrate under the body (the NWell band, VDD, for a resistor in a PMOS zone)."""
+    name: str          # without the R/XR prefix, e.g. "LP"
+    model: str         # "rppd" (RES_MODELS)
+    a: str
+    b: str
+    bulk: str
+    w: float           # µm, body width
+    l: float           # µm, body length (between the salicide-block edges)
+    m: int = 1         # parallel devices
+
+    def __post_init__(self):
+        if self.model not in RES_MODELS:
+            raise ValueError(f"resistor {self.name}: model {self.model!r} is not one of {RES_MODELS}")
+
+
+Device = Mos | Res
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str          # without the X prefix
     subckt: str
@@ -46,14 +70,22 @@ class Circuit:
     devices: list[Mos] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
     comment: str = ""
+    resistors: list[Res] = field(default_factory=list)
 
     def nets(self) -> set[str]:
         out = set(self.ports)
         for d in self.devices:
             out |= {d.d, d.g, d.s, d.b}
+        for r in self.resistors:
+            out |= {r.a, r.b, r.bulk}
         for i in self.instances:
             out |= set(i.nets)
         return out
+
+
+def split(devices: list[Device]) -> tuple[list[Mos], list[Res]]:
+    """(transistors, resistors) of a mixed device list, each in its order."""
+    return [d for d in devices if isinstance(d, Mos)], [d for d in devices if isinstance(d, Res)]
 
 
 def _env() -> jinja2.Environment:

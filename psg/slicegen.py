@@ -9,6 +9,11 @@ Scheme (see docs/template.md):
   its net in its row's half; tracks are packed left-edge style. VSS/VDD go straight to the Metal1
   rails; the bias net uses the template's bias track. A net used in both rows gets a track in each half
   joined by a Metal2 bridge in an end channel where no device is.
+- A poly resistor (netlist.Res, rppd) sits in its row's PMOS zone (inside the NWell band, so its
+  bulk is VDD), body along x, one per slot: its terminal B at the slot's outer end, A at the inner
+  one. A terminal on VDD goes straight up to the VDD rail in Metal1; any other gets the same
+  Via1/Metal2 riser to a Metal3 track as a device terminal. Its implants keep EXTB.c from a
+  neighbour's pSD across the slot edge (a PMOS's pSD reaches pSD.c past its slot).
 """
 from __future__ import annotations
 
@@ -17,8 +22,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .draw import STRAP_W, box, frame, label, mos, mos_width, snap, via2
-from .netlist import Circuit, Instance, Mos
+from .draw import STRAP_W, box, frame, label, mos, mos_width, res_implant_y, res_length, rppd, snap, via2
+from .netlist import Circuit, Device, Instance, Mos, Res
 from .params import ParamError
 from .template import Template
 
@@ -33,23 +38,42 @@ BRIDGE_PITCH = 0.48  # Metal4 bridges: Mn.a + Mn.b, on the 0.48 grid
 PIN_GROW_MAX = 2.4   # a port's piece grows at most this far: enough for a block stub, little extra C
 PIN_ACCESS = 0.96    # a port's Metal3 track runs this much past its last via, for block routing
 EDGE_M3 = 0.6        # first end-channel column: landing + Mn.b/2 from the cell edge
+RES_MODELS_DRAWN = ("rppd",)
 
 
-def flatten(top: Circuit, library: dict[str, Circuit], prefix: str = "") -> list[Mos]:
-    """Devices of TOP with subcircuits expanded; names 'INST.DEV', internal nets 'INST.net'."""
-    out = []
-    for d in top.devices:
-        out.append(d if not prefix else Mos(prefix + d.name, d.kind, *[_n(n, prefix, top) for n in (d.d, d.g, d.s, d.b)],
-                                            d.w, d.l, d.ng, d.m))
+def res_margin() -> float:
+    """Resistor implants to the slot edge: EXTB.c beyond a neighbour's pSD, which reaches pSD.c past
+    its slot edge (a PMOS Activ starts at the edge)."""
+    return R("EXTB_c") + R("pSD_c")
+
+
+def renamed(d: Device, name: str, net) -> Device:
+    """D named NAME with every net (terminals and bulk) mapped through NET."""
+    if isinstance(d, Res):
+        return Res(name, d.model, net(d.a), net(d.b), net(d.bulk), d.w, d.l, d.m)
+    return Mos(name, d.kind, net(d.d), net(d.g), net(d.s), net(d.b), d.w, d.l, d.ng, d.m)
+
+
+def flatten(top: Circuit, library: dict[str, Circuit], prefix: str = "") -> list[Device]:
+    """Transistors, then resistors, of TOP with subcircuits expanded; names 'INST.DEV', internal
+    nets 'INST.net'."""
+    out: list[Device] = []
+    for d in [*top.devices, *top.resistors]:
+        out.append(d if not prefix else renamed(d, prefix + d.name, lambda n: _n(n, prefix, top)))
     for inst in top.instances:
         sub = library[inst.subckt]
         mapping = dict(zip(sub.ports, inst.nets))
         if prefix:
             mapping = {k: _n(v, prefix, top) for k, v in mapping.items()}
         for d in flatten(sub, library):
-            nets = [mapping.get(n, f"{prefix}{inst.name}.{n}") for n in (d.d, d.g, d.s, d.b)]
-            out.append(Mos(f"{prefix}{inst.name}.{d.name}", d.kind, *nets, d.w, d.l, d.ng, d.m))
+            out.append(renamed(d, f"{prefix}{inst.name}.{d.name}",
+                               lambda n: mapping.get(n, f"{prefix}{inst.name}.{n}")))
     return out
+
+
+def terminals(d: Device) -> tuple[str, ...]:
+    """The nets a device's drawn terminals carry (not its bulk)."""
+    return (d.a, d.b) if isinstance(d, Res) else (d.d, d.g, d.s)
 
 
 def _n(net, prefix, top):
@@ -67,7 +91,7 @@ class Terminal:
 
 @dataclass
 class Placed:
-    dev: Mos
+    dev: Device
     row: int
     x0: float
     mirrored: bool
@@ -75,9 +99,12 @@ class Placed:
     terms: list[Terminal] = field(default_factory=list)
 
 
-def slot_width(d: Mos, middle: bool = False) -> float:
+def slot_width(d: Device, middle: bool = False) -> float:
     """Left/right slots: Activ then one gate column. Middle slots: Activ centred between two gate
-    columns, so a lone middle device (a tail) is its own mirror image."""
+    columns, so a lone middle device (a tail) is its own mirror image. A resistor: its implants with
+    res_margin() on both sides (its own mirror image wherever it sits)."""
+    if isinstance(d, Res):
+        return snap(res_length(d.l) + 2 * res_margin())
     return snap(mos_width(d.ng, d.l) + (4 if middle else 2) * GATE_COL)
 
 
@@ -102,13 +129,16 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     if partners:
         for r in rows:
             for n in r.get("middle", []):
-                if by_name[n].ng % 2:
+                if isinstance(by_name[n], Mos) and by_name[n].ng % 2:
                     raise ParamError(f"{cell.name}: centre device {n} has {by_name[n].ng} fingers; a centre "
                                      f"device of a differential slice needs an even count to be its own mirror")
     missing = set(by_name) - placed_names
     if missing:
         raise ParamError(f"{cell.name}: devices not placed: {sorted(missing)}")
     for d in devices:
+        if isinstance(d, Res):
+            _check_res(cell.name, t, d)
+            continue
         if abs(snap(d.w / d.ng) * d.ng - d.w) > 1e-9:
             raise ParamError(f"{cell.name}: device {d.name} W={d.w:g} µm in {d.ng} fingers is off the "
                              f"{tech.grid()} µm grid; choose ng so that W/ng is on it")
@@ -125,7 +155,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
                 row_of[partners[n]] = i
     nets_rows: dict[str, set] = {}
     for d in devices:
-        for n in {d.d, d.g, d.s}:
+        for n in set(terminals(d)):
             nets_rows.setdefault(n, set()).add(row_of[d.name])
     for p in pins:
         nets_rows.setdefault(p, set())
@@ -165,8 +195,34 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     return width
 
 
+def _check_res(cell_name: str, t: Template, r: Res) -> None:
+    """What the generator can draw: an rppd in a PMOS zone (bulk = the NWell band, VDD), no terminal
+    on VSS (the VSS rails are beyond the NMOS zones), implants inside the zone."""
+    if r.model not in RES_MODELS_DRAWN:
+        raise ParamError(f"{cell_name}: resistor {r.name} model {r.model} is not drawn (only {RES_MODELS_DRAWN})")
+    if r.bulk != "VDD":
+        raise ParamError(f"{cell_name}: resistor {r.name} bulk {r.bulk}: resistors sit in the NWell band, "
+                         f"their bulk is VDD")
+    if "VSS" in (r.a, r.b):
+        raise ParamError(f"{cell_name}: resistor {r.name} on VSS is not supported (it sits in the PMOS zone)")
+    if r.m != 1:
+        raise ParamError(f"{cell_name}: resistor {r.name} m={r.m}: one resistor per slot (m=1)")
+    if snap(r.w) != round(r.w, 4) or snap(r.l) != round(r.l, 4):
+        raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} l={r.l:g} µm is off the {tech.grid()} µm grid")
+    if r.w < R("Rppd_a") - 1e-9 or r.l < R("Rppd_e") - 1e-9:
+        raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} l={r.l:g} µm below Rppd.a/Rppd.e "
+                         f"({R('Rppd_a')}/{R('Rppd_e')} µm)")
+    h = r.w + 2 * res_implant_y()
+    if h > t.pmos_y1 - t.pmos_y0 + 1e-9:
+        raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} µm: its implants ({h:g} µm) exceed the "
+                         f"PMOS zone height {t.pmos_y1 - t.pmos_y0:g} µm")
+
+
 def _draw_device(cell: db.Cell, t: Template, p: Placed) -> None:
     """Draw one device in its slot (lower-row coordinates, then mirrored as needed)."""
+    if isinstance(p.dev, Res):
+        _draw_res(cell, t, p)
+        return
     d = p.dev
     ly = cell.layout()
     tmp = ly.create_cell(f"{cell.name}$dev")
@@ -228,15 +284,46 @@ def _draw_device(cell: db.Cell, t: Template, p: Placed) -> None:
     p.terms = terms
 
 
+def _draw_res(cell: db.Cell, t: Template, p: Placed) -> None:
+    """One resistor in its slot: centred on the PMOS zone, terminal B at the slot's left (outer, for a
+    left-half slot) end, A at the right; mirrored and flipped into its row like a device."""
+    r = p.dev
+    ly = cell.layout()
+    tmp = ly.create_cell(f"{cell.name}$res")
+    yc = snap((t.pmos_y0 + t.pmos_y1) / 2)
+    g = rppd(tmp, res_margin(), yc, r.w, r.l)
+    terms = []
+    for x, net in zip(g.ends, (r.b, r.a)):
+        if net in RAILS:        # VDD (checked): Metal1 from the pad up to the rail
+            box(tmp, "Metal1", x - g.pad[0], yc, x + g.pad[0], t.row_h)
+        else:
+            terms.append(Terminal(net, x, yc, "sd", p.row))
+    sw = slot_width(r, p.middle)
+    base = db.DCplxTrans(1, 0, False, p.x0, 0)
+    if p.mirrored:
+        base = db.DCplxTrans(1, 0, False, p.x0 + sw, 0) * db.DCplxTrans(1, 180, True, 0, 0)
+    tr = db.DCplxTrans(1, 0, True, 0, t.height) * base if p.row == 1 else base
+    cell.insert(db.DCellInstArray(tmp.cell_index(), tr)).flatten()
+    ly.delete_cell(tmp.cell_index())
+    for term in terms:
+        pt = base * db.DPoint(term.x, term.y)
+        term.x, term.y = snap(pt.x), snap(pt.y)
+    p.terms = terms
+
+
 def _close_implant_gaps(cell: db.Cell) -> None:
-    """Merge pSD of neighbouring PMOS devices whose gap is below pSD.b (a closing by pSD.b/2)."""
+    """Merge pSD of neighbouring PMOS devices whose gap is below pSD.b (a closing by pSD.b/2).
+    A resistor's pSD (inside its EXTBlock) is left as drawn: its slot keeps it apart."""
     ly = cell.layout()
     li = ly.layer(*tech.layer("pSD"))
     d = int(round((R("pSD_b") / 2 + 0.005) / ly.dbu))
     region = db.Region(cell.shapes(li)).merged()
-    closed = region.sized(d).sized(-d)
+    ext = db.Region(cell.shapes(ly.layer(*tech.layer("EXTBlock"))))
+    res = region.inside(ext)
+    closed = (region - res).sized(d).sized(-d)
     cell.shapes(li).clear()
     cell.shapes(li).insert(closed)
+    cell.shapes(li).insert(res)
 
 
 def _tracks(t: Template) -> list[float]:
@@ -261,14 +348,17 @@ def _net_partners(placed: list[Placed], partners: dict[str, str]) -> dict[str, s
     return net_mirror_map([p.dev for p in placed], partners)
 
 
-def net_mirror_map(devices: list[Mos], partners: dict[str, str]) -> dict[str, str]:
-    """Net mirror map from the device partners: a pair's drains, gates and sources pair up.
-    Nets whose mapping is inconsistent (e.g. a current-mirror load) are left unpaired."""
+def net_mirror_map(devices: list[Device], partners: dict[str, str]) -> dict[str, str]:
+    """Net mirror map from the device partners: a pair's drains, gates and sources pair up (a
+    resistor pair's A and B terminals). Nets whose mapping is inconsistent (e.g. a current-mirror
+    load) are left unpaired."""
     by = {d.name: d for d in devices}
     cand: dict[str, set] = {}
     for a, b in partners.items():
         da, db_ = by[a], by[b]
-        for na, nb in ((da.d, db_.d), (da.g, db_.g), (da.s, db_.s)):
+        if isinstance(da, Res) != isinstance(db_, Res):
+            raise ParamError(f"partners {a}/{b}: a resistor's partner must be a resistor")
+        for na, nb in zip(terminals(da), terminals(db_)):
             cand.setdefault(na, set()).add(nb)
             cand.setdefault(nb, set()).add(na)
     out = {}

@@ -23,7 +23,8 @@
 #
 # For each pair and each half: the half's net is found from its label (LAYER.text, string == net),
 # flooded through the connect stack; its devices are the Activ islands that carry a gate finger on
-# the net (by gate) or a source/drain region on it (by drain). Then
+# the net (by gate) or a source/drain region on it (by drain), or the poly resistors (by res: a
+# PolyRes body with the GatPoly heads touching it) with a head on the net. Then
 #   window   half A's devices and half B's devices mirrored about x = axis_x, their bounding box
 #            grown by margin: inside it, every sym layer (Activ, GatPoly, Cont, Metal1) mirrored
 #            must XOR to nothing against the mirrored window
@@ -84,6 +85,8 @@ l2n.extract_netlist
 activ = reg["Activ"].merged
 gates_all = (reg["GatPoly"] & reg["Activ"]).merged
 sd_all = reg["SD"].merged
+polyres = reg["PolyRes"] ? reg["PolyRes"].merged : RBA::Region.new
+gatpoly = reg["GatPoly"].merged
 
 # mirror about the vertical line x = axis_x
 ax2 = um.call(2 * spec["axis_x"])
@@ -138,10 +141,17 @@ end
     net = nets.first
     touch = if by == "gate"
               gates_all.interacting(l2n.shapes_of_net(net, reg["GatPoly"], true))
+            elsif by == "res"     # the net's resistor heads: its GatPoly touching a resistor body
+              l2n.shapes_of_net(net, reg["GatPoly"], true).merged.interacting(polyres)
             else
               sd_all.interacting(l2n.shapes_of_net(net, reg["SD"], true))
             end
-    islands = activ.interacting(touch)
+    islands = if by == "res"      # each resistor whole: body and both heads
+                bodies = polyres.interacting(touch)
+                (bodies + gatpoly.interacting(bodies)).merged
+              else
+                activ.interacting(touch)
+              end
     if islands.is_empty?
       violation.call("devices", "pair #{pname}: net #{name} reaches no device #{by}")
       next nil

@@ -32,7 +32,7 @@ class Slice:
 
     def has_devices(self) -> bool:
         c = self.circuit()
-        return bool(c.devices or c.instances)
+        return bool(c.devices or c.resistors or c.instances)
 
 
 def load_cell_params(key: str) -> dict:

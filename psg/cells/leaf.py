@@ -47,12 +47,20 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
     def pairs() -> list[dict]:
         """Each pair: its two devices and the nets that tell the halves apart. Routing is compared
         only where the halves' own nets are mirror partners in the schematic."""
-        from ..slicegen import net_mirror_map
+        from ..netlist import Res
+        from ..slicegen import RAILS, net_mirror_map
         by = {d.name: d for d in devices}
         mate = net_mirror_map(devices, pl["partners"])
         out = []
         for a, b in pl["partners"].items():
             da, db_ = by[a], by[b]
+            if isinstance(da, Res):      # a resistor pair: told apart by its terminal off the rails
+                ta, tb = (da.a, db_.a) if da.a not in RAILS else (da.b, db_.b)
+                entry = {"name": f"{a}/{b}", "devices": [a, b], "by": "res", "nets": [ta, tb]}
+                if mate.get(ta) != tb:
+                    entry.update(route=False, why=f"{ta} and {tb} are not mirror partners in the schematic")
+                out.append(entry)
+                continue
             kind = "gate" if da.g != db_.g and da.g not in ("VSS", "VDD") else "drain"
             nets = [da.g, db_.g] if kind == "gate" else [da.d, db_.d]
             entry = {"name": f"{a}/{b}", "devices": [a, b], "by": kind, "nets": nets}

@@ -8,6 +8,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from .. import paths
+from ..netlist import RES_MODELS
 from ..params import ParamError, get, load_yaml
 
 LEAVES_YAML = paths.PARAMS / "leaves.yaml"
@@ -22,6 +23,8 @@ GATE_KEYS = ["c2c.inv1", "c2c.inv2", "c2c_diff.inv1", "c2c_diff.inv2", "ctrl_gat
              "ctrl_window.out_nand"]
 NUMBER_KEYS = ["clock_in.vcm", "clock_in.vamp", "biased.iref_ua", "bench.load_ff"]
 INT_KEYS = ["bench.cycles", "bench.settle_cycles", "bench.steps_per_period"]
+# Every poly-resistor entry: positive w and l, and a kit resistor model.
+RES_KEYS = ["fs_latch_r.load"]
 
 
 def validate_leaves(p: dict, src: Path | str = LEAVES_YAML) -> dict:
@@ -30,6 +33,10 @@ def validate_leaves(p: dict, src: Path | str = LEAVES_YAML) -> dict:
         for f in ("w", "l"):
             get(p, f"{key}.{f}", src=src, positive=True)
         get(p, f"{key}.ng", int, src=src, positive=True)
+    for key in RES_KEYS:
+        for f in ("w", "l"):
+            get(p, f"{key}.{f}", src=src, positive=True)
+        get(p, f"{key}.model", str, src=src, choices=RES_MODELS)
     for key in GATE_KEYS:
         for f in ("wn", "wp", "l"):
             get(p, f"{key}.{f}", src=src, positive=True)

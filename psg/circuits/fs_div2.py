@@ -5,10 +5,11 @@ headroom at 1.08 V; the clock common mode (params clock_in / the driving stage) 
 """
 from __future__ import annotations
 
-from ..netlist import Circuit, Instance
+from ..netlist import Circuit, Instance, split
 from .devices import cml_core, nmos
 
 LATCH = "psg_fs_latch"
+LATCH_R = "psg_fs_latch_r"
 DIV2 = "psg_fs_div2"
 
 
@@ -18,6 +19,18 @@ def latch(p: dict, sizes: dict | None = None, name: str = LATCH) -> Circuit:
     devs += [nmos("CK", "nt", "CK", "VSS", q["clk"]), nmos("CKB", "nh", "CKB", "VSS", q["clk"])]
     return Circuit(name, ["D", "DB", "CK", "CKB", "Q", "QB", "VDD", "VSS"], devs,
                    comment="tail-less CML latch: transparent while CK high, holds while CKB high")
+
+
+def latch_r(p: dict, name: str = LATCH_R) -> Circuit:
+    """The same latch with poly-resistor loads (params fs_latch_r.load: model, w, l) in place of the
+    PMOS triode loads; pair, hold and clock switches are fs_latch's."""
+    q = dict(p["fs_latch"], load=p["fs_latch_r"]["load"])
+    devs = cml_core("", q, "D", "DB", "Q", "QB", "nt", "nh", load=q["load"]["model"])
+    devs += [nmos("CK", "nt", "CK", "VSS", q["clk"]), nmos("CKB", "nh", "CKB", "VSS", q["clk"])]
+    mos, res = split(devs)
+    return Circuit(name, ["D", "DB", "CK", "CKB", "Q", "QB", "VDD", "VSS"], mos, resistors=res,
+                   comment=f"tail-less CML latch, {q['load']['model']} loads: transparent while CK high, "
+                           "holds while CKB high")
 
 
 def circuit(p: dict) -> Circuit:

@@ -34,7 +34,8 @@ REPORT = paths.ROOT / "reports" / "leaves.md"
 DFRBP_W, DFRBP_H = 13.92, 3.78          # sg13g2_dfrbp_1 footprint (kit LEF), µm
 
 DIV2 = ("psg_fs_div2", "psg_bdiv2_d2", "psg_bdiv2_d4")
-LATCHES = ("psg_fs_latch", "psg_b_latch_d2", "psg_b_latch_d4")
+LATCHES = ("psg_fs_latch", "psg_b_latch_d2", "psg_b_latch_d4", "psg_fs_latch_r")
+FS_CLOCKED = ("psg_fs_latch", "psg_fs_latch_r")     # clocked at the input rate: clock_in levels
 FFS = ("psg_win_ff",)
 C2C = ("psg_c2c", "psg_c2c_diff")
 CELLS = DIV2 + LATCHES + ("psg_sel_latch", "psg_ctrl_gate") + FFS + C2C
@@ -383,7 +384,7 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
     c = corners()[corner]
     seg, edge = f["latch"]["seg_ps"][cell] * 1e-12, f["edge_ps"] * 1e-12
     pat = [tuple(x) for x in f["latch"]["pattern"]]
-    if cell == "psg_fs_latch":     # clocked like the input-rate stage: clock_in levels
+    if cell in FS_CLOCKED:         # clocked like the input-rate stage: clock_in levels
         hi, lo = p["clock_in"]["vcm"] + p["clock_in"]["vamp"], p["clock_in"]["vcm"] - p["clock_in"]["vamp"]
     else:                          # biased latches: CMOS clocks from the converter
         hi, lo = c["vdd"], 0.0
@@ -679,7 +680,7 @@ def schematic_max_toggle(kind: str, corner: str) -> float | None:
 def cell_area(cell: str) -> dict:
     from ..cells import registry
     from ..template import load as load_template
-    w, h = registry()[cell].width, load_template().height
+    w, h = registry(demo=True)[cell].width, load_template().height
     a = w * h
     return {"width_um": w, "height_um": h, "area_um2": round(a, 3),
             "ratio_to_dfrbp_1": round(a / (DFRBP_W * DFRBP_H), 3)}

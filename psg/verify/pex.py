@@ -26,16 +26,83 @@ def run(gds: Path, topcell: str, run_dir: Path, mode: str = "rc") -> dict:
     run_dir.mkdir(parents=True)
     t0 = time.time()
     out = _magic(gds, topcell, run_dir, mode)
-    text = out.read_text()
+    text, dropped = drop_nodes(out.read_text(), res_bodies(run_dir))
     if mode == "rc":    # Magic's RC netlist counts each coupling capacitance twice: see substrate_from()
-        text = substrate_from(_magic(gds, topcell, run_dir / "c_only", "c").read_text(), text)
+        c_dir = run_dir / "c_only"
+        c_text, _ = drop_nodes(_magic(gds, topcell, c_dir, "c").read_text(), res_bodies(c_dir))
+        text = substrate_from(c_text, text)
+    floating = [ln for ln in text.splitlines() if "**FLOATING" in ln]
+    if floating:
+        raise PexError(f"Magic reports floating node(s) in {topcell} that are no resistor body: {floating[:3]}; "
+                       f"see {out}")
     text = canonical(text)
     out.write_text(text)
     sub = subckt_line(text, topcell)
     return {"netlist": str(out), "subckt": sub, "mode": mode, "seconds": round(time.time() - t0, 1),
             "devices": len(re.findall(r"^X\S*\s.*sg13_lv_[np]mos", text, re.M)),
             "resistors": len(re.findall(r"^R", text, re.M)),
-            "capacitors": len(re.findall(r"^C", text, re.M))}
+            "capacitors": len(re.findall(r"^C", text, re.M)),
+            "poly_resistors": poly_resistors(text),
+            "dropped_body_caps_fF": {k: round(v * 1e15, 4) for k, v in sorted(dropped.items())}}
+
+
+# Magic extracts a poly resistor (`device rsubckt rppd ...` in the .ext file) with its body as a node of
+# its own: the body's capacitances (to the well under it, to the wires over it) go to that node, which no
+# device terminal touches, and ext2spice marks them `$ **FLOATING`. The kit's model (rppd: r3_cmc with
+# c1/c2 on, area and perimeter from w, l) carries the body's capacitance to its bulk itself, and a node
+# joined by capacitors alone leaves ngspice's DC matrix singular: those capacitors are dropped here
+# (recorded in dropped_body_caps_fF); any other floating node is an error.
+_RSUBCKT = re.compile(r'^device\s+rsubckt\s+(\S+)\s[^"]*"([^"]*)"\s+"([^"]*)"', re.M)
+_POLY_RES = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rsil|rhigh)\b(.*)$", re.M)
+
+
+def res_bodies(run_dir: Path) -> set[str]:
+    """Body nodes of Magic's poly resistors, from the .ext files of a run (the node after the
+    substrate node on each `device rsubckt rppd|rsil|rhigh` line)."""
+    out = set()
+    for ext in Path(run_dir).glob("*.ext"):
+        for m in _RSUBCKT.finditer(ext.read_text()):
+            if m.group(1) in ("rppd", "rsil", "rhigh"):
+                out.add(m.group(3))
+    return out
+
+
+def drop_nodes(text: str, nodes: set[str]) -> tuple[str, dict[str, float]]:
+    """TEXT without the capacitor cards touching NODES; {node: farads dropped}."""
+    if not nodes:
+        return text, {}
+    out, dropped = [], {}
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) >= 4 and f[0][:1] in "Cc" and (f[1] in nodes or f[2] in nodes):
+            node = f[1] if f[1] in nodes else f[2]
+            m = _VALUE.match(f[3])
+            farads = float(m.group(1)) * _UNIT[m.group(2).lower()[:1]] if m else 0.0
+            dropped[node] = dropped.get(node, 0.0) + farads
+            continue
+        out.append(line)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else ""), dropped
+
+
+def poly_resistors(text: str) -> list[dict]:
+    """Poly resistors of an extracted netlist: card, model, nodes (1, 2, bulk), w and l in µm."""
+    out = []
+    for m in _POLY_RES.finditer(text):
+        par = dict(kv.split("=", 1) for kv in m.group(6).split() if "=" in kv)
+        out.append({"card": m.group(1), "model": m.group(5), "nodes": [m.group(2), m.group(3), m.group(4)],
+                    "w_um": _um(par.get("w")), "l_um": _um(par.get("l"))})
+    return out
+
+
+def _um(v: str | None) -> float | None:
+    """A Magic length ('0.5u', '2u', '5e-07') in µm."""
+    if v is None:
+        return None
+    m = _VALUE.match(v)
+    if not m:
+        return None
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3, "": 1e6, "p": 1e-6}.get(m.group(2).lower()[:1])
+    return None if scale is None else round(float(m.group(1)) * scale, 6)
 
 
 def _magic(gds: Path, topcell: str, run_dir: Path, mode: str) -> Path:

@@ -22,9 +22,10 @@ from ..template import Template
 DECKS = ("bias_track", "pair_symmetry")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = ("Via1", "Via2", "Via3", "Via4")
-SYM_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1")      # compared inside the device window
+# compared inside the device window (PolyRes, SalBlock, EXTBlock, pSD: a poly resistor's body and implants)
+SYM_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "PolyRes", "SalBlock", "EXTBlock", "pSD")
 ROUTE_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")   # compared over the whole net
-PAIR_BY = ("gate", "drain")
+PAIR_BY = ("gate", "drain", "res")    # 'res': poly resistors with a terminal on the net
 
 
 class QaError(RuntimeError):
@@ -32,7 +33,8 @@ class QaError(RuntimeError):
 
 
 def _layers() -> dict[str, list[int]]:
-    names = ["Activ", "GatPoly", "Cont", *METALS, *VIAS] + [f"{m}.text" for m in METALS]
+    names = ["Activ", "GatPoly", "Cont", *SYM_LAYERS, *METALS, *VIAS] + [f"{m}.text" for m in METALS]
+    names = list(dict.fromkeys(names))
     return {n: list(tech.layer(n)) for n in names}
 
 
@@ -70,7 +72,10 @@ def check_pairs(pairs: list[dict], circ: Circuit | None = None) -> list[dict]:
                 if n not in circ.nets():
                     raise ValueError(f"pair {p['name']!r}: net {n!r} not in schematic {circ.name}")
             for n in p["nets"]:
-                role = [d for d in circ.devices if (d.g if p["by"] == "gate" else d.d) == n]
+                if p["by"] == "res":
+                    role = [r for r in circ.resistors if n in (r.a, r.b)]
+                else:
+                    role = [d for d in circ.devices if (d.g if p["by"] == "gate" else d.d) == n]
                 if not role:
                     raise ValueError(f"pair {p['name']!r}: no device in {circ.name} has its {p['by']} on {n!r}")
         entry = {"name": str(p["name"]), "nets": [str(n) for n in p["nets"]], "by": p["by"]}
@@ -85,7 +90,8 @@ def spec_for(s, t: Template, pairs: list[dict] | None = None, margin: float = 0.
     """The JSON spec of both decks for one slice (a psg.cells.base.Slice).
 
     pairs: per-cell pair description, e.g. [{"name": "in", "nets": ["D", "DB"], "by": "gate"},
-    {"name": "load", "nets": ["Q", "QB"], "by": "drain"}]; checked against the schematic.
+    {"name": "load", "nets": ["Q", "QB"], "by": "drain"}, {"name": "rload", "nets": ["Q", "QB"],
+    "by": "res"}]; checked against the schematic.
     margin: µm around the pair's Activ in which Activ/GatPoly/Cont/Metal1 must mirror."""
     if circuit is None:                      # count devices inside subcircuits too
         from ..build import flat_circuit
