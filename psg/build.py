@@ -159,7 +159,10 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
         rep.update(run_qa(s, t, out))
     if "pex" in checks:
         rep["pex"] = pex.run(gds, top, out / "pex", mode="rc")
-        rep["pex"]["pass"] = True
+        # every poly resistor of the schematic extracted with its model, w and l
+        rep["pex"]["resistor_problems"] = pex.compare_resistors(rep["pex"]["poly_resistors"],
+                                                                flat_circuit(context_row(s, reg)[1]).resistors)
+        rep["pex"]["pass"] = not rep["pex"]["resistor_problems"]
         _, ref = context_row(s, reg)
         if ref.dc_test is not None and "sim" in checks:
             cs = corners()

@@ -14,7 +14,7 @@ from psg.draw import frame, mos
 from psg.template import load as load_template
 from psg.verify import drc, lvs, pex
 
-REG = registry()
+REG = registry(demo=True)   # the library and the demonstration slices (psg_fs_latch_r)
 T = load_template()
 
 

@@ -19,7 +19,7 @@ from psg.verify import qa
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import sym_pair_cell  # noqa: E402
 
-REG = registry()
+REG = registry(demo=True)   # the library and the demonstration slices (psg_fs_latch_r)
 T = load_template()
 
 

@@ -26,15 +26,12 @@ def run(gds: Path, topcell: str, run_dir: Path, mode: str = "rc") -> dict:
     run_dir.mkdir(parents=True)
     t0 = time.time()
     out = _magic(gds, topcell, run_dir, mode)
-    text, dropped = drop_nodes(out.read_text(), res_bodies(run_dir))
+    text, dropped = strip_res_bodies(out.read_text(), res_bodies(run_dir), out)
     if mode == "rc":    # Magic's RC netlist counts each coupling capacitance twice: see substrate_from()
         c_dir = run_dir / "c_only"
-        c_text, _ = drop_nodes(_magic(gds, topcell, c_dir, "c").read_text(), res_bodies(c_dir))
+        c_out = _magic(gds, topcell, c_dir, "c")
+        c_text, _ = strip_res_bodies(c_out.read_text(), res_bodies(c_dir), c_out)
         text = substrate_from(c_text, text)
-    floating = [ln for ln in text.splitlines() if "**FLOATING" in ln]
-    if floating:
-        raise PexError(f"Magic reports floating node(s) in {topcell} that are no resistor body: {floating[:3]}; "
-                       f"see {out}")
     text = canonical(text)
     out.write_text(text)
     sub = subckt_line(text, topcell)
@@ -82,6 +79,29 @@ def drop_nodes(text: str, nodes: set[str]) -> tuple[str, dict[str, float]]:
             continue
         out.append(line)
     return "\n".join(out) + ("\n" if text.endswith("\n") else ""), dropped
+
+
+def strip_res_bodies(text: str, bodies: set[str], where: Path | str = "") -> tuple[str, dict[str, float]]:
+    """TEXT without the capacitors of the resistor body nodes BODIES (drop_nodes); a floating node
+    left after that (a piece of wire no device touches) is an error, not a silent pass."""
+    text, dropped = drop_nodes(text, bodies)
+    floating = [ln for ln in text.splitlines() if "**FLOATING" in ln]
+    if floating:
+        raise PexError(f"Magic reports floating node(s) that are no resistor body in {where}: {floating[:3]}")
+    return text, dropped
+
+
+def compare_resistors(extracted: list[dict], schematic: list) -> list[str]:
+    """Differences between the extracted poly resistors (poly_resistors()) and the schematic's
+    (netlist.Res, flattened): each (model, w, l) must occur as often in both."""
+    from collections import Counter
+    ext = Counter((r["model"], r["w_um"], r["l_um"]) for r in extracted)
+    sch = Counter((r.model, round(r.w, 6), round(r.l, 6)) for r in schematic for _ in range(r.m))
+    out = []
+    for key in sorted(set(ext) | set(sch), key=str):
+        if ext[key] != sch[key]:
+            out.append(f"{key[0]} w={key[1]} l={key[2]} µm: extracted {ext[key]}, schematic {sch[key]}")
+    return out
 
 
 def poly_resistors(text: str) -> list[dict]:

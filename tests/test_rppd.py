@@ -1,0 +1,293 @@
+"""Poly resistors (the kit's rppd) end to end: schematic cards, flattening, the generator's drawing
+and its refusals, kit DRC (and a damaged enclosure it must catch), kit LVS comparing w and l (a
+different l or w must fail), the pair-symmetry deck on a resistor pair (a longer half must be
+flagged), Magic's extraction of rppd with its w and l, and the extracted card simulated with the
+kit's models. The demonstration leaf psg_fs_latch_r itself goes through tests/test_cells.py,
+tests/test_qa.py and tests/test_function.py like every slice."""
+import copy
+import dataclasses
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from psg import build, netlist, slicegen, tech
+from psg.cells import registry
+from psg.cells.base import Slice
+from psg.cells.leaf import leaf_slice
+from psg.circuits import fs_div2, load_leaves, validate_leaves
+from psg.draw import new_layout, res_head, res_implant, res_length
+from psg.netlist import Circuit, Instance, Mos, Res
+from psg.params import ParamError
+from psg.template import load as load_template
+from psg.verify import drc, lvs, pex, qa, spice
+
+REG = registry(demo=True)
+T = load_template()
+CELL = fs_div2.LATCH_R
+
+
+def _li(ly, name):
+    return ly.layer(*tech.layer(name))
+
+
+def _boxes(cell, name):
+    return [p.bbox().to_dtype(cell.layout().dbu) for p in db.Region(cell.begin_shapes_rec(_li(cell.layout(), name))).merged().each()]
+
+
+# ---- schematic -----------------------------------------------------------------------------------
+
+def test_cards_in_the_forms_the_kit_reads():
+    c = Circuit("t", ["A", "B", "VDD"], resistors=[Res("R1", "rppd", "A", "B", "VDD", 0.5, 2.0)])
+    cdl, sp = netlist.render([c], "cdl"), netlist.render([c], "spice")
+    # CDL: the 3-terminal poly form of the kit LVS reader (R n1 n2 sub model params)
+    assert "RR1 A B VDD rppd w=0.5u l=2u m=1" in cdl.splitlines()
+    # SPICE: the kit's subcircuit rppd (ports 1 2 bn)
+    assert "XRR1 A B VDD rppd w=0.5u l=2u m=1" in sp.splitlines()
+    assert c.nets() == {"A", "B", "VDD"}
+
+
+def test_latch_r_schematic_from_parameters():
+    p = load_leaves()
+    c = fs_div2.latch_r(p)
+    load = p["fs_latch_r"]["load"]
+    assert [(r.name, r.a, r.b, r.bulk, r.model, r.w, r.l) for r in c.resistors] == \
+        [("LP", "Q", "VDD", "VDD", load["model"], load["w"], load["l"]),
+         ("LN", "QB", "VDD", "VDD", load["model"], load["w"], load["l"])]
+    # pair, hold and clock switches are fs_latch's, no PMOS left
+    ref = {d.name: d for d in fs_div2.latch(p).devices}
+    assert {d.name for d in c.devices} == set(ref) - {"LP", "LN"}
+    assert all(d == ref[d.name] for d in c.devices)
+    # the existing leaf is unchanged: PMOS loads
+    assert [d.kind for d in fs_div2.latch(p).devices if d.name in ("LP", "LN")] == ["pmos", "pmos"]
+
+
+def test_flatten_carries_resistors_through_instances():
+    p = load_leaves()
+    sub = fs_div2.latch_r(p)
+    top = Circuit("two", ["CK", "CKB", "Q", "QB", "M", "MB", "VDD", "VSS"], instances=[
+        Instance("MASTER", sub.name, ("QB", "Q", "CK", "CKB", "M", "MB", "VDD", "VSS")),
+        Instance("SLAVE", sub.name, ("M", "MB", "CKB", "CK", "Q", "QB", "VDD", "VSS"))])
+    flat = slicegen.flatten(top, {sub.name: sub, "two": top})
+    res = [d for d in flat if isinstance(d, Res)]
+    assert [(r.name, r.a, r.b, r.bulk) for r in res] == [
+        ("MASTER.LP", "M", "VDD", "VDD"), ("MASTER.LN", "MB", "VDD", "VDD"),
+        ("SLAVE.LP", "Q", "VDD", "VDD"), ("SLAVE.LN", "QB", "VDD", "VDD")]
+    assert len([d for d in flat if isinstance(d, Mos)]) == 12
+    # build.flat_circuit keeps them apart as the QA decks read them
+    fc = build.flat_circuit(REG[CELL])
+    assert [r.name for r in fc.resistors] == ["LP", "LN"] and all(isinstance(d, Mos) for d in fc.devices)
+
+
+def test_resistor_model_and_parameters_checked():
+    with pytest.raises(ValueError, match="not one of"):
+        Res("R1", "rpoly", "A", "B", "VDD", 0.5, 2.0)
+    for key, value, says in (("model", "rpoly", "fs_latch_r.load.model"), ("l", -1.0, "fs_latch_r.load.l"),
+                             ("w", 0, "fs_latch_r.load.w")):
+        p = copy.deepcopy(load_leaves())
+        p["fs_latch_r"]["load"][key] = value
+        with pytest.raises(ParamError, match=re.escape(says)):
+            validate_leaves(p)
+
+
+# ---- drawing ---------------------------------------------------------------------------------
+
+def _pair_circuit(r: dict, name="rpair") -> Circuit:
+    """A resistor-loaded NMOS pair on a VSS source (test-only): loads R (w, l, and any Res field)."""
+    ra = dict(name="LP", model="rppd", a="Q", b="VDD", bulk="VDD", w=0.5, l=1.0)
+    ra.update(r)
+    rb = dict(ra, name="LN", a="QB")
+    return Circuit(name, ["D", "DB", "Q", "QB", "VDD", "VSS"], [
+        Mos("TP", "nmos", "QB", "D", "VSS", "VSS", 1.0, 0.13, 2), Mos("TN", "nmos", "Q", "DB", "VSS", "VSS", 1.0, 0.13, 2)],
+        resistors=[Res(**ra), Res(**rb)])
+
+
+PAIR_ROWS = [{"left": ["TP"]}, {"left": ["LP"]}]
+PAIR_PARTNERS = {"TP": "TN", "LP": "LN"}
+
+
+def _pair_slice(r: dict, name="rpair") -> Slice:
+    c = _pair_circuit(r, name)
+    devs = slicegen.flatten(c, {c.name: c})
+
+    def draw(cell, t):
+        return slicegen.generate(cell, t, devs, PAIR_ROWS, list(c.ports), PAIR_PARTNERS)
+    scratch = new_layout()
+    width = draw(scratch.create_cell(name), T)
+    return Slice(name, width, True, draw, lambda: c)
+
+
+@pytest.mark.parametrize("change,says", [
+    ({"b": "VSS"}, "on VSS is not supported"),
+    ({"bulk": "VSS"}, "bulk VSS"),
+    ({"w": 0.9}, "exceed the PMOS zone height"),
+    ({"l": 1.003}, "off the"),
+    ({"w": 0.45}, "below Rppd.a"),
+    ({"m": 2}, "one resistor per slot"),
+], ids=["terminal_on_vss", "bulk_not_the_well", "too_wide_for_the_zone", "off_grid", "below_rppd_a", "m2"])
+def test_generator_refuses_what_it_cannot_draw(change, says):
+    with pytest.raises(ParamError, match=says):
+        _pair_slice(change)
+
+
+def test_drawn_w_and_l_are_the_schematic_ones():
+    """The layout draws exactly the schematic's w and l (LVS compares them): PolyRes body w x l,
+    SalBlock over the body only, both halves mirror images about the slice centre."""
+    s = REG[CELL]
+    ly = new_layout()
+    cell = ly.create_cell(s.name)
+    s.draw(cell, T)
+    load = load_leaves()["fs_latch_r"]["load"]
+    bodies = sorted(_boxes(cell, "PolyRes"), key=lambda b: b.left)
+    assert len(bodies) == 2
+    for b in bodies:
+        assert (round(b.width(), 4), round(b.height(), 4)) == (load["l"], load["w"])
+        assert T.pmos_y0 <= b.bottom and b.top <= T.pmos_y1 or \
+            T.height - T.pmos_y1 <= b.bottom and b.top <= T.height - T.pmos_y0     # a PMOS zone
+    sal = sorted(_boxes(cell, "SalBlock"), key=lambda b: b.left)
+    assert [round(b.width(), 4) for b in sal] == [load["l"]] * 2
+    assert abs((bodies[0].left + bodies[1].right) / 2 - s.width / 2) < 1e-6
+    # one slot per resistor: its implants and the margins kept from the neighbours' pSD
+    assert slicegen.slot_width(Res("x", "rppd", "Q", "VDD", "VDD", load["w"], load["l"])) == \
+        pytest.approx(load["l"] + 2 * (res_head() + res_implant() + slicegen.res_margin()))
+    assert res_length(load["l"]) == pytest.approx(load["l"] + 2 * (res_head() + res_implant()))
+
+
+# ---- kit DRC and LVS -------------------------------------------------------------------------
+
+def _context(s: Slice, tmp_path: Path):
+    out = tmp_path / s.name
+    out.mkdir(parents=True, exist_ok=True)
+    return build.write_context(s, REG, T, out)
+
+
+def test_wider_resistor_pair_drc_clean_lvs_match(tmp_path):
+    """w 0.8 µm (two contacts per head, implants filling the zone but for 0.04 µm), l 1 µm."""
+    s = _pair_slice({"w": 0.8, "l": 1.0}, "rpair_w08")
+    top, gds, cdl = _context(s, tmp_path)
+    ly = db.Layout()
+    ly.read(str(gds))
+    heads = [b for b in _boxes(ly.cell(top), "GatPoly") if round(b.height(), 4) == 0.8]
+    cont = db.Region(ly.cell(top).begin_shapes_rec(_li(ly, "Cont")))
+    assert len(heads) == 4 and all(cont.interacting(db.Region(h.to_itype(ly.dbu))).count() == 2 for h in heads)
+    r = drc.run(gds, top, tmp_path / "drc")
+    assert r["errors"] == 0, r["by_rule"]
+    v = lvs.run(gds, cdl, top, tmp_path / "lvs")
+    assert v["match"] and v["log_says_pass"], v["problems"]
+
+
+def _shrink_res_psd(gds: Path, top: str, dy: float = 0.05) -> None:
+    """One resistor's pSD pulled in by DY on top and bottom: pSD then encloses the poly by
+    Rppd.b - DY."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    li, ext = _li(ly, "pSD"), db.Region(c.shapes(_li(ly, "EXTBlock")))
+    res = [sh for sh in c.shapes(li).each() if db.Region(sh.polygon).inside(ext).count()]
+    assert len(res) == 2, "expected one pSD per resistor inside its EXTBlock"
+    b = res[0].bbox()
+    d = round(dy / ly.dbu)
+    res[0].box = db.Box(b.left, b.bottom + d, b.right, b.top - d)
+    ly.write(str(gds))
+
+
+def test_drc_checks_the_resistor_rules(tmp_path):
+    """The clean slice (tests/test_cells.py) against a copy whose resistor pSD encloses the poly by
+    0.05 µm less than Rppd.b: the kit deck names Rppd.b."""
+    top, gds, _ = _context(REG[CELL], tmp_path)
+    _shrink_res_psd(gds, top)
+    r = drc.run(gds, top, tmp_path / "drc")
+    assert "Rppd.b" in r["by_rule"], r["by_rule"]
+
+
+@pytest.mark.parametrize("field,delta", [("l", 0.2), ("w", 0.1)], ids=["l_longer", "w_wider"])
+def test_lvs_compares_resistor_w_and_l(tmp_path, field, delta):
+    """Kit LVS: the slice matches its schematic; the same layout against a schematic with one load's
+    l (or w) changed fails."""
+    top, gds, cdl = _context(REG[CELL], tmp_path)
+    ok = lvs.run(gds, cdl, top, tmp_path / "lvs_ok")
+    assert ok["match"] and ok["log_says_pass"], ok["problems"]
+    text = cdl.read_text()
+    bad = re.sub(rf"^(RLN .*?\b{field}=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + delta:g}u",
+                 text, flags=re.M)
+    assert bad != text
+    cdl.write_text(bad)
+    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
+    assert not r["match"] and not r["log_says_pass"], r
+
+
+# ---- pair symmetry -------------------------------------------------------------------------------
+
+def _latch_r_with(ln_longer: float = 0.0) -> Slice:
+    p = load_leaves()
+    c = fs_div2.latch_r(p)
+    c.resistors = [dataclasses.replace(r, l=round(r.l + ln_longer, 4)) if r.name == "LN" else r for r in c.resistors]
+    return leaf_slice(T, lambda: [c], c.name)
+
+
+def _sym(s: Slice, tmp_path: Path) -> dict:
+    from psg import layout
+    gds = layout.write_slice(s, T, tmp_path / f"{s.name}.gds")
+    spec, pairs = build.qa_spec(s, T)
+    assert {"name": "LP/LN", "nets": ["Q", "QB"], "by": "res"} in pairs
+    return qa.run("pair_symmetry", gds, s.name, spec, tmp_path / "qa")
+
+
+def test_symmetry_deck_flags_a_longer_resistor_half(tmp_path):
+    """LN drawn 0.2 µm longer than LP (its own schematic says so, so kit LVS would match it): the
+    deck finds the resistor halves by their Q/QB heads and flags the difference."""
+    clean = _sym(_latch_r_with(0.0), tmp_path / "clean")
+    assert clean["pass"], clean["violations"]
+    assert any("pair LP/LN: Q has 1 device island(s), 1 res region(s)" in n for n in clean["notes"]), clean["notes"]
+    r = _sym(_latch_r_with(0.2), tmp_path / "bad")
+    assert not r["pass"] and r["exit"] == 1
+    msgs = [v["message"] for v in r["violations"] if v["check"] == "symmetry" and "pair LP/LN:" in v["message"]]
+    assert any("PolyRes" in m for m in msgs) and any("SalBlock" in m for m in msgs), r["violations"]
+
+
+def test_res_pairs_checked_against_schematic():
+    s = REG[CELL]
+    spec = qa.spec_for(s, T, [{"name": "r", "nets": ["Q", "QB"], "by": "res"}])
+    assert spec["pairs"][0]["by"] == "res" and "PolyRes" in spec["sym_layers"]
+    with pytest.raises(ValueError, match="has its res"):
+        qa.spec_for(s, T, [{"name": "r", "nets": ["D", "DB"], "by": "res"}])
+
+
+# ---- Magic extraction and simulation ---------------------------------------------------------
+
+def test_extracted_rppd_has_the_schematic_w_l_and_resistance(tmp_path):
+    """Magic extracts each load as `X.. n1 n2 bulk rppd w= l=`, with the schematic's w and l; its
+    card simulates with the kit's models to the same resistance as the schematic's card."""
+    top, gds, _ = _context(REG[CELL], tmp_path)
+    r = pex.run(gds, top, tmp_path / "pex")
+    sch = build.flat_circuit(REG[CELL]).resistors
+    assert pex.compare_resistors(r["poly_resistors"], sch) == []
+    assert len(r["poly_resistors"]) == 2 and all(x["nodes"][2].split(".")[0] == "VDD" for x in r["poly_resistors"])
+    assert set(r["dropped_body_caps_fF"]) and all(0 < v < 5 for v in r["dropped_body_caps_fF"].values())
+    # a schematic with another l is reported
+    other = [dataclasses.replace(x, l=x.l + 0.2) for x in sch]
+    assert len(pex.compare_resistors(r["poly_resistors"], other)) == 2
+    # resistance at tt, 25 °C: extracted card (its w, l as Magic wrote them) and schematic card
+    card = re.search(r"^X\S+\s+\S+\s+\S+\s+\S+\s+(rppd\s.*)$", Path(r["netlist"]).read_text(), re.M).group(1)
+    load = load_leaves()["fs_latch_r"]["load"]
+    deck = "\n".join(["* rppd resistance", ".lib cornerRES.lib res_typ", "VA a 0 0.1", "VC c 0 0.1",
+                      f"XEXT a 0 0 {card}", f"XSCH c 0 0 rppd w={load['w']}u l={load['l']}u",
+                      ".dc VA 0 0.2 0.1", ".meas dc ia find i(va) at=0.1", ".meas dc ic find i(vc) at=0.1",
+                      ".end", ""])
+    m = spice.run(deck, tmp_path / "sim", "r")
+    r_ext, r_sch = -0.1 / m["ia"], -0.1 / m["ic"]
+    assert r_ext == pytest.approx(r_sch, rel=1e-6)
+    rsq = load["l"] / load["w"]
+    assert 200 * rsq < r_ext < 320 * rsq, r_ext        # kit: 260 ohm/sq typ, plus the heads
+
+
+def test_floating_node_other_than_a_resistor_body_is_an_error():
+    text = "\n".join([".subckt c A B", "X1 A B B rppd l=2u w=0.5u", "C1 A a_1_2# 0.1f",
+                      "C2 a_1_2# VSS 0.05f $ **FLOATING", "C3 a_9_9# VSS 0.02f $ **FLOATING", ".ends", ""])
+    with pytest.raises(pex.PexError, match="a_9_9#"):
+        pex.strip_res_bodies(text, {"a_1_2#"})
+    out, dropped = pex.strip_res_bodies(text.replace("C3 a_9_9# VSS 0.02f $ **FLOATING\n", ""), {"a_1_2#"})
+    assert "a_1_2#" not in out and dropped == {"a_1_2#": pytest.approx(0.15e-15)}
+    assert pex.poly_resistors(out) == [{"card": "X1", "model": "rppd", "nodes": ["A", "B", "B"], "w_um": 0.5,
+                                        "l_um": 2.0}]
