@@ -30,6 +30,7 @@ with two shapes, joined by the power grid's followpins): the LVS joins them with
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -352,7 +353,7 @@ def with_body_pins(circs: list[Circuit]) -> list[Circuit]:
     def holds(name: str) -> bool:
         if name not in has:
             c = by[name]
-            has[name] = bool(c.devices) or any(holds(i.subckt) for i in c.instances if i.subckt in by)
+            has[name] = bool(c.devices or c.resistors) or any(holds(i.subckt) for i in c.instances if i.subckt in by)
         return has[name]
 
     out = []
@@ -366,10 +367,17 @@ def with_body_pins(circs: list[Circuit]) -> list[Circuit]:
             if d.b != rail:
                 raise ParamError(f"{c.name}: device {d.name} has its bulk on {d.b}, not {rail}")
             devs.append(Mos(d.name, d.kind, d.d, d.g, d.s, pin, d.w, d.l, d.ng, d.m))
+        res = []
+        for r in c.resistors:         # poly resistors sit in the NWell band: the PMOS body
+            pin, rail = BODY["pmos"]
+            if r.bulk != rail:
+                raise ParamError(f"{c.name}: resistor {r.name} has its bulk on {r.bulk}, not {rail}")
+            res.append(dataclasses.replace(r, bulk=pin))
         insts = [Instance(i.name, i.subckt, (*i.nets, "VNB", "VPB")) if i.subckt in by and holds(i.subckt)
                  else i for i in c.instances]
         out.append(Circuit(c.name, [*c.ports, "VNB", "VPB"], devs, insts,
-                           (c.comment + "; " if c.comment else "") + "body pins VNB/VPB (tapless library cell)"))
+                           (c.comment + "; " if c.comment else "") + "body pins VNB/VPB (tapless library cell)",
+                           resistors=res))
     return out
 
 

@@ -33,10 +33,10 @@ number come from the spec (`psg.tech`, the kit's `sg13g2.lyp`). None is typed in
 | `bias.layer`, `bias.width`, `bias.tracks` | `[{"net": "VBN", "y": 0.96}]`, further nets at y + k·pitch | template |
 | `bias.gate_fingers` | per bias net: Σ ng·m of the devices gated by it | the slice's schematic (`Circuit`) |
 | `bias.sd_allowed` | per bias net: does any device have its drain/source on it (the mirror's diode) | schematic |
-| `pairs` | `[{"name", "nets": [A, B], "by": "gate"\|"drain"}]`, checked against the schematic | per-cell description |
+| `pairs` | `[{"name", "nets": [A, B], "by": "gate"\|"drain"\|"res"}]`, checked against the schematic | per-cell description |
 | `axis_x` | the pairs' mirror line, µm (the slice's vertical centre line) | `width / 2` |
 | `margin` | µm around the pair's Activ in which layers must mirror (default 0.5) | `spec_for(margin=)` |
-| `sym_layers` | Activ, GatPoly, Cont, Metal1: compared inside the device window | `qa.SYM_LAYERS` |
+| `sym_layers` | Activ, GatPoly, Cont, Metal1, and a poly resistor's PolyRes, SalBlock, EXTBlock, pSD: compared inside the device window | `qa.SYM_LAYERS` |
 | `route_layers` | Metal1, Via1, Metal2, Via2, Metal3: compared over the whole net | `qa.ROUTE_LAYERS` |
 | `label_layers` | metals whose `.text` labels name nets | Metal1..Metal5 |
 
@@ -65,7 +65,9 @@ schematic says 16".
 
 For each pair, the deck finds each half from its net label (`LAYER.text` whose string is the net name),
 probes the drawn layer under the label and floods the net. The half's devices are the Activ islands
-that carry a gate finger on the net (`by: gate`) or a source/drain region on it (`by: drain`). Then:
+that carry a gate finger on the net (`by: gate`) or a source/drain region on it (`by: drain`), or the
+poly resistors with a head on the net (`by: res`: the PolyRes bodies touching the net's GatPoly, with both
+heads; docs/resistors.md). Then:
 
 - **symmetry**: the window is the bounding box of half A's islands joined with half B's islands
   mirrored about x = `axis_x`, grown by `margin`. Each sym layer inside that window, mirrored, is
