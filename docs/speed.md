@@ -69,3 +69,45 @@ every latch output, ideal sine clock 0.6 ± 0.25 V, to find what limits it befor
   today's sizes (0.25 mA), 5 GHz at 2× (0.5 mA), 8 GHz at 4× (1 mA).
 
 Power at these currents (3–5 mA) is above the 3 mW goal; the targets stay in params/targets.yaml.
+
+## Level plan for real CML at 1.2 V (schematic exploration, session of 2026-12-16, fifth stop)
+
+Scratch ngspice decks (kit models, rppd loads, +20 fF on every latch node, 5 fF on FOUT; not in the
+repository; sizes below so they can be rebuilt with `psg/circuits`). What was measured:
+
+* **Tail-less ÷2, rppd loads to VDD** (pairs 8 µm, hold 6 µm, clock switches 12 µm, all L 0.13; loads
+  1 kΩ), ideal sine clock ± 0.25 V: tt (CM 0.60 V) 8 GHz, 10 fails, 1.3 mA for both latches; ss at CM
+  0.60 V 4 GHz, at CM 0.68 V 6 GHz; ff (CM 0.60 V) 12 GHz. The clock common mode must rise at ss to keep
+  the current: that is the replica bias's job. Loads of 600 Ω do not regenerate (gm·R < 1; fails at
+  2 GHz tt and ss).
+* **Loads hung from a common-mode resistor** (VT = VDD − Rc·I, to lower every CML high level to
+  0.85–1.0 V): the tail-less ÷2 fell to 4 GHz tt (its total current, and so VT, moves with the clock),
+  and a tail-biased latch clocked at those levels puts its tail in triode (tail drain 0.13–0.20 V at
+  tt). Conclusion: every CML high level stays at VDD.
+* **Tail-biased ÷2 at 1.2 V (tail NMOS L 0.5 on VBN, clock pair over it, track and hold pairs on top,
+  rppd loads to VDD)**: with the clock at the previous stage's levels (high VDD, low VDD − 0.37 V) the
+  operating point has the tail drain at 0.38 V at tt and 0.25 V at ss (saturated), the clock pair in
+  triode (a switch) and the pairs saturated; the swing is set by tail current × load (≈ 0.35–0.4 V).
+  Sizes that worked with 20 fF per node:
+  * 80 µA per latch (4× a 20 µA reference into 1 µm/0.5 µm), pairs 3 µm, hold 3 µm, clock 3 µm, loads
+    5 kΩ: toggles 0.25–2 GHz at tt and ss (square clock 1.2/0.83 V, ss 1.08/0.70 V). With the hold
+    pair at 1.5 µm it loses its state at 0.5 GHz (hold gain < 1 with its source near 0.66 V).
+  * 160 µA per latch (8×), pairs, hold and clock 6 µm, loads 2.5 kΩ, clocked by a tail-less ÷2's
+    full-swing outputs (1.2/0.3 V): toggles 0.25–4 GHz at tt, ss and ff (5 GHz fails).
+* **Chain coupled CML to CML** (selective latch → tail-less ÷2 with rppd loads → the two tail-biased
+  ÷2 above → one CML-to-CMOS converter at F): mode low counts 8 up to 6 GHz at tt and at ss. This is
+  the level plan: tail-less stages swing VDD → ~0.3 V (their switches sit on VSS), tail-biased stages
+  swing ~0.37 V below VDD and take the previous stage's outputs straight on their clock pair; no
+  converter inside the chain.
+* **Still unsolved: the swallow and the low-frequency end.** With rppd-loaded window latches and the
+  NAND-pair select the count in mode high stayed 8 from 4 GHz at tt and 2 GHz at ss (the CMOS NAND
+  pair's select edges took 150–200 ps with the 8–16 µm select switches as load); driving the selective
+  latch's switches straight from full-swing window slaves (no NAND pair) did not swallow either. At
+  0.5–2 GHz (tt 0.5 GHz, ff up to 2 GHz) the chain counts 2–4 in mode low: the tail-less ÷2 toggles by
+  itself while a slow L edge crosses (the same minimum-slew limit as the extracted block at 0.25 GHz
+  tt and ff 0.5 GHz), so the input-rate loop needs sharper L edges (a limiting input stage or more
+  selective-latch gain) before the chain can be judged down to 0.5 GHz.
+* Power of these trials: 4.2–5 mA at tt, above the 3 mW goal.
+
+The resistor loads themselves are now in the generator (`docs/resistors.md`): kit DRC, kit LVS (w and
+l compared), the pair-symmetry deck and Magic extraction all handle rppd.
