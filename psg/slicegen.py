@@ -14,6 +14,13 @@ Scheme (see docs/template.md):
   one. A terminal on VDD goes straight up to the VDD rail in Metal1; any other gets the same
   Via1/Metal2 riser to a Metal3 track as a device terminal. Its implants keep EXTB.c from a
   neighbour's pSD across the slot edge (a PMOS's pSD reaches pSD.c past its slot).
+- Overlay (a row's 'resistors' key, docs/resistors.md): in a row without PMOS the resistors take
+  their own x sequence in the PMOS zone, independent of the NMOS slots below them, so the row is
+  max(NMOS, resistors) wide instead of the sum. Their slots keep only the resistor-to-resistor
+  implant spacing; each resistor is pushed outward (or its terminal order swapped) until every
+  Metal2 riser column of its terminals keeps Mn.a + Mn.b from every NMOS riser column of the row
+  (risers climb past the resistor in Metal2), and its Metal1 pads keep M1.b from any NMOS gate
+  strap to VDD.
 """
 from __future__ import annotations
 
@@ -22,7 +29,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .draw import STRAP_W, box, frame, label, mos, mos_width, res_implant_y, res_length, rppd, snap, via2
+from .draw import (STRAP_W, box, frame, label, mos, mos_width, new_layout, res_implant_y, res_length, rppd, snap,
+                   snap_up, via2)
 from .netlist import Circuit, Device, Instance, Mos, Res
 from .params import ParamError
 from .template import Template
@@ -45,6 +53,23 @@ def res_margin() -> float:
     """Resistor implants to the slot edge: EXTB.c beyond a neighbour's pSD, which reaches pSD.c past
     its slot edge (a PMOS Activ starts at the edge)."""
     return R("EXTB_c") + R("pSD_c")
+
+
+def res_margin_overlay() -> float:
+    """Resistor implants to the slot edge in an overlay row (no PMOS in its zone): the neighbour is
+    another resistor (or the slice's end channel), so half of the largest of EXTB.b (EXTBlock
+    space), EXTB.c (EXTBlock to pSD) and pSD.b (pSD space), on the grid."""
+    return snap_up(max(R("EXTB_b"), R("EXTB_c"), R("pSD_b")) / 2)
+
+
+def m2_clear() -> float:
+    """Centre-to-centre distance two Metal2 riser columns (Mn.a wide) keep: Mn.a + Mn.b."""
+    return snap_up(R("Mn_a") + R("Mn_b"))
+
+
+def m1_strap_hw() -> float:
+    """Half width of the Metal1 strap that ties a gate to a rail (slicegen._route)."""
+    return R("Cnt_a") / 2 + R("M1_c1")
 
 
 def renamed(d: Device, name: str, net) -> Device:
@@ -97,15 +122,42 @@ class Placed:
     mirrored: bool
     middle: bool = False
     terms: list[Terminal] = field(default_factory=list)
+    margin: float | None = None   # a resistor's implants to its slot edge (None: res_margin())
+    flip: bool = False            # a resistor with A at the slot's outer end, B at the inner one
 
 
-def slot_width(d: Device, middle: bool = False) -> float:
+def slot_width(d: Device, middle: bool = False, margin: float | None = None) -> float:
     """Left/right slots: Activ then one gate column. Middle slots: Activ centred between two gate
     columns, so a lone middle device (a tail) is its own mirror image. A resistor: its implants with
-    res_margin() on both sides (its own mirror image wherever it sits)."""
+    MARGIN (default res_margin()) on both sides (its own mirror image wherever it sits)."""
     if isinstance(d, Res):
-        return snap(res_length(d.l) + 2 * res_margin())
+        return snap(res_length(d.l) + 2 * (res_margin() if margin is None else margin))
     return snap(mos_width(d.ng, d.l) + (4 if middle else 2) * GATE_COL)
+
+
+def _row_names(r: dict) -> tuple[list, list, list, list]:
+    """A row's device lists 'left', 'middle' and its overlay resistors 'resistors: {left, middle}'."""
+    ov = r.get("resistors") or {}
+    return list(r.get("left", [])), list(r.get("middle", [])), list(ov.get("left", [])), list(ov.get("middle", []))
+
+
+def _sequence(r_left, r_middle, by_name, partners, row, axis, width_of, mk) -> list[Placed]:
+    """The slot sequence of one row: LEFT from the centre outward with partners mirrored, MIDDLE
+    centred in order. WIDTH_OF(dev, middle) is a slot's width, MK(dev, row, x0, mirrored, middle) a
+    Placed."""
+    out = []
+    mw = sum(width_of(by_name[n], True) for n in r_middle)
+    x = axis - mw / 2
+    for n in reversed(r_left):     # from the centre outward
+        sw = width_of(by_name[n], False)
+        out.append(mk(by_name[n], row, snap(x - sw), False, False))
+        out.append(mk(by_name[partners[n]], row, snap(2 * axis - x), True, False))
+        x -= sw
+    x = axis - mw / 2
+    for n in r_middle:
+        out.append(mk(by_name[n], row, snap(x), False, True))
+        x += width_of(by_name[n], True)
+    return out
 
 
 def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], pins: list[str],
@@ -114,21 +166,35 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
 
     rows: [{'left': [dev, ...], 'middle': [dev, ...]}, ...] per row (0 lower, 1 upper); 'left' lists
     the left half from the outer edge toward the centre; each left device's partner (PARTNERS) is drawn
-    as its mirror image on the right."""
+    as its mirror image on the right. A row may add 'resistors': {'left': [...], 'middle': [...]}:
+    those resistors take their own x sequence in the row's PMOS zone over its NMOS devices (overlay;
+    the row then holds no PMOS and no resistor in 'left'/'middle')."""
     by_name = {d.name: d for d in devices}
     placed_names = set()
-    for r in rows:
-        for n in r.get("left", []) + r.get("middle", []):
+    for i, r in enumerate(rows):
+        left, middle, r_left, r_middle = _row_names(r)
+        for n in left + middle + r_left + r_middle:
             if n not in by_name:
                 raise ParamError(f"placement names device '{n}' that the schematic of {cell.name} lacks")
             placed_names.add(n)
-            if n in r.get("left", []):
+            if n in left or n in r_left:
                 if n not in partners:
                     raise ParamError(f"{cell.name}: left-half device '{n}' has no partner")
                 placed_names.add(partners[n])
+        if r_left or r_middle:
+            for n in r_left + r_middle:
+                if not isinstance(by_name[n], Res):
+                    raise ParamError(f"{cell.name}: row {i} lists {n} under 'resistors' but it is not a resistor")
+            for n in left + middle:
+                d = by_name[n]
+                if isinstance(d, Res) or d.kind != "nmos" or \
+                        (n in left and by_name[partners[n]].kind != "nmos"):
+                    raise ParamError(f"{cell.name}: row {i} overlays resistors on its NMOS devices, so it holds "
+                                     f"no PMOS and no resistor slot: {n} (list the resistors in 'left'/"
+                                     f"'middle' instead for sequential slots)")
     if partners:
         for r in rows:
-            for n in r.get("middle", []):
+            for n in _row_names(r)[1]:
                 if isinstance(by_name[n], Mos) and by_name[n].ng % 2:
                     raise ParamError(f"{cell.name}: centre device {n} has {by_name[n].ng} fingers; a centre "
                                      f"device of a differential slice needs an even count to be its own mirror")
@@ -149,9 +215,10 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     # nets needing a track in both halves get a bridge in an end channel
     row_of = {}
     for i, r in enumerate(rows):
-        for n in r.get("left", []) + r.get("middle", []):
+        left, middle, r_left, r_middle = _row_names(r)
+        for n in left + middle + r_left + r_middle:
             row_of[n] = i
-            if n in r.get("left", []):
+            if n in left or n in r_left:
                 row_of[partners[n]] = i
     nets_rows: dict[str, set] = {}
     for d in devices:
@@ -164,12 +231,25 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
                      (n in bias_nets and nets_rows[n] == {1}))
     n_left = 0
     channel = EDGE_M3 - t.edge_keepout
+
+    def mk_dev(d, row, x0, mirrored, middle):
+        return Placed(d, row, x0, mirrored, middle=middle)
+
+    # overlay rows: the resistors' own sequence, relative to the axis (u = x - axis), fitted around
+    # the NMOS riser columns of a dry run of the row's devices about axis 0
+    overlay: dict[int, tuple[list[tuple], float]] = {}
+    for i, r in enumerate(rows):
+        left, middle, r_left, r_middle = _row_names(r)
+        if r_left or r_middle:
+            dry = _sequence(left, middle, by_name, partners, i, 0.0, slot_width, mk_dev)
+            overlay[i] = _overlay_res(cell.name, t, r_left, r_middle, by_name, partners, dry)
     # row widths (left half = outer edge ... centre)
     half = []
-    for r in rows:
-        lw = sum(slot_width(by_name[n]) for n in r.get("left", []))
-        mw = sum(slot_width(by_name[n], True) for n in r.get("middle", []))
-        half.append(lw + mw / 2)
+    for i, r in enumerate(rows):
+        left, middle, _, _ = _row_names(r)
+        lw = sum(slot_width(by_name[n]) for n in left)
+        mw = sum(slot_width(by_name[n], True) for n in middle)
+        half.append(max(lw + mw / 2, overlay[i][1] if i in overlay else 0.0))
     raw = 2 * (max(half) + channel + t.edge_keepout)
     width = snap(-(-raw // t.pitch) * t.pitch)
     axis = width / 2
@@ -177,22 +257,145 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
 
     placed: list[Placed] = []
     for i, r in enumerate(rows):
-        mw = sum(slot_width(by_name[n], True) for n in r.get("middle", []))
-        x = axis - mw / 2
-        for n in reversed(r.get("left", [])):     # from the centre outward
-            sw = slot_width(by_name[n])
-            placed.append(Placed(by_name[n], i, snap(x - sw), False))
-            placed.append(Placed(by_name[partners[n]], i, snap(2 * axis - x), True))
-            x -= sw
-        x = axis - mw / 2
-        for n in r.get("middle", []):
-            placed.append(Placed(by_name[n], i, snap(x), False, middle=True))
-            x += slot_width(by_name[n], True)
+        left, middle, _, _ = _row_names(r)
+        placed += _sequence(left, middle, by_name, partners, i, axis, slot_width, mk_dev)
+        for name, u0, mirrored, middle_, flip, margin in overlay.get(i, ([], 0))[0]:
+            placed.append(Placed(by_name[name], i, snap(axis + u0), mirrored, middle=middle_, margin=margin,
+                                 flip=flip))
     for p in placed:
         _draw_device(cell, t, p)
+    for i in overlay:                        # the drawn columns keep what the fit promised
+        bad = _overlay_collisions([p for p in placed if p.row == i])
+        if bad:
+            raise ParamError(f"{cell.name}: row {i}: {bad[0]}")
     _close_implant_gaps(cell)
     _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partners)
     return width
+
+
+MAX_RES_SHIFT = 4.0     # how far (µm) an overlay resistor is pushed outward looking for clear columns
+
+
+def _columns(placed: list[Placed]) -> tuple[list, list]:
+    """NMOS columns of drawn (dry-run) devices: (Metal2 riser x, Metal1 gate-to-VDD strap x)."""
+    m2, m1 = [], []
+    for p in placed:
+        if isinstance(p.dev, Res):
+            continue
+        for tm in p.terms:
+            if tm.net not in RAILS:
+                m2.append((tm.x, f"{p.dev.name} {tm.net}"))
+            elif tm.kind == "gate" and tm.net == "VDD":
+                m1.append((tm.x, f"{p.dev.name} gate strap to VDD"))
+    return m2, m1
+
+
+def _res_columns(r: Res, x0: float, margin: float, mirrored: bool, flip: bool, sw: float, g) -> list:
+    """(x, net) of a resistor's two head columns in a slot at X0 (G: its geometry at implant x 0)."""
+    ends = [snap(x0 + margin + e) for e in g.ends]
+    nets = [r.b, r.a] if not flip else [r.a, r.b]
+    if mirrored:
+        ends = [snap(2 * x0 + sw - e) for e in ends]
+    return list(zip(ends, nets))
+
+
+def _clash(cols: list, m2: list, m1: list, pad_hx: float) -> str | None:
+    """First collision of resistor head columns COLS with NMOS Metal2 riser columns M2 (a head off
+    the rails has a riser) or Metal1 gate straps M1 (every head has a pad, a VDD one a strap up)."""
+    for x, net in cols:
+        if net not in RAILS:
+            for xn, what in m2:
+                if abs(x - xn) < m2_clear() - 1e-9:
+                    return (f"the riser of resistor terminal {net} at x {x:g} is {abs(x - xn):.3f} µm from the "
+                            f"riser of {what} (Metal2 needs {m2_clear():g})")
+        for xn, what in m1:
+            need = m1_strap_hw() + pad_hx + R("M1_b")
+            if abs(x - xn) < need - 1e-9:
+                return (f"the Metal1 pad of resistor terminal {net} at x {x:g} is {abs(x - xn):.3f} µm from "
+                        f"the {what} (Metal1 needs {need:g})")
+    return None
+
+
+def _overlay_collisions(row: list[Placed]) -> list[str]:
+    """Collisions between a drawn overlay row's resistor heads and its NMOS columns."""
+    m2, m1 = _columns(row)
+    out = []
+    for p in row:
+        if isinstance(p.dev, Res):
+            g = _res_geom(p.dev)
+            cols = _res_columns(p.dev, p.x0, p.margin, p.mirrored, p.flip, slot_width(p.dev, margin=p.margin), g)
+            c = _clash(cols, m2, m1, g.pad[0])
+            if c:
+                out.append(f"resistor {p.dev.name}: {c}")
+    return out
+
+
+def _res_geom(r: Res):
+    """A resistor's drawn geometry with its implants starting at x 0 (scratch drawing)."""
+    ly = new_layout()
+    return rppd(ly.create_cell("g"), 0.0, 0.0, r.w, r.l)
+
+
+def _overlay_res(cell_name: str, t: Template, r_left: list, r_middle: list, by_name: dict, partners: dict,
+                 dry: list[Placed]) -> tuple[list[tuple], float]:
+    """Positions (name, u0, mirrored, middle, flip, margin) relative to the axis of an overlay row's
+    resistors, and the half width they take. DRY: the row's devices placed about axis 0."""
+    ly = new_layout()
+    scratch = ly.create_cell(f"{cell_name}$dry")
+    for p in dry:
+        _draw_device(scratch, t, p)
+    m2, m1 = _columns(dry)
+    # the NMOS Metal1 stays M1.b below the resistor pads; their GatPoly Sal.d below the SalBlock
+    yc = snap((t.pmos_y0 + t.pmos_y1) / 2)
+    m1_top = db.Region(scratch.shapes(ly.layer(*tech.layer("Metal1")))).bbox().to_dtype(ly.dbu).top if dry else 0.0
+    for p in dry:               # the Via1 landings _route adds on the terminals
+        for tm in p.terms:
+            m1_top = max(m1_top, tm.y + R("V1_a") / 2 + R("V1_c1"))
+    gp_top = db.Region(scratch.shapes(ly.layer(*tech.layer("GatPoly")))).bbox().to_dtype(ly.dbu).top if dry else 0.0
+    m = res_margin_overlay()
+    out = []
+    for n in r_left + r_middle:
+        rr, g = by_name[n], _res_geom(by_name[n])
+        if dry and m1_top + R("M1_b") > yc - g.pad[1] + 1e-9:
+            raise ParamError(f"{cell_name}: resistor {n}'s Metal1 pads (from y {yc - g.pad[1]:g}) are closer than "
+                             f"M1.b to the NMOS Metal1 below (to y {m1_top:g})")
+        if dry and gp_top + R("Sal_d") > yc - rr.w / 2 - R("Sal_c") + 1e-9:
+            raise ParamError(f"{cell_name}: resistor {n}'s SalBlock is closer than Sal.d to the NMOS GatPoly below")
+    sw = {n: slot_width(by_name[n], margin=m) for n in r_left + r_middle}
+    mw = sum(sw[n] for n in r_middle)
+    u = -mw / 2
+    for n in r_middle:            # centred, in order: no room to move
+        g = _res_geom(by_name[n])
+        c = _clash(_res_columns(by_name[n], u, m, False, False, sw[n], g), m2, m1, g.pad[0])
+        if c:
+            raise ParamError(f"{cell_name}: centre resistor {n}: {c}; reorder the row's devices or place the "
+                             f"resistor as a left/right pair")
+        out.append((n, snap(u), False, True, False, m))
+        u += sw[n]
+    inner = -mw / 2
+    step = tech.grid()
+    for n in reversed(r_left):     # from the centre outward: the first clear shift, normal order first
+        rr, mate, g = by_name[n], by_name[partners[n]], _res_geom(by_name[n])
+        found = None
+        for k in range(int(round(MAX_RES_SHIFT / step)) + 1):
+            s = snap(k * step)
+            x0 = snap(inner - s - sw[n])
+            for flip in (False, True):
+                cols = _res_columns(rr, x0, m, False, flip, sw[n], g) + \
+                    _res_columns(mate, snap(-inner + s), m, True, flip, sw[n], g)
+                if _clash(cols, m2, m1, g.pad[0]) is None:
+                    found = (s, flip, x0)
+                    break
+            if found:
+                break
+        if found is None:
+            raise ParamError(f"{cell_name}: resistor {n}: no position within {MAX_RES_SHIFT:g} µm of its place "
+                             f"clears the NMOS riser columns below it; reorder the row")
+        s, flip, x0 = found
+        out.append((n, x0, False, False, flip, m))
+        out.append((partners[n], snap(-inner + s), True, False, flip, m))
+        inner = x0
+    return out, -inner
 
 
 def _check_res(cell_name: str, t: Template, r: Res) -> None:
@@ -286,19 +489,21 @@ def _draw_device(cell: db.Cell, t: Template, p: Placed) -> None:
 
 def _draw_res(cell: db.Cell, t: Template, p: Placed) -> None:
     """One resistor in its slot: centred on the PMOS zone, terminal B at the slot's left (outer, for a
-    left-half slot) end, A at the right; mirrored and flipped into its row like a device."""
+    left-half slot) end, A at the right (swapped when p.flip); mirrored and flipped into its row like a
+    device."""
     r = p.dev
     ly = cell.layout()
     tmp = ly.create_cell(f"{cell.name}$res")
     yc = snap((t.pmos_y0 + t.pmos_y1) / 2)
-    g = rppd(tmp, res_margin(), yc, r.w, r.l)
+    margin = res_margin() if p.margin is None else p.margin
+    g = rppd(tmp, margin, yc, r.w, r.l)
     terms = []
-    for x, net in zip(g.ends, (r.b, r.a)):
+    for x, net in zip(g.ends, (r.a, r.b) if p.flip else (r.b, r.a)):
         if net in RAILS:        # VDD (checked): Metal1 from the pad up to the rail
             box(tmp, "Metal1", x - g.pad[0], yc, x + g.pad[0], t.row_h)
         else:
             terms.append(Terminal(net, x, yc, "sd", p.row))
-    sw = slot_width(r, p.middle)
+    sw = slot_width(r, p.middle, p.margin)
     base = db.DCplxTrans(1, 0, False, p.x0, 0)
     if p.mirrored:
         base = db.DCplxTrans(1, 0, False, p.x0 + sw, 0) * db.DCplxTrans(1, 180, True, 0, 0)
@@ -492,10 +697,19 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
             ar = [x for x in axs if x > axis] + [snap(axis + g2)]
             bl = [x for x in bxs if x < axis] + [snap(axis - g2)]
             br = [x for x in bxs if x > axis] + [snap(axis + g)]
-            pieces[(a, row, "L")] = Piece(a, row, al, lo_edge, axis - g + LANDING, ea, side="L")
-            pieces[(b, row, "R")] = Piece(b, row, br, axis + g - LANDING, hi_edge, eb, side="R")
-            pieces[(b, row, "L")] = Piece(b, row, bl, lo_edge, axis - g2 + LANDING, eb, side="L")
-            pieces[(a, row, "R")] = Piece(a, row, ar, axis + g2 - LANDING, hi_edge, ea, side="R")
+
+            def inner(xs, col, left):
+                """A piece ends at its crossover column, or, when a terminal of it sits nearer the
+                axis than that column (its Via2 landing would be cut off), gap off the axis."""
+                if left:
+                    end = axis - col + LANDING
+                    return end if all(x - LANDING <= end for x in xs) else axis - gap
+                end = axis + col - LANDING
+                return end if all(x + LANDING >= end for x in xs) else axis + gap
+            pieces[(a, row, "L")] = Piece(a, row, al, lo_edge, inner(al, g, True), ea, side="L")
+            pieces[(b, row, "R")] = Piece(b, row, br, inner(br, g, False), hi_edge, eb, side="R")
+            pieces[(b, row, "L")] = Piece(b, row, bl, lo_edge, inner(bl, g2, True), eb, side="L")
+            pieces[(a, row, "R")] = Piece(a, row, ar, inner(ar, g2, False), hi_edge, ea, side="R")
             requests.append([(a, row, "L"), (b, row, "R")])
             requests.append([(b, row, "L"), (a, row, "R")])
             crossovers.append((row, a, b, g, g2, k))
@@ -589,6 +803,10 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
     for (net, row), terms in groups.items():
         for tm in terms:
             pc = _piece_for(pieces, net, row, tm.x, axis)
+            x0, x1 = pc.span()
+            if tm.x + LANDING < x0 or tm.x - LANDING > x1:
+                raise ParamError(f"{cell.name}: the {net} terminal at x {tm.x:g} (row {row}) lies off its Metal3 "
+                                 f"track piece {x0:g}..{x1:g}")
             ys = tm.y if row == 0 else snap(t.height - tm.y)
             _via1_only(cell, tm.x, ys, tm.kind)
             lo, hi = min(ys, pc.y) - 0.145, max(ys, pc.y) + 0.145

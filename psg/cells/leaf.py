@@ -24,6 +24,11 @@ def placement(name: str) -> dict:
         if not isinstance(r, dict) or not isinstance(r.get("left", []), list) or \
                 not isinstance(r.get("middle", []), list):
             raise ParamError(f"{src}: 'rows[{i}]' needs lists 'left' and/or 'middle'")
+        ov = r.get("resistors", {})
+        if not isinstance(ov, dict) or set(ov) - {"left", "middle"} or \
+                not all(isinstance(v, list) for v in ov.values()):
+            raise ParamError(f"{src}: 'rows[{i}].resistors' needs lists 'left' and/or 'middle' (the row's "
+                             f"resistors overlaid on its NMOS devices)")
     partners = get(d[name], "partners", dict, src=src)
     return {"rows": rows, "partners": partners, "src": src}
 
