@@ -241,7 +241,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     for i, r in enumerate(rows):
         left, middle, r_left, r_middle = _row_names(r)
         if r_left or r_middle:
-            dry = _sequence(left, middle, by_name, partners, i, 0.0, slot_width, mk_dev)
+            dry = _sequence(left, middle, by_name, partners, 0, 0.0, slot_width, mk_dev)   # lower-row coordinates
             overlay[i] = _overlay_res(cell.name, t, r_left, r_middle, by_name, partners, dry)
     # row widths (left half = outer edge ... centre)
     half = []

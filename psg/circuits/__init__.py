@@ -18,13 +18,14 @@ DMP_YAML = paths.PARAMS / "dmp8_9.yaml"
 DEVICE_KEYS = [f"fs_latch.{k}" for k in ("pair", "hold", "clk", "load")] + \
     [f"sel_latch.{k}" for k in ("pair", "hold", "sw_track", "sw_hold", "load")] + \
     [f"c2c_diff.{k}" for k in ("pair", "load", "tail")] + ["biased.ref"] + \
-    [f"biased.drives.{d}.{k}" for d in ("d2", "d4") for k in ("pair", "hold", "clk", "tail", "load")]
+    [f"biased.drives.{d}.{k}" for d in ("d2", "d4") for k in ("pair", "hold", "clk", "tail", "load")] + \
+    [f"biased_r.{k}" for k in ("pair", "hold", "clk", "tail")]
 GATE_KEYS = ["c2c.inv1", "c2c.inv2", "c2c_diff.inv1", "c2c_diff.inv2", "ctrl_gate.nand", "ctrl_gate.inv",
              "ctrl_window.out_nand"]
 NUMBER_KEYS = ["clock_in.vcm", "clock_in.vamp", "biased.iref_ua", "bench.load_ff"]
 INT_KEYS = ["bench.cycles", "bench.settle_cycles", "bench.steps_per_period"]
 # Every poly-resistor entry: positive w and l, and a kit resistor model.
-RES_KEYS = ["fs_latch_r.load"]
+RES_KEYS = ["fs_latch_r.load", "biased_r.load"]
 
 
 def validate_leaves(p: dict, src: Path | str = LEAVES_YAML) -> dict:
