@@ -91,7 +91,7 @@ def write_context(s: Slice, reg: dict, t: Template, out: Path) -> tuple[str, Pat
 def _function_cells() -> set[str]:
     """Slices with a functional bench on their extracted netlist (psg/verify/function.py)."""
     from .verify import function
-    return set(function.DIV2) | set(function.LATCHES) | set(function.C2C) | set(function.FFS) | \
+    return set(function.DIV2) | set(function.DEMO_DIV2) | set(function.LATCHES) | set(function.C2C) | set(function.FFS) | \
         {"psg_sel_latch", "psg_ctrl_gate"}
 
 

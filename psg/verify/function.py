@@ -34,6 +34,10 @@ REPORT = paths.ROOT / "reports" / "leaves.md"
 DFRBP_W, DFRBP_H = 13.92, 3.78          # sg13g2_dfrbp_1 footprint (kit LEF), µm
 
 DIV2 = ("psg_fs_div2", "psg_bdiv2_d2", "psg_bdiv2_d4")
+# Demonstration ÷2s (registry(demo=True)): the same toggle bench in psg.build's checks and
+# tests/test_rppd.py, not in the library's report, datasheets or tests/test_function.py.
+DEMO_DIV2 = ("psg_bdiv2_r",)
+SINE_CLOCKED = ("psg_fs_div2", "psg_bdiv2_r")    # ÷2s clocked at CML levels (clock_in sine), the others CMOS
 LATCHES = ("psg_fs_latch", "psg_b_latch_d2", "psg_b_latch_d4", "psg_fs_latch_r")
 FS_CLOCKED = ("psg_fs_latch", "psg_fs_latch_r")     # clocked at the input rate: clock_in levels
 FFS = ("psg_win_ff",)
@@ -52,7 +56,7 @@ def settings() -> dict:
               "sweep_settle_cycles"):
         get(f, f"div2.{k}", src=src, positive=True)
     get(f, "div2.sweep_freqs_ghz", list, src=src)
-    for c in DIV2:
+    for c in DIV2 + DEMO_DIV2:
         get(f, f"div2.check_freqs_ghz.{c}", list, src=src)
     get(f, "latch.pattern", list, src=src)
     for k in ("f_ghz", "cycles", "on_delay_periods", "window_periods", "on_width_periods",
@@ -328,7 +332,7 @@ def div2_run(cell: str, netlist: Path, subckt: list[str], corner: str, f_ghz: fl
     cycles, settle = cycles or b["cycles"], settle or b["settle_cycles"]
     c = corners()[corner]
     T = 1e-9 / f_ghz
-    clock = "sine" if cell == "psg_fs_div2" else "cmos"
+    clock = "sine" if cell in SINE_CLOCKED else "cmos"
     nodes = nodes or {"CK": "clk", "CKB": "clkb", "Q": "q", "QB": "qb", "M": "m", "MB": "mb", "VBN": "vbn",
                       "VDD": "vdd", "VSS": "0"}
     stem = stem or f"div2_{corner}_{f_ghz:g}g"
@@ -636,7 +640,7 @@ def check(cell: str, corner: str, workdir: Path, netlist: Path | None = None,
     if netlist is None:
         netlist, subckt = extracted(cell)
     f = settings()
-    if cell in DIV2:
+    if cell in DIV2 + DEMO_DIV2:
         runs = [div2_run(cell, netlist, subckt, corner, fg, workdir) for fg in f["div2"]["check_freqs_ghz"][cell]]
         return {"cell": cell, "corner": corner, "pass": all(r["divides"] for r in runs), "runs": runs}
     if cell in LATCHES:
