@@ -291,3 +291,213 @@ def test_floating_node_other_than_a_resistor_body_is_an_error():
     assert "a_1_2#" not in out and dropped == {"a_1_2#": pytest.approx(0.15e-15)}
     assert pex.poly_resistors(out) == [{"card": "X1", "model": "rppd", "nodes": ["A", "B", "B"], "w_um": 0.5,
                                         "l_um": 2.0}]
+
+
+# ---- overlay: resistors share x with the NMOS devices of their row ------------------------------
+
+OVERLAID = (fs_div2.LATCH_R, "psg_bdiv2_r")
+
+
+def _width(circuits: list[Circuit], top: str, rows: list[dict], partners: dict) -> float:
+    lib = {c.name: c for c in circuits}
+    ly = new_layout()
+    return slicegen.generate(ly.create_cell(top), T, slicegen.flatten(lib[top], lib), rows, list(lib[top].ports),
+                             partners, ("VBN",))
+
+
+def _sequential(rows: list[dict]) -> list[dict]:
+    """The same placement with each row's overlay resistors given slots of their own (outermost)."""
+    return [{"left": r.get("resistors", {}).get("left", []) + r.get("left", []),
+             "middle": r.get("middle", []) + r.get("resistors", {}).get("middle", [])} for r in rows]
+
+
+def _circuits(name):
+    from psg.circuits import biased_div2
+    p = load_leaves()
+    return [fs_div2.latch_r(p)] if name == fs_div2.LATCH_R else biased_div2.circuits_r(p)
+
+
+@pytest.mark.parametrize("name", OVERLAID)
+def test_overlay_narrower_than_sequential(name):
+    """Overlay width = max(NMOS devices, resistors) per row, below the sequential sum; the ÷2's
+    sequential placement would not even fit the longest tapless run (LU.b)."""
+    from psg.cells.leaf import placement
+    pl = placement(name)
+    assert any(r.get("resistors") for r in pl["rows"])
+    over = _width(_circuits(name), name, pl["rows"], pl["partners"])
+    seq = _width(_circuits(name), name, _sequential(pl["rows"]), pl["partners"])
+    assert over == REG[name].width
+    assert over < seq, (over, seq)
+    if name == "psg_bdiv2_r":
+        assert over <= T.max_tapless_run < seq
+    else:       # the placement before overlay: loads in the upper row's PMOS zone beside the hold pair
+        before = _width(_circuits(name), name, [{"left": ["TP", "CK"]}, {"left": ["LP", "HP"]}], pl["partners"])
+        assert before == 21.6 and over <= before - 4.8          # at least ten sites saved
+
+
+def _geom(cell):
+    ly = cell.layout()
+    return {n: [p.bbox().to_dtype(ly.dbu) for p in db.Region(cell.begin_shapes_rec(_li(ly, n))).each()]
+            for n in ("PolyRes", "Activ", "Via1")}
+
+
+def _row_of(y):
+    return 0 if y < T.row_h else 1
+
+
+@pytest.mark.parametrize("name", OVERLAID)
+def test_overlay_resistors_over_nmos_with_clear_risers(name):
+    """Every resistor body lies in its row's PMOS zone over NMOS Activ of the same row, the halves are
+    exact x-mirrors; each resistor head's Via1 (its Metal2 riser) keeps Mn.a + Mn.b from every NMOS
+    Via1 column of the row (their Metal2 risers climb past the resistor)."""
+    s = REG[name]
+    ly = new_layout()
+    cell = ly.create_cell(name)
+    s.draw(cell, T)
+    g = _geom(cell)
+    bodies = g["PolyRes"]
+    assert len(bodies) == len(build.flat_circuit(s).resistors)
+    zones = [(T.pmos_y0, T.pmos_y1), (T.height - T.pmos_y1, T.height - T.pmos_y0)]
+    nzones = [(T.nmos_y0, T.nmos_y1), (T.height - T.nmos_y1, T.height - T.nmos_y0)]
+    for b in bodies:
+        row = _row_of(b.center().y)
+        assert zones[row][0] <= b.bottom and b.top <= zones[row][1]
+        under = [a for a in g["Activ"] if nzones[row][0] - 1e-6 <= a.bottom and a.top <= nzones[row][1] + 1e-6
+                 and a.left < b.right and b.left < a.right]
+        assert under, f"resistor body {b} has no NMOS below it"
+        mirror = db.DBox(s.width - b.right, b.bottom, s.width - b.left, b.top)
+        assert any(abs(o.left - mirror.left) < 1e-6 and abs(o.right - mirror.right) < 1e-6 and
+                   abs(o.bottom - b.bottom) < 1e-6 for o in bodies)
+    clear = tech.rule("Mn_a") + tech.rule("Mn_b")
+    for row in {_row_of(b.center().y) for b in bodies}:
+        res_v = [v.center().x for v in g["Via1"] if zones[row][0] <= v.center().y <= zones[row][1]]
+        nmos_v = [v.center().x for v in g["Via1"] if nzones[row][0] - 0.5 <= v.center().y <= nzones[row][1] + 0.5]
+        assert res_v and nmos_v
+        assert min(abs(a - b) for a in res_v for b in nmos_v) >= clear - 1e-6
+
+
+def test_overlay_riser_collision_is_fitted_not_drawn(tmp_path, monkeypatch):
+    """In psg_fs_latch_r the loads' natural place puts each Q/QB head riser 0.2 µm (centre to centre)
+    from a clock gate's riser. The generator moves them (kit DRC/LVS clean: tests/test_cells.py); the
+    same slice drawn with the fit switched off has the two Metal2 risers closer than M2.b (the
+    resistor's runs down to its track, ending 0.13 µm above the clock gate's) and the kit DRC says so."""
+    monkeypatch.setattr(slicegen, "_clash", lambda *a, **k: None)
+    p = load_leaves()
+    s = leaf_slice(T, lambda: [fs_div2.latch_r(p)], fs_div2.LATCH_R)
+    assert s.width < REG[fs_div2.LATCH_R].width or s.width == REG[fs_div2.LATCH_R].width
+    top, gds, _ = _context(s, tmp_path)
+    r = drc.run(gds, top, tmp_path / "drc")
+    assert "M2.b" in r["by_rule"], r["by_rule"]
+
+
+def _centre_circuit(l: float) -> Circuit:
+    """A centre NMOS (10 fingers, l 0.5: drain columns every 1.76 µm from the axis) under a centre
+    resistor from X to VDD (test-only)."""
+    return Circuit("rcentre", ["IN", "OUT", "X", "VDD", "VSS"], [
+        Mos("M1", "nmos", "OUT", "IN", "VSS", "VSS", 5.0, 0.5, 10)],
+        resistors=[Res("R1", "rppd", "X", "VDD", "VDD", 0.5, l)])
+
+
+def _draw_centre(l: float) -> float:
+    c = _centre_circuit(l)
+    ly = new_layout()
+    return slicegen.generate(ly.create_cell(c.name), T, slicegen.flatten(c, {c.name: c}),
+                             [{"middle": ["M1"], "resistors": {"middle": ["R1"]}}, {}], list(c.ports), {})
+
+
+def test_overlay_centre_resistor_on_a_riser_refused():
+    """A centre resistor cannot move: with its X head on the centre device's OUT column (l 2.96) or
+    0.25 µm beside it (l 3.46) it is refused; at l 4.4 its heads sit between the OUT columns, clear,
+    and it is drawn."""
+    for l in (2.96, 3.46):
+        with pytest.raises(ParamError, match="centre resistor R1: the riser of resistor terminal X"):
+            _draw_centre(l)
+    assert _draw_centre(4.4) > 0
+
+
+@pytest.mark.parametrize("rows,says", [
+    ([{"left": ["TP"], "resistors": {"left": ["LP"]}}, {"left": ["RP", "PP"]}], None),
+    ([{"left": ["TP", "PP"], "resistors": {"left": ["LP"]}}, {"left": ["RP"]}], "holds no PMOS"),
+    ([{"left": ["TP"], "resistors": {"left": ["LP"]}}, {"left": ["PP"], "resistors": {"left": ["RP"]}}],
+     "holds no PMOS"),
+    ([{"resistors": {"left": ["TP", "LP"]}}, {"left": ["RP", "PP"]}], "is not a resistor"),
+    ([{"left": ["TP", "LP"], "resistors": {"left": []}}, {"left": ["RP", "PP"], "resistors": {"left": []}}], None),
+], ids=["nmos_row_ok", "pmos_in_overlay_row", "pmos_row_with_overlay", "transistor_listed_as_resistor",
+        "empty_overlay_is_sequential"])
+def test_overlay_row_contents_checked(rows, says):
+    """Overlay rows hold NMOS devices only; PMOS rows keep resistors in sequential slots."""
+    c = _mixed_circuit()
+    ly = new_layout()
+
+    def go():
+        return slicegen.generate(ly.create_cell("m"), T, slicegen.flatten(c, {c.name: c}), rows, list(c.ports),
+                                 MIXED_PARTNERS)
+    if says is None:
+        assert go() > 0
+    else:
+        with pytest.raises(ParamError, match=says):
+            go()
+
+
+def _mixed_circuit(name="rmixed") -> Circuit:
+    """Row 0: an NMOS pair with 0.96 µm fingers (the zone height) under w 0.8 loads (the tallest that
+    fit): the closest the overlay stacks resistor and NMOS layers in y. Row 1: a PMOS pair and
+    resistors in sequential slots of the same PMOS zone, the resistors between two signal nets
+    (test-only)."""
+    return Circuit(name, ["D", "DB", "Q", "QB", "Y", "YB", "VDD", "VSS"], [
+        Mos("TP", "nmos", "QB", "D", "VSS", "VSS", 1.92, 0.13, 2), Mos("TN", "nmos", "Q", "DB", "VSS", "VSS", 1.92, 0.13, 2),
+        Mos("PP", "pmos", "Y", "VSS", "VDD", "VDD", 1.0, 0.13, 2), Mos("PN", "pmos", "YB", "VSS", "VDD", "VDD", 1.0, 0.13, 2)],
+        resistors=[Res("LP", "rppd", "QB", "VDD", "VDD", 0.8, 1.0), Res("LN", "rppd", "Q", "VDD", "VDD", 0.8, 1.0),
+                   Res("RP", "rppd", "Y", "QB", "VDD", 0.5, 1.0), Res("RN", "rppd", "YB", "Q", "VDD", 0.5, 1.0)])
+
+
+MIXED_PARTNERS = {"TP": "TN", "PP": "PN", "LP": "LN", "RP": "RN"}
+MIXED_ROWS = [{"left": ["TP"], "resistors": {"left": ["LP"]}}, {"left": ["RP", "PP"]}]
+
+
+def test_overlay_tight_stack_and_pmos_row_with_resistors_drc_lvs(tmp_path):
+    """The overlay's tightest y stack (w 0.8 resistors over 0.96 µm NMOS fingers) and, in the other
+    row, resistors in sequential slots beside PMOS devices: kit DRC 0 (its maximal deck has the
+    Rppd/Sal/EXTB rules), kit LVS match."""
+    c = _mixed_circuit()
+    devs = slicegen.flatten(c, {c.name: c})
+
+    def draw(cell, t):
+        return slicegen.generate(cell, t, devs, MIXED_ROWS, list(c.ports), MIXED_PARTNERS)
+    scratch = new_layout()
+    s = Slice(c.name, draw(scratch.create_cell(c.name), T), True, draw, lambda: c)
+    top, gds, cdl = _context(s, tmp_path)
+    r = drc.run(gds, top, tmp_path / "drc")
+    assert r["errors"] == 0, r["by_rule"]
+    v = lvs.run(gds, cdl, top, tmp_path / "lvs")
+    assert v["match"] and v["log_says_pass"], v["problems"]
+
+
+# ---- the tail-biased rppd ÷2 on its extracted netlist ----------------------------------------------
+
+@pytest.fixture(scope="module")
+def bdiv2_r_pex(tmp_path_factory):
+    from psg.verify import function as F
+    return F.extracted("psg_bdiv2_r", tmp_path_factory.mktemp("pex"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_bdiv2_r_divides_extracted(corner, bdiv2_r_pex, tmp_path):
+    """The extracted ÷2 (4 rppd loads w 0.5 l 4 as Magic extracts them) toggles at the check
+    frequency with CML-level (clock_in) clocks, both tails conducting; with both latches' hold gates
+    cut it does not."""
+    from psg.verify import function as F
+    net, sub = bdiv2_r_pex
+    found = pex.poly_resistors(net.read_text())
+    load = load_leaves()["biased_r"]["load"]
+    assert sorted((x["w_um"], x["l_um"]) for x in found) == [(load["w"], load["l"])] * 4
+    r = F.check("psg_bdiv2_r", corner, tmp_path / "ok", net, sub)
+    assert r["pass"], r["runs"]
+    for x in r["runs"]:
+        assert x["clock_periods_per_out_period"] == [2]
+        assert set(x["tail"]["by_group"]) == {"MASTER", "SLAVE"} and min(x["tail"]["by_group"].values()) > 1.0
+    text, _ = F.damage_cut_hold_gate(net.read_text(), "MASTER", both=True)
+    text, _ = F.damage_cut_hold_gate(text, "SLAVE", both=True)
+    bad = tmp_path / "damaged.spice"
+    bad.write_text(text)
+    assert not F.check("psg_bdiv2_r", corner, tmp_path / "bad", bad, sub)["pass"]
