@@ -1,9 +1,10 @@
 # Poly resistors (rppd) in the slice generator
 
 A leaf schematic may hold the kit's `rppd` poly resistors beside its transistors; the slice generator
-draws them, and every check a slice goes through sees them. The demonstration leaf is
-`psg_fs_latch_r`: the tail-less full-speed latch (`psg_fs_latch`) with rppd loads in place of its
-PMOS triode loads.
+draws them, and every check a slice goes through sees them. Two demonstration leaves:
+`psg_fs_latch_r`, the tail-less full-speed latch (`psg_fs_latch`) with rppd loads in place of its
+PMOS triode loads, and `psg_bdiv2_r`, a tail-biased CML ÷2 with rppd loads; in both the loads sit
+over the NMOS devices of their row (overlay, below).
 
 ## Schematic (`psg/netlist.py`)
 - `Res(name, model, a, b, bulk, w, l, m=1)`, model one of `rppd`, `rsil`, `rhigh` (only `rppd` is drawn).
@@ -31,7 +32,8 @@ Drawn from the kit's rules (no kit cell, no PCell), body along x:
 | Cont / Metal1 | one column of square contacts per head (1 at w 0.5, 2 at w 0.8), a Metal1 pad ≥ M1.d | Cnt.*, M1.c1, M1.d |
 
 - Placement: `params/layout.yaml` like devices (a resistor in a row's `left` list with a `partners`
-  mate is drawn as its mirror image; `middle` works too). A resistor sits in its row's PMOS zone,
+  mate is drawn as its mirror image; `middle` works too), in a slot of its own; or, in a row without
+  PMOS, in the row's `resistors` list, overlaid on the NMOS devices (next section). A resistor sits in its row's PMOS zone,
   centred (y 2.68 in the lower row), inside the NWell band: its bulk is the well, so the schematic's
   bulk must be VDD (checked). Implant height w + 0.40 must fit the zone's 1.24 µm: w ≤ 0.84 µm.
 - Slot: implants (l + 1.22) plus `res_margin()` = EXTB.c + pSD.c = 0.49 on each side, since a PMOS
@@ -42,6 +44,46 @@ Drawn from the kit's rules (no kit cell, no PCell), body along x:
   A terminal on VSS, a bulk other than VDD, m ≠ 1, off-grid or sub-Rppd.a/e sizes are refused
   (`ParamError`).
 - A poly resistor in the NWell band is kit-DRC clean (no template change needed).
+
+## Overlay: resistors share x with the NMOS devices of their row
+A CML slice has NMOS devices below and resistor loads above, no PMOS. A row key
+`resistors: {left: [...], middle: [...]}` in `params/layout.yaml` gives the row's resistors their own x
+sequence in its PMOS zone, independent of the NMOS slots in its NMOS zone (same rules: `left` from the
+outer edge toward the centre, partners drawn as exact x-mirrors about the slice centre, `middle`
+centred in order). The row's half width is max(NMOS slots, resistor slots) instead of their sum.
+
+    psg_fs_latch_r:
+      partners: {LP: LN, TP: TN, HP: HN, CK: CKB}
+      rows:
+        - {left: [TP, CK], resistors: {left: [LP]}}
+        - left: [HP]
+
+- Only rows without PMOS: a row with `resistors` whose `left`/`middle` hold a PMOS or a resistor is
+  refused (`ParamError`); a row mixing PMOS devices and resistors keeps sequential slots (resistors in
+  `left`/`middle`), as before. An empty `resistors` key changes nothing.
+- Slot: implants (l + 1.22) plus `res_margin_overlay()` = max(EXTB.b, EXTB.c, pSD.b)/2 = 0.155 on each
+  side: the neighbour in the zone is another resistor (EXTBlock/pSD spacing 0.31 between the two),
+  or the end channel (≥ 0.6 to the cell edge, so a PMOS pSD of an abutted slice stays ≥ 0.72 away).
+- Risers: every NMOS terminal off the rails has a Via1 + Metal2 riser to its Metal3 track, and those
+  climb past the resistor (Metal2 over the body is fine). The generator draws the row's devices in
+  a dry run, then places each resistor (from the centre outward) at the first position, moving it
+  outward in grid steps (at most `MAX_RES_SHIFT`, 4 µm), where each head column with a riser (a
+  terminal off the rails) keeps Mn.a + Mn.b = 0.41 µm (centre to centre, from `psg.tech`) from every
+  NMOS riser column of the row, and each head's Metal1 pad keeps M1.b from any NMOS gate strap to
+  VDD. At each position it tries B outer / A inner first, then the terminals swapped (`flip`); the
+  mate is the mirror image. A `middle` resistor cannot move: a clash is refused with the columns
+  named. The drawn columns are checked again after drawing.
+- Vertical stack: the VDD terminal's Metal1 goes up to the VDD rail, away from the NMOS; the
+  generator refuses a pad closer than M1.b to the NMOS Metal1 below (gate bars and their Via1
+  landings) or a SalBlock closer than Sal.d to the NMOS GatPoly. The tightest case (w 0.8 loads over
+  0.96 µm NMOS fingers) is kit-DRC clean (tests/test_rppd.py, with the maximal deck's Rppd/Sal/EXTB
+  rules).
+- Routing: a net crossing the axis in two rows gets crossover columns 0.96 µm further out per
+  crossover; a crossover track piece now reaches a terminal that sits nearer the axis than its
+  column (before, its Via2 landing was cut off: kit DRC M3.d and an open on LVS), and a terminal
+  off its Metal3 piece is refused. Every library slice's GDS is unchanged (XOR, 0 differences).
+- Measured on `psg_fs_latch_r` drawn without the fit: a Q head riser 0.2 µm from a clock gate's riser,
+  its Metal2 run down to its track ending 0.13 µm above the gate's: kit DRC M2.b (a test keeps it).
 
 ## Checks
 - **Kit DRC**: the Rppd, Sal and EXTB rules live only in the kit's *maximal* deck
@@ -69,19 +111,48 @@ Drawn from the kit's rules (no kit cell, no PCell), body along x:
   hold pair (half the track pair) the hold loop needs gm·R > 1. Schematic sweep of l at tt/ss:
   l ≤ 4 fails to hold at both, l 5 holds at tt only, l 6 holds at both (min |Q−QB| while holding
   0.60 / 0.20 V), l 8 0.75 / 0.51 V.
-- Slice 21.60 × 7.56 µm (psg_fs_latch: 12.96 × 7.56): each load's slot is 8.20 µm (implants 7.22 ×
-  0.90 µm); the loads sit in the upper row beside the hold pair, the lower row's PMOS zone is empty.
-- Kit DRC 0 (tap | latch | tap), kit LVS match, bias-track and pair-symmetry decks clean, abutment
-  arrays clean.
-- Extracted (Magic RC), transparent/hold bench (psg/verify/function.py, clock_in levels, 400 ps
-  segments): tt pass, 1.54 V differential swing pp, 207 µA, CK→Q 68 ps; ss pass, 1.18 V, 135 µA,
-  min |Q−QB| while holding 0.235 V.
+- Slice **16.32 × 7.56 µm** (was 21.60 with the loads in slots of their own in the upper row beside the
+  hold pair; psg_fs_latch: 12.96): the loads (implants 7.22 × 0.90, slot 7.53 with the overlay margin)
+  sit in the lower row's PMOS zone over the track and clock pairs (TP, CK: 5.82 µm a half), the upper
+  row holds the hold pair. Their natural place put each Q/QB head 0.2 µm from a clock gate's riser;
+  the generator swapped their terminals (VDD head inner, Q/QB head outer) rather than move them 0.21
+  µm outward, which would have cost a site (16.80).
+- Kit DRC 0 (tap | latch | tap), kit LVS match (a load's l or w changed fails), bias-track and
+  pair-symmetry decks clean (a half 0.2 µm longer flagged), abutment arrays clean.
+- Magic extracts both loads as `rppd w=0.5u l=6u`. Transparent/hold bench on the RC-extracted
+  netlist (psg/verify/function.py, clock_in levels, 400 ps segments): tt pass, 1.50 V differential
+  swing pp, 207 µA, CK→Q 80 ps; ss pass, 1.14 V, 135 µA, min |Q−QB| while holding 0.26 V (before
+  overlay: 1.54 V, 68 ps; 1.18 V, 0.235 V: the Q/QB tracks now run to the outer heads).
 - Not in the library yet: `registry()` (views, Liberty, datasheets, block) does not list it;
   `registry(demo=True)` (psg.build, test_cells, test_qa, function) does.
 
+## psg_bdiv2_r (measured)
+Tail-biased CML ÷2 with rppd loads, the overlay's stress case (`psg/circuits/biased_div2.py`
+`latch_r`/`circuit_r`, wired like the biased ÷2: master D = slave QB, master transparent on CK,
+slave on CKB; `params/leaves.yaml: biased_r`): per latch a track pair, a hold pair and a clock pair
+(w 5.76, l 0.13, ng 6 each), a tail on VBN (w 9.6, l 0.5, ng 10) and two loads rppd w 0.5, l 4. Master
+in the lower row, slave in the upper; each latch's loads overlaid on its own row
+(`{left: [HP, TP, CK], middle: [TAIL], resistors: {left: [LP]}}`).
+- Sizes: asked for w 6 (ng 6) and tail w 10 (ng 10), i.e. 1.0 µm fingers; the NMOS zone holds
+  0.96 µm (`params/template.yaml`), so the generator refuses them. The next on-grid finger counts at
+  the same W (8; 16 for the tail) make the slice 46.56 µm, past the 37.92 µm longest tapless run
+  (LU.b). So the fingers are the zone height at the asked ng and l: W 5.76 and 9.6 (4 % less).
+- Slice **35.04 × 7.56 µm**; with the loads in slots of their own (sequential) 47.52, past the
+  longest tapless run. No load needed moving (their heads clear every NMOS riser in place).
+- Kit DRC 0 (tap | ÷2 | tap), kit LVS match, bias-track (20 VBN gate fingers) and pair-symmetry decks
+  clean, abutment arrays clean.
+- Magic extracts the four loads as `rppd w=0.5u l=4u`. Toggle bench (psg/verify/function.py
+  `div2_run`, the existing ÷2 bench) on the RC-extracted netlist, clock pins CK/CKB driven at CML
+  levels (the `clock_in` sine, 0.55 ± 0.4 V, no converter), 20 µA into the bench's bias diode:
+  divides at 0.5, 1 and 2 GHz at tt and ss, not at 4 GHz; at the 1 GHz check 0.69 V (tt) / 0.60 V (ss)
+  differential swing pp, 279 / 240 µA. With the hold gates of both latches cut it does not divide.
+  The swing is below the 1.0 V that tests/test_function.py asks of the library ÷2s (about 0.14 mA
+  a latch into ≈ 2.2 kΩ loads), so the cell is checked in tests/test_rppd.py, not in that list.
+
 ## Open
-- A resistor owns its x slot in its row, like a device: the loads cannot sit above the NMOS devices
-  of the same row, so the slice is 8.6 µm wider than the PMOS-loaded one. Sharing x between a row's
-  PMOS-zone resistors and its NMOS-zone devices (their Metal2 risers cross the resistor freely, only
-  the risers must stay apart) would save most of it.
+- Overlay keeps a conservative riser rule: a head column keeps 0.41 µm from every NMOS riser column
+  of its row whether or not their Metal2 runs overlap in y (the track assignment comes after
+  placement).
+- The swapped terminal order of psg_fs_latch_r's loads saves a site but lengthens the Q/QB tracks
+  (CK→Q 68 → 80 ps extracted, tt); a placement rule that weighs track length is not there.
 - The zone's 1.24 µm allows one straight strip: no bends, w ≤ 0.84 µm.

@@ -6,13 +6,13 @@ against the kit's own files when loaded (`psg/template.py`). Units are µm.
 ```
  y
 7.56 ─┬══════════════════════ VSS rail, Metal1, 0.44 wide (shared with the row above) ═══════┬─
-      │  NMOS zone (upper row, mirror image of the lower)           6.12 .. 7.14          │
+      │  NMOS zone (upper row, mirror image of the lower)           6.12 .. 7.08          │
 5.81 ─┼ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ NWell top (MX row edge) ┼─
-      │  PMOS zone (upper row)                                      4.26 .. 5.50          │
+      │  PMOS zone (upper row): PMOS, or rppd over the row's NMOS   4.26 .. 5.50          │
 3.78 ─┼══════════════════════ VDD rail, Metal1, 0.44 wide ═════════════════════════════════┼─
-      │  PMOS zone (lower row)                                      2.06 .. 3.30          │
+      │  PMOS zone (lower row): PMOS, or rppd over the row's NMOS   2.06 .. 3.30          │
 1.75 ─┼ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ NWell bottom (R0 edge) ┼─
-      │  NMOS zone (lower row)                                      0.42 .. 1.44          │
+      │  NMOS zone (lower row)                                      0.48 .. 1.44          │
 0.96  │≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡≡ bias track VBN, Metal3, 0.26 wide, edge to edge ≡≡≡≡≡≡≡≡≡≡≡≡≡│
 0.00 ─┴══════════════════════ VSS rail, Metal1, 0.44 wide ═════════════════════════════════┴─
       x = 0                                                       x = n × 0.48
@@ -25,13 +25,27 @@ against the kit's own files when loaded (`psg/template.py`). Units are µm.
 | `width_pitch` | 0.48 | one site; loading checks it is a multiple of the kit site width, and every slice width is checked against it |
 | rails | Metal1, 0.44 wide, centred on y = 0, 3.78, 7.56 | the kit's own rail width and position (kit cells: VSS −0.22..0.22, VDD 3.56..4.00), so rails join kit cells and our slices by abutment and OpenROAD's power straps line up |
 | `nwell` | y 1.75 .. 5.81, 0.24 beyond both edges | the union of a kit R0 cell's NWell (1.75..4.17) and its MX mirror (3.39..5.81); same edges and overhang as kit cells so wells merge with either neighbour |
-| NMOS zone | y 0.42 .. 1.44 | top: NW.d (0.31, N+ Activ to NWell) below the NWell at 1.75; bottom: leaves the p-tie strip under the VSS rail Act.b clear. Holds 1.0 µm fingers |
-| PMOS zone | y 2.06 .. 3.30 | bottom: NW.c (0.31, NWell enclosure of P+ Activ) above 1.75; top: clear of the n-tie under the VDD rail |
+| NMOS zone | y 0.48 .. 1.44 | top: NW.d (0.31, N+ Activ to NWell) below the NWell at 1.75; bottom: pSD.j (0.30) from the p-tie pSD that reaches 0.18 across any VSS rail (`params/template.yaml`). Holds fingers up to 0.96 µm (the generator refuses wider ones: raise ng) |
+| PMOS zone | y 2.06 .. 3.30 | bottom: NW.c (0.31, NWell enclosure of P+ Activ) above 1.75; top: clear of the n-tie under the VDD rail. Also where rppd poly resistors sit (`docs/resistors.md`): in slots of their own beside PMOS devices, or, in a row without PMOS, overlaid on the row's NMOS devices (`params/layout.yaml` row key `resistors`); such a row is as wide as the longer of its two sequences, not their sum |
 | `edge_keepout` | 0.12 | Activ/GatPoly/pSD inside this from the left/right boundary: two abutted slices then keep Act.b (0.21) |
 | bias track | Metal3, 0.26 wide, y = 0.96, pitch 0.48, net VBN | horizontal like the platform's Metal3 routing direction and on its 0.48 track grid (ORFS `make_tracks Metal3 -y_pitch 0.48`); Metal3 is above the cells' own Metal1/Metal2 wiring so it crosses every slice edge to edge and connects by abutment; 0.26 + Mn.b (0.21) ≤ pitch 0.48, so further tracks (reserved) fit at y + k·0.48; over the lower NMOS zone, next to the tails it feeds |
 | tap policy | tap slices only | only `psg_tap` carries ties (p-ties under both VSS rails, n-tie under VDD); all other slices are tapless, so CML slices stay dense and ties go where the policy says |
 | longest tapless run | 2 × (LU.b − 1.0) = 37.92 (79 sites) | LU.b (20 µm, read from the kit's rule file) bounds the distance from any N+ Activ to a p-tie; with ties on both sides the middle is the worst point; 1.0 µm margin per side covers the tie Activ's inset and the octagonal sizing in the kit deck. `psg.build.with_taps` inserts taps by this rule; `tests/test_cells.py::test_tapless_run_limit` shows a minimum NMOS island centred in a 37.92 µm run is LU.b clean and in a 42.72 µm run is not |
 | tie strips | Activ 0.30 tall under the rail and pSD, both edge to edge; one contact centred in each site | 0.30 = Cnt.a + 2·Cnt.c; edge to edge so abutted taps merge rather than violate pSD.b (0.31). The kit's cells tie every rail the same way (Activ edge to edge, a contact at 0.16 + k·0.48): a kit cell beside a tap or in the row above/below then puts its rail contacts on exactly ours. Drawn 0.12 in from the edges and with centred contacts (before), the routed block had Act.b next to a kit cell and CntB.a1/CntB.b where kit contacts half-overlapped ours (measured in the ORFS block, `make block`) |
+
+## Placement in a row (`params/layout.yaml`, drawn by `psg/slicegen.py`)
+Per leaf: `partners` (left device → its mirror image) and `rows` (0 lower, 1 upper), each row a map:
+- `left`: devices of the left half from the outer edge toward the centre; each partner is drawn as
+  its exact x-mirror about the slice centre. `middle`: self-symmetric devices centred, in order.
+  Every entry owns its own x slot in the row (an NMOS in its NMOS zone, a PMOS or a resistor in its
+  PMOS zone), so the row's half width is the sum of its slots.
+- `resistors: {left: [...], middle: [...]}` (optional, rows without PMOS): the row's rppd resistors in
+  their own x sequence in its PMOS zone, with the same left/middle rules, independent of the NMOS
+  slots below. The half width is then the larger of the two sums. Details, spacing and riser rules in
+  `docs/resistors.md` ("Overlay").
+
+The slice width is twice the widest row's half width plus the end channels (`EDGE_M3`), rounded up
+to the 0.48 pitch.
 
 ## How slices are checked
 - **DRC**: the kit's `run_drc.py --no_density`. A tapless slice is checked between two tap slices
