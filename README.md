@@ -37,7 +37,7 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 |---|---|
 | Slice template (`params/template.yaml`, `docs/template.md`) | fixed in numbers, checked against the kit's LEF and rule file |
 | 17 slices: tap, fill ×3, bias mirror, full-speed latch and ÷2, selective latch, biased latch and ÷2 in drives d2/d4, control gate, control-window flip-flops ×2, CML→CMOS ×2 | every one kit-DRC clean (tapless ones between taps), kit-LVS match against its parameter-written schematic, bias-track and pair-symmetry decks clean; abutment arrays (every ordered pair, each beside its mirror image, two rows flipped) DRC clean |
-| Poly resistors (rppd, `docs/resistors.md`) | `netlist.Res` in schematics (CDL/SPICE), drawn by the slice generator in a row's PMOS zone (NWell band, bulk VDD) from the kit's Rppd/Sal/EXTB rules; demonstration leaf `psg_fs_latch_r` (fs_latch with rppd loads w 0.5 l 6 µm, 21.60 × 7.56 µm, not yet in the library's views): kit DRC 0, kit LVS match (a load's l or w changed fails), both QA decks clean (a load 0.2 µm longer than its mate flagged), Magic extracts `rppd w=0.5u l=6u`, transparent/hold on the extracted netlist at tt and ss; l 2 µm does not hold |
+| Poly resistors (rppd, `docs/resistors.md`) | `netlist.Res` in schematics (CDL/SPICE), drawn by the slice generator in a row's PMOS zone (NWell band, bulk VDD) from the kit's Rppd/Sal/EXTB rules, in slots of their own or (row key `resistors`, rows without PMOS) overlaid on the row's NMOS devices, risers kept Mn.a + Mn.b apart; demonstration leaves (not yet in the library's views): `psg_fs_latch_r` (fs_latch with rppd loads w 0.5 l 6 µm over its track/clock pairs, 16.32 × 7.56 µm, was 21.60 with slots of their own) and `psg_bdiv2_r` (tail-biased CML ÷2, loads w 0.5 l 4 over each latch's NMOS, 35.04 × 7.56 µm, 47.52 sequential): kit DRC 0, kit LVS match (a load's l or w changed fails), both QA decks clean (a load 0.2 µm longer than its mate flagged), Magic extracts the loads' w/l; on the extracted netlists latch_r transparent/hold at tt and ss, bdiv2_r divides at 1 GHz tt/ss with CML-level clocks (0.5–2 GHz, not 4); l 2 µm does not hold |
 | Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %) |
 | Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T), L held) from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
 | 8/9 block layout (216.0 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
