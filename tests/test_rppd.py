@@ -332,7 +332,7 @@ def test_overlay_narrower_than_sequential(name):
         assert over <= T.max_tapless_run < seq
     else:       # the placement before overlay: loads in the upper row's PMOS zone beside the hold pair
         before = _width(_circuits(name), name, [{"left": ["TP", "CK"]}, {"left": ["LP", "HP"]}], pl["partners"])
-        assert before == 21.6 and over <= before - 4.8          # at least ten sites saved
+        assert over <= before - 4.8          # at least ten sites saved (21.60 -> 16.32 µm with fs_latch's first hold pair)
 
 
 def _geom(cell):

@@ -7,6 +7,6 @@ module psg_fs_div2 (CK, CKB, Q, QB, M, MB, VBN, VDD, VSS);
   input CK, CKB;
   output Q, QB, M, MB;
   inout VBN, VDD, VSS;
-  psg_fs_latch MASTER (.D(QB), .DB(Q), .CK(CK), .CKB(CKB), .Q(M), .QB(MB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
-  psg_fs_latch SLAVE (.D(M), .DB(MB), .CK(CKB), .CKB(CK), .Q(Q), .QB(QB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  psg_fs_div2_latch MASTER (.D(QB), .DB(Q), .CK(CK), .CKB(CKB), .Q(M), .QB(MB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
+  psg_fs_div2_latch SLAVE (.D(M), .DB(MB), .CK(CKB), .CKB(CK), .Q(Q), .QB(QB), .VBN(VBN), .VDD(VDD), .VSS(VSS));
 endmodule

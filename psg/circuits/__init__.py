@@ -15,7 +15,7 @@ LEAVES_YAML = paths.PARAMS / "leaves.yaml"
 DMP_YAML = paths.PARAMS / "dmp8_9.yaml"
 
 # Every device entry the schematics read; each needs positive w, l and integer ng.
-DEVICE_KEYS = [f"fs_latch.{k}" for k in ("pair", "hold", "clk", "load")] + \
+DEVICE_KEYS = [f"fs_latch.{k}" for k in ("pair", "hold", "clk", "load")] + ["fs_div2.hold"] + \
     [f"sel_latch.{k}" for k in ("pair", "hold", "sw_track", "sw_hold", "load")] + \
     [f"c2c_diff.{k}" for k in ("pair", "load", "tail")] + ["biased.ref"] + \
     [f"biased.drives.{d}.{k}" for d in ("d2", "d4") for k in ("pair", "hold", "clk", "tail", "load")] + \

@@ -11,6 +11,7 @@ from .devices import cml_core, nmos
 LATCH = "psg_fs_latch"
 LATCH_R = "psg_fs_latch_r"
 DIV2 = "psg_fs_div2"
+DIV2_LATCH = "psg_fs_div2_latch"
 
 
 def latch(p: dict, sizes: dict | None = None, name: str = LATCH) -> Circuit:
@@ -33,13 +34,18 @@ def latch_r(p: dict, name: str = LATCH_R) -> Circuit:
                            "holds while CKB high")
 
 
+def div2_latch(p: dict) -> Circuit:
+    """The ÷2's latch: fs_latch with params fs_div2.hold (a hold pair as strong as the track pair)."""
+    return latch(p, sizes=dict(p["fs_latch"], hold=p["fs_div2"]["hold"]), name=DIV2_LATCH)
+
+
 def circuit(p: dict) -> Circuit:
     """Master transparent on CK high, slave on CKB high; Q toggles on every CK fall."""
     return Circuit(DIV2, ["CK", "CKB", "Q", "QB", "M", "MB", "VDD", "VSS"], instances=[
-        Instance("MASTER", LATCH, ("QB", "Q", "CK", "CKB", "M", "MB", "VDD", "VSS")),
-        Instance("SLAVE", LATCH, ("M", "MB", "CKB", "CK", "Q", "QB", "VDD", "VSS")),
+        Instance("MASTER", DIV2_LATCH, ("QB", "Q", "CK", "CKB", "M", "MB", "VDD", "VSS")),
+        Instance("SLAVE", DIV2_LATCH, ("M", "MB", "CKB", "CK", "Q", "QB", "VDD", "VSS")),
     ], comment="tail-less full-speed CML divide-by-2")
 
 
 def circuits(p: dict) -> list[Circuit]:
-    return [latch(p), circuit(p)]
+    return [latch(p), div2_latch(p), circuit(p)]

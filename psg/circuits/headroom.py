@@ -42,6 +42,7 @@ REPORT = paths.ROOT / "reports" / "headroom.md"
 _CORE = {"LP": "load", "LN": "load", "TP": "pair", "TN": "pair", "HP": "hold", "HN": "hold"}
 ROLES: dict[str, dict[str, str | None]] = {
     fs_div2.LATCH: {**_CORE, "CK": "clk_tail", "CKB": "clk_tail"},
+    fs_div2.DIV2_LATCH: {**_CORE, "CK": "clk_tail", "CKB": "clk_tail"},
     sel_latch.NAME: {**_CORE, "STA": "clk_tail", "STB": "clk_tail", "SHB": "clk_tail", "SHA": "sel_switch"},
     c2c.DIFF: {"PA": "pair", "PB": "pair_out", "LD": "diode", "LM": "mirror_out", "TAIL": "tail",
                "I1N": None, "I1P": None, "I2N": None, "I2P": None},

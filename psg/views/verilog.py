@@ -48,7 +48,7 @@ def behaviours() -> dict[str, str]:
     from ..cells import bias_mirror
     from ..circuits import biased_div2, c2c, ctrl_gate, ctrl_window, fs_div2, load_leaves, sel_latch
     p = load_leaves()
-    out = {fs_div2.LATCH: "latch", sel_latch.NAME: "sel_latch",
+    out = {fs_div2.LATCH: "latch", fs_div2.DIV2_LATCH: "latch", sel_latch.NAME: "sel_latch",
            c2c.NAME: "c2c", c2c.DIFF: "c2c_diff", ctrl_gate.NAME: "ctrl_gate",
            ctrl_window.FF: "win_ff",
            bias_mirror.NAME: "bias_mirror"}

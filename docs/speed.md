@@ -109,5 +109,21 @@ repository; sizes below so they can be rebuilt with `psg/circuits`). What was me
   selective-latch gain) before the chain can be judged down to 0.5 GHz.
 * Power of these trials: 4.2–5 mA at tt, above the 3 mW goal.
 
+* **The real-CML biased chain behind today's input loop (schematic, project netlists, 5 fF loads,
+  this session):** the 8/9 with `C2`/`C3` removed and `psg_bdiv2_d2`/`d4` made of rppd-loaded
+  tail-biased latches clocked straight by X2/X3 (`psg/circuits/dmp.py` chain, not committed):
+  * with d2 at 160 µA per latch (pairs, hold, clock 6 µm, 2.5 kΩ) behind today's PMOS-loaded
+    full-speed ÷2 (~100 µA per latch): fails at 1 GHz ss and ff (mode low counts 2–5): a biased stage
+    stronger and faster than the stage clocking it toggles by itself on its slower clock edges;
+  * with d2 and d4 both at 84 µA (3 µm devices, 5 kΩ): 8 and 9 at tt 1–3 GHz, ss 0.5–2 GHz, ff 2–3
+    GHz; tt 0.5 GHz failed on the full-speed ÷2's own glitches (below), which the old converter C2 did
+    not pass on;
+  * with d4 lowered to 48 µA (2 µm devices, 7.4 kΩ) it failed again (tt 4, ss 2–3, ff 1 GHz).
+  * with d2 = d4 = 84 µA and the full-speed ÷2's stronger hold pair (below): tt 1–2 and ss 1 GHz pass,
+    ss 0.5, ff 1 and tt 3 GHz fail.
+  So each stage of the chain must be weaker (slower self-oscillation) than the one that clocks it, and
+  the chain can only be re-sized together with the input-rate stages. The separate demonstration
+  leaf `psg_bdiv2_r` (docs/resistors.md) is the layout of such a stage.
+
 The resistor loads themselves are now in the generator (`docs/resistors.md`): kit DRC, kit LVS (w and
 l compared), the pair-symmetry deck and Magic extraction all handle rppd.

@@ -13,7 +13,7 @@ pictures are built by `make cells` into `build/cells/<cell>/<cell>.png`.
 | [psg_fill_4](psg_fill_4.md) | 1.92 × 7.56 | 14.52 | 0.28 | pass | DC test pass / pass |
 | [psg_bias_mirror](psg_bias_mirror.md) | 4.32 × 7.56 | 32.66 | 0.62 | pass | DC test pass / pass |
 | [psg_fs_latch](psg_fs_latch.md) | 12.96 × 7.56 | 97.98 | 1.86 | pass | pass / pass |
-| [psg_fs_div2](psg_fs_div2.md) | 19.68 × 7.56 | 148.78 | 2.83 | pass | pass / pass |
+| [psg_fs_div2](psg_fs_div2.md) | 21.6 × 7.56 | 163.30 | 3.10 | pass | pass / pass |
 | [psg_sel_latch](psg_sel_latch.md) | 14.4 × 7.56 | 108.86 | 2.07 | pass | pass / pass |
 | [psg_b_latch_d2](psg_b_latch_d2.md) | 28.8 × 7.56 | 217.73 | 4.14 | pass | pass / pass |
 | [psg_bdiv2_d2](psg_bdiv2_d2.md) | 35.52 × 7.56 | 268.53 | 5.10 | pass | pass / pass |

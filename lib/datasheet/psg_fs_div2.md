@@ -11,7 +11,7 @@ Full-speed CML divide-by-2: two tail-less latches in a master–slave loop (slav
 
 | width × height (µm) | area (µm²) | area / sg13g2_dfrbp_1 (13.92 × 3.78 µm, kit LEF) |
 |---|---|---|
-| 19.68 × 7.56 | 148.78 | 2.83 |
+| 21.6 × 7.56 | 163.30 | 3.10 |
 
 Sign-off (`make cells`, checked as psg_fs_div2_ctx: psg_tap | psg_fs_div2 | psg_tap (flattened)): kit DRC 0 errors,
 kit LVS match, bias-track QA clean, pair-symmetry QA clean (MASTER.LP/MASTER.LN, MASTER.TP/MASTER.TN, MASTER.HP/MASTER.HN, MASTER.CK/MASTER.CKB, SLAVE.LP/SLAVE.LN, SLAVE.HP/SLAVE.HN, SLAVE.CK/SLAVE.CKB).
@@ -56,16 +56,16 @@ each output. "—" = no such figure, with the reason in one word.
 
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
-| divides at 2 GHz | yes | yes | yes | yes |
-| output swing, differential p-p (V) | 1.94 | 1.42 | 1.65 | 0.95 |
-| output high / low (V) | 1.26 / 0.20 | 1.25 / 0.42 | 1.09 / 0.18 | 1.07 / 0.54 |
-| tail current (µA) | 102.7–103.9 | — (none) | 58.7–59.3 | — (none) |
-| static supply current, DC point (µA) | — (unbenched) | 68.9 | — (unbenched) | 57.3 |
-| clock→output delay at 2 GHz (ps) | 79 | 151 | 104 | 187 |
-| max toggle rate (GHz) | 8 | 2 | 6 | 2 |
-| clock→output delay at the max toggle rate (ps) | 45 | 151 | 64 | 187 |
-| supply current at 2 GHz incl. bench reference (µA) | 231 | 260 | 158 | 166 |
-| cell current at 2 GHz (µA) | — (shared) | 240 | — (shared) | 146 |
+| divides at 2 GHz | yes | yes | yes | NO |
+| output swing, differential p-p (V) | 1.98 | 1.35 | 1.77 | 1.28 |
+| output high / low (V) | 1.26 / 0.13 | 1.24 / 0.42 | 1.08 / 0.11 | 1.07 / 0.35 |
+| tail current (µA) | 103.9 | — (none) | 59.3 | — (none) |
+| static supply current, DC point (µA) | — (unbenched) | 69.9 | — (unbenched) | 58.4 |
+| clock→output delay at 2 GHz (ps) | 93 | 176 | 124 | — (fails) |
+| max toggle rate (GHz) | 6 | 2 | 4 | 1 |
+| clock→output delay at the max toggle rate (ps) | 62 | 176 | 96 | 310 |
+| supply current at 2 GHz incl. bench reference (µA) | 244 | 268 | 168 | 172 |
+| cell current at 2 GHz (µA) | — (shared) | 248 | — (shared) | 152 |
 
 ÷2 toggle bench (`psg.verify.function.div2_run` extracted, `psg.circuits.sim.leaf_run` schematic),
 differential sine clock. Delay: median time from
@@ -84,14 +84,14 @@ saturated roles are judged (ok / FAIL), triode roles reported.
 
 | corner | role | margin (V) | device, state | verdict |
 |---|---|---|---|---|
-| tt | load | +0.414 | SLAVE.LN, ck_high | sat |
+| tt | load | +0.463 | MASTER.LP, ck_high | sat |
 | tt | pair | -0.417 | MASTER.TN, ck_high | FAIL |
-| tt | clk_tail | -0.305 | SLAVE.CKB, ck_high | FAIL |
-| tt | hold | -0.366 | SLAVE.HP, ck_high | FAIL |
-| ss | load | +0.402 | SLAVE.LN, ck_high | sat |
+| tt | clk_tail | -0.304 | MASTER.CK, ck_high | FAIL |
+| tt | hold | -0.417 | SLAVE.HP, ck_high | FAIL |
+| ss | load | +0.447 | SLAVE.LN, ck_high | sat |
 | ss | pair | -0.359 | MASTER.TN, ck_high | FAIL |
-| ss | clk_tail | -0.317 | SLAVE.CKB, ck_high | FAIL |
-| ss | hold | -0.314 | SLAVE.HP, ck_high | FAIL |
+| ss | clk_tail | -0.316 | MASTER.CK, ck_high | FAIL |
+| ss | hold | -0.359 | SLAVE.HP, ck_high | FAIL |
 
 ## Side by side with sg13g2_dfrbp_1 (toggle divider)
 
@@ -101,14 +101,14 @@ run and simulated on the same extracted bench (CMOS clock, 5 fF on Q and Q_N, sa
 
 | | psg_fs_div2 tt | sg13g2_dfrbp_1 tt | psg_fs_div2 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
-| area (µm²) | 148.78 | 52.62 | 148.78 | 52.62 |
-| divides at 2 GHz | yes | yes | yes | NO |
-| clock→output delay at 2 GHz (ps) | 151 | 178 | 187 | — (fails) |
-| cell current at 2 GHz (µA) | 240 | 94 | 146 | 77 |
-| power at 2 GHz (µW) | 288 | 112 | 158 | 83 |
-| clock→output delay at the max toggle rate (ps) | 151 | 178 | 187 | 289 |
-| max toggle rate (GHz) | 2 | 2 | 2 | 1 |
-| output swing, differential p-p (V) | 1.42 | 2.46 | 0.95 | 2.21 |
+| area (µm²) | 163.30 | 52.62 | 163.30 | 52.62 |
+| divides at 2 GHz | yes | yes | NO | NO |
+| clock→output delay at 2 GHz (ps) | 176 | 178 | — (fails) | — (fails) |
+| cell current at 2 GHz (µA) | 248 | 94 | 152 | 77 |
+| power at 2 GHz (µW) | 298 | 112 | 164 | 83 |
+| clock→output delay at the max toggle rate (ps) | 176 | 178 | 310 | 289 |
+| max toggle rate (GHz) | 2 | 2 | 1 | 1 |
+| output swing, differential p-p (V) | 1.35 | 2.46 | 1.28 | 2.21 |
 
 Schematic level (sg13g2_dfrbp_1 from the kit's SPICE netlist, `psg.characterize`): max toggle tt 2 GHz, ss — (fails); clock→Q tt 176 ps, ss — (fails) at 2 GHz
 ("fails": it does not divide there, or for max toggle not even at the lowest swept frequency).

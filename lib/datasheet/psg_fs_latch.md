@@ -57,8 +57,8 @@ each output. "—" = no such figure, with the reason in one word.
 | | tt schematic | tt extracted | ss schematic | ss extracted |
 |---|---|---|---|---|
 | output swing, differential p-p (V) | — (unbenched) | 2.22 | — (unbenched) | 2.03 |
-| output high / low (V) | 1.20 / 0.16 | — (unmeasured) | 1.08 / 0.13 | — (unmeasured) |
-| tail current (µA) | 102.7–103.9 | — (none) | 58.7–59.3 | — (none) |
+| output high / low (V) | 1.20 / 0.11 | — (unmeasured) | 1.08 / 0.09 | — (unmeasured) |
+| tail current (µA) | 103.9 | — (none) | 59.3 | — (none) |
 | static supply current, DC point (µA) | — (unbenched) | 103.0 | — (unbenched) | 59.0 |
 | bench point | — (unbenched) | latch pattern, 400 ps segments | — (unbenched) | latch pattern, 400 ps segments |
 | clock (input)→output delay at the bench point (ps) | — (unbenched) | 120 | — (unbenched) | 167 |
@@ -85,14 +85,14 @@ saturated roles are judged (ok / FAIL), triode roles reported.
 
 | corner | role | margin (V) | device, state | verdict |
 |---|---|---|---|---|
-| tt | load | +0.414 | SLAVE.LN, ck_high | sat |
+| tt | load | +0.463 | MASTER.LP, ck_high | sat |
 | tt | pair | -0.417 | MASTER.TN, ck_high | FAIL |
-| tt | clk_tail | -0.305 | SLAVE.CKB, ck_high | FAIL |
-| tt | hold | -0.366 | SLAVE.HP, ck_high | FAIL |
-| ss | load | +0.402 | SLAVE.LN, ck_high | sat |
+| tt | clk_tail | -0.304 | MASTER.CK, ck_high | FAIL |
+| tt | hold | -0.417 | SLAVE.HP, ck_high | FAIL |
+| ss | load | +0.447 | SLAVE.LN, ck_high | sat |
 | ss | pair | -0.359 | MASTER.TN, ck_high | FAIL |
-| ss | clk_tail | -0.317 | SLAVE.CKB, ck_high | FAIL |
-| ss | hold | -0.314 | SLAVE.HP, ck_high | FAIL |
+| ss | clk_tail | -0.316 | MASTER.CK, ck_high | FAIL |
+| ss | hold | -0.359 | SLAVE.HP, ck_high | FAIL |
 
 ## Sources
 
