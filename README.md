@@ -40,12 +40,12 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | Poly resistors (rppd, `docs/resistors.md`) | `netlist.Res` in schematics (CDL/SPICE), drawn by the slice generator in a row's PMOS zone (NWell band, bulk VDD) from the kit's Rppd/Sal/EXTB rules, in slots of their own or (row key `resistors`, rows without PMOS) overlaid on the row's NMOS devices, risers kept Mn.a + Mn.b apart; demonstration leaves (not yet in the library's views): `psg_fs_latch_r` (fs_latch with rppd loads w 0.5 l 6 µm over its track/clock pairs, 16.32 × 7.56 µm, was 21.60 with slots of their own) and `psg_bdiv2_r` (tail-biased CML ÷2, loads w 0.5 l 4 over each latch's NMOS, 35.04 × 7.56 µm, 47.52 sequential): kit DRC 0, kit LVS match (a load's l or w changed fails), both QA decks clean (a load 0.2 µm longer than its mate flagged), Magic extracts the loads' w/l; on the extracted netlists latch_r transparent/hold at tt and ss, bdiv2_r divides at 1 GHz tt/ss with CML-level clocks (0.5–2 GHz, not 4); l 2 µm does not hold |
 | Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %) |
 | Schematic-level 8/9 (`docs/circuits.md`) | counts 8 and 9 (d in [T, 1.5T), L held) from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; targets (12 / 8 GHz) **not met**, reasons in docs/circuits.md |
-| 8/9 block layout (216.0 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
-| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.392 GHz tt** (1.318 mA, 1.58 mW, 0.88 GHz/mW; an earlier run of the same search found 1.278 GHz failing: the edge is a band, 1.26–1.41 GHz), **0.762 GHz ss** (0.82 mW), **ff fails at 0.5 GHz** (the chain counts 6); input sensitivity at tt 299–358 mV per side (0.5–1.25 GHz) against the stated 400 mV, so 75 % amplitude fails at tt 0.75 GHz; below 0.5 GHz the slow sine makes the tail-less ÷2 self-toggle (tt 0.25 GHz counts 5–7, docs/speed.md); `make test` counts every swept point from 0.5 GHz up to tt 0.75 / ss 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met** |
+| 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
+| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.373 GHz tt** (1.324 mA, 1.59 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of the same layout found 1.259–1.392 GHz), **0.762 GHz ss** (0.83 mW), **1.717 GHz ff** (2.7 mW; ff failed at 0.5 GHz before the full-speed ÷2 got its own latch with a hold pair as strong as its track pair, `psg_fs_div2_latch`); tt 0.25 GHz counts right (it counted 6–7); input sensitivity at tt 281–358 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right; `make test` counts every swept point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured on the layout of commit 2c1769c (run in a worktree, 8 shared cores, 105 min) |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
-| Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 2 GHz ss, biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt: ratio 1×, issue-11 figure 3× **not met** |
+| Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 1 GHz ss (2 GHz before its hold pair was doubled), biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt: ratio 1×, issue-11 figure 3× **not met** |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
 

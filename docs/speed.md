@@ -10,33 +10,33 @@ curve at tt (minimum clock amplitude per side by bisection to 10 mV) with a PNG,
 75 % of the stated amplitude at each corner's must-pass frequency. Every point is the full count
 (exactly 8 then 9 over 10 Fout periods each, d in [T, 1.5T), L held).
 
-Measured on the current cells (`make prescaler` on a clean clone of de9433f, 2 cores, 61 min 40 s;
-RC netlist with the coupling correction below; reports/benchmark.md):
+Measured on the current cells (`make prescaler` on the layout of commit 2c1769c, run in a worktree on
+8 shared cores, 105 min; reports/benchmark.md):
 
 | corner | max input | supply there | power | GHz/mW | issue-11 must-pass |
 |---|---|---|---|---|---|
-| tt | 1.392 GHz (1.411 fails) | 1.318 mA | 1.58 mW | 0.88 | ≥ 6 GHz |
-| ss | 0.762 GHz (0.771 fails) | 0.761 mA | 0.82 mW | 0.93 | ≥ 4 GHz |
-| ff | none: 0.5 GHz counts 6 (mode low) and 5 (mode high) | 1.742 mA at 0.5 GHz | | | ≥ 6 GHz |
+| tt | 1.373 GHz (1.392 fails) | 1.324 mA | 1.59 mW | 0.86 | ≥ 6 GHz |
+| ss | 0.762 GHz (0.771 fails) | 0.765 mA | 0.83 mW | 0.92 | ≥ 4 GHz |
+| ff | 1.717 GHz (1.741 fails) | 2.049 mA | 2.71 mW | 0.64 | ≥ 6 GHz |
 
-**Low-frequency limit found by the corrected extraction.** At tt 0.25 GHz the block now counts 6–7
-in mode low (it passed on the old, over-counted netlist): the full-speed ÷2's output X2 glitches at the
-edges of L, and one glitch in two becomes a full toggle that the converter and the next stage count.
-The sine at 0.25 GHz crosses slowly, L's transition lasts longer than the tail-less ÷2's own
-half-period, and while both latches are half transparent it toggles by itself, the familiar
-minimum-slew limit of a CML divider; the extra capacitance of the old netlist had slowed the latches
-enough to hide it. ff fails the same way at 0.5 GHz. make test judges the extracted count from
-0.5 GHz up (issue 11's floor, `bench.extracted_from_ghz`); make prescaler still runs 0.25 GHz and
-shows it, and params/targets.yaml has the row `ext_low_slew_tt`.
+Before (clean clone of de9433f, 2 cores): tt 1.392 GHz, ss 0.762 GHz, ff none (0.5 GHz counted 6 in mode
+low and 5 in mode high), tt 0.25 GHz counted 6–7. At tt the edge is a band, not a point: runs of the
+same search on the same layout stopped at 1.259, 1.373 and 1.392 GHz.
 
-At tt the edge is a band, not a point: an earlier run of the same search on the same layout (8 shared
-cores, before the netlists were written in canonical order) tried 1.297 and 1.278 GHz and both failed,
-and stopped at 1.259 GHz.
+**Low-frequency limit removed: the full-speed ÷2's hold pair.** At tt 0.25 GHz and ff 0.5 GHz the
+full-speed ÷2 toggled by itself while L crossed slowly (both latches half transparent; X2 glitched at
+L's edges, one glitch in two became a toggle). Its two latches are now `psg_fs_div2_latch`:
+`fs_latch`'s devices with a hold pair as wide as the track pair (params/leaves.yaml `fs_div2.hold`,
+2 µm instead of 1 µm), so a half-open latch keeps its state. Measured on the extracted block: tt 0.25
+GHz counts 8/9, ff 0.5 GHz counts 8/9 and ff now runs to 1.717 GHz; tt and ss maxima unchanged within
+the band. The cost: the ÷2 alone toggles to 6 GHz tt / 4 GHz ss at schematic level (was 8 / 6) and,
+extracted, to 2 GHz tt / 1 GHz ss (was 2 / 2) on the datasheet's sine bench, and the slice is 21.60 µm
+wide (19.68). The window keeps `fs_latch` (hold 1 µm): with the stronger hold in the window too, d at
+ss 0.75 GHz grew from 1.47 T to 1.58 T (outside [T, 1.5T)), measured.
 
-Input sensitivity at tt: 299 / 305 / 323 / 358 mV per side at 0.5 / 0.75 / 1 / 1.25 GHz against the
-stated 400 mV. The tail-less input latches switch only with a large clock: at 75 % amplitude (300 mV)
-tt 0.75 GHz fails, ss 0.5 GHz passes. The ff failure is in the divider chain (mode low counts 6), not
-in the swallow; it was never swept before this benchmark.
+Input sensitivity at tt: 281 / 299 / 323 / 358 mV per side at 0.5 / 0.75 / 1 / 1.25 GHz against the
+stated 400 mV. At 75 % amplitude (300 mV) tt 0.75 GHz and ss 0.5 GHz count right (tt 0.75 GHz failed
+before).
 
 ## The extraction over-counted capacitance
 

@@ -2,7 +2,7 @@
 
 # psg_dmp8_9 (from dmp8_9.yaml)
 
-Area 216.0 × 7.56 µm = 1632.96 µm²; slices: CW_OFF CW_ON SL FS C2 CG B2 C3 B4 CF BM
+Area 217.92 × 7.56 µm = 1647.48 µm²; slices: CW_OFF CW_ON SL FS C2 CG B2 C3 B4 CF BM
 
 | check | result |
 |---|---|
@@ -10,27 +10,27 @@ Area 216.0 × 7.56 µm = 1632.96 µm²; slices: CW_OFF CW_ON SL FS C2 CG B2 C3 B
 | kit LVS vs parameter schematic | match |
 | QA bias track | clean |
 | QA pair symmetry (9 slices as placed) | clean |
-| Magic RC extraction | 382 devices, 1240 R, 1879 C |
-| input-rate nets ≤ 20 fF (parasitics.md) | 28 of 41 within; worst CLK 41.18 fF |
+| Magic RC extraction | 390 devices, 1260 R, 1893 C |
+| input-rate nets ≤ 20 fF (parasitics.md) | 27 of 41 within; worst CLK 41.18 fF |
 
 Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):
 
 | corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | min abs(L-LB) in hold (V) | I(VDD) mA (mode 1) | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | 0.25 | 6×1, 7×2, 6×2, 5×2, 7×2, 6×1, 7×2, 6×1, 7×2 | 8×1, 9×1, 8×1, 9×1, 8×1, 9×1, 8×1, 9×1, 8×1, 9×1, 8×1 | 1.1..1.1 | 0.97 | 1.032 | FAIL |
-| tt | 0.5 | 8×11 | 9×11 | 1.18..1.18 | 0.96 | 1.109 | pass |
-| tt | 0.75 | 8×11 | 9×11 | 1.25..1.25 | 0.83 | 1.191 | pass |
-| tt | 1 | 8×11 | 9×11 | 1.38..1.38 | 0.81 | 1.233 | pass |
-| ss | 0.25 | 8×11 | 9×11 | 1.15..1.15 | 0.86 | 0.662 | pass |
-| ss | 0.5 | 8×11 | 9×11 | 1.28..1.28 | 0.77 | 0.728 | pass |
-| ss | 0.75 | 8×11 | 9×11 | 1.47..1.47 | 0.65 | 0.76 | pass |
+| tt | 0.25 | 8×11 | 9×11 | 1.1..1.1 | 0.97 | 1.03 | pass |
+| tt | 0.5 | 8×11 | 9×11 | 1.18..1.18 | 0.96 | 1.115 | pass |
+| tt | 0.75 | 8×11 | 9×11 | 1.25..1.25 | 0.83 | 1.2 | pass |
+| tt | 1 | 8×11 | 9×11 | 1.38..1.38 | 0.80 | 1.243 | pass |
+| ss | 0.25 | 8×11 | 9×11 | 1.15..1.15 | 0.86 | 0.665 | pass |
+| ss | 0.5 | 8×11 | 9×11 | 1.25..1.25 | 0.74 | 0.733 | pass |
+| ss | 0.75 | 8×11 | 9×11 | 1.47..1.47 | 0.65 | 0.765 | pass |
 
 Maximum input frequency (both modes count right there and at every lower swept point down to 0.5 GHz):
 
 | corner | extracted max (GHz) | I(VDD) there (mA) | power (mW) | schematic max (GHz) | target (GHz) |
 |---|---|---|---|---|---|
-| tt | 1 | 1.233 | 1.48 | - | 10 |
-| ss | 0.75 | 0.76 | 0.82 | - | 7 |
+| tt | 1 | 1.243 | 1.49 | - | 10 |
+| ss | 0.75 | 0.765 | 0.83 | - | 7 |
 
 Paper: 2.2 GHz at 5.24 mA from 3.3 V (17.3 mW), 0.6 µm CMOS. Target supply at tt: ≤ 3.0 mA at the maximum frequency.
 Schematic-level maxima: run `make characterize` (build/circuits/results.json).
@@ -39,16 +39,16 @@ Benchmark (extracted block; maximum input frequency by grid and bisection, every
 
 | corner | max input (GHz) | first fail (GHz) | resolution | I(VDD) mA | power mW | GHz/mW | target (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.3923 | 1.4114 | 1.4 % | 1.318 | 1.582 | 0.88 | ≥ 6 (goal 10) |
-| ss | 0.7616 | 0.7714 | 1.3 % | 0.761 | 0.822 | 0.927 | ≥ 4 (goal 7) |
-| ff | none | 0.5 | - | - | - | - | ≥ 6 (goal -) |
+| tt | 1.3733 | 1.3923 | 1.4 % | 1.324 | 1.589 | 0.864 | ≥ 6 (goal 10) |
+| ss | 0.7616 | 0.7714 | 1.3 % | 0.765 | 0.826 | 0.922 | ≥ 4 (goal 7) |
+| ff | 1.7166 | 1.7405 | 1.4 % | 2.049 | 2.705 | 0.635 | ≥ 6 (goal -) |
 
 Input sensitivity at tt (minimum clock amplitude per side at which 8 and 9 count; stated amplitude 400 mV):
 
 | f (GHz) | minimum amplitude (mV per side) | note |
 |---|---|---|
-| 0.5 | 299 |  |
-| 0.75 | 305 |  |
+| 0.5 | 281 |  |
+| 0.75 | 299 |  |
 | 1 | 323 |  |
 | 1.25 | 358 |  |
 
@@ -56,9 +56,9 @@ At reduced clock amplitude:
 
 | corner | f (GHz) | amplitude (mV per side) | verdict |
 |---|---|---|---|
-| tt | 0.75 | 300 | FAIL |
+| tt | 0.75 | 300 | pass |
 | ss | 0.5 | 300 | pass |
 
-Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz: PASS (3675.0 s)
+Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz: PASS (6297.7 s)
 
 ![input sensitivity](sensitivity_tt.png)
