@@ -54,8 +54,13 @@ def _obstacles(ly: db.Layout, cell: db.Cell, trans: db.DCplxTrans, layer: str) -
 
 
 def assemble(name: str, t: Template, row: list[Placement], ports: list[str], taps: Slice,
-             bias_nets: tuple[str, ...] = ("VBN",)) -> tuple[db.Layout, db.Cell, float]:
-    """Place ROW left to right (taps inserted by the tap policy), route block nets, label PORTS."""
+             bias_nets: tuple[str, ...] = ("VBN",), port_clearance: int = 0) -> tuple[db.Layout, db.Cell, float]:
+    """Place ROW left to right (taps inserted by the tap policy), route block nets, label PORTS.
+
+    PORT_CLEARANCE: Metal5 tracks kept free on each side of a port's track where it surely runs (the
+    end, nearer the row's nearer end, of the stretch between its outermost pins, or around a lone pin),
+    so a TopVia1 landing (wider than the track pitch allows) fits there: the package lands its routes
+    from the pads on it."""
     ly = new_layout()
     top = ly.create_cell(name)
     # tap policy over the row
@@ -107,15 +112,40 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
         spans[n] = (min(b.left for b, _ in v) + 0.25 - 0.36, max(b.right for b, _ in v) - 0.25 + 0.36)
     occ = {y: [(b.left, b.right) for b in m5_cells if abs(b.center().y - y) < 0.2 + R("Mn_b")] for y in ys}
     track = {}
+
+    def free(span, y):
+        return all(span[1] + R("Mn_b") <= a or b + R("Mn_b") <= span[0] for a, b in occ[y])
+
+    def access(n):
+        """Where a TopVia1 landing surely sits on port N's track, widened by its reach onto the
+        neighbouring tracks: the track runs from a stub in the first pin (0.25 from its ends) 0.36
+        beyond, to a stub in the last pin."""
+        half = R("TV1_a") / 2 + R("TV1_c")            # the landing's half side
+        reach = half + R("Mn_b")
+        v = sorted((b for b, _ in routed[n]), key=lambda b: b.left)
+        first, last = min(v, key=lambda b: b.right), max(v, key=lambda b: b.left)
+        if first.right < last.left:
+            g0, g1 = first.right - 0.25 - 0.36, last.left + 0.25 + 0.36
+            if g0 <= width - g1:       # the end of the stretch nearer an end of the row
+                return [(g0 + half - reach, g0 + half + reach)]
+            return [(g1 - half - reach, g1 - half + reach)]
+        return [(b.left + 0.25 - reach, b.right - 0.25 + reach) for b in v]
     for n in sorted(routed, key=lambda n: spans[n][0]):
         mid = sum(b.center().y for b, _ in routed[n]) / len(routed[n])
+        clear = port_clearance if n in ports else 0
+        wins = access(n) if clear else []
         for y in sorted(ys, key=lambda y: abs(y - mid)):      # near its pins: short stubs
-            if all(spans[n][1] + R("Mn_b") <= a or b + R("Mn_b") <= spans[n][0] for a, b in occ[y]):
+            k = ys.index(y)
+            rows = [ys[j] for j in range(k - clear, k + clear + 1) if 0 <= j < len(ys) and j != k]
+            if free(spans[n], y) and all(free(w, r) for r in rows for w in wins):
                 track[n] = y
                 occ[y].append(spans[n])
+                for r in rows:
+                    occ[r] += wins
                 break
         else:
-            raise ParamError(f"{name}: out of Metal5 tracks for net {n}")
+            raise ParamError(f"{name}: out of Metal5 tracks for net {n}"
+                             + (f" (a port: {clear} free track(s) each side)" if clear else ""))
     # Metal4 stubs from each pin to its net's track, at an x clear of other Metal4
     used: list[db.DBox] = list(obstacles)
     stub_x: dict[str, list[float]] = {}

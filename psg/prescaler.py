@@ -28,7 +28,7 @@ SPLIT = {
                                     "S": "OFFS", "SB": "OFFSB"}),
     ],
 }
-LAYOUT_KEYS = {"row", "input_rate"}
+LAYOUT_KEYS = {"row", "input_rate", "port_clearance"}
 CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "must_fmax_ghz", "paper"}
 
 
@@ -64,7 +64,12 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
     for s in slices:
         if not isinstance(s, str):
             raise ParamError(f"{path}: 'layout.input_rate.slices' entries must be slice names, got {s!r}")
-    return load_leaves(), d, {"row": row, "src": str(path), "input_rate": {"slices": slices, "budget_ff": budget}}
+    clear = lay.get("port_clearance", 0)
+    if not isinstance(clear, int) or isinstance(clear, bool) or clear < 0:
+        raise ParamError(f"{path}: 'layout.port_clearance' must be an integer >= 0 (free Metal5 tracks each side "
+                         f"of a port's track), got {clear!r}")
+    return load_leaves(), d, {"row": row, "src": str(path), "input_rate": {"slices": slices, "budget_ff": budget},
+                              "port_clearance": clear}
 
 
 def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit]:
@@ -127,7 +132,8 @@ def build_layout(t: Template, p: dict, d: dict, lay: dict, edit_row=None):
     if edit_row:
         edit_row(row)
     reg = registry()
-    ly, cell, width = assemble.assemble(top.name, t, row, top.ports, reg["psg_tap"])
+    ly, cell, width = assemble.assemble(top.name, t, row, top.ports, reg["psg_tap"],
+                                        port_clearance=lay.get("port_clearance", 0))
     return ly, cell, width, circs, row
 
 
