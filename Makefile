@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor block test tools clean help
+.PHONY: prescaler package cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor block test tools clean help
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
@@ -20,6 +20,7 @@ help:
 	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
 	@echo "make block      every row cell in a block placed and routed by OpenROAD-flow-scripts; kit DRC and LVS on its GDS (build/block/)"
+	@echo "make package    the 8/9 in the kit's sg13g2_io pad ring (params/package.yaml): GDS, netlist, kit DRC/LVS, extracted count (build/package/)"
 	@echo "make test       run the test suite"
 	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
@@ -40,6 +41,13 @@ tools:
 
 prescaler: tools $(STAMP)
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
+
+# The 8/9 packaged for the shuttle (issue 14): the block in a ring of the kit's sg13g2_io cells, the merged GDS,
+# the package netlist, kit DRC (--no_density) and LVS, the extracted core path counted at tt/ss with the kit's
+# pad netlists -> build/package/<name>/ (reports/package.md and reports/package.png for the default file)
+PACKAGE ?= params/package.yaml
+package: tools $(STAMP)
+	$(PY) -m psg.package --params $(PACKAGE) --jobs $(JOBS)
 
 # Every slice built and signed off (build/cells/), then every view written from it: LEF and
 # Verilog (lib/lef, lib/verilog), Liberty characterized on the extracted netlists (lib/liberty),

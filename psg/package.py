@@ -2,8 +2,7 @@
 
     python -m psg.package [--params params/package.yaml] [--jobs N] [--checks drc,lvs,pex,sim,png]
 
-One block (params/package.yaml): the prescaler block of psg.prescaler (its GDS read from
-build/<block>/, built there first when absent) with its bias mirror and its CML-to-CMOS output stage,
+One block (params/package.yaml): the prescaler block of psg.prescaler with its bias mirror and its CML-to-CMOS output stage,
 inside a ring of the kit's sg13g2_io cells (pads, corners, fillers) read from the kit's GDS at run time
 and instanced under their own names, with the kit's bondpad PCell on each pad. The package's own
 wiring sits in one cell, <name>_core: the block, its supply trunks to the ring's rails, the bias and
@@ -20,7 +19,8 @@ It writes build/package/<name>/ (through a staging folder, so a failure leaves n
                       netlists at both ends
   <name>.png, report.json, report.md
 
-The routing is written from the block's port list (the prescaler's block schematic) and from the
+The block's layout is made by psg.prescaler (layout only) into build/package/<name>/block/ on every
+run, so the package never wraps a stale build/<block>/. The routing is written from the block's port list (the prescaler's block schematic) and from the
 block's GDS (pin shapes and labels), so a port added to the block needs only a line in the parameter
 file: a block port that is neither padded nor listed as unconnected stops the build.
 """
@@ -100,7 +100,6 @@ class Spec:
     trunks: dict              # VDD/VSS -> side of the ring its trunks run to
     end: EndSpec
     sim_corners: dict         # corner -> SimCorner
-    fout_load_pf: float
     mode_rise_ns: float
 
     def pad_of(self, net: str) -> Pad | None:
@@ -147,7 +146,7 @@ def load(path: Path | None = None) -> Spec:
     ck = get(pk, "clock_input", dict, src=src)
     _known(ck, {"coupling", "source_ohm"}, f"{src}.clock_input")
     sim = get(pk, "sim", dict, src=src)
-    _known(sim, {"corners", "fout_load_pf", "mode_rise_ns"}, f"{src}.sim")
+    _known(sim, {"corners", "mode_rise_ns"}, f"{src}.sim")
     rails = get(pk, "rails", dict, src=src)
     if set(rails) != set(RAILS) or any(not isinstance(v, str) for v in rails.values()):
         raise ParamError(f"{src}: 'rails' must name the package net of each kit rail {list(RAILS)}, got {rails!r}")
@@ -200,7 +199,7 @@ def load(path: Path | None = None) -> Spec:
         supply_w=get(rt, "supply_width", src=f"{src}.routing", positive=True),
         stub=get(rt, "stub", src=f"{src}.routing", positive=True), trunks=dict(trunks),
         end=EndSpec(*(get(end, k, src=f"{src}.routing.end", positive=True) for k in ("vdd_stack", "bias_stack", "vss_bar"))),
-        sim_corners=sc, fout_load_pf=get(sim, "fout_load_pf", src=f"{src}.sim", positive=True),
+        sim_corners=sc,
         mode_rise_ns=get(sim, "mode_rise_ns", src=f"{src}.sim", positive=True))
     check(spec)
     return spec
@@ -370,18 +369,6 @@ def block_circuits(spec: Spec):
 
 def block_ports(spec: Spec) -> list[str]:
     return list(block_circuits(spec)[-1].ports)
-
-
-def block_gds(spec: Spec, jobs: int, log) -> tuple[Path, str]:
-    """The prescaler block's flat GDS (labels scoped for the decks), built by psg.prescaler into
-    build/<block>/ when absent."""
-    from . import prescaler
-    name = block_circuits(spec)[-1].name
-    gds = paths.BUILD / name / f"{name}_flat.gds"
-    if not gds.exists():
-        log(f"block GDS {gds} absent: building it with psg.prescaler (layout only)")
-        prescaler.build(spec.prescaler, checks=(), jobs=jobs)
-    return gds, name
 
 
 # ---- geometry helpers ---------------------------------------------------------------------------
@@ -632,9 +619,10 @@ def read_block(ly, name: str, spec: Spec, t) -> Block:
     return Block(name, x, y, width, t.height, pins, obstacles)
 
 
-def port_landing(block: Block, port: str, prefer, ly, taken: list) -> tuple[float, float]:
+def port_landing(block: Block, port: str, prefer, ly) -> tuple[float, float]:
     """A point on the port's Metal5 track where a TopVia1 landing keeps its spacing from every other
-    Metal5 shape of the block; PREFER(x) orders the candidates; TAKEN: TopMetal1 boxes of other nets."""
+    Metal5 shape of the block (psg.assemble keeps room for one: layout.port_clearance); PREFER(x)
+    orders the candidates."""
     import klayout.db as db
     layer, pb = block.pins[port]
     a, eb, ea = via_size("TopVia1")
@@ -653,7 +641,8 @@ def port_landing(block: Block, port: str, prefer, ly, taken: list) -> tuple[floa
         if not grown.interacting(others).is_empty():
             continue
         return x, y
-    raise ParamError(f"block {block.name}: no point on port {port}'s {layer} track has room for a TopVia1 landing")
+    raise ParamError(f"block {block.name}: no point on port {port}'s {layer} track has room for a TopVia1 landing "
+                     f"(build the block with layout.port_clearance >= 1)")
 
 
 def pad_point(rc: RingCell, spec: Spec) -> tuple[object, tuple[float, float]]:
@@ -679,16 +668,6 @@ def draw_path(cell, net: str, pts, layers, w: float, shapes: list) -> None:
             land = {L: w for L in METALS[METALS.index(lo):METALS.index(hi) + 1]}
             for L, bx in stack(cell, b[0], b[1], lo, hi, land).items():
                 shapes.append((L, bx))
-
-
-@dataclass
-class Route:
-    net: str
-    pad: Pad | None
-    pts: list
-    layers: list
-    start: tuple          # (x, y, from layer) of the pad stack
-    end: tuple            # (x, y, from layer) of the block end stack
 
 
 def core_layout(ly, spec: Spec, block: Block, rcs: list[RingCell], t) -> tuple[object, dict]:
@@ -768,13 +747,11 @@ def core_layout(ly, spec: Spec, block: Block, rcs: list[RingCell], t) -> tuple[o
             info["bias_stack"] = (bx, by)
     # signal routes, in pad order
     w = spec.signal_w
-    tm1_taken: list = []
     for rc in rcs:
         p = rc.pad
         if not p or not p.core_pin:
             continue
         pin, P = pad_point(rc, spec)
-        rec = Recorder(ly)
         if p.net == bias:
             Q, q_layer = info["bias_stack"], t.bias_layer
             cands = [Q]
@@ -818,31 +795,25 @@ def core_layout(ly, spec: Spec, block: Block, rcs: list[RingCell], t) -> tuple[o
             return pts, layers, first, last
         got = None
         if cands is None:
-            if ns:
-                def prefer(x):
-                    return abs(x - P[0])
-            else:
-                def prefer(x):
-                    return x if rc.side == "west" else -x
             layer, pb = block.pins[p.net]
             a_, eb_, _ = via_size("TopVia1")
             half = (a_ + 2 * eb_) / 2
-            tried = 0
-            for x in sorted((_snap(pb.left + half + k * 0.25) for k in range(int((pb.width() - 2 * half) / 0.25) + 1)),
-                            key=prefer):
+            xs = [_snap(pb.left + half + k * 0.25) for k in range(int((pb.width() - 2 * half) / 0.25) + 1)]
+            # nearest the pad first: across for north/south pads, the track's end towards the pad's side
+            xs.sort(key=(lambda x: abs(x - P[0])) if ns else (lambda x: x if rc.side == "west" else -x))
+            for x in xs:
                 try:
-                    Qx, Qy = port_landing(block, p.net, lambda v: abs(v - x), ly, tm1_taken)
+                    Q = port_landing(block, p.net, lambda v, x=x: abs(v - x), ly)
                 except ParamError:
-                    raise
-                if abs(Qx - x) > 0.3:
+                    break
+                if abs(Q[0] - x) > 0.3:
                     continue
-                tried += 1
-                got = attempt((Qx, Qy))
+                got = attempt(Q)
                 if got:
-                    Q = (Qx, Qy)
                     break
         else:
-            got = attempt(cands[0])
+            Q = cands[0]
+            got = attempt(Q)
         if not got:
             raise ParamError(f"{spec.src}: no clash-free route from pad {p.pin} ({rc.side}) to block port {p.net}: "
                              f"change the pad's side or order")
@@ -961,3 +932,657 @@ def assemble(spec: Spec, block_gds_path: Path, block_name: str):
     info["core_area_um"] = spec.side - 2 * lef[spec.corner].w
     info["block_at"] = [block.x, block.y]
     return ly, top, rcs, block, info
+
+
+# ---- netlists ----------------------------------------------------------------------------------
+
+def instance_nets(spec: Spec, rc: RingCell, kit_ports: list[str]) -> list[str]:
+    """The package nets on a ring cell's CDL ports: rails by spec.rails, the strip by the pad's pin,
+    the core-side pin by the block port it serves."""
+    out = []
+    for pn in kit_ports:
+        if pn in spec.rails:
+            out.append(spec.rails[pn])
+        elif rc.pad and pn == "pad":
+            out.append(rc.pad.pin)
+        elif rc.pad and pn == rc.pad.core_pin:
+            out.append(rc.pad.net)
+        else:
+            raise ParamError(f"{spec.src}: pin '{pn}' of {rc.cell} ({rc.pad.pin if rc.pad else rc.side}) has "
+                             f"no connection in the package")
+    return out
+
+
+def top_pins(spec: Spec) -> list[str]:
+    out = []
+    for p in spec.pads:
+        if p.pin not in out:
+            out.append(p.pin)
+    for n in spec.rails.values():
+        if n not in out:
+            out.append(n)
+    return out
+
+
+def package_cdl(spec: Spec, rcs: list[RingCell], swap: tuple | None = None) -> str:
+    """The package netlist, written from parameters: the block's schematic (psg.prescaler), the kit's
+    IO subcircuits from the kit's CDL (read at run time), the ring and the block in the top."""
+    from . import netlist
+    circs = block_circuits(spec)
+    blk = circs[-1]
+    kit_cdl = paths.require_file(io_dir(spec.io_library) / "cdl" / f"{spec.io_library}.cdl",
+                                 f"kit {spec.io_library} CDL").read_text()
+    used = {rc.cell for rc in rcs}
+    blocks, ports = kit_subckts(kit_cdl, used)
+    lines = [f"* {spec.name}: package netlist written by psg/package.py from {Path(spec.src).name} (do not edit)",
+             f"* core {spec.core_v:g} V (VDD/VSS), IO {spec.io_v:g} V (IOVDD/IOVSS); clock input: "
+             f"{spec.coupling.replace('_', ' ')}, DC through the clock pads' "
+             f"{', '.join(sorted({p.core_pin for p in spec.pads if p.net in ('CLK', 'CLKB')}))} (docs/package.md)",
+             netlist.render(circs, "cdl"),
+             f"* kit IO subcircuits from {io_dir(spec.io_library) / 'cdl'} (read at run time)",
+             "\n".join(blocks), "",
+             f".SUBCKT {spec.name} {' '.join(top_pins(spec))}",
+             f"XBLOCK {' '.join(blk.ports)} {blk.name}"]
+    for k, rc in enumerate(rcs):
+        tag = rc.pad.pin if rc.pad else f"{rc.side}{k}"
+        lines.append(f"XIO_{tag} {' '.join(instance_nets(spec, rc, ports[rc.cell]))} {rc.cell}")
+    lines.append(f".ENDS {spec.name}")
+    return "\n".join(lines) + "\n"
+
+
+def lvs_cdl(spec: Spec, swap: tuple | None = None) -> str:
+    """The LVS reference: the package netlist with every kit IO cell reduced as lvs_layout reduces it
+    (a pad joins its bondpad to its core-side net; a supply pad's bondpad is its rail), so each
+    padded block port carries its pad's pin name. SWAP=(a, b): the negative case, two pins exchanged."""
+    from . import netlist
+    circs = block_circuits(spec)
+    blk = circs[-1]
+    name = {p.net: p.pin for p in spec.pads if p.core_pin}
+    if swap:
+        a, b = swap
+        inv = {v: k for k, v in name.items()}
+        name[inv[a]], name[inv[b]] = b, a
+    lines = [f"* {spec.name}: LVS reference written by psg/package.py: the package netlist with the kit IO cells "
+             f"reduced to their connectivity (docs/package.md)",
+             netlist.render(circs, "cdl"), "",
+             f".SUBCKT {spec.name} {' '.join(top_pins(spec))}",
+             f"XBLOCK {' '.join(name.get(pn, pn) for pn in blk.ports)} {blk.name}",
+             f".ENDS {spec.name}"]
+    return "\n".join(lines) + "\n"
+
+
+def lvs_layout(ly, spec: Spec, rcs: list[RingCell], cut: str | None = None):
+    """A copy of the package for the LVS, every kit IO cell reduced to its connectivity, drawn from
+    the kit's LEF: each rail one band across the cell on the layer of its innermost band (an L around
+    the corner), so the ring's rails run on through every cell; the bondpad strip on the bondpad's
+    metals; and one path from the strip to the core-side pin (signal pads) or to the rail the strip
+    belongs to (supply pads). The kit's LVS then compares everything this package draws, the block
+    device by device, and which bondpad reaches which block port; not the inside of the kit's cells
+    (docs/package.md: they do not pass the kit's LVS against the kit's CDL). Core-side labels of
+    padded nets are dropped (the bondpad's label names the net). CUT: the negative case, the named
+    net's stub between its pad and its route removed."""
+    import klayout.db as db
+    lef = io_lef(spec.io_library)
+    out = db.Layout()
+    out.dbu = ly.dbu
+    out.assign(ly)
+    bridge = [L for L in METALS if not db.Region(out.cell(f"{spec.name}_bond").begin_shapes_rec(_li(out, L))).is_empty()]
+    filler = lef[spec.fillers[0]]
+    bands = {r: filler.rail_band(r) for r in RAILS}
+    free = [L for L in METALS[1:] if L not in {b[0] for b in bands.values()}]   # layers with no band
+
+    def feed(c, x, v_to, to_layer):
+        """A path at x from the strip (v = 0) to (x, v_to) on TO_LAYER, on a layer with no band,
+        with a cut at each end (the stack's landings lie on layers free at that point)."""
+        t = METALS.index(to_layer)
+
+        def clear(L):    # no band at v_to on the layers a stack from L to TO_LAYER passes
+            between = METALS[min(t, METALS.index(L)) + 1:max(t, METALS.index(L))]
+            return not any(b[0] in between and b[1] <= v_to <= b[2] for b in bands.values())
+        bar = min((L for L in free if clear(L)), key=lambda L: abs(METALS.index(L) - t))
+        rect(c, bar, x - 0.5, 1.0, x + 0.5, v_to)
+        for v, L in ((1.5, bridge[0]), (v_to - 0.3, to_layer)):
+            lo, hi = sorted((bar, L), key=METALS.index)
+            for k in range(METALS.index(lo), METALS.index(hi)):
+                a, b = METALS[k], METALS[k + 1]
+                rect(c, a, x - 0.4, v - 0.4, x + 0.4, v + 0.4)
+                rect(c, b, x - 0.4, v - 0.4, x + 0.4, v + 0.4)
+                cut = VIAS[(a, b)]
+                rect(c, cut, x - 0.1, v - 0.1, x + 0.1, v + 0.1)
+    for name in sorted({rc.cell for rc in rcs}):
+        c = out.cell(name)
+        c.clear()
+        m = lef[name]
+        strip = next((r for L, r in m.pins.get(m.strip_pin() or "", []) if L == "TopMetal2"), None)
+        for pn in m.pins:
+            if pn in RAILS:
+                layer, v0, v1 = bands[pn]
+                if name == spec.corner:
+                    r = db.Region(db.DBox(v0, v0, m.w, v1).to_itype(out.dbu)) + \
+                        db.Region(db.DBox(v0, v0, v1, m.h).to_itype(out.dbu))
+                    c.shapes(_li(out, layer)).insert(r.merged())
+                else:
+                    rect(c, layer, 0, v0, m.w, v1)
+                text(c, layer, pn, m.w / 2 if name != spec.corner else m.w - 0.5, (v0 + v1) / 2)
+            else:
+                r = m.core_rect(pn)
+                if r is not None:
+                    rect(c, "Metal3", *r)
+                    text(c, "Metal3", pn, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2)
+        if strip is not None:
+            for L in bridge:
+                rect(c, L, *strip)
+            sp = m.strip_pin()
+            text(c, bridge[-1], sp, (strip[0] + strip[2]) / 2, 1.5)
+            if sp in RAILS:
+                layer, v0, v1 = bands[sp]
+                feed(c, (strip[0] + strip[2]) / 2, (v0 + v1) / 2, layer)
+            else:
+                cores = [pn for pn in m.pins if pn not in RAILS and pn != sp and m.core_rect(pn)]
+                for pn in cores:
+                    if any(rc.cell == name and rc.pad and rc.pad.core_pin == pn for rc in rcs):
+                        r = m.core_rect(pn)
+                        feed(c, (r[0] + r[2]) / 2, (r[1] + r[3]) / 2, "Metal3")
+    for c in list(out.top_cells()):
+        if c.name != spec.name:
+            out.prune_cell(c.cell_index(), -1)
+    core = out.cell(f"{spec.name}_core")
+    padded = {p.net for p in spec.pads if p.core_pin}
+    tli = _li(out, "Metal3.text")
+    for sh in list(core.shapes(tli).each()):
+        if sh.is_text() and sh.text_string in padded:
+            sh.delete()
+    if cut:
+        rc = next((r for r in rcs if r.pad and r.pad.net == cut and r.pad.core_pin), None)
+        if rc is None:
+            raise ParamError(f"net '{cut}' has no pad to cut")
+        pin, P = pad_point(rc, spec)
+        li = _li(out, "Metal3")
+        gone = 0
+        for sh in list(core.shapes(li).each()):
+            b = sh.dbox if sh.is_box() else None
+            if b and b.touches(pin) and abs(b.center().x - P[0]) + abs(b.center().y - P[1]) > 0.01:
+                sh.delete()
+                gone += 1
+        if not gone:
+            raise ParamError(f"no stub found to cut for '{cut}'")
+    return out
+
+
+# ---- the extracted core path in ngspice ---------------------------------------------------------
+
+def core_extract_layout(ly, spec: Spec, rcs: list[RingCell]):
+    """What Magic extracts: the core cell (block, trunks, routes) and the ring's VDD/VSS rails as the
+    bands the trunks meet (one layer each, drawn from the kit's LEF), flattened. Labels: each padded
+    net at its pad's core-side pin (where the pad's netlist joins it), VDD/VSS on the rails in front of
+    their pads; the block's own labels of those nets are dropped, its internal ones kept."""
+    import klayout.db as db
+    lef = io_lef(spec.io_library)
+    out = db.Layout()
+    out.dbu = ly.dbu
+    out.assign(ly)
+    filler = lef[spec.fillers[0]]
+    top = out.cell(spec.name)
+    for inst in list(top.each_inst()):
+        if inst.cell.name != f"{spec.name}_core":
+            inst.delete()
+    for c in list(out.top_cells()):
+        if c.cell_index() != top.cell_index():
+            out.prune_cell(c.cell_index(), -1)
+    top.flatten(-1, True)
+    supplies = ("VDD", "VSS")
+    pins = {rc.pad.net: pad_point(rc, spec)[0].enlarged(0.01, 0.01) for rc in rcs if rc.pad and rc.pad.core_pin}
+    for li in out.layer_indexes():
+        if out.get_info(li).datatype != 25:
+            continue
+        for sh in list(top.shapes(li).each()):
+            if not sh.is_text():
+                continue
+            n = sh.text_string
+            if n in supplies or (n in pins and not pins[n].contains(db.DPoint(sh.dtext.x, sh.dtext.y))):
+                sh.delete()
+            elif n in pins:     # a port of the extracted core: Magic makes ports of labels on pin shapes
+                top.shapes(_li(out, tech_pin(out, li))).insert(db.DBox(sh.dtext.x - 0.1, sh.dtext.y - 0.1,
+                                                                   sh.dtext.x + 0.1, sh.dtext.y + 0.1))
+    for r, n in spec.rails.items():
+        if n not in supplies:
+            continue
+        layer, v0, v1 = filler.rail_band(r)
+        for rc in rcs:
+            m = lef[rc.cell]
+            reg = db.Region(db.DBox(0 if rc.side != "corner" else v0, v0, m.w, v1).to_itype(out.dbu))
+            if rc.side == "corner":
+                reg += db.Region(db.DBox(v0, v0, v1, m.h).to_itype(out.dbu))
+            top.shapes(_li(out, layer)).insert(reg.merged().transformed(db.ICplxTrans(rc.trans, out.dbu)))
+        sup = next(rc for rc in rcs if rc.pad and rc.pad.net == n and not rc.pad.core_pin)
+        c = sup.trans * db.DPoint(lef[sup.cell].w / 2, (v0 + v1) / 2)
+        text(top, layer, n, c.x, c.y)
+        rect(top, f"{layer}.pin", c.x - 1, c.y - 1, c.x + 1, c.y + 1)
+    return out
+
+
+def tech_pin(ly, text_li: int) -> str:
+    """The pin-purpose layer name of a text layer index (Metal3.text -> Metal3.pin)."""
+    info = ly.get_info(text_li)
+    for name, (l, d) in tech.layers().items():
+        if (l, d) == (info.layer, info.datatype) and name.endswith(".text"):
+            return name[:-len(".text")] + ".pin"
+    raise KeyError(f"no pin layer for {info}")
+
+
+def io_spice(spec: Spec) -> dict[str, tuple[list[str], list[str]]]:
+    """{subckt: (ports, instance lines)} of the kit's IO SPICE netlist."""
+    text_ = paths.require_file(io_dir(spec.io_library) / "spice" / f"{spec.io_library}.spi",
+                               f"kit {spec.io_library} SPICE").read_text()
+    out = {}
+    for m in re.finditer(r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text_, re.M | re.I | re.S):
+        out[m.group(1)] = (m.group(2).split(), [ln for ln in m.group(3).splitlines() if ln.strip() and not ln.startswith("*")])
+    return out
+
+
+def pad_lines(spec: Spec, rc: RingCell, conn: dict, whole: bool) -> list[str]:
+    """The kit pad's netlist in the bench, its ports on CONN. WHOLE: the pad subcircuit itself; else
+    only the pad's own instances that touch its core-side pin (an output pad's core-side input
+    stage), its other internal nets local to this pad."""
+    kit = io_spice(spec)
+    if rc.cell not in kit:
+        raise ParamError(f"kit {spec.io_library} SPICE has no subcircuit {rc.cell}")
+    ports, body = kit[rc.cell]
+    tag = rc.pad.pin
+    if whole:
+        return [f"XP_{tag} {' '.join(conn.get(pn, f'nc_{tag}_{pn}') for pn in ports)} {rc.cell}"]
+    out = []
+    for ln in body:
+        t = ln.split()
+        nets, sub = t[1:-1], t[-1]
+        if rc.pad.core_pin not in nets:
+            continue
+        mapped = [conn[n] if n in conn else f"{tag.lower()}_{n}" for n in nets]
+        out.append(f"{t[0]}_{tag} {' '.join(mapped)} {sub}")
+    if not out:
+        raise ParamError(f"kit {rc.cell}: nothing in its netlist touches {rc.pad.core_pin}")
+    return out
+
+
+def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_ghz: float, workdir: Path,
+              rcs: list[RingCell]) -> dict:
+    """The 8/9 count on the extracted core path, the kit's pad netlists on every padded net: counts
+    of Clk cycles per Fout period at the output pad's core-side input (psg.circuits.sim)."""
+    from . import prescaler
+    from .circuits.sim import corners, count_times, count_waves, dmp_checks
+    from .verify import spice
+    from .verify.benches import render_bench
+    p, d, _ = prescaler.load(spec.prescaler)
+    c = corners()[corner]
+    sc = spec.sim_corners[corner]
+    b = d["bench"]
+    T = 1e-9 / f_ghz
+    t_mode, tstop = count_times(b, T)
+    node = {"CLK": "clk", "CLKB": "clkb", "MODE": "mode", "FOUT": "fout", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
+    need = {"CLK", "CLKB", "MODE", "FOUT", "VBN", "VDD", "VSS"}
+    missing = need - set(subckt[1:])
+    if missing:
+        raise ParamError(f"{netlist_path}: the extracted core lacks ports {sorted(missing)}")
+    ports = [node.get(pn, f"nc_{pn.lower()}") for pn in subckt[1:]]
+    pads, pad_node = [], {}
+    for rc in rcs:
+        if not rc.pad or not rc.pad.core_pin:
+            continue
+        pr = rc.pad
+        pad_node[pr.net] = f"pad_{pr.pin.lower()}"
+        conn = {"vss": "0", "vdd": "vdd", "iovss": "0", "iovdd": "iovdd", "pad": pad_node[pr.net],
+                pr.core_pin: node[pr.net]}
+        pads += pad_lines(spec, rc, conn, whole=pr.net != "FOUT")
+    for n in ("CLK", "CLKB", "MODE", "FOUT", "VBN"):
+        if n not in pad_node:
+            raise ParamError(f"{spec.src}: the bench needs a pad on {n}")
+    clk = spec.pad_of("CLK")
+    out = spec.pad_of("FOUT")
+    stem = f"pkg_{corner}_{f_ghz:g}g"
+    deck = render_bench("package_count.sp.j2", title=stem, corner=c, dio=sc.dio, io_v=sc.io_v,
+                        io_spice=str(io_dir(spec.io_library) / "spice" / f"{spec.io_library}.spi"),
+                        netlist=str(Path(netlist_path).resolve()), vcm=p["clock_in"]["vcm"],
+                        vamp=p["clock_in"]["vamp"], f_ghz=f_ghz, source_ohm=spec.source_ohm,
+                        clk_cell=clk.cell, clk_pin=clk.core_pin, out_cell=out.cell, t_mode=t_mode,
+                        mode_rise=spec.mode_rise_ns * 1e-9, iref_ua=p["biased"]["iref_ua"],
+                        pad=pad_node, pads=pads, ports=ports, subckt=subckt[0],
+                        tstep=T / b["steps_per_clk"], tstop=tstop, wave=f"{stem}.txt")
+    t0 = time.time()
+    meas = spice.run(deck, workdir, stem, timeout=7200)
+    w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
+    x = count_waves(w, T, c["vdd"], t_mode, tstop, b)
+    r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
+         "counts_mode_low": x["low"], "counts_mode_high": x["high"],
+         "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
+         "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
+         "clk_core_pp_v": round(float((w["v(clk)"] - w["v(clkb)"]).max() - (w["v(clk)"] - w["v(clkb)"]).min()) / 2, 3),
+         "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
+         "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
+         "sim_s": round(time.time() - t0, 1)}
+    r.update(dmp_checks(r, b["count_fout_periods"]))
+    return r
+
+
+# ---- checks on the written GDS ------------------------------------------------------------------
+
+def ring_check(gds: Path, spec: Spec) -> list[str]:
+    """The ring as written: the kit IO cells tile the frame between the ring's outer edge and the core
+    area exactly (no overlap, no gap), each faces outwards on its side (its bondpad edge on the ring's
+    outer edge), pads sit on the pad grid, and every pad of the parameter file is there, in order,
+    of its cell. Problems as lines (empty: the ring is right)."""
+    import klayout.db as db
+    lef = io_lef(spec.io_library)
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(spec.name)
+    if top is None:
+        return [f"{gds}: no top cell {spec.name}"]
+    S, o = spec.side, offset(spec)
+    cw = lef[spec.corner].w
+    frame = db.Region(db.DBox(o, o, o + S, o + S).to_itype(ly.dbu)) - \
+        db.Region(db.DBox(o + cw, o + cw, o + S - cw, o + S - cw).to_itype(ly.dbu))
+    problems, feet = [], []
+    seen: dict[str, list] = {s: [] for s in SIDES}
+    for inst in top.each_inst():
+        name = inst.cell.name
+        if name not in lef:
+            continue
+        m = lef[name]
+        t = inst.dcplx_trans
+        foot = t * db.DBox(0, 0, m.w, m.h)
+        outer = t * db.DBox(0, 0, m.w, 0)      # the bondpad edge (y = 0)
+        feet.append((name, foot))
+        if not (db.Region(foot.to_itype(ly.dbu)) - frame).is_empty():
+            problems.append(f"{name} at {foot}: outside the ring's frame")
+            continue
+        if name == spec.corner:
+            continue
+        side = ("south" if abs(outer.bottom - o) < 1e-3 and abs(outer.top - o) < 1e-3 else
+                "north" if abs(outer.bottom - o - S) < 1e-3 and abs(outer.top - o - S) < 1e-3 else
+                "west" if abs(outer.left - o) < 1e-3 and abs(outer.right - o) < 1e-3 else
+                "east" if abs(outer.left - o - S) < 1e-3 and abs(outer.right - o - S) < 1e-3 else None)
+        if side is None:
+            problems.append(f"{name} at {foot}: its bondpad edge is not on the ring's outer edge")
+            continue
+        pos = (foot.left if side in ("south", "north") else foot.bottom) - o
+        if abs(pos / spec.pad_grid - round(pos / spec.pad_grid)) > 1e-6:
+            problems.append(f"{name} on the {side} side at {pos:g} µm: off the {spec.pad_grid:g} µm pad grid")
+        seen[side].append((pos, name))
+    total = sum(f.area() for _, f in feet)
+    if abs(total - frame.area() * ly.dbu ** 2) > 1e-3:
+        problems.append(f"the ring cells cover {total:.3f} µm², the frame is {frame.area() * ly.dbu ** 2:.3f} µm²: "
+                        f"a gap or an overlap")
+    for i, (n1, f1) in enumerate(feet):
+        for n2, f2 in feet[i + 1:]:
+            ov = f1 & f2
+            if not ov.empty() and ov.area() > 1e-6:
+                problems.append(f"{n1} at {f1} overlaps {n2} at {f2}")
+    for side in SIDES:
+        want = [p.cell for p in spec.pads if p.side == side]
+        got = [n for _, n in sorted(seen[side]) if not n.startswith(tuple(spec.fillers)) and n not in spec.fillers]
+        if got != want:
+            problems.append(f"{side} side: pads {got}, the parameter file says {want}")
+    return problems
+
+
+def moved_pad(gds: Path, spec: Spec, out: Path, shift: float) -> Path:
+    """The negative case for the ring check: the first signal pad moved SHIFT µm along its side."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(spec.name)
+    for inst in top.each_inst():
+        if inst.cell.name in {p.cell for p in spec.pads if p.core_pin}:
+            t = inst.dcplx_trans
+            d = t * db.DVector(1, 0)
+            inst.dcplx_trans = db.DCplxTrans(d * shift) * t
+            break
+    ly.write(str(out))
+    return out
+
+
+def kit_io_lvs(spec: Spec, cells: list[str], out: Path) -> dict:
+    """The evidence for reducing the kit IO cells in the package LVS: each used kit IO cell with
+    devices, alone, through the kit's LVS (deep) against the kit's CDL as shipped, then against a copy
+    (in build/ only) with the CDL's resistor model `$[res_rppd]` renamed `rppd`, the name the kit's
+    LVS reader knows. {cell: {'as_shipped': verdict, 'rppd_renamed': verdict}}."""
+    import klayout.db as db
+    from .verify import lvs
+    src = io_dir(spec.io_library)
+    kit_gds = src / "gds" / f"{spec.io_library}.gds"
+    cdl = src / "cdl" / f"{spec.io_library}.cdl"
+    out.mkdir(parents=True, exist_ok=True)
+    renamed = out / f"{spec.io_library}_rppd.cdl"
+    renamed.write_text(cdl.read_text().replace("$[res_rppd]", "rppd"))
+    res = {}
+    for name in cells:
+        ly = db.Layout()
+        ly.read(str(kit_gds))
+        keep = ly.cell(name)
+        for c in list(ly.top_cells()):        # the kit GDS's gallery holds every cell: drop it alone,
+            if c.cell_index() != keep.cell_index():
+                ly.delete_cell(c.cell_index())
+        for c in list(ly.top_cells()):        # then what is not under this cell
+            if c.cell_index() != keep.cell_index():
+                ly.prune_cell(c.cell_index(), -1)
+        gds = out / f"{name}.gds"
+        ly.write(str(gds))
+        res[name] = {}
+        for tag, net in (("as_shipped", cdl), ("rppd_renamed", renamed)):
+            try:
+                r = lvs.run(gds, net, name, out / f"{name}_{tag}")
+                res[name][tag] = {"match": bool(r["match"] and r["log_says_pass"]),
+                                  "circuits": {k: v for k, v in _status(r["report"]).items() if v != "Match"}}
+            except lvs.LvsError:
+                log = (out / f"{name}_{tag}" / "run_lvs.log").read_text()
+                err = next((ln.split("ERROR:", 1)[-1].strip() for ln in log.splitlines()
+                            if "Can't find" in ln or "RuntimeError" in ln), "no .lvsdb written")
+                res[name][tag] = {"match": False, "error": err[:200]}
+    return res
+
+
+def _status(lvsdb: str) -> dict:
+    from .block import circuit_status
+    return circuit_status(Path(lvsdb))
+
+
+# ---- the run ------------------------------------------------------------------------------------
+
+def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...] = ("drc", "lvs", "pex", "sim", "png"),
+          out_root: Path | None = None, log=None) -> dict:
+    """Generate the package into <out_root or build>/package/<name>/ (staged: nothing is left behind
+    when generation fails) and run CHECKS on it; report.json records each result and its time."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from .block import judge
+    from .build import staged
+    from .verify import drc, lvs, pex
+    t0 = time.time()
+
+    def step(msg):
+        if log:
+            log(f"[{time.time() - t0:6.1f} s] {msg}")
+    from . import prescaler
+    spec = load(params_path)                        # every key checked before anything is written
+    secs: dict = {}
+    t = time.time()
+    name = spec.name
+    out = Path(out_root or paths.BUILD) / "package" / name
+    bname = block_circuits(spec)[-1].name
+    with staged(out) as stage:
+        # the block's layout by psg.prescaler itself, every run (2 s): never a stale build/<block>/
+        step(f"block {bname}: layout by psg.prescaler from {spec.prescaler.name}")
+        prescaler.build(spec.prescaler, checks=(), out_root=stage / "block")
+        ly, top, rcs, block, info = assemble(spec, stage / "block" / bname / f"{bname}_flat.gds", bname)
+        ly.write(str(stage / f"{name}.gds"))
+        (stage / f"{name}.cdl").write_text(package_cdl(spec, rcs))
+        (stage / "lvs").mkdir()
+        lvs_layout(ly, spec, rcs).write(str(stage / "lvs" / f"{name}_lvs.gds"))
+        (stage / "lvs" / f"{name}_lvs.cdl").write_text(lvs_cdl(spec))
+        sig = [p for p in spec.pads if p.core_pin]
+        cut_net = next(p.net for p in sig if p.net == "CLK") if any(p.net == "CLK" for p in sig) else sig[0].net
+        lvs_layout(ly, spec, rcs, cut=cut_net).write(str(stage / "lvs" / f"{name}_cut.gds"))
+        a, b = sig[0].pin, sig[1].pin
+        (stage / "lvs" / f"{name}_swap.cdl").write_text(lvs_cdl(spec, swap=(a, b)))
+        (stage / "pex").mkdir()
+        core_extract_layout(ly, spec, rcs).write(str(stage / "pex" / f"{name}_core.gds"))
+    secs["generate"] = round(time.time() - t, 1)
+    gds = out / f"{name}.gds"
+    rep: dict = {"package": name, "params": spec.src, "block": bname,
+                 "block_gds": str(out / "block" / bname / f"{bname}_flat.gds"), "gds": str(gds),
+                 "die_um": info["die_um"], "ring_side_um": spec.side, "core_area_um": info["core_area_um"],
+                 "block_at_um": info["block_at"], "block_um": [block.width, block.height],
+                 "supplies": {"core_v": spec.core_v, "io_v": spec.io_v},
+                 "pads": [{"pin": p.pin, "cell": p.cell, "side": p.side, "net": p.net, "core_pin": p.core_pin}
+                          for p in spec.pads],
+                 "unconnected": spec.unconnected, "clock_input": {"coupling": spec.coupling,
+                                                                  "source_ohm": spec.source_ohm},
+                 "routes": info["routes"], "trunks": info["trunks"]}
+    step("ring check (and a pad moved 0.5 µm: must fail it)")
+    t = time.time()
+    rep["ring"] = {"problems": ring_check(gds, spec)}
+    rep["ring"]["pass"] = not rep["ring"]["problems"]
+    moved = moved_pad(gds, spec, out / f"{name}_moved.gds", 0.5)
+    rep["ring_moved"] = {"problems": ring_check(moved, spec)}
+    rep["ring_moved"]["pass"] = not rep["ring_moved"]["problems"]
+    secs["ring"] = round(time.time() - t, 1)
+    if "drc" in checks:
+        step("kit DRC (--no_density) on the merged GDS")
+        t = time.time()
+        rep["drc"] = drc.run(gds, name, out / "drc", threads=jobs)
+        rep["drc"]["pass"] = rep["drc"]["errors"] == 0
+        secs["drc"] = round(time.time() - t, 1)
+    if "lvs" in checks:
+        step("kit LVS (deep), kit IO cells reduced to their connectivity; then a cut stub and two swapped pins")
+        t = time.time()
+        d = out / "lvs"
+        rep["lvs"] = judge(lvs.run(d / f"{name}_lvs.gds", d / f"{name}_lvs.cdl", name, d / "run"))
+        rep["lvs_cut"] = judge(lvs.run(d / f"{name}_cut.gds", d / f"{name}_lvs.cdl", name, d / "run_cut"))
+        rep["lvs_cut"]["cut"] = cut_net
+        rep["lvs_swap"] = judge(lvs.run(d / f"{name}_lvs.gds", d / f"{name}_swap.cdl", name, d / "run_swap"))
+        rep["lvs_swap"]["swapped"] = [a, b]
+        secs["lvs"] = round(time.time() - t, 1)
+    if "kitio" in checks:
+        cells = sorted({p.cell for p in spec.pads})
+        step(f"kit LVS of the kit's own IO cells against the kit's CDL: {cells}")
+        t = time.time()
+        rep["kit_io_lvs"] = kit_io_lvs(spec, cells, out / "kit_io_lvs")
+        secs["kitio"] = round(time.time() - t, 1)
+    if "pex" in checks:
+        step("Magic RC extraction of the core (block, trunks, routes, the ring's VDD/VSS rails)")
+        t = time.time()
+        rep["pex"] = pex.run(out / "pex" / f"{name}_core.gds", name, out / "pex" / "rc", mode="rc")
+        rep["pex"]["pass"] = rep["pex"]["devices"] > 0
+        secs["pex"] = round(time.time() - t, 1)
+    if "sim" in checks and "pex" in checks:
+        from . import prescaler
+        _, d_, _ = prescaler.load(spec.prescaler)
+        must = d_["bench"]["extracted_must_pass_ghz"]
+        runs = [(c, must[c]) for c in spec.sim_corners if c in must]
+        step(f"ngspice, the extracted core path with the kit's pad netlists: {runs}")
+        t = time.time()
+
+        def one(cf):
+            c, f = cf
+            r = count_run(spec, Path(rep["pex"]["netlist"]), rep["pex"]["subckt"], c, f, out / "sim" / f"{c}_{f:g}g", rcs)
+            step(f"  {c} {f:g} GHz: mode 0 {r['counts_mode_low']}, mode 1 {r['counts_mode_high']} -> "
+                 f"{'pass' if r['pass'] else 'FAIL'} ({r['sim_s']} s)")
+            return r
+        with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(runs)))) as ex:
+            rep["count"] = list(ex.map(one, runs))
+        secs["sim"] = round(time.time() - t, 1)
+    if "png" in checks:
+        from .views.png import render
+        t = time.time()
+        render(gds, out / f"{name}.png", name, 640, 640, texts=False)
+        secs["png"] = round(time.time() - t, 1)
+    rep["signoff_pass"] = all(rep[k]["pass"] for k in ("ring", "drc", "lvs", "pex") if k in rep) and \
+        not rep["ring_moved"]["pass"] and all(not rep[k]["pass"] for k in ("lvs_cut", "lvs_swap") if k in rep)
+    rep["function_pass"] = all(r["pass"] for r in rep["count"]) if rep.get("count") else None
+    rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
+    secs["total"] = round(time.time() - t0, 1)
+    rep["seconds"] = secs
+    (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
+    (out / "report.md").write_text(report_md(rep) + "\n")
+    return rep
+
+
+def report_md(rep: dict) -> str:
+    L = [f"# {rep['package']} (from {Path(rep['params']).name})", "",
+         f"Die {rep['die_um'][0]:g} × {rep['die_um'][1]:g} µm (pad ring {rep['ring_side_um']:g} µm square, core area "
+         f"{rep['core_area_um']:g} µm square); block {rep['block']} {rep['block_um'][0]:g} × {rep['block_um'][1]:g} µm; "
+         f"supplies core {rep['supplies']['core_v']:g} V, IO {rep['supplies']['io_v']:g} V.", "",
+         "| pad | kit cell | side | serves |", "|---|---|---|---|"]
+    for p in rep["pads"]:
+        L.append(f"| {p['pin']} | {p['cell']} | {p['side']} | {p['net']}" + (f" (core pin {p['core_pin']})" if p["core_pin"] else "") + " |")
+    L += ["", "| check | result | time (s) |", "|---|---|---|"]
+    s = rep["seconds"]
+    L.append(f"| ring check (tiling, orientation, pad grid, pad order) | {'clean' if rep['ring']['pass'] else 'FAIL: ' + '; '.join(rep['ring']['problems'][:3])} | {s.get('ring', '-')} |")
+    L.append(f"| negative: a pad moved 0.5 µm | {'caught: ' + rep['ring_moved']['problems'][0] if not rep['ring_moved']['pass'] else 'NOT CAUGHT'} | |")
+    if "drc" in rep:
+        L.append(f"| kit DRC (--no_density) on the merged GDS | {rep['drc']['errors']} errors {rep['drc']['by_rule'] or ''} | {s.get('drc', '-')} |")
+    if "lvs" in rep:
+        L.append(f"| kit LVS (deep), kit IO cells reduced to their connectivity | {'match' if rep['lvs']['pass'] else 'NO MATCH'} "
+                 f"({', '.join(f'{k} {v}' for k, v in rep['lvs']['circuit_status'].items())}) | {s.get('lvs', '-')} |")
+        L.append(f"| negative: the {rep['lvs_cut']['cut']} stub cut between its pad and its route | "
+                 f"{'fails (as it must)' if not rep['lvs_cut']['pass'] else 'PASSES: blind'} | |")
+        L.append(f"| negative: pins {' and '.join(rep['lvs_swap']['swapped'])} swapped in the netlist | "
+                 f"{'fails (as it must)' if not rep['lvs_swap']['pass'] else 'PASSES: blind'} | |")
+    if "kit_io_lvs" in rep:
+        for c, v in rep["kit_io_lvs"].items():
+            def say(x):
+                return "match" if x["match"] else (x.get("error") or "no match: " + ", ".join(f"{k} {s_}" for k, s_ in x["circuits"].items()))
+            L.append(f"| kit LVS of the kit's {c} alone against the kit's CDL | as shipped: {say(v['as_shipped'])}; "
+                     f"res_rppd renamed rppd: {say(v['rppd_renamed'])} | |")
+    if "pex" in rep:
+        L.append(f"| Magic RC extraction of the core | {rep['pex']['devices']} devices, {rep['pex']['resistors']} R, "
+                 f"{rep['pex']['capacitors']} C | {s.get('pex', '-')} |")
+    if rep.get("count"):
+        L += ["", "The extracted core path with the kit's pad netlists (clock, bias and mode pads whole; the output "
+              "pad's core-side input stage), counts of Clk cycles per Fout period at the output pad's core-side input:", "",
+              "| corner | f (GHz) | mode 0 | mode 1 | d / T | clock at the core (V peak per side) | I(VDD) mA | verdict | sim (s) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+        from .prescaler import _runs
+        for r in rep["count"]:
+            dt = sorted({round(x / r["period_ps"], 2) for x in r["select_widths_ps"]})
+            L.append(f"| {r['corner']} | {r['f_ghz']:g} | {_runs(r['counts_mode_low'])} | {_runs(r['counts_mode_high'])} | "
+                     f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | {r['clk_core_pp_v']} | {r['ivdd_ma_mode_high']} | "
+                     f"{'pass' if r['pass'] else 'FAIL'} | {r['sim_s']} |")
+    fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
+    L += ["", f"Sign-off (ring, DRC, LVS and their negative cases, extraction): "
+              f"{'PASS' if rep['signoff_pass'] else 'FAIL'}; count at tt/ss must-pass: {fn}; "
+              f"times (s): {', '.join(f'{k} {v}' for k, v in s.items())}"]
+    return "\n".join(L)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m psg.package", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--params", type=Path, default=None, help="package parameter file (params/package.yaml)")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--checks", default="drc,lvs,kitio,pex,sim,png")
+    a = ap.parse_args(argv)
+    problems = paths.check_environment()
+    if problems:
+        for pr in problems:
+            print(f"error: {pr}", file=sys.stderr)
+        return 2
+    try:
+        rep = build(a.params, a.jobs, tuple(x for x in a.checks.split(",") if x),
+                    log=lambda m: print(m, flush=True))
+    except (ParamError, paths.MissingTool) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(report_md(rep))
+    default = a.params is None or Path(a.params).resolve() == (paths.PARAMS / "package.yaml").resolve()
+    if default and "png" in a.checks:         # the default package's picture and report, committed
+        out = Path(rep["gds"]).parent
+        shutil.copy(out / f"{rep['package']}.png", paths.ROOT / "reports" / "package.png")
+        (paths.ROOT / "reports" / "package.md").write_text(
+            "# The packaged 8/9 prescaler (generated by `make package`)\n\n" + (out / "report.md").read_text()
+            + "\n![package](package.png)\n")
+    return 0 if rep["signoff_pass"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -18,7 +18,11 @@ def load_yaml(path: Path) -> dict:
     try:
         data = yaml.safe_load(path.read_text())
     except yaml.YAMLError as exc:
-        raise ParamError(f"{path}: not valid YAML: {exc}") from None
+        # one line: the problem and where (PyYAML's own message spans several lines)
+        mark = getattr(exc, "problem_mark", None)
+        where = f" (line {mark.line + 1}, column {mark.column + 1})" if mark else ""
+        what = " ".join(str(getattr(exc, "problem", None) or exc).split())
+        raise ParamError(f"{path}: not valid YAML: {what}{where}") from None
     if not isinstance(data, dict):
         raise ParamError(f"{path}: top level must be a mapping")
     return data

@@ -8,10 +8,13 @@ import klayout.lay as lay
 from .. import paths
 
 
-def render(gds: Path, png: Path, topcell: str | None = None, width: int = 900, height: int = 700) -> Path:
+def render(gds: Path, png: Path, topcell: str | None = None, width: int = 900, height: int = 700,
+           texts: bool = True) -> Path:
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    if not texts:
+        view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(paths.LYP))
     if topcell:
