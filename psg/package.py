@@ -65,6 +65,7 @@ class EndSpec:
     vdd_stack: float
     bias_stack: float
     vss_bar: float
+    vss_bar_width: float
 
 
 @dataclass(frozen=True)
@@ -100,6 +101,7 @@ class Spec:
     trunks: dict              # VDD/VSS -> side of the ring its trunks run to
     end: EndSpec
     sim_corners: dict         # corner -> SimCorner
+    sim_pads: tuple           # nets whose pads' kit netlists are in the bench
     mode_rise_ns: float
 
     def pad_of(self, net: str) -> Pad | None:
@@ -142,11 +144,12 @@ def load(path: Path | None = None) -> Spec:
         raise ParamError(f"{src}.routing: 'trunks' must give the side of the VDD and the VSS trunk "
                          f"({', '.join(SIDES)}), got {trunks!r}")
     end = get(rt, "end", dict, src=f"{src}.routing")
-    _known(end, {"vdd_stack", "bias_stack", "vss_bar"}, f"{src}.routing.end")
+    _known(end, {"vdd_stack", "bias_stack", "vss_bar", "vss_bar_width"}, f"{src}.routing.end")
     ck = get(pk, "clock_input", dict, src=src)
     _known(ck, {"coupling", "source_ohm"}, f"{src}.clock_input")
     sim = get(pk, "sim", dict, src=src)
-    _known(sim, {"corners", "mode_rise_ns"}, f"{src}.sim")
+    _known(sim, {"corners", "pads", "mode_rise_ns"}, f"{src}.sim")
+    sim_pads = get(sim, "pads", list, src=f"{src}.sim")
     rails = get(pk, "rails", dict, src=src)
     if set(rails) != set(RAILS) or any(not isinstance(v, str) for v in rails.values()):
         raise ParamError(f"{src}: 'rails' must name the package net of each kit rail {list(RAILS)}, got {rails!r}")
@@ -198,8 +201,8 @@ def load(path: Path | None = None) -> Spec:
         signal_w=get(rt, "signal_width", src=f"{src}.routing", positive=True),
         supply_w=get(rt, "supply_width", src=f"{src}.routing", positive=True),
         stub=get(rt, "stub", src=f"{src}.routing", positive=True), trunks=dict(trunks),
-        end=EndSpec(*(get(end, k, src=f"{src}.routing.end", positive=True) for k in ("vdd_stack", "bias_stack", "vss_bar"))),
-        sim_corners=sc,
+        end=EndSpec(*(get(end, k, src=f"{src}.routing.end", positive=True) for k in ("vdd_stack", "bias_stack", "vss_bar", "vss_bar_width"))),
+        sim_corners=sc, sim_pads=tuple(sim_pads),
         mode_rise_ns=get(sim, "mode_rise_ns", src=f"{src}.sim", positive=True))
     check(spec)
     return spec
@@ -260,6 +263,9 @@ def check(spec: Spec) -> None:
         elif n not in padded and n not in spec.unconnected:
             raise ParamError(f"{src}: block port '{n}' has no pad and is not listed under 'unconnected' "
                              f"(with the reason)")
+    for n in spec.sim_pads:
+        if n not in padded:
+            raise ParamError(f"{src}.sim: 'pads' names '{n}', not a padded block port ({sorted(padded)})")
     for c in spec.sim_corners:
         from .circuits.sim import corners
         if c not in corners():
@@ -705,14 +711,13 @@ def core_layout(ly, spec: Spec, block: Block, rcs: list[RingCell], t) -> tuple[o
         def X(d):
             return _snap(xe + s * d)
         # VSS: rails extended to the bar, the bar joins them
-        bar0, bar1 = X(e.vss_bar), X(e.vss_bar + 1.0)
+        bar0, bar1 = X(e.vss_bar), X(e.vss_bar + e.vss_bar_width)
         for y in vss_y:
             shapes.add("VSS", "Metal1", rect(core, "Metal1", xe, y - rail_w / 2, bar1, y + rail_w / 2))
         shapes.add("VSS", "Metal1", rect(core, "Metal1", bar0, min(vss_y) - rail_w / 2, bar1, max(vss_y) + rail_w / 2))
         # VDD: rail extended past its stack
         for y in vdd_y:
-            shapes.add("VDD", "Metal1", rect(core, "Metal1", xe, y - rail_w / 2, X(e.vdd_stack + 0.5), y + rail_w / 2))
-        trunks = {}
+            shapes.add("VDD", "Metal1", rect(core, "Metal1", xe, y - rail_w / 2, X(e.vdd_stack), y + rail_w / 2))
         for net, (layer, v0, v1) in band.items():
             side = spec.trunks[net]
             if side not in ("north", "south"):
@@ -720,7 +725,7 @@ def core_layout(ly, spec: Spec, block: Block, rcs: list[RingCell], t) -> tuple[o
             if net == "VDD":
                 cx, cy = X(e.vdd_stack), vdd_y[0]
             else:
-                cx = X(e.vss_bar + 0.5)
+                cx = X(e.vss_bar + e.vss_bar_width / 2)
                 cy = min(vss_y) if side == "south" else max(vss_y)
             st = stack(core, cx, cy, "Metal1", layer, {"Metal1": None})
             for L, bx in st.items():
@@ -737,13 +742,12 @@ def core_layout(ly, spec: Spec, block: Block, rcs: list[RingCell], t) -> tuple[o
             y0, y1 = (cy - lw / 2, yb) if side == "north" else (yb, cy + lw / 2)
             shapes.add(net, layer, rect(core, layer, x0, y0, x1, y1))
             text(core, layer, net, (x0 + x1) / 2, yb)
-            trunks[net] = (layer, x0, x1, y0, y1)
             info["trunks"].append({"net": net, "end": end, "layer": layer, "x": [round(x0, 3), round(x1, 3)],
                                    "to": side})
         if end == bias_end:
             by = block.y + t.bias_track_y(bias)
             bx = X(e.bias_stack)
-            shapes.add(bias, t.bias_layer, rect(core, t.bias_layer, xe, by - t.bias_w / 2, bx + s * 0.25, by + t.bias_w / 2))
+            shapes.add(bias, t.bias_layer, rect(core, t.bias_layer, xe, by - t.bias_w / 2, bx, by + t.bias_w / 2))
             info["bias_stack"] = (bx, by)
     # signal routes, in pad order
     w = spec.signal_w
@@ -1226,27 +1230,35 @@ def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_
     ports = [node.get(pn, f"nc_{pn.lower()}") for pn in subckt[1:]]
     pads, pad_node = [], {}
     for rc in rcs:
-        if not rc.pad or not rc.pad.core_pin:
+        if not rc.pad or not rc.pad.core_pin or rc.pad.net not in spec.sim_pads:
             continue
         pr = rc.pad
         pad_node[pr.net] = f"pad_{pr.pin.lower()}"
         conn = {"vss": "0", "vdd": "vdd", "iovss": "0", "iovdd": "iovdd", "pad": pad_node[pr.net],
                 pr.core_pin: node[pr.net]}
         pads += pad_lines(spec, rc, conn, whole=pr.net != "FOUT")
-    for n in ("CLK", "CLKB", "MODE", "FOUT", "VBN"):
+    for n in ("CLK", "CLKB", "FOUT"):
         if n not in pad_node:
-            raise ParamError(f"{spec.src}: the bench needs a pad on {n}")
-    clk = spec.pad_of("CLK")
-    out = spec.pad_of("FOUT")
+            raise ParamError(f"{spec.src}: 'sim.pads' must hold the clock pads and the output pad ({n})")
+    clk, out = spec.pad_of("CLK"), spec.pad_of("FOUT")
+    stim = [f"VCK src_clk 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {f_ghz}g 0 0 0)",
+            f"VCKB src_clkb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {f_ghz}g 0 0 180)",
+            f"RSCK src_clk {pad_node['CLK']} {spec.source_ohm:g}", f"RSCKB src_clkb {pad_node['CLKB']} {spec.source_ohm:g}"]
+    rise = spec.mode_rise_ns * 1e-9
+    if "MODE" in pad_node:     # IO levels at the mode pad
+        stim.append(f"VMODE {pad_node['MODE']} 0 pwl(0 0 {t_mode} 0 {t_mode + rise} {sc.io_v})")
+    else:                      # core levels at the block, as psg.prescaler's bench
+        stim.append(f"VMODE mode 0 pwl(0 0 {t_mode} 0 {t_mode + rise} {c['vdd']})")
+    bias = "VBN"
+    stim.append(f"IREF iovdd {pad_node.get(bias, node[bias])} {p['biased']['iref_ua']}u")
     stem = f"pkg_{corner}_{f_ghz:g}g"
     deck = render_bench("package_count.sp.j2", title=stem, corner=c, dio=sc.dio, io_v=sc.io_v,
                         io_spice=str(io_dir(spec.io_library) / "spice" / f"{spec.io_library}.spi"),
                         netlist=str(Path(netlist_path).resolve()), vcm=p["clock_in"]["vcm"],
                         vamp=p["clock_in"]["vamp"], f_ghz=f_ghz, source_ohm=spec.source_ohm,
-                        clk_cell=clk.cell, clk_pin=clk.core_pin, out_cell=out.cell, t_mode=t_mode,
-                        mode_rise=spec.mode_rise_ns * 1e-9, iref_ua=p["biased"]["iref_ua"],
-                        pad=pad_node, pads=pads, ports=ports, subckt=subckt[0],
-                        tstep=T / b["steps_per_clk"], tstop=tstop, wave=f"{stem}.txt")
+                        clk_cell=clk.cell, clk_pin=clk.core_pin, out_cell=out.cell, out_pin=out.core_pin,
+                        pad_nets=sorted(pad_node), stimuli=stim, pads=pads, ports=ports, subckt=subckt[0],
+                        t_mode=t_mode, tstep=T / b["steps_per_clk"], tstop=tstop, wave=f"{stem}.txt")
     t0 = time.time()
     meas = spice.run(deck, workdir, stem, timeout=7200)
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
@@ -1255,7 +1267,8 @@ def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
-         "clk_core_pp_v": round(float((w["v(clk)"] - w["v(clkb)"]).max() - (w["v(clk)"] - w["v(clkb)"]).min()) / 2, 3),
+         # the clock at the block's input, peak per side (a quarter of the differential peak-to-peak)
+         "clk_core_peak_v": round(float((w["v(clk)"] - w["v(clkb)"]).max() - (w["v(clk)"] - w["v(clkb)"]).min()) / 4, 3),
          "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
          "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
          "sim_s": round(time.time() - t0, 1)}
@@ -1377,6 +1390,7 @@ def kit_io_lvs(spec: Spec, cells: list[str], out: Path) -> dict:
                 log = (out / f"{name}_{tag}" / "run_lvs.log").read_text()
                 err = next((ln.split("ERROR:", 1)[-1].strip() for ln in log.splitlines()
                             if "Can't find" in ln or "RuntimeError" in ln), "no .lvsdb written")
+                err = re.sub(r"^In \S+: ", "", err).replace(str(paths.KIT), "$PDK_ROOT/ihp-sg13g2")
                 res[name][tag] = {"match": False, "error": err[:200]}
     return res
 
@@ -1422,7 +1436,9 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
         sig = [p for p in spec.pads if p.core_pin]
         cut_net = next(p.net for p in sig if p.net == "CLK") if any(p.net == "CLK" for p in sig) else sig[0].net
         lvs_layout(ly, spec, rcs, cut=cut_net).write(str(stage / "lvs" / f"{name}_cut.gds"))
-        a, b = sig[0].pin, sig[1].pin
+        # the swap: the clock pair if there is one (the case a symmetric block could hide), else the first two
+        clk = [p.pin for p in sig if p.net in ("CLK", "CLKB")]
+        a, b = clk if len(clk) == 2 else (sig[0].pin, sig[1].pin)
         (stage / "lvs" / f"{name}_swap.cdl").write_text(lvs_cdl(spec, swap=(a, b)))
         (stage / "pex").mkdir()
         core_extract_layout(ly, spec, rcs).write(str(stage / "pex" / f"{name}_core.gds"))
@@ -1437,7 +1453,7 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
                           for p in spec.pads],
                  "unconnected": spec.unconnected, "clock_input": {"coupling": spec.coupling,
                                                                   "source_ohm": spec.source_ohm},
-                 "routes": info["routes"], "trunks": info["trunks"]}
+                 "routes": info["routes"], "trunks": info["trunks"], "sim_pads": list(spec.sim_pads)}
     step("ring check (and a pad moved 0.5 µm: must fail it)")
     t = time.time()
     rep["ring"] = {"problems": ring_check(gds, spec)}
@@ -1538,15 +1554,16 @@ def report_md(rep: dict) -> str:
         L.append(f"| Magic RC extraction of the core | {rep['pex']['devices']} devices, {rep['pex']['resistors']} R, "
                  f"{rep['pex']['capacitors']} C | {s.get('pex', '-')} |")
     if rep.get("count"):
-        L += ["", "The extracted core path with the kit's pad netlists (clock, bias and mode pads whole; the output "
-              "pad's core-side input stage), counts of Clk cycles per Fout period at the output pad's core-side input:", "",
+        L += ["", f"The extracted core path with the kit's pad netlists ({', '.join(rep['sim_pads'])}: input pads whole, "
+              f"driven at their bondpads from {rep['clock_input']['source_ohm']:g} Ω per side; the output pad's core-side "
+              f"input stage), counts of Clk cycles per Fout period at the output pad's core-side input:", "",
               "| corner | f (GHz) | mode 0 | mode 1 | d / T | clock at the core (V peak per side) | I(VDD) mA | verdict | sim (s) |",
               "|---|---|---|---|---|---|---|---|---|"]
         from .prescaler import _runs
         for r in rep["count"]:
             dt = sorted({round(x / r["period_ps"], 2) for x in r["select_widths_ps"]})
             L.append(f"| {r['corner']} | {r['f_ghz']:g} | {_runs(r['counts_mode_low'])} | {_runs(r['counts_mode_high'])} | "
-                     f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | {r['clk_core_pp_v']} | {r['ivdd_ma_mode_high']} | "
+                     f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | {r['clk_core_peak_v']} | {r['ivdd_ma_mode_high']} | "
                      f"{'pass' if r['pass'] else 'FAIL'} | {r['sim_s']} |")
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
     L += ["", f"Sign-off (ring, DRC, LVS and their negative cases, extraction): "
