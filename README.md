@@ -8,6 +8,7 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
 ## Quick start (fresh machine)
 
     make prescaler     # main job: generate and verify the divide-by-8/9 prescaler (params/dmp8_9.yaml)
+    make package       # the 8/9 in the kit's sg13g2_io pad ring for the shuttle (params/package.yaml, docs/package.md)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
 `make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): 19 min 23 s on 2 cores
@@ -29,7 +30,7 @@ sign-off (DRC, LVS, QA, extraction); the measured figures are reported, not judg
 
 Other targets: `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
-the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md).
+the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md), `make package` (the 8/9 with its bias mirror and CML→CMOS output in a ring of the kit's `sg13g2_io` pads, instanced from the kit GDS at run time: merged GDS, package netlist, kit DRC and LVS, the extracted core path counted at tt and ss with the kit's pad netlists, into `build/package/`; `reports/package.md`, `reports/package.png`; docs/package.md).
 
 ## Status (measured; details in docs/ and reports/)
 
@@ -43,10 +44,13 @@ the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage su
 | 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.392 GHz tt** (1.318 mA, 1.58 mW, 0.88 GHz/mW; an earlier run of the same search found 1.278 GHz failing: the edge is a band, 1.26–1.41 GHz), **0.762 GHz ss** (0.82 mW), **ff fails at 0.5 GHz** (the chain counts 6); input sensitivity at tt 299–358 mV per side (0.5–1.25 GHz) against the stated 400 mV, so 75 % amplitude fails at tt 0.75 GHz; below 0.5 GHz the slow sine makes the tail-less ÷2 self-toggle (tt 0.25 GHz counts 5–7, docs/speed.md); `make test` counts every swept point from 0.5 GHz up to tt 0.75 / ss 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met** |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
+| Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; 16 min 34 s on 2 jobs (DRC 500 s, ngspice 397 s) |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 2 GHz ss, biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt: ratio 1×, issue-11 figure 3× **not met** |
 | Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
+
+![the packaged 8/9](reports/package.png)
 
 ## Targets not met, and releases
 Every target the project states (speed and power goals, the extracted and schematic 8/9 figures,
@@ -79,6 +83,7 @@ that a CML output never drives a CMOS input directly. That is why the converters
 | `psg/draw.py`, `psg/slicegen.py` | shared drawing primitives; placement and mirror-symmetric routing of a leaf on the template |
 | `psg/cells/` | one module per slice |
 | `psg/assemble.py`, `psg/prescaler.py` | a row of abutted slices with block routing over them; the prescaler build |
+| `psg/package.py` | the shuttle package: kit pad ring, routes, netlists, sign-off, extracted count (docs/package.md) |
 | `psg/verify/`, `qa/`, `magic/`, `bench/` | kit DRC, kit LVS (verdict from the lvsdb), QA decks (KLayout Ruby), Magic extraction, ngspice benches |
 | `psg/views/`, `lib/` | LEF, Verilog (committed under `lib/`), layout pictures |
 | `tests/` | pytest; `tests/cases/` inputs written by the project |
