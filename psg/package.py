@@ -894,6 +894,27 @@ def bond_cell(ly, spec: Spec):
     return c
 
 
+def bond_probe(spec: Spec, cell: str, exit_um: float, path: Path) -> Path:
+    """One kit pad CELL with its bondpad EXIT_UM out (the package's bond cell), alone: the DRC case
+    for the bondpad's exit (tests: the parameter file's exit is clean, an abutting bondpad is not)."""
+    import dataclasses
+
+    import klayout.db as db
+    from .draw import new_layout
+    ly = new_layout()
+    ly.read(str(paths.require_file(io_dir(spec.io_library) / "gds" / f"{spec.io_library}.gds", "kit IO GDS")))
+    top = ly.create_cell("bond_probe")
+    top.insert(db.DCellInstArray(ly.cell(cell).cell_index(), db.DTrans()))
+    link = bond_cell(ly, dataclasses.replace(spec, bondpad_exit=exit_um))
+    top.insert(db.DCellInstArray(link.cell_index(), db.DTrans(io_lef(spec.io_library)[cell].w / 2, 0)))
+    for c in list(ly.top_cells()):
+        if c.cell_index() != top.cell_index():
+            ly.prune_cell(c.cell_index(), -1)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path))
+    return path
+
+
 def assemble(spec: Spec, block_gds_path: Path, block_name: str):
     """(layout, top cell, ring cells, block, core info) of the package."""
     import klayout.db as db

@@ -5,7 +5,8 @@ under the kit's DRC (--no_density), the kit's LVS matching with the kit IO cells
 connectivity, with its negative cases (a pad's stub cut, two pad pins swapped in the netlist), the
 ring check with its negative case (a pad moved 0.5 µm), the kit IO cells' own LVS recorded, and the
 extracted core path with the kit's pad netlists counting 8 then 9 at tt and ss at the block's
-must-pass frequencies. Broken parameter files: one clear line naming file and key, nothing written."""
+must-pass frequencies. The bondpad's exit against the kit's pad rules, with an abutting bondpad as
+the negative case. Broken parameter files: one clear line naming file and key, nothing written."""
 import os
 import subprocess
 import sys
@@ -99,3 +100,18 @@ def test_ring_check_catches_a_moved_pad(tmp_path):
     assert any("overlaps" in p for p in one) and not any("grid" in p for p in one), one
     half = package.ring_check(package.moved_pad(gds, spec, tmp_path / "m05.gds", 0.5), spec)
     assert any("off the 1 µm pad grid" in p for p in half), half
+
+
+def test_bondpad_exit_keeps_the_pad_rules(tmp_path):
+    """The kit DRC on one kit pad with its bondpad: at the parameter file's exit (a bridge from the
+    bondpad to the pad's strip) clean; abutting the 3 µm strip (exit 0, the first layout) it breaks
+    Pad.fR (metal leaving the opening shorter than 7 µm) and Pad.d1R (opening near the pad's Activ)."""
+    require_tools("klayout")
+    from psg.verify import drc
+    spec = package.load()
+    ok = drc.run(package.bond_probe(spec, "sg13g2_IOPadAnalog", spec.bondpad_exit, tmp_path / "ok.gds"),
+                 "bond_probe", tmp_path / "drc_ok")
+    assert ok["errors"] == 0, ok["by_rule"]
+    bad = drc.run(package.bond_probe(spec, "sg13g2_IOPadAnalog", 0.0, tmp_path / "bad.gds"),
+                  "bond_probe", tmp_path / "drc_bad")
+    assert any(r.startswith("Pad.fR") for r in bad["by_rule"]) and "Pad.d1R" in bad["by_rule"], bad["by_rule"]

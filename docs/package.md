@@ -88,6 +88,12 @@ First DRC run: 55 errors, all recommended pad rules, with the bondpad abutting t
 `Pad.fR_*` (9 per metal: the metal leaving the opening must run 7 µm before it narrows) and `Pad.d1R`
 (4: opening to Activ 11.2 µm). Fixed in the layout, not waived: the bondpad sits 10 µm out
 (`ring.bondpad.exit`) and a bridge as wide as the bondpad joins it to the strip on every metal it has.
+`make test` keeps both sides (`test_bondpad_exit_keeps_the_pad_rules`): one `IOPadAnalog` with its
+bondpad at the parameter file's exit is DRC clean; abutting (exit 0) it breaks `Pad.fR_M3..TM2` and
+`Pad.d1R` (measured: 6 errors; 74–95 s per DRC on the loaded machine).
+
+The count has no negative case of its own here: it is `psg.circuits.sim`'s analysis, whose negative
+cases (select pair swapped, hold feedback cut) run on the block in `make test` and `make damage`.
 
 ### Why the LVS reduces the kit's IO cells
 The kit's LVS does not match the kit's own IO cells against the kit's CDL (measured in every run,
@@ -156,3 +162,6 @@ which the one build 966 s (DRC 437 s, the kit IO cells' LVS 92 s, ngspice 405 s)
 - Clock AC coupling with an on-chip bias waits for the replica bias (above).
 - No seal ring, no fill (`--no_density`): the shuttle's steps.
 - The output pad's drivers and clamps are not simulated (ngspice stops at ss); only the c2p load is.
+- A new block input (the replica-bias reference, say) needs a pad line in `params/package.yaml` (the
+  build stops until it has one) and, if it must be driven, its stimulus in the bench (`count_run`
+  leaves a port it does not know open).
