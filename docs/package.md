@@ -78,7 +78,7 @@ both QA decks clean, the extracted count passes at tt 0.5/0.75 and ss 0.5 GHz (`
 ## Sign-off
 | check | how | result |
 |---|---|---|
-| kit DRC | `run_drc.py --no_density` on the merged GDS, recommended rules on | **0** errors (500 s with 2 threads) |
+| kit DRC | `run_drc.py --no_density` on the merged GDS, recommended rules on | **0** errors (560 s with 2 threads) |
 | kit LVS | `run_lvs.py --run_mode=deep` (strict top ports) on a copy with the kit IO cells reduced to their connectivity, against the package netlist reduced the same way | **match**: both circuits (the block and the package top) Match, strict top-port check PASS, no extraction warning (`psg.block.judge`) |
 | negative: a stub cut | the CLK stub between its pad and its route removed from the LVS copy | LVS fails (the PCLK port is missing) |
 | negative: pins swapped | two pads' pins exchanged in the reference netlist (the clock pair) | LVS fails (port names) |
@@ -131,8 +131,8 @@ resistors' and clamps' substrate to `sub!`, which the bench makes global at VSS.
 
 | corner | f (GHz) | mode 0 | mode 1 | d / T | clock at the block (V peak per side) | I(VDD) | ngspice |
 |---|---|---|---|---|---|---|---|
-| tt | 0.75 | 8 × 11 | 9 × 11 | 1.33 | 0.384 | 1.081 mA | 326 s (681 s in a busier run) |
-| ss | 0.5 | 8 × 11 | 9 × 11 | 1.36 | 0.391 | 0.649 mA | 397 s (541 s) |
+| tt | 0.75 | 8 × 11 | 9 × 11 | 1.33 | 0.384 | 1.081 mA | 326–681 s (load) |
+| ss | 0.5 | 8 × 11 | 9 × 11 | 1.36 | 0.391 | 0.649 mA | 397–675 s (load) |
 
 Both count exactly 8, then 9 after MODE rises, every hold select in [T, 1.5T), L held: **pass** at
 the must-pass frequencies of `params/dmp8_9.yaml` (tt 0.75, ss 0.5 GHz). The pad and its 587 Ω take
@@ -145,11 +145,13 @@ simulation at room temperature for the same reason); with the MODE and bias pads
 (counting 8 then 9) and ss had not ended after 28 min of CPU.
 
 ## Time (this machine, shared)
-`make package` (2 jobs) in full: **16 min 34 s** wall (22 min 43 s CPU), while other sessions loaded
-the 8 cores to 10–17: generation (block layout, ring, routes, netlists, LVS and extraction copies)
-7.9 s, ring check 1.0 s, kit DRC 500 s, kit LVS (package and its two negative cases) 16 s, the kit's
-own IO cells through the kit's LVS 66 s, Magic extraction 2.9 s, ngspice tt and ss side by side 397 s,
-PNG 0.5 s. The same DRC took 408 s and 309 s in quieter earlier runs (4 and 2 threads).
+`make package` (2 jobs, `taskset -c 4,5`) in full on the final code (commit e440db5): **23 min 3 s**
+wall, while other sessions loaded the 8 cores to a load of 15–20: generation (block layout, ring,
+routes, netlists, LVS and extraction copies) 7.1 s, ring check 0.8 s, kit DRC 560 s, kit LVS (package
+and its two negative cases) 19 s, the kit's own IO cells through the kit's LVS 114 s, Magic extraction
+3.8 s, ngspice tt and ss side by side 675 s (tt 588 s, ss 675 s), PNG 0.6 s. An earlier run of the same
+flow on a quieter machine took 16 min 34 s (DRC 500 s, ngspice 397 s); the DRC alone took 408 s and
+309 s in quieter runs still (4 and 2 threads).
 
 `make test` runs it all (tests/test_package.py: one build, DRC, LVS with its negative cases, the kit
 IO cells' LVS, the extracted count at tt and ss; broken parameter files; the ring check with a moved
