@@ -25,9 +25,9 @@ the shuttle's check).
 ## Pads: which and why
 | pin | side | kit cell | block net (core pin) | why this cell |
 |---|---|---|---|---|
-| PCLK, PCLKB | west | `sg13g2_IOPadAnalog` | CLK, CLKB (`padres`) | the clock must reach the block as an analog signal: a sine of 0.4 V per side at 0.55 V common mode, 0.5–1.4 GHz. `sg13g2_IOPadIn` is a digital input: its `LevelDown` squares the pad through a thick-oxide inverter (L 0.45 µm) to CMOS levels at `p2c`, and the kit characterises it for 100 MHz (`libs.ref/sg13g2_io/doc/InputPerformance.html`: "verify if 100MHz input frequency can be reached", 200 MHz shown at slow-room); it would also replace the common mode that sets the tail-less clock latches' current by a 0/1.2 V swing. `padres` rather than `pad`: the clock pairs' thin gates get the kit's secondary protection (587 Ω rppd and the two clamp diodes); measured cost at the core: 0.385 V per side at tt 0.75 GHz for 0.4 V at the source |
+| PCLK, PCLKB | west | `sg13g2_IOPadAnalog` | CLK, CLKB (`padres`) | the clock must reach the block as an analog signal: a sine of 0.4 V per side at 0.55 V common mode, 0.5–1.4 GHz. `sg13g2_IOPadIn` is a digital input: its `LevelDown` squares the pad through a thick-oxide inverter (L 0.45 µm) to CMOS levels at `p2c`, and the kit characterises it for 100 MHz (`libs.ref/sg13g2_io/doc/InputPerformance.html`: "verify if 100MHz input frequency can be reached", 200 MHz shown at slow-room); it would also replace the common mode that sets the tail-less clock latches' current by a 0/1.2 V swing. `padres` rather than `pad`: the clock pairs' thin gates get the kit's secondary protection (587 Ω rppd and the two clamp diodes); measured cost at the core: 0.384 V per side at tt 0.75 GHz for 0.4 V at the source |
 | PIREF | east | `sg13g2_IOPadAnalog` | VBN (`padres`) | the bias reference is a current (20 µA) into the mirror's diode: only an analog pad passes it; through `padres` it drops 12 mV |
-| PFOUT | east | `sg13g2_IOPadOut16mA` | FOUT (`c2p`) | Fout is at most 174 MHz (1.39 GHz / 8, the tt maximum); into 10 pF of board and probe at 3.3 V a 4 mA driver makes edges of about C·V/I = 8 ns, longer than the 5.7 ns period; 16 mA gives about 2 ns; 30 mA only adds switching current on IOVDD/IOVSS |
+| PFOUT | east | `sg13g2_IOPadOut16mA` | FOUT (`c2p`) | Fout is at most 174 MHz (1.39 GHz / 8, the tt maximum); into 10 pF of board and probe at 3.3 V a 4 mA driver makes edges of about C·V/I = 8 ns, longer than the 5.7 ns period; 16 mA gives about 2 ns; 30 mA only adds switching current on IOVDD/IOVSS (estimates from the drive ratings, not simulated: the driver is past the simulated path) |
 | PMODE | north | `sg13g2_IOPadIn` | MODE (`p2c`) | a static CMOS control: the digital input is what it is for |
 | VDD, VSS | north, west | `sg13g2_IOPadVdd`, `sg13g2_IOPadVss` | VDD, VSS | core supply |
 | IOVDD, IOVSS | north, south | `sg13g2_IOPadIOVdd`, `sg13g2_IOPadIOVss` | IOVDD, IOVSS | the pads' own supply (drivers, level shifters, clamps) |
