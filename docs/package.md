@@ -156,8 +156,13 @@ flow on a quieter machine took 16 min 34 s (DRC 500 s, ngspice 397 s); the DRC a
 `make test` runs it all (tests/test_package.py: one build, DRC, LVS with its negative cases, the kit
 IO cells' LVS, the extracted count at tt and ss; broken parameter files; the ring check with a moved
 pad). Measured alone (`pytest -n 2 tests/test_package.py`, the machine shared): 16 min 8 s, of
-which the one build 966 s (DRC 437 s, the kit IO cells' LVS 92 s, ngspice 405 s); the whole
-`make test` on 2 cores: see `reports/ci-time.md`.
+which the one build 966 s (DRC 437 s, the kit IO cells' LVS 92 s, ngspice 405 s). The whole
+`make test` on a clean clone, `taskset -c 0,1 .ci/run`, with other sessions loading the machine:
+**49 min 2 s** at fdc1159 (300 passed; the package build 1421 s of it), 41 min 31 s at aeb25fd (the
+package build 899 s), against 19 min 23 s before the package (de9433f) and the 60 min budget. It stays
+in `make test`; the margin is thin on a loaded machine: the package build is DRC (7–9 min) and two
+ngspice runs of 5–11 min each (the clock pads' netlists make each run 2–4 times the block alone's
+160 s), and `sim.pads` is where to cut if the budget is hit.
 
 ## Open
 - The kit's IO cells are not LVS-checked (above); row `package_lvs_kit_io_cells`.

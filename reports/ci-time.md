@@ -4,25 +4,25 @@ Written by `python -m psg.citime` at the end of `.ci/run`, from that run's own c
 
 | cores | wall time | tests | make test | commit | within budget (2 cores) |
 |---|---|---|---|---|---|
-| 2 | 19 min 23 s | 287 passed, 0 failed, 0 skipped | exit 0 | de9433f | yes |
+| 2 | 49 min 2 s | 300 passed, 0 failed, 0 skipped | exit 0 | fdc1159 | yes |
 | 8 | 10 min 16 s | 287 passed, 0 failed, 0 skipped | exit 0 | de9433f | - |
 
-Slowest tests of the latest run (8 cores; with -n 8 they overlap):
+Slowest tests of the latest run (2 cores; with -n 2 they overlap):
 
 | test | seconds |
 |---|---|
-| `tests.test_block::test_block_routes_every_row_cell_drc_clean_lvs_match` | 457 |
-| `tests.test_prescaler::test_extracted_block_counts_8_then_9` | 305 |
-| `tests.test_damage::test_damage_is_caught[2_hold_feedback_cut]` | 237 |
-| `tests.test_damage::test_damage_is_caught[1_c_cb_swapped]` | 236 |
-| `tests.test_views_regen::test_committed_liberty_equals_regenerated` | 225 |
-| `tests.test_cells::test_abutment_arrays_drc_clean` | 154 |
-| `tests.test_prescaler::test_block_signoff` | 96 |
-| `tests.test_damage::test_damage_is_caught[5_metal1_spacing]` | 54 |
-| `tests.test_circuits::test_dmp_hold_cut_fails` | 51 |
-| `tests.test_circuits::test_dmp_counts_8_then_9[ss-2]` | 50 |
-| `tests.test_cells::test_slice_verifies[psg_sel_latch]` | 50 |
-| `tests.test_cells::test_slice_verifies[psg_c2c_diff]` | 50 |
-| `tests.test_cells::test_slice_verifies[psg_fs_div2]` | 49 |
-| `tests.test_cells::test_slice_verifies[psg_bdiv2_d2]` | 48 |
-| `tests.test_cells::test_slice_verifies[psg_bdiv2_d4]` | 47 |
+| `tests.test_package::test_package_drc_lvs_and_extracted_count` | 1421 |
+| `tests.test_views_regen::test_committed_liberty_equals_regenerated` | 400 |
+| `tests.test_block::test_block_routes_every_row_cell_drc_clean_lvs_match` | 377 |
+| `tests.test_damage::test_damage_is_caught[2_hold_feedback_cut]` | 297 |
+| `tests.test_damage::test_damage_is_caught[1_c_cb_swapped]` | 238 |
+| `tests.test_prescaler::test_extracted_block_counts_8_then_9` | 214 |
+| `tests.test_cells::test_abutment_arrays_drc_clean` | 193 |
+| `tests.test_cells::test_slice_verifies[psg_sel_latch]` | 76 |
+| `tests.test_damage::test_damage_is_caught[5_metal1_spacing]` | 69 |
+| `tests.test_cells::test_slice_verifies[psg_b_latch_d2]` | 62 |
+| `tests.test_cells::test_slice_verifies[psg_bdiv2_d4]` | 59 |
+| `tests.test_cells::test_slice_verifies[psg_b_latch_d4]` | 54 |
+| `tests.test_cells::test_slice_verifies[psg_bdiv2_d2]` | 53 |
+| `tests.test_cells::test_slice_verifies[psg_ctrl_gate]` | 51 |
+| `tests.test_cells::test_slice_verifies[psg_fs_div2]` | 50 |
