@@ -14,7 +14,7 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
 `make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): 49 min 2 s on 2 cores
 (`taskset -c 0,1 .ci/run`, commit fdc1159, 300 passed, on a machine shared with other sessions at a load of 10–20;
 41 min 31 s in an earlier run of aeb25fd), of which `tests/test_package.py`'s one package build 15–24 min
-(docs/package.md); 10 min 16 s on 8 cores before the package (de9433f); the budget is 60 min on 2 cores.
+(docs/package.md); 26 min 56 s on 8 shared cores for the merged state of this session (clean clone of 35f3772, 340 passed: the package, the rppd tests and the ff count added; not yet measured on 2 cores, where it will be near the budget); the budget is 60 min on 2 cores.
 `make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores. Both first check the tools (`make tools`) and stop with one line
 per missing tool (magic, ngspice, klayout, sta, iverilog, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
 for the kit's DRC/LVS scripts), before anything else, then create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use. `PDK=ihp-sg13g2` is exported by the Makefile.

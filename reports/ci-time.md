@@ -5,7 +5,7 @@ Written by `python -m psg.citime` at the end of `.ci/run`, from that run's own c
 | cores | wall time | tests | make test | commit | within budget (2 cores) |
 |---|---|---|---|---|---|
 | 2 | 49 min 2 s | 300 passed, 0 failed, 0 skipped | exit 0 | fdc1159 | yes |
-| 8 | 10 min 16 s | 287 passed, 0 failed, 0 skipped | exit 0 | de9433f | - |
+| 8 | 26 min 56 s | 340 passed, 0 failed, 0 skipped | exit 0 | 35f3772 | - |
 
 Slowest tests of the latest run (2 cores; with -n 2 they overlap):
 
