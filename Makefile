@@ -21,6 +21,7 @@ help:
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
 	@echo "make block      every row cell in a block placed and routed by OpenROAD-flow-scripts; kit DRC and LVS on its GDS (build/block/)"
 	@echo "make package    the 8/9 in the kit's sg13g2_io pad ring (params/package.yaml): GDS, netlist, kit DRC/LVS, extracted count (build/package/)"
+	@echo "make kitref     the kit's own standard cells as an 8/9 on our bench: fmax, power, area per corner (build/kitref/report.md)"
 	@echo "make test       run the test suite"
 	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
@@ -87,6 +88,12 @@ kitxor: tools $(STAMP)
 # its merged GDS through the kit DRC (--no_density) and the kit LVS (deep) -> build/block/report.md
 block: tools $(STAMP)
 	$(PY) -m psg.block --jobs $(JOBS)
+
+# The kit's own standard cells as a divide-by-8/9 (issue 18), counted on our bench: fmax per corner by grid
+# and bisection, power at fmax, area (params/kitref.yaml) -> build/kitref/report.md
+.PHONY: kitref
+kitref: tools $(STAMP)
+	$(PY) -m psg.verify.kitref --jobs $(JOBS)
 
 liberty: tools $(STAMP)
 	$(PY) -m psg.views.liberty --corners tt,ss,ff --jobs $(JOBS)

@@ -53,6 +53,25 @@ class Res:
             raise ValueError(f"resistor {self.name}: model {self.model!r} is not one of {RES_MODELS}")
 
 
+@dataclass(frozen=True)
+class Cap:
+    """A kit MIM capacitor (cap_cmim, 1.5 fF/µm² typ) between PLUS (top plate) and MINUS; w, l of the
+    plate in µm. Schematic level so far (the clock receiver's AC coupling); not drawn by the slice
+    generator yet."""
+    name: str          # without the C/XC prefix
+    model: str         # "cap_cmim"
+    a: str             # PLUS
+    b: str             # MINUS
+    w: float
+    l: float
+    m: int = 1
+
+    def __post_init__(self):
+        if self.model not in CAP_MODELS:
+            raise ValueError(f"capacitor {self.name}: model {self.model!r} is not one of {CAP_MODELS}")
+
+
+CAP_MODELS = ("cap_cmim",)
 Device = Mos | Res
 
 
@@ -71,6 +90,7 @@ class Circuit:
     instances: list[Instance] = field(default_factory=list)
     comment: str = ""
     resistors: list[Res] = field(default_factory=list)
+    capacitors: list[Cap] = field(default_factory=list)
 
     def nets(self) -> set[str]:
         out = set(self.ports)
@@ -78,6 +98,8 @@ class Circuit:
             out |= {d.d, d.g, d.s, d.b}
         for r in self.resistors:
             out |= {r.a, r.b, r.bulk}
+        for c in self.capacitors:
+            out |= {c.a, c.b}
         for i in self.instances:
             out |= set(i.nets)
         return out
