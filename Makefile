@@ -16,7 +16,7 @@ help:
 	@echo "make slices     only build and verify the slices"
 	@echo "make views      regenerate the committed LEF/Verilog views in lib/"
 	@echo "make datasheets measure what the datasheets need (after make cells) and write lib/datasheet/"
-	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md)"
+	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md), the 8/9 with wiring on every net beside the kit-cell 8/9 (reports/swallow.md)"
 	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
 	@echo "make block      every row cell in a block placed and routed by OpenROAD-flow-scripts; kit DRC and LVS on its GDS (build/block/)"
@@ -99,8 +99,12 @@ liberty: tools $(STAMP)
 	$(PY) -m psg.views.liberty --corners tt,ss,ff --jobs $(JOBS)
 	$(PY) -m psg.views.libcheck --corners tt,ss,ff --skip-regen
 
+# The leaves and today's 8/9 at 5 fF (reports/circuits.md), then the 8/9 with +20 fF on every net: the
+# tracking swallow path and today's design at every corner and clock amplitude, beside the kit-cell 8/9
+# (psg.swallow_report -> reports/swallow.md and the snapshot reports/swallow.json the targets read)
 characterize: tools $(STAMP)
 	$(PY) -m psg.characterize --corners tt,ss,ff --jobs $(JOBS)
+	$(PY) -m psg.swallow_report --corners tt,ss,ff --jobs $(JOBS)
 
 # Progress: one line per test as it ends (worker, its own time, verdict); the slowest tests at the end;
 # pytest's junit file for reports/ci-time.md (python -m psg.citime, run by .ci/run).

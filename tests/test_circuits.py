@@ -173,3 +173,30 @@ def test_decks_run_on_one_thread(tmp_path):
     subprocess.run(["ngspice", "-b", "nt.sp", "-o", "nt.log"], cwd=kit_only, check=True, capture_output=True,
                    env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     assert "threads=1" not in (kit_only / "nt.log").read_text()
+
+
+# ---------------------------------------------------------------- the count itself (no ngspice)
+
+def test_count_ignores_fout_edges_that_coincide_with_clk_edges():
+    """Fout edges a whole number of periods after a Clk edge, landing ±3 ps either side of it (as the
+    tracking 8/9 without wiring did at tt 0.5 GHz): raw windows read 8/10, the Fout period is 9 T."""
+    import numpy as np
+    from psg.circuits.sim import clk_per_fout
+    T = 2000.0
+    clk = np.arange(400) * T
+    fout = np.array([9 * T * k + (3.0 if k % 2 else -3.0) for k in range(1, 30)])
+    raw = [int(np.sum((clk >= a) & (clk < e))) for a, e in zip(fout[:-1], fout[1:])]
+    assert set(raw) == {8, 10}
+    assert set(clk_per_fout(clk, fout, T)) == {9}
+
+
+def test_count_still_sees_a_wrong_period():
+    """A Fout whose periods really alternate 8 T and 10 T, or drift by half a period, still reads wrong."""
+    import numpy as np
+    from psg.circuits.sim import clk_per_fout
+    T = 1.0
+    clk = np.arange(300) * T
+    alternating = np.cumsum([0.3] + [8, 10] * 10) * T
+    assert clk_per_fout(clk, alternating, T)[:4] == [8, 10, 8, 10]
+    drifting = np.array([0.3 + 9 * k + 0.6 * (k % 2) for k in range(20)]) * T
+    assert set(clk_per_fout(clk, drifting, T)) != {9}

@@ -54,7 +54,8 @@ def test_broken_sizes_are_named(tmp_path, edit, key):
 
 def test_sizes_are_typed():
     s = swallow.load()
-    assert s.sel_latch.pass_pair.w == 48.0 and s.sel_latch.pass_pair.ng == 48
+    raw = yaml.safe_load(swallow.SWALLOW_YAML.read_text())["circuit"]
+    assert s.sel_latch.pass_pair.w == float(raw["sel_latch"]["pass"]["w"]) and isinstance(s.sel_latch.pass_pair.ng, int)
     assert s.fs_div2.hold.w < s.fs_div2.track.w       # why: params/swallow.yaml fs_div2
     assert len(s.clock_rx.stages) == 4 and s.clock_rx.coupling.model == "cap_cmim"
 

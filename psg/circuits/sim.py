@@ -40,6 +40,29 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def clk_per_fout(clk_edges: np.ndarray, fout_edges: np.ndarray, T: float) -> list[int]:
+    """Clk rising edges in each Fout period [a, e), with every period's window shifted by one common
+    amount so that its ends fall midway between Clk edges.
+
+    Why: a Fout edge comes a fixed chain delay after a Clk edge. When that delay happens to be a whole
+    number of periods (within picoseconds: measured on the tracking 8/9 without wiring at tt 0.5 GHz,
+    0.3 V), raw windows [a, e) include or exclude the coincident Clk edge by solver noise, and a
+    divider whose Fout periods were all exactly 9 T read 8, 9, 10. The shift is T/2 minus the Fout
+    edges' circular mean phase after the Clk edge before them; it changes no count whose Fout edges
+    keep their phase, and a Fout whose phase wanders by T/2 or more still reads as wrong counts."""
+    if len(fout_edges) < 2:
+        return []
+    before = np.searchsorted(clk_edges, fout_edges, side="right") - 1
+    ok = before >= 0
+    shift = 0.0
+    if ok.any():
+        ph = 2 * np.pi * (fout_edges[ok] - clk_edges[before[ok]]) / T
+        mean = np.arctan2(np.sin(ph).mean(), np.cos(ph).mean()) % (2 * np.pi)
+        shift = T / 2 - mean * T / (2 * np.pi)
+    return [int(np.sum((clk_edges >= a + shift) & (clk_edges < e + shift)))
+            for a, e in zip(fout_edges[:-1], fout_edges[1:])]
+
+
 def select_spans(t: np.ndarray, w: dict, t_from: float) -> list[tuple[float, float]]:
     """(start, end) of each hold select starting after t_from: the selective latch's hold path
     (series switches on ON and OFFB) is enabled while both are above their mid levels. The window's
@@ -89,7 +112,7 @@ def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: d
     clk_edges = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
     fout_edges = rising_edges(t, w["v(fout)"], vdd / 2)
     periods = list(zip(fout_edges[:-1], fout_edges[1:]))
-    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in periods]
+    counts = clk_per_fout(clk_edges, fout_edges, T)
     settle = b["settle_fout_periods"]
     low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][settle:]
     high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][settle:]

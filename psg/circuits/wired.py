@@ -27,7 +27,7 @@ from ..verify import spice
 from ..verify.benches import render_bench
 from . import dmp as dmp_mod
 from . import load_leaves, swallow
-from .sim import corners, dmp_checks, hold_levels, rising_edges
+from .sim import clk_per_fout, corners, dmp_checks, hold_levels, rising_edges
 from .sizes import _int, _map, _num
 from .wiring import Delay, Wiring, render_wired
 
@@ -104,7 +104,8 @@ def design(key: str, leaves: dict | None = None) -> Design:
     if key == "sq":
         s = swallow.load()
         return Design(key, s.name, swallow.circuits(s, leaves),
-                      ("L", "LB", "SEL", "SELB", "CTL", "X2", "X2B", "K", "KB"), ("SEL", "SELB"))
+                      ("L", "LB", "SEL", "SELB", "CTL", "X2", "X2B", "K", "KB", "KW", "X3", "F", "CW_S1", "CW_FSEL_Q"),
+                      ("SEL", "SELB"))
     if key == "dmp8_9":
         d = dmp_mod.load_dmp()
         return Design(key, d["name"], dmp_mod.circuits(leaves, d),
@@ -121,7 +122,7 @@ def analyse(w: dict, dz: Design, T: float, vdd: float, t_mode: float, settle: in
     clk = rising_edges(t, w["v(clk)"] - w["v(clkb)"], 0.0)
     fout = rising_edges(t, w["v(fout)"], vdd / 2)
     periods = list(zip(fout[:-1], fout[1:]))
-    counts = [int(np.sum((clk >= a) & (clk < e))) for a, e in periods]
+    counts = clk_per_fout(clk, fout, T)
     low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][settle:]
     high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][settle:]
     counted = [a for a, e in periods if a > t_mode][settle:]
@@ -178,6 +179,9 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
     wave = workdir / f"{stem}.txt"
     w = spice.read_wrdata(wave)
     a = analyse(w, dz, T, c["vdd"], t_mode, b["settle_fout_periods"])
+    # swings: 1st and 99th percentile of each probe after the first half of mode low
+    keep = w["time"] > t_mode / 2
+    levels = {n: [round(float(np.percentile(w[f"v(xdut.{n.lower()})"][keep], q)), 3) for q in (1, 99)] for n in dz.probes}
     wave.unlink()                   # waves are large; the json keeps what is judged
     widths = [e - x for x, e in a["spans"]]
     hs = [x * 1e12 for x in a["hold_start_s"]]
@@ -192,7 +196,7 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
          "release_margin_ps": round(T / 2 * 1e12 - max(rel), 1) if rel else None,
          "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
          "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
-         "vdd": c["vdd"], "sim_s": round(time.time() - t0, 1)}
+         "levels_v": levels, "vdd": c["vdd"], "sim_s": round(time.time() - t0, 1)}
     r.update(dmp_checks(r, b["count_fout_periods"]))
     r["power_mw"] = round(max(r["ivdd_ma_mode_low"], r["ivdd_ma_mode_high"]) * c["vdd"], 3)
     return r

@@ -266,12 +266,13 @@ def count_periods(w: dict, vdd: float, t_mode: float, settle: int) -> tuple[list
     psg.circuits.sim.count_waves with the clock a single rail-to-rail sine (crossing at VDD/2, where
     ours crosses its differential zero)."""
     import numpy as np
-    from ..circuits.sim import rising_edges
+    from ..circuits.sim import clk_per_fout, rising_edges
     t = w["time"]
     clk_edges = rising_edges(t, w["v(clk)"], vdd / 2)
     fout_edges = rising_edges(t, w["v(fout)"], vdd / 2)
     periods = list(zip(fout_edges[:-1], fout_edges[1:]))
-    counts = [int(np.sum((clk_edges >= a) & (clk_edges < e))) for a, e in periods]
+    T = float(np.median(np.diff(clk_edges))) if len(clk_edges) > 1 else 0.0
+    counts = clk_per_fout(clk_edges, fout_edges, T) if T > 0 else []
     low = [n for n, (a, e) in zip(counts, periods) if e < t_mode][settle:]
     high = [n for n, (a, e) in zip(counts, periods) if a > t_mode][settle:]
     return low, high

@@ -32,7 +32,7 @@ sign-off (DRC, LVS, QA, extraction); the measured figures are reported, not judg
 
 Other targets: `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
-the leaves and the 8/9 into `reports/circuits.md`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md), `make package` (the 8/9 with its bias mirror and CML→CMOS output in a ring of the kit's `sg13g2_io` pads, instanced from the kit GDS at run time: merged GDS, package netlist, kit DRC and LVS, the extracted core path counted at tt and ss with the kit's pad netlists, into `build/package/`; `reports/package.md`, `reports/package.png`; docs/package.md).
+the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on every net, both designs, every corner and clock amplitude, beside the kit-cell 8/9, into `reports/swallow.md` and the snapshot `reports/swallow.json`; docs/swallow.md), `make kitref` (the kit's own standard cells as an 8/9 on our count criteria: fmax, power, area per corner into `build/kitref/`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md), `make package` (the 8/9 with its bias mirror and CML→CMOS output in a ring of the kit's `sg13g2_io` pads, instanced from the kit GDS at run time: merged GDS, package netlist, kit DRC and LVS, the extracted core path counted at tt and ss with the kit's pad netlists, into `build/package/`; `reports/package.md`, `reports/package.png`; docs/package.md).
 
 ## Status (measured; details in docs/ and reports/)
 
@@ -80,9 +80,9 @@ that a CML output never drives a CMOS input directly. That is why the converters
 
 | folder | what |
 |---|---|
-| `params/` | the numbers: `template.yaml`, `cells.yaml` (tap, fill, bias mirror), `leaves.yaml` (CML circuit sizes), `layout.yaml` (placement of each leaf), `dmp8_9.yaml` (block: circuit and slice order), `corners.yaml` |
+| `params/` | the numbers: `template.yaml`, `cells.yaml` (tap, fill, bias mirror), `leaves.yaml` (CML circuit sizes), `layout.yaml` (placement of each leaf), `dmp8_9.yaml` (block: circuit and slice order), `swallow.yaml` (the tracking swallow path, schematic level, and its wired bench), `kitref.yaml` (the kit-cell 8/9 reference), `corners.yaml` |
 | `psg/tech.py`, `psg/template.py` | kit layers (from `sg13g2.lyp`) and rule values (from `sg13g2_tech_default.json`); template loading and checks |
-| `psg/circuits/` | schematics of the CML leaves and the 8/9 from parameters (the LVS reference) and their benches |
+| `psg/circuits/` | schematics of the CML leaves and the 8/9 from parameters (the LVS reference) and their benches; `sizes.py` typed size entries, `clock_rx.py` and `swallow.py` the tracking swallow path, `wiring.py`/`wired.py` the bench with wiring on every net |
 | `psg/draw.py`, `psg/slicegen.py` | shared drawing primitives; placement and mirror-symmetric routing of a leaf on the template |
 | `psg/cells/` | one module per slice |
 | `psg/assemble.py`, `psg/prescaler.py` | a row of abutted slices with block routing over them; the prescaler build |

@@ -80,6 +80,11 @@ the hold must end before the next Clk phase.
 
 ## Measured (run of this commit, 5 fF loads; see reports/circuits.md for every point)
 
+Since issue 18 schematic figures are judged with wiring on every net (+20 fF per gate-driving net,
++40 fF on CLK/CLKB): this design counts to 1.5 GHz tt there (reports/swallow.md, design dmp8_9), and
+the tracking swallow path that replaces its window and select is in docs/swallow.md. The 5 fF figures
+below are the earlier condition.
+
 | | tt | ss | ff |
 |---|---|---|---|
 | DMP max input (8 and 9 correct, d in window, L held, all lower points pass) | 5 GHz | 3 GHz | 3 GHz (4 GHz: counts right, one 0.19 T select blip) |
