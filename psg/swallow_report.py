@@ -47,6 +47,7 @@ def series(dz, bench, leaves, condition: str, corner: str, amp: float, log) -> l
         folder = OUT / "wired" / dz.key / condition / f"{corner}_{amp:g}v" / f"{f:g}g"
         r = wired.run(dz, corner, f, amp, wiring, folder, bench=bench, leaves=leaves)
         r["condition"] = condition
+        (folder / "result.json").write_text(json.dumps(r, indent=1) + "\n")     # each point kept as it ends
         out.append(r)
         log(wired.line(r))
         if not r["pass"]:
@@ -63,7 +64,7 @@ def fmax(rows: list[dict]) -> float | None:
     return best
 
 
-def summarise(results: list[dict], kit: dict | None, bench) -> dict:
+def summarise(results: list[dict], kit: dict | None, bench, dig: str | None = None) -> dict:
     keys = sorted({(r["design"], r["condition"], r["corner"], r["amp_v"]) for r in results})
     table = []
     for d, cond, c, a in keys:
@@ -79,7 +80,7 @@ def summarise(results: list[dict], kit: dict | None, bench) -> dict:
                       "hold_start_margin_ps": top["hold_start_margin_ps"] if top else None,
                       "release_margin_ps": top["release_margin_ps"] if top else None,
                       "points": len(rows)})
-    snap = {"digest": digest(), "inputs": [f"params/{n}" for n in INPUTS], "grid_ghz": list(bench.grid_ghz),
+    snap = {"digest": dig or digest(), "inputs": [f"params/{n}" for n in INPUTS], "grid_ghz": list(bench.grid_ghz),
             "must_pass_ghz": bench.must_pass_ghz, "series": table}
     # the accept figure: the lowest fmax over the amplitudes, per corner, standard wiring, design sq
     worst = {}
@@ -89,12 +90,19 @@ def summarise(results: list[dict], kit: dict | None, bench) -> dict:
             worst[row["corner"]] = min(worst.get(row["corner"], f), f)
     snap["sq_standard_fmax_ghz"] = worst
     if kit:
-        snap["kitref"] = {c: {"fmax_ghz": e["fmax_ghz"], "supply_ma": e.get("ivdd_ma"), "power_mw": e.get("power_mw"),
-                              "ghz_per_mw": e.get("ghz_per_mw")} for c, e in kit["corners"].items()}
+        snap["kitref"] = kit["corners"]
         snap["kitref_area_um2"] = kit.get("area_um2")
         snap["ratio_sq_to_kit"] = {c: round(worst[c] / kit["corners"][c]["fmax_ghz"], 3)
                                    for c in worst if c in kit["corners"] and kit["corners"][c].get("fmax_ghz")}
     return snap
+
+
+def kit_summary(rep: dict) -> dict:
+    """The kit-cell 8/9's figures the report keeps, from psg.verify.kitref.run()."""
+    return {"corners": {c: {"fmax_ghz": e["fmax_ghz"], "first_fail_ghz": e.get("first_fail_ghz"),
+                            "supply_ma": e.get("ivdd_ma"), "power_mw": e.get("power_mw"),
+                            "ghz_per_mw": e.get("ghz_per_mw")} for c, e in rep["corners"].items()},
+            "area_um2": rep.get("area_um2")}
 
 
 def report_md(snap: dict, results: list[dict], bench) -> str:
@@ -111,6 +119,10 @@ def report_md(snap: dict, results: list[dict], bench) -> str:
          "flip-flop on the same clock as the selective latch, CMOS select drivers); **dmp8_9** today's laid-out 8/9 "
          "(params/leaves.yaml, params/dmp8_9.yaml).", "",
          "## Maximum input frequency", "",
+         "Hold start: from L's last crossing to the start of each counted hold; release margin: T/2 minus (hold start "
+         "+ d - T), how far before L's next crossing the hold ends. Both are the tracking design's criteria; "
+         "today's design (dmp8_9) holds through NAND-pair selects with d up to 1.5 T, and its margins are listed "
+         "for comparison only. Supply: the larger of the two modes' mean VDD current at fmax; power = that × VDD.", "",
          "| design | wiring | corner | V/side | fmax (GHz) | first fail | supply at fmax (mA) | power (mW) | hold start after L's crossing (ps) | its margin to T/2 (ps) | release margin (ps) |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in snap["series"]:
@@ -161,7 +173,20 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--conditions", default="standard,legacy")
     ap.add_argument("--no-kitref", action="store_true", help="skip the kit-cell 8/9")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--report-only", action="store_true",
+                    help="rewrite the report and snapshot from build/circuits/wired.json and build/kitref/report.json "
+                         "(the digest recorded when they were simulated)")
     a = ap.parse_args(argv)
+    if a.report_only:
+        meta = json.loads((OUT / "wired_meta.json").read_text())
+        results = json.loads((OUT / "wired.json").read_text())
+        kit = json.loads((OUT / "kitref.json").read_text()) if (OUT / "kitref.json").exists() else None
+        bench = wired.load_bench()
+        snap = summarise(results, kit, bench, meta["digest"])
+        SNAPSHOT.write_text(json.dumps(snap, indent=1) + "\n")
+        REPORT.write_text(report_md(snap, results, bench))
+        print(f"wrote {REPORT} and {SNAPSHOT} from {OUT / 'wired.json'} (digest {meta['digest']})")
+        return 0
     os.environ.setdefault("PDK", "ihp-sg13g2")
     try:                                   # everything is read and checked before anything is written
         leaves = load_leaves()
@@ -181,6 +206,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     t0 = time.time()
+    dig = digest()                         # of the parameter files these runs read
     jobs = [(dz, cond, c, amp) for dz in designs for cond in conds for c in cs for amp in bench.amplitudes_v]
     done = []
 
@@ -196,11 +222,13 @@ def main(argv: list[str] | None = None) -> int:
     with ThreadPoolExecutor(max(1, a.jobs)) as ex:
         results = [r for rows in ex.map(one, jobs) for r in rows]
     kit = None
-    if not a.no_kitref:
-        kit = kitref.run(spec, [c for c in cs if c in spec.corners], a.jobs, log=log)
     OUT.mkdir(parents=True, exist_ok=True)
+    if not a.no_kitref:
+        kit = kit_summary(kitref.run(spec, [c for c in cs if c in spec.corners], a.jobs, log=log))
+        (OUT / "kitref.json").write_text(json.dumps(kit, indent=1) + "\n")
     (OUT / "wired.json").write_text(json.dumps(results, indent=1) + "\n")
-    snap = summarise(results, kit, bench)
+    (OUT / "wired_meta.json").write_text(json.dumps({"digest": dig}) + "\n")
+    snap = summarise(results, kit, bench, dig)
     SNAPSHOT.write_text(json.dumps(snap, indent=1) + "\n")
     REPORT.write_text(report_md(snap, results, bench))
     print(f"wrote {OUT / 'wired.json'}, {REPORT} and {SNAPSHOT} ({time.time() - t0:.0f} s)")

@@ -155,3 +155,16 @@ def test_snapshot_is_of_these_parameters():
     assert snap["must_pass_ghz"] == BENCH.must_pass_ghz
     amps = {r["amp_v"] for r in snap["series"] if r["design"] == "sq" and r["condition"] == "standard"}
     assert amps == set(BENCH.amplitudes_v)
+
+
+def test_a_deck_ngspice_stops_on_is_a_failing_point(sq, tmp_path, monkeypatch):
+    """ngspice giving up ("timestep too small", seen on today's 8/9 at ff 0.5 GHz, 0.3 V, no wiring) is a
+    point that does not count right, named in the result, not a crash of the sweep."""
+    from psg.verify import spice
+
+    def stop(*a, **k):
+        raise spice.SimulationError("ngspice failed on x.sp (exit 1):\ndoAnalyses: TRAN:  Timestep too small; time = 4.6e-07")
+    monkeypatch.setattr(spice, "run", stop)
+    r = wired.run(sq, "ff", 0.5, 0.3, BENCH.legacy, tmp_path, bench=BENCH)
+    assert not r["pass"] and "Timestep too small" in r["error"] and "ngspice stopped" in wired.line(r)
+    assert swallow_report.fmax([r]) is None

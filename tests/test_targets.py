@@ -58,13 +58,29 @@ def test_must_pass_rows_follow_the_parameter_file():
     assert sweeps and all(src.args.get("from_ghz") == floor for src in sweeps)   # same sweep floor
 
 
-def _producers() -> dict[str, str]:
-    """build/measured/<name>.json -> the test file that writes it with targets.record("<name>", ...)."""
-    out = {}
-    for t in (ROOT / "tests").glob("test_*.py"):
-        for name in re.findall(r'targets\.record\(\s*"([^"]+)"', t.read_text()):
-            out[f"build/measured/{name}.json"] = t.name
-    return out
+class _Producers(dict):
+    """build/measured/<name>.json -> the test file that writes it with targets.record("<name>", ...); a
+    name given as an f-string (a parametrized test, e.g. f"swallow_quick_{corner}_{f:g}") matches as a
+    pattern, each {...} field standing for any text without a '/'."""
+
+    def __init__(self):
+        super().__init__()
+        self.patterns: list[tuple[re.Pattern, str]] = []
+        for t in (ROOT / "tests").glob("test_*.py"):
+            for f, name in re.findall(r'targets\.record\(\s*(f?)"([^"]+)"', t.read_text()):
+                if f:
+                    parts = re.split(r"(\{[^}]*\})", name)
+                    rx = "".join("[^/]+" if x.startswith("{") else re.escape(x) for x in parts)
+                    self.patterns.append((re.compile(f"build/measured/{rx}\\.json$"), t.name))
+                else:
+                    self[f"build/measured/{name}.json"] = t.name
+
+    def __contains__(self, file) -> bool:
+        return dict.__contains__(self, file) or any(rx.match(file) for rx, _ in self.patterns)
+
+
+def _producers() -> _Producers:
+    return _Producers()
 
 
 def test_rows_marked_met_are_met_by_their_measurement():

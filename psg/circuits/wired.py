@@ -175,7 +175,19 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
                         tstop=tstop, wave=f"{stem}.txt", options="", probes=[p.lower() for p in dz.probes],
                         wiring=wiring.label())
     t0 = time.time()
-    meas = spice.run(deck, workdir, stem, timeout=3600)
+    base = {"design": dz.key, "corner": corner, "window_delay_ps": window_delay_ps, "f_ghz": f_ghz, "amp_v": amp,
+            "wiring": wiring.label(), "wire_ff": wiring.net_ff, "wiring_caps": len(caps), "period_ps": T * 1e12,
+            "vdd": c["vdd"]}
+    try:
+        meas = spice.run(deck, workdir, stem, timeout=3600)
+    except spice.SimulationError as exc:
+        # a deck ngspice gives up on (e.g. "timestep too small") is a point that does not count right
+        last = [ln for ln in str(exc).splitlines() if "timestep" in ln.lower() or "error" in ln.lower()]
+        return {**base, "counts_mode_low": [], "counts_mode_high": [], "select_widths_ps": [], "hold_min_diff_v": [],
+                "hold_start_ps": [], "hold_start_margin_ps": None, "release_margin_ps": None,
+                "ivdd_ma_mode_low": float("nan"), "ivdd_ma_mode_high": float("nan"), "power_mw": None,
+                "levels_v": {}, "sim_s": round(time.time() - t0, 1), "d_ok": False, "holds": False, "pass": False,
+                "error": (last[0] if last else str(exc).splitlines()[0]).strip()}
     wave = workdir / f"{stem}.txt"
     w = spice.read_wrdata(wave)
     a = analyse(w, dz, T, c["vdd"], t_mode, b["settle_fout_periods"])
@@ -186,8 +198,7 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
     widths = [e - x for x, e in a["spans"]]
     hs = [x * 1e12 for x in a["hold_start_s"]]
     rel = [h + (wd - T) * 1e12 for h, wd in zip(hs, widths)]
-    r = {"design": dz.key, "corner": corner, "window_delay_ps": window_delay_ps, "f_ghz": f_ghz, "amp_v": amp, "wiring": wiring.label(),
-         "wire_ff": wiring.net_ff, "wiring_caps": len(caps), "period_ps": T * 1e12,
+    r = {**base,
          "counts_mode_low": a["low"], "counts_mode_high": a["high"],
          "select_widths_ps": [x * 1e12 for x in widths],
          "hold_min_diff_v": [round(x, 3) for x in a["hold_min"]],
@@ -196,7 +207,7 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
          "release_margin_ps": round(T / 2 * 1e12 - max(rel), 1) if rel else None,
          "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
          "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
-         "levels_v": levels, "vdd": c["vdd"], "sim_s": round(time.time() - t0, 1)}
+         "levels_v": levels, "sim_s": round(time.time() - t0, 1)}
     r.update(dmp_checks(r, b["count_fout_periods"]))
     r["power_mw"] = round(max(r["ivdd_ma_mode_low"], r["ivdd_ma_mode_high"]) * c["vdd"], 3)
     return r
@@ -204,6 +215,9 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
 
 def line(r: dict) -> str:
     """One printable line of a count."""
+    if r.get("error"):
+        return (f"{r['design']} {r['corner']} {r['f_ghz']:g} GHz {r['amp_v']:g} V +{r['wire_ff']:g} fF: FAIL "
+                f"(ngspice stopped: {r['error']})")
     w = r["select_widths_ps"]
     dT = f"{min(w) / r['period_ps']:.3f}-{max(w) / r['period_ps']:.3f}" if w else "no hold"
     hs = r["hold_start_ps"]
