@@ -11,11 +11,8 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make package       # the 8/9 in the kit's sg13g2_io pad ring for the shuttle (params/package.yaml, docs/package.md)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
-`make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): 49 min 2 s on 2 cores
-(`taskset -c 0,1 .ci/run`, commit fdc1159, 300 passed, on a machine shared with other sessions at a load of 10–20;
-41 min 31 s in an earlier run of aeb25fd), of which `tests/test_package.py`'s one package build 15–24 min
-(docs/package.md); 26 min 56 s on 8 shared cores for the merged state of this session (clean clone of 35f3772, 340 passed: the package, the rppd tests and the ff count added; not yet measured on 2 cores, where it will be near the budget); the budget is 60 min on 2 cores.
-`make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores. Both first check the tools (`make tools`) and stop with one line
+`make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): **30 min 50 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit 1604059, 365 passed, machine shared with another 6-core job), of which `tests/test_package.py`'s one package build is the longest test and the tracking swallow path's coarse subset (tests/test_swallow.py: 6 counts and the select-delay case) about 10 min of CPU; earlier: 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20), 38 min 23 s (9b5ef6d, 340 passed); the budget is 60 min on 2 cores.
+`make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the tools (`make tools`) and stop with one line
 per missing tool (magic, ngspice, klayout, sta, iverilog, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
 for the kit's DRC/LVS scripts), before anything else, then create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use. `PDK=ihp-sg13g2` is exported by the Makefile.
 `make prescaler PARAMS=other.yaml` builds another parameter file; a broken file stops with one line
@@ -46,7 +43,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Tracking swallow path, schematic (issue 18; `params/swallow.yaml`, `docs/swallow.md`, `reports/swallow.md`) | the clock squared by an AC-coupled receiver, the selective latch and one select flip-flop racing from the same clock, SEL through skewed CMOS drivers, the window one receiver stage ahead: with +20 fF on every net and +40 fF on CLK/CLKB every grid point from 0.5 GHz counts exactly 8 then 9 (d in [T, 1.5T), L held) up to **4 GHz tt, 2 GHz ss, 5 GHz ff at both 0.4 and 0.3 V per side** (issue 18's 4 / 2 / 4 met); 12.7 mA / 15.3 mW at tt 4 GHz, 6.8 mA at ss 2 GHz, 20.6 mA at ff 5 GHz; hold start 45 / 54 / 24 ps after L's crossing at each corner's maximum, release 55 / 166 / 61 ps before the next; 15 fF more on any of L, X2, SEL, K, KW or the window nets still passes at tt 4 GHz; schematic only (layout: issue 20) |
 | Kit-cell 8/9 on our criteria (`make kitref`, `params/kitref.yaml`) | the kit's dfrbp/NAND/NOR cells as a ÷4/5 and ÷2, each Magic-extracted, +10 fF per net, rail-to-rail sine clock (no input converter): **1.92 / 1.19 / 3.00 GHz** tt/ss/ff at 0.35 / 0.17 / 0.67 mW, 241 µm²; the tracking schematic is 2.09 / 1.67 / 1.67 × as fast at 44 × the power at tt (reports/swallow.md, from the same run) |
 | 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
-| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.373 GHz tt** (1.324 mA, 1.59 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of the same layout found 1.259–1.392 GHz), **0.762 GHz ss** (0.83 mW), **1.717 GHz ff** (2.7 mW; ff failed at 0.5 GHz before the full-speed ÷2 got its own latch with a hold pair as strong as its track pair, `psg_fs_div2_latch`); tt 0.25 GHz counts right (it counted 6–7); input sensitivity at tt 281–358 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right; `make test` counts every swept point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured on the layout of commit 2c1769c (run in a worktree, 8 shared cores, 105 min) |
+| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts every swept point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
 | Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 500–560 s, ngspice 400–675 s) |

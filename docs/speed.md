@@ -10,14 +10,19 @@ curve at tt (minimum clock amplitude per side by bisection to 10 mV) with a PNG,
 75 % of the stated amplitude at each corner's must-pass frequency. Every point is the full count
 (exactly 8 then 9 over 10 Fout periods each, d in [T, 1.5T), L held).
 
-Measured on the current cells (`make prescaler` on the layout of commit 2c1769c, run in a worktree on
-8 shared cores, 105 min; reports/benchmark.md):
+Measured on the current cells (`make prescaler` on a clean clone of 1604059, 6 cores, 20 min;
+reports/benchmark.md). The block is the package branch's re-route (port clearance); the count reads
+Clk edges per Fout period in windows midway between Clk edges (psg.circuits.sim.clk_per_fout):
 
 | corner | max input | supply there | power | GHz/mW | issue-11 must-pass |
 |---|---|---|---|---|---|
-| tt | 1.373 GHz (1.392 fails) | 1.324 mA | 1.59 mW | 0.86 | ≥ 6 GHz |
-| ss | 0.762 GHz (0.771 fails) | 0.765 mA | 0.83 mW | 0.92 | ≥ 4 GHz |
-| ff | 1.717 GHz (1.741 fails) | 2.049 mA | 2.71 mW | 0.64 | ≥ 6 GHz |
+| tt | 1.335 GHz (1.354 fails) | 1.297 mA | 1.56 mW | 0.86 | ≥ 6 GHz |
+| ss | 0.555 GHz (0.563 fails) | 0.718 mA | 0.78 mW | 0.72 | ≥ 4 GHz |
+| ff | 1.788 GHz (1.812 fails) | 2.051 mA | 2.71 mW | 0.66 | ≥ 6 GHz |
+
+On the layout of commit 2c1769c, before the package's re-route (worktree, 8 shared cores, 105 min):
+tt 1.373 GHz, ss 0.762 GHz (0.771 fails), ff 1.717 GHz. At 75 % amplitude ff 0.5 GHz now fails
+(tt 0.75 and ss 0.5 GHz pass).
 
 Before (clean clone of de9433f, 2 cores): tt 1.392 GHz, ss 0.762 GHz, ff none (0.5 GHz counted 6 in mode
 low and 5 in mode high), tt 0.25 GHz counted 6–7. At tt the edge is a band, not a point: runs of the

@@ -10,27 +10,29 @@ Area 217.92 × 7.56 µm = 1647.48 µm²; slices: CW_OFF CW_ON SL FS C2 CG B2 C3 
 | kit LVS vs parameter schematic | match |
 | QA bias track | clean |
 | QA pair symmetry (9 slices as placed) | clean |
-| Magic RC extraction | 390 devices, 1260 R, 1893 C |
-| input-rate nets ≤ 20 fF (parasitics.md) | 27 of 41 within; worst CLK 41.18 fF |
+| Magic RC extraction | 390 devices, 1260 R, 1896 C |
+| input-rate nets ≤ 20 fF (parasitics.md) | 28 of 41 within; worst CLKB 43.01 fF |
 
 Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):
 
 | corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | min abs(L-LB) in hold (V) | I(VDD) mA (mode 1) | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | 0.25 | 8×11 | 9×11 | 1.1..1.1 | 0.97 | 1.03 | pass |
-| tt | 0.5 | 8×11 | 9×11 | 1.18..1.18 | 0.96 | 1.115 | pass |
-| tt | 0.75 | 8×11 | 9×11 | 1.25..1.25 | 0.83 | 1.2 | pass |
-| tt | 1 | 8×11 | 9×11 | 1.38..1.38 | 0.80 | 1.243 | pass |
-| ss | 0.25 | 8×11 | 9×11 | 1.15..1.15 | 0.86 | 0.665 | pass |
-| ss | 0.5 | 8×11 | 9×11 | 1.25..1.25 | 0.74 | 0.733 | pass |
-| ss | 0.75 | 8×11 | 9×11 | 1.47..1.47 | 0.65 | 0.765 | pass |
+| tt | 0.25 | 8×11 | 9×11 | 1.09..1.09 | 0.97 | 1.028 | pass |
+| tt | 0.5 | 8×11 | 9×11 | 1.2..1.2 | 0.96 | 1.113 | pass |
+| tt | 0.75 | 8×11 | 9×11 | 1.31..1.31 | 0.57 | 1.197 | pass |
+| tt | 1 | 8×11 | 9×11 | 1.45..1.45 | 0.58 | 1.238 | pass |
+| ss | 0.25 | 8×11 | 9×11 | 1.15..1.15 | 0.86 | 0.666 | pass |
+| ss | 0.5 | 8×11 | 9×11 | 1.34..1.34 | 0.32 | 0.731 | pass |
+| ss | 0.75 | 8×11 | 9×11 | 0.05..1.51 | 0.49 | 0.761 | FAIL |
+| ff | 0.5 | 8×11 | 9×11 | 1.12..1.13 | 1.02 | 1.699 | pass |
 
 Maximum input frequency (both modes count right there and at every lower swept point down to 0.5 GHz):
 
 | corner | extracted max (GHz) | I(VDD) there (mA) | power (mW) | schematic max (GHz) | target (GHz) |
 |---|---|---|---|---|---|
-| tt | 1 | 1.243 | 1.49 | - | 10 |
-| ss | 0.75 | 0.765 | 0.83 | - | 7 |
+| tt | 1 | 1.238 | 1.49 | - | 10 |
+| ss | 0.5 | 0.731 | 0.79 | - | 7 |
+| ff | 0.5 | 1.699 | 2.24 | - | - |
 
 Paper: 2.2 GHz at 5.24 mA from 3.3 V (17.3 mW), 0.6 µm CMOS. Target supply at tt: ≤ 3.0 mA at the maximum frequency.
 Schematic-level maxima: run `make characterize` (build/circuits/results.json).
@@ -39,18 +41,18 @@ Benchmark (extracted block; maximum input frequency by grid and bisection, every
 
 | corner | max input (GHz) | first fail (GHz) | resolution | I(VDD) mA | power mW | GHz/mW | target (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.3733 | 1.3923 | 1.4 % | 1.324 | 1.589 | 0.864 | ≥ 6 (goal 10) |
-| ss | 0.7616 | 0.7714 | 1.3 % | 0.765 | 0.826 | 0.922 | ≥ 4 (goal 7) |
-| ff | 1.7166 | 1.7405 | 1.4 % | 2.049 | 2.705 | 0.635 | ≥ 6 (goal -) |
+| tt | 1.3352 | 1.3542 | 1.4 % | 1.297 | 1.556 | 0.858 | ≥ 6 (goal 10) |
+| ss | 0.5547 | 0.5625 | 1.4 % | 0.718 | 0.775 | 0.715 | ≥ 4 (goal 7) |
+| ff | 1.7881 | 1.8119 | 1.3 % | 2.051 | 2.707 | 0.66 | ≥ 6 (goal -) |
 
 Input sensitivity at tt (minimum clock amplitude per side at which 8 and 9 count; stated amplitude 400 mV):
 
 | f (GHz) | minimum amplitude (mV per side) | note |
 |---|---|---|
-| 0.5 | 281 |  |
+| 0.5 | 275 |  |
 | 0.75 | 299 |  |
-| 1 | 323 |  |
-| 1.25 | 358 |  |
+| 1 | 305 |  |
+| 1.25 | 352 |  |
 
 At reduced clock amplitude:
 
@@ -58,7 +60,8 @@ At reduced clock amplitude:
 |---|---|---|---|
 | tt | 0.75 | 300 | pass |
 | ss | 0.5 | 300 | pass |
+| ff | 0.5 | 300 | FAIL |
 
-Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz: PASS (6297.7 s)
+Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS (1218.8 s)
 
 ![input sensitivity](sensitivity_tt.png)

@@ -4,25 +4,25 @@ Written by `python -m psg.citime` at the end of `.ci/run`, from that run's own c
 
 | cores | wall time | tests | make test | commit | within budget (2 cores) |
 |---|---|---|---|---|---|
-| 2 | 49 min 2 s | 300 passed, 0 failed, 0 skipped | exit 0 | fdc1159 | yes |
+| 2 | 30 min 50 s | 365 passed, 0 failed, 0 skipped | exit 0 | 1604059 | yes |
 | 8 | 26 min 56 s | 340 passed, 0 failed, 0 skipped | exit 0 | 35f3772 | - |
 
 Slowest tests of the latest run (2 cores; with -n 2 they overlap):
 
 | test | seconds |
 |---|---|
-| `tests.test_package::test_package_drc_lvs_and_extracted_count` | 1421 |
-| `tests.test_views_regen::test_committed_liberty_equals_regenerated` | 400 |
-| `tests.test_block::test_block_routes_every_row_cell_drc_clean_lvs_match` | 377 |
-| `tests.test_damage::test_damage_is_caught[2_hold_feedback_cut]` | 297 |
-| `tests.test_damage::test_damage_is_caught[1_c_cb_swapped]` | 238 |
-| `tests.test_prescaler::test_extracted_block_counts_8_then_9` | 214 |
-| `tests.test_cells::test_abutment_arrays_drc_clean` | 193 |
-| `tests.test_cells::test_slice_verifies[psg_sel_latch]` | 76 |
-| `tests.test_damage::test_damage_is_caught[5_metal1_spacing]` | 69 |
-| `tests.test_cells::test_slice_verifies[psg_b_latch_d2]` | 62 |
-| `tests.test_cells::test_slice_verifies[psg_bdiv2_d4]` | 59 |
-| `tests.test_cells::test_slice_verifies[psg_b_latch_d4]` | 54 |
-| `tests.test_cells::test_slice_verifies[psg_bdiv2_d2]` | 53 |
-| `tests.test_cells::test_slice_verifies[psg_ctrl_gate]` | 51 |
-| `tests.test_cells::test_slice_verifies[psg_fs_div2]` | 50 |
+| `tests.test_package::test_package_drc_lvs_and_extracted_count` | 723 |
+| `tests.test_block::test_block_routes_every_row_cell_drc_clean_lvs_match` | 311 |
+| `tests.test_prescaler::test_extracted_block_counts_8_then_9` | 295 |
+| `tests.test_damage::test_damage_is_caught[1_c_cb_swapped]` | 184 |
+| `tests.test_damage::test_damage_is_caught[2_hold_feedback_cut]` | 178 |
+| `tests.test_swallow::test_counts_8_then_9_with_wiring[ff-0.5]` | 150 |
+| `tests.test_views_regen::test_committed_liberty_equals_regenerated` | 144 |
+| `tests.test_swallow::test_counts_8_then_9_with_wiring[tt-0.5]` | 144 |
+| `tests.test_swallow::test_select_delayed_into_ls_next_crossing_fails` | 80 |
+| `tests.test_swallow::test_counts_8_then_9_with_wiring[ff-4.0]` | 76 |
+| `tests.test_swallow::test_counts_8_then_9_with_wiring[ss-0.5]` | 72 |
+| `tests.test_cells::test_abutment_arrays_drc_clean` | 64 |
+| `tests.test_package::test_bondpad_exit_keeps_the_pad_rules` | 52 |
+| `tests.test_prescaler::test_block_signoff` | 38 |
+| `tests.test_rppd::test_overlay_tight_stack_and_pmos_row_with_resistors_drc_lvs` | 33 |

@@ -12,7 +12,7 @@ Each damage is made on a fresh copy in `build/damage/<id>/`; a check **catches**
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | kit LVS | passes | mismatch; psg_sel_latch_ctx: net layout=CUT_HN schematic=-; psg_sel_latch_ctx: net layout=CUT_HP schematic=- | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | extracted simulation | passes | tt: 2 swallowed for 2 control pulses (exact), state NOT held (min /Q-QB/ 0.00 V), 0 without | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | kit LVS (8/9 block) | passes | mismatch | **caught** |
-| 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | extracted 8/9 count (block, tt 0.5 GHz) | passes | mode low [8], mode high [8], L NOT held (min /L-LB/ 0.00 V) | **caught** |
+| 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut (hold pair gates off Q/QB) | psg_sel_latch | extracted 8/9 count (block, tt 0.5 GHz) | passes | mode low [8], mode high [7], L NOT held (min /L-LB/ 0.00 V) | **caught** |
 | 3_bias_on_vss: the bias track merged onto VSS (Metal2 riser from the rail to the track) (Metal2 riser at x=0.30 µm from the VSS rail to the VBN track) | psg_bdiv2_d2 | QA bias track | passes | VBN (Metal3, y=0.96): 34 gate finger(s) reach the track through its own connection, the schematic has 32; VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
 | 3_bias_on_vss: the bias track merged onto VSS (Metal2 riser from the rail to the track) (Metal2 riser at x=0.30 µm from the VSS rail to the VBN track) | psg_bdiv2_d2 | kit LVS | passes | mismatch; psg_bdiv2_d2_ctx: net layout=- schematic=VBN; psg_bdiv2_d2_ctx: net layout=MASTER.ntail schematic=MASTER.NTAIL | **caught** |
 | 4a_tail_half_width: one tail-switch half (STB) of the selective latch 20 % wider | psg_sel_latch | QA pair symmetry | passes | pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.234 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (18 region(s), 0.208 um2) | **caught** |
