@@ -146,6 +146,18 @@ def test_select_delayed_into_ls_next_crossing_fails(sq, tmp_path):
 
 
 # ---- the committed snapshot -----------------------------------------------------------------------
+def test_snapshot_check_fails_when_a_parameter_changes(tmp_path, monkeypatch):
+    """The staleness check above is the digest: one width changed in a copy of params/ gives another digest."""
+    p = tmp_path / "params"
+    shutil.copytree(ROOT / "params", p)
+    snap = json.loads(swallow_report.SNAPSHOT.read_text())
+    monkeypatch.setattr(paths, "PARAMS", p)
+    assert swallow_report.digest() == snap["digest"]
+    text = (p / "swallow.yaml").read_text()
+    (p / "swallow.yaml").write_text(text.replace("pass:     {w: 24.0", "pass:     {w: 24.5", 1))
+    assert swallow_report.digest() != snap["digest"]
+
+
 def test_snapshot_is_of_these_parameters():
     """reports/swallow.json (make characterize) was written from today's parameter files: the targets
     that read it (sch_wired_fmax_*) are then this design's."""

@@ -39,14 +39,12 @@ def _map(raw: Any, key: str, src: Path | str, want: tuple[str, ...], optional: t
     return raw
 
 
-def section(raw: Any, key: str, src: Path | str) -> dict:
-    """raw[key] as a mapping (the parent of typed entries)."""
-    if not isinstance(raw, dict) or key.split(".")[-1] not in raw:
-        raise ParamError(f"{src}: missing key '{key}'")
-    out = raw[key.split(".")[-1]]
-    if not isinstance(out, dict):
-        raise ParamError(f"{src}: '{key}' must be a mapping, got {out!r}")
-    return out
+def read_fields(cls, raw: Any, key: str, src: Path | str, read) -> dict:
+    """Every field of dataclass CLS from the mapping RAW (no other key allowed), each value read by
+    READ(value, 'KEY.field', src): the keyword arguments of CLS."""
+    names = tuple(f.name for f in fields(cls))
+    m = _map(raw, key, src, names)
+    return {n: read(m[n], f"{key}.{n}", src) for n in names}
 
 
 @dataclass(frozen=True)
@@ -61,10 +59,6 @@ class Dev:
         m = _map(raw, key, src, ("w", "l", "ng"))
         return cls(_num(m["w"], f"{key}.w", src), _num(m["l"], f"{key}.l", src), _int(m["ng"], f"{key}.ng", src))
 
-    def scaled(self, k: int) -> "Dev":
-        """k devices in parallel drawn as one: k× the width and the fingers (finger width kept)."""
-        return Dev(self.w * k, self.l, self.ng * k)
-
     def as_dict(self) -> dict:
         return {"w": self.w, "l": self.l, "ng": self.ng}
 
@@ -78,8 +72,7 @@ class Inv:
 
     @classmethod
     def read(cls, raw: Any, key: str, src: Path | str) -> "Inv":
-        m = _map(raw, key, src, ("wn", "wp", "l"))
-        return cls(*(_num(m[k], f"{key}.{k}", src) for k in ("wn", "wp", "l")))
+        return cls(**read_fields(cls, raw, key, src, _num))
 
 
 @dataclass(frozen=True)
@@ -116,8 +109,7 @@ class RatioedLatch:
 
     @classmethod
     def read(cls, raw: Any, key: str, src: Path | str) -> "RatioedLatch":
-        m = _map(raw, key, src, tuple(f.name for f in fields(cls)))
-        return cls(**{f.name: Dev.read(m[f.name], f"{key}.{f.name}", src) for f in fields(cls)})
+        return cls(**read_fields(cls, raw, key, src, Dev.read))
 
     def core(self) -> dict:
         """The dict form devices.cml_core() and fs_div2.latch() read (pair/hold/clk/load)."""

@@ -21,7 +21,7 @@ reuses the library's c2c_diff, biased ÷2 and control gate at integer multiples 
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
 
@@ -33,7 +33,7 @@ from .clock_rx import ClockRx
 from .clock_rx import circuit as rx_circuit
 from .devices import cml_core, nmos, pmos
 from .fs_div2 import latch as ratioed_latch
-from .sizes import Dev, Inv, RatioedLatch, _int, _map
+from .sizes import Dev, Inv, RatioedLatch, _int, _map, read_fields
 
 SWALLOW_YAML = paths.PARAMS / "swallow.yaml"
 PORTS = ["CLK", "CLKB", "MODE", "FOUT", "FOUTB", "VBN", "VDD", "VSS"]
@@ -77,8 +77,7 @@ class AndLatch:
 
     @classmethod
     def read(cls, raw: Any, key: str, src) -> "AndLatch":
-        m = _map(raw, key, src, tuple(f.name for f in fields(cls)))
-        return cls(**{f.name: Dev.read(m[f.name], f"{key}.{f.name}", src) for f in fields(cls)})
+        return cls(**read_fields(cls, raw, key, src, Dev.read))
 
 
 @dataclass(frozen=True)
@@ -107,8 +106,7 @@ class Chain:
 
     @classmethod
     def read(cls, raw: Any, key: str, src) -> "Chain":
-        m = _map(raw, key, src, tuple(f.name for f in fields(cls)))
-        return cls(**{f.name: _int(m[f.name], f"{key}.{f.name}", src) for f in fields(cls)})
+        return cls(**read_fields(cls, raw, key, src, _int))
 
 
 @dataclass(frozen=True)

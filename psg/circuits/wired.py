@@ -140,7 +140,7 @@ def analyse(w: dict, dz: Design, T: float, vdd: float, t_mode: float, settle: in
         prev = lx[lx < a]
         starts.append(float(a - prev[-1]) if len(prev) else float("nan"))
     return {"low": low, "high": high, "spans": spans, "hold_start_s": starts,
-            "hold_min": hold_levels(t, {"v(xdut.l)": w["v(xdut.l)"], "v(xdut.lb)": w["v(xdut.lb)"]}, spans, T)}
+            "hold_min": hold_levels(t, w, spans, T)}
 
 
 def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workdir: Path, *,

@@ -65,6 +65,7 @@ from .. import paths
 from ..params import ParamError, get, load_yaml
 from . import pex, spice
 from .benches import render_bench
+from .speed import grid_then_bisect
 
 KIT_GDS = paths.KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 OUT = paths.BUILD / "kitref"
@@ -302,10 +303,6 @@ def count_run(corner: str, f_ghz: float, workdir: Path, spec: Spec | None = None
             "vdd": c["vdd"], "sim_s": sim_s, "folder": str(workdir)}
 
 
-def _inside(lo: float, hi: float, k: int) -> list[float]:
-    return [round(lo + (hi - lo) * (i + 1) / (k + 1), 4) for i in range(k)]
-
-
 def fmax(corner: str, workdir: Path, jobs: int = 1, *, spec: Spec | None = None, log=print,
          slots: threading.Semaphore | None = None) -> dict:
     """Maximum passing frequency of CORNER: the grid from its lowest point (JOBS points at a time,
@@ -314,7 +311,6 @@ def fmax(corner: str, workdir: Path, jobs: int = 1, *, spec: Spec | None = None,
     ngspice runs of the whole process."""
     spec = spec or load()
     batch = max(1, jobs)
-    runs: dict[float, dict] = {}
 
     def one(f: float) -> dict:
         if slots is None:
@@ -322,32 +318,14 @@ def fmax(corner: str, workdir: Path, jobs: int = 1, *, spec: Spec | None = None,
         with slots:
             return count_run(corner, f, Path(workdir) / corner / f"{f:g}g", spec)
 
-    def evaluate(fs: list[float]) -> None:
+    def evaluate(fs: list[float]) -> list[dict]:
         with ThreadPoolExecutor(max_workers=batch) as ex:
-            for f, r in zip(fs, ex.map(one, fs)):
-                runs[f] = r
-                log(f"  {corner} {f:g} GHz: {'pass' if r['pass'] else 'FAIL'}  low {_counts(r['counts_mode_low'])}, "
-                    f"high {_counts(r['counts_mode_high'])}, I(VDD) {r['ivdd_ma_mode_high']:.3f} mA, {r['sim_s']} s")
-    lo = hi = None
-    grid = list(spec.grid_ghz)
-    for i in range(0, len(grid), batch):
-        chunk = grid[i:i + batch]
-        evaluate(chunk)
-        for f in chunk:
-            if not runs[f]["pass"]:
-                hi = f
-                break
-            lo = f
-        if hi is not None:
-            break
-    while lo is not None and hi is not None and (hi - lo) / lo > spec.tolerance:
-        pts = _inside(lo, hi, batch)
-        evaluate(pts)
-        for f in pts:
-            if not runs[f]["pass"]:
-                hi = f
-                break
-            lo = f
+            rs = list(ex.map(one, fs))
+        for f, r in zip(fs, rs):
+            log(f"  {corner} {f:g} GHz: {'pass' if r['pass'] else 'FAIL'}  low {_counts(r['counts_mode_low'])}, "
+                f"high {_counts(r['counts_mode_high'])}, I(VDD) {r['ivdd_ma_mode_high']:.3f} mA, {r['sim_s']} s")
+        return rs
+    lo, hi, runs = grid_then_bisect(evaluate, list(spec.grid_ghz), spec.tolerance, batch)
     best = runs.get(lo) if lo is not None else None
     out = {"corner": corner, "fmax_ghz": lo, "first_fail_ghz": hi,
            "resolution": None if lo is None or hi is None else round((hi - lo) / lo, 4),

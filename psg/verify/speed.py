@@ -70,36 +70,47 @@ def _inside(lo: float, hi: float, k: int) -> list[float]:
     return [round(lo + (hi - lo) * (i + 1) / (k + 1), 4) for i in range(k)]
 
 
-def fmax(point: Point, corner: str, spec: SpeedSpec, batch: int, log=print) -> dict:
-    """Maximum passing input frequency of CORNER: grid, then k-ary bisection to spec.tolerance."""
+def grid_then_bisect(evaluate: Callable[[list[float]], list[dict]], grid: list[float], tolerance: float,
+                     batch: int) -> tuple[float | None, float | None, dict[float, dict]]:
+    """The highest point of GRID with every lower point passing (EVALUATE runs BATCH points at a time and
+    returns their runs, each with 'pass', in order; the climb stops at the first failing point), then
+    k-ary bisection between that point and the first failing one until (fail - pass) / pass <= TOLERANCE.
+    Returns (last pass, first fail, {f: run}); None where there is none."""
     runs: dict[float, dict] = {}
-    pool = ThreadPoolExecutor(max_workers=batch)
 
-    def evaluate(fs: list[float]) -> None:
-        for f, r in zip(fs, pool.map(lambda f: point(corner, f, None), fs)):
-            runs[f] = r
-            log(f"  {corner} {f:g} GHz: {'pass' if r['pass'] else 'FAIL'}")
-    grid = _grid(spec)
+    def take(fs: list[float]) -> tuple[float | None, float | None]:
+        """(last pass before the first fail, first fail) among FS, each None if absent."""
+        runs.update(zip(fs, evaluate(fs)))
+        last = None
+        for f in fs:
+            if not runs[f]["pass"]:
+                return last, f
+            last = f
+        return last, None
+
     lo = hi = None
     for i in range(0, len(grid), batch):
-        chunk = grid[i:i + batch]
-        evaluate(chunk)
-        for f in chunk:
-            if not runs[f]["pass"]:
-                hi = f
-                break
-            lo = f
+        passed, hi = take(grid[i:i + batch])
+        lo = passed if passed is not None else lo
         if hi is not None:
             break
-    while lo is not None and hi is not None and (hi - lo) / lo > spec.tolerance:
-        pts = _inside(lo, hi, batch)
-        evaluate(pts)
-        for f in pts:
-            if runs[f]["pass"]:
-                lo = f
-            else:
-                hi = f
-                break
+    while lo is not None and hi is not None and (hi - lo) / lo > tolerance:
+        passed, fail = take(_inside(lo, hi, batch))
+        lo = passed if passed is not None else lo
+        hi = fail if fail is not None else hi
+    return lo, hi, runs
+
+
+def fmax(point: Point, corner: str, spec: SpeedSpec, batch: int, log=print) -> dict:
+    """Maximum passing input frequency of CORNER: grid, then k-ary bisection to spec.tolerance."""
+    pool = ThreadPoolExecutor(max_workers=batch)
+
+    def evaluate(fs: list[float]) -> list[dict]:
+        rs = list(pool.map(lambda f: point(corner, f, None), fs))
+        for f, r in zip(fs, rs):
+            log(f"  {corner} {f:g} GHz: {'pass' if r['pass'] else 'FAIL'}")
+        return rs
+    lo, hi, runs = grid_then_bisect(evaluate, _grid(spec), spec.tolerance, batch)
     pool.shutdown()
     best = runs.get(lo) if lo is not None else None
     return {"corner": corner, "fmax_ghz": lo, "first_fail_ghz": hi, "resolution": None if lo is None or hi is None
