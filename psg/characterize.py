@@ -19,7 +19,7 @@ from . import paths
 from .circuits import load_leaves
 from .params import ParamError
 from .circuits.dmp import load_dmp
-from .circuits.sim import LEAF_KINDS, dmp_run, leaf_run, dmp_ok
+from .circuits.sim import LEAF_KINDS, dmp_run, leaf_run, dmp_ok, max_passing_ghz
 
 OUT = paths.BUILD / "circuits"
 REPORT = paths.ROOT / "reports" / "circuits.md"
@@ -94,11 +94,7 @@ def main(argv: list[str] | None = None) -> int:
 
 def fmax(rows: list[dict], key: str) -> str:
     """Highest frequency that works with every lower swept frequency working too."""
-    best = None
-    for r in sorted(rows, key=lambda r: r["f_ghz"]):
-        if not r[key]:
-            break
-        best = r["f_ghz"]
+    best = max_passing_ghz(rows, key)
     return "none" if best is None else f"{best:g}"
 
 

@@ -19,11 +19,10 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from . import paths
 from .circuits import load_leaves, wired
-from .circuits.sim import corners as corner_table
+from .circuits.sim import corners as corner_table, max_passing_ghz
 from .params import ParamError
 
 OUT = paths.BUILD / "circuits"
@@ -56,12 +55,8 @@ def series(dz, bench, leaves, condition: str, corner: str, amp: float, log) -> l
 
 
 def fmax(rows: list[dict]) -> float | None:
-    best = None
-    for r in sorted(rows, key=lambda r: r["f_ghz"]):
-        if not r["pass"]:
-            break
-        best = r["f_ghz"]
-    return best
+    """Highest grid point of a series that counts right with every lower point counting right."""
+    return max_passing_ghz(rows)
 
 
 def summarise(results: list[dict], kit: dict | None, bench, dig: str | None = None) -> dict:

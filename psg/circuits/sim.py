@@ -159,6 +159,16 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
     }
 
 
+def max_passing_ghz(rows: list[dict], key: str = "pass") -> float | None:
+    """Highest swept frequency whose row[KEY] holds with every lower swept frequency holding too."""
+    best = None
+    for r in sorted(rows, key=lambda r: r["f_ghz"]):
+        if not r[key]:
+            break
+        best = r["f_ghz"]
+    return best
+
+
 def dmp_checks(r: dict, need: int) -> dict:
     """The 8/9 verdict of a count run: d in [T, 1.5T) for every counted select, L held through
     every hold, and pass = exactly 8 then 9 over NEED periods each, with both of those."""

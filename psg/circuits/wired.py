@@ -21,7 +21,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import paths
 from ..params import ParamError, load_yaml
 from ..verify import spice
 from ..verify.benches import render_bench
