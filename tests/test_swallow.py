@@ -145,6 +145,41 @@ def test_select_delayed_into_ls_next_crossing_fails(sq, tmp_path):
                                                                                  ok["release_margin_ps"])
 
 
+def _damaged(sq, edit):
+    """The tracking 8/9 with one damage made by EDIT(circuits) on a copy of its subcircuits."""
+    import copy
+    import dataclasses
+    circuits = copy.deepcopy(sq.circuits)
+    edit({c.name: c for c in circuits})
+    return dataclasses.replace(sq, circuits=circuits)
+
+
+def _hold_cut(lib):
+    """The selective latch's hold pair gates on VSS instead of Q/QB: nothing keeps L through a hold."""
+    import dataclasses
+    sl = lib[swallow.SL]
+    sl.devices = [dataclasses.replace(m, g="VSS") if m.name in ("HP", "HN") else m for m in sl.devices]
+
+
+def _select_swapped(lib):
+    """SEL and SELB crossed at the selective latch: it holds except during the select pulse."""
+    top = next(c for c in lib.values() if any(i.name == "SL" for i in c.instances))
+    top.instances = [type(i)(i.name, i.subckt, tuple({"SEL": "SELB", "SELB": "SEL"}.get(n, n) for n in i.nets))
+                     if i.name == "SL" else i for i in top.instances]
+
+
+@pytest.mark.parametrize("damage", [_hold_cut, _select_swapped], ids=["hold_cut", "select_swapped"])
+def test_damaged_swallow_path_fails(sq, tmp_path, damage):
+    """The 8/9 check on a broken selective latch: with its hold pair cut L is not held (the count alone
+    may still come out right); with SEL/SELB crossed the count breaks."""
+    from psg.verify.function import settings
+    r = wired.run(_damaged(sq, damage), "tt", 2.0, BENCH.amplitudes_v[0], BENCH.standard, tmp_path, bench=BENCH)
+    print(wired.line(r), r["hold_min_diff_v"][:3])
+    assert not r["pass"]
+    if damage is _hold_cut:
+        assert r["hold_min_diff_v"] and min(r["hold_min_diff_v"]) < settings()["diff_threshold"]
+
+
 # ---- the committed snapshot -----------------------------------------------------------------------
 def test_snapshot_check_fails_when_a_parameter_changes(tmp_path, monkeypatch):
     """The staleness check above is the digest: one width changed in a copy of params/ gives another digest."""

@@ -114,6 +114,11 @@ counts 8 and 10: the check fails. (80 ps already fails, with the release 1 ps be
 crossing; 110 ps wraps past it.) The delayed gates leave KW's load, so the hold moves by less than the
 delay.
 
+Two damaged selective latches fail the same check at tt 2 GHz (tests/test_swallow.py): with its hold pair's
+gates on VSS the count still reads 8 then 9 but L is not held (|L − LB| 0.0 V through the holds); with SEL
+and SELB crossed at the latch no Fout period comes at all. A changed width in a copy of the parameter files
+changes the digest that marks reports/swallow.json stale.
+
 The count itself: Clk edges per Fout period are counted in windows shifted so their ends fall midway
 between Clk edges (`psg.circuits.sim.clk_per_fout`, used by every bench). Without wiring at tt 0.5 GHz,
 0.3 V the Fout edges landed within 3 ps of Clk edges, and raw windows made a divider whose every Fout
