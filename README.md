@@ -11,7 +11,7 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make package       # the 8/9 in the kit's sg13g2_io pad ring for the shuttle (params/package.yaml, docs/package.md)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
-`make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): **30 min 50 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit 1604059, 365 passed, machine shared with another 6-core job), of which `tests/test_package.py`'s one package build is the longest test and the tracking swallow path's coarse subset (tests/test_swallow.py: 6 counts and the select-delay case) about 10 min of CPU; earlier: 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20), 38 min 23 s (9b5ef6d, 340 passed); the budget is 60 min on 2 cores.
+`make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): **29 min 54 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit aef4edf, 368 passed; 30 min 50 s for 1604059, 365 passed, with another 6-core job on the machine), of which `tests/test_package.py`'s one package build is the longest test and the tracking swallow path's coarse subset (tests/test_swallow.py: 6 counts and the select-delay case) about 10 min of CPU; earlier: 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20), 38 min 23 s (9b5ef6d, 340 passed); the budget is 60 min on 2 cores.
 `make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the tools (`make tools`) and stop with one line
 per missing tool (magic, ngspice, klayout, sta, iverilog, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
 for the kit's DRC/LVS scripts), before anything else, then create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use. `PDK=ihp-sg13g2` is exported by the Makefile.
