@@ -2,10 +2,12 @@
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
-PYTHON311 ?= python3.11
+# The venv's interpreter: the machine's python3 when it is 3.11 or newer, else python3.11 (PYTHON=... to choose)
+PYTHON ?= $(shell for p in python3 python3.11; do $$p -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null && { command -v $$p; break; }; done)
+export PYTHON
 VENV := .venv
 PY := $(VENV)/bin/python
-STAMP := $(VENV)/.installed-$(shell cat requirements.txt | md5sum | cut -c1-8)
+STAMP := $(VENV)/.installed-$(shell { cat requirements.txt; $(PYTHON) --version 2>&1; } | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
 .PHONY: prescaler package cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor block test tools clean help
@@ -23,22 +25,22 @@ help:
 	@echo "make package    the 8/9 in the kit's sg13g2_io pad ring (params/package.yaml): GDS, netlist, kit DRC/LVS, extracted count (build/package/)"
 	@echo "make kitref     the kit's own standard cells as an 8/9 on our bench: fmax, power, area per corner (build/kitref/report.md)"
 	@echo "make test       run the test suite"
+	@echo "make tools      check the machine's preconditions (magic, klayout, ngspice 45, OpenROAD, Yosys, Icarus, ORFS, the kit, Python 3.11+)"
+	@echo "make ci-time-report  copy the last .ci/run's time table into reports/ci-time.md"
 	@echo "make targets    print the stated targets not met (params/targets.yaml) from build/'s measurements"
 
-# the tool check comes first (order-only): a newcomer sees every missing tool before the venv is built
+# the tool check comes first (order-only): a newcomer sees every missing tool before the venv is built.
+# The venv also runs the kit's run_drc.py and run_lvs.py (they import klayout.db and the standard library).
 $(STAMP): requirements.txt | tools
-	@command -v $(PYTHON311) >/dev/null || { echo "error: $(PYTHON311) not found (Python 3.11 is needed for the venv)"; exit 2; }
 	rm -rf $(VENV)
-	$(PYTHON311) -m venv $(VENV)
+	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@echo "venv: $$($(PY) --version) from $(PYTHON)"
 	touch $@
 
-# One clear line per missing tool or kit file, then stop.
+# The machine's preconditions, one clear line per missing tool or kit (scripts/check_tools.sh), then stop.
 tools:
-	@ok=1; for t in magic ngspice klayout sta iverilog; do command -v $$t >/dev/null || { echo "error: required tool '$$t' not found on PATH"; ok=0; }; done; \
-	[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "error: IHP SG13G2 kit not found at $(PDK_ROOT)/ihp-sg13g2"; ok=0; }; \
-	[ -x /opt/eda/bin/python ] || [ -n "$$PSG_KIT_PYTHON" ] || { echo "error: kit python /opt/eda/bin/python not found (runs the kit's run_drc.py/run_lvs.py)"; ok=0; }; \
-	[ $$ok = 1 ]
+	@scripts/check_tools.sh
 
 prescaler: tools $(STAMP)
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
@@ -107,11 +109,17 @@ characterize: tools $(STAMP)
 	$(PY) -m psg.swallow_report --corners tt,ss,ff --jobs $(JOBS)
 
 # Progress: one line per test as it ends (worker, its own time, verdict); the slowest tests at the end;
-# pytest's junit file for reports/ci-time.md (python -m psg.citime, run by .ci/run).
+# pytest's junit file for the time table (python -m psg.citime, run by .ci/run into build/measured/).
+# Runs write into build/ and pytest's tmp folders only: the session fails if it changed a tracked file.
 test: tools $(STAMP)
 	@mkdir -p $${PSG_BUILD:-build}/measured
 	$(PY) -m pytest -n $(JOBS) -v -o console_output_style=times --durations=15 \
 	  --junitxml=$${PSG_BUILD:-build}/measured/junit.xml tests
+
+# The committed reports/ci-time.md from the last .ci/run's figures (after a 2-core clean-clone run)
+.PHONY: ci-time-report
+ci-time-report: $(STAMP)
+	$(PY) -m psg.citime --report reports/ci-time.md
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
 targets: $(STAMP)

@@ -41,7 +41,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import netlist, paths
+from . import guards, netlist, paths
 from .assemble import Placement
 from .netlist import Circuit, Instance, Mos
 from .params import ParamError, get, load_yaml
@@ -506,7 +506,8 @@ def sta_corners(res: Path, name: str, out: Path) -> dict:
             "puts \"PSG setup [sta::worst_slack_cmd max]\"",
             "puts \"PSG hold [sta::worst_slack_cmd min]\"",
             "exit", ""]))
-        p = subprocess.run(["openroad", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+        p = guards.run(["openroad", "-no_splash", "-exit", str(script)], f"OpenROAD STA ({corner})",
+                       guards.load().openroad_sta_s, capture_output=True, text=True)
         (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
         m1 = re.search(r"PSG setup (\S+)", p.stdout)
         m2 = re.search(r"PSG hold (\S+)", p.stdout)
@@ -557,7 +558,8 @@ def run_orfs(cfg: dict, out: Path, jobs: int) -> tuple[Path, float]:
     cmd = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={out / 'config.mk'}",
            f"WORK_HOME={work}", f"NUM_CORES={jobs}"]
     with open(out / "orfs.log", "w") as log:
-        p = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=out)
+        p = guards.run(cmd, "OpenROAD-flow-scripts (make)", guards.load().orfs_s, stdout=log,
+                       stderr=subprocess.STDOUT, env=env, cwd=out)
     res = work / "results" / "ihp-sg13g2" / cfg["name"] / "base"
     if p.returncode != 0 or not (res / "6_final.gds").exists():
         tail = "\n".join((out / "orfs.log").read_text().splitlines()[-20:])
@@ -686,6 +688,7 @@ def build(params: Path | None = None, out: Path | None = None, jobs: int = 2,
     return rep
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.block", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)

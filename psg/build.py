@@ -16,7 +16,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import layout, netlist, paths
+from . import cpus, layout, netlist, paths
 from .cells import registry
 from .cells.base import Slice
 from .params import ParamError, load_yaml
@@ -264,7 +264,7 @@ def table(reports: list[dict]) -> str:
         dc = "; ".join(f"{c}: {v['iout_min_uA']}..{v['iout_max_uA']} µA (err {v['max_error']:.1%})"
                        for c, v in r.get("dc_test", {}).items()) or "-"
         lines.append(f"| {r['cell']} | {r['width_um']} × {r['height_um']} | {r.get('drc', {}).get('errors', '-')} | "
-                     f"{'match' if r.get('lvs', {}).get('match') else 'MISMATCH'} | "
+                     f"{'-' if 'lvs' not in r else 'match' if r['lvs'].get('match') else 'MISMATCH'} | "
                      f"{_ok(r, 'qa_bias_track')} / {_ok(r, 'qa_pair_symmetry')} | "
                      f"{'-' if 'function' not in r else ('pass' if r['function']['pass'] else 'FAIL')} | {dc} | "
                      f"{'yes' if r['pass'] else 'NO'} |")
@@ -275,6 +275,7 @@ def _ok(r: dict, key: str) -> str:
     return "-" if key not in r else ("clean" if r[key]["pass"] else "FAIL")
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.build", description=__doc__)
     ap.add_argument("what", choices=["cells", "arrays", "prescaler"], help="what to build")
@@ -309,8 +310,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: unknown cell(s) {unknown}; known: {list(reg)}", file=sys.stderr)
         return 2
     checks = tuple(c for c in args.checks.split(",") if c)
-    import os
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or cpus.available()
     reports = []
     with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
         futs = {ex.submit(check_cell, n, checks, root): n for n in names}

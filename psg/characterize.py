@@ -9,13 +9,11 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import paths
+from . import cpus, paths
 from .circuits import load_leaves
 from .params import ParamError
 from .circuits.dmp import load_dmp
@@ -28,15 +26,15 @@ NEGATIVE = {"c_cb_swapped": {"swap_select": True}, "hold_feedback_cut": {"hold_c
 NEGATIVE_F_GHZ = 2.0
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--quick", action="store_true")
     ap.add_argument("--leaves-only", action="store_true", help="leaf sweep only, merged; no report")
     ap.add_argument("--corners", default="tt,ss,ff")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--leaves", default=str(paths.PARAMS / "leaves.yaml"), help="leaf parameter file")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
         p, d = load_leaves(a.leaves), load_dmp()
     except ParamError as exc:  # checked before anything is written

@@ -37,7 +37,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import paths, tech
+from . import cpus, paths, tech
 from .params import ParamError, get, load_yaml
 
 SIDES = ("south", "east", "north", "west")
@@ -1593,11 +1593,12 @@ def report_md(rep: dict) -> str:
     return "\n".join(L)
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.package", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--params", type=Path, default=None, help="package parameter file (params/package.yaml)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--checks", default="drc,lvs,kitio,pex,sim,png")
     a = ap.parse_args(argv)
     problems = paths.check_environment()

@@ -7,10 +7,9 @@ layout places the slices of its instances in the given order and routes the bloc
 from __future__ import annotations
 
 import copy
-import os
 from pathlib import Path
 
-from . import assemble, paths
+from . import assemble, cpus, paths
 from .assemble import Placement
 from .cells import registry
 from .circuits import ctrl_window, dmp, load_leaves
@@ -222,7 +221,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         print(f"[{time.time() - t0:6.1f} s] {msg}", flush=True)
     if "drc" in checks:
         step("kit DRC")
-        rep["drc"] = drc.run(flat, name, out / "drc", threads=os.cpu_count() or 1)
+        rep["drc"] = drc.run(flat, name, out / "drc", threads=jobs)
         rep["drc"]["pass"] = rep["drc"]["errors"] == 0
     if "lvs" in checks:
         step("kit LVS")
@@ -483,13 +482,13 @@ def _rle(xs):
     return out
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     import argparse
-    import os
     import sys
     ap = argparse.ArgumentParser(prog="python -m psg.prescaler", description=__doc__)
     ap.add_argument("--params", default=str(paths.PARAMS / "dmp8_9.yaml"), help="block parameter file")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--checks", default="drc,lvs,qa,pex,caps,sim,speed")
     ap.add_argument("--freqs", default="", help="corner:GHz,... for the extracted count, e.g. tt:1,tt:2,ss:1 "
                     "(default: circuit.bench.freqs_ghz_extracted)")

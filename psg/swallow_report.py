@@ -15,12 +15,11 @@ from __future__ import annotations
 import argparse
 import hashlib
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import paths
+from . import cpus, paths
 from .circuits import load_leaves, wired
 from .circuits.sim import corners as corner_table, max_passing_ghz
 from .params import ParamError
@@ -160,6 +159,7 @@ def report_md(snap: dict, results: list[dict], bench) -> str:
     return "\n".join(L) + "\n"
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.swallow_report", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -167,7 +167,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--designs", default=",".join(wired.DESIGNS))
     ap.add_argument("--conditions", default="standard,legacy")
     ap.add_argument("--no-kitref", action="store_true", help="skip the kit-cell 8/9")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite the report and snapshot from build/circuits/wired.json and build/kitref/report.json "
                          "(the digest recorded when they were simulated)")
@@ -182,7 +182,6 @@ def main(argv: list[str] | None = None) -> int:
         REPORT.write_text(report_md(snap, results, bench))
         print(f"wrote {REPORT} and {SNAPSHOT} from {OUT / 'wired.json'} (digest {meta['digest']})")
         return 0
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:                                   # everything is read and checked before anything is written
         leaves = load_leaves()
         bench = wired.load_bench()

@@ -20,6 +20,7 @@ import argparse
 import glob
 import json
 import math
+import os
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -30,7 +31,9 @@ import yaml
 from . import paths
 
 FILE = paths.ROOT / "params" / "targets.yaml"
-MEASURED = paths.BUILD / "measured"
+# PSG_MEASURED: the test session points every worker's records at the one build/measured/ while
+# each worker builds into its own folder (tests/conftest.py)
+MEASURED = Path(os.environ.get("PSG_MEASURED", paths.BUILD / "measured"))
 JSON_OUT = paths.BUILD / "targets.json"
 OPS: dict[str, Callable[[Any, Any], bool]] = {
     ">=": lambda m, t: m >= t, "<=": lambda m, t: m <= t, "==": lambda m, t: m == t,
@@ -65,6 +68,8 @@ class Source:
 
     def path(self) -> Path:
         parts = Path(self.file).parts
+        if parts[:2] == ("build", "measured"):
+            return MEASURED.joinpath(*parts[2:])
         if parts and parts[0] == "build":
             return paths.BUILD.joinpath(*parts[1:])
         return paths.ROOT / self.file

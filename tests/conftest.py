@@ -11,6 +11,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 os.environ["PDK"] = "ihp-sg13g2"
 sys.path.insert(0, str(ROOT))
+# a session fails when it modified a tracked file or left a new unignored one (tests/tracked_guard.py)
+pytest_plugins = ["tracked_guard"]
+# the build folder of whoever called the tests; its measured/ collects every worker's records
+CALLER_BUILD = Path(os.environ.get("PSG_BUILD", ROOT / "build")).resolve()
+
+
+@pytest.hookimpl(trylast=True)
+def pytest_configure(config):
+    """Every worker builds into its own folder under pytest's basetemp, so no two workers share a run
+    folder and no test reads what an earlier run left in build/; the records the targets table reads
+    (psg.targets.record) still go to the caller's build/measured/. Runs before the test modules import
+    psg (psg.paths reads PSG_BUILD once)."""
+    os.environ.setdefault("PSG_MEASURED", str(CALLER_BUILD / "measured"))
+    os.environ["PSG_BUILD"] = str(config._tmp_path_factory.getbasetemp() / "build")
 
 
 def mutate(data: dict, case: dict) -> dict:
@@ -55,15 +69,18 @@ def load_case(path: Path) -> dict:
     return yaml.safe_load(path.read_text())
 
 
-# ---- the damage suite's report (reports/damage.md) is written from this session's runs ----------
+# ---- the damage suite's table of this session: build/measured/damage.md (reports/damage.md: make damage) ----
 def _controller(config) -> bool:
     return not hasattr(config, "workerinput")
 
 
+def _damage_records() -> Path:
+    return Path(os.environ["PSG_MEASURED"]) / "damage"
+
+
 def pytest_sessionstart(session):
     if _controller(session.config):
-        from psg.verify import damage
-        shutil.rmtree(damage.WORK, ignore_errors=True)
+        shutil.rmtree(_damage_records(), ignore_errors=True)
 
 
 def require_tools(*names: str, spiceinit: bool = False) -> None:
@@ -82,6 +99,6 @@ def pytest_sessionfinish(session, exitstatus):
         return
     import json
     from psg.verify import damage
-    found = {p.parent.name: json.loads(p.read_text()) for p in damage.WORK.glob("*/result.json")}
+    found = {p.stem: json.loads(p.read_text()) for p in _damage_records().glob("*.json")}
     if set(found) == set(damage.BY_ID):
-        damage.write_report(list(found.values()))
+        damage.write_report(list(found.values()), _damage_records().parent / "damage.md")

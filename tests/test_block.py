@@ -8,14 +8,14 @@ import shutil
 import pytest
 
 from conftest import require_tools
-from psg import block, targets
+from psg import block, cpus, targets
 from psg.cells import registry
 
 
 def test_block_routes_every_row_cell_drc_clean_lvs_match(tmp_path):
     """One test (one ORFS run): xdist would run a shared fixture once per worker."""
     require_tools("openroad", "yosys", "klayout")
-    r = block.build(out=tmp_path, jobs=2)
+    r = block.build(out=tmp_path, jobs=cpus.share())
     missed = targets.record("orfs_block", {
         "pass": r["pass"], "drc_errors": r["drc"]["errors"], "lvs_match": r["lvs"]["pass"],
         "cells": r["cells_used"], "slack_ns": r["slack"], "seconds": r["seconds"]})

@@ -31,3 +31,19 @@ def test_over_budget_on_two_cores_is_flagged(tmp_path):
     assert text.splitlines()[[i for i, ln in enumerate(text.splitlines()) if ln.startswith("| 2 |")][0]].endswith("| NO |")
     ok = _run(tmp_path, 59 * 60, 2, tmp_path / "r.md")
     assert [ln for ln in ok.splitlines() if ln.startswith("| 2 |")][0].endswith("| yes |")
+
+
+def test_run_table_goes_to_build_and_keeps_the_committed_rows(tmp_path, monkeypatch):
+    """.ci/run's call writes <measured>/ci-time.md and leaves the committed table alone (issue 19)."""
+    committed = tmp_path / "committed.md"
+    _run(tmp_path, 1500, 2, committed)
+    before = committed.read_text()
+    m = tmp_path / "measured"
+    m.mkdir()
+    shutil.copy(CASES / "junit.xml", m / "junit.xml")
+    (m / "ci_time.json").write_text(json.dumps({"seconds": 300, "cores": 8, "make_test_status": 0}))
+    monkeypatch.setattr(citime, "COMMITTED", committed)
+    assert citime.main(["--measured", str(m)]) == 0
+    text = (m / "ci-time.md").read_text()
+    assert "| 2 | 25 min 0 s |" in text and "| 8 | 5 min 0 s |" in text
+    assert committed.read_text() == before

@@ -1,10 +1,13 @@
-"""Damage suite (issue 7, psg/verify/damage.py): each damaged copy, made fresh in build/damage/<id>/,
+"""Damage suite (issue 7, psg/verify/damage.py): each damaged copy, made fresh in the test's own folder,
 is reported by every check named for it, and its undamaged original passes the same checks.
-The session writes reports/damage.md from these runs (tests/conftest.py)."""
+Each result is recorded in build/measured/damage/; the session writes build/measured/damage.md from them
+(tests/conftest.py). The committed reports/damage.md is refreshed only by `make damage`."""
+import json
 
 import pytest
 
 from conftest import require_tools
+from psg import targets
 from psg.verify import damage as D
 
 
@@ -14,8 +17,10 @@ def _magic_ngspice():
 
 
 @pytest.mark.parametrize("damage_id", list(D.BY_ID))
-def test_damage_is_caught(damage_id):
-    r = D.run(damage_id)
+def test_damage_is_caught(damage_id, tmp_path):
+    r = D.run(damage_id, tmp_path / damage_id)
+    (targets.MEASURED / "damage").mkdir(parents=True, exist_ok=True)
+    (targets.MEASURED / "damage" / f"{damage_id}.json").write_text(json.dumps(r, indent=2) + "\n")
     d = D.BY_ID[damage_id]
     assert r["rows"], "no check ran"
     named = {x["check"] for x in r["rows"] if x["required"]}

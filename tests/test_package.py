@@ -15,7 +15,7 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT, load_case, mutate, require_tools
-from psg import package, targets
+from psg import cpus, package, targets
 from psg.params import ParamError
 
 BROKEN = sorted((CASES / "package_broken").glob("*.yaml"))
@@ -23,7 +23,7 @@ BROKEN = sorted((CASES / "package_broken").glob("*.yaml"))
 
 def test_package_drc_lvs_and_extracted_count(tmp_path):
     require_tools("magic", "ngspice", "klayout", spiceinit=True)
-    rep = package.build(out_root=tmp_path, jobs=2, checks=("drc", "lvs", "kitio", "pex", "sim"))
+    rep = package.build(out_root=tmp_path, jobs=cpus.share(), checks=("drc", "lvs", "kitio", "pex", "sim"))
     counts = {f"{r['corner']}_{r['f_ghz']:g}": {"pass": r["pass"], "low": sorted(set(r["counts_mode_low"])),
                                                 "high": sorted(set(r["counts_mode_high"]))} for r in rep["count"]}
     missed = targets.record("package", {

@@ -32,12 +32,14 @@ def test_bad_biased_stage_names_the_given_file(tmp_path):
 
 
 def test_tool_check_runs_before_the_venv():
-    """make -n -B (every recipe, in order, nothing run): the tool check comes before `python -m venv`,
-    and it names sta and iverilog."""
+    """make -n -B (every recipe, in order, nothing run): the tool check (scripts/check_tools.sh) comes before
+    `python -m venv`, and the script names every tool the flow calls."""
     r = subprocess.run(["make", "-n", "-B", "slices"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stderr
     lines = r.stdout.splitlines()
-    tools = next(k for k, ln in enumerate(lines) if "required tool" in ln)
+    tools = next(k for k, ln in enumerate(lines) if "scripts/check_tools.sh" in ln)
     venv = next(k for k, ln in enumerate(lines) if re.search(r"-m venv\b", ln))
     assert tools < venv, lines
-    assert re.search(r"for t in [^;]*\bsta\b[^;]*\biverilog\b", lines[tools]), lines[tools]
+    script = (ROOT / "scripts" / "check_tools.sh").read_text()
+    loop = re.search(r"for tool in ([^;]*);", script).group(1).split()
+    assert {"magic", "klayout", "ngspice", "openroad", "sta", "yosys", "iverilog", "vvp"} <= set(loop), loop

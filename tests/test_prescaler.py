@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from conftest import ROOT
-from psg import prescaler, targets
+from psg import cpus, prescaler, targets
 from psg.params import ParamError
 from psg.template import load as load_template
 
@@ -16,7 +16,7 @@ T = load_template()
 
 
 def test_block_signoff(tmp_path):
-    rep = prescaler.build(checks=("drc", "lvs", "qa"), out_root=tmp_path)
+    rep = prescaler.build(checks=("drc", "lvs", "qa"), out_root=tmp_path, jobs=cpus.share())
     # this run's figures for params/targets.yaml (rows block_drc, block_lvs, block_qa)
     missed = targets.record("dmp8_9_signoff", {
         "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
@@ -44,7 +44,7 @@ def test_extracted_block_counts_8_then_9(tmp_path):
     """Magic RC-extracted block at tt and ss: exactly 8, then 9 after MODE rises, d in [T, 1.5T),
     L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
     assert set(EXTRACTED) >= {"tt", "ss"} and all(EXTRACTED.values())
-    rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path)
+    rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path, jobs=cpus.share())
     # this run's figures for params/targets.yaml (ext_must_pass_*, ext_fmax_*, goal_fmax_*)
     missed = targets.record("dmp8_9_extracted", {"count": rep["count"]})
     for r in rep["count"]:

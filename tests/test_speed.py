@@ -81,16 +81,23 @@ def test_broken_speed_section_refused(bad, says):
 
 
 def test_run_keeps_at_most_jobs_simulations_at_once():
+    """Counted, not timed: the first simulation waits until a second one has started (so two overlap for
+    sure); the peak count of simulations inside at once must then be exactly JOBS = 2."""
     import threading
-    import time
     point, _ = fake(1.37, a_limit=0.2)
-    lock, now, peak = threading.Lock(), [0], [0]
+    lock, now, peak, calls = threading.Lock(), [0], [0], [0]
+    second_started = threading.Event()
 
     def slow(corner, f, amp):
         with lock:
             now[0] += 1
             peak[0] = max(peak[0], now[0])
-        time.sleep(0.005)
+            calls[0] += 1
+            first = calls[0] == 1
+        if first:
+            assert second_started.wait(timeout=120), "no second simulation started beside the first"   # hang guard
+        else:
+            second_started.set()
         with lock:
             now[0] -= 1
         return point(corner, f, amp)

@@ -1,5 +1,6 @@
 """The one list of targets (params/targets.yaml, psg/targets.py): rows marked met are met by their
 measurement; a met row whose measurement misses is reported; a broken file is refused naming the key."""
+import dataclasses
 import json
 import os
 import re
@@ -83,24 +84,37 @@ def _producers() -> _Producers:
     return _Producers()
 
 
+def committed_only(row: targets.Row) -> targets.Row:
+    """ROW with only its committed sources: a test reads what is committed or what it wrote, never what an
+    earlier run left in build/ (issue 19)."""
+    return dataclasses.replace(row, measure=[s for s in row.measure if not s.file.startswith("build/")])
+
+
 def test_rows_marked_met_are_met_by_their_measurement():
-    """Every met row: if its measurement is there (committed snapshot, or written earlier in this run),
-    it must meet the target. A met row read only from build/measured/ is checked where that file is
-    written (targets.record returns the met rows it misses and the writing test asserts none)."""
+    """Every met row with a committed measurement (a snapshot) meets it. A met row read from build/measured/
+    is checked where that file is written (targets.record returns the met rows it misses and the writing
+    test asserts none); a met row read only from other build/ files is refused (no test here writes them)."""
     producers = _producers()
     rows = [r for r in targets.load() if r.status == "met"]
     assert rows
-    unchecked = []
     for row in rows:
-        res = targets.evaluate(row)
-        if res.measured is None and all(s.file in producers for s in row.measure):
-            unchecked.append(row.id)          # checked by its producer test through record()
-            continue
-        assert res.met, f"{row.id} is marked met but measures {res.measured_text()} vs {res.target} ({res.source})"
-    # a met row must be measured somewhere this suite runs: committed file or a producing test
-    for row in rows:
-        assert any(s.file in producers or not s.file.startswith("build/") for s in row.measure), \
-            f"{row.id}: marked met but no test writes any of {[s.file for s in row.measure]}"
+        committed = committed_only(row)
+        if committed.measure:
+            res = targets.evaluate(committed)
+            assert res.met, f"{row.id} is marked met but measures {res.measured_text()} vs {res.target} ({res.source})"
+        else:
+            assert all(s.file in producers for s in row.measure), \
+                f"{row.id}: marked met but no committed file or test writes any of {[s.file for s in row.measure]}"
+
+
+def test_met_rows_check_reads_no_build_file(build, monkeypatch):
+    """Negative case of the rule above: a stale build/cells report that misses the target is not read."""
+    rep = build / "cells" / "psg_bias_mirror" / "report.json"
+    rep.parent.mkdir(parents=True)
+    rep.write_text(json.dumps({"dc_test": {"tt": {"max_error": 0.9}}}))
+    row = {r.id: r for r in targets.load()}["bias_mirror_tt"]
+    assert not targets.evaluate(row).met                      # the stale file would be read first
+    assert targets.evaluate(committed_only(row)).met           # the committed snapshot is
 
 
 # ---- negative cases: a met row that its measurement misses ------------------------------------
@@ -131,7 +145,7 @@ def test_cli_check_fails_on_missed_met_row_and_writes_json(tmp_path):
     (b / "measured" / "case_fmax.json").write_text(json.dumps(
         {"count": count("tt", [(0.5, True), (1, False)]) + count("ss", [(0.5, True)])}))
     out = tmp_path / "t.json"
-    env = dict(os.environ, PSG_BUILD=str(b))
+    env = dict(os.environ, PSG_BUILD=str(b), PSG_MEASURED=str(b / "measured"))
     args = [sys.executable, "-m", "psg.targets", "--file", str(TCASES / "met_missed.yaml"), "--json", str(out)]
     p = subprocess.run(args + ["--check"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
     assert p.returncode == 1, p.stdout + p.stderr

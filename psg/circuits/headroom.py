@@ -18,13 +18,12 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import paths
+from .. import cpus, paths
 from ..netlist import Circuit
 from ..params import ParamError, get, load_yaml
 from ..verify import spice
@@ -331,15 +330,15 @@ def markdown(results: list[dict], h: dict, meta: dict) -> str:
     return "\n".join(L)
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corners", default=None, help="comma list (default: params/headroom.yaml corners)")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--leaves", default=str(paths.PARAMS / "leaves.yaml"), help="leaf parameter file")
     ap.add_argument("--headroom", default=str(HEADROOM_YAML), help="headroom parameter file")
     ap.add_argument("--no-report", action="store_true", help="write build/circuits/headroom.json only")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
         p, h = load_leaves(a.leaves), load_headroom(a.headroom)
         corners = a.corners.split(",") if a.corners else h["corners"]

@@ -2,13 +2,12 @@
 from __future__ import annotations
 
 import shutil
-import subprocess
 import time
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-from .. import paths
+from .. import guards, paths
 
 
 class DrcError(RuntimeError):
@@ -34,7 +33,8 @@ def run(gds: Path, topcell: str, run_dir: Path, density: bool = False, threads: 
     if not density:
         cmd.append("--no_density")
     t0 = time.time()
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    proc = guards.run(cmd, f"kit DRC of {gds.name}", guards.load().kit_drc_s, capture_output=True, text=True,
+                      cwd=run_dir)
     (run_dir / "run_drc.log").write_text(proc.stdout + proc.stderr)
     dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
     if not dbs:

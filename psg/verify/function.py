@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import sys
 import time
@@ -23,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import paths
+from .. import cpus, paths
 from ..params import ParamError, get, load_yaml
 from . import spice
 from .benches import render_bench
@@ -835,16 +834,16 @@ def _corners(results: list[dict]) -> list[str]:
     return out
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.verify.function", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--cells", default="", help="comma-separated (default: every leaf with a bench)")
     ap.add_argument("--corners", default="", help="default: params/function.yaml corners")
     ap.add_argument("--sweep", action="store_true", help="extracted max toggle rate of the ÷2 leaves")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--no-report", action="store_true", help="do not rewrite reports/leaves.md")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
         f = settings()
         cs = [c for c in a.corners.split(",") if c] or f["corners"]

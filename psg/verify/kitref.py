@@ -50,7 +50,6 @@ from __future__ import annotations
 import argparse
 import fcntl
 import json
-import os
 import re
 import shutil
 import sys
@@ -61,7 +60,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from .. import paths
+from .. import cpus, paths
 from ..params import ParamError, get, load_yaml
 from . import pex, spice
 from .benches import render_bench
@@ -403,14 +402,14 @@ def report_md(rep: dict) -> str:
     return "\n".join(L) + "\n"
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.verify.kitref", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--params", type=Path, default=None, help="parameter file (params/kitref.yaml)")
     ap.add_argument("--corners", default="", help="default: the file's corners")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2, help="parallel ngspice runs at most")
+    ap.add_argument("--jobs", type=int, default=cpus.available(), help="parallel ngspice runs at most")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
         spec = load(a.params)
         corners = [c for c in a.corners.split(",") if c] or list(spec.corners)

@@ -167,6 +167,7 @@ def write_report(results: list[dict], seconds: float, out_dir: Path = OUT, md: P
     md.write_text("\n".join(lines) + "\n")
 
 
+@paths.runs_on_kit
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", action="append", default=[], help="also check every cell of this GDS")

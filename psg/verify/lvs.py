@@ -3,11 +3,10 @@ verdict is read from the cross-reference in the .lvsdb, never from the exit code
 from __future__ import annotations
 
 import shutil
-import subprocess
 import time
 from pathlib import Path
 
-from .. import paths
+from .. import guards, paths
 
 
 class LvsError(RuntimeError):
@@ -29,7 +28,8 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path, implicit_nets: str = 
     if implicit_nets:
         cmd.append(f"--implicit_nets={implicit_nets}")
     t0 = time.time()
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    proc = guards.run(cmd, f"kit LVS of {gds.name}", guards.load().kit_lvs_s, capture_output=True, text=True,
+                      cwd=run_dir)
     log = proc.stdout + proc.stderr
     (run_dir / "run_lvs.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lvsdb"))

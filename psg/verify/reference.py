@@ -15,14 +15,13 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import paths
+from .. import cpus, paths
 from ..params import ParamError
 from . import function, pex
 
@@ -93,13 +92,13 @@ def run(corners: list[str], jobs: int = 2, out: Path = OUT) -> dict:
     return res
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.verify.reference", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--corners", default="", help="default: params/function.yaml corners")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=cpus.available())
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     try:
         cs = [c for c in a.corners.split(",") if c] or function.settings()["corners"]
         bad = [c for c in cs if c not in function.corners()]

@@ -601,6 +601,7 @@ def from_snapshot(lib: Path = LIB) -> dict[str, str]:
     return generate(None, Inputs(snapshot=snap), lib)
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.views.datasheet", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -610,7 +611,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--from-inputs", action="store_true",
                     help="render from the committed lib/datasheet/inputs.json instead of build/")
     a = ap.parse_args(argv)
-    os.environ.setdefault("PDK", "ihp-sg13g2")
     names = [n for n in a.cells.split(",") if n] or None
     out = Path(a.out)
     try:

@@ -223,6 +223,7 @@ def refresh_lib(names: list[str] | None = None, root: Path | None = None, fresh:
     return out
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.views.lef", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)

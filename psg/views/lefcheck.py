@@ -19,7 +19,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import tech
+from .. import paths, tech
 from .lef import boundary, gds_pins, load_gds, tech_layers
 
 NUM = r"(-?\d+(?:\.\d+)?)"
@@ -136,6 +136,7 @@ def check(lef: Path | str, gds: Path | str, cell: str | None = None) -> list[str
     return problems
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     args = sys.argv[1:] if argv is None else argv
     if len(args) not in (2, 3):

@@ -246,7 +246,9 @@ def resim_compare(fresh: Group, lib: Group, cells: list[str] | None = None) -> d
 
 
 def resim_check(corner: str, lib_file: Path | None = None, cells: list[str] | None = None,
-                jobs: int = 8) -> dict:
+                jobs: int = 8, work: Path | None = None) -> dict:
+    """Re-simulate each cell's first arc at the check point and compare with LIB_FILE's entries.
+    WORK: a private folder for the extractions and runs (default build/liberty/resim/<corner>)."""
     from concurrent.futures import ProcessPoolExecutor
     cfg = L.config()
     lib_file = Path(lib_file or L.lib_path(corner, cfg))
@@ -262,11 +264,13 @@ def resim_check(corner: str, lib_file: Path | None = None, cells: list[str] | No
             continue
         picks[cell] = a[0]
     rows = []
-    base = L.WORK / "resim" / corner
+    base = Path(work) if work else L.WORK / "resim" / corner
     base.mkdir(parents=True, exist_ok=True)
+    cells_root = base / "cells" if work else None     # a private run extracts its own cells too
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = {cell: ex.submit(L.simulate, cell, corner, arc["related"], si, li, None,
-                                tempfile.mkdtemp(prefix=f"{cell}_", dir=base)) for cell, arc in picks.items()}
+                                tempfile.mkdtemp(prefix=f"{cell}_", dir=base), cells_root=cells_root)
+                for cell, arc in picks.items()}
         for cell, f in futs.items():
             arc = picks[cell]
             sim = f.result()["arcs"][f"{arc['related']}->{arc['pin']}"]
@@ -276,6 +280,7 @@ def resim_check(corner: str, lib_file: Path | None = None, cells: list[str] | No
     return {"ok": not problems, "problems": problems, "rows": rows}
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", default=None)

@@ -472,6 +472,7 @@ def generate(corners_: list[str], jobs: int = 8, cells: list[str] | None = None,
     return out
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", default=None, help="comma list of corner keys (default: params default_corners)")

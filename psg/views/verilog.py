@@ -22,7 +22,7 @@ from pathlib import Path
 
 import jinja2
 
-from .. import paths
+from .. import guards, paths
 from ..netlist import Circuit, Instance
 from ..template import load as load_template
 
@@ -285,8 +285,8 @@ def run_dmp_bench(workdir: Path, damage: str | None = None, vbn: str = "1",
     tb.write_text(_env().get_template("dmp_count_tb.v.j2").render(
         top=top, period=period, settle=settle, count=count, max_cycles=(settle + count + 2) * 9 * 4))
     vvp = workdir / "tb.vvp"
-    comp = subprocess.run([paths.require_tool("iverilog"), "-Wall", "-o", str(vvp), str(tb),
-                           *map(str, files)], capture_output=True, text=True)
+    comp = guards.run([paths.require_tool("iverilog"), "-Wall", "-o", str(vvp), str(tb), *map(str, files)],
+                      "iverilog", guards.load().iverilog_s, capture_output=True, text=True)
     if comp.returncode != 0 or comp.stderr.strip():
         raise RuntimeError(f"iverilog failed or warned:\n{comp.stderr}")
     res = []
@@ -302,10 +302,11 @@ def run_dmp_bench(workdir: Path, damage: str | None = None, vbn: str = "1",
 
 def compile_models(files: list[Path]) -> subprocess.CompletedProcess:
     """iverilog -Wall on the model files alone (every module a root)."""
-    return subprocess.run([paths.require_tool("iverilog"), "-Wall", "-o", "/dev/null", *map(str, files)],
-                          capture_output=True, text=True)
+    return guards.run([paths.require_tool("iverilog"), "-Wall", "-o", "/dev/null", *map(str, files)],
+                      "iverilog", guards.load().iverilog_s, capture_output=True, text=True)
 
 
+@paths.runs_on_kit
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m psg.views.verilog", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)

@@ -1,0 +1,1 @@
+drop: damage_3_bias_on_vss

@@ -1,0 +1,2 @@
+set:
+  release_ecl: {what: ECL, rows: []}

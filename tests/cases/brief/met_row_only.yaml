@@ -1,0 +1,2 @@
+set:
+  release_swallow_counters: {what: counters, rows: [block_drc]}

@@ -1,0 +1,86 @@
+"""The whole brief in the one list (issue 19): every item of params/brief.yaml is built and tested (its tests
+exist) or an open row of params/targets.yaml; the items the brief names are all there. Negative cases:
+tests/cases/brief/."""
+import ast
+from pathlib import Path
+
+import pytest
+import yaml
+
+from conftest import CASES, ROOT
+from psg import targets
+from psg.verify import damage
+
+BRIEF = ROOT / "params" / "brief.yaml"
+# what the brief enumerates: use cases 1-4, the four damages the users named, the five CI must catch,
+# and the three later releases
+REQUIRED = ["use_case_1", "use_case_2", "use_case_3", "use_case_4",
+            "damage_1_c_cb_swapped", "damage_2_hold_feedback_cut", "damage_3_bias_on_vss", "damage_4_tail_half",
+            "ci_damage_5_spacing", "ci_damage_6_contact", "ci_damage_7_inputs_swapped", "ci_damage_8_lef_pin",
+            "ci_damage_9_liberty_delay", "release_ecl", "release_monte_carlo", "release_swallow_counters"]
+
+
+def functions_in(tests_dir: Path) -> dict[str, set[str]]:
+    out = {}
+    for f in tests_dir.glob("test_*.py"):
+        tree = ast.parse(f.read_text())
+        out[f.name] = {n.name for n in tree.body if isinstance(n, ast.FunctionDef) and n.name.startswith("test_")}
+    return out
+
+
+def brief_problems(brief: dict, rows: dict[str, targets.Row], tests: dict[str, set[str]]) -> list[str]:
+    problems = []
+    items = {i["id"]: i for i in brief["items"]}
+    problems += [f"{r}: not in the brief's list" for r in REQUIRED if r not in items]
+    for iid, item in items.items():
+        named_tests, named_rows = item.get("tests", []), item.get("rows", [])
+        for t in named_tests:
+            file, _, rest = t.partition("::")
+            func, _, param = rest.partition("[")
+            if func not in tests.get(file, set()):
+                problems.append(f"{iid}: test {t} does not exist")
+            elif param and file == "test_damage.py" and param.rstrip("]") not in damage.BY_ID:
+                problems.append(f"{iid}: {t} names no damage of the suite")
+        for r in named_rows:
+            if r not in rows:
+                problems.append(f"{iid}: row {r} is not in params/targets.yaml")
+        if not named_tests and not any(rows[r].status == "open" for r in named_rows if r in rows):
+            problems.append(f"{iid}: neither built and tested nor an open row")
+    return problems
+
+
+def test_every_item_of_the_brief_is_built_or_an_open_row():
+    rows = {r.id: r for r in targets.load()}
+    assert brief_problems(yaml.safe_load(BRIEF.read_text()), rows, functions_in(ROOT / "tests")) == []
+
+
+@pytest.mark.parametrize("case,says", [
+    ("item_neither.yaml", "release_ecl: neither built and tested nor an open row"),
+    ("test_missing.yaml", "use_case_1: test test_prescaler.py::test_block_is_perfect does not exist"),
+    ("row_missing.yaml", "release_monte_carlo: row mc_no_such_row is not in params/targets.yaml"),
+    ("met_row_only.yaml", "release_swallow_counters: neither built and tested nor an open row"),
+    ("damage_unknown.yaml", "damage_1_c_cb_swapped: test_damage.py::test_damage_is_caught[1_c_swapped] names no damage"),
+    ("item_dropped.yaml", "damage_3_bias_on_vss: not in the brief's list"),
+])
+def test_brief_check_fails_on_a_broken_list(case, says):
+    """Each case is the project's list with one change (tests/cases/brief/<case>: drop/set an item)."""
+    brief = yaml.safe_load(BRIEF.read_text())
+    change = yaml.safe_load((CASES / "brief" / case).read_text())
+    items = {i["id"]: i for i in brief["items"]}
+    if "drop" in change:
+        brief["items"] = [i for i in brief["items"] if i["id"] != change["drop"]]
+    for iid, fields in (change.get("set") or {}).items():
+        items[iid].clear()
+        items[iid].update({"id": iid, **fields})
+    rows = {r.id: r for r in targets.load()}
+    problems = brief_problems(brief, rows, functions_in(ROOT / "tests"))
+    assert any(says in p for p in problems), problems
+
+
+def test_open_rows_of_the_later_releases_are_printed():
+    rows = {r.id: r for r in targets.load()}
+    for rid in ("ecl_variant_fmax_tt", "mc_window_margin_sigma", "swallow_counters_ratios", "demo_leaf_views",
+                "leaf_two_drives", "dmp_datasheet_self_oscillation", "dmp_datasheet_input_impedance"):
+        assert rows[rid].status == "open"
+    text = targets.table(targets.evaluate_all(list(rows.values())))
+    assert "ecl_variant_fmax_tt" in text and "swallow_counters_ratios" in text

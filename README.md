@@ -12,9 +12,23 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make test          # the test suite (CI runs exactly this via .ci/run)
 
 `make test` measured on a clean clone (reports/ci-time.md, written by `.ci/run` itself): **29 min 54 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit aef4edf, 368 passed; 30 min 50 s for 1604059, 365 passed, with another 6-core job on the machine), of which `tests/test_package.py`'s one package build is the longest test and the tracking swallow path's coarse subset (tests/test_swallow.py: 6 counts and the select-delay case) about 10 min of CPU; earlier: 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20), 38 min 23 s (9b5ef6d, 340 passed); the budget is 60 min on 2 cores.
-`make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the tools (`make tools`) and stop with one line
-per missing tool (magic, ngspice, klayout, sta, iverilog, the kit at `$PDK_ROOT/ihp-sg13g2`, `/opt/eda/bin/python`
-for the kit's DRC/LVS scripts), before anything else, then create `.venv` (Python 3.11, pinned in `requirements.txt`) on first use. `PDK=ihp-sg13g2` is exported by the Makefile.
+`make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the machine (`make tools`, scripts/check_tools.sh) and
+stop with one line per missing tool, then create `.venv` from PyPI (`requirements.txt`) on first use. Every entry
+point (`python -m psg....`) sets `PDK=ihp-sg13g2` itself when `PDK` is unset or names another kit installed under
+`$PDK_ROOT` (one note line), and refuses a kit this machine does not have (`PDK=nokit`, or `$PDK_ROOT` without
+`ihp-sg13g2`) with one line, exit 2, nothing written (tests/test_kit.py).
+
+### Before you start: what the machine must provide
+No package registry serves these; `make tools` checks each (one line per missing one):
+Magic, KLayout, ngspice 45 or newer, OpenROAD (`openroad`, `sta`), Yosys, Icarus Verilog (`iverilog`, `vvp`),
+OpenROAD-flow-scripts at `$FLOW_HOME` with the `ihp-sg13g2` platform, the IHP SG13G2 kit at
+`$PDK_ROOT/ihp-sg13g2`, and Python 3.11 or newer with its venv module (the machine's `python3` when it is 3.11 or
+newer, else `python3.11`; `PYTHON=...` chooses). The tests ran on Python 3.11.7 (this machine's `python3`);
+`requirements.txt` also installs on Debian's Python 3.13. `.ci/run` installs the Debian packages it calls when
+their command is missing (`make`, `git`, `iverilog`, coreutils, util-linux: scripts/install_debian_packages.sh,
+apt-get) and the venv; the kit's `run_drc.py`/`run_lvs.py` run on that venv (they import `klayout.db` and the
+standard library only; tests/test_setup.py checks it). `.ci/run` passes with an empty `HOME`.
+
 `make prescaler PARAMS=other.yaml` builds another parameter file; a broken file stops with one line
 naming the key and writes nothing.
 
@@ -93,4 +107,5 @@ that a CML output never drives a CMOS input directly. That is why the converters
 
 ## Environment knobs
 `PSG_PARAMS` (another parameter folder), `PSG_BUILD` (another build folder), `PSG_KIT_PYTHON`
-(interpreter with klayout+pandas+docopt for the kit scripts), `JOBS` (make: parallel jobs).
+(another interpreter for the kit's DRC/LVS scripts; default: the venv's), `PYTHON` (make: the interpreter the venv
+is built from), `JOBS` (make: parallel jobs; default: the cores this process may use).
