@@ -116,10 +116,13 @@ test: tools $(STAMP)
 	$(PY) -m pytest -n $(JOBS) -v -o console_output_style=times --durations=15 \
 	  --junitxml=$${PSG_BUILD:-build}/measured/junit.xml tests
 
-# The committed reports/ci-time.md from the last .ci/run's figures (after a 2-core clean-clone run)
+# The committed reports/ci-time.md: the last .ci/run's table (build/measured/ci-time.md; commit it after a
+# 2-core clean-clone run, copying from that clone: make ci-time-report RUN=/path/to/clone/build/measured)
+RUN ?= build/measured
 .PHONY: ci-time-report
-ci-time-report: $(STAMP)
-	$(PY) -m psg.citime --report reports/ci-time.md
+ci-time-report:
+	@test -f $(RUN)/ci-time.md || { echo "error: $(RUN)/ci-time.md not found: run .ci/run first"; exit 2; }
+	cp $(RUN)/ci-time.md reports/ci-time.md
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
 targets: $(STAMP)

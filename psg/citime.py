@@ -70,7 +70,7 @@ def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
     within = "yes" if minutes <= BUDGET_MIN else "NO"
     rows[run["cores"]] = (f"| {run['cores']} | {run['seconds'] // 60} min {run['seconds'] % 60} s | "
                           f"{passed} passed, {c['failures'] + c['errors']} failed, {c['skipped']} skipped | "
-                          f"exit {run['make_test_status']} | {_commit()} | "
+                          f"exit {run['make_test_status']} | {run.get('commit') or _commit()} | "
                           f"{within if run['cores'] <= 2 else '-'} |")
     L = ["# Time of the full check (`.ci/run`)", "",
          f"Written by `python -m psg.citime` from a `.ci/run`'s own clock and pytest's junit file (`.ci/run` "

@@ -47,3 +47,13 @@ def test_run_table_goes_to_build_and_keeps_the_committed_rows(tmp_path, monkeypa
     text = (m / "ci-time.md").read_text()
     assert "| 2 | 25 min 0 s |" in text and "| 8 | 5 min 0 s |" in text
     assert committed.read_text() == before
+
+
+def test_row_names_the_commit_the_run_measured(tmp_path):
+    """.ci/run records its commit in ci_time.json; the row names it, not whatever HEAD is when the table is written."""
+    m = tmp_path / "m"
+    m.mkdir()
+    shutil.copy(CASES / "junit.xml", m / "junit.xml")
+    (m / "ci_time.json").write_text(json.dumps({"seconds": 60, "cores": 2, "make_test_status": 0, "commit": "abc1234"}))
+    text = citime.write(m, tmp_path / "r.md")
+    assert "| exit 0 | abc1234 | yes |" in text
