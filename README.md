@@ -24,7 +24,7 @@ Magic, KLayout, ngspice 45 or newer, OpenROAD (`openroad`, `sta`), Yosys, Icarus
 OpenROAD-flow-scripts at `$FLOW_HOME` with the `ihp-sg13g2` platform, the IHP SG13G2 kit at
 `$PDK_ROOT/ihp-sg13g2`, and Python 3.11 or newer with its venv module (the machine's `python3` when it is 3.11 or
 newer, else `python3.11`; `PYTHON=...` chooses). The tests ran on Python 3.11.7 (this machine's `python3`);
-`requirements.txt` also installs on Debian's Python 3.13. `.ci/run` installs the Debian packages it calls when
+`requirements.txt` also installs on Debian's Python 3.13 (/usr/bin/python3), where 196 tests of seven files pass (cells with kit DRC/LVS and extraction, QA decks, views, template, kit refusal, targets, brief; not the whole suite). `.ci/run` installs the Debian packages it calls when
 their command is missing (`make`, `git`, `iverilog`, coreutils, util-linux: scripts/install_debian_packages.sh,
 apt-get) and the venv; the kit's `run_drc.py`/`run_lvs.py` run on that venv (they import `klayout.db` and the
 standard library only; tests/test_setup.py checks it). `.ci/run` passes with an empty `HOME`.
