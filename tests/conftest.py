@@ -75,7 +75,9 @@ def _controller(config) -> bool:
 
 
 def _damage_records() -> Path:
-    return Path(os.environ["PSG_MEASURED"]) / "damage"
+    """Where tests/test_damage.py records each damage (psg.targets.MEASURED, imported after PSG_MEASURED is set)."""
+    from psg import targets
+    return targets.MEASURED / "damage"
 
 
 def pytest_sessionstart(session):

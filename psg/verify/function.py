@@ -23,6 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import cpus, paths
+from ..circuits.sim import max_passing_ghz
 from ..params import ParamError, get, load_yaml
 from . import spice
 from .benches import render_bench
@@ -369,13 +370,8 @@ def div2_run(cell: str, netlist: Path, subckt: list[str], corner: str, f_ghz: fl
 
 def max_toggle(points: list[dict], key: str = "divides") -> float | None:
     """Highest frequency that divides with every lower swept point dividing too (None if the
-    lowest fails)."""
-    best = None
-    for r in sorted(points, key=lambda r: r["f_ghz"]):
-        if not r[key]:
-            break
-        best = r["f_ghz"]
-    return best
+    lowest fails): the sweep rule of psg.circuits.sim.max_passing_ghz on the 'divides' verdict."""
+    return max_passing_ghz(points, key)
 
 
 # ---------------------------------------------------------------- latches
