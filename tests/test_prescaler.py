@@ -44,7 +44,10 @@ def test_extracted_block_counts_8_then_9(tmp_path):
     """Magic RC-extracted block at tt and ss: exactly 8, then 9 after MODE rises, d in [T, 1.5T),
     L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
     assert set(EXTRACTED) >= {"tt", "ss"} and all(EXTRACTED.values())
-    rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path, jobs=cpus.share())
+    # no DRC here: JOBS is only how many one-thread ngspice counts run at once; two, as before issue 19, so
+    # the count keeps both cores busy when it is the last test running (with the worker share, 1 on 2 cores,
+    # it took 422-626 s against 307 s)
+    rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path, jobs=2)
     # this run's figures for params/targets.yaml (ext_must_pass_*, ext_fmax_*, goal_fmax_*)
     missed = targets.record("dmp8_9_extracted", {"count": rep["count"]})
     for r in rep["count"]:
