@@ -15,7 +15,7 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT, load_case, mutate, require_tools
-from psg import cpus, package, targets
+from psg import package, targets
 from psg.params import ParamError
 
 BROKEN = sorted((CASES / "package_broken").glob("*.yaml"))
@@ -23,7 +23,10 @@ BROKEN = sorted((CASES / "package_broken").glob("*.yaml"))
 
 def test_package_drc_lvs_and_extracted_count(tmp_path):
     require_tools("magic", "ngspice", "klayout", spiceinit=True)
-    rep = package.build(out_root=tmp_path, jobs=cpus.share(), checks=("drc", "lvs", "kitio", "pex", "sim"))
+    # jobs=2 (its value before issue 19), not the worker share: this build is the suite's longest test and runs
+    # last, alone, so one thread for its DRC and one deck at a time leave a core idle (2-core .ci/run: 655 s with
+    # 2 at aef4edf, 743-1610 s with the share of 1 in this session's runs)
+    rep = package.build(out_root=tmp_path, jobs=2, checks=("drc", "lvs", "kitio", "pex", "sim"))
     counts = {f"{r['corner']}_{r['f_ghz']:g}": {"pass": r["pass"], "low": sorted(set(r["counts_mode_low"])),
                                                 "high": sorted(set(r["counts_mode_high"]))} for r in rep["count"]}
     missed = targets.record("package", {
