@@ -12,12 +12,13 @@ from pathlib import Path
 from . import assemble, cpus, paths
 from .assemble import Placement
 from .cells import registry
-from .circuits import ctrl_window, dmp, load_leaves
+from .circuits import clock_rx, ctrl_window, dmp, load_leaves, swallow
 from .netlist import Circuit, Instance
 from .params import ParamError, get, load_yaml
 from .template import Template
 
 MIRROR = "psg_bias_mirror"
+RX_HALF = "psg_clk_rx_half"      # one side of the clock receiver (psg/cells/clock_rx.py)
 # a schematic instance drawn as several slices: (suffix, slice, slice port -> instance port)
 SPLIT = {
     ctrl_window.NAME: [
@@ -26,9 +27,26 @@ SPLIT = {
         ("_OFF", "psg_win_ff", {"D": "ONS", "DB": "ONSB", "CK": "CLK", "CKB": "CLKB", "Q": "OFF", "QB": "OFFB",
                                     "S": "OFFS", "SB": "OFFSB"}),
     ],
+    # the tracking path (circuit.design: tracking): its window as five slices (S1, S2, the select
+    # flip-flop's master, slave and drivers); internal nets keep their flattened names (CW_S1, CW_FSEL_M)
+    swallow.WINDOW: [
+        ("_S1", swallow.SYNC_FF, {"D": "CTL", "DB": "CTLB", "CK": "KW", "CKB": "KWB", "Q": "S1", "QB": "S1B"}),
+        ("_S2", swallow.SYNC_FF, {"D": "S1", "DB": "S1B", "CK": "KW", "CKB": "KWB", "Q": "S2", "QB": "S2B"}),
+        ("_FM", swallow.AND_LATCH, {"A": "S1", "AB": "S1B", "B": "S2", "BB": "S2B", "CK": "KWB", "CKB": "KW",
+                                    "Q": "FSEL_M", "QB": "FSEL_MB"}),
+        ("_FS", swallow.SLAVE_LATCH, {"D": "FSEL_M", "DB": "FSEL_MB", "CK": "KW", "CKB": "KWB", "Q": "FSEL_Q",
+                                      "QB": "FSEL_QB"}),
+        ("_FO", swallow.SEL_OUT, {"Q": "FSEL_Q", "QB": "FSEL_QB", "SEL": "SEL", "SELB": "SELB"}),
+    ],
+    # the clock receiver as its two halves (each side's window tap makes the other phase's window clock)
+    clock_rx.NAME: [
+        ("_A", RX_HALF, {"CIN": "CLK", "K": "K", "KWX": "KWB"}),
+        ("_B", RX_HALF, {"CIN": "CLKB", "K": "KB", "KWX": "KW"}),
+    ],
 }
 LAYOUT_KEYS = {"row", "input_rate", "port_clearance"}
-CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "must_fmax_ghz", "paper"}
+CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "must_fmax_ghz", "paper", "design", "swallow",
+                "swallow_path"}
 
 
 def load(path: Path | None = None) -> tuple[dict, dict, dict]:
@@ -48,12 +66,14 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
             raise ParamError(f"{path}: unknown key 'layout.{k}'")
     row = get(lay, "row", list, src=path)
     mod = get(d, "modulus", list, src=f"{path}: circuit")
-    p_div = 2 ** (1 + len(d["biased_stages"]))
+    # the tracking path's chain (params/swallow.yaml chain) has two biased stages, d2 and d4
+    n_biased = 2 if d["design"] == "tracking" else len(d["biased_stages"])
+    p_div = 2 ** (1 + n_biased)
     if len(mod) != 2 or any(not isinstance(m, int) or isinstance(m, bool) for m in mod) or mod[1] != mod[0] + 1:
         raise ParamError(f"{path}: 'circuit.modulus' must be two integers P, P+1, got {mod!r}")
     if mod[0] != p_div:
         raise ParamError(f"{path}: 'circuit.modulus' {mod[0]}/{mod[1]} cannot be made by this structure: the "
-                         f"full-speed ÷2 and {len(d['biased_stages'])} biased ÷2 stages give "
+                         f"full-speed ÷2 and {n_biased} biased ÷2 stages give "
                          f"{p_div}/{p_div + 1}")
     from .verify import speed
     speed.load_spec(d["bench"], str(path))
@@ -73,7 +93,15 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
 
 def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit]:
     """DMP subcircuits + the block: the DMP instances and the bias mirror on VBN."""
-    circs = dmp.circuits(p, d, swap_select)
+    if d.get("design") == "tracking":
+        sq = swallow.load(d["swallow_path"])
+        if sq.name != d["name"]:
+            raise ParamError(f"{d['swallow_path']}: 'circuit.name' {sq.name} differs from the block's {d['name']}")
+        if swap_select:
+            raise ParamError("the tracking path has no swapped-select variant")
+        circs = swallow.circuits(sq, p)
+    else:
+        circs = dmp.circuits(p, d, swap_select)
     top = copy.deepcopy(circs[-1])
     top.instances.append(Instance("BM", MIRROR, ("VBN", "BM_IOUT", "VDD", "VSS")))
     top.comment += "; bias mirror slice makes VBN from the reference current into VBN"
@@ -147,6 +175,8 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
 
     from .circuits.sim import corners, count_times, count_waves, dmp_checks
     from .verify import spice
+    select = dmp.select_nets(d)
+    probes = [n.lower() for n in (("SEL", "SELB") if select == ("SEL", "SELB") else ("ON", "ONB", "OFF", "OFFB"))]
     from .verify.benches import render_bench
     c = corners()[corner]
     b = d["bench"]
@@ -164,11 +194,11 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
                         vcm=p["clock_in"]["vcm"], vamp=amp, f_ghz=f_ghz, t_mode=t_mode,
                         mode_high=c["vdd"] if mode_high else 0.0, iref_ua=p["biased"]["iref_ua"],
                         ports=ports, subckt=subckt[0], load_ff=b["load_ff"], tstep=T / b["steps_per_clk"],
-                        tstop=tstop, wave=f"{stem}.txt")
+                        tstop=tstop, wave=f"{stem}.txt", probes=probes)
     t0 = time.time()
     meas = spice.run(deck, workdir, stem, timeout=3600)
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
-    x = count_waves(w, T, c["vdd"], t_mode, tstop, b)
+    x = count_waves(w, T, c["vdd"], t_mode, tstop, b, select)
     r = {"corner": corner, "f_ghz": f_ghz, "vamp_v": amp, "period_ps": round(T * 1e12, 2),
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],

@@ -87,7 +87,7 @@ def test_netlist_has_the_swallow_path(sq):
     sl = {m.name: m for m in flat.devices if m.name.startswith("SL_")}
     assert sl["SL_ST"].g == "SELB" and sl["SL_SH"].g == "SEL" and sl["SL_TP"].g == "K"
     # SEL comes straight out of one flip-flop clocked by the window clock (one receiver stage ahead of K)
-    assert {m.d for m in flat.devices if m.name.startswith("CW_FSEL_D")} == {"SEL", "SELB"}
+    assert {m.d for m in flat.devices if m.name.startswith("CW_FSEL_OUT_D")} == {"SEL", "SELB"}
     assert {m.g for m in flat.devices if m.name.startswith("CW_FSEL_SLAVE_CK")} == {"KW", "KWB"}
     assert {c.model for c in flat.capacitors} == {"cap_cmim"} and {r.model for r in flat.resistors} == {"rhigh"}
 

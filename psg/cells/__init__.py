@@ -2,15 +2,17 @@
 schematic both from parameters (never one from the other)."""
 from __future__ import annotations
 
-from . import (bdiv2, bdiv2_r, bias_mirror, c2c, c2c_diff, ctrl_gate, ctrl_window, fill, fs_div2, fs_latch,
-               fs_latch_r, sel_latch, tap)
+from . import (bdiv2, bdiv2_r, bias_mirror, c2c, c2c_diff, chain_drives, ctrl_gate, ctrl_window, fill, fs_div2,
+               fs_div2_k, fs_latch, fs_latch_r, sel_ff, sel_latch, sel_latch_k, tap, win_sync_ff)
 
 # The library: every slice here gets views (LEF, Verilog, Liberty, datasheet) and a place in the block.
 MODULES = (tap, fill, bias_mirror, fs_latch, fs_div2, sel_latch, bdiv2, ctrl_gate, ctrl_window, c2c, c2c_diff)
 # Slices built and signed off like the library's (kit DRC between taps, kit LVS, QA decks, extraction,
 # function) but not yet part of it (no views, not in the block): the rppd-load latch and the
 # tail-biased rppd-load ÷2 (resistors overlaid on the NMOS devices).
-DEMO_MODULES = (fs_latch_r, bdiv2_r)
+# The tracking swallow path's slices (issue 20) are built and checked the same way while their block is
+# brought up.
+DEMO_MODULES = (fs_latch_r, bdiv2_r, sel_latch_k, fs_div2_k, win_sync_ff, sel_ff, chain_drives)
 
 
 def registry(demo: bool = False) -> dict:

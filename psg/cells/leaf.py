@@ -5,7 +5,7 @@ from __future__ import annotations
 from typing import Callable
 
 from .. import paths, slicegen
-from ..draw import new_layout
+from ..draw import new_layout, tie_strip
 from ..netlist import Circuit
 from ..params import ParamError, get, load_yaml
 from ..template import Template, check_width
@@ -30,7 +30,13 @@ def placement(name: str) -> dict:
             raise ParamError(f"{src}: 'rows[{i}].resistors' needs lists 'left' and/or 'middle' (the row's "
                              f"resistors overlaid on its NMOS devices)")
     partners = get(d[name], "partners", dict, src=src)
-    return {"rows": rows, "partners": partners, "src": src}
+    ties = d[name].get("ties", False)
+    if not isinstance(ties, bool):
+        raise ParamError(f"{src}: 'ties' must be true or false, got {ties!r}")
+    unknown = set(d[name]) - {"rows", "partners", "ties"}
+    if unknown:
+        raise ParamError(f"{src}: unknown key(s) {sorted(unknown)} (expected rows, partners, ties)")
+    return {"rows": rows, "partners": partners, "ties": ties, "src": src}
 
 
 def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
@@ -44,7 +50,15 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
     pins = list(lib[top].ports)
 
     def draw_into(cell) -> float:
-        return slicegen.generate(cell, t, devices, pl["rows"], pins, pl["partners"], bias_nets)
+        width = slicegen.generate(cell, t, devices, pl["rows"], pins, pl["partners"], bias_nets)
+        if pl["ties"]:
+            # ties along every rail, edge to edge, as the tap slice draws them: a slice wider than the
+            # longest tapless run (docs/template.md) then carries its own; the zones keep their distance
+            # to the ties (the template's NMOS/PMOS zones were fixed against the tap's strips)
+            for i, net in enumerate(t.rail_nets):
+                tie_strip(cell, t, 0.0, width, t.rail_y(i), "p" if net == "VSS" else "n",
+                          psd_x=(0.0, width), site_cuts=True)
+        return width
 
     scratch = new_layout()
     width = check_width(t, draw_into(scratch.create_cell(top)), pl["src"])
@@ -76,5 +90,5 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
         return out
 
     subs = [c for c in circuits() if c.name != top]
-    return Slice(top, width, tapless=True, draw=lambda cell, t: draw_into(cell),
+    return Slice(top, width, tapless=not pl["ties"], draw=lambda cell, t: draw_into(cell),
                  circuit=lambda: lib[top], subcircuits=lambda: subs, pairs=pairs, dc_test=dc_test)

@@ -10,8 +10,8 @@ DIFF = "psg_c2c_diff"
 
 
 def inverter(pre: str, a: str, y: str, g: dict) -> list[Mos]:
-    return [Mos(f"{pre}N", "nmos", y, a, "VSS", "VSS", g["wn"], g["l"]),
-            Mos(f"{pre}P", "pmos", y, a, "VDD", "VDD", g["wp"], g["l"])]
+    return [Mos(f"{pre}N", "nmos", y, a, "VSS", "VSS", g["wn"], g["l"], g.get("ngn", 1)),
+            Mos(f"{pre}P", "pmos", y, a, "VDD", "VDD", g["wp"], g["l"], g.get("ngp", 1))]
 
 
 def circuit(p: dict) -> Circuit:

@@ -21,9 +21,9 @@ def circuit(p: dict) -> Circuit:
     chain = ["CTLB", *(f"s{k}" for k in range(1, len(INPUTS))), "VSS"]
     for k, a in enumerate(INPUTS):
         devs.append(Mos(f"N{a}", "nmos", chain[k], a, chain[k + 1], "VSS", n["wn"], n["l"], n.get("ngn", 1)))
-        devs.append(Mos(f"P{a}", "pmos", "CTLB", a, "VDD", "VDD", n["wp"], n["l"]))
-    devs += [Mos("IN", "nmos", "CTL", "CTLB", "VSS", "VSS", i["wn"], i["l"]),
-             Mos("IP", "pmos", "CTL", "CTLB", "VDD", "VDD", i["wp"], i["l"])]
+        devs.append(Mos(f"P{a}", "pmos", "CTLB", a, "VDD", "VDD", n["wp"], n["l"], n.get("ngp", 1)))
+    devs += [Mos("IN", "nmos", "CTL", "CTLB", "VSS", "VSS", i["wn"], i["l"], i.get("ngn", 1)),
+             Mos("IP", "pmos", "CTL", "CTLB", "VDD", "VDD", i["wp"], i["l"], i.get("ngp", 1))]
     return Circuit(NAME, [*INPUTS, "CTL", "CTLB", "VDD", "VSS"], devs,
                    comment="control gate: NAND2 + inverter, fast-rise / slow-fall CTL")
 

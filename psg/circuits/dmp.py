@@ -17,18 +17,32 @@ from . import DMP_YAML, LEAVES_YAML, biased_div2, c2c, ctrl_gate, ctrl_window, f
 PORTS = ["CLK", "CLKB", "MODE", "FOUT", "FOUTB", "VBN", "VDD", "VSS"]
 
 
+DESIGNS = ("nand_window", "tracking")
+
+
 def load_dmp(path: Path | str = DMP_YAML) -> dict:
+    """The circuit section of an 8/9 parameter file, checked. circuit.design: 'nand_window' (default:
+    the selective latch with the NAND-pair window, biased stages from params/leaves.yaml) or 'tracking'
+    (the tracking swallow path, every size from circuit.swallow, a file in params/)."""
     d = load_yaml(Path(path))
     c = get(d, "circuit", dict, src=path)
     get(c, "name", str, src=f"{path}: circuit")
-    stages = get(c, "biased_stages", list, src=f"{path}: circuit")
-    if len(stages) != 2:
-        raise ParamError(f"{path}: 'circuit.biased_stages' must list 2 drives, got {stages!r}")
-    drives = get(load_yaml(LEAVES_YAML), "biased.drives", dict, src=LEAVES_YAML)
-    for s in stages:
-        if s not in drives:
-            raise ParamError(f"{path}: 'circuit.biased_stages' names '{s}', not a drive of {LEAVES_YAML} "
-                             f"biased.drives ({', '.join(drives)})")
+    design = c.get("design", "nand_window")
+    if design not in DESIGNS:
+        raise ParamError(f"{path}: 'circuit.design' must be one of {DESIGNS}, got {design!r}")
+    if design == "tracking":
+        sw = get(c, "swallow", str, src=f"{path}: circuit")
+        if not (Path(path).parent / sw).is_file():
+            raise ParamError(f"{path}: 'circuit.swallow' names {sw}, not a file beside it")
+    else:
+        stages = get(c, "biased_stages", list, src=f"{path}: circuit")
+        if len(stages) != 2:
+            raise ParamError(f"{path}: 'circuit.biased_stages' must list 2 drives, got {stages!r}")
+        drives = get(load_yaml(LEAVES_YAML), "biased.drives", dict, src=LEAVES_YAML)
+        for s in stages:
+            if s not in drives:
+                raise ParamError(f"{path}: 'circuit.biased_stages' names '{s}', not a drive of {LEAVES_YAML} "
+                                 f"biased.drives ({', '.join(drives)})")
     for k in ("settle_fout_periods", "count_fout_periods", "steps_per_clk"):
         get(c, f"bench.{k}", int, src=f"{path}: circuit", positive=True)
     get(c, "bench.load_ff", src=f"{path}: circuit", positive=True)
@@ -41,7 +55,15 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
             if not isinstance(fs, list) or not fs or \
                     any(not isinstance(f, (int, float)) or isinstance(f, bool) or f <= 0 for f in fs):
                 raise ParamError(f"{path}: 'circuit.bench.{k}.{corner}' must list frequencies > 0 (GHz), got {fs!r}")
+    c = dict(c, design=design)
+    if design == "tracking":
+        c["swallow_path"] = str(Path(path).parent / c["swallow"])
     return c
+
+
+def select_nets(d: dict) -> tuple[str, str]:
+    """The two nets whose levels enable the selective latch's hold path (see sim.select_spans)."""
+    return ("SEL", "SELB") if d.get("design") == "tracking" else ("ON", "OFFB")
 
 
 HOLD_CUT = "psg_sel_latch_hold_cut"

@@ -63,18 +63,24 @@ def clk_per_fout(clk_edges: np.ndarray, fout_edges: np.ndarray, T: float) -> lis
             for a, e in zip(fout_edges[:-1], fout_edges[1:])]
 
 
-def select_spans(t: np.ndarray, w: dict, t_from: float) -> list[tuple[float, float]]:
-    """(start, end) of each hold select starting after t_from: the selective latch's hold path
-    (series switches on ON and OFFB) is enabled while both are above their mid levels. The window's
-    NAND outputs make before they break, so the track path (OFF) is back on a little before the
-    hold path is cut (OFFB falls). Each edge is interpolated between samples on the signal that
-    made it."""
-    a_on = w["v(xdut.on)"] - (w["v(xdut.on)"].max() + w["v(xdut.on)"].min()) / 2
-    a_offb = w["v(xdut.offb)"] - (w["v(xdut.offb)"].max() + w["v(xdut.offb)"].min()) / 2
-    hold = (a_on > 0) & (a_offb > 0)
+def select_spans(t: np.ndarray, w: dict, t_from: float, select: tuple[str, str] = ("ON", "OFFB")
+                 ) -> list[tuple[float, float]]:
+    """(start, end) of each hold select starting after t_from. SELECT ('ON', 'OFFB'): the NAND-pair
+    window, the hold path (series switches on ON and OFFB) is enabled while both are above their mid
+    levels; its NAND outputs make before they break, so the track path (OFF) is back on a little
+    before the hold path is cut (OFFB falls). ('SEL', 'SELB'): the tracking path's CMOS-driven
+    selects, enabled while SEL is above SELB. Each edge is interpolated between samples on the
+    signal that made it."""
+    if select == ("SEL", "SELB"):
+        xs = (w["v(xdut.sel)"] - w["v(xdut.selb)"],)
+        hold = xs[0] > 0
+    else:
+        a, b = (w[f"v(xdut.{n.lower()})"] for n in select)
+        xs = (a - (a.max() + a.min()) / 2, b - (b.max() + b.min()) / 2)
+        hold = (xs[0] > 0) & (xs[1] > 0)
 
     def cross(k: int) -> float:       # boundary between samples k-1 and k
-        for x in (a_on, a_offb):
+        for x in xs:
             if (x[k - 1] > 0) != (x[k] > 0):
                 return float(t[k - 1] + x[k - 1] * (t[k] - t[k - 1]) / (x[k - 1] - x[k]))
         return float(t[k])
@@ -105,7 +111,8 @@ def count_times(b: dict, T: float) -> tuple[float, float]:
     return t_mode, t_mode + (per_mode + 2) * 9 * T
 
 
-def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: dict) -> dict:
+def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: dict,
+                select: tuple[str, str] = ("ON", "OFFB")) -> dict:
     """From an 8/9 run's waves: Clk cycles per Fout period in each mode after the settling periods,
     the hold selects of the counted mode-high periods and the L level held through each."""
     t = w["time"]
@@ -119,7 +126,7 @@ def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: d
     # d and the hold are judged in the counted mode-high periods: like the count, they skip the
     # settling periods after the asynchronous MODE rise (the first pulse can start at any phase)
     counted = [a for a, e in periods if a > t_mode][settle:]
-    spans = select_spans(t, w, counted[0] if counted else tstop)
+    spans = select_spans(t, w, counted[0] if counted else tstop, select)
     return {"low": low, "high": high, "spans": spans, "hold_min": hold_levels(t, w, spans, T)}
 
 

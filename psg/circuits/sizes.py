@@ -65,14 +65,31 @@ class Dev:
 
 @dataclass(frozen=True)
 class Inv:
-    """A CMOS inverter (or gate) entry: NMOS and PMOS widths, length (µm)."""
+    """A CMOS inverter (or gate) entry: NMOS and PMOS widths, length (µm), and optionally the finger
+    counts ngn/ngp (default: 1 µm fingers, round(w)). A laid-out inverter names them: the slice
+    template holds NMOS fingers up to 0.96 µm and PMOS fingers up to 1.24 µm (docs/template.md)."""
     wn: float
     wp: float
     l: float
+    ngn: int = 0
+    ngp: int = 0
 
     @classmethod
     def read(cls, raw: Any, key: str, src: Path | str) -> "Inv":
-        return cls(**read_fields(cls, raw, key, src, _num))
+        m = _map(raw, key, src, ("wn", "wp", "l"), optional=("ngn", "ngp"))
+        return cls(*(_num(m[k], f"{key}.{k}", src) for k in ("wn", "wp", "l")),
+                   *(_int(m[k], f"{key}.{k}", src) if k in m else 0 for k in ("ngn", "ngp")))
+
+    def fingers(self) -> tuple[int, int]:
+        """(NMOS, PMOS) finger counts."""
+        return self.ngn or max(1, round(self.wn)), self.ngp or max(1, round(self.wp))
+
+    def devices(self, name: str, a: str, y: str) -> list:
+        """The inverter NAME from A to Y: devices NAME+N, NAME+P, bulks on the rails."""
+        from ..netlist import Mos
+        ngn, ngp = self.fingers()
+        return [Mos(f"{name}N", "nmos", y, a, "VSS", "VSS", self.wn, self.l, ngn),
+                Mos(f"{name}P", "pmos", y, a, "VDD", "VDD", self.wp, self.l, ngp)]
 
 
 @dataclass(frozen=True)

@@ -26,11 +26,11 @@ from pathlib import Path
 from typing import Any
 
 from .. import paths
-from ..netlist import Circuit, Instance, Mos
+from ..netlist import Circuit, Instance
 from ..params import ParamError, load_yaml
 from . import biased_div2, c2c, ctrl_gate, load_leaves
 from .clock_rx import ClockRx
-from .clock_rx import circuit as rx_circuit
+from .clock_rx import circuits as rx_circuits
 from .devices import cml_core, nmos, pmos
 from .fs_div2 import latch as ratioed_latch
 from .sizes import Dev, Inv, RatioedLatch, _int, _map, read_fields
@@ -45,6 +45,7 @@ SYNC_LATCH = "psg_win_latch_k"
 SYNC_FF = "psg_win_sync_ff"
 AND_LATCH = "psg_sel_and_latch"
 SLAVE_LATCH = "psg_sel_slave_latch"
+SEL_OUT = "psg_sel_out"
 SEL_FF = "psg_sel_ff"
 WINDOW = "psg_ctrl_window_k"
 
@@ -165,12 +166,11 @@ def sync_ff(lt: RatioedLatch) -> list[Circuit]:
             ], comment="window flip-flop: two ratioed latches on the squared clock")]
 
 
-def _inv(name: str, a: str, y: str, g: Inv) -> list[Mos]:
-    return [Mos(f"{name}N", "nmos", y, a, "VSS", "VSS", g.wn, g.l, max(1, round(g.wn))),
-            Mos(f"{name}P", "pmos", y, a, "VDD", "VDD", g.wp, g.l, max(1, round(g.wp)))]
-
 
 def select_ff(s: SelectFF) -> list[Circuit]:
+    """The select flip-flop as three slices' circuits: the AND master, the slave (a ratioed latch) and
+    the skewed CMOS drivers (psg_sel_out, a slice of their own: their unequal gates would load the
+    slave's Q and QB unequally inside a mirrored slice)."""
     m = s.master
     and_devs = [pmos("LP", "Q", "VSS", "VDD", m.load.as_dict()), pmos("LN", "QB", "VSS", "VDD", m.load.as_dict()),
                 nmos("SA", "QB", "A", "ns", m.series.as_dict()), nmos("SB", "ns", "BB", "nt", m.series.as_dict()),
@@ -179,12 +179,15 @@ def select_ff(s: SelectFF) -> list[Circuit]:
                 nmos("CK", "nt", "CK", "VSS", m.clk.as_dict()), nmos("CKB", "nh", "CKB", "VSS", m.clk.as_dict())]
     and_latch = Circuit(AND_LATCH, ["A", "AB", "B", "BB", "CK", "CKB", "Q", "QB", "VDD", "VSS"], and_devs,
                         comment="ratioed latch computing Q = A & !B while CK high, holding while CKB high")
-    ff = Circuit(SEL_FF, ["A", "AB", "B", "BB", "CK", "CKB", "SEL", "SELB", "VDD", "VSS"],
-                 _inv("DS", "QB", "SEL", s.drive_sel) + _inv("DB", "Q", "SELB", s.drive_selb), instances=[
-                     Instance("MASTER", AND_LATCH, ("A", "AB", "B", "BB", "CKB", "CK", "M", "MB", "VDD", "VSS")),
-                     Instance("SLAVE", SLAVE_LATCH, ("M", "MB", "CK", "CKB", "Q", "QB", "VDD", "VSS")),
-                 ], comment="select flip-flop: SEL = (A & !B) at CK's rise, CMOS-driven SEL/SELB (skewed: d > T)")
-    return [and_latch, ratioed_latch({}, sizes=s.slave.core(), name=SLAVE_LATCH), ff]
+    out = Circuit(SEL_OUT, ["Q", "QB", "SEL", "SELB", "VDD", "VSS"],
+                  s.drive_sel.devices("DS", "QB", "SEL") + s.drive_selb.devices("DB", "Q", "SELB"),
+                  comment="select drivers: SEL = NOT QB (fast rise), SELB = NOT Q (fast fall)")
+    ff = Circuit(SEL_FF, ["A", "AB", "B", "BB", "CK", "CKB", "SEL", "SELB", "VDD", "VSS"], instances=[
+        Instance("MASTER", AND_LATCH, ("A", "AB", "B", "BB", "CKB", "CK", "M", "MB", "VDD", "VSS")),
+        Instance("SLAVE", SLAVE_LATCH, ("M", "MB", "CK", "CKB", "Q", "QB", "VDD", "VSS")),
+        Instance("OUT", SEL_OUT, ("Q", "QB", "SEL", "SELB", "VDD", "VSS")),
+    ], comment="select flip-flop: SEL = (A & !B) at CK's rise, CMOS-driven SEL/SELB (skewed: d > T)")
+    return [and_latch, ratioed_latch({}, sizes=s.slave.core(), name=SLAVE_LATCH), out, ff]
 
 
 def window() -> Circuit:
@@ -211,7 +214,8 @@ def chain(ch: Chain, leaves: dict) -> list[Circuit]:
     for k in sorted({ch.c2, ch.c3, ch.cf}):
         q = leaves["c2c_diff"]
         p = {"c2c_diff": {**{n: _scaled(q[n], k) for n in ("pair", "load", "tail")},
-                          **{n: {"wn": q[n]["wn"] * k, "wp": q[n]["wp"] * k, "l": q[n]["l"]} for n in ("inv1", "inv2")}}}
+                          **{n: {"wn": q[n]["wn"] * k, "wp": q[n]["wp"] * k, "l": q[n]["l"],
+                                 "ngn": q[n].get("ngn", 1) * k, "ngp": q[n].get("ngp", 1) * k} for n in ("inv1", "inv2")}}}
         c = c2c.diff(p)
         c.name = f"psg_c2c_diff_x{k}"
         out[c.name] = c
@@ -221,9 +225,10 @@ def chain(ch: Chain, leaves: dict) -> list[Circuit]:
         for c in biased_div2.circuits(p):
             out[c.name] = c
     g = leaves["ctrl_gate"]
-    p = {"ctrl_gate": {"nand": {"wn": g["nand"]["wn"] * ch.gate, "wp": g["nand"]["wp"] * ch.gate, "l": g["nand"]["l"],
-                                "ngn": g["nand"].get("ngn", 1) * ch.gate},
-                       "inv": {"wn": g["inv"]["wn"] * ch.gate, "wp": g["inv"]["wp"] * ch.gate, "l": g["inv"]["l"]}}}
+    # x k: k times the fingers of the library's sizes (its finger widths fit the template)
+    p = {"ctrl_gate": {n: {"wn": g[n]["wn"] * ch.gate, "wp": g[n]["wp"] * ch.gate, "l": g[n]["l"],
+                           "ngn": g[n].get("ngn", 1) * ch.gate, "ngp": g[n].get("ngp", 1) * ch.gate}
+                       for n in ("nand", "inv")}}
     c = ctrl_gate.circuit(p)
     c.name = chain_names(ch)["gate"]
     out[c.name] = c
@@ -253,5 +258,5 @@ def top(s: Swallow) -> Circuit:
 def circuits(s: Swallow, leaves: dict | None = None) -> list[Circuit]:
     """Every subcircuit of the 8/9, leaves first, the top last."""
     leaves = leaves or load_leaves()
-    return [rx_circuit(s.clock_rx), sel_latch(s.sel_latch), *div2(s.fs_div2), *sync_ff(s.sync_ff),
+    return [*rx_circuits(s.clock_rx), sel_latch(s.sel_latch), *div2(s.fs_div2), *sync_ff(s.sync_ff),
             *select_ff(s.select_ff), window(), *chain(s.chain, leaves), top(s)]
