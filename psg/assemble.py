@@ -130,6 +130,38 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
                 return [(g0 + half - reach, g0 + half + reach)]
             return [(g1 - half - reach, g1 - half + reach)]
         return [(b.left + 0.25 - reach, b.right - 0.25 + reach) for b in v]
+    jogs: dict[str, float] = {}                 # net -> x of its Metal4 jog between two tracks
+    used: list[db.DBox] = list(obstacles)
+
+    def jog_span(ya, yb):
+        """The jog's Metal4 from track to track, padded to Mn.d like a short stub."""
+        lo, hi = min(ya, yb) - 0.145, max(ya, yb) + 0.145
+        pad = max(0.0, (R("Mn_d") / 0.2 - (hi - lo)) / 2 + 0.005)
+        return snap(lo - pad), snap(hi + pad)
+
+    def jog_box(x, ya, yb):
+        lo, hi = jog_span(ya, yb)
+        return db.DBox(x - 0.1, lo - 0.05, x + 0.1, hi + 0.05)
+
+    def dogleg(n, mid):
+        """When no one track is free over the net's whole span: the track left of a jog x and another
+        right of it, joined by a Metal4 column at x (clear of the slices' Metal4 and of other jogs),
+        x outside every pin of the net so each stub lands on one of the two. Nearest tracks first."""
+        x0, x1 = spans[n]
+        pins_x = [(b.left - 0.6, b.right + 0.6) for b, _ in routed[n]]
+        near = sorted(ys, key=lambda y: abs(y - mid))
+        x = snap(x0 + 1.0)
+        while x < x1 - 1.0:
+            if all(not (a <= x <= b) for a, b in pins_x):
+                left, right = (x0, x + 0.36), (x - 0.36, x1)
+                for ya in (y for y in near if free(left, y)):
+                    for yb in (y for y in near if y != ya and free(right, y)):
+                        jb = jog_box(x, ya, yb)
+                        if all(not _too_close(jb, u) for u in used):
+                            return x, ya, yb, left, right
+            x = snap(x + 0.24)
+        return None
+
     for n in sorted(routed, key=lambda n: spans[n][0]):
         mid = sum(b.center().y for b, _ in routed[n]) / len(routed[n])
         clear = port_clearance if n in ports else 0
@@ -144,14 +176,32 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
                     occ[r] += wins
                 break
         else:
-            raise ParamError(f"{name}: out of Metal5 tracks for net {n}"
-                             + (f" (a port: {clear} free track(s) each side)" if clear else ""))
+            found = None if clear else dogleg(n, mid)
+            if found is None:
+                raise ParamError(f"{name}: out of Metal5 tracks for net {n}"
+                                 + (f" (a port: {clear} free track(s) each side)" if clear else ""))
+            xj, ya, yb, left, right = found
+            track[n] = (ya, yb)
+            jogs[n] = xj
+            occ[ya].append(left)
+            occ[yb].append(right)
+            used.append(jog_box(xj, ya, yb))
+            _via(top, "Via4", "Metal4", "Metal5", xj, ya)
+            _via(top, "Via4", "Metal4", "Metal5", xj, yb)
+            lo, hi = jog_span(ya, yb)
+            box(top, "Metal4", xj - 0.1, lo, xj + 0.1, hi)
+
+    def track_at(n, x):
+        """The Metal5 track of net N at x (left or right of its jog)."""
+        t_ = track[n]
+        if n not in jogs:
+            return t_
+        return t_[0] if x < jogs[n] else t_[1]
     # Metal4 stubs from each pin to its net's track, at an x clear of other Metal4
-    used: list[db.DBox] = list(obstacles)
-    stub_x: dict[str, list[float]] = {}
+    stub_x: dict[str, list[tuple[float, float]]] = {}
     for n, v in routed.items():
-        yt = track[n]
         for b, inst in v:
+            yt = track_at(n, b.center().x)
             yp = b.center().y
             lo, hi = min(yp, yt) - 0.145, max(yp, yt) + 0.145
             pad = max(0.0, (R("Mn_d") / 0.2 - (hi - lo)) / 2 + 0.005)   # a short stub still meets Mn.d
@@ -173,13 +223,17 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
             _via(top, "Via3", "Metal3", "Metal4", cx, yp)
             _via(top, "Via4", "Metal4", "Metal5", cx, yt)
             box(top, "Metal4", cx - 0.1, lo, cx + 0.1, hi)
-            stub_x.setdefault(n, []).append(cx)
-    for n, xs in stub_x.items():
-        yt = track[n]
-        box(top, "Metal5", min(xs) - 0.36, yt - 0.1, max(xs) + 0.36, yt + 0.1)
-        label(top, "Metal5", n, min(xs), yt)
-        if n in ports:
-            box(top, "Metal5.pin", min(xs) - 0.36, yt - 0.1, max(xs) + 0.36, yt + 0.1)
+            stub_x.setdefault(n, []).append((cx, yt))
+    for n, pts in stub_x.items():
+        if n in jogs:                       # each track runs from its stubs to the jog
+            pts = pts + [(jogs[n], y) for y in track[n]]
+        for yt in sorted({y for _, y in pts}):
+            xs = [x for x, y in pts if y == yt]
+            box(top, "Metal5", min(xs) - 0.36, yt - 0.1, max(xs) + 0.36, yt + 0.1)
+            if n in ports:
+                box(top, "Metal5.pin", min(xs) - 0.36, yt - 0.1, max(xs) + 0.36, yt + 0.1)
+        x_lab, y_lab = min(pts)
+        label(top, "Metal5", n, x_lab, y_lab)
     missing = [p for p in ports if p not in RAILS and p not in bias_nets and p not in stub_x]
     if missing:
         raise ParamError(f"{name}: block ports with no pin in any slice: {missing}")

@@ -102,7 +102,21 @@ def flat_circuit(s: Slice):
     top = s.circuit()
     lib = {c.name: c for c in s.schematic()}
     mos, res = split(flatten(top, lib))
-    return Circuit(top.name, list(top.ports), mos, resistors=res)
+    return Circuit(top.name, list(top.ports), mos, resistors=res, capacitors=flat_capacitors(top, lib))
+
+
+def flat_capacitors(top, lib: dict) -> list:
+    """TOP's capacitors with subcircuits expanded, named and netted like slicegen.flatten's devices
+    ('INST.DEV', internal nets 'INST.net')."""
+    from .netlist import Cap
+    out = list(top.capacitors)
+    for inst in top.instances:
+        sub = lib[inst.subckt]
+        mapping = dict(zip(sub.ports, inst.nets))
+        for c in flat_capacitors(sub, lib):
+            out.append(Cap(f"{inst.name}.{c.name}", c.model, mapping.get(c.a, f"{inst.name}.{c.a}"),
+                           mapping.get(c.b, f"{inst.name}.{c.b}"), c.w, c.l, c.m))
+    return out
 
 
 def qa_spec(s: Slice, t: Template) -> tuple[dict, list[dict]]:
@@ -134,7 +148,7 @@ def run_qa(s: Slice, t: Template, out: Path) -> dict:
 def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     from .verify import drc, lvs, pex
     t = load_template()
-    reg = registry(demo=True)
+    reg = registry(demo=True, tracking=True)
     s = reg[name]
     out = root / name
     t0 = time.time()
@@ -162,7 +176,10 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
         # every poly resistor of the schematic extracted with its model, w and l
         rep["pex"]["resistor_problems"] = pex.compare_resistors(rep["pex"]["poly_resistors"],
                                                                 flat_circuit(context_row(s, reg)[1]).resistors)
-        rep["pex"]["pass"] = not rep["pex"]["resistor_problems"]
+        # and every MIM capacitor with its model, w and l
+        rep["pex"]["capacitor_problems"] = pex.compare_capacitors(rep["pex"]["mim_caps"],
+                                                                  flat_circuit(context_row(s, reg)[1]).capacitors)
+        rep["pex"]["pass"] = not rep["pex"]["resistor_problems"] and not rep["pex"]["capacitor_problems"]
         _, ref = context_row(s, reg)
         if ref.dc_test is not None and "sim" in checks:
             cs = corners()
@@ -289,7 +306,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"error: {p}", file=sys.stderr)
         return 2
     try:
-        reg = registry(demo=True)
+        reg = registry(demo=True, tracking=True)
         load_template()
     except ParamError as exc:
         print(f"error: {exc}", file=sys.stderr)

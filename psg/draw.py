@@ -265,30 +265,64 @@ def upper_y(t: Template, y: float) -> float:
     return snap(t.height - y)
 
 
-# ---- poly resistor (rppd) -----------------------------------------------------------------------
+# ---- poly resistors (rppd, rhigh) ------------------------------------------------------------------
 # Drawn from the kit's rules (no kit cell): body on PolyRes, heads on GatPoly, the body under
-# SalBlock, the whole under pSD and EXTBlock. The kit's LVS measures w on the body/head edge and l
-# along the body (PolyRes & EXTBlock & pSD & SalBlock); Magic's `pres` is the same overlap.
-
-def res_head() -> float:
-    """GatPoly head beyond the body: Rppd.c (SalBlock to Cont, min and max), the contact, Cnt.d."""
-    return snap(R("Rppd_c") + R("Cnt_a") + R("Cnt_d"))
+# SalBlock, the whole under pSD and EXTBlock; an rhigh also under nSD, drawn identical to the pSD
+# (the kit's Rhi.b). The kit's LVS measures w on the body/head edge and l along the body
+# (PolyRes & EXTBlock & pSD & SalBlock, and nSD for rhigh / not nSD for rppd); Magic's `pres` and
+# `xres` are the same overlaps. One drawing for both models: only the rule names differ.
 
 
-def res_implant() -> float:
-    """pSD (Rppd.b) and EXTBlock (Rppd.d) beyond the GatPoly along the body."""
-    return max(R("Rppd_b"), R("Rppd_d"))
+@dataclass(frozen=True)
+class PolyResRules:
+    """The kit's rule names of one poly resistor model (values read through tech.rule)."""
+    model: str
+    width: str        # min GatPoly width (Rppd.a / Rhi.a)
+    length: str       # min SalBlock length along the body (Rppd.e / Rhi.f)
+    sal_cont: str     # SalBlock to head contact, min and max (Rppd.c / Rhi.d)
+    sd_enc: str       # pSD (and nSD) enclosure of the GatPoly (Rppd.b / Rhi.c)
+    extb_enc: str     # EXTBlock enclosure of the GatPoly (Rppd.d / Rhi.e)
+    nsd: bool         # nSD drawn over the whole resistor, identical to its pSD (Rhi.b)
 
 
-def res_implant_y() -> float:
-    """Half height of the implants beyond the body's half width: pSD (Rppd.b), EXTBlock (Rppd.d) and
-    SalBlock (Sal.c) around the poly."""
-    return max(R("Rppd_b"), R("Rppd_d"), R("Sal_c"))
+POLY_RES_RULES = {
+    "rppd": PolyResRules("rppd", "Rppd_a", "Rppd_e", "Rppd_c", "Rppd_b", "Rppd_d", False),
+    "rhigh": PolyResRules("rhigh", "Rhi_a", "Rhi_f", "Rhi_d", "Rhi_c", "Rhi_e", True),
+}
 
 
-def res_length(l: float) -> float:
+def res_rules(model: str = "rppd") -> PolyResRules:
+    if model not in POLY_RES_RULES:
+        raise ValueError(f"poly resistor model {model!r} is not drawn (only {tuple(POLY_RES_RULES)})")
+    return POLY_RES_RULES[model]
+
+
+def rule_label(key: str) -> str:
+    """'Rhi_f' -> 'Rhi.f', the name the kit's deck reports."""
+    return key.replace("_", ".", 1)
+
+
+def res_head(model: str = "rppd") -> float:
+    """GatPoly head beyond the body: SalBlock to Cont (Rppd.c / Rhi.d, min and max), the contact, Cnt.d."""
+    return snap(R(res_rules(model).sal_cont) + R("Cnt_a") + R("Cnt_d"))
+
+
+def res_implant(model: str = "rppd") -> float:
+    """pSD/nSD (Rppd.b / Rhi.c) and EXTBlock (Rppd.d / Rhi.e) beyond the GatPoly along the body."""
+    k = res_rules(model)
+    return max(R(k.sd_enc), R(k.extb_enc))
+
+
+def res_implant_y(model: str = "rppd") -> float:
+    """Half height of the implants beyond the body's half width: pSD/nSD, EXTBlock and SalBlock
+    (Sal.c) around the poly."""
+    k = res_rules(model)
+    return max(R(k.sd_enc), R(k.extb_enc), R("Sal_c"))
+
+
+def res_length(l: float, model: str = "rppd") -> float:
     """x extent of a drawn resistor with body length L, implants included."""
-    return snap(l + 2 * (res_head() + res_implant()))
+    return snap(l + 2 * (res_head(model) + res_implant(model)))
 
 
 @dataclass
@@ -301,19 +335,23 @@ class PolyRes:
     body: tuple[float, float] = (0.0, 0.0)        # x of the body (the SalBlock / PolyRes edges)
     ends: tuple[float, float] = (0.0, 0.0)        # x centre of the left and right contact columns
     pad: tuple[float, float] = (0.0, 0.0)         # Metal1 pad half sizes (x, y) around (end, yc)
+    model: str = "rppd"
 
 
-def rppd(cell: db.Cell, x0: float, yc: float, w: float, l: float) -> PolyRes:
-    """Draw an rppd resistor whose implants start at X0, body W x L (µm) centred on YC along x.
-    Each head gets a contact column and a Metal1 pad; connecting the pads is the caller's."""
-    if w < R("Rppd_a") - 1e-9:
-        raise ValueError(f"rppd width {w} µm is below Rppd.a ({R('Rppd_a')} µm)")
-    if l < R("Rppd_e") - 1e-9:
-        raise ValueError(f"rppd length {l} µm is below Rppd.e, the SalBlock length ({R('Rppd_e')} µm)")
+def poly_res(cell: db.Cell, x0: float, yc: float, w: float, l: float, model: str = "rppd") -> PolyRes:
+    """Draw a poly resistor of MODEL (rppd, rhigh) whose implants start at X0, body W x L (µm)
+    centred on YC along x. Each head gets a contact column and a Metal1 pad; connecting the pads is
+    the caller's."""
+    k = res_rules(model)
+    if w < R(k.width) - 1e-9:
+        raise ValueError(f"{model} width {w} µm is below {rule_label(k.width)} ({R(k.width)} µm)")
+    if l < R(k.length) - 1e-9:
+        raise ValueError(f"{model} length {l} µm is below {rule_label(k.length)}, the SalBlock length "
+                         f"({R(k.length)} µm)")
     if snap(w) != round(w, 4) or snap(l) != round(l, 4):
-        raise ValueError(f"rppd w={w} l={l} µm off the {tech.grid()} µm grid")
-    g = PolyRes(snap(x0), snap(yc), w, l)
-    head, imp, imp_y = res_head(), res_implant(), res_implant_y()
+        raise ValueError(f"{model} w={w} l={l} µm off the {tech.grid()} µm grid")
+    g = PolyRes(snap(x0), snap(yc), w, l, model=model)
+    head, imp, imp_y = res_head(model), res_implant(model), res_implant_y(model)
     gx0 = g.x0 + imp                       # left end of the GatPoly
     bx0, bx1 = snap(gx0 + head), snap(gx0 + head + l)
     gx1 = snap(bx1 + head)
@@ -323,17 +361,19 @@ def rppd(cell: db.Cell, x0: float, yc: float, w: float, l: float) -> PolyRes:
     box(cell, "GatPoly", gx0, y0, bx0, y1)
     box(cell, "GatPoly", bx1, y0, gx1, y1)
     box(cell, "SalBlock", bx0, y0 - R("Sal_c"), bx1, y1 + R("Sal_c"))
-    box(cell, "pSD", gx0 - R("Rppd_b"), y0 - R("Rppd_b"), gx1 + R("Rppd_b"), y1 + R("Rppd_b"))
-    box(cell, "EXTBlock", gx0 - R("Rppd_d"), y0 - imp_y, gx1 + R("Rppd_d"), y1 + imp_y)
+    e = R(k.sd_enc)
+    for sd in ("pSD", "nSD") if k.nsd else ("pSD",):
+        box(cell, sd, gx0 - e, y0 - e, gx1 + e, y1 + e)
+    box(cell, "EXTBlock", gx0 - R(k.extb_enc), y0 - imp_y, gx1 + R(k.extb_enc), y1 + imp_y)
     a = R("Cnt_a")
-    cl, cr = snap(bx0 - R("Rppd_c") - a / 2), snap(bx1 + R("Rppd_c") + a / 2)
+    cl, cr = snap(bx0 - R(k.sal_cont) - a / 2), snap(bx1 + R(k.sal_cont) + a / 2)
     g.ends = (cl, cr)
     hx = a / 2 + R("M1_c1")
     hy = 0.0
     for c in (cl, cr):
         n = cut_array(cell, "Cont", a, R("Cnt_b"), c - a / 2, y0 + R("Cnt_d"), c + a / 2, y1 - R("Cnt_d"))
         if n == 0:
-            raise ValueError(f"rppd width {w} µm leaves no room for a head contact")
+            raise ValueError(f"{model} width {w} µm leaves no room for a head contact")
         rows = n                           # one column: n contacts along y
         span = rows * a + (rows - 1) * R("Cnt_b")
         hy = max(snap(span / 2 + R("M1_c1")), snap_up(R("M1_d") / (4 * hx)))   # M1.d area
@@ -341,3 +381,57 @@ def rppd(cell: db.Cell, x0: float, yc: float, w: float, l: float) -> PolyRes:
         box(cell, "Metal1", c - hx, yc - hy, c + hx, yc + hy)
     g.pad = (snap(hx), hy)
     return g
+
+
+def rppd(cell: db.Cell, x0: float, yc: float, w: float, l: float) -> PolyRes:
+    """poly_res() of model rppd."""
+    return poly_res(cell, x0, yc, w, l, "rppd")
+
+
+# ---- MIM capacitor (cap_cmim) ----------------------------------------------------------------------
+# Drawn from the kit's rules (no kit cell, no PCell): the MIM shape is the device (the kit LVS measures
+# w from its horizontal edges, l from its vertical ones; Magic's `mimcap` is MIM over Metal5), a Metal5
+# bottom plate MIM.c beyond it, Vmim cuts (TopVia1's size and space, TV1.a/TV1.b) MIM.d inside the MIM
+# and TV1.d inside the TopMetal1 top plate. The cuts over the MIM are what join the top plate to the
+# device (LVS: (Vmim or TopVia1) and MIM; a TopVia1 elsewhere joins Metal5 to TopMetal1).
+
+@dataclass
+class Mim:
+    """Geometry of one drawn MIM capacitor (boxes as (x0, y0, x1, y1), µm)."""
+    mim: tuple[float, float, float, float]
+    plate: tuple[float, float, float, float]      # Metal5 bottom plate
+    top: tuple[float, float, float, float]        # TopMetal1 top plate
+    cuts: int
+
+
+def mim_enclosure() -> float:
+    """Metal5 bottom plate beyond the MIM (MIM.c)."""
+    return R("Mim_c")
+
+
+def mim_cap(cell: db.Cell, x0: float, y0: float, w: float, l: float,
+            top: tuple[float, float, float, float] | None = None) -> Mim:
+    """Draw a cap_cmim whose MIM is W (along x) by L (along y) from (X0, Y0), with its Metal5 bottom
+    plate and the Vmim cuts under a TopMetal1 top plate TOP (default: the MIM's own box). Connecting
+    the plates is the caller's."""
+    if snap(w) != round(w, 4) or snap(l) != round(l, 4):
+        raise ValueError(f"cap_cmim w={w} l={l} µm off the {tech.grid()} µm grid")
+    if min(w, l) < R("Mim_a") - 1e-9:
+        raise ValueError(f"cap_cmim w={w} l={l} µm: below MIM.a ({R('Mim_a')} µm)")
+    if not R("Mim_f") <= w * l <= R("Mim_g"):
+        raise ValueError(f"cap_cmim area {w * l:g} µm² outside MIM.f/MIM.g ({R('Mim_f')}..{R('Mim_g')} µm²)")
+    m = (snap(x0), snap(y0), snap(x0 + w), snap(y0 + l))
+    top = tuple(snap(v) for v in (top or m))
+    if min(top[2] - top[0], top[3] - top[1]) < R("TM1_a") - 1e-9:
+        raise ValueError(f"cap_cmim top plate {top} narrower than TM1.a ({R('TM1_a')} µm)")
+    c = mim_enclosure()
+    plate = (m[0] - c, m[1] - c, m[2] + c, m[3] + c)
+    box(cell, "MIM", *m)
+    box(cell, "Metal5", *plate)
+    box(cell, "TopMetal1", *top)
+    a, e, d = R("TV1_a"), R("Mim_d"), R("TV1_d")
+    area = (max(m[0] + e, top[0] + d), max(m[1] + e, top[1] + d), min(m[2] - e, top[2] - d), min(m[3] - e, top[3] - d))
+    n = cut_array(cell, "Vmim", a, R("TV1_b"), *area)
+    if n == 0:
+        raise ValueError(f"cap_cmim w={w} l={l} µm: no Vmim fits under its top plate {top}")
+    return Mim(m, tuple(snap(v) for v in plate), top, n)

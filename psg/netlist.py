@@ -12,7 +12,7 @@ import jinja2
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 # Poly resistors: the kit's model names (ngspice subcircuit `rppd 1 2 bn`, KLayout LVS device class
-# of the same name, Magic `rsubcircuit rppd`). Only rppd is drawn by the slice generator so far.
+# of the same name, Magic `rsubcircuit rppd`). The slice generator draws rppd and rhigh (draw.poly_res).
 RES_MODELS = ("rppd", "rsil", "rhigh")
 TEMPLATES = Path(__file__).resolve().parent / "views" / "templates"
 

@@ -18,7 +18,6 @@ from .params import ParamError, get, load_yaml
 from .template import Template
 
 MIRROR = "psg_bias_mirror"
-RX_HALF = "psg_clk_rx_half"      # one side of the clock receiver (psg/cells/clock_rx.py)
 # a schematic instance drawn as several slices: (suffix, slice, slice port -> instance port)
 SPLIT = {
     ctrl_window.NAME: [
@@ -40,8 +39,8 @@ SPLIT = {
     ],
     # the clock receiver as its two halves (each side's window tap makes the other phase's window clock)
     clock_rx.NAME: [
-        ("_A", RX_HALF, {"CIN": "CLK", "K": "K", "KWX": "KWB"}),
-        ("_B", RX_HALF, {"CIN": "CLKB", "K": "KB", "KWX": "KW"}),
+        ("_A", clock_rx.HALF, {"CIN": "CLK", "K": "K", "KWX": "KWB"}),
+        ("_B", clock_rx.HALF, {"CIN": "CLKB", "K": "KB", "KWX": "KW"}),
     ],
 }
 LAYOUT_KEYS = {"row", "input_rate", "port_clearance"}
@@ -80,6 +79,16 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
     ir = get(lay, "input_rate", dict, src=path)
     slices = get(ir, "slices", list, src=f"{path}: layout")
     budget = get(ir, "budget_ff", src=f"{path}: layout", positive=True)
+    unknown = set(ir) - {"slices", "budget_ff", "swallow_nets", "swallow_budget_ff"}
+    if unknown:
+        raise ParamError(f"{path}: unknown key(s) {sorted(unknown)} in 'layout.input_rate'")
+    net_budgets = {}
+    if "swallow_nets" in ir:
+        sw = get(ir, "swallow_nets", list, src=f"{path}: layout")
+        sb = get(ir, "swallow_budget_ff", src=f"{path}: layout", positive=True)
+        if any(not isinstance(n, str) for n in sw):
+            raise ParamError(f"{path}: 'layout.input_rate.swallow_nets' must list net names, got {sw!r}")
+        net_budgets = {n: sb for n in sw}
     for s in slices:
         if not isinstance(s, str):
             raise ParamError(f"{path}: 'layout.input_rate.slices' entries must be slice names, got {s!r}")
@@ -87,7 +96,8 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
     if not isinstance(clear, int) or isinstance(clear, bool) or clear < 0:
         raise ParamError(f"{path}: 'layout.port_clearance' must be an integer >= 0 (free Metal5 tracks each side "
                          f"of a port's track), got {clear!r}")
-    return load_leaves(), d, {"row": row, "src": str(path), "input_rate": {"slices": slices, "budget_ff": budget},
+    return load_leaves(), d, {"row": row, "src": str(path),
+                              "input_rate": {"slices": slices, "budget_ff": budget, "net_budgets": net_budgets},
                               "port_clearance": clear}
 
 
@@ -110,7 +120,7 @@ def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit
 
 
 def placements(top: Circuit, lib: dict, row: list[str], src: str) -> list[Placement]:
-    reg = registry()
+    reg = registry(tracking=True)
     inst = {i.name: i for i in top.instances}
     names = set()
     out = []
@@ -285,7 +295,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         ir = lay["input_rate"]
         rep["parasitics"] = parasitics.table(Path(rep["pex"]["netlist"]), rep["pex"]["subckt"], corners()["tt"],
                                              p["clock_in"], p["biased"]["iref_ua"], out / "caps", row,
-                                             ir["slices"], ir["budget_ff"])
+                                             ir["slices"], ir["budget_ff"], ir.get("net_budgets"))
         (out / "parasitics.md").write_text(parasitics.report_md(rep["parasitics"], name, "tt"))
     if "sim" in checks and "pex" in checks:
         freqs = corners_freqs or d["bench"]["freqs_ghz_extracted"]

@@ -9,11 +9,12 @@ Scheme (see docs/template.md):
   its net in its row's half; tracks are packed left-edge style. VSS/VDD go straight to the Metal1
   rails; the bias net uses the template's bias track. A net used in both rows gets a track in each half
   joined by a Metal2 bridge in an end channel where no device is.
-- A poly resistor (netlist.Res, rppd) sits in its row's PMOS zone (inside the NWell band, so its
-  bulk is VDD), body along x, one per slot: its terminal B at the slot's outer end, A at the inner
-  one. A terminal on VDD goes straight up to the VDD rail in Metal1; any other gets the same
-  Via1/Metal2 riser to a Metal3 track as a device terminal. Its implants keep EXTB.c from a
-  neighbour's pSD across the slot edge (a PMOS's pSD reaches pSD.c past its slot).
+- A poly resistor (netlist.Res: rppd or rhigh, drawn by draw.poly_res) sits in its row's PMOS zone
+  (inside the NWell band, so its bulk is VDD), body along x, one per slot: its terminal B at the
+  slot's outer end, A at the inner one. A terminal on VDD goes straight up to the VDD rail in
+  Metal1; any other gets the same Via1/Metal2 riser to a Metal3 track as a device terminal. Its
+  implants keep EXTB.c from a neighbour's pSD across the slot edge (a PMOS's pSD reaches pSD.c past
+  its slot).
 - Overlay (a row's 'resistors' key, docs/resistors.md): in a row without PMOS the resistors take
   their own x sequence in the PMOS zone, independent of the NMOS slots below them, so the row is
   max(NMOS, resistors) wide instead of the sum. Their slots keep only the resistor-to-resistor
@@ -29,8 +30,8 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech
-from .draw import (STRAP_W, box, frame, label, mos, mos_width, new_layout, res_implant_y, res_length, rppd, snap,
-                   snap_up, via2)
+from .draw import (POLY_RES_RULES, STRAP_W, box, frame, label, mos, mos_width, new_layout, poly_res, res_implant_y,
+                   res_length, res_rules, rule_label, snap, snap_up, via2)
 from .netlist import Circuit, Device, Instance, Mos, Res
 from .params import ParamError
 from .template import Template
@@ -46,7 +47,7 @@ BRIDGE_PITCH = 0.48  # Metal4 bridges: Mn.a + Mn.b, on the 0.48 grid
 PIN_GROW_MAX = 2.4   # a port's piece grows at most this far: enough for a block stub, little extra C
 PIN_ACCESS = 0.96    # a port's Metal3 track runs this much past its last via, for block routing
 EDGE_M3 = 0.6        # first end-channel column: landing + Mn.b/2 from the cell edge
-RES_MODELS_DRAWN = ("rppd",)
+RES_MODELS_DRAWN = tuple(POLY_RES_RULES)   # rppd, rhigh (draw.poly_res)
 
 
 def res_margin() -> float:
@@ -131,7 +132,7 @@ def slot_width(d: Device, middle: bool = False, margin: float | None = None) -> 
     columns, so a lone middle device (a tail) is its own mirror image. A resistor: its implants with
     MARGIN (default res_margin()) on both sides (its own mirror image wherever it sits)."""
     if isinstance(d, Res):
-        return snap(res_length(d.l) + 2 * (res_margin() if margin is None else margin))
+        return snap(res_length(d.l, d.model) + 2 * (res_margin() if margin is None else margin))
     return snap(mos_width(d.ng, d.l) + (4 if middle else 2) * GATE_COL)
 
 
@@ -333,7 +334,7 @@ def _overlay_collisions(row: list[Placed]) -> list[str]:
 def _res_geom(r: Res):
     """A resistor's drawn geometry with its implants starting at x 0 (scratch drawing)."""
     ly = new_layout()
-    return rppd(ly.create_cell("g"), 0.0, 0.0, r.w, r.l)
+    return poly_res(ly.create_cell("g"), 0.0, 0.0, r.w, r.l, r.model)
 
 
 def _overlay_res(cell_name: str, t: Template, r_left: list, r_middle: list, by_name: dict, partners: dict,
@@ -399,8 +400,9 @@ def _overlay_res(cell_name: str, t: Template, r_left: list, r_middle: list, by_n
 
 
 def _check_res(cell_name: str, t: Template, r: Res) -> None:
-    """What the generator can draw: an rppd in a PMOS zone (bulk = the NWell band, VDD), no terminal
-    on VSS (the VSS rails are beyond the NMOS zones), implants inside the zone."""
+    """What the generator can draw: a poly resistor of a drawn model (rppd, rhigh) in a PMOS zone
+    (bulk = the NWell band, VDD), no terminal on VSS (the VSS rails are beyond the NMOS zones),
+    implants inside the zone."""
     if r.model not in RES_MODELS_DRAWN:
         raise ParamError(f"{cell_name}: resistor {r.name} model {r.model} is not drawn (only {RES_MODELS_DRAWN})")
     if r.bulk != "VDD":
@@ -412,10 +414,11 @@ def _check_res(cell_name: str, t: Template, r: Res) -> None:
         raise ParamError(f"{cell_name}: resistor {r.name} m={r.m}: one resistor per slot (m=1)")
     if snap(r.w) != round(r.w, 4) or snap(r.l) != round(r.l, 4):
         raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} l={r.l:g} µm is off the {tech.grid()} µm grid")
-    if r.w < R("Rppd_a") - 1e-9 or r.l < R("Rppd_e") - 1e-9:
-        raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} l={r.l:g} µm below Rppd.a/Rppd.e "
-                         f"({R('Rppd_a')}/{R('Rppd_e')} µm)")
-    h = r.w + 2 * res_implant_y()
+    k = res_rules(r.model)
+    if r.w < R(k.width) - 1e-9 or r.l < R(k.length) - 1e-9:
+        raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} l={r.l:g} µm below "
+                         f"{rule_label(k.width)}/{rule_label(k.length)} ({R(k.width)}/{R(k.length)} µm)")
+    h = r.w + 2 * res_implant_y(r.model)
     if h > t.pmos_y1 - t.pmos_y0 + 1e-9:
         raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} µm: its implants ({h:g} µm) exceed the "
                          f"PMOS zone height {t.pmos_y1 - t.pmos_y0:g} µm")
@@ -496,7 +499,7 @@ def _draw_res(cell: db.Cell, t: Template, p: Placed) -> None:
     tmp = ly.create_cell(f"{cell.name}$res")
     yc = snap((t.pmos_y0 + t.pmos_y1) / 2)
     margin = res_margin() if p.margin is None else p.margin
-    g = rppd(tmp, margin, yc, r.w, r.l)
+    g = poly_res(tmp, margin, yc, r.w, r.l, r.model)
     terms = []
     for x, net in zip(g.ends, (r.a, r.b) if p.flip else (r.b, r.a)):
         if net in RAILS:        # VDD (checked): Metal1 from the pad up to the rail

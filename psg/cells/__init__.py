@@ -2,24 +2,28 @@
 schematic both from parameters (never one from the other)."""
 from __future__ import annotations
 
-from . import (bdiv2, bdiv2_r, bias_mirror, c2c, c2c_diff, chain_drives, ctrl_gate, ctrl_window, fill, fs_div2,
-               fs_div2_k, fs_latch, fs_latch_r, sel_ff, sel_latch, sel_latch_k, tap, win_sync_ff)
+from . import (bdiv2, bdiv2_r, bias_mirror, c2c, c2c_diff, chain_drives, clock_rx, ctrl_gate, ctrl_window, fill,
+               fs_div2, fs_div2_k, fs_latch, fs_latch_r, sel_ff, sel_latch, sel_latch_k, tap, win_sync_ff)
 
 # The library: every slice here gets views (LEF, Verilog, Liberty, datasheet) and a place in the block.
 MODULES = (tap, fill, bias_mirror, fs_latch, fs_div2, sel_latch, bdiv2, ctrl_gate, ctrl_window, c2c, c2c_diff)
 # Slices built and signed off like the library's (kit DRC between taps, kit LVS, QA decks, extraction,
 # function) but not yet part of it (no views, not in the block): the rppd-load latch and the
 # tail-biased rppd-load ÷2 (resistors overlaid on the NMOS devices).
-# The tracking swallow path's slices (issue 20) are built and checked the same way while their block is
-# brought up.
-DEMO_MODULES = (fs_latch_r, bdiv2_r, sel_latch_k, fs_div2_k, win_sync_ff, sel_ff, chain_drives)
+DEMO_MODULES = (fs_latch_r, bdiv2_r)
+# The tracking swallow path's slices (issue 20): checked as placed in their block (params/dmp8_9_sq.yaml:
+# kit DRC, kit LVS, both QA decks; tests/test_tracking.py) and one by one by `python -m psg.build cells
+# --cells NAME`; not in the library's abutment arrays (35-112 µm wide, they carry their own ties) and
+# without views yet.
+TRACKING_MODULES = (sel_latch_k, fs_div2_k, win_sync_ff, sel_ff, chain_drives, clock_rx)
 
 
-def registry(demo: bool = False) -> dict:
-    """cell name -> Slice, every slice of every library module (DEMO: and the demonstration slices)."""
+def registry(demo: bool = False, tracking: bool = False) -> dict:
+    """cell name -> Slice, every slice of every library module (DEMO: and the demonstration slices;
+    TRACKING: and the tracking swallow path's slices)."""
     from ..template import load as load_template
     t = load_template()
     out = {}
-    for mod in MODULES + (DEMO_MODULES if demo else ()):
+    for mod in MODULES + (DEMO_MODULES if demo else ()) + (TRACKING_MODULES if tracking else ()):
         out.update(mod.slices(t))
     return out

@@ -14,8 +14,9 @@ def slices(t: Template | None = None) -> dict[str, Slice]:
     sq = swallow.load()
     circs = swallow.chain(sq.chain, load_leaves())
     lib = {c.name: c for c in circs}
+    used = set(swallow.chain_names(sq.chain).values())     # the cells the 8/9 instances (not their latches)
     out = {}
-    for c in circs:
+    for c in (c for c in circs if c.name in used):
         subs = list({i.subckt: lib[i.subckt] for i in c.instances if i.subckt in lib}.values())
         s = leaf_slice(t, lambda c=c, subs=subs: [*subs, c], c.name)
         out[s.name] = s

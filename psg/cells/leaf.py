@@ -62,6 +62,9 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
 
     scratch = new_layout()
     width = check_width(t, draw_into(scratch.create_cell(top)), pl["src"])
+    if not pl["ties"] and width > t.max_tapless_run + 1e-9:
+        raise ParamError(f"{pl['src']}: {top} is {width:g} µm wide, longer than the longest tapless run "
+                         f"({t.max_tapless_run:g} µm) that two tap slices can tie: set 'ties: true'")
 
     def pairs() -> list[dict]:
         """Each pair: its two devices and the nets that tell the halves apart. Routing is compared

@@ -14,14 +14,20 @@ and the selective latch and the select flip-flop race from the same edges.
 KW/KWB clock the control window one inverter ahead of K/KB: each is an inverter on the *other*
 side's second stage (three inversions of CLKB are in phase with CLK). The select path (flip-flop
 slave plus its CMOS driver) is slower than the selective latch's own response to K; starting it one
-inverter earlier puts the hold start about a quarter period after L's crossing at 4 GHz tt."""
+inverter earlier puts the hold start about a quarter period after L's crossing at 4 GHz tt.
+
+Hierarchy (issue 20): each window tap sits on ONE side's own second stage and makes the OTHER phase's
+window clock, so the receiver is two identical halves with no wiring between them. psg_clk_rx_half
+(CIN, K, KWX, VDD, VSS): CIN -cmim- g, the feedback resistor o1 -> g, inverters g -> o1 -> o2 -> o3
+-> K, and the tap o2 -> KWX. psg_clk_rx is two of them: A (CLK, K, KWB) and B (CLKB, KB, KW); its
+flattened devices and nets are those of the flat receiver of issue 18 (tests/test_clock_rx.py)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
 
-from ..netlist import Cap, Circuit, Mos, Res
+from ..netlist import Cap, Circuit, Instance, Mos, Res
 from ..params import ParamError
 from .sizes import Inv, Passive, _map, capacitor, resistor
 
@@ -48,27 +54,36 @@ class ClockRx:
                    Inv.read(m["window_tap"], f"{key}.window_tap", src))
 
 
-def _inv(name: str, a: str, y: str, g: Inv) -> list[Mos]:
-    return [Mos(f"{name}N", "nmos", y, a, "VSS", "VSS", g.wn, g.l, max(1, round(g.wn))),
-            Mos(f"{name}P", "pmos", y, a, "VDD", "VDD", g.wp, g.l, max(1, round(g.wp)))]
+HALF = "psg_clk_rx_half"
+HALF_PORTS = ["CIN", "K", "KWX", "VDD", "VSS"]
+# the two halves: instance, its CIN, K and KWX (the tap on this side's o2 makes the other phase's KW)
+SIDES = (("A", "CLK", "K", "KWB"), ("B", "CLKB", "KB", "KW"))
+
+
+def half(rx: ClockRx) -> Circuit:
+    """One side: CIN -C- g (cap_cmim, PLUS on CIN), F (feedback resistor) o1 -> g with its body in the
+    NWell band (bulk VDD, like the slices' rppd loads), inverters I1..I4 g -> o1 -> o2 -> o3 -> K, and
+    the window tap W o2 -> KWX."""
+    nodes = ["g"] + [f"o{k}" for k in range(1, STAGES)] + ["K"]
+    devs: list[Mos] = []
+    for k, g in enumerate(rx.stages):
+        devs += g.devices(f"I{k + 1}", nodes[k], nodes[k + 1])
+    devs += rx.window_tap.devices("W", "o2", "KWX")
+    return Circuit(HALF, list(HALF_PORTS), devs,
+                   resistors=[Res("F", rx.feedback.model, "o1", "g", "VDD", rx.feedback.w, rx.feedback.l)],
+                   capacitors=[Cap("C", rx.coupling.model, "CIN", "g", rx.coupling.w, rx.coupling.l)],
+                   comment="clock receiver half: AC-coupled self-biased inverter chain CIN -> K (4 stages), "
+                           "window tap KWX on the second stage")
 
 
 def circuit(rx: ClockRx) -> Circuit:
-    devs: list[Mos] = []
-    res: list[Res] = []
-    caps: list[Cap] = []
-    for side, src, out in (("A", "CLK", "K"), ("B", "CLKB", "KB")):
-        nodes = [f"g{side.lower()}"] + [f"o{k}{side.lower()}" for k in range(1, STAGES)] + [out]
-        caps.append(Cap(f"C{side}", rx.coupling.model, src, nodes[0], rx.coupling.w, rx.coupling.l))
-        # the feedback resistor's body lies in the NWell band like the slices' rppd loads (bulk VDD)
-        res.append(Res(f"F{side}", rx.feedback.model, nodes[1], nodes[0], "VDD", rx.feedback.w, rx.feedback.l))
-        for k, g in enumerate(rx.stages):
-            devs += _inv(f"{side}{k + 1}", nodes[k], nodes[k + 1], g)
-    devs += _inv("WA", "o2b", "KW", rx.window_tap) + _inv("WB", "o2a", "KWB", rx.window_tap)
-    return Circuit(NAME, PORTS, devs, resistors=res, capacitors=caps,
-                   comment="clock receiver: AC-coupled self-biased inverter chains, CLK -> K (4 stages), "
-                           "window clock KW one stage earlier")
+    """The receiver: two halves, A on CLK (K, and KWB from its tap) and B on CLKB (KB, KW)."""
+    return Circuit(NAME, list(PORTS), instances=[Instance(side, HALF, (cin, k, kwx, "VDD", "VSS"))
+                                                 for side, cin, k, kwx in SIDES],
+                   comment="clock receiver: two AC-coupled self-biased inverter chains, CLK -> K (4 stages), "
+                           "window clock KW one stage earlier (the tap on the other side)")
 
 
 def circuits(rx: ClockRx) -> list[Circuit]:
-    return [circuit(rx)]
+    """The half, then the receiver."""
+    return [half(rx), circuit(rx)]

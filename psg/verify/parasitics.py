@@ -106,7 +106,10 @@ def input_rate_nets(row, input_slices: list[str], nets: set[str]) -> list[str]:
 
 
 def table(netlist: Path, subckt: list[str], corner: dict, clock: dict, iref_ua: float, workdir: Path,
-          row, input_slices: list[str], budget_ff: float) -> dict:
+          row, input_slices: list[str], budget_ff: float, net_budgets: dict[str, float] | None = None) -> dict:
+    """Every input-rate net's capacitance against BUDGET_FF, or its own budget in NET_BUDGETS (the
+    tracking path's swallow nets: tighter)."""
+    net_budgets = net_budgets or {}
     text = Path(netlist).read_text()
     wc = wire_caps(text, subckt[0])
     dc = device_caps(netlist, subckt, corner, clock, iref_ua, workdir)
@@ -116,12 +119,13 @@ def table(netlist: Path, subckt: list[str], corner: dict, clock: dict, iref_ua: 
         w, j = wc.get(n, {"wire": 0.0, "coupling": 0.0, "to": {}}), dc.get(n, {"junction": 0.0, "gate": 0.0})
         total = w["wire"] + w["coupling"] + j["junction"]
         top = sorted(w["to"].items(), key=lambda kv: -kv[1])[:2]
+        limit = net_budgets.get(n, budget_ff)
         rows.append({"net": n, "wire_ff": round(w["wire"] * 1e15, 2), "coupling_ff": round(w["coupling"] * 1e15, 2),
                      "junction_ff": round(j["junction"] * 1e15, 2), "total_ff": round(total * 1e15, 2),
                      "gate_ff": round(j["gate"] * 1e15, 2),
                      "largest_coupling": [[m, round(c * 1e15, 2)] for m, c in top],
-                     "within_budget": total * 1e15 <= budget_ff})
-    return {"budget_ff": budget_ff, "input_slices": input_slices, "nets": rows,
+                     "budget_ff": limit, "within_budget": total * 1e15 <= limit})
+    return {"budget_ff": budget_ff, "net_budgets": net_budgets, "input_slices": input_slices, "nets": rows,
             "pass": all(r["within_budget"] for r in rows) and bool(rows)}
 
 
@@ -132,12 +136,19 @@ def report_md(res: dict, block: str, corner_name: str) -> str:
          "coupling = extracted C to other signal nets; junction = drain/source junctions of the devices on "
          f"the net (PSP `cjd`/`cjs` at the {corner_name} operating point, CLK high, MODE low); total = the three; "
          "gate = gate capacitance on the net (PSP `cgg`), listed, not in the total.", "",
-         f"Budget per input-rate net: ≤ {res['budget_ff']:g} fF total (params/dmp8_9.yaml `layout.input_rate`); "
-         f"input-rate slices: {', '.join(res['input_slices'])}. **{n_over} of {len(res['nets'])} nets over budget.**", "",
-         "| net | wire fF | coupling fF | junction fF | total fF | gate fF | largest coupling (fF) | budget |",
-         "|---|---|---|---|---|---|---|---|"]
+         f"Budget per input-rate net: ≤ {res['budget_ff']:g} fF total"
+         + (f", ≤ {min(res['net_budgets'].values()):g} fF on the swallow nets {', '.join(sorted(res['net_budgets']))}"
+            if res.get("net_budgets") else "")
+         + f" (the block's parameter file, `layout.input_rate`); "
+         f"input-rate slices: {', '.join(res['input_slices'])}. **{n_over} of {len(res['nets'])} nets over budget.** "
+         "Wire + coupling is what the layout adds to the devices' own capacitance (the schematic benches' "
+         "'+C per net').", "",
+         "| net | wire fF | coupling fF | wire + coupling fF | junction fF | total fF | gate fF | largest coupling (fF) | "
+         "budget (fF) |",
+         "|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(res["nets"], key=lambda r: -r["total_ff"]):
-        L.append(f"| {r['net']} | {r['wire_ff']} | {r['coupling_ff']} | {r['junction_ff']} | **{r['total_ff']}** | "
+        L.append(f"| {r['net']} | {r['wire_ff']} | {r['coupling_ff']} | {round(r['wire_ff'] + r['coupling_ff'], 2)} | "
+                 f"{r['junction_ff']} | **{r['total_ff']}** | "
                  f"{r['gate_ff']} | {', '.join(f'{m} {c}' for m, c in r['largest_coupling'])} | "
-                 f"{'ok' if r['within_budget'] else 'OVER'} |")
+                 f"{r.get('budget_ff', res['budget_ff']):g} {'ok' if r['within_budget'] else 'OVER'} |")
     return "\n".join(L) + "\n"

@@ -40,6 +40,7 @@ def run(gds: Path, topcell: str, run_dir: Path, mode: str = "rc") -> dict:
             "resistors": len(re.findall(r"^R", text, re.M)),
             "capacitors": len(re.findall(r"^C", text, re.M)),
             "poly_resistors": poly_resistors(text),
+            "mim_caps": mim_caps(text),
             "dropped_body_caps_fF": {k: round(v * 1e15, 4) for k, v in sorted(dropped.items())}}
 
 
@@ -51,6 +52,8 @@ def run(gds: Path, topcell: str, run_dir: Path, mode: str = "rc") -> dict:
 # (recorded in dropped_body_caps_fF); any other floating node is an error.
 _RSUBCKT = re.compile(r'^device\s+rsubckt\s+(\S+)\s[^"]*"([^"]*)"\s+"([^"]*)"', re.M)
 _POLY_RES = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rsil|rhigh)\b(.*)$", re.M)
+# Magic's MIM capacitor (`device csubcircuit cap_cmim *mimcap m5 w=w l=l`): X.. top bottom cap_cmim l= w=
+_MIM = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(cap_cmim)\b(.*)$", re.M)
 
 
 def res_bodies(run_dir: Path) -> set[str]:
@@ -101,6 +104,26 @@ def compare_resistors(extracted: list[dict], schematic: list) -> list[str]:
     for key in sorted(set(ext) | set(sch), key=str):
         if ext[key] != sch[key]:
             out.append(f"{key[0]} w={key[1]} l={key[2]} µm: extracted {ext[key]}, schematic {sch[key]}")
+    return out
+
+
+def compare_capacitors(extracted: list[dict], schematic: list) -> list[str]:
+    """Differences between the extracted MIM capacitors (mim_caps()) and the schematic's (netlist.Cap,
+    flattened): each (model, w, l) must occur as often in both (w along x, as the kit LVS measures)."""
+    from collections import Counter
+    ext = Counter((c["model"], c["w_um"], c["l_um"]) for c in extracted)
+    sch = Counter((c.model, round(c.w, 6), round(c.l, 6)) for c in schematic for _ in range(c.m))
+    return [f"{k[0]} w={k[1]} l={k[2]} µm: extracted {ext[k]}, schematic {sch[k]}"
+            for k in sorted(set(ext) | set(sch), key=str) if ext[k] != sch[k]]
+
+
+def mim_caps(text: str) -> list[dict]:
+    """MIM capacitors of an extracted netlist: card, model, nodes (top, bottom), w and l in µm."""
+    out = []
+    for m in _MIM.finditer(text):
+        par = dict(kv.split("=", 1) for kv in m.group(5).split() if "=" in kv)
+        out.append({"card": m.group(1), "model": m.group(4), "nodes": [m.group(2), m.group(3)],
+                    "w_um": _um(par.get("w")), "l_um": _um(par.get("l"))})
     return out
 
 

@@ -7,7 +7,7 @@ PMOS triode loads, and `psg_bdiv2_r`, a tail-biased CML ÷2 with rppd loads; in 
 over the NMOS devices of their row (overlay, below).
 
 ## Schematic (`psg/netlist.py`)
-- `Res(name, model, a, b, bulk, w, l, m=1)`, model one of `rppd`, `rsil`, `rhigh` (only `rppd` is drawn).
+- `Res(name, model, a, b, bulk, w, l, m=1)`, model one of `rppd`, `rsil`, `rhigh` (`rppd` and `rhigh` are drawn).
   The kit's poly resistors are three-terminal: `bulk` is the well or substrate under the body.
   `Circuit.resistors` holds them beside `Circuit.devices` (transistors); `netlist.split()` sorts a mixed
   list, `slicegen.flatten()` carries both through subcircuit instances.
@@ -19,7 +19,7 @@ over the NMOS devices of their row (overlay, below).
   switches from `fs_latch` and only its load from `params/leaves.yaml: fs_latch_r.load`
   (`model`, `w`, `l`, checked by `validate_leaves`).
 
-## Drawing (`psg/draw.py: rppd`, `psg/slicegen.py`)
+## Drawing (`psg/draw.py: poly_res`, `psg/slicegen.py`)
 Drawn from the kit's rules (no kit cell, no PCell), body along x:
 
 | layer | extent | rule |
@@ -28,6 +28,7 @@ Drawn from the kit's rules (no kit cell, no PCell), body along x:
 | GatPoly | two heads, 0.43 each beyond the body | Rppd.c (contact exactly 0.20 from SalBlock, min and max) + Cnt.a + Cnt.d |
 | SalBlock | over the body only, 0.20 beyond it in y | Sal.c; its x edges set l |
 | pSD | heads + 0.18 all round | Rppd.b |
+| nSD (rhigh only) | identical to the pSD | Rhi.b (an rhigh reads Rhi.a–f where an rppd reads Rppd.a–e: below) |
 | EXTBlock | heads + 0.18 in x, body + 0.20 in y | Rppd.d, covers the SalBlock |
 | Cont / Metal1 | one column of square contacts per head (1 at w 0.5, 2 at w 0.8), a Metal1 pad ≥ M1.d | Cnt.*, M1.c1, M1.d |
 
@@ -85,6 +86,24 @@ centred in order). The row's half width is max(NMOS slots, resistor slots) inste
 - Measured on `psg_fs_latch_r` drawn without the fit: a Q head riser 0.2 µm from a clock gate's riser,
   its Metal2 run down to its track ending 0.13 µm above the gate's: kit DRC M2.b (a test keeps it).
 
+### rhigh (issue 20: the clock receiver's feedback resistor)
+The same drawing, one function for both models (`draw.poly_res(cell, x0, yc, w, l, model)`, `rppd()` is
+`poly_res(..., "rppd")`; `draw.POLY_RES_RULES` names each model's rules): an rhigh is the rppd stack
+plus **nSD drawn identical to the pSD** over the whole resistor. Why: the kit LVS recognises rhigh as
+PolyRes & EXTBlock & pSD & **nSD** & SalBlock and rppd as the same **without** nSD
+(`rule_decks/res_derivations.lvs`); Magic's `xres` is POLYRES & EXTBLOCK & SBLK & PSD & NSD
+(`ihp-sg13g2-cifin.tech`), `rsubcircuit rhigh`. The kit DRC checks it under its own rule names, read
+through `tech.rule` (keys `Rhi_a` .. `Rhi_f`, reported `Rhi.a` ..): Rhi.a GatPoly width 0.5 (the body w),
+Rhi.b pSD and nSD identical, Rhi.c pSD/nSD enclosure of the GatPoly 0.18, Rhi.d SalBlock to head
+contact 0.20 min and max, Rhi.e EXTBlock enclosure 0.18, Rhi.f SalBlock length 0.5 (the body l). The
+values equal Rppd.a–e today, so head, implant and slot sizes are the same; the refusals name the
+model's rules (`below Rhi.a/Rhi.f`). nSD is drawn only there (the kit allows drawn nSD only inside an
+rhigh). The generator places an rhigh like an rppd (its own slot, or overlaid), bulk VDD (the NWell).
+`psg_clk_rx_half`'s F (w 0.5, l 7.5: 20.4 kΩ at 1360 Ω/sq) is kit-DRC clean (all Rhi.* 0), kit LVS
+extracts it as `rhigh` w 0.5 l 7.5 between g and o1 with its sub on VDD, a schematic with l 8.0 fails
+LVS, and Magic writes `X.. g o1 VDD rhigh l=7.5u w=0.5u` (its body node's capacitors dropped like an
+rppd's, 1.23 fF). `tests/test_clock_rx.py`.
+
 ## Checks
 - **Kit DRC**: the Rppd, Sal and EXTB rules live only in the kit's *maximal* deck
   (`sg13g2_maximal.drc`, run by `run_drc.py` unless `--disable_extra_rules`), not in the main FEOL
@@ -96,7 +115,7 @@ centred in order). The row's half width is max(NMOS slots, resistor slots) inste
   resistors are the PolyRes bodies whose GatPoly heads are on its net, with both heads; the window
   compare now also covers PolyRes, SalBlock, EXTBlock and pSD (every existing slice still passes).
   A half drawn 0.2 µm longer than its mate is flagged (PolyRes, SalBlock, ...).
-- **Magic**: `X… QB VDD VDD rppd l=6u w=0.5u` (Magic's `rsubcircuit`, port order 1 2 bulk as the
+- **Magic**: `X… QB VDD VDD rppd l=6u w=0.5u` (`rhigh` alike; Magic's `rsubcircuit`, port order 1 2 bulk as the
   ngspice subcircuit). Magic keeps the resistor body as a node of its own that no terminal
   touches, with the body's capacitance to the well and to the wires over it, and writes those
   cards `$ **FLOATING` (they also broke the canonical renumbering: duplicate card names). The

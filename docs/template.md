@@ -29,7 +29,7 @@ against the kit's own files when loaded (`psg/template.py`). Units are µm.
 | PMOS zone | y 2.06 .. 3.30 | bottom: NW.c (0.31, NWell enclosure of P+ Activ) above 1.75; top: clear of the n-tie under the VDD rail. Also where rppd poly resistors sit (`docs/resistors.md`): in slots of their own beside PMOS devices, or, in a row without PMOS, overlaid on the row's NMOS devices (`params/layout.yaml` row key `resistors`); such a row is as wide as the longer of its two sequences, not their sum |
 | `edge_keepout` | 0.12 | Activ/GatPoly/pSD inside this from the left/right boundary: two abutted slices then keep Act.b (0.21) |
 | bias track | Metal3, 0.26 wide, y = 0.96, pitch 0.48, net VBN | horizontal like the platform's Metal3 routing direction and on its 0.48 track grid (ORFS `make_tracks Metal3 -y_pitch 0.48`); Metal3 is above the cells' own Metal1/Metal2 wiring so it crosses every slice edge to edge and connects by abutment; 0.26 + Mn.b (0.21) ≤ pitch 0.48, so further tracks (reserved) fit at y + k·0.48; over the lower NMOS zone, next to the tails it feeds |
-| tap policy | tap slices only | only `psg_tap` carries ties (p-ties under both VSS rails, n-tie under VDD); all other slices are tapless, so CML slices stay dense and ties go where the policy says |
+| tap policy | tap slices, and tied slices | `psg_tap` carries ties (p-ties under both VSS rails, n-tie under VDD); the library's slices are tapless, so CML slices stay dense and ties go where the policy says. A slice whose placement says `ties: true` (issue 20) draws the same strips along its own rails, edge to edge, and is not tapless: the tracking swallow path's slices (24 µm pass pair and select switches, 12 µm ÷2 pairs) are 35–112 µm wide, longer than the longest tapless run, so they could not sit between two tap slices at all. The strips lie under the rails, where the zones were already kept clear of the tap's strips (NMOS zone from 0.48, PMOS zone to 3.30), so the template's other numbers are unchanged; they cost no width. |
 | longest tapless run | 2 × (LU.b − 1.0) = 37.92 (79 sites) | LU.b (20 µm, read from the kit's rule file) bounds the distance from any N+ Activ to a p-tie; with ties on both sides the middle is the worst point; 1.0 µm margin per side covers the tie Activ's inset and the octagonal sizing in the kit deck. `psg.build.with_taps` inserts taps by this rule; `tests/test_cells.py::test_tapless_run_limit` shows a minimum NMOS island centred in a 37.92 µm run is LU.b clean and in a 42.72 µm run is not |
 | tie strips | Activ 0.30 tall under the rail and pSD, both edge to edge; one contact centred in each site | 0.30 = Cnt.a + 2·Cnt.c; edge to edge so abutted taps merge rather than violate pSD.b (0.31). The kit's cells tie every rail the same way (Activ edge to edge, a contact at 0.16 + k·0.48): a kit cell beside a tap or in the row above/below then puts its rail contacts on exactly ours. Drawn 0.12 in from the edges and with centred contacts (before), the routed block had Act.b next to a kit cell and CntB.a1/CntB.b where kit contacts half-overlapped ours (measured in the ORFS block, `make block`) |
 
@@ -59,3 +59,40 @@ to the 0.48 pitch.
   bulk apart from its sources and LVS fails (tests show both).
 - **Extraction and DC test**: Magic RC extraction of the same context row, then ngspice at tt and ss
   on the extracted netlist: the mirror's output current against its reference across 0.3 V..VDD.
+
+## A MIM capacitor over a slice (`psg_clk_rx_half`, issue 20)
+The clock receiver half (`psg/cells/clock_rx.py`, schematic `psg/circuits/clock_rx.py: half`) is a
+leaf whose transistors and rhigh feedback resistor the slice generator places and routes
+(`params/layout.yaml`), with its coupling capacitor (`cap_cmim`, CIN → g) drawn by the cell module
+over them: the MIM sits on the top two metals, so it costs no width. `draw.mim_cap` draws it from the
+kit's rules (no kit cell, no PCell): the MIM w (along x) × l (along y), a Metal5 bottom plate
+MIM.c (0.6) beyond it, Vmim cuts of TopVia1's size and space (TV1.a 0.42, TV1.b 0.42; the kit's deck has
+no Vmim rules of its own) MIM.d (0.36) inside the MIM and TV1.d (0.42) inside a TopMetal1 top plate
+(TM1.a 1.64 wide). Why these layers: the kit LVS takes the device from the MIM shape
+(`cap_derivations.lvs`: top = MIM overlapping TopMetal1, joined through (Vmim or TopVia1) and MIM;
+bottom = MIM and Metal5; w from its horizontal edges, l from its vertical ones; A and P compared) and
+Magic's `mimcap` is MIM over Metal5 with `mimcc` (Vmim or TopVia1 over MIM) to TopMetal1, extracted
+as `X.. top bottom cap_cmim w= l=` for the kit's ngspice model (`cornerCAP.lib`).
+- Plates: bottom plate = g (the first inverter's gate, joined by a Via3/Metal4/Via4 column from g's
+  Metal3 track), top plate = CIN: a TopMetal1 strap to a TopVia1 on a Metal5 landing beside the bottom
+  plate (a TopVia1 off the MIM joins Metal5 to TopMetal1), Via4/Metal4/Via3 down to CIN's Metal3 pin,
+  drawn in a free stretch of the lowest free lower-row track (y 1.40) at the slice's end, its riser at
+  the outer end and the pin run inward up to 2.4 µm for the block's stub.
+- Heights: the block router (`psg/assemble.py`) runs Metal5 tracks at y = 0.52 + k·0.42 over slices;
+  the bottom plate keeps the lowest six (0.52 .. 2.62) free over the whole width (`FREE_TRACKS` in
+  psg/cells/clock_rx.py): in the tracking 8/9 the select nets and one clock of each pair cross the two
+  receiver halves there (with three free tracks the block ran out of tracks). Its lower edge is then at
+  2.62 + 0.1 + Mn.e (0.24: the plate is wider than Mn.e_w, so Mn.e, not Mn.b), its upper edge Mn.e/2
+  below the cell's top edge (7.44), so l ≤ 3.28 µm. The 11.5 × 11.5 µm plate of issue 18 is refused;
+  w 40.32 × l 3.28 keeps its area (params/swallow.yaml).
+  TopMetal1 keeps TM1.b/2 (0.82) from every cell edge (TM1.b 1.64 to an abutted or flipped copy), so
+  the top plate stops 0.1 below the MIM's top edge; Metal5 keeps Mn.e/2 from every edge.
+- The router counts a slice's Metal5 box as taking only the tracks within Mn.a + Mn.b of its
+  centre (right for the generator's 0.2 µm crossovers); the plate and the landing are therefore also
+  drawn as pieces centred near each track they cover or come within spacing of (`track_marks`), so
+  the router sees every such track taken (without them, seven block routes of the tracking 8/9 ran
+  through the plates). Every signal pin keeps a Metal4 column to the lowest track (`stub_columns`,
+  checked when the slice is drawn); two halves assembled as psg_clk_rx route on the free tracks.
+- Checked by `python -m psg.build cells --cells psg_clk_rx_half` (kit DRC: every MIM.*, TV1.*, TM1.*
+  and Rhi.* rule 0; kit LVS match with `cap_cmim` w 40.32 l 3.28 and `rhigh`; a schematic with the
+  MIM 0.5 µm wider fails) and `tests/test_clock_rx.py`; as placed in its block by `tests/test_tracking.py`.
