@@ -124,12 +124,101 @@ between Clk edges (`psg.circuits.sim.clk_per_fout`, used by every bench). Withou
 0.3 V the Fout edges landed within 3 ps of Clk edges, and raw windows made a divider whose every Fout
 period was exactly 9 T read 8, 9, 10 (tests/test_circuits.py has both cases).
 
+## Layout (issue 20): the tracking 8/9 as a row of slices — blocked on wiring capacitance
+
+`params/dmp8_9_sq.yaml` (circuit `design: tracking`, sizes from params/swallow.yaml) builds the 8/9 from
+these slices with `python -m psg.prescaler --params params/dmp8_9_sq.yaml` (`make prescaler
+PARAMS=params/dmp8_9_sq.yaml`). Every size is the schematic's; the fingers were re-counted to fit the
+template (NMOS ≤ 0.96 µm, PMOS ≤ 1.24 µm, W/ng on the 5 nm grid, even counts for devices centred in a
+differential slice: the schematic sweeps still give 4 / 2 / 5 GHz, reports/swallow.md).
+
+| slice | what | width (µm) |
+|---|---|---|
+| `psg_clk_rx_half` ×2 | one side of the receiver: cap_cmim 40.32 × 3.28 µm over the devices (six Metal5 tracks left free under its plate), rhigh 0.5 × 7.5 µm, four inverters and the window tap (each half's tap makes the other phase's window clock, so the halves share no wire; docs/template.md) | 48.96 |
+| `psg_sel_latch_k` | selective latch | 48.00 |
+| `psg_fs_div2_k` | full-speed ÷2 on L | 52.32 |
+| `psg_win_sync_ff` ×2 | S1, S2 | 38.88 |
+| `psg_sel_and_latch`, `psg_sel_slave_latch`, `psg_sel_out` | the select flip-flop as master (S1 & !S2), slave and skewed drivers: the drivers load Q and QB unequally, so they are a slice of their own (inside the slave's slice the pair-symmetry deck failed, rightly) | 48.48, 35.52, 17.76 |
+| `psg_c2c_diff_x2`, `_x4` ×2, `psg_bdiv2_d2x4`, `psg_bdiv2_d4x8`, `psg_ctrl_gate_x4` | the chain at the schematic's multiples of the library's sizes | 30.72, 54.72, 112.32, 78.24, 15.84 |
+
+Slices wider than the longest tapless run carry their own ties (`ties: true`, docs/template.md). The
+block is one row, 730.56 × 7.56 µm = 5523 µm² (the kit-cell 8/9: 241 µm²; today's 8/9: 1647 µm²): kit
+DRC 0, kit LVS match (cap_cmim and rhigh compared), both QA decks clean on every slice as placed
+(tests/test_tracking.py). Routing it needed the assembler to jog a net between two Metal5 tracks
+(the receiver plates take the upper tracks, the window slices' own crossovers the lower ones).
+
+**Measured after Magic RC extraction** (commit d26cbe4's layout; ngspice, 0.4 V per side, 10 Fout periods
+per mode after 3 settling, d in [T, 1.5T) and L held; one run 20–30 min on one core):
+
+| corner | f (GHz) | mode low | mode high | d / T | min abs(L−LB) in hold (V) | I(VDD) mA | verdict |
+|---|---|---|---|---|---|---|---|
+| tt | 0.5 | - | - | - | - | - | ngspice did not finish within the count bench's 3600 s guard |
+| tt | 1 | 8 ×12 | 9 ×11 | 1.04 | 0.91 | 9.4 | pass |
+| tt | 1.5 | 8 ×11 | 9 ×11 | 1.07 | 0.91 | 10.8 | pass |
+| tt | 1.75 | 8 ×11 | 9 ×11 | 1.08 | 0.90 | 11.4 | pass |
+| tt | 2 | 8 ×11 | 9, 11 alternating | 1.10 | 0.89 | 11.8 | FAIL |
+| tt | 2.5 | 8 ×9 | 7, 14, 12, 8, 20, 9 … | 0.75–1.15 | 0.17 | 12.4 | FAIL |
+| tt | 3 | no FOUT edge | no FOUT edge | - | - | 11.5 | FAIL |
+| ss | 0.5 | 8 ×11 | 9 ×11 | 1.03 | 0.84 | 5.2 | pass |
+| ss | 1 | 8 ×10 | 9 ×11 | 1.07 | 0.83 | 6.3 | pass |
+| ss | 1.2 | 8 ×10 | 9 ×11 | 1.09 | 0.82 | 6.7 | pass |
+| ss | 1.4 | 8 ×10 | 10 ×10 | 1.11 | 0.81 | 7.0 | FAIL |
+| ss | 1.8 | 8 ×8 | 18, 8, 18, 9 … | 1.06–1.09 | 0.53 | 7.1 | FAIL |
+| ff | 2 | 8 ×10 | 9 ×11 | 1.06 | 0.95 | 17.4 | pass |
+| ff | 3.1 | 8 ×6 (a 9 first) | 14, 7, 15, 7 … | 1.10 | 0.92 | 19.8 | FAIL |
+
+Highest passing point: **tt 1.75, ss 1.2, ff 2 GHz** at 0.4 V per side (ff 0.5 and 2.5 GHz, and the
+0.3 V amplitude, were not run). The kit-cell 8/9 on our criteria counts to 1.92 / 1.19 / 3.00 GHz
+(reports/swallow.md): the extracted tracking block is not faster than the kit's cells at any corner,
+at 11.4 mA (13.7 mW) at tt 1.75 GHz against their 0.35 mW.
+
+**What limits it: the wiring capacitance of a template whose NMOS fingers are at most 0.96 µm tall.**
+The schematic was sized with +20 fF on every net. Extracted, 50 of the 55 input-rate nets exceed their
+budget (the block's `parasitics.md`, copied to reports/parasitics_sq.md): wire + coupling is 122 and
+153 fF on KW/KWB (they reach five window slices across ~180 µm), 68–71 fF on L/LB, 60–66 fF on SEL/SELB,
+46–54 fF on X2/X2B, and 20–48 fF on nets that never leave their slice (CW_FM_nt 47.5, SL_nh 39.8,
+FS_SLAVE_nh 31.7). A 24 µm device in 0.96 µm fingers is 13 µm long; the loop's ~900 µm of transistor
+width makes five 36–52 µm slices, and every net of a slice runs a Metal3 track across it with a Metal2
+riser from each source/drain column. At tt 3 GHz the receiver delivers full-swing K and KW (probed in
+the extracted netlist: K −0.03..1.23 V, 24 edges in 8 ns), L toggles at 3 GHz with 0.14..0.94 V, but
+the full-speed ÷2 no longer divides (X2 0.65..1.23 V, 28 crossings in 8 ns instead of 12) and no FOUT
+edge comes.
+
+How much less wiring would do (schematic 8/9 with every net's extracted wire + coupling capacitance
+as a capacitor to ground, scaled; `build/i20`-style scratch, not a make target):
+
+| scale of the extracted wiring | tt 3 GHz | ss 1.8 GHz | ff 3.1 GHz |
+|---|---|---|---|
+| 1.0 (0.4 V) | 8, 12 alternating: FAIL | 10: FAIL | pass |
+| 0.7 (0.4 V) | pass | pass | - |
+| 0.5 (0.4 V / 0.3 V) | pass / pass | pass / pass | pass / pass |
+| 0.3 (0.4 V) | pass | - | - |
+
+The lumped model is kinder than the extracted netlist (tt 2 GHz passes in it at 1.0, fails
+extracted; ff 3.1 likewise): coupling between complementary nets that switch the other way, and wire
+resistance, are not in it.
+
+So the layout must carry well under 0.7 of today's wiring capacitance, net by net (about half, given
+the model's optimism), to meet 3 / 1.8 / 3.1 GHz; the issue's budgets (≤ 15 fF on the swallow nets, ≤ 20 fF elsewhere, junctions included)
+ask for less still. Within the template (kit rows' rails and NWell: the NMOS zone between the p-tie
+under the VSS rail and the NWell edge at 1.75 µm is 0.96 µm) the loop cannot be shortened by that much:
+the fingers fix the device lengths, the devices fix the slice widths. What was tried: the row order
+(receivers between the window and the selective latch: SEL and one clock of each pair cross them),
+a taller cap plate (six free tracks instead of three), select drivers in their own slice, a
+stand-in receiver without its capacitor (same loop: tt 2 GHz counted, 3 GHz not). Ways on, for a
+decision: (a) a macro template for the input-rate loop with NMOS zones several µm tall (rails and
+NWell inside the macro no longer those of kit rows; its edges still are), so a 24 µm device is a
+2–3 µm block and nets close over micrometres; (b) local Metal1/Metal2 wiring and shared diffusion in
+the slice generator (each terminal column to a Metal3 track today), worth perhaps 20–30 %; (c) a
+schematic re-sized for the wiring a layout really gives (e.g. +50 fF per net and the measured
+150 fF on the window clock).
+
 ## What this does not do yet
 
-* No layout: these cells have no slices, LEF, Liberty or datasheets yet (issue 20); the AC coupling
-  needs the kit's MIM capacitor and rhigh drawn by the generator.
-* Power: 12.7 mA at tt 4 GHz (15 mW): the window's six ratioed latches, the selective latch and the ÷2
-  draw static current, the receiver drives about 100 fF of clock gates per side. Halving the window
-  latches broke tt 4 GHz (the select pulse grew to 2 T), and a smaller receiver front stage made no K
-  at 0.3 V; both measured.
-* ss stops at 2 GHz: at 3 GHz the window's S2 is late.
+* The tracking slices have no LEF, Liberty, Verilog or datasheets and are not in make block or make
+  package (the package would also have to keep its TopMetal1 off the receiver plates).
+* Power: 12.7 mA at tt 4 GHz (15 mW) in the schematic, 11.8 mA at tt 2 GHz extracted: the window's six
+  ratioed latches, the selective latch and the ÷2 draw static current, the receiver drives about 100 fF
+  of clock gates per side. Halving the window latches broke tt 4 GHz (the select pulse grew to 2 T),
+  and a smaller receiver front stage made no K at 0.3 V; both measured.
+* ss stops at 2 GHz in the schematic: at 3 GHz the window's S2 is late.
