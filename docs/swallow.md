@@ -164,11 +164,13 @@ per mode after 3 settling, d in [T, 1.5T) and L held; one run 20–30 min on one
 | ss | 1.2 | 8 ×10 | 9 ×11 | 1.09 | 0.82 | 6.7 | pass |
 | ss | 1.4 | 8 ×10 | 10 ×10 | 1.11 | 0.81 | 7.0 | FAIL |
 | ss | 1.8 | 8 ×8 | 18, 8, 18, 9 … | 1.06–1.09 | 0.53 | 7.1 | FAIL |
+| ff | 0.5 | 8 ×11 | 9 ×11 | 1.01 | 0.97 | 12.5 | pass |
 | ff | 2 | 8 ×10 | 9 ×11 | 1.06 | 0.95 | 17.4 | pass |
+| ff | 2.5 | 8 ×10 | 9 ×11 | 1.08 | 0.95 | 18.7 | pass |
 | ff | 3.1 | 8 ×6 (a 9 first) | 14, 7, 15, 7 … | 1.10 | 0.92 | 19.8 | FAIL |
 
-Highest passing point: **tt 1.75, ss 1.2, ff 2 GHz** at 0.4 V per side (ff 0.5 and 2.5 GHz, and the
-0.3 V amplitude, were not run). The kit-cell 8/9 on our criteria counts to 1.92 / 1.19 / 3.00 GHz
+Highest passing point: **tt 1.75, ss 1.2, ff 2.5 GHz** at 0.4 V per side, every lower point run counting
+right (tt 0.5 GHz did not finish within the guard; the 0.3 V amplitude was not run). The kit-cell 8/9 on our criteria counts to 1.92 / 1.19 / 3.00 GHz
 (reports/swallow.md): the extracted tracking block is not faster than the kit's cells at any corner,
 at 11.4 mA (13.7 mW) at tt 1.75 GHz against their 0.35 mW.
 
