@@ -11,7 +11,7 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make package       # the 8/9 in the kit's sg13g2_io pad ring for the shuttle (params/package.yaml, docs/package.md)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
-`make test` measured on a clean clone (reports/ci-time.md: `.ci/run` writes its table into build/measured/ci-time.md, `make ci-time-report` commits it): **50 min 47 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit 1eed3dd, 440 passed, `git status` clean afterwards; the machine ran slower then: the same swallow count at tt 0.5 GHz took 273 s against 87 s in the 662f593 run; 36 min 23 s for 662f593, 440 passed; 31 min 2 s for ffd7fbd, 439 passed: the test session fails if it changes a tracked file or leaves an unignored one, tests/tracked_guard.py); earlier 29 min 54 s (aef4edf, 368 passed), 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20); the longest tests of the 1eed3dd run are tests/test_package.py's package build (1284 s) and the extracted 8/9 count (658 s); of the 662f593 run 945 s and 422 s; the budget is 60 min on 2 cores. Each test worker builds into its own folder under pytest's basetemp; only the measurements the targets table reads go to build/measured/.
+`make test` measured on a clean clone (reports/ci-time.md: `.ci/run` writes its table into build/measured/ci-time.md, `make ci-time-report` commits it): **44 min 1 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit 5d93dd9, 463 passed, `git status` clean afterwards, the tracking block's sign-off included; 50 min 47 s for 1eed3dd, 440 passed; the machine ran slower then: the same swallow count at tt 0.5 GHz took 273 s against 87 s in the 662f593 run; 36 min 23 s for 662f593, 440 passed; 31 min 2 s for ffd7fbd, 439 passed: the test session fails if it changes a tracked file or leaves an unignored one, tests/tracked_guard.py); earlier 29 min 54 s (aef4edf, 368 passed), 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20); the longest tests of the 1eed3dd run are tests/test_package.py's package build (1284 s) and the extracted 8/9 count (658 s); of the 662f593 run 945 s and 422 s; the budget is 60 min on 2 cores. Each test worker builds into its own folder under pytest's basetemp; only the measurements the targets table reads go to build/measured/.
 `make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the machine (`make tools`, scripts/check_tools.sh) and
 stop with one line per missing tool, then create `.venv` from PyPI (`requirements.txt`) on first use. Every entry
 point (`python -m psg....`) sets `PDK=ihp-sg13g2` itself when `PDK` is unset or names another kit installed under
