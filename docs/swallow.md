@@ -152,7 +152,7 @@ per mode after 3 settling, d in [T, 1.5T) and L held; one run 20–30 min on one
 
 | corner | f (GHz) | mode low | mode high | d / T | min abs(L−LB) in hold (V) | I(VDD) mA | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5 | - | - | - | - | - | ngspice did not finish within the count bench's 3600 s guard |
+| tt | 0.5 | 8 ×12 | 9 ×11 | 1.02 | 0.91 | - | pass (rerun alone: 1903 s; under load the first run passed the bench's 3600 s guard) |
 | tt | 1 | 8 ×12 | 9 ×11 | 1.04 | 0.91 | 9.4 | pass |
 | tt | 1.5 | 8 ×11 | 9 ×11 | 1.07 | 0.91 | 10.8 | pass |
 | tt | 1.75 | 8 ×11 | 9 ×11 | 1.08 | 0.90 | 11.4 | pass |
@@ -170,7 +170,7 @@ per mode after 3 settling, d in [T, 1.5T) and L held; one run 20–30 min on one
 | ff | 3.1 | 8 ×6 (a 9 first) | 14, 7, 15, 7 … | 1.10 | 0.92 | 19.8 | FAIL |
 
 Highest passing point: **tt 1.75, ss 1.2, ff 2.5 GHz** at 0.4 V per side, every lower point run counting
-right (tt 0.5 GHz did not finish within the guard). At 0.3 V per side the same three points count 8
+right. At 0.3 V per side the same three points count 8
 then 9 as well (tt 1.75: 11.3 mA, ss 1.2, ff 2.5 GHz; d/T 1.08–1.09, L held at 0.82–0.95 V); lower points
 at 0.3 V were not run. The kit-cell 8/9 on our criteria counts to 1.92 / 1.19 / 3.00 GHz
 (reports/swallow.md): the extracted tracking block is not faster than the kit's cells at any corner,
