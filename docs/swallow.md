@@ -152,7 +152,7 @@ per mode after 3 settling, d in [T, 1.5T) and L held; one run 20–30 min on one
 
 | corner | f (GHz) | mode low | mode high | d / T | min abs(L−LB) in hold (V) | I(VDD) mA | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5 | 8 ×12 | 9 ×11 | 1.02 | 0.91 | - | pass (rerun alone: 1903 s; under load the first run passed the bench's 3600 s guard) |
+| tt | 0.5 | 8 ×12 | 9 ×11 | 1.02 | 0.91 | - | pass (rerun alone: 1903 s; under load the first run went past the bench's 3600 s guard) |
 | tt | 1 | 8 ×12 | 9 ×11 | 1.04 | 0.91 | 9.4 | pass |
 | tt | 1.5 | 8 ×11 | 9 ×11 | 1.07 | 0.91 | 10.8 | pass |
 | tt | 1.75 | 8 ×11 | 9 ×11 | 1.08 | 0.90 | 11.4 | pass |
