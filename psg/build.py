@@ -97,26 +97,13 @@ def _function_cells() -> set[str]:
 
 def flat_circuit(s: Slice):
     """The slice's schematic with subcircuits expanded (what the QA decks count against)."""
-    from .netlist import Circuit, split
+    from .netlist import Cap, Circuit, split
     from .slicegen import flatten
     top = s.circuit()
     lib = {c.name: c for c in s.schematic()}
-    mos, res = split(flatten(top, lib))
-    return Circuit(top.name, list(top.ports), mos, resistors=res, capacitors=flat_capacitors(top, lib))
-
-
-def flat_capacitors(top, lib: dict) -> list:
-    """TOP's capacitors with subcircuits expanded, named and netted like slicegen.flatten's devices
-    ('INST.DEV', internal nets 'INST.net')."""
-    from .netlist import Cap
-    out = list(top.capacitors)
-    for inst in top.instances:
-        sub = lib[inst.subckt]
-        mapping = dict(zip(sub.ports, inst.nets))
-        for c in flat_capacitors(sub, lib):
-            out.append(Cap(f"{inst.name}.{c.name}", c.model, mapping.get(c.a, f"{inst.name}.{c.a}"),
-                           mapping.get(c.b, f"{inst.name}.{c.b}"), c.w, c.l, c.m))
-    return out
+    flat = flatten(top, lib, capacitors=True)
+    mos, res = split(flat)
+    return Circuit(top.name, list(top.ports), mos, resistors=res, capacitors=[c for c in flat if isinstance(c, Cap)])
 
 
 def qa_spec(s: Slice, t: Template) -> tuple[dict, list[dict]]:
@@ -173,14 +160,12 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
         rep.update(run_qa(s, t, out))
     if "pex" in checks:
         rep["pex"] = pex.run(gds, top, out / "pex", mode="rc")
-        # every poly resistor of the schematic extracted with its model, w and l
-        rep["pex"]["resistor_problems"] = pex.compare_resistors(rep["pex"]["poly_resistors"],
-                                                                flat_circuit(context_row(s, reg)[1]).resistors)
-        # and every MIM capacitor with its model, w and l
-        rep["pex"]["capacitor_problems"] = pex.compare_capacitors(rep["pex"]["mim_caps"],
-                                                                  flat_circuit(context_row(s, reg)[1]).capacitors)
-        rep["pex"]["pass"] = not rep["pex"]["resistor_problems"] and not rep["pex"]["capacitor_problems"]
         _, ref = context_row(s, reg)
+        ref_flat = flat_circuit(ref)
+        # every poly resistor and MIM capacitor of the schematic extracted with its model, w and l
+        rep["pex"]["resistor_problems"] = pex.compare_resistors(rep["pex"]["poly_resistors"], ref_flat.resistors)
+        rep["pex"]["capacitor_problems"] = pex.compare_capacitors(rep["pex"]["mim_caps"], ref_flat.capacitors)
+        rep["pex"]["pass"] = not rep["pex"]["resistor_problems"] and not rep["pex"]["capacitor_problems"]
         if ref.dc_test is not None and "sim" in checks:
             cs = corners()
             rep["dc_test"] = {}

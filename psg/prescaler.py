@@ -119,8 +119,9 @@ def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit
     return circs[:-1] + [reg[MIRROR].circuit(), top]
 
 
-def placements(top: Circuit, lib: dict, row: list[str], src: str) -> list[Placement]:
-    reg = registry(tracking=True)
+def placements(top: Circuit, lib: dict, row: list[str], src: str, tracking: bool = False) -> list[Placement]:
+    """The slices of ROW (TRACKING: the tracking swallow path's slices too, drawn only when asked)."""
+    reg = registry(tracking=tracking)
     inst = {i.name: i for i in top.instances}
     names = set()
     out = []
@@ -165,7 +166,7 @@ def build_layout(t: Template, p: dict, d: dict, lay: dict, edit_row=None):
     circs = block_schematic(p, d)
     lib = {c.name: c for c in circs}
     top = circs[-1]
-    row = placements(top, lib, lay["row"], lay["src"])
+    row = placements(top, lib, lay["row"], lay["src"], tracking=d.get("design") == "tracking")
     if edit_row:
         edit_row(row)
     reg = registry()

@@ -32,7 +32,7 @@ import klayout.db as db
 from . import tech
 from .draw import (POLY_RES_RULES, STRAP_W, box, frame, label, mos, mos_width, new_layout, poly_res, res_implant_y,
                    res_length, res_rules, rule_label, snap, snap_up, via2)
-from .netlist import Circuit, Device, Instance, Mos, Res
+from .netlist import Cap, Circuit, Device, Instance, Mos, Res
 from .params import ParamError
 from .template import Template
 
@@ -73,25 +73,29 @@ def m1_strap_hw() -> float:
     return R("Cnt_a") / 2 + R("M1_c1")
 
 
-def renamed(d: Device, name: str, net) -> Device:
+def renamed(d: Device | Cap, name: str, net) -> Device | Cap:
     """D named NAME with every net (terminals and bulk) mapped through NET."""
     if isinstance(d, Res):
         return Res(name, d.model, net(d.a), net(d.b), net(d.bulk), d.w, d.l, d.m)
+    if isinstance(d, Cap):
+        return Cap(name, d.model, net(d.a), net(d.b), d.w, d.l, d.m)
     return Mos(name, d.kind, net(d.d), net(d.g), net(d.s), net(d.b), d.w, d.l, d.ng, d.m)
 
 
-def flatten(top: Circuit, library: dict[str, Circuit], prefix: str = "") -> list[Device]:
-    """Transistors, then resistors, of TOP with subcircuits expanded; names 'INST.DEV', internal
-    nets 'INST.net'."""
-    out: list[Device] = []
-    for d in [*top.devices, *top.resistors]:
+def flatten(top: Circuit, library: dict[str, Circuit], prefix: str = "",
+            capacitors: bool = False) -> list[Device | Cap]:
+    """Transistors, then resistors (then, with CAPACITORS, capacitors) of TOP with subcircuits
+    expanded; names 'INST.DEV', internal nets 'INST.net'. The slice generator places transistors and
+    resistors; a slice's capacitors are drawn by its own module."""
+    out: list[Device | Cap] = []
+    for d in [*top.devices, *top.resistors, *(top.capacitors if capacitors else ())]:
         out.append(d if not prefix else renamed(d, prefix + d.name, lambda n: _n(n, prefix, top)))
     for inst in top.instances:
         sub = library[inst.subckt]
         mapping = dict(zip(sub.ports, inst.nets))
         if prefix:
             mapping = {k: _n(v, prefix, top) for k, v in mapping.items()}
-        for d in flatten(sub, library):
+        for d in flatten(sub, library, capacitors=capacitors):
             out.append(renamed(d, f"{prefix}{inst.name}.{d.name}",
                                lambda n: mapping.get(n, f"{prefix}{inst.name}.{n}")))
     return out

@@ -84,3 +84,10 @@ def test_block_input_rate_table(tmp_path):
                              tmp_path / "loose", row, lay["input_rate"]["slices"], 1000)
     assert not tight["pass"] and not any(r["within_budget"] for r in tight["nets"])
     assert loose["pass"]
+    # a net's own budget (the tracking path's swallow nets, 15 fF) overrides the default, either way
+    one_tight = parasitics.table(netlist, rep["pex"]["subckt"], corners()["tt"], p["clock_in"], p["biased"]["iref_ua"],
+                                 tmp_path / "one_tight", row, lay["input_rate"]["slices"], 1000, {"L": 0.1})
+    assert [r["net"] for r in one_tight["nets"] if not r["within_budget"]] == ["L"] and not one_tight["pass"]
+    one_loose = parasitics.table(netlist, rep["pex"]["subckt"], corners()["tt"], p["clock_in"], p["biased"]["iref_ua"],
+                                 tmp_path / "one_loose", row, lay["input_rate"]["slices"], 0.1, {"L": 1000})
+    assert [r["net"] for r in one_loose["nets"] if r["within_budget"]] == ["L"]

@@ -39,7 +39,7 @@ def test_every_tracking_slice_is_in_the_block():
     """The block is where the tracking slices are checked: none may be registered and left out."""
     p, d, lay = prescaler.load(SQ)
     circs = prescaler.block_schematic(p, d)
-    row = prescaler.placements(circs[-1], {c.name: c for c in circs}, lay["row"], lay["src"])
+    row = prescaler.placements(circs[-1], {c.name: c for c in circs}, lay["row"], lay["src"], tracking=True)
     tracking = set(registry(tracking=True)) - set(registry())
     assert tracking == {pl.slice.name for pl in row} - set(registry())
     # the input-rate slices and the swallow nets the parasitics report judges at 15 fF
