@@ -148,7 +148,7 @@ DRC 0, kit LVS match (cap_cmim and rhigh compared), both QA decks clean on every
 (the receiver plates take the upper tracks, the window slices' own crossovers the lower ones).
 
 **Measured after Magic RC extraction** (commit d26cbe4's layout; ngspice, 0.4 V per side, 10 Fout periods
-per mode after 3 settling, d in [T, 1.5T) and L held; one run 20–30 min on one core):
+per mode after 3 settling, d in [T, 1.5T) and L held; one run took 15–48 min on one core, depending on the machine's load):
 
 | corner | f (GHz) | mode low | mode high | d / T | min abs(L−LB) in hold (V) | I(VDD) mA | verdict |
 |---|---|---|---|---|---|---|---|
@@ -181,8 +181,8 @@ The schematic was sized with +20 fF on every net. Extracted, 50 of the 55 input-
 budget (the block's `parasitics.md`, copied to reports/parasitics_sq.md): wire + coupling is 122 and
 153 fF on KW/KWB (they reach five window slices across ~180 µm), 68–71 fF on L/LB, 60–66 fF on SEL/SELB,
 46–54 fF on X2/X2B, and 20–48 fF on nets that never leave their slice (CW_FM_nt 47.5, SL_nh 39.8,
-FS_SLAVE_nh 31.7). A 24 µm device in 0.96 µm fingers is 13 µm long; the loop's ~900 µm of transistor
-width makes five 36–52 µm slices, and every net of a slice runs a Metal3 track across it with a Metal2
+FS_SLAVE_nh 31.7). A 24 µm device in 0.96 µm fingers is 13 µm long; the loop's ~700 µm of transistor (960 µm with the receiver, summed from params/swallow.yaml)
+width makes six 36–52 µm slices (280 µm), and every net of a slice runs a Metal3 track across it with a Metal2
 riser from each source/drain column. At tt 3 GHz the receiver delivers full-swing K and KW (probed in
 the extracted netlist: K −0.03..1.23 V, 24 edges in 8 ns), L toggles at 3 GHz with 0.14..0.94 V, but
 the full-speed ÷2 no longer divides (X2 0.65..1.23 V, 28 crossings in 8 ns instead of 12) and no FOUT
@@ -213,7 +213,7 @@ stand-in receiver without its capacitor (same loop: tt 2 GHz counted, 3 GHz not)
 decision: (a) a macro template for the input-rate loop with NMOS zones several µm tall (rails and
 NWell inside the macro no longer those of kit rows; its edges still are), so a 24 µm device is a
 2–3 µm block and nets close over micrometres; (b) local Metal1/Metal2 wiring and shared diffusion in
-the slice generator (each terminal column to a Metal3 track today), worth perhaps 20–30 %; (c) a
+the slice generator (each terminal column to a Metal3 track today), worth perhaps 20–30 % (an estimate, not measured); (c) a
 schematic re-sized for the wiring a layout really gives (e.g. +50 fF per net and the measured
 150 fF on the window clock).
 
