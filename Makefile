@@ -111,10 +111,13 @@ characterize: tools $(STAMP)
 # Progress: one line per test as it ends (worker, its own time, verdict); the slowest tests at the end;
 # pytest's junit file for the time table (python -m psg.citime, run by .ci/run into build/measured/).
 # Runs write into build/ and pytest's tmp folders only: the session fails if it changed a tracked file.
+# Scheduling: the tests are collected longest first (tests/conftest.py, from tests/cases/durations.json) and
+# handed out in that order (--no-loadscope-reorder); loadgroup keeps the tests that share one signed-off,
+# extracted 8/9 block (xdist_group "block_8_9") on one worker.
 test: tools $(STAMP)
 	@mkdir -p $${PSG_BUILD:-build}/measured
-	$(PY) -m pytest -n $(JOBS) -v -o console_output_style=times --durations=15 \
-	  --junitxml=$${PSG_BUILD:-build}/measured/junit.xml tests
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder -v -o console_output_style=times \
+	  --durations=15 --junitxml=$${PSG_BUILD:-build}/measured/junit.xml tests
 
 # The committed reports/ci-time.md: the last .ci/run's table (build/measured/ci-time.md; commit it after a
 # 2-core clean-clone run, copying from that clone: make ci-time-report RUN=/path/to/clone/build/measured)
@@ -123,6 +126,7 @@ RUN ?= build/measured
 ci-time-report:
 	@test -f $(RUN)/ci-time.md || { echo "error: $(RUN)/ci-time.md not found: run .ci/run first"; exit 2; }
 	cp $(RUN)/ci-time.md reports/ci-time.md
+	$(PY) -m psg.citime --measured $(RUN) --durations tests/cases/durations.json
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
 targets: $(STAMP)

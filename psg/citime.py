@@ -1,10 +1,18 @@
-"""The time table of a `.ci/run`: its wall time and cores (build/measured/ci_time.json) and the
-slowest tests (pytest's junit xml). One row per core count: a 2-core run and an all-cores run each
-keep their latest figures (rows of other core counts are carried over from the committed table); the
-slowest-step table is the latest run's.
+"""The time table of a `.ci/run`: its wall time, cores and the machine's load (build/measured/ci_time.json),
+the sum of the tests' own times and the slowest tests (pytest's junit xml). One row per core count and
+load: a 2-core run with the machine's other cores loaded, a quiet 2-core run and an all-cores run each
+keep their latest figures (the other rows are carried over from the committed table); the
+slowest-test table is the latest run's.
 
     python -m psg.citime                              # .ci/run: build/measured/ci-time.md
-    python -m psg.citime --report reports/ci-time.md  # make ci-time-report: the committed table
+    python -m psg.citime --report reports/ci-time.md  # the committed table
+    python -m psg.citime --durations tests/cases/durations.json   # make ci-time-report: the run's test
+                                                      # times, which make test reads to start the longest first
+
+The load: .ci/run samples the machine's 1-minute load average every LOAD_SAMPLE_S seconds while make
+test runs. The run itself keeps about `cores` busy, so the mean load minus the run's cores is what the
+machine's other programs used; with half or more of the other cores busy the row is 'loaded', with less
+than one core busy 'quiet', otherwise 'partly loaded'.
 """
 from __future__ import annotations
 
@@ -19,14 +27,28 @@ from pathlib import Path
 from . import paths
 
 COMMITTED = paths.ROOT / "reports" / "ci-time.md"
-BUDGET_MIN = 60          # the project's budget for the full check on 2 cores (README, issue 12)
+BUDGET_MIN = 60          # the project's budget for the full check on 2 cores (README)
+TEST_SUM_BUDGET_MIN = 110   # and for the sum of its tests' own times on 2 cores (README)
 SLOWEST = 15
+CONDITIONS = ("loaded", "partly loaded", "quiet", "load not sampled")
+
+
+def cases(junit: Path) -> list[tuple[str, float]]:
+    """(test id as pytest writes it, seconds) of every test case of a junit file."""
+    root = ET.parse(junit).getroot()
+    out = []
+    for c in root.iter("testcase"):
+        cls, name = c.get("classname", ""), c.get("name", "")
+        out.append((cls.replace(".", "/") + ".py::" + name if cls else name, float(c.get("time", 0))))
+    return out
 
 
 def slowest(junit: Path, n: int = SLOWEST) -> list[tuple[str, float]]:
-    root = ET.parse(junit).getroot()
-    cases = [(f"{c.get('classname', '')}::{c.get('name', '')}", float(c.get("time", 0))) for c in root.iter("testcase")]
-    return sorted(cases, key=lambda kv: -kv[1])[:n]
+    return sorted(cases(junit), key=lambda kv: -kv[1])[:n]
+
+
+def test_seconds(junit: Path) -> float:
+    return sum(t for _, t in cases(junit))
 
 
 def counts(junit: Path) -> dict[str, int]:
@@ -39,6 +61,25 @@ def counts(junit: Path) -> dict[str, int]:
     return out
 
 
+def condition(run: dict) -> str:
+    """'loaded', 'partly loaded' or 'quiet' from the run's load samples and core counts."""
+    samples, machine, cores = run.get("load_samples") or [], run.get("machine_cores"), run["cores"]
+    if not samples or not machine:
+        return "load not sampled"
+    others = sum(samples) / len(samples) - cores
+    if machine > cores and others >= (machine - cores) / 2:
+        return "loaded"
+    return "quiet" if others < 1 else "partly loaded"
+
+
+def load_text(run: dict) -> str:
+    samples = run.get("load_samples") or []
+    if not samples:
+        return "load not sampled"
+    return (f"{condition(run)}: {run.get('machine_cores', '?')} cores, mean load {sum(samples) / len(samples):.1f} "
+            f"({min(samples):.1f}–{max(samples):.1f}, {len(samples)} samples)")
+
+
 def _commit() -> str:
     try:
         return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=paths.ROOT, capture_output=True,
@@ -47,39 +88,50 @@ def _commit() -> str:
         return "unknown"
 
 
-def _rows(text: str) -> dict[int, str]:
-    """Existing rows of the times table, by core count."""
+def _rows(text: str) -> dict[tuple[int, str], str]:
+    """Existing rows of the times table, by core count and load condition."""
     out = {}
     for line in text.splitlines():
-        m = re.match(r"^\| (\d+) \|", line)
-        if m:
-            out[int(m.group(1))] = line
+        m = re.match(r"^\| (\d+) \| ([a-z ]+?)(?::[^|]*)? \|", line)
+        if m and m.group(2) in CONDITIONS:
+            out[(int(m.group(1)), m.group(2))] = line
     return out
 
 
+def _mins(seconds: float) -> str:
+    s = int(round(seconds))
+    return f"{s // 60} min {s % 60} s"
+
+
 def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
-    """Write REPORT from the run in MEASURED; rows of other core counts come from ROWS_FROM (default:
-    REPORT itself)."""
+    """Write REPORT from the run in MEASURED; rows of other core counts and loads come from ROWS_FROM
+    (default: REPORT itself)."""
     run = json.loads((measured / "ci_time.json").read_text())
     junit = measured / "junit.xml"
     c = counts(junit)
     passed = c["tests"] - c["failures"] - c["errors"] - c["skipped"]
+    tsum = test_seconds(junit)
     base = rows_from or report
     rows = _rows(base.read_text()) if base.exists() else {}
-    minutes = run["seconds"] / 60
-    within = "yes" if minutes <= BUDGET_MIN else "NO"
-    rows[run["cores"]] = (f"| {run['cores']} | {run['seconds'] // 60} min {run['seconds'] % 60} s | "
-                          f"{passed} passed, {c['failures'] + c['errors']} failed, {c['skipped']} skipped | "
-                          f"exit {run['make_test_status']} | {run.get('commit') or _commit()} | "
-                          f"{within if run['cores'] <= 2 else '-'} |")
+    two = run["cores"] <= 2
+    within = ("yes" if run["seconds"] <= BUDGET_MIN * 60 and tsum <= TEST_SUM_BUDGET_MIN * 60 else "NO") if two else "-"
+    rows[(run["cores"], condition(run))] = (
+        f"| {run['cores']} | {load_text(run)} | {_mins(run['seconds'])} | {_mins(tsum)} | "
+        f"{passed} passed, {c['failures'] + c['errors']} failed, {c['skipped']} skipped | "
+        f"exit {run['make_test_status']} | {run.get('commit') or _commit()} | {within} |")
     L = ["# Time of the full check (`.ci/run`)", "",
-         f"Written by `python -m psg.citime` from a `.ci/run`'s own clock and pytest's junit file (`.ci/run` "
-         f"writes build/measured/ci-time.md; `make ci-time-report` refreshes this committed copy). Budget: {BUDGET_MIN} min on 2 cores (run as `taskset -c 0,1 .ci/run` on a clean clone); "
-         f"CI's hard limit is 120 min.", "",
-         "| cores | wall time | tests | make test | commit | within budget (2 cores) |", "|---|---|---|---|---|---|"]
-    L += [rows[k] for k in sorted(rows)]
-    L += ["", f"Slowest tests of the latest run ({run['cores']} cores; with -n {run['cores']} they overlap):", "",
-          "| test | seconds |", "|---|---|"]
+         "Written by `python -m psg.citime` from a `.ci/run`'s own clock, its load samples and pytest's junit file "
+         "(`.ci/run` writes build/measured/ci-time.md; `make ci-time-report` refreshes this committed copy and "
+         "tests/cases/durations.json, the test times make test reads to start the longest tests first). "
+         f"Budget on 2 cores (run as `taskset -c 0,1 .ci/run` on a clean clone): {BUDGET_MIN} min of wall time and "
+         f"{TEST_SUM_BUDGET_MIN} min for the sum of the tests' own times; CI's hard limit is 120 min. Load: the "
+         "machine's 1-minute load average sampled every minute of make test (psg/citime.py says how a row is "
+         "called loaded or quiet).", "",
+         "| cores | machine load | wall time | sum of test times | tests | make test | commit | within budget (2 cores) |",
+         "|---|---|---|---|---|---|---|---|"]
+    L += [rows[k] for k in sorted(rows, key=lambda k: (k[0], CONDITIONS.index(k[1])))]
+    L += ["", f"Slowest tests of the latest run ({run['cores']} cores, {condition(run)}; with -n {run['cores']} "
+              f"they overlap):", "", "| test | seconds |", "|---|---|"]
     L += [f"| `{name}` | {t:.0f} |" for name, t in slowest(junit)]
     text = "\n".join(L) + "\n"
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -87,17 +139,40 @@ def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
     return text
 
 
+def record(measured: Path) -> dict:
+    """ci_time.json with the sum of the tests' own times added (the targets read it: ci_test_time_sum_2core)."""
+    f = measured / "ci_time.json"
+    run = json.loads(f.read_text())
+    run["test_seconds"] = round(test_seconds(measured / "junit.xml"), 1)
+    run["load"] = condition(run)
+    f.write_text(json.dumps(run) + "\n")
+    return run
+
+
+def write_durations(measured: Path, out: Path) -> int:
+    """The run's seconds per test id, sorted by id (tests/conftest.py orders the next runs by them)."""
+    times = {name: round(t, 1) for name, t in sorted(cases(measured / "junit.xml"))}
+    out.write_text(json.dumps(times, indent=0) + "\n")
+    return len(times)
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m psg.citime", description=__doc__)
+    ap = argparse.ArgumentParser(prog="python -m psg.citime", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--measured", default=str(paths.BUILD / "measured"))
     ap.add_argument("--report", default=None,
                     help="the table to write (default: <measured>/ci-time.md; the committed one: reports/ci-time.md)")
+    ap.add_argument("--durations", default=None, help="write the run's test times to this json file instead")
     a = ap.parse_args(argv)
     measured = Path(a.measured)
     for f in ("ci_time.json", "junit.xml"):
         if not (measured / f).exists():
             print(f"error: {measured / f} missing: run .ci/run first", file=sys.stderr)
             return 2
+    if a.durations:
+        print(f"wrote {write_durations(measured, Path(a.durations))} test times to {a.durations}")
+        return 0
+    record(measured)
     print(write(measured, Path(a.report) if a.report else measured / "ci-time.md", COMMITTED))
     return 0
 

@@ -7,19 +7,19 @@ Each series (design, wiring, corner, amplitude) climbs params/swallow.yaml bench
 lowest point and stops at its first failing point, so its fmax is the highest grid point with every
 lower one passing. The kit's standard-cell 8/9 (psg.verify.kitref, params/kitref.yaml) is searched by
 its own grid and bisection. Writes build/circuits/wired.json, and reports/swallow.md and
-reports/swallow.json (the committed snapshot the targets read; it names the parameter files' digest
-so a stale snapshot is caught by tests/test_swallow.py). `make characterize` runs it.
+reports/swallow.json (the committed snapshot the targets read; its `made_by` stamp names the commit
+and every source it was made from, so a stale snapshot fails make test: psg/provenance.py,
+tests/test_reports.py). `make characterize` runs it.
 """
 from __future__ import annotations
 
 import argparse
-import hashlib
 import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import cpus, paths
+from . import cpus, paths, provenance
 from .circuits import load_leaves, wired
 from .circuits.sim import corners as corner_table, max_passing_ghz
 from .params import ParamError
@@ -27,15 +27,8 @@ from .params import ParamError
 OUT = paths.BUILD / "circuits"
 REPORT = paths.ROOT / "reports" / "swallow.md"
 SNAPSHOT = paths.ROOT / "reports" / "swallow.json"
-# every file whose numbers the figures depend on
-INPUTS = ("swallow.yaml", "leaves.yaml", "dmp8_9.yaml", "corners.yaml", "kitref.yaml")
-
-
-def digest() -> str:
-    h = hashlib.sha256()
-    for name in INPUTS:
-        h.update(name.encode() + b"\0" + (paths.PARAMS / name).read_bytes() + b"\0")
-    return h.hexdigest()[:16]
+# the module whose import closure, parameters and benches make the figures (its made_by stamp)
+ENTRIES = ("psg.swallow_report",)
 
 
 def series(dz, bench, leaves, condition: str, corner: str, amp: float, log) -> list[dict]:
@@ -58,7 +51,7 @@ def fmax(rows: list[dict]) -> float | None:
     return max_passing_ghz(rows)
 
 
-def summarise(results: list[dict], kit: dict | None, bench, dig: str | None = None) -> dict:
+def summarise(results: list[dict], kit: dict | None, bench, made_by: dict) -> dict:
     keys = sorted({(r["design"], r["condition"], r["corner"], r["amp_v"]) for r in results})
     table = []
     for d, cond, c, a in keys:
@@ -74,7 +67,7 @@ def summarise(results: list[dict], kit: dict | None, bench, dig: str | None = No
                       "hold_start_margin_ps": top["hold_start_margin_ps"] if top else None,
                       "release_margin_ps": top["release_margin_ps"] if top else None,
                       "points": len(rows)})
-    snap = {"digest": dig or digest(), "inputs": [f"params/{n}" for n in INPUTS], "grid_ghz": list(bench.grid_ghz),
+    snap = {"made_by": made_by, "grid_ghz": list(bench.grid_ghz),
             "must_pass_ghz": bench.must_pass_ghz, "series": table}
     # the accept figure: the lowest fmax over the amplitudes, per corner, standard wiring, design sq
     worst = {}
@@ -102,7 +95,8 @@ def kit_summary(rep: dict) -> dict:
 def report_md(snap: dict, results: list[dict], bench) -> str:
     L = ["# Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (issue 18)", "",
          "Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. "
-         f"Parameter digest `{snap['digest']}` ({', '.join(snap['inputs'])}).", "",
+         f"Made at commit {snap['made_by']['commit']} by `{snap['made_by']['command']}` from "
+         f"{len(snap['made_by']['sources'])} source files (their digests: `made_by` in reports/swallow.json).", "",
          f"Wiring conditions: **standard** {bench.standard.label()} (every net that drives a gate; supplies, VBN and "
          f"MODE excepted), **legacy** {bench.legacy.label()} (the earlier schematic condition: only the 5 fF load on "
          "FOUT/FOUTB). Clock: differential sine around clock_in.vcm, the amplitude per side as listed. Pass = exactly 8 "
@@ -170,17 +164,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=cpus.available())
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite the report and snapshot from build/circuits/wired.json and build/kitref/report.json "
-                         "(the digest recorded when they were simulated)")
+                         "(with the made_by stamp recorded when they were simulated)")
     a = ap.parse_args(argv)
     if a.report_only:
         meta = json.loads((OUT / "wired_meta.json").read_text())
         results = json.loads((OUT / "wired.json").read_text())
         kit = json.loads((OUT / "kitref.json").read_text()) if (OUT / "kitref.json").exists() else None
         bench = wired.load_bench()
-        snap = summarise(results, kit, bench, meta["digest"])
+        snap = summarise(results, kit, bench, meta["made_by"])
         SNAPSHOT.write_text(json.dumps(snap, indent=1) + "\n")
         REPORT.write_text(report_md(snap, results, bench))
-        print(f"wrote {REPORT} and {SNAPSHOT} from {OUT / 'wired.json'} (digest {meta['digest']})")
+        print(f"wrote {REPORT} and {SNAPSHOT} from {OUT / 'wired.json'} (made at {meta['made_by']['commit']})")
         return 0
     try:                                   # everything is read and checked before anything is written
         leaves = load_leaves()
@@ -200,7 +194,8 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     t0 = time.time()
-    dig = digest()                         # of the parameter files these runs read
+    made_by = provenance.stamp(ENTRIES, "python -m psg.swallow_report " + " ".join(
+        argv if argv is not None else sys.argv[1:]))          # the sources as these runs read them
     jobs = [(dz, cond, c, amp) for dz in designs for cond in conds for c in cs for amp in bench.amplitudes_v]
     done = []
 
@@ -221,8 +216,8 @@ def main(argv: list[str] | None = None) -> int:
         kit = kit_summary(kitref.run(spec, [c for c in cs if c in spec.corners], a.jobs, log=log))
         (OUT / "kitref.json").write_text(json.dumps(kit, indent=1) + "\n")
     (OUT / "wired.json").write_text(json.dumps(results, indent=1) + "\n")
-    (OUT / "wired_meta.json").write_text(json.dumps({"digest": dig}) + "\n")
-    snap = summarise(results, kit, bench, dig)
+    (OUT / "wired_meta.json").write_text(json.dumps({"made_by": made_by}) + "\n")
+    snap = summarise(results, kit, bench, made_by)
     SNAPSHOT.write_text(json.dumps(snap, indent=1) + "\n")
     REPORT.write_text(report_md(snap, results, bench))
     print(f"wrote {OUT / 'wired.json'}, {REPORT} and {SNAPSHOT} ({time.time() - t0:.0f} s)")

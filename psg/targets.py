@@ -11,8 +11,10 @@ rows must be met by their measurement (tests/test_targets.py, and the tests that
 measurement through `record`), `open` rows are the figures not yet met.
 
 Measurements written by the test run itself go to build/measured/<name>.json via `record()`;
-.ci/run empties that folder before `make test`, so its table is the run's own (locally the folder
-keeps what the last test runs wrote).
+.ci/run empties that folder before `make test`. The other rows read the committed reports of the make
+targets that run outside make test (reports/benchmark.json, reports/package.json, reports/swallow.json,
+lib/datasheet/inputs.json): a figure is read from one only while its made_by stamp matches its sources
+as they are now (psg/provenance.py); a stale report gives no figure, so its rows are not met.
 """
 from __future__ import annotations
 
@@ -28,7 +30,7 @@ from typing import Any, Callable
 
 import yaml
 
-from . import paths
+from . import paths, provenance
 
 FILE = paths.ROOT / "params" / "targets.yaml"
 # PSG_MEASURED: the test session points every worker's records at the one build/measured/ while
@@ -311,6 +313,12 @@ EXTRACTORS: dict[str, Callable] = {
 }
 
 
+def committed(s: Source) -> bool:
+    """A json file of the repository (not of build/): a make target's report, read only while it is as
+    new as its sources (its made_by stamp, psg/provenance.py)."""
+    return s.extract != "exists" and not Path(s.file).parts[:1] == ("build",)
+
+
 def read(s: Source) -> tuple[Any, str]:
     """(value, note); raises FileNotFoundError when the file is not there, NoValue otherwise."""
     if s.extract == "exists":
@@ -325,6 +333,12 @@ def read(s: Source) -> tuple[Any, str]:
         data = json.loads(p.read_text())
     except json.JSONDecodeError as exc:
         raise NoValue(f"not valid json: {exc}") from None
+    if committed(s):
+        old = provenance.problems(p)
+        if old:
+            cmd = data.get("made_by", {}).get("command", "its make target") if isinstance(data, dict) else "?"
+            more = f" and {len(old) - 1} more" if len(old) > 1 else ""
+            raise NoValue(f"older than its sources ({old[0]}{more}): run `{cmd}` and commit it")
     for k, want in s.where.items():
         got = dig(data, _key(k, "where"))
         if got != want:

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -25,6 +26,35 @@ def pytest_configure(config):
     psg (psg.paths reads PSG_BUILD once)."""
     os.environ.setdefault("PSG_MEASURED", str(CALLER_BUILD / "measured"))
     os.environ["PSG_BUILD"] = str(config._tmp_path_factory.getbasetemp() / "build")
+
+
+# ---- longest first: xdist hands the tests out in collection order ----------------------------------------
+DURATIONS = CASES / "durations.json"     # seconds per test id of the last committed 2-core run (make ci-time-report)
+
+
+def _group(item) -> str | None:
+    mark = item.get_closest_marker("xdist_group")
+    return str(mark.args[0]) if mark and mark.args else None
+
+
+def longest_first(items: list, seconds: dict[str, float]) -> list:
+    """ITEMS ordered by their expected time, longest first; the tests of one xdist group go together, as
+    long as their sum; a test the table does not hold counts 0 s; ties keep the collection order."""
+    group_total: dict[str, float] = {}
+    for it in items:
+        g = _group(it)
+        if g:
+            group_total[g] = group_total.get(g, 0.0) + seconds.get(it.nodeid, 0.0)
+
+    def expected(it) -> tuple[float, str]:
+        g = _group(it)
+        return (-(group_total[g] if g else seconds.get(it.nodeid, 0.0)), g or "")
+    return sorted(items, key=expected)
+
+
+def pytest_collection_modifyitems(config, items):
+    seconds = json.loads(DURATIONS.read_text()) if DURATIONS.exists() else {}
+    items[:] = longest_first(items, seconds)
 
 
 def mutate(data: dict, case: dict) -> dict:

@@ -2,6 +2,8 @@
 exist) or an open row of params/targets.yaml; the items the brief names are all there. Negative cases:
 tests/cases/brief/."""
 import ast
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -84,3 +86,72 @@ def test_open_rows_of_the_later_releases_are_printed():
         assert rows[rid].status == "open"
     text = targets.table(targets.evaluate_all(list(rows.values())))
     assert "ecl_variant_fmax_tt" in text and "swallow_counters_ratios" in text
+
+
+# ---- the users' CI list: every item run by make test on every landing ----------------------------
+def make_test_ids(tmp: Path, addopts: str = "") -> tuple[list[str], list[str]]:
+    """(test ids, problems) of what the Makefile's own `make test` runs: its command with --collect-only
+    added through PYTEST_ADDOPTS (JOBS=0: collected in one process), in a build folder of its own."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "PSG_BUILD", "PSG_MEASURED"))}
+    env.update(PYTEST_ADDOPTS=f"--collect-only -qq {addopts}".strip(), PSG_BUILD=str(tmp / "build"))
+    r = subprocess.run(["make", "-s", "test", "JOBS=0"], cwd=ROOT, env=env, capture_output=True, text=True,
+                       timeout=600)
+    ids = [ln.strip() for ln in r.stdout.splitlines() if ln.startswith("tests/") and "::" in ln]
+    if r.returncode != 0:
+        return ids, [f"make test's collection failed (exit {r.returncode}): {(r.stderr or r.stdout)[-300:]}"]
+    if not ids:
+        return ids, ["make test's collection listed no test"]
+    return ids, []
+
+
+def ci_list_problems(brief: dict, collected: list[str]) -> list[str]:
+    """Items of the users' CI list (brief.yaml ci_list) with a test that the collection does not hold: a
+    test named without [case] must be there itself or with every case; name[case] exactly."""
+    items = brief.get("ci_list")
+    if not items:
+        return ["brief.yaml has no ci_list"]
+    ids, out = set(collected), []
+    for item in items:
+        if not item.get("tests"):
+            out.append(f"{item.get('id')}: names no test")
+        for t in item.get("tests") or []:
+            node = f"tests/{t}"
+            if not (node in ids or ("[" not in t and any(i.startswith(node + "[") for i in ids))):
+                out.append(f"{item['id']}: {t} is not run by make test")
+    return out
+
+
+def test_every_ci_list_item_is_run_by_make_test(tmp_path):
+    ids, problems = make_test_ids(tmp_path)
+    assert problems == [] and len(ids) > 100, problems
+    assert ci_list_problems(yaml.safe_load(BRIEF.read_text()), ids) == []
+
+
+@pytest.mark.parametrize("addopts,says", [
+    # the Makefile's command with one test left out: the list's item that names it is reported
+    ("--deselect tests/test_block.py::test_block_routes_every_row_cell_drc_clean_lvs_match",
+     "openroad_block: test_block.py::test_block_routes_every_row_cell_drc_clean_lvs_match is not run by make test"),
+    ("-k 'not test_damage_is_caught'", "damages: test_damage.py::test_damage_is_caught is not run by make test"),
+    # a collection that breaks is a failure, not an empty pass
+    ("--no-such-option", "make test's collection failed"),
+])
+def test_ci_list_check_sees_what_make_test_leaves_out(tmp_path, addopts, says):
+    ids, problems = make_test_ids(tmp_path, addopts)
+    problems = problems or ci_list_problems(yaml.safe_load(BRIEF.read_text()), ids)
+    assert any(says in p for p in problems), problems
+
+
+def test_ci_list_check_on_broken_lists():
+    """One damaged copy of the list per kind: a test that does not exist, a damage case that does not
+    exist, an item naming nothing, no list at all."""
+    brief = yaml.safe_load(BRIEF.read_text())
+    ids = ["tests/test_cells.py::test_slice_verifies[psg_tap]", "tests/test_damage.py::test_damage_is_caught[3_x]"]
+    base = {"ci_list": [{"id": "a", "tests": ["test_cells.py::test_slice_verifies"]},
+                        {"id": "b", "tests": ["test_damage.py::test_damage_is_caught[3_x]"]}]}
+    assert ci_list_problems(base, ids) == []
+    gone = {"ci_list": [{"id": "a", "tests": ["test_cells.py::test_slice_verified"]}]}
+    assert ci_list_problems(gone, ids) == ["a: test_cells.py::test_slice_verified is not run by make test"]
+    case = {"ci_list": [{"id": "b", "tests": ["test_damage.py::test_damage_is_caught[4_x]"]}]}
+    assert ci_list_problems(case, ids) == ["b: test_damage.py::test_damage_is_caught[4_x] is not run by make test"]
+    assert ci_list_problems({"ci_list": [{"id": "c", "tests": []}]}, ids) == ["c: names no test"]
+    assert ci_list_problems({k: v for k, v in brief.items() if k != "ci_list"}, ids) == ["brief.yaml has no ci_list"]

@@ -16,7 +16,10 @@ def _magic_ngspice():
     require_tools("magic", "ngspice")
 
 
-@pytest.mark.parametrize("damage_id", list(D.BY_ID))
+# the damages inside the 8/9 block read the undamaged block of their worker (prescaler.shared_build), as the
+# block tests of tests/test_prescaler.py do: one xdist group keeps them on one worker
+@pytest.mark.parametrize("damage_id", [pytest.param(i, marks=pytest.mark.xdist_group("block_8_9")) if d.custom else i
+                                       for i, d in D.BY_ID.items()])
 def test_damage_is_caught(damage_id, tmp_path):
     r = D.run(damage_id, tmp_path / damage_id)
     (targets.MEASURED / "damage").mkdir(parents=True, exist_ok=True)

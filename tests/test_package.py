@@ -1,12 +1,12 @@
 """`make package` (issue 14): the 8/9 prescaler in a ring of the kit's sg13g2_io cells.
 
-One build per test run (xdist would run a shared fixture once per worker): the merged GDS clean
-under the kit's DRC (--no_density), the kit's LVS matching with the kit IO cells reduced to their
-connectivity, with its negative cases (a pad's stub cut, two pad pins swapped in the netlist), the
-ring check with its negative case (a pad moved 0.5 µm), the kit IO cells' own LVS recorded, and the
-extracted core path with the kit's pad netlists counting 8 then 9 at tt and ss at the block's
-must-pass frequencies. The bondpad's exit against the kit's pad rules, with an abutting bondpad as
-the negative case. Broken parameter files: one clear line naming file and key, nothing written."""
+The full build (the merged GDS through the kit's DRC, the kit's LVS with the kit IO cells reduced to their
+connectivity and its negative cases, the ring check with a moved pad, the kit IO cells' own LVS, and the
+extracted core path counting 8 then 9 at tt and ss with the kit's pad netlists) is `make package`: it
+writes the committed reports/package.json, which make test requires as new as its sources and passing
+(tests/test_reports.py). Here: the ring check and its negative cases, the bondpad's exit against the kit's
+pad rules with an abutting bondpad as the negative case, and broken parameter files (one clear line naming
+file and key, nothing written)."""
 import os
 import subprocess
 import sys
@@ -15,46 +15,10 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT, load_case, mutate, require_tools
-from psg import package, targets
+from psg import package
 from psg.params import ParamError
 
 BROKEN = sorted((CASES / "package_broken").glob("*.yaml"))
-
-
-def test_package_drc_lvs_and_extracted_count(tmp_path):
-    require_tools("magic", "ngspice", "klayout", spiceinit=True)
-    # jobs=2 (its value before issue 19), not the worker share: this build is the suite's longest test and runs
-    # last, alone, so one thread for its DRC and one deck at a time leave a core idle (2-core .ci/run: 655 s with
-    # 2 at aef4edf, 743-1610 s with the share of 1 in this session's runs)
-    rep = package.build(out_root=tmp_path, jobs=2, checks=("drc", "lvs", "kitio", "pex", "sim"))
-    counts = {f"{r['corner']}_{r['f_ghz']:g}": {"pass": r["pass"], "low": sorted(set(r["counts_mode_low"])),
-                                                "high": sorted(set(r["counts_mode_high"]))} for r in rep["count"]}
-    missed = targets.record("package", {
-        "pass": rep["pass"], "drc_errors": rep["drc"]["errors"], "lvs_match": rep["lvs"]["pass"],
-        "kit_io_cells_lvs_match": all(v["rppd_renamed"]["match"] for v in rep["kit_io_lvs"].values()),
-        "count": counts, "seconds": rep["seconds"]})
-    out = tmp_path / "package" / rep["package"]
-    for f in (f"{rep['package']}.gds", f"{rep['package']}.cdl", "report.json", "report.md"):
-        assert (out / f).exists(), f
-    # the kit's pads are instanced under their own names, read from the kit's GDS
-    cdl = (out / f"{rep['package']}.cdl").read_text()
-    for p in rep["pads"]:
-        assert f" {p['cell']}\n" in cdl and f".SUBCKT {p['cell']} " in cdl
-    assert rep["ring"]["pass"], rep["ring"]["problems"]
-    assert not rep["ring_moved"]["pass"], "a pad moved 0.5 µm passed the ring check"
-    assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
-    assert rep["lvs"]["pass"], (rep["lvs"]["problems"], rep["lvs"]["extraction_log"])
-    assert set(rep["lvs"]["circuit_status"].values()) == {"Match"}, rep["lvs"]["circuit_status"]
-    assert not rep["lvs_cut"]["pass"], f"LVS passed with the {rep['lvs_cut']['cut']} stub cut"
-    assert not rep["lvs_swap"]["pass"], f"LVS passed with {rep['lvs_swap']['swapped']} swapped"
-    # the reason the LVS reduces the kit's cells, measured on them: none matches its own CDL
-    assert rep["kit_io_lvs"] and not any(v["rppd_renamed"]["match"] for v in rep["kit_io_lvs"].values())
-    assert {r["corner"] for r in rep["count"]} >= {"tt", "ss"}
-    for r in rep["count"]:
-        assert r["pass"], r
-        assert set(r["counts_mode_low"]) == {8} and set(r["counts_mode_high"]) == {9}, r
-    assert rep["signoff_pass"] and rep["pass"]
-    assert missed == [], [f"{m.id}: {m.measured_text()} vs {m.target}" for m in missed]
 
 
 def _broken(tmp_path, case):

@@ -8,15 +8,22 @@ import pytest
 import yaml
 
 from conftest import ROOT
-from psg import cpus, prescaler, targets
+from psg import prescaler, targets
+from psg.verify import damage
 from psg.params import ParamError
 from psg.template import load as load_template
 
 T = load_template()
 
 
-def test_block_signoff(tmp_path):
-    rep = prescaler.build(checks=("drc", "lvs", "qa"), out_root=tmp_path, jobs=cpus.share())
+# The block tests and the damage suite's two block damages read one signed-off, extracted block per test
+# worker (prescaler.shared_build, into the worker's build folder); the xdist group keeps them on one worker.
+SHARED_BLOCK = pytest.mark.xdist_group("block_8_9")
+
+
+@SHARED_BLOCK
+def test_block_signoff():
+    rep = prescaler.shared_build(damage.SHARED)
     # this run's figures for params/targets.yaml (rows block_drc, block_lvs, block_qa)
     missed = targets.record("dmp8_9_signoff", {
         "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
@@ -27,7 +34,7 @@ def test_block_signoff(tmp_path):
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
     assert rep["qa_pair_symmetry"]["pass"] and len(rep["qa_pair_symmetry"]["slices"]) >= 5
     assert rep["signoff_pass"]
-    out = tmp_path / "psg_dmp8_9"
+    out = damage.SHARED / "psg_dmp8_9"
     for f in ("psg_dmp8_9.gds", "psg_dmp8_9.cdl", "report.json", "report.md"):
         assert (out / f).exists()
     # the bias track runs unbroken along the whole row
@@ -36,21 +43,21 @@ def test_block_signoff(tmp_path):
 
 
 _BENCH = prescaler.load()[1]["bench"]
-EXTRACTED = {c: [f for f in fs if _BENCH["extracted_from_ghz"] <= f <= _BENCH["extracted_must_pass_ghz"].get(c, 0)]
-             for c, fs in _BENCH["freqs_ghz_extracted"].items()}
+# one point per corner (params/dmp8_9.yaml bench.extracted_test_ghz); every point from 0.5 GHz up to
+# extracted_must_pass_ghz is make prescaler's benchmark (reports/benchmark.json, tests/test_reports.py)
+EXTRACTED = _BENCH["extracted_test_ghz"]
 
 
-def test_extracted_block_counts_8_then_9(tmp_path):
+@SHARED_BLOCK
+def test_extracted_block_counts_8_then_9():
     """Magic RC-extracted block at tt and ss: exactly 8, then 9 after MODE rises, d in [T, 1.5T),
     L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
-    assert set(EXTRACTED) >= {"tt", "ss"} and all(EXTRACTED.values())
-    # no DRC here: JOBS is only how many one-thread ngspice counts run at once; two, as before issue 19, so
-    # the count keeps both cores busy when it is the last test running (with the worker share, 1 on 2 cores,
-    # it took 422-626 s against 307 s)
-    rep = prescaler.build(corners_freqs=EXTRACTED, checks=("pex", "sim"), out_root=tmp_path, jobs=2)
-    # this run's figures for params/targets.yaml (ext_must_pass_*, ext_fmax_*, goal_fmax_*)
-    missed = targets.record("dmp8_9_extracted", {"count": rep["count"]})
-    for r in rep["count"]:
+    assert set(EXTRACTED) >= {"tt", "ss"}
+    rep = prescaler.shared_build(damage.SHARED)
+    counts = [prescaler.shared_count(rep, c, f) for c, f in EXTRACTED.items()]
+    # this run's figures for params/targets.yaml (ext_count_tt, ext_count_ss)
+    missed = targets.record("dmp8_9_extracted", {"count": counts, "by_corner": {r["corner"]: r for r in counts}})
+    for r in counts:
         assert r["pass"], r
         assert set(r["counts_mode_low"]) == {8} and set(r["counts_mode_high"]) == {9}
         assert len(r["counts_mode_high"]) >= 10 and r["holds"] and r["d_ok"]

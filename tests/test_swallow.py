@@ -1,9 +1,9 @@
 """The tracking swallow path (issue 18): params/swallow.yaml, psg/circuits/swallow.py, the wired
 schematic bench (psg/circuits/wiring.py, wired.py) and its committed snapshot reports/swallow.json.
 
-make test runs the coarse subset (bench.quick_ghz: one low and one high frequency per corner, +20 fF
-on every net) and the select-delay case; the full sweep over both amplitudes is make characterize
-(python -m psg.swallow_report)."""
+make test runs the coarse subset (bench.quick_ghz: each corner's must-pass point, +20 fF on every net)
+and the select-delay case; the full sweep over both amplitudes, every grid point from 0.5 GHz up, is make
+characterize (python -m psg.swallow_report) into reports/swallow.json, which make test requires current."""
 from __future__ import annotations
 
 import json
@@ -16,7 +16,7 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT
-from psg import paths, swallow_report, targets
+from psg import provenance, swallow_report, targets
 from psg.circuits import load_leaves, swallow, wired
 from psg.circuits.wiring import NO_WIRE, Wiring, caps, flatten, render_wired
 from psg.params import ParamError
@@ -181,27 +181,32 @@ def test_damaged_swallow_path_fails(sq, tmp_path, damage):
 
 
 # ---- the committed snapshot -----------------------------------------------------------------------
-def test_snapshot_check_fails_when_a_parameter_changes(tmp_path, monkeypatch):
-    """The staleness check above is the digest: one width changed in a copy of params/ gives another digest."""
-    p = tmp_path / "params"
-    shutil.copytree(ROOT / "params", p)
-    snap = json.loads(swallow_report.SNAPSHOT.read_text())
-    monkeypatch.setattr(paths, "PARAMS", p)
-    assert swallow_report.digest() == snap["digest"]
-    text = (p / "swallow.yaml").read_text()
-    (p / "swallow.yaml").write_text(text.replace("pass:     {w: 24.0", "pass:     {w: 24.5", 1))
-    assert swallow_report.digest() != snap["digest"]
+def test_snapshot_check_fails_when_a_parameter_changes(tmp_path):
+    """reports/swallow.json's made_by stamp (psg/provenance.py): current against the sources as they are,
+    stale in a copy where one width of params/swallow.yaml changed."""
+    copy = tmp_path / "repo"
+    for d in ("psg", *provenance.NAMED_DIRS):
+        shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
+    assert provenance.stale(swallow_report.SNAPSHOT, copy) == []
+    text = (copy / "params" / "swallow.yaml").read_text()
+    (copy / "params" / "swallow.yaml").write_text(text.replace("pass:     {w: 24.0", "pass:     {w: 24.5", 1))
+    assert [p for p in provenance.stale(swallow_report.SNAPSHOT, copy) if p.startswith("params/swallow.yaml changed")]
 
 
 def test_snapshot_is_of_these_parameters():
-    """reports/swallow.json (make characterize) was written from today's parameter files: the targets
-    that read it (sch_wired_fmax_*) are then this design's."""
+    """reports/swallow.json (make characterize) was made from today's sources: the targets that read it
+    (sch_wired_fmax_*) are then this design's."""
     snap = json.loads(swallow_report.SNAPSHOT.read_text())
-    assert snap["digest"] == swallow_report.digest(), \
+    assert provenance.stale(swallow_report.SNAPSHOT) == [], \
         "reports/swallow.json is stale: run `make characterize` (python -m psg.swallow_report) and commit it"
     assert snap["must_pass_ghz"] == BENCH.must_pass_ghz
     amps = {r["amp_v"] for r in snap["series"] if r["design"] == "sq" and r["condition"] == "standard"}
     assert amps == set(BENCH.amplitudes_v)
+    # every grid point from the lowest up to each corner's must-pass point counted right (make test counts
+    # only the must-pass point itself)
+    for r in snap["series"]:
+        if r["design"] == "sq" and r["condition"] == "standard":
+            assert r["fmax_ghz"] is not None and r["fmax_ghz"] >= BENCH.must_pass_ghz[r["corner"]], r
 
 
 def test_a_deck_ngspice_stops_on_is_a_failing_point(sq, tmp_path, monkeypatch):

@@ -47,9 +47,12 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
         get(c, f"bench.{k}", int, src=f"{path}: circuit", positive=True)
     get(c, "bench.load_ff", src=f"{path}: circuit", positive=True)
     get(c, "bench.extracted_from_ghz", src=f"{path}: circuit", positive=True)
-    for corner, f in get(c, "bench.extracted_must_pass_ghz", dict, src=f"{path}: circuit").items():
-        if not isinstance(f, (int, float)) or isinstance(f, bool) or f <= 0:
-            raise ParamError(f"{path}: 'circuit.bench.extracted_must_pass_ghz.{corner}' must be > 0 (GHz), got {f!r}")
+    for key in ("extracted_must_pass_ghz", "extracted_test_ghz"):      # the second: make test's points, optional
+        if key == "extracted_test_ghz" and key not in c.get("bench", {}):
+            continue
+        for corner, f in get(c, f"bench.{key}", dict, src=f"{path}: circuit").items():
+            if not isinstance(f, (int, float)) or isinstance(f, bool) or f <= 0:
+                raise ParamError(f"{path}: 'circuit.bench.{key}.{corner}' must be > 0 (GHz), got {f!r}")
     for k in ("freqs_ghz_quick", "freqs_ghz_extracted"):
         for corner, fs in get(c, f"bench.{k}", dict, src=f"{path}: circuit").items():
             if not isinstance(fs, list) or not fs or \

@@ -250,6 +250,7 @@ def _pair(cell: str, drawn=None, edit=None):
 
 
 BLOCK_COUNT = ("tt", 0.5)   # extracted 8/9 count of the damage suite's blocks (corner, GHz)
+SHARED = paths.BUILD / "shared"   # where prescaler.shared_build puts the undamaged block of this process
 
 
 def _block_rows(kind: str) -> Callable[[Path], list[dict]]:
@@ -272,25 +273,36 @@ def _block_rows(kind: str) -> Callable[[Path], list[dict]]:
                     else:
                         pl.slice = hold_cut_sel_latch()
 
-        name, cdl = "", out / "block.cdl"
-        for which in ("original", "damaged"):        # layouts one after the other (one KLayout db)
-            ly, cell, _, circs, row = prescaler.build_layout(t, p, d, lay, damage if which == "damaged" else None)
-            prescaler.flatten_block(ly, cell, row)
-            ly.write(str(out / f"block_{which}.gds"))
-            name = circs[-1].name
-            cdl.write_text(netlist.render(circs, "cdl"))
+        cdl = out / "block.cdl"
+        ly, cell, _, circs, row = prescaler.build_layout(t, p, d, lay, damage)
+        prescaler.flatten_block(ly, cell, row)
+        ly.write(str(out / "block_damaged.gds"))
+        name = circs[-1].name
+        cdl.write_text(netlist.render(circs, "cdl"))
 
-        def one(which: str) -> tuple[bool, bool, str]:
-            gds = out / f"block_{which}.gds"
-            r = lvs.run(gds, cdl, name, out / f"lvs_{which}")
-            x = pex.run(gds, name, out / f"pex_{which}", mode="rc")
-            c = prescaler.count_run(p, d, Path(x["netlist"]), x["subckt"], *BLOCK_COUNT, out / f"count_{which}")
-            counts = f"mode low {sorted(set(c['counts_mode_low']))}, mode high {sorted(set(c['counts_mode_high']))}" + \
+        def said(c: dict) -> str:
+            return f"mode low {sorted(set(c['counts_mode_low']))}, mode high {sorted(set(c['counts_mode_high']))}" + \
                 (f", L held (min |L-LB| {min(c['hold_min_diff_v']):.2f} V)" if c["holds"] else
                  f", L NOT held (min |L-LB| {min(c['hold_min_diff_v'], default=0):.2f} V)")
-            return bool(r["match"]) and r["log_says_pass"], c["pass"], counts
+
+        # the undamaged block as make prescaler builds it, signed off and extracted once per process
+        # (prescaler.shared_build: both block damages and make test's block tests read the same run); built
+        # before the two threads start, so one thread at a time draws with KLayout
+        rep = prescaler.shared_build(SHARED)
+
+        def original() -> tuple[bool, bool, str]:
+            c = prescaler.shared_count(rep, *BLOCK_COUNT)
+            return bool(rep["lvs"]["match"]) and rep["lvs"]["log_says_pass"], c["pass"], said(c)
+
+        def damaged() -> tuple[bool, bool, str]:
+            gds = out / "block_damaged.gds"
+            r = lvs.run(gds, cdl, name, out / "lvs_damaged")
+            x = pex.run(gds, name, out / "pex_damaged", mode="rc")
+            c = prescaler.count_run(p, d, Path(x["netlist"]), x["subckt"], *BLOCK_COUNT, out / "count_damaged")
+            return bool(r["match"]) and r["log_says_pass"], c["pass"], said(c)
         with ThreadPoolExecutor(2) as ex:
-            (lo, co, _), (ld, cd, counts) = ex.map(one, ("original", "damaged"))
+            o, b = ex.submit(original), ex.submit(damaged)
+            (lo, co, _), (ld, cd, counts) = o.result(), b.result()
         corner, f = BLOCK_COUNT
         return [_row("kit LVS (8/9 block)", lo, ld, "match" if ld else "mismatch", True),
                 _row(f"extracted 8/9 count (block, {corner} {f:g} GHz)", co, cd, counts, True)]

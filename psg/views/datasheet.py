@@ -33,7 +33,7 @@ from pathlib import Path
 
 import jinja2
 
-from .. import paths
+from .. import paths, provenance
 from ..params import ParamError, load_yaml
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -49,6 +49,10 @@ CMD_CHAR = ".venv/bin/python -m psg.characterize --leaves-only --corners tt,ss"
 CMD_HEADROOM = ".venv/bin/python -m psg.circuits.headroom --no-report"
 CMD_REF = ".venv/bin/python -m psg.verify.reference"
 CMD_VIEWS = "make views"
+# the modules whose import closure, parameters and benches make the measurements inputs.json holds
+# (the made_by stamp of a whole regeneration: make slices, then make datasheets)
+ENTRIES = ("psg.build", "psg.verify.function", "psg.characterize", "psg.circuits.headroom", "psg.verify.reference",
+           "psg.views.datasheet")
 
 
 class MissingInput(Exception):
@@ -548,9 +552,16 @@ def generate(names: list[str] | None = None, src: Inputs | None = None, lib: Pat
         full = dict(data)
         full["cells"] = {n: (data["cells"].get(n) or rest["cells"][n]) for n in all_names}
         snapshot = merged
+        # a partial regeneration mixes runs: no stamp, so make test calls it stale until a whole one
+        snapshot.pop("made_by", None)
     else:
         full = data
         snapshot = {k: v for k, v in src.used.items() if k.startswith("build/")}
+        if src.snapshot is not None:          # re-rendered from the committed inputs: their stamp stands
+            if "made_by" in src.snapshot:
+                snapshot["made_by"] = src.snapshot["made_by"]
+        else:                                 # measured by this build: the sources as they are now
+            snapshot["made_by"] = provenance.stamp(ENTRIES, "make slices datasheets")
     files = render(data)
     files["README.md"] = render_index(full)
     files[INPUTS] = json.dumps(dict(sorted(snapshot.items())), indent=1) + "\n"
