@@ -12,22 +12,31 @@ from psg.cells import registry
 from psg.cells.base import Slice
 from psg.draw import frame, mos
 from psg.template import load as load_template
-from psg.verify import drc, lvs, pex
+from psg.verify import drc, drc_batch, lvs, pex
 
 REG = registry(demo=True)   # the library and the demonstration slices (psg_fs_latch_r)
 T = load_template()
 
 
+@pytest.fixture(scope="module")
+def kit_drc(tmp_path_factory):
+    """Kit DRC on every slice as its sign-off checks it (tapless slices between taps, device-less ones
+    beside a probe), all in one run of the kit's deck per test worker (psg/verify/drc_batch.py: one deck
+    start instead of eighteen; each marker is given back to its slice)."""
+    root = tmp_path_factory.mktemp("kit_drc")
+    return drc_batch.run(drc_batch.signoff_layouts(list(REG), REG, T, root), root / "run")
+
+
 @pytest.mark.parametrize("name", list(REG))
-def test_slice_verifies(name, tmp_path):
+def test_slice_verifies(name, tmp_path, kit_drc):
     """DRC clean, LVS match against the parameter-written schematic, extracted DC test at tt and ss."""
     # the leaves' functional benches on the extracted netlists run in tests/test_function.py
     # (with their negative cases); here "sim" is the bias mirror's DC test in each context row
     functional = name in build._function_cells()
-    checks = ("drc", "lvs", "qa", "pex", "png") + (() if functional else ("sim",))
+    checks = ("lvs", "qa", "pex", "png") + (() if functional else ("sim",))
+    assert kit_drc[name]["errors"] == 0, kit_drc[name]["by_rule"]
     # into tmp_path, not build/: a full build there is read by tests/test_datasheet.py meanwhile
     rep = build.check_cell(name, checks, tmp_path / "cells")
-    assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["pex"]["devices"] > 0 and rep["pex"]["resistors"] > 0 and rep["pex"]["capacitors"] > 0
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
@@ -54,11 +63,43 @@ def test_schematic_is_written_from_parameters_not_layout():
     assert f"W={p['nf_ref'] * p['wf']:g}u" in a and f"W={q['nf_ref'] * q['wf']:g}u" in b
 
 
+def test_batched_drc_names_the_one_damaged_slice(tmp_path):
+    """Three slices in one batched kit DRC, the middle one with two Metal1 boxes 0.1 µm apart (M1.b is
+    0.18 µm): it alone has the M1.b marker, the others none."""
+    lays = drc_batch.signoff_layouts(["psg_tap", "psg_bias_mirror", "psg_fill_1"], REG, T, tmp_path / "lays")
+    name, gds, top = lays[1]
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    m1 = ly.layer(*tech.layer("Metal1"))
+    bb = c.dbbox()
+    c.shapes(m1).insert(db.DBox(bb.left + 1, bb.top + 2, bb.left + 1.5, bb.top + 2.5))
+    c.shapes(m1).insert(db.DBox(bb.left + 1.6, bb.top + 2, bb.left + 2.1, bb.top + 2.5))
+    ly.write(str(tmp_path / "bad.gds"))
+    lays[1] = (name, tmp_path / "bad.gds", top)
+    r = drc_batch.run(lays, tmp_path / "run")
+    assert r["psg_bias_mirror"]["by_rule"] == {"M1.b": 1}, r
+    assert r["psg_tap"]["errors"] == 0 and r["psg_fill_1"]["errors"] == 0, r
+
+
+def test_batched_drc_refuses_a_marker_it_cannot_place():
+    boxes = {"a": db.DBox(0, 0, 10, 10), "b": db.DBox(0, 50, 10, 60)}
+    owner = {"a__batch": "a", "b__batch": "b"}
+    got = drc_batch.attribute([("M1.b", "b__batch", [(1, 51)]), ("M1.a", drc_batch.TOP, [(1, 1), (2, 2)])], boxes, owner)
+    assert got["a"] == {"M1.a": 1} and got["b"] == {"M1.b": 1}
+    for bad in [("M1.b", "nokit_cell", [(1, 1)]), ("M1.b", drc_batch.TOP, [(1, 30)]),
+                ("M1.b", drc_batch.TOP, [(1, 1), (1, 55)]), ("M1.b", drc_batch.TOP, [])]:
+        with pytest.raises(drc_batch.BatchError):
+            drc_batch.attribute([bad], boxes, owner)
+
+
 def test_abutment_arrays_drc_clean(tmp_path):
-    for name, rows in build.arrays(T, REG).items():
-        gds = layout.write_array(name, rows, T, tmp_path / f"{name}.gds")
-        r = drc.run(gds, name, tmp_path / f"drc_{name}")
-        assert r["errors"] == 0, (name, r["by_rule"])
+    """Every abutment array through the kit's DRC, in one run of the deck (psg/verify/drc_batch.py)."""
+    lays = [(name, layout.write_array(name, rows, T, tmp_path / f"{name}.gds"), name)
+            for name, rows in build.arrays(T, REG).items()]
+    assert len(lays) >= 2
+    r = drc_batch.run(lays, tmp_path / "run")
+    assert {n: v["by_rule"] for n, v in r.items() if v["errors"]} == {}
 
 
 # ---- tap policy: the longest tapless run keeps LU.b clean, a longer one does not --------------

@@ -11,7 +11,28 @@ extraction, ngspice → views. Architecture: the selective-latch pulse remover o
     make package       # the 8/9 in the kit's sg13g2_io pad ring for the shuttle (params/package.yaml, docs/package.md)
     make test          # the test suite (CI runs exactly this via .ci/run)
 
-`make test` measured on a clean clone (reports/ci-time.md: `.ci/run` writes its table into build/measured/ci-time.md, `make ci-time-report` commits it): **44 min 1 s on 2 cores** (`HOME` empty, `taskset -c 0,1 .ci/run`, commit 5d93dd9, 463 passed, `git status` clean afterwards, the tracking block's sign-off included; 50 min 47 s for 1eed3dd, 440 passed; the machine ran slower then: the same swallow count at tt 0.5 GHz took 273 s against 87 s in the 662f593 run; 36 min 23 s for 662f593, 440 passed; 31 min 2 s for ffd7fbd, 439 passed: the test session fails if it changes a tracked file or leaves an unignored one, tests/tracked_guard.py); earlier 29 min 54 s (aef4edf, 368 passed), 49 min 2 s (fdc1159, 300 passed, machine at a load of 10–20); the longest tests of the 1eed3dd run are tests/test_package.py's package build (1284 s) and the extracted 8/9 count (658 s); of the 662f593 run 945 s and 422 s; the budget is 60 min on 2 cores. Each test worker builds into its own folder under pytest's basetemp; only the measurements the targets table reads go to build/measured/.
+`make test` runs the users' CI list (`params/brief.yaml`, `ci_list`): every cell rebuilt, kit DRC on each
+cell between taps and on abutment arrays, kit LVS against the independent schematics, the extracted 8/9 and
+leaves against the Verilog model at tt and ss, OpenSTA reading the Liberty, the OpenROAD block with every
+row cell through kit DRC and LVS, committed LEF and Liberty equal to the regenerated ones with one arc per
+cell re-simulated within 10 %, the XOR against the kit's cells and the damage suite, plus the project's
+own gates at the point that decides each at least cost. tests/test_brief.py collects the Makefile's own
+`make test` command and fails when an item of the list is not in it. What is not on the list runs in a
+make target that writes a committed report stamped with the commit, the command and a digest of every
+source it was made from (its code's import closure, the parameter files and benches that code names;
+`psg/provenance.py`):
+
+| make target | committed report | what leaves make test for it |
+|---|---|---|
+| `make package` | `reports/package.json` | the package's kit DRC and LVS and its extracted count with the kit's pad netlists |
+| `make characterize` | `reports/swallow.json` | the swallow sweep, every grid point from 0.5 GHz up |
+| `make prescaler` | `reports/benchmark.json` | the extracted block's benchmark, every point from 0.5 GHz up to its maximum |
+| `make slices datasheets` | `lib/datasheet/inputs.json` | the datasheets' measurements |
+
+`make test` fails when one of these is older than its sources (tests/test_reports.py), and
+`python -m psg.targets` reads no figure from a stale one. Tests that read one signed-off, extracted 8/9
+block share it per test worker (`prescaler.shared_build`), and the tests start longest first
+(`tests/cases/durations.json`, from the last committed 2-core run). Run times: `reports/ci-time.md`.
 `make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the machine (`make tools`, scripts/check_tools.sh) and
 stop with one line per missing tool, then create `.venv` from PyPI (`requirements.txt`) on first use. Every entry
 point (`python -m psg....`) sets `PDK=ihp-sg13g2` itself when `PDK` is unset or names another kit installed under
@@ -74,10 +95,12 @@ Every target the project states (speed and power goals, the extracted and schema
 headroom, the landing-check items of issue 12, the 16/17, 32/33 and shuttle blocks, the CI time) is one
 row of `params/targets.yaml`: the figure, the target value and unit, how it is measured and where the
 measurement is read from. `python -m psg.targets` (or `make targets`) reads each row's measurement from
-what the runs wrote (`build/measured/` from `make test`, `build/psg_dmp8_9/report.json`, ... and
-committed snapshots such as `lib/datasheet/inputs.json`), prints the rows not met (a row with no
-measurement is not met) and writes `build/targets.json`. `.ci/run` prints that table at its end,
-from the run's own measurements, and exits with `make test`'s status. A row marked `met` that its
+what the runs wrote (`build/measured/` from `make test`, other `build/` folders of the make targets) and
+from the committed reports of the long make targets (`reports/benchmark.json`, `reports/package.json`,
+`reports/swallow.json`, `lib/datasheet/inputs.json`), each read only while its stamp matches its sources;
+it prints the rows not met (a row with no measurement, or with a stale report, is not met) and writes
+`build/targets.json`. `.ci/run` prints that table at its end, from the run's own measurements and the
+committed reports, and exits with `make test`'s status. A row marked `met` that its
 measurement misses fails the tests (`tests/test_targets.py` and the test that writes it).
 **No release is tagged while this list has a row not met.**
 

@@ -72,8 +72,8 @@ point (measured). `psg.assemble` now keeps one track free on each side of a port
 (`layout.port_clearance: 1` in `params/dmp8_9.yaml`) over a 1.04 µm window where the port surely
 runs (the end of the stretch between its outermost pins nearer the row's end, or around a lone pin);
 keeping the whole span free ran out of tracks (OFFB). The block stays clean: kit DRC 0, LVS match,
-both QA decks clean, the extracted count passes at tt 0.5/0.75 and ss 0.5 GHz (`make test`'s
-`test_extracted_block_counts_8_then_9`, 320 s).
+both QA decks clean, the extracted count passed at tt 0.5/0.75 and ss 0.5 GHz (`make test`'s
+`test_extracted_block_counts_8_then_9` as it was then, 320 s).
 
 ## Sign-off
 | check | how | result |
@@ -153,16 +153,17 @@ and its two negative cases) 19 s, the kit's own IO cells through the kit's LVS 1
 flow on a quieter machine took 16 min 34 s (DRC 500 s, ngspice 397 s); the DRC alone took 408 s and
 309 s in quieter runs still (4 and 2 threads).
 
-`make test` runs it all (tests/test_package.py: one build, DRC, LVS with its negative cases, the kit
-IO cells' LVS, the extracted count at tt and ss; broken parameter files; the ring check with a moved
-pad). Measured alone (`pytest -n 2 tests/test_package.py`, the machine shared): 16 min 8 s, of
-which the one build 966 s (DRC 437 s, the kit IO cells' LVS 92 s, ngspice 405 s). The whole
-`make test` on a clean clone, `taskset -c 0,1 .ci/run`, with other sessions loading the machine:
-**49 min 2 s** at fdc1159 (300 passed; the package build 1421 s of it), 41 min 31 s at aeb25fd (the
-package build 899 s), against 19 min 23 s before the package (de9433f) and the 60 min budget. It stays
-in `make test`; the margin is thin on a loaded machine: the package build is DRC (7–9 min) and two
-ngspice runs of 5–11 min each (the clock pads' netlists make each run 2–4 times the block alone's
-160 s), and `sim.pads` is where to cut if the budget is hit.
+`make package` runs it all and, for the default parameter file, writes the committed
+`reports/package.json`: every verdict of the build (ring and its moved-pad case, kit DRC, kit LVS with its
+cut-stub and swapped-pin cases, the kit IO cells' own LVS, the extracted count at tt and ss with the kit's
+pad netlists) with a `made_by` stamp naming the commit, the command and the digest of every source the
+build read (psg/provenance.py). `make test` no longer builds the package (it was the suite's longest test,
+1025–2399 s of a 2-core run); it requires `reports/package.json` as new as its sources and asserts the same
+verdicts the package build's test asserted (tests/test_reports.py::test_package_report_is_current_and_passes);
+a change to any source of the package (its code's import closure, `params/package.yaml` and the other
+parameter files and benches the code names) fails `make test` until `make package` is run again and its
+report committed. `make test` keeps the broken parameter files, the ring check with a moved pad and the
+bondpad's exit (tests/test_package.py).
 
 ## Open
 - The kit's IO cells are not LVS-checked (above); row `package_lvs_kit_io_cells`.

@@ -103,9 +103,13 @@ and the select nets near 20 fF.
 
 ## The make-test subset and the select-delay case
 
-`make test` counts the tracking design at `bench.quick_ghz` (tt 0.5 and 4 GHz, ss 0.5 and 2 GHz, ff
-0.5 and 4 GHz, 0.4 V per side, +20 fF per net) and asserts both hold margins positive
-(tests/test_swallow.py; rows `sch_wired_quick_*`). The negative case (`bench.select_delay_case`) puts an
+`make test` counts the tracking design at `bench.quick_ghz`, each corner's must-pass point (tt 4, ss 2,
+ff 4 GHz, 0.4 V per side, +20 fF per net), and asserts both hold margins positive (tests/test_swallow.py;
+rows `sch_wired_quick_*`). The 0.5 GHz points it also counted until the CI-time change (230, 199 and 122 s
+in one 2-core run against 79 s at tt 4 GHz) are in `make characterize`'s sweep, which counts every grid
+point from 0.5 GHz up into the committed `reports/swallow.json`; `make test` requires that snapshot as new
+as its sources (its `made_by` stamp, tests/test_reports.py) and every standard-wiring series in it at or
+above its must-pass point (test_snapshot_is_of_these_parameters). The negative case (`bench.select_delay_case`) puts an
 ideal delay line (a bench element: voltage buffer, matched lossless line, voltage buffer) between
 KW/KWB and the window's gates, so the select and the hold come later. Measured at tt 4 GHz: with 35 ps
 the hold starts 55 ps after L's crossing (45 undelayed) and ends 45 ps before L's next crossing, and it
