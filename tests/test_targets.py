@@ -221,15 +221,20 @@ def test_no_test_is_skipped_or_expected_to_fail():
     assert found == [], found
 
 
-def test_largest_net_capacitance_is_read_from_the_block_report(build):
-    """Row input_rate_net_cap reads the largest total of make prescaler's parasitics table."""
+def test_largest_net_capacitance_is_read_from_the_block_report(tmp_path, monkeypatch):
+    """Row input_rate_net_cap reads the largest total of make prescaler's parasitics table, from the
+    committed reports/benchmark.json (stamped fresh here; psg/provenance.py), in both orders."""
+    from psg import paths, provenance
     row = next(r for r in targets.load() if r.id == "input_rate_net_cap")
-    (build / "psg_dmp8_9").mkdir()
-    nets = [{"net": "CLK", "total_ff": 12.5}, {"net": "SL_L", "total_ff": 19.0}, {"net": "X", "total_ff": None}]
-    (build / "psg_dmp8_9" / "report.json").write_text(json.dumps({"parasitics": {"nets": nets}}))
-    res = targets.evaluate(row)
-    assert res.met and res.measured == 19.0 and res.note.startswith("SL_L")
-    nets[0]["total_ff"] = 20.5
-    (build / "psg_dmp8_9" / "report.json").write_text(json.dumps({"parasitics": {"nets": nets}}))
-    res = targets.evaluate(row)
-    assert not res.met and res.measured == 20.5 and "CLK" in res.note
+    made = provenance.stamp(("psg.prescaler",), "python -m psg.prescaler")
+    monkeypatch.setattr(paths, "ROOT", tmp_path)
+    (tmp_path / "reports").mkdir()
+    for nets, met, top, note in (
+            ([{"net": "CLK", "total_ff": 12.5}, {"net": "SL_L", "total_ff": 19.0}, {"net": "X", "total_ff": None}],
+             True, 19.0, "SL_L"),
+            ([{"net": "SL_L", "total_ff": 19.0}, {"net": "CLK", "total_ff": 12.5}], True, 19.0, "SL_L"),
+            ([{"net": "CLK", "total_ff": 20.5}, {"net": "SL_L", "total_ff": 19.0}], False, 20.5, "CLK"),
+            ([{"net": "SL_L", "total_ff": 19.0}, {"net": "CLK", "total_ff": 20.5}], False, 20.5, "CLK")):
+        (tmp_path / "reports" / "benchmark.json").write_text(json.dumps({"made_by": made, "parasitics": {"nets": nets}}))
+        res = targets.evaluate(row)
+        assert res.met == met and res.measured == top and res.note.startswith(note), res

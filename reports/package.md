@@ -2,7 +2,7 @@
 
 # psg_pkg8_9 (from package.yaml)
 
-Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block psg_dmp8_9 216 × 7.56 µm; supplies core 1.2 V, IO 3.3 V.
+Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block psg_dmp8_9 217.92 × 7.56 µm; supplies core 1.2 V, IO 3.3 V.
 
 | pad | kit cell | side | serves |
 |---|---|---|---|
@@ -18,10 +18,10 @@ Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block ps
 
 | check | result | time (s) |
 |---|---|---|
-| ring check (tiling, orientation, pad grid, pad order) | clean | 0.8 |
+| ring check (tiling, orientation, pad grid, pad order) | clean | 1.9 |
 | negative: a pad moved 0.5 µm | caught: sg13g2_IOPadAnalog on the east side at 220.5 µm: off the 1 µm pad grid | |
-| kit DRC (--no_density) on the merged GDS | 0 errors  | 560.2 |
-| kit LVS (deep), kit IO cells reduced to their connectivity | match (psg_dmp8_9 Match, psg_pkg8_9 Match) | 19.0 |
+| kit DRC (--no_density) on the merged GDS | 0 errors  | 420.1 |
+| kit LVS (deep), kit IO cells reduced to their connectivity | match (psg_dmp8_9 Match, psg_pkg8_9 Match) | 21.7 |
 | negative: the CLK stub cut between its pad and its route | fails (as it must) | |
 | negative: pins PCLKB and PCLK swapped in the netlist | fails (as it must) | |
 | kit LVS of the kit's sg13g2_IOPadAnalog alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N20N0D NoMatch, sg13g2_Clamp_P20N0D NoMatch, sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_IOPadAnalog Skipped, sg13g2_SecondaryProtection NoMatch | |
@@ -31,15 +31,15 @@ Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block ps
 | kit LVS of the kit's sg13g2_IOPadOut16mA alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N8N8D NoMatch, sg13g2_Clamp_P8N8D NoMatch, sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_GateLevelUpInv Skipped, sg13g2_IOPadOut16mA Skipped, sg13g2_LevelUpInv NoMatch | |
 | kit LVS of the kit's sg13g2_IOPadVdd alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N43N43D4R NoMatch, sg13g2_IOPadVdd Skipped, sg13g2_RCClampInverter NoMatch | |
 | kit LVS of the kit's sg13g2_IOPadVss alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_IOPadVss Skipped | |
-| Magic RC extraction of the core | 382 devices, 1551 R, 1883 C | 3.8 |
+| Magic RC extraction of the core | 390 devices, 1575 R, 1897 C | 3.1 |
 
 The extracted core path with the kit's pad netlists (CLK, CLKB, FOUT: input pads whole, driven at their bondpads from 50 Ω per side; the output pad's core-side input stage), counts of Clk cycles per Fout period at the output pad's core-side input:
 
 | corner | f (GHz) | mode 0 | mode 1 | d / T | clock at the core (V peak per side) | I(VDD) mA | verdict | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.75 | 8×11 | 9×11 | 1.33..1.33 | 0.384 | 1.081 | pass | 587.7 |
-| ss | 0.5 | 8×11 | 9×11 | 1.36..1.36 | 0.391 | 0.649 | pass | 675.1 |
+| tt | 0.75 | 8×11 | 9×11 | 1.33..1.33 | 0.385 | 1.087 | pass | 525.7 |
+| ss | 0.5 | 8×11 | 9×11 | 1.36..1.36 | 0.392 | 0.654 | pass | 562.8 |
 
-Sign-off (ring, DRC, LVS and their negative cases, extraction): PASS; count at tt/ss must-pass: PASS; times (s): generate 7.1, ring 0.8, drc 560.2, lvs 19.0, kitio 114.3, pex 3.8, sim 675.3, png 0.6, total 1381.7
+Sign-off (ring, DRC, LVS and their negative cases, extraction): PASS; count at tt/ss must-pass: PASS; times (s): generate 10.1, ring 1.9, drc 420.1, lvs 21.7, kitio 83.7, pex 3.1, sim 563.1, png 0.5, total 1105.8
 
 ![package](package.png)
