@@ -71,6 +71,10 @@ tail-biased chain stages are the library's and keep their stated headroom.
 
 ## Measured (make characterize, reports/swallow.md; +20 fF per net, +40 fF on CLK/CLKB)
 
+The sweep was re-run at 69ee57d (`python -m psg.swallow_report --corners tt,ss,ff --jobs 4`, 3623 s on a shared
+machine) for the snapshot's `made_by` stamp: every series gave the same points as below; the kit-cell 8/9's
+bisection (to 2 %) ended at 1.94 / 1.19 / 3.00 GHz (ratios 2.07 / 1.68 / 1.67), the table keeps the earlier run's.
+
 Every grid point from 0.5 GHz counts exactly 8 then 9 (10 periods each, d in [T, 1.5T), L held):
 
 | corner | fmax at 0.4 V / 0.3 V per side | first fail | supply at fmax (0.4 V) | power | hold start after L's crossing | release before L's next crossing | kit-cell 8/9 (extracted, +10 fF, rail-to-rail clock) | ratio |

@@ -1,6 +1,6 @@
 # Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (issue 18)
 
-Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. Parameter digest `77822493c301ee6f` (params/swallow.yaml, params/leaves.yaml, params/dmp8_9.yaml, params/corners.yaml, params/kitref.yaml).
+Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. Made at commit 69ee57d by `python -m psg.swallow_report --corners tt,ss,ff --jobs 4` from 84 source files (their digests: `made_by` in reports/swallow.json).
 
 Wiring conditions: **standard** +20 fF/net, +40 fF on CLK/CLKB (every net that drives a gate; supplies, VBN and MODE excepted), **legacy** +0 fF/net, +0 fF on CLK/CLKB (the earlier schematic condition: only the 5 fF load on FOUT/FOUTB). Clock: differential sine around clock_in.vcm, the amplitude per side as listed. Pass = exactly 8 then 9 Clk periods per Fout period over 10 periods each after 3 settling periods, d (hold path enabled) in [T, 1.5T) and |L-LB| >= 0.1 V through every hold. fmax = highest point of the grid [0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0] GHz with every lower point passing.
 
@@ -45,8 +45,8 @@ The kit's standard cells (sg13g2_dfrbp ×4, NAND2, NOR2) as a synchronous ÷4/5 
 
 | corner | sq fmax (GHz) | kit-cell fmax (GHz) | ratio | sq power (mW) | kit-cell power (mW) |
 |---|---|---|---|---|---|
-| tt | 4.0 | 1.9167 | 2.087 | 15.125 | 0.347 |
-| ss | 2.0 | 1.1945 | 1.674 | 7.333 | 0.172 |
+| tt | 4.0 | 1.9375 | 2.065 | 15.125 | 0.35 |
+| ss | 2.0 | 1.1875 | 1.684 | 7.333 | 0.171 |
 | ff | 5.0 | 3 | 1.667 | 27.119 | 0.674 |
 
 Kit-cell area 241.315 µm² (sum of the cells' LEF SIZE).
