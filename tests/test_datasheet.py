@@ -31,8 +31,8 @@ def materialize(snap: dict, root: Path) -> Path:
     """The build files of the snapshot written as a build folder (PNG placeholders included)."""
     build = root / "build"
     for key, val in snap.items():
-        kind, rest = key.split("/", 1)
-        if kind != "build":
+        kind, _, rest = key.partition("/")
+        if kind != "build":             # the made_by stamp, and repository files
             continue
         p = build / rest
         p.parent.mkdir(parents=True, exist_ok=True)
