@@ -9,10 +9,10 @@ slowest-test table is the latest run's.
     python -m psg.citime --durations tests/cases/durations.json   # make ci-time-report: the run's test
                                                       # times, which make test reads to start the longest first
 
-The load: .ci/run samples the machine's 1-minute load average every LOAD_SAMPLE_S seconds while make
-test runs. The run itself keeps about `cores` busy, so the mean load minus the run's cores is what the
-machine's other programs used; with half or more of the other cores busy the row is 'loaded', with less
-than one core busy 'quiet', otherwise 'partly loaded'.
+The load: .ci/run reads every core's time counters (/proc/stat) once a minute while make test runs, and
+its own affinity (taskset). The busy share of the cores outside that affinity, from the first sample to
+the last, says what the machine's other programs used: OTHERS_LOADED of it or more is a 'loaded' run,
+under OTHERS_QUIET a 'quiet' one, between the two 'partly loaded'.
 """
 from __future__ import annotations
 
@@ -31,6 +31,8 @@ BUDGET_MIN = 60          # the project's budget for the full check on 2 cores (R
 TEST_SUM_BUDGET_MIN = 110   # and for the sum of its tests' own times on 2 cores (README)
 SLOWEST = 15
 CONDITIONS = ("loaded", "partly loaded", "quiet", "load not sampled")
+OTHERS_LOADED = 0.5      # busy share of the cores outside the run: at or above, the run was 'loaded'
+OTHERS_QUIET = 0.1       # below, 'quiet'
 
 
 def cases(junit: Path) -> list[tuple[str, float]]:
@@ -61,23 +63,59 @@ def counts(junit: Path) -> dict[str, int]:
     return out
 
 
+def cpu_list(text: str) -> set[int]:
+    """'0,1' or '0-3,6' (taskset's list) as a set of core numbers."""
+    out: set[int] = set()
+    for part in filter(None, (text or "").replace(" ", "").split(",")):
+        lo, _, hi = part.partition("-")
+        out |= set(range(int(lo), int(hi or lo) + 1))
+    return out
+
+
+def busy_shares(samples: str) -> dict[int, float]:
+    """{core: busy share} between the first and the last sample of /proc/stat's cpuN lines (busy: every
+    counter but idle and iowait)."""
+    blocks, cur = [], None
+    for line in samples.splitlines():
+        if line.startswith("sample "):
+            cur = {}
+            blocks.append(cur)
+        elif line.startswith("cpu") and cur is not None:
+            name, *vals = line.split()
+            cur[int(name[3:])] = [int(v) for v in vals]
+    blocks = [b for b in blocks if b]
+    if len(blocks) < 2:
+        return {}
+    first, last = blocks[0], blocks[-1]
+    out = {}
+    for cpu in sorted(set(first) & set(last)):
+        d = [b - a for a, b in zip(first[cpu], last[cpu])]
+        total, idle = sum(d), d[3] + (d[4] if len(d) > 4 else 0)
+        out[cpu] = (total - idle) / total if total > 0 else 0.0
+    return out
+
+
+def others_busy(run: dict) -> float | None:
+    """Mean busy share of the machine's cores outside the run's affinity; None when not measured or none."""
+    shares, mine = run.get("core_busy") or {}, cpu_list(run.get("run_cpus", ""))
+    others = [v for k, v in shares.items() if int(k) not in mine]
+    return round(sum(others) / len(others), 6) if others and mine else None
+
+
 def condition(run: dict) -> str:
-    """'loaded', 'partly loaded' or 'quiet' from the run's load samples and core counts."""
-    samples, machine, cores = run.get("load_samples") or [], run.get("machine_cores"), run["cores"]
-    if not samples or not machine:
+    """'loaded', 'partly loaded' or 'quiet' from the busy share of the cores outside the run."""
+    b = others_busy(run)
+    if b is None:
         return "load not sampled"
-    others = sum(samples) / len(samples) - cores
-    if machine > cores and others >= (machine - cores) / 2:
-        return "loaded"
-    return "quiet" if others < 1 else "partly loaded"
+    return "loaded" if b >= OTHERS_LOADED else ("quiet" if b < OTHERS_QUIET else "partly loaded")
 
 
 def load_text(run: dict) -> str:
-    samples = run.get("load_samples") or []
-    if not samples:
+    b = others_busy(run)
+    if b is None:
         return "load not sampled"
-    return (f"{condition(run)}: {run.get('machine_cores', '?')} cores, mean load {sum(samples) / len(samples):.1f} "
-            f"({min(samples):.1f}–{max(samples):.1f}, {len(samples)} samples)")
+    n = len(run["core_busy"]) - len(cpu_list(run["run_cpus"]))
+    return f"{condition(run)}: the other {n} of {len(run['core_busy'])} cores {100 * b:.0f} % busy"
 
 
 def _commit() -> str:
@@ -106,7 +144,7 @@ def _mins(seconds: float) -> str:
 def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
     """Write REPORT from the run in MEASURED; rows of other core counts and loads come from ROWS_FROM
     (default: REPORT itself)."""
-    run = json.loads((measured / "ci_time.json").read_text())
+    run = record(measured)
     junit = measured / "junit.xml"
     c = counts(junit)
     passed = c["tests"] - c["failures"] - c["errors"] - c["skipped"]
@@ -124,9 +162,9 @@ def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
          "(`.ci/run` writes build/measured/ci-time.md; `make ci-time-report` refreshes this committed copy and "
          "tests/cases/durations.json, the test times make test reads to start the longest tests first). "
          f"Budget on 2 cores (run as `taskset -c 0,1 .ci/run` on a clean clone): {BUDGET_MIN} min of wall time and "
-         f"{TEST_SUM_BUDGET_MIN} min for the sum of the tests' own times; CI's hard limit is 120 min. Load: the "
-         "machine's 1-minute load average sampled every minute of make test (psg/citime.py says how a row is "
-         "called loaded or quiet).", "",
+         f"{TEST_SUM_BUDGET_MIN} min for the sum of the tests' own times; CI's hard limit is 120 min. Load: how "
+         f"busy the cores outside the run's affinity were during make test (/proc/stat sampled every minute): "
+         f"'loaded' at {100 * OTHERS_LOADED:.0f} % or more, 'quiet' under {100 * OTHERS_QUIET:.0f} %.", "",
          "| cores | machine load | wall time | sum of test times | tests | make test | commit | within budget (2 cores) |",
          "|---|---|---|---|---|---|---|---|"]
     L += [rows[k] for k in sorted(rows, key=lambda k: (k[0], CONDITIONS.index(k[1])))]
@@ -140,10 +178,14 @@ def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
 
 
 def record(measured: Path) -> dict:
-    """ci_time.json with the sum of the tests' own times added (the targets read it: ci_test_time_sum_2core)."""
+    """ci_time.json with the sum of the tests' own times (the targets read it: ci_test_time_sum_2core) and
+    each core's busy share from cpu_samples.txt added."""
     f = measured / "ci_time.json"
     run = json.loads(f.read_text())
     run["test_seconds"] = round(test_seconds(measured / "junit.xml"), 1)
+    samples = measured / "cpu_samples.txt"
+    run["core_busy"] = {str(k): round(v, 3) for k, v in busy_shares(samples.read_text()).items()} \
+        if samples.exists() else {}
     run["load"] = condition(run)
     f.write_text(json.dumps(run) + "\n")
     return run
@@ -172,7 +214,6 @@ def main(argv: list[str] | None = None) -> int:
     if a.durations:
         print(f"wrote {write_durations(measured, Path(a.durations))} test times to {a.durations}")
         return 0
-    record(measured)
     print(write(measured, Path(a.report) if a.report else measured / "ci-time.md", COMMITTED))
     return 0
 

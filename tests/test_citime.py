@@ -13,12 +13,22 @@ CASES = Path(__file__).parent / "cases" / "citime"
 JUNIT_SUM = 95.2 + 310.0 + 0.01 + 40.0       # the four test times of the junit case
 
 
-def _run(tmp_path, seconds, cores, report, samples=None, machine=8, junit="junit.xml"):
-    m = tmp_path / f"m{cores}_{seconds}_{len(samples or [])}"
+def samples(busy: dict[int, float]) -> str:
+    """/proc/stat's cpuN lines at two samples, core k busy for busy[k] of 1000 ticks in between."""
+    first = "".join(f"cpu{k} 100 0 0 100 0 0 0 0 0 0\n" for k in busy)
+    last = "".join(f"cpu{k} {100 + round(600 * b)} 0 {round(400 * b)} {100 + round(900 * (1 - b))} "
+                   f"{round(100 * (1 - b))} 0 0 0 0 0\n" for k, b in busy.items())
+    return f"sample 1\n{first}sample 61\n{last}"
+
+
+def _run(tmp_path, seconds, cores, report, busy=None, junit="junit.xml"):
+    m = tmp_path / f"m{cores}_{seconds}_{sorted((busy or {}).items())}"
     m.mkdir()
     shutil.copy(CASES / junit, m / "junit.xml")
     (m / "ci_time.json").write_text(json.dumps({"seconds": seconds, "cores": cores, "make_test_status": 2,
-                                                "machine_cores": machine, "load_samples": samples or []}))
+                                                "run_cpus": ",".join(map(str, range(cores)))}))
+    if busy is not None:
+        (m / "cpu_samples.txt").write_text(samples(busy))
     return citime.write(m, report)
 
 
@@ -26,55 +36,66 @@ def _row(text, start):
     return [ln for ln in text.splitlines() if ln.startswith(start)]
 
 
+def _machine(others: float, cores: int = 2, n: int = 8) -> dict[int, float]:
+    return {k: (1.0 if k < cores else others) for k in range(n)}
+
+
 def test_rows_per_core_count_and_load_slowest_first(tmp_path):
     rep = tmp_path / "ci-time.md"
-    _run(tmp_path, 1500, 2, rep, samples=[8.0, 8.2])                  # 6 of the 6 other cores busy: loaded
-    _run(tmp_path, 1400, 2, rep, samples=[2.1, 2.3])                  # quiet
-    text = _run(tmp_path, 480, 8, rep, samples=[8.0])
-    assert _row(text, "| 2 | loaded: 8 cores, mean load 8.1 (8.0–8.2, 2 samples) | 25 min 0 s | 7 min 25 s | "
-                      "3 passed, 1 failed, 0 skipped | exit 2 |")
-    assert _row(text, "| 2 | quiet: 8 cores, mean load 2.2") and _row(text, "| 8 | quiet")
+    _run(tmp_path, 1500, 2, rep, busy=_machine(0.9))
+    _run(tmp_path, 1400, 2, rep, busy=_machine(0.02))
+    text = _run(tmp_path, 480, 8, rep, busy=_machine(0.0, 8))
+    assert _row(text, "| 2 | loaded: the other 6 of 8 cores 90 % busy | 25 min 0 s | 7 min 25 s | "
+                      "3 passed, 1 failed, 0 skipped | exit 2 |"), text
+    assert _row(text, "| 2 | quiet: the other 6 of 8 cores 2 % busy | 23 min 20 s")
     assert len(_row(text, "| 2 |")) == 2                              # both 2-core runs kept, one row each
+    assert _row(text, "| 8 | load not sampled")                       # no core outside the run
     lines = [ln for ln in text.splitlines() if ln.startswith("| `")]
     assert "test_extracted_block_counts_8_then_9" in lines[0] and "310" in lines[0]
 
 
-@pytest.mark.parametrize("samples,says", [
-    ([5.0], "loaded"),              # others 3.0 = half of the 6 other cores: loaded
-    ([4.9], "partly loaded"),       # others 2.9
-    ([2.99], "quiet"),              # others 0.99, under one core
-    ([3.0], "partly loaded"),       # others 1.0
-    ([], "load not sampled"),
+@pytest.mark.parametrize("others,says", [
+    (0.5, "loaded"), (0.499, "partly loaded"), (0.1, "partly loaded"), (0.099, "quiet"),
 ])
-def test_load_condition_at_its_limits(samples, says):
-    assert citime.condition({"cores": 2, "machine_cores": 8, "load_samples": samples}) == says
+def test_load_condition_at_its_limits(others, says):
+    busy = citime.busy_shares(samples(_machine(others)))
+    assert citime.condition({"run_cpus": "0,1", "core_busy": busy}) == says
+
+
+def test_load_is_the_cores_outside_the_affinity():
+    """The run's own cores do not count, whichever they are; one busy core among idle ones is its share."""
+    busy = citime.busy_shares(samples({0: 0.0, 1: 0.0, 2: 1.0, 3: 1.0, 4: 0.6, 5: 0.0}))
+    assert citime.others_busy({"run_cpus": "2-3", "core_busy": busy}) == pytest.approx(0.15)
+    assert citime.others_busy({"run_cpus": "0,1", "core_busy": busy}) == pytest.approx(0.65)
+    assert citime.condition({"run_cpus": "2,3", "core_busy": busy}) == "partly loaded"
+    assert citime.condition({"run_cpus": "0-5", "core_busy": busy}) == "load not sampled"
+    assert citime.busy_shares("sample 1\ncpu0 1 0 0 1 0 0 0 0 0 0\n") == {}          # one sample: no share
+    assert citime.condition({"run_cpus": "", "core_busy": busy}) == "load not sampled"
 
 
 def test_over_budget_on_two_cores_is_flagged(tmp_path):
     """Over 60 min of wall time, or over 110 min of summed test time, is NO; at each limit it is yes."""
-    at = _run(tmp_path, 60 * 60, 2, tmp_path / "a.md", samples=[2.0])
+    at = _run(tmp_path, 60 * 60, 2, tmp_path / "a.md", busy=_machine(0.0))
     assert _row(at, "| 2 | quiet")[0].endswith("| yes |")
-    over = _run(tmp_path, 60 * 60 + 1, 2, tmp_path / "b.md", samples=[2.0])
+    over = _run(tmp_path, 60 * 60 + 1, 2, tmp_path / "b.md", busy=_machine(0.0))
     assert _row(over, "| 2 | quiet")[0].endswith("| NO |")
-    (tmp_path / "j").mkdir()
     base = (CASES / "junit.xml").read_text()
     for name, t in (("at", 110 * 60 - (JUNIT_SUM - 310.0)), ("past", 110 * 60 - (JUNIT_SUM - 310.0) + 0.1)):
-        CASES_J = tmp_path / "j" / f"{name}.xml"
-        CASES_J.write_text(base.replace('time="310.0"', f'time="{t:.2f}"'))
         m = tmp_path / f"m_{name}"
         m.mkdir()
-        shutil.copy(CASES_J, m / "junit.xml")
+        (m / "junit.xml").write_text(base.replace('time="310.0"', f'time="{t:.2f}"'))
         (m / "ci_time.json").write_text(json.dumps({"seconds": 600, "cores": 2, "make_test_status": 0,
-                                                    "machine_cores": 8, "load_samples": [2.0]}))
+                                                    "run_cpus": "0,1"}))
+        (m / "cpu_samples.txt").write_text(samples(_machine(0.0)))
         row = _row(citime.write(m, tmp_path / f"{name}.md"), "| 2 | quiet")[0]
         assert row.endswith("| yes |" if name == "at" else "| NO |"), row
 
 
 def test_run_table_goes_to_build_and_keeps_the_committed_rows(tmp_path, monkeypatch):
-    """.ci/run's call writes <measured>/ci-time.md, adds the test time sum to ci_time.json, and leaves the
-    committed table alone."""
+    """.ci/run's call writes <measured>/ci-time.md, adds the test time sum and the cores' busy shares to
+    ci_time.json, and leaves the committed table alone."""
     committed = tmp_path / "committed.md"
-    _run(tmp_path, 1500, 2, committed, samples=[8.0])
+    _run(tmp_path, 1500, 2, committed, busy=_machine(0.9))
     before = committed.read_text()
     m = tmp_path / "measured"
     m.mkdir()
