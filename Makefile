@@ -119,13 +119,13 @@ test: tools $(STAMP)
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder -v -o console_output_style=times \
 	  --durations=15 --junitxml=$${PSG_BUILD:-build}/measured/junit.xml tests
 
-# The committed reports/ci-time.md: the last .ci/run's table (build/measured/ci-time.md; commit it after a
-# 2-core clean-clone run, copying from that clone: make ci-time-report RUN=/path/to/clone/build/measured)
+# The committed reports/ci-time.md: the run's row merged into the committed table (one row per core count and
+# load), and tests/cases/durations.json, the run's test times (commit both after a 2-core clean-clone run:
+# make ci-time-report RUN=/path/to/clone/build/measured)
 RUN ?= build/measured
 .PHONY: ci-time-report
 ci-time-report:
-	@test -f $(RUN)/ci-time.md || { echo "error: $(RUN)/ci-time.md not found: run .ci/run first"; exit 2; }
-	cp $(RUN)/ci-time.md reports/ci-time.md
+	$(PY) -m psg.citime --measured $(RUN) --report reports/ci-time.md > /dev/null
 	$(PY) -m psg.citime --measured $(RUN) --durations tests/cases/durations.json
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.
