@@ -121,11 +121,12 @@ test: tools $(STAMP)
 
 # The committed reports/ci-time.md: the run's row merged into the committed table (one row per core count and
 # load), and tests/cases/durations.json, the run's test times (commit both after a 2-core clean-clone run:
-# make ci-time-report RUN=/path/to/clone/build/measured)
+# make ci-time-report RUN=/path/to/clone/build/measured; LOAD_NOTE="..." says what loaded the other cores)
 RUN ?= build/measured
 .PHONY: ci-time-report
+LOAD_NOTE ?=
 ci-time-report:
-	$(PY) -m psg.citime --measured $(RUN) --report reports/ci-time.md > /dev/null
+	$(PY) -m psg.citime --measured $(RUN) --report reports/ci-time.md $(if $(LOAD_NOTE),--load-note "$(LOAD_NOTE)") > /dev/null
 	$(PY) -m psg.citime --measured $(RUN) --durations tests/cases/durations.json
 
 # The one list of stated targets (params/targets.yaml): rows not met, read from what the last runs wrote.

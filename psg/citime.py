@@ -112,10 +112,11 @@ def condition(run: dict) -> str:
 
 def load_text(run: dict) -> str:
     b = others_busy(run)
+    how = f" ({run['load_note']})" if run.get("load_note") else ""
     if b is None:
-        return "load not sampled"
+        return "load not sampled" + how
     n = len(run["core_busy"]) - len(cpu_list(run["run_cpus"]))
-    return f"{condition(run)}: the other {n} of {len(run['core_busy'])} cores {100 * b:.0f} % busy"
+    return f"{condition(run)}: the other {n} of {len(run['core_busy'])} cores {100 * b:.0f} % busy{how}"
 
 
 def _commit() -> str:
@@ -141,10 +142,10 @@ def _mins(seconds: float) -> str:
     return f"{s // 60} min {s % 60} s"
 
 
-def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
+def write(measured: Path, report: Path, rows_from: Path | None = None, load_note: str | None = None) -> str:
     """Write REPORT from the run in MEASURED; rows of other core counts and loads come from ROWS_FROM
-    (default: REPORT itself)."""
-    run = record(measured)
+    (default: REPORT itself). LOAD_NOTE: what made the load, as whoever ran it states it."""
+    run = record(measured, load_note)
     junit = measured / "junit.xml"
     c = counts(junit)
     passed = c["tests"] - c["failures"] - c["errors"] - c["skipped"]
@@ -177,7 +178,7 @@ def write(measured: Path, report: Path, rows_from: Path | None = None) -> str:
     return text
 
 
-def record(measured: Path) -> dict:
+def record(measured: Path, load_note: str | None = None) -> dict:
     """ci_time.json with the sum of the tests' own times (the targets read it: ci_test_time_sum_2core) and
     each core's busy share from cpu_samples.txt added."""
     f = measured / "ci_time.json"
@@ -187,6 +188,8 @@ def record(measured: Path) -> dict:
     run["core_busy"] = {str(k): round(v, 3) for k, v in busy_shares(samples.read_text()).items()} \
         if samples.exists() else {}
     run["load"] = condition(run)
+    if load_note:
+        run["load_note"] = load_note
     f.write_text(json.dumps(run) + "\n")
     return run
 
@@ -205,6 +208,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--report", default=None,
                     help="the table to write (default: <measured>/ci-time.md; the committed one: reports/ci-time.md)")
     ap.add_argument("--durations", default=None, help="write the run's test times to this json file instead")
+    ap.add_argument("--load-note", default=None, help="what loaded the machine's other cores (shown in the row)")
     a = ap.parse_args(argv)
     measured = Path(a.measured)
     for f in ("ci_time.json", "junit.xml"):
@@ -214,7 +218,7 @@ def main(argv: list[str] | None = None) -> int:
     if a.durations:
         print(f"wrote {write_durations(measured, Path(a.durations))} test times to {a.durations}")
         return 0
-    print(write(measured, Path(a.report) if a.report else measured / "ci-time.md", COMMITTED))
+    print(write(measured, Path(a.report) if a.report else measured / "ci-time.md", COMMITTED, a.load_note))
     return 0
 
 

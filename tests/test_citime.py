@@ -154,3 +154,13 @@ def test_longest_first_in_both_orders_and_groups_together():
         got = [i.nodeid for i in longest_first(items, seconds)]
         # the group (250 s in all) between b (300) and c (240), its tests together; an unknown test last
         assert got[0] == "b" and set(got[1:3]) == {"g1", "g2"} and got[3:] == ["c", "a", "new"], got
+
+
+def test_the_row_says_what_made_the_load(tmp_path):
+    m = tmp_path / "m"
+    m.mkdir()
+    shutil.copy(CASES / "junit.xml", m / "junit.xml")
+    (m / "ci_time.json").write_text(json.dumps({"seconds": 60, "cores": 2, "make_test_status": 0, "run_cpus": "0,1"}))
+    (m / "cpu_samples.txt").write_text(samples(_machine(0.9)))
+    text = citime.write(m, tmp_path / "r.md", load_note="six ngspice runs on cores 2-7")
+    assert _row(text, "| 2 | loaded: the other 6 of 8 cores 90 % busy (six ngspice runs on cores 2-7) |")

@@ -23,7 +23,7 @@ SHARED_BLOCK = pytest.mark.xdist_group("block_8_9")
 
 @SHARED_BLOCK
 def test_block_signoff():
-    rep = prescaler.shared_build(damage.SHARED)
+    rep = prescaler.shared_build(damage.shared_dir())
     # this run's figures for params/targets.yaml (rows block_drc, block_lvs, block_qa)
     missed = targets.record("dmp8_9_signoff", {
         "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
@@ -34,7 +34,7 @@ def test_block_signoff():
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
     assert rep["qa_pair_symmetry"]["pass"] and len(rep["qa_pair_symmetry"]["slices"]) >= 5
     assert rep["signoff_pass"]
-    out = damage.SHARED / "psg_dmp8_9"
+    out = damage.shared_dir() / "psg_dmp8_9"
     for f in ("psg_dmp8_9.gds", "psg_dmp8_9.cdl", "report.json", "report.md"):
         assert (out / f).exists()
     # the bias track runs unbroken along the whole row
@@ -53,7 +53,7 @@ def test_extracted_block_counts_8_then_9():
     """Magic RC-extracted block at tt and ss: exactly 8, then 9 after MODE rises, d in [T, 1.5T),
     L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
     assert set(EXTRACTED) >= {"tt", "ss"}
-    rep = prescaler.shared_build(damage.SHARED)
+    rep = prescaler.shared_build(damage.shared_dir())
     counts = [prescaler.shared_count(rep, c, f) for c, f in EXTRACTED.items()]
     # this run's figures for params/targets.yaml (ext_count_tt, ext_count_ss)
     missed = targets.record("dmp8_9_extracted", {"count": counts, "by_corner": {r["corner"]: r for r in counts}})

@@ -13,6 +13,7 @@ from __future__ import annotations
 import argparse
 import dataclasses
 import json
+import os
 import re
 import shutil
 import sys
@@ -250,7 +251,12 @@ def _pair(cell: str, drawn=None, edit=None):
 
 
 BLOCK_COUNT = ("tt", 0.5)   # extracted 8/9 count of the damage suite's blocks (corner, GHz)
-SHARED = paths.BUILD / "shared"   # where prescaler.shared_build puts the undamaged block of this process
+
+
+def shared_dir() -> Path:
+    """Where prescaler.shared_build puts the undamaged block of this process: one folder per process, as
+    `make damage` runs the damages in a pool of processes that share build/."""
+    return paths.BUILD / "shared" / f"pid{os.getpid()}"
 
 
 def _block_rows(kind: str) -> Callable[[Path], list[dict]]:
@@ -288,7 +294,7 @@ def _block_rows(kind: str) -> Callable[[Path], list[dict]]:
         # the undamaged block as make prescaler builds it, signed off and extracted once per process
         # (prescaler.shared_build: both block damages and make test's block tests read the same run); built
         # before the two threads start, so one thread at a time draws with KLayout
-        rep = prescaler.shared_build(SHARED)
+        rep = prescaler.shared_build(shared_dir())
 
         def original() -> tuple[bool, bool, str]:
             c = prescaler.shared_count(rep, *BLOCK_COUNT)
