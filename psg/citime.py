@@ -131,7 +131,7 @@ def _rows(text: str) -> dict[tuple[int, str], str]:
     """Existing rows of the times table, by core count and load condition."""
     out = {}
     for line in text.splitlines():
-        m = re.match(r"^\| (\d+) \| ([a-z ]+?)(?::[^|]*)? \|", line)
+        m = re.match(r"^\| (\d+) \| ([a-z ]+?)(?: ?[:(][^|]*)? \|", line)
         if m and m.group(2) in CONDITIONS:
             out[(int(m.group(1)), m.group(2))] = line
     return out

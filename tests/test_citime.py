@@ -164,3 +164,22 @@ def test_the_row_says_what_made_the_load(tmp_path):
     (m / "cpu_samples.txt").write_text(samples(_machine(0.9)))
     text = citime.write(m, tmp_path / "r.md", load_note="six ngspice runs on cores 2-7")
     assert _row(text, "| 2 | loaded: the other 6 of 8 cores 90 % busy (six ngspice runs on cores 2-7) |")
+
+
+def test_rows_with_notes_are_carried_over(tmp_path):
+    """A row whose load was not sampled but has a note, and a loaded one with a note, both survive the
+    next run's table."""
+    rep = tmp_path / "t.md"
+    for cores, busy, note in ((8, None, "all 8 cores, CI=true"), (2, _machine(0.9), "ngspice on cores 2-7")):
+        m = tmp_path / f"m{cores}"
+        m.mkdir()
+        shutil.copy(CASES / "junit.xml", m / "junit.xml")
+        (m / "ci_time.json").write_text(json.dumps({"seconds": 60, "cores": cores, "make_test_status": 0,
+                                                    "run_cpus": ",".join(map(str, range(cores)))}))
+        if busy:
+            (m / "cpu_samples.txt").write_text(samples(busy))
+        citime.write(m, rep, load_note=note)
+    text = _run(tmp_path, 100, 2, rep, busy=_machine(0.0))
+    assert _row(text, "| 8 | load not sampled (all 8 cores, CI=true) |")
+    assert _row(text, "| 2 | loaded: the other 6 of 8 cores 90 % busy (ngspice on cores 2-7) |")
+    assert _row(text, "| 2 | quiet")

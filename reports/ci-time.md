@@ -6,6 +6,7 @@ Written by `python -m psg.citime` from a `.ci/run`'s own clock, its load samples
 |---|---|---|---|---|---|---|---|
 | 2 | loaded: the other 6 of 8 cores 94 % busy (the project's own swallow sweep, python -m psg.swallow_report --no-kitref --jobs 6, over and over on cores 2-7: six one-thread ngspice runs) | 33 min 50 s | 66 min 35 s | 497 passed, 0 failed, 0 skipped | exit 0 | 3fc2a70 | yes |
 | 2 | quiet: the other 6 of 8 cores 0 % busy (nothing else ran) | 36 min 26 s | 71 min 49 s | 497 passed, 0 failed, 0 skipped | exit 0 | 3fc2a70 | yes |
+| 8 | load not sampled (all 8 cores, CI=true) | 11 min 44 s | 72 min 35 s | 498 passed, 0 failed, 0 skipped | exit 0 | 997dc5d | - |
 
 Slowest tests of the latest run (2 cores, quiet; with -n 2 they overlap):
 
