@@ -1,5 +1,5 @@
 """The whole brief in the one list (issue 19): every item of params/brief.yaml is built and tested (its tests
-exist) or an open row of params/targets.yaml; the items the brief names are all there. Negative cases:
+exist) or an open row of params/targets.yaml; the items the mission names are all there. Negative cases:
 tests/cases/brief/."""
 import ast
 import os
@@ -14,7 +14,7 @@ from psg import targets
 from psg.verify import damage
 
 BRIEF = ROOT / "params" / "brief.yaml"
-# what the brief enumerates: use cases 1-4, the four damages the users named, the five CI must catch,
+# what the mission enumerates: use cases 1-4, the four damages the users named, the five CI must catch,
 # and the three later releases
 REQUIRED = ["use_case_1", "use_case_2", "use_case_3", "use_case_4",
             "damage_1_c_cb_swapped", "damage_2_hold_feedback_cut", "damage_3_bias_on_vss", "damage_4_tail_half",
@@ -33,7 +33,7 @@ def functions_in(tests_dir: Path) -> dict[str, set[str]]:
 def brief_problems(brief: dict, rows: dict[str, targets.Row], tests: dict[str, set[str]]) -> list[str]:
     problems = []
     items = {i["id"]: i for i in brief["items"]}
-    problems += [f"{r}: not in the brief's list" for r in REQUIRED if r not in items]
+    problems += [f"{r}: not in params/brief.yaml's list" for r in REQUIRED if r not in items]
     for iid, item in items.items():
         named_tests, named_rows = item.get("tests", []), item.get("rows", [])
         for t in named_tests:
@@ -62,7 +62,7 @@ def test_every_item_of_the_brief_is_built_or_an_open_row():
     ("row_missing.yaml", "release_monte_carlo: row mc_no_such_row is not in params/targets.yaml"),
     ("met_row_only.yaml", "release_swallow_counters: neither built and tested nor an open row"),
     ("damage_unknown.yaml", "damage_1_c_cb_swapped: test_damage.py::test_damage_is_caught[1_c_swapped] names no damage"),
-    ("item_dropped.yaml", "damage_3_bias_on_vss: not in the brief's list"),
+    ("item_dropped.yaml", "damage_3_bias_on_vss: not in params/brief.yaml's list"),
 ])
 def test_brief_check_fails_on_a_broken_list(case, says):
     """Each case is the project's list with one change (tests/cases/brief/<case>: drop/set an item)."""
