@@ -134,9 +134,9 @@ def run_qa(s: Slice, t: Template, out: Path) -> dict:
 
 def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     from .verify import drc, lvs, pex
-    t = load_template()
-    reg = registry(demo=True, tracking=True)
+    reg = registry(demo=True, tracking=True, cml=True)
     s = reg[name]
+    t = s.template or load_template()
     out = root / name
     t0 = time.time()
     write_views(s, t, out)
@@ -291,7 +291,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"error: {p}", file=sys.stderr)
         return 2
     try:
-        reg = registry(demo=True, tracking=True)
+        reg = registry(demo=True, tracking=True, cml=True)
         load_template()
     except ParamError as exc:
         print(f"error: {exc}", file=sys.stderr)

@@ -108,7 +108,8 @@ def frame(cell: db.Cell, t: Template, width: float) -> None:
     for i, net in enumerate(t.rail_nets):
         y = t.rail_y(i)
         pin(cell, t.rail_layer, net, 0, y - hw, width, y + hw)
-    box(cell, "NWell", -t.nw_overhang, t.nw_y0, width + t.nw_overhang, t.nw_y1)
+    if t.has_nwell:
+        box(cell, "NWell", -t.nw_overhang, t.nw_y0, width + t.nw_overhang, t.nw_y1)
     for net in t.bias_nets:
         y = t.bias_track_y(net)
         pin(cell, t.bias_layer, net, 0, y - t.bias_w / 2, width, y + t.bias_w / 2)

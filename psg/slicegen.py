@@ -63,6 +63,13 @@ def res_margin_overlay() -> float:
     return snap_up(max(R("EXTB_b"), R("EXTB_c"), R("pSD_b")) / 2)
 
 
+def res_margin_vertical() -> float:
+    """Resistor implants to the slot edge when the body stands along y in the NMOS zone (the CML
+    template): an NMOS Activ may start at the slot edge, so the larger of pSD.d (pSD to N+ Activ) and
+    Sal.d (SalBlock to Activ or GatPoly)."""
+    return snap_up(max(R("pSD_d"), R("Sal_d")))
+
+
 def m2_clear() -> float:
     """Centre-to-centre distance two Metal2 riser columns (Mn.a wide) keep: Mn.a + Mn.b."""
     return snap_up(R("Mn_a") + R("Mn_b"))
@@ -129,12 +136,16 @@ class Placed:
     terms: list[Terminal] = field(default_factory=list)
     margin: float | None = None   # a resistor's implants to its slot edge (None: res_margin())
     flip: bool = False            # a resistor with A at the slot's outer end, B at the inner one
+    vertical: bool = False        # a resistor standing along y in its slot (the CML template)
 
 
-def slot_width(d: Device, middle: bool = False, margin: float | None = None) -> float:
+def slot_width(d: Device, middle: bool = False, margin: float | None = None, vertical: bool = False) -> float:
     """Left/right slots: Activ then one gate column. Middle slots: Activ centred between two gate
     columns, so a lone middle device (a tail) is its own mirror image. A resistor: its implants with
-    MARGIN (default res_margin()) on both sides (its own mirror image wherever it sits)."""
+    MARGIN (default res_margin()) on both sides (its own mirror image wherever it sits); VERTICAL (body
+    along y): its implants' width w + 2 res_implant_y with res_margin_vertical() on both sides."""
+    if isinstance(d, Res) and vertical:
+        return snap(d.w + 2 * res_implant_y(d.model) + 2 * res_margin_vertical())
     if isinstance(d, Res):
         return snap(res_length(d.l, d.model) + 2 * (res_margin() if margin is None else margin))
     return snap(mos_width(d.ng, d.l) + (4 if middle else 2) * GATE_COL)
@@ -197,6 +208,9 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
                     raise ParamError(f"{cell.name}: row {i} overlays resistors on its NMOS devices, so it holds "
                                      f"no PMOS and no resistor slot: {n} (list the resistors in 'left'/"
                                      f"'middle' instead for sequential slots)")
+    if t.res_vertical and any(_row_names(r)[2] or _row_names(r)[3] for r in rows):
+        raise ParamError(f"{cell.name}: the template stands resistors in slots of their own: list them in "
+                         f"'left'/'middle', not under 'resistors'")
     if partners:
         for r in rows:
             for n in _row_names(r)[1]:
@@ -213,6 +227,8 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
         if abs(snap(d.w / d.ng) * d.ng - d.w) > 1e-9:
             raise ParamError(f"{cell.name}: device {d.name} W={d.w:g} µm in {d.ng} fingers is off the "
                              f"{tech.grid()} µm grid; choose ng so that W/ng is on it")
+        if d.kind == "pmos" and t.pmos_y0 is None:
+            raise ParamError(f"{cell.name}: device {d.name} is a PMOS; the template {t.source} has no PMOS zone")
         zone = (t.nmos_y0, t.nmos_y1) if d.kind == "nmos" else (t.pmos_y0, t.pmos_y1)
         if d.w / d.ng > zone[1] - zone[0] + 1e-9:
             raise ParamError(f"{cell.name}: device {d.name} finger width {d.w / d.ng:g} µm exceeds the "
@@ -238,7 +254,12 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     channel = EDGE_M3 - t.edge_keepout
 
     def mk_dev(d, row, x0, mirrored, middle):
-        return Placed(d, row, x0, mirrored, middle=middle)
+        vertical = isinstance(d, Res) and t.res_vertical
+        return Placed(d, row, x0, mirrored, middle=middle, vertical=vertical,
+                      margin=res_margin_vertical() if vertical else None)
+
+    def width_of(d, middle=False):
+        return slot_width(d, middle, vertical=t.res_vertical)
 
     # overlay rows: the resistors' own sequence, relative to the axis (u = x - axis), fitted around
     # the NMOS riser columns of a dry run of the row's devices about axis 0
@@ -252,8 +273,8 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     half = []
     for i, r in enumerate(rows):
         left, middle, _, _ = _row_names(r)
-        lw = sum(slot_width(by_name[n]) for n in left)
-        mw = sum(slot_width(by_name[n], True) for n in middle)
+        lw = sum(width_of(by_name[n]) for n in left)
+        mw = sum(width_of(by_name[n], True) for n in middle)
         half.append(max(lw + mw / 2, overlay[i][1] if i in overlay else 0.0))
     raw = 2 * (max(half) + channel + t.edge_keepout)
     width = snap(-(-raw // t.pitch) * t.pitch)
@@ -263,7 +284,7 @@ def generate(cell: db.Cell, t: Template, devices: list[Mos], rows: list[dict], p
     placed: list[Placed] = []
     for i, r in enumerate(rows):
         left, middle, _, _ = _row_names(r)
-        placed += _sequence(left, middle, by_name, partners, i, axis, slot_width, mk_dev)
+        placed += _sequence(left, middle, by_name, partners, i, axis, width_of, mk_dev)
         for name, u0, mirrored, middle_, flip, margin in overlay.get(i, ([], 0))[0]:
             placed.append(Placed(by_name[name], i, snap(axis + u0), mirrored, middle=middle_, margin=margin,
                                  flip=flip))
@@ -409,9 +430,10 @@ def _check_res(cell_name: str, t: Template, r: Res) -> None:
     implants inside the zone."""
     if r.model not in RES_MODELS_DRAWN:
         raise ParamError(f"{cell_name}: resistor {r.name} model {r.model} is not drawn (only {RES_MODELS_DRAWN})")
-    if r.bulk != "VDD":
-        raise ParamError(f"{cell_name}: resistor {r.name} bulk {r.bulk}: resistors sit in the NWell band, "
-                         f"their bulk is VDD")
+    if r.bulk != t.res_bulk:
+        where = "in the NWell band" if t.res_bulk == "VDD" else "over the substrate"
+        raise ParamError(f"{cell_name}: resistor {r.name} bulk {r.bulk}: resistors sit {where}, "
+                         f"their bulk is {t.res_bulk}")
     if "VSS" in (r.a, r.b):
         raise ParamError(f"{cell_name}: resistor {r.name} on VSS is not supported (it sits in the PMOS zone)")
     if r.m != 1:
@@ -422,6 +444,12 @@ def _check_res(cell_name: str, t: Template, r: Res) -> None:
     if r.w < R(k.width) - 1e-9 or r.l < R(k.length) - 1e-9:
         raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} l={r.l:g} µm below "
                          f"{rule_label(k.width)}/{rule_label(k.length)} ({R(k.width)}/{R(k.length)} µm)")
+    if t.res_vertical:
+        h = res_length(r.l, r.model)
+        if h > t.res_y1 - t.res_y0 + 1e-9:
+            raise ParamError(f"{cell_name}: resistor {r.name} l={r.l:g} µm: standing, its implants ({h:g} µm) "
+                             f"exceed the resistor zone height {t.res_y1 - t.res_y0:g} µm")
+        return
     h = r.w + 2 * res_implant_y(r.model)
     if h > t.pmos_y1 - t.pmos_y0 + 1e-9:
         raise ParamError(f"{cell_name}: resistor {r.name} w={r.w:g} µm: its implants ({h:g} µm) exceed the "
@@ -498,6 +526,9 @@ def _draw_res(cell: db.Cell, t: Template, p: Placed) -> None:
     """One resistor in its slot: centred on the PMOS zone, terminal B at the slot's left (outer, for a
     left-half slot) end, A at the right (swapped when p.flip); mirrored and flipped into its row like a
     device."""
+    if p.vertical:
+        _draw_res_vertical(cell, t, p)
+        return
     r = p.dev
     ly = cell.layout()
     tmp = ly.create_cell(f"{cell.name}$res")
@@ -523,6 +554,39 @@ def _draw_res(cell: db.Cell, t: Template, p: Placed) -> None:
     p.terms = terms
 
 
+def _draw_res_vertical(cell: db.Cell, t: Template, p: Placed) -> None:
+    """One resistor standing along y in its slot (the CML template): centred in x, its implants from the
+    resistor zone's top down; the head on a rail (VDD, the top one) joins the rail in Metal1, the other
+    head gets a terminal (riser to its Metal3 track like a device terminal). A slot is its own mirror
+    image, so a partner is the same drawing in its own slot."""
+    r = p.dev
+    if (r.a in RAILS) == (r.b in RAILS):
+        raise ParamError(f"resistor {r.name}: a standing resistor has one terminal on VDD and one off the rails "
+                         f"({r.a}, {r.b})")
+    rail, sig = (r.a, r.b) if r.a in RAILS else (r.b, r.a)
+    if rail != "VDD":
+        raise ParamError(f"resistor {r.name}: its rail terminal {rail} must be VDD (the head under the VDD rail)")
+    ly = cell.layout()
+    tmp = ly.create_cell(f"{cell.name}$res")
+    g = poly_res(tmp, 0.0, 0.0, r.w, r.l, r.model)   # along x from 0, centred on y 0
+    length = res_length(r.l, r.model)
+    sw = slot_width(r, p.middle, vertical=True)
+    xc = snap(p.x0 + sw / 2)
+    y_top = t.res_y1
+    # rotate by 90 degrees: (x, y) -> (-y, x); then the body's x 0..length lands on y_top - length..y_top
+    rot = db.DCplxTrans(1, 0, False, xc, snap(y_top - length)) * db.DCplxTrans(1, 90, False, 0, 0)
+    tr = db.DCplxTrans(1, 0, True, 0, t.height) * rot if p.row == 1 else rot
+    cell.insert(db.DCellInstArray(tmp.cell_index(), tr)).flatten()
+    ly.delete_cell(tmp.cell_index())
+    y_lo, y_hi = (snap(y_top - length + e) for e in g.ends)      # bottom head (signal), top head (VDD)
+    hx, hy = g.pad[1], g.pad[0]                                  # the pad rotated
+    y0, y1 = y_hi - hy, t.row_h
+    if p.row == 1:
+        y0, y1 = snap(t.height - y1), snap(t.height - y0)
+    box(cell, "Metal1", xc - hx, y0, xc + hx, y1)
+    p.terms = [Terminal(sig, xc, y_lo, "sd", p.row)]
+
+
 def _close_implant_gaps(cell: db.Cell) -> None:
     """Merge pSD of neighbouring PMOS devices whose gap is below pSD.b (a closing by pSD.b/2).
     A resistor's pSD (inside its EXTBlock) is left as drawn: its slot keeps it apart."""
@@ -543,6 +607,8 @@ def _tracks(t: Template) -> list[float]:
     Mn.b clear of the bias track, and Mn.b/2 clear of the top/bottom edge so flipped rows never meet."""
     lo = R("Mn_b") / 2 + 0.1 + 0.2          # keep-off from y = 0 (the neighbour row mirrors us)
     hi = t.row_h - R("Mn_b") / 2 - 0.1      # keep-off from the mirror line y = row_h
+    if not t.bias_nets:                     # no bias track: the whole row
+        return [snap(lo + k * TRACK_PITCH) for k in range(int((hi - lo) / TRACK_PITCH + 1e-9) + 1)]
     clear = t.bias_w / 2 + R("Mn_b") + 0.1
     out = []
     y = t.bias_y - clear
@@ -653,7 +719,8 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
     track y with their partner; nets on both sides swap tracks at the axis through a Metal4/Metal5
     crossover of equal length for both, so Metal1-Metal3 of one half mirror the other exactly."""
     lower = _tracks(t)
-    halves = {0: [y for y in lower], 1: sorted(snap(t.height - y) for y in lower + [t.bias_y])}
+    halves = {0: [y for y in lower],
+              1: sorted(snap(t.height - y) for y in lower + ([t.bias_y] if t.bias_nets else []))}
     groups: dict[tuple[str, int], list[Terminal]] = {}
     for p in placed:
         for term in p.terms:

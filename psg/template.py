@@ -32,22 +32,30 @@ class Template:
     rail_layer: str
     rail_w: float
     rail_nets: tuple[str, ...]
-    nw_y0: float
-    nw_y1: float
+    nw_y0: float | None          # None: no NWell (the CML template: no PMOS)
+    nw_y1: float | None
     nw_overhang: float
     nmos_y0: float
     nmos_y1: float
-    pmos_y0: float
-    pmos_y1: float
+    pmos_y0: float | None        # None: no PMOS zone
+    pmos_y1: float | None
     edge_keepout: float
     bias_layer: str
     bias_w: float
     bias_y: float
     bias_pitch: float
-    bias_nets: tuple[str, ...]
+    bias_nets: tuple[str, ...]   # empty: no bias track
     tap_activ_h: float
     lu_margin: float
     source: str
+    res_y0: float | None = None  # resistor zone (None: resistors sit in the PMOS zone, horizontal)
+    res_y1: float | None = None
+    res_vertical: bool = False   # resistor body along y in its own x slot
+    res_bulk: str = "VDD"        # the net under a resistor body: the NWell band (VDD) or the substrate (VSS)
+
+    @property
+    def has_nwell(self) -> bool:
+        return self.nw_y0 is not None
 
     @property
     def height(self) -> float:
@@ -71,6 +79,15 @@ class Template:
 
 def load(path: Path | None = None) -> Template:
     path = Path(path or paths.params_dir() / "template.yaml")
+    return _load(path)
+
+
+def load_cml(path: Path | None = None) -> Template:
+    """The CML template (params/template_cml.yaml, docs/template.md "The CML template")."""
+    return _load(Path(path or paths.params_dir() / "template_cml.yaml"))
+
+
+def _load(path: Path) -> Template:
     d = load_yaml(path)
     src = str(path)
     site = get(d, "site", str, src=src)
@@ -85,6 +102,8 @@ def load(path: Path | None = None) -> Template:
     rail_nets = get(d, "rails.nets", list, src=src)
     if len(rail_nets) != rows + 1 or any(n not in ("VDD", "VSS") for n in rail_nets):
         raise ParamError(f"{src}: 'rails.nets' needs {rows + 1} entries of VDD/VSS, got {rail_nets}")
+    if d.get("nwell", {}) is None:     # the CML template: no NWell, no PMOS, no bias track, resistors
+        return _load_cml(d, src, site_w, row_h, rows, pitch, rail_nets)     # over the substrate
     t = Template(
         site_w=site_w, row_h=row_h, rows=rows, pitch=round(pitch, 4),
         rail_layer=get(d, "rails.layer", str, src=src), rail_w=get(d, "rails.width", src=src, positive=True),
@@ -104,6 +123,72 @@ def load(path: Path | None = None) -> Template:
     get(d, "taps.policy", str, src=src, choices=("tap_slices",))
     _check(t, src)
     return t
+
+
+def _load_cml(d: dict, src: str, site_w: float, row_h: float, rows: int, pitch: float,
+              rail_nets: list) -> Template:
+    """A template without NWell (params/template_cml.yaml): NMOS and poly resistors only."""
+    zones = get(d, "device_zones", dict, src=src)
+    for key, value in (("device_zones.pmos", zones.get("pmos", "missing")), ("bias", d.get("bias", "missing"))):
+        if value is not None:
+            raise ParamError(f"{src}: a template without NWell has no '{key}': set it to null")
+    get(d, "taps.policy", str, src=src, choices=("tied_slices",))
+    orient = get(d, "resistors.orientation", str, src=src, choices=("vertical",))
+    bulk = get(d, "resistors.bulk", str, src=src, choices=("VSS",))
+    t = Template(
+        site_w=site_w, row_h=row_h, rows=rows, pitch=round(pitch, 4),
+        rail_layer=get(d, "rails.layer", str, src=src), rail_w=get(d, "rails.width", src=src, positive=True),
+        rail_nets=tuple(rail_nets), nw_y0=None, nw_y1=None,
+        nw_overhang=get(d, "neighbours.nwell_overhang_x", src=src, nonneg=True),
+        nmos_y0=get(d, "device_zones.nmos.y_bottom", src=src, positive=True),
+        nmos_y1=get(d, "device_zones.nmos.y_top", src=src, positive=True),
+        pmos_y0=None, pmos_y1=None,
+        edge_keepout=get(d, "device_zones.edge_keepout", src=src, nonneg=True),
+        bias_layer=get(d, "rails.layer", str, src=src), bias_w=0.0, bias_y=0.0, bias_pitch=0.0, bias_nets=(),
+        tap_activ_h=get(d, "taps.activ_height", src=src, positive=True),
+        lu_margin=get(d, "taps.lu_margin", src=src, nonneg=True), source=src,
+        res_y0=get(d, "resistors.zone.y_bottom", src=src, positive=True),
+        res_y1=get(d, "resistors.zone.y_top", src=src, positive=True),
+        res_vertical=orient == "vertical", res_bulk=bulk)
+    _check_cml(t, src)
+    return t
+
+
+def gate_bar_top(nmos_y1: float) -> float:
+    """Top of an NMOS device's Metal1 gate bar (psg.draw.mos: a contact row Cnt.e above the Activ)."""
+    return nmos_y1 + tech.rule("Cnt_e") + tech.rule("Cnt_a")
+
+
+def _check_cml(t: Template, src: str) -> None:
+    """The CML template against the kit's rules; each failure names the key."""
+    try:
+        tech.layer(t.rail_layer)
+    except KeyError:
+        raise ParamError(f"{src}: 'rails.layer' = {t.rail_layer!r} is not a kit layer") from None
+    if not t.rail_w >= tech.rule("M1_a"):
+        raise ParamError(f"{src}: 'rails.width' {t.rail_w} below M1.a")
+    tie_reach = t.tap_activ_h / 2 + tech.rule("pSD_c1")
+    if t.nmos_y0 < tie_reach + tech.rule("pSD_j") - 1e-9:
+        raise ParamError(f"{src}: 'device_zones.nmos.y_bottom' {t.nmos_y0} closer than pSD.j to the p-tie pSD "
+                         f"that reaches {tie_reach} from a VSS rail")
+    rail_bottom = t.row_h - t.rail_w / 2
+    if gate_bar_top(t.nmos_y1) > rail_bottom - tech.rule("M1_b") + 1e-9:
+        raise ParamError(f"{src}: 'device_zones.nmos.y_top' {t.nmos_y1}: the gate bar's Metal1 (to "
+                         f"{gate_bar_top(t.nmos_y1):g}) comes closer than M1.b to the VDD rail at {rail_bottom:g}")
+    if t.edge_keepout < t.nw_overhang + tech.rule("NW_d") - 1e-9:
+        raise ParamError(f"{src}: 'device_zones.edge_keepout' {t.edge_keepout} below NW.d from a neighbour's "
+                         f"NWell, which reaches {t.nw_overhang} µm past the shared edge")
+    implant_gap = max(tech.rule("pSD_b"), tech.rule("EXTB_c"))
+    if t.res_y0 < tie_reach + implant_gap - 1e-9:
+        raise ParamError(f"{src}: 'resistors.zone.y_bottom' {t.res_y0} closer than pSD.b/EXTB.c to the p-tie pSD "
+                         f"that reaches {tie_reach} from a VSS rail")
+    if not t.res_y0 < t.res_y1 < t.row_h:
+        raise ParamError(f"{src}: 'resistors.zone' {t.res_y0}..{t.res_y1} must lie inside the lower row")
+    if t.row_h - t.res_y1 < implant_gap / 2 - 1e-9:
+        raise ParamError(f"{src}: 'resistors.zone.y_top' {t.res_y1}: the upper row's mirrored resistors come "
+                         f"closer than pSD.b/EXTB.b")
+    if t.max_tapless_run <= 0:
+        raise ParamError(f"{src}: 'taps.lu_margin' leaves no tapless run under LU.b")
 
 
 def _check(t: Template, src: str) -> None:

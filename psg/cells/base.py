@@ -21,6 +21,7 @@ class Slice:
     test_corners: tuple[str, ...] = ("tt", "ss")
     subcircuits: Callable[[], list[Circuit]] | None = None   # library under a hierarchical schematic
     pairs: Callable[[], list[dict]] | None = None            # differential/load pairs for the QA deck
+    template: Template | None = None               # the template it is drawn on (None: params/template.yaml)
 
     def schematic(self, top_name: str | None = None) -> list[Circuit]:
         """Subcircuits then the top circuit (optionally renamed), ready for netlist.render."""

@@ -56,6 +56,8 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
             # longest tapless run (docs/template.md) then carries its own; the zones keep their distance
             # to the ties (the template's NMOS/PMOS zones were fixed against the tap's strips)
             for i, net in enumerate(t.rail_nets):
+                if net == "VDD" and not t.has_nwell:      # no well to tie (the CML template)
+                    continue
                 tie_strip(cell, t, 0.0, width, t.rail_y(i), "p" if net == "VSS" else "n",
                           psd_x=(0.0, width), site_cuts=True)
         return width
@@ -94,4 +96,5 @@ def leaf_slice(t: Template, circuits: Callable[[], list[Circuit]], top: str,
 
     subs = [c for c in circuits() if c.name != top]
     return Slice(top, width, tapless=not pl["ties"], draw=lambda cell, t: draw_into(cell),
-                 circuit=lambda: lib[top], subcircuits=lambda: subs, pairs=pairs, dc_test=dc_test)
+                 circuit=lambda: lib[top], subcircuits=lambda: subs, pairs=pairs, dc_test=dc_test,
+                 template=None if t.has_nwell else t)

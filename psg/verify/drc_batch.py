@@ -61,12 +61,21 @@ def _points(values_text: str) -> list[tuple[float, float]]:
     return list(zip(nums[0::2], nums[1::2]))
 
 
+def variant_of(cell: str, owner: dict[str, str]) -> str:
+    """The cell a marker's cell name stands for: the kit's deck reports a context variant of a cell
+    (its deep mode splits a cell placed in different surroundings) as 'NAME:r0'."""
+    if cell not in owner and ":" in cell and cell.rsplit(":", 1)[0] in owner:
+        return cell.rsplit(":", 1)[0]
+    return cell
+
+
 def attribute(markers: list[tuple[str, str, list[tuple[float, float]]]], boxes: dict[str, db.DBox],
               owner: dict[str, str]) -> dict[str, Counter]:
     """{name: Counter(rule)} of markers (rule, cell, points): a marker in a placed copy's cells belongs to
     that copy; one in the top cell to the box that holds all of its points."""
     out = {n: Counter() for n in boxes}
     for rule, cell, pts in markers:
+        cell = variant_of(cell, owner)
         if cell in owner:
             out[owner[cell]][rule] += 1
             continue

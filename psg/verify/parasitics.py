@@ -23,8 +23,11 @@ _DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\
 base = pex.net_of
 
 
-def wire_caps(text: str, subckt: str) -> dict[str, dict]:
-    """{net: {'wire': F, 'coupling': F, 'to': {other net: F}}} from the C cards of SUBCKT."""
+def wire_caps(text: str, subckt: str, net=None) -> dict[str, dict]:
+    """{net: {'wire': F, 'coupling': F, 'to': {other net: F}}} from the C cards of SUBCKT. NET maps a
+    node to its net (default pex.net_of: RC pieces 'L.n3' of L); a C-only netlist of a leaf, whose
+    internal nets are named 'MASTER.nt', takes the node itself."""
+    base = net or pex.net_of
     out: dict[str, dict] = {}
     inside = False
     for line in text.splitlines():
@@ -53,8 +56,9 @@ def wire_caps(text: str, subckt: str) -> dict[str, dict]:
     return out
 
 
-def devices(text: str, subckt: str) -> list[tuple[str, str, str, str, str]]:
-    """(name, drain net, gate net, source net, model) of every device in SUBCKT."""
+def devices(text: str, subckt: str, net=None) -> list[tuple[str, str, str, str, str]]:
+    """(name, drain net, gate net, source net, model) of every device in SUBCKT (NET: as wire_caps)."""
+    base = net or pex.net_of
     out = []
     inside = False
     for line in text.splitlines():

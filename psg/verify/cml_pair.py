@@ -1,0 +1,489 @@
+"""Benches of the input-rate pair on the CML template (issue 28), on Magic-extracted netlists.
+
+- Levels: the extracted selective latch's L/LB at DC (K high, SEL low) per corner: the clock levels the
+  ÷2 gets from it.
+- Toggle: the extracted ÷2 clocked by an ideal differential trapezoid at those levels, and the kit's
+  extracted `sg13g2_dfrbp_1` as a toggle (Q_N to D) clocked by the same trapezoid at its own levels
+  (rail to rail): the same edge time, load and criteria. Pass: every output period after the settling
+  ones is exactly 2 clock periods, and the output's differential swing reaches `min_swing_v` every cycle.
+- Pair: a rail-to-rail K/KB (the receiver's levels, ideal trapezoid with the receiver's edge time)
+  into the extracted selective latch, its L/LB clocking the extracted ÷2. SEL is high for exactly one K
+  period every `swallow_every` periods, rising `sel_phase` of a period after a K rise. Pass: every
+  output period is 2 K periods except exactly one of 3 per SEL pulse, and L - LB keeps its sign while
+  SEL is high and stays at or above `hold_min_v` over the hold's second half (the first half may
+  regenerate a capture made while L still moved); with SEL low throughout, every period is 2.
+fmax of a sweep: the highest grid point with every lower grid point passing (0.5 GHz up).
+"""
+from __future__ import annotations
+
+import math
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any
+
+import klayout.db as db
+import numpy as np
+
+from .. import paths
+from ..circuits import cml_pair
+from ..params import ParamError, load_yaml
+from . import pex, spice
+from .benches import render_bench
+
+DFF = "sg13g2_dfrbp_1"
+CORNERS_YAML = paths.PARAMS / "corners.yaml"
+
+
+# ---- parameters ------------------------------------------------------------------------------------
+def _num(raw: Any, key: str, src, positive: bool = True) -> float:
+    if isinstance(raw, bool) or not isinstance(raw, (int, float)) or (positive and raw <= 0):
+        raise ParamError(f"{src}: '{key}' must be a number{' > 0' if positive else ''}, got {raw!r}")
+    return float(raw)
+
+
+def _corner_map(raw: Any, key: str, src) -> dict[str, float]:
+    if not isinstance(raw, dict) or not raw:
+        raise ParamError(f"{src}: '{key}' must map corners to numbers, got {raw!r}")
+    return {str(c): _num(v, f"{key}.{c}", src) for c, v in raw.items()}
+
+
+def _grid(raw: Any, key: str, src) -> tuple[float, ...]:
+    if not isinstance(raw, list) or not raw:
+        raise ParamError(f"{src}: '{key}' must be a non-empty list of frequencies (GHz), got {raw!r}")
+    g = tuple(_num(v, f"{key}[{i}]", src) for i, v in enumerate(raw))
+    if list(g) != sorted(set(g)):
+        raise ParamError(f"{src}: '{key}' must rise strictly, got {list(g)}")
+    return g
+
+
+@dataclass(frozen=True)
+class Bench:
+    edge_ps: float               # 10-90 % edge of the ideal clock sources (K from the receiver, toggle clock)
+    load_ff: float               # on each ÷2 / flip-flop output (the next stage's input)
+    wire_ff: float               # on L and LB between the two cells (the block's wire; the cells' own is extracted)
+    settle_periods: int          # output periods left out before counting
+    count_periods: int           # output periods counted
+    steps_per_period: int        # clock periods are resolved in this many time steps
+    min_swing_v: float           # differential output swing every counted cycle must reach
+    hold_min_v: float            # |L - LB| while SEL is high
+    sel_phase: float             # SEL rises this fraction of a K period after a K rise
+    swallow_every: int           # K periods from one SEL pulse to the next
+    toggle_grid: tuple[float, ...]
+    pair_grid: tuple[float, ...]
+    toggle_accept: dict[str, float]
+    pair_accept: dict[str, float]
+    dff_ratio: float             # the ÷2's toggle fmax against the extracted dfrbp_1's, tt
+    quick: dict[str, tuple[float, ...]]    # make test's pair points per corner
+    source: str
+
+    @classmethod
+    def load(cls, path: Path | str = cml_pair.CML_PAIR_YAML) -> "Bench":
+        src = str(path)
+        b = load_yaml(Path(path)).get("bench")
+        if not isinstance(b, dict):
+            raise ParamError(f"{src}: missing mapping 'bench'")
+        want = {"edge_ps", "load_ff", "wire_ff", "settle_periods", "count_periods", "steps_per_period",
+                "min_swing_v", "hold_min_v", "sel_phase", "swallow_every", "toggle_grid_ghz", "pair_grid_ghz",
+                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "quick_ghz"}
+        missing, extra = want - set(b), set(b) - want
+        if missing or extra:
+            raise ParamError(f"{src}: 'bench' " + (f"misses {sorted(missing)}" if missing else f"has unknown {sorted(extra)}"))
+        ints = {}
+        for k in ("settle_periods", "count_periods", "steps_per_period", "swallow_every"):
+            v = b[k]
+            if isinstance(v, bool) or not isinstance(v, int) or v < 1:
+                raise ParamError(f"{src}: 'bench.{k}' must be an integer >= 1, got {v!r}")
+            ints[k] = v
+        if ints["swallow_every"] < 4:
+            raise ParamError(f"{src}: 'bench.swallow_every' must be >= 4 (two ÷2 periods between swallows)")
+        phase = _num(b["sel_phase"], "bench.sel_phase", src)
+        if not 0 < phase < 1:
+            raise ParamError(f"{src}: 'bench.sel_phase' must lie in (0, 1), got {phase}")
+        q = b["quick_ghz"]
+        if not isinstance(q, dict):
+            raise ParamError(f"{src}: 'bench.quick_ghz' must map corners to lists of GHz")
+        return cls(edge_ps=_num(b["edge_ps"], "bench.edge_ps", src), load_ff=_num(b["load_ff"], "bench.load_ff", src),
+                   wire_ff=_num(b["wire_ff"], "bench.wire_ff", src, positive=False),
+                   min_swing_v=_num(b["min_swing_v"], "bench.min_swing_v", src),
+                   hold_min_v=_num(b["hold_min_v"], "bench.hold_min_v", src), sel_phase=phase,
+                   toggle_grid=_grid(b["toggle_grid_ghz"], "bench.toggle_grid_ghz", src),
+                   pair_grid=_grid(b["pair_grid_ghz"], "bench.pair_grid_ghz", src),
+                   toggle_accept=_corner_map(b["toggle_accept_ghz"], "bench.toggle_accept_ghz", src),
+                   pair_accept=_corner_map(b["pair_accept_ghz"], "bench.pair_accept_ghz", src),
+                   dff_ratio=_num(b["dff_ratio"], "bench.dff_ratio", src),
+                   quick={str(c): _grid(v, f"bench.quick_ghz.{c}", src) for c, v in q.items()}, source=src, **ints)
+
+
+def corners() -> dict:
+    return load_yaml(CORNERS_YAML)
+
+
+# ---- extraction ------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Extracted:
+    cell: str
+    netlist: Path
+    ports: tuple[str, ...]
+
+    def instance(self, name: str, nets: dict[str, str]) -> str:
+        """An X card by port name (Magic's port order); every port must be wired."""
+        missing = [p for p in self.ports if p not in nets]
+        if missing:
+            raise pex.PexError(f"{self.cell}: port(s) {missing} of the extracted cell are not wired")
+        return f"X{name} " + " ".join(nets[p] for p in self.ports) + f" {self.cell}"
+
+
+def extract(cell: str, out: Path, mode: str = "rc") -> Extracted:
+    """Draw the slice CELL (psg.cells.registry(cml=True)) into OUT/CELL.gds and extract it with Magic."""
+    from ..cells import registry
+    from ..layout import write_slice
+    s = registry(cml=True)[cell]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    gds = write_slice(s, s.template, out / f"{cell}.gds")
+    r = pex.run(gds, cell, out / f"pex_{mode}", mode=mode)
+    return Extracted(cell, Path(r["netlist"]), tuple(r["subckt"][1:]))
+
+
+def kit_dff(out: Path) -> Extracted:
+    from . import kitref
+    net, ports = kitref.extracted([DFF], Path(out) / "kit")[DFF]
+    return Extracted(DFF, net, tuple(ports))
+
+
+# ---- sources and measurement ---------------------------------------------------------------------
+def trapezoid(name: str, node: str, lo: float, hi: float, period: float, edge: float, delay: float = 0.0) -> str:
+    """A square wave LO..HI of PERIOD with 10-90 % edges EDGE (the 0-100 % ramp is EDGE / 0.8),
+    starting at LO, rising at DELAY."""
+    ramp = edge / 0.8
+    return f"V{name} {node} 0 pulse({lo:.4g} {hi:.4g} {delay:.6g} {ramp:.6g} {ramp:.6g} {period / 2 - ramp:.6g} {period:.6g})"
+
+
+def pwl_source(name: str, node: str, events: list[tuple[float, float]], v0: float, ramp: float) -> str:
+    pts = [(0.0, v0)]
+    v = v0
+    for t, target in events:
+        pts += [(t, v), (t + ramp, target)]
+        v = target
+    return f"V{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {x:.4g}" for t, x in pts) + ")"
+
+
+def rising(t: np.ndarray, v: np.ndarray, level: float = 0.0) -> np.ndarray:
+    above = v > level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def periods_in_clocks(clk_rise: np.ndarray, out_rise: np.ndarray, T: float) -> list[int]:
+    """Clock periods per output period: the output periods' lengths in units of T, rounded; a length
+    more than 0.25 T off a whole number counts as 0 (an output that is not locked to the clock)."""
+    out = []
+    for a, b in zip(out_rise[:-1], out_rise[1:]):
+        n = (b - a) / T
+        out.append(int(round(n)) if abs(n - round(n)) <= 0.25 else 0)
+    return out
+
+
+def _run(deck: str, workdir: Path, stem: str) -> tuple[dict, dict]:
+    meas = spice.run(deck, workdir, stem, timeout=3600)
+    w = spice.read_wrdata(workdir / f"{stem}.txt")
+    return meas, {k: np.asarray(v) for k, v in w.items()}
+
+
+def l_levels(latch: Extracted, corner: str, workdir: Path) -> dict:
+    """L's low and high levels at DC with K high (L = LB's complement: the track pair fully switched), SEL
+    low: what the ÷2's clock devices see."""
+    c = corners()[corner]
+    vdd = c["vdd"]
+    nets = {"K": "k", "KB": "kb", "SEL": "sel", "SELB": "selb", "L": "l", "LB": "lb", "VDD": "vdd", "VSS": "0"}
+    deck = render_bench("cml_op.sp.j2", title=f"{latch.cell} levels {corner}", corner=c,
+                        includes=[str(latch.netlist.resolve())],
+                        sources=[f"VK k 0 {vdd}", "VKB kb 0 0", "VSEL sel 0 0", f"VSELB selb 0 {vdd}"],
+                        instances=[latch.instance("DUT", nets)], nodes=["l", "lb"])
+    m = spice.run(deck, Path(workdir), f"levels_{corner}", timeout=600)
+    if "v_l" not in m or "v_lb" not in m or "i_vdd" not in m:
+        raise spice.SimulationError(f"no L/LB level or supply current from the levels deck in {workdir}")
+    return {"lo": min(m["v_l"], m["v_lb"]), "hi": max(m["v_l"], m["v_lb"]), "supply_ua": -m["i_vdd"] * 1e6}
+
+
+def _counted(periods: list[int], settle: int) -> list[int]:
+    return periods[settle:]
+
+
+def start_state(vdd: float) -> list[tuple[str, float]]:
+    """A start state of the ÷2 (Q high, M low), so that the bench does not begin on the symmetric
+    operating point, which a simulator can hold indefinitely (a circuit with no noise and exactly mirrored
+    halves); the state is released when the transient starts."""
+    return [("q", vdd), ("qb", vdd - 0.5), ("m", vdd - 0.5), ("mb", vdd)]
+
+
+def toggle_run(dut: Extracted, corner: str, f_ghz: float, levels: tuple[float, float], b: Bench,
+               workdir: Path) -> dict:
+    """The ÷2 (or the kit flip-flop as a toggle) clocked at F_GHZ between LEVELS."""
+    c = corners()[corner]
+    T = 1e-9 / f_ghz
+    n_out = b.settle_periods + b.count_periods + 1
+    tstop = 2 * T * n_out + 2 * T
+    lo, hi = levels
+    ck = [trapezoid("CK", "ck", lo, hi, T, b.edge_ps * 1e-12, T / 2),
+          trapezoid("CKB", "ckb", hi, lo, T, b.edge_ps * 1e-12, T / 2)]
+    if dut.cell == DFF:
+        nets = {"CLK": "ck", "D": "qb", "RESET_B": "vdd", "Q": "q", "Q_N": "qb", "VDD": "vdd", "VSS": "0"}
+        ck = ck[:1]
+        ics: list = []
+    else:
+        nets = {"CK": "ck", "CKB": "ckb", "Q": "q", "QB": "qb", "M": "m", "MB": "mb", "VDD": "vdd", "VSS": "0"}
+        ics = start_state(c["vdd"])
+    stem = f"toggle_{dut.cell}_{corner}_{f_ghz:g}"
+    deck = render_bench("cml_tran.sp.j2", title=stem, corner=c, includes=[str(dut.netlist.resolve())],
+                        sources=ck, instances=[dut.instance("DUT", nets)],
+                        loads=[f"CLQ q 0 {b.load_ff}f", f"CLQB qb 0 {b.load_ff}f"], ics=ics,
+                        tstep=T / b.steps_per_period, tstop=tstop, t_meas=tstop - 2 * T * b.count_periods,
+                        wave=f"{stem}.txt", vectors="v(ck) v(q) v(qb)")
+    meas, w = _run(deck, Path(workdir), stem)
+    t, ckv = w["time"], w["v(ck)"]
+    diff = w["v(q)"] - w["v(qb)"] if dut.cell != DFF else w["v(q)"] - c["vdd"] / 2
+    clk_rise = rising(t, ckv, (lo + hi) / 2)
+    out_rise = rising(t, diff, 0.0)
+    per = periods_in_clocks(clk_rise, out_rise, T)
+    counted = _counted(per, b.settle_periods)
+    swing = _cycle_swings(t, diff, out_rise[b.settle_periods:]) if len(out_rise) > b.settle_periods + 1 else []
+    ok = len(counted) >= b.count_periods and all(p == 2 for p in counted) and \
+        bool(swing) and min(swing) >= b.min_swing_v
+    return {"cell": dut.cell, "corner": corner, "f_ghz": f_ghz, "periods": counted,
+            "min_swing_v": round(min(swing), 3) if swing else None, "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1),
+            "pass": bool(ok)}
+
+
+def _cycle_swings(t: np.ndarray, diff: np.ndarray, rises: np.ndarray) -> list[float]:
+    """Peak-to-peak of DIFF within each output period (between consecutive rises)."""
+    out = []
+    for a, e in zip(rises[:-1], rises[1:]):
+        k = (t >= a) & (t < e)
+        if k.any():
+            out.append(float(diff[k].max() - diff[k].min()))
+    return out
+
+
+def pair_run(latch: Extracted, div2: Extracted, corner: str, f_ghz: float, b: Bench, workdir: Path,
+             swallow: bool = True) -> dict:
+    """K -> selective latch -> L -> ÷2; with SWALLOW, SEL high for one K period every swallow_every.
+
+    The counting window runs from half a swallow spacing before the first SEL pulse to half a spacing
+    after the last (2 settle_periods K periods before it), so each pulse lies well inside it: exactly
+    one output period of 3 K periods per pulse, every other one 2."""
+    c = corners()[corner]
+    vdd = c["vdd"]
+    T = 1e-9 / f_ghz
+    edge = b.edge_ps * 1e-12
+    ramp = edge / 0.8
+    S = b.swallow_every
+    n_p = math.ceil(2 * b.count_periods / S) + 1         # the window loses up to one spacing at its ends
+    k0 = 2 * b.settle_periods + S // 2
+    pulses = [k0 + i * S for i in range(n_p)]
+    t0 = T / 2                                          # first K rise
+    w0, w1 = t0 + (k0 - S / 2) * T, t0 + (pulses[-1] + S / 2) * T
+    tstop = w1 + 4 * T
+    sel_events = []
+    if swallow:
+        for k in pulses:
+            ts = t0 + k * T + b.sel_phase * T
+            sel_events += [(ts, vdd), (ts + T, 0.0)]
+    sources = [trapezoid("K", "k", 0.0, vdd, T, edge, t0), trapezoid("KB", "kb", vdd, 0.0, T, edge, t0),
+               pwl_source("SEL", "sel", sel_events, 0.0, ramp),
+               pwl_source("SELB", "selb", [(t, vdd - v) for t, v in sel_events], vdd, ramp)]
+    lnets = {"K": "k", "KB": "kb", "SEL": "sel", "SELB": "selb", "L": "l", "LB": "lb", "VDD": "vdd", "VSS": "0"}
+    dnets = {"CK": "l", "CKB": "lb", "Q": "q", "QB": "qb", "M": "m", "MB": "mb", "VDD": "vdd", "VSS": "0"}
+    stem = f"pair_{corner}_{f_ghz:g}_{'swallow' if swallow else 'track'}"
+    deck = render_bench("cml_tran.sp.j2", title=stem, corner=c,
+                        includes=[str(latch.netlist.resolve()), str(div2.netlist.resolve())], sources=sources,
+                        instances=[latch.instance("SL", lnets), div2.instance("DIV", dnets)],
+                        loads=[f"CWL l 0 {b.wire_ff}f", f"CWLB lb 0 {b.wire_ff}f",
+                               f"CLQ q 0 {b.load_ff}f", f"CLQB qb 0 {b.load_ff}f"], ics=start_state(vdd),
+                        tstep=T / b.steps_per_period, tstop=tstop, t_meas=w0,
+                        wave=f"{stem}.txt", vectors="v(k) v(sel) v(l) v(lb) v(q) v(qb)")
+    meas, w = _run(deck, Path(workdir), stem)
+    t = w["time"]
+    k_rise = rising(t, w["v(k)"], vdd / 2)
+    out_rise = rising(t, w["v(q)"] - w["v(qb)"], 0.0)
+    inside = out_rise[(out_rise >= w0) & (out_rise <= w1)]
+    counted = periods_in_clocks(k_rise, inside, T)
+    holds = []
+    lv = w["v(l)"] - w["v(lb)"]
+    for ts, v in sel_events[::2]:
+        whole = (t >= ts + ramp) & (t <= ts + T)          # the hold switch fully on
+        late = (t >= ts + T / 2) & (t <= ts + T)          # after half a period to regenerate a late capture
+        seg = lv[whole]
+        same_sign = bool(whole.any() and ((seg > 0).all() or (seg < 0).all()))
+        holds.append(round(float(np.abs(lv[late]).min()), 3) if same_sign and late.any() else 0.0)
+    want = len(pulses) if swallow else 0
+    enough = len(counted) >= b.count_periods
+    counts_ok = enough and set(counted) <= {2, 3} and counted.count(3) == want
+    holds_ok = (bool(holds) and min(holds) >= b.hold_min_v) if swallow else True
+    return {"corner": corner, "f_ghz": f_ghz, "swallow": swallow, "periods": counted, "pulses": want,
+            "hold_min_v": min(holds) if holds else None,
+            "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1), "pass": bool(counts_ok and holds_ok)}
+
+
+def fmax(points: list[dict]) -> float | None:
+    """The highest frequency with every lower point passing (points of one sweep, any order)."""
+    best = None
+    for p in sorted(points, key=lambda p: p["f_ghz"]):
+        if not p["pass"]:
+            break
+        best = p["f_ghz"]
+    return best
+
+
+def sweep(run, grid: tuple[float, ...], jobs: int) -> list[dict]:
+    """RUN(f) at every grid point, JOBS at a time."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        return list(ex.map(run, grid))
+
+
+def clean(folder: Path) -> None:
+    if Path(folder).exists():
+        shutil.rmtree(folder)
+
+
+# ---- capacitance per net ---------------------------------------------------------------------------
+STATIC = {   # a static state per cell for the junctions' operating point
+    cml_pair.SEL_LATCH: {"K": "vdd", "KB": "0", "SEL": "0", "SELB": "vdd"},
+    cml_pair.DIV2: {"CK": "vdd", "CKB": "0"},
+}
+
+
+def net_caps(ex: Extracted, corner: str, workdir: Path) -> list[dict]:
+    """Every signal net of the extracted cell: wire (to VDD/VSS) and coupling (to other signal nets)
+    from Magic's C-only netlist of the same layout (node names are whole net names there), and the
+    device junctions on the net (PSP cjd/cjs at a static operating point, STATIC), in fF."""
+    from . import parasitics
+    c_net = ex.netlist.parent / "c_only" / f"{ex.cell}_c.spice"
+    if not c_net.exists():
+        raise pex.PexError(f"no C-only netlist {c_net} beside {ex.netlist} (extract in 'rc' mode)")
+    text = c_net.read_text()
+    ports = pex.subckt_line(text, ex.cell)[1:]
+
+    def ident(node):
+        return node
+    wc = parasitics.wire_caps(text, ex.cell, net=ident)
+    devs = parasitics.devices(text, ex.cell, net=ident)
+    c = corners()[corner]
+    fixed = {"VDD": "vdd", "VSS": "0", **STATIC[ex.cell]}
+    nodes = [fixed.get(p, f"n_{p.lower()}") for p in ports]
+    probes = []
+    for k, (name, *_, model) in enumerate(devs):
+        dev = f"@n.xdut.{name.lower()}.n{model}"
+        probes += [(f"cjd_{k}", f"{dev}[cjd]"), (f"cjs_{k}", f"{dev}[cjs]")]
+    deck = render_bench("op_caps.sp.j2", netlist=str(c_net.resolve()), corner=c, clk=c["vdd"], clkb=0.0,
+                        iref_ua=0.0, ports=nodes, subckt=ex.cell, probes=probes)
+    meas = spice.run(deck, Path(workdir), f"caps_{ex.cell}_{corner}", timeout=600)
+    junction: dict[str, float] = {}
+    for k, (_, d, g, s_, _) in enumerate(devs):
+        for n, key in ((d, f"cjd_{k}"), (s_, f"cjs_{k}")):
+            if key not in meas:
+                raise spice.SimulationError(f"ngspice gave no {key} for device {devs[k][0]} of {ex.cell}")
+            if n not in parasitics.SUPPLIES:
+                junction[n] = junction.get(n, 0.0) + meas[key]
+    out = []
+    for n in sorted(set(wc) | set(junction)):
+        if n in parasitics.SUPPLIES or n.startswith("a_"):      # Magic's unlabelled tie islands
+            continue
+        w = wc.get(n, {"wire": 0.0, "coupling": 0.0, "to": {}})
+        top = sorted(w["to"].items(), key=lambda kv: -kv[1])[:2]
+        out.append({"net": n, "wire_ff": round(w["wire"] * 1e15, 2), "coupling_ff": round(w["coupling"] * 1e15, 2),
+                    "wire_coupling_ff": round((w["wire"] + w["coupling"]) * 1e15, 2),
+                    "junction_ff": round(junction.get(n, 0.0) * 1e15, 2),
+                    "largest_coupling": [[m, round(v * 1e15, 2)] for m, v in top]})
+    return out
+
+
+# ---- abutment arrays -------------------------------------------------------------------------------
+KIT_NEIGHBOUR = "sg13g2_dfrbp_1"      # a kit cell with NWell, n-ties and Metal1 near its edges
+
+
+def arrays(out: Path) -> list[tuple[str, Path, str]]:
+    """(name, gds, top) of the abutment arrays the kit's DRC checks the CML slices in:
+    - psg_cml_abut: every ordered pair of the CML slices, each beside its mirror image, in two rows
+      flipped against each other (sharing a VSS rail);
+    - psg_cml_today: the CML slices between today's slices (params/template.yaml: the library's
+      selective latch and full-speed latch, taps), on both sides and mirrored, in two flipped rows;
+    - psg_cml_kit: the CML slices beside the kit's KIT_NEIGHBOUR, placed in both kit rows of the slice
+      height (R0 below, MX above) on either side."""
+    from ..cells import registry
+    from ..layout import array, slice_cell
+    from ..template import load as load_template
+    from . import reference
+    reg = registry(cml=True)
+    t = load_template()
+    sl, dv = reg[cml_pair.SEL_LATCH], reg[cml_pair.DIV2]
+    tap, fl, old_sl = reg["psg_tap"], reg["psg_fs_latch"], reg["psg_sel_latch"]
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    made = []
+
+    def write(name, rows):
+        ly = db_layout()
+        array(ly, name, rows, t)
+        gds = out / f"{name}.gds"
+        ly.write(str(gds))
+        made.append((name, gds, name))
+    walk = [sl, sl, dv, dv, sl]                              # every ordered pair of the two
+    row = [(s, False) for s in walk] + [(sl, True), (dv, False), (dv, True), (sl, False)]
+    write("psg_cml_abut", [row, row[::-1]])
+    # today's slices carry PMOS and need a tap slice's n-tie within LU.a (20 µm) while a CML slice ties
+    # VSS only: each of today's slices here has a tap on its other side
+    today = [(tap, False), (old_sl, False), (dv, False), (old_sl, True), (tap, False), (fl, False), (sl, False),
+             (fl, True), (tap, False), (old_sl, False), (sl, True), (dv, True), (old_sl, True), (tap, True)]
+    write("psg_cml_today", [today, today[::-1]])
+    # beside a kit cell: the kit cell in the lower row (R0) and its mirror in the upper (MX), both sides
+    ly = db_layout()
+    top = ly.create_cell("psg_cml_kit")
+    kit = ly.cell(_read_kit_cell(ly, reference.KIT_GDS, KIT_NEIGHBOUR))
+    kw = _kit_width(kit)
+    x = 0.0
+    for s, flip in ((None, False), (sl, False), (None, False), (dv, False), (None, False), (dv, True), (None, False)):
+        if s is None:
+            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
+            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, True, x, 2 * t.row_h)))
+            x += kw
+        else:
+            c = slice_cell(ly, s, s.template)
+            local = db.DCplxTrans(1, 180, True, s.width, 0) if flip else db.DCplxTrans()
+            top.insert(db.DCellInstArray(c.cell_index(), db.DCplxTrans(1, 0, False, x, 0) * local))
+            x += s.width
+    gds = out / "psg_cml_kit.gds"
+    ly.write(str(gds))
+    made.append(("psg_cml_kit", gds, "psg_cml_kit"))
+    return made
+
+
+def db_layout():
+    from ..draw import new_layout
+    return new_layout()
+
+
+def _read_kit_cell(ly, gds: Path, cell: str) -> int:
+    """Copy CELL (with its hierarchy) from the kit's GDS into LY; returns its index."""
+    paths.require_file(gds, "kit stdcell GDS")
+    src = db.Layout()
+    src.read(str(gds))
+    c = src.cell(cell)
+    if c is None:
+        raise ParamError(f"kit cell {cell} not in {gds}")
+    new = ly.create_cell(cell)
+    new.copy_tree(c)
+    return new.cell_index()
+
+
+def _kit_width(cell) -> float:
+    """The kit cell's placement width: its prBoundary (189/0), else its bounding box."""
+    ly = cell.layout()
+    li = ly.find_layer(189, 0)
+    if li is not None:
+        b = cell.dbbox_per_layer(li)
+        if not b.empty():
+            return round(b.width(), 4)
+    return round(cell.dbbox().width(), 4)
