@@ -852,13 +852,17 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
             pieces[k1].xs.append(x1)
     # track packing: every request takes one y where all its pieces fit
     occupied: dict[float, list[tuple[float, float]]] = {}
+    bridged_rows = {k for n, x0, x1, k0, k1 in bridges for k in (k0, k1)}
     for req in sorted(requests, key=lambda r: min(pieces[k].span()[0] for k in r)):
         row = req[0][1]
         net = req[0][0]
         if row == 0 and net in bias_nets and len(req) == 1:
             pieces[req[0]].y = t.bias_track_y(net)
             continue
-        for y in halves[row]:
+        order = halves[row]
+        if t.track_choice == "nearest":
+            order = sorted(order, key=lambda y: _track_cost(y, req, pieces, groups, occupied, bridged_rows, t))
+        for y in order:
             occ = occupied.setdefault(y, [])
             if all(_fits(pieces[k].span(), occ) for k in req):
                 for k in req:
@@ -945,6 +949,29 @@ def _route(cell, t, placed, width, axis, bridged, pins, bias_nets, n_left, partn
             raise ParamError(f"{cell.name}: pin {net} has no track")
 
 
+def _track_cost(y: float, req: list, pieces: dict, groups: dict, occupied: dict, bridged: set,
+                t: Template) -> float:
+    """Wire a request's pieces would add on track Y (µm, the template's track_choice 'nearest'): the Metal2
+    risers from their terminals, the Metal4 bridge to the other row for a piece that has one (it runs from
+    the track to the row boundary and on), and the length along which a piece runs beside a piece on a
+    neighbouring track (coupling)."""
+    cost = 0.0
+    for k in req:
+        pc = pieces[k]
+        net, row, _ = k
+        for tm in groups.get((net, row), []):
+            if _piece_for(pieces, net, row, tm.x, None) is pc:
+                ys = tm.y if row == 0 else snap(t.height - tm.y)
+                cost += abs(ys - y)
+        if k in bridged:
+            cost += abs(y - t.row_h)
+        x0, x1 = pc.span()
+        for yn in (snap(y - TRACK_PITCH), snap(y + TRACK_PITCH)):
+            for a, b in occupied.get(yn, []):
+                cost += max(0.0, min(x1, b) - max(x0, a))
+    return cost
+
+
 def _mirror_side(side: str) -> str:
     return {"L": "R", "R": "L", "A": "A"}[side]
 
@@ -974,6 +1001,12 @@ def _free_x(cands, taken, mirror_axis=None) -> float:
 def _piece_for(pieces, net, row, x, axis) -> Piece:
     if (net, row, "A") in pieces:
         return pieces[(net, row, "A")]
+    if axis is None:            # any piece of the net in the row holding x (cost estimate)
+        for side in ("L", "R"):
+            pc = pieces.get((net, row, side))
+            if pc is not None and min(pc.xs) - LANDING <= x <= max(pc.xs) + LANDING:
+                return pc
+        return pieces.get((net, row, "L")) or pieces.get((net, row, "R"))
     side = "L" if x < axis else "R"
     if (net, row, side) in pieces:
         return pieces[(net, row, side)]

@@ -52,6 +52,8 @@ class Template:
     res_y1: float | None = None
     res_vertical: bool = False   # resistor body along y in its own x slot
     res_bulk: str = "VDD"        # the net under a resistor body: the NWell band (VDD) or the substrate (VSS)
+    track_choice: str = "lowest"  # a net's Metal3 track in its row: the lowest free one, or the 'nearest'
+                                  # (least riser, bridge and side-by-side length, psg/slicegen.py)
 
     @property
     def has_nwell(self) -> bool:
@@ -149,7 +151,8 @@ def _load_cml(d: dict, src: str, site_w: float, row_h: float, rows: int, pitch: 
         lu_margin=get(d, "taps.lu_margin", src=src, nonneg=True), source=src,
         res_y0=get(d, "resistors.zone.y_bottom", src=src, positive=True),
         res_y1=get(d, "resistors.zone.y_top", src=src, positive=True),
-        res_vertical=orient == "vertical", res_bulk=bulk)
+        res_vertical=orient == "vertical", res_bulk=bulk,
+        track_choice=get(d, "routing.track_choice", str, src=src, choices=("lowest", "nearest")))
     _check_cml(t, src)
     return t
 

@@ -75,6 +75,8 @@ class Bench:
     toggle_accept: dict[str, float]
     pair_accept: dict[str, float]
     dff_ratio: float             # the ÷2's toggle fmax against the extracted dfrbp_1's, tt
+    net_budget_ff: float         # wire + coupling on every net of both cells (junctions stated beside)
+    bisect_ghz: float            # a series' fmax is bisected to this step above its last passing grid point
     quick: dict[str, tuple[float, ...]]    # make test's pair points per corner
     source: str
 
@@ -86,7 +88,7 @@ class Bench:
             raise ParamError(f"{src}: missing mapping 'bench'")
         want = {"edge_ps", "load_ff", "wire_ff", "settle_periods", "count_periods", "steps_per_period",
                 "min_swing_v", "hold_min_v", "sel_phase", "swallow_every", "toggle_grid_ghz", "pair_grid_ghz",
-                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "quick_ghz"}
+                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "quick_ghz", "net_budget_ff", "bisect_ghz"}
         missing, extra = want - set(b), set(b) - want
         if missing or extra:
             raise ParamError(f"{src}: 'bench' " + (f"misses {sorted(missing)}" if missing else f"has unknown {sorted(extra)}"))
@@ -113,6 +115,8 @@ class Bench:
                    toggle_accept=_corner_map(b["toggle_accept_ghz"], "bench.toggle_accept_ghz", src),
                    pair_accept=_corner_map(b["pair_accept_ghz"], "bench.pair_accept_ghz", src),
                    dff_ratio=_num(b["dff_ratio"], "bench.dff_ratio", src),
+                   net_budget_ff=_num(b["net_budget_ff"], "bench.net_budget_ff", src),
+                   bisect_ghz=_num(b["bisect_ghz"], "bench.bisect_ghz", src),
                    quick={str(c): _grid(v, f"bench.quick_ghz.{c}", src) for c, v in q.items()}, source=src, **ints)
 
 
@@ -487,3 +491,105 @@ def _kit_width(cell) -> float:
         if not b.empty():
             return round(b.width(), 4)
     return round(cell.dbbox().width(), 4)
+
+
+# ---- the whole measurement -------------------------------------------------------------------------
+def series(run_one, grid: tuple[float, ...], step_ghz: float) -> list[dict]:
+    """RUN_ONE(f) from the lowest grid point up, stopping after the first failing point (every later
+    point is above the series' fmax); then bisection between the last passing and the first failing
+    grid point until they are STEP_GHZ apart or closer (points on a STEP_GHZ grid)."""
+    out = []
+    for f in grid:
+        r = run_one(f)
+        out.append(r)
+        if not r["pass"]:
+            break
+    if len(out) < 2 or out[-1]["pass"]:
+        return out
+    lo, hi = out[-2]["f_ghz"], out[-1]["f_ghz"]
+    while hi - lo > step_ghz + 1e-9:
+        mid = round(round((lo + hi) / 2 / step_ghz) * step_ghz, 4)
+        if mid <= lo or mid >= hi:
+            break
+        r = run_one(mid)
+        out.append(r)
+        lo, hi = (mid, hi) if r["pass"] else (lo, mid)
+    return out
+
+
+def run(out: Path, corners_: tuple[str, ...] = ("tt", "ss", "ff"), jobs: int = 2, log=print) -> dict:
+    """Extract both cells, then per corner: L's levels, the ÷2's and the kit flip-flop's toggle series,
+    the pair's series tracking and swallowing; the capacitance per net at tt. Returns the report dict."""
+    import time
+    b = Bench.load()
+    cs = corners()
+    bad = [c for c in corners_ if c not in cs]
+    if bad:
+        raise ParamError(f"{CORNERS_YAML}: no corner(s) {bad}")
+    out = Path(out)
+    t0 = time.time()
+    sl = extract(cml_pair.SEL_LATCH, out / "sel_latch")
+    dv = extract(cml_pair.DIV2, out / "div2")
+    dff = kit_dff(out)
+    log(f"[{time.time() - t0:5.0f}s] extracted {sl.cell}, {dv.cell}, {dff.cell}")
+    levels = {c: l_levels(sl, c, out / "levels") for c in corners_}
+    jobs_ = []
+    for c in corners_:
+        lv = (levels[c]["lo"], levels[c]["hi"])
+        vdd = cs[c]["vdd"]
+        jobs_ += [("toggle", c, lambda f, c=c, lv=lv: toggle_run(dv, c, f, lv, b, out / "toggle" / c)),
+                  ("dff", c, lambda f, c=c, vdd=vdd: toggle_run(dff, c, f, (0.0, vdd), b, out / "dff" / c)),
+                  ("track", c, lambda f, c=c: pair_run(sl, dv, c, f, b, out / "pair" / c, swallow=False)),
+                  ("swallow", c, lambda f, c=c: pair_run(sl, dv, c, f, b, out / "pair" / c, swallow=True))]
+
+    def one(j):
+        kind, c, fn = j
+        pts = series(fn, b.toggle_grid if kind in ("toggle", "dff") else b.pair_grid, b.bisect_ghz)
+        log(f"[{time.time() - t0:5.0f}s] {kind} {c}: fmax {fmax(pts)} GHz ({len(pts)} points)")
+        return kind, c, pts
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        done = list(ex.map(one, jobs_))
+    res: dict = {"corners": list(corners_), "levels": levels, "series": {}, "fmax_ghz": {}}
+    for kind, c, pts in done:
+        res["series"].setdefault(kind, {})[c] = pts
+        res["fmax_ghz"].setdefault(kind, {})[c] = fmax(pts)
+    res["pair_fmax_ghz"] = {c: _min_or_none(res["fmax_ghz"]["track"][c], res["fmax_ghz"]["swallow"][c])
+                            for c in corners_}
+    res["caps"] = {cell: net_caps(ex_, "tt", out / "caps") for cell, ex_ in
+                   ((sl.cell, sl), (dv.cell, dv))}
+    res["caps_worst"] = worst_net(res["caps"])
+    res["accept"] = verdicts(res, b)
+    res["seconds"] = round(time.time() - t0, 1)
+    return res
+
+
+def _min_or_none(a, b):
+    return None if a is None or b is None else min(a, b)
+
+
+def worst_net(caps: dict[str, list[dict]]) -> dict:
+    """The net with the most wire + coupling capacitance over every cell."""
+    rows = [dict(r, cell=cell) for cell, rs in caps.items() for r in rs]
+    if not rows:
+        raise ValueError("no nets in the capacitance table")
+    return max(rows, key=lambda r: r["wire_coupling_ff"])
+
+
+def verdicts(res: dict, b: Bench) -> dict:
+    """Each figure of the Accept against params: toggle and pair fmax per corner, the ÷2 against the kit
+    flip-flop at tt, the worst net's wire + coupling against the budget."""
+    budget = b.net_budget_ff
+    out = {}
+    for c, want in b.toggle_accept.items():
+        got = res["fmax_ghz"]["toggle"].get(c)
+        out[f"toggle_{c}"] = {"got": got, "want": want, "pass": got is not None and got >= want}
+    for c, want in b.pair_accept.items():
+        got = res["pair_fmax_ghz"].get(c)
+        out[f"pair_{c}"] = {"got": got, "want": want, "pass": got is not None and got >= want}
+    dv, dff = res["fmax_ghz"]["toggle"].get("tt"), res["fmax_ghz"]["dff"].get("tt")
+    ratio = round(dv / dff, 3) if dv and dff else None
+    out["vs_dff_tt"] = {"got": ratio, "want": b.dff_ratio, "pass": ratio is not None and ratio >= b.dff_ratio}
+    w = res["caps_worst"]
+    out["net_caps"] = {"got": w["wire_coupling_ff"], "net": f"{w['cell']}:{w['net']}", "want": budget,
+                       "pass": w["wire_coupling_ff"] <= budget}
+    return out
