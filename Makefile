@@ -52,6 +52,11 @@ PACKAGE ?= params/package.yaml
 package: tools $(STAMP)
 	$(PY) -m psg.package --params $(PACKAGE) --jobs $(JOBS)
 
+# The input-rate pair on the CML template (issue 28): both slices signed off, abutment arrays, Magic RC
+# extraction, the ÷2's and the kit flip-flop's toggle and the pair's count per corner -> reports/cml_pair.md
+cml-pair: tools $(STAMP)
+	$(PY) -m psg.verify.cml_pair --jobs $(JOBS)
+
 # Every slice built and signed off (build/cells/), then every view written from it: LEF and
 # Verilog (lib/lef, lib/verilog), Liberty characterized on the extracted netlists (lib/liberty),
 # datasheets (lib/datasheet). `make slices` stops after the build.

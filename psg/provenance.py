@@ -128,7 +128,7 @@ def _git(*args: str, root: Path) -> str | None:
         r = subprocess.run(["git", *args], cwd=root, capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired):
         return None
-    return r.stdout.strip() if r.returncode == 0 else None
+    return r.stdout.rstrip() if r.returncode == 0 else None   # not strip(): porcelain lines start with a space
 
 
 def stamp(entries: tuple[str, ...], command: str, root: Path = paths.ROOT) -> dict:

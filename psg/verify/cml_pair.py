@@ -17,6 +17,7 @@ fmax of a sweep: the highest grid point with every lower grid point passing (0.5
 from __future__ import annotations
 
 import math
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -77,7 +78,6 @@ class Bench:
     dff_ratio: float             # the ÷2's toggle fmax against the extracted dfrbp_1's, tt
     net_budget_ff: float         # wire + coupling on every net of both cells (junctions stated beside)
     bisect_ghz: float            # a series' fmax is bisected to this step above its last passing grid point
-    quick: dict[str, tuple[float, ...]]    # make test's pair points per corner
     source: str
 
     @classmethod
@@ -88,7 +88,7 @@ class Bench:
             raise ParamError(f"{src}: missing mapping 'bench'")
         want = {"edge_ps", "load_ff", "wire_ff", "settle_periods", "count_periods", "steps_per_period",
                 "min_swing_v", "hold_min_v", "sel_phase", "swallow_every", "toggle_grid_ghz", "pair_grid_ghz",
-                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "quick_ghz", "net_budget_ff", "bisect_ghz"}
+                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "net_budget_ff", "bisect_ghz"}
         missing, extra = want - set(b), set(b) - want
         if missing or extra:
             raise ParamError(f"{src}: 'bench' " + (f"misses {sorted(missing)}" if missing else f"has unknown {sorted(extra)}"))
@@ -103,9 +103,6 @@ class Bench:
         phase = _num(b["sel_phase"], "bench.sel_phase", src)
         if not 0 < phase < 1:
             raise ParamError(f"{src}: 'bench.sel_phase' must lie in (0, 1), got {phase}")
-        q = b["quick_ghz"]
-        if not isinstance(q, dict):
-            raise ParamError(f"{src}: 'bench.quick_ghz' must map corners to lists of GHz")
         return cls(edge_ps=_num(b["edge_ps"], "bench.edge_ps", src), load_ff=_num(b["load_ff"], "bench.load_ff", src),
                    wire_ff=_num(b["wire_ff"], "bench.wire_ff", src, positive=False),
                    min_swing_v=_num(b["min_swing_v"], "bench.min_swing_v", src),
@@ -117,7 +114,7 @@ class Bench:
                    dff_ratio=_num(b["dff_ratio"], "bench.dff_ratio", src),
                    net_budget_ff=_num(b["net_budget_ff"], "bench.net_budget_ff", src),
                    bisect_ghz=_num(b["bisect_ghz"], "bench.bisect_ghz", src),
-                   quick={str(c): _grid(v, f"bench.quick_ghz.{c}", src) for c, v in q.items()}, source=src, **ints)
+                   source=src, **ints)
 
 
 def corners() -> dict:
@@ -188,6 +185,11 @@ def periods_in_clocks(clk_rise: np.ndarray, out_rise: np.ndarray, T: float) -> l
         n = (b - a) / T
         out.append(int(round(n)) if abs(n - round(n)) <= 0.25 else 0)
     return out
+
+
+def leaf_net(node: str) -> str:
+    """The net of a Magic RC node: 'MASTER.nh.t3' is a piece of MASTER.nh, 'SEL.t0' of SEL."""
+    return re.sub(r"\.[tn]\d+$", "", node)
 
 
 def _run(deck: str, workdir: Path, stem: str) -> tuple[dict, dict]:
@@ -339,12 +341,6 @@ def fmax(points: list[dict]) -> float | None:
             break
         best = p["f_ghz"]
     return best
-
-
-def sweep(run, grid: tuple[float, ...], jobs: int) -> list[dict]:
-    """RUN(f) at every grid point, JOBS at a time."""
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        return list(ex.map(run, grid))
 
 
 def clean(folder: Path) -> None:
@@ -593,3 +589,182 @@ def verdicts(res: dict, b: Bench) -> dict:
     out["net_caps"] = {"got": w["wire_coupling_ff"], "net": f"{w['cell']}:{w['net']}", "want": budget,
                        "pass": w["wire_coupling_ff"] <= budget}
     return out
+
+
+def operating_point(ex: Extracted, corner: str, workdir: Path) -> list[dict]:
+    """Each extracted device at the cell's static state (STATIC): its nets, drain current, vds and
+    vds - vdss (PSP; negative: the device is in triode), the cell's headroom table."""
+    from . import parasitics
+    c_net = ex.netlist.parent / "c_only" / f"{ex.cell}_c.spice"
+    devs = parasitics.devices(c_net.read_text(), ex.cell, net=lambda n: n)
+    ports = pex.subckt_line(c_net.read_text(), ex.cell)[1:]
+    c = corners()[corner]
+    fixed = {"VDD": "vdd", "VSS": "0", **STATIC[ex.cell]}
+    nodes = [fixed.get(p, f"n_{p.lower()}") for p in ports]
+    probes = []
+    for k, (name, *_, model) in enumerate(devs):
+        dev = f"@n.xdut.{name.lower()}.n{model}"
+        probes += [(f"ids_{k}", f"{dev}[ids]"), (f"vds_{k}", f"{dev}[vds]"), (f"vdss_{k}", f"{dev}[vdss]")]
+    deck = render_bench("op_caps.sp.j2", netlist=str(c_net.resolve()), corner=c, clk=c["vdd"], clkb=0.0,
+                        iref_ua=0.0, ports=nodes, subckt=ex.cell, probes=probes)
+    meas = spice.run(deck, Path(workdir), f"op_{ex.cell}_{corner}", timeout=600)
+    out = []
+    for k, (name, d, g, s_, _) in enumerate(devs):
+        keys = (f"ids_{k}", f"vds_{k}", f"vdss_{k}")
+        if any(x not in meas for x in keys):
+            raise spice.SimulationError(f"ngspice gave no ids/vds/vdss for device {name} of {ex.cell}")
+        out.append({"device": name, "d": d, "g": g, "s": s_, "ids_ua": round(meas[keys[0]] * 1e6, 1),
+                    "vds_v": round(meas[keys[1]], 3), "margin_v": round(meas[keys[1]] - meas[keys[2]], 3)})
+    return out
+
+
+# ---- sign-off, report, command line ------------------------------------------------------------------
+ENTRIES = ("psg.verify.cml_pair",)
+REPORT_MD = paths.ROOT / "reports" / "cml_pair.md"
+
+
+def signoff(out: Path) -> dict:
+    """Kit DRC, kit LVS and both QA decks on each slice (psg.build.check_cell), and the kit's DRC on the
+    abutment arrays (arrays())."""
+    from .. import build
+    from . import drc_batch
+    res = {}
+    for cell in (cml_pair.SEL_LATCH, cml_pair.DIV2):
+        r = build.check_cell(cell, ("drc", "lvs", "qa"), Path(out) / "cells")
+        res[cell] = {"drc_errors": r["drc"]["errors"], "lvs_match": bool(r["lvs"]["match"]),
+                     "qa_bias_track": r["qa_bias_track"]["pass"],
+                     "qa_pair_symmetry": r.get("qa_pair_symmetry", {}).get("pass"),
+                     "width_um": r["width_um"], "height_um": r["height_um"], "area_um2": r["area_um2"],
+                     "pass": r["pass"]}
+    arr = drc_batch.run(arrays(Path(out) / "arrays"), Path(out) / "arrays_run")
+    res["arrays"] = {n: {"errors": v["errors"], "by_rule": v["by_rule"]} for n, v in arr.items()}
+    res["pass"] = all(res[c]["pass"] for c in (cml_pair.SEL_LATCH, cml_pair.DIV2)) and \
+        all(v["errors"] == 0 for v in arr.values())
+    return res
+
+
+def report_md(res: dict, made_by: dict, b: Bench) -> str:
+    fm = res["fmax_ghz"]
+    cs = res["corners"]
+    L = ["# The input-rate pair on the CML template (issue 28): extracted figures", "",
+         f"Made at commit {made_by['commit']} by `{made_by['command']}`"
+         + (f" with uncommitted changes in {', '.join(made_by['uncommitted'])}" if made_by["uncommitted"] else "")
+         + f" in {res['seconds']:.0f} s. Cells drawn on params/template_cml.yaml from params/cml_pair.yaml; Magic RC "
+         "extraction; ngspice, one thread per run (psg/verify/cml_pair.py). The rows of params/targets.yaml read the "
+         "same measurement from `make test` (tests/test_cml_pair.py).", "",
+         "## Sign-off", "", "| cell | size (µm) | kit DRC | kit LVS | QA bias / pairs |", "|---|---|---|---|---|"]
+    so = res.get("signoff", {})
+    for cell in (cml_pair.SEL_LATCH, cml_pair.DIV2):
+        r = so.get(cell)
+        if r:
+            L.append(f"| {cell} | {r['width_um']} × {r['height_um']} ({r['area_um2']} µm²) | {r['drc_errors']} | "
+                     f"{'match' if r['lvs_match'] else 'NO MATCH'} | {'clean' if r['qa_bias_track'] else 'FAIL'} / "
+                     f"{'clean' if r['qa_pair_symmetry'] else 'FAIL'} |")
+    for n, r in so.get("arrays", {}).items():
+        L.append(f"| {n} (abutment array) | | {r['errors']} | | |")
+    L += ["", "## Speed (every grid point from 0.5 GHz up passes; the last step bisected to "
+          f"{b.bisect_ghz:g} GHz)", "",
+          "| corner | L low / high (V) | selective latch supply (µA, K high) | ÷2 toggle fmax (GHz) | ÷2 supply at fmax (µA) | "
+          "kit sg13g2_dfrbp_1 toggle fmax, same bench (GHz) | pair fmax, tracking / swallowing (GHz) | "
+          "least |L − LB| in the holds (V) | pair supply at fmax (µA) | Accept: toggle / pair (GHz) |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in cs:
+        lv = res["levels"][c]
+        tg = _at(res["series"]["toggle"][c], fm["toggle"][c])
+        sw = res["series"]["swallow"][c]
+        pr = _at(sw, res["pair_fmax_ghz"][c])
+        holds = [p["hold_min_v"] for p in sw if p["pass"] and p.get("hold_min_v") is not None]
+        L.append(f"| {c} | {lv['lo']:.3f} / {lv['hi']:.3f} | {lv['supply_ua']:.0f} | **{fm['toggle'][c]}** | "
+                 f"{tg['supply_ua'] if tg else '-'} | {fm['dff'][c]} | **{fm['track'][c]} / {fm['swallow'][c]}** | "
+                 f"{min(holds) if holds else '-'} | {pr['supply_ua'] if pr else '-'} | "
+                 f"{b.toggle_accept.get(c, '-')} / {b.pair_accept.get(c, '-')} |")
+    L += ["", "Verdicts against params/cml_pair.yaml:", ""]
+    for k, v in res["accept"].items():
+        L.append(f"- {k}: {v['got']} against {v['want']}{' (' + v['net'] + ')' if 'net' in v else ''}: "
+                 f"{'pass' if v['pass'] else 'FAIL'}")
+    L += ["", f"## Capacitance per net (tt; budget {b.net_budget_ff:g} fF wire + coupling)", "",
+          "Wire: Magic's C to VDD/VSS; coupling: to other signal nets; junction: the drain/source junctions on the net "
+          "(PSP cjd/cjs at the cell's static state), stated beside, not in the budget.", "",
+          "| cell | net | wire fF | coupling fF | wire + coupling fF | junction fF | largest coupling (fF) |",
+          "|---|---|---|---|---|---|---|"]
+    for cell, rows in res["caps"].items():
+        for r in sorted(rows, key=lambda r: -r["wire_coupling_ff"]):
+            L.append(f"| {cell} | {r['net']} | {r['wire_ff']} | {r['coupling_ff']} | **{r['wire_coupling_ff']}** | "
+                     f"{r['junction_ff']} | {', '.join(f'{m} {v}' for m, v in r['largest_coupling'])} |")
+    if res.get("headroom"):
+        L += ["", "## Headroom (tt, static state; conducting devices; vds − vdss < 0: triode)", "",
+              "| cell | device | d / g / s | ids (µA) | vds (V) | vds − vdss (V) |", "|---|---|---|---|---|---|"]
+        for cell, rows in res["headroom"].items():
+            for r in devices_by_nets(rows):
+                if abs(r["ids_ua"]) >= 1.0:
+                    L.append(f"| {cell} | {r['device']} | {r['d']} / {r['g']} / {r['s']} | {r['ids_ua']} | {r['vds_v']} | "
+                             f"{r['margin_v']} |")
+    return "\n".join(L) + "\n"
+
+
+def devices_by_nets(rows: list[dict]) -> list[dict]:
+    """Magic extracts each finger as a device: fingers on the same gate and the same two nets summed
+    (current) with their least margin."""
+    out: dict[tuple, dict] = {}
+    for r in rows:
+        key = (r["g"], tuple(sorted((r["d"], r["s"]))))
+        e = out.get(key)
+        if e is None:
+            out[key] = dict(r, device=r["device"], fingers=1)
+        else:
+            e.update(ids_ua=round(e["ids_ua"] + r["ids_ua"], 1), margin_v=min(e["margin_v"], r["margin_v"]),
+                     fingers=e["fingers"] + 1, device=f"{e['device'].split(' ')[0]} (+{e['fingers']})")
+    return sorted(out.values(), key=lambda r: -abs(r["ids_ua"]))
+
+
+def _at(points: list[dict], f) -> dict | None:
+    return next((p for p in points if p["f_ghz"] == f), None)
+
+
+@paths.runs_on_kit
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    import json
+    import sys
+    from .. import cpus, provenance
+    ap = argparse.ArgumentParser(prog="python -m psg.verify.cml_pair", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--jobs", type=int, default=cpus.available())
+    ap.add_argument("--out", default=str(paths.BUILD / "cml_pair"))
+    ap.add_argument("--report", default=str(REPORT_MD), help="the markdown report ('' for none)")
+    a = ap.parse_args(argv)
+    try:                                   # everything is read and checked before anything is written
+        b = Bench.load()
+        cml_pair.load()
+        cs = tuple(x for x in a.corners.split(",") if x)
+        bad = [c for c in cs if c not in corners()]
+        if bad or not cs:
+            raise ParamError(f"{CORNERS_YAML}: no corner(s) {bad or a.corners!r}")
+    except ParamError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    made_by = provenance.stamp(ENTRIES, "python -m psg.verify.cml_pair " + " ".join(
+        argv if argv is not None else sys.argv[1:]))
+    out = Path(a.out)
+    clean(out)
+    try:
+        res = run(out, cs, jobs=a.jobs)
+        res["signoff"] = signoff(out)
+        sl = Extracted(cml_pair.SEL_LATCH, out / "sel_latch" / "pex_rc" / f"{cml_pair.SEL_LATCH}_rc.spice", ())
+        dv = Extracted(cml_pair.DIV2, out / "div2" / "pex_rc" / f"{cml_pair.DIV2}_rc.spice", ())
+        res["headroom"] = {x.cell: operating_point(x, "tt", out / "op") for x in (sl, dv)}
+    except (pex.PexError, spice.SimulationError, ParamError) as exc:
+        print(f"error: {str(exc).splitlines()[0]} (the run's files are in {out})", file=sys.stderr)
+        return 1
+    res["made_by"] = made_by
+    (out / "report.json").write_text(json.dumps(res, indent=1) + "\n")
+    if a.report:
+        Path(a.report).write_text(report_md(res, made_by, b))
+    ok = all(v["pass"] for v in res["accept"].values()) and res["signoff"]["pass"]
+    print(f"wrote {out / 'report.json'}" + (f" and {a.report}" if a.report else "") + f": {'pass' if ok else 'FAIL'}")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,278 @@
+"""The input-rate pair on the CML template (issue 28): psg_sel_latch_cml and psg_fs_div2_cml.
+
+make test runs the whole measurement of psg/verify/cml_pair.py once (both slices signed off by the kit's
+DRC, LVS and both QA decks, the abutment arrays, Magic RC extraction, the ÷2's and the kit flip-flop's
+toggle series and the pair's series at tt, ss and ff, the capacitance per net) and records it for
+params/targets.yaml (build/measured/cml_pair.json). The checks' negative cases: LVS on a schematic one
+grid step wider and on one with two ports swapped; a selective latch whose hold switch never closes and
+a ÷2 without hold pairs (patches applied by the tests to copies of the extracted netlists); the budget,
+the accept verdicts, fmax and the worst net on planted numbers at and just past their limits."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from conftest import ROOT
+from psg import paths, targets
+from psg.circuits import cml_pair as circ
+from psg.params import ParamError
+from psg.template import load_cml
+from psg.verify import cml_pair as C
+from psg.verify import lvs
+
+pytestmark = pytest.mark.xdist_group("cml_pair")      # one worker measures once for the whole module
+BENCH = C.Bench.load()
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cml_pair")
+    res = C.run(out, jobs=1)
+    res["signoff"] = C.signoff(out)
+    missed = targets.record("cml_pair", res)
+    return out, res, missed
+
+
+def test_accept_figures(measured):
+    """Every figure of the Accept (params/cml_pair.yaml bench.*_accept_ghz, dff_ratio, net_budget_ff) met
+    by the extracted cells, and every row of params/targets.yaml marked met that reads it."""
+    _, res, missed = measured
+    bad = {k: v for k, v in res["accept"].items() if not v["pass"]}
+    assert not bad, bad
+    assert missed == [], [f"{r.id}: {r.measured_text()} vs {r.target}" for r in missed]
+
+
+def test_signoff(measured):
+    _, res, _ = measured
+    so = res["signoff"]
+    for cell in (circ.SEL_LATCH, circ.DIV2):
+        assert so[cell]["drc_errors"] == 0 and so[cell]["lvs_match"], so[cell]
+        assert so[cell]["qa_bias_track"] and so[cell]["qa_pair_symmetry"], so[cell]
+    assert set(so["arrays"]) == {"psg_cml_abut", "psg_cml_today", "psg_cml_kit"}
+    assert all(v["errors"] == 0 for v in so["arrays"].values()), so["arrays"]
+    assert so["pass"]
+
+
+def test_every_point_counted_from_half_a_gigahertz(measured):
+    """Each series starts at the grid's first point and passes every point up to its fmax; the pair's
+    swallow runs held L through every hold and counted exactly one 3 per SEL pulse."""
+    _, res, _ = measured
+    for kind, by_corner in res["series"].items():
+        for c, pts in by_corner.items():
+            fs = sorted(p["f_ghz"] for p in pts)
+            assert fs[0] == BENCH.toggle_grid[0] == BENCH.pair_grid[0] == 0.5, (kind, c, fs)
+            assert all(p["pass"] for p in pts if p["f_ghz"] <= res["fmax_ghz"][kind][c]), (kind, c)
+            assert all(p["supply_ua"] > 0 for p in pts), (kind, c)
+    for c, pts in res["series"]["swallow"].items():
+        for p in pts:
+            if p["pass"]:
+                assert p["periods"].count(3) == p["pulses"] >= 1 and p["hold_min_v"] >= BENCH.hold_min_v
+
+
+# ---- LVS catches a width one grid step off and two swapped ports ----------------------------------
+@pytest.mark.parametrize("what", ["width_one_grid_step", "ports_swapped"])
+def test_lvs_fails_on_a_changed_schematic(measured, tmp_path, what):
+    """The signed-off ÷2's layout against a copy of its schematic with one device of the latch 5 nm
+    (one grid step, past the deck's tolerance of none) wider, or with D and DB swapped in the latch's
+    .SUBCKT line (the latch is used twice, by position): kit LVS does not match."""
+    out, _, _ = measured
+    folder = out / "cells" / circ.DIV2
+    cdl = folder / f"{circ.DIV2}.cdl"
+    text = cdl.read_text()
+    assert lvs.run(folder / f"{circ.DIV2}.gds", cdl, circ.DIV2, tmp_path / "ok")["match"]
+    if what == "width_one_grid_step":
+        bad = re.sub(r"^(MTP .*?\bW=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.005:g}u", text,
+                     count=1, flags=re.M)
+    else:
+        bad = re.sub(rf"^(\.SUBCKT {circ.DIV2_LATCH}) D DB ", r"\1 DB D ", text, flags=re.M | re.I)
+    assert bad != text
+    cdl_bad = tmp_path / cdl.name
+    cdl_bad.write_text("* deliberate test bug: " + what.replace("_", " ") + "\n" + bad)
+    r = lvs.run(folder / f"{circ.DIV2}.gds", cdl_bad, circ.DIV2, tmp_path / "lvs")
+    assert not r["match"] and not r["log_says_pass"], r
+
+
+# ---- damaged circuits fail the benches --------------------------------------------------------------
+def _patched(ex: C.Extracted, tmp_path, what: str, gate_of) -> C.Extracted:
+    """A copy of EX's netlist with the gate of every device that GATE_OF(drain, gate, source) picks tied
+    to VSS; its first line says it is a deliberate test bug."""
+    lines, n = [], 0
+    for line in ex.netlist.read_text().splitlines():
+        m = re.match(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos\b.*)$", line)
+        if m and gate_of(*(C.leaf_net(x) for x in m.group(2, 3, 4))):
+            line = f"{m.group(1)} {m.group(2)} VSS {m.group(4)} {m.group(5)} {m.group(6)}"
+            n += 1
+        lines.append(line)
+    assert n > 0, f"the patch '{what}' changed no device of {ex.netlist}"
+    dst = tmp_path / ex.netlist.name
+    dst.write_text(f"* deliberate test bug: {what}\n" + "\n".join(lines) + "\n")
+    return C.Extracted(ex.cell, dst, ex.ports)
+
+
+@pytest.fixture(scope="module")
+def extracted(measured):
+    out, _, _ = measured
+    sl = C.Extracted(circ.SEL_LATCH, out / "sel_latch" / "pex_rc" / f"{circ.SEL_LATCH}_rc.spice",
+                     tuple(C.pex.subckt_line((out / "sel_latch" / "pex_rc" / f"{circ.SEL_LATCH}_rc.spice").read_text(),
+                                             circ.SEL_LATCH)[1:]))
+    dv = C.Extracted(circ.DIV2, out / "div2" / "pex_rc" / f"{circ.DIV2}_rc.spice",
+                     tuple(C.pex.subckt_line((out / "div2" / "pex_rc" / f"{circ.DIV2}_rc.spice").read_text(),
+                                             circ.DIV2)[1:]))
+    return sl, dv
+
+
+def test_latch_whose_hold_switch_never_closes_fails_the_swallow(extracted, tmp_path):
+    """The hold switch's gate on VSS instead of SEL: L is not held while SEL is high, the swallow check
+    fails; the same bench passes the intact latch at the same point."""
+    sl, dv = extracted
+    f = BENCH.pair_accept["tt"]
+    assert C.pair_run(sl, dv, "tt", f, BENCH, tmp_path / "ok")["pass"]
+    bad = _patched(sl, tmp_path, "the hold switch's gate on VSS", lambda d, g, s: g == "SEL")
+    r = C.pair_run(bad, dv, "tt", f, BENCH, tmp_path / "bad")
+    assert not r["pass"] and r["periods"].count(3) != r["pulses"], r
+
+
+def test_div2_without_hold_pairs_fails_the_toggle(extracted, tmp_path):
+    """Both latches' hold pairs with their gates on VSS: the ÷2 loses its state while it holds and the
+    toggle bench fails at 0.5 GHz, where the intact ÷2 passes."""
+    sl, dv = extracted
+    lv = C.l_levels(sl, "tt", tmp_path / "lv")
+    assert C.toggle_run(dv, "tt", 0.5, (lv["lo"], lv["hi"]), BENCH, tmp_path / "ok")["pass"]
+    bad = _patched(dv, tmp_path, "hold pairs' gates on VSS",
+                   lambda d, g, s: (d.endswith(".nh") or s.endswith(".nh")) and g not in ("CK", "CKB"))
+    r = C.toggle_run(bad, "tt", 0.5, (lv["lo"], lv["hi"]), BENCH, tmp_path / "bad")
+    assert not r["pass"], r
+
+
+# ---- verdicts at and just past their limits (planted numbers) ------------------------------------------
+def _res(toggle: dict, pair: dict, dff_tt: float, worst_ff: float) -> dict:
+    caps = {circ.DIV2: [{"net": "Q", "wire_coupling_ff": worst_ff}, {"net": "M", "wire_coupling_ff": 1.0}],
+            circ.SEL_LATCH: [{"net": "L", "wire_coupling_ff": 2.0}]}
+    return {"fmax_ghz": {"toggle": toggle, "dff": {"tt": dff_tt}}, "pair_fmax_ghz": pair, "caps_worst": C.worst_net(caps)}
+
+
+AT_LIMIT = dict(toggle=dict(BENCH.toggle_accept), pair=dict(BENCH.pair_accept),
+                dff_tt=BENCH.toggle_accept["tt"] / BENCH.dff_ratio, worst_ff=BENCH.net_budget_ff)
+
+
+def test_verdicts_pass_at_their_limits():
+    v = C.verdicts(_res(**AT_LIMIT), BENCH)
+    assert all(x["pass"] for x in v.values()), v
+
+
+@pytest.mark.parametrize("corner", sorted(BENCH.toggle_accept))
+@pytest.mark.parametrize("kind", ["toggle", "pair"])
+def test_one_corner_just_below_fails_alone(kind, corner):
+    """One corner one bisection step below its Accept figure, every other figure at its limit: only that
+    verdict fails."""
+    case = {k: (dict(v) if isinstance(v, dict) else v) for k, v in AT_LIMIT.items()}
+    case[kind][corner] -= BENCH.bisect_ghz
+    if kind == "toggle" and corner == "tt":
+        case["dff_tt"] = case["toggle"]["tt"] / BENCH.dff_ratio      # keep the ratio at its limit
+    v = C.verdicts(_res(**case), BENCH)
+    assert [k for k, x in v.items() if not x["pass"]] == [f"{kind}_{corner}"], v
+
+
+@pytest.mark.parametrize("field,delta,verdict", [("worst_ff", 0.01, "net_caps"), ("dff_tt", 0.01, "vs_dff_tt")])
+def test_budget_and_ratio_just_past_fail(field, delta, verdict):
+    case = dict(AT_LIMIT, **{field: AT_LIMIT[field] + delta})
+    v = C.verdicts(_res(**case), BENCH)
+    assert [k for k, x in v.items() if not x["pass"]] == [verdict], v
+
+
+def test_a_corner_not_measured_fails():
+    case = {k: (dict(v) if isinstance(v, dict) else v) for k, v in AT_LIMIT.items()}
+    del case["pair"]["ss"]
+    v = C.verdicts(_res(**case), BENCH)
+    assert not v["pair_ss"]["pass"]
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_worst_net_is_the_largest_in_either_order(order):
+    rows = [{"net": "A", "wire_coupling_ff": 3.0}, {"net": "B", "wire_coupling_ff": 9.0},
+            {"net": "C", "wire_coupling_ff": 5.0}]
+    rows = rows if order == "ascending" else rows[::-1]
+    assert C.worst_net({"x": rows})["net"] == "B"
+    with pytest.raises(ValueError):
+        C.worst_net({"x": []})
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_fmax_stops_at_the_first_failing_point(order):
+    pts = [{"f_ghz": 0.5, "pass": True}, {"f_ghz": 1, "pass": True}, {"f_ghz": 2, "pass": False},
+           {"f_ghz": 3, "pass": True}]
+    assert C.fmax(pts if order == "ascending" else pts[::-1]) == 1
+    assert C.fmax([{"f_ghz": 0.5, "pass": False}, {"f_ghz": 1, "pass": True}]) is None
+    assert C.fmax([]) is None
+
+
+def test_series_bisects_between_the_last_pass_and_the_first_fail():
+    calls = []
+
+    def one(f):
+        calls.append(f)
+        return {"f_ghz": f, "pass": f <= 6.3}
+    pts = C.series(one, (0.5, 1, 2, 4, 8, 16), 0.125)
+    assert calls[:5] == [0.5, 1, 2, 4, 8] and 16 not in calls
+    assert C.fmax(pts) == 6.25
+
+
+def test_periods_in_clocks():
+    import numpy as np
+    T = 100e-12
+    clk = np.arange(0, 40) * T
+    assert C.periods_in_clocks(clk, np.array([0, 2, 4, 7, 9]) * T + 3e-12, T) == [2, 2, 3, 2]
+    assert C.periods_in_clocks(clk, np.array([0, 1.5, 3.5]) * T, T) == [0, 2]       # off the clock: 0
+
+
+# ---- parameters and command line --------------------------------------------------------------------
+@pytest.mark.parametrize("edit,message", [
+    (lambda d: d["bench"].pop("net_budget_ff"), "net_budget_ff"),
+    (lambda d: d["bench"].update(sel_phase=1.0), "sel_phase"),
+    (lambda d: d["bench"].update(pair_grid_ghz=[1, 0.5]), "pair_grid_ghz"),
+    (lambda d: d["bench"].update(swallow_every=3), "swallow_every"),
+    (lambda d: d["div2"]["load"].update(model="rsil"), "div2.load.model"),
+    (lambda d: d["sel_latch"].pop("hold"), "sel_latch.hold"),
+])
+def test_bad_parameters_give_one_line(tmp_path, edit, message):
+    d = yaml.safe_load(circ.CML_PAIR_YAML.read_text())
+    edit(d)
+    p = tmp_path / "cml_pair.yaml"
+    p.write_text(yaml.safe_dump(d))
+    with pytest.raises(ParamError, match=re.escape(message)):
+        circ.load(p)
+        C.Bench.load(p)
+
+
+def test_cli_refuses_an_unknown_corner_before_writing(tmp_path):
+    out = tmp_path / "out"
+    r = subprocess.run([sys.executable, "-m", "psg.verify.cml_pair", "--corners", "tt,nocorner", "--out", str(out),
+                        "--report", str(tmp_path / "r.md")], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 2 and r.stderr.count("\n") == 1 and "nocorner" in r.stderr, r.stderr
+    assert not out.exists() and not (tmp_path / "r.md").exists()
+
+
+def test_cml_template_numbers_checked_on_load(tmp_path):
+    """The CML template refuses an NMOS zone whose gate bar reaches within M1.b of the VDD rail, and a
+    keepout that lets Activ into a neighbour's NWell."""
+    t = load_cml()
+    assert t.nw_y0 is None and t.pmos_y0 is None and t.bias_nets == () and t.res_vertical
+    src = yaml.safe_load((paths.PARAMS / "template_cml.yaml").read_text())
+    for key, value, message in ((("device_zones", "nmos", "y_top"), 3.1, "y_top"),
+                                (("device_zones", "edge_keepout"), 0.5, "edge_keepout"),
+                                (("resistors", "zone", "y_bottom"), 0.45, "resistors.zone.y_bottom")):
+        d = yaml.safe_load(yaml.safe_dump(src))
+        cur = d
+        for k in key[:-1]:
+            cur = cur[k]
+        cur[key[-1]] = value
+        p = tmp_path / "template_cml.yaml"
+        p.write_text(yaml.safe_dump(d))
+        with pytest.raises(ParamError, match=re.escape(message)):
+            load_cml(p)
+    shutil.rmtree(tmp_path, ignore_errors=True)
