@@ -24,6 +24,7 @@ from .template import Template, load as load_template
 
 TAP = "psg_tap"
 PROBE = "psg_bias_mirror"   # device-carrying slice that device-less slices are LVS-checked beside
+CML_PROBE = "psg_sel_latch_cml"   # the same for the CML template's fill slices
 
 
 def corners() -> dict:
@@ -68,6 +69,9 @@ def context_row(s: Slice, reg: dict) -> tuple[list, Slice]:
     tap, probe = reg[TAP], reg[PROBE]
     if s.has_devices():
         return ([tap, s, tap] if s.tapless else [s]), s
+    if s.template is not None:     # a fill of the CML template: beside a CML slice, whose ties are its own,
+        probe = reg[CML_PROBE]     # so LVS sees a short the fill makes, not a rail it cuts
+        return [s, probe, (s, True)], probe
     if s.name == TAP:
         return [s, probe, (s, True)], probe
     return [tap, s, probe, (s, True), tap], probe

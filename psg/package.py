@@ -1607,8 +1607,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"error: {pr}", file=sys.stderr)
         return 2
     # the sources as this run reads them, for the committed summary's made_by stamp
-    made_by = provenance.stamp(("psg.package",), "python -m psg.package " + " ".join(
-        argv if argv is not None else sys.argv[1:]))
+    made_by = provenance.stamp(("psg.package",), provenance.command("psg.package", argv))
     try:
         rep = build(a.params, a.jobs, tuple(x for x in a.checks.split(",") if x),
                     log=lambda m: print(m, flush=True))

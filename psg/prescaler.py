@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import copy
 import json
+import threading
 from pathlib import Path
 
 from . import assemble, cpus, paths, provenance
@@ -345,7 +346,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
 # ---- one signed-off, extracted default block per process, shared by its readers -----------------------
 SHARED_CHECKS = ("drc", "lvs", "qa", "pex")
 _shared: dict = {}
-_shared_lock = __import__("threading").Lock()
+_shared_lock = threading.Lock()
 
 
 def shared_build(out_root: Path, jobs: int = 1) -> dict:
@@ -568,9 +569,8 @@ def benchmark_summary(rep: dict, made_by: dict) -> dict:
         return {k: r[k] for k in _COUNT_KEYS if k in r}
 
     def search(r):
-        return {k: (count(v) if k == "at_fmax" and v else v) for k, v in r.items() if k != "points"}
-    speed = dict(rep["speed"], fmax={c: search(r) for c, r in rep["speed"]["fmax"].items()},
-                 sensitivity=[{k: v for k, v in s.items() if k != "points"} for s in rep["speed"]["sensitivity"]])
+        return {k: (count(v) if k == "at_fmax" and v else v) for k, v in r.items()}
+    speed = dict(rep["speed"], fmax={c: search(r) for c, r in rep["speed"]["fmax"].items()})
     return {"made_by": made_by, "block": rep["block"], "width_um": rep["width_um"], "area_um2": rep["area_um2"],
             "signoff_pass": rep["signoff_pass"], "function_pass": rep["function_pass"],
             "count": [count(r) for r in rep["count"]], "speed": speed,
@@ -600,8 +600,7 @@ def main(argv: list[str] | None = None) -> int:
             c, f = item.split(":")
             freqs.setdefault(c, []).append(float(f))
     # the sources as this run reads them, for the committed benchmark's made_by stamp
-    made_by = provenance.stamp(("psg.prescaler",), "python -m psg.prescaler " + " ".join(
-        argv if argv is not None else sys.argv[1:]))
+    made_by = provenance.stamp(("psg.prescaler",), provenance.command("psg.prescaler", argv))
     try:
         rep = build(Path(a.params), freqs, a.jobs, tuple(x for x in a.checks.split(",") if x))
     except ParamError as exc:

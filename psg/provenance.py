@@ -142,6 +142,13 @@ def stamp(entries: tuple[str, ...], command: str, root: Path = paths.ROOT) -> di
             "sources": d}
 
 
+def command(module: str, argv: list[str] | None) -> str:
+    """The command line of an entry point's run, for its stamp: `python -m MODULE ARGS` (ARGS: ARGV, or the
+    process's own arguments when ARGV is None)."""
+    import sys
+    return " ".join(["python -m", module, *(argv if argv is not None else sys.argv[1:])])
+
+
 def stale(report: Path, root: Path = paths.ROOT) -> list[str]:
     """Why REPORT is older than its sources (an empty list: made from the sources as they are now)."""
     report = Path(report)

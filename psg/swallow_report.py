@@ -194,8 +194,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     t0 = time.time()
-    made_by = provenance.stamp(ENTRIES, "python -m psg.swallow_report " + " ".join(
-        argv if argv is not None else sys.argv[1:]))          # the sources as these runs read them
+    made_by = provenance.stamp(ENTRIES, provenance.command("psg.swallow_report", argv))   # the sources as these runs read
     jobs = [(dz, cond, c, amp) for dz in designs for cond in conds for c in cs for amp in bench.amplitudes_v]
     done = []
 

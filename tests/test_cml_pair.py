@@ -240,13 +240,15 @@ def test_periods_in_clocks():
     (lambda d: d["sel_latch"].pop("hold"), "sel_latch.hold"),
 ])
 def test_bad_parameters_give_one_line(tmp_path, edit, message):
-    d = yaml.safe_load(circ.CML_PAIR_YAML.read_text())
+    d = {**yaml.safe_load(circ.CML_PAIR_YAML.read_text()), **yaml.safe_load(C.CML_BENCH_YAML.read_text())}
     edit(d)
-    p = tmp_path / "cml_pair.yaml"
-    p.write_text(yaml.safe_dump(d))
-    with pytest.raises(ParamError, match=re.escape(message)):
-        circ.load(p)
-        C.Bench.load(p)
+    sizes, bench = tmp_path / "cml_pair.yaml", tmp_path / "cml_bench.yaml"
+    sizes.write_text(yaml.safe_dump({k: d[k] for k in ("sel_latch", "div2")}))
+    bench.write_text(yaml.safe_dump({"bench": d["bench"]}))
+    with pytest.raises(ParamError, match=re.escape(message)) as info:
+        circ.load(sizes)
+        C.Bench.load(bench)
+    assert "\n" not in str(info.value)
 
 
 def test_cli_refuses_an_unknown_corner_before_writing(tmp_path):
@@ -276,3 +278,20 @@ def test_cml_template_numbers_checked_on_load(tmp_path):
         with pytest.raises(ParamError, match=re.escape(message)):
             load_cml(p)
     shutil.rmtree(tmp_path, ignore_errors=True)
+
+
+def test_bench_sel_phase_lies_inside_every_corners_window(measured):
+    """The series' SEL phase is one at which the pair swallows right at every corner's Accept frequency,
+    with a passing phase on both sides of it (it is not the window's edge)."""
+    _, res, _ = measured
+    for c, w in res["sel_window"].items():
+        assert w["window"] is not None, (c, w)
+        lo, hi = w["window"]
+        assert lo < BENCH.sel_phase < hi, (c, w)
+
+
+@pytest.mark.parametrize("order", ["ascending", "descending"])
+def test_window_is_the_longest_run_of_passing_phases(order):
+    rows = [(0.1, True), (0.15, False), (0.2, True), (0.25, True), (0.3, True), (0.35, False), (0.4, True)]
+    assert C.window(rows if order == "ascending" else rows[::-1]) == [0.2, 0.3]
+    assert C.window([(0.1, False), (0.2, False)]) is None

@@ -2,9 +2,9 @@
 schematic both from parameters (never one from the other)."""
 from __future__ import annotations
 
-from . import (bdiv2, bdiv2_r, bias_mirror, c2c, c2c_diff, chain_drives, clock_rx, ctrl_gate, ctrl_window, fill,
-               fs_div2, fs_div2_cml, fs_div2_k, fs_latch, fs_latch_r, sel_ff, sel_latch, sel_latch_cml, sel_latch_k, tap,
-               win_sync_ff)
+from . import (bdiv2, bdiv2_r, bias_mirror, c2c, c2c_diff, chain_drives, clock_rx, cml_fill, ctrl_gate, ctrl_window,
+               fill, fs_div2, fs_div2_cml, fs_div2_k, fs_latch, fs_latch_r, sel_ff, sel_latch, sel_latch_cml, sel_latch_k,
+               tap, win_sync_ff)
 
 # The library: every slice here gets views (LEF, Verilog, Liberty, datasheet) and a place in the block.
 MODULES = (tap, fill, bias_mirror, fs_latch, fs_div2, sel_latch, bdiv2, ctrl_gate, ctrl_window, c2c, c2c_diff)
@@ -17,9 +17,9 @@ DEMO_MODULES = (fs_latch_r, bdiv2_r)
 # --cells NAME`; not in the library's abutment arrays (35-112 µm wide, they carry their own ties) and
 # without views yet.
 TRACKING_MODULES = (sel_latch_k, fs_div2_k, win_sync_ff, sel_ff, chain_drives, clock_rx)
-# The input-rate pair on the CML template (issue 28, params/template_cml.yaml): signed off one by one and
-# in abutment arrays (tests/test_cml_pair.py); without views yet.
-CML_MODULES = (sel_latch_cml, fs_div2_cml)
+# The input-rate pair on the CML template (issue 28, params/template_cml.yaml) and that template's fill
+# slices: signed off one by one and in abutment arrays (tests/test_cml_pair.py); without views yet.
+CML_MODULES = (sel_latch_cml, fs_div2_cml, cml_fill)
 
 
 def registry(demo: bool = False, tracking: bool = False, cml: bool = False) -> dict:

@@ -69,7 +69,7 @@ class CmlPair:
 def load(path: Path | str = CML_PAIR_YAML) -> CmlPair:
     path = Path(path)
     raw = load_yaml(path)
-    m = _map(raw, "(top)", path, ("sel_latch", "div2"), optional=("bench",))   # bench: psg/verify/cml_pair.py
+    m = _map(raw, "(top)", path, ("sel_latch", "div2"))
     return CmlPair(CmlLatch.read(m["sel_latch"], "sel_latch", path), CmlLatch.read(m["div2"], "div2", path), str(path))
 
 

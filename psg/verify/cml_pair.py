@@ -34,6 +34,7 @@ from . import pex, spice
 from .benches import render_bench
 
 DFF = "sg13g2_dfrbp_1"
+CML_BENCH_YAML = paths.PARAMS / "cml_bench.yaml"
 CORNERS_YAML = paths.PARAMS / "corners.yaml"
 
 
@@ -78,17 +79,19 @@ class Bench:
     dff_ratio: float             # the ÷2's toggle fmax against the extracted dfrbp_1's, tt
     net_budget_ff: float         # wire + coupling on every net of both cells (junctions stated beside)
     bisect_ghz: float            # a series' fmax is bisected to this step above its last passing grid point
+    window_phases: tuple[float, ...]   # SEL phases tried at each corner's pair Accept frequency
     source: str
 
     @classmethod
-    def load(cls, path: Path | str = cml_pair.CML_PAIR_YAML) -> "Bench":
+    def load(cls, path: Path | str | None = None) -> "Bench":
+        path = Path(path or CML_BENCH_YAML)
         src = str(path)
-        b = load_yaml(Path(path)).get("bench")
+        b = load_yaml(path).get("bench")
         if not isinstance(b, dict):
             raise ParamError(f"{src}: missing mapping 'bench'")
         want = {"edge_ps", "load_ff", "wire_ff", "settle_periods", "count_periods", "steps_per_period",
                 "min_swing_v", "hold_min_v", "sel_phase", "swallow_every", "toggle_grid_ghz", "pair_grid_ghz",
-                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "net_budget_ff", "bisect_ghz"}
+                "toggle_accept_ghz", "pair_accept_ghz", "dff_ratio", "net_budget_ff", "bisect_ghz", "window_phases"}
         missing, extra = want - set(b), set(b) - want
         if missing or extra:
             raise ParamError(f"{src}: 'bench' " + (f"misses {sorted(missing)}" if missing else f"has unknown {sorted(extra)}"))
@@ -114,6 +117,7 @@ class Bench:
                    dff_ratio=_num(b["dff_ratio"], "bench.dff_ratio", src),
                    net_budget_ff=_num(b["net_budget_ff"], "bench.net_budget_ff", src),
                    bisect_ghz=_num(b["bisect_ghz"], "bench.bisect_ghz", src),
+                   window_phases=_grid(b["window_phases"], "bench.window_phases", src),
                    source=src, **ints)
 
 
@@ -406,8 +410,8 @@ KIT_NEIGHBOUR = "sg13g2_dfrbp_1"      # a kit cell with NWell, n-ties and Metal1
 
 def arrays(out: Path) -> list[tuple[str, Path, str]]:
     """(name, gds, top) of the abutment arrays the kit's DRC checks the CML slices in:
-    - psg_cml_abut: every ordered pair of the CML slices, each beside its mirror image, in two rows
-      flipped against each other (sharing a VSS rail);
+    - psg_cml_abut: every ordered pair of the CML slices, each beside its mirror image, each CML fill
+      slice between them, in two rows flipped against each other (sharing a VSS rail);
     - psg_cml_today: the CML slices between today's slices (params/template.yaml: the library's
       selective latch and full-speed latch, taps), on both sides and mirrored, in two flipped rows;
     - psg_cml_kit: the CML slices beside the kit's KIT_NEIGHBOUR, placed in both kit rows of the slice
@@ -430,8 +434,11 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
         gds = out / f"{name}.gds"
         ly.write(str(gds))
         made.append((name, gds, name))
+    fills = [reg[n] for n in reg if n.startswith("psg_cml_fill_")]
     walk = [sl, sl, dv, dv, sl]                              # every ordered pair of the two
     row = [(s, False) for s in walk] + [(sl, True), (dv, False), (dv, True), (sl, False)]
+    for f in fills:                                          # each fill between the slices, both ways
+        row += [(f, False), (dv, False), (f, True), (sl, False)]
     write("psg_cml_abut", [row, row[::-1]])
     # today's slices carry PMOS and need a tap slice's n-tie within LU.a (20 µm) while a CML slice ties
     # VSS only: each of today's slices here has a tap on its other side
@@ -551,12 +558,44 @@ def run(out: Path, corners_: tuple[str, ...] = ("tt", "ss", "ff"), jobs: int = 2
         res["fmax_ghz"].setdefault(kind, {})[c] = fmax(pts)
     res["pair_fmax_ghz"] = {c: _min_or_none(res["fmax_ghz"]["track"][c], res["fmax_ghz"]["swallow"][c])
                             for c in corners_}
+    res["sel_window"] = sel_window(sl, dv, corners_, b, out / "window", jobs)
+    log(f"[{time.time() - t0:5.0f}s] SEL phases that swallow right: "
+        + ", ".join(f"{c} {w['window']}" for c, w in res["sel_window"].items()))
     res["caps"] = {cell: net_caps(ex_, "tt", out / "caps") for cell, ex_ in
                    ((sl.cell, sl), (dv.cell, dv))}
     res["caps_worst"] = worst_net(res["caps"])
     res["accept"] = verdicts(res, b)
     res["seconds"] = round(time.time() - t0, 1)
     return res
+
+
+def sel_window(sl: Extracted, dv: Extracted, corners_: tuple[str, ...], b: Bench, out: Path, jobs: int) -> dict:
+    """At each corner's Accept frequency of the pair: the SEL phases (fraction of a K period after a K
+    rise, b.window_phases) at which the pair swallows right; the window the 8/9's select path must hit."""
+    import dataclasses
+    todo = [(c, ph) for c in corners_ if c in b.pair_accept for ph in b.window_phases]
+
+    def one(j):
+        c, ph = j
+        bb = dataclasses.replace(b, sel_phase=ph)
+        return c, ph, pair_run(sl, dv, c, b.pair_accept[c], bb, Path(out) / f"{c}_{ph:g}")["pass"]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        got = list(ex.map(one, todo))
+    res = {}
+    for c in dict.fromkeys(c for c, _ in todo):
+        rows = [(ph, ok) for cc, ph, ok in got if cc == c]
+        res[c] = {"f_ghz": b.pair_accept[c], "phases": rows, "window": window(rows), "bench_phase": b.sel_phase}
+    return res
+
+
+def window(rows: list[tuple[float, bool]]) -> list[float] | None:
+    """[first, last] of the run of passing phases around the most passing ones (the longest run)."""
+    best, cur = [], []
+    for ph, ok in sorted(rows):
+        cur = cur + [ph] if ok else []
+        if len(cur) > len(best):
+            best = cur
+    return [best[0], best[-1]] if best else None
 
 
 def _min_or_none(a, b):
@@ -678,6 +717,13 @@ def report_md(res: dict, made_by: dict, b: Bench) -> str:
                  f"{tg['supply_ua'] if tg else '-'} | {fm['dff'][c]} | **{fm['track'][c]} / {fm['swallow'][c]}** | "
                  f"{min(holds) if holds else '-'} | {pr['supply_ua'] if pr else '-'} | "
                  f"{b.toggle_accept.get(c, '-')} / {b.pair_accept.get(c, '-')} |")
+    if res.get("sel_window"):
+        L += ["", f"SEL's phase: the pair's series above put SEL's rise {b.sel_phase:g} of a K period after a K rise. "
+              "At each corner's Accept frequency, the phases at which the pair swallows right (the window the 8/9's "
+              "select path must hit):", "", "| corner | f (GHz) | passing phases | window |", "|---|---|---|---|"]
+        for c, w in res["sel_window"].items():
+            L.append(f"| {c} | {w['f_ghz']:g} | {', '.join(f'{ph:g}' for ph, ok in w['phases'] if ok) or 'none'} | "
+                     f"{w['window'] if w['window'] else 'none'} |")
     L += ["", "Verdicts against params/cml_pair.yaml:", ""]
     for k, v in res["accept"].items():
         L.append(f"- {k}: {v['got']} against {v['want']}{' (' + v['net'] + ')' if 'net' in v else ''}: "
@@ -744,8 +790,7 @@ def main(argv: list[str] | None = None) -> int:
     except ParamError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
-    made_by = provenance.stamp(ENTRIES, "python -m psg.verify.cml_pair " + " ".join(
-        argv if argv is not None else sys.argv[1:]))
+    made_by = provenance.stamp(ENTRIES, provenance.command("psg.verify.cml_pair", argv))
     out = Path(a.out)
     clean(out)
     try:
