@@ -295,3 +295,28 @@ def test_window_is_the_longest_run_of_passing_phases(order):
     rows = [(0.1, True), (0.15, False), (0.2, True), (0.25, True), (0.3, True), (0.35, False), (0.4, True)]
     assert C.window(rows if order == "ascending" else rows[::-1]) == [0.2, 0.3]
     assert C.window([(0.1, False), (0.2, False)]) is None
+
+
+# ---- missing or garbled inputs are errors, never a pass -------------------------------------------------
+def test_net_caps_without_the_c_only_netlist_is_an_error(tmp_path):
+    net = tmp_path / "pex_rc" / f"{circ.DIV2}_rc.spice"
+    net.parent.mkdir()
+    net.write_text(f".subckt {circ.DIV2} CK CKB Q QB M MB VDD VSS\n.ends\n")
+    with pytest.raises(C.pex.PexError, match="C-only"):
+        C.net_caps(C.Extracted(circ.DIV2, net, ("CK", "CKB", "Q", "QB", "M", "MB", "VDD", "VSS")), "tt", tmp_path)
+
+
+def test_a_netlist_that_lost_a_port_is_an_error(tmp_path):
+    ex = C.Extracted(circ.DIV2, tmp_path / "x.spice", ("CK", "CKB", "Q", "QB", "M", "VDD", "VSS", "NEW"))
+    with pytest.raises(C.pex.PexError, match="NEW"):
+        ex.instance("DUT", {"CK": "ck", "CKB": "ckb", "Q": "q", "QB": "qb", "M": "m", "VDD": "vdd", "VSS": "0"})
+
+
+def test_a_bench_whose_simulation_breaks_is_an_error_not_a_fail(tmp_path):
+    """A netlist ngspice cannot read (the subcircuit is gone): the toggle bench raises, it does not report
+    a measured point."""
+    net = tmp_path / "broken.spice"
+    net.write_text("* deliberate test bug: the subcircuit is missing\n")
+    ex = C.Extracted(circ.DIV2, net, ("CK", "CKB", "Q", "QB", "M", "MB", "VDD", "VSS"))
+    with pytest.raises(C.spice.SimulationError):
+        C.toggle_run(ex, "tt", 1.0, (0.3, 1.2), BENCH, tmp_path / "run")

@@ -96,3 +96,43 @@ as `X.. top bottom cap_cmim w= l=` for the kit's ngspice model (`cornerCAP.lib`)
 - Checked by `python -m psg.build cells --cells psg_clk_rx_half` (kit DRC: every MIM.*, TV1.*, TM1.*
   and Rhi.* rule 0; kit LVS match with `cap_cmim` w 40.32 l 3.28 and `rhigh`; a schematic with the
   MIM 0.5 µm wider fails) and `tests/test_clock_rx.py`; as placed in its block by `tests/test_tracking.py`.
+
+## The CML template (`params/template_cml.yaml`, issue 28)
+
+A second template for slices of NMOS devices and poly resistors only: the input-rate pair
+(`psg_sel_latch_cml`, `psg_fs_div2_cml`, docs/cml_pair.md) and its fill slices (`psg_cml_fill_1/2/4`).
+It keeps what a block sees of a kit row pair (height, rails, site grid) and gives the devices the rest.
+Loaded and checked by `psg/template.py: load_cml` against the kit's rule file; each failure names its key.
+
+```
+ y
+7.56 ─┬══════════════════ VSS rail, Metal1, 0.44 wide, p-ties under it ══════════════════┬─
+      │  NMOS zone (upper row, mirror image)  4.56 .. 7.08    │ rppd standing 4.16 .. 7.06 │
+3.78 ─┼══════════════════ VDD rail, Metal1, 0.44 wide (no NWell, no n-tie) ═══════════════┼─
+      │  NMOS zone (lower row)                0.48 .. 3.00    │ rppd standing 0.50 .. 3.40 │
+0.00 ─┴══════════════════ VSS rail, Metal1, 0.44 wide, p-ties under it ══════════════════┴─
+```
+
+| number | value | why |
+|---|---|---|
+| `height`, `width_pitch`, rails | 7.56 (2 × 3.78), 0.48, Metal1 0.44 wide at 0 / 3.78 / 7.56 (VSS / VDD / VSS) | as `params/template.yaml`: the block's follow-pins land on these rails and the slices sit on the kit's placement grid |
+| `nwell` | none | no PMOS: the loads are rppd resistors. The VDD rail is metal only |
+| NMOS zone | y 0.48 .. 3.00: fingers up to 2.52 µm | bottom: pSD.j (0.30) from the p-tie pSD that reaches 0.18 across a VSS rail (ours, or a flipped neighbour row's); top: the gate bar's Metal1 (Activ top + Cnt.e + Cnt.a = 3.30) keeps M1.b (0.18) from the VDD rail at 3.56. `load_cml` checks both |
+| `edge_keepout` | 0.55 | a kit cell or a `params/template.yaml` slice beside this one reaches 0.24 µm into it with its NWell (y 1.75 .. 5.81, `neighbours.nwell_overhang_x`); NW.d (0.31) keeps N+ Activ out of it. The slices' end channels (0.6 µm) already keep it |
+| resistor zone | y 0.50 .. 3.40, body along y in a slot of its own, VDD head at the top | a ~1 kΩ rppd (w 0.5, l up to 1.68) stands beside the devices instead of taking a band of the row, so the NMOS zone keeps its height. Bottom: pSD.b / EXTB.c (0.31) from the p-tie pSD at 0.18; top: under the VDD rail, 0.76 from the mirrored row's implants. Its slot keeps max(pSD.d, Sal.d) = 0.20 from a neighbour's Activ on both sides (`slicegen.res_margin_vertical`); its VDD head joins the rail in Metal1, its other head gets a riser like a device terminal |
+| resistor bulk | VSS | the body lies over the p-substrate (the kit LVS joins `rppd_sub` to the pwell); 0 V and 1.2 V bulk gave the same figures in the schematic study |
+| `bias` | none | the pair is tail-less: no VBN track through slices that do not use one (it was 9–11 fF on the ÷2's and the latch's internal nets in today's template, docs/swallow.md) |
+| `routing.track_choice` | nearest | each net's Metal3 track in its row is the one where its Metal2 risers, its Metal4 bridge to the other row and its run beside neighbouring tracks are shortest (`slicegen._track_cost`), not the lowest free one: the ÷2's worst net went from 12.2 to 10.6 fF wire + coupling (measured, Magic C) |
+| tap policy | `tied_slices`: p-ties under both VSS rails, edge to edge, in every slice | as the tap slice draws them; no n-ties (no well). A CML slice therefore ties VSS only: a slice of `params/template.yaml` beside it still needs a tap slice within LU.a (20 µm) on its other side (`psg_cml_today` array) |
+
+How it meets its neighbours (kit DRC 0 on each, `psg.verify.cml_pair.arrays`, tests/test_cml_pair.py):
+`psg_cml_abut` (every ordered pair of the two CML slices, each beside its mirror image, each fill
+between them, two rows flipped against each other), `psg_cml_today` (the library's selective latch and
+full-speed latch on both sides of each, with taps), `psg_cml_kit` (the kit's `sg13g2_dfrbp_1` in both kit
+rows, R0 below and MX above, on both sides of each). No end slice is needed: the keepout and the end
+channels keep the neighbours' NWell and n-ties at their rule distances.
+
+Fill slices `psg_cml_fill_1/2/4` (`psg/cells/cml_fill.py`, widths in `params/cells.yaml: cml_fill`): rails
+and p-ties. Each is checked beside the CML selective latch (fill | latch | fill mirrored: kit DRC, and kit
+LVS against the latch's schematic, which a short in the fill breaks). A fill that cut a rail would not
+fail that LVS (the latch ties its own rails); the abutment arrays see the fill's geometry only by DRC.
