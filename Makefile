@@ -10,7 +10,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed-$(shell { cat requirements.txt; $(PYTHON) --version 2>&1; } | md5sum | cut -c1-8)
 JOBS ?= $(shell nproc)
 
-.PHONY: prescaler package cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor block test tools clean help
+.PHONY: prescaler package cells slices arrays views liberty characterize datasheets datasheet-data damage kitxor block test tools clean help cml-pair
 PARAMS ?= params/dmp8_9.yaml
 help:
 	@echo "make prescaler  generate and verify the divide-by-8/9 prescaler (PARAMS=$(PARAMS))"
@@ -21,6 +21,7 @@ help:
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md), the 8/9 with wiring on every net beside the kit-cell 8/9 (reports/swallow.md)"
 	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
+	@echo "make cml-pair   the input-rate pair on the CML template: sign-off, extracted speed, capacitance per net (reports/cml_pair.md)"
 	@echo "make block      every row cell in a block placed and routed by OpenROAD-flow-scripts; kit DRC and LVS on its GDS (build/block/)"
 	@echo "make package    the 8/9 in the kit's sg13g2_io pad ring (params/package.yaml): GDS, netlist, kit DRC/LVS, extracted count (build/package/)"
 	@echo "make kitref     the kit's own standard cells as an 8/9 on our bench: fmax, power, area per corner (build/kitref/report.md)"

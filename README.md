@@ -68,7 +68,7 @@ bisection, the supply and power there, the input sensitivity curve (table and PN
 `reports/sensitivity_tt.png` and `reports/parasitics.md`. Its exit status follows generation and
 sign-off (DRC, LVS, QA, extraction); the measured figures are reported, not judged by the exit status.
 
-Other targets: `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
+Other targets: `make cml-pair` (the input-rate pair on the CML template, issue 28: both slices signed off, their abutment arrays, Magic RC extraction, the ÷2's and the kit flip-flop's toggle and the pair's count per corner, capacitance per net, into `reports/cml_pair.md`; docs/cml_pair.md), `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
 the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on every net, both designs, every corner and clock amplitude, beside the kit-cell 8/9, into `reports/swallow.md` and the snapshot `reports/swallow.json`; docs/swallow.md), `make kitref` (the kit's own standard cells as an 8/9 on our count criteria: fmax, power, area per corner into `build/kitref/`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md), `make package` (the 8/9 with its bias mirror and CML→CMOS output in a ring of the kit's `sg13g2_io` pads, instanced from the kit GDS at run time: merged GDS, package netlist, kit DRC and LVS, the extracted core path counted at tt and ss with the kit's pad netlists, into `build/package/`; `reports/package.md`, `reports/package.png`; docs/package.md).
 
@@ -83,6 +83,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Schematic-level 8/9 (`docs/circuits.md`) | today's laid-out design: at 5 fF (the earlier condition) counts from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff; with +20 fF on every net (the condition schematic figures are judged at since issue 18) 1.5 / 1 / 1.5 GHz tt/ss/ff at 0.4 V per side, and without wiring it fails at 0.5 GHz at tt and ff (reports/swallow.md) |
 | Tracking swallow path, schematic (issue 18; `params/swallow.yaml`, `docs/swallow.md`, `reports/swallow.md`) | the clock squared by an AC-coupled receiver, the selective latch and one select flip-flop racing from the same clock, SEL through skewed CMOS drivers, the window one receiver stage ahead: with +20 fF on every net and +40 fF on CLK/CLKB every grid point from 0.5 GHz counts exactly 8 then 9 (d in [T, 1.5T), L held) up to **4 GHz tt, 2 GHz ss, 5 GHz ff at both 0.4 and 0.3 V per side** (issue 18's 4 / 2 / 4 met); 12.7 mA / 15.3 mW at tt 4 GHz, 6.8 mA at ss 2 GHz, 20.6 mA at ff 5 GHz; hold start 45 / 54 / 24 ps after L's crossing at each corner's maximum, release 55 / 166 / 61 ps before the next; 15 fF more on any of L, X2, SEL, K, KW or the window nets still passes at tt 4 GHz; its layout: next row |
 | Tracking swallow path laid out (issue 20, **blocked**; `params/dmp8_9_sq.yaml`, `docs/swallow.md` "Layout") | 13 slices (receiver halves with a cap_cmim and an rhigh drawn from the kit's rules, selective latch, ÷2, window and select flip-flops, the chain's x2/x4/x8 drives) in one row, 730.56 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (tests/test_tracking.py). Magic RC extracted, 0.4 V per side, highest passing point **tt 1.75, ss 1.2, ff 2.5 GHz** (the same three also at 0.3 V) (tt 2 / ss 1.4 / ff 3.1 GHz fail; 11.4 mA at tt 1.75 GHz): not faster than the kit-cell 8/9 (1.92 / 1.19 / 3.00 GHz). 50 of 55 input-rate nets over budget (KW/KWB 122/153 fF wire + coupling, L 68, SEL 66, X2 46; nets inside one slice 20–48 fF); the schematic with that wiring (lumped, to ground) fails tt 3 / ss 1.8 GHz and passes them with 0.7 of it. Issue 20's 3 / 1.8 / 3.1 GHz **not met**: the template's 0.96 µm NMOS fingers make the loop's devices 13 µm long (docs/swallow.md) |
+| Input-rate pair on the CML template (issue 28; `params/template_cml.yaml`, `params/cml_pair.yaml`, docs/cml_pair.md) | `psg_sel_latch_cml` 18.24 µm and `psg_fs_div2_cml` 15.36 µm wide (7.56 µm high, NMOS fingers up to 2.52 µm, standing rppd loads, no NWell): kit DRC 0, kit LVS match, both QA decks clean, kit DRC 0 beside each other, today's slices and the kit's `sg13g2_dfrbp_1`. Magic RC extracted: the ÷2 toggles at every point from 0.5 GHz up to **11.25 / 8.0 / 13.375 GHz** tt/ss/ff (4.74 × the extracted `sg13g2_dfrbp_1` on the same bench, 2.375 GHz), the selective latch → ÷2 pair divides and swallows one K cycle per SEL pulse up to **8.25 / 5.5 / 10 GHz** (1.97 / 1.40 / 2.64 mA); every net ≤ 10.61 fF wire + coupling (budget 12). `make cml-pair` at a575f42, 532 s (reports/cml_pair.md); `make test` measures the same (tests/test_cml_pair.py). No views yet, not yet in an 8/9 (issue 30) |
 | Kit-cell 8/9 on our criteria (`make kitref`, `params/kitref.yaml`) | the kit's dfrbp/NAND/NOR cells as a ÷4/5 and ÷2, each Magic-extracted, +10 fF per net, rail-to-rail sine clock (no input converter): **1.94 / 1.19 / 3.00 GHz** tt/ss/ff at 0.35 / 0.17 / 0.67 mW, 241 µm²; the tracking schematic is 2.07 / 1.68 / 1.67 × as fast at 44 × the power at tt (reports/swallow.md: `python -m psg.swallow_report --corners tt,ss,ff --jobs 4` at 69ee57d; its bisection to 2 % found 1.92 / 1.19 at tt / ss in an earlier run with other job counts) |
 | 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
 | 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine; reports/benchmark.json) |

@@ -225,6 +225,10 @@ the slice generator (each terminal column to a Metal3 track today), worth perhap
 schematic re-sized for the wiring a layout really gives (e.g. +50 fF per net and the measured
 150 fF on the window clock).
 
+Issue 28 took ways (a) and (c) for the input-rate pair: a CML template with 2.52 µm NMOS fingers and
+standing rppd loads, and a selective latch and ÷2 re-sized for it; extracted, the ÷2 toggles to 11.25 GHz and
+the pair swallows right to 8.25 GHz at tt, every net ≤ 10.61 fF (docs/cml_pair.md, reports/cml_pair.md).
+
 ## What this does not do yet
 
 * The tracking slices have no LEF, Liberty, Verilog or datasheets and are not in make block or make
