@@ -320,3 +320,32 @@ def test_a_bench_whose_simulation_breaks_is_an_error_not_a_fail(tmp_path):
     ex = C.Extracted(circ.DIV2, net, ("CK", "CKB", "Q", "QB", "M", "MB", "VDD", "VSS"))
     with pytest.raises(C.spice.SimulationError):
         C.toggle_run(ex, "tt", 1.0, (0.3, 1.2), BENCH, tmp_path / "run")
+
+
+# ---- the benches' verdicts at and just past their limits ---------------------------------------------
+N = BENCH.count_periods
+
+
+@pytest.mark.parametrize("case,ok", [
+    ((N * [2], N * [BENCH.min_swing_v]), True),                        # swing at its limit
+    ((N * [2], (N - 1) * [1.0] + [BENCH.min_swing_v - 0.001]), False),  # one cycle just below
+    (((N - 1) * [2], (N - 1) * [1.0]), False),                         # one period short
+    (((N - 1) * [2] + [3], N * [1.0]), False),                         # one period of 3
+    ((N * [2], []), False),                                            # no swing measured
+])
+def test_toggle_verdict(case, ok):
+    assert C.toggle_verdict(*case, BENCH) is ok
+
+
+@pytest.mark.parametrize("periods,swallows,holds,ok", [
+    ([2, 3, 2, 2, 2, 3, 2, 2, 3, 2], 3, [BENCH.hold_min_v] * 3, True),        # holds at their limit
+    ([2, 3, 2, 2, 2, 3, 2, 2, 3, 2], 3, [1.0, BENCH.hold_min_v - 0.001, 1.0], False),   # one hold just below
+    ([2, 3, 2, 2, 2, 2, 2, 2, 3, 2], 3, [1.0] * 3, False),                    # one swallow missing
+    ([2, 3, 3, 2, 2, 3, 2, 2, 3, 2], 3, [1.0] * 3, False),                    # one more
+    ([2, 3, 2, 2, 2, 3, 2, 1, 3, 2], 3, [1.0] * 3, False),                    # a period of 1
+    ([2, 3, 2, 2, 2, 3, 2, 2, 3, 2], 3, [1.0] * 2, False),                    # a hold not measured
+    ([2] * N, 0, [], True),                                                   # tracking
+    ([2] * (N - 1), 0, [], False),                                            # one period short
+])
+def test_pair_verdict(periods, swallows, holds, ok):
+    assert C.pair_verdict(periods, swallows, holds, BENCH) is ok

@@ -229,6 +229,22 @@ def start_state(vdd: float) -> list[tuple[str, float]]:
     return [("q", vdd), ("qb", vdd - 0.5), ("m", vdd - 0.5), ("mb", vdd)]
 
 
+def toggle_verdict(periods: list[int], swings: list[float], b: Bench) -> bool:
+    """A toggle point passes: at least count_periods output periods counted, each exactly 2 clock
+    periods, and the output's differential swing at least min_swing_v in every one of them."""
+    return len(periods) >= b.count_periods and all(p == 2 for p in periods) and \
+        bool(swings) and min(swings) >= b.min_swing_v
+
+
+def pair_verdict(periods: list[int], swallows: int, holds: list[float], b: Bench) -> bool:
+    """A pair point passes: at least count_periods output periods counted, each 2 or 3 K periods, exactly
+    SWALLOWS of them 3 (0 with SEL low); with swallows, each hold's least |L - LB| at least hold_min_v."""
+    counts = len(periods) >= b.count_periods and set(periods) <= {2, 3} and periods.count(3) == swallows
+    if swallows == 0:
+        return counts
+    return counts and len(holds) == swallows and min(holds) >= b.hold_min_v
+
+
 def toggle_run(dut: Extracted, corner: str, f_ghz: float, levels: tuple[float, float], b: Bench,
                workdir: Path) -> dict:
     """The ÷2 (or the kit flip-flop as a toggle) clocked at F_GHZ between LEVELS."""
@@ -260,8 +276,7 @@ def toggle_run(dut: Extracted, corner: str, f_ghz: float, levels: tuple[float, f
     per = periods_in_clocks(clk_rise, out_rise, T)
     counted = _counted(per, b.settle_periods)
     swing = _cycle_swings(t, diff, out_rise[b.settle_periods:]) if len(out_rise) > b.settle_periods + 1 else []
-    ok = len(counted) >= b.count_periods and all(p == 2 for p in counted) and \
-        bool(swing) and min(swing) >= b.min_swing_v
+    ok = toggle_verdict(counted, swing, b)
     return {"cell": dut.cell, "corner": corner, "f_ghz": f_ghz, "periods": counted,
             "min_swing_v": round(min(swing), 3) if swing else None, "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1),
             "pass": bool(ok)}
@@ -329,12 +344,10 @@ def pair_run(latch: Extracted, div2: Extracted, corner: str, f_ghz: float, b: Be
         same_sign = bool(whole.any() and ((seg > 0).all() or (seg < 0).all()))
         holds.append(round(float(np.abs(lv[late]).min()), 3) if same_sign and late.any() else 0.0)
     want = len(pulses) if swallow else 0
-    enough = len(counted) >= b.count_periods
-    counts_ok = enough and set(counted) <= {2, 3} and counted.count(3) == want
-    holds_ok = (bool(holds) and min(holds) >= b.hold_min_v) if swallow else True
+    ok = pair_verdict(counted, want, holds, b)
     return {"corner": corner, "f_ghz": f_ghz, "swallow": swallow, "periods": counted, "pulses": want,
             "hold_min_v": min(holds) if holds else None,
-            "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1), "pass": bool(counts_ok and holds_ok)}
+            "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1), "pass": ok}
 
 
 def fmax(points: list[dict]) -> float | None:
