@@ -349,3 +349,25 @@ def test_toggle_verdict(case, ok):
 ])
 def test_pair_verdict(periods, swallows, holds, ok):
     assert C.pair_verdict(periods, swallows, holds, BENCH) is ok
+
+
+# ---- an independent bench: the leaves' toggle bench (psg.verify.function.div2_run, bench/x_div2.sp.j2) ----
+@pytest.mark.parametrize("who", ["div2", "dff"])
+def test_independent_toggle_bench_agrees_within_a_factor_of_two(measured, tmp_path, who):
+    """The ÷2's and the kit flip-flop's tt toggle fmax of this module's bench, checked on the leaves' own
+    toggle bench (a rail-to-rail clock with 10 % edges, its own counting): both toggle at half their
+    reported fmax and at it, and neither at twice it. A fmax read as the minimum of another series, or off
+    by a factor of 2, fails here."""
+    from psg.verify import function, reference
+    out, res, _ = measured
+    f = res["fmax_ghz"]["toggle" if who == "div2" else "dff"]["tt"]
+    if who == "div2":
+        net = out / "div2" / "pex_rc" / f"{circ.DIV2}_rc.spice"
+        cell, sub, nodes = circ.DIV2, C.pex.subckt_line(net.read_text(), circ.DIV2), None
+    else:
+        dff = C.kit_dff(out)
+        net, cell, nodes = dff.netlist, reference.CELL, reference.NODES
+        sub = [C.DFF, *dff.ports]
+    got = {k: function.div2_run(cell, net, sub, "tt", k * f, tmp_path / f"x{k:g}", nodes=nodes)["divides"]
+           for k in (0.5, 1, 2)}
+    assert got == {0.5: True, 1: True, 2: False}, (f, got)
