@@ -371,3 +371,30 @@ def test_independent_toggle_bench_agrees_within_a_factor_of_two(measured, tmp_pa
     got = {k: function.div2_run(cell, net, sub, "tt", k * f, tmp_path / f"x{k:g}", nodes=nodes)["divides"]
            for k in (0.5, 1, 2)}
     assert got == {0.5: True, 1: True, 2: False}, (f, got)
+
+
+@pytest.mark.parametrize("cell,net", [(circ.DIV2, "Q"), (circ.SEL_LATCH, "L")])
+def test_wire_and_coupling_match_an_ac_measurement(measured, tmp_path, cell, net):
+    """A net's wire + coupling of the table, against ngspice: Magic's capacitor cards alone, every other
+    node held at AC ground, 1 A at 1 GHz into the net: C = 1 / (2 pi f |V|). Within 1 %."""
+    import math
+    from psg.verify import spice
+    out, res, _ = measured
+    folder = "div2" if cell == circ.DIV2 else "sel_latch"
+    text = (out / folder / "pex_rc" / "c_only" / f"{cell}_c.spice").read_text()
+    caps, nodes = [], set()
+    for line in text.splitlines():
+        card = C.pex.cap_card(line)
+        if card and card[3] > 0:
+            caps.append(card)
+            nodes |= {card[1], card[2]}
+    ident = {n: f"n{i}" for i, n in enumerate(sorted(nodes))}
+    ident.update({"VSS": "0", "0": "0"})
+    deck = ["* wire + coupling of one net, measured", *[f"{nm} {ident[a]} {ident[b]} {c:.6e}" for nm, a, b, c in caps]]
+    deck += [f"V{i} {ident[n]} 0 0" for i, n in enumerate(sorted(nodes)) if n not in (net, "VSS", "0")]
+    deck += [f"I1 0 {ident[net]} ac 1", f"R1 {ident[net]} 0 1e12", ".ac lin 1 1g 1g", ".control", "run",
+             f"let z = abs(v({ident[net]}))", "print z", ".endc", ".end"]
+    meas = spice.run("\n".join(deck) + "\n", tmp_path, "ac")
+    c_ff = 1 / (2 * math.pi * 1e9 * meas["z"]) * 1e15
+    row = next(r for r in res["caps"][cell] if r["net"] == net)
+    assert c_ff == pytest.approx(row["wire_coupling_ff"], rel=0.01), (c_ff, row)
