@@ -18,10 +18,10 @@ Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block ps
 
 | check | result | time (s) |
 |---|---|---|
-| ring check (tiling, orientation, pad grid, pad order) | clean | 1.9 |
+| ring check (tiling, orientation, pad grid, pad order) | clean | 0.5 |
 | negative: a pad moved 0.5 µm | caught: sg13g2_IOPadAnalog on the east side at 220.5 µm: off the 1 µm pad grid | |
-| kit DRC (--no_density) on the merged GDS | 0 errors  | 420.1 |
-| kit LVS (deep), kit IO cells reduced to their connectivity | match (psg_dmp8_9 Match, psg_pkg8_9 Match) | 21.7 |
+| kit DRC (--no_density) on the merged GDS | 0 errors  | 305.7 |
+| kit LVS (deep), kit IO cells reduced to their connectivity | match (psg_dmp8_9 Match, psg_pkg8_9 Match) | 11.9 |
 | negative: the CLK stub cut between its pad and its route | fails (as it must) | |
 | negative: pins PCLKB and PCLK swapped in the netlist | fails (as it must) | |
 | kit LVS of the kit's sg13g2_IOPadAnalog alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N20N0D NoMatch, sg13g2_Clamp_P20N0D NoMatch, sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_IOPadAnalog Skipped, sg13g2_SecondaryProtection NoMatch | |
@@ -37,9 +37,9 @@ The extracted core path with the kit's pad netlists (CLK, CLKB, FOUT: input pads
 
 | corner | f (GHz) | mode 0 | mode 1 | d / T | clock at the core (V peak per side) | I(VDD) mA | verdict | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.75 | 8×11 | 9×11 | 1.33..1.33 | 0.385 | 1.087 | pass | 525.7 |
-| ss | 0.5 | 8×11 | 9×11 | 1.36..1.36 | 0.392 | 0.654 | pass | 562.8 |
+| tt | 0.75 | 8×11 | 9×11 | 1.33..1.33 | 0.385 | 1.087 | pass | 404.2 |
+| ss | 0.5 | 8×11 | 9×11 | 1.36..1.36 | 0.392 | 0.654 | pass | 238.6 |
 
-Sign-off (ring, DRC, LVS and their negative cases, extraction): PASS; count at tt/ss must-pass: PASS; times (s): generate 10.1, ring 1.9, drc 420.1, lvs 21.7, kitio 83.7, pex 3.1, sim 563.1, png 0.5, total 1105.8
+Sign-off (ring, DRC, LVS and their negative cases, extraction): PASS; count at tt/ss must-pass: PASS; times (s): generate 4.5, ring 0.5, drc 305.7, lvs 11.9, kitio 55.6, pex 3.1, sim 643.0, png 0.3, total 1025.2
 
 ![package](package.png)
