@@ -62,6 +62,6 @@ At reduced clock amplitude:
 | ss | 0.5 | 300 | pass |
 | ff | 0.5 | 300 | FAIL |
 
-Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS (4265.5 s)
+Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS (2042.3 s)
 
 ![input sensitivity](sensitivity_tt.png)
