@@ -72,7 +72,7 @@ tail-biased chain stages are the library's and keep their stated headroom.
 ## Measured (make characterize, reports/swallow.md; +20 fF per net, +40 fF on CLK/CLKB)
 
 The sweep was re-run at 69ee57d (`python -m psg.swallow_report --corners tt,ss,ff --jobs 4`, 3623 s on a shared
-machine) for the snapshot's `made_by` stamp: every series gave the same points as below; the kit-cell 8/9's
+machine) and at a575f42 (`make characterize JOBS=3`, 2274 s, the committed snapshot: every figure the same) for the snapshot's `made_by` stamp: every series gave the same points as below; the kit-cell 8/9's
 bisection (to 2 %) ended at 1.94 / 1.19 / 3.00 GHz (ratios 2.07 / 1.68 / 1.67), the table keeps the earlier run's.
 
 Every grid point from 0.5 GHz counts exactly 8 then 9 (10 periods each, d in [T, 1.5T), L held):
