@@ -372,36 +372,46 @@ STATIC = {   # a static state per cell for the junctions' operating point
 }
 
 
-def net_caps(ex: Extracted, corner: str, workdir: Path) -> list[dict]:
-    """Every signal net of the extracted cell: wire (to VDD/VSS) and coupling (to other signal nets)
-    from Magic's C-only netlist of the same layout (node names are whole net names there), and the
-    device junctions on the net (PSP cjd/cjs at a static operating point, STATIC), in fF."""
+def _same(node: str) -> str:
+    return node
+
+
+def device_op(ex: Extracted, corner: str, fields: tuple[str, ...], workdir: Path, stem: str
+              ) -> tuple[str, list[tuple], dict]:
+    """The PSP FIELDS of every device of EX's C-only netlist (node names there are whole net names) at the
+    cell's static state (STATIC): (the netlist's text, its devices (name, d, g, s, model), ngspice's
+    values as '<field>_<k>' for device k)."""
     from . import parasitics
     c_net = ex.netlist.parent / "c_only" / f"{ex.cell}_c.spice"
     if not c_net.exists():
         raise pex.PexError(f"no C-only netlist {c_net} beside {ex.netlist} (extract in 'rc' mode)")
     text = c_net.read_text()
     ports = pex.subckt_line(text, ex.cell)[1:]
-
-    def ident(node):
-        return node
-    wc = parasitics.wire_caps(text, ex.cell, net=ident)
-    devs = parasitics.devices(text, ex.cell, net=ident)
+    devs = parasitics.devices(text, ex.cell, net=_same)
     c = corners()[corner]
     fixed = {"VDD": "vdd", "VSS": "0", **STATIC[ex.cell]}
-    nodes = [fixed.get(p, f"n_{p.lower()}") for p in ports]
-    probes = []
-    for k, (name, *_, model) in enumerate(devs):
-        dev = f"@n.xdut.{name.lower()}.n{model}"
-        probes += [(f"cjd_{k}", f"{dev}[cjd]"), (f"cjs_{k}", f"{dev}[cjs]")]
+    probes = [(f"{f}_{k}", f"@n.xdut.{name.lower()}.n{model}[{f}]") for k, (name, *_, model) in enumerate(devs)
+              for f in fields]
     deck = render_bench("op_caps.sp.j2", netlist=str(c_net.resolve()), corner=c, clk=c["vdd"], clkb=0.0,
-                        iref_ua=0.0, ports=nodes, subckt=ex.cell, probes=probes)
-    meas = spice.run(deck, Path(workdir), f"caps_{ex.cell}_{corner}", timeout=600)
+                        iref_ua=0.0, ports=[fixed.get(p, f"n_{p.lower()}") for p in ports], subckt=ex.cell,
+                        probes=probes)
+    meas = spice.run(deck, Path(workdir), stem, timeout=600)
+    missing = [k for k, _ in probes if k not in meas]
+    if missing:
+        raise spice.SimulationError(f"ngspice gave no {missing[0]} ({len(missing)} values missing) for {ex.cell}")
+    return text, devs, meas
+
+
+def net_caps(ex: Extracted, corner: str, workdir: Path) -> list[dict]:
+    """Every signal net of the extracted cell: wire (to VDD/VSS) and coupling (to other signal nets)
+    from Magic's C-only netlist of the same layout (node names are whole net names there), and the
+    device junctions on the net (PSP cjd/cjs at a static operating point, STATIC), in fF."""
+    from . import parasitics
+    text, devs, meas = device_op(ex, corner, ("cjd", "cjs"), Path(workdir), f"caps_{ex.cell}_{corner}")
+    wc = parasitics.wire_caps(text, ex.cell, net=_same)
     junction: dict[str, float] = {}
     for k, (_, d, g, s_, _) in enumerate(devs):
         for n, key in ((d, f"cjd_{k}"), (s_, f"cjs_{k}")):
-            if key not in meas:
-                raise spice.SimulationError(f"ngspice gave no {key} for device {devs[k][0]} of {ex.cell}")
             if n not in parasitics.SUPPLIES:
                 junction[n] = junction.get(n, 0.0) + meas[key]
     out = []
@@ -646,25 +656,10 @@ def verdicts(res: dict, b: Bench) -> dict:
 def operating_point(ex: Extracted, corner: str, workdir: Path) -> list[dict]:
     """Each extracted device at the cell's static state (STATIC): its nets, drain current, vds and
     vds - vdss (PSP; negative: the device is in triode), the cell's headroom table."""
-    from . import parasitics
-    c_net = ex.netlist.parent / "c_only" / f"{ex.cell}_c.spice"
-    devs = parasitics.devices(c_net.read_text(), ex.cell, net=lambda n: n)
-    ports = pex.subckt_line(c_net.read_text(), ex.cell)[1:]
-    c = corners()[corner]
-    fixed = {"VDD": "vdd", "VSS": "0", **STATIC[ex.cell]}
-    nodes = [fixed.get(p, f"n_{p.lower()}") for p in ports]
-    probes = []
-    for k, (name, *_, model) in enumerate(devs):
-        dev = f"@n.xdut.{name.lower()}.n{model}"
-        probes += [(f"ids_{k}", f"{dev}[ids]"), (f"vds_{k}", f"{dev}[vds]"), (f"vdss_{k}", f"{dev}[vdss]")]
-    deck = render_bench("op_caps.sp.j2", netlist=str(c_net.resolve()), corner=c, clk=c["vdd"], clkb=0.0,
-                        iref_ua=0.0, ports=nodes, subckt=ex.cell, probes=probes)
-    meas = spice.run(deck, Path(workdir), f"op_{ex.cell}_{corner}", timeout=600)
+    _, devs, meas = device_op(ex, corner, ("ids", "vds", "vdss"), Path(workdir), f"op_{ex.cell}_{corner}")
     out = []
     for k, (name, d, g, s_, _) in enumerate(devs):
         keys = (f"ids_{k}", f"vds_{k}", f"vdss_{k}")
-        if any(x not in meas for x in keys):
-            raise spice.SimulationError(f"ngspice gave no ids/vds/vdss for device {name} of {ex.cell}")
         out.append({"device": name, "d": d, "g": g, "s": s_, "ids_ua": round(meas[keys[0]] * 1e6, 1),
                     "vds_v": round(meas[keys[1]], 3), "margin_v": round(meas[keys[1]] - meas[keys[2]], 3)})
     return out
