@@ -218,10 +218,6 @@ def l_levels(latch: Extracted, corner: str, workdir: Path) -> dict:
     return {"lo": min(m["v_l"], m["v_lb"]), "hi": max(m["v_l"], m["v_lb"]), "supply_ua": -m["i_vdd"] * 1e6}
 
 
-def _counted(periods: list[int], settle: int) -> list[int]:
-    return periods[settle:]
-
-
 def start_state(vdd: float) -> list[tuple[str, float]]:
     """A start state of the ÷2 (Q high, M low), so that the bench does not begin on the symmetric
     operating point, which a simulator can hold indefinitely (a circuit with no noise and exactly mirrored
@@ -274,7 +270,7 @@ def toggle_run(dut: Extracted, corner: str, f_ghz: float, levels: tuple[float, f
     clk_rise = rising(t, ckv, (lo + hi) / 2)
     out_rise = rising(t, diff, 0.0)
     per = periods_in_clocks(clk_rise, out_rise, T)
-    counted = _counted(per, b.settle_periods)
+    counted = per[b.settle_periods:]
     swing = _cycle_swings(t, diff, out_rise[b.settle_periods:]) if len(out_rise) > b.settle_periods + 1 else []
     ok = toggle_verdict(counted, swing, b)
     return {"cell": dut.cell, "corner": corner, "f_ghz": f_ghz, "periods": counted,
@@ -440,6 +436,7 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
     - psg_cml_kit: the CML slices beside the kit's KIT_NEIGHBOUR, placed in both kit rows of the slice
       height (R0 below, MX above) on either side."""
     from ..cells import registry
+    from ..draw import new_layout
     from ..layout import array, slice_cell
     from ..template import load as load_template
     from . import reference
@@ -452,7 +449,7 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
     made = []
 
     def write(name, rows):
-        ly = db_layout()
+        ly = new_layout()
         array(ly, name, rows, t)
         gds = out / f"{name}.gds"
         ly.write(str(gds))
@@ -469,7 +466,7 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
              (fl, True), (tap, False), (old_sl, False), (sl, True), (dv, True), (old_sl, True), (tap, True)]
     write("psg_cml_today", [today, today[::-1]])
     # beside a kit cell: the kit cell in the lower row (R0) and its mirror in the upper (MX), both sides
-    ly = db_layout()
+    ly = new_layout()
     top = ly.create_cell("psg_cml_kit")
     kit = ly.cell(_read_kit_cell(ly, reference.KIT_GDS, KIT_NEIGHBOUR))
     kw = _kit_width(kit)
@@ -488,11 +485,6 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
     ly.write(str(gds))
     made.append(("psg_cml_kit", gds, "psg_cml_kit"))
     return made
-
-
-def db_layout():
-    from ..draw import new_layout
-    return new_layout()
 
 
 def _read_kit_cell(ly, gds: Path, cell: str) -> int:
