@@ -33,10 +33,11 @@ source it was made from (its code's import closure, the parameter files and benc
 `python -m psg.targets` reads no figure from a stale one. Tests that read one signed-off, extracted 8/9
 block share it per test worker (`prescaler.shared_build`), and the tests start longest first
 (`tests/cases/durations.json`, from the last committed 2-core run). Run times (`reports/ci-time.md`, `.ci/run`
-on clean clones of 3fc2a70, `taskset -c 0,1`, empty `HOME`, 497 passed, `git status` clean afterwards):
+on clean clones, `taskset -c 0,1`, empty `HOME`, `git status` clean afterwards): 3fc2a70, 497 passed,
 **33 min 50 s** with the machine's other six cores 94 % busy (the project's own swallow sweep, six one-thread
-ngspice runs, on cores 2-7), 66 min 35 s of summed test time; **36 min 26 s** quiet (nothing else ran), 71 min 49 s summed: the quiet run was the
-slower one this time, as runs of the same suite vary on this machine. The budget is 60 min of wall time
+ngspice runs, on cores 2-7), 66 min 35 s of summed test time, and 36 min 26 s quiet (71 min 49 s summed);
+4bf5313 (with the CML pair's 54 tests, issue 28), 554 passed, **27 min 45 s** quiet (48 min 12 s summed).
+Runs of the same suite vary on this machine by several minutes. The budget is 60 min of wall time
 and 110 min of summed test time on 2 cores. Before this change, `.ci/run` on a clean clone of 0d734e1 took
 55 min 12 s (104 min summed; the package build alone 1384 s) on cores 0,1 while other jobs ran on cores 2-7.
 `make prescaler` (with its benchmark, ~100 count runs) 61 min 40 s on 2 cores (`taskset -c 4,5`, clean clone of de9433f), 33 min on 8 shared cores, 20 min on 6 cores (`taskset -c 2-7`, clean clone of 1604059). Both first check the machine (`make tools`, scripts/check_tools.sh) and
