@@ -398,3 +398,53 @@ def test_wire_and_coupling_match_an_ac_measurement(measured, tmp_path, cell, net
     c_ff = 1 / (2 * math.pi * 1e9 * meas["z"]) * 1e15
     row = next(r for r in res["caps"][cell] if r["net"] == net)
     assert c_ff == pytest.approx(row["wire_coupling_ff"], rel=0.01), (c_ff, row)
+
+
+# ---- least and greatest values, on unequal inputs in both orders ----------------------------------------
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_fmax_is_the_lower_series(order):
+    a, b = (3.0, 5.5)[::order]
+    assert C._min_or_none(a, b) == 3.0
+    assert C._min_or_none(None, b) is None and C._min_or_none(a, None) is None
+
+
+@pytest.mark.parametrize("first,second", [(0.8, 0.5), (0.5, 0.8)])
+def test_hold_level_is_the_least_of_the_second_half(first, second):
+    """A hold from t = 1 to 2 whose L - LB is FIRST over its first half and SECOND over its second: the
+    level is SECOND (the least over the second half: 0.5 one way round, 0.8 the other), and 0 when L - LB
+    changes sign while the switch is on."""
+    import numpy as np
+    t = np.linspace(0, 2, 2001)
+    lv = np.where(t < 1.5, first, second)
+    assert C.hold_levels(t, lv, [1.0], 1.0, 0.01) == [second]
+    flipped = np.where((t > 1.2) & (t < 1.3), -0.4, 0.8)
+    assert C.hold_levels(t, flipped, [1.0], 1.0, 0.01) == [0.0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_devices_by_nets_sums_current_and_keeps_the_least_margin(order):
+    rows = [{"device": "X1", "d": "Q", "g": "CK", "s": "nt", "ids_ua": 100.0, "vds_v": 0.2, "margin_v": -0.1},
+            {"device": "X2", "d": "nt", "g": "CK", "s": "Q", "ids_ua": 50.0, "vds_v": 0.2, "margin_v": -0.3}][::order]
+    (r,) = C.devices_by_nets(rows)
+    assert r["ids_ua"] == 150.0 and r["margin_v"] == -0.3 and r["fingers"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cycle_swing_is_each_periods_peak_to_peak(order):
+    import numpy as np
+    t = np.linspace(0, 2, 2001)
+    diff = np.where(t < 1, np.sin(2 * np.pi * 4 * t) * 0.6, np.sin(2 * np.pi * 4 * t) * 0.2)
+    swings = C._cycle_swings(t, diff if order == 1 else diff[::-1], np.array([0.0, 1.0, 2.0]))
+    assert sorted(round(x, 2) for x in swings) == [0.4, 1.2]
+    assert min(swings) == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("v_l,v_lb", [(0.31, 1.2), (1.2, 0.31)])
+def test_l_levels_low_and_high_in_either_order(monkeypatch, tmp_path, v_l, v_lb):
+    """L's low and high level come out right whichever of L and LB the DC point leaves low (ngspice stood in
+    by its measurement values)."""
+    monkeypatch.setattr(C.spice, "run", lambda deck, workdir, name, timeout=600: {"v_l": v_l, "v_lb": v_lb,
+                                                                                  "i_vdd": -1e-3})
+    ex = C.Extracted(circ.SEL_LATCH, tmp_path / "x.spice", ("K", "KB", "SEL", "SELB", "L", "LB", "VDD", "VSS"))
+    lv = C.l_levels(ex, "tt", tmp_path)
+    assert (lv["lo"], lv["hi"], lv["supply_ua"]) == (0.31, 1.2, pytest.approx(1000.0))

@@ -331,19 +331,25 @@ def pair_run(latch: Extracted, div2: Extracted, corner: str, f_ghz: float, b: Be
     out_rise = rising(t, w["v(q)"] - w["v(qb)"], 0.0)
     inside = out_rise[(out_rise >= w0) & (out_rise <= w1)]
     counted = periods_in_clocks(k_rise, inside, T)
-    holds = []
-    lv = w["v(l)"] - w["v(lb)"]
-    for ts, v in sel_events[::2]:
-        whole = (t >= ts + ramp) & (t <= ts + T)          # the hold switch fully on
-        late = (t >= ts + T / 2) & (t <= ts + T)          # after half a period to regenerate a late capture
-        seg = lv[whole]
-        same_sign = bool(whole.any() and ((seg > 0).all() or (seg < 0).all()))
-        holds.append(round(float(np.abs(lv[late]).min()), 3) if same_sign and late.any() else 0.0)
+    holds = hold_levels(t, w["v(l)"] - w["v(lb)"], [ts for ts, _ in sel_events[::2]], T, ramp)
     want = len(pulses) if swallow else 0
     ok = pair_verdict(counted, want, holds, b)
     return {"corner": corner, "f_ghz": f_ghz, "swallow": swallow, "periods": counted, "pulses": want,
             "hold_min_v": min(holds) if holds else None,
             "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1), "pass": ok}
+
+
+def hold_levels(t: np.ndarray, lv: np.ndarray, starts: list[float], T: float, ramp: float) -> list[float]:
+    """Per hold (SEL rising at each of STARTS, high for one period T): the least |L - LB| (LV) over the
+    hold's second half, or 0 when L - LB changes sign anywhere while the hold switch is fully on."""
+    out = []
+    for ts in starts:
+        whole = (t >= ts + ramp) & (t <= ts + T)          # the hold switch fully on
+        late = (t >= ts + T / 2) & (t <= ts + T)          # after half a period to regenerate a late capture
+        seg = lv[whole]
+        same_sign = bool(whole.any() and ((seg > 0).all() or (seg < 0).all()))
+        out.append(round(float(np.abs(lv[late]).min()), 3) if same_sign and late.any() else 0.0)
+    return out
 
 
 def fmax(points: list[dict]) -> float | None:
