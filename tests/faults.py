@@ -120,12 +120,32 @@ def apply(fault_id: str, src: Path, dst: Path, *args: str) -> Path:
     if f.kind == ".sed":
         dst.write_text(apply_text(fault_id, src.read_text()))
         return dst
+    if dst.exists():
+        dst.unlink()
     r = subprocess.run([sys.executable, str(f.path), str(src), str(dst), *args], capture_output=True, text=True)
     if r.returncode != 0 or not dst.exists():
         raise FaultError(f"{f.path}: exit {r.returncode}: {(r.stderr or r.stdout).strip()[-400:]}")
-    if dst.read_bytes() == src.read_bytes():
-        raise FaultError(f"{f.path}: the script changed nothing in {src.name}")
-    return dst
+    return dst      # the script itself refuses an edit that changes nothing (edit_gds)
+
+
+def edit_gds(edit) -> None:
+    """The body of a .py fault: `python FAULT IN.gds OUT.gds [TOP]` reads IN, calls EDIT(top cell), writes OUT;
+    an edit that leaves the layout as it was (KLayout's LayoutDiff) exits with an error and writes nothing."""
+    import klayout.db as db
+    if len(sys.argv) not in (3, 4):
+        sys.exit(f"usage: python {Path(sys.argv[0]).name} IN.gds OUT.gds [TOPCELL]")
+    src, dst = sys.argv[1], sys.argv[2]
+    ly = db.Layout()
+    ly.read(src)
+    cell = ly.cell(sys.argv[3]) if len(sys.argv) == 4 else ly.top_cell()
+    if cell is None:
+        sys.exit(f"error: no cell {sys.argv[3]} in {src}")
+    edit(cell)
+    before = db.Layout()
+    before.read(src)
+    if db.LayoutDiff().compare(before, ly, db.LayoutDiff.Silent):
+        sys.exit(f"error: {Path(sys.argv[0]).name} changed nothing in {Path(src).name}")
+    ly.write(dst)
 
 
 # ---------------------------------------------------------------- records and the table

@@ -94,17 +94,21 @@ pair (D/DB by gate) in the lower row, a load NMOS pair in the upper row (drains 
 through a centre riser) and Metal2 drain risers. The right half is the left half placed mirrored. Kit
 DRC reports only LU.b, which is expected for a tapless slice checked on its own.
 
+Each damage of a drawn slice is a fault script in `tests/cases/faults/leaf_qa/<fault>.py` (a KLayout script
+that the test runs on a copy of the freshly drawn GDS; its first line says it is a deliberate test bug); the
+test runs the deck on the original and on the copy and records both verdicts for `reports/damage.md`.
+
 | test | damage | must report | proves |
 |---|---|---|---|
 | `bias_track_clean_slices[*]` | none: tap, fills, mirror | pass, finger count = schematic | no false alarm; the count is measured (mirror 16) |
 | `bias_track_sym_cell_clean` | none: 4 non-diode gates on VBN | pass | gates reached through a riser, no S/D |
-| `damaged_mirror[m2_via_stub_to_vss]` | Metal2 + Via1 from the track's Via2 onto the VSS rail | rails | track merged onto VSS |
-| `damaged_mirror[m1_short_to_vss_in_device_area]` | Metal1 from the REF gate bar to the VSS rail | rails | connectivity, not overlap: no track shape touches the rail |
-| `damaged_mirror[track_up_0.48]` | track, pin and label one pitch up | placement, edges, gates | moved track (and it no longer feeds the gates) |
-| `damaged_mirror[track_down_0.02]` | track 0.02 down | placement ("spans 0.81..1.07"), edges | exact y |
-| `damaged_mirror[track_wider]` | track 0.05 wider, still covering the template box | placement only | the full-width band check alone (coverage passes) |
-| `damaged_mirror[track_short_of_left_edge]` | track starts at x = 0.3 | edges (x=0), placement | abutment connection |
-| `damaged_mirror[out_gate_bar_cut]` | slit through the OUT gate bar | gates ("8 … has 16") | gate count from the schematic |
+| `damaged_mirror[mirror_m2_via_stub_to_vss]` | Metal2 + Via1 from the track's Via2 onto the VSS rail | rails | track merged onto VSS |
+| `damaged_mirror[mirror_m1_short_to_vss]` | Metal1 from the REF gate bar to the VSS rail | rails | connectivity, not overlap: no track shape touches the rail |
+| `damaged_mirror[mirror_track_up_0_48]` | track, pin and label one pitch up | placement, edges, gates | moved track (and it no longer feeds the gates) |
+| `damaged_mirror[mirror_track_down_0_02]` | track 0.02 down | placement ("spans 0.81..1.07"), edges | exact y |
+| `damaged_mirror[mirror_track_wider]` | track 0.05 wider, still covering the template box | placement only | the full-width band check alone (coverage passes) |
+| `damaged_mirror[mirror_track_short_of_left_edge]` | track starts at x = 0.3 | edges (x=0), placement | abutment connection |
+| `damaged_mirror[mirror_out_gate_bar_cut]` | slit through the OUT gate bar | gates ("8 … has 16") | gate count from the schematic |
 | `bias_track_shortened_fill_fails` | fill's track short of x = 0 | edges | same on a device-less slice |
 | `bias_track_sd_not_in_schematic_fails` | spec from a schematic where REF is not a diode | sd only | S/D touch only where the schematic puts it |
 | `bias_track_exit_status_in_batch` | none / stub | exit 0 / exit 1 | raw `klayout -b` exit status, not only the report |
