@@ -1,13 +1,13 @@
 """Every registered slice through kit DRC, kit LVS, Magic RC extraction and its extracted DC test,
 plus abutment arrays, the tap policy, and damaged copies that each check must catch."""
 import json
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from psg import build, layout, netlist, paths, tech
+import faults
+from psg import build, layout, netlist
 from psg.cells import registry
 from psg.cells.base import Slice
 from psg.draw import frame, mos
@@ -65,19 +65,16 @@ def test_schematic_is_written_from_parameters_not_layout():
 
 def test_batched_drc_names_the_one_damaged_slice(tmp_path):
     """Three slices in one batched kit DRC, the middle one with two Metal1 boxes 0.1 µm apart (M1.b is
-    0.18 µm): it alone has the M1.b marker, the others none."""
+    0.18 µm; tests/cases/faults/leaf/batch_m1_spacing.py): it alone has the M1.b marker, the others none."""
     lays = drc_batch.signoff_layouts(["psg_tap", "psg_bias_mirror", "psg_fill_1"], REG, T, tmp_path / "lays")
+    orig = drc_batch.run(lays, tmp_path / "run_original")
     name, gds, top = lays[1]
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(top)
-    m1 = ly.layer(*tech.layer("Metal1"))
-    bb = c.dbbox()
-    c.shapes(m1).insert(db.DBox(bb.left + 1, bb.top + 2, bb.left + 1.5, bb.top + 2.5))
-    c.shapes(m1).insert(db.DBox(bb.left + 1.6, bb.top + 2, bb.left + 2.1, bb.top + 2.5))
-    ly.write(str(tmp_path / "bad.gds"))
-    lays[1] = (name, tmp_path / "bad.gds", top)
+    lays[1] = (name, faults.apply("batch_m1_spacing", gds, tmp_path / "bad.gds", top), top)
     r = drc_batch.run(lays, tmp_path / "run")
+    faults.record("batch_m1_spacing", all(v["errors"] == 0 for v in orig.values()),
+                  r["psg_bias_mirror"]["by_rule"] == {"M1.b": 1} and r["psg_tap"]["errors"] == 0
+                  and r["psg_fill_1"]["errors"] == 0, ", ".join(f"{n}: {v['by_rule'] or 'clean'}" for n, v in r.items()))
+    assert all(v["errors"] == 0 for v in orig.values()), orig
     assert r["psg_bias_mirror"]["by_rule"] == {"M1.b": 1}, r
     assert r["psg_tap"]["errors"] == 0 and r["psg_fill_1"]["errors"] == 0, r
 
@@ -143,62 +140,37 @@ def _context(tmp_path, name="psg_bias_mirror"):
     return build.write_context(REG[name], REG, T, out)
 
 
-def _layer(ly, name):
-    l, d = tech.layer(name)
-    return ly.layer(l, d)
-
-
 # A Metal1 spacing cut below M1.b: the damage suite (tests/test_damage.py, 5_metal1_spacing).
 
 
+def _lvs_fault(tmp_path, fault: str, cell: str = "psg_bias_mirror", on: str = "cdl") -> dict:
+    """Kit LVS of CELL's context row as written and with FAULT applied to a copy of its CDL or GDS (ON);
+    the original must match. Records both verdicts; returns the damaged run's verdict."""
+    top, gds, cdl = _context(tmp_path, cell)
+    ok = lvs.run(gds, cdl, top, tmp_path / "lvs_ok")
+    if on == "cdl":
+        gds_bad, cdl_bad = gds, faults.apply(fault, cdl, tmp_path / "damaged" / cdl.name)
+    else:
+        gds_bad, cdl_bad = faults.apply(fault, gds, tmp_path / "damaged" / gds.name, top), cdl
+    r = lvs.run(gds_bad, cdl_bad, top, tmp_path / "lvs_bad")
+    caught = not r["match"] and not r["log_says_pass"]
+    faults.record(fault, ok["match"] and ok["log_says_pass"], caught,
+                  "mismatch: " + "; ".join(map(str, r["problems"][:2])) if caught else "match")
+    assert ok["match"] and ok["log_says_pass"], ok["problems"]
+    return r
+
+
 def test_lvs_catches_changed_width(tmp_path):
-    top, gds, cdl = _context(tmp_path)
-    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
-    text = cdl.read_text()
-    bad = re.sub(r"(MOUT .*?W=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 1:g}u", text)
-    assert bad != text
-    cdl.write_text(bad)
-    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
+    r = _lvs_fault(tmp_path, "mirror_mout_w_plus_1um")
     assert not r["match"] and not r["log_says_pass"]
 
 
-@pytest.mark.parametrize("cell,layer", [("psg_tap", "pSD"), ("psg_fill_2", "Metal1")],
-                         ids=["tap_without_substrate_ties", "fill_with_cut_rail"])
-def test_lvs_catches_broken_device_less_slice(tmp_path, cell, layer):
+@pytest.mark.parametrize("fault", ["tap_without_substrate_ties", "fill_with_cut_rail"])
+def test_lvs_catches_broken_device_less_slice(tmp_path, fault):
     """A tap that ties nothing, or a fill that cuts the VSS rail, leaves the probe's bulk or
     sources apart: the context LVS fails."""
-    top, gds, cdl = _context(tmp_path, cell)
-    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(top)
-    row = build.context_row(REG[cell], REG)[0]
-    x, spans = 0.0, []
-    for e in row:
-        s = e[0] if isinstance(e, tuple) else e
-        if s.name == cell:
-            spans.append((x, x + s.width))
-        x += s.width
-    region = db.Region()
-    for x0, x1 in spans:    # the slice's own area, lower VSS rail band
-        region.insert(db.DBox(x0, -0.5, x1, 0.5).to_itype(ly.dbu))
-    if layer == "pSD":      # remove the p-ties (Activ+pSD) under both VSS rails of every tap
-        for x0, x1 in spans:
-            region.insert(db.DBox(x0, T.height - 0.5, x1, T.height + 0.5).to_itype(ly.dbu))
-        targets = ["Activ", "pSD"]
-    else:
-        region = db.Region()
-        for x0, x1 in spans:   # cut every VSS rail over the fill
-            for y in (0.0, T.height):
-                region.insert(db.DBox(x0 + 0.1, y - 0.5, x1 - 0.1, y + 0.5).to_itype(ly.dbu))
-        targets = ["Metal1", "Activ", "Metal1.pin"]
-    for name in targets:
-        li = _layer(ly, name)
-        shapes = db.Region(c.shapes(li)) - region
-        c.shapes(li).clear()
-        c.shapes(li).insert(shapes)
-    ly.write(str(gds))
-    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
+    cell = {"tap_without_substrate_ties": "psg_tap", "fill_with_cut_rail": "psg_fill_2"}[fault]
+    r = _lvs_fault(tmp_path, fault, cell, on="gds")
     assert not r["match"], r
 
 
@@ -211,14 +183,9 @@ def test_dc_test_catches_missing_output_fingers(tmp_path):
     p = bias_mirror.params()
     ok = bias_mirror.dc_test(p, res["netlist"], res["subckt"], corners["tt"], "tt", tmp_path / "sim_ok")
     assert ok["pass"], ok
-    text = Path(res["netlist"]).read_text()
-    lines = text.splitlines()
-    out_fingers = [i for i, l in enumerate(lines)
-                   if l.startswith("X") and any(n.startswith("IOUT") for n in l.split()[1:4:2])]
-    assert len(out_fingers) >= 2
-    for i in out_fingers[:1]:
-        lines[i] = "* removed: " + lines[i]
-    bad = tmp_path / "damaged.spice"
-    bad.write_text("\n".join(lines) + "\n")
+    bad = faults.apply("mirror_out_finger_removed", Path(res["netlist"]), tmp_path / "damaged.spice")
+    assert sum(ln.startswith("* deliberately removed: X") for ln in bad.read_text().splitlines()) == 1
     r = bias_mirror.dc_test(p, bad, res["subckt"], corners["tt"], "tt", tmp_path / "sim_bad")
+    faults.record("mirror_out_finger_removed", ok["pass"], not r["pass"] and r["max_error"] > 0.15,
+                  f"max error {r['max_error']:.2f} (limit 0.15)")
     assert not r["pass"] and r["max_error"] > 0.15, r
