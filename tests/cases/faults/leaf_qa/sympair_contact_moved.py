@@ -1,5 +1,5 @@
 # deliberate test bug: the right-most contact of the lower row (the DB half's outer source) 0.02 µm up
-# design: leaf psg_sym_pair (the test pair of tests/cases/sym_pair_cell.py)
+# design: leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py)
 # caught by: QA pair symmetry deck (symmetry: Cont differs between the halves)
 # test: tests/test_qa.py::test_pair_moved_contact_fails
 import sys

@@ -1,5 +1,5 @@
 # deliberate test bug: a Metal2 stub on QB's drain riser, mid-height, outside every device window
-# design: leaf psg_sym_pair (the test pair of tests/cases/sym_pair_cell.py)
+# design: leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py)
 # caught by: QA pair symmetry deck (routing: the halves' drain wiring differs)
 # test: tests/test_qa.py::test_pair_drain_routing_changed_fails
 import sys
