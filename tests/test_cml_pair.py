@@ -17,6 +17,7 @@ import sys
 import pytest
 import yaml
 
+import faults
 from conftest import ROOT
 from psg import paths, targets
 from psg.circuits import cml_pair as circ
@@ -98,20 +99,9 @@ def test_lvs_fails_on_a_changed_schematic(measured, tmp_path, what):
 
 
 # ---- damaged circuits fail the benches --------------------------------------------------------------
-def _patched(ex: C.Extracted, tmp_path, what: str, gate_of) -> C.Extracted:
-    """A copy of EX's netlist with the gate of every device that GATE_OF(drain, gate, source) picks tied
-    to VSS; its first line says it is a deliberate test bug."""
-    lines, n = [], 0
-    for line in ex.netlist.read_text().splitlines():
-        m = re.match(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_nmos\b.*)$", line)
-        if m and gate_of(*(C.leaf_net(x) for x in m.group(2, 3, 4))):
-            line = f"{m.group(1)} {m.group(2)} VSS {m.group(4)} {m.group(5)} {m.group(6)}"
-            n += 1
-        lines.append(line)
-    assert n > 0, f"the patch '{what}' changed no device of {ex.netlist}"
-    dst = tmp_path / ex.netlist.name
-    dst.write_text(f"* deliberate test bug: {what}\n" + "\n".join(lines) + "\n")
-    return C.Extracted(ex.cell, dst, ex.ports)
+def _patched(ex: C.Extracted, tmp_path, fault: str) -> C.Extracted:
+    """A copy of EX's extracted netlist with FAULT (tests/cases/faults/cml/) applied."""
+    return C.Extracted(ex.cell, faults.apply(fault, ex.netlist, tmp_path / "damaged" / ex.netlist.name), ex.ports)
 
 
 @pytest.fixture(scope="module")
@@ -131,10 +121,14 @@ def test_latch_whose_hold_switch_never_closes_fails_the_swallow(extracted, tmp_p
     fails; the same bench passes the intact latch at the same point."""
     sl, dv = extracted
     f = BENCH.pair_accept["tt"]
-    assert C.pair_run(sl, dv, "tt", f, BENCH, tmp_path / "ok")["pass"]
-    bad = _patched(sl, tmp_path, "the hold switch's gate on VSS", lambda d, g, s: g == "SEL")
+    ok = C.pair_run(sl, dv, "tt", f, BENCH, tmp_path / "ok")
+    bad = _patched(sl, tmp_path, "sel_latch_cml_hold_switch_open")
     r = C.pair_run(bad, dv, "tt", f, BENCH, tmp_path / "bad")
-    assert not r["pass"] and r["periods"].count(3) != r["pulses"], r
+    caught = not r["pass"] and r["periods"].count(3) != r["pulses"]
+    faults.record("sel_latch_cml_hold_switch_open", ok["pass"], caught,
+                  f"{r['periods'].count(3)} three-periods for {r['pulses']} SEL pulses at tt {f:g} GHz")
+    assert ok["pass"], ok
+    assert caught, r
 
 
 def test_div2_without_hold_pairs_fails_the_toggle(extracted, tmp_path):
@@ -142,10 +136,12 @@ def test_div2_without_hold_pairs_fails_the_toggle(extracted, tmp_path):
     toggle bench fails at 0.5 GHz, where the intact ÷2 passes."""
     sl, dv = extracted
     lv = C.l_levels(sl, "tt", tmp_path / "lv")
-    assert C.toggle_run(dv, "tt", 0.5, (lv["lo"], lv["hi"]), BENCH, tmp_path / "ok")["pass"]
-    bad = _patched(dv, tmp_path, "hold pairs' gates on VSS",
-                   lambda d, g, s: (d.endswith(".nh") or s.endswith(".nh")) and g not in ("CK", "CKB"))
+    ok = C.toggle_run(dv, "tt", 0.5, (lv["lo"], lv["hi"]), BENCH, tmp_path / "ok")
+    bad = _patched(dv, tmp_path, "div2_cml_hold_pairs_off")
     r = C.toggle_run(bad, "tt", 0.5, (lv["lo"], lv["hi"]), BENCH, tmp_path / "bad")
+    faults.record("div2_cml_hold_pairs_off", ok["pass"], not r["pass"],
+                  "toggles at tt 0.5 GHz" if r["pass"] else "does not toggle at tt 0.5 GHz")
+    assert ok["pass"], ok
     assert not r["pass"], r
 
 
