@@ -8,6 +8,7 @@ import re
 
 import pytest
 
+import faults
 from conftest import require_tools
 from psg.views import libcheck as C
 from psg.views import liberty as L
@@ -64,12 +65,15 @@ def test_sta_reads_without_warnings_and_reports_path(tmp_path):
 
 @needs_tools
 def test_sta_check_catches_a_broken_library(tmp_path):
-    bad = tmp_path / "bad.lib"
-    text = committed().read_text()
-    # a timing arc related to a pin that does not exist: OpenSTA warns
-    bad.write_text(text.replace('related_pin : "IN";', 'related_pin : "INX";', 1))
+    """A timing arc related to a pin that does not exist: OpenSTA warns, the check fails; the committed
+    library passes the same check."""
+    ok = C.sta_check(committed(), CORNER, tmp_path / "sta_ok")
+    bad = faults.apply("liberty_arc_on_missing_pin", committed(), tmp_path / "bad.lib")
     r = C.sta_check(bad, CORNER, tmp_path / "sta")
-    assert not r["ok"] and any("Warning" in p or "Error" in p for p in r["problems"])
+    said = [p for p in r["problems"] if "Warning" in p or "Error" in p]
+    faults.record("liberty_arc_on_missing_pin", ok["ok"], not r["ok"] and bool(said), "; ".join(said[:1]) or "no warning")
+    assert ok["ok"], ok["problems"]
+    assert not r["ok"] and said
 
 
 # One arc per cell re-simulated within 10 %, and the whole tt library regenerated: tests/test_views_regen.py.
