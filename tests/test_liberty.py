@@ -71,7 +71,7 @@ def test_sta_check_catches_a_broken_library(tmp_path):
     bad = faults.apply("liberty_arc_on_missing_pin", committed(), tmp_path / "bad.lib")
     r = C.sta_check(bad, CORNER, tmp_path / "sta")
     said = [p for p in r["problems"] if "Warning" in p or "Error" in p]
-    faults.record("liberty_arc_on_missing_pin", ok["ok"], not r["ok"] and bool(said), "; ".join(said[:1]) or "no warning")
+    faults.record("liberty_arc_on_missing_pin", ok["ok"], not r["ok"] and bool(said), "; ".join(said[:1]).replace(str(bad), bad.name) or "no warning")
     assert ok["ok"], ok["problems"]
     assert not r["ok"] and said
 
