@@ -193,12 +193,29 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     if "png" in checks:
         from .views.png import render
         rep["png"] = str(render(out / f"{name}.gds", out / f"{name}.png", topcell=name))
-    rep["pass"] = all(v.get("pass", True) for k, v in rep.items()
-                      if k in ("drc", "lvs", "pex", "qa_bias_track", "qa_pair_symmetry", "function")) and \
-        all(r["pass"] for r in rep.get("dc_test", {}).values())
+    rep["pass"], rep["problems"] = cell_verdict(rep, checks)
     rep["seconds"] = round(time.time() - t0, 1)
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
     return rep
+
+
+# the report sections each asked check must write (a check asked for and not reported is no verdict)
+CHECK_SECTIONS = {"drc": ("drc",), "lvs": ("lvs",), "qa": ("qa_bias_track",), "pex": ("pex",)}
+VERDICT_SECTIONS = ("drc", "lvs", "pex", "qa_bias_track", "qa_pair_symmetry", "function")
+
+
+def cell_verdict(rep: dict, checks: tuple[str, ...]) -> tuple[bool, list[str]]:
+    """A cell's verdict: every section its checks must write and every judged section present passes, by
+    its own `pass` (psg.verdicts: a section without one fails), and every DC test corner passes."""
+    from . import verdicts
+    keys = [k for c in checks for k in CHECK_SECTIONS.get(c, ())]
+    keys += [k for k in VERDICT_SECTIONS if k in rep and k not in keys]
+    ok, problems = verdicts.judge(rep, keys)
+    if "dc_test" in rep:
+        dc_ok, dc_problems = verdicts.judge(rep["dc_test"], list(rep["dc_test"]))
+        ok = ok and dc_ok
+        problems += [f"dc_test {p}" for p in dc_problems]
+    return ok, problems
 
 
 def with_taps(seq: list[tuple[Slice, bool]], t: Template, tap: Slice) -> list[tuple[Slice, bool]]:

@@ -216,8 +216,8 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
-         "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
-         "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
+         "ivdd_ma_mode_low": round(-spice.measured(meas, "ivdd_avg", Path(workdir) / f"{stem}.log") * 1e3, 3),
+         "ivdd_ma_mode_high": round(-spice.measured(meas, "ivdd_avg9", Path(workdir) / f"{stem}.log") * 1e3, 3),
          "sim_s": round(time.time() - t0, 1)}
     r.update(dmp_checks(r, b["count_fout_periods"]))
     return r
@@ -278,7 +278,7 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         rep["qa_bias_track"] = qa.run("bias_track", flat, name, spec, out / "qa_bias_track")
     if "qa" in checks:
         step(f"QA: pair symmetry of {len(clips)} slices as placed in the block")
-        rep["qa_pair_symmetry"] = {"pass": True, "slices": {}}
+        rep["qa_pair_symmetry"] = {"pass": bool(clips), "slices": {}}   # no slice checked is no verdict
         for inst, (gds, sl) in clips.items():
             pairs = [{k: v for k, v in pr.items() if k in ("name", "nets", "by", "route", "why")}
                      for pr in sl.pairs()]
@@ -328,19 +328,54 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         rep["speed"] = speed.run(point, spec, p["clock_in"]["vamp"], d["bench"]["extracted_must_pass_ghz"], jobs,
                                  {c: corners()[c]["vdd"] for c in spec.corners}, log=step)
         speed.plot_sensitivity(rep["speed"], out / "sensitivity.png")
-    rep["signoff_pass"] = all(rep[k]["pass"] for k in ("drc", "lvs", "qa_bias_track", "qa_pair_symmetry", "pex")
-                              if k in rep)
-    # the claim: every swept point from bench.extracted_from_ghz up to bench.extracted_must_pass_ghz
-    # counts right (higher points are the sweep that finds the maximum, lower ones are shown)
     upto, floor = d["bench"]["extracted_must_pass_ghz"], d["bench"]["extracted_from_ghz"]
-    claimed = [r for r in rep.get("count", []) if floor <= r["f_ghz"] <= upto.get(r["corner"], 0)]
-    rep["function_pass"] = all(r["pass"] for r in claimed) if claimed else None
     rep["function_upto_ghz"], rep["function_from_ghz"] = upto, floor
-    rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
+    rep.update(verdict(rep, checks))
     rep["seconds"] = round(time.time() - t0, 1)
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
     (out / "report.md").write_text(report_md(rep) + "\n")
     return rep
+
+
+# the report sections each asked check writes: a check asked for whose section is missing has no verdict
+SIGNOFF_SECTIONS = {"drc": ("drc",), "lvs": ("lvs",), "qa": ("qa_bias_track", "qa_pair_symmetry"), "pex": ("pex",)}
+
+
+def verdict(rep: dict, checks: tuple[str, ...]) -> dict:
+    """signoff_pass, function_pass, parasitics_pass, pass and problems of a build's report, judging every
+    check that was asked for (CHECKS) and nothing else; what was not asked is None (not run), never a pass.
+
+    The claim (function_pass): every swept point from bench.extracted_from_ghz up to
+    bench.extracted_must_pass_ghz counts right (higher points are the sweep that finds the maximum, lower
+    ones are shown). The count asked for with no point in that range counted is no verdict: a failure.
+    The budget (parasitics_pass): every input-rate net within its budget (psg/verify/parasitics.py)."""
+    from . import verdicts
+    out: dict = {"problems": []}
+    keys = [k for c in checks for k in SIGNOFF_SECTIONS.get(c, ())]
+    if keys:
+        out["signoff_pass"], pr = verdicts.judge(rep, keys)
+        out["problems"] += pr
+    else:
+        out["signoff_pass"] = None
+    out["function_pass"] = None
+    if "sim" in checks and "pex" in checks:
+        upto, floor = rep["function_upto_ghz"], rep["function_from_ghz"]
+        claimed = [r for r in rep.get("count", []) if floor <= r["f_ghz"] <= upto.get(r["corner"], 0)]
+        bad = [f"{r['corner']} {r['f_ghz']:g} GHz" for r in claimed if r.get("pass") is not True]
+        out["function_pass"] = bool(claimed) and not bad
+        if not claimed:
+            out["problems"].append(f"count: no point from {floor:g} GHz up to the claimed {upto} was counted")
+        out["problems"] += [f"count: {b} does not count right" for b in bad]
+    out["parasitics_pass"] = None
+    if "caps" in checks and "pex" in checks:
+        ok, pr = verdicts.judge(rep, ("parasitics",))
+        out["parasitics_pass"] = ok
+        out["problems"] += pr + [f"parasitics: {m}" for m in rep.get("parasitics", {}).get("problems", [])]
+    judged = [out[k] for k in ("signoff_pass", "function_pass", "parasitics_pass") if out[k] is not None]
+    out["pass"] = bool(judged) and all(judged)
+    if not judged:
+        out["problems"].append("no check was judged")
+    return out
 
 
 # ---- one signed-off, extracted default block per process, shared by its readers -----------------------
@@ -487,10 +522,13 @@ def report_md(rep: dict) -> str:
         goal = d.get("targets", {}).get("fmax_ghz", {})
         must = d.get("must_fmax_ghz", {})
         L += speed.report_md(rep["speed"], {c: f"≥ {must.get(c, '-')} (goal {goal.get(c, '-')})" for c in rep["speed"]["fmax"]})
-    fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
-    L += ["", f"Sign-off (DRC, LVS, QA, extraction): {'PASS' if rep['signoff_pass'] else 'FAIL'}; "
+    said = {None: "not run", True: "PASS", False: "FAIL"}
+    fn = said[rep.get("function_pass")]
+    budget = "" if rep.get("parasitics_pass") is None else f"; input-rate budget: {said[rep['parasitics_pass']]}"
+    L += ["", f"Sign-off (DRC, LVS, QA, extraction): {said[rep.get('signoff_pass')]}; "
               f"extracted 8/9 count from {rep.get('function_from_ghz', 0):g} GHz up to {', '.join(f'{c} {f:g} GHz' for c, f in rep.get('function_upto_ghz', {}).items())}: "
-              f"{fn} ({rep['seconds']} s)"]
+              f"{fn}{budget} ({rep['seconds']} s)"]
+    L += [f"- {pr}" for pr in rep.get("problems", [])]
     return "\n".join(L)
 
 
@@ -621,8 +659,10 @@ def main(argv: list[str] | None = None) -> int:
                 # the committed figures the targets read, stamped with the sources that made them
                 BENCHMARK.write_text(json.dumps(benchmark_summary(rep, made_by), indent=1) + "\n")
                 print(f"wrote {BENCHMARK.relative_to(paths.ROOT)}")
-    # exit status: generation and sign-off; the measured count is reported above and in report.json
-    return 0 if rep["signoff_pass"] else 1
+    # exit status: every check asked for (sign-off, the claimed count, the input-rate budget) must pass
+    for pr in rep["problems"]:
+        print(f"error: {pr}", file=sys.stderr)
+    return 0 if rep["pass"] else 1
 
 
 if __name__ == "__main__":

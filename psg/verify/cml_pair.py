@@ -274,7 +274,7 @@ def toggle_run(dut: Extracted, corner: str, f_ghz: float, levels: tuple[float, f
     swing = _cycle_swings(t, diff, out_rise[b.settle_periods:]) if len(out_rise) > b.settle_periods + 1 else []
     ok = toggle_verdict(counted, swing, b)
     return {"cell": dut.cell, "corner": corner, "f_ghz": f_ghz, "periods": counted,
-            "min_swing_v": round(min(swing), 3) if swing else None, "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1),
+            "min_swing_v": round(min(swing), 3) if swing else None, "supply_ua": round(-spice.measured(meas, "ivdd_avg", Path(workdir) / f"{stem}.log") * 1e6, 1),
             "pass": bool(ok)}
 
 
@@ -336,7 +336,7 @@ def pair_run(latch: Extracted, div2: Extracted, corner: str, f_ghz: float, b: Be
     ok = pair_verdict(counted, want, holds, b)
     return {"corner": corner, "f_ghz": f_ghz, "swallow": swallow, "periods": counted, "pulses": want,
             "hold_min_v": min(holds) if holds else None,
-            "supply_ua": round(-meas.get("ivdd_avg", math.nan) * 1e6, 1), "pass": ok}
+            "supply_ua": round(-spice.measured(meas, "ivdd_avg", Path(workdir) / f"{stem}.log") * 1e6, 1), "pass": ok}
 
 
 def hold_levels(t: np.ndarray, lv: np.ndarray, starts: list[float], T: float, ramp: float) -> list[float]:

@@ -41,9 +41,7 @@ def run(gds: Path, topcell: str, run_dir: Path, density: bool = False, threads: 
         raise DrcError(f"kit DRC wrote no report for {gds} (exit {proc.returncode}); see {run_dir}/run_drc.log")
     by_rule: Counter = Counter()
     for db in dbs:
-        root = ET.parse(db).getroot()
-        for item in root.iter("item"):
-            by_rule[item.findtext("category", "").strip("'")] += 1
+        by_rule.update(read_lyrdb(db))
     errors = sum(by_rule.values())
     # the script exits 1 on violations and 0 when clean: both must agree with the database
     if (errors == 0) != (proc.returncode == 0):
@@ -52,3 +50,26 @@ def run(gds: Path, topcell: str, run_dir: Path, density: bool = False, threads: 
                        f"the run's last lines:\n{tail}")
     return {"errors": errors, "by_rule": dict(by_rule), "seconds": round(time.time() - t0, 1),
             "report": str(dbs[0])}
+
+
+def read_lyrdb(path: Path) -> Counter:
+    """{rule: items} of one KLayout report database. A missing file, text that is not XML, a root that is
+    not <report-database>, a database without its <items> list, and an item that names no rule are each
+    a DrcError (an unreadable report is never zero errors)."""
+    path = Path(path)
+    if not path.exists():
+        raise DrcError(f"{path}: DRC report not found")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as exc:
+        raise DrcError(f"{path}: DRC report is not valid XML ({exc})") from None
+    if root.tag != "report-database" or root.find("items") is None:
+        raise DrcError(f"{path}: not a complete KLayout report database (root <{root.tag}>, "
+                       f"{'no' if root.find('items') is None else 'an'} <items> list)")
+    by_rule: Counter = Counter()
+    for item in root.find("items").iter("item"):
+        rule = (item.findtext("category") or "").strip().strip("'")
+        if not rule:
+            raise DrcError(f"{path}: a DRC item names no rule (no <category>)")
+        by_rule[rule] += 1
+    return by_rule

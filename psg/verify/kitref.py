@@ -297,8 +297,8 @@ def count_run(corner: str, f_ghz: float, workdir: Path, spec: Spec | None = None
     need = spec.count_fout_periods
     ok = len(low) >= need and len(high) >= need and set(low) == {MODULUS[0]} and set(high) == {MODULUS[1]}
     return {"corner": corner, "f_ghz": f_ghz, "counts_mode_low": low, "counts_mode_high": high, "pass": ok,
-            "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
-            "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
+            "ivdd_ma_mode_low": -spice.measured(meas, "ivdd_avg", workdir / f"{stem}.log") * 1e3,
+            "ivdd_ma_mode_high": -spice.measured(meas, "ivdd_avg9", workdir / f"{stem}.log") * 1e3,
             "vdd": c["vdd"], "sim_s": sim_s, "folder": str(workdir)}
 
 

@@ -46,8 +46,13 @@ def read_lvsdb(path: Path, topcell: str) -> dict:
     """Match verdict and the mismatching objects, from the LVS database's cross-reference."""
     import klayout.db as db
     lvs = db.LayoutVsSchematic()
-    lvs.read(str(path))
+    try:
+        lvs.read(str(path))
+    except RuntimeError as exc:          # missing, truncated or unreadable: no verdict, not a mismatch
+        raise LvsError(f"{path}: LVS database unreadable ({str(exc).splitlines()[0]})") from None
     xref = lvs.xref()
+    if xref is None:                     # read, but it holds no cross-reference (empty or not an lvsdb)
+        raise LvsError(f"{path}: LVS database holds no cross-reference")
     problems = []
     circuits = 0
     ok = True

@@ -31,8 +31,10 @@ def run(gds: Path, topcell: str, run_dir: Path, mode: str = "rc") -> dict:
         c_dir = run_dir / "c_only"
         c_out = _magic(gds, topcell, c_dir, "c")
         c_text, _ = strip_res_bodies(c_out.read_text(), res_bodies(c_dir), c_out)
+        check_netlist(c_text, topcell, c_out)      # the C-only figures scale every substrate C below
         text = substrate_from(c_text, text)
     text = canonical(text)
+    check_netlist(text, topcell, out)
     out.write_text(text)
     sub = subckt_line(text, topcell)
     return {"netlist": str(out), "subckt": sub, "mode": mode, "seconds": round(time.time() - t0, 1),
@@ -273,6 +275,44 @@ def canonical(text: str) -> str:
         out.append(line)
     flush()
     return "\n".join(out)
+
+
+def check_netlist(text: str, topcell: str, where: Path | str = "") -> None:
+    """Raise PexError unless TEXT reads as a Magic netlist of TOPCELL: comments, `.subckt`/`.ends` pairs (not
+    nested, TOPCELL among them), continuation lines, and inside a subcircuit only X cards (device or
+    instance: name, nodes, model) and R/C cards (name, two nodes, a value). Anything else (an empty file, a
+    cut-off subcircuit, a line that is none of these) is an unparsed netlist, never an extraction."""
+    if not text.strip():
+        raise PexError(f"{where}: Magic's netlist is empty")
+    names, inside = [], False
+    for n, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        low, f = s.lower(), s.split()
+        if low.startswith(".subckt"):
+            if inside or len(f) < 2:
+                raise PexError(f"{where}:{n}: unparsed .subckt line {s[:80]!r}")
+            names.append(f[1])
+            inside = True
+        elif low.startswith(".ends"):
+            if not inside:
+                raise PexError(f"{where}:{n}: .ends outside a subcircuit")
+            inside = False
+        elif low == ".end":
+            continue
+        elif not inside:
+            raise PexError(f"{where}:{n}: a line outside any subcircuit: {s[:80]!r}")
+        elif s.startswith("+") or s[0] in "Xx" and len(f) >= 3:
+            continue
+        elif s[0] in "RrCc" and _RC.match(s) and _VALUE.match(f[3]):
+            continue
+        else:
+            raise PexError(f"{where}:{n}: unparsed netlist line {s[:80]!r}")
+    if inside:
+        raise PexError(f"{where}: subcircuit {names[-1]} has no .ends (a cut-off netlist)")
+    if topcell not in names:
+        raise PexError(f"{where}: no .subckt {topcell} in the extracted netlist")
 
 
 def subckt_line(text: str, topcell: str) -> list[str]:

@@ -125,16 +125,46 @@ def deck_path(deck: str) -> Path:
 
 
 def parse_text(path: Path) -> dict:
+    """The deck's text report: DECK, NOTE, VIOLATION lines and one RESULT line, last. A line of another kind,
+    a short VIOLATION, a second RESULT, a line after it, or a FAIL count other than the violations listed
+    is a QaError (an unparsed report is no verdict)."""
+    path = Path(path)
+    if not path.exists():
+        raise QaError(f"{path}: QA text report not found")
     viol, notes, result = [], [], None
-    for line in path.read_text().splitlines():
+    for n, line in enumerate(path.read_text().splitlines(), 1):
         f = line.split("\t")
+        if result is not None:
+            raise QaError(f"{path}:{n}: a line after the RESULT line: {line[:80]!r}")
         if f[0] == "VIOLATION" and len(f) >= 3:
             viol.append({"check": f[1], "message": "\t".join(f[2:])})
         elif f[0] == "NOTE":
             notes.append("\t".join(f[1:]))
-        elif f[0] == "RESULT":
+        elif f[0] == "RESULT" and f[1:] == ["PASS"] or f[0] == "RESULT" and len(f) == 3 and f[1] == "FAIL":
             result = f[1]
+            if result == "FAIL" and f[2] != str(len(viol)):
+                raise QaError(f"{path}:{n}: RESULT says FAIL {f[2]}, the report lists {len(viol)} violations")
+        elif f[0] == "DECK" and len(f) >= 3 and n == 1:
+            pass
+        else:
+            raise QaError(f"{path}:{n}: unparsed line {line[:80]!r}")
     return {"violations": viol, "notes": notes, "result": result}
+
+
+def verdict(deck: str, text: Path, report: Path, exit_status: int) -> bool:
+    """True when the deck's run is clean. Both reports must be there, the text report must parse
+    (parse_text) and end in its RESULT line, and the exit status must agree with it (0 clean, 1 not);
+    anything else is a QaError."""
+    if not Path(text).exists() or not Path(report).exists():
+        raise QaError(f"{deck}: no report written (exit {exit_status}): {text if not Path(text).exists() else report}")
+    r = parse_text(text)
+    if r["result"] is None:
+        raise QaError(f"{deck}: {text} has no RESULT line (a cut-off report)")
+    clean = r["result"] == "PASS" and not r["violations"]
+    if clean != (exit_status == 0) or (not clean and exit_status != 1):
+        raise QaError(f"{deck}: exit {exit_status} disagrees with report {text} ({r['result']}, "
+                      f"{len(r['violations'])} violations)")
+    return clean
 
 
 def run(deck: str, gds: Path, top: str, spec: dict, run_dir: Path, timeout: float = 300) -> dict:
@@ -158,11 +188,7 @@ def run(deck: str, gds: Path, top: str, spec: dict, run_dir: Path, timeout: floa
     if not text.exists() or not report.exists():
         raise QaError(f"{deck}: no report written (exit {proc.returncode}); see {run_dir / (deck + '.log')}\n"
                       f"{proc.stderr[-2000:]}")
+    clean = verdict(deck, text, report, proc.returncode)
     r = parse_text(text)
-    clean = r["result"] == "PASS" and not r["violations"]
-    if r["result"] not in ("PASS", "FAIL") or clean != (proc.returncode == 0) or \
-            (not clean and proc.returncode != 1):
-        raise QaError(f"{deck}: exit {proc.returncode} disagrees with report {text} ({r['result']}, "
-                      f"{len(r['violations'])} violations)")
     return {"pass": clean, "violations": r["violations"], "notes": r["notes"], "seconds": seconds,
             "exit": proc.returncode, "report": str(report), "text": str(text)}

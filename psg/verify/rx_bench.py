@@ -85,7 +85,7 @@ def run(netlist: Path, ports: list[str], corner: str, f_ghz: float, amp: float, 
     meas = spice.run(deck, workdir, stem, timeout=1200)
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
     r = {"netlist": tag, "corner": corner, "f_ghz": f_ghz, "amp_v": amp, "vdd": c["vdd"], "load_ff": LOAD_FF,
-         **measure(w, c["vdd"], vcm, T, t_meas), "i_supply_ma": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3)}
+         **measure(w, c["vdd"], vcm, T, t_meas), "i_supply_ma": round(-spice.measured(meas, "ivdd_avg", Path(workdir) / f"{stem}.log") * 1e3, 3)}
     (Path(workdir) / f"{stem}.txt").unlink()
     return r
 

@@ -50,16 +50,37 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> d
     return {k.lower(): float(v) for k, v in _MEAS.findall(text)}
 
 
+def measured(meas: dict[str, float], key: str, where: Path | str = "") -> float:
+    """MEAS[KEY] (a result of run()), a finite number; a measure ngspice did not give (failed, missing from
+    the deck, not a number) is a SimulationError naming it, never a NaN in a report."""
+    import math
+    v = meas.get(key.lower())
+    if not isinstance(v, float) or not math.isfinite(v):
+        raise SimulationError(f"ngspice gave no measure '{key}'" + (f" in {where}" if where else "")
+                              + ("" if v is None else f" (got {v!r})"))
+    return v
+
+
 def read_wrdata(path: Path) -> dict[str, "list[float]"]:
     """Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
 
-    Returns {column name: values}; the first column is 'time' (or the sweep variable).
+    Returns {column name: values}; the first column is 'time' (or the sweep variable). A missing or empty
+    file, a row that is not numbers, and a NaN or infinite value are each a SimulationError.
     """
     import numpy as np
 
+    if not Path(path).exists():
+        raise SimulationError(f"{path}: ngspice wrote no wave file")
     lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path}: no data rows in the wave file")
     names = lines[0].split()
-    data = np.loadtxt(lines[1:], ndmin=2)
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable wave data ({str(exc).splitlines()[0]})") from None
     if data.shape[1] != len(names):
         raise SimulationError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    if not np.isfinite(data).all():
+        raise SimulationError(f"{path}: a NaN or infinite value in the waves")
     return {n.lower(): data[:, k] for k, n in enumerate(names)}
