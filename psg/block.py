@@ -61,7 +61,7 @@ def load(path: Path | None = None) -> dict:
     raw = load_yaml(path)
     b = get(raw, "block", dict, src=path)
     src = f"{path}: block"
-    known = {"name", "prescaler", "extra", "row", "ports", "counter", "clock_ns", "floorplan"}
+    known = {"name", "prescaler", "extra", "row", "ports", "counter", "clock_ns", "floorplan", "slack_min_ns"}
     for k in b:
         if k not in known:
             raise ParamError(f"{src}: unknown key '{k}'")
@@ -82,6 +82,11 @@ def load(path: Path | None = None) -> dict:
     for k in ("clock", "reset_n", "out"):
         get(cfg["counter"], k, str, src=f"{src}.counter")
     get(cfg["counter"], "bits", int, src=f"{src}.counter", positive=True)
+    lim = get(b, "slack_min_ns", dict, src=src)
+    if set(lim) != {"setup", "hold"} or any(isinstance(v, bool) or not isinstance(v, (int, float)) or
+                                            not math.isfinite(v) for v in lim.values()):
+        raise ParamError(f"{src}: 'slack_min_ns' must be {{setup: ns, hold: ns}} (numbers), got {lim!r}")
+    cfg["slack_min_ns"] = {k: float(v) for k, v in lim.items()}
     return cfg
 
 
@@ -494,7 +499,10 @@ def sta_corners(res: Path, name: str, out: Path) -> dict:
     for corner, suffix in CORNERS.items():
         ours = LIB / "liberty" / f"psg_{suffix}.lib"
         if not ours.exists():
-            res_out[corner] = {"status": f"no Liberty {ours.name}"}
+            res_out[corner] = {"error": f"no Liberty {ours}: STA not run"}
+            continue
+        if not (res / "6_final.spef").exists():   # the slack is the routed block's, with its extraction
+            res_out[corner] = {"error": f"no {res / '6_final.spef'}: STA not run"}
             continue
         script = out / f"sta_{corner}.tcl"
         script.write_text("\n".join([
@@ -502,22 +510,68 @@ def sta_corners(res: Path, name: str, out: Path) -> dict:
             f"read_liberty {ours}",
             f"read_db {res / '6_final.odb'}",
             f"read_sdc {res / '6_final.sdc'}",
-            f"read_spef {res / '6_final.spef'}" if (res / "6_final.spef").exists() else "estimate_parasitics -placement",
+            f"read_spef {res / '6_final.spef'}",
             "puts \"PSG setup [sta::worst_slack_cmd max]\"",
             "puts \"PSG hold [sta::worst_slack_cmd min]\"",
             "exit", ""]))
         p = guards.run(["openroad", "-no_splash", "-exit", str(script)], f"OpenROAD STA ({corner})",
                        guards.load().openroad_sta_s, capture_output=True, text=True)
         (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
-        m1 = re.search(r"PSG setup (\S+)", p.stdout)
-        m2 = re.search(r"PSG hold (\S+)", p.stdout)
-        if not (m1 and m2):
-            res_out[corner] = {"status": f"STA failed, see sta_{corner}.log"}
-            continue
-        # worst_slack_cmd answers in seconds
-        res_out[corner] = {"setup_ns": round(float(m1.group(1)) * 1e9, 3),
-                           "hold_ns": round(float(m2.group(1)) * 1e9, 3)}
+        try:
+            res_out[corner] = parse_sta(p.stdout, out / f"sta_{corner}.log")
+        except StaError as exc:
+            res_out[corner] = {"error": f"{exc} (exit {p.returncode})"}
     return res_out
+
+
+class StaError(RuntimeError):
+    """OpenROAD's STA output gave no usable slack."""
+
+
+# OpenSTA's worst slack of a clock with no constrained path: INF, printed as 1e+30 (or inf); no number of
+# that size is a slack, so it is no verdict
+_NO_PATH_S = 1e20
+
+
+def parse_sta(text: str, where: Path | str = "") -> dict:
+    """{setup_ns, hold_ns} from the lines `PSG setup <s>` and `PSG hold <s>` the STA script prints
+    (worst_slack_cmd answers in seconds). A line missing, twice, not a number, NaN or infinite (no
+    constrained path) is a StaError naming it."""
+    out = {}
+    for what in ("setup", "hold"):
+        hits = re.findall(rf"^PSG {what} (\S*)\s*$", text, re.M)
+        if len(hits) != 1:
+            raise StaError(f"{where}: {len(hits)} 'PSG {what}' lines in the STA output (one expected)")
+        try:
+            v = float(hits[0])
+        except ValueError:
+            raise StaError(f"{where}: unparsed {what} slack {hits[0]!r}") from None
+        if not math.isfinite(v) or abs(v) >= _NO_PATH_S:
+            raise StaError(f"{where}: {what} slack {hits[0]} is no slack (no constrained path?)")
+        out[f"{what}_ns"] = round(v * 1e9, 3)
+    return out
+
+
+def judge_slack(slack: dict, limits: dict) -> dict:
+    """The block's timing verdict: every corner of CORNERS has a setup and a hold slack, each at least
+    its limit (params/block.yaml `slack_min_ns`). A corner missing, or one whose STA gave no slack (no
+    Liberty, unparsed output), fails it with a problem line."""
+    problems = []
+    for corner in CORNERS:
+        v = slack.get(corner)
+        if not isinstance(v, dict):
+            problems.append(f"{corner}: no STA result")
+            continue
+        if "error" in v:
+            problems.append(f"{corner}: {v['error']}")
+            continue
+        for what in ("setup", "hold"):
+            got = v.get(f"{what}_ns")
+            if isinstance(got, bool) or not isinstance(got, (int, float)) or not math.isfinite(got):
+                problems.append(f"{corner}: no {what} slack")
+            elif got < limits[what]:
+                problems.append(f"{corner}: {what} slack {got:g} ns < {limits[what]:g} ns")
+    return {"limits_ns": dict(limits), "pass": not problems, "problems": problems}
 
 
 # ---- the run -----------------------------------------------------------------------------------
@@ -624,7 +678,11 @@ def without_taps(gds: Path, out: Path) -> Path:
 def report_table(rep: dict) -> str:
     sl = rep.get("slack", {})
     corners = "; ".join(f"{c}: setup {v['setup_ns']} / hold {v['hold_ns']} ns" if "setup_ns" in v
-                        else f"{c}: {v['status']}" for c, v in sl.items())
+                        else f"{c}: {v.get('error', 'no result')}" for c, v in sl.items())
+    tm = rep.get("timing")
+    if tm:
+        corners += (f" (limits setup ≥ {tm['limits_ns']['setup']:g} / hold ≥ {tm['limits_ns']['hold']:g} ns: "
+                    + ("met" if tm["pass"] else "FAIL: " + "; ".join(tm["problems"])) + ")")
     cells = ", ".join(f"{k} ×{v}" for k, v in sorted(rep["cells_used"].items()))
     rows = [("cells used (ours)", cells),
             ("kit cells", f"{rep['kit_instances']} instances"),
@@ -649,6 +707,8 @@ def build(params: Path | None = None, out: Path | None = None, jobs: int = 2,
     from .verify import drc
     t0 = time.time()
     cfg = load(params)
+    for suffix in CORNERS.values():     # the STA reads them after routing: a missing one stops the run first
+        paths.require_file(LIB / "liberty" / f"psg_{suffix}.lib", f"Liberty psg_{suffix}.lib (make liberty)")
     out = Path(out or paths.BUILD / "block")
     gen = generate(cfg, out)
     res, t_orfs = run_orfs(cfg, out, jobs)
@@ -678,10 +738,12 @@ def build(params: Path | None = None, out: Path | None = None, jobs: int = 2,
     rep["lvs_broken"] = lvs_block(gds, v_text, cfg["name"], out / "lvs_broken", break_net=break_net)
     rep["lvs_no_taps"] = lvs_block(without_taps(gds, out / "no_taps.gds"), v_text, cfg["name"], out / "lvs_no_taps")
     rep["slack"] = sta_corners(res, cfg["name"], out)
+    rep["timing"] = judge_slack(rep["slack"], cfg["slack_min_ns"])
     rep["seconds"] = {"orfs": round(t_orfs), "drc": round(t2 - t1), "lvs": round(t3 - t2),
                       "total": round(time.time() - t0)}
     rep["pass"] = rep["drc"]["pass"] and rep["lvs"]["pass"] and not rep["lvs_broken"]["pass"] and \
         not rep["lvs_no_taps"]["pass"] and rep["all_row_cells"]
+    rep["pass"] = rep["pass"] and rep["timing"]["pass"]
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
     table = report_table(rep)
     (out / "report.md").write_text(f"# {cfg['name']}: OpenROAD block with every row cell\n\n{table}\n")
@@ -707,10 +769,12 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         rep = build(args.params, args.out, args.jobs, args.break_net)
-    except ParamError as exc:
+    except (ParamError, paths.MissingTool) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2
     print(report_table(rep))
+    for pr in rep["timing"]["problems"]:
+        print(f"error: timing: {pr}", file=sys.stderr)
     return 0 if rep["pass"] else 1
 
 

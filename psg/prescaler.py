@@ -501,9 +501,11 @@ def report_md(rep: dict) -> str:
     if "parasitics" in rep:
         pz = rep["parasitics"]
         over = [r for r in pz["nets"] if not r["within_budget"]]
-        worst = max(pz["nets"], key=lambda r: r["total_ff"])
+        found = [r for r in pz["nets"] if not r.get("absent")]
+        worst = max(found, key=lambda r: r["total_ff"]) if found else None
         L.append(f"| input-rate nets ≤ {pz['budget_ff']:g} fF (parasitics.md) | {len(pz['nets']) - len(over)} of "
-                 f"{len(pz['nets'])} within; worst {worst['net']} {worst['total_ff']} fF |")
+                 f"{len(pz['nets'])} within; " + (f"worst {worst['net']} {worst['total_ff']} fF" if worst else "none")
+                 + "".join(f"; {m}" for m in pz.get("problems", [])) + " |")
     if rep.get("count"):
         L += ["", "Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):", "",
               "| corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | min abs(L-LB) in hold (V) | "

@@ -226,8 +226,11 @@ def _records(data: Any, s: Source) -> list[dict]:
     recs = data
     if not isinstance(recs, list):
         raise NoValue(f"'{'.'.join(s.key)}' is not a list of records")
+    odd = [i for i, r in enumerate(recs) if not isinstance(r, dict)]
+    if odd:                          # a garbled entry is not skipped: the list is not a measurement
+        raise NoValue(f"'{'.'.join(s.key)}' entry {odd[0]} is not a record: {recs[odd[0]]!r:.60}")
     flt = s.args.get("filter", {})
-    return [r for r in recs if isinstance(r, dict) and all(r.get(k) == v for k, v in flt.items())]
+    return [r for r in recs if all(r.get(k) == v for k, v in flt.items())]
 
 
 def ex_key(data, s: Source):
@@ -287,15 +290,26 @@ def ex_headroom_worst(data, s: Source):
 
 
 def ex_count_where(data, s: Source):
-    """How many records have args.field equal to args.equals."""
+    """How many records have args.field equal to args.equals. No record at all, or a record without the
+    field, is no measurement (an empty list would count 0 and meet every "== 0" row unmeasured)."""
     recs = _records(data, s)
-    n = sum(1 for r in recs if r.get(s.args["field"]) == s.args.get("equals", True))
+    if not recs:
+        raise NoValue(f"no record in '{'.'.join(s.key)}'" + (f" with {s.args['filter']}" if s.args.get("filter") else ""))
+    lacking = [i for i, r in enumerate(recs) if s.args["field"] not in r]
+    if lacking:
+        raise NoValue(f"{len(lacking)} of {len(recs)} records have no '{s.args['field']}' (first: record {lacking[0]})")
+    n = sum(1 for r in recs if r[s.args["field"]] == s.args.get("equals", True))
     return n, f"of {len(recs)}"
 
 
 def ex_max_of(data, s: Source):
-    """The largest args.field over the records (args.name: the field naming the record)."""
-    recs = [r for r in _records(data, s) if isinstance(r.get(s.args["field"]), (int, float))]
+    """The largest args.field over the records (args.name: the field naming the record). A record whose
+    field is not a number (an absent net, a failed measurement) is no measurement of the whole row."""
+    every = _records(data, s)
+    recs = [r for r in every if isinstance(r.get(s.args["field"]), (int, float)) and not isinstance(r.get(s.args["field"]), bool)]
+    if len(recs) != len(every):
+        bad = next(r for r in every if r not in recs)
+        raise NoValue(f"record {bad.get(s.args.get('name', 'name'), '?')} has no number '{s.args['field']}'")
     if not recs:
         raise NoValue(f"no record with '{s.args['field']}'")
     top = max(recs, key=lambda r: r[s.args["field"]])

@@ -118,8 +118,18 @@ def table(netlist: Path, subckt: list[str], corner: dict, clock: dict, iref_ua: 
     wc = wire_caps(text, subckt[0])
     dc = device_caps(netlist, subckt, corner, clock, iref_ua, workdir)
     nets = set(wc) | set(dc)
-    rows = []
-    for n in input_rate_nets(row, input_slices, nets):
+    res = judge(wc, dc, input_rate_nets(row, input_slices, nets), budget_ff, net_budgets)
+    res["input_slices"] = input_slices
+    return res
+
+
+def judge(wc: dict, dc: dict, names: list[str], budget_ff: float, net_budgets: dict[str, float]) -> dict:
+    """Rows of the nets NAMES (wire_caps WC, device_caps DC) against BUDGET_FF or their own NET_BUDGETS.
+    A net named in NET_BUDGETS that the extraction does not have is not judged as zero: it is a row over
+    budget with a problem line naming it (a renamed or merged net must not pass its budget unseen). No net
+    at all is no verdict."""
+    rows, problems = [], []
+    for n in names:
         w, j = wc.get(n, {"wire": 0.0, "coupling": 0.0, "to": {}}), dc.get(n, {"junction": 0.0, "gate": 0.0})
         total = w["wire"] + w["coupling"] + j["junction"]
         top = sorted(w["to"].items(), key=lambda kv: -kv[1])[:2]
@@ -129,8 +139,16 @@ def table(netlist: Path, subckt: list[str], corner: dict, clock: dict, iref_ua: 
                      "gate_ff": round(j["gate"] * 1e15, 2),
                      "largest_coupling": [[m, round(c * 1e15, 2)] for m, c in top],
                      "budget_ff": limit, "within_budget": total * 1e15 <= limit})
-    return {"budget_ff": budget_ff, "net_budgets": net_budgets, "input_slices": input_slices, "nets": rows,
-            "pass": all(r["within_budget"] for r in rows) and bool(rows)}
+    for n in sorted(set(net_budgets) - set(names)):
+        problems.append(f"net {n} has a budget of {net_budgets[n]:g} fF but is not among the extracted "
+                        f"input-rate nets")
+        rows.append({"net": n, "wire_ff": None, "coupling_ff": None, "junction_ff": None, "total_ff": None,
+                     "gate_ff": None, "largest_coupling": [], "budget_ff": net_budgets[n], "within_budget": False,
+                     "absent": True})
+    if not rows:
+        problems.append("no input-rate net was judged")
+    return {"budget_ff": budget_ff, "net_budgets": net_budgets, "nets": rows, "problems": problems,
+            "pass": all(r["within_budget"] for r in rows) and bool(rows) and not problems}
 
 
 def report_md(res: dict, block: str, corner_name: str) -> str:
@@ -150,7 +168,10 @@ def report_md(res: dict, block: str, corner_name: str) -> str:
          "| net | wire fF | coupling fF | wire + coupling fF | junction fF | total fF | gate fF | largest coupling (fF) | "
          "budget (fF) |",
          "|---|---|---|---|---|---|---|---|---|"]
-    for r in sorted(res["nets"], key=lambda r: -r["total_ff"]):
+    for r in res["nets"]:
+        if r.get("absent"):
+            L.append(f"| {r['net']} | not extracted | | | | | | | {r['budget_ff']:g} OVER (no such net) |")
+    for r in sorted((r for r in res["nets"] if not r.get("absent")), key=lambda r: -r["total_ff"]):
         L.append(f"| {r['net']} | {r['wire_ff']} | {r['coupling_ff']} | {round(r['wire_ff'] + r['coupling_ff'], 2)} | "
                  f"{r['junction_ff']} | **{r['total_ff']}** | "
                  f"{r['gate_ff']} | {', '.join(f'{m} {c}' for m, c in r['largest_coupling'])} | "

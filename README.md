@@ -67,8 +67,12 @@ netlist, the ngspice 8/9 count on that netlist, and `report.md` / `report.json`,
 table. It ends with the benchmark (psg/verify/speed.py): the maximum input frequency per corner by
 bisection, the supply and power there, the input sensitivity curve (table and PNG) and the count at
 75 % clock amplitude; for the default parameter file it also writes `reports/benchmark.md`,
-`reports/sensitivity_tt.png` and `reports/parasitics.md`. Its exit status follows generation and
-sign-off (DRC, LVS, QA, extraction); the measured figures are reported, not judged by the exit status.
+`reports/sensitivity_tt.png` and `reports/parasitics.md`. Its exit status judges every check it was
+asked for: sign-off (DRC, LVS, QA, extraction), the claimed count (every point from
+`bench.extracted_from_ghz` up to `bench.extracted_must_pass_ghz` counts 8 then 9; none counted is a
+failure) and the input-rate capacitance budget (a budgeted net missing from the extraction fails it); it
+exits 1 when one fails and prints one `error:` line per failure. The benchmark's maxima are reported, not
+judged by the exit status.
 
 Other targets: `make cml-pair` (the input-rate pair on the CML template, issue 28: both slices signed off, their abutment arrays, Magic RC extraction, the ÷2's and the kit flip-flop's toggle and the pair's count per corner, capacitance per net, into `reports/cml_pair.md`; docs/cml_pair.md), `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
@@ -109,7 +113,7 @@ from the committed reports of the long make targets (`reports/benchmark.json`, `
 `reports/swallow.json`, `lib/datasheet/inputs.json`), each read only while its stamp matches its sources;
 it prints the rows not met (a row with no measurement, or with a stale report, is not met) and writes
 `build/targets.json`. `.ci/run` prints that table at its end, from the run's own measurements and the
-committed reports, and exits with `make test`'s status. A row marked `met` that its
+committed reports, and exits with `make test`'s status, or 1 when that table cannot be read (rows not met alone do not fail it). A row marked `met` that its
 measurement misses fails the tests (`tests/test_targets.py` and the test that writes it).
 **No release is tagged while this list has a row not met.**
 

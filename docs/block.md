@@ -47,6 +47,14 @@ tap | latch | tap row with the taps' upper-rail contacts removed). So the block 
 check) **and** no warning or error in the extraction log; `tests/test_block.py` shows the cut row
 failing it and the intact row passing.
 
+Timing: OpenROAD's STA on the routed block with its SPEF (`6_final.spef`), at the three Liberty corners
+(typ, slow, fast), gives the worst setup and hold slack of the counter clock. No slack limit is stated for
+the block, so its criterion is stated in `params/block.yaml` as `slack_min_ns: {setup: 0.0, hold: 0.0}`:
+the block passes only when every corner has both slacks and each is at least that. A corner whose STA
+could not run (a Liberty or the SPEF missing) or whose output did not parse (`psg.block.parse_sta`: the
+`PSG setup`/`PSG hold` lines missing, not a number, or OpenSTA's no-path infinity) has no slack and fails
+the block (`tests/test_gates.py`).
+
 Negative cases, on the same routed block each run: a pin of net X2 moved onto a net of its own in
 the netlist → LVS fails; every tap slice deleted from the GDS → LVS fails.
 

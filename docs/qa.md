@@ -14,8 +14,9 @@ From Python (`psg/verify/qa.py`):
     r = qa.run("bias_track", gds, top, spec, run_dir)      # {"pass", "violations", "notes", "seconds", ...}
 
 `run` takes the verdict from the exit status and the text report together (`RESULT PASS|FAIL`,
-one `VIOLATION<TAB>check<TAB>message` line per finding). If the two disagree, or no report was
-written, it raises `QaError` rather than return a verdict.
+one `VIOLATION<TAB>check<TAB>message` line per finding). If the two disagree, no report was
+written, the text report has a line of another kind, no `RESULT` line (cut off) or a `FAIL` count other
+than its violations, it raises `QaError` rather than return a verdict (tests/test_gates.py).
 
 Both decks extract connectivity the same way: `RBA::LayoutToNetlist` on the flattened cell, with
 SD = Activ − GatPoly (source/drain), and the stack
