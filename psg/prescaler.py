@@ -210,14 +210,16 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
                         tstop=tstop, wave=f"{stem}.txt", probes=probes)
     t0 = time.time()
     meas = spice.run(deck, workdir, stem, timeout=3600)
+    # both supply measures first: a measure ngspice did not give stops the run (never a NaN in a report)
+    ivdd = {k: spice.measured(meas, k, Path(workdir) / f"{stem}.log") for k in ("ivdd_avg", "ivdd_avg9")}
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
     x = count_waves(w, T, c["vdd"], t_mode, tstop, b, select)
     r = {"corner": corner, "f_ghz": f_ghz, "vamp_v": amp, "period_ps": round(T * 1e12, 2),
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
-         "ivdd_ma_mode_low": round(-spice.measured(meas, "ivdd_avg", Path(workdir) / f"{stem}.log") * 1e3, 3),
-         "ivdd_ma_mode_high": round(-spice.measured(meas, "ivdd_avg9", Path(workdir) / f"{stem}.log") * 1e3, 3),
+         "ivdd_ma_mode_low": round(-ivdd["ivdd_avg"] * 1e3, 3),
+         "ivdd_ma_mode_high": round(-ivdd["ivdd_avg9"] * 1e3, 3),
          "sim_s": round(time.time() - t0, 1)}
     r.update(dmp_checks(r, b["count_fout_periods"]))
     return r
