@@ -223,7 +223,8 @@ def test_no_test_is_skipped_or_expected_to_fail():
 
 def test_largest_net_capacitance_is_read_from_the_block_report(tmp_path, monkeypatch):
     """Row input_rate_net_cap reads the largest total of make prescaler's parasitics table, from the
-    committed reports/benchmark.json (stamped fresh here; psg/provenance.py), in both orders."""
+    committed reports/benchmark.json (stamped fresh here; psg/provenance.py), in both orders; a net
+    without a total (a budgeted net the extraction does not have) is no measurement, not skipped."""
     from psg import paths, provenance
     row = next(r for r in targets.load() if r.id == "input_rate_net_cap")
     made = provenance.stamp(("psg.prescaler",), "python -m psg.prescaler")
@@ -231,7 +232,7 @@ def test_largest_net_capacitance_is_read_from_the_block_report(tmp_path, monkeyp
     (tmp_path / "reports").mkdir()
     for nets, met, top, note in (
             ([{"net": "CLK", "total_ff": 12.5}, {"net": "SL_L", "total_ff": 19.0}, {"net": "X", "total_ff": None}],
-             True, 19.0, "SL_L"),
+             False, None, "record X has no number 'total_ff'"),
             ([{"net": "SL_L", "total_ff": 19.0}, {"net": "CLK", "total_ff": 12.5}], True, 19.0, "SL_L"),
             ([{"net": "CLK", "total_ff": 20.5}, {"net": "SL_L", "total_ff": 19.0}], False, 20.5, "CLK"),
             ([{"net": "SL_L", "total_ff": 19.0}, {"net": "CLK", "total_ff": 20.5}], False, 20.5, "CLK")):
