@@ -162,15 +162,12 @@ def placements(top: Circuit, lib: dict, row: list[str], src: str, tracking: bool
     return out
 
 
-def build_layout(t: Template, p: dict, d: dict, lay: dict, edit_row=None):
-    """The assembled row (hierarchical). edit_row(row) may alter the placements first
-    (the damage suite's broken copies)."""
+def build_layout(t: Template, p: dict, d: dict, lay: dict):
+    """The assembled row (hierarchical)."""
     circs = block_schematic(p, d)
     lib = {c.name: c for c in circs}
     top = circs[-1]
     row = placements(top, lib, lay["row"], lay["src"], tracking=d.get("design") == "tracking")
-    if edit_row:
-        edit_row(row)
     reg = registry()
     ly, cell, width = assemble.assemble(top.name, t, row, top.ports, reg["psg_tap"],
                                         port_clearance=lay.get("port_clearance", 0))
@@ -351,8 +348,8 @@ _shared_lock = threading.Lock()
 
 def shared_build(out_root: Path, jobs: int = 1) -> dict:
     """The default block (params/dmp8_9.yaml) built, through kit DRC, kit LVS and QA, and Magic RC
-    extracted once per process into OUT_ROOT: the damage suite's undamaged block and make test's sign-off
-    and extracted count read this one run (each test worker has its own)."""
+    extracted once per process into OUT_ROOT: make test's sign-off, its extracted count and the faults planted
+    in the block (tests/test_damage.py) read this one run (each test worker has its own)."""
     key = str(Path(out_root).resolve())
     with _shared_lock:
         if key not in _shared:

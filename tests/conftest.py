@@ -104,15 +104,11 @@ def _controller(config) -> bool:
     return not hasattr(config, "workerinput")
 
 
-def _damage_records() -> Path:
-    """Where tests/test_damage.py records each damage (psg.targets.MEASURED, imported after PSG_MEASURED is set)."""
-    from psg import targets
-    return targets.MEASURED / "damage"
-
-
 def pytest_sessionstart(session):
+    """The fault records (tests/faults.py) of this session only: the table never shows an earlier run's."""
     if _controller(session.config):
-        shutil.rmtree(_damage_records(), ignore_errors=True)
+        import faults
+        shutil.rmtree(faults.records_dir(), ignore_errors=True)
 
 
 def require_tools(*names: str, spiceinit: bool = False) -> None:
@@ -127,10 +123,10 @@ def require_tools(*names: str, spiceinit: bool = False) -> None:
 
 
 def pytest_sessionfinish(session, exitstatus):
+    """The table of every planted fault, with this session's verdicts (a fault whose test did not run is a
+    NOT RUN row), when the session ran any of them."""
     if not _controller(session.config):
         return
-    import json
-    from psg.verify import damage
-    found = {p.stem: json.loads(p.read_text()) for p in _damage_records().glob("*.json")}
-    if set(found) == set(damage.BY_ID):
-        damage.write_report(list(found.values()), _damage_records().parent / "damage.md")
+    import faults
+    if faults.read_records():
+        faults.write_table(faults.records_dir().parent / "damage.md")

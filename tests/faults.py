@@ -14,6 +14,8 @@ A fault file starts with these comment lines (its first line says what it is):
 
 Kinds, by suffix:
     .sed   a sed -E script, applied to a text file (CDL, SPICE deck, LEF, Liberty, Verilog)
+    .awk   an awk script, applied to a text file, where the patch needs arithmetic (a LEF rect moved 1 µm,
+           a Liberty entry halved)
     .py    a short KLayout Python script, run as `python FILE IN.gds OUT.gds [TOPCELL]`
 
 A test applies a fault with apply(), runs the check on the original and on the damaged copy, and records both
@@ -35,7 +37,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FAULTS = Path(__file__).resolve().parent / "cases" / "faults"
 REPORT = ROOT / "reports" / "damage.md"
 HEADER = ("deliberate test bug", "design", "caught by", "test")
-KINDS = (".sed", ".py")
+KINDS = (".sed", ".awk", ".py")
+TEXT_KINDS = {".sed": ["sed", "-E", "-f"], ".awk": ["awk", "-f"]}
 
 
 class FaultError(RuntimeError):
@@ -81,7 +84,7 @@ def all_faults() -> list[Fault]:
         if p.is_dir():
             continue
         if p.suffix not in KINDS:
-            raise FaultError(f"{p}: a fault file is .sed or .py")
+            raise FaultError(f"{p}: a fault file is .sed, .awk or .py")
         f = _parse(p)
         if f.id in out:
             raise FaultError(f"{p}: fault id {f.id} also in {out[f.id].path}")
@@ -93,31 +96,32 @@ def get(fault_id: str) -> Fault:
     for f in all_faults():
         if f.id == fault_id:
             return f
-    raise FaultError(f"no fault file {fault_id}.sed or {fault_id}.py under {FAULTS}")
+    raise FaultError(f"no fault file {fault_id}.sed, .awk or .py under {FAULTS}")
 
 
 def apply_text(fault_id: str, text: str) -> str:
-    """TEXT with the .sed fault applied; FaultError when the script changes nothing or sed fails."""
+    """TEXT with the .sed or .awk fault applied; FaultError when the script changes nothing or fails."""
     f = get(fault_id)
-    if f.kind != ".sed":
+    if f.kind not in TEXT_KINDS:
         raise FaultError(f"{f.path}: not a text patch")
-    r = subprocess.run(["sed", "-E", "-f", str(f.path)], input=text, capture_output=True, text=True)
+    cmd = TEXT_KINDS[f.kind]
+    r = subprocess.run([*cmd, str(f.path)], input=text, capture_output=True, text=True)
     if r.returncode != 0:
-        raise FaultError(f"{f.path}: sed exit {r.returncode}: {r.stderr.strip()}")
+        raise FaultError(f"{f.path}: {cmd[0]} exit {r.returncode}: {r.stderr.strip()}")
     if r.stdout == text:
         raise FaultError(f"{f.path}: the patch changed nothing (its pattern is not in the generated file)")
     return r.stdout
 
 
 def apply(fault_id: str, src: Path, dst: Path, *args: str) -> Path:
-    """A copy of SRC at DST with the fault applied (text: sed; GDS: the KLayout script, with ARGS after
+    """A copy of SRC at DST with the fault applied (text: sed or awk; GDS: the KLayout script, with ARGS after
     IN and OUT). SRC is never written."""
     f = get(fault_id)
     src, dst = Path(src), Path(dst)
     if src.resolve() == dst.resolve():
         raise FaultError(f"{fault_id}: the damaged copy must not overwrite its original {src}")
     dst.parent.mkdir(parents=True, exist_ok=True)
-    if f.kind == ".sed":
+    if f.kind in TEXT_KINDS:
         dst.write_text(apply_text(fault_id, src.read_text()))
         return dst
     r = subprocess.run([sys.executable, str(f.path), str(src), str(dst), *args], capture_output=True, text=True)
@@ -212,5 +216,6 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    shutil.which("sed") or sys.exit("error: sed not found (the text patches of tests/cases/faults/ need it)")
+    for tool in ("sed", "awk"):
+        shutil.which(tool) or sys.exit(f"error: {tool} not found (the text patches of tests/cases/faults/ need it)")
     sys.exit(main(sys.argv[1:]))

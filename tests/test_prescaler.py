@@ -1,5 +1,5 @@
 """The divide-by-8/9 block from params/dmp8_9.yaml: sign-off on the assembled row, refused
-parameter files (damaged blocks: tests/test_damage.py)."""
+parameter files (faults planted in the block: tests/test_damage.py)."""
 import subprocess
 import sys
 from pathlib import Path
@@ -8,22 +8,23 @@ import pytest
 import yaml
 
 from conftest import ROOT
+from copies import shared_dir
 from psg import prescaler, targets
-from psg.verify import damage
 from psg.params import ParamError
 from psg.template import load as load_template
 
 T = load_template()
 
 
-# The block tests and the damage suite's two block damages read one signed-off, extracted block per test
-# worker (prescaler.shared_build, into the worker's build folder); the xdist group keeps them on one worker.
+# The block tests and the faults planted in the block (tests/test_damage.py) read one signed-off, extracted
+# block per test worker (prescaler.shared_build, into the worker's build folder); the xdist group keeps them on
+# one worker.
 SHARED_BLOCK = pytest.mark.xdist_group("block_8_9")
 
 
 @SHARED_BLOCK
 def test_block_signoff():
-    rep = prescaler.shared_build(damage.shared_dir())
+    rep = prescaler.shared_build(shared_dir())
     # this run's figures for params/targets.yaml (rows block_drc, block_lvs, block_qa)
     missed = targets.record("dmp8_9_signoff", {
         "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
@@ -34,7 +35,7 @@ def test_block_signoff():
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
     assert rep["qa_pair_symmetry"]["pass"] and len(rep["qa_pair_symmetry"]["slices"]) >= 5
     assert rep["signoff_pass"]
-    out = damage.shared_dir() / "psg_dmp8_9"
+    out = shared_dir() / "psg_dmp8_9"
     for f in ("psg_dmp8_9.gds", "psg_dmp8_9.cdl", "report.json", "report.md"):
         assert (out / f).exists()
     # the bias track runs unbroken along the whole row
@@ -51,9 +52,9 @@ EXTRACTED = _BENCH["extracted_test_ghz"]
 @SHARED_BLOCK
 def test_extracted_block_counts_8_then_9():
     """Magic RC-extracted block at tt and ss: exactly 8, then 9 after MODE rises, d in [T, 1.5T),
-    L held through each hold (negative cases: the damage suite's c/cb swap and hold cut)."""
+    L held through each hold (negative cases: tests/test_damage.py, c/cb swapped and hold cut in the block)."""
     assert set(EXTRACTED) >= {"tt", "ss"}
-    rep = prescaler.shared_build(damage.shared_dir())
+    rep = prescaler.shared_build(shared_dir())
     counts = [prescaler.shared_count(rep, c, f) for c, f in EXTRACTED.items()]
     # this run's figures for params/targets.yaml (ext_count_tt, ext_count_ss)
     missed = targets.record("dmp8_9_extracted", {"count": counts, "by_corner": {r["corner"]: r for r in counts}})
@@ -103,5 +104,5 @@ def test_cli_broken_params_exit_2(tmp_path):
     assert not (tmp_path / "build" / "psg_dmp8_9").exists()
 
 
-# The block's damaged copies (c/cb swapped, hold feedback cut) are in the damage suite:
-# tests/test_damage.py, psg/verify/damage.py.
+# The block's damaged copies (c/cb swapped, hold feedback cut) are planted faults: tests/cases/faults/block_8_9/,
+# applied by tests/test_damage.py.
