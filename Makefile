@@ -19,7 +19,7 @@ help:
 	@echo "make views      regenerate the committed LEF/Verilog views in lib/"
 	@echo "make datasheets measure what the datasheets need (after make cells) and write lib/datasheet/"
 	@echo "make characterize  schematic-level sweep of the leaves and the 8/9 (reports/circuits.md), the 8/9 with wiring on every net beside the kit-cell 8/9 (reports/swallow.md)"
-	@echo "make damage     the damage suite: every named fault caught by its check (reports/damage.md)"
+	@echo "make damage     every planted fault (tests/cases/faults/) through the test that applies it (reports/damage.md)"
 	@echo "make kitxor     no kit cell copied: XOR every slice against the kit stdcells (reports/kitxor.md)"
 	@echo "make cml-pair   the input-rate pair on the CML template: sign-off, extracted speed, capacitance per net (reports/cml_pair.md)"
 	@echo "make block      every row cell in a block placed and routed by OpenROAD-flow-scripts; kit DRC and LVS on its GDS (build/block/)"
@@ -84,9 +84,14 @@ datasheet-data: tools $(STAMP)
 datasheets: datasheet-data
 	$(PY) -m psg.views.datasheet
 
-# Every damage of issue 7 on a fresh copy, checked beside its original -> reports/damage.md
+# Every planted fault (tests/cases/faults/: a patch a test applies to a copy of a generated file), through the
+# tests that apply them (`python tests/faults.py tests`), then the table of this run -> reports/damage.md; a fault
+# whose test did not run or whose check did not catch it makes the target fail
 damage: tools $(STAMP)
-	$(PY) -m psg.verify.damage --jobs $(JOBS)
+	@mkdir -p $${PSG_BUILD:-build}/measured
+	@set -f; ids=$$($(PY) tests/faults.py tests) || exit 2; \
+	  $(PY) -m pytest -n $(JOBS) --dist loadgroup -v $$ids; rc=$$?; \
+	  PSG_MEASURED=$${PSG_BUILD:-$(CURDIR)/build}/measured $(PY) tests/faults.py report || exit 1; exit $$rc
 
 # No kit cell copied: every slice XORed against every kit stdcell -> reports/kitxor.md
 kitxor: tools $(STAMP)

@@ -435,10 +435,9 @@ def kit_subckts(names: set[str]) -> tuple[str, dict[str, list[str]]]:
     return "\n".join(out) + "\n", ports
 
 
-def block_cdl(v_text: str, break_net: str | None = None) -> tuple[str, dict]:
+def block_cdl(v_text: str) -> tuple[str, dict]:
     """CDL of the routed block (6_final.v): top subcircuit with the instances, our cells'
-    parameter-written schematics with body pins, the kit cells' from the kit CDL. BREAK_NET: the
-    negative case, one pin of that net moved onto a net of its own."""
+    parameter-written schematics with body pins, the kit cells' from the kit CDL."""
     from .cells import registry
     reg = registry()
     top, ports, insts, alias = parse_verilog(v_text)
@@ -456,16 +455,12 @@ def block_cdl(v_text: str, break_net: str | None = None) -> tuple[str, dict]:
     fixed = {"VDD": "VDD", "VSS": "VSS", "VPB": "VDD", "VNB": "VSS", BIAS: BIAS}
     lines = []
     n_open = 0
-    broken = None
     for cell, inst, pins in insts:
         plist = our_ports[cell] if cell in reg else kit_ports[cell]
         nets = []
         for pn in plist:
             if pn in pins:
                 net = alias.get(pins[pn], pins[pn])
-                if break_net and broken is None and net == break_net:
-                    broken = f"{inst}.{pn}"
-                    net = f"{net}_broken"
             elif pn in fixed and (cell in reg or pn in SUPPLIES):
                 net = fixed[pn]
             else:
@@ -473,15 +468,13 @@ def block_cdl(v_text: str, break_net: str | None = None) -> tuple[str, dict]:
                 net = f"nc_{n_open}"
             nets.append(net)
         lines.append(f"X{re.sub(r'[^A-Za-z0-9_]', '_', inst)} {' '.join(nets)} {cell}")
-    if break_net and broken is None:
-        raise ParamError(f"net '{break_net}' is not in the routed netlist")
     allp = [*ports, *(s for s in SUPPLIES if s not in ports)]
     text = ("* " + top + ": LVS reference written by psg/block.py from the routed netlist (6_final.v);\n"
             "* our cells from parameters (body pins VNB/VPB), kit cells from the kit CDL\n"
             + netlist.render(circs, "cdl") + "\n" + kit_text +
             f"\n.SUBCKT {top} {' '.join(allp)}\n" + "\n".join(lines) + f"\n.ENDS {top}\n")
     return text, {"instances": len(insts), "ours": sum(1 for c, _, _ in insts if c in reg),
-                  "kit": sum(1 for c, _, _ in insts if c not in reg), "broken_pin": broken}
+                  "kit": sum(1 for c, _, _ in insts if c not in reg)}
 
 
 # ---- timing per corner -------------------------------------------------------------------------
@@ -579,9 +572,9 @@ def circuit_status(lvsdb: Path) -> dict[str, str]:
     return out
 
 
-def lvs_block(gds: Path, v_text: str, name: str, run_dir: Path, break_net: str | None = None) -> dict:
+def lvs_block(gds: Path, v_text: str, name: str, run_dir: Path) -> dict:
     from .verify import lvs
-    text, info = block_cdl(v_text, break_net)
+    text, info = block_cdl(v_text)
     run_dir.mkdir(parents=True, exist_ok=True)
     cdl = run_dir.parent / (run_dir.name + ".cdl")
     cdl.write_text(text)
@@ -606,21 +599,6 @@ def judge(r: dict) -> dict:
     return r
 
 
-def without_taps(gds: Path, out: Path) -> Path:
-    """The negative case for the body pins: the routed GDS with every tap slice instance deleted.
-    The slices' bodies are then tied to nothing, and the LVS must say so."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    tap = ly.cell("psg_tap")
-    for ci in list(tap.each_parent_cell()):
-        parent = ly.cell(ci)
-        for inst in [i for i in parent.each_inst() if i.cell_index == tap.cell_index()]:
-            inst.delete()
-    ly.write(str(out))
-    return out
-
-
 def report_table(rep: dict) -> str:
     sl = rep.get("slack", {})
     corners = "; ".join(f"{c}: setup {v['setup_ns']} / hold {v['hold_ns']} ns" if "setup_ns" in v
@@ -634,18 +612,12 @@ def report_table(rep: dict) -> str:
             ("kit DRC (--no_density)", f"{rep['drc']['errors']} errors {rep['drc']['by_rule'] or ''}"),
             ("kit LVS (deep, hierarchical)", ("match" if rep["lvs"]["pass"] else "NO MATCH") +
              f", {rep['lvs']['circuits']} circuits"),
-            ("negative case: one net broken in the netlist", ("LVS fails (as it must)" if not rep["lvs_broken"]["pass"]
-                                                              else "LVS PASSES: the check is blind") +
-             f" ({rep['lvs_broken']['broken_pin']})"),
-            ("negative case: tap slices deleted from the routed GDS", ("LVS fails (as it must)" if not
-             rep["lvs_no_taps"]["pass"] else "LVS PASSES: the body pins are not checked")),
             ("time", f"ORFS {rep['seconds']['orfs']} s, DRC {rep['seconds']['drc']} s, LVS "
                      f"{rep['seconds']['lvs']} s, total {rep['seconds']['total']} s")]
     return "\n".join(["| what | result |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows])
 
 
-def build(params: Path | None = None, out: Path | None = None, jobs: int = 2,
-          break_net: str = "X2") -> dict:
+def build(params: Path | None = None, out: Path | None = None, jobs: int = 2) -> dict:
     from .verify import drc
     t0 = time.time()
     cfg = load(params)
@@ -675,13 +647,10 @@ def build(params: Path | None = None, out: Path | None = None, jobs: int = 2,
     t2 = time.time()
     rep["lvs"] = lvs_block(gds, v_text, cfg["name"], out / "lvs")
     t3 = time.time()
-    rep["lvs_broken"] = lvs_block(gds, v_text, cfg["name"], out / "lvs_broken", break_net=break_net)
-    rep["lvs_no_taps"] = lvs_block(without_taps(gds, out / "no_taps.gds"), v_text, cfg["name"], out / "lvs_no_taps")
     rep["slack"] = sta_corners(res, cfg["name"], out)
     rep["seconds"] = {"orfs": round(t_orfs), "drc": round(t2 - t1), "lvs": round(t3 - t2),
                       "total": round(time.time() - t0)}
-    rep["pass"] = rep["drc"]["pass"] and rep["lvs"]["pass"] and not rep["lvs_broken"]["pass"] and \
-        not rep["lvs_no_taps"]["pass"] and rep["all_row_cells"]
+    rep["pass"] = rep["drc"]["pass"] and rep["lvs"]["pass"] and rep["all_row_cells"]
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
     table = report_table(rep)
     (out / "report.md").write_text(f"# {cfg['name']}: OpenROAD block with every row cell\n\n{table}\n")
@@ -695,7 +664,6 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--params", type=Path, default=None)
     ap.add_argument("--out", type=Path, default=None)
     ap.add_argument("--jobs", type=int, default=2)
-    ap.add_argument("--break-net", default="X2", help="net broken in the negative LVS case")
     args = ap.parse_args(argv)
     problems = paths.check_environment()
     for tool in ("openroad", "yosys"):
@@ -706,7 +674,7 @@ def main(argv: list[str] | None = None) -> int:
             print(f"error: {p}", file=sys.stderr)
         return 2
     try:
-        rep = build(args.params, args.out, args.jobs, args.break_net)
+        rep = build(args.params, args.out, args.jobs)
     except ParamError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 2

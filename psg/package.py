@@ -989,7 +989,7 @@ def top_pins(spec: Spec) -> list[str]:
     return out
 
 
-def package_cdl(spec: Spec, rcs: list[RingCell], swap: tuple | None = None) -> str:
+def package_cdl(spec: Spec, rcs: list[RingCell]) -> str:
     """The package netlist, written from parameters: the block's schematic (psg.prescaler), the kit's
     IO subcircuits from the kit's CDL (read at run time), the ring and the block in the top."""
     from . import netlist
@@ -1015,18 +1015,14 @@ def package_cdl(spec: Spec, rcs: list[RingCell], swap: tuple | None = None) -> s
     return "\n".join(lines) + "\n"
 
 
-def lvs_cdl(spec: Spec, swap: tuple | None = None) -> str:
+def lvs_cdl(spec: Spec) -> str:
     """The LVS reference: the package netlist with every kit IO cell reduced as lvs_layout reduces it
     (a pad joins its bondpad to its core-side net; a supply pad's bondpad is its rail), so each
-    padded block port carries its pad's pin name. SWAP=(a, b): the negative case, two pins exchanged."""
+    padded block port carries its pad's pin name."""
     from . import netlist
     circs = block_circuits(spec)
     blk = circs[-1]
     name = {p.net: p.pin for p in spec.pads if p.core_pin}
-    if swap:
-        a, b = swap
-        inv = {v: k for k, v in name.items()}
-        name[inv[a]], name[inv[b]] = b, a
     lines = [f"* {spec.name}: LVS reference written by psg/package.py: the package netlist with the kit IO cells "
              f"reduced to their connectivity (docs/package.md)",
              netlist.render(circs, "cdl"), "",
@@ -1036,7 +1032,7 @@ def lvs_cdl(spec: Spec, swap: tuple | None = None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def lvs_layout(ly, spec: Spec, rcs: list[RingCell], cut: str | None = None):
+def lvs_layout(ly, spec: Spec, rcs: list[RingCell]):
     """A copy of the package for the LVS, every kit IO cell reduced to its connectivity, drawn from
     the kit's LEF: each rail one band across the cell on the layer of its innermost band (an L around
     the corner), so the ring's rails run on through every cell; the bondpad strip on the bondpad's
@@ -1044,8 +1040,7 @@ def lvs_layout(ly, spec: Spec, rcs: list[RingCell], cut: str | None = None):
     belongs to (supply pads). The kit's LVS then compares everything this package draws, the block
     device by device, and which bondpad reaches which block port; not the inside of the kit's cells
     (docs/package.md: they do not pass the kit's LVS against the kit's CDL). Core-side labels of
-    padded nets are dropped (the bondpad's label names the net). CUT: the negative case, the named
-    net's stub between its pad and its route removed."""
+    padded nets are dropped (the bondpad's label names the net)."""
     import klayout.db as db
     lef = io_lef(spec.io_library)
     out = db.Layout()
@@ -1117,20 +1112,6 @@ def lvs_layout(ly, spec: Spec, rcs: list[RingCell], cut: str | None = None):
     for sh in list(core.shapes(tli).each()):
         if sh.is_text() and sh.text_string in padded:
             sh.delete()
-    if cut:
-        rc = next((r for r in rcs if r.pad and r.pad.net == cut and r.pad.core_pin), None)
-        if rc is None:
-            raise ParamError(f"net '{cut}' has no pad to cut")
-        pin, P = pad_point(rc, spec)
-        li = _li(out, "Metal3")
-        gone = 0
-        for sh in list(core.shapes(li).each()):
-            b = sh.dbox if sh.is_box() else None
-            if b and b.touches(pin) and abs(b.center().x - P[0]) + abs(b.center().y - P[1]) > 0.01:
-                sh.delete()
-                gone += 1
-        if not gone:
-            raise ParamError(f"no stub found to cut for '{cut}'")
     return out
 
 
@@ -1359,22 +1340,6 @@ def ring_check(gds: Path, spec: Spec) -> list[str]:
     return problems
 
 
-def moved_pad(gds: Path, spec: Spec, out: Path, shift: float) -> Path:
-    """The negative case for the ring check: the first signal pad moved SHIFT µm along its side."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(str(gds))
-    top = ly.cell(spec.name)
-    for inst in top.each_inst():
-        if inst.cell.name in {p.cell for p in spec.pads if p.core_pin}:
-            t = inst.dcplx_trans
-            d = t * db.DVector(1, 0)
-            inst.dcplx_trans = db.DCplxTrans(d * shift) * t
-            break
-    ly.write(str(out))
-    return out
-
-
 def kit_io_lvs(spec: Spec, cells: list[str], out: Path) -> dict:
     """The evidence for reducing the kit IO cells in the package LVS: each used kit IO cell with
     devices, alone, through the kit's LVS (deep) against the kit's CDL as shipped, then against a copy
@@ -1454,13 +1419,6 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
         (stage / "lvs").mkdir()
         lvs_layout(ly, spec, rcs).write(str(stage / "lvs" / f"{name}_lvs.gds"))
         (stage / "lvs" / f"{name}_lvs.cdl").write_text(lvs_cdl(spec))
-        sig = [p for p in spec.pads if p.core_pin]
-        cut_net = next(p.net for p in sig if p.net == "CLK") if any(p.net == "CLK" for p in sig) else sig[0].net
-        lvs_layout(ly, spec, rcs, cut=cut_net).write(str(stage / "lvs" / f"{name}_cut.gds"))
-        # the swap: the clock pair if there is one (the case a symmetric block could hide), else the first two
-        clk = [p.pin for p in sig if p.net in ("CLK", "CLKB")]
-        a, b = clk if len(clk) == 2 else (sig[0].pin, sig[1].pin)
-        (stage / "lvs" / f"{name}_swap.cdl").write_text(lvs_cdl(spec, swap=(a, b)))
         (stage / "pex").mkdir()
         core_extract_layout(ly, spec, rcs).write(str(stage / "pex" / f"{name}_core.gds"))
     secs["generate"] = round(time.time() - t, 1)
@@ -1475,13 +1433,10 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
                  "unconnected": spec.unconnected, "clock_input": {"coupling": spec.coupling,
                                                                   "source_ohm": spec.source_ohm},
                  "routes": info["routes"], "trunks": info["trunks"], "sim_pads": list(spec.sim_pads)}
-    step("ring check (and a pad moved 0.5 µm: must fail it)")
+    step("ring check")
     t = time.time()
     rep["ring"] = {"problems": ring_check(gds, spec)}
     rep["ring"]["pass"] = not rep["ring"]["problems"]
-    moved = moved_pad(gds, spec, out / f"{name}_moved.gds", 0.5)
-    rep["ring_moved"] = {"problems": ring_check(moved, spec)}
-    rep["ring_moved"]["pass"] = not rep["ring_moved"]["problems"]
     secs["ring"] = round(time.time() - t, 1)
     if "drc" in checks:
         step("kit DRC (--no_density) on the merged GDS")
@@ -1490,14 +1445,10 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
         rep["drc"]["pass"] = rep["drc"]["errors"] == 0
         secs["drc"] = round(time.time() - t, 1)
     if "lvs" in checks:
-        step("kit LVS (deep), kit IO cells reduced to their connectivity; then a cut stub and two swapped pins")
+        step("kit LVS (deep), kit IO cells reduced to their connectivity")
         t = time.time()
         d = out / "lvs"
         rep["lvs"] = judge(lvs.run(d / f"{name}_lvs.gds", d / f"{name}_lvs.cdl", name, d / "run"))
-        rep["lvs_cut"] = judge(lvs.run(d / f"{name}_cut.gds", d / f"{name}_lvs.cdl", name, d / "run_cut"))
-        rep["lvs_cut"]["cut"] = cut_net
-        rep["lvs_swap"] = judge(lvs.run(d / f"{name}_lvs.gds", d / f"{name}_swap.cdl", name, d / "run_swap"))
-        rep["lvs_swap"]["swapped"] = [a, b]
         secs["lvs"] = round(time.time() - t, 1)
     if "kitio" in checks:
         cells = sorted({p.cell for p in spec.pads})
@@ -1533,8 +1484,7 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
         t = time.time()
         render(gds, out / f"{name}.png", name, 640, 640, texts=False)
         secs["png"] = round(time.time() - t, 1)
-    rep["signoff_pass"] = all(rep[k]["pass"] for k in ("ring", "drc", "lvs", "pex") if k in rep) and \
-        not rep["ring_moved"]["pass"] and all(not rep[k]["pass"] for k in ("lvs_cut", "lvs_swap") if k in rep)
+    rep["signoff_pass"] = all(rep[k]["pass"] for k in ("ring", "drc", "lvs", "pex") if k in rep)
     rep["function_pass"] = all(r["pass"] for r in rep["count"]) if rep.get("count") else None
     rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
     secs["total"] = round(time.time() - t0, 1)
@@ -1555,16 +1505,11 @@ def report_md(rep: dict) -> str:
     L += ["", "| check | result | time (s) |", "|---|---|---|"]
     s = rep["seconds"]
     L.append(f"| ring check (tiling, orientation, pad grid, pad order) | {'clean' if rep['ring']['pass'] else 'FAIL: ' + '; '.join(rep['ring']['problems'][:3])} | {s.get('ring', '-')} |")
-    L.append(f"| negative: a pad moved 0.5 µm | {'caught: ' + rep['ring_moved']['problems'][0] if not rep['ring_moved']['pass'] else 'NOT CAUGHT'} | |")
     if "drc" in rep:
         L.append(f"| kit DRC (--no_density) on the merged GDS | {rep['drc']['errors']} errors {rep['drc']['by_rule'] or ''} | {s.get('drc', '-')} |")
     if "lvs" in rep:
         L.append(f"| kit LVS (deep), kit IO cells reduced to their connectivity | {'match' if rep['lvs']['pass'] else 'NO MATCH'} "
                  f"({', '.join(f'{k} {v}' for k, v in rep['lvs']['circuit_status'].items())}) | {s.get('lvs', '-')} |")
-        L.append(f"| negative: the {rep['lvs_cut']['cut']} stub cut between its pad and its route | "
-                 f"{'fails (as it must)' if not rep['lvs_cut']['pass'] else 'PASSES: blind'} | |")
-        L.append(f"| negative: pins {' and '.join(rep['lvs_swap']['swapped'])} swapped in the netlist | "
-                 f"{'fails (as it must)' if not rep['lvs_swap']['pass'] else 'PASSES: blind'} | |")
     if "kit_io_lvs" in rep:
         for c, v in rep["kit_io_lvs"].items():
             def say(x):
@@ -1587,7 +1532,7 @@ def report_md(rep: dict) -> str:
                      f"{dt[0] if dt else '-'}..{dt[-1] if dt else '-'} | {r['clk_core_peak_v']} | {r['ivdd_ma_mode_high']} | "
                      f"{'pass' if r['pass'] else 'FAIL'} | {r['sim_s']} |")
     fn = {None: "not run", True: "PASS", False: "FAIL"}[rep.get("function_pass")]
-    L += ["", f"Sign-off (ring, DRC, LVS and their negative cases, extraction): "
+    L += ["", f"Sign-off (ring, DRC, LVS, extraction; their planted faults: reports/damage.md): "
               f"{'PASS' if rep['signoff_pass'] else 'FAIL'}; count at tt/ss must-pass: {fn}; "
               f"times (s): {', '.join(f'{k} {v}' for k, v in s.items())}"]
     return "\n".join(L)
@@ -1639,11 +1584,8 @@ def summary(rep: dict, made_by: dict) -> dict:
     return {
         "made_by": made_by, "package": rep["package"], "pass": rep["pass"], "signoff_pass": rep["signoff_pass"],
         "ring_pass": rep["ring"]["pass"], "ring_problems": rep["ring"]["problems"],
-        "ring_moved_pass": rep["ring_moved"]["pass"],
         "drc_errors": rep["drc"]["errors"], "drc_by_rule": rep["drc"]["by_rule"],
         "lvs_match": rep["lvs"]["pass"], "lvs_circuit_status": rep["lvs"]["circuit_status"],
-        "lvs_cut": {"cut": rep["lvs_cut"]["cut"], "pass": rep["lvs_cut"]["pass"]},
-        "lvs_swap": {"swapped": rep["lvs_swap"]["swapped"], "pass": rep["lvs_swap"]["pass"]},
         "kit_io_cells_lvs": {c: v["rppd_renamed"]["match"] for c, v in rep["kit_io_lvs"].items()},
         "kit_io_cells_lvs_match": all(v["rppd_renamed"]["match"] for v in rep["kit_io_lvs"].values()),
         "pads": [{"cell": p["cell"], "net": p.get("net")} for p in rep["pads"]],

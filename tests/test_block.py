@@ -1,12 +1,14 @@
 """`make block` (issue 12 item 1): a block with every row cell through OpenROAD-flow-scripts, its
 merged GDS clean under the kit's DRC and matching under the kit's LVS (deep, hierarchical: every
-slice compared as its own subcircuit), with two negative cases on the same routed block: one net
-broken in the netlist, and the tap slices deleted from the layout."""
+slice compared as its own subcircuit), with two planted faults on the same routed block (tests/cases/faults/
+orfs_block/): one net broken in the netlist, and the tap slices deleted from the layout."""
 import json
 import shutil
+from pathlib import Path
 
 import pytest
 
+import faults
 from conftest import require_tools
 from psg import block, cpus, targets
 from psg.cells import registry
@@ -16,6 +18,7 @@ def test_block_routes_every_row_cell_drc_clean_lvs_match(tmp_path):
     """One test (one ORFS run): xdist would run a shared fixture once per worker."""
     require_tools("openroad", "yosys", "klayout")
     r = block.build(out=tmp_path, jobs=cpus.share())
+    planted = _planted_faults(r, tmp_path)
     missed = targets.record("orfs_block", {
         "pass": r["pass"], "drc_errors": r["drc"]["errors"], "lvs_match": r["lvs"]["pass"],
         "cells": r["cells_used"], "slack_ns": r["slack"], "seconds": r["seconds"]})
@@ -32,11 +35,31 @@ def test_block_routes_every_row_cell_drc_clean_lvs_match(tmp_path):
     for c in ("typ", "slow"):
         assert "setup_ns" in r["slack"][c], r["slack"][c]
     assert json.loads((tmp_path / "report.json").read_text())["pass"]
-    # negative cases on the same routed block
-    assert r["lvs_broken"]["broken_pin"] and not r["lvs_broken"]["pass"], "LVS passed with a net broken"
-    assert not r["lvs_no_taps"]["pass"], "LVS passed with the tap slices deleted"
+    # the planted faults on the same routed block
+    for fault_id, (damaged_fails, detail) in planted.items():
+        assert damaged_fails, f"{fault_id}: the block's LVS does not see it: {detail}"
     assert r["pass"]
     assert missed == [], [f"{m.id}: {m.measured_text()} vs {m.target}" for m in missed]
+
+
+def _planted_faults(r: dict, tmp_path) -> dict:
+    """The ORFS block's planted faults on this run's routed GDS and LVS reference: each a copy through the
+    block's LVS verdict (psg.block.judge), recorded beside the original's (tests/faults.py)."""
+    from psg.verify import lvs
+    gds, name = Path(r["gds"]), r["block"]
+    v_text = (gds.parent / "6_final.v").read_text()
+    ok = bool(r["lvs"]["pass"])
+    out = {}
+    bad_cdl = faults.apply("orfs_net_broken", tmp_path / "lvs.cdl", tmp_path / "faults" / "lvs_net_broken.cdl")
+    b = block.judge(lvs.run(gds, bad_cdl, name, tmp_path / "faults" / "lvs_net_broken", implicit_nets="VSS"))
+    out["orfs_net_broken"] = (not b["pass"], "match" if b["pass"] else "no match")
+    no_taps = faults.apply("orfs_taps_deleted", gds, tmp_path / "faults" / "no_taps.gds")
+    b = block.lvs_block(no_taps, v_text, name, tmp_path / "faults" / "lvs_no_taps")
+    out["orfs_taps_deleted"] = (not b["pass"], "match" if b["pass"] else
+                                "no match" + (f"; {b['extraction_log'][0]}" if b["extraction_log"] else ""))
+    for fault_id, (fails, detail) in out.items():
+        faults.record(fault_id, ok, fails, f"kit LVS (block): {detail}")
+    return out
 
 
 def test_body_pins_refuse_a_foreign_bulk():

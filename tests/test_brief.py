@@ -9,11 +9,12 @@ from pathlib import Path
 import pytest
 import yaml
 
+import faults
 from conftest import CASES, ROOT
 from psg import targets
-from psg.verify import damage
 
 BRIEF = ROOT / "params" / "brief.yaml"
+FAULT_IDS = {f.id for f in faults.all_faults()}   # the planted faults (tests/cases/faults/)
 # what the mission enumerates: use cases 1-4, the four damages the users named, the five CI must catch,
 # and the three later releases
 REQUIRED = ["use_case_1", "use_case_2", "use_case_3", "use_case_4",
@@ -41,7 +42,7 @@ def brief_problems(brief: dict, rows: dict[str, targets.Row], tests: dict[str, s
             func, _, param = rest.partition("[")
             if func not in tests.get(file, set()):
                 problems.append(f"{iid}: test {t} does not exist")
-            elif param and file == "test_damage.py" and param.rstrip("]") not in damage.BY_ID:
+            elif param and file == "test_damage.py" and param.rstrip("]") not in FAULT_IDS:
                 problems.append(f"{iid}: {t} names no damage of the suite")
         for r in named_rows:
             if r not in rows:

@@ -1,10 +1,11 @@
 """`make package` (issue 14): the 8/9 prescaler in a ring of the kit's sg13g2_io cells.
 
 The full build (the merged GDS through the kit's DRC, the kit's LVS with the kit IO cells reduced to their
-connectivity and its negative cases, the ring check with a moved pad, the kit IO cells' own LVS, and the
+connectivity, the ring check, the kit IO cells' own LVS, and the
 extracted core path counting 8 then 9 at tt and ss with the kit's pad netlists) is `make package`: it
 writes the committed reports/package.json, which make test requires as new as its sources and passing
-(tests/test_reports.py). Here: the ring check and its negative cases, the bondpad's exit against the kit's
+(tests/test_reports.py). Here: the ring check and the package LVS with their planted faults (a pad moved, the CLK
+stub cut, the clock pins swapped: tests/cases/faults/package/), the bondpad's exit against the kit's
 pad rules with an abutting bondpad as the negative case, and broken parameter files (one clear line naming
 file and key, nothing written)."""
 import os
@@ -14,6 +15,7 @@ import sys
 import pytest
 import yaml
 
+import faults
 from conftest import CASES, ROOT, load_case, mutate, require_tools
 from psg import package
 from psg.params import ParamError
@@ -51,22 +53,55 @@ def test_broken_file_one_line_nothing_written(tmp_path):
         assert not (tmp_path / "build" / "package").exists()
 
 
-def test_ring_check_catches_a_moved_pad(tmp_path):
-    """The ring as generated passes; a pad moved along its side by 1 µm (on the grid, overlapping its
-    neighbour) and by 0.5 µm (off the grid) each fail the ring check."""
-    from psg.draw import new_layout  # noqa: F401  (klayout loaded)
-    spec = package.load()
+def _package_layout(tmp_path):
+    """The default package as make package assembles it (its block's layout by psg.prescaler), written to
+    TMP_PATH: the merged GDS, and the LVS layout and reference (kit IO cells reduced to their connectivity)."""
     from psg import prescaler
+    spec = package.load()
     bname = package.block_circuits(spec)[-1].name
     prescaler.build(spec.prescaler, checks=(), out_root=tmp_path / "block")
-    ly, *_ = package.assemble(spec, tmp_path / "block" / bname / f"{bname}_flat.gds", bname)
-    gds = tmp_path / "pkg.gds"
+    ly, _, rcs, _, _ = package.assemble(spec, tmp_path / "block" / bname / f"{bname}_flat.gds", bname)
+    gds = tmp_path / f"{spec.name}.gds"
     ly.write(str(gds))
-    assert package.ring_check(gds, spec) == []
-    one = package.ring_check(package.moved_pad(gds, spec, tmp_path / "m1.gds", 1.0), spec)
+    lvs_gds, lvs_cdl = tmp_path / f"{spec.name}_lvs.gds", tmp_path / f"{spec.name}_lvs.cdl"
+    package.lvs_layout(ly, spec, rcs).write(str(lvs_gds))
+    lvs_cdl.write_text(package.lvs_cdl(spec))
+    return spec, gds, lvs_gds, lvs_cdl
+
+
+def test_ring_check_catches_a_moved_pad(tmp_path):
+    """The ring as generated passes; a pad moved along its side by 1 µm (on the grid, overlapping its
+    neighbour) and by 0.5 µm (off the grid) each fail the ring check (planted faults,
+    tests/cases/faults/package/)."""
+    from psg.draw import new_layout  # noqa: F401  (klayout loaded)
+    spec, gds, _, _ = _package_layout(tmp_path)
+    ok = package.ring_check(gds, spec)
+    assert ok == [], ok
+    one = package.ring_check(faults.apply("pad_moved_onto_neighbour", gds, tmp_path / "m1.gds", spec.name), spec)
+    faults.record("pad_moved_onto_neighbour", not ok, bool(one), "; ".join(one[:2]) or "clean")
     assert any("overlaps" in p for p in one) and not any("grid" in p for p in one), one
-    half = package.ring_check(package.moved_pad(gds, spec, tmp_path / "m05.gds", 0.5), spec)
+    half = package.ring_check(faults.apply("pad_moved_off_grid", gds, tmp_path / "m05.gds", spec.name), spec)
+    faults.record("pad_moved_off_grid", not ok, bool(half), "; ".join(half[:2]) or "clean")
     assert any("off the 1 µm pad grid" in p for p in half), half
+
+
+def test_package_lvs_faults(tmp_path):
+    """The package's kit LVS (kit IO cells reduced to their connectivity) matches the package as generated, and
+    fails with the CLK stub cut between its pad and its route, and with the clock pins swapped in the
+    reference (planted faults, tests/cases/faults/package/)."""
+    from psg.block import judge
+    from psg.verify import lvs
+    spec, _, lvs_gds, lvs_cdl = _package_layout(tmp_path)
+    ok = judge(lvs.run(lvs_gds, lvs_cdl, spec.name, tmp_path / "lvs"))
+    cut = judge(lvs.run(faults.apply("package_stub_cut", lvs_gds, tmp_path / "cut.gds", spec.name), lvs_cdl,
+                        spec.name, tmp_path / "lvs_cut"))
+    swap = judge(lvs.run(lvs_gds, faults.apply("package_pins_swapped", lvs_cdl, tmp_path / "swap.cdl"), spec.name,
+                         tmp_path / "lvs_swap"))
+    for fault_id, r in (("package_stub_cut", cut), ("package_pins_swapped", swap)):
+        faults.record(fault_id, ok["pass"], not r["pass"], "match" if r["pass"] else "no match")
+    assert ok["pass"], ok["problems"]
+    assert not cut["pass"], "LVS passed with the CLK stub cut"
+    assert not swap["pass"], "LVS passed with PCLK and PCLKB swapped"
 
 
 def test_bondpad_exit_keeps_the_pad_rules(tmp_path):

@@ -46,16 +46,13 @@ def test_report_is_current(report):
 
 def test_package_report_is_current_and_passes():
     """make package's verdicts (psg.package.summary), as the package build's own test asserted them:
-    ring, kit DRC 0, kit LVS match with its negative cases, the kit IO cells' own LVS recorded, and the
-    extracted core path with the kit's pad netlists counting exactly 8 then 9 at tt and ss."""
+    ring, kit DRC 0, kit LVS match (their planted faults: tests/test_package.py), the kit IO cells' own LVS
+    recorded, and the extracted core path with the kit's pad netlists counting exactly 8 then 9 at tt and ss."""
     assert provenance.stale(ROOT / PACKAGE) == [], f"run `{_made_by(ROOT / PACKAGE)}` and commit {PACKAGE}"
     rep = json.loads((ROOT / PACKAGE).read_text())
     assert rep["ring_pass"], rep["ring_problems"]
-    assert not rep["ring_moved_pass"], "a pad moved 0.5 µm passed the ring check"
     assert rep["drc_errors"] == 0, rep["drc_by_rule"]
     assert rep["lvs_match"] and set(rep["lvs_circuit_status"].values()) == {"Match"}, rep["lvs_circuit_status"]
-    assert not rep["lvs_cut"]["pass"], f"LVS passed with the {rep['lvs_cut']['cut']} stub cut"
-    assert not rep["lvs_swap"]["pass"], f"LVS passed with {rep['lvs_swap']['swapped']} swapped"
     # the reason the LVS reduces the kit's cells, measured on them: none matches its own CDL
     assert rep["kit_io_cells_lvs"] and not any(rep["kit_io_cells_lvs"].values())
     assert {r["corner"] for r in rep["count"]} >= {"tt", "ss"}

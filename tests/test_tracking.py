@@ -1,7 +1,8 @@
 """The tracking swallow path laid out (issue 20): the 8/9 of params/dmp8_9_sq.yaml built from its slices
 in one row is clean under the kit's DRC, matches under the kit's LVS and passes both QA decks, with every
 slice of the tracking path placed in it (so each is checked as it sits in its block); its parameter file
-is checked like the 8/9's; a slice longer than the longest tapless run must carry its own ties.
+is checked like the 8/9's; a slice longer than the longest tapless run must carry its own ties. Two planted
+faults (tests/cases/faults/tracking/: a net broken, the bias track on VSS) fail the signed-off block's checks.
 
 The extracted count of this block is measured by `make prescaler PARAMS=params/dmp8_9_sq.yaml`
 (docs/swallow.md, "Layout"); it is not part of make test: one extracted run takes 10-30 min."""
@@ -11,6 +12,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+import faults
 from psg import cpus, paths, prescaler, targets
 from psg.cells import leaf, registry
 from psg.params import ParamError
@@ -19,8 +21,19 @@ from psg.template import load as load_template
 SQ = paths.PARAMS / "dmp8_9_sq.yaml"
 
 
-def test_tracking_block_signoff(tmp_path):
-    rep = prescaler.build(SQ, checks=("drc", "lvs", "qa"), out_root=tmp_path, jobs=cpus.share())
+# the sign-off and the planted faults read one signed-off block per worker; the group keeps them on one worker
+TRACKING = pytest.mark.xdist_group("tracking_block")
+
+
+@pytest.fixture(scope="module")
+def signed_off(tmp_path_factory):
+    out = tmp_path_factory.mktemp("tracking")
+    return prescaler.build(SQ, checks=("drc", "lvs", "qa"), out_root=out, jobs=cpus.share()), out
+
+
+@TRACKING
+def test_tracking_block_signoff(signed_off):
+    rep, _ = signed_off
     # this run's figures for params/targets.yaml (rows tracking_block_drc, _lvs, _qa)
     missed = targets.record("dmp8_9_sq_signoff", {
         "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
@@ -33,6 +46,41 @@ def test_tracking_block_signoff(tmp_path):
                                              if not v["pass"]}
     assert rep["signoff_pass"]
     assert missed == [], [f"{r.id}: {r.measured_text()} vs {r.target}" for r in missed]
+
+
+def _bias_track_qa(rep: dict, gds: Path, out: Path) -> dict:
+    """The block's bias-track deck as prescaler.build runs it, on GDS."""
+    from psg.build import flat_circuit
+    from psg.cells.base import Slice
+    from psg.verify import qa
+    p, d, _ = prescaler.load(SQ)
+    circs = prescaler.block_schematic(p, d)
+    name = circs[-1].name
+    block = Slice(name, rep["width_um"], False, lambda c, t: None, lambda: circs[-1], subcircuits=lambda: circs[:-1])
+    spec = qa.spec_for(block, load_template(), circuit=flat_circuit(block))
+    return qa.run("bias_track", gds, name, spec, out)
+
+
+@TRACKING
+@pytest.mark.parametrize("fault_id", ["tracking_net_broken", "tracking_bias_on_vss"])
+def test_tracking_block_faults(signed_off, fault_id, tmp_path):
+    """Planted faults (tests/cases/faults/tracking/) on the signed-off block: one net broken in its schematic
+    (kit LVS), its bias track merged onto VSS (the bias-track deck)."""
+    from psg.verify import lvs
+    rep, root = signed_off
+    name = rep["block"]
+    gds, cdl = root / name / f"{name}_flat.gds", root / name / f"{name}.cdl"
+    if fault_id == "tracking_net_broken":
+        r = lvs.run(gds, faults.apply(fault_id, cdl, tmp_path / cdl.name), name, tmp_path / "lvs")
+        ok, bad_ok = bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]), bool(r["match"] and r["log_says_pass"])
+        detail = "kit LVS: " + ("match" if bad_ok else "mismatch")
+    else:
+        r = _bias_track_qa(rep, faults.apply(fault_id, gds, tmp_path / gds.name, name), tmp_path / "qa")
+        ok, bad_ok = bool(rep["qa_bias_track"]["pass"]), bool(r["pass"])
+        detail = "QA bias track: " + ("clean" if bad_ok else "; ".join(sorted({v["message"] for v in r["violations"]})[:2]))
+    faults.record(fault_id, ok, not bad_ok, detail)
+    assert ok, f"{fault_id}: the signed-off block fails the check"
+    assert not bad_ok, f"{fault_id}: the check does not see it: {detail}"
 
 
 def test_every_tracking_slice_is_in_the_block():

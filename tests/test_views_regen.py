@@ -14,11 +14,11 @@ import time
 
 import pytest
 
+import faults
 from conftest import require_tools
 from psg import layout
 from psg.cells import registry
 from psg.template import load as load_template
-from psg.verify import damage
 from psg.views import lef, lefcheck, verilog
 from psg.views import libcheck as C
 from psg.views import liberty as L
@@ -66,7 +66,8 @@ def test_committed_liberty_equals_regenerated(tmp_path):
     # negative cases, on the same fresh characterization
     si, li = cfg["check_point"]
     cell = "psg_c2c_diff"
-    halved, _ = damage.halve_first_arc(committed, cell, si, li)      # the damage suite's 'delay halved'
+    assert (si, li) == (1, 1), "9_liberty_delay_halved.awk halves the entry at check_point [1, 1]"
+    halved = faults.apply_text("9_liberty_delay_halved", committed)     # the planted fault 'delay halved'
     assert any("regenerated" in p for p in C.compare_text(fresh, halved, tol))
     bad = C.resim_compare(fresh_lib, C.parse(halved).find("library")[0], [cell])
     assert not bad["ok"] and "cell_rise" in bad["problems"][0], bad
@@ -104,5 +105,5 @@ def test_regenerated_lef_equals_committed_and_moved_pin_differs(tmp_path):
     fresh = lef.write(gds, tmp_path / f"{cell}.lef", cell, verilog.directions().get(cell, {})).read_text()
     committed = (lef.paths.ROOT / "lib" / "lef" / f"{cell}.lef").read_text()
     assert lefcheck.differences(fresh, committed) == []
-    moved = damage.move_pin(committed, "Q")                             # the damage suite's 'LEF pin moved'
+    moved = faults.apply_text("8_lef_pin_moved", committed)             # the planted fault 'LEF pin moved'
     assert lefcheck.differences(fresh, moved)

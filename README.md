@@ -72,7 +72,7 @@ sign-off (DRC, LVS, QA, extraction); the measured figures are reported, not judg
 
 Other targets: `make cml-pair` (the input-rate pair on the CML template, issue 28: both slices signed off, their abutment arrays, Magic RC extraction, the ÷2's and the kit flip-flop's toggle and the pair's count per corner, capacitance per net, into `reports/cml_pair.md`; docs/cml_pair.md), `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
-the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on every net, both designs, every corner and clock amplitude, beside the kit-cell 8/9, into `reports/swallow.md` and the snapshot `reports/swallow.json`; docs/swallow.md), `make kitref` (the kit's own standard cells as an 8/9 on our count criteria: fmax, power, area per corner into `build/kitref/`), `make damage` (the damage suite into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md), `make package` (the 8/9 with its bias mirror and CML→CMOS output in a ring of the kit's `sg13g2_io` pads, instanced from the kit GDS at run time: merged GDS, package netlist, kit DRC and LVS, the extracted core path counted at tt and ss with the kit's pad netlists, into `build/package/`; `reports/package.md`, `reports/package.png`; docs/package.md).
+the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on every net, both designs, every corner and clock amplitude, beside the kit-cell 8/9, into `reports/swallow.md` and the snapshot `reports/swallow.json`; docs/swallow.md), `make kitref` (the kit's own standard cells as an 8/9 on our count criteria: fmax, power, area per corner into `build/kitref/`), `make damage` (every planted fault of `tests/cases/faults/` through the test that applies it, into `reports/damage.md`), `make kitxor` (no kit cell copied: every slice XORed against every kit stdcell into `reports/kitxor.md`), `make block` (every row cell in a block placed and routed by OpenROAD-flow-scripts, its GDS through the kit DRC and LVS into `build/block/`; docs/block.md), `make package` (the 8/9 with its bias mirror and CML→CMOS output in a ring of the kit's `sg13g2_io` pads, instanced from the kit GDS at run time: merged GDS, package netlist, kit DRC and LVS, the extracted core path counted at tt and ss with the kit's pad netlists, into `build/package/`; `reports/package.md`, `reports/package.png`; docs/package.md).
 
 ## Status (measured; details in docs/ and reports/)
 
@@ -90,11 +90,11 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
 | 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine) and at a575f42 (`make prescaler JOBS=3`, 2042 s on a shared machine; reports/benchmark.json) |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
-| OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
-| Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s); the verdicts are committed in `reports/package.json` (the run of a575f42, `make package JOBS=1`, 1025 s, with the same verdicts as the run of 69ee57d), which `make test` requires current |
+| OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS (planted faults, `make test`) each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
+| Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins (planted faults, `make test`) each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s); the verdicts are committed in `reports/package.json` (the run of a575f42, `make package JOBS=1`, 1025 s, with the same verdicts as the run of 69ee57d), which `make test` requires current |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 1 GHz ss (2 GHz before its hold pair was doubled), biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt: ratio 1×, issue-11 figure 3× **not met** |
-| Damage suite (`reports/damage.md`, `make damage`) | nine named damages (c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved) each caught by its named checks on a fresh copy beside a passing original; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does) |
+| Damage suite (`reports/damage.md`, `make damage`) | every planted fault is one file in `tests/cases/faults/<design>/` (a sed or awk patch of a generated CDL, LEF or Liberty, or a short KLayout script on a generated GDS; its first line says it is a deliberate test bug, tests/faults.py); its test applies it to a copy of a freshly generated file and runs the real check on the original and on the copy: on the leaves c/cb swap, hold cut, bias on VSS, pair half wider / one finger more, M1.b cut, lone contact removed, control-gate inputs swapped, LEF pin moved, Liberty delay halved; in the 8/9 block c/cb swap and hold cut (kit LVS and the extracted 8/9 count); in the tracking block a net broken and the bias track on VSS; in the ORFS block a net broken and the taps deleted; in the package a pad moved (ring check), the CLK stub cut and the clock pins swapped (package LVS). All run in `make test`; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does, and is the one required). No product module can draw a damaged design |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
 
 ![the packaged 8/9](reports/package.png)

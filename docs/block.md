@@ -47,8 +47,10 @@ tap | latch | tap row with the taps' upper-rail contacts removed). So the block 
 check) **and** no warning or error in the extraction log; `tests/test_block.py` shows the cut row
 failing it and the intact row passing.
 
-Negative cases, on the same routed block each run: a pin of net X2 moved onto a net of its own in
-the netlist → LVS fails; every tap slice deleted from the GDS → LVS fails.
+Planted faults, on the same routed block in each `make test` (`tests/test_block.py`, files in
+`tests/cases/faults/orfs_block/`; `make block` itself judges only the block as generated): a pin of net X2
+moved onto a net of its own in a copy of the LVS reference → LVS fails; every tap slice deleted from a copy
+of the routed GDS → LVS fails.
 
 ## Not done
 - The LEF does not carry VNB/VPB pins (a tapless library's LEF usually does); the flow does not need

@@ -122,8 +122,8 @@ canonical (commit c2be506: 0.30390 → 0.30389 ns) were 0.01 ps, and the roundin
 value adds 0.05 ps at most — 0.2 ps covers both. 0.5 % is 20× below the 10 % of (c), so a stale
 table is still caught.
 `python -m psg.views.libcheck` (without `--skip-regen`) does the same for one cell
-(`--regen-cell`). Negative tests: a copy with one delay halved (the damage suite's
-`halve_first_arc`) and a copy with one timing arc removed fail; a capacitance changed by 20 % and a
+(`--regen-cell`). Negative tests: a copy with one delay halved (the planted fault
+`tests/cases/faults/leaf/9_liberty_delay_halved.awk`) and a copy with one timing arc removed fail; a capacitance changed by 20 % and a
 unateness changed fail; a flip of the last digit passes.
 
 (c) **Re-simulation**: each characterized cell's first timing arc at the check point
@@ -131,7 +131,7 @@ unateness changed fail; a flip of the last digit passes.
 `make test`: taken from the runs of (b)); cell_rise, cell_fall, rise_transition and fall_transition
 must be within `check_tolerance` (10 %) of the table entry. `make liberty` runs it on all three
 corners with runs of its own. Negative tests: a copy with that cell_rise halved (psg_c2c_diff)
-fails, in `tests/test_views_regen.py` and in the damage suite (9_liberty_delay_halved).
+fails, in `tests/test_views_regen.py` and in the damage suite (`make damage`, 9_liberty_delay_halved).
 
 ## Regeneration: written precision
 

@@ -80,9 +80,14 @@ both QA decks clean, the extracted count passed at tt 0.5/0.75 and ss 0.5 GHz (`
 |---|---|---|
 | kit DRC | `run_drc.py --no_density` on the merged GDS, recommended rules on | **0** errors (560 s with 2 threads) |
 | kit LVS | `run_lvs.py --run_mode=deep` (strict top ports) on a copy with the kit IO cells reduced to their connectivity, against the package netlist reduced the same way | **match**: both circuits (the block and the package top) Match, strict top-port check PASS, no extraction warning (`psg.block.judge`) |
-| negative: a stub cut | the CLK stub between its pad and its route removed from the LVS copy | LVS fails (the PCLK port is missing) |
-| negative: pins swapped | two pads' pins exchanged in the reference netlist (the clock pair) | LVS fails (port names) |
-| ring check | the kit cells tile the frame between the ring's edge and the core area (no gap, no overlap), each with its bondpad edge outwards, pads on the 1 µm grid, in the parameter file's order | clean; a pad moved 0.5 µm (off the grid, over its neighbour) and 1 µm (over its neighbour) both caught |
+| planted fault: a stub cut | the CLK stub between its pad and its route removed from a copy of the LVS layout (`package_stub_cut.py`) | LVS fails (the PCLK port is missing) |
+| planted fault: pins swapped | PCLK and PCLKB exchanged in a copy of the reference netlist (`package_pins_swapped.sed`) | LVS fails (port names) |
+| ring check | the kit cells tile the frame between the ring's edge and the core area (no gap, no overlap), each with its bondpad edge outwards, pads on the 1 µm grid, in the parameter file's order | clean; a pad moved 0.5 µm (off the grid) and 1 µm (over its neighbour) in a copy both caught |
+
+The planted faults (files in `tests/cases/faults/package/`, tests/faults.py) run in every `make test`
+(`tests/test_package.py`: the package generated as `make package` generates it, then the ring check and
+the kit LVS on the original and on each damaged copy) and in `make damage` (reports/damage.md); `make
+package` itself judges only the package as generated.
 
 First DRC run: 55 errors, all recommended pad rules, with the bondpad abutting the pad's 3 µm strip:
 `Pad.fR_*` (9 per metal: the metal leaving the opening must run 7 µm before it narrows) and `Pad.d1R`
@@ -93,7 +98,8 @@ bondpad at the parameter file's exit is DRC clean; abutting (exit 0) it breaks `
 `Pad.d1R` (measured: 6 errors; 74–95 s per DRC on the loaded machine).
 
 The count has no negative case of its own here: it is `psg.circuits.sim`'s analysis, whose negative
-cases (select pair swapped, hold feedback cut) run on the block in `make test` and `make damage`.
+cases (select pair swapped, hold feedback cut: planted faults in the block, tests/cases/faults/block_8_9/)
+run on the block in `make test` and `make damage`.
 
 ### Why the LVS reduces the kit's IO cells
 The kit's LVS does not match the kit's own IO cells against the kit's CDL (measured in every run,
@@ -148,22 +154,21 @@ simulation at room temperature for the same reason); with the MODE and bias pads
 `make package` (2 jobs, `taskset -c 4,5`) in full on the final code (commit e440db5): **23 min 3 s**
 wall, while other sessions loaded the 8 cores to a load of 15–20: generation (block layout, ring,
 routes, netlists, LVS and extraction copies) 7.1 s, ring check 0.8 s, kit DRC 560 s, kit LVS (package
-and its two negative cases) 19 s, the kit's own IO cells through the kit's LVS 114 s, Magic extraction
+and the two negative cases it then ran, now planted faults of `make test`) 19 s, the kit's own IO cells through the kit's LVS 114 s, Magic extraction
 3.8 s, ngspice tt and ss side by side 675 s (tt 588 s, ss 675 s), PNG 0.6 s. An earlier run of the same
 flow on a quieter machine took 16 min 34 s (DRC 500 s, ngspice 397 s); the DRC alone took 408 s and
 309 s in quieter runs still (4 and 2 threads).
 
 `make package` runs it all and, for the default parameter file, writes the committed
-`reports/package.json`: every verdict of the build (ring and its moved-pad case, kit DRC, kit LVS with its
-cut-stub and swapped-pin cases, the kit IO cells' own LVS, the extracted count at tt and ss with the kit's
+`reports/package.json`: every verdict of the build (ring check, kit DRC, kit LVS, the kit IO cells' own LVS, the extracted count at tt and ss with the kit's
 pad netlists) with a `made_by` stamp naming the commit, the command and the digest of every source the
 build read (psg/provenance.py). `make test` no longer builds the package (it was the suite's longest test,
 1025–2399 s of a 2-core run); it requires `reports/package.json` as new as its sources and asserts the same
 verdicts the package build's test asserted (tests/test_reports.py::test_package_report_is_current_and_passes);
 a change to any source of the package (its code's import closure, `params/package.yaml` and the other
 parameter files and benches the code names) fails `make test` until `make package` is run again and its
-report committed. `make test` keeps the broken parameter files, the ring check with a moved pad and the
-bondpad's exit (tests/test_package.py).
+report committed. `make test` keeps the broken parameter files, the ring check and the package LVS with their
+planted faults, and the bondpad's exit (tests/test_package.py).
 
 ## Open
 - The kit's IO cells are not LVS-checked (above); row `package_lvs_kit_io_cells`.
