@@ -10,7 +10,6 @@ schematic, compared against the original schematic.
 from __future__ import annotations
 
 import os
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -203,9 +202,3 @@ def block_from_cdl(cdl_text: str, out: Path, params_path: Path | None = None) ->
 def _render(c: Circuit | None) -> str:
     return "" if c is None else netlist.render([replace(c, comment="")], "cdl")
 
-
-def flat_instance_line(cdl_text: str, inst: str) -> str:
-    m = re.search(rf"^X{re.escape(inst)} .*$", cdl_text, re.M)
-    if not m:
-        raise ValueError(f"no instance X{inst} in the CDL")
-    return m.group(0)

@@ -81,7 +81,7 @@ def all_faults() -> list[Fault]:
     """Every fault file under tests/cases/faults/ (sub-folders by design), sorted by id; ids are unique."""
     out: dict[str, Fault] = {}
     for p in sorted(FAULTS.rglob("*")):
-        if p.is_dir():
+        if p.is_dir() or "__pycache__" in p.parts:      # a byte-compiled copy of a script is no fault file
             continue
         if p.suffix not in KINDS:
             raise FaultError(f"{p}: a fault file is .sed, .awk or .py")

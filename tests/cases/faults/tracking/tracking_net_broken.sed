@@ -1,4 +1,4 @@
-# deliberate test bug: one net broken in the tracking block's schematic: instance XC2's first pin (IN, net X2) moved onto a net of its own
+# deliberate test bug: one net broken in the tracking block's schematic: instance XC2's first pin (net X2) moved onto a net of its own
 # design: tracking block psg_dmp8_9_sq
 # caught by: kit LVS of the signed-off flat block against the copy of its schematic
 # test: tests/test_tracking.py::test_tracking_block_faults[tracking_net_broken]
