@@ -55,8 +55,10 @@ could not run (a Liberty or the SPEF missing) or whose output did not parse (`ps
 `PSG setup`/`PSG hold` lines missing, not a number, or OpenSTA's no-path infinity) has no slack and fails
 the block (`tests/test_gates.py`).
 
-Negative cases, on the same routed block each run: a pin of net X2 moved onto a net of its own in
-the netlist → LVS fails; every tap slice deleted from the GDS → LVS fails.
+Planted faults, on the same routed block in each `make test` (`tests/test_block.py`, files in
+`tests/cases/faults/orfs_block/`; `make block` itself judges only the block as generated): a pin of net X2
+moved onto a net of its own in a copy of the LVS reference → LVS fails; every tap slice deleted from a copy
+of the routed GDS → LVS fails.
 
 ## Not done
 - The LEF does not carry VNB/VPB pins (a tapless library's LEF usually does); the flow does not need
