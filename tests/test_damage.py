@@ -141,25 +141,7 @@ def test_damage_is_caught(fault_id, tmp_path):
     assert damaged_fails, f"{fault_id}: the check does not see it: {detail}"
 
 
-# what psg/ held before issue 29 to draw damaged designs, and any import of the tests' fault machinery
-PLANTING = re.compile(r"\b(edit_row|break_net|without_taps|moved_pad)\b|\bswap=|verify\.damage|verify import damage"
-                      r"|^\s*(from|import)\s+(tests|faults|copies)\b", re.M)
-
-
-def test_no_product_module_can_plant_a_fault():
-    """A planted fault is a file under tests/, never an argument or a function of the product."""
-    root = faults.ROOT / "psg"
-    hits = [f"{p.relative_to(faults.ROOT)}:{p.read_text()[:m.start()].count(chr(10)) + 1}: {m.group(0).strip()}"
-            for p in sorted(root.rglob("*.py")) for m in PLANTING.finditer(p.read_text())]
-    assert hits == [], hits
-
-
-def test_every_fault_names_a_test_that_exists():
-    for f in faults.all_faults():
-        file, func = f.test.split("::")
-        func = func.split("[")[0]
-        text = (faults.ROOT / file).read_text() if (faults.ROOT / file).exists() else ""
-        assert re.search(rf"^def {func}\(", text, re.M), f"{f.path.name}: '# test: {f.test}' names no test"
+# no product module can plant a fault, and every fault file names its test: tests/test_faults.py
 
 
 def test_every_fault_of_this_suite_has_a_file():

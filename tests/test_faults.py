@@ -49,7 +49,7 @@ def test_no_product_module_can_make_a_damaged_design():
         text = p.read_text()
         hits = fault_names(ast.parse(text))
         hits += [f"text {w}" for w in OLD_SWITCHES if re.search(rf"\b{w}\b", text)]
-        if re.search(r"^\s*(from|import)\s+(tests|faults)\b", text, re.M):
+        if re.search(r"^\s*(from|import)\s+(tests|faults|copies)\b", text, re.M):
             hits.append("imports the test faults")
         if hits:
             found[str(p.relative_to(ROOT))] = hits
@@ -126,10 +126,10 @@ def test_a_broken_header_is_refused(tmp_path, monkeypatch, text, says):
 
 def test_unknown_fault_and_unknown_kind_are_refused(tmp_path, monkeypatch):
     _fault_dir(tmp_path, monkeypatch, "x.txt", HEAD)
-    with pytest.raises(faults.FaultError, match=r"\.sed or \.py"):
+    with pytest.raises(faults.FaultError, match=r"\.sed, \.awk or \.py"):
         faults.all_faults()
     (tmp_path / "faults" / "x.txt").unlink()
-    with pytest.raises(faults.FaultError, match="no fault file nope"):
+    with pytest.raises(faults.FaultError, match="no fault file nope.sed"):
         faults.get("nope")
 
 
