@@ -4,7 +4,6 @@ runs on the undamaged original and on the damaged copy, and the fault counts as 
 and the copy fails. The table of the run: build/measured/damage.md (tests/conftest.py); reports/damage.md:
 `make damage`. The faults of the tracking block, the ORFS block and the package are applied by their own tests
 (tests/test_tracking.py, tests/test_block.py, tests/test_package.py)."""
-import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
