@@ -37,7 +37,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import cpus, paths, provenance, tech
+from . import cpus, paths, provenance, tech, verdicts
 from .params import ParamError, get, load_yaml
 
 SIDES = ("south", "east", "north", "west")
@@ -1263,6 +1263,8 @@ def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_
                         t_mode=t_mode, tstep=T / b["steps_per_clk"], tstop=tstop, wave=f"{stem}.txt")
     t0 = time.time()
     meas = spice.run(deck, workdir, stem, timeout=7200)
+    # both supply measures first: a missing or NaN one is an error naming it, never a NaN in the report
+    ivdd = {k: spice.measured(meas, k, Path(workdir) / f"{stem}.log") for k in ("ivdd_avg", "ivdd_avg9")}
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
     x = count_waves(w, T, c["vdd"], t_mode, tstop, b)
     r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
@@ -1271,8 +1273,8 @@ def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
          # the clock at the block's input, peak per side (a quarter of the differential peak-to-peak)
          "clk_core_peak_v": round(float((w["v(clk)"] - w["v(clkb)"]).max() - (w["v(clk)"] - w["v(clkb)"]).min()) / 4, 3),
-         "ivdd_ma_mode_low": round(-meas.get("ivdd_avg", float("nan")) * 1e3, 3),
-         "ivdd_ma_mode_high": round(-meas.get("ivdd_avg9", float("nan")) * 1e3, 3),
+         "ivdd_ma_mode_low": round(-ivdd["ivdd_avg"] * 1e3, 3),
+         "ivdd_ma_mode_high": round(-ivdd["ivdd_avg9"] * 1e3, 3),
          "sim_s": round(time.time() - t0, 1)}
     r.update(dmp_checks(r, b["count_fout_periods"]))
     return r
@@ -1484,13 +1486,25 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
         t = time.time()
         render(gds, out / f"{name}.png", name, 640, 640, texts=False)
         secs["png"] = round(time.time() - t, 1)
-    rep["signoff_pass"] = all(rep[k]["pass"] for k in ("ring", "drc", "lvs", "pex") if k in rep)
-    rep["function_pass"] = all(r["pass"] for r in rep["count"]) if rep.get("count") else None
-    rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
+    verdict(rep, checks)
     secs["total"] = round(time.time() - t0, 1)
     rep["seconds"] = secs
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
     (out / "report.md").write_text(report_md(rep) + "\n")
+    return rep
+
+
+def verdict(rep: dict, checks: tuple[str, ...]) -> dict:
+    """REP's verdicts, in place: every check asked for must have written its own `pass` (psg/verdicts.py), and
+    the count, when asked, must have counted at least one point with each passing: none counted is a
+    failure, never a pass. A count not asked is None ('not run' in the report)."""
+    rep["signoff_pass"], rep["signoff_problems"] = verdicts.judge(
+        rep, ["ring"] + [k for k in ("drc", "lvs", "pex") if k in checks])
+    if "sim" in checks:
+        rep["function_pass"] = bool(rep.get("count")) and all(r.get("pass") is True for r in rep["count"])
+    else:
+        rep["function_pass"] = None
+    rep["pass"] = rep["signoff_pass"] and rep["function_pass"] is not False
     return rep
 
 
@@ -1571,7 +1585,10 @@ def main(argv: list[str] | None = None) -> int:
         # the committed verdicts make test reads (tests/test_reports.py), stamped with the sources that made them
         SUMMARY.write_text(json.dumps(summary(rep, made_by), indent=1) + "\n")
         print(f"wrote {SUMMARY.relative_to(paths.ROOT)}")
-    return 0 if rep["signoff_pass"] else 1
+    for pr in rep["signoff_problems"] + ([] if rep["function_pass"] is not False else
+                                         ["the extracted count at the must-pass points: FAIL or not counted"]):
+        print(f"error: {pr}", file=sys.stderr)
+    return 0 if rep["pass"] else 1
 
 
 # the committed summary of the default package (make package): every verdict of its sign-off and count

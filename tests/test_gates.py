@@ -516,3 +516,47 @@ def test_ci_run_fails_when_the_targets_table_cannot_be_read(tmp_path, targets_ex
     assert rc == ci_exit, text
     assert "Targets not met: 3 of 90 rows" in text                     # open rows alone print and pass
     assert ("error: the targets table could not be printed" in text) == (ci_exit != 0), text
+
+
+# ---- the package's verdict (psg/package.py): every check asked for judged, a count that counted nothing fails
+
+def _pkg(**sections) -> dict:
+    rep = {"ring": {"pass": True}, "drc": {"pass": True}, "lvs": {"pass": True}, "pex": {"pass": True},
+           "count": [{"pass": True}, {"pass": True}]}
+    rep.update(sections)
+    return {k: v for k, v in rep.items() if v is not None}
+
+
+ALL_CHECKS = ("drc", "lvs", "kitio", "pex", "sim", "png")
+
+
+def test_package_verdict_passes_when_every_asked_check_passes():
+    from psg import package
+    r = package.verdict(_pkg(), ALL_CHECKS)
+    assert r["pass"] and r["signoff_pass"] and r["function_pass"] is True and r["signoff_problems"] == []
+
+
+@pytest.mark.parametrize("sections,says", [
+    ({"lvs": None}, "lvs: no report"),
+    ({"drc": {"errors": 0}}, "drc: the report has no 'pass' verdict"),
+    ({"pex": {"pass": "yes"}}, "pex: 'pass' is 'yes', not true/false"),
+    ({"ring": {"pass": False}}, "ring: FAIL"),
+], ids=["lvs_missing", "drc_without_pass", "pex_pass_not_bool", "ring_fails_alone"])
+def test_package_verdict_fails_on_one_missing_or_failing_section(sections, says):
+    from psg import package
+    r = package.verdict(_pkg(**sections), ALL_CHECKS)
+    assert not r["signoff_pass"] and not r["pass"] and r["signoff_problems"] == [says]
+
+
+@pytest.mark.parametrize("count", [None, [], [{"pass": True}, {"pass": False}], [{"pass": True}, {"corner": "ss"}]],
+                         ids=["no_count", "nothing_counted", "one_point_fails", "one_point_without_verdict"])
+def test_package_count_asked_and_not_all_counted_fails(count):
+    from psg import package
+    r = package.verdict(_pkg(count=count), ALL_CHECKS)
+    assert r["function_pass"] is False and not r["pass"] and r["signoff_pass"]
+
+
+def test_package_count_not_asked_is_not_run_and_not_a_failure():
+    from psg import package
+    r = package.verdict(_pkg(count=None), ("drc", "lvs", "pex"))
+    assert r["function_pass"] is None and r["pass"]
