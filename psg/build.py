@@ -146,7 +146,7 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     write_views(s, t, out)
     rep: dict = {"cell": name, "width_um": s.width, "height_um": t.height,
                  "area_um2": round(s.width * t.height, 3), "tapless": s.tapless}
-    row, _ = context_row(s, reg)
+    row, ref = context_row(s, reg)
     if row != [s]:
         top, gds, cdl = write_context(s, reg, t, out)
         rep["checked_as"] = f"{top}: " + " | ".join(e[0].name + " (mirrored)" if isinstance(e, tuple)
@@ -158,7 +158,8 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
         rep["drc"] = drc.run(gds, top, out / "drc")
         rep["drc"]["pass"] = rep["drc"]["errors"] == 0
     if "lvs" in checks:
-        rep["lvs"] = lvs.run(gds, cdl, top, out / "lvs")
+        # through a positional instance with the declared port order (psg/verify/lvs.py: signoff)
+        rep["lvs"] = lvs.signoff(gds, cdl, top, ref.circuit().ports, out / "lvs")
         rep["lvs"]["pass"] = bool(rep["lvs"]["match"])
     if "qa" in checks:
         rep.update(run_qa(s, t, out))

@@ -268,7 +268,9 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         rep["drc"]["pass"] = rep["drc"]["errors"] == 0
     if "lvs" in checks:
         step("kit LVS")
-        rep["lvs"] = lvs.run(flat, out / f"{name}.cdl", name, out / "lvs")
+        # through a positional instance with the block's declared port order (psg/verify/lvs.py: signoff)
+        rep["lvs"] = lvs.signoff(flat, out / f"{name}.cdl", name, next(c for c in circs if c.name == name).ports,
+                                 out / "lvs")
         rep["lvs"]["pass"] = bool(rep["lvs"]["match"])
     if "qa" in checks:
         step("QA: bias track over the block")
