@@ -112,6 +112,7 @@ def _kit(gds: Path, cdl: Path, topcell: str, run_dir: Path, implicit_nets: str) 
 
 # an error entry of the cross-reference's log, short or long form of the .lvsdb ("M(E B('Port mismatch ...'))"):
 # the kit's strict port check writes a top port matched to another name there, with every pair marked Match
+LVSDB_HEADER = "#%lvsdb-klayout"       # first line of every .lvsdb KLayout writes
 _XREF_ERROR = re.compile(r"\b(?:M|message)\(\s*(?:E|error)\s+(?:B|description)\('((?:[^'\\]|\\.)*)'\)")
 
 
@@ -123,6 +124,10 @@ def read_lvsdb(path: Path, topcell: str) -> dict:
     path = Path(path)
     if not path.is_file():
         raise LvsError(f"no LVS database {path}")
+    text = path.read_text(errors="replace")
+    if not text.startswith(LVSDB_HEADER):
+        raise LvsError(f"{path}: not a KLayout LVS database (" +
+                       ("empty" if not text.strip() else f"its first line is not {LVSDB_HEADER}") + ")")
     lvs = db.LayoutVsSchematic()
     try:
         lvs.read(str(path))
@@ -132,7 +137,7 @@ def read_lvsdb(path: Path, topcell: str) -> dict:
     problems = [f"extraction log error: {e.message}" for e in lvs.each_log_entry()
                 if e.severity == db.LogEntryData.Error]
     problems += [f"cross-reference log error: {m}".replace("\\'", "'")
-                 for m in _XREF_ERROR.findall(path.read_text(errors="replace"))]
+                 for m in _XREF_ERROR.findall(text)]
     circuits = 0
     ok = not problems
     if xref is None:
