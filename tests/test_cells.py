@@ -1,12 +1,12 @@
 """Every registered slice through kit DRC, kit LVS, Magic RC extraction and its extracted DC test,
 plus abutment arrays, the tap policy, and damaged copies that each check must catch."""
 import json
-import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+import lvs_case
 from psg import build, layout, netlist, paths, tech
 from psg.cells import registry
 from psg.cells.base import Slice
@@ -152,14 +152,14 @@ def _layer(ly, name):
 
 
 def test_lvs_catches_changed_width(tmp_path):
+    """The mirror's output device 1 µm wider in a copy of its schematic (tests/cases/faults/psg_bias_mirror/): the
+    kit LVS as the sign-off runs it does not match, by the .lvsdb and by the log; the original matches."""
     top, gds, cdl = _context(tmp_path)
-    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
-    text = cdl.read_text()
-    bad = re.sub(r"(MOUT .*?W=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 1:g}u", text)
-    assert bad != text
-    cdl.write_text(bad)
-    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
-    assert not r["match"] and not r["log_says_pass"]
+    ports = REG["psg_bias_mirror"].circuit().ports
+    ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
+    r = lvs_case.run("lvs_bias_mirror_out_w_doubled", ok, gds, cdl, top, ports, tmp_path)
+    assert lvs_case.original_matches(ok), ok["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
 @pytest.mark.parametrize("cell,layer", [("psg_tap", "pSD"), ("psg_fill_2", "Metal1")],

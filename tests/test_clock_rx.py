@@ -1,7 +1,8 @@
 """The clock receiver as two identical halves (issue 20): the hierarchical psg_clk_rx flattens to the
 flat receiver of issue 18 (same devices, nets and sizes); the half's slice psg_clk_rx_half (rhigh
 feedback, cap_cmim coupling over the devices) is kit-DRC clean and kit-LVS matches its schematic, a
-schematic with the rhigh 0.5 µm longer or the MIM 0.5 µm wider fails LVS; Magic carries both
+schematic with the MIM's w or l one grid step off, the rhigh 0.5 µm longer or the MIM 0.5 µm wider fails LVS
+(tests/cases/faults/psg_clk_rx_half/); Magic carries both
 devices into the extracted netlist; the drawing keeps the block router's lowest Metal5 tracks free
 and a Metal4 stub column at every signal pin."""
 import re
@@ -9,6 +10,7 @@ import re
 import klayout.db as db
 import pytest
 
+import lvs_case
 from psg import build, netlist, slicegen, tech
 from psg.cells import clock_rx as rx_cell
 from psg.cells import registry
@@ -18,7 +20,7 @@ from psg.draw import new_layout, poly_res, res_rules
 from psg.netlist import Cap, Circuit, Mos, Res
 from psg.params import ParamError
 from psg.template import load as load_template
-from psg.verify import lvs, pex
+from psg.verify import pex
 
 T = load_template()
 CELL = clock_rx.HALF
@@ -198,6 +200,9 @@ def test_too_tall_a_capacitor_is_refused(rx, monkeypatch):
 
 # ---- kit DRC, kit LVS, extraction ------------------------------------------------------------------
 
+CHECKED = pytest.mark.xdist_group("clk_rx_checked")     # the tests of the signed-off half: one worker, one sign-off
+
+
 @pytest.fixture(scope="module")
 def checked(tmp_path_factory):
     root = tmp_path_factory.mktemp("clk_rx")
@@ -205,6 +210,7 @@ def checked(tmp_path_factory):
     return rep, root / CELL
 
 
+@CHECKED
 def test_half_drc_lvs_qa_pex(checked):
     """Kit DRC 0 (the slice carries its own ties: it is longer than the tapless run), kit LVS match
     (the rhigh and the cap_cmim among the matched devices), the bias-track deck clean, and Magic's
@@ -231,17 +237,14 @@ def test_half_drc_lvs_qa_pex(checked):
     assert len(pex.compare_capacitors(p["mim_caps"], other)) == 2
 
 
-@pytest.mark.parametrize("card,field,delta", [("RF", "l", 0.5), ("CC", "w", 0.5)], ids=["rhigh_l", "cmim_w"])
-def test_lvs_fails_on_a_changed_schematic(checked, tmp_path, card, field, delta):
-    """The same layout against a copy of the half's schematic with the rhigh 0.5 µm longer, or the
-    MIM 0.5 µm wider: kit LVS does not match."""
+@CHECKED
+@pytest.mark.parametrize("fault_id", lvs_case.ids("tests/test_clock_rx.py::test_lvs_fails_on_a_changed_schematic"))
+def test_lvs_fails_on_a_changed_schematic(checked, fault_id, tmp_path):
+    """The same layout against a copy of the half's schematic (tests/cases/faults/psg_clk_rx_half/): the MIM's w
+    or l one grid step (5 nm) larger or smaller, the MIM 0.5 µm wider, or the rhigh 0.5 µm longer: the kit LVS as
+    the sign-off runs it does not match, by the .lvsdb and by the log. The original's verdict is the sign-off's."""
     rep, out = checked
-    cdl = out / f"{CELL}.cdl"
-    text = cdl.read_text()
-    bad = re.sub(rf"^({card} .*?\b{field}=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + delta:g}u",
-                 text, flags=re.M)
-    assert bad != text
-    cdl_bad = tmp_path / f"{CELL}.cdl"
-    cdl_bad.write_text(bad)
-    r = lvs.run(out / f"{CELL}.gds", cdl_bad, CELL, tmp_path / "lvs")
-    assert not r["match"] and not r["log_says_pass"], r
+    r = lvs_case.run(fault_id, rep["lvs"], out / f"{CELL}.gds", out / f"{CELL}.cdl", CELL, rep["lvs"]["ports"],
+                     tmp_path)
+    assert lvs_case.original_matches(rep["lvs"]), rep["lvs"]["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r

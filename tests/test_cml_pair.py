@@ -3,12 +3,14 @@
 make test runs the whole measurement of psg/verify/cml_pair.py once (both slices signed off by the kit's
 DRC, LVS and both QA decks, the abutment arrays, Magic RC extraction, the ÷2's and the kit flip-flop's
 toggle series and the pair's series at tt, ss and ff, the capacitance per net) and records it for
-params/targets.yaml (build/measured/cml_pair.json). The checks' negative cases: LVS on a schematic one
-grid step wider and on one with two ports swapped; a selective latch whose hold switch never closes and
-a ÷2 without hold pairs (patches applied by the tests to copies of the extracted netlists); the budget,
-the accept verdicts, fmax and the worst net on planted numbers at and just past their limits."""
+params/targets.yaml (build/measured/cml_pair.json). The checks' negative cases: LVS on a schematic with a
+device's W or an rppd's w or l one grid step off and on one with two ports swapped (tests/cases/faults/); a
+selective latch whose hold switch never closes and a ÷2 without hold pairs (patches applied by the tests to
+copies of the extracted netlists); the budget, the accept verdicts, fmax and the worst net on planted numbers at
+and just past their limits."""
 from __future__ import annotations
 
+import json
 import re
 import shutil
 import subprocess
@@ -17,13 +19,13 @@ import sys
 import pytest
 import yaml
 
+import lvs_case
 from conftest import ROOT
 from psg import paths, targets
 from psg.circuits import cml_pair as circ
 from psg.params import ParamError
 from psg.template import load_cml
 from psg.verify import cml_pair as C
-from psg.verify import lvs
 
 pytestmark = pytest.mark.xdist_group("cml_pair")      # one worker measures once for the whole module
 BENCH = C.Bench.load()
@@ -74,27 +76,20 @@ def test_every_point_counted_from_half_a_gigahertz(measured):
                 assert p["periods"].count(3) == p["pulses"] >= 1 and p["hold_min_v"] >= BENCH.hold_min_v
 
 
-# ---- LVS catches a width one grid step off and two swapped ports ----------------------------------
-@pytest.mark.parametrize("what", ["width_one_grid_step", "ports_swapped"])
-def test_lvs_fails_on_a_changed_schematic(measured, tmp_path, what):
-    """The signed-off ÷2's layout against a copy of its schematic with one device of the latch 5 nm
-    (one grid step, past the deck's tolerance of none) wider, or with D and DB swapped in the latch's
-    .SUBCKT line (the latch is used twice, by position): kit LVS does not match."""
+# ---- LVS catches a device's W, an rppd's w and l one grid step off, and two swapped ports --------------------
+@pytest.mark.parametrize("fault_id", lvs_case.ids("tests/test_cml_pair.py::test_lvs_fails_on_a_changed_schematic"))
+def test_lvs_fails_on_a_changed_schematic(measured, tmp_path, fault_id):
+    """The signed-off ÷2's layout against a copy of its schematic (tests/cases/faults/psg_fs_div2_cml/): one device
+    or one rppd load of the latch (used twice, by position) 5 nm (one grid step) wider, narrower, longer or shorter,
+    or D and DB swapped in the latch's .SUBCKT line: the kit LVS as the sign-off runs it does not match, by the
+    .lvsdb and by the log. The original's verdict is the sign-off's own run (the measured fixture)."""
     out, _, _ = measured
     folder = out / "cells" / circ.DIV2
-    cdl = folder / f"{circ.DIV2}.cdl"
-    text = cdl.read_text()
-    assert lvs.run(folder / f"{circ.DIV2}.gds", cdl, circ.DIV2, tmp_path / "ok")["match"]
-    if what == "width_one_grid_step":
-        bad = re.sub(r"^(MTP .*?\bW=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + 0.005:g}u", text,
-                     count=1, flags=re.M)
-    else:
-        bad = re.sub(rf"^(\.SUBCKT {circ.DIV2_LATCH}) D DB ", r"\1 DB D ", text, flags=re.M | re.I)
-    assert bad != text
-    cdl_bad = tmp_path / cdl.name
-    cdl_bad.write_text("* deliberate test bug: " + what.replace("_", " ") + "\n" + bad)
-    r = lvs.run(folder / f"{circ.DIV2}.gds", cdl_bad, circ.DIV2, tmp_path / "lvs")
-    assert not r["match"] and not r["log_says_pass"], r
+    signed = json.loads((folder / "report.json").read_text())["lvs"]
+    r = lvs_case.run(fault_id, signed, folder / f"{circ.DIV2}.gds", folder / f"{circ.DIV2}.cdl", circ.DIV2,
+                     signed["ports"], tmp_path)
+    assert lvs_case.original_matches(signed), signed["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
 # ---- damaged circuits fail the benches --------------------------------------------------------------

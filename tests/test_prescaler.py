@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+import lvs_case
 from conftest import ROOT
 from psg import prescaler, targets
 from psg.verify import damage
@@ -62,6 +63,21 @@ def test_extracted_block_counts_8_then_9():
         assert set(r["counts_mode_low"]) == {8} and set(r["counts_mode_high"]) == {9}
         assert len(r["counts_mode_high"]) >= 10 and r["holds"] and r["d_ok"]
     assert missed == [], [f"{r.id}: {r.measured_text()} vs {r.target}" for r in missed]
+
+
+@SHARED_BLOCK
+@pytest.mark.parametrize("fault_id", lvs_case.ids("tests/test_prescaler.py::test_block_lvs_fails"))
+def test_block_lvs_fails(tmp_path, fault_id):
+    """The signed-off block's flat layout against a copy of its CDL with one device of the selective latch W or L
+    one grid step (5 nm) off, or CLK and CLKB swapped in the block's .SUBCKT line (tests/cases/faults/psg_dmp8_9/):
+    the kit LVS as the sign-off runs it (through the block's declared port order) does not match, by the .lvsdb and
+    by the log. The original's verdict is the sign-off's own run."""
+    rep = prescaler.shared_build(damage.shared_dir())
+    out = damage.shared_dir() / rep["block"]
+    r = lvs_case.run(fault_id, rep["lvs"], out / f"{rep['block']}_flat.gds", out / f"{rep['block']}.cdl",
+                     rep["block"], rep["lvs"]["ports"], tmp_path)
+    assert lvs_case.original_matches(rep["lvs"]), rep["lvs"]["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
 def _write(params_dir: Path, mutate) -> Path:

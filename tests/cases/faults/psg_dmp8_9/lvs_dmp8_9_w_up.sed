@@ -1,0 +1,6 @@
+# deliberate test bug: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm
+# design: 8/9 block
+# caught by: kit LVS
+# test: tests/test_prescaler.py::test_block_lvs_fails[lvs_dmp8_9_w_up]
+# The block's CDL (psg_dmp8_9.cdl, hierarchical) is patched; its flat layout is not.
+/^\.SUBCKT psg_sel_latch /,/^\.ENDS/ s/^(MSTA .* W=)2u /\12.005u /

@@ -1,0 +1,6 @@
+# deliberate test bug: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: l 1.68 -> 1.675 µm
+# design: leaf psg_fs_div2_cml
+# caught by: kit LVS
+# test: tests/test_cml_pair.py::test_lvs_fails_on_a_changed_schematic[lvs_fs_div2_cml_rppd_l_down]
+# The signed-off ÷2's CDL (psg_fs_div2_cml.cdl, from the cml_pair measurement) is patched; its layout is not.
+/^\.SUBCKT psg_fs_latch_cml /,/^\.ENDS/ s/^(RLP .* l=)1\.68u /\11.675u /
