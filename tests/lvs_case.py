@@ -1,7 +1,7 @@
-"""One planted LVS fault (a .sed file of tests/cases/faults/) against a signed-off design: the fault applied to a
-copy of the design's CDL, the kit LVS as the sign-off runs it (psg.verify.lvs.signoff, the same layout, the
-declared port order) on the copy, and both verdicts recorded (tests/faults.py). The original's verdict is the
-sign-off's own run of the same function on the unmodified CDL."""
+"""One planted LVS fault (a file of tests/cases/faults/) against a signed-off design: the fault applied to a
+copy of the design's CDL (or GDS), the kit LVS as the sign-off runs it (psg.verify.lvs.signoff, the declared
+port order) on the copy against the other, unmodified file, and both verdicts recorded (tests/faults.py). The
+original's verdict is the sign-off's own run of the same function on the unmodified files."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -15,12 +15,18 @@ def original_matches(verdict: dict) -> bool:
     return bool(verdict["lvsdb_match"] and verdict["log_says_pass"] and verdict["match"])
 
 
-def run(fault_id: str, original: dict, gds: Path, cdl: Path, top: str, ports: list[str], tmp: Path) -> dict:
-    """The damaged copy's kit LVS verdict, after recording the fault; the caller asserts. A copy the kit cannot
-    read (no .lvsdb written) counts as failing, with the error as its detail."""
-    bad = faults.apply(fault_id, Path(cdl), Path(tmp) / "damaged" / Path(cdl).name)
+def run(fault_id: str, original: dict, gds: Path, cdl: Path, top: str, ports: list[str], tmp: Path,
+        *args: str) -> dict:
+    """The damaged copy's kit LVS verdict, after recording the fault; the caller asserts. A text fault (.sed)
+    patches a copy of the CDL, a KLayout fault (.py, given ARGS after IN OUT) a copy of the GDS; the other file is
+    the original. A copy the kit cannot read (no .lvsdb written) counts as failing, with the error as its detail."""
+    gds, cdl = Path(gds), Path(cdl)
+    if faults.get(fault_id).kind == ".py":
+        gds = faults.apply(fault_id, gds, Path(tmp) / "damaged" / gds.name, *args)
+    else:
+        cdl = faults.apply(fault_id, cdl, Path(tmp) / "damaged" / cdl.name)
     try:
-        r = lvs.signoff(gds, bad, top, list(ports), Path(tmp) / "lvs_damaged")
+        r = lvs.signoff(gds, cdl, top, list(ports), Path(tmp) / "lvs_damaged")
     except lvs.LvsError as e:
         r = {"match": False, "lvsdb_match": False, "log_says_pass": False, "error": str(e), "problems": [],
              "seconds": None}

@@ -143,11 +143,6 @@ def _context(tmp_path, name="psg_bias_mirror"):
     return build.write_context(REG[name], REG, T, out)
 
 
-def _layer(ly, name):
-    l, d = tech.layer(name)
-    return ly.layer(l, d)
-
-
 # A Metal1 spacing cut below M1.b: the damage suite (tests/test_damage.py, 5_metal1_spacing).
 
 
@@ -162,44 +157,25 @@ def test_lvs_catches_changed_width(tmp_path):
     assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
-@pytest.mark.parametrize("cell,layer", [("psg_tap", "pSD"), ("psg_fill_2", "Metal1")],
+@pytest.mark.parametrize("cell,fault_id", [("psg_tap", "lvs_tap_without_substrate_ties"),
+                                           ("psg_fill_2", "lvs_fill_with_cut_rail")],
                          ids=["tap_without_substrate_ties", "fill_with_cut_rail"])
-def test_lvs_catches_broken_device_less_slice(tmp_path, cell, layer):
-    """A tap that ties nothing, or a fill that cuts the VSS rail, leaves the probe's bulk or
-    sources apart: the context LVS fails."""
+def test_lvs_catches_broken_device_less_slice(tmp_path, cell, fault_id):
+    """A tap that ties nothing, or a fill that cuts the VSS rail (KLayout patches of tests/cases/faults/ on a copy of
+    the flat sign-off row), leaves the probe's bulk or sources apart: the context LVS as the sign-off runs it
+    fails, by the .lvsdb and by the log; the original matches."""
     top, gds, cdl = _context(tmp_path, cell)
-    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(top)
-    row = build.context_row(REG[cell], REG)[0]
+    ports = build.context_row(REG[cell], REG)[1].circuit().ports
+    ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
     x, spans = 0.0, []
-    for e in row:
+    for e in build.context_row(REG[cell], REG)[0]:
         s = e[0] if isinstance(e, tuple) else e
         if s.name == cell:
-            spans.append((x, x + s.width))
+            spans.append(f"{x:g}:{x + s.width:g}")
         x += s.width
-    region = db.Region()
-    for x0, x1 in spans:    # the slice's own area, lower VSS rail band
-        region.insert(db.DBox(x0, -0.5, x1, 0.5).to_itype(ly.dbu))
-    if layer == "pSD":      # remove the p-ties (Activ+pSD) under both VSS rails of every tap
-        for x0, x1 in spans:
-            region.insert(db.DBox(x0, T.height - 0.5, x1, T.height + 0.5).to_itype(ly.dbu))
-        targets = ["Activ", "pSD"]
-    else:
-        region = db.Region()
-        for x0, x1 in spans:   # cut every VSS rail over the fill
-            for y in (0.0, T.height):
-                region.insert(db.DBox(x0 + 0.1, y - 0.5, x1 - 0.1, y + 0.5).to_itype(ly.dbu))
-        targets = ["Metal1", "Activ", "Metal1.pin"]
-    for name in targets:
-        li = _layer(ly, name)
-        shapes = db.Region(c.shapes(li)) - region
-        c.shapes(li).clear()
-        c.shapes(li).insert(shapes)
-    ly.write(str(gds))
-    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
-    assert not r["match"], r
+    r = lvs_case.run(fault_id, ok, gds, cdl, top, ports, tmp_path, top, f"{T.height:g}", *spans)
+    assert lvs_case.original_matches(ok), ok["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
 def test_dc_test_catches_missing_output_fingers(tmp_path):
