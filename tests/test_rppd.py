@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import lvs_case
 from psg import build, netlist, slicegen, tech
 from psg.cells import registry
 from psg.cells.base import Slice
@@ -201,20 +202,17 @@ def test_drc_checks_the_resistor_rules(tmp_path):
     assert "Rppd.b" in r["by_rule"], r["by_rule"]
 
 
-@pytest.mark.parametrize("field,delta", [("l", 0.2), ("w", 0.1)], ids=["l_longer", "w_wider"])
-def test_lvs_compares_resistor_w_and_l(tmp_path, field, delta):
-    """Kit LVS: the slice matches its schematic; the same layout against a schematic with one load's
-    l (or w) changed fails."""
+@pytest.mark.parametrize("fault_id", lvs_case.ids("tests/test_rppd.py::test_lvs_compares_resistor_w_and_l"))
+def test_lvs_compares_resistor_w_and_l(tmp_path, fault_id):
+    """Kit LVS as the sign-off runs it: the slice matches its schematic; the same layout against a copy of the
+    schematic with one load's l (or w) changed (tests/cases/faults/psg_fs_latch_r/) fails, by the .lvsdb and by
+    the log. One grid step on an rppd: tests/test_cml_pair.py."""
     top, gds, cdl = _context(REG[CELL], tmp_path)
-    ok = lvs.run(gds, cdl, top, tmp_path / "lvs_ok")
-    assert ok["match"] and ok["log_says_pass"], ok["problems"]
-    text = cdl.read_text()
-    bad = re.sub(rf"^(RLN .*?\b{field}=)([\d.]+)u", lambda m: f"{m.group(1)}{float(m.group(2)) + delta:g}u",
-                 text, flags=re.M)
-    assert bad != text
-    cdl.write_text(bad)
-    r = lvs.run(gds, cdl, top, tmp_path / "lvs_bad")
-    assert not r["match"] and not r["log_says_pass"], r
+    ports = REG[CELL].circuit().ports
+    ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
+    r = lvs_case.run(fault_id, ok, gds, cdl, top, ports, tmp_path)
+    assert lvs_case.original_matches(ok), ok["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
 # ---- pair symmetry -------------------------------------------------------------------------------
