@@ -57,6 +57,39 @@ to the 0.48 pitch.
   compare by itself; it is checked beside the bias mirror as a probe (tap | mirror | tap, or
   tap | fill | mirror | fill | tap): a tap that ties nothing or a fill that cuts a rail leaves the probe's
   bulk apart from its sources and LVS fails (tests show both).
+- **Port order** (`psg/verify/lvs.py: signoff`, used by every slice's sign-off, `psg/build.py`, and by the
+  8/9 and tracking blocks', `psg/prescaler.py`): the kit compares a top cell's pins by name, so two ports
+  swapped in the top's own `.SUBCKT` line (CK ↔ CKB of `psg_fs_div2_ctx`) still matched, while every netlist
+  that instantiates the cell by position breaks. The sign-off therefore hands the kit a copy of the CDL whose top
+  is renamed `<top>_as_written` under a new top of the original name, whose ports are the order the product
+  declares (the Circuit the CDL, Verilog and LEF are written from), instantiating it by position. The
+  deck's `align` flattens the renamed cell into the new top (it has no layout cell), so a flat layout is
+  compared as before; the unmodified copy matches (`circuits: 1` in the `.lvsdb`), the swapped one does not.
+  A match needs both of the kit's outputs: the `.lvsdb` cross-reference without an error entry in its logs
+  (with CLK ↔ CLKB swapped in the 8/9 block's top line every pair read *Match* and only the log held
+  `Port mismatch 'CLK' vs. 'CLKB'`) and `PASS` in the script's log. A missing, empty or unreadable `.lvsdb`
+  or a CDL the kit cannot read (no `.lvsdb` written) is an error (`LvsError`), never a match.
+- **Tolerance**: the kit deck (`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/rule_decks/custom_devices.lvs`)
+  sets 5 % for the inductor's w, s, d and 1 % for the diode's A, P; it sets none for the MOS
+  (`sg13_lv_nmos`/`pmos`: W, L), rppd/rhigh (w, l, ps, b) and `cap_cmim` (A, P from w × l) classes, so
+  KLayout's default compare of their primary parameters applies. Measured one grid step (5 nm) off, the
+  schematic copy against the unmodified layout, every case **fails** (`.lvsdb` no match and log FAIL), the
+  original matches:
+
+  | design | device | W/w +5 nm | W/w −5 nm | L/l +5 nm | L/l −5 nm |
+  |---|---|---|---|---|---|
+  | leaf `psg_fs_div2` (row tap \| ÷2 \| tap) | MTP of `psg_fs_div2_latch` (×2), W 2, L 0.13 | fails | fails | fails | fails |
+  | 8/9 block `psg_dmp8_9` | MSTA of `psg_sel_latch`, W 2, L 0.13 | fails | fails | fails | fails |
+  | leaf `psg_fs_div2_cml` | rppd RLP of `psg_fs_latch_cml` (×2), w 0.5, l 1.68 | fails | fails | fails | fails |
+  | leaf `psg_clk_rx_half` | `cap_cmim` CC, w 40.32, l 3.28 | fails | fails | fails | fails |
+
+  Two ports swapped in the top `.SUBCKT` line fail on the leaf and on the block, and D ↔ DB in the CML
+  latch's line fails. Run: `taskset -c 4,5 .venv/bin/python -m pytest -n 2 --dist loadgroup tests/test_lvs.py
+  tests/test_clock_rx.py tests/test_prescaler.py tests/test_cml_pair.py tests/test_cells.py tests/test_rppd.py`
+  at commit a74b90c (branch f29-h3); each case is a file of `tests/cases/faults/` (`python tests/faults.py
+  list`), its verdicts recorded in `build/measured/faults/`. A one-off run on the same branch (a script, not
+  part of make test) put the bound far below the grid: W 2 → 2.00001 µm on the same latch device still failed,
+  2.000001 µm matched.
 - **Extraction and DC test**: Magic RC extraction of the same context row, then ngspice at tt and ss
   on the extracted netlist: the mirror's output current against its reference across 0.3 V..VDD.
 
