@@ -7,7 +7,7 @@ another order still matches, although every netlist that instantiates the cell b
 CDL's top is renamed and a new top of the original name, whose ports are the order the product declares
 (the Circuit the CDL, Verilog and LEF are written from), instantiates it by position. Tolerance: the kit
 deck sets none for the MOS, rppd/rhigh and cap_cmim classes (KLayout's default parameter compare); see
-docs/verification.md for the one-grid-step cases measured."""
+docs/template.md ("How slices are checked") for the one-grid-step cases measured."""
 from __future__ import annotations
 
 import re
