@@ -1,5 +1,6 @@
 """The kit's KLayout LVS (run_lvs.py --run_mode=deep). The script exits 0 on a mismatch, so the
-verdict is read from the cross-reference in the .lvsdb, never from the exit code.
+verdict is read from the .lvsdb (its cross-reference and the error entries of its logs) and the script's
+log, never from the exit code.
 
 The kit compares a top cell's pins by name, so a schematic whose top `.SUBCKT` line lists two ports in
 another order still matches, although every netlist that instantiates the cell by position breaks.
