@@ -85,8 +85,9 @@ to the 0.48 pitch.
 
   Two ports swapped in the top `.SUBCKT` line fail on the leaf and on the block, and D ↔ DB in the CML
   latch's line fails. Run: `taskset -c 4,5 .venv/bin/python -m pytest -n 2 --dist loadgroup tests/test_lvs.py
-  tests/test_clock_rx.py tests/test_prescaler.py tests/test_cml_pair.py tests/test_cells.py tests/test_rppd.py`
-  at commit a74b90c (branch f29-h3); each case is a file of `tests/cases/faults/` (`python tests/faults.py
+  tests/test_clock_rx.py tests/test_prescaler.py tests/test_cml_pair.py tests/test_cells.py tests/test_rppd.py
+  tests/test_tracking.py` (193 passed, 13 min)
+  at commit 97b844f (branch f29-h3); each case is a file of `tests/cases/faults/` (`python tests/faults.py
   list`), its verdicts recorded in `build/measured/faults/`. A one-off run on the same branch (a script, not
   part of make test) put the bound far below the grid: W 2 → 2.00001 µm on the same latch device still failed,
   2.000001 µm matched.
