@@ -7,6 +7,7 @@ import klayout.db as db
 import pytest
 
 import faults
+import lvs_case
 from psg import build, layout, netlist
 from psg.cells import registry
 from psg.cells.base import Slice
@@ -143,35 +144,36 @@ def _context(tmp_path, name="psg_bias_mirror"):
 # A Metal1 spacing cut below M1.b: the damage suite (tests/test_damage.py, 5_metal1_spacing).
 
 
-def _lvs_fault(tmp_path, fault: str, cell: str = "psg_bias_mirror", on: str = "cdl") -> dict:
-    """Kit LVS of CELL's context row as written and with FAULT applied to a copy of its CDL or GDS (ON);
-    the original must match. Records both verdicts; returns the damaged run's verdict."""
-    top, gds, cdl = _context(tmp_path, cell)
-    ok = lvs.run(gds, cdl, top, tmp_path / "lvs_ok")
-    if on == "cdl":
-        gds_bad, cdl_bad = gds, faults.apply(fault, cdl, tmp_path / "damaged" / cdl.name)
-    else:
-        gds_bad, cdl_bad = faults.apply(fault, gds, tmp_path / "damaged" / gds.name, top), cdl
-    r = lvs.run(gds_bad, cdl_bad, top, tmp_path / "lvs_bad")
-    caught = not r["match"] and not r["log_says_pass"]
-    faults.record(fault, ok["match"] and ok["log_says_pass"], caught,
-                  "mismatch: " + "; ".join(map(str, r["problems"][:2])) if caught else "match")
-    assert ok["match"] and ok["log_says_pass"], ok["problems"]
-    return r
-
-
 def test_lvs_catches_changed_width(tmp_path):
-    r = _lvs_fault(tmp_path, "mirror_mout_w_plus_1um")
-    assert not r["match"] and not r["log_says_pass"]
+    """The mirror's output device 1 µm wider in a copy of its schematic (tests/cases/faults/psg_bias_mirror/): the
+    kit LVS as the sign-off runs it does not match, by the .lvsdb and by the log; the original matches."""
+    top, gds, cdl = _context(tmp_path)
+    ports = REG["psg_bias_mirror"].circuit().ports
+    ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
+    r = lvs_case.run("lvs_bias_mirror_out_w_doubled", ok, gds, cdl, top, ports, tmp_path)
+    assert lvs_case.original_matches(ok), ok["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
-@pytest.mark.parametrize("fault", ["tap_without_substrate_ties", "fill_with_cut_rail"])
-def test_lvs_catches_broken_device_less_slice(tmp_path, fault):
-    """A tap that ties nothing, or a fill that cuts the VSS rail, leaves the probe's bulk or
-    sources apart: the context LVS fails."""
-    cell = {"tap_without_substrate_ties": "psg_tap", "fill_with_cut_rail": "psg_fill_2"}[fault]
-    r = _lvs_fault(tmp_path, fault, cell, on="gds")
-    assert not r["match"], r
+@pytest.mark.parametrize("cell,fault_id", [("psg_tap", "lvs_tap_without_substrate_ties"),
+                                           ("psg_fill_2", "lvs_fill_with_cut_rail")],
+                         ids=["tap_without_substrate_ties", "fill_with_cut_rail"])
+def test_lvs_catches_broken_device_less_slice(tmp_path, cell, fault_id):
+    """A tap that ties nothing, or a fill that cuts the VSS rail (KLayout patches of tests/cases/faults/ on a copy of
+    the flat sign-off row), leaves the probe's bulk or sources apart: the context LVS as the sign-off runs it
+    fails, by the .lvsdb and by the log; the original matches."""
+    top, gds, cdl = _context(tmp_path, cell)
+    ports = build.context_row(REG[cell], REG)[1].circuit().ports
+    ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
+    x, spans = 0.0, []
+    for e in build.context_row(REG[cell], REG)[0]:
+        s = e[0] if isinstance(e, tuple) else e
+        if s.name == cell:
+            spans.append(f"{x:g}:{x + s.width:g}")
+        x += s.width
+    r = lvs_case.run(fault_id, ok, gds, cdl, top, ports, tmp_path, top, f"{T.height:g}", *spans)
+    assert lvs_case.original_matches(ok), ok["problems"]
+    assert not r["lvsdb_match"] and not r["log_says_pass"], r
 
 
 def test_dc_test_catches_missing_output_fingers(tmp_path):
