@@ -450,7 +450,7 @@ def block_cdl(v_text: str, break_net: str | None = None) -> tuple[str, dict]:
         raise ParamError(f"cells in the routed netlist with no schematic: {sorted(unknown)}")
     # each slice is drawn as one flat cell, so its schematic is flattened too (a slice built from
     # two latches would otherwise hold instances of a latch that is also a cell of its own here)
-    from .build import flat_circuit
+    from .slicegen import flat_circuit
     circs = with_body_pins([flat_circuit(reg[c]) for c in sorted(ours)])
     our_ports = {c.name: c.ports for c in circs}
     fixed = {"VDD": "VDD", "VSS": "VSS", "VPB": "VDD", "VNB": "VSS", BIAS: BIAS}

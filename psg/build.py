@@ -7,89 +7,22 @@ from __future__ import annotations
 
 import argparse
 import json
-import shutil
 import sys
 import time
-from contextlib import contextmanager
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-import klayout.db as db
-
-from . import cpus, layout, netlist, paths
+from . import cpus, layout, paths
 from .cells import registry
 from .cells.base import Slice
+from .context import TAP, extract, prepare
 from .params import ParamError, load_yaml
+from .slicegen import flat_circuit
 from .template import Template, load as load_template
-
-TAP = "psg_tap"
-PROBE = "psg_bias_mirror"   # device-carrying slice that device-less slices are LVS-checked beside
-CML_PROBE = "psg_sel_latch_cml"   # the same for the CML template's fill slices
 
 
 def corners() -> dict:
     return load_yaml(paths.PARAMS / "corners.yaml")
-
-
-@contextmanager
-def staged(out: Path):
-    """Write into a staging folder that replaces OUT only when the block succeeds, so a failure
-    leaves no half-written output behind."""
-    stage = out.parent / f".{out.name}.staging"
-    if stage.exists():
-        shutil.rmtree(stage)
-    stage.mkdir(parents=True)
-    try:
-        yield stage
-    except BaseException:
-        shutil.rmtree(stage, ignore_errors=True)
-        raise
-    if out.exists():
-        shutil.rmtree(out)
-    stage.rename(out)
-
-
-def write_views(s: Slice, t: Template, out: Path) -> None:
-    """GDS, CDL and SPICE of one slice, written through a staging folder."""
-    with staged(out) as stage:
-        layout.write_slice(s, t, stage / f"{s.name}.gds")
-        circs = s.schematic()
-        (stage / f"{s.name}.cdl").write_text(netlist.render(circs, "cdl"))
-        (stage / f"{s.name}.spice").write_text(netlist.render(circs, "spice"))
-
-
-def context_row(s: Slice, reg: dict) -> tuple[list, Slice]:
-    """The row a slice is verified in, and the slice whose schematic that row must match.
-
-    A tapless slice sits between two tap slices (LU.b needs ties; LVS needs the bulk tied).
-    A slice without devices has nothing to compare on its own, so it is checked beside a probe
-    slice that has devices: the tap as the probe's only ties (tap | probe | tap mirrored), fill
-    between the probe and the ties (tap | fill | probe | fill | tap). A fill that broke a rail, or
-    a tap that tied nothing, leaves the probe's bulk apart from its sources and LVS fails."""
-    tap, probe = reg[TAP], reg[PROBE]
-    if s.has_devices():
-        return ([tap, s, tap] if s.tapless else [s]), s
-    if s.template is not None:     # a fill of the CML template: beside a CML slice, whose ties are its own,
-        probe = reg[CML_PROBE]     # so LVS sees a short the fill makes, not a rail it cuts
-        return [s, probe, (s, True)], probe
-    if s.name == TAP:
-        return [s, probe, (s, True)], probe
-    return [tap, s, probe, (s, True), tap], probe
-
-
-def write_context(s: Slice, reg: dict, t: Template, out: Path) -> tuple[str, Path, Path]:
-    """The flattened context row and its flat schematic (written from parameters)."""
-    name = f"{s.name}_ctx"
-    row, ref = context_row(s, reg)
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = layout.array(ly, name, [row], t)
-    top.flatten(-1, True)
-    gds = out / f"{name}.gds"
-    ly.write(str(gds))
-    cdl = out / f"{name}.cdl"
-    cdl.write_text(netlist.render(ref.schematic(name), "cdl"))
-    return name, gds, cdl
 
 
 def _function_cells() -> set[str]:
@@ -97,17 +30,6 @@ def _function_cells() -> set[str]:
     from .verify import function
     return set(function.DIV2) | set(function.DEMO_DIV2) | set(function.LATCHES) | set(function.C2C) | set(function.FFS) | \
         {"psg_sel_latch", "psg_ctrl_gate"}
-
-
-def flat_circuit(s: Slice):
-    """The slice's schematic with subcircuits expanded (what the QA decks count against)."""
-    from .netlist import Cap, Circuit, split
-    from .slicegen import flatten
-    top = s.circuit()
-    lib = {c.name: c for c in s.schematic()}
-    flat = flatten(top, lib, capacitors=True)
-    mos, res = split(flat)
-    return Circuit(top.name, list(top.ports), mos, resistors=res, capacitors=[c for c in flat if isinstance(c, Cap)])
 
 
 def qa_spec(s: Slice, t: Template) -> tuple[dict, list[dict]]:
@@ -137,23 +59,12 @@ def run_qa(s: Slice, t: Template, out: Path) -> dict:
 
 
 def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
-    from .verify import drc, lvs, pex
-    reg = registry(demo=True, tracking=True, cml=True)
-    s = reg[name]
-    t = s.template or load_template()
-    out = root / name
+    from .verify import drc, lvs
     t0 = time.time()
-    write_views(s, t, out)
+    row = prepare(name, root)
+    s, t, out, top, gds, cdl = row.slice, row.template, row.out, row.top, row.gds, row.cdl
     rep: dict = {"cell": name, "width_um": s.width, "height_um": t.height,
-                 "area_um2": round(s.width * t.height, 3), "tapless": s.tapless}
-    row, _ = context_row(s, reg)
-    if row != [s]:
-        top, gds, cdl = write_context(s, reg, t, out)
-        rep["checked_as"] = f"{top}: " + " | ".join(e[0].name + " (mirrored)" if isinstance(e, tuple)
-                                                   else e.name for e in row) + " (flattened)"
-    else:
-        top, gds, cdl = name, out / f"{name}.gds", out / f"{name}.cdl"
-        rep["checked_as"] = name
+                 "area_um2": round(s.width * t.height, 3), "tapless": s.tapless, "checked_as": row.checked_as}
     if "drc" in checks:
         rep["drc"] = drc.run(gds, top, out / "drc")
         rep["drc"]["pass"] = rep["drc"]["errors"] == 0
@@ -163,13 +74,8 @@ def check_cell(name: str, checks: tuple[str, ...], root: Path) -> dict:
     if "qa" in checks:
         rep.update(run_qa(s, t, out))
     if "pex" in checks:
-        rep["pex"] = pex.run(gds, top, out / "pex", mode="rc")
-        _, ref = context_row(s, reg)
-        ref_flat = flat_circuit(ref)
-        # every poly resistor and MIM capacitor of the schematic extracted with its model, w and l
-        rep["pex"]["resistor_problems"] = pex.compare_resistors(rep["pex"]["poly_resistors"], ref_flat.resistors)
-        rep["pex"]["capacitor_problems"] = pex.compare_capacitors(rep["pex"]["mim_caps"], ref_flat.capacitors)
-        rep["pex"]["pass"] = not rep["pex"]["resistor_problems"] and not rep["pex"]["capacitor_problems"]
+        rep["pex"] = extract(row)
+        ref = row.ref
         if ref.dc_test is not None and "sim" in checks:
             cs = corners()
             rep["dc_test"] = {}

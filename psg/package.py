@@ -1235,8 +1235,8 @@ def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_
     of Clk cycles per Fout period at the output pad's core-side input (psg.circuits.sim)."""
     from . import prescaler
     from .circuits.sim import corners, count_times, count_waves, dmp_checks
-    from .verify import spice
-    from .verify.benches import render_bench
+    from . import spice
+    from .benches import render_bench
     p, d, _ = prescaler.load(spec.prescaler)
     c = corners()[corner]
     sc = spec.sim_corners[corner]
@@ -1430,7 +1430,7 @@ def build(params_path: Path | None = None, jobs: int = 2, checks: tuple[str, ...
     from concurrent.futures import ThreadPoolExecutor
 
     from .block import judge
-    from .build import staged
+    from .context import staged
     from .verify import drc, lvs, pex
     t0 = time.time()
 

@@ -187,10 +187,10 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     import time
 
     from .circuits.sim import corners, count_times, count_waves, dmp_checks
-    from .verify import spice
+    from . import spice
     select = dmp.select_nets(d)
     probes = [n.lower() for n in (("SEL", "SELB") if select == ("SEL", "SELB") else ("ON", "ONB", "OFF", "OFFB"))]
-    from .verify.benches import render_bench
+    from .benches import render_bench
     c = corners()[corner]
     b = d["bench"]
     T = 1e-9 / f_ghz
@@ -234,7 +234,8 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     import klayout.db as db
 
     from . import netlist
-    from .build import flat_circuit, staged
+    from .context import staged
+    from .slicegen import flat_circuit
     from .cells.base import Slice
     from .template import load as load_template
     from .verify import drc, lvs, pex, qa

@@ -32,7 +32,7 @@ import klayout.db as db
 from . import tech
 from .draw import (POLY_RES_RULES, STRAP_W, box, frame, label, mos, mos_width, new_layout, poly_res, res_implant_y,
                    res_length, res_rules, rule_label, snap, snap_up, via2)
-from .netlist import Cap, Circuit, Device, Instance, Mos, Res
+from .netlist import Cap, Circuit, Device, Instance, Mos, Res, split
 from .params import ParamError
 from .template import Template
 
@@ -106,6 +106,16 @@ def flatten(top: Circuit, library: dict[str, Circuit], prefix: str = "",
             out.append(renamed(d, f"{prefix}{inst.name}.{d.name}",
                                lambda n: mapping.get(n, f"{prefix}{inst.name}.{n}")))
     return out
+
+
+def flat_circuit(s) -> Circuit:
+    """The schematic of slice S (a psg.cells.base.Slice) with subcircuits expanded: what the QA decks
+    and the extraction's resistor and capacitor comparison count against."""
+    top = s.circuit()
+    lib = {c.name: c for c in s.schematic()}
+    flat = flatten(top, lib, capacitors=True)
+    mos, res = split(flat)
+    return Circuit(top.name, list(top.ports), mos, resistors=res, capacitors=[c for c in flat if isinstance(c, Cap)])
 
 
 def terminals(d: Device) -> tuple[str, ...]:

@@ -56,7 +56,7 @@ def _row_with_upper_ties(tmp_path, cut: bool):
     the taps' contacts under the upper VSS rail, so nothing joins that rail to VSS."""
     import klayout.db as db
     from psg import layout, netlist
-    from psg.build import flat_circuit
+    from psg.slicegen import flat_circuit
     from psg.netlist import Circuit, Instance
     from psg.template import load as load_template
     from psg.verify import lvs

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from psg import build, layout, netlist, paths, tech
+from psg import build, context, layout, netlist, paths, tech
 from psg.cells import registry
 from psg.cells.base import Slice
 from psg.draw import frame, mos
@@ -42,7 +42,7 @@ def test_slice_verifies(name, tmp_path, kit_drc):
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
     if REG[name].pairs and REG[name].pairs():
         assert rep["qa_pair_symmetry"]["pass"], rep["qa_pair_symmetry"]["violations"]
-    if build.context_row(REG[name], REG)[1].dc_test is not None:
+    if context.context_row(REG[name], REG)[1].dc_test is not None:
         assert set(rep["dc_test"]) == {"tt", "ss"}
         for corner, r in rep["dc_test"].items():
             assert r["pass"], (corner, r)
@@ -140,7 +140,7 @@ def test_tapless_run_limit(tmp_path, extra, expect_lu):
 def _context(tmp_path, name="psg_bias_mirror"):
     out = tmp_path / name
     out.mkdir()
-    return build.write_context(REG[name], REG, T, out)
+    return context.write_context(REG[name], REG, T, out)
 
 
 def _layer(ly, name):
@@ -172,7 +172,7 @@ def test_lvs_catches_broken_device_less_slice(tmp_path, cell, layer):
     ly = db.Layout()
     ly.read(str(gds))
     c = ly.cell(top)
-    row = build.context_row(REG[cell], REG)[0]
+    row = context.context_row(REG[cell], REG)[0]
     x, spans = 0.0, []
     for e in row:
         s = e[0] if isinstance(e, tuple) else e

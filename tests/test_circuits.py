@@ -162,7 +162,7 @@ def test_dmp_mode_ignored_fails(p, d, tmp_path):
 def test_decks_run_on_one_thread(tmp_path):
     """ngspice defaults to 2 OpenMP threads whatever OMP_NUM_THREADS says; several decks on 2 cores
     then spin-wait for minutes. spice.run's .spiceinit sets one; without that line ngspice says 2."""
-    from psg.verify import spice
+    from psg import spice
     deck = "* threads\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho threads=$num_threads\n.endc\n.end\n"
     spice.run(deck, tmp_path / "ours", "nt")
     assert "threads=1" in (tmp_path / "ours" / "nt.log").read_text()

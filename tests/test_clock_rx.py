@@ -227,7 +227,7 @@ def test_half_drc_lvs_qa_pex(checked):
     assert {"rhigh", "cap_cmim"} <= set(kinds)
     # a schematic with another MIM w is reported by the extraction check too
     import dataclasses
-    other = [dataclasses.replace(c, w=c.w + 0.5) for c in build.flat_circuit(registry(tracking=True)[CELL]).capacitors]
+    other = [dataclasses.replace(c, w=c.w + 0.5) for c in slicegen.flat_circuit(registry(tracking=True)[CELL]).capacitors]
     assert len(pex.compare_capacitors(p["mim_caps"], other)) == 2
 
 

@@ -378,7 +378,7 @@ def test_wire_and_coupling_match_an_ac_measurement(measured, tmp_path, cell, net
     """A net's wire + coupling of the table, against ngspice: Magic's capacitor cards alone, every other
     node held at AC ground, 1 A at 1 GHz into the net: C = 1 / (2 pi f |V|). Within 1 %."""
     import math
-    from psg.verify import spice
+    from psg import spice
     out, res, _ = measured
     folder = "div2" if cell == circ.DIV2 else "sel_latch"
     text = (out / folder / "pex_rc" / "c_only" / f"{cell}_c.spice").read_text()

@@ -3,7 +3,7 @@ extresist counts coupling twice, psg.verify.pex.substrate_from removes the copy)
 input-rate capacitance table of the block (reports/parasitics.md)."""
 from pathlib import Path
 
-from psg import build
+from psg import build, context
 from psg.circuits.sim import corners
 from psg.verify import parasitics, pex
 
@@ -17,7 +17,7 @@ def test_rc_netlist_total_c_equals_c_only_extraction(tmp_path):
     extraction's; Magic's raw RC netlist (the negative case) has more on a coupled net."""
     reg = build.registry()
     # between its tap slices, as every tapless slice is verified (substrate tied to VSS)
-    name, gds, _ = build.write_context(reg["psg_fs_latch"], reg, build.load_template(), tmp_path)
+    name, gds, _ = context.write_context(reg["psg_fs_latch"], reg, build.load_template(), tmp_path)
     rc = pex.run(gds, name, tmp_path / "rc", mode="rc")
     c = pex.run(gds, name, tmp_path / "c", mode="c")
     rc_tot = _totals(Path(rc["netlist"]).read_text(), name)

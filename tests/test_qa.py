@@ -54,7 +54,7 @@ def _li(cell, name):
 def test_bias_track_clean_slices(name, tmp_path):
     r = _run("bias_track", REG[name], tmp_path)
     assert r["pass"] and r["exit"] == 0, r["violations"]
-    from psg.build import flat_circuit
+    from psg.slicegen import flat_circuit
     want = qa.bias_expectations(flat_circuit(REG[name]), T.bias_nets)[0]["VBN"]
     assert any(f"{want} gate finger(s) on the net" in n for n in r["notes"]), r["notes"]
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from psg import build, netlist, slicegen, tech
+from psg import build, context, netlist, slicegen, spice, tech
 from psg.cells import registry
 from psg.cells.base import Slice
 from psg.cells.leaf import leaf_slice
@@ -21,7 +21,7 @@ from psg.draw import new_layout, res_head, res_implant, res_length
 from psg.netlist import Circuit, Instance, Mos, Res
 from psg.params import ParamError
 from psg.template import load as load_template
-from psg.verify import drc, lvs, pex, qa, spice
+from psg.verify import drc, lvs, pex, qa
 
 REG = registry(demo=True)
 T = load_template()
@@ -75,8 +75,8 @@ def test_flatten_carries_resistors_through_instances():
         ("MASTER.LP", "M", "VDD", "VDD"), ("MASTER.LN", "MB", "VDD", "VDD"),
         ("SLAVE.LP", "Q", "VDD", "VDD"), ("SLAVE.LN", "QB", "VDD", "VDD")]
     assert len([d for d in flat if isinstance(d, Mos)]) == 12
-    # build.flat_circuit keeps them apart as the QA decks read them
-    fc = build.flat_circuit(REG[CELL])
+    # slicegen.flat_circuit keeps them apart as the QA decks read them
+    fc = slicegen.flat_circuit(REG[CELL])
     assert [r.name for r in fc.resistors] == ["LP", "LN"] and all(isinstance(d, Mos) for d in fc.devices)
 
 
@@ -159,7 +159,7 @@ def test_drawn_w_and_l_are_the_schematic_ones():
 def _context(s: Slice, tmp_path: Path):
     out = tmp_path / s.name
     out.mkdir(parents=True, exist_ok=True)
-    return build.write_context(s, REG, T, out)
+    return context.write_context(s, REG, T, out)
 
 
 def test_wider_resistor_pair_drc_clean_lvs_match(tmp_path):
@@ -261,7 +261,7 @@ def test_extracted_rppd_has_the_schematic_w_l_and_resistance(tmp_path):
     card simulates with the kit's models to the same resistance as the schematic's card."""
     top, gds, _ = _context(REG[CELL], tmp_path)
     r = pex.run(gds, top, tmp_path / "pex")
-    sch = build.flat_circuit(REG[CELL]).resistors
+    sch = slicegen.flat_circuit(REG[CELL]).resistors
     assert pex.compare_resistors(r["poly_resistors"], sch) == []
     assert len(r["poly_resistors"]) == 2 and all(x["nodes"][2].split(".")[0] == "VDD" for x in r["poly_resistors"])
     assert set(r["dropped_body_caps_fF"]) and all(0 < v < 5 for v in r["dropped_body_caps_fF"].values())
@@ -356,7 +356,7 @@ def test_overlay_resistors_over_nmos_with_clear_risers(name):
     s.draw(cell, T)
     g = _geom(cell)
     bodies = g["PolyRes"]
-    assert len(bodies) == len(build.flat_circuit(s).resistors)
+    assert len(bodies) == len(slicegen.flat_circuit(s).resistors)
     zones = [(T.pmos_y0, T.pmos_y1), (T.height - T.pmos_y1, T.height - T.pmos_y0)]
     nzones = [(T.nmos_y0, T.nmos_y1), (T.height - T.nmos_y1, T.height - T.nmos_y0)]
     for b in bodies:

@@ -212,7 +212,7 @@ def test_snapshot_is_of_these_parameters():
 def test_a_deck_ngspice_stops_on_is_a_failing_point(sq, tmp_path, monkeypatch):
     """ngspice giving up ("timestep too small", seen on today's 8/9 at ff 0.5 GHz, 0.3 V, no wiring) is a
     point that does not count right, named in the result, not a crash of the sweep."""
-    from psg.verify import spice
+    from psg import spice
 
     def stop(*a, **k):
         raise spice.SimulationError("ngspice failed on x.sp (exit 1):\ndoAnalyses: TRAN:  Timestep too small; time = 4.6e-07")

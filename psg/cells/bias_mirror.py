@@ -90,13 +90,12 @@ def slices(t: Template | None = None) -> dict[str, Slice]:
 
 def dc_test(p: dict, netlist, subckt_line: list[str], corner: dict, corner_name: str, workdir) -> dict:
     """Output current against reference across the compliance range, on a given netlist."""
-    from ..verify import spice
-    from ..verify.benches import render_bench
+    from .. import spice
+    from ..benches import op_devices, op_result, render_bench, tail_devices
     lo, hi = p["dc"]["compliance"]
     vdd = corner["vdd"]
     hi = vdd if hi == "vdd" else float(hi)
     lo = vdd if lo == "vdd" else float(lo)
-    from ..verify.function import op_devices, op_result, tail_devices
     devs = op_devices(tail_devices(Path(netlist).read_text(), subckt_line[0]))
     vop = (lo + hi) / 2
     deck = render_bench("bias_mirror_dc.sp.j2", netlist=str(Path(netlist).resolve()), subckt=subckt_line[0],

@@ -26,8 +26,8 @@ from pathlib import Path
 from .. import cpus, paths
 from ..netlist import Circuit
 from ..params import ParamError, get, load_yaml
-from ..verify import spice
-from ..verify.benches import render_bench
+from .. import spice
+from ..benches import render_bench
 from . import biased_div2, c2c, fs_div2, load_leaves, sel_latch
 from .sim import corners as load_corners
 from .sim import write_netlist

@@ -1,4 +1,4 @@
-"""Bench runners for the CML leaves and the 8/9 prescaler (ngspice via psg.verify.spice)."""
+"""Bench runners for the CML leaves and the 8/9 prescaler (ngspice via psg.spice)."""
 from __future__ import annotations
 
 import time
@@ -9,8 +9,8 @@ import numpy as np
 from .. import paths
 from ..netlist import Circuit, render
 from ..params import get, load_yaml
-from ..verify import spice
-from ..verify.benches import render_bench
+from .. import spice
+from ..benches import diff_threshold, render_bench
 from . import dmp as dmp_mod
 
 CORNERS_YAML = paths.PARAMS / "corners.yaml"
@@ -179,10 +179,9 @@ def max_passing_ghz(rows: list[dict], key: str = "pass") -> float | None:
 def dmp_checks(r: dict, need: int) -> dict:
     """The 8/9 verdict of a count run: d in [T, 1.5T) for every counted select, L held through
     every hold, and pass = exactly 8 then 9 over NEED periods each, with both of those."""
-    from ..verify.function import settings
     lo, hi, w, h = r["counts_mode_low"], r["counts_mode_high"], r["select_widths_ps"], r["hold_min_diff_v"]
     d_ok = bool(w) and all(r["period_ps"] <= x < 1.5 * r["period_ps"] for x in w)
-    holds = bool(h) and min(h) >= settings()["diff_threshold"]
+    holds = bool(h) and min(h) >= diff_threshold()
     ok = len(lo) >= need and len(hi) >= need and set(lo) == {8} and set(hi) == {9} and d_ok and holds
     return {"d_ok": d_ok, "holds": holds, "pass": ok}
 

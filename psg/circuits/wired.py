@@ -22,8 +22,8 @@ from pathlib import Path
 import numpy as np
 
 from ..params import ParamError, load_yaml
-from ..verify import spice
-from ..verify.benches import render_bench
+from .. import spice
+from ..benches import render_bench
 from . import dmp as dmp_mod
 from . import load_leaves, swallow
 from .sim import clk_per_fout, corners, dmp_checks, hold_levels, rising_edges

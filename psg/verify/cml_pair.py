@@ -30,8 +30,9 @@ import numpy as np
 from .. import paths
 from ..circuits import cml_pair
 from ..params import ParamError, load_yaml
-from . import pex, spice
-from .benches import render_bench
+from .. import spice
+from . import pex
+from ..benches import render_bench
 
 DFF = "sg13g2_dfrbp_1"
 CML_BENCH_YAML = paths.PARAMS / "cml_bench.yaml"

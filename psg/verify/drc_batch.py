@@ -114,17 +114,17 @@ def run(layouts: list[tuple[str, Path, str]], run_dir: Path, threads: int = 1) -
 
 def signoff_layouts(names: list[str], reg: dict, t, root: Path) -> list[tuple[str, Path, str]]:
     """(name, gds, top cell) of each slice as its sign-off checks it (psg.build.check_cell): a tapless
-    slice between taps, a slice without devices beside a probe (build.context_row), else the slice alone."""
-    from .. import build
+    slice between taps, a slice without devices beside a probe (psg.context.context_row), else the slice alone."""
+    from .. import context
     out = []
     for name in names:
         s, folder = reg[name], Path(root) / name
-        row, _ = build.context_row(s, reg)
+        row, _ = context.context_row(s, reg)
         if row != [s]:
             folder.mkdir(parents=True, exist_ok=True)
-            top, gds, _ = build.write_context(s, reg, t, folder)
+            top, gds, _ = context.write_context(s, reg, t, folder)
             out.append((name, gds, top))
         else:
-            build.write_views(s, t, folder)
+            context.write_views(s, t, folder)
             out.append((name, folder / f"{name}.gds", name))
     return out

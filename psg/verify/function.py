@@ -7,7 +7,7 @@ generated table reports/leaves.md (area next to sg13g2_dfrbp_1, schematic vs ext
 --sweep adds the extracted max toggle rate of the ÷2 leaves (slow: a sweep per corner).
 
 Extracted netlists: build/cells/<cell>/pex/ when `make cells` left one there, otherwise extracted
-into build/function/pex/<cell>/ by psg.build.check_cell(cell, ('pex',), ...) (a separate root,
+into build/function/pex/<cell>/ by psg.context.extract_cell(cell, ...) (a separate root,
 so the DRC/LVS report.json in build/cells/ is not replaced by a pex-only one).
 """
 from __future__ import annotations
@@ -22,13 +22,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cpus, paths
+from .. import cpus, paths, spice
 from ..circuits.sim import max_passing_ghz
 from ..params import ParamError, get, load_yaml
-from . import spice
-from .benches import render_bench
+from ..benches import DEV, FUNCTION_YAML, base, op_devices, op_result, render_bench, tail_devices
 
-FUNCTION_YAML = paths.PARAMS / "function.yaml"
 LEAVES_YAML = paths.PARAMS / "leaves.yaml"
 REPORT = paths.ROOT / "reports" / "leaves.md"
 DFRBP_W, DFRBP_H = 13.92, 3.78          # sg13g2_dfrbp_1 footprint (kit LEF), µm
@@ -76,7 +74,7 @@ def corners() -> dict:
 
 def extracted(cell: str, root: Path | None = None) -> tuple[Path, list[str]]:
     """(extracted netlist, [subckt, ports...]) of CELL placed between taps; extracts when absent."""
-    from ..build import check_cell
+    from ..context import extract_cell
     roots = [root] if root is not None else [paths.BUILD / "cells", paths.BUILD / "function" / "pex"]
     for r in roots:
         rep = Path(r) / cell / "report.json"
@@ -84,7 +82,7 @@ def extracted(cell: str, root: Path | None = None) -> tuple[Path, list[str]]:
             d = json.loads(rep.read_text()).get("pex")
             if d and Path(d["netlist"]).exists():
                 return Path(d["netlist"]), d["subckt"]
-    r = check_cell(cell, ("pex",), Path(roots[-1]))
+    r = extract_cell(cell, Path(roots[-1]))
     return Path(r["pex"]["netlist"]), r["pex"]["subckt"]
 
 
@@ -95,56 +93,6 @@ def dut_line(subckt: list[str], nodes: dict[str, str]) -> str:
     if missing:
         raise ValueError(f"{name}: bench does not connect port(s) {missing}")
     return "XDUT " + " ".join(nodes[p] for p in ports) + f" {name}"
-
-
-_DEV = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b(.*)$")
-
-
-def base(node: str) -> str:
-    """Magic's extracted node name without its resistor-tap suffix (Q.t5 -> Q)."""
-    return re.sub(r"\.t\d+$", "", node)
-
-
-def damage_cut_hold_gate(text: str, latch: str = "", both: bool = False) -> tuple[str, str]:
-    """Cut the gate connection of one cross-coupled hold device (all its fingers), or of both
-    (BOTH): the gate node is renamed to a node nothing else touches. LATCH: hierarchical prefix
-    ('MASTER', 'SLAVE' or ''). Returns (damaged netlist, description)."""
-    hold_node = f"{latch}.nh" if latch else "nh"
-    lines = text.splitlines()
-    target = None
-    for ln in lines:
-        m = _DEV.match(ln)
-        if m and m.group(6) == "sg13_lv_nmos":
-            d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
-            if hold_node in (d, s) and g not in ("CK", "CKB", "VSS", "VDD"):
-                target = (g, s if d == hold_node else d)      # (gate net, drain net) of the device
-                break
-    if target is None:
-        raise ValueError(f"no hold device on {hold_node} in the netlist")
-    out, n = [], 0
-    for ln in lines:
-        m = _DEV.match(ln)
-        if m and m.group(6) == "sg13_lv_nmos":
-            d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
-            if hold_node in (d, s) and g not in ("CK", "CKB", "VSS", "VDD") and \
-                    (both or (g == target[0] and target[1] in (d, s))):
-                ln = f"{m.group(1)} {m.group(2)} cut_float_{n} {m.group(4)} {m.group(5)} {m.group(6)}{m.group(7)}"
-                n += 1
-        out.append(ln)
-    return "\n".join(out) + "\n", (f"gates of both hold devices on {hold_node} ({n} fingers) left floating" if both else
-                                    f"gate of the hold device {target[0]}->{hold_node} ({n} fingers) left floating")
-
-
-def damage_tie_gate(text: str, net: str, to: str) -> tuple[str, str]:
-    """Every gate on NET tied to TO (an input pin disconnected from its devices)."""
-    out, n = [], 0
-    for ln in text.splitlines():
-        m = _DEV.match(ln)
-        if m and base(m.group(3)) == net:
-            ln = f"{m.group(1)} {m.group(2)} {to} {m.group(4)} {m.group(5)} {m.group(6)}{m.group(7)}"
-            n += 1
-        out.append(ln)
-    return "\n".join(out) + "\n", f"{n} gates on {net} tied to {to}"
 
 
 # ---------------------------------------------------------------- waveform helpers
@@ -215,7 +163,7 @@ def _run(template: str, workdir: Path, stem: str, nodesets: dict | None = None, 
 def state_nodesets(subckt: list[str], nodes: dict[str, str], netlist: Path, high: float, low: float) -> dict:
     """.nodeset for the operating point of a CML bench: Q (and the master output M, when the cell
     has one) high, QB / MB low; a port by its bench node, an internal net as xdut.<net>."""
-    internal = {base(x) for ln in Path(netlist).read_text().splitlines() if (m := _DEV.match(ln))
+    internal = {base(x) for ln in Path(netlist).read_text().splitlines() if (m := DEV.match(ln))
                 for x in (m.group(2), m.group(3), m.group(4))}
     out = {}
     for net, v in (("Q", high), ("QB", low), ("M", high), ("MB", low)):
@@ -224,61 +172,6 @@ def state_nodesets(subckt: list[str], nodes: dict[str, str], netlist: Path, high
         elif net in internal:
             out[f"xdut.{net}"] = v
     return out
-
-
-# ---------------------------------------------------------------- tail devices, operating point
-def tail_devices(text: str, subckt: str | None = None, bias: str = "VBN", ground: str = "VSS") -> list[dict]:
-    """Tail devices of an extracted netlist, selected by connectivity (Magic names devices X0..):
-    sg13_lv_nmos instances of subcircuit SUBCKT (default: every line) whose gate is BIAS and one
-    of whose source/drain terminals is GROUND (Magic's order of D and S is arbitrary). Each:
-    {device, drain (the other terminal's net), group (the drain's hierarchical prefix, e.g.
-    'MASTER'; '' when flat)}. A device with both terminals on GROUND carries no current: skipped."""
-    out, inside = [], subckt is None
-    for ln in text.splitlines():
-        w = ln.split()
-        if w and w[0].lower() == ".subckt":
-            inside = subckt is None or (len(w) > 1 and w[1] == subckt)
-            continue
-        if w and w[0].lower() == ".ends":
-            inside = subckt is None
-            continue
-        m = _DEV.match(ln)
-        if not inside or not m or m.group(6) != "sg13_lv_nmos":
-            continue
-        d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
-        if g != bias or ground not in (d, s) or d == s:
-            continue
-        drain = s if d == ground else d
-        out.append({"device": m.group(1), "drain": drain, "group": drain.rsplit(".", 1)[0] if "." in drain else ""})
-    return out
-
-
-def op_devices(tails: list[dict], inst: str = "XDUT") -> list[dict]:
-    """ngspice paths of the PSP device inside each tail instance of the DUT."""
-    return [dict(t, key=f"tail{i}", path=f"n.{inst.lower()}.{t['device'].lower()}.nsg13_lv_nmos")
-            for i, t in enumerate(tails)]
-
-
-def op_result(meas: dict, devs: list[dict], stem: str = "") -> dict:
-    """{i_static_ua: DUT supply current at the DC point, tail: None (no tail device) or
-    {devices, ua (sum of |Id|), by_group {prefix: µA}, by_drain {net: µA}}}."""
-    if "op_ivdd" not in meas:
-        raise spice.SimulationError(f"{stem}: no operating point (op_ivdd) in the log")
-    tail = None
-    if devs:
-        missing = [d["path"] for d in devs if f"{d['key']}_ids" not in meas]
-        if missing:
-            raise spice.SimulationError(f"{stem}: no drain current for {missing}")
-        grp: dict[str, float] = {}
-        drn: dict[str, float] = {}
-        for d in devs:
-            i = abs(meas[f"{d['key']}_ids"]) * 1e6
-            grp[d["group"]] = grp.get(d["group"], 0.0) + i
-            drn[d["drain"]] = drn.get(d["drain"], 0.0) + i
-        tail = {"devices": [d["device"] for d in devs], "ua": round(sum(grp.values()), 3),
-                "by_group": {k: round(v, 3) for k, v in sorted(grp.items())},
-                "by_drain": {k: round(v, 3) for k, v in sorted(drn.items())}}
-    return {"i_static_ua": round(meas["op_ivdd"] * 1e6, 3), "tail": tail}
 
 
 def edges(t: np.ndarray, v: np.ndarray, level: float = 0.0) -> np.ndarray:

@@ -62,8 +62,9 @@ from pathlib import Path
 
 from .. import cpus, paths
 from ..params import ParamError, get, load_yaml
-from . import pex, spice
-from .benches import render_bench
+from .. import spice
+from . import pex
+from ..benches import render_bench
 from .speed import grid_then_bisect
 
 KIT_GDS = paths.KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"

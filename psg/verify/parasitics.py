@@ -15,8 +15,9 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from . import pex, spice
-from .benches import render_bench
+from .. import spice
+from . import pex
+from ..benches import render_bench
 
 SUPPLIES = {"VDD", "VSS", "0"}
 _DEV = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b", re.I)

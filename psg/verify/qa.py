@@ -94,7 +94,7 @@ def spec_for(s, t: Template, pairs: list[dict] | None = None, margin: float = 0.
     "by": "res"}]; checked against the schematic.
     margin: µm around the pair's Activ in which Activ/GatPoly/Cont/Metal1 must mirror."""
     if circuit is None:                      # count devices inside subcircuits too
-        from ..build import flat_circuit
+        from ..slicegen import flat_circuit
         circuit = flat_circuit(s)
     circ = circuit
     fingers, sd = bias_expectations(circ, t.bias_nets)

@@ -22,8 +22,8 @@ from .. import paths
 from ..circuits import clock_rx, load_leaves, swallow
 from ..circuits.sim import corners, rising_edges
 from ..netlist import render
-from . import spice
-from .benches import render_bench
+from .. import spice
+from ..benches import render_bench
 
 FREQ_GHZ = {"tt": 4.0, "ss": 2.0, "ff": 4.0}
 LOAD_FF = 20.0

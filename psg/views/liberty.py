@@ -30,8 +30,8 @@ import numpy as np
 
 from .. import paths
 from ..params import ParamError, get, load_yaml
-from ..verify import spice
-from ..verify.benches import render_bench
+from .. import spice
+from ..benches import render_bench
 
 LIB = paths.ROOT / "lib" / "liberty"
 WORK = paths.BUILD / "liberty"

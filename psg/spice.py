@@ -6,7 +6,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from .. import paths
+from . import paths
 
 # corner name -> (model section, supply V, temperature °C); values come from params/corners.yaml
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", re.M)
