@@ -21,9 +21,6 @@ from .circuits.sim import LEAF_KINDS, dmp_run, leaf_run, dmp_ok, max_passing_ghz
 
 OUT = paths.BUILD / "circuits"
 REPORT = paths.ROOT / "reports" / "circuits.md"
-# negative cases of the 8/9 bench (issue 3): damaged schematics that the check must fail
-NEGATIVE = {"c_cb_swapped": {"swap_select": True}, "hold_feedback_cut": {"hold_cut": True}}
-NEGATIVE_F_GHZ = 2.0
 
 
 @paths.runs_on_kit
@@ -50,9 +47,6 @@ def main(argv: list[str] | None = None) -> int:
             d["bench"]["freqs_ghz_quick"].get(c, []) if a.quick else d["bench"]["freqs_ghz_full"]
         for f in dmp_f:
             jobs.append(("dmp", "dmp8_9", c, f))
-    if not a.leaves_only:       # negative cases: each must fail the 8/9 check
-        for k in NEGATIVE:
-            jobs.append(("negative", k, "tt", NEGATIVE_F_GHZ))
     t0 = time.time()
     done = []
 
@@ -62,10 +56,10 @@ def main(argv: list[str] | None = None) -> int:
         if what == "leaf":
             r = leaf_run(p, k, c, f, folder)
         else:
-            r = dmp_run(p, d, c, f, folder, **NEGATIVE.get(k, {}))
+            r = dmp_run(p, d, c, f, folder)
             r["kind"] = k
         r["what"] = what
-        if what in ("dmp", "negative"):
+        if what == "dmp":
             r["ok"] = dmp_ok(r, d["bench"]["count_fout_periods"])
         done.append(r)
         print(f"[{len(done)}/{len(jobs)} {time.time() - t0:6.0f}s] {k} {c} {f:g} GHz "
@@ -131,17 +125,6 @@ def report(results: list[dict], p: dict, d: dict, corners: list[str]) -> str:
         rows = [r for r in results if r["what"] == "dmp" and r["corner"] == c]
         if rows:
             L.append(f"\nMax input frequency with correct 8 and 9 at {c} (all lower swept points passing): {fmax(rows, 'ok')} GHz")
-    neg = [r for r in results if r["what"] == "negative"]
-    if neg:
-        L += ["", "## Negative cases (the same 8/9 check on damaged schematics)", "",
-              "| damage | corner | f (GHz) | Clk/Fout mode low | Clk/Fout mode high | d / T | min abs(L-LB) in hold (V) | check |",
-              "|---|---|---|---|---|---|---|---|"]
-        for r in neg:
-            w, h = r["select_widths_ps"], r["hold_min_diff_v"]
-            dT = f"{min(w) / r['period_ps']:.2f}–{max(w) / r['period_ps']:.2f}" if w else "no pulse"
-            L.append(f"| {r['kind']} | {r['corner']} | {r['f_ghz']:g} | {sorted(set(r['counts_mode_low']))} | "
-                     f"{sorted(set(r['counts_mode_high']))} | {dT} | {min(h) if h else '-'} | "
-                     f"{'fails (caught)' if not r['ok'] else 'PASSES (not caught)'} |")
     return "\n".join(L) + "\n"
 
 

@@ -103,17 +103,15 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
                               "port_clearance": clear}
 
 
-def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit]:
+def block_schematic(p: dict, d: dict) -> list[Circuit]:
     """DMP subcircuits + the block: the DMP instances and the bias mirror on VBN."""
     if d.get("design") == "tracking":
         sq = swallow.load(d["swallow_path"])
         if sq.name != d["name"]:
             raise ParamError(f"{d['swallow_path']}: 'circuit.name' {sq.name} differs from the block's {d['name']}")
-        if swap_select:
-            raise ParamError("the tracking path has no swapped-select variant")
         circs = swallow.circuits(sq, p)
     else:
-        circs = dmp.circuits(p, d, swap_select)
+        circs = dmp.circuits(p, d)
     top = copy.deepcopy(circs[-1])
     top.instances.append(Instance("BM", MIRROR, ("VBN", "BM_IOUT", "VDD", "VSS")))
     top.comment += "; bias mirror slice makes VBN from the reference current into VBN"

@@ -20,15 +20,27 @@ NUM_THREADS_LINE = "set num_threads=1"   # one thread per deck: parallel decks m
 
 
 def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> dict[str, float]:
-    """Write DECK into WORKDIR/NAME.sp, run ngspice in batch, return {measure: value}.
+    """Write DECK into WORKDIR/NAME.sp, run ngspice in batch (run_deck), return {measure: value}."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck)
+    return run_deck(sp, timeout)
+
+
+def run_deck(sp: Path, timeout: float = 600) -> dict[str, float]:
+    """Run ngspice in batch on the deck file SP in its own folder (its log SP.log beside it), return
+    {measure: value}.
 
     Measurements are read from the log (lines 'name = value'); a measure that ngspice
     reports as failed is absent from the result, so callers can tell.
     """
     paths.require_tool("ngspice")
     paths.require_file(paths.SPICEINIT, "kit .spiceinit")
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
+    sp = Path(sp)
+    if not sp.is_file():
+        raise SimulationError(f"no SPICE deck {sp}")
+    workdir, name = sp.parent, sp.stem
     # ngspice reads .spiceinit from the deck's folder: the kit's, plus one line of ours. ngspice
     # runs 2 OpenMP threads unless num_threads says otherwise (OMP_NUM_THREADS is overridden);
     # measured: 3 decks on 2 cores took 142-193 s each with 2 threads, 2.5-3.8 s with 1.
@@ -36,8 +48,6 @@ def run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> d
     tmp = workdir / f".spiceinit.{os.getpid()}.{name}"
     tmp.write_text(paths.SPICEINIT.read_text() + "\n" + NUM_THREADS_LINE + "\n")
     os.replace(tmp, workdir / ".spiceinit")
-    sp = workdir / f"{name}.sp"
-    sp.write_text(deck)
     log = workdir / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(paths.PDK_ROOT))
     env.setdefault("OMP_NUM_THREADS", "1")

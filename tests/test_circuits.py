@@ -13,6 +13,8 @@ from pathlib import Path
 import pytest
 import yaml
 
+import faults
+from benchcopy import copy_with_fault
 from conftest import require_tools
 
 from psg import paths
@@ -88,8 +90,6 @@ def test_netlists_render_with_psg_names(p, d):
     assert all(n.startswith("psg_") for n in names), names
     assert ".SUBCKT psg_sel_latch" in cdl and "\nMSTA " in cdl
     assert ".subckt psg_dmp8_9" in sp and "\nXMSTA " in sp
-    # the swapped-select variant really differs (negative test below relies on it)
-    assert render(dmp_mod.circuits(p, d, swap_select=True), "spice") != sp
 
 
 # ---------------------------------------------------------------- leaf toggle benches
@@ -117,45 +117,59 @@ COUNT_CASES = [("tt", f) for f in load_dmp()["bench"]["freqs_ghz_quick"]["tt"]] 
               [("ss", f) for f in load_dmp()["bench"]["freqs_ghz_quick"]["ss"]]
 
 
+# Planted faults of tests/cases/faults/sch89/, each run on a copy of one count point's bench: (corner, f) ->
+# [(fault, the bench file it patches: 'net' the netlist, 'deck' the deck)]. The original is the same
+# point's count below, so a fault costs one more simulation.
+DMP_FAULTS = {("tt", 4): [("sch89_on_onb_swapped", "net"), ("sch89_mode_never_high", "deck")],
+              ("tt", 2): [("sch89_hold_cut", "net")]}
+
+
+def test_every_dmp_fault_has_its_count_point():
+    assert set(DMP_FAULTS) <= set(COUNT_CASES), (DMP_FAULTS, COUNT_CASES)
+    named = {f.id: f.test for f in faults.all_faults() if f.path.parent.name == "sch89"}
+    assert named == {x: f"tests/test_circuits.py::test_dmp_counts_8_then_9[{c}-{g}]"
+                     for (c, g), fs in DMP_FAULTS.items() for x, _ in fs}
+
+
+def _dmp_fault_fails(fault: str, target: str, deck: Path, d: dict, corner: str, f: float, ok: bool,
+                     folder: Path) -> dict:
+    """The count on a copy of DECK's bench with FAULT applied to its netlist or its deck: fails the
+    same check the original (verdict OK) passed; recorded for the damage table."""
+    from psg.circuits.sim import dmp_count
+    net = deck.with_name(f"{deck.stem}_net.spice")
+    copies = copy_with_fault(fault, [deck, net], net if target == "net" else deck, folder)
+    r = dmp_count(copies[deck], d, corner, f)
+    bad = not dmp_ok(r, d["bench"]["count_fout_periods"])
+    faults.record(fault, ok, bad, f"mode low {sorted(set(r['counts_mode_low']))}, mode high "
+                  f"{sorted(set(r['counts_mode_high']))}, min |L-LB| in hold {min(r['hold_min_diff_v'], default='-')} V")
+    assert bad, (fault, r)
+    return r
+
+
 @needs_ngspice
 @pytest.mark.parametrize("corner,f", COUNT_CASES)
 def test_dmp_counts_8_then_9(p, d, tmp_path, corner, f):
-    from psg.circuits.sim import dmp_run
-    r = dmp_run(p, d, corner, f, tmp_path)
+    """Exactly 8 then 9, d in [T, 1.5T); then the planted faults of this point (DMP_FAULTS) on copies of
+    the same bench must fail the same check: ON/ONB crossed at the selective latch breaks the count; its
+    hold pair cut leaves L floating through each hold (the count alone can still come out 9); MODE never
+    raised gives no period of 9."""
+    from psg.circuits.sim import dmp_count, dmp_deck
+    deck = dmp_deck(p, d, corner, f, tmp_path / "original")
+    r = dmp_count(deck, d, corner, f)
     print(r)
+    ok = dmp_ok(r, d["bench"]["count_fout_periods"])
+    for fault, target in DMP_FAULTS.get((corner, f), []):
+        x = _dmp_fault_fails(fault, target, deck, d, corner, f, ok, tmp_path / fault)
+        if fault == "sch89_hold_cut":
+            from psg.benches import diff_threshold
+            assert x["hold_min_diff_v"] and min(x["hold_min_diff_v"]) < diff_threshold(), x["hold_min_diff_v"]
+        if fault == "sch89_mode_never_high":
+            assert set(x["counts_mode_low"]) == {8}, x
     assert set(r["counts_mode_low"]) == {8} and len(r["counts_mode_low"]) >= d["bench"]["count_fout_periods"]
     assert set(r["counts_mode_high"]) == {9} and len(r["counts_mode_high"]) >= d["bench"]["count_fout_periods"]
     T = r["period_ps"]
     assert r["select_widths_ps"] and all(T <= w < 1.5 * T for w in r["select_widths_ps"]), r["select_widths_ps"]
-    assert dmp_ok(r, d["bench"]["count_fout_periods"])
-
-
-@needs_ngspice
-def test_dmp_swapped_select_fails(p, d, tmp_path):
-    """Negative case: ON/ONB crossed at the selective latch must break the count."""
-    from psg.circuits.sim import dmp_run
-    r = dmp_run(p, d, "tt", 4.0, tmp_path, swap_select=True)
-    assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
-
-
-@needs_ngspice
-def test_dmp_hold_cut_fails(p, d, tmp_path):
-    """Negative case: the selective latch's hold pair gates off Q/QB (feedback to a/ab cut). L then
-    floats through each hold; the count alone can still come out 9, the hold level must not."""
-    from psg.circuits.sim import dmp_run
-    r = dmp_run(p, d, "tt", 2.0, tmp_path, hold_cut=True)
-    assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
-    from psg.verify.function import settings
-    assert r["hold_min_diff_v"] and min(r["hold_min_diff_v"]) < settings()["diff_threshold"], r["hold_min_diff_v"]
-
-
-@needs_ngspice
-def test_dmp_mode_ignored_fails(p, d, tmp_path):
-    """Negative case: MODE never asserted -> no 9 periods, the 8/9 check must fail."""
-    from psg.circuits.sim import dmp_run
-    r = dmp_run(p, d, "tt", 4.0, tmp_path, mode_high=False)
-    assert set(r["counts_mode_low"]) == {8}
-    assert not dmp_ok(r, d["bench"]["count_fout_periods"]), r
+    assert ok
 
 
 @needs_ngspice

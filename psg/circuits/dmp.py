@@ -6,8 +6,6 @@ window (clocked by CLK), whose ON/OFF select the selective latch's hold for one 
 """
 from __future__ import annotations
 
-import dataclasses
-
 from pathlib import Path
 
 from ..netlist import Circuit, Instance
@@ -69,22 +67,16 @@ def select_nets(d: dict) -> tuple[str, str]:
     return ("SEL", "SELB") if d.get("design") == "tracking" else ("ON", "OFFB")
 
 
-HOLD_CUT = "psg_sel_latch_hold_cut"
-
-
-def circuit(p: dict, d: dict, swap_select: bool = False, name: str | None = None,
-            hold_cut: bool = False) -> Circuit:
-    """Negative-test variants: swap_select crosses ON/ONB at the selective latch; hold_cut uses a
-    selective latch whose hold pair gates sit on VSS instead of Q/QB (feedback to a/ab cut)."""
+def circuit(p: dict, d: dict, name: str | None = None) -> Circuit:
+    """The 8/9 top (NAME, default the parameter file's circuit.name) of the NAND-window design."""
     s2, s4 = d["biased_stages"]
     for s in (s2, s4):
         if s not in p["biased"]["drives"]:
             raise ParamError(f"'circuit.biased_stages' names '{s}', not a drive of the leaf parameters' "
                              f"biased.drives ({', '.join(p['biased']['drives'])})")
-    on, onb = ("ONB", "ON") if swap_select else ("ON", "ONB")
     I = Instance
     inst = [
-        I("SL", HOLD_CUT if hold_cut else sel_latch.NAME, ("CLK", "CLKB", on, onb, "OFF", "OFFB", "L", "LB", "VDD", "VSS")),
+        I("SL", sel_latch.NAME, ("CLK", "CLKB", "ON", "ONB", "OFF", "OFFB", "L", "LB", "VDD", "VSS")),
         I("FS", fs_div2.DIV2, ("L", "LB", "X2", "X2B", "X2M", "X2MB", "VDD", "VSS")),
         I("C2", c2c.DIFF, ("X2", "X2B", "X2C", "X2CB", "VBN", "VDD", "VSS")),
         I("B2", biased_div2.name(s2), ("X2C", "X2CB", "X3", "X3B", "VBN", "VDD", "VSS")),
@@ -98,12 +90,8 @@ def circuit(p: dict, d: dict, swap_select: bool = False, name: str | None = None
                    comment="divide-by-8/9: MODE low -> 8, MODE high -> 9 Clk cycles per FOUT period")
 
 
-def circuits(p: dict, d: dict, swap_select: bool = False, hold_cut: bool = False) -> list[Circuit]:
+def circuits(p: dict, d: dict) -> list[Circuit]:
     """All subcircuits the DMP needs, leaves first."""
     out = fs_div2.circuits(p) + sel_latch.circuits(p) + biased_div2.circuits(p) + \
         c2c.circuits(p) + ctrl_gate.circuits(p) + ctrl_window.circuits(p)
-    if hold_cut:
-        sl = sel_latch.circuit(p)
-        devs = [dataclasses.replace(m, g="VSS") if m.name in ("HP", "HN") else m for m in sl.devices]
-        out.append(Circuit(HOLD_CUT, sl.ports, devs, comment="selective latch, hold feedback cut"))
-    return out + [circuit(p, d, swap_select, hold_cut=hold_cut)]
+    return out + [circuit(p, d)]

@@ -130,29 +130,41 @@ def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: d
     return {"low": low, "high": high, "spans": spans, "hold_min": hold_levels(t, w, spans, T)}
 
 
-def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
-            swap_select: bool = False, mode_high: bool = True, hold_cut: bool = False) -> dict:
-    """Simulate the DMP: MODE low for settle+count Fout periods of 8, then (if mode_high) high.
-
-    Returns counts of Clk cycles per Fout period in each mode, select-pulse widths, supply current.
-    """
+def dmp_deck(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path) -> Path:
+    """Write the 8/9 count bench of the schematic DMP into WORKDIR and return the deck: MODE low for
+    settle+count Fout periods of 8, then high. The deck includes its netlist (STEM_net.spice, beside
+    it) by file name, so a copy of both in another folder runs alone."""
     c = corners()[corner]
     b = d["bench"]
     T = 1e-9 / f_ghz
     t_mode, tstop = count_times(b, T)
-    stem = f"dmp_{corner}_{f_ghz:g}g" + ("_swapped" if swap_select else "") + ("" if mode_high else "_m0") + \
-        ("_holdcut" if hold_cut else "")
+    stem = f"dmp_{corner}_{f_ghz:g}g"
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    net = write_netlist(dmp_mod.circuits(p, d, swap_select, hold_cut), workdir, f"{stem}_net")
+    net = write_netlist(dmp_mod.circuits(p, d), workdir, f"{stem}_net")
     deck = render_bench("dmp_count.sp.j2", title=stem, corner=c, netlist=net.name,
                         vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz,
-                        t_mode=t_mode, mode_high=c["vdd"] if mode_high else 0.0,
+                        t_mode=t_mode, mode_high=c["vdd"],
                         iref_ua=p["biased"]["iref_ua"], ref=p["biased"]["ref"], dut=d["name"],
                         load_ff=b["load_ff"], tstep=T / b["steps_per_clk"], tstop=tstop,
                         wave=f"{stem}.txt", options="")
+    sp = workdir / f"{stem}.sp"
+    sp.write_text(deck)
+    return sp
+
+
+def dmp_count(deck: Path, d: dict, corner: str, f_ghz: float) -> dict:
+    """Run ngspice on an 8/9 count DECK (dmp_deck, at CORNER and F_GHZ) in its folder and read the
+    waves: counts of Clk cycles per Fout period in each mode, select-pulse widths, the L level held
+    through each hold, supply current."""
+    c = corners()[corner]
+    b = d["bench"]
+    T = 1e-9 / f_ghz
+    t_mode, tstop = count_times(b, T)
+    deck = Path(deck)
     t0 = time.time()
-    meas = spice.run(deck, workdir, stem, timeout=3600)
-    w = spice.read_wrdata(workdir / f"{stem}.txt")
+    meas = spice.run_deck(deck, timeout=3600)
+    w = spice.read_wrdata(deck.parent / f"{deck.stem}.txt")
     a = count_waves(w, T, c["vdd"], t_mode, tstop, b)
     widths = [e - x for x, e in a["spans"]]
     return {
@@ -164,6 +176,11 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
         "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
         "sim_s": round(time.time() - t0, 1),
     }
+
+
+def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path) -> dict:
+    """Simulate the DMP (dmp_deck, then dmp_count): MODE low for settle+count Fout periods of 8, then high."""
+    return dmp_count(dmp_deck(p, d, corner, f_ghz, workdir), d, corner, f_ghz)
 
 
 def max_passing_ghz(rows: list[dict], key: str = "pass") -> float | None:
