@@ -8,22 +8,19 @@ from pathlib import Path
 import faults
 
 
-def copy_with_fault(fault_id: str, files: list[Path], target: Path, folder: Path) -> dict[Path, Path]:
-    """FILES copied into FOLDER under their own names, TARGET (one of them) with FAULT_ID applied;
-    returns {original: copy}."""
-    files = [Path(f) for f in files]
-    if Path(target) not in files:
-        raise ValueError(f"{target} is not one of the bench's files {[f.name for f in files]}")
-    folder = Path(folder)
-    if any(f.parent.resolve() == folder.resolve() for f in files):
+def copy_with_fault(fault_id: str, base: Path, files: list[str], target: str, folder: Path) -> Path:
+    """FILES (paths relative to BASE) copied into FOLDER at the same relative paths, TARGET (one of
+    them) with FAULT_ID applied; returns FOLDER."""
+    base, folder = Path(base), Path(folder)
+    if target not in files:
+        raise ValueError(f"{target} is not one of the bench's files {files}")
+    if folder.resolve() == base.resolve():
         raise ValueError(f"the damaged copy must not be written into its original's folder {folder}")
-    folder.mkdir(parents=True, exist_ok=True)
-    out = {}
-    for f in files:
-        dst = folder / f.name
-        if f == Path(target):
-            faults.apply(fault_id, f, dst)
+    for rel in files:
+        dst = folder / rel
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        if rel == target:
+            faults.apply(fault_id, base / rel, dst)
         else:
-            shutil.copyfile(f, dst)
-        out[f] = dst
-    return out
+            shutil.copyfile(base / rel, dst)
+    return folder

@@ -136,9 +136,9 @@ def _dmp_fault_fails(fault: str, target: str, deck: Path, d: dict, corner: str, 
     """The count on a copy of DECK's bench with FAULT applied to its netlist or its deck: fails the
     same check the original (verdict OK) passed; recorded for the damage table."""
     from psg.circuits.sim import dmp_count
-    net = deck.with_name(f"{deck.stem}_net.spice")
-    copies = copy_with_fault(fault, [deck, net], net if target == "net" else deck, folder)
-    r = dmp_count(copies[deck], d, corner, f)
+    net = f"{deck.stem}_net.spice"
+    copy = copy_with_fault(fault, deck.parent, [deck.name, net], net if target == "net" else deck.name, folder)
+    r = dmp_count(copy / deck.name, d, corner, f)
     bad = not dmp_ok(r, d["bench"]["count_fout_periods"])
     faults.record(fault, ok, bad, f"mode low {sorted(set(r['counts_mode_low']))}, mode high "
                   f"{sorted(set(r['counts_mode_high']))}, min |L-LB| in hold {min(r['hold_min_diff_v'], default='-')} V")

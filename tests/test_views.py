@@ -157,16 +157,27 @@ def test_lef_and_verilog_have_the_same_pins(built, models, cell):
     assert lef_pins == set(ports)
 
 
+# planted faults of tests/cases/faults/verilog89/: fault -> the bench file it patches
+V89_FAULTS = {"v89_on_onb_swapped": "models/psg_dmp8_9.v", "v89_mode_ignored": "models/psg_dmp8_9.v",
+              "v89_vbn_undriven": "tb_dmp_count.v"}
+
+
 def test_dmp_counts_8_and_9(tmp_path):
-    res = verilog.run_dmp_bench(tmp_path)
+    """8 then 9 on the generated bench; then on copies of it with one planted fault each (ON/ONB
+    crossed, MODE ignored, VBN left undriven) the count must fail."""
+    import faults
+    from benchcopy import copy_with_fault
+    bench = verilog.write_dmp_bench(tmp_path / "original")
+    res = verilog.count_dmp_bench(bench)
+    ok = all(r.ok for r in res) and [r.expected for r in res] == [8, 9]
+    files = ["tb_dmp_count.v", *(f"models/{f.name}" for f in sorted((bench / "models").glob("*.v")))]
+    for fault, target in V89_FAULTS.items():
+        bad = verilog.count_dmp_bench(copy_with_fault(fault, bench, files, target, tmp_path / fault))
+        caught = not all(r.ok for r in bad)
+        faults.record(fault, ok, caught, "; ".join(f"mode {r.mode}: {sorted(set(r.counts)) or 'no period'}"
+                                                   f"{' x on Fout' if 'XSTATE' in r.log else ''}" for r in bad))
+        assert caught, (fault, [(r.mode, r.counts) for r in bad])
     for r in res:
         assert r.counts == [r.expected] * r.want_periods and r.ok, (r.mode, r.counts, r.log[-400:])
     assert [r.expected for r in res] == [8, 9]
-
-
-@pytest.mark.parametrize("damage,vbn", [("swap_select", "1"), ("mode_ignored", "1"), (None, "z")])
-def test_damaged_dmp_fails_the_count(tmp_path, damage, vbn):
-    """ON/ONB crossed, MODE ignored, or the bias left undriven: the count must fail."""
-    res = verilog.run_dmp_bench(tmp_path, damage, vbn)
-    assert not all(r.ok for r in res), [(r.mode, r.counts) for r in res]
 

@@ -23,7 +23,7 @@ from pathlib import Path
 import jinja2
 
 from .. import guards, paths
-from ..netlist import Circuit, Instance
+from ..netlist import Circuit
 from ..template import load as load_template
 
 TEMPLATES = Path(__file__).resolve().parent / "templates" / "verilog"
@@ -221,27 +221,14 @@ def refresh_lib(src: Path = OUT, dst: Path = LIB) -> list[Path]:
 
 # ---- the 8/9 counting bench -------------------------------------------------------------------
 
-def dmp_library(damage: str | None = None) -> tuple[dict[str, Circuit], str]:
-    """The schematic library with the 8/9 top, optionally damaged:
-    'swap_select' (ON/ONB crossed, from psg/circuits/dmp.py), 'mode_ignored' (the control gate's
-    MODE input tied to VDD: always 9)."""
+def dmp_library() -> tuple[dict[str, Circuit], str]:
+    """The schematic library with the 8/9 top, and the top's name."""
     from ..circuits import dmp, load_leaves
     p, d = load_leaves(), dmp.load_dmp()
-    top = dmp.circuit(p, d, swap_select=(damage == "swap_select"))
-    if damage == "mode_ignored":
-        insts = []
-        for i in top.instances:
-            if "MODE" in i.nets:
-                i = Instance(i.name, i.subckt, tuple("VDD" if n == "MODE" else n for n in i.nets))
-            insts.append(i)
-        top = replace(top, instances=insts)
-    elif damage not in (None, "swap_select"):
-        raise ValueError(f"unknown damage '{damage}'")
     lib = library()
     for c in dmp.circuits(p, d):
         lib[c.name] = c
-    lib[top.name] = top
-    return lib, top.name
+    return lib, d["name"]
 
 
 @dataclass
@@ -258,32 +245,44 @@ class CountResult:
             and "XSTATE" not in self.log and "TIMEOUT" not in self.log and "DONE" in self.log
 
 
-def run_dmp_bench(workdir: Path, damage: str | None = None, vbn: str = "1",
-                  modes: tuple[int, ...] = (0, 1)) -> list[CountResult]:
-    """Compile the generated models + structural 8/9 netlist + bench with iverilog -Wall and
-    count Clk cycles per Fout period in each mode (expected 8 + mode)."""
+def _count_settings() -> tuple[int, int, int]:
+    """(Clk period in time units, settling and counted Fout periods) from params/dmp8_9.yaml bench."""
     from ..circuits import dmp
-    d = dmp.load_dmp()
-    b = d["bench"]
+    b = dmp.load_dmp()["bench"]
     period = int(b["steps_per_clk"])
     if period < 2 or period % 2:
         raise ValueError(f"params/dmp8_9.yaml: bench.steps_per_clk must be even for the logic bench, got {period}")
-    settle, count = int(b["settle_fout_periods"]), int(b["count_fout_periods"])
-    lib, top = dmp_library(damage)
+    return period, int(b["settle_fout_periods"]), int(b["count_fout_periods"])
+
+
+def write_dmp_bench(workdir: Path) -> Path:
+    """Write the 8/9 logic bench into WORKDIR: models/<module>.v for every module under the 8/9 top and
+    tb_dmp_count.v. Returns WORKDIR; count_dmp_bench runs it (a copy of the folder runs alone)."""
+    period, settle, count = _count_settings()
+    lib, top = dmp_library()
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     mods = workdir / "models"
     if mods.exists():
         shutil.rmtree(mods)
     dirs, kinds = directions(lib), behaviours()
     mods.mkdir()
-    files = []
     for n in closure([top], lib):
-        f = mods / f"{n}.v"
-        f.write_text(render(lib[n], lib, dirs, kinds))
-        files.append(f)
-    tb = workdir / "tb_dmp_count.v"
-    tb.write_text(_env().get_template("dmp_count_tb.v.j2").render(
+        (mods / f"{n}.v").write_text(render(lib[n], lib, dirs, kinds))
+    (workdir / "tb_dmp_count.v").write_text(_env().get_template("dmp_count_tb.v.j2").render(
         top=top, period=period, settle=settle, count=count, max_cycles=(settle + count + 2) * 9 * 4))
+    return workdir
+
+
+def count_dmp_bench(workdir: Path, modes: tuple[int, ...] = (0, 1)) -> list[CountResult]:
+    """Compile WORKDIR's bench (write_dmp_bench: tb_dmp_count.v + models/*.v) with iverilog -Wall and
+    count Clk cycles per Fout period in each mode (expected 8 + mode)."""
+    _, _, count = _count_settings()
+    workdir = Path(workdir)
+    tb = workdir / "tb_dmp_count.v"
+    files = sorted((workdir / "models").glob("*.v"))
+    if not tb.is_file() or not files:
+        raise FileNotFoundError(f"{workdir}: no tb_dmp_count.v or no models/*.v (write_dmp_bench writes them)")
     vvp = workdir / "tb.vvp"
     comp = guards.run([paths.require_tool("iverilog"), "-Wall", "-o", str(vvp), str(tb), *map(str, files)],
                       "iverilog", guards.load().iverilog_s, capture_output=True, text=True)
@@ -291,13 +290,18 @@ def run_dmp_bench(workdir: Path, damage: str | None = None, vbn: str = "1",
         raise RuntimeError(f"iverilog failed or warned:\n{comp.stderr}")
     res = []
     for m in modes:
-        r = subprocess.run([paths.require_tool("vvp"), "-n", str(vvp), f"+mode={m}", f"+vbn={vbn}"],
+        r = subprocess.run([paths.require_tool("vvp"), "-n", str(vvp), f"+mode={m}"],
                            capture_output=True, text=True, timeout=120)
         log = r.stdout + r.stderr
         (workdir / f"mode{m}.log").write_text(log)
         counts = [int(x) for x in re.findall(r"^PERIOD \d+ (\d+)$", log, re.M)]
         res.append(CountResult(m, counts, 8 + m, count, log))
     return res
+
+
+def run_dmp_bench(workdir: Path, modes: tuple[int, ...] = (0, 1)) -> list[CountResult]:
+    """The 8/9 logic bench written into WORKDIR and counted (write_dmp_bench, count_dmp_bench)."""
+    return count_dmp_bench(write_dmp_bench(workdir), modes)
 
 
 def compile_models(files: list[Path]) -> subprocess.CompletedProcess:

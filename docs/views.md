@@ -62,12 +62,13 @@ ports (CK/CKB, Q/QB, ...).
   power-up x must not be latched forever; a real latch settles to either state).
 
 ### 8/9 logic bench
-`run_dmp_bench()` renders every module under `psg_dmp8_9` plus `templates/verilog/dmp_count_tb.v.j2`,
-compiles with `iverilog -Wall` (any message fails) and runs `vvp` per mode: a differential Clk of
+`write_dmp_bench()` renders every module under `psg_dmp8_9` plus `templates/verilog/dmp_count_tb.v.j2`
+into a folder; `count_dmp_bench()` compiles that folder with `iverilog -Wall` (any message fails) and runs
+`vvp` per mode (`run_dmp_bench()` does both): a differential Clk of
 `bench.steps_per_clk` time units (`params/dmp8_9.yaml`), `settle_fout_periods` ignored, then
 `count_fout_periods` Fout periods must each hold 8 (MODE 0) / 9 (MODE 1) Clk rising edges, with no
-x on Fout. Damaged copies must fail: ON/ONB crossed (`dmp.circuit(swap_select=True)`), MODE tied
-to VDD at the control gate, VBN left undriven.
+x on Fout. Copies of the generated bench with a planted fault (tests/cases/faults/verilog89/, applied
+by tests/test_views.py) must fail: ON/ONB crossed, MODE tied to VDD at the control gate, VBN left undriven.
 Not a negative case: crossing CLK/CLKB at the control window alone still counts 8/9 in this
 unit-delay model (the swallow window moves by half a period but still covers one pulse); only the
 transistor-level bench can judge that path's timing.
