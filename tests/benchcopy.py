@@ -8,18 +8,20 @@ from pathlib import Path
 import faults
 
 
-def copy_with_fault(fault_id: str, base: Path, files: list[str], target: str, folder: Path) -> Path:
+def copy_with_fault(fault_id: str, base: Path, files: list[str], target: str | tuple[str, ...],
+                    folder: Path) -> Path:
     """FILES (paths relative to BASE) copied into FOLDER at the same relative paths, TARGET (one of
-    them) with FAULT_ID applied; returns FOLDER."""
+    them, or several: each must change) with FAULT_ID applied; returns FOLDER."""
     base, folder = Path(base), Path(folder)
-    if target not in files:
-        raise ValueError(f"{target} is not one of the bench's files {files}")
+    targets = (target,) if isinstance(target, str) else tuple(target)
+    if not targets or set(targets) - set(files):
+        raise ValueError(f"{targets} are not all among the bench's files {files}")
     if folder.resolve() == base.resolve():
         raise ValueError(f"the damaged copy must not be written into its original's folder {folder}")
     for rel in files:
         dst = folder / rel
         dst.parent.mkdir(parents=True, exist_ok=True)
-        if rel == target:
+        if rel in targets:
             faults.apply(fault_id, base / rel, dst)
         else:
             shutil.copyfile(base / rel, dst)

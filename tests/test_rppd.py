@@ -484,8 +484,7 @@ def bdiv2_r_pex(tmp_path_factory):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_bdiv2_r_divides_extracted(corner, bdiv2_r_pex, tmp_path):
     """The extracted ÷2 (4 rppd loads w 0.5 l 4 as Magic extracts them) toggles at the check
-    frequency with CML-level (clock_in) clocks, both tails conducting; with both latches' hold gates
-    cut it does not."""
+    frequency with CML-level (clock_in) clocks, both tails conducting."""
     from psg.verify import function as F
     net, sub = bdiv2_r_pex
     found = pex.poly_resistors(net.read_text())
@@ -496,8 +495,19 @@ def test_bdiv2_r_divides_extracted(corner, bdiv2_r_pex, tmp_path):
     for x in r["runs"]:
         assert x["clock_periods_per_out_period"] == [2]
         assert set(x["tail"]["by_group"]) == {"MASTER", "SLAVE"} and min(x["tail"]["by_group"].values()) > 1.0
-    text, _ = F.damage_cut_hold_gate(net.read_text(), "MASTER", both=True)
-    text, _ = F.damage_cut_hold_gate(text, "SLAVE", both=True)
-    bad = tmp_path / "damaged.spice"
-    bad.write_text(text)
-    assert not F.check("psg_bdiv2_r", corner, tmp_path / "bad", bad, sub)["pass"]
+
+
+def test_bdiv2_r_fails_with_hold_gates_cut(bdiv2_r_pex, tmp_path):
+    """Both latches' hold gates cut on a copy of the extracted netlist
+    (tests/cases/faults/leaves_extracted/xt_psg_bdiv2_r_hold_gates_cut.sed): it divides on the original
+    and does not on the copy, at tt and ss."""
+    import faults
+    from psg.verify import function as F
+    net, sub = bdiv2_r_pex
+    fault = "xt_psg_bdiv2_r_hold_gates_cut"
+    bad = faults.apply(fault, net, tmp_path / "damaged" / net.name)
+    ok = {c: F.check("psg_bdiv2_r", c, tmp_path / "ok" / c, net, sub)["pass"] for c in ("tt", "ss")}
+    caught = {c: not F.check("psg_bdiv2_r", c, tmp_path / "bad" / c, bad, sub)["pass"] for c in ("tt", "ss")}
+    faults.record(fault, all(ok.values()), all(caught.values()),
+                  ", ".join(f"{c}: {'does not divide' if caught[c] else 'STILL DIVIDES'}" for c in caught))
+    assert all(ok.values()) and all(caught.values()), (ok, caught)

@@ -18,6 +18,7 @@ import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -143,21 +144,49 @@ def _bench_common(corner: str) -> dict:
             "load_ff": p["bench"]["load_ff"]}
 
 
-def _run(template: str, workdir: Path, stem: str, nodesets: dict | None = None, **kw) -> tuple[dict, dict]:
-    """Render and run an x_* bench; (measurements, waveforms). The same bench is also run as its
-    operating-point variant (op_only, bench/x_op.sp.j2: the DC point of its t=0 inputs, NODESETS
-    on the outputs so a latch takes a state): measurements 'op' = op_result() (static supply,
-    tail devices). The transient deck is unchanged by it."""
+@dataclass(frozen=True)
+class Bench:
+    """An x_* bench written to disk (the *_bench functions below): its operating-point deck and its
+    transient deck in one folder, the netlist included by absolute path and the waves written beside the
+    transient deck, so a copy of both decks in another folder runs alone; INFO: what its judge needs."""
+    op_deck: Path
+    deck: Path
+    devs: tuple
+    info: dict
+
+    def moved(self, folder: Path) -> "Bench":
+        """The same bench with its decks read from FOLDER (a copy made there)."""
+        return replace(self, op_deck=Path(folder) / self.op_deck.name, deck=Path(folder) / self.deck.name)
+
+
+def _write(template: str, workdir: Path, stem: str, info: dict, nodesets: dict | None = None, **kw) -> Bench:
+    """Render an x_* bench into WORKDIR: STEM.sp (transient) and STEM_op.sp, its operating-point variant
+    (op_only, bench/x_op.sp.j2: the DC point of its t=0 inputs, NODESETS on the outputs so a latch takes
+    a state). The transient deck is unchanged by the second."""
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     sub = kw["dut"].split()[-1]
     devs = op_devices(tail_devices(Path(kw["netlist"]).read_text(), sub))
-    op_deck = render_bench(template, title=f"{stem} (operating point)", wave="", op_only=True, op_devices=devs,
-                           nodesets=nodesets or {}, **kw)
-    op = op_result(spice.run(op_deck, workdir, f"{stem}_op", timeout=600), devs, f"{stem}_op")
-    deck = render_bench(template, title=stem, wave=f"{stem}.txt", op_only=False, **kw)
-    meas = spice.run(deck, workdir, stem, timeout=1800)
+    op_deck = workdir / f"{stem}_op.sp"
+    op_deck.write_text(render_bench(template, title=f"{stem} (operating point)", wave="", op_only=True,
+                                    op_devices=devs, nodesets=nodesets or {}, **kw))
+    deck = workdir / f"{stem}.sp"
+    deck.write_text(render_bench(template, title=stem, wave=f"{stem}.txt", op_only=False, **kw))
+    return Bench(op_deck, deck, tuple(devs), info)
+
+
+def _simulate(b: Bench) -> tuple[dict, dict]:
+    """Run both decks of B; (measurements, waveforms). Measurements 'op' = op_result() (static supply,
+    tail devices)."""
+    op = op_result(spice.run_deck(b.op_deck, timeout=600), list(b.devs), b.op_deck.stem)
+    meas = spice.run_deck(b.deck, timeout=1800)
     meas["op"] = op
-    return meas, spice.read_wrdata(workdir / f"{stem}.txt")
+    return meas, spice.read_wrdata(b.deck.parent / f"{b.deck.stem}.txt")
+
+
+def _run(template: str, workdir: Path, stem: str, nodesets: dict | None = None, **kw) -> tuple[dict, dict]:
+    """Render and run an x_* bench (_write, _simulate); (measurements, waveforms)."""
+    return _simulate(_write(template, workdir, stem, {}, nodesets, **kw))
 
 
 def state_nodesets(subckt: list[str], nodes: dict[str, str], netlist: Path, high: float, low: float) -> dict:
@@ -268,10 +297,9 @@ def max_toggle(points: list[dict], key: str = "divides") -> float | None:
 
 
 # ---------------------------------------------------------------- latches
-def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
-              swap_clock: bool = False, stem: str | None = None) -> dict:
-    """Transparent while CK is high (Q follows every D change), holds while CKB is high (Q keeps
-    the last value D had while transparent, whatever D does)."""
+def latch_bench(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+                stem: str | None = None) -> Bench:
+    """The latch bench written to disk (latch_result judges it)."""
     f, p = settings(), leaves()
     c = corners()[corner]
     seg, edge = f["latch"]["seg_ps"][cell] * 1e-12, f["edge_ps"] * 1e-12
@@ -282,22 +310,34 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
         hi, lo = c["vdd"], 0.0
     ck = [hi if s[0] else lo for s in pat]
     ckb = [lo if s[0] else hi for s in pat]
-    if swap_clock:
-        ck, ckb = ckb, ck
     d = [_cml(c, f, s[1]) for s in pat]
     db = [_cml(c, f, 1 - s[1]) for s in pat]
     srcs = [f"VCK ck 0 {pwl(ck, seg, edge)}", f"VCKB ckb 0 {pwl(ckb, seg, edge)}",
             f"VD d 0 {pwl(d, seg, edge)}", f"VDB db 0 {pwl(db, seg, edge)}"]
     nodes = {"CK": "ck", "CKB": "ckb", "D": "d", "DB": "db", "Q": "q", "QB": "qb", "VBN": "vbn",
              "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"latch_{corner}" + ("_swapped" if swap_clock else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"latch_{corner}",
+                  {"cell": cell, "corner": corner, "seg": seg, "edge": edge, "pat": pat},
+                  nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                  what="latch: transparent on CK, holds on CKB",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=seg / 100,
+                  tstop=len(pat) * seg, **_bench_common(corner))
+
+
+def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+              stem: str | None = None) -> dict:
+    """Transparent while CK is high (Q follows every D change), holds while CKB is high (Q keeps
+    the last value D had while transparent, whatever D does)."""
+    return latch_result(latch_bench(cell, netlist, subckt, corner, workdir, stem))
+
+
+def latch_result(b: Bench) -> dict:
+    """Run the latch bench B (latch_bench) and judge it (latch_run)."""
+    f = settings()
+    cell, corner, seg, edge, pat = (b.info[k] for k in ("cell", "corner", "seg", "edge", "pat"))
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem,
-                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
-                   what="latch: transparent on CK, holds on CKB",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=seg / 100,
-                tstop=len(pat) * seg, **_bench_common(corner))
+    meas, w = _simulate(b)
     t, vd = w["time"], w["v(q)"] - w["v(qb)"]
     rows, state = [], None
     for i, (ckv, dv) in enumerate(pat):
@@ -323,18 +363,16 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
             (ck_q if before[-1][1] == "ck" else d_q if before[-1][1] == "d" else []).append(x - before[-1][0])
     fig = bench_figures(meas, t, w["i(vdd)"], ck_q, point=f"latch pattern, {seg * 1e12:g} ps segments")
     fig["d_to_q_ps"] = median_ps(d_q)
-    return {"cell": cell, "corner": corner, "swap_clock": swap_clock,
+    return {"cell": cell, "corner": corner,
             "transparent": all(r["ok"] for r in tr), "holds": all(r["ok"] for r in hd),
             "pass": all(r["ok"] for r in rows) and bool(tr) and bool(hd), "segments": rows,
             "swing_diff_pp": float(vd.max() - vd.min()), **fig, "sim_s": round(time.time() - t0, 1)}
 
 
 # ---------------------------------------------------------------- selective latch
-def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses: bool = True,
-            swap_on: bool = False, stem: str | None = None) -> dict:
-    """Sine clock; ON rises shortly after a CLK rise, OFF window_periods later, as the control
-    window drives them. Exactly one Q pulse (the CLK rise after ON) is missing per control pulse,
-    none without control pulses."""
+def sel_bench(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses: bool = True,
+              stem: str | None = None) -> Bench:
+    """The selective latch bench written to disk (sel_result judges it)."""
     f, p = settings(), leaves()
     s = f["sel_latch"]
     c = corners()[corner]
@@ -354,21 +392,37 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
     def src(name, node, ev, inv):
         return f"{name} {node} 0 " + pwl_times([(a, lo if (v ^ inv) == 0 else hi) for a, v in ev],
                                                hi if inv else lo, edge)
-    on_n, onb_n = ("onb", "on") if swap_on else ("on", "onb")
     srcs = [f"VCK clk 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 0)",
             f"VCKB clkb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 180)",
-            src("VON", on_n, on_ev, 0), src("VONB", onb_n, on_ev, 1),
+            src("VON", "on", on_ev, 0), src("VONB", "onb", on_ev, 1),
             src("VOFF", "off", off_ev, 0), src("VOFFB", "offb", off_ev, 1)]
     nodes = {"CLK": "clk", "CLKB": "clkb", "ON": "on", "ONB": "onb", "OFF": "off", "OFFB": "offb",
              "Q": "q", "QB": "qb", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"sel_{corner}" + ("" if pulses else "_nopulse") + ("_swapped" if swap_on else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"sel_{corner}" + ("" if pulses else "_nopulse"),
+                  {"corner": corner, "pulses": pulses, "on_ev": on_ev, "off_ev": off_ev, "expect": expect},
+                  nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                  what="selective latch: one pulse swallowed per control pulse",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["q", "qb"], probes=["clk", "clkb", "on", "off", "q", "qb"],
+                  tstep=T / s["steps_per_period"], tstop=s["cycles"] * T, **_bench_common(corner))
+
+
+def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses: bool = True,
+            stem: str | None = None) -> dict:
+    """Sine clock; ON rises shortly after a CLK rise, OFF window_periods later, as the control
+    window drives them. Exactly one Q pulse (the CLK rise after ON) is missing per control pulse,
+    none without control pulses."""
+    return sel_result(sel_bench(netlist, subckt, corner, workdir, pulses, stem))
+
+
+def sel_result(b: Bench) -> dict:
+    """Run the selective latch bench B (sel_bench) and judge it (sel_run)."""
+    f = settings()
+    s = f["sel_latch"]
+    T = 1e-9 / s["f_ghz"]
+    corner, pulses, on_ev, off_ev, expect = (b.info[k] for k in ("corner", "pulses", "on_ev", "off_ev", "expect"))
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem,
-                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
-                   what="selective latch: one pulse swallowed per control pulse",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["q", "qb"], probes=["clk", "clkb", "on", "off", "q", "qb"],
-                tstep=T / s["steps_per_period"], tstop=s["cycles"] * T, **_bench_common(corner))
+    meas, w = _simulate(b)
     t = w["time"]
     vd = w["v(q)"] - w["v(qb)"]
     q_up = np.array(hyst_rising(t, vd, f["diff_threshold"]))
@@ -386,7 +440,7 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
         hold_min.append(float(np.abs(vd[w_]).min()))
     held = all(h >= f["diff_threshold"] for h in hold_min)
     return {"cell": "psg_sel_latch", "corner": corner, "f_ghz": s["f_ghz"], "control_pulses": len(expect),
-            "swap_on": swap_on, "swallowed_periods": missing, "expected_swallowed": expect,
+            "swallowed_periods": missing, "expected_swallowed": expect,
             "stray_q_rises_ps": extra, "hold_min_diff_v": [round(h, 3) for h in hold_min], "holds": held,
             "pass": missing == expect and not extra and held,
             "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
@@ -437,9 +491,9 @@ def gate_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, stem:
 
 
 # ---------------------------------------------------------------- CML to CMOS
-def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
-            swap_in: bool = False, stem: str | None = None) -> dict:
-    """OUT follows IN and OUTB follows INB at full CMOS levels."""
+def c2c_bench(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+              stem: str | None = None) -> Bench:
+    """The CML-to-CMOS bench written to disk (c2c_result judges it)."""
     f = settings()
     c = corners()[corner]
     cc = f["c2c"]
@@ -448,16 +502,30 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
     hi, lo = c["vdd"] - lv["in_high_below_vdd"], lv["in_low"]
     vin = [hi if b else lo for b in cc["pattern"]]
     vinb = [lo if b else hi for b in cc["pattern"]]
-    if swap_in:
-        vin, vinb = vinb, vin
     srcs = [f"VIN in 0 {pwl(vin, seg, edge)}", f"VINB inb 0 {pwl(vinb, seg, edge)}"]
     nodes = {"IN": "in", "INB": "inb", "OUT": "out", "OUTB": "outb", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"c2c_{corner}" + ("_swapped" if swap_in else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"c2c_{corner}",
+                  {"cell": cell, "corner": corner, "seg": seg, "edge": edge, "vin": vin, "levels": [lo, hi]},
+                  what="CML to CMOS: OUT follows IN",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["out", "outb"], probes=["in", "inb", "out", "outb"], tstep=seg / 50,
+                  tstop=len(vin) * seg, **_bench_common(corner))
+
+
+def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+            stem: str | None = None) -> dict:
+    """OUT follows IN and OUTB follows INB at full CMOS levels."""
+    return c2c_result(c2c_bench(cell, netlist, subckt, corner, workdir, stem))
+
+
+def c2c_result(b: Bench) -> dict:
+    """Run the CML-to-CMOS bench B (c2c_bench) and judge it (c2c_run)."""
+    f = settings()
+    cc = f["c2c"]
+    cell, corner, seg, edge, vin, (lo, hi) = (b.info[k] for k in ("cell", "corner", "seg", "edge", "vin", "levels"))
+    c = corners()[corner]
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem, what="CML to CMOS: OUT follows IN",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["out", "outb"], probes=["in", "inb", "out", "outb"], tstep=seg / 50,
-                tstop=len(vin) * seg, **_bench_common(corner))
+    meas, w = _simulate(b)
     t, m = w["time"], f["logic_margin"] * c["vdd"]
     rows = []
     for i, b in enumerate(cc["pattern"]):
@@ -465,7 +533,7 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
         ok = (o > c["vdd"] - m and ob < m) if b else (o < m and ob > c["vdd"] - m)
         rows.append({"in": b, "out": round(o, 3), "outb": round(ob, 3), "ok": bool(ok)})
     out = np.concatenate([edges(t, w["v(out)"], c["vdd"] / 2), edges(t, w["v(outb)"], c["vdd"] / 2)])
-    return {"cell": cell, "corner": corner, "swap_in": swap_in, "in_levels_v": [lo, hi],
+    return {"cell": cell, "corner": corner, "in_levels_v": [lo, hi],
             "pass": all(r["ok"] for r in rows), "rows": rows,
             **bench_figures(meas, t, w["i(vdd)"], delays_after(out, pwl_events(vin, seg, edge)),
                             point=f"input pattern, {seg * 1e12:g} ps per bit"),
@@ -473,10 +541,9 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
 
 
 # ---------------------------------------------------------------- window flip-flops
-def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
-           swap_clock: bool = False, stem: str | None = None) -> dict:
-    """Sine clock; D changes d_change_periods after each CK rise. Q must equal D-at-the-last-CK-rise
-    when read at sample_phase of the period, and not move between that read and the next rise."""
+def ff_bench(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+             stem: str | None = None) -> Bench:
+    """The flip-flop bench written to disk (ff_result judges it)."""
     f, p = settings(), leaves()
     s = f["win_ff"]
     c = corners()[corner]
@@ -485,21 +552,36 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
     pat = s["pattern"][:s["cycles"]]
     d = [_cml(c, f, b) for b in pat]
     db = [_cml(c, f, 1 - b) for b in pat]
-    ph = (180, 0) if swap_clock else (0, 180)
-    srcs = [f"VCK ck 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 {ph[0]})",
-            f"VCKB ckb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 {ph[1]})",
+    srcs = [f"VCK ck 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 0)",
+            f"VCKB ckb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 180)",
             f"VD d 0 {pwl(d, T, edge, s['d_change_periods'] * T)}",
             f"VDB db 0 {pwl(db, T, edge, s['d_change_periods'] * T)}"]
     nodes = {"CK": "ck", "CKB": "ckb", "D": "d", "DB": "db", "Q": "q", "QB": "qb", "S": "s", "SB": "sb",
              "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"ff_{corner}" + ("_swapped" if swap_clock else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"ff_{corner}", {"cell": cell, "corner": corner},
+                  nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                  what="flip-flop: Q takes D at CK rise",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=T / s["steps_per_period"],
+                  tstop=len(pat) * T, **_bench_common(corner))
+
+
+def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+           stem: str | None = None) -> dict:
+    """Sine clock; D changes d_change_periods after each CK rise. Q must equal D-at-the-last-CK-rise
+    when read at sample_phase of the period, and not move between that read and the next rise."""
+    return ff_result(ff_bench(cell, netlist, subckt, corner, workdir, stem))
+
+
+def ff_result(b: Bench) -> dict:
+    """Run the flip-flop bench B (ff_bench) and judge it (ff_run)."""
+    f = settings()
+    s = f["win_ff"]
+    T = 1e-9 / s["f_ghz"]
+    pat = s["pattern"][:s["cycles"]]
+    cell, corner = b.info["cell"], b.info["corner"]
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem,
-                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
-                   what="flip-flop: Q takes D at CK rise",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=T / s["steps_per_period"],
-                tstop=len(pat) * T, **_bench_common(corner))
+    meas, w = _simulate(b)
     t, vd = w["time"], w["v(q)"] - w["v(qb)"]
     h = f["diff_threshold"]
     rows = []
@@ -512,7 +594,7 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
     moves = np.concatenate([hyst_rising(t[keep], vd[keep], h), hyst_rising(t[keep], -vd[keep], h)])
     late = [float(x * 1e12) for x in moves if (x / T) % 1.0 >= s["sample_phase"]]
     # clock->Q: output crossings after settling, from the latest CK rise (k T)
-    return {"cell": cell, "corner": corner, "swap_clock": swap_clock, "captures": all(r["ok"] for r in rows),
+    return {"cell": cell, "corner": corner, "captures": all(r["ok"] for r in rows),
             "q_moves_after_read_ps": late, "pass": all(r["ok"] for r in rows) and not late,
             "rows": rows, "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
             **bench_figures(meas, t, w["i(vdd)"], delays_after(edges(t[keep], vd[keep]),
