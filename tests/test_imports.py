@@ -110,3 +110,44 @@ def test_the_checks_see_an_import_inside_a_function_and_a_cycle():
                                    "psg.cells.y imports psg.verify.spice (through other modules)"]
     assert cycle_members(g, CIRCLE) == [("psg.build", "psg.verify.function"), ("psg.build", "psg.build"),
                                         ("psg.verify.function", "psg.verify.function")]
+
+
+# names of the planted faults that psg/ used to carry (issue 29): arguments, functions, constants
+PLANTED = ("swap_select", "hold_cut", "HOLD_CUT", "NEGATIVE", "NEGATIVE_F_GHZ", "damage", "damage_cut_hold_gate",
+           "damage_tie_gate", "swap_clock", "swap_on", "swap_in", "window_delay_ps", "extra_ff", "Delay")
+
+
+def planted_names(src: str, name: str) -> list[str]:
+    """Definitions in SRC named in PLANTED: function and class names, parameters, module-level names."""
+    out = []
+    tree = ast.parse(src, name)
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            if node.name in PLANTED:
+                out.append(f"{name}: def {node.name}")
+            a = node.args
+            out += [f"{name}: {node.name}({x.arg}=)" for x in [*a.posonlyargs, *a.args, *a.kwonlyargs]
+                    if x.arg in PLANTED]
+        elif isinstance(node, ast.ClassDef) and node.name in PLANTED:
+            out.append(f"{name}: class {node.name}")
+    for node in tree.body:
+        targets = node.targets if isinstance(node, ast.Assign) else [node.target] if isinstance(node, ast.AnnAssign) else []
+        out += [f"{name}: {t.id} =" for t in targets if isinstance(t, ast.Name) and t.id in PLANTED]
+    return out
+
+
+def test_no_product_module_can_plant_these_faults():
+    """The faults live in tests/cases/faults/ as patches on copies; psg/ has no switch that makes them
+    (psg/verify/damage.py is another part of issue 29 and is left out here)."""
+    found = []
+    for name, path in modules().items():
+        if name != "psg.verify.damage":
+            found += planted_names(path.read_text(), name)
+    assert found == []
+
+
+def test_the_planted_name_check_sees_an_argument_a_function_and_a_constant():
+    src = ("HOLD_CUT = 'x'\n\ndef circuits(p, swap_select=False, *, hold_cut=False):\n    pass\n\n"
+           "def damage_tie_gate(text):\n    pass\n")
+    assert planted_names(src, "m") == ["m: circuits(swap_select=)", "m: circuits(hold_cut=)", "m: def damage_tie_gate",
+                                       "m: HOLD_CUT ="]

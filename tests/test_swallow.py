@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,8 @@ import sys
 import pytest
 import yaml
 
+import faults
+from benchcopy import copy_with_fault
 from conftest import CASES, ROOT
 from psg import provenance, swallow_report, targets
 from psg.circuits import load_leaves, swallow, wired
@@ -128,56 +131,58 @@ def test_counts_8_then_9_with_wiring(sq, tmp_path, corner, f):
     assert r["wiring_caps"] > 50
 
 
+def _wired_fault(fault: str, deck, folder):
+    """A copy of the wired count DECK's bench in FOLDER with FAULT applied to its netlist; the copied deck."""
+    net = f"{deck.stem}_net.spice"
+    return copy_with_fault(fault, deck.parent, [deck.name, net], net, folder) / deck.name
+
+
 def test_select_delayed_into_ls_next_crossing_fails(sq, tmp_path):
-    """The check fails once the hold walks into L's next crossing: the window's clock is delayed
-    through an ideal line (bench.select_delay_case); a shorter delay still passes with less margin."""
+    """The check fails once the hold walks into L's next crossing: on a copy of the bench the window's clock
+    is delayed through an ideal line (tests/cases/faults/swallow_wired/sq_window_clock_delayed.sed, the delay
+    of bench.select_delay_case); the undelayed original passes with both margins positive."""
     case = BENCH.select_delay
+    fault = "sq_window_clock_delayed"
+    patch = faults.get(fault).path.read_text()
+    assert {float(x) for x in re.findall(r"TD=([0-9.]+)p", patch)} == {case["fail_ps"]}, \
+        f"{fault}: the delay in the patch is not bench.select_delay_case.fail_ps {case['fail_ps']}"
     amp = BENCH.amplitudes_v[0]
-    ok = wired.run(sq, case["corner"], case["f_ghz"], amp, BENCH.standard, tmp_path / "short", bench=BENCH,
-                   window_delay_ps=case["pass_ps"])
-    bad = wired.run(sq, case["corner"], case["f_ghz"], amp, BENCH.standard, tmp_path / "long", bench=BENCH,
-                    window_delay_ps=case["fail_ps"])
+    point = (sq, case["corner"], case["f_ghz"], amp, BENCH.standard)
+    deck = wired.write_deck(*point, tmp_path / "original", bench=BENCH)
+    bad_deck = _wired_fault(fault, deck, tmp_path / "delayed")
+    bad_net = bad_deck.with_name(f"{deck.stem}_net.spice").read_text()
+    assert re.search(r"^XMCW_\S* \S+ KW_DLY ", bad_net, re.M) and re.search(r"^XMCW_\S* \S+ KWB_DLY ", bad_net, re.M)
+    ok = wired.count(deck, *point, bench=BENCH)
+    bad = wired.count(bad_deck, *point, bench=BENCH)
     print(wired.line(ok), ok["release_margin_ps"])
     print(wired.line(bad), bad["release_margin_ps"])
-    assert ok["pass"] and ok["release_margin_ps"] > 0
+    margins = [m for m in (bad["hold_start_margin_ps"], bad["release_margin_ps"]) if m is not None]
+    faults.record(fault, ok["pass"], not bad["pass"], f"{wired.line(bad)}; release margin {bad['release_margin_ps']} ps")
+    assert ok["pass"] and ok["release_margin_ps"] > 0 and ok["hold_start_margin_ps"] > 0
     assert not bad["pass"]
-    assert min(bad["hold_start_margin_ps"], bad["release_margin_ps"]) < 0 < min(ok["hold_start_margin_ps"],
-                                                                                 ok["release_margin_ps"])
+    assert margins and min(margins) < 0 < min(ok["hold_start_margin_ps"], ok["release_margin_ps"])
 
 
-def _damaged(sq, edit):
-    """The tracking 8/9 with one damage made by EDIT(circuits) on a copy of its subcircuits."""
-    import copy
-    import dataclasses
-    circuits = copy.deepcopy(sq.circuits)
-    edit({c.name: c for c in circuits})
-    return dataclasses.replace(sq, circuits=circuits)
-
-
-def _hold_cut(lib):
-    """The selective latch's hold pair gates on VSS instead of Q/QB: nothing keeps L through a hold."""
-    import dataclasses
-    sl = lib[swallow.SL]
-    sl.devices = [dataclasses.replace(m, g="VSS") if m.name in ("HP", "HN") else m for m in sl.devices]
-
-
-def _select_swapped(lib):
-    """SEL and SELB crossed at the selective latch: it holds except during the select pulse."""
-    top = next(c for c in lib.values() if any(i.name == "SL" for i in c.instances))
-    top.instances = [type(i)(i.name, i.subckt, tuple({"SEL": "SELB", "SELB": "SEL"}.get(n, n) for n in i.nets))
-                     if i.name == "SL" else i for i in top.instances]
-
-
-@pytest.mark.parametrize("damage", [_hold_cut, _select_swapped], ids=["hold_cut", "select_swapped"])
-def test_damaged_swallow_path_fails(sq, tmp_path, damage):
-    """The 8/9 check on a broken selective latch: with its hold pair cut L is not held (the count alone
-    may still come out right); with SEL/SELB crossed the count breaks."""
-    from psg.verify.function import settings
-    r = wired.run(_damaged(sq, damage), "tt", 2.0, BENCH.amplitudes_v[0], BENCH.standard, tmp_path, bench=BENCH)
-    print(wired.line(r), r["hold_min_diff_v"][:3])
-    assert not r["pass"]
-    if damage is _hold_cut:
-        assert r["hold_min_diff_v"] and min(r["hold_min_diff_v"]) < settings()["diff_threshold"]
+def test_damaged_swallow_path_fails(sq, tmp_path):
+    """The 8/9 check on copies of one bench with a broken selective latch (tests/cases/faults/swallow_wired/):
+    with its hold pair cut L is not held (the count alone may still come out right); with SEL/SELB crossed
+    the count breaks. The original passes."""
+    from psg.benches import diff_threshold
+    point = (sq, "tt", 2.0, BENCH.amplitudes_v[0], BENCH.standard)
+    deck = wired.write_deck(*point, tmp_path / "original", bench=BENCH)
+    ok = wired.count(deck, *point, bench=BENCH)
+    print(wired.line(ok))
+    caught = {}
+    for fault in ("sq_hold_cut", "sq_select_swapped"):
+        r = wired.count(_wired_fault(fault, deck, tmp_path / fault), *point, bench=BENCH)
+        print(wired.line(r), r["hold_min_diff_v"][:3])
+        caught[fault] = not r["pass"]
+        if fault == "sq_hold_cut":
+            caught[fault] &= bool(r["hold_min_diff_v"]) and min(r["hold_min_diff_v"]) < diff_threshold()
+        faults.record(fault, ok["pass"], caught[fault], f"{wired.line(r)}; min |L-LB| in hold "
+                      f"{min(r['hold_min_diff_v'], default='-')} V")
+    assert ok["pass"], wired.line(ok)
+    assert all(caught.values()), caught
 
 
 # ---- the committed snapshot -----------------------------------------------------------------------
@@ -216,7 +221,7 @@ def test_a_deck_ngspice_stops_on_is_a_failing_point(sq, tmp_path, monkeypatch):
 
     def stop(*a, **k):
         raise spice.SimulationError("ngspice failed on x.sp (exit 1):\ndoAnalyses: TRAN:  Timestep too small; time = 4.6e-07")
-    monkeypatch.setattr(spice, "run", stop)
+    monkeypatch.setattr(spice, "run_deck", stop)
     r = wired.run(sq, "ff", 0.5, 0.3, BENCH.legacy, tmp_path, bench=BENCH)
     assert not r["pass"] and "Timestep too small" in r["error"] and "ngspice stopped" in wired.line(r)
     assert swallow_report.fmax([r]) is None

@@ -28,7 +28,7 @@ from . import dmp as dmp_mod
 from . import load_leaves, swallow
 from .sim import clk_per_fout, corners, dmp_checks, hold_levels, rising_edges
 from .sizes import _int, _map, _num
-from .wiring import Delay, Wiring, render_wired
+from .wiring import Wiring, caps, flatten, render_wired
 
 DESIGNS = ("sq", "dmp8_9")
 
@@ -42,7 +42,7 @@ class WiredBench:
     must_pass_ghz: dict
     quick_ghz: dict
     spare_fout_periods: int
-    select_delay: dict         # corner, f_ghz, pass_ps, fail_ps
+    select_delay: dict         # corner, f_ghz, fail_ps (the delayed window clock of tests/test_swallow.py)
 
 
 def _wiring(raw, key, src) -> Wiring:
@@ -67,7 +67,7 @@ def load_bench(path: Path | str = swallow.SWALLOW_YAML) -> WiredBench:
     for k in ("must_pass_ghz", "quick_ghz"):
         if not isinstance(b[k], dict) or not set(b[k]) <= cs:
             raise ParamError(f"{src}: 'bench.{k}' must map corners ({', '.join(sorted(cs))}) to GHz, got {b[k]!r}")
-    sd = _map(b["select_delay_case"], "bench.select_delay_case", src, ("corner", "f_ghz", "pass_ps", "fail_ps"))
+    sd = _map(b["select_delay_case"], "bench.select_delay_case", src, ("corner", "f_ghz", "fail_ps"))
     if sd["corner"] not in cs:
         raise ParamError(f"{src}: 'bench.select_delay_case.corner' must be one of {sorted(cs)}, got {sd['corner']!r}")
     return WiredBench(
@@ -77,7 +77,7 @@ def load_bench(path: Path | str = swallow.SWALLOW_YAML) -> WiredBench:
         {c: _freqs(f, f"bench.quick_ghz.{c}", src) for c, f in b["quick_ghz"].items()},
         _int(b["spare_fout_periods"], "bench.spare_fout_periods", src),
         {"corner": sd["corner"], **{k: _num(sd[k], f"bench.select_delay_case.{k}", src)
-                                    for k in ("f_ghz", "pass_ps", "fail_ps")}})
+                                    for k in ("f_ghz", "fail_ps")}})
 
 
 @dataclass(frozen=True)
@@ -142,43 +142,61 @@ def analyse(w: dict, dz: Design, T: float, vdd: float, t_mode: float, settle: in
             "hold_min": hold_levels(t, w, spans, T)}
 
 
-def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workdir: Path, *,
-        bench: WiredBench | None = None, leaves: dict | None = None, mode_high: bool = True,
-        window_delay_ps: float = 0.0) -> dict:
-    """One count of DESIGN at CORNER, F_GHZ and AMP volts per side with WIRING; run folder WORKDIR.
-    WINDOW_DELAY_PS (design sq, a negative case): the window's clock KW/KWB reaches the window through
-    an ideal delay, so the select, and with it the hold start, comes that much later."""
+def _times(b: dict, bench: WiredBench, T: float) -> tuple[float, float]:
+    """(MODE rise, end) of a wired count: settle + count + spare Fout periods per mode."""
+    per_mode = b["settle_fout_periods"] + b["count_fout_periods"] + bench.spare_fout_periods
+    t_mode = per_mode * 8 * T
+    return t_mode, t_mode + per_mode * 9 * T
+
+
+def stem_of(dz: Design, corner: str, f_ghz: float, amp: float) -> str:
+    return f"{dz.key}_{corner}_{f_ghz:g}g_{amp:g}v"
+
+
+def write_deck(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workdir: Path, *,
+               bench: WiredBench | None = None, leaves: dict | None = None) -> Path:
+    """Write one count of DESIGN at CORNER, F_GHZ and AMP volts per side with WIRING into WORKDIR: the
+    flat netlist STEM_net.spice and the deck STEM.sp, which includes it by file name (a copy of both in
+    another folder runs alone). Returns the deck."""
     bench = bench or load_bench()
     leaves = leaves or load_leaves()
     b = dmp_mod.load_dmp()["bench"]
     c = corners()[corner]
     T = 1e-9 / f_ghz
-    per_mode = b["settle_fout_periods"] + b["count_fout_periods"] + bench.spare_fout_periods
-    t_mode = per_mode * 8 * T
-    tstop = t_mode + per_mode * 9 * T
+    t_mode, tstop = _times(b, bench, T)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    stem = f"{dz.key}_{corner}_{f_ghz:g}g_{amp:g}v"
-    dut = f"{dz.top}_wired"
-    delays = ()
-    if window_delay_ps:
-        if dz.key != "sq":
-            raise ValueError("window_delay_ps applies to the design with a window clock (sq)")
-        delays = tuple(Delay(n, "CW_", window_delay_ps) for n in ("KW", "KWB"))
-    text, caps = render_wired(dz.circuits, dz.top, wiring, dut, delays)
+    stem = stem_of(dz, corner, f_ghz, amp)
+    text, _ = render_wired(dz.circuits, dz.top, wiring, f"{dz.top}_wired")
     (workdir / f"{stem}_net.spice").write_text(text)
     deck = render_bench("dmp_wired.sp.j2", title=stem, corner=c, netlist=f"{stem}_net.spice",
                         vcm=leaves["clock_in"]["vcm"], vamp=amp, f_ghz=f_ghz, t_mode=t_mode,
-                        mode_high=c["vdd"] if mode_high else 0.0, iref_ua=leaves["biased"]["iref_ua"],
-                        ref=leaves["biased"]["ref"], dut=dut, load_ff=b["load_ff"], tstep=T / b["steps_per_clk"],
-                        tstop=tstop, wave=f"{stem}.txt", options="", probes=[p.lower() for p in dz.probes],
-                        wiring=wiring.label())
+                        mode_high=c["vdd"], iref_ua=leaves["biased"]["iref_ua"],
+                        ref=leaves["biased"]["ref"], dut=f"{dz.top}_wired", load_ff=b["load_ff"],
+                        tstep=T / b["steps_per_clk"], tstop=tstop, wave=f"{stem}.txt", options="",
+                        probes=[p.lower() for p in dz.probes], wiring=wiring.label())
+    sp = workdir / f"{stem}.sp"
+    sp.write_text(deck)
+    return sp
+
+
+def count(deck: Path, dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, *,
+          bench: WiredBench | None = None) -> dict:
+    """Run ngspice on a wired count DECK (write_deck, with the same DESIGN, CORNER, F_GHZ, AMP and WIRING)
+    in its folder and judge it: the counts, d, the L level held, the hold start against L's crossing."""
+    bench = bench or load_bench()
+    b = dmp_mod.load_dmp()["bench"]
+    c = corners()[corner]
+    T = 1e-9 / f_ghz
+    t_mode, tstop = _times(b, bench, T)
+    deck = Path(deck)
+    n_caps = len(caps(flatten(dz.circuits, dz.top), wiring))
     t0 = time.time()
-    base = {"design": dz.key, "corner": corner, "window_delay_ps": window_delay_ps, "f_ghz": f_ghz, "amp_v": amp,
-            "wiring": wiring.label(), "wire_ff": wiring.net_ff, "wiring_caps": len(caps), "period_ps": T * 1e12,
+    base = {"design": dz.key, "corner": corner, "f_ghz": f_ghz, "amp_v": amp,
+            "wiring": wiring.label(), "wire_ff": wiring.net_ff, "wiring_caps": n_caps, "period_ps": T * 1e12,
             "vdd": c["vdd"]}
     try:
-        meas = spice.run(deck, workdir, stem, timeout=3600)
+        meas = spice.run_deck(deck, timeout=3600)
     except spice.SimulationError as exc:
         # a deck ngspice gives up on (e.g. "timestep too small") is a point that does not count right
         last = [ln for ln in str(exc).splitlines() if "timestep" in ln.lower() or "error" in ln.lower()]
@@ -187,7 +205,7 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
                 "ivdd_ma_mode_low": float("nan"), "ivdd_ma_mode_high": float("nan"), "power_mw": None,
                 "levels_v": {}, "sim_s": round(time.time() - t0, 1), "d_ok": False, "holds": False, "pass": False,
                 "error": (last[0] if last else str(exc).splitlines()[0]).strip()}
-    wave = workdir / f"{stem}.txt"
+    wave = deck.parent / f"{deck.stem}.txt"
     w = spice.read_wrdata(wave)
     a = analyse(w, dz, T, c["vdd"], t_mode, b["settle_fout_periods"])
     # swings: 1st and 99th percentile of each probe after the first half of mode low
@@ -210,6 +228,15 @@ def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workd
     r.update(dmp_checks(r, b["count_fout_periods"]))
     r["power_mw"] = round(max(r["ivdd_ma_mode_low"], r["ivdd_ma_mode_high"]) * c["vdd"], 3)
     return r
+
+
+def run(dz: Design, corner: str, f_ghz: float, amp: float, wiring: Wiring, workdir: Path, *,
+        bench: WiredBench | None = None, leaves: dict | None = None) -> dict:
+    """One count of DESIGN at CORNER, F_GHZ and AMP volts per side with WIRING; run folder WORKDIR
+    (write_deck, then count)."""
+    bench = bench or load_bench()
+    deck = write_deck(dz, corner, f_ghz, amp, wiring, workdir, bench=bench, leaves=leaves)
+    return count(deck, dz, corner, f_ghz, amp, wiring, bench=bench)
 
 
 def line(r: dict) -> str:

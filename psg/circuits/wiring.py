@@ -20,11 +20,9 @@ CLOCK_NETS = ("CLK", "CLKB")
 class Wiring:
     net_ff: float              # on every gate-driving internal net
     clock_ff: float            # on CLK and CLKB
-    extra_ff: tuple[tuple[str, float], ...] = ()   # (net, fF) added on top (negative cases)
 
     def label(self) -> str:
-        return f"+{self.net_ff:g} fF/net, +{self.clock_ff:g} fF on CLK/CLKB" + \
-            "".join(f", +{c:g} fF more on {n}" for n, c in self.extra_ff)
+        return f"+{self.net_ff:g} fF/net, +{self.clock_ff:g} fF on CLK/CLKB"
 
 
 def flatten(circuits: list[Circuit], top: str) -> Circuit:
@@ -67,49 +65,17 @@ def caps(flat: Circuit, w: Wiring) -> list[tuple[str, float]]:
         c = w.clock_ff if n in CLOCK_NETS else w.net_ff
         if c > 0:
             out[n] = c
-    for n, c in w.extra_ff:
-        if n not in flat.nets():
-            raise ValueError(f"extra wiring on '{n}': no such net in {flat.name}")
-        out[n] = out.get(n, 0.0) + c
     return sorted(out.items())
 
 
-@dataclass(frozen=True)
-class Delay:
-    """An ideal delay inserted in front of the gates that NET drives inside instance PREFIX (a negative
-    case of the bench, not a circuit element): those gates see NET delayed by PS; NET keeps its own
-    wiring capacitance. Made of a unity voltage buffer, a matched lossless line of delay PS and a
-    second buffer, so the gates' own load stays on the delayed node."""
-    net: str
-    prefix: str
-    ps: float
-
-
-def _delay_cards(d: Delay) -> str:
-    a, b, o = f"{d.net}{SEP}DIN", f"{d.net}{SEP}DLINE", f"{d.net}{SEP}DLY"
-    return (f"E{SEP}{d.net}{SEP}IN {a} 0 {d.net} 0 1\n"
-            f"T{SEP}{d.net} {a} 0 {b} 0 Z0=50 TD={d.ps:g}p\n"
-            f"R{SEP}{d.net}{SEP}END {b} 0 50\n"
-            f"E{SEP}{d.net}{SEP}OUT {o} 0 {b} 0 1\n")
-
-
-def render_wired(circuits: list[Circuit], top: str, w: Wiring, name: str | None = None,
-                 delays: tuple[Delay, ...] = ()) -> tuple[str, list]:
+def render_wired(circuits: list[Circuit], top: str, w: Wiring, name: str | None = None) -> tuple[str, list]:
     """SPICE text of one flat subcircuit NAME (default TOP) with the wiring capacitors inside it, and
-    the capacitor list. DELAYS re-route gates behind an ideal delay (see Delay)."""
+    the capacitor list."""
     flat = flatten(circuits, top)
     flat.name = name or top
     cs = caps(flat, w)
-    for d in delays:
-        hit = [m for m in flat.devices if m.name.startswith(d.prefix) and m.g == d.net]
-        if not hit:
-            raise ValueError(f"delay on '{d.net}': no gate of it inside '{d.prefix}'")
-        flat.devices = [Mos(m.name, m.kind, m.d, f"{d.net}{SEP}DLY", m.s, m.b, m.w, m.l, m.ng, m.m) if m in hit else m
-                        for m in flat.devices]
     text = render([flat], "spice")
     cards = "".join(f"CW{SEP}{n} {n} VSS {c:g}f\n" for n, c in cs)
-    cards += "".join(f"* ideal delay of {d.ps:g} ps from {d.net} to the gates it drives in {d.prefix}*\n" + _delay_cards(d)
-                     for d in delays)
     end = f".ends {flat.name}"
     if end not in text:
         raise ValueError(f"rendered netlist has no '{end}'")

@@ -113,16 +113,19 @@ rows `sch_wired_quick_*`). The 0.5 GHz points it also counted until the CI-time 
 in one 2-core run against 79 s at tt 4 GHz) are in `make characterize`'s sweep, which counts every grid
 point from 0.5 GHz up into the committed `reports/swallow.json`; `make test` requires that snapshot as new
 as its sources (its `made_by` stamp, tests/test_reports.py) and every standard-wiring series in it at or
-above its must-pass point (test_snapshot_is_of_these_parameters). The negative case (`bench.select_delay_case`) puts an
-ideal delay line (a bench element: voltage buffer, matched lossless line, voltage buffer) between
-KW/KWB and the window's gates, so the select and the hold come later. Measured at tt 4 GHz: with 35 ps
+above its must-pass point (test_snapshot_is_of_these_parameters). The negative case (`bench.select_delay_case`,
+a deliberate test bug: tests/cases/faults/swallow_wired/sq_window_clock_delayed.sed, which tests/test_swallow.py
+applies to a copy of that point's wired netlist; psg/ has no switch for it) puts an ideal delay line (voltage
+buffer, matched lossless line, voltage buffer) between KW/KWB and the window's gates, so the select and the
+hold come later; the test compares the delayed copy against the undelayed original. Measured at tt 4 GHz: with 35 ps
 the hold starts 55 ps after L's crossing (45 undelayed) and ends 45 ps before L's next crossing, and it
 counts right; with 100 ps it starts 120–123 ps after the crossing, ends 22 ps after the next one, and
 counts 8 and 10: the check fails. (80 ps already fails, with the release 1 ps before the next
 crossing; 110 ps wraps past it.) The delayed gates leave KW's load, so the hold moves by less than the
 delay.
 
-Two damaged selective latches fail the same check at tt 2 GHz (tests/test_swallow.py): with its hold pair's
+Two damaged selective latches (tests/cases/faults/swallow_wired/, applied to copies of the wired netlist) fail
+the same check at tt 2 GHz (tests/test_swallow.py): with its hold pair's
 gates on VSS the count still reads 8 then 9 but L is not held (|L − LB| 0.0 V through the holds); with SEL
 and SELB crossed at the latch no Fout period comes at all. A changed width in a copy of the parameter files
 changes the digest that marks reports/swallow.json stale.
