@@ -51,8 +51,10 @@ def graph() -> dict[str, set[str]]:
         for m in imports_in(path.read_text(), name, path.name == "__init__.py", known):
             while m not in known and "." in m:       # psg.x.attr -> psg.x
                 m = m.rpartition(".")[0]
-            if m in known and m != name:
-                deps.add(m)
+            while m in known and m != "psg":          # importing psg.x.y runs psg/x/__init__.py too
+                if m != name and not name.startswith(m + "."):     # (a module's own package is under way)
+                    deps.add(m)
+                m = m.rpartition(".")[0]
         g[name] = deps
     return g
 
