@@ -103,17 +103,15 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
                               "port_clearance": clear}
 
 
-def block_schematic(p: dict, d: dict, swap_select: bool = False) -> list[Circuit]:
+def block_schematic(p: dict, d: dict) -> list[Circuit]:
     """DMP subcircuits + the block: the DMP instances and the bias mirror on VBN."""
     if d.get("design") == "tracking":
         sq = swallow.load(d["swallow_path"])
         if sq.name != d["name"]:
             raise ParamError(f"{d['swallow_path']}: 'circuit.name' {sq.name} differs from the block's {d['name']}")
-        if swap_select:
-            raise ParamError("the tracking path has no swapped-select variant")
         circs = swallow.circuits(sq, p)
     else:
-        circs = dmp.circuits(p, d, swap_select)
+        circs = dmp.circuits(p, d)
     top = copy.deepcopy(circs[-1])
     top.instances.append(Instance("BM", MIRROR, ("VBN", "BM_IOUT", "VDD", "VSS")))
     top.comment += "; bias mirror slice makes VBN from the reference current into VBN"
@@ -177,17 +175,17 @@ def build_layout(t: Template, p: dict, d: dict, lay: dict):
 # ---- the build: views, checks, extracted count ------------------------------------------------
 
 def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f_ghz: float,
-              workdir: Path, mode_high: bool = True, vamp: float | None = None) -> dict:
+              workdir: Path, vamp: float | None = None) -> dict:
     """The 8/9 count on a block netlist (extracted or not): MODE low for settle+count Fout periods,
     then high; counts of Clk cycles per Fout period, select pulse widths d, supply current.
     VAMP: clock amplitude per side (V), the stated clock_in.vamp unless given."""
     import time
 
     from .circuits.sim import corners, count_times, count_waves, dmp_checks
-    from .verify import spice
+    from . import spice
     select = dmp.select_nets(d)
     probes = [n.lower() for n in (("SEL", "SELB") if select == ("SEL", "SELB") else ("ON", "ONB", "OFF", "OFFB"))]
-    from .verify.benches import render_bench
+    from .benches import render_bench
     c = corners()[corner]
     b = d["bench"]
     T = 1e-9 / f_ghz
@@ -199,10 +197,10 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     if missing:
         raise ParamError(f"{netlist}: block subckt lacks ports {sorted(missing)}")
     amp = p["clock_in"]["vamp"] if vamp is None else vamp
-    stem = f"count_{corner}_{f_ghz:g}g" + ("" if mode_high else "_m0") + ("" if vamp is None else f"_a{amp:g}")
+    stem = f"count_{corner}_{f_ghz:g}g" + ("" if vamp is None else f"_a{amp:g}")
     deck = render_bench("dmp_block_count.sp.j2", title=stem, corner=c, netlist=str(Path(netlist).resolve()),
                         vcm=p["clock_in"]["vcm"], vamp=amp, f_ghz=f_ghz, t_mode=t_mode,
-                        mode_high=c["vdd"] if mode_high else 0.0, iref_ua=p["biased"]["iref_ua"],
+                        mode_high=c["vdd"], iref_ua=p["biased"]["iref_ua"],
                         ports=ports, subckt=subckt[0], load_ff=b["load_ff"], tstep=T / b["steps_per_clk"],
                         tstop=tstop, wave=f"{stem}.txt", probes=probes)
     t0 = time.time()
@@ -233,7 +231,8 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
     import klayout.db as db
 
     from . import netlist
-    from .build import flat_circuit, staged
+    from .context import staged
+    from .slicegen import flat_circuit
     from .cells.base import Slice
     from .template import load as load_template
     from .verify import drc, lvs, pex, qa

@@ -148,7 +148,8 @@ def report_md(snap: dict, results: list[dict], bench) -> str:
         L.append(f"| {r['corner']} | {r['amp_v']:g} | {r['f_ghz']:g} | {sorted(set(r['counts_mode_low']))} ×{len(r['counts_mode_low'])} | "
                  f"{sorted(set(r['counts_mode_high']))} ×{len(r['counts_mode_high'])} | {dT} | "
                  f"{(f'{min(hs):.0f}–{max(hs):.0f}') if hs else '-'} | {r['period_ps'] / 2:.0f} | "
-                 f"{r['release_margin_ps'] if r['release_margin_ps'] is not None else '-'} | {r['ivdd_ma_mode_high']:.2f} | "
+                 f"{r['release_margin_ps'] if r['release_margin_ps'] is not None else '-'} | "
+                 f"{'-' if r['ivdd_ma_mode_high'] is None else format(r['ivdd_ma_mode_high'], '.2f')} | "
                  f"{'yes' if r['pass'] else 'NO'} |")
     return "\n".join(L) + "\n"
 

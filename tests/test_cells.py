@@ -6,9 +6,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+<<<<<<< HEAD
 import faults
 import lvs_case
 from psg import build, layout, netlist
+=======
+from psg import build, context, layout, netlist, paths, tech
+>>>>>>> f29-h1
 from psg.cells import registry
 from psg.cells.base import Slice
 from psg.draw import frame, mos
@@ -43,7 +47,7 @@ def test_slice_verifies(name, tmp_path, kit_drc):
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
     if REG[name].pairs and REG[name].pairs():
         assert rep["qa_pair_symmetry"]["pass"], rep["qa_pair_symmetry"]["violations"]
-    if build.context_row(REG[name], REG)[1].dc_test is not None:
+    if context.context_row(REG[name], REG)[1].dc_test is not None:
         assert set(rep["dc_test"]) == {"tt", "ss"}
         for corner, r in rep["dc_test"].items():
             assert r["pass"], (corner, r)
@@ -138,7 +142,7 @@ def test_tapless_run_limit(tmp_path, extra, expect_lu):
 def _context(tmp_path, name="psg_bias_mirror"):
     out = tmp_path / name
     out.mkdir()
-    return build.write_context(REG[name], REG, T, out)
+    return context.write_context(REG[name], REG, T, out)
 
 
 # A Metal1 spacing cut below M1.b: the damage suite (tests/test_damage.py, 5_metal1_spacing).
@@ -163,10 +167,18 @@ def test_lvs_catches_broken_device_less_slice(tmp_path, cell, fault_id):
     the flat sign-off row), leaves the probe's bulk or sources apart: the context LVS as the sign-off runs it
     fails, by the .lvsdb and by the log; the original matches."""
     top, gds, cdl = _context(tmp_path, cell)
-    ports = build.context_row(REG[cell], REG)[1].circuit().ports
+<<<<<<< HEAD
+    ports = context.context_row(REG[cell], REG)[1].circuit().ports
     ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
+=======
+    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    row = context.context_row(REG[cell], REG)[0]
+>>>>>>> f29-h1
     x, spans = 0.0, []
-    for e in build.context_row(REG[cell], REG)[0]:
+    for e in context.context_row(REG[cell], REG)[0]:
         s = e[0] if isinstance(e, tuple) else e
         if s.name == cell:
             spans.append(f"{x:g}:{x + s.width:g}")

@@ -19,8 +19,8 @@ import pytest
 import yaml
 
 from conftest import CASES, ROOT
-from psg import block, build, paths, prescaler, targets, verdicts
-from psg.verify import drc, lvs, parasitics, pex, qa, spice
+from psg import block, build, paths, prescaler, spice, targets, verdicts
+from psg.verify import drc, lvs, parasitics, pex, qa
 
 GATES = CASES / "gates"
 

@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 
 import lvs_case
-from psg import build, netlist, slicegen, tech
+from psg import build, context, netlist, slicegen, spice, tech
 from psg.cells import registry
 from psg.cells.base import Slice
 from psg.cells.leaf import leaf_slice
@@ -22,7 +22,7 @@ from psg.draw import new_layout, res_head, res_implant, res_length
 from psg.netlist import Circuit, Instance, Mos, Res
 from psg.params import ParamError
 from psg.template import load as load_template
-from psg.verify import drc, lvs, pex, qa, spice
+from psg.verify import drc, lvs, pex, qa
 
 REG = registry(demo=True)
 T = load_template()
@@ -76,8 +76,8 @@ def test_flatten_carries_resistors_through_instances():
         ("MASTER.LP", "M", "VDD", "VDD"), ("MASTER.LN", "MB", "VDD", "VDD"),
         ("SLAVE.LP", "Q", "VDD", "VDD"), ("SLAVE.LN", "QB", "VDD", "VDD")]
     assert len([d for d in flat if isinstance(d, Mos)]) == 12
-    # build.flat_circuit keeps them apart as the QA decks read them
-    fc = build.flat_circuit(REG[CELL])
+    # slicegen.flat_circuit keeps them apart as the QA decks read them
+    fc = slicegen.flat_circuit(REG[CELL])
     assert [r.name for r in fc.resistors] == ["LP", "LN"] and all(isinstance(d, Mos) for d in fc.devices)
 
 
@@ -160,7 +160,7 @@ def test_drawn_w_and_l_are_the_schematic_ones():
 def _context(s: Slice, tmp_path: Path):
     out = tmp_path / s.name
     out.mkdir(parents=True, exist_ok=True)
-    return build.write_context(s, REG, T, out)
+    return context.write_context(s, REG, T, out)
 
 
 def test_wider_resistor_pair_drc_clean_lvs_match(tmp_path):
@@ -259,7 +259,7 @@ def test_extracted_rppd_has_the_schematic_w_l_and_resistance(tmp_path):
     card simulates with the kit's models to the same resistance as the schematic's card."""
     top, gds, _ = _context(REG[CELL], tmp_path)
     r = pex.run(gds, top, tmp_path / "pex")
-    sch = build.flat_circuit(REG[CELL]).resistors
+    sch = slicegen.flat_circuit(REG[CELL]).resistors
     assert pex.compare_resistors(r["poly_resistors"], sch) == []
     assert len(r["poly_resistors"]) == 2 and all(x["nodes"][2].split(".")[0] == "VDD" for x in r["poly_resistors"])
     assert set(r["dropped_body_caps_fF"]) and all(0 < v < 5 for v in r["dropped_body_caps_fF"].values())
@@ -354,7 +354,7 @@ def test_overlay_resistors_over_nmos_with_clear_risers(name):
     s.draw(cell, T)
     g = _geom(cell)
     bodies = g["PolyRes"]
-    assert len(bodies) == len(build.flat_circuit(s).resistors)
+    assert len(bodies) == len(slicegen.flat_circuit(s).resistors)
     zones = [(T.pmos_y0, T.pmos_y1), (T.height - T.pmos_y1, T.height - T.pmos_y0)]
     nzones = [(T.nmos_y0, T.nmos_y1), (T.height - T.nmos_y1, T.height - T.nmos_y0)]
     for b in bodies:
@@ -482,8 +482,7 @@ def bdiv2_r_pex(tmp_path_factory):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_bdiv2_r_divides_extracted(corner, bdiv2_r_pex, tmp_path):
     """The extracted ÷2 (4 rppd loads w 0.5 l 4 as Magic extracts them) toggles at the check
-    frequency with CML-level (clock_in) clocks, both tails conducting; with both latches' hold gates
-    cut it does not."""
+    frequency with CML-level (clock_in) clocks, both tails conducting."""
     from psg.verify import function as F
     net, sub = bdiv2_r_pex
     found = pex.poly_resistors(net.read_text())
@@ -494,8 +493,19 @@ def test_bdiv2_r_divides_extracted(corner, bdiv2_r_pex, tmp_path):
     for x in r["runs"]:
         assert x["clock_periods_per_out_period"] == [2]
         assert set(x["tail"]["by_group"]) == {"MASTER", "SLAVE"} and min(x["tail"]["by_group"].values()) > 1.0
-    text, _ = F.damage_cut_hold_gate(net.read_text(), "MASTER", both=True)
-    text, _ = F.damage_cut_hold_gate(text, "SLAVE", both=True)
-    bad = tmp_path / "damaged.spice"
-    bad.write_text(text)
-    assert not F.check("psg_bdiv2_r", corner, tmp_path / "bad", bad, sub)["pass"]
+
+
+def test_bdiv2_r_fails_with_hold_gates_cut(bdiv2_r_pex, tmp_path):
+    """Both latches' hold gates cut on a copy of the extracted netlist
+    (tests/cases/faults/leaves_extracted/xt_psg_bdiv2_r_hold_gates_cut.sed): it divides on the original
+    and does not on the copy, at tt and ss."""
+    import faults
+    from psg.verify import function as F
+    net, sub = bdiv2_r_pex
+    fault = "xt_psg_bdiv2_r_hold_gates_cut"
+    bad = faults.apply(fault, net, tmp_path / "damaged" / net.name)
+    ok = {c: F.check("psg_bdiv2_r", c, tmp_path / "ok" / c, net, sub)["pass"] for c in ("tt", "ss")}
+    caught = {c: not F.check("psg_bdiv2_r", c, tmp_path / "bad" / c, bad, sub)["pass"] for c in ("tt", "ss")}
+    faults.record(fault, all(ok.values()), all(caught.values()),
+                  ", ".join(f"{c}: {'does not divide' if caught[c] else 'STILL DIVIDES'}" for c in caught))
+    assert all(ok.values()) and all(caught.values()), (ok, caught)

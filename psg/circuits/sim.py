@@ -1,4 +1,4 @@
-"""Bench runners for the CML leaves and the 8/9 prescaler (ngspice via psg.verify.spice)."""
+"""Bench runners for the CML leaves and the 8/9 prescaler (ngspice via psg.spice)."""
 from __future__ import annotations
 
 import time
@@ -9,8 +9,8 @@ import numpy as np
 from .. import paths
 from ..netlist import Circuit, render
 from ..params import get, load_yaml
-from ..verify import spice
-from ..verify.benches import render_bench
+from .. import spice
+from ..benches import diff_threshold, render_bench
 from . import dmp as dmp_mod
 
 CORNERS_YAML = paths.PARAMS / "corners.yaml"
@@ -130,29 +130,41 @@ def count_waves(w: dict, T: float, vdd: float, t_mode: float, tstop: float, b: d
     return {"low": low, "high": high, "spans": spans, "hold_min": hold_levels(t, w, spans, T)}
 
 
-def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
-            swap_select: bool = False, mode_high: bool = True, hold_cut: bool = False) -> dict:
-    """Simulate the DMP: MODE low for settle+count Fout periods of 8, then (if mode_high) high.
-
-    Returns counts of Clk cycles per Fout period in each mode, select-pulse widths, supply current.
-    """
+def dmp_deck(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path) -> Path:
+    """Write the 8/9 count bench of the schematic DMP into WORKDIR and return the deck: MODE low for
+    settle+count Fout periods of 8, then high. The deck includes its netlist (STEM_net.spice, beside
+    it) by file name, so a copy of both in another folder runs alone."""
     c = corners()[corner]
     b = d["bench"]
     T = 1e-9 / f_ghz
     t_mode, tstop = count_times(b, T)
-    stem = f"dmp_{corner}_{f_ghz:g}g" + ("_swapped" if swap_select else "") + ("" if mode_high else "_m0") + \
-        ("_holdcut" if hold_cut else "")
+    stem = f"dmp_{corner}_{f_ghz:g}g"
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    net = write_netlist(dmp_mod.circuits(p, d, swap_select, hold_cut), workdir, f"{stem}_net")
+    net = write_netlist(dmp_mod.circuits(p, d), workdir, f"{stem}_net")
     deck = render_bench("dmp_count.sp.j2", title=stem, corner=c, netlist=net.name,
                         vcm=p["clock_in"]["vcm"], vamp=p["clock_in"]["vamp"], f_ghz=f_ghz,
-                        t_mode=t_mode, mode_high=c["vdd"] if mode_high else 0.0,
+                        t_mode=t_mode, mode_high=c["vdd"],
                         iref_ua=p["biased"]["iref_ua"], ref=p["biased"]["ref"], dut=d["name"],
                         load_ff=b["load_ff"], tstep=T / b["steps_per_clk"], tstop=tstop,
                         wave=f"{stem}.txt", options="")
+    sp = workdir / f"{stem}.sp"
+    sp.write_text(deck)
+    return sp
+
+
+def dmp_count(deck: Path, d: dict, corner: str, f_ghz: float) -> dict:
+    """Run ngspice on an 8/9 count DECK (dmp_deck, at CORNER and F_GHZ) in its folder and read the
+    waves: counts of Clk cycles per Fout period in each mode, select-pulse widths, the L level held
+    through each hold, supply current."""
+    c = corners()[corner]
+    b = d["bench"]
+    T = 1e-9 / f_ghz
+    t_mode, tstop = count_times(b, T)
+    deck = Path(deck)
     t0 = time.time()
-    meas = spice.run(deck, workdir, stem, timeout=3600)
-    w = spice.read_wrdata(workdir / f"{stem}.txt")
+    meas = spice.run_deck(deck, timeout=3600)
+    w = spice.read_wrdata(deck.parent / f"{deck.stem}.txt")
     a = count_waves(w, T, c["vdd"], t_mode, tstop, b)
     widths = [e - x for x, e in a["spans"]]
     return {
@@ -160,10 +172,16 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path, *,
         "counts_mode_low": a["low"], "counts_mode_high": a["high"],
         "select_widths_ps": [x * 1e12 for x in widths],
         "hold_min_diff_v": [round(x, 3) for x in a["hold_min"]],
-        "ivdd_ma_mode_low": -meas.get("ivdd_avg", float("nan")) * 1e3,
-        "ivdd_ma_mode_high": -meas.get("ivdd_avg9", float("nan")) * 1e3,
+        # a supply measure ngspice did not give is an error naming it, never a NaN in a report
+        "ivdd_ma_mode_low": -spice.measured(meas, "ivdd_avg", deck) * 1e3,
+        "ivdd_ma_mode_high": -spice.measured(meas, "ivdd_avg9", deck) * 1e3,
         "sim_s": round(time.time() - t0, 1),
     }
+
+
+def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path) -> dict:
+    """Simulate the DMP (dmp_deck, then dmp_count): MODE low for settle+count Fout periods of 8, then high."""
+    return dmp_count(dmp_deck(p, d, corner, f_ghz, workdir), d, corner, f_ghz)
 
 
 def max_passing_ghz(rows: list[dict], key: str = "pass") -> float | None:
@@ -179,10 +197,9 @@ def max_passing_ghz(rows: list[dict], key: str = "pass") -> float | None:
 def dmp_checks(r: dict, need: int) -> dict:
     """The 8/9 verdict of a count run: d in [T, 1.5T) for every counted select, L held through
     every hold, and pass = exactly 8 then 9 over NEED periods each, with both of those."""
-    from ..verify.function import settings
     lo, hi, w, h = r["counts_mode_low"], r["counts_mode_high"], r["select_widths_ps"], r["hold_min_diff_v"]
     d_ok = bool(w) and all(r["period_ps"] <= x < 1.5 * r["period_ps"] for x in w)
-    holds = bool(h) and min(h) >= settings()["diff_threshold"]
+    holds = bool(h) and min(h) >= diff_threshold()
     ok = len(lo) >= need and len(hi) >= need and set(lo) == {8} and set(hi) == {9} and d_ok and holds
     return {"d_ok": d_ok, "holds": holds, "pass": ok}
 
@@ -241,7 +258,7 @@ def leaf_run(p: dict, kind: str, corner: str, f_ghz: float, workdir: Path) -> di
     return {
         "kind": kind, "corner": corner, "f_ghz": f_ghz, "divides": bool(ok), "out_periods": len(per_q),
         "swing_diff_pp": float(vd.max() - vd.min()), "v_high": float(q.max()), "v_low": float(q.min()),
-        "i_supply_ua": -meas.get("ivdd_avg", float("nan")) * 1e6,
+        "i_supply_ua": -spice.measured(meas, "ivdd_avg", Path(workdir) / f"{stem}.log") * 1e6,
         "delay_ps": float(np.median(delays) * 1e12) if delays else float("nan"),
         "sim_s": round(time.time() - t0, 1),
     }

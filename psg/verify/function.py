@@ -7,28 +7,26 @@ generated table reports/leaves.md (area next to sg13g2_dfrbp_1, schematic vs ext
 --sweep adds the extracted max toggle rate of the ÷2 leaves (slow: a sweep per corner).
 
 Extracted netlists: build/cells/<cell>/pex/ when `make cells` left one there, otherwise extracted
-into build/function/pex/<cell>/ by psg.build.check_cell(cell, ('pex',), ...) (a separate root,
+into build/function/pex/<cell>/ by psg.context.extract_cell(cell, ...) (a separate root,
 so the DRC/LVS report.json in build/cells/ is not replaced by a pex-only one).
 """
 from __future__ import annotations
 
 import argparse
 import json
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from .. import cpus, paths
+from .. import cpus, paths, spice
 from ..circuits.sim import max_passing_ghz
 from ..params import ParamError, get, load_yaml
-from . import spice
-from .benches import render_bench
+from ..benches import DEV, FUNCTION_YAML, base, op_devices, op_result, render_bench, tail_devices
 
-FUNCTION_YAML = paths.PARAMS / "function.yaml"
 LEAVES_YAML = paths.PARAMS / "leaves.yaml"
 REPORT = paths.ROOT / "reports" / "leaves.md"
 DFRBP_W, DFRBP_H = 13.92, 3.78          # sg13g2_dfrbp_1 footprint (kit LEF), µm
@@ -76,7 +74,7 @@ def corners() -> dict:
 
 def extracted(cell: str, root: Path | None = None) -> tuple[Path, list[str]]:
     """(extracted netlist, [subckt, ports...]) of CELL placed between taps; extracts when absent."""
-    from ..build import check_cell
+    from ..context import extract_cell
     roots = [root] if root is not None else [paths.BUILD / "cells", paths.BUILD / "function" / "pex"]
     for r in roots:
         rep = Path(r) / cell / "report.json"
@@ -84,7 +82,7 @@ def extracted(cell: str, root: Path | None = None) -> tuple[Path, list[str]]:
             d = json.loads(rep.read_text()).get("pex")
             if d and Path(d["netlist"]).exists():
                 return Path(d["netlist"]), d["subckt"]
-    r = check_cell(cell, ("pex",), Path(roots[-1]))
+    r = extract_cell(cell, Path(roots[-1]))
     return Path(r["pex"]["netlist"]), r["pex"]["subckt"]
 
 
@@ -95,56 +93,6 @@ def dut_line(subckt: list[str], nodes: dict[str, str]) -> str:
     if missing:
         raise ValueError(f"{name}: bench does not connect port(s) {missing}")
     return "XDUT " + " ".join(nodes[p] for p in ports) + f" {name}"
-
-
-_DEV = re.compile(r"^(X\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\b(.*)$")
-
-
-def base(node: str) -> str:
-    """Magic's extracted node name without its resistor-tap suffix (Q.t5 -> Q)."""
-    return re.sub(r"\.t\d+$", "", node)
-
-
-def damage_cut_hold_gate(text: str, latch: str = "", both: bool = False) -> tuple[str, str]:
-    """Cut the gate connection of one cross-coupled hold device (all its fingers), or of both
-    (BOTH): the gate node is renamed to a node nothing else touches. LATCH: hierarchical prefix
-    ('MASTER', 'SLAVE' or ''). Returns (damaged netlist, description)."""
-    hold_node = f"{latch}.nh" if latch else "nh"
-    lines = text.splitlines()
-    target = None
-    for ln in lines:
-        m = _DEV.match(ln)
-        if m and m.group(6) == "sg13_lv_nmos":
-            d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
-            if hold_node in (d, s) and g not in ("CK", "CKB", "VSS", "VDD"):
-                target = (g, s if d == hold_node else d)      # (gate net, drain net) of the device
-                break
-    if target is None:
-        raise ValueError(f"no hold device on {hold_node} in the netlist")
-    out, n = [], 0
-    for ln in lines:
-        m = _DEV.match(ln)
-        if m and m.group(6) == "sg13_lv_nmos":
-            d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
-            if hold_node in (d, s) and g not in ("CK", "CKB", "VSS", "VDD") and \
-                    (both or (g == target[0] and target[1] in (d, s))):
-                ln = f"{m.group(1)} {m.group(2)} cut_float_{n} {m.group(4)} {m.group(5)} {m.group(6)}{m.group(7)}"
-                n += 1
-        out.append(ln)
-    return "\n".join(out) + "\n", (f"gates of both hold devices on {hold_node} ({n} fingers) left floating" if both else
-                                    f"gate of the hold device {target[0]}->{hold_node} ({n} fingers) left floating")
-
-
-def damage_tie_gate(text: str, net: str, to: str) -> tuple[str, str]:
-    """Every gate on NET tied to TO (an input pin disconnected from its devices)."""
-    out, n = [], 0
-    for ln in text.splitlines():
-        m = _DEV.match(ln)
-        if m and base(m.group(3)) == net:
-            ln = f"{m.group(1)} {m.group(2)} {to} {m.group(4)} {m.group(5)} {m.group(6)}{m.group(7)}"
-            n += 1
-        out.append(ln)
-    return "\n".join(out) + "\n", f"{n} gates on {net} tied to {to}"
 
 
 # ---------------------------------------------------------------- waveform helpers
@@ -195,27 +143,55 @@ def _bench_common(corner: str) -> dict:
             "load_ff": p["bench"]["load_ff"]}
 
 
-def _run(template: str, workdir: Path, stem: str, nodesets: dict | None = None, **kw) -> tuple[dict, dict]:
-    """Render and run an x_* bench; (measurements, waveforms). The same bench is also run as its
-    operating-point variant (op_only, bench/x_op.sp.j2: the DC point of its t=0 inputs, NODESETS
-    on the outputs so a latch takes a state): measurements 'op' = op_result() (static supply,
-    tail devices). The transient deck is unchanged by it."""
+@dataclass(frozen=True)
+class Bench:
+    """An x_* bench written to disk (the *_bench functions below): its operating-point deck and its
+    transient deck in one folder, the netlist included by absolute path and the waves written beside the
+    transient deck, so a copy of both decks in another folder runs alone; INFO: what its judge needs."""
+    op_deck: Path
+    deck: Path
+    devs: tuple
+    info: dict
+
+    def moved(self, folder: Path) -> "Bench":
+        """The same bench with its decks read from FOLDER (a copy made there)."""
+        return replace(self, op_deck=Path(folder) / self.op_deck.name, deck=Path(folder) / self.deck.name)
+
+
+def _write(template: str, workdir: Path, stem: str, info: dict, nodesets: dict | None = None, **kw) -> Bench:
+    """Render an x_* bench into WORKDIR: STEM.sp (transient) and STEM_op.sp, its operating-point variant
+    (op_only, bench/x_op.sp.j2: the DC point of its t=0 inputs, NODESETS on the outputs so a latch takes
+    a state). The transient deck is unchanged by the second."""
+    workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     sub = kw["dut"].split()[-1]
     devs = op_devices(tail_devices(Path(kw["netlist"]).read_text(), sub))
-    op_deck = render_bench(template, title=f"{stem} (operating point)", wave="", op_only=True, op_devices=devs,
-                           nodesets=nodesets or {}, **kw)
-    op = op_result(spice.run(op_deck, workdir, f"{stem}_op", timeout=600), devs, f"{stem}_op")
-    deck = render_bench(template, title=stem, wave=f"{stem}.txt", op_only=False, **kw)
-    meas = spice.run(deck, workdir, stem, timeout=1800)
+    op_deck = workdir / f"{stem}_op.sp"
+    op_deck.write_text(render_bench(template, title=f"{stem} (operating point)", wave="", op_only=True,
+                                    op_devices=devs, nodesets=nodesets or {}, **kw))
+    deck = workdir / f"{stem}.sp"
+    deck.write_text(render_bench(template, title=stem, wave=f"{stem}.txt", op_only=False, **kw))
+    return Bench(op_deck, deck, tuple(devs), info)
+
+
+def _simulate(b: Bench) -> tuple[dict, dict]:
+    """Run both decks of B; (measurements, waveforms). Measurements 'op' = op_result() (static supply,
+    tail devices)."""
+    op = op_result(spice.run_deck(b.op_deck, timeout=600), list(b.devs), b.op_deck.stem)
+    meas = spice.run_deck(b.deck, timeout=1800)
     meas["op"] = op
-    return meas, spice.read_wrdata(workdir / f"{stem}.txt")
+    return meas, spice.read_wrdata(b.deck.parent / f"{b.deck.stem}.txt")
+
+
+def _run(template: str, workdir: Path, stem: str, nodesets: dict | None = None, **kw) -> tuple[dict, dict]:
+    """Render and run an x_* bench (_write, _simulate); (measurements, waveforms)."""
+    return _simulate(_write(template, workdir, stem, {}, nodesets, **kw))
 
 
 def state_nodesets(subckt: list[str], nodes: dict[str, str], netlist: Path, high: float, low: float) -> dict:
     """.nodeset for the operating point of a CML bench: Q (and the master output M, when the cell
     has one) high, QB / MB low; a port by its bench node, an internal net as xdut.<net>."""
-    internal = {base(x) for ln in Path(netlist).read_text().splitlines() if (m := _DEV.match(ln))
+    internal = {base(x) for ln in Path(netlist).read_text().splitlines() if (m := DEV.match(ln))
                 for x in (m.group(2), m.group(3), m.group(4))}
     out = {}
     for net, v in (("Q", high), ("QB", low), ("M", high), ("MB", low)):
@@ -224,61 +200,6 @@ def state_nodesets(subckt: list[str], nodes: dict[str, str], netlist: Path, high
         elif net in internal:
             out[f"xdut.{net}"] = v
     return out
-
-
-# ---------------------------------------------------------------- tail devices, operating point
-def tail_devices(text: str, subckt: str | None = None, bias: str = "VBN", ground: str = "VSS") -> list[dict]:
-    """Tail devices of an extracted netlist, selected by connectivity (Magic names devices X0..):
-    sg13_lv_nmos instances of subcircuit SUBCKT (default: every line) whose gate is BIAS and one
-    of whose source/drain terminals is GROUND (Magic's order of D and S is arbitrary). Each:
-    {device, drain (the other terminal's net), group (the drain's hierarchical prefix, e.g.
-    'MASTER'; '' when flat)}. A device with both terminals on GROUND carries no current: skipped."""
-    out, inside = [], subckt is None
-    for ln in text.splitlines():
-        w = ln.split()
-        if w and w[0].lower() == ".subckt":
-            inside = subckt is None or (len(w) > 1 and w[1] == subckt)
-            continue
-        if w and w[0].lower() == ".ends":
-            inside = subckt is None
-            continue
-        m = _DEV.match(ln)
-        if not inside or not m or m.group(6) != "sg13_lv_nmos":
-            continue
-        d, g, s = base(m.group(2)), base(m.group(3)), base(m.group(4))
-        if g != bias or ground not in (d, s) or d == s:
-            continue
-        drain = s if d == ground else d
-        out.append({"device": m.group(1), "drain": drain, "group": drain.rsplit(".", 1)[0] if "." in drain else ""})
-    return out
-
-
-def op_devices(tails: list[dict], inst: str = "XDUT") -> list[dict]:
-    """ngspice paths of the PSP device inside each tail instance of the DUT."""
-    return [dict(t, key=f"tail{i}", path=f"n.{inst.lower()}.{t['device'].lower()}.nsg13_lv_nmos")
-            for i, t in enumerate(tails)]
-
-
-def op_result(meas: dict, devs: list[dict], stem: str = "") -> dict:
-    """{i_static_ua: DUT supply current at the DC point, tail: None (no tail device) or
-    {devices, ua (sum of |Id|), by_group {prefix: µA}, by_drain {net: µA}}}."""
-    if "op_ivdd" not in meas:
-        raise spice.SimulationError(f"{stem}: no operating point (op_ivdd) in the log")
-    tail = None
-    if devs:
-        missing = [d["path"] for d in devs if f"{d['key']}_ids" not in meas]
-        if missing:
-            raise spice.SimulationError(f"{stem}: no drain current for {missing}")
-        grp: dict[str, float] = {}
-        drn: dict[str, float] = {}
-        for d in devs:
-            i = abs(meas[f"{d['key']}_ids"]) * 1e6
-            grp[d["group"]] = grp.get(d["group"], 0.0) + i
-            drn[d["drain"]] = drn.get(d["drain"], 0.0) + i
-        tail = {"devices": [d["device"] for d in devs], "ua": round(sum(grp.values()), 3),
-                "by_group": {k: round(v, 3) for k, v in sorted(grp.items())},
-                "by_drain": {k: round(v, 3) for k, v in sorted(drn.items())}}
-    return {"i_static_ua": round(meas["op_ivdd"] * 1e6, 3), "tail": tail}
 
 
 def edges(t: np.ndarray, v: np.ndarray, level: float = 0.0) -> np.ndarray:
@@ -357,8 +278,9 @@ def div2_run(cell: str, netlist: Path, subckt: list[str], corner: str, f_ghz: fl
     ck_all = np.sort(np.concatenate([crossings(tk, ck[keep]), crossings(tk, -ck[keep])]))
     q_all = np.sort(np.concatenate([crossings(tk, vd), crossings(tk, -vd)]))
     delays = [x - ck_all[ck_all < x].max() for x in q_all if np.any(ck_all < x)]
-    i_dut = -meas.get("ivdd_avg", float("nan")) * 1e6
-    i_ref = -meas.get("iref_avg", float("nan")) * 1e6
+    # a supply measure ngspice did not give is an error naming it, never a NaN in a report
+    i_dut = -spice.measured(meas, "ivdd_avg") * 1e6
+    i_ref = -spice.measured(meas, "iref_avg") * 1e6
     return {"cell": cell, "corner": corner, "f_ghz": f_ghz, "divides": bool(ok), "out_periods": len(per_q),
             "clock_periods_per_out_period": sorted(set(per_q)), "need_out_periods": need,
             "swing_diff_pp": float(vd.max() - vd.min()), "v_high": float(q.max()), "v_low": float(q.min()),
@@ -375,10 +297,9 @@ def max_toggle(points: list[dict], key: str = "divides") -> float | None:
 
 
 # ---------------------------------------------------------------- latches
-def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
-              swap_clock: bool = False, stem: str | None = None) -> dict:
-    """Transparent while CK is high (Q follows every D change), holds while CKB is high (Q keeps
-    the last value D had while transparent, whatever D does)."""
+def latch_bench(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+                stem: str | None = None) -> Bench:
+    """The latch bench written to disk (latch_result judges it)."""
     f, p = settings(), leaves()
     c = corners()[corner]
     seg, edge = f["latch"]["seg_ps"][cell] * 1e-12, f["edge_ps"] * 1e-12
@@ -389,22 +310,34 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
         hi, lo = c["vdd"], 0.0
     ck = [hi if s[0] else lo for s in pat]
     ckb = [lo if s[0] else hi for s in pat]
-    if swap_clock:
-        ck, ckb = ckb, ck
     d = [_cml(c, f, s[1]) for s in pat]
     db = [_cml(c, f, 1 - s[1]) for s in pat]
     srcs = [f"VCK ck 0 {pwl(ck, seg, edge)}", f"VCKB ckb 0 {pwl(ckb, seg, edge)}",
             f"VD d 0 {pwl(d, seg, edge)}", f"VDB db 0 {pwl(db, seg, edge)}"]
     nodes = {"CK": "ck", "CKB": "ckb", "D": "d", "DB": "db", "Q": "q", "QB": "qb", "VBN": "vbn",
              "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"latch_{corner}" + ("_swapped" if swap_clock else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"latch_{corner}",
+                  {"cell": cell, "corner": corner, "seg": seg, "edge": edge, "pat": pat},
+                  nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                  what="latch: transparent on CK, holds on CKB",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=seg / 100,
+                  tstop=len(pat) * seg, **_bench_common(corner))
+
+
+def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+              stem: str | None = None) -> dict:
+    """Transparent while CK is high (Q follows every D change), holds while CKB is high (Q keeps
+    the last value D had while transparent, whatever D does)."""
+    return latch_result(latch_bench(cell, netlist, subckt, corner, workdir, stem))
+
+
+def latch_result(b: Bench) -> dict:
+    """Run the latch bench B (latch_bench) and judge it (latch_run)."""
+    f = settings()
+    cell, corner, seg, edge, pat = (b.info[k] for k in ("cell", "corner", "seg", "edge", "pat"))
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem,
-                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
-                   what="latch: transparent on CK, holds on CKB",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=seg / 100,
-                tstop=len(pat) * seg, **_bench_common(corner))
+    meas, w = _simulate(b)
     t, vd = w["time"], w["v(q)"] - w["v(qb)"]
     rows, state = [], None
     for i, (ckv, dv) in enumerate(pat):
@@ -430,18 +363,16 @@ def latch_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir:
             (ck_q if before[-1][1] == "ck" else d_q if before[-1][1] == "d" else []).append(x - before[-1][0])
     fig = bench_figures(meas, t, w["i(vdd)"], ck_q, point=f"latch pattern, {seg * 1e12:g} ps segments")
     fig["d_to_q_ps"] = median_ps(d_q)
-    return {"cell": cell, "corner": corner, "swap_clock": swap_clock,
+    return {"cell": cell, "corner": corner,
             "transparent": all(r["ok"] for r in tr), "holds": all(r["ok"] for r in hd),
             "pass": all(r["ok"] for r in rows) and bool(tr) and bool(hd), "segments": rows,
             "swing_diff_pp": float(vd.max() - vd.min()), **fig, "sim_s": round(time.time() - t0, 1)}
 
 
 # ---------------------------------------------------------------- selective latch
-def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses: bool = True,
-            swap_on: bool = False, stem: str | None = None) -> dict:
-    """Sine clock; ON rises shortly after a CLK rise, OFF window_periods later, as the control
-    window drives them. Exactly one Q pulse (the CLK rise after ON) is missing per control pulse,
-    none without control pulses."""
+def sel_bench(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses: bool = True,
+              stem: str | None = None) -> Bench:
+    """The selective latch bench written to disk (sel_result judges it)."""
     f, p = settings(), leaves()
     s = f["sel_latch"]
     c = corners()[corner]
@@ -461,21 +392,37 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
     def src(name, node, ev, inv):
         return f"{name} {node} 0 " + pwl_times([(a, lo if (v ^ inv) == 0 else hi) for a, v in ev],
                                                hi if inv else lo, edge)
-    on_n, onb_n = ("onb", "on") if swap_on else ("on", "onb")
     srcs = [f"VCK clk 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 0)",
             f"VCKB clkb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 180)",
-            src("VON", on_n, on_ev, 0), src("VONB", onb_n, on_ev, 1),
+            src("VON", "on", on_ev, 0), src("VONB", "onb", on_ev, 1),
             src("VOFF", "off", off_ev, 0), src("VOFFB", "offb", off_ev, 1)]
     nodes = {"CLK": "clk", "CLKB": "clkb", "ON": "on", "ONB": "onb", "OFF": "off", "OFFB": "offb",
              "Q": "q", "QB": "qb", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"sel_{corner}" + ("" if pulses else "_nopulse") + ("_swapped" if swap_on else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"sel_{corner}" + ("" if pulses else "_nopulse"),
+                  {"corner": corner, "pulses": pulses, "on_ev": on_ev, "off_ev": off_ev, "expect": expect},
+                  nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                  what="selective latch: one pulse swallowed per control pulse",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["q", "qb"], probes=["clk", "clkb", "on", "off", "q", "qb"],
+                  tstep=T / s["steps_per_period"], tstop=s["cycles"] * T, **_bench_common(corner))
+
+
+def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses: bool = True,
+            stem: str | None = None) -> dict:
+    """Sine clock; ON rises shortly after a CLK rise, OFF window_periods later, as the control
+    window drives them. Exactly one Q pulse (the CLK rise after ON) is missing per control pulse,
+    none without control pulses."""
+    return sel_result(sel_bench(netlist, subckt, corner, workdir, pulses, stem))
+
+
+def sel_result(b: Bench) -> dict:
+    """Run the selective latch bench B (sel_bench) and judge it (sel_run)."""
+    f = settings()
+    s = f["sel_latch"]
+    T = 1e-9 / s["f_ghz"]
+    corner, pulses, on_ev, off_ev, expect = (b.info[k] for k in ("corner", "pulses", "on_ev", "off_ev", "expect"))
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem,
-                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
-                   what="selective latch: one pulse swallowed per control pulse",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["q", "qb"], probes=["clk", "clkb", "on", "off", "q", "qb"],
-                tstep=T / s["steps_per_period"], tstop=s["cycles"] * T, **_bench_common(corner))
+    meas, w = _simulate(b)
     t = w["time"]
     vd = w["v(q)"] - w["v(qb)"]
     q_up = np.array(hyst_rising(t, vd, f["diff_threshold"]))
@@ -493,7 +440,7 @@ def sel_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, pulses
         hold_min.append(float(np.abs(vd[w_]).min()))
     held = all(h >= f["diff_threshold"] for h in hold_min)
     return {"cell": "psg_sel_latch", "corner": corner, "f_ghz": s["f_ghz"], "control_pulses": len(expect),
-            "swap_on": swap_on, "swallowed_periods": missing, "expected_swallowed": expect,
+            "swallowed_periods": missing, "expected_swallowed": expect,
             "stray_q_rises_ps": extra, "hold_min_diff_v": [round(h, 3) for h in hold_min], "holds": held,
             "pass": missing == expect and not extra and held,
             "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
@@ -544,9 +491,9 @@ def gate_run(netlist: Path, subckt: list[str], corner: str, workdir: Path, stem:
 
 
 # ---------------------------------------------------------------- CML to CMOS
-def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
-            swap_in: bool = False, stem: str | None = None) -> dict:
-    """OUT follows IN and OUTB follows INB at full CMOS levels."""
+def c2c_bench(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+              stem: str | None = None) -> Bench:
+    """The CML-to-CMOS bench written to disk (c2c_result judges it)."""
     f = settings()
     c = corners()[corner]
     cc = f["c2c"]
@@ -555,16 +502,30 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
     hi, lo = c["vdd"] - lv["in_high_below_vdd"], lv["in_low"]
     vin = [hi if b else lo for b in cc["pattern"]]
     vinb = [lo if b else hi for b in cc["pattern"]]
-    if swap_in:
-        vin, vinb = vinb, vin
     srcs = [f"VIN in 0 {pwl(vin, seg, edge)}", f"VINB inb 0 {pwl(vinb, seg, edge)}"]
     nodes = {"IN": "in", "INB": "inb", "OUT": "out", "OUTB": "outb", "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"c2c_{corner}" + ("_swapped" if swap_in else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"c2c_{corner}",
+                  {"cell": cell, "corner": corner, "seg": seg, "edge": edge, "vin": vin, "levels": [lo, hi]},
+                  what="CML to CMOS: OUT follows IN",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["out", "outb"], probes=["in", "inb", "out", "outb"], tstep=seg / 50,
+                  tstop=len(vin) * seg, **_bench_common(corner))
+
+
+def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+            stem: str | None = None) -> dict:
+    """OUT follows IN and OUTB follows INB at full CMOS levels."""
+    return c2c_result(c2c_bench(cell, netlist, subckt, corner, workdir, stem))
+
+
+def c2c_result(b: Bench) -> dict:
+    """Run the CML-to-CMOS bench B (c2c_bench) and judge it (c2c_run)."""
+    f = settings()
+    cc = f["c2c"]
+    cell, corner, seg, edge, vin, (lo, hi) = (b.info[k] for k in ("cell", "corner", "seg", "edge", "vin", "levels"))
+    c = corners()[corner]
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem, what="CML to CMOS: OUT follows IN",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["out", "outb"], probes=["in", "inb", "out", "outb"], tstep=seg / 50,
-                tstop=len(vin) * seg, **_bench_common(corner))
+    meas, w = _simulate(b)
     t, m = w["time"], f["logic_margin"] * c["vdd"]
     rows = []
     for i, b in enumerate(cc["pattern"]):
@@ -572,7 +533,7 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
         ok = (o > c["vdd"] - m and ob < m) if b else (o < m and ob > c["vdd"] - m)
         rows.append({"in": b, "out": round(o, 3), "outb": round(ob, 3), "ok": bool(ok)})
     out = np.concatenate([edges(t, w["v(out)"], c["vdd"] / 2), edges(t, w["v(outb)"], c["vdd"] / 2)])
-    return {"cell": cell, "corner": corner, "swap_in": swap_in, "in_levels_v": [lo, hi],
+    return {"cell": cell, "corner": corner, "in_levels_v": [lo, hi],
             "pass": all(r["ok"] for r in rows), "rows": rows,
             **bench_figures(meas, t, w["i(vdd)"], delays_after(out, pwl_events(vin, seg, edge)),
                             point=f"input pattern, {seg * 1e12:g} ps per bit"),
@@ -580,10 +541,9 @@ def c2c_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: P
 
 
 # ---------------------------------------------------------------- window flip-flops
-def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
-           swap_clock: bool = False, stem: str | None = None) -> dict:
-    """Sine clock; D changes d_change_periods after each CK rise. Q must equal D-at-the-last-CK-rise
-    when read at sample_phase of the period, and not move between that read and the next rise."""
+def ff_bench(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+             stem: str | None = None) -> Bench:
+    """The flip-flop bench written to disk (ff_result judges it)."""
     f, p = settings(), leaves()
     s = f["win_ff"]
     c = corners()[corner]
@@ -592,21 +552,36 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
     pat = s["pattern"][:s["cycles"]]
     d = [_cml(c, f, b) for b in pat]
     db = [_cml(c, f, 1 - b) for b in pat]
-    ph = (180, 0) if swap_clock else (0, 180)
-    srcs = [f"VCK ck 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 {ph[0]})",
-            f"VCKB ckb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 {ph[1]})",
+    srcs = [f"VCK ck 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 0)",
+            f"VCKB ckb 0 sin({p['clock_in']['vcm']} {p['clock_in']['vamp']} {s['f_ghz']}g 0 0 180)",
             f"VD d 0 {pwl(d, T, edge, s['d_change_periods'] * T)}",
             f"VDB db 0 {pwl(db, T, edge, s['d_change_periods'] * T)}"]
     nodes = {"CK": "ck", "CKB": "ckb", "D": "d", "DB": "db", "Q": "q", "QB": "qb", "S": "s", "SB": "sb",
              "VBN": "vbn", "VDD": "vdd", "VSS": "0"}
-    stem = stem or f"ff_{corner}" + ("_swapped" if swap_clock else "")
+    return _write("x_tran.sp.j2", workdir, stem or f"ff_{corner}", {"cell": cell, "corner": corner},
+                  nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
+                  what="flip-flop: Q takes D at CK rise",
+                  netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
+                  loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=T / s["steps_per_period"],
+                  tstop=len(pat) * T, **_bench_common(corner))
+
+
+def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Path,
+           stem: str | None = None) -> dict:
+    """Sine clock; D changes d_change_periods after each CK rise. Q must equal D-at-the-last-CK-rise
+    when read at sample_phase of the period, and not move between that read and the next rise."""
+    return ff_result(ff_bench(cell, netlist, subckt, corner, workdir, stem))
+
+
+def ff_result(b: Bench) -> dict:
+    """Run the flip-flop bench B (ff_bench) and judge it (ff_run)."""
+    f = settings()
+    s = f["win_ff"]
+    T = 1e-9 / s["f_ghz"]
+    pat = s["pattern"][:s["cycles"]]
+    cell, corner = b.info["cell"], b.info["corner"]
     t0 = time.time()
-    meas, w = _run("x_tran.sp.j2", workdir, stem,
-                   nodesets=state_nodesets(subckt, nodes, netlist, c["vdd"], f["cml_low"]),
-                   what="flip-flop: Q takes D at CK rise",
-                netlist=str(Path(netlist).resolve()), dut=dut_line(subckt, nodes), sources=srcs,
-                loads=["q", "qb"], probes=["ck", "ckb", "d", "q", "qb"], tstep=T / s["steps_per_period"],
-                tstop=len(pat) * T, **_bench_common(corner))
+    meas, w = _simulate(b)
     t, vd = w["time"], w["v(q)"] - w["v(qb)"]
     h = f["diff_threshold"]
     rows = []
@@ -619,7 +594,7 @@ def ff_run(cell: str, netlist: Path, subckt: list[str], corner: str, workdir: Pa
     moves = np.concatenate([hyst_rising(t[keep], vd[keep], h), hyst_rising(t[keep], -vd[keep], h)])
     late = [float(x * 1e12) for x in moves if (x / T) % 1.0 >= s["sample_phase"]]
     # clock->Q: output crossings after settling, from the latest CK rise (k T)
-    return {"cell": cell, "corner": corner, "swap_clock": swap_clock, "captures": all(r["ok"] for r in rows),
+    return {"cell": cell, "corner": corner, "captures": all(r["ok"] for r in rows),
             "q_moves_after_read_ps": late, "pass": all(r["ok"] for r in rows) and not late,
             "rows": rows, "swing_diff_pp": float(vd[keep].max() - vd[keep].min()),
             **bench_figures(meas, t, w["i(vdd)"], delays_after(edges(t[keep], vd[keep]),
