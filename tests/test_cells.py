@@ -6,13 +6,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-<<<<<<< HEAD
 import faults
 import lvs_case
-from psg import build, layout, netlist
-=======
-from psg import build, context, layout, netlist, paths, tech
->>>>>>> f29-h1
+from psg import build, context, layout, netlist
 from psg.cells import registry
 from psg.cells.base import Slice
 from psg.draw import frame, mos
@@ -167,16 +163,8 @@ def test_lvs_catches_broken_device_less_slice(tmp_path, cell, fault_id):
     the flat sign-off row), leaves the probe's bulk or sources apart: the context LVS as the sign-off runs it
     fails, by the .lvsdb and by the log; the original matches."""
     top, gds, cdl = _context(tmp_path, cell)
-<<<<<<< HEAD
     ports = context.context_row(REG[cell], REG)[1].circuit().ports
     ok = lvs.signoff(gds, cdl, top, ports, tmp_path / "lvs_ok")
-=======
-    assert lvs.run(gds, cdl, top, tmp_path / "lvs_ok")["match"]
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(top)
-    row = context.context_row(REG[cell], REG)[0]
->>>>>>> f29-h1
     x, spans = 0.0, []
     for e in context.context_row(REG[cell], REG)[0]:
         s = e[0] if isinstance(e, tuple) else e
