@@ -65,7 +65,7 @@ def _netlist_fault(fault: str, net, tmp_path):
 def _bench_fault(fault: str, b: F.Bench, folder) -> F.Bench:
     """The bench B copied into FOLDER with FAULT applied to both its decks."""
     names = [b.op_deck.name, b.deck.name]
-    return b.moved(copy_with_fault(fault, b.deck.parent, names, tuple(names), folder))
+    return b.read_from(copy_with_fault(fault, b.deck.parent, names, tuple(names), folder))
 
 
 @pytest.mark.parametrize("cell", F.DIV2)

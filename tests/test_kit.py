@@ -84,7 +84,7 @@ def other_installed_kit() -> str:
 @pytest.mark.parametrize("pdk", [None, "other installed kit"], ids=["unset", "other_installed"])
 def test_unset_or_machine_default_kit_is_replaced_with_a_note(pdk, tmp_path):
     name = other_installed_kit() if pdk else None
-    r, build = run(["-m", "psg.build", "cells", "--cells", "psg_bias_mirror", "--checks", "", "--jobs", "1"],
+    r, build = run(["-m", "psg.build", "cells", "--cells", "psg_bias_mirror", "--checks", "lvs", "--jobs", "1"],
                    tmp_path, PDK=name)
     assert r.returncode == 0, r.stderr
     said = "unset" if name is None else repr(name)

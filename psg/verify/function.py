@@ -153,7 +153,7 @@ class Bench:
     devs: tuple
     info: dict
 
-    def moved(self, folder: Path) -> "Bench":
+    def read_from(self, folder: Path) -> "Bench":
         """The same bench with its decks read from FOLDER (a copy made there)."""
         return replace(self, op_deck=Path(folder) / self.op_deck.name, deck=Path(folder) / self.deck.name)
 
