@@ -66,7 +66,7 @@ def test_schematic_is_written_from_parameters_not_layout():
 
 def test_batched_drc_names_the_one_damaged_slice(tmp_path):
     """Three slices in one batched kit DRC, the middle one with two Metal1 boxes 0.1 µm apart (M1.b is
-    0.18 µm; tests/cases/faults/leaf/batch_m1_spacing.py): it alone has the M1.b marker, the others none."""
+    0.18 µm; tests/cases/faults/psg_bias_mirror/batch_m1_spacing.py): it alone has the M1.b marker, the others none."""
     lays = drc_batch.signoff_layouts(["psg_tap", "psg_bias_mirror", "psg_fill_1"], REG, T, tmp_path / "lays")
     orig = drc_batch.run(lays, tmp_path / "run_original")
     name, gds, top = lays[1]

@@ -95,7 +95,7 @@ def test_lvs_fails_on_a_changed_schematic(measured, tmp_path, fault_id):
 
 # ---- damaged circuits fail the benches --------------------------------------------------------------
 def _patched(ex: C.Extracted, tmp_path, fault: str) -> C.Extracted:
-    """A copy of EX's extracted netlist with FAULT (tests/cases/faults/cml/) applied."""
+    """A copy of EX's extracted netlist with FAULT (tests/cases/faults/psg_sel_latch_cml/, psg_fs_div2_cml/) applied."""
     return C.Extracted(ex.cell, faults.apply(fault, ex.netlist, tmp_path / "damaged" / ex.netlist.name), ex.ports)
 
 

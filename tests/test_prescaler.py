@@ -120,5 +120,5 @@ def test_cli_broken_params_exit_2(tmp_path):
     assert not (tmp_path / "build" / "psg_dmp8_9").exists()
 
 
-# The block's damaged copies (c/cb swapped, hold feedback cut) are planted faults: tests/cases/faults/block_8_9/,
+# The block's damaged copies (c/cb swapped, hold feedback cut) are planted faults: tests/cases/faults/psg_dmp8_9/,
 # applied by tests/test_damage.py.

@@ -71,7 +71,7 @@ def test_bias_track_sym_cell_clean(tmp_path):
     assert r["pass"], r["violations"]
 
 
-# ---- bias track: damaged copies of the mirror (fault scripts in tests/cases/faults/leaf_qa/) ----------------
+# ---- bias track: damaged copies of the mirror (fault scripts in tests/cases/faults/psg_bias_mirror/) ---------
 
 def _fault_run(deck, s, tmp_path, fault_id, says, pairs=None):
     """QA DECK on slice S as drawn and on a copy damaged by FAULT_ID; the original must pass. Records both

@@ -1,5 +1,5 @@
 """Where the bias mirror's riser, gate bars and track are (from its parameters and the template), for the
-fault scripts of tests/cases/faults/leaf_qa/ that damage a drawn psg_bias_mirror."""
+fault scripts of tests/cases/faults/ that damage a drawn psg_bias_mirror."""
 import sys
 from pathlib import Path
 

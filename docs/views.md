@@ -166,6 +166,6 @@ Before: `make cells` on a clean clone dropped the ff entries of `inputs.json` (t
 earlier `make characterize --corners tt,ss,ff`, merged into `build/circuits/results.json`, which a
 clean clone does not have; the sheets never read them) and changed the typ Liberty in its last
 digit (Magic wrote the same parasitics in another order: see `psg.verify.pex.canonical`).
-Negative cases: a LEF with a pin moved (the planted fault `tests/cases/faults/leaf/8_lef_pin_moved.awk`),
+Negative cases: a LEF with a pin moved (the planted fault `tests/cases/faults/views/8_lef_pin_moved.awk`),
 a Liberty with one delay halved (`9_liberty_delay_halved.awk`) or one timing arc removed each fail their comparison
 (`tests/test_views_regen.py`).
