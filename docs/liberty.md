@@ -123,7 +123,7 @@ value adds 0.05 ps at most — 0.2 ps covers both. 0.5 % is 20× below the 10 % 
 table is still caught.
 `python -m psg.views.libcheck` (without `--skip-regen`) does the same for one cell
 (`--regen-cell`). Negative tests: a copy with one delay halved (the planted fault
-`tests/cases/faults/leaf/9_liberty_delay_halved.awk`) and a copy with one timing arc removed fail; a capacitance changed by 20 % and a
+`tests/cases/faults/views/9_liberty_delay_halved.awk`) and a copy with one timing arc removed fail; a capacitance changed by 20 % and a
 unateness changed fail; a flip of the last digit passes.
 
 (c) **Re-simulation**: each characterized cell's first timing arc at the check point
