@@ -73,8 +73,8 @@ def test_block_lvs_fails(tmp_path, fault_id):
     one grid step (5 nm) off, or CLK and CLKB swapped in the block's .SUBCKT line (tests/cases/faults/psg_dmp8_9/):
     the kit LVS as the sign-off runs it (through the block's declared port order) does not match, by the .lvsdb and
     by the log. The original's verdict is the sign-off's own run."""
-    rep = prescaler.shared_build(damage.shared_dir())
-    out = damage.shared_dir() / rep["block"]
+    rep = prescaler.shared_build(shared_dir())
+    out = shared_dir() / rep["block"]
     r = lvs_case.run(fault_id, rep["lvs"], out / f"{rep['block']}_flat.gds", out / f"{rep['block']}.cdl",
                      rep["block"], rep["lvs"]["ports"], tmp_path)
     assert lvs_case.original_matches(rep["lvs"]), rep["lvs"]["problems"]
