@@ -122,11 +122,31 @@ def require_tools(*names: str, spiceinit: bool = False) -> None:
                     pytrace=False)
 
 
+PASSED: set[str] = set()      # node ids whose call passed, on the controller (xdist sends every report there)
+
+
+def pytest_runtest_logreport(report):
+    if report.when == "call" and report.passed:
+        PASSED.add(report.nodeid)
+
+
+def unrecorded_faults(faults_list, passed: set[str], recorded: set[str]) -> list[str]:
+    """Faults whose test passed in this session without recording them: their check never ran on the copy."""
+    return [f"{f.id}: {f.test} passed without recording it" for f in faults_list if f.id not in recorded
+            and any(n == f.test or n.startswith(f.test + "[") for n in passed)]
+
+
 def pytest_sessionfinish(session, exitstatus):
     """The table of every planted fault, with this session's verdicts (a fault whose test did not run is a
-    NOT RUN row), when the session ran any of them."""
+    NOT RUN row), when the session ran any of them; a fault whose test passed without a record fails the run."""
     if not _controller(session.config):
         return
     import faults
-    if faults.read_records():
+    recs = faults.read_records()
+    if recs:
         faults.write_table(faults.records_dir().parent / "damage.md")
+    missing = unrecorded_faults(faults.all_faults(), PASSED, set(recs))
+    for m in missing:
+        print(f"\nerror: planted fault {m}", file=sys.stderr)
+    if missing and session.exitstatus == 0:
+        session.exitstatus = 1

@@ -145,3 +145,14 @@ def test_the_table_marks_a_fault_not_run_or_not_caught(tmp_path, monkeypatch):
     rows = {ln.split(":")[0].strip("| "): ln for ln in text.splitlines() if ln.startswith("| ") and ":" in ln}
     assert rows["a"].endswith("**caught** |") and "NOT caught" in rows["b"] and "NOT RUN" in rows["c"]
     assert faults.table(faults.all_faults()[:1], {"a": recs["a"]})[1]
+
+
+def test_a_fault_whose_test_passed_without_recording_it_is_named():
+    """The session fails when a fault's test passed but recorded no verdict for it (tests/conftest.py)."""
+    from conftest import unrecorded_faults
+    fs = [faults.Fault("a", Path("a.sed"), "w", "leaf", "kit LVS", "tests/test_x.py::test_y"),
+          faults.Fault("b", Path("b.sed"), "w", "leaf", "kit LVS", "tests/test_x.py::test_z[b]"),
+          faults.Fault("c", Path("c.sed"), "w", "leaf", "kit LVS", "tests/test_x.py::test_w")]
+    passed = {"tests/test_x.py::test_y[one]", "tests/test_x.py::test_z[b]"}
+    assert unrecorded_faults(fs, passed, {"b"}) == ["a: tests/test_x.py::test_y passed without recording it"]
+    assert unrecorded_faults(fs, passed, {"a", "b"}) == []
