@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import faults
 import lvs_case
 from psg import build, context, netlist, slicegen, spice, tech
 from psg.cells import registry
@@ -178,27 +179,16 @@ def test_wider_resistor_pair_drc_clean_lvs_match(tmp_path):
     assert v["match"] and v["log_says_pass"], v["problems"]
 
 
-def _shrink_res_psd(gds: Path, top: str, dy: float = 0.05) -> None:
-    """One resistor's pSD pulled in by DY on top and bottom: pSD then encloses the poly by
-    Rppd.b - DY."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    c = ly.cell(top)
-    li, ext = _li(ly, "pSD"), db.Region(c.shapes(_li(ly, "EXTBlock")))
-    res = [sh for sh in c.shapes(li).each() if db.Region(sh.polygon).inside(ext).count()]
-    assert len(res) == 2, "expected one pSD per resistor inside its EXTBlock"
-    b = res[0].bbox()
-    d = round(dy / ly.dbu)
-    res[0].box = db.Box(b.left, b.bottom + d, b.right, b.top - d)
-    ly.write(str(gds))
-
-
 def test_drc_checks_the_resistor_rules(tmp_path):
-    """The clean slice (tests/test_cells.py) against a copy whose resistor pSD encloses the poly by
-    0.05 µm less than Rppd.b: the kit deck names Rppd.b."""
+    """The clean slice against a copy whose resistor pSD encloses the poly by 0.05 µm less than Rppd.b
+    (tests/cases/faults/psg_fs_latch_r/rppd_psd_enclosure_short.py): the kit deck names Rppd.b on the copy only."""
     top, gds, _ = _context(REG[CELL], tmp_path)
-    _shrink_res_psd(gds, top)
-    r = drc.run(gds, top, tmp_path / "drc")
+    ok = drc.run(gds, top, tmp_path / "drc_ok")
+    bad = faults.apply("rppd_psd_enclosure_short", gds, tmp_path / "damaged" / gds.name, top)
+    r = drc.run(bad, top, tmp_path / "drc")
+    faults.record("rppd_psd_enclosure_short", ok["errors"] == 0, "Rppd.b" in r["by_rule"],
+                  ", ".join(f"{k} ×{v}" for k, v in r["by_rule"].items()) or "clean")
+    assert ok["errors"] == 0, ok["by_rule"]
     assert "Rppd.b" in r["by_rule"], r["by_rule"]
 
 

@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+import faults
 from psg import layout
 from psg.cells import registry
 from psg.template import load as load_template
@@ -51,48 +52,39 @@ def test_committed_lef_is_current(built, cell):
     assert committed.read_text() == f.read_text(), f"{committed} stale: run python -m psg.views.lef"
 
 
-def _first_rect(text: str, pin: str) -> re.Match:
-    block = re.search(rf"PIN {pin}\b.*?END {pin}\b", text, re.S)
-    r = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", text[block.start():block.end()])
-    return block.start() + r.start(), block.start() + r.end(), [float(v) for v in r.groups()]
-
-
-@pytest.mark.parametrize("pin", ["VDD", "VBN"])
-def test_lefcheck_catches_moved_pin(built, tmp_path, pin):
-    """One pin rect moved 1 µm up, off its shape, must fail (every registered slice has VDD, VBN)."""
+def _lef_fault(built, tmp_path, fault: str, says) -> list[str]:
+    """lefcheck on psg_bias_mirror's fresh LEF (must be clean) and on a copy with FAULT applied; records both
+    verdicts (caught when a problem line satisfies SAYS); returns the copy's problems."""
     f, gds = built["psg_bias_mirror"]
-    text = f.read_text()
-    a, b, (x0, y0, x1, y1) = _first_rect(text, pin)
-    bad = text[:a] + f"RECT {x0:g} {y0 + 1:g} {x1:g} {y1 + 1:g} ;" + text[b:]
-    broken = tmp_path / "moved.lef"
-    broken.write_text(bad)
-    problems = lefcheck.check(broken, gds, "psg_bias_mirror")
+    orig = lefcheck.check(f, gds, "psg_bias_mirror")
+    bad = faults.apply(fault, f, tmp_path / f"{fault}.lef")
+    problems = lefcheck.check(bad, gds, "psg_bias_mirror")
+    hit = [p for p in problems if says(p)]
+    faults.record(fault, not orig, bool(hit), "; ".join(hit[:1] or problems[:1]) or "no problem found")
+    assert orig == [], orig
+    return problems
+
+
+@pytest.mark.parametrize("fault,pin", [("lef_mirror_vdd_moved", "VDD"), ("lef_mirror_vbn_moved", "VBN")],
+                         ids=["lef_mirror_vdd_moved", "lef_mirror_vbn_moved"])
+def test_lefcheck_catches_moved_pin(built, tmp_path, fault, pin):
+    """One pin rect moved 1 µm up, off its shape, must fail (every registered slice has VDD, VBN)."""
+    problems = _lef_fault(built, tmp_path, fault, lambda p: f"pin {pin}:" in p)
     assert any(f"pin {pin}:" in p for p in problems), problems
 
 
 def test_lefcheck_catches_pin_on_other_net(built, tmp_path):
     """IOUT's port replaced by the VSS rail (real drawn Metal1, but of net VSS) must fail."""
-    f, gds = built["psg_bias_mirror"]
-    text = f.read_text()
-    _, _, vss = _first_rect(text, "VSS")
-    port = re.search(r"(PIN IOUT\b.*?PORT\n)(.*?)(    END\n)", text, re.S)
-    bad = text[:port.start(2)] + "      LAYER Metal1 ;\n        RECT " + \
-        " ".join(f"{v:g}" for v in vss) + " ;\n" + text[port.end(2):]
-    broken = tmp_path / "wrongnet.lef"
-    broken.write_text(bad)
-    problems = lefcheck.check(broken, gds, "psg_bias_mirror")
+    problems = _lef_fault(built, tmp_path, "lef_mirror_iout_on_vss",
+                          lambda p: "pin IOUT" in p and "not covered by drawn Metal1 of net IOUT" in p)
     assert any("pin IOUT" in p and "not covered by drawn Metal1 of net IOUT" in p for p in problems), problems
 
 
 def test_lefcheck_catches_size_and_missing_pin(built, tmp_path):
-    f, gds = built["psg_bias_mirror"]
-    text = f.read_text()
-    wrong = tmp_path / "size.lef"
-    wrong.write_text(re.sub(r"SIZE (\S+) BY", lambda m: f"SIZE {float(m.group(1)) + 0.48:g} BY", text))
-    assert any(p.startswith("SIZE") for p in lefcheck.check(wrong, gds, "psg_bias_mirror"))
-    missing = tmp_path / "missing.lef"
-    missing.write_text(re.sub(r"\n  PIN IOUT\b.*?END IOUT", "", text, flags=re.S))
-    assert any("pin IOUT" in p and "missing" in p for p in lefcheck.check(missing, gds, "psg_bias_mirror"))
+    wrong = _lef_fault(built, tmp_path, "lef_mirror_size_wider", lambda p: p.startswith("SIZE"))
+    assert any(p.startswith("SIZE") for p in wrong), wrong
+    missing = _lef_fault(built, tmp_path, "lef_mirror_iout_missing", lambda p: "pin IOUT" in p and "missing" in p)
+    assert any("pin IOUT" in p and "missing" in p for p in missing), missing
 
 
 # ---- Verilog ------------------------------------------------------------------------------------
