@@ -74,9 +74,13 @@ def test_body_pins_refuse_a_foreign_bulk():
     assert ok.ports[-2:] == ["VNB", "VPB"] and [d.b for d in ok.devices] == ["VNB", "VPB"]
 
 
+CUT_FAULT = "block_row_upper_vss_contacts_removed"
+
+
 def _row_with_upper_ties(tmp_path, cut: bool):
-    """tap | full-speed latch | tap, hierarchical, the latch's pins labelled at the top; CUT removes
-    the taps' contacts under the upper VSS rail, so nothing joins that rail to VSS."""
+    """tap | full-speed latch | tap, hierarchical, the latch's pins labelled at the top; CUT applies
+    tests/cases/faults/psg_tap/block_row_upper_vss_contacts_removed.py to a copy of the row's GDS (the taps'
+    contacts under the upper VSS rail removed, so nothing joins that rail to VSS)."""
     import klayout.db as db
     from psg import layout, netlist
     from psg.slicegen import flat_circuit
@@ -88,11 +92,6 @@ def _row_with_upper_ties(tmp_path, cut: bool):
     ly = db.Layout()
     ly.dbu = 0.001
     top = layout.array(ly, "top", [[tap, s, (tap, True)]], t)
-    if cut:
-        tc, li = ly.cell("psg_tap"), ly.find_layer(6, 0)
-        for sh in list(tc.shapes(li).each()):
-            if sh.dbox.center().y > t.height - 0.5:
-                sh.delete()
     sig = [p for p in s.circuit().ports if p not in ("VSS", "VDD", "VBN")]
     for li in ly.layer_indexes():
         if ly.get_info(li).datatype == 25:
@@ -104,6 +103,8 @@ def _row_with_upper_ties(tmp_path, cut: bool):
     tmp_path.mkdir(parents=True, exist_ok=True)
     gds, cdl = tmp_path / "top.gds", tmp_path / "top.cdl"
     ly.write(str(gds))
+    if cut:
+        gds = faults.apply(CUT_FAULT, gds, tmp_path / "top_cut.gds")
     inst = Instance("I0", s.name, (*s.circuit().ports, "VSS", "VDD"))
     ports = [p for p in s.circuit().ports if p != "VBN"]
     cdl.write_text(netlist.render([*block.with_body_pins([flat_circuit(s)]), Circuit("top", ports, instances=[inst])],
@@ -118,4 +119,7 @@ def test_implicit_vss_join_still_sees_an_unjoined_rail(tmp_path):
     assert ok["pass"], (ok["problems"], ok["extraction_log"])
     cut = _row_with_upper_ties(tmp_path / "cut", cut=True)
     assert cut["match"] and cut["log_says_pass"], "the kit script itself was expected to pass this"
+    caught = not cut["pass"] and any("Must-connect" in m for m in cut["extraction_log"])
+    faults.record(CUT_FAULT, ok["pass"], caught, "; ".join(m for m in cut["extraction_log"] if "Must-connect" in m)[:200]
+                  or "no Must-connect warning")
     assert not cut["pass"] and any("Must-connect" in m for m in cut["extraction_log"]), cut["extraction_log"]

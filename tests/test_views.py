@@ -109,13 +109,17 @@ def test_models_compile_without_warnings(models):
 
 
 def test_compile_check_sees_a_warning(models, tmp_path):
-    """Negative case of the -Wall check: an undeclared (implicit) net in a structural model."""
-    src = next(f for f in models if f.stem == "psg_fs_div2").read_text()
-    bad = tmp_path / "bad.v"
-    bad.write_text(src.replace(".DB(Q)", ".DB(Q_typo)"))
-    leaf = next(f for f in models if f.stem == "psg_fs_latch")
-    r = verilog.compile_models([leaf, bad])
-    assert r.stderr.strip() != ""
+    """Negative case of the -Wall check: an undeclared (implicit) net in a structural model
+    (tests/cases/faults/views/verilog_div2_undeclared_net.sed on a copy of psg_fs_div2's model)."""
+    src = next(f for f in models if f.stem == "psg_fs_div2")
+    rest = [f for f in models if f != src]      # every other model, so that the only message is the fault's
+    ok = verilog.compile_models([*rest, src])
+    bad = faults.apply("verilog_div2_undeclared_net", src, tmp_path / "psg_fs_div2.v")
+    r = verilog.compile_models([*rest, bad])
+    faults.record("verilog_div2_undeclared_net", ok.returncode == 0 and not ok.stderr.strip(), bool(r.stderr.strip()),
+                  r.stderr.strip().splitlines()[0] if r.stderr.strip() else "no warning")
+    assert ok.returncode == 0 and ok.stderr.strip() == "", ok.stderr
+    assert r.stderr.strip() != "" and "Q_typo" in r.stderr, r.stderr
 
 
 def test_leaf_without_model_is_refused():
