@@ -98,7 +98,7 @@ bondpad at the parameter file's exit is DRC clean; abutting (exit 0) it breaks `
 `Pad.d1R` (measured: 6 errors; 74–95 s per DRC on the loaded machine).
 
 The count has no negative case of its own here: it is `psg.circuits.sim`'s analysis, whose negative
-cases (select pair swapped, hold feedback cut: planted faults in the block, tests/cases/faults/block_8_9/)
+cases (select pair swapped, hold feedback cut: planted faults in the block, tests/cases/faults/psg_dmp8_9/)
 run on the block in `make test` and `make damage`.
 
 ### Why the LVS reduces the kit's IO cells

@@ -95,7 +95,7 @@ pair (D/DB by gate) in the lower row, a load NMOS pair in the upper row (drains 
 through a centre riser) and Metal2 drain risers. The right half is the left half placed mirrored. Kit
 DRC reports only LU.b, which is expected for a tapless slice checked on its own.
 
-Each damage of a drawn slice is a fault script in `tests/cases/faults/leaf_qa/<fault>.py` (a KLayout script
+Each damage of a drawn slice is a fault script in `tests/cases/faults/<cell>/<fault>.py` (psg_bias_mirror/, psg_fill_4/, qa_sym_pair/) (a KLayout script
 that the test runs on a copy of the freshly drawn GDS; its first line says it is a deliberate test bug); the
 test runs the deck on the original and on the copy and records both verdicts for `reports/damage.md`.
 
