@@ -84,6 +84,19 @@ def test_every_fault_file_says_what_it_is_and_names_its_test():
         assert re.search(rf"^def {re.escape(test_name.split('[')[0])}\(", src.read_text(), re.M), (f.id, f.test)
 
 
+def test_every_named_test_id_is_collected(tmp_path):
+    """`make damage` runs the ids the headers name: each must be one test pytest collects (with its
+    parameter), or that fault would never run there."""
+    import subprocess
+    import sys
+    ids = sorted({f.test for f in faults.all_faults()})
+    r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
+                        "-p", "no:xdist", *ids], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
+    collected = {ln for ln in r.stdout.splitlines() if "::" in ln}
+    assert collected == set(ids), sorted(set(ids) ^ collected)
+
+
 def _fault_dir(tmp_path, monkeypatch, name: str, text: str) -> Path:
     monkeypatch.setattr(faults, "FAULTS", tmp_path / "faults")
     p = tmp_path / "faults" / name

@@ -90,7 +90,7 @@ def _fault_run(deck, s, tmp_path, fault_id, says, pairs=None):
 
 # A track moved off its template y also misses both edges at that y; moved a whole pitch, its
 # label moves with it and the net found from the label no longer reaches the riser (gates 0).
-@pytest.mark.parametrize("fault,expect,says", [
+MIRROR_FAULTS = [
     ("mirror_m2_via_stub_to_vss", {"rails"}, "connected to the VSS rail at y=0"),
     ("mirror_m1_short_to_vss", {"rails"}, "connected to the VSS rail at y=0"),
     ("mirror_track_up_0_48", {"placement", "edges", "gates"}, "no Metal3 at the track position"),
@@ -98,7 +98,10 @@ def _fault_run(deck, s, tmp_path, fault_id, says, pairs=None):
     ("mirror_track_short_of_left_edge", {"edges", "placement"}, "does not reach the cell edge x=0"),
     ("mirror_track_wider", {"placement"}, "full-width Metal3 spans y=0.83..1.14, template says 0.83..1.09"),
     ("mirror_out_gate_bar_cut", {"gates"}, f"{bias_mirror.params()['nf_ref']} gate finger(s) reach the track"),
-])
+]
+
+
+@pytest.mark.parametrize("fault,expect,says", MIRROR_FAULTS, ids=[f[0] for f in MIRROR_FAULTS])   # the fault headers' ids
 def test_bias_track_damaged_mirror_fails(fault, expect, says, tmp_path):
     r = _fault_run("bias_track", REG["psg_bias_mirror"], tmp_path, fault, says)
     assert not r["pass"] and r["exit"] == 1
