@@ -72,7 +72,9 @@ asked for: sign-off (DRC, LVS, QA, extraction), the claimed count (every point f
 `bench.extracted_from_ghz` up to `bench.extracted_must_pass_ghz` counts 8 then 9; none counted is a
 failure) and the input-rate capacitance budget (a budgeted net missing from the extraction fails it); it
 exits 1 when one fails and prints one `error:` line per failure. The benchmark's maxima are reported, not
-judged by the exit status.
+judged by the exit status. At e254c20 (`make prescaler JOBS=3`) it exits 1 with `error: parasitics: FAIL`:
+14 of the 41 input-rate nets are over the 20 fF budget (reports/parasitics.md); sign-off and the claimed
+count pass, and the reports are written.
 
 Other targets: `make cml-pair` (the input-rate pair on the CML template, issue 28: both slices signed off, their abutment arrays, Magic RC extraction, the ÷2's and the kit flip-flop's toggle and the pair's count per corner, capacitance per net, into `reports/cml_pair.md`; docs/cml_pair.md), `make liberty` (re-characterize `lib/liberty/` at tt, ss and ff on the extracted netlists), `make cells` (every slice built and signed off into `build/cells/<cell>/`, then all its views: LEF, Verilog, Liberty, datasheet; `make slices` builds only), `make arrays` (abutment DRC),
 `make views` (regenerate `lib/lef`, `lib/verilog`), `make datasheets` (after `make slices`: measure and write `lib/datasheet/`), `make characterize` (schematic-level sweep of
@@ -93,7 +95,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Kit-cell 8/9 on our criteria (`make kitref`, `params/kitref.yaml`) | the kit's dfrbp/NAND/NOR cells as a ÷4/5 and ÷2, each Magic-extracted, +10 fF per net, rail-to-rail sine clock (no input converter): **1.94 / 1.19 / 3.00 GHz** tt/ss/ff at 0.35 / 0.17 / 0.67 mW, 241 µm²; the tracking schematic is 2.07 / 1.68 / 1.67 × as fast at 44 × the power at tt (reports/swallow.md: `python -m psg.swallow_report --corners tt,ss,ff --jobs 4` at 69ee57d; its bisection to 2 % found 1.92 / 1.19 at tt / ss in an earlier run with other job counts) |
 | 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
 | 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine) and at a575f42 (`make prescaler JOBS=3`, 2042 s on a shared machine; reports/benchmark.json) |
-| Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block: 28 of 41 within the 20 fF budget, worst CLK 41 fF, select nets 29–34 fF, L/LB 23 fF, mostly coupling |
+| Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block (`make prescaler` at e254c20): 27 of 41 within the 20 fF budget, worst CLKB 43.0 fF, select nets ON/OFF/OFFB 29–31 fF (ONB 20.15 fF), L/LB 22.9 fF, mostly coupling; the junction share comes from a DC operating point and moved ON/ONB by up to 0.3 fF against the run before (a575f42) |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block (die 339.36 × 128.52 µm), a CML→CMOS output clocking a 3-bit counter of kit cells (15 kit instances after synthesis and CTS); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS (planted faults, `make test`) each fail LVS; worst slack on the 4 ns counter clock, setup/hold: typ 3.504/0.036, slow 3.215/0.072, fast 3.678/0.017 ns; 5 min 8 s on 2 cores (ORFS 127 s, DRC 123 s); `make test` runs it (tests/test_block.py) |
 | Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins (planted faults, `make test`) each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s); the verdicts are committed in `reports/package.json` (the run of a575f42, `make package JOBS=1`, 1025 s, with the same verdicts as the run of 69ee57d), which `make test` requires current |
 | Headroom (`reports/headroom.md`) | measured at tt/ss: the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
