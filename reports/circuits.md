@@ -61,10 +61,3 @@ Max input frequency with correct 8 and 9 at tt (all lower swept points passing):
 Max input frequency with correct 8 and 9 at ss (all lower swept points passing): 3 GHz
 
 Max input frequency with correct 8 and 9 at ff (all lower swept points passing): none GHz
-
-## Negative cases (the same 8/9 check on damaged schematics)
-
-| damage | corner | f (GHz) | Clk/Fout mode low | Clk/Fout mode high | d / T | min abs(L-LB) in hold (V) | check |
-|---|---|---|---|---|---|---|---|
-| c_cb_swapped | tt | 2 | [] | [] | no pulse | - | fails (caught) |
-| hold_feedback_cut | tt | 2 | [8] | [7] | 1.19–1.19 | 0.005 | fails (caught) |

@@ -5,97 +5,98 @@ Each row is one file in tests/cases/faults/: a deliberate test bug that its test
 
 | fault | design | patch | check | original | damaged | verdict |
 |---|---|---|---|---|---|---|
-| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch: the pin labels ON and ONB trade places, the wires stay (two pins connected the wrong way round) | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/1_c_cb_swapped.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic; extracted simulation (selective-latch bench, tt) | - | - | NOT RUN |
-| 1_c_cb_swapped_block: c and cb (ON/ONB) swapped at the selective latch of the 8/9 block: the block schematic's XSL instance takes ONB on its ON pin and ON on its ONB pin, and the generator assembles and routes the block from that copy | 8/9 block psg_dmp8_9 | `tests/cases/faults/psg_dmp8_9/1_c_cb_swapped_block.sed` | kit LVS of the flat block against the original block schematic; extracted 8/9 count (Magic RC, tt 0.5 GHz) | - | - | NOT RUN |
-| 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut: the hold pair's gates (HP, HN) moved off Q/QB onto nets of their own, in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/2_hold_feedback_cut.sed` | kit LVS of the drawn slice's context row against the original schematic; extracted simulation (selective-latch bench, tt) | - | - | NOT RUN |
-| 2_hold_feedback_cut_block: the selective latch's hold feedback to a/ab cut inside the 8/9 block: in the block schematic's psg_sel_latch the hold pair's gates (HP, HN) move off Q/QB onto nets of their own; the generator draws that slice from the copy and assembles the block | 8/9 block psg_dmp8_9 | `tests/cases/faults/psg_dmp8_9/2_hold_feedback_cut_block.sed` | kit LVS of the flat block against the original block schematic; extracted 8/9 count (Magic RC, tt 0.5 GHz) | - | - | NOT RUN |
-| 3_bias_on_vss: the bias track merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the slice's left edge | leaf psg_bdiv2_d2 | `tests/cases/faults/psg_bdiv2_d2/3_bias_on_vss.py` | QA bias-track deck on the slice; kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | - | - | NOT RUN |
-| 4a_tail_half_width: one tail-switch half (STB) of the selective latch 20 % wider (W 2 -> 2.4 µm), in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/4a_tail_half_width.sed` | QA pair symmetry deck; kit LVS of the drawn slice's context row against the original schematic | - | - | NOT RUN |
-| 4b_tail_half_finger: one tail-switch half (STB) of the selective latch with one finger more (4 -> 5) at the same total W, in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/4b_tail_half_finger.sed` | QA pair symmetry deck (total W is equal: the kit LVS is not required to see it; it is run and reported) | - | - | NOT RUN |
-| 5_metal1_spacing: a Metal1 shape moved closer than M1.b to its neighbour: the lower gate bar of the bias mirror moved 0.08 µm down, toward the source straps | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/5_metal1_spacing.py` | kit DRC (rule M1.b) of the slice's row | - | - | NOT RUN |
-| 6_contact_removed: the only poly contact of a gate on CTLB removed (the leftmost such lone contact: the output inverter's) | leaf psg_ctrl_gate | `tests/cases/faults/psg_ctrl_gate/6_contact_removed.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic; extracted simulation (control-gate bench, tt) | - | - | NOT RUN |
-| 7_ctrl_inputs_swapped: inputs A and MODE of the control gate swapped: the pin labels A and MODE trade places, the wires stay (two pins connected the wrong way round) | leaf psg_ctrl_gate | `tests/cases/faults/psg_ctrl_gate/7_ctrl_inputs_swapped.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | - | - | NOT RUN |
-| 8_lef_pin_moved: a LEF pin rect moved 1 µm up, off its shape: the first RECT of pin Q | leaf psg_sel_latch | `tests/cases/faults/views/8_lef_pin_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck) against the freshly drawn slice | - | - | NOT RUN |
-| 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved: psg_c2c_diff's first arc, at the entry the re-simulation checks | leaf psg_c2c_diff | `tests/cases/faults/views/9_liberty_delay_halved.awk` | Liberty arc re-simulation (psg.views.libcheck, 10 % tolerance), tt | - | - | NOT RUN |
-| batch_m1_spacing: two Metal1 boxes 0.1 µm apart (M1.b is 0.18 µm) above the bias mirror's context row | leaf psg_bias_mirror (its sign-off layout, the middle one of three in one batched kit DRC) | `tests/cases/faults/psg_bias_mirror/batch_m1_spacing.py` | kit DRC, batched (M1.b marked on psg_bias_mirror alone, the other two slices clean) | - | - | NOT RUN |
-| block_row_upper_vss_contacts_removed: the taps of a hierarchical row lose their contacts under the upper VSS rail (nothing joins that rail to VSS) | leaf psg_tap, placed as tap | psg_fs_latch | tap in a hierarchical row | `tests/cases/faults/psg_tap/block_row_upper_vss_contacts_removed.py` | the block LVS verdict (block.judge: the kit log's Must-connect warning), not the kit script's match | - | - | NOT RUN |
-| div2_cml_hold_pairs_off: both latches' hold pairs with their gates on VSS in the extracted ÷2 (the clock switches stay) | leaf psg_fs_div2_cml (Magic's RC-extracted netlist) | `tests/cases/faults/psg_fs_div2_cml/div2_cml_hold_pairs_off.sed` | the ÷2 toggle bench at tt 0.5 GHz (the ÷2 loses its state while it holds) | - | - | NOT RUN |
-| fill4_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_fill_4 | `tests/cases/faults/psg_fill_4/fill4_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | - | - | NOT RUN |
-| lef_mirror_iout_missing: pin IOUT left out of psg_bias_mirror's LEF (its whole PIN ... END IOUT block) | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_iout_missing.awk` | LEF-vs-GDS check (psg.views.lefcheck: a pin of the slice is missing from the LEF) | - | - | NOT RUN |
-| lef_mirror_iout_on_vss: pin IOUT's port in psg_bias_mirror's LEF replaced by the first rect of the VSS rail (real drawn Metal1, of net VSS) | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_iout_on_vss.awk` | LEF-vs-GDS check (psg.views.lefcheck: IOUT's rect is not covered by drawn Metal1 of net IOUT) | - | - | NOT RUN |
-| lef_mirror_size_wider: the SIZE of psg_bias_mirror's LEF 0.48 µm (one site) wider than the drawn slice | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_size_wider.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's boundary) | - | - | NOT RUN |
-| lef_mirror_vbn_moved: the first RECT of pin VBN in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vbn_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | - | - | NOT RUN |
-| lef_mirror_vdd_moved: the first RECT of pin VDD in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vdd_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | - | - | NOT RUN |
-| liberty_arc_on_missing_pin: the first timing arc related to pin IN made related to INX, a pin that does not exist | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_arc_on_missing_pin.sed` | the OpenSTA read of the library (a warning or error on the unknown pin) | - | - | NOT RUN |
-| lvs_bias_mirror_out_w_doubled: the bias mirror's output device (MOUT) 1 µm wider in the schematic than drawn: W 1 -> 2 µm | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/lvs_bias_mirror_out_w_doubled.sed` | kit LVS | - | - | NOT RUN |
-| lvs_clk_rx_cmim_l_down: the coupling MIM (CC, cap_cmim) one grid step shorter in the schematic than drawn: l 3.28 -> 3.275 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_l_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_clk_rx_cmim_l_up: the coupling MIM (CC, cap_cmim) one grid step longer in the schematic than drawn: l 3.28 -> 3.285 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_l_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_clk_rx_cmim_w_down: the coupling MIM (CC, cap_cmim) one grid step narrower in the schematic than drawn: w 40.32 -> 40.315 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_clk_rx_cmim_w_up: the coupling MIM (CC, cap_cmim) one grid step wider in the schematic than drawn: w 40.32 -> 40.325 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_clk_rx_cmim_w_wider: the coupling MIM (CC, cap_cmim) 0.5 µm wider in the schematic than drawn: w 40.32 -> 40.82 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_wider.sed` | kit LVS | - | - | NOT RUN |
-| lvs_clk_rx_rhigh_l_longer: the feedback rhigh (RF) 0.5 µm longer in the schematic than drawn: l 7.5 -> 8 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_rhigh_l_longer.sed` | kit LVS | - | - | NOT RUN |
-| lvs_dmp8_9_l_down: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step shorter in the schematic than drawn: L 0.13 -> 0.125 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_l_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_dmp8_9_l_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step longer in the schematic than drawn: L 0.13 -> 0.135 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_l_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_dmp8_9_ports_swapped: CLK and CLKB swapped in the top .SUBCKT line of the 8/9 block (its port order; nets inside unchanged) | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_ports_swapped.sed` | kit LVS | - | - | NOT RUN |
-| lvs_dmp8_9_w_down: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step narrower in the schematic than drawn: W 2 -> 1.995 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_w_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_dmp8_9_w_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_w_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fill_with_cut_rail: both VSS rails cut over each fill of the sign-off row (Metal1, its pin shape and the Activ under it, 0.1 µm in from the fill's edges), so the probe's sources are cut off from the taps' ties | leaf psg_fill_2 | `tests/cases/faults/psg_fill_2/lvs_fill_with_cut_rail.py` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_cdl_unparsable: a stray token in one device card of the ÷2's latch (MCKB of psg_fs_div2_latch): a CDL the kit's reader cannot parse | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_cdl_unparsable.sed` | kit LVS (no .lvsdb written: psg.verify.lvs raises LvsError) | - | - | NOT RUN |
-| lvs_fs_div2_cml_latch_ports_swapped: D and DB swapped in the .SUBCKT line of the CML latch (psg_fs_latch_cml, instantiated twice by position) | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_latch_ports_swapped.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_cml_rppd_l_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: l 1.68 -> 1.675 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_cml_rppd_l_up: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step longer in the schematic than drawn: l 1.68 -> 1.685 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_cml_rppd_w_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step narrower in the schematic than drawn: w 0.5 -> 0.495 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_w_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_cml_rppd_w_up: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step wider in the schematic than drawn: w 0.5 -> 0.505 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_w_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_cml_w_up: one device of the CML latch (MTP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step wider in the schematic than drawn: W 5 -> 5.005 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_w_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_l_down: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: L 0.13 -> 0.125 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_l_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_l_up: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step longer in the schematic than drawn: L 0.13 -> 0.135 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_l_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_ports_swapped: CK and CKB swapped in the top .SUBCKT line of the ÷2 (its port order; nets inside unchanged) | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_ports_swapped.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_w_down: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step narrower in the schematic than drawn: W 2 -> 1.995 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_w_down.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_div2_w_up: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_w_up.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_latch_r_rln_l_longer: one rppd load (RLN) 0.2 µm longer in the schematic than drawn: l 6 -> 6.2 µm | leaf psg_fs_latch_r | `tests/cases/faults/psg_fs_latch_r/lvs_fs_latch_r_rln_l_longer.sed` | kit LVS | - | - | NOT RUN |
-| lvs_fs_latch_r_rln_w_wider: one rppd load (RLN) 0.1 µm wider in the schematic than drawn: w 0.5 -> 0.6 µm | leaf psg_fs_latch_r | `tests/cases/faults/psg_fs_latch_r/lvs_fs_latch_r_rln_w_wider.sed` | kit LVS | - | - | NOT RUN |
-| lvs_tap_without_substrate_ties: every tap of the sign-off row loses its p-ties (Activ and pSD in the bands of both VSS rails), so the probe's bulk is tied to nothing | leaf psg_tap | `tests/cases/faults/psg_tap/lvs_tap_without_substrate_ties.py` | kit LVS | - | - | NOT RUN |
-| mirror_m1_short_to_vss: Metal1 from the lower gate bar down to the VSS rail, away from the track itself | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m1_short_to_vss.py` | QA bias track deck (rails: no track shape touches the rail, only connectivity sees it) | - | - | NOT RUN |
-| mirror_m2_via_stub_to_vss: a Metal2 stub with a Via1 from the bias track's riser down onto the VSS rail | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m2_via_stub_to_vss.py` | QA bias track deck (rails: the track connected to the VSS rail) | - | - | NOT RUN |
-| mirror_out_finger_removed: the first device card with a drain or source on IOUT commented out of the extracted netlist | leaf psg_bias_mirror (Magic's RC-extracted netlist of its context row) | `tests/cases/faults/psg_bias_mirror/mirror_out_finger_removed.sed` | the bias mirror's extracted DC test (output current off by more than 15 %) | - | - | NOT RUN |
-| mirror_out_gate_bar_cut: a slit through the upper (OUT) gate bar between its last gate and the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_out_gate_bar_cut.py` | QA bias track deck (gates: OUT's fingers no longer reach the track; the count is the schematic's) | - | - | NOT RUN |
-| mirror_track_down_0_02: the bias track (drawing, pin and label) moved 0.02 µm down, off its template y | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_down_0_02.py` | QA bias track deck (placement, edges) | - | - | NOT RUN |
-| mirror_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | - | - | NOT RUN |
-| mirror_track_up_0_48: the bias track (drawing, pin and label) moved one track pitch up: its label moves with it, so the net found from the label no longer reaches the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_up_0_48.py` | QA bias track deck (placement, edges, gates) | - | - | NOT RUN |
-| mirror_track_wider: the bias track 0.05 µm wider on top (it still covers the template's box) | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_wider.py` | QA bias track deck (placement: the full-width band's exact y extent) | - | - | NOT RUN |
-| orfs_net_broken: one net broken in the routed block's LVS reference: instance XC2's first pin (IN, net X2) moved onto a net of its own | ORFS block psg_blk | `tests/cases/faults/orfs_block/orfs_net_broken.sed` | kit LVS (deep, hierarchical) of the routed GDS against the block's CDL, judged by psg.block.judge | - | - | NOT RUN |
-| orfs_taps_deleted: every tap slice instance deleted from the routed block's GDS: the slices' bodies (VNB/VPB) are then tied to nothing | ORFS block psg_blk | `tests/cases/faults/orfs_block/orfs_taps_deleted.py` | kit LVS (deep, hierarchical) of the copy against the block's CDL, judged by psg.block.judge | - | - | NOT RUN |
-| package_pins_swapped: the clock pins PCLK and PCLKB swapped in the package's LVS reference (the block's CLK port on PCLKB, CLKB on PCLK): the case a symmetric block could hide | package psg_pkg8_9 | `tests/cases/faults/package/package_pins_swapped.sed` | kit LVS (deep) of the package, kit IO cells reduced to their connectivity, judged by psg.block.judge | - | - | NOT RUN |
-| package_stub_cut: the CLK stub cut between its pad and its route: the core's Metal3 pieces that touch the CLK pad's core-side pin, its via stack excepted, removed from the package's LVS layout | package psg_pkg8_9 | `tests/cases/faults/package/package_stub_cut.py` | kit LVS (deep) of the package, kit IO cells reduced to their connectivity, judged by psg.block.judge | - | - | NOT RUN |
-| pad_moved_off_grid: the package's first signal pad moved 0.5 µm along its side (off the 1 µm pad grid) | package psg_pkg8_9 | `tests/cases/faults/package/pad_moved_off_grid.py` | ring check (psg.package.ring_check: tiling, pad grid, pad order) | - | - | NOT RUN |
-| pad_moved_onto_neighbour: the package's first signal pad moved 1.0 µm along its side (on the grid, overlapping its neighbour) | package psg_pkg8_9 | `tests/cases/faults/package/pad_moved_onto_neighbour.py` | ring check (psg.package.ring_check: tiling, pad grid, pad order) | - | - | NOT RUN |
-| rppd_psd_enclosure_short: one rppd load's pSD pulled in 0.05 µm on top and bottom (it encloses the poly by Rppd.b - 0.05) | leaf psg_fs_latch_r (its context row, flat) | `tests/cases/faults/psg_fs_latch_r/rppd_psd_enclosure_short.py` | kit DRC (rule Rppd.b) | - | - | NOT RUN |
-| sch89_hold_cut: the selective latch's hold pair gates on VSS instead of Q/QB (its feedback cut: nothing keeps L through a hold) | 8/9 schematic (psg_dmp8_9, NAND window: psg/circuits/dmp.py, params/dmp8_9.yaml), netlist of the count bench | `tests/cases/faults/sch89/sch89_hold_cut.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: |L - LB| >= diff_threshold through every hold; the count alone can still come out 9) | - | - | NOT RUN |
-| sch89_mode_never_high: the count bench never raises MODE (its MODE source held at 0 V), so no period of 9 is asked for | bench of the 8/9 schematic count (bench/dmp_count.sp.j2 as psg.circuits.sim.dmp_deck writes it) | `tests/cases/faults/sch89/sch89_mode_never_high.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: NEED periods of 9 in mode high) | - | - | NOT RUN |
-| sch89_on_onb_swapped: ON and ONB crossed at the selective latch of the schematic 8/9 (its hold is selected outside the control pulse) | 8/9 schematic (psg_dmp8_9, NAND window: psg/circuits/dmp.py, params/dmp8_9.yaml), netlist of the count bench | `tests/cases/faults/sch89/sch89_on_onb_swapped.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: exactly 8 then 9 Clk periods per Fout period) | - | - | NOT RUN |
-| sel_latch_cml_hold_switch_open: the hold switch's gates on VSS instead of SEL in the extracted selective latch (it never closes) | leaf psg_sel_latch_cml (Magic's RC-extracted netlist) | `tests/cases/faults/psg_sel_latch_cml/sel_latch_cml_hold_switch_open.sed` | the pair's swallow bench at tt (L not held while SEL is high: not one 3-period per SEL pulse) | - | - | NOT RUN |
-| sq_hold_cut: the selective latch's hold pair gates on VSS instead of L/LB in the tracking 8/9 (nothing keeps L through a hold) | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_hold_cut.sed` | the 8/9 count check with wiring (psg.circuits.wired.count + sim.dmp_checks: |L - LB| >= diff_threshold through every hold; the count alone may still come out right) | - | - | NOT RUN |
-| sq_select_swapped: SEL and SELB crossed at the selective latch of the tracking 8/9 (it holds except during the select pulse) | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_select_swapped.sed` | the 8/9 count check with wiring (psg.circuits.wired.count + sim.dmp_checks: exactly 8 then 9) | - | - | NOT RUN |
-| sq_window_clock_delayed: the window's clock KW/KWB reaches the window's gates through an ideal 100 ps delay, so the select and the hold come later | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_window_clock_delayed.sed` | the 8/9 count check with wiring (psg.circuits.wired.count: the hold walks into L's next crossing, counts 8 and 10, release margin < 0) | - | - | NOT RUN |
-| sympair_contact_moved: the right-most contact of the lower row (the DB half's outer source) 0.02 µm up | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_contact_moved.py` | QA pair symmetry deck (symmetry: Cont differs between the halves) | - | - | NOT RUN |
-| sympair_qb_metal2_jog: a Metal2 stub on QB's drain riser, mid-height, outside every device window | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_qb_metal2_jog.py` | QA pair symmetry deck (routing: the halves' drain wiring differs) | - | - | NOT RUN |
-| tracking_bias_on_vss: the bias track of the tracking block merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the block's left edge | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_bias_on_vss.py` | QA bias-track deck on the signed-off flat block | - | - | NOT RUN |
-| tracking_net_broken: one net broken in the tracking block's schematic: instance XC2's first pin (net X2) moved onto a net of its own | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_net_broken.sed` | kit LVS of the signed-off flat block against the copy of its schematic | - | - | NOT RUN |
-| v89_mode_ignored: the control gate's MODE input tied to VDD in the generated 8/9 Verilog netlist (always 9) | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_mode_ignored.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 Clk cycles per Fout period with MODE 0) | - | - | NOT RUN |
-| v89_on_onb_swapped: ON and ONB crossed at the selective latch instance of the generated 8/9 Verilog netlist | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_on_onb_swapped.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 then 9 Clk cycles per Fout period, no x) | - | - | NOT RUN |
-| v89_vbn_undriven: the logic bench leaves VBN undriven (z), so every model that needs the bias outputs x | bench of the 8/9 logic models (tb_dmp_count.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_vbn_undriven.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: no x on Fout after settling, every period counted) | - | - | NOT RUN |
-| verilog_div2_undeclared_net: one port connection of psg_fs_div2's model names Q_typo, a net the module never declares | view lib/verilog/psg_fs_div2.v (a copy of the generated model) | `tests/cases/faults/views/verilog_div2_undeclared_net.sed` | the model compile check (iverilog -Wall warns of the implicit net) | - | - | NOT RUN |
-| xt_psg_b_latch_d2_bias_gates_on_vss: every gate on VBN of psg_b_latch_d2 tied to VSS (its tail devices off) | leaf psg_b_latch_d2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_bias_gates_on_vss.sed` | the operating point of the extracted latch bench (psg.benches.tail_devices and op_result: a tail device found, static supply current drawn) | - | - | NOT RUN |
-| xt_psg_b_latch_d2_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d2 (each clock source drives the other pin) | bench of leaf psg_b_latch_d2 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | - | - | NOT RUN |
-| xt_psg_b_latch_d4_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d4 (each clock source drives the other pin) | bench of leaf psg_b_latch_d4 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d4_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | - | - | NOT RUN |
-| xt_psg_bdiv2_d2_hold_gates_cut: the gates of every hold-pair device of both latches of psg_bdiv2_d2 left floating (each on a node of its own) | leaf psg_bdiv2_d2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_bdiv2_d2_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | - | - | NOT RUN |
-| xt_psg_bdiv2_d4_hold_gates_cut: the gates of every hold-pair device of both latches of psg_bdiv2_d4 left floating (each on a node of its own) | leaf psg_bdiv2_d4 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_bdiv2_d4_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | - | - | NOT RUN |
-| xt_psg_bdiv2_r_hold_gates_cut: the gates of every hold-pair device of both latches of psg_bdiv2_r left floating (each on a node of its own) | leaf psg_bdiv2_r (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_bdiv2_r_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | - | - | NOT RUN |
-| xt_psg_c2c_diff_inputs_swapped: IN and INB crossed in the CML-to-CMOS bench of psg_c2c_diff (each input source drives the other pin) | bench of leaf psg_c2c_diff (its extracted bench, psg.verify.function.c2c_bench) | `tests/cases/faults/leaves_extracted/xt_psg_c2c_diff_inputs_swapped.sed` | the CML-to-CMOS check on the extracted netlist (psg.verify.function.c2c_result: OUT follows IN at CMOS levels), at tt | - | - | NOT RUN |
-| xt_psg_c2c_inputs_swapped: IN and INB crossed in the CML-to-CMOS bench of psg_c2c (each input source drives the other pin) | bench of leaf psg_c2c (its extracted bench, psg.verify.function.c2c_bench) | `tests/cases/faults/leaves_extracted/xt_psg_c2c_inputs_swapped.sed` | the CML-to-CMOS check on the extracted netlist (psg.verify.function.c2c_result: OUT follows IN at CMOS levels), at tt | - | - | NOT RUN |
-| xt_psg_ctrl_gate_a_tied_high: every gate on input A of psg_ctrl_gate tied to VDD (the pin disconnected from its devices) | leaf psg_ctrl_gate (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_ctrl_gate_a_tied_high.sed` | the control gate truth table on the extracted netlist (psg.verify.function.gate_run: CTL = A and MODE), at tt | - | - | NOT RUN |
-| xt_psg_fs_div2_hold_gates_cut: the gates of every hold-pair device of both latches of psg_fs_div2 left floating (each on a node of its own) | leaf psg_fs_div2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_fs_div2_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | - | - | NOT RUN |
-| xt_psg_fs_latch_clock_swapped: CK and CKB crossed in the latch bench of psg_fs_latch (each clock source drives the other pin) | bench of leaf psg_fs_latch (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_fs_latch_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | - | - | NOT RUN |
-| xt_psg_fs_latch_r_clock_swapped: CK and CKB crossed in the latch bench of psg_fs_latch_r (each clock source drives the other pin) | bench of leaf psg_fs_latch_r (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_fs_latch_r_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | - | - | NOT RUN |
-| xt_psg_sel_latch_on_swapped: ON and ONB crossed in the selective latch bench of psg_sel_latch (each select source drives the other pin) | bench of leaf psg_sel_latch (its extracted bench with control pulses, psg.verify.function.sel_bench) | `tests/cases/faults/leaves_extracted/xt_psg_sel_latch_on_swapped.sed` | the selective latch check on the extracted netlist (psg.verify.function.sel_result: exactly one Q pulse swallowed per control pulse, state held), at tt and ss | - | - | NOT RUN |
-| xt_psg_win_ff_clock_swapped: CK and CKB crossed in the flip-flop bench of psg_win_ff (each clock source drives the other pin) | bench of leaf psg_win_ff (its extracted flip-flop bench, psg.verify.function.ff_bench) | `tests/cases/faults/leaves_extracted/xt_psg_win_ff_clock_swapped.sed` | the flip-flop check on the extracted netlist (psg.verify.function.ff_result: Q takes D at the CK rise), at tt | - | - | NOT RUN |
+| 1_c_cb_swapped: c and cb (ON/ONB) swapped on the selective latch: the pin labels ON and ONB trade places, the wires stay (two pins connected the wrong way round) | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/1_c_cb_swapped.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic; extracted simulation (selective-latch bench, tt) | passes | kit LVS: mismatch; cross-reference log error: Port mismatch 'ON' vs. 'ONB'; cross-reference log error: Port mismatch 'ONB' vs. 'ON'; extracted simulation: tt: 14 swallowed for 2 control pulses (WRONG), state NOT held (min /Q-QB/ 0.04 V), 24 without | **caught** |
+| 1_c_cb_swapped_block: c and cb (ON/ONB) swapped at the selective latch of the 8/9 block: the block schematic's XSL instance takes ONB on its ON pin and ON on its ONB pin, and the generator assembles and routes the block from that copy | 8/9 block psg_dmp8_9 | `tests/cases/faults/psg_dmp8_9/1_c_cb_swapped_block.sed` | kit LVS of the flat block against the original block schematic; extracted 8/9 count (Magic RC, tt 0.5 GHz) | passes | kit LVS (8/9 block): mismatch; extracted 8/9 count (tt 0.5 GHz): mode low [], mode high [], L NOT held (min /L-LB/ 0.00 V) | **caught** |
+| 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut: the hold pair's gates (HP, HN) moved off Q/QB onto nets of their own, in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/2_hold_feedback_cut.sed` | kit LVS of the drawn slice's context row against the original schematic; extracted simulation (selective-latch bench, tt) | passes | kit LVS: mismatch; cross-reference log error: Net CUT_HP is not matching any net from reference netlist; cross-reference log error: Net CUT_HN is not matching any net from reference netlist; extracted simulation: tt: 2 swallowed for 2 control pulses (exact), state NOT held (min /Q-QB/ 0.00 V), 0 without | **caught** |
+| 2_hold_feedback_cut_block: the selective latch's hold feedback to a/ab cut inside the 8/9 block: in the block schematic's psg_sel_latch the hold pair's gates (HP, HN) move off Q/QB onto nets of their own; the generator draws that slice from the copy and assembles the block | 8/9 block psg_dmp8_9 | `tests/cases/faults/psg_dmp8_9/2_hold_feedback_cut_block.sed` | kit LVS of the flat block against the original block schematic; extracted 8/9 count (Magic RC, tt 0.5 GHz) | passes | kit LVS (8/9 block): mismatch; extracted 8/9 count (tt 0.5 GHz): mode low [8], mode high [7], L NOT held (min /L-LB/ 0.00 V) | **caught** |
+| 3_bias_on_vss: the bias track merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the slice's left edge | leaf psg_bdiv2_d2 | `tests/cases/faults/psg_bdiv2_d2/3_bias_on_vss.py` | QA bias-track deck on the slice; kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | passes | QA bias track: VBN (Metal3, y=0.96): 34 gate finger(s) reach the track through its own connection, the schematic has 32; VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0; kit LVS: mismatch; cross-reference log error: Net MASTER.ntail is not matching any net from reference netlist; cross-reference log error: Net SLAVE.ntail is not matching any net from reference netlist | **caught** |
+| 4a_tail_half_width: one tail-switch half (STB) of the selective latch 20 % wider (W 2 -> 2.4 µm), in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/4a_tail_half_width.sed` | QA pair symmetry deck; kit LVS of the drawn slice's context row against the original schematic | passes | QA pair symmetry: pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.234 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (18 region(s), 0.208 um2); kit LVS: mismatch; psg_sel_latch_ctx: net layout=OFF schematic=OFF; psg_sel_latch_ctx: net layout=VSS schematic=VSS | **caught** |
+| 4b_tail_half_finger: one tail-switch half (STB) of the selective latch with one finger more (4 -> 5) at the same total W, in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/4b_tail_half_finger.sed` | QA pair symmetry deck (total W is equal: the kit LVS is not required to see it; it is run and reported) | passes | QA pair symmetry: pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.438 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (20 region(s), 0.1472 um2); kit LVS: match (reported, not required) | **caught** |
+| 5_metal1_spacing: a Metal1 shape moved closer than M1.b to its neighbour: the lower gate bar of the bias mirror moved 0.08 µm down, toward the source straps | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/5_metal1_spacing.py` | kit DRC (rule M1.b) of the slice's row | passes | kit DRC: M1.b ×1, Cnt.h ×2, M1.c ×2, M1.c1 ×2 | **caught** |
+| 6_contact_removed: the only poly contact of a gate on CTLB removed (the leftmost such lone contact: the output inverter's) | leaf psg_ctrl_gate | `tests/cases/faults/psg_ctrl_gate/6_contact_removed.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic; extracted simulation (control-gate bench, tt) | passes | kit LVS: mismatch; cross-reference log error: Net $9 is not matching any net from reference netlist; cross-reference log error: Net CTL is not matching any net from reference netlist; extracted simulation: tt: truth table 3/4 | **caught** |
+| 7_ctrl_inputs_swapped: inputs A and MODE of the control gate swapped: the pin labels A and MODE trade places, the wires stay (two pins connected the wrong way round) | leaf psg_ctrl_gate | `tests/cases/faults/psg_ctrl_gate/7_ctrl_inputs_swapped.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | passes | kit LVS: mismatch; cross-reference log error: Port mismatch 'A' vs. 'MODE'; cross-reference log error: Port mismatch 'MODE' vs. 'A' | **caught** |
+| 8_lef_pin_moved: a LEF pin rect moved 1 µm up, off its shape: the first RECT of pin Q | leaf psg_sel_latch | `tests/cases/faults/views/8_lef_pin_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck) against the freshly drawn slice | passes | pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by drawn Metal3 of net Q; pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by its Metal3.pin shapes | **caught** |
+| 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved: psg_c2c_diff's first arc, at the entry the re-simulation checks | leaf psg_c2c_diff | `tests/cases/faults/views/9_liberty_delay_halved.awk` | Liberty arc re-simulation (psg.views.libcheck, 10 % tolerance), tt | passes | psg_c2c_diff IN->OUT cell_rise: Liberty 0.226 ns, re-simulated 0.45203 ns (100.0 % > 10 %) | **caught** |
+| batch_m1_spacing: two Metal1 boxes 0.1 µm apart (M1.b is 0.18 µm) above the bias mirror's context row | leaf psg_bias_mirror (its sign-off layout, the middle one of three in one batched kit DRC) | `tests/cases/faults/psg_bias_mirror/batch_m1_spacing.py` | kit DRC, batched (M1.b marked on psg_bias_mirror alone, the other two slices clean) | passes | psg_tap: clean, psg_bias_mirror: {'M1.b': 1}, psg_fill_1: clean | **caught** |
+| block_row_upper_vss_contacts_removed: the taps of a hierarchical row lose their contacts under the upper VSS rail (nothing joins that rail to VSS) | leaf psg_tap, placed as tap | psg_fs_latch | tap in a hierarchical row | `tests/cases/faults/psg_tap/block_row_upper_vss_contacts_removed.py` | the block LVS verdict (block.judge: the kit log's Must-connect warning), not the kit script's match | passes | Warning: Must-connect subnets of VSS of circuit psg_fs_latch must be connected further up in the hierarchy - this is an error at chip top level.
+Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
+| div2_cml_hold_pairs_off: both latches' hold pairs with their gates on VSS in the extracted ÷2 (the clock switches stay) | leaf psg_fs_div2_cml (Magic's RC-extracted netlist) | `tests/cases/faults/psg_fs_div2_cml/div2_cml_hold_pairs_off.sed` | the ÷2 toggle bench at tt 0.5 GHz (the ÷2 loses its state while it holds) | passes | does not toggle at tt 0.5 GHz | **caught** |
+| fill4_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_fill_4 | `tests/cases/faults/psg_fill_4/fill4_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | passes | VBN (Metal3, y=0.96): track does not reach the cell edge x=0 | **caught** |
+| lef_mirror_iout_missing: pin IOUT left out of psg_bias_mirror's LEF (its whole PIN ... END IOUT block) | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_iout_missing.awk` | LEF-vs-GDS check (psg.views.lefcheck: a pin of the slice is missing from the LEF) | passes | pin IOUT in the GDS (label on a pin shape) is missing from the LEF | **caught** |
+| lef_mirror_iout_on_vss: pin IOUT's port in psg_bias_mirror's LEF replaced by the first rect of the VSS rail (real drawn Metal1, of net VSS) | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_iout_on_vss.awk` | LEF-vs-GDS check (psg.views.lefcheck: IOUT's rect is not covered by drawn Metal1 of net IOUT) | passes | pin IOUT: RECT (0.0, -0.22, 4.32, 0.22) on Metal1 is not covered by drawn Metal1 of net IOUT | **caught** |
+| lef_mirror_size_wider: the SIZE of psg_bias_mirror's LEF 0.48 µm (one site) wider than the drawn slice | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_size_wider.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's boundary) | passes | SIZE (4.8, 7.56) != prBoundary (4.32, 7.56) | **caught** |
+| lef_mirror_vbn_moved: the first RECT of pin VBN in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vbn_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | passes | pin VBN: RECT (0.0, 1.83, 4.32, 2.09) on Metal3 is not covered by drawn Metal3 of net VBN | **caught** |
+| lef_mirror_vdd_moved: the first RECT of pin VDD in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vdd_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | passes | pin VDD: RECT (0.0, 4.56, 4.32, 5.0) on Metal1 is not covered by drawn Metal1 of net VDD | **caught** |
+| liberty_arc_on_missing_pin: the first timing arc related to pin IN made related to INX, a pin that does not exist | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_arc_on_missing_pin.sed` | the OpenSTA read of the library (a warning or error on the unknown pin) | passes | Warning 1294: bad.lib line 1655, port INX not found. | **caught** |
+| lvs_bias_mirror_out_w_doubled: the bias mirror's output device (MOUT) 1 µm wider in the schematic than drawn: W 1 -> 2 µm | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/lvs_bias_mirror_out_w_doubled.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 12 problem(s); first: cross-reference log error: Net IOUT is not matching any net from reference netlist | **caught** |
+| lvs_clk_rx_cmim_l_down: the coupling MIM (CC, cap_cmim) one grid step shorter in the schematic than drawn: l 3.28 -> 3.275 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
+| lvs_clk_rx_cmim_l_up: the coupling MIM (CC, cap_cmim) one grid step longer in the schematic than drawn: l 3.28 -> 3.285 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
+| lvs_clk_rx_cmim_w_down: the coupling MIM (CC, cap_cmim) one grid step narrower in the schematic than drawn: w 40.32 -> 40.315 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
+| lvs_clk_rx_cmim_w_up: the coupling MIM (CC, cap_cmim) one grid step wider in the schematic than drawn: w 40.32 -> 40.325 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
+| lvs_clk_rx_cmim_w_wider: the coupling MIM (CC, cap_cmim) 0.5 µm wider in the schematic than drawn: w 40.32 -> 40.82 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_wider.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
+| lvs_clk_rx_rhigh_l_longer: the feedback rhigh (RF) 0.5 µm longer in the schematic than drawn: l 7.5 -> 8 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_rhigh_l_longer.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_clk_rx_half: net layout=VDD schematic=VDD | **caught** |
+| lvs_dmp8_9_l_down: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step shorter in the schematic than drawn: L 0.13 -> 0.125 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
+| lvs_dmp8_9_l_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step longer in the schematic than drawn: L 0.13 -> 0.135 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
+| lvs_dmp8_9_ports_swapped: CLK and CLKB swapped in the top .SUBCKT line of the 8/9 block (its port order; nets inside unchanged) | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: cross-reference log error: Port mismatch 'CLK' vs. 'CLKB' | **caught** |
+| lvs_dmp8_9_w_down: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step narrower in the schematic than drawn: W 2 -> 1.995 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_w_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
+| lvs_dmp8_9_w_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
+| lvs_fill_with_cut_rail: both VSS rails cut over each fill of the sign-off row (Metal1, its pin shape and the Activ under it, 0.1 µm in from the fill's edges), so the probe's sources are cut off from the taps' ties | leaf psg_fill_2 | `tests/cases/faults/psg_fill_2/lvs_fill_with_cut_rail.py` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 15 problem(s); first: cross-reference log error: Net VSS is not matching any net from reference netlist | **caught** |
+| lvs_fs_div2_cdl_unparsable: a stray token in one device card of the ÷2's latch (MCKB of psg_fs_div2_latch): a CDL the kit's reader cannot parse | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_cdl_unparsable.sed` | kit LVS (no .lvsdb written: psg.verify.lvs raises LvsError) | passes | kit LVS: no .lvsdb written (LvsError) | **caught** |
+| lvs_fs_div2_cml_latch_ports_swapped: D and DB swapped in the .SUBCKT line of the CML latch (psg_fs_latch_cml, instantiated twice by position) | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_latch_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: device layout=$6 schematic=PORTS.MASTER.TP | **caught** |
+| lvs_fs_div2_cml_rppd_l_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: l 1.68 -> 1.675 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_cml_rppd_l_up: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step longer in the schematic than drawn: l 1.68 -> 1.685 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_cml_rppd_w_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step narrower in the schematic than drawn: w 0.5 -> 0.495 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_w_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_cml_rppd_w_up: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step wider in the schematic than drawn: w 0.5 -> 0.505 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_cml_w_up: one device of the CML latch (MTP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step wider in the schematic than drawn: W 5 -> 5.005 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 6 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_l_down: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: L 0.13 -> 0.125 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 6 problem(s); first: psg_fs_div2_ctx: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_l_up: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step longer in the schematic than drawn: L 0.13 -> 0.135 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 6 problem(s); first: psg_fs_div2_ctx: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_ports_swapped: CK and CKB swapped in the top .SUBCKT line of the ÷2 (its port order; nets inside unchanged) | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_ctx: device layout=$3 schematic=PORTS.MASTER.CK | **caught** |
+| lvs_fs_div2_w_down: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step narrower in the schematic than drawn: W 2 -> 1.995 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_w_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 6 problem(s); first: psg_fs_div2_ctx: net layout=M schematic=M | **caught** |
+| lvs_fs_div2_w_up: one device of the ÷2's latch (MTP of psg_fs_div2_latch, used as MASTER and SLAVE) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 6 problem(s); first: psg_fs_div2_ctx: net layout=M schematic=M | **caught** |
+| lvs_fs_latch_r_rln_l_longer: one rppd load (RLN) 0.2 µm longer in the schematic than drawn: l 6 -> 6.2 µm | leaf psg_fs_latch_r | `tests/cases/faults/psg_fs_latch_r/lvs_fs_latch_r_rln_l_longer.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_fs_latch_r_ctx: net layout=QB schematic=QB | **caught** |
+| lvs_fs_latch_r_rln_w_wider: one rppd load (RLN) 0.1 µm wider in the schematic than drawn: w 0.5 -> 0.6 µm | leaf psg_fs_latch_r | `tests/cases/faults/psg_fs_latch_r/lvs_fs_latch_r_rln_w_wider.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_fs_latch_r_ctx: net layout=QB schematic=QB | **caught** |
+| lvs_tap_without_substrate_ties: every tap of the sign-off row loses its p-ties (Activ and pSD in the bands of both VSS rails), so the probe's bulk is tied to nothing | leaf psg_tap | `tests/cases/faults/psg_tap/lvs_tap_without_substrate_ties.py` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 15 problem(s); first: cross-reference log error: Net VSS is not matching any net from reference netlist | **caught** |
+| mirror_m1_short_to_vss: Metal1 from the lower gate bar down to the VSS rail, away from the track itself | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m1_short_to_vss.py` | QA bias track deck (rails: no track shape touches the rail, only connectivity sees it) | passes | VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
+| mirror_m2_via_stub_to_vss: a Metal2 stub with a Via1 from the bias track's riser down onto the VSS rail | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m2_via_stub_to_vss.py` | QA bias track deck (rails: the track connected to the VSS rail) | passes | VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
+| mirror_out_finger_removed: the first device card with a drain or source on IOUT commented out of the extracted netlist | leaf psg_bias_mirror (Magic's RC-extracted netlist of its context row) | `tests/cases/faults/psg_bias_mirror/mirror_out_finger_removed.sed` | the bias mirror's extracted DC test (output current off by more than 15 %) | passes | max error 0.54 (limit 0.15) | **caught** |
+| mirror_out_gate_bar_cut: a slit through the upper (OUT) gate bar between its last gate and the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_out_gate_bar_cut.py` | QA bias track deck (gates: OUT's fingers no longer reach the track; the count is the schematic's) | passes | VBN (Metal3, y=0.96): 2 gate finger(s) reach the track through its own connection, the schematic has 4 | **caught** |
+| mirror_track_down_0_02: the bias track (drawing, pin and label) moved 0.02 µm down, off its template y | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_down_0_02.py` | QA bias track deck (placement, edges) | passes | VBN (Metal3, y=0.96): full-width Metal3 spans y=0.81..1.07, template says 0.83..1.09 | **caught** |
+| mirror_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | passes | VBN (Metal3, y=0.96): track does not reach the cell edge x=0 | **caught** |
+| mirror_track_up_0_48: the bias track (drawing, pin and label) moved one track pitch up: its label moves with it, so the net found from the label no longer reaches the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_up_0_48.py` | QA bias track deck (placement, edges, gates) | passes | VBN (Metal3, y=0.96): no Metal3 at the track position x=2.16, y=0.96 | **caught** |
+| mirror_track_wider: the bias track 0.05 µm wider on top (it still covers the template's box) | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_wider.py` | QA bias track deck (placement: the full-width band's exact y extent) | passes | VBN (Metal3, y=0.96): full-width Metal3 spans y=0.83..1.14, template says 0.83..1.09 | **caught** |
+| orfs_net_broken: one net broken in the routed block's LVS reference: instance XC2's first pin (IN, net X2) moved onto a net of its own | ORFS block psg_blk | `tests/cases/faults/orfs_block/orfs_net_broken.sed` | kit LVS (deep, hierarchical) of the routed GDS against the block's CDL, judged by psg.block.judge | passes | kit LVS (block): no match | **caught** |
+| orfs_taps_deleted: every tap slice instance deleted from the routed block's GDS: the slices' bodies (VNB/VPB) are then tied to nothing | ORFS block psg_blk | `tests/cases/faults/orfs_block/orfs_taps_deleted.py` | kit LVS (deep, hierarchical) of the copy against the block's CDL, judged by psg.block.judge | passes | kit LVS (block): no match | **caught** |
+| package_pins_swapped: the clock pins PCLK and PCLKB swapped in the package's LVS reference (the block's CLK port on PCLKB, CLKB on PCLK): the case a symmetric block could hide | package psg_pkg8_9 | `tests/cases/faults/package/package_pins_swapped.sed` | kit LVS (deep) of the package, kit IO cells reduced to their connectivity, judged by psg.block.judge | passes | no match | **caught** |
+| package_stub_cut: the CLK stub cut between its pad and its route: the core's Metal3 pieces that touch the CLK pad's core-side pin, its via stack excepted, removed from the package's LVS layout | package psg_pkg8_9 | `tests/cases/faults/package/package_stub_cut.py` | kit LVS (deep) of the package, kit IO cells reduced to their connectivity, judged by psg.block.judge | passes | no match | **caught** |
+| pad_moved_off_grid: the package's first signal pad moved 0.5 µm along its side (off the 1 µm pad grid) | package psg_pkg8_9 | `tests/cases/faults/package/pad_moved_off_grid.py` | ring check (psg.package.ring_check: tiling, pad grid, pad order) | passes | sg13g2_IOPadAnalog on the east side at 220.5 µm: off the 1 µm pad grid; sg13g2_IOPadAnalog at (550,310.5;730,390.5) overlaps sg13g2_Filler4000 at (550,390;730,410) | **caught** |
+| pad_moved_onto_neighbour: the package's first signal pad moved 1.0 µm along its side (on the grid, overlapping its neighbour) | package psg_pkg8_9 | `tests/cases/faults/package/pad_moved_onto_neighbour.py` | ring check (psg.package.ring_check: tiling, pad grid, pad order) | passes | sg13g2_IOPadAnalog at (550,311;730,391) overlaps sg13g2_Filler4000 at (550,390;730,410) | **caught** |
+| rppd_psd_enclosure_short: one rppd load's pSD pulled in 0.05 µm on top and bottom (it encloses the poly by Rppd.b - 0.05) | leaf psg_fs_latch_r (its context row, flat) | `tests/cases/faults/psg_fs_latch_r/rppd_psd_enclosure_short.py` | kit DRC (rule Rppd.b) | passes | pSD.n ×2, Rppd.b ×2 | **caught** |
+| sch89_hold_cut: the selective latch's hold pair gates on VSS instead of Q/QB (its feedback cut: nothing keeps L through a hold) | 8/9 schematic (psg_dmp8_9, NAND window: psg/circuits/dmp.py, params/dmp8_9.yaml), netlist of the count bench | `tests/cases/faults/sch89/sch89_hold_cut.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: |L - LB| >= diff_threshold through every hold; the count alone can still come out 9) | passes | mode low [8], mode high [7], min /L-LB/ in hold 0.005 V | **caught** |
+| sch89_mode_never_high: the count bench never raises MODE (its MODE source held at 0 V), so no period of 9 is asked for | bench of the 8/9 schematic count (bench/dmp_count.sp.j2 as psg.circuits.sim.dmp_deck writes it) | `tests/cases/faults/sch89/sch89_mode_never_high.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: NEED periods of 9 in mode high) | passes | mode low [8], mode high [8], min /L-LB/ in hold - V | **caught** |
+| sch89_on_onb_swapped: ON and ONB crossed at the selective latch of the schematic 8/9 (its hold is selected outside the control pulse) | 8/9 schematic (psg_dmp8_9, NAND window: psg/circuits/dmp.py, params/dmp8_9.yaml), netlist of the count bench | `tests/cases/faults/sch89/sch89_on_onb_swapped.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: exactly 8 then 9 Clk periods per Fout period) | passes | mode low [], mode high [], min /L-LB/ in hold - V | **caught** |
+| sel_latch_cml_hold_switch_open: the hold switch's gates on VSS instead of SEL in the extracted selective latch (it never closes) | leaf psg_sel_latch_cml (Magic's RC-extracted netlist) | `tests/cases/faults/psg_sel_latch_cml/sel_latch_cml_hold_switch_open.sed` | the pair's swallow bench at tt (L not held while SEL is high: not one 3-period per SEL pulse) | passes | 0 three-periods for 3 SEL pulses at tt 5 GHz | **caught** |
+| sq_hold_cut: the selective latch's hold pair gates on VSS instead of L/LB in the tracking 8/9 (nothing keeps L through a hold) | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_hold_cut.sed` | the 8/9 count check with wiring (psg.circuits.wired.count + sim.dmp_checks: |L - LB| >= diff_threshold through every hold; the count alone may still come out right) | passes | sq tt 2 GHz 0.4 V +20 fF: FAIL low [8]x13 high [9]x13 d/T 1.030-1.030 hold start 43.3-43.4 ps (T/2 250) 10.07 mA; min /L-LB/ in hold 0.0 V | **caught** |
+| sq_select_swapped: SEL and SELB crossed at the selective latch of the tracking 8/9 (it holds except during the select pulse) | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_select_swapped.sed` | the 8/9 count check with wiring (psg.circuits.wired.count + sim.dmp_checks: exactly 8 then 9) | passes | sq tt 2 GHz 0.4 V +20 fF: FAIL low []x0 high []x0 d/T no hold hold start --- ps (T/2 250) 8.83 mA; min /L-LB/ in hold - V | **caught** |
+| sq_window_clock_delayed: the window's clock KW/KWB reaches the window's gates through an ideal 100 ps delay, so the select and the hold come later | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_window_clock_delayed.sed` | the 8/9 count check with wiring (psg.circuits.wired.count: the hold walks into L's next crossing, counts 8 and 10, release margin < 0) | passes | sq tt 4 GHz 0.4 V +20 fF: FAIL low [8]x11 high [8, 10]x13 d/T 1.096-1.098 hold start 120.2-123.2 ps (T/2 125) 11.89 mA; release margin -22.5 ps | **caught** |
+| sympair_contact_moved: the right-most contact of the lower row (the DB half's outer source) 0.02 µm up | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_contact_moved.py` | QA pair symmetry deck (symmetry: Cont differs between the halves) | passes | pair in: Cont of D mirrored about x=2.4 differs from DB (2 region(s), 0.0064 um2) | **caught** |
+| sympair_qb_metal2_jog: a Metal2 stub on QB's drain riser, mid-height, outside every device window | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_qb_metal2_jog.py` | QA pair symmetry deck (routing: the halves' drain wiring differs) | passes | pair in: Metal2 routing of D half mirrored differs from DB half (1 region(s), 0.08 um2) | **caught** |
+| tracking_bias_on_vss: the bias track of the tracking block merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the block's left edge | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_bias_on_vss.py` | QA bias-track deck on the signed-off flat block | passes | QA bias track: VBN (Metal3, y=0.96): 314 gate finger(s) reach the track through its own connection, the schematic has 276; VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
+| tracking_net_broken: one net broken in the tracking block's schematic: instance XC2's first pin (net X2) moved onto a net of its own | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_net_broken.sed` | kit LVS of the signed-off flat block against the copy of its schematic | passes | kit LVS: mismatch | **caught** |
+| v89_mode_ignored: the control gate's MODE input tied to VDD in the generated 8/9 Verilog netlist (always 9) | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_mode_ignored.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 Clk cycles per Fout period with MODE 0) | passes | mode 0: [9]; mode 1: [9] | **caught** |
+| v89_on_onb_swapped: ON and ONB crossed at the selective latch instance of the generated 8/9 Verilog netlist | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_on_onb_swapped.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 then 9 Clk cycles per Fout period, no x) | passes | mode 0: no period; mode 1: no period | **caught** |
+| v89_vbn_undriven: the logic bench leaves VBN undriven (z), so every model that needs the bias outputs x | bench of the 8/9 logic models (tb_dmp_count.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_vbn_undriven.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: no x on Fout after settling, every period counted) | passes | mode 0: no period; mode 1: no period | **caught** |
+| verilog_div2_undeclared_net: one port connection of psg_fs_div2's model names Q_typo, a net the module never declares | view lib/verilog/psg_fs_div2.v (a copy of the generated model) | `tests/cases/faults/views/verilog_div2_undeclared_net.sed` | the model compile check (iverilog -Wall warns of the implicit net) | passes | /tmp/pytest-of-root/pytest-13/popen-gw1/test_compile_check_sees_a_warn0/psg_fs_div2.v:10: warning: implicit definition of wire 'Q_typo'. | **caught** |
+| xt_psg_b_latch_d2_bias_gates_on_vss: every gate on VBN of psg_b_latch_d2 tied to VSS (its tail devices off) | leaf psg_b_latch_d2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_bias_gates_on_vss.sed` | the operating point of the extracted latch bench (psg.benches.tail_devices and op_result: a tail device found, static supply current drawn) | passes | tail None, static supply 0.001 uA | **caught** |
+| xt_psg_b_latch_d2_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d2 (each clock source drives the other pin) | bench of leaf psg_b_latch_d2 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
+| xt_psg_b_latch_d4_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d4 (each clock source drives the other pin) | bench of leaf psg_b_latch_d4 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d4_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
+| xt_psg_bdiv2_d2_hold_gates_cut: the gates of every hold-pair device of both latches of psg_bdiv2_d2 left floating (each on a node of its own) | leaf psg_bdiv2_d2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_bdiv2_d2_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | passes | tt: does not divide, ss: does not divide | **caught** |
+| xt_psg_bdiv2_d4_hold_gates_cut: the gates of every hold-pair device of both latches of psg_bdiv2_d4 left floating (each on a node of its own) | leaf psg_bdiv2_d4 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_bdiv2_d4_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | passes | tt: does not divide, ss: does not divide | **caught** |
+| xt_psg_bdiv2_r_hold_gates_cut: the gates of every hold-pair device of both latches of psg_bdiv2_r left floating (each on a node of its own) | leaf psg_bdiv2_r (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_bdiv2_r_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | passes | tt: does not divide, ss: does not divide | **caught** |
+| xt_psg_c2c_diff_inputs_swapped: IN and INB crossed in the CML-to-CMOS bench of psg_c2c_diff (each input source drives the other pin) | bench of leaf psg_c2c_diff (its extracted bench, psg.verify.function.c2c_bench) | `tests/cases/faults/leaves_extracted/xt_psg_c2c_diff_inputs_swapped.sed` | the CML-to-CMOS check on the extracted netlist (psg.verify.function.c2c_result: OUT follows IN at CMOS levels), at tt | passes | 8/8 bits wrong | **caught** |
+| xt_psg_c2c_inputs_swapped: IN and INB crossed in the CML-to-CMOS bench of psg_c2c (each input source drives the other pin) | bench of leaf psg_c2c (its extracted bench, psg.verify.function.c2c_bench) | `tests/cases/faults/leaves_extracted/xt_psg_c2c_inputs_swapped.sed` | the CML-to-CMOS check on the extracted netlist (psg.verify.function.c2c_result: OUT follows IN at CMOS levels), at tt | passes | 8/8 bits wrong | **caught** |
+| xt_psg_ctrl_gate_a_tied_high: every gate on input A of psg_ctrl_gate tied to VDD (the pin disconnected from its devices) | leaf psg_ctrl_gate (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_ctrl_gate_a_tied_high.sed` | the control gate truth table on the extracted netlist (psg.verify.function.gate_run: CTL = A and MODE), at tt | passes | wrong rows ['01'] | **caught** |
+| xt_psg_fs_div2_hold_gates_cut: the gates of every hold-pair device of both latches of psg_fs_div2 left floating (each on a node of its own) | leaf psg_fs_div2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_fs_div2_hold_gates_cut.sed` | the ÷2 toggle check on the extracted netlist (psg.verify.function.check: every output period spans 2 clock periods), at tt and ss | passes | tt: does not divide, ss: does not divide | **caught** |
+| xt_psg_fs_latch_clock_swapped: CK and CKB crossed in the latch bench of psg_fs_latch (each clock source drives the other pin) | bench of leaf psg_fs_latch (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_fs_latch_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
+| xt_psg_fs_latch_r_clock_swapped: CK and CKB crossed in the latch bench of psg_fs_latch_r (each clock source drives the other pin) | bench of leaf psg_fs_latch_r (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_fs_latch_r_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
+| xt_psg_sel_latch_on_swapped: ON and ONB crossed in the selective latch bench of psg_sel_latch (each select source drives the other pin) | bench of leaf psg_sel_latch (its extracted bench with control pulses, psg.verify.function.sel_bench) | `tests/cases/faults/leaves_extracted/xt_psg_sel_latch_on_swapped.sed` | the selective latch check on the extracted netlist (psg.verify.function.sel_result: exactly one Q pulse swallowed per control pulse, state held), at tt and ss | passes | tt: swallowed [3, 4, 5, 11, 12, 13, 19, 20, 21, 22, 23, 24, 25, 26] (expected [6, 14]); ss: swallowed [3, 4, 5, 11, 12, 13, 19, 20, 21, 22, 23, 24, 25, 26] (expected [6, 14]) | **caught** |
+| xt_psg_win_ff_clock_swapped: CK and CKB crossed in the flip-flop bench of psg_win_ff (each clock source drives the other pin) | bench of leaf psg_win_ff (its extracted flip-flop bench, psg.verify.function.ff_bench) | `tests/cases/faults/leaves_extracted/xt_psg_win_ff_clock_swapped.sed` | the flip-flop check on the extracted netlist (psg.verify.function.ff_result: Q takes D at the CK rise), at tt | passes | fails | **caught** |
