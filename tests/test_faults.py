@@ -87,11 +87,16 @@ def test_every_fault_file_says_what_it_is_and_names_its_test():
 def test_every_named_test_id_is_collected(tmp_path):
     """`make damage` runs the ids the headers name: each must be one test pytest collects (with its
     parameter), or that fault would never run there."""
+    import os
     import subprocess
     import sys
     ids = sorted({f.test for f in faults.all_faults()})
+    # a build and records folder of its own: the inner session clears its fault records when it starts, and
+    # must not clear this session's
+    env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "PSG_BUILD", "PSG_MEASURED"))}
+    env.update(PSG_BUILD=str(tmp_path / "build"))
     r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
-                        "-p", "no:xdist", *ids], cwd=ROOT, capture_output=True, text=True)
+                        "-p", "no:xdist", *ids], cwd=ROOT, env=env, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     collected = {ln for ln in r.stdout.splitlines() if "::" in ln}
     assert collected == set(ids), sorted(set(ids) ^ collected)
