@@ -37,7 +37,8 @@ on clean clones, `taskset -c 0,1`, empty `HOME`, `git status` clean afterwards):
 **33 min 50 s** with the machine's other six cores 94 % busy (the project's own swallow sweep, six one-thread
 ngspice runs, on cores 2-7), 66 min 35 s of summed test time, and 36 min 26 s quiet (71 min 49 s summed);
 4bf5313 (with the CML pair's tests, issue 28), 554 passed, 27 min 45 s quiet (48 min 12 s summed); e78b07b, 564 passed,
-**24 min 36 s** quiet (48 min 25 s summed).
+24 min 36 s quiet (48 min 25 s summed); e5f27a8 (every planted fault a test patch, the LVS one-step and port
+cases, the gate garbles), 686 passed, **26 min 24 s** quiet (50 min 27 s summed).
 Runs of the same suite vary on this machine by several minutes. The budget is 60 min of wall time
 and 110 min of summed test time on 2 cores. Before this change, `.ci/run` on a clean clone of 0d734e1 took
 55 min 12 s (104 min summed; the package build alone 1384 s) on cores 0,1 while other jobs ran on cores 2-7.
