@@ -129,22 +129,23 @@ def apply(fault_id: str, src: Path, dst: Path, *args: str) -> Path:
     r = subprocess.run([sys.executable, str(f.path), str(src), str(dst), *args], capture_output=True, text=True)
     if r.returncode != 0 or not dst.exists():
         raise FaultError(f"{f.path}: exit {r.returncode}: {(r.stderr or r.stdout).strip()[-400:]}")
-    return dst      # the script itself refuses an edit that changes nothing (edit_gds)
+    return dst      # the script refuses an edit that changes nothing (faults.edit_gds; tests/test_faults.py checks every .py fault uses it)
 
 
 def edit_gds(edit) -> None:
-    """The body of a .py fault: `python FAULT IN.gds OUT.gds [TOP]` reads IN, calls EDIT(top cell), writes OUT;
-    an edit that leaves the layout as it was (KLayout's LayoutDiff) exits with an error and writes nothing."""
+    """The body of a .py fault: `python FAULT IN.gds OUT.gds [TOP [ARG ...]]` reads IN, calls EDIT(cell TOP (or
+    the top cell), *ARGS), writes OUT; an edit that leaves the layout as it was (KLayout's LayoutDiff) exits with
+    an error and writes nothing."""
     import klayout.db as db
-    if len(sys.argv) not in (3, 4):
-        sys.exit(f"usage: python {Path(sys.argv[0]).name} IN.gds OUT.gds [TOPCELL]")
-    src, dst = sys.argv[1], sys.argv[2]
+    if len(sys.argv) < 3:
+        sys.exit(f"usage: python {Path(sys.argv[0]).name} IN.gds OUT.gds [TOPCELL [ARG ...]]")
+    src, dst, *rest = sys.argv[1:]
     ly = db.Layout()
     ly.read(src)
-    cell = ly.cell(sys.argv[3]) if len(sys.argv) == 4 else ly.top_cell()
+    cell = ly.cell(rest[0]) if rest else ly.top_cell()
     if cell is None:
-        sys.exit(f"error: no cell {sys.argv[3]} in {src}")
-    edit(cell)
+        sys.exit(f"error: no cell {rest[0]} in {src}")
+    edit(cell, *rest[1:])
     before = db.Layout()
     before.read(src)
     if db.LayoutDiff().compare(before, ly, db.LayoutDiff.Silent):

@@ -82,6 +82,8 @@ def test_every_fault_file_says_what_it_is_and_names_its_test():
         src = ROOT / test_file
         assert src.exists(), (f.id, f.test)
         assert re.search(rf"^def {re.escape(test_name.split('[')[0])}\(", src.read_text(), re.M), (f.id, f.test)
+        if f.kind not in faults.TEXT_KINDS:     # a KLayout script: through edit_gds, which refuses a no-op edit
+            assert re.search(r"^faults\.edit_gds\(", f.path.read_text(), re.M), (f.id, "does not call faults.edit_gds")
 
 
 def test_every_named_test_id_is_collected(tmp_path):

@@ -4,22 +4,26 @@
 # test: tests/test_block.py::test_block_routes_every_row_cell_drc_clean_lvs_match
 # Run as: python orfs_taps_deleted.py 6_final.gds OUT.gds
 import sys
+from pathlib import Path
 
-import klayout.db as db
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
-src, dst = sys.argv[1], sys.argv[2]
-ly = db.Layout()
-ly.read(src)
-tap = ly.cell("psg_tap")
-if tap is None:
-    sys.exit("no cell psg_tap in the routed GDS")
-n = 0
-for ci in list(tap.each_parent_cell()):
-    parent = ly.cell(ci)
-    for inst in [i for i in parent.each_inst() if i.cell_index == tap.cell_index()]:
-        inst.delete()
-        n += 1
-if n == 0:
-    sys.exit("no instance of psg_tap in the routed GDS")
-ly.write(dst)
-print(f"{n} tap instances deleted")
+import faults  # noqa: E402
+
+
+def edit(top):
+    ly = top.layout()
+    tap = ly.cell("psg_tap")
+    if tap is None:
+        sys.exit("error: no cell psg_tap in the routed GDS")
+    n = 0
+    for ci in list(tap.each_parent_cell()):
+        parent = ly.cell(ci)
+        for inst in [i for i in parent.each_inst() if i.cell_index == tap.cell_index()]:
+            inst.delete()
+            n += 1
+    if n == 0:
+        sys.exit("error: no instance of psg_tap in the routed GDS")
+
+
+faults.edit_gds(edit)

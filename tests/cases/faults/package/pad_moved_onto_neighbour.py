@@ -6,22 +6,11 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
-from psg import package  # noqa: E402
+import faults  # noqa: E402
+import gds_edits  # noqa: E402
 
-SHIFT = 1.0
-src, dst, top = sys.argv[1], sys.argv[2], sys.argv[3]
-signal = {p.cell for p in package.load().pads if p.core_pin}
-ly = db.Layout()
-ly.read(src)
-for inst in ly.cell(top).each_inst():
-    if inst.cell.name in signal:
-        t = inst.dcplx_trans
-        inst.dcplx_trans = db.DCplxTrans((t * db.DVector(1, 0)) * SHIFT) * t
-        print(f"{inst.cell.name} at {t.disp} moved {SHIFT:g} µm along its side")
-        break
-else:
-    sys.exit(f"no signal pad instance in {top}")
-ly.write(dst)
+SHIFT = 1.0    # µm, on the grid and onto the neighbour
+
+faults.edit_gds(lambda cell: gds_edits.move_first_signal_pad(cell, SHIFT))

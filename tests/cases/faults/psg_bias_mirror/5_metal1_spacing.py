@@ -7,26 +7,29 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
+import faults  # noqa: E402
+
 from psg import tech  # noqa: E402
 from psg.cells import bias_mirror  # noqa: E402
 from psg.draw import mos, new_layout  # noqa: E402
 from psg.template import load  # noqa: E402
 
-src, dst, top = sys.argv[1], sys.argv[2], sys.argv[3]
-t, p = load(), bias_mirror.params()
-scratch = new_layout()
-probe = mos(scratch.create_cell("probe"), "nmos", 0, t.nmos_y0, p["wf"], p["l"], p["nf_ref"])
-gate_y0 = probe.gate_bar_y[0]
-ly = db.Layout()
-ly.read(src)
-m1 = ly.cell(top).shapes(ly.layer(*tech.layer("Metal1")))
-bars = [s for s in m1.each() if s.is_box() and abs(s.dbox.bottom - gate_y0) < 1e-6]
-if not bars:
-    sys.exit("no gate bar found to move")
-for s in bars:
-    m1.replace(s, s.dbox.moved(0, -0.08))
-ly.write(dst)
-print(f"{len(bars)} gate bar(s) at y={gate_y0:.3f} µm moved 0.08 µm down")
+DY = -0.08    # µm
+
+
+def edit(cell):
+    t, p = load(), bias_mirror.params()
+    scratch = new_layout()
+    probe = mos(scratch.create_cell("probe"), "nmos", 0, t.nmos_y0, p["wf"], p["l"], p["nf_ref"])
+    gate_y0 = probe.gate_bar_y[0]
+    m1 = cell.shapes(cell.layout().layer(*tech.layer("Metal1")))
+    bars = [s for s in m1.each() if s.is_box() and abs(s.dbox.bottom - gate_y0) < 1e-6]
+    if not bars:
+        sys.exit("error: no gate bar found to move")
+    for s in bars:
+        m1.replace(s, s.dbox.moved(0, DY))
+
+
+faults.edit_gds(edit)

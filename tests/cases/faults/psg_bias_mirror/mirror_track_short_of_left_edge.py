@@ -5,22 +5,11 @@
 import sys
 from pathlib import Path
 
-sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3, 2)]   # the checkout, tests/, tests/cases/
-
-import klayout.db as db  # noqa: E402
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
 import faults  # noqa: E402
+import gds_edits  # noqa: E402
 
-from psg import tech  # noqa: E402
+X0 = 0.3    # µm
 
-
-def edit(cell):
-    ly = cell.layout()
-    for name in ("Metal3", "Metal3.pin"):
-        for sh in list(cell.shapes(ly.layer(*tech.layer(name))).each()):
-            if sh.is_box() and sh.box.left == 0:
-                b = sh.box
-                sh.box = db.Box(round(0.3 / ly.dbu), b.bottom, b.right, b.top)
-
-
-faults.edit_gds(edit)
+faults.edit_gds(lambda cell: gds_edits.start_bias_track_at(cell, X0))

@@ -7,40 +7,42 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
+import klayout.db as db  # noqa: E402
+
+import faults  # noqa: E402
+
 from psg import tech  # noqa: E402
 from psg.views.lefcheck import net_shapes  # noqa: E402
 
 NET = "CTLB"
-src, dst, top = sys.argv[1], sys.argv[2], sys.argv[3]
-ly = db.Layout()
-ly.read(src)
-cell = ly.cell(top)
-cell.flatten(-1, True)
 
 
-def li(name):
-    return ly.layer(*tech.layer(name))
+def edit(cell):
+    ly = cell.layout()
+    cell.flatten(-1, True)
+
+    def li(name):
+        return ly.layer(*tech.layer(name))
+
+    poly = db.Region(cell.begin_shapes_rec(li("GatPoly"))).merged()
+    cont = db.Region(cell.begin_shapes_rec(li("Cont")))
+    on_poly = cont.interacting(poly) - cont.interacting(db.Region(cell.begin_shapes_rec(li("Activ"))))
+    lone = []                                   # contacts that are the only one on their poly island
+    for p in poly.each():
+        mine = on_poly.interacting(db.Region(p))
+        if mine.count() == 1:
+            lone.append(next(iter(mine.each())).bbox())
+    m1 = net_shapes(ly, cell)[0].get(NET, {}).get("Metal1", db.Region())
+    boxes = sorted((b for b in lone if not m1.interacting(db.Region(b)).is_empty()), key=lambda b: (b.left, b.bottom))
+    if not boxes:
+        sys.exit(f"error: {cell.name}: no lone poly contact on net {NET}")
+    shapes = cell.shapes(li("Cont"))
+    hit = [s for s in shapes.each() if s.bbox() == boxes[0]]
+    if len(hit) != 1:
+        sys.exit(f"error: {cell.name}: {len(hit)} contacts at {boxes[0]}")
+    shapes.erase(hit[0])
 
 
-poly = db.Region(cell.begin_shapes_rec(li("GatPoly"))).merged()
-cont = db.Region(cell.begin_shapes_rec(li("Cont")))
-on_poly = cont.interacting(poly) - cont.interacting(db.Region(cell.begin_shapes_rec(li("Activ"))))
-lone = []                                   # contacts that are the only one on their poly island
-for p in poly.each():
-    mine = on_poly.interacting(db.Region(p))
-    if mine.count() == 1:
-        lone.append(next(iter(mine.each())).bbox())
-m1 = net_shapes(ly, cell)[0].get(NET, {}).get("Metal1", db.Region())
-boxes = sorted((b for b in lone if not m1.interacting(db.Region(b)).is_empty()), key=lambda b: (b.left, b.bottom))
-if not boxes:
-    sys.exit(f"{top}: no lone poly contact on net {NET}")
-shapes = cell.shapes(li("Cont"))
-hit = [s for s in shapes.each() if s.bbox() == boxes[0]]
-if len(hit) != 1:
-    sys.exit(f"{top}: {len(hit)} contacts at {boxes[0]}")
-shapes.erase(hit[0])
-ly.write(dst)
-print(f"the Cont at ({boxes[0].left * ly.dbu:.3f}, {boxes[0].bottom * ly.dbu:.3f}) µm, 1 of {len(boxes)} lone ones on {NET}")
+faults.edit_gds(edit)

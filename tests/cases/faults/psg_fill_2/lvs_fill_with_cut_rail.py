@@ -7,24 +7,14 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[4]))
-import klayout.db as db  # noqa: E402
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
-from psg import tech  # noqa: E402
+import faults  # noqa: E402
+import gds_edits  # noqa: E402
 
-src, dst, top, height, *spans = sys.argv[1:]
-h = float(height)
-ly = db.Layout()
-ly.read(src)
-cell = ly.cell(top)
-cut = db.Region()
-for span in spans:
-    x0, x1 = (float(v) for v in span.split(":"))
-    for y in (0.0, h):                               # the lower and the upper VSS rail
-        cut.insert(db.DBox(x0 + 0.1, y - 0.5, x1 - 0.1, y + 0.5).to_itype(ly.dbu))
-for name in ("Metal1", "Metal1.pin", "Activ"):
-    li = ly.layer(*tech.layer(name))
-    kept = db.Region(cell.shapes(li)) - cut
-    cell.shapes(li).clear()
-    cell.shapes(li).insert(kept)
-ly.write(dst)
+
+def edit(cell, height, *spans):
+    gds_edits.cut_rail_bands(cell, float(height), list(spans), ("Metal1", "Metal1.pin", "Activ"), inset=0.1)
+
+
+faults.edit_gds(edit)

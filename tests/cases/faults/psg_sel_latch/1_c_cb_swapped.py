@@ -4,21 +4,11 @@
 # test: tests/test_damage.py::test_damage_is_caught[1_c_cb_swapped]
 # Run as: python 1_c_cb_swapped.py IN.gds OUT.gds psg_sel_latch
 import sys
+from pathlib import Path
 
-import klayout.db as db
+sys.path[:0] = [str(Path(__file__).resolve().parents[n]) for n in (4, 3)]   # the checkout, tests/
 
-A, B = "ON", "ONB"
-src, dst, top = sys.argv[1], sys.argv[2], sys.argv[3]
-ly = db.Layout()
-ly.read(src)
-cell = ly.cell(top)
-n = 0
-for li in ly.layer_indexes():
-    for sh in cell.shapes(li).each():
-        if sh.is_text() and sh.text_string in (A, B):
-            sh.text_string = B if sh.text_string == A else A
-            n += 1
-if n == 0:
-    sys.exit(f"no label {A} or {B} in {top}")
-ly.write(dst)
-print(f"{n} labels renamed")
+import faults  # noqa: E402
+import gds_edits  # noqa: E402
+
+faults.edit_gds(lambda cell: gds_edits.swap_labels(cell, "ON", "ONB"))
