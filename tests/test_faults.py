@@ -73,35 +73,68 @@ def test_the_scan_leaves_the_fields_terms_alone():
     assert fault_names(ast.parse("def cut_array(cell, box): pass\ndef route(cuts=2): pass")) == []
 
 
+def fault_file_problems(f) -> list[str]:
+    """What is wrong with fault file F: its first line, the test it names, and (a KLayout script) whether it goes
+    through faults.edit_gds, which refuses a no-op edit."""
+    out = []
+    text = f.path.read_text()
+    if not text.splitlines()[0].startswith("# deliberate test bug: "):
+        out.append(f"{f.id}: the first line does not say it is a deliberate test bug")
+    test_file, _, test_name = f.test.partition("::")
+    src = ROOT / test_file
+    if not src.exists():
+        out.append(f"{f.id}: {test_file} does not exist")
+    elif not re.search(rf"^def {re.escape(test_name.split('[')[0])}\(", src.read_text(), re.M):
+        out.append(f"{f.id}: no test {test_name} in {test_file}")
+    if f.kind not in faults.TEXT_KINDS and not re.search(r"^faults\.edit_gds\(", text, re.M):
+        out.append(f"{f.id}: does not call faults.edit_gds")
+    return out
+
+
 def test_every_fault_file_says_what_it_is_and_names_its_test():
-    fs = faults.all_faults()
-    for f in fs:
-        first = f.path.read_text().splitlines()[0]
-        assert first.startswith("# deliberate test bug: "), (f.path, first)
-        test_file, _, test_name = f.test.partition("::")
-        src = ROOT / test_file
-        assert src.exists(), (f.id, f.test)
-        assert re.search(rf"^def {re.escape(test_name.split('[')[0])}\(", src.read_text(), re.M), (f.id, f.test)
-        if f.kind not in faults.TEXT_KINDS:     # a KLayout script: through edit_gds, which refuses a no-op edit
-            assert re.search(r"^faults\.edit_gds\(", f.path.read_text(), re.M), (f.id, "does not call faults.edit_gds")
+    assert [p for f in faults.all_faults() for p in fault_file_problems(f)] == []
 
 
-def test_every_named_test_id_is_collected(tmp_path):
-    """`make damage` runs the ids the headers name: each must be one test pytest collects (with its
-    parameter), or that fault would never run there."""
+@pytest.mark.parametrize("name,test,body,says", [
+    ("own_io.py", "tests/test_faults.py::test_a_fault_file_problem_is_named",
+     "import sys\nopen(sys.argv[2], 'wb').write(open(sys.argv[1], 'rb').read())\n", "does not call faults.edit_gds"),
+    ("no_test.sed", "tests/test_faults.py::test_nokit_does_not_exist", "s/a/b/\n", "no test test_nokit_does_not_exist"),
+])
+def test_a_fault_file_problem_is_named(tmp_path, monkeypatch, name, test, body, says):
+    _fault_dir(tmp_path, monkeypatch, name, HEAD.replace("tests/test_x.py::test_y", test) + body)
+    assert any(says in p for p in fault_file_problems(faults.get(Path(name).stem))), says
+
+
+def uncollected(ids: list[str], tmp_path: Path) -> list[str]:
+    """The test ids of IDS that pytest does not collect as exactly those tests (either way round)."""
     import os
     import subprocess
     import sys
-    ids = sorted({f.test for f in faults.all_faults()})
     # a build and records folder of its own: the inner session clears its fault records when it starts, and
     # must not clear this session's
     env = {k: v for k, v in os.environ.items() if not k.startswith(("PYTEST_", "PSG_BUILD", "PSG_MEASURED"))}
     env.update(PSG_BUILD=str(tmp_path / "build"))
     r = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider",
                         "-p", "no:xdist", *ids], cwd=ROOT, env=env, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     collected = {ln for ln in r.stdout.splitlines() if "::" in ln}
-    assert collected == set(ids), sorted(set(ids) ^ collected)
+    missing = sorted(set(ids) ^ collected)
+    if r.returncode != 0 and not missing:
+        missing = [f"pytest --collect-only exit {r.returncode}: {(r.stderr or r.stdout)[-300:]}"]
+    return missing
+
+
+def test_every_named_test_id_is_collected(tmp_path):
+    """`make damage` runs the ids the headers name: each must be one test pytest collects (with its
+    parameter), or that fault would never run there."""
+    assert uncollected(sorted({f.test for f in faults.all_faults()}), tmp_path) == []
+
+
+def test_an_id_that_names_no_test_is_uncollected(tmp_path):
+    """The mirror faults once named test_bias_track_damaged_mirror_fails[<fault id>], an id pytest did not have."""
+    good = "tests/test_faults.py::test_an_id_that_names_no_test_is_uncollected"
+    bad = "tests/test_qa.py::test_bias_track_damaged_mirror_fails[nokit]"
+    assert uncollected([good], tmp_path / "good") == []
+    assert bad in uncollected([good, bad], tmp_path / "bad")
 
 
 def _fault_dir(tmp_path, monkeypatch, name: str, text: str) -> Path:
