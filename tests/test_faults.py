@@ -209,3 +209,26 @@ def test_a_fault_whose_test_passed_without_recording_it_is_named():
     passed = {"tests/test_x.py::test_y[one]", "tests/test_x.py::test_z[b]"}
     assert unrecorded_faults(fs, passed, {"b"}) == ["a: tests/test_x.py::test_y passed without recording it"]
     assert unrecorded_faults(fs, passed, {"a", "b"}) == []
+
+
+@pytest.mark.parametrize("edit,ok", [("pass", False), ("cell.shapes(cell.layout().layer(8, 0)).insert(db.Box(0, 0, int(w), 100))", True)])
+def test_a_gds_edit_that_changes_nothing_is_an_error(tmp_path, monkeypatch, edit, ok):
+    """faults.edit_gds: an edit that leaves the layout as it was writes nothing and fails; one that changes it
+    writes the copy; the arguments after TOPCELL reach the edit."""
+    import klayout.db as db
+    body = (f"import sys\nsys.path.insert(0, {str(ROOT / 'tests')!r})\nimport klayout.db as db\nimport faults\n\n\n"
+            f"def edit(cell, w):\n    {edit}\n\n\nfaults.edit_gds(edit)\n")
+    _fault_dir(tmp_path, monkeypatch, "gds_edit.py", HEAD + body)
+    ly = db.Layout()
+    ly.create_cell("top").shapes(ly.layer(8, 0)).insert(db.Box(0, 0, 50, 50))
+    src = tmp_path / "in.gds"
+    ly.write(str(src))
+    if ok:
+        out = faults.apply("gds_edit", src, tmp_path / "out.gds", "top", "200")
+        got = db.Layout()
+        got.read(str(out))
+        assert got.cell("top").bbox() == db.Box(0, 0, 200, 100)
+    else:
+        with pytest.raises(faults.FaultError, match="changed nothing"):
+            faults.apply("gds_edit", src, tmp_path / "out.gds", "top", "200")
+        assert not (tmp_path / "out.gds").exists()
