@@ -63,6 +63,11 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
     from the pads on it."""
     ly = new_layout()
     top = ly.create_cell(name)
+    # a row with slices of the CML template (no bias track, VBN a Metal3 pin like a signal): the bias nets
+    # are routed like signals, to those pins and to every piece of the slice template's track
+    routed_bias: tuple[str, ...] = ()
+    if any(p.slice.template is not None and not p.slice.template.bias_nets for p in row):
+        bias_nets, routed_bias = (), tuple(bias_nets)
     # tap policy over the row
     seq: list[Placement] = [Placement("TAP0", taps, {})]
     run = 0.0
@@ -91,10 +96,10 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
         for port, boxes in slice_pins(ly, c).items():
             if port in bias_nets or port in RAILS:
                 continue
-            if port not in p.nets:
+            if port not in p.nets and port not in routed_bias:
                 raise ParamError(f"{name}: instance {p.inst} ({p.slice.name}) pin {port} is not connected")
-            for b in boxes:
-                pins.setdefault(p.nets[port], []).append((tr * b, p.inst))
+            for b in boxes:      # a piece of a routed bias net's track in a slice without that port: the net
+                pins.setdefault(p.nets.get(port, port), []).append((tr * b, p.inst))
         x = snap(x + p.slice.width)
     width = x
     routed = {n: v for n, v in pins.items() if len(v) > 1 or n in ports}
@@ -213,6 +218,10 @@ def assemble(name: str, t: Template, row: list[Placement], ports: list[str], tap
                 cands.append(snap(xx))
                 xx += 0.05
             cands.sort(key=lambda c: min(c - b.left, b.right - c))   # the piece's free ends first
+            # then every grid column along the pin: a slice with Metal4 bridges between its rows (the CML
+            # template's two-row slices) may leave a gap narrower than the 0.05 µm steps find
+            fine = [snap(b.left + 0.25 + k * tech.grid()) for k in range(int((b.right - b.left - 0.5) / tech.grid()) + 1)]
+            cands += sorted((c for c in fine if c not in cands), key=lambda c: min(c - b.left, b.right - c))
             for cx in cands:
                 stub = db.DBox(cx - 0.1, y0, cx + 0.1, y1)
                 if all(not _too_close(stub, u) for u in used):

@@ -42,7 +42,10 @@ def qa_spec(s: Slice, t: Template) -> tuple[dict, list[dict]]:
         if key not in seen:
             seen.add(key)
             pairs.append({k: v for k, v in p.items() if k in ("name", "nets", "by", "route", "why")})
-    return qa.spec_for(s, t, pairs=pairs, circuit=flat_circuit(s)), pairs
+    # a slice of a template without a bias track (the CML template) whose schematic has the bias net VBN
+    # (tails): the net is a routed pin, checked by its label (qa.spec_for routed_bias)
+    routed = ("VBN",) if s.template is not None and not s.template.bias_nets and "VBN" in s.circuit().ports else ()
+    return qa.spec_for(s, t, pairs=pairs, circuit=flat_circuit(s), routed_bias=routed), pairs
 
 
 def run_qa(s: Slice, t: Template, out: Path) -> dict:

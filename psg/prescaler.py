@@ -47,7 +47,7 @@ SPLIT = {
 }
 LAYOUT_KEYS = {"row", "input_rate", "port_clearance"}
 CIRCUIT_KEYS = {"name", "modulus", "biased_stages", "bench", "targets", "must_fmax_ghz", "paper", "design", "swallow",
-                "swallow_path"}
+                "swallow_path", "sizes", "pair", "sizes_path", "pair_path"}
 
 
 def load(path: Path | None = None) -> tuple[dict, dict, dict]:
@@ -68,7 +68,7 @@ def load(path: Path | None = None) -> tuple[dict, dict, dict]:
     row = get(lay, "row", list, src=path)
     mod = get(d, "modulus", list, src=f"{path}: circuit")
     # the tracking path's chain (params/swallow.yaml chain) has two biased stages, d2 and d4
-    n_biased = 2 if d["design"] == "tracking" else len(d["biased_stages"])
+    n_biased = 2 if d["design"] in ("tracking", "cml") else len(d["biased_stages"])
     p_div = 2 ** (1 + n_biased)
     if len(mod) != 2 or any(not isinstance(m, int) or isinstance(m, bool) for m in mod) or mod[1] != mod[0] + 1:
         raise ParamError(f"{path}: 'circuit.modulus' must be two integers P, P+1, got {mod!r}")
@@ -110,6 +110,9 @@ def block_schematic(p: dict, d: dict) -> list[Circuit]:
         if sq.name != d["name"]:
             raise ParamError(f"{d['swallow_path']}: 'circuit.name' {sq.name} differs from the block's {d['name']}")
         circs = swallow.circuits(sq, p)
+    elif d.get("design") == "cml":
+        from .circuits import dmp_cml
+        circs = dmp_cml.circuits(p, d)
     else:
         circs = dmp.circuits(p, d)
     top = copy.deepcopy(circs[-1])
@@ -119,9 +122,11 @@ def block_schematic(p: dict, d: dict) -> list[Circuit]:
     return circs[:-1] + [reg[MIRROR].circuit(), top]
 
 
-def placements(top: Circuit, lib: dict, row: list[str], src: str, tracking: bool = False) -> list[Placement]:
-    """The slices of ROW (TRACKING: the tracking swallow path's slices too, drawn only when asked)."""
-    reg = registry(tracking=tracking)
+def placements(top: Circuit, lib: dict, row: list[str], src: str, tracking: bool = False,
+               cml: bool = False) -> list[Placement]:
+    """The slices of ROW (TRACKING: the tracking swallow path's slices too, drawn only when asked; CML: the CML
+    template's)."""
+    reg = registry(tracking=tracking, cml=cml)
     inst = {i.name: i for i in top.instances}
     names = set()
     out = []
@@ -165,7 +170,8 @@ def build_layout(t: Template, p: dict, d: dict, lay: dict):
     circs = block_schematic(p, d)
     lib = {c.name: c for c in circs}
     top = circs[-1]
-    row = placements(top, lib, lay["row"], lay["src"], tracking=d.get("design") == "tracking")
+    row = placements(top, lib, lay["row"], lay["src"], tracking=d.get("design") == "tracking",
+                     cml=d.get("design") == "cml")
     reg = registry()
     ly, cell, width = assemble.assemble(top.name, t, row, top.ports, reg["psg_tap"],
                                         port_clearance=lay.get("port_clearance", 0))
@@ -274,7 +280,9 @@ def build(params_path: Path | None = None, corners_freqs: dict | None = None, jo
         step("QA: bias track over the block")
         lib = {c.name: c for c in circs}
         block = Slice(name, width, False, lambda c, t: None, lambda: lib[name], subcircuits=lambda: circs[:-1])
-        spec = qa.spec_for(block, t, circuit=flat_circuit(block))
+        # the all-CML 8/9: VBN is routed like a signal over the row (no continuous track): checked by its label
+        spec = qa.spec_for(block, t, circuit=flat_circuit(block),
+                           routed_bias=("VBN",) if d.get("design") == "cml" else ())
         rep["qa_bias_track"] = qa.run("bias_track", flat, name, spec, out / "qa_bias_track")
     if "qa" in checks:
         step(f"QA: pair symmetry of {len(clips)} slices as placed in the block")

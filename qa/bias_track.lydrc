@@ -21,6 +21,8 @@
 # The spec (JSON) is written by psg/verify/qa.py from psg.tech / the template / the schematic:
 # every layer number comes from it, none is typed here.
 #
+# A track marked "routed" is a bias net without a template track (the CML template: VBN is a pin routed like a
+# signal): the net is found by its label on any metal and placement/edges do not apply; rails, sd and gates do.
 # Checks, per bias track of the spec:
 #   placement  the net's bias-layer shapes contain the template box (0..width, y +- w/2) and the
 #              part that spans the full cell width is exactly that box (not moved, not wider)
@@ -105,9 +107,29 @@ end
 track_nets = {}
 spec["bias"]["tracks"].each do |tr|
   net_name, y = tr["net"], tr["y"]
-  tag = "#{net_name} (#{bl}, y=#{y})"
-  expect = RBA::Box.new(0, um.call(y - bw / 2.0), wd, um.call(y + bw / 2.0))
-  net = probe.call(bl, width / 2.0, y)
+  if tr["routed"]
+    tag = "#{net_name} (routed, no template track)"
+    net = nil
+    spec["label_layers"].each do |m|
+      lbl = layers["#{m}.text"]
+      next unless lbl && reg[m]
+      it = RBA::RecursiveShapeIterator.new(ly, top, ly.layer(lbl[0], lbl[1]))
+      until it.at_end?
+        s = it.shape
+        if s.is_text? && s.text.string == net_name
+          p = s.text.transformed(it.trans).trans.disp
+          net ||= l2n.probe_net(reg[m], RBA::Point.new(p.x, p.y))
+        end
+        it.next
+      end
+    end
+    if net.nil?
+      violation.call("placement", "#{tag}: no label #{net_name} on a metal that reaches a shape")
+      next
+    end
+  end
+  expect = RBA::Box.new(0, um.call((y || 0) - bw / 2.0), wd, um.call((y || 0) + bw / 2.0))
+  net ||= probe.call(bl, width / 2.0, y)
   if net.nil?
     violation.call("placement", "#{tag}: no #{bl} at the track position x=#{width / 2.0}, y=#{y}",
                    RBA::Region.new(expect))
@@ -130,6 +152,7 @@ spec["bias"]["tracks"].each do |tr|
   violation.call("tracks", "#{tag}: same net as track #{other[0]}") if other
   track_nets[net_name] = net
 
+  unless tr["routed"]
   shapes = l2n.shapes_of_net(net, reg[bl], true).merged
   missing = RBA::Region.new(expect) - shapes
   unless missing.is_empty?
@@ -152,6 +175,7 @@ spec["bias"]["tracks"].each do |tr|
                      "#{(bb.top * dbu).round(4)}, template says #{(y - bw / 2.0).round(4)}..#{(y + bw / 2.0).round(4)}",
                      inside.interacting(band))
     end
+  end
   end
 
   rail_nets.each do |r, rn|

@@ -44,6 +44,32 @@ def bias_riser_to_vss(cell: db.Cell, net: str = "VBN", width: float = 0.2) -> No
     sys.exit(f"error: no free Metal2 column in {cell.name}")
 
 
+def pin_riser_to_vss(cell: db.Cell, net: str = "VBN", width: float = 0.2) -> None:
+    """A Metal2 riser from the VSS rail (Via1) up to the Metal3 pin of NET (Via2), in the first column inside the
+    pin whose Metal2 is free from the rail up: a slice of the CML template has no bias track, its VBN is a pin."""
+    from psg.draw import box, via1, via2
+    ly = cell.layout()
+    pins = [sh.dbox for sh in cell.shapes(_layer(ly, "Metal3.pin")).each() if sh.is_box()]
+    labels = [db.DPoint(sh.dtext.x, sh.dtext.y) for sh in cell.shapes(_layer(ly, "Metal3.text")).each()
+              if sh.is_text() and sh.text_string == net]
+    boxes = [b for b in pins if any(b.contains(p) for p in labels)]
+    if not boxes:
+        sys.exit(f"error: no Metal3 pin {net} in {cell.name}")
+    m2 = db.Region(cell.begin_shapes_rec(_layer(ly, "Metal2")))
+    b = boxes[0]
+    y = b.center().y
+    x = b.left + 0.3
+    while x < b.right - 0.3:
+        clear = db.DBox(x - width / 2 - 0.3, 0, x + width / 2 + 0.3, y + 0.3).to_itype(ly.dbu)
+        if m2.interacting(db.Region(clear)).is_empty():
+            box(cell, "Metal2", x - width / 2, 0, x + width / 2, y)
+            via1(cell, x, 0)
+            via2(cell, x, y)
+            return
+        x += 0.05
+    sys.exit(f"error: no free Metal2 column under the {net} pin of {cell.name}")
+
+
 def move_first_signal_pad(cell: db.Cell, shift: float) -> None:
     """The package's first signal pad instance (params/package.yaml) moved SHIFT µm along its side."""
     from psg import package

@@ -15,13 +15,14 @@ from . import DMP_YAML, LEAVES_YAML, biased_div2, c2c, ctrl_gate, ctrl_window, f
 PORTS = ["CLK", "CLKB", "MODE", "FOUT", "FOUTB", "VBN", "VDD", "VSS"]
 
 
-DESIGNS = ("nand_window", "tracking")
+DESIGNS = ("nand_window", "tracking", "cml")
 
 
 def load_dmp(path: Path | str = DMP_YAML) -> dict:
     """The circuit section of an 8/9 parameter file, checked. circuit.design: 'nand_window' (default:
     the selective latch with the NAND-pair window, biased stages from params/leaves.yaml) or 'tracking'
-    (the tracking swallow path, every size from circuit.swallow, a file in params/)."""
+    (the tracking swallow path, every size from circuit.swallow, a file in params/) or 'cml' (the all-CML 8/9,
+    psg/circuits/dmp_cml.py: sizes from circuit.sizes and circuit.pair, files in params/)."""
     d = load_yaml(Path(path))
     c = get(d, "circuit", dict, src=path)
     get(c, "name", str, src=f"{path}: circuit")
@@ -32,6 +33,11 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
         sw = get(c, "swallow", str, src=f"{path}: circuit")
         if not (Path(path).parent / sw).is_file():
             raise ParamError(f"{path}: 'circuit.swallow' names {sw}, not a file beside it")
+    elif design == "cml":
+        for key in ("sizes", "pair"):
+            f = get(c, key, str, src=f"{path}: circuit")
+            if not (Path(path).parent / f).is_file():
+                raise ParamError(f"{path}: 'circuit.{key}' names {f}, not a file beside it")
     else:
         stages = get(c, "biased_stages", list, src=f"{path}: circuit")
         if len(stages) != 2:
@@ -59,12 +65,15 @@ def load_dmp(path: Path | str = DMP_YAML) -> dict:
     c = dict(c, design=design)
     if design == "tracking":
         c["swallow_path"] = str(Path(path).parent / c["swallow"])
+    if design == "cml":
+        from .dmp_cml import size_files
+        c.update(size_files(Path(path), c))
     return c
 
 
 def select_nets(d: dict) -> tuple[str, str]:
     """The two nets whose levels enable the selective latch's hold path (see sim.select_spans)."""
-    return ("SEL", "SELB") if d.get("design") == "tracking" else ("ON", "OFFB")
+    return ("SEL", "SELB") if d.get("design") in ("tracking", "cml") else ("ON", "OFFB")
 
 
 def circuit(p: dict, d: dict, name: str | None = None) -> Circuit:

@@ -86,18 +86,24 @@ def check_pairs(pairs: list[dict], circ: Circuit | None = None) -> list[dict]:
 
 
 def spec_for(s, t: Template, pairs: list[dict] | None = None, margin: float = 0.5,
-             circuit: Circuit | None = None) -> dict:
+             circuit: Circuit | None = None, routed_bias: tuple[str, ...] = ()) -> dict:
     """The JSON spec of both decks for one slice (a psg.cells.base.Slice).
 
     pairs: per-cell pair description, e.g. [{"name": "in", "nets": ["D", "DB"], "by": "gate"},
     {"name": "load", "nets": ["Q", "QB"], "by": "drain"}, {"name": "rload", "nets": ["Q", "QB"],
     "by": "res"}]; checked against the schematic.
-    margin: µm around the pair's Activ in which Activ/GatPoly/Cont/Metal1 must mirror."""
+    margin: µm around the pair's Activ in which Activ/GatPoly/Cont/Metal1 must mirror.
+    routed_bias: bias nets with no template track (a CML-template slice's VBN pin, or a block whose VBN is
+    routed like a signal): the bias deck finds each by its label and checks rails, source/drain and gate
+    fingers, not a track's placement. Given, they replace the template's tracks."""
     if circuit is None:                      # count devices inside subcircuits too
         from ..slicegen import flat_circuit
         circuit = flat_circuit(s)
     circ = circuit
-    fingers, sd = bias_expectations(circ, t.bias_nets)
+    nets = tuple(routed_bias) or t.bias_nets
+    fingers, sd = bias_expectations(circ, nets)
+    tracks = [{"net": n, "y": None, "routed": True} for n in routed_bias] or \
+        [{"net": n, "y": t.bias_track_y(n)} for n in t.bias_nets]
     return {
         "cell": s.name,
         "width": s.width,
@@ -107,7 +113,7 @@ def spec_for(s, t: Template, pairs: list[dict] | None = None, margin: float = 0.
         "rails": [{"net": n, "layer": t.rail_layer, "y": t.rail_y(i), "width": t.rail_w}
                   for i, n in enumerate(t.rail_nets)],
         "bias": {"layer": t.bias_layer, "width": t.bias_w,
-                 "tracks": [{"net": n, "y": t.bias_track_y(n)} for n in t.bias_nets],
+                 "tracks": tracks,
                  "gate_fingers": fingers, "sd_allowed": sd},
         "pairs": check_pairs(pairs or [], circ),
         "axis_x": round(s.width / 2, 4),

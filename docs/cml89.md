@@ -1,0 +1,75 @@
+# The all-CML 8/9 (work in progress: `params/dmp8_9_cml.yaml`)
+
+The divide-by-8/9 rebuilt around the CML pair (the selective latch `psg_sel_latch_cml` of `params/cml_pair.yaml`),
+every input-rate stage a slice of the CML template (`params/template_cml.yaml`): schematic
+`psg/circuits/dmp_cml.py`, sizes `params/cml89.yaml` (typed, read once by `psg/circuits/cml89.py`), slices
+`psg/cells/cml_*.py`, placements in `params/layout.yaml`. It is **not yet the default 8/9**:
+`params/dmp8_9.yaml` is still the earlier NAND-window design, which the ORFS block and the shuttle package are
+built on. What it misses is below, in "Not met".
+
+    CLK/CLKB (sine) -> RX psg_cml_rx -> K/KB -> SL psg_sel_latch_cml -> L -> FS psg_cml_fs_div2 -> X2
+      -> B2 psg_cml_bdiv2_b2 -> X4 -> B4 psg_cml_bdiv2_b4 -> F -> CF psg_c2c_diff -> FOUT
+    CG psg_ctrl_gate: CTL = FOUT AND MODE          EG psg_cml_and2_en: EN = X4 AND CTL
+    W1 psg_cml_dff: S1 = EN sampled on the fall of K
+    W2 psg_cml_dff_skew: S2 = S1 one K period later (a slower flip-flop on purpose)
+    SG psg_cml_and2 (the control gate): SEL = S1 AND NOT S2 -> the selective latch holds L for one K period
+
+## Why this structure
+- **Receiver with snap action.** The selective latch and the window latches race on K's edges: with the
+  plain CML buffer a 0.5 GHz sine gave K edges of 250–440 ps (±0.2 V of K − KB), and the window's latches passed
+  one input through two stages on one edge (the select lasted 0.1–0.5 T, no swallow, at tt/ss 0.5 GHz). A
+  cross-coupled pair over a VBN-biased switch in the receiver brings that crossing to 60–115 ps (same bench).
+- **The window samples a signal that is synchronous to K.** Sampling CTL (= FOUT AND MODE) directly, as the
+  earlier design does, put CTL's edge on the sampling edge at some input frequencies (schematic, ss 1.8 GHz at
+  0.3 V per side: counts 4, 7, 7, 8, 7 with MODE high). EN = X4 AND CTL changes a fixed delay (L, FS, B2, EG)
+  after a K fall and is sampled on a later K fall, so it is sampled clear of its edge while that delay is
+  under one input period; CTL itself changes more than a period before X4 rises while F is high.
+- **One select pulse per Fout period, one period wide.** EN is high for two X2 periods, so S1 is too; SEL =
+  S1 AND NOT S2 ends when the second stage takes S1 one period later. The second stage is slower (less tail
+  current, longer load), so SEL lasts a little more than one period: d ≥ T at the latch select.
+- **Current set by tails.** Every stage after the full-speed ÷2, the window and both gates are tailed on VBN
+  (20 µA into the bias mirror); rhigh loads (2–3.6 kΩ) keep their swing with 0.2–0.5 mA.
+
+## Measured (working tree of this change, parent a0b7399)
+Schematic study (scratch decks, not committed; kit models, 10 fF on every net and 20 fF on K/KB, sine at
+0.55 V ± 0.4 V and ± 0.3 V, 10 Fout periods per mode): with the sizes of `params/cml89.yaml` before the last
+`win_skew` change every point from 0.5 GHz counted 8 then 9 with d ≥ T up to **tt 3, ss 2.2 GHz**; ff failed
+at 0.5 GHz with 0.3 V (d 0.48 T) and at 4 GHz (d 0.83 T, count 10 at 0.3 V); 5.6 mA at tt 3 GHz.
+
+Layout and extraction (`python -m psg.prescaler --params params/dmp8_9_cml.yaml --checks drc,lvs,qa,pex,caps`,
+then `--checks pex,sim --freqs ...`, on the working tree):
+
+| | result |
+|---|---|
+| block | 198.24 × 7.56 µm (1499 µm²), row CG EG W1 W2 SG SL RX FS B2 B4 CF BM |
+| kit DRC / kit LVS / QA bias (VBN routed) / QA pair symmetry (10 slices) | 0 / match / clean / clean |
+| extracted count, MODE low then high, 0.4 V per side | 8 then 9 at tt 0.5, 1, 1.5, 2; ss 0.5, 1; ff 1, 2 GHz |
+| d at the latch select (extracted) | 0.97–0.99 T at those points except tt 2 GHz (1.01 T): the d criterion fails there |
+| extracted, fails | tt 3 GHz (K swings ±0.29 V: counts 4–21), ss 1.25 and 1.8 GHz (no swallow), ff 4.5 GHz (d 1.5–1.75 T, counts 5–20) |
+| supply, extracted | tt 2 GHz 4.97 mA; ss 1 GHz 3.9 mA; ff 2 GHz 6.0 mA |
+| input-rate nets (wire + coupling) | K 56, KB 49, S1/S1B 38/40, L/LB 26/32, X2/X2B 23/25, S2/S2B 21 fF; 11 of 43 nets over budget |
+
+## Not met, and what limits it
+- **K's capacitance.** K/KB run from the receiver to the selective latch and both window flip-flops, about
+  90 µm of Metal5 track beside each other: 22 fF of the 56 fF is K–KB coupling. The receiver's 1 kΩ loads do
+  not swing K at tt 3 GHz. The slices are one row long (the assembler places one row), so the loop
+  SL → FS → B2 → EG → W1 → W2 → SG → SL always has one net across the group (X4 here, 120 µm).
+- **d slightly under T after extraction** (0.97–0.99 T): the window's first stage output S1 carries more wire
+  than S2; the skew of the second stage covers it at tt 2 GHz only.
+- **The ff corner and 0.3 V** in the schematic: EN's sampling margin closes at ff 4 GHz, and at ff 0.5 GHz with
+  0.3 V the window still races.
+- Not built yet: the benchmark (grid and bisection at 0.4 and 0.3 V, MODE at 16 phases, the kit-cell 8/9 beside
+  it), views, and the switch of `params/dmp8_9.yaml`. Rows `cml89_*` in `params/targets.yaml` hold each figure.
+
+## Checks added with it
+- The bias-track deck (`qa/bias_track.lydrc`) takes a **routed** bias net: a slice of the CML template (no
+  bias track, VBN a Metal3 pin) and the all-CML block (VBN routed like a signal) have VBN found by its label
+  and checked for the rails, source/drain and gate-finger count (before, a CML slice's VBN was not checked
+  at all). Planted: VBN joined to VSS by a riser (`tests/cases/faults/psg_cml_dlatch/`) fails on `rails`; a
+  missing label is a violation, never a pass (`tests/test_cml89_block.py`).
+- The assembler routes VBN like a signal in a row with CML slices, and tries every grid column along a pin for
+  a stub where the 0.05 µm steps find none (two-row CML slices leave narrow gaps between their Metal4 bridges);
+  a row without CML slices is assembled as before.
+- `tests/test_cml89_block.py`: sign-off, parasitics and the extracted count at tt 0.5 / tt 3 / ss 1.8 / ff 4.5
+  GHz, recorded for the `cml89_*` rows; `tests/test_cml89_cells.py`: every new slice signed off, abutment arrays,
+  the control gate's LVS faults.
