@@ -37,6 +37,14 @@ def shared_dir() -> Path:
 MODELS = {m: k for k, m in netlist.MODELS.items()}
 
 
+def block_signoff_record(rep: dict) -> dict:
+    """A block build's sign-off figures as the targets rows read them (DRC errors, LVS and QA verdicts, size)."""
+    return {"drc_errors": rep["drc"]["errors"],
+            "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
+            "qa_pass": bool(rep["qa_bias_track"]["pass"] and rep["qa_pair_symmetry"]["pass"]),
+            "width_um": rep["width_um"], "area_um2": rep["area_um2"]}
+
+
 def _um(v: str) -> float:
     return float(v.rstrip("u"))
 

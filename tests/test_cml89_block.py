@@ -9,6 +9,7 @@ import pytest
 
 import faults
 from conftest import ROOT
+from copies import block_signoff_record
 from psg import prescaler, targets
 from psg.cells import registry
 from psg.verify import qa
@@ -20,28 +21,20 @@ from psg.template import load as load_template
 PARAMS = ROOT / "params" / "dmp8_9_cml.yaml"
 T = load_template()
 GROUP = pytest.mark.xdist_group("cml89_block")
-_built: dict = {}
-
-
-def _block(tmp_root: Path) -> dict:
-    """The block built once per worker: DRC, LVS, QA, Magic RC extraction, capacitance per input-rate net."""
-    if "rep" not in _built:
-        _built["rep"] = prescaler.build(PARAMS, checks=("drc", "lvs", "qa", "pex", "caps"), out_root=tmp_root, jobs=1)
-    return _built["rep"]
 
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    return _block(tmp_path_factory.mktemp("cml89"))
+    """The block built once per module (the group keeps its tests on one worker): DRC, LVS, QA, Magic RC
+    extraction, capacitance per input-rate net."""
+    return prescaler.build(PARAMS, checks=("drc", "lvs", "qa", "pex", "caps"),
+                           out_root=tmp_path_factory.mktemp("cml89"), jobs=1)
 
 
 @GROUP
 def test_cml89_block_signs_off(block):
     rep = block
-    targets.record("cml89_signoff", {
-        "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
-        "qa_pass": bool(rep["qa_bias_track"]["pass"] and rep["qa_pair_symmetry"]["pass"]),
-        "width_um": rep["width_um"], "area_um2": rep["area_um2"]})
+    targets.record("cml89_signoff", block_signoff_record(rep))
     assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]
@@ -78,8 +71,8 @@ def test_cml89_extracted_count(block):
     targets.record("cml89_count", {"count": [{k: r[k] for k in (
         "corner", "f_ghz", "pass", "counts_mode_low", "counts_mode_high", "select_widths_ps", "period_ps",
         "ivdd_ma_mode_low", "ivdd_ma_mode_high")} for r in runs]})
-    for r in runs:      # every run decided: counts in both modes and a supply figure
-        assert r["counts_mode_low"] and r["ivdd_ma_mode_high"] > 0, r
+    for r in runs:      # every run ran to a verdict (no FOUT edge at all is a count that failed) with a supply figure
+        assert isinstance(r["pass"], bool) and r["ivdd_ma_mode_high"] > 0, r
     low = runs[0]
     assert low["counts_mode_low"] and set(low["counts_mode_low"]) == {8}, low
     assert set(low["counts_mode_high"]) == {9}, low
@@ -95,7 +88,7 @@ def test_routed_bias_on_vss_fails(tmp_path):
     cell = slice_cell(ly, s, T)
     gds = tmp_path / "original" / f"{s.name}.gds"
     gds.parent.mkdir(parents=True)
-    ly.write(str(gds), )
+    ly.write(str(gds))
     orig = qa.run("bias_track", gds, cell.name, spec, tmp_path / "original" / "qa")
     bad_gds = faults.apply("vbn_pin_riser_to_vss", gds, tmp_path / "damaged" / gds.name, s.name)
     bad = qa.run("bias_track", bad_gds, s.name, spec, tmp_path / "damaged" / "qa")

@@ -18,12 +18,10 @@ import lvs_case
 from psg import build, tech
 from psg.cells import CML89_MODULES, registry
 from psg.circuits import cml89 as circ
-from psg.draw import new_layout
-from psg.layout import array, slice_cell
 from psg.params import ParamError
 from psg.template import load as load_template
 from psg.verify import cml_pair as C
-from psg.verify import drc_batch, reference
+from psg.verify import drc_batch
 
 REG = registry(cml=True)
 NEW = [n for mod in CML89_MODULES for n in mod.slices()]
@@ -66,16 +64,9 @@ def arrays(out) -> list[tuple[str, object, str]]:
       latch, each with a tap on its other side), both orientations, two flipped rows;
     - psg_cml89_kit: each new slice beside the kit's sg13g2_dfrbp_1 (R0 below, MX above), both orientations."""
     t = load_template()
+    out.mkdir(parents=True, exist_ok=True)
     made = []
     cml = [REG[n] for n in NEW + PAIR]
-
-    def write(name, rows):
-        ly = new_layout()
-        array(ly, name, rows, t)
-        gds = out / f"{name}.gds"
-        ly.write(str(gds))
-        made.append((name, gds, name))
-    out.mkdir(parents=True, exist_ok=True)
     row = [(cml[i], False) for i in build.every_ordered_pair(len(cml))]
     for s in cml:
         row += [(s, False), (s, True), (s, False)]
@@ -83,36 +74,18 @@ def arrays(out) -> list[tuple[str, object, str]]:
     for k, f in enumerate(fills):
         a, b = REG[NEW[k % len(NEW)]], REG[NEW[(k + 1) % len(NEW)]]
         row += [(f, False), (a, False), (f, True), (b, True)]
-    write("psg_cml89_abut", [row, row[::-1]])
+    made.append(C.write_array(out, "psg_cml89_abut", [row, row[::-1]], t))
     tap, fl, old_sl = REG["psg_tap"], REG["psg_fs_latch"], REG["psg_sel_latch"]
     today = [(tap, False)]
     for n in NEW:
         s = REG[n]
         today += [(old_sl, False), (s, False), (old_sl, True), (tap, False), (fl, False), (s, True), (fl, True),
                   (tap, False)]
-    write("psg_cml89_today", [today, today[::-1]])
-    ly = new_layout()
-    top = ly.create_cell("psg_cml89_kit")
-    kit = ly.cell(C._read_kit_cell(ly, reference.KIT_GDS, C.KIT_NEIGHBOUR))
-    kw = C._kit_width(kit)
-    x = 0.0
+    made.append(C.write_array(out, "psg_cml89_today", [today, today[::-1]], t))
     seq = [None]
     for n in NEW:
         seq += [(REG[n], False), None, (REG[n], True), None]
-    for entry in seq:
-        if entry is None:
-            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
-            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, True, x, 2 * t.row_h)))
-            x += kw
-            continue
-        s, flip = entry
-        c = slice_cell(ly, s, s.template)
-        local = db.DCplxTrans(1, 180, True, s.width, 0) if flip else db.DCplxTrans()
-        top.insert(db.DCellInstArray(c.cell_index(), db.DCplxTrans(1, 0, False, x, 0) * local))
-        x += s.width
-    gds = out / "psg_cml89_kit.gds"
-    ly.write(str(gds))
-    made.append(("psg_cml89_kit", gds, "psg_cml89_kit"))
+    made.append(C.write_kit_array(out, "psg_cml89_kit", seq, t))
     return made
 
 

@@ -9,7 +9,7 @@ import yaml
 
 import lvs_case
 from conftest import ROOT
-from copies import shared_dir
+from copies import block_signoff_record, shared_dir
 from psg import prescaler, targets
 from psg.params import ParamError
 from psg.template import load as load_template
@@ -27,10 +27,7 @@ SHARED_BLOCK = pytest.mark.xdist_group("block_8_9")
 def test_block_signoff():
     rep = prescaler.shared_build(shared_dir())
     # this run's figures for params/targets.yaml (rows block_drc, block_lvs, block_qa)
-    missed = targets.record("dmp8_9_signoff", {
-        "drc_errors": rep["drc"]["errors"], "lvs_match": bool(rep["lvs"]["match"] and rep["lvs"]["log_says_pass"]),
-        "qa_pass": bool(rep["qa_bias_track"]["pass"] and rep["qa_pair_symmetry"]["pass"]),
-        "width_um": rep["width_um"], "area_um2": rep["area_um2"]})
+    missed = targets.record("dmp8_9_signoff", block_signoff_record(rep))
     assert rep["drc"]["errors"] == 0, rep["drc"]["by_rule"]
     assert rep["lvs"]["match"] and rep["lvs"]["log_says_pass"], rep["lvs"]["problems"]
     assert rep["qa_bias_track"]["pass"], rep["qa_bias_track"]["violations"]

@@ -434,6 +434,44 @@ def net_caps(ex: Extracted, corner: str, workdir: Path) -> list[dict]:
 KIT_NEIGHBOUR = "sg13g2_dfrbp_1"      # a kit cell with NWell, n-ties and Metal1 near its edges
 
 
+def write_array(out: Path, name: str, rows: list, t) -> tuple[str, Path, str]:
+    """Rows of (slice, flipped) abutted by layout.array on template T, written to OUT/NAME.gds: (name, gds, top)."""
+    from ..draw import new_layout
+    from ..layout import array
+    ly = new_layout()
+    array(ly, name, rows, t)
+    gds = Path(out) / f"{name}.gds"
+    ly.write(str(gds))
+    return name, gds, name
+
+
+def write_kit_array(out: Path, name: str, seq: list, t) -> tuple[str, Path, str]:
+    """SEQ left to right: None is a column of the kit's KIT_NEIGHBOUR (R0 in the lower kit row, MX in the upper),
+    (slice, flipped) a slice on its own template; written to OUT/NAME.gds: (name, gds, top)."""
+    from ..draw import new_layout
+    from ..layout import slice_cell
+    from . import reference
+    ly = new_layout()
+    top = ly.create_cell(name)
+    kit = ly.cell(_read_kit_cell(ly, reference.KIT_GDS, KIT_NEIGHBOUR))
+    kw = _kit_width(kit)
+    x = 0.0
+    for entry in seq:
+        if entry is None:
+            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
+            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, True, x, 2 * t.row_h)))
+            x += kw
+            continue
+        s, flip = entry
+        c = slice_cell(ly, s, s.template)
+        local = db.DCplxTrans(1, 180, True, s.width, 0) if flip else db.DCplxTrans()
+        top.insert(db.DCellInstArray(c.cell_index(), db.DCplxTrans(1, 0, False, x, 0) * local))
+        x += s.width
+    gds = Path(out) / f"{name}.gds"
+    ly.write(str(gds))
+    return name, gds, name
+
+
 def arrays(out: Path) -> list[tuple[str, Path, str]]:
     """(name, gds, top) of the abutment arrays the kit's DRC checks the CML slices in:
     - psg_cml_abut: every ordered pair of the CML slices, each beside its mirror image, each CML fill
@@ -443,10 +481,7 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
     - psg_cml_kit: the CML slices beside the kit's KIT_NEIGHBOUR, placed in both kit rows of the slice
       height (R0 below, MX above) on either side."""
     from ..cells import registry
-    from ..draw import new_layout
-    from ..layout import array, slice_cell
     from ..template import load as load_template
-    from . import reference
     reg = registry(cml=True)
     t = load_template()
     sl, dv = reg[cml_pair.SEL_LATCH], reg[cml_pair.DIV2]
@@ -454,43 +489,20 @@ def arrays(out: Path) -> list[tuple[str, Path, str]]:
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     made = []
-
-    def write(name, rows):
-        ly = new_layout()
-        array(ly, name, rows, t)
-        gds = out / f"{name}.gds"
-        ly.write(str(gds))
-        made.append((name, gds, name))
     fills = [reg[n] for n in reg if n.startswith("psg_cml_fill_")]
     walk = [sl, sl, dv, dv, sl]                              # every ordered pair of the two
     row = [(s, False) for s in walk] + [(sl, True), (dv, False), (dv, True), (sl, False)]
     for f in fills:                                          # each fill between the slices, both ways
         row += [(f, False), (dv, False), (f, True), (sl, False)]
-    write("psg_cml_abut", [row, row[::-1]])
+    made.append(write_array(out, "psg_cml_abut", [row, row[::-1]], t))
     # today's slices carry PMOS and need a tap slice's n-tie within LU.a (20 µm) while a CML slice ties
     # VSS only: each of today's slices here has a tap on its other side
     today = [(tap, False), (old_sl, False), (dv, False), (old_sl, True), (tap, False), (fl, False), (sl, False),
              (fl, True), (tap, False), (old_sl, False), (sl, True), (dv, True), (old_sl, True), (tap, True)]
-    write("psg_cml_today", [today, today[::-1]])
+    made.append(write_array(out, "psg_cml_today", [today, today[::-1]], t))
     # beside a kit cell: the kit cell in the lower row (R0) and its mirror in the upper (MX), both sides
-    ly = new_layout()
-    top = ly.create_cell("psg_cml_kit")
-    kit = ly.cell(_read_kit_cell(ly, reference.KIT_GDS, KIT_NEIGHBOUR))
-    kw = _kit_width(kit)
-    x = 0.0
-    for s, flip in ((None, False), (sl, False), (None, False), (dv, False), (None, False), (dv, True), (None, False)):
-        if s is None:
-            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, False, x, 0)))
-            top.insert(db.DCellInstArray(kit.cell_index(), db.DCplxTrans(1, 0, True, x, 2 * t.row_h)))
-            x += kw
-        else:
-            c = slice_cell(ly, s, s.template)
-            local = db.DCplxTrans(1, 180, True, s.width, 0) if flip else db.DCplxTrans()
-            top.insert(db.DCellInstArray(c.cell_index(), db.DCplxTrans(1, 0, False, x, 0) * local))
-            x += s.width
-    gds = out / "psg_cml_kit.gds"
-    ly.write(str(gds))
-    made.append(("psg_cml_kit", gds, "psg_cml_kit"))
+    seq = [None, (sl, False), None, (dv, False), None, (dv, True), None]
+    made.append(write_kit_array(out, "psg_cml_kit", seq, t))
     return made
 
 
