@@ -32,9 +32,20 @@ built on. What it misses is below, in "Not met".
 
 ## Measured (working tree of this change, parent a0b7399)
 Schematic study (scratch decks, not committed; kit models, 10 fF on every net and 20 fF on K/KB, sine at
-0.55 V ± 0.4 V and ± 0.3 V, 10 Fout periods per mode): with the sizes of `params/cml89.yaml` before the last
-`win_skew` change every point from 0.5 GHz counted 8 then 9 with d ≥ T up to **tt 3, ss 2.2 GHz**; ff failed
-at 0.5 GHz with 0.3 V (d 0.48 T) and at 4 GHz (d 0.83 T, count 10 at 0.3 V); 5.6 mA at tt 3 GHz.
+0.55 V ± 0.4 V and ± 0.3 V, 10 Fout periods per mode, 20 µA into a diode for VBN). Grid 0.5–5 GHz (tt),
+0.5–3 (ss), 0.5–6 (ff) with the sizes of `params/cml89.yaml` before the last `win_skew` change and the control
+gate's BB switch 2 µm instead of 6:
+
+| corner | 0.4 V per side | 0.3 V per side |
+|---|---|---|
+| tt | passes 0.75–3 GHz, fails 3.5 (d 0.95 T); 0.5 GHz aborted (ngspice: time step too small on VBN) | passes 0.5–3, fails 3.5 (d 0.82 T) |
+| ss | passes 0.5–2.2, fails 2.5 (count 10) | passes 0.75–2.2, fails 2.5; 0.5 aborted |
+| ff | passes 0.5–3.5, fails 4 (d 0.83 T), passes 4.5 | fails 0.5 (d 0.48 T), passes 1–3.5, fails 4 |
+
+5.6 mA at tt 3 GHz. The failures at tt 3.5 and ff 4 are the band where EN's delay after the K fall comes
+near one period (its sampling edge); ff 0.5 GHz at 0.3 V is the window race on slow K edges. The committed
+control gate (BB 6 µm, a symmetric pair) was simulated at tt 3, tt 4, ss 1.8 (0.3 V), ss 2.2 and ff 4.5 (0.4
+and 0.3 V): all passed, d 1.02–1.16 T.
 
 Layout and extraction (`python -m psg.prescaler --params params/dmp8_9_cml.yaml --checks drc,lvs,qa,pex,caps`,
 then `--checks pex,sim --freqs ...`, on the working tree):
@@ -43,17 +54,24 @@ then `--checks pex,sim --freqs ...`, on the working tree):
 |---|---|
 | block | 198.24 × 7.56 µm (1499 µm²), row CG EG W1 W2 SG SL RX FS B2 B4 CF BM |
 | kit DRC / kit LVS / QA bias (VBN routed) / QA pair symmetry (10 slices) | 0 / match / clean / clean |
-| extracted count, MODE low then high, 0.4 V per side | 8 then 9 at tt 0.5, 1, 1.5, 2; ss 0.5, 1; ff 1, 2 GHz |
-| d at the latch select (extracted) | 0.97–0.99 T at those points except tt 2 GHz (1.01 T): the d criterion fails there |
-| extracted, fails | tt 3 GHz (K swings ±0.29 V: counts 4–21), ss 1.25 and 1.8 GHz (no swallow), ff 4.5 GHz (d 1.5–1.75 T, counts 5–20) |
-| supply, extracted | tt 2 GHz 4.97 mA; ss 1 GHz 3.9 mA; ff 2 GHz 6.0 mA |
-| input-rate nets (wire + coupling) | K 56, KB 49, S1/S1B 38/40, L/LB 26/32, X2/X2B 23/25, S2/S2B 21 fF; 11 of 43 nets over budget |
+| extracted count, MODE low then high, 0.4 V per side (committed sizes) | 8 then 9 at tt 0.5, 1, 2; ss 1; ff 1, 2 GHz |
+| d at the latch select (extracted) | 0.97–0.99 T at those points, 1.01 T at tt 2 GHz: the d criterion passes only there |
+| extracted, fails | tt 3 GHz (counts 4–29; K swings ±0.29 V, X4 ±0.3–0.37 V), ss 1.8 GHz (no FOUT edge), ff 4.5 GHz (MODE low 8, MODE high 11–23) |
+| supply, extracted | tt 2 GHz 4.97 mA; ss 1 GHz 3.92 mA; ff 2 GHz 6.04 mA |
+| input-rate nets (wire + coupling) | K 54–56, KB 49, S1/S1B 38/40, L/LB 22–26/27–32, X2/X2B 23/25, S2/S2B 21–23 fF; 11 of 43 nets over budget; worst swallow net 38.06 fF, worst other 54.2 fF |
+
+With the second window stage of the earlier sizes (tail 14 µm, rhigh l 0.8) the extracted block also counted
+8 then 9 at tt 1.5 and ss 0.5 GHz, with d 0.95–0.98 T.
 
 ## Not met, and what limits it
 - **K's capacitance.** K/KB run from the receiver to the selective latch and both window flip-flops, about
   90 µm of Metal5 track beside each other: 22 fF of the 56 fF is K–KB coupling. The receiver's 1 kΩ loads do
   not swing K at tt 3 GHz. The slices are one row long (the assembler places one row), so the loop
   SL → FS → B2 → EG → W1 → W2 → SG → SL always has one net across the group (X4 here, 120 µm).
+- **The chain after the full-speed ÷2.** At tt 3 GHz MODE low already miscounts: X4 swings ±0.30–0.37 V (B2's
+  2 kΩ rhigh loads drive X4's run across the row to the enable gate). A receiver with twice the current and
+  half the load (rppd l 0.84, pairs 8 and 6 µm, tail 24 µm; scratch variant, not committed) brought K to
+  ±0.47 V and still miscounted at tt 3 GHz (5.39 mA).
 - **d slightly under T after extraction** (0.97–0.99 T): the window's first stage output S1 carries more wire
   than S2; the skew of the second stage covers it at tt 2 GHz only.
 - **The ff corner and 0.3 V** in the schematic: EN's sampling margin closes at ff 4 GHz, and at ff 0.5 GHz with
