@@ -63,6 +63,18 @@ then `--checks pex,sim --freqs ...`, on the working tree):
 With the second window stage of the earlier sizes (tail 14 µm, rhigh l 0.8) the extracted block also counted
 8 then 9 at tt 1.5 and ss 0.5 GHz, with d 0.95–0.98 T.
 
+**How much wiring the design stands** (the extracted netlist of the committed sizes with every extracted
+capacitor scaled, resistors and devices as extracted; scratch script, `prescaler.count_run`, 0.4 V per side):
+
+| wire + coupling scaled by | tt 3 GHz | ss 1.8 GHz | ff 4.5 GHz | ss 1.5 GHz |
+|---|---|---|---|---|
+| 1 (as drawn) | fails | fails | fails | – |
+| 0.5 | **8 then 9**, d 1.07 T, 4.93 mA | fails (MODE low miscounts) | **8 then 9**, d 1.41 T, 5.94 mA | fails |
+| 0.25 | **8 then 9**, d 1.01 T, 4.97 mA | **8 then 9**, d 1.02 T, 3.90 mA | – | – |
+
+So the circuit meets tt and ff with half of today's wiring and ss with a quarter of it: the layout, not the
+schematic, is what is missing. Half the wiring means nets of about 10–28 fF instead of 21–56 fF.
+
 ## Not met, and what limits it
 - **K's capacitance.** K/KB run from the receiver to the selective latch and both window flip-flops, about
   90 µm of Metal5 track beside each other: 22 fF of the 56 fF is K–KB coupling. The receiver's 1 kΩ loads do
@@ -76,6 +88,9 @@ With the second window stage of the earlier sizes (tail 14 µm, rhigh l 0.8) the
   than S2; the skew of the second stage covers it at tt 2 GHz only.
 - **The ff corner and 0.3 V** in the schematic: EN's sampling margin closes at ff 4 GHz, and at ff 0.5 GHz with
   0.3 V the window still races.
+- **Next step**: a compact floorplan for the input-rate group — two or more rows of CML slices (the assembler
+  places one row; the loop's long net and K/KB's 90 µm run come from that), differential pairs on tracks apart,
+  X4 kept off the window's nets — then the benchmark below, and `params/dmp8_9.yaml` switched.
 - Not built yet: the benchmark (grid and bisection at 0.4 and 0.3 V, MODE at 16 phases, the kit-cell 8/9 beside
   it), views, and the switch of `params/dmp8_9.yaml`. Rows `cml89_*` in `params/targets.yaml` hold each figure.
 
