@@ -75,6 +75,15 @@ capacitor scaled, resistors and devices as extracted; scratch script, `prescaler
 So the circuit meets tt and ff with half of today's wiring and ss with a quarter of it: the layout, not the
 schematic, is what is missing. Half the wiring means nets of about 10–28 fF instead of 21–56 fF.
 
+**Two rows, a first try** (scratch script, not committed: each row assembled by `psg.assemble`, the rows
+stacked on their shared VSS rail, each net between them joined by a Metal4 column; rows EG B4 W1 W2 CG CF BM
+and B2 FS SL SG RX): 110.88 × 15.12 µm, and the wiring only about 25 % lower (K 42, KB 44, S1B 33, X2 28,
+S1 26 fF; 11 of 43 nets still over budget). It was not signed off (kit DRC 9 errors at the new columns and
+LU.a, kit LVS not matched: the two rows' VDD rails are not joined), so its counts (tt 0.5 GHz 8 then 9 with
+d 1.02 T; tt 3 GHz no swallow; ff 4.5 GHz 8 then 12; ss 1.8 GHz no FOUT edge) only say that stacking the
+same one-row routing is not enough: the nets need routing of their own between neighbouring slices, not
+full-length tracks over the row.
+
 ## Not met, and what limits it
 - **K's capacitance.** K/KB run from the receiver to the selective latch and both window flip-flops, about
   90 µm of Metal5 track beside each other: 22 fF of the 56 fF is K–KB coupling. The receiver's 1 kΩ loads do

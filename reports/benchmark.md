@@ -11,7 +11,7 @@ Area 217.92 × 7.56 µm = 1647.48 µm²; slices: CW_OFF CW_ON SL FS C2 CG B2 C3 
 | QA bias track | clean |
 | QA pair symmetry (9 slices as placed) | clean |
 | Magic RC extraction | 390 devices, 1260 R, 1896 C |
-| input-rate nets ≤ 20 fF (parasitics.md) | 27 of 41 within; worst CLKB 43.01 fF |
+| input-rate nets ≤ 20 fF (parasitics.md) | 28 of 41 within; worst CLKB 43.01 fF |
 
 Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling):
 
@@ -62,7 +62,7 @@ At reduced clock amplitude:
 | ss | 0.5 | 300 | pass |
 | ff | 0.5 | 300 | FAIL |
 
-Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS; input-rate budget: FAIL (2441.4 s)
+Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS; input-rate budget: FAIL (3468.3 s)
 - parasitics: FAIL
 
 ![input sensitivity](sensitivity_tt.png)

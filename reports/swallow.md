@@ -1,6 +1,6 @@
 # Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (issue 18)
 
-Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. Made at commit e254c20 by `python -m psg.swallow_report --corners tt,ss,ff --jobs 3` from 83 source files (their digests: `made_by` in reports/swallow.json).
+Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. Made at commit bf1c18e by `python -m psg.swallow_report --corners tt,ss,ff --jobs 2` from 92 source files (their digests: `made_by` in reports/swallow.json).
 
 Wiring conditions: **standard** +20 fF/net, +40 fF on CLK/CLKB (every net that drives a gate; supplies, VBN and MODE excepted), **legacy** +0 fF/net, +0 fF on CLK/CLKB (the earlier schematic condition: only the 5 fF load on FOUT/FOUTB). Clock: differential sine around clock_in.vcm, the amplitude per side as listed. Pass = exactly 8 then 9 Clk periods per Fout period over 10 periods each after 3 settling periods, d (hold path enabled) in [T, 1.5T) and |L-LB| >= 0.1 V through every hold. fmax = highest point of the grid [0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0] GHz with every lower point passing.
 
