@@ -94,7 +94,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Tracking swallow path, schematic (issue 18; `params/swallow.yaml`, `docs/swallow.md`, `reports/swallow.md`) | the clock squared by an AC-coupled receiver, the selective latch and one select flip-flop racing from the same clock, SEL through skewed CMOS drivers, the window one receiver stage ahead: with +20 fF on every net and +40 fF on CLK/CLKB every grid point from 0.5 GHz counts exactly 8 then 9 (d in [T, 1.5T), L held) up to **4 GHz tt, 2 GHz ss, 5 GHz ff at both 0.4 and 0.3 V per side** (issue 18's 4 / 2 / 4 met); 12.7 mA / 15.3 mW at tt 4 GHz, 6.8 mA at ss 2 GHz, 20.6 mA at ff 5 GHz; hold start 45 / 54 / 24 ps after L's crossing at each corner's maximum, release 55 / 166 / 61 ps before the next; 15 fF more on any of L, X2, SEL, K, KW or the window nets still passes at tt 4 GHz; its layout: next row |
 | Tracking swallow path laid out (issue 20, **blocked**; `params/dmp8_9_sq.yaml`, `docs/swallow.md` "Layout") | 13 slices (receiver halves with a cap_cmim and an rhigh drawn from the kit's rules, selective latch, ÷2, window and select flip-flops, the chain's x2/x4/x8 drives) in one row, 730.56 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (tests/test_tracking.py). Magic RC extracted, 0.4 V per side, highest passing point **tt 1.75, ss 1.2, ff 2.5 GHz** (the same three also at 0.3 V) (tt 2 / ss 1.4 / ff 3.1 GHz fail; 11.4 mA at tt 1.75 GHz): not faster than the kit-cell 8/9 (1.92 / 1.19 / 3.00 GHz). 50 of 55 input-rate nets over budget (KW/KWB 122/153 fF wire + coupling, L 68, SEL 66, X2 46; nets inside one slice 20–48 fF); the schematic with that wiring (lumped, to ground) fails tt 3 / ss 1.8 GHz and passes them with 0.7 of it. Issue 20's 3 / 1.8 / 3.1 GHz **not met**: the template's 0.96 µm NMOS fingers make the loop's devices 13 µm long (docs/swallow.md) |
 | Input-rate pair on the CML template (issue 28; `params/template_cml.yaml`, `params/cml_pair.yaml`, docs/cml_pair.md) | `psg_sel_latch_cml` 18.24 µm and `psg_fs_div2_cml` 15.36 µm wide (7.56 µm high, NMOS fingers up to 2.52 µm, standing rppd loads, no NWell): kit DRC 0, kit LVS match, both QA decks clean, kit DRC 0 beside each other, today's slices and the kit's `sg13g2_dfrbp_1`. Magic RC extracted: the ÷2 toggles at every point from 0.5 GHz up to **11.25 / 8.0 / 13.375 GHz** tt/ss/ff (4.74 × the extracted `sg13g2_dfrbp_1` on the same bench, 2.375 GHz), the selective latch → ÷2 pair divides and swallows one K cycle per SEL pulse up to **8.25 / 5.5 / 10 GHz** (1.97 / 1.40 / 2.64 mA); every net ≤ 10.61 fF wire + coupling (budget 12). `make cml-pair` at a575f42, 532 s (reports/cml_pair.md); `make test` measures the same (tests/test_cml_pair.py). No views yet, not yet in an 8/9 (issue 30) |
-| All-CML 8/9, work in progress (`params/dmp8_9_cml.yaml`, `params/cml89.yaml`, docs/cml89.md) | receiver with snap action, the CML pair, tailed ÷2 stages, a window of two CML flip-flops sampling EN = X4 AND CTL on the fall of K, control gate SEL = S1 AND NOT S2; 13 slices (9 new on the CML template), 198.24 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (VBN checked as a routed bias net). Magic RC extracted it counts 8 then 9 at tt 0.5–2, ss 0.5–1, ff 1–2 GHz (d 0.97–1.01 T), 4.97 mA at tt 2 GHz; it fails tt 3, ss 1.8, ff 4.5 GHz (K 56 fF, 11 of 43 input-rate nets over budget). Not yet the default 8/9 (rows `cml89_*` open); `make test` builds and counts it (tests/test_cml89_block.py) |
+| All-CML 8/9, work in progress (`params/dmp8_9_cml.yaml`, `params/cml89.yaml`, docs/cml89.md) | receiver with snap action, the CML pair, tailed ÷2 stages, a window of two CML flip-flops sampling EN = X4 AND CTL on the fall of K, control gate SEL = S1 AND NOT S2; 13 slices (9 new on the CML template), 198.24 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (VBN checked as a routed bias net). Magic RC extracted it counts 8 then 9 at tt 0.5–2, ss 0.5–1, ff 1–2 GHz (d 0.97–1.01 T), 4.97 mA at tt 2 GHz; it fails tt 3, ss 1.8, ff 4.5 GHz (K 56 fF, 11 of 43 input-rate nets over budget). With no block wiring at all (every slice extracted alone, joined by ideal nets) it still fails tt 3 GHz (d 0.98 T), ss 1.8 and ff 4.5 GHz (d 1.51 T), and the slices' own wiring puts K at 24.6 fF (budget 20): the slices, not only the floorplan, must change (docs/cml89.md). Not yet the default 8/9 (rows `cml89_*` open); `make test` builds and counts it (tests/test_cml89_block.py) |
 | Kit-cell 8/9 on our criteria (`make kitref`, `params/kitref.yaml`) | the kit's dfrbp/NAND/NOR cells as a ÷4/5 and ÷2, each Magic-extracted, +10 fF per net, rail-to-rail sine clock (no input converter): **1.94 / 1.19 / 3.00 GHz** tt/ss/ff at 0.35 / 0.17 / 0.67 mW, 241 µm²; the tracking schematic is 2.07 / 1.68 / 1.67 × as fast at 44 × the power at tt (reports/swallow.md: `python -m psg.swallow_report --corners tt,ss,ff --jobs 4` at 69ee57d; its bisection to 2 % found 1.92 / 1.19 at tt / ss in an earlier run with other job counts) |
 | 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
 | 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; issue-11 figures (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine) and at a575f42 (`make prescaler JOBS=3`, 2042 s on a shared machine) and bf1c18e (`make prescaler JOBS=2`, about 3500 s with three other regenerations on the machine; reports/benchmark.json) |

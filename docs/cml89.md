@@ -84,6 +84,45 @@ d 1.02 T; tt 3 GHz no swallow; ff 4.5 GHz 8 then 12; ss 1.8 GHz no FOUT edge) on
 same one-row routing is not enough: the nets need routing of their own between neighbouring slices, not
 full-length tracks over the row.
 
+## What no floorplan of these slices can give
+Two measurements that take the block's wiring out altogether (`make test`, tests/test_cml89_block.py, on the
+working tree of the commit that added them; parent ebf12e4):
+
+- **The slices' own capacitance per block net** (`test_cml89_slice_caps_below_block`, row `cml89_slice_caps`):
+  every input-rate slice Magic-extracted alone (C only), its ports' wire + coupling summed per block net. This
+  is a part of each net's figure in the block, whatever the floorplan:
+
+  | net | slices' own wire + coupling (fF) | of which | in the one-row block (fF) | budget (fF) |
+  |---|---|---|---|---|
+  | K | 24.59 | W1 9.41, W2 9.12, RX 4.36, SL 1.70 | 54.2 | 20 |
+  | KB | 23.01 | W1 8.92, W2 8.13, RX 4.26, SL 1.70 | 48.19 | 20 |
+  | LB | 14.68 | SL 7.26, FS 7.42 | 32.25 | 15 |
+  | L | 14.64 | SL 7.34, FS 7.30 | 25.66 | 15 |
+  | S1 | 13.60 | W1 10.44, W2 1.33, SG 1.83 | 35.86 | 15 |
+  | S1B | 13.10 | W1 9.94, W2 1.33, SG 1.83 | 38.06 | 15 |
+  | S2 | 11.51 | W2 9.82, SG 1.69 | 19.81 | 15 |
+  | SEL | 6.76 | SG 4.72, SL 2.04 | 12.12 | 15 |
+
+  K and KB are over their 20 fF inside the slices: each window flip-flop's clock inputs carry about 9 fF of
+  its own wiring (the clock reaches the switches of both of its latches). L and LB leave 0.3 fF for the join
+  of the selective latch and the full-speed ÷2 under the 15 fF swallow budget.
+- **The 8/9 with no block wiring at all** (`test_cml89_count_slices_joined_without_wiring`, row `cml89_nowire`):
+  every slice RC-extracted alone and the slices joined by ideal nets, counted on the block bench (sine 0.4 V
+  per side):
+
+  | point | MODE low | MODE high | d at the latch select | supply | verdict |
+  |---|---|---|---|---|---|
+  | tt 3 GHz | 8 | 9 | 0.98–0.99 T | 4.93 mA | fails (d < T) |
+  | ss 1.8 GHz | no Fout edge from 6.7 to 35.6 ns, none counted | 10 | 0.92 / 1.05 T, alternating | 3.88 mA | fails |
+  | ff 4.5 GHz | 8 | 9 | 1.51 T | 5.98 mA | fails (d ≥ 1.5 T) |
+
+  (A scratch run of the same netlist at tt 0.5 GHz counted 8 then 9, d 1.03 T.) So with these slices and
+  sizes the Accept points fail before any wire between the slices is drawn: tt and ff on the width of the
+  select pulse, ss on the chain after the full-speed ÷2 and a double swallow. A compact floorplan alone does
+  not reach the Accept; it needs the slices redrawn for less wiring of their own (or the window clocked from a
+  net of its own, so that K loads only the receiver and the selective latch), the window's skew resized so
+  that d stays in [T, 1.5T) from tt to ff, and more current at ss within the 6 mA at tt 3 GHz.
+
 ## Not met, and what limits it
 - **K's capacitance.** K/KB run from the receiver to the selective latch and both window flip-flops, about
   90 µm of Metal5 track beside each other: 22 fF of the 56 fF is K–KB coupling. The receiver's 1 kΩ loads do
@@ -97,9 +136,10 @@ full-length tracks over the row.
   than S2; the skew of the second stage covers it at tt 2 GHz only.
 - **The ff corner and 0.3 V** in the schematic: EN's sampling margin closes at ff 4 GHz, and at ff 0.5 GHz with
   0.3 V the window still races.
-- **Next step**: a compact floorplan for the input-rate group — two or more rows of CML slices (the assembler
-  places one row; the loop's long net and K/KB's 90 µm run come from that), differential pairs on tracks apart,
-  X4 kept off the window's nets — then the benchmark below, and `params/dmp8_9.yaml` switched.
+- **Next step**: not a floorplan alone (see "What no floorplan of these slices can give"): slices with less
+  wiring of their own on K, L and the window outputs, or the window on a clock net of its own; the window's
+  skew resized for d at tt and ff; then a compact floorplan for the input-rate group (two or more rows of CML
+  slices; the assembler places one row), the benchmark below, and `params/dmp8_9.yaml` switched.
 - Not built yet: the benchmark (grid and bisection at 0.4 and 0.3 V, MODE at 16 phases, the kit-cell 8/9 beside
   it), views, and the switch of `params/dmp8_9.yaml`. Rows `cml89_*` in `params/targets.yaml` hold each figure.
 
