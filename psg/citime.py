@@ -149,7 +149,7 @@ def write(measured: Path, report: Path, rows_from: Path | None = None, load_note
     junit = measured / "junit.xml"
     c = counts(junit)
     passed = c["tests"] - c["failures"] - c["errors"] - c["skipped"]
-    tsum = test_seconds(junit)
+    tsum = round(test_seconds(junit), 3)      # at junit's step (1 ms): the figure the budget judges, as written
     base = rows_from or report
     rows = _rows(base.read_text()) if base.exists() else {}
     two = run["cores"] <= 2
@@ -183,7 +183,7 @@ def record(measured: Path, load_note: str | None = None) -> dict:
     each core's busy share from cpu_samples.txt added."""
     f = measured / "ci_time.json"
     run = json.loads(f.read_text())
-    run["test_seconds"] = round(test_seconds(measured / "junit.xml"), 1)
+    run["test_seconds"] = round(test_seconds(measured / "junit.xml"), 3)     # junit's step: as the table judges it
     samples = measured / "cpu_samples.txt"
     run["core_busy"] = {str(k): round(v, 3) for k, v in busy_shares(samples.read_text()).items()} \
         if samples.exists() else {}

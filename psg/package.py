@@ -1267,7 +1267,7 @@ def count_run(spec: Spec, netlist_path: Path, subckt: list[str], corner: str, f_
     ivdd = {k: spice.measured(meas, k, Path(workdir) / f"{stem}.log") for k in ("ivdd_avg", "ivdd_avg9")}
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
     x = count_waves(w, T, c["vdd"], t_mode, tstop, b)
-    r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 2),
+    r = {"corner": corner, "f_ghz": f_ghz, "period_ps": round(T * 1e12, 1),
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],

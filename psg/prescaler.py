@@ -215,7 +215,7 @@ def count_run(p: dict, d: dict, netlist: Path, subckt: list[str], corner: str, f
     ivdd = {k: spice.measured(meas, k, Path(workdir) / f"{stem}.log") for k in ("ivdd_avg", "ivdd_avg9")}
     w = spice.read_wrdata(Path(workdir) / f"{stem}.txt")
     x = count_waves(w, T, c["vdd"], t_mode, tstop, b, select)
-    r = {"corner": corner, "f_ghz": f_ghz, "vamp_v": amp, "period_ps": round(T * 1e12, 2),
+    r = {"corner": corner, "f_ghz": f_ghz, "vamp_v": amp, "period_ps": round(T * 1e12, 1),
          "counts_mode_low": x["low"], "counts_mode_high": x["high"],
          "select_widths_ps": [round((e - a) * 1e12, 1) for a, e in x["spans"]],
          "hold_min_diff_v": [round(v, 3) for v in x["hold_min"]],
@@ -563,11 +563,14 @@ def fmax_table(rep: dict) -> list[str]:
          "|---|---|---|---|---|---|"]
     for c in sorted({r["corner"] for r in rep["count"]}, key=["tt", "ss", "ff"].index):
         best = None
-        for r in sorted((r for r in rep["count"] if r["corner"] == c and r["f_ghz"] >= floor),
-                        key=lambda r: r["f_ghz"]):
-            if not r["pass"]:
+        at: dict[float, list[dict]] = {}      # the runs at each frequency (one per clock amplitude counted)
+        for r in rep["count"]:
+            if r["corner"] == c and r["f_ghz"] >= floor:
+                at.setdefault(r["f_ghz"], []).append(r)
+        for f in sorted(at):
+            if not all(r["pass"] for r in at[f]):     # the least over the amplitudes: one failing run stops it
                 break
-            best = r
+            best = max(at[f], key=lambda r: r["ivdd_ma_mode_high"])   # the larger supply of the runs there
         s_best = None
         for r in sorted(sch.get(c, []), key=lambda r: r["f_ghz"]):
             if not r.get("ok"):

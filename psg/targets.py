@@ -37,8 +37,14 @@ FILE = paths.ROOT / "params" / "targets.yaml"
 # each worker builds into its own folder (tests/conftest.py)
 MEASURED = Path(os.environ.get("PSG_MEASURED", paths.BUILD / "measured"))
 JSON_OUT = paths.BUILD / "targets.json"
+def _same_kind(m: Any, t: Any) -> bool:
+    """A yes/no figure compares only with a yes/no target (False is not 0, True is not 1)."""
+    return isinstance(m, bool) == isinstance(t, bool)
+
+
 OPS: dict[str, Callable[[Any, Any], bool]] = {
-    ">=": lambda m, t: m >= t, "<=": lambda m, t: m <= t, "==": lambda m, t: m == t,
+    ">=": lambda m, t: _same_kind(m, t) and m >= t, "<=": lambda m, t: _same_kind(m, t) and m <= t,
+    "==": lambda m, t: _same_kind(m, t) and m == t,
 }
 STATUSES = ("met", "open")
 ROW_KEYS = {"id", "figure", "target", "how", "origin", "status", "measure"}
@@ -241,7 +247,9 @@ def ex_max_pass_ghz(data, s: Source):
     """Highest swept frequency that counts right with every lower swept frequency right too, from
     args.from_ghz up (points below it are not judged)."""
     ok = s.args.get("ok", "pass")
-    recs = sorted((r for r in _records(data, s) if r["f_ghz"] >= s.args.get("from_ghz", 0)), key=lambda r: r["f_ghz"])
+    # at one frequency a failing run (of any clock amplitude) comes before a passing one: the least over them
+    recs = sorted((r for r in _records(data, s) if r["f_ghz"] >= s.args.get("from_ghz", 0)),
+                  key=lambda r: (r["f_ghz"], bool(r.get(ok))))
     if not recs:
         raise NoValue(f"no swept point with {s.args.get('filter', {})}")
     best = 0.0

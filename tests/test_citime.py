@@ -107,7 +107,7 @@ def test_run_table_goes_to_build_and_keeps_the_committed_rows(tmp_path, monkeypa
     assert "| 2 | loaded" in text and "| 8 | load not sampled | 5 min 0 s |" in text
     assert committed.read_text() == before
     run = json.loads((m / "ci_time.json").read_text())
-    assert run["test_seconds"] == round(JUNIT_SUM, 1) and run["load"] == "load not sampled"
+    assert run["test_seconds"] == round(JUNIT_SUM, 3) and run["load"] == "load not sampled"
 
 
 def test_a_missing_input_is_refused(tmp_path):

@@ -150,7 +150,8 @@ def run_state(p: dict, h: dict, corner: str, leaf: str, state: dict, workdir: Pa
         if not r["conducts"]:
             r["verdict"] = "off"
         elif r["role"] in h["saturated_roles"]:
-            r["verdict"] = "ok" if r["margin"] >= h["min_margin_v"] else "FAIL"
+            # judged as written (mV): vds 0.35 V over vdsat 0.30 V is a margin of 0.050 V, not 0.04999...
+            r["verdict"] = "ok" if round(r["margin"], 3) >= h["min_margin_v"] else "FAIL"
         else:
             r["verdict"] = "triode (intended)" if r["margin"] < 0 else "sat"
         rows.append(r)

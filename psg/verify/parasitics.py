@@ -139,7 +139,7 @@ def judge(wc: dict, dc: dict, names: list[str], budget_ff: float, net_budgets: d
                      "junction_ff": round(j["junction"] * 1e15, 2), "total_ff": round(total * 1e15, 2),
                      "gate_ff": round(j["gate"] * 1e15, 2),
                      "largest_coupling": [[m, round(c * 1e15, 2)] for m, c in top],
-                     "budget_ff": limit, "within_budget": total * 1e15 <= limit})
+                     "budget_ff": limit, "within_budget": round(total * 1e15, 2) <= limit})   # as written
     for n in sorted(set(net_budgets) - set(names)):
         problems.append(f"net {n} has a budget of {net_budgets[n]:g} fF but is not among the extracted "
                         f"input-rate nets")

@@ -130,6 +130,16 @@ def check(lef: Path | str, gds: Path | str, cell: str | None = None) -> list[str
             pin_layer = gp.get(n, {}).get(layer, db.Region())
             if not (r - pin_layer).is_empty():
                 problems.append(f"pin {n}: RECT {b} on {layer} is not covered by its {layer}.pin shapes")
+    # the other way round: the LEF's RECTs of a pin cover every pin shape of it (psg/views/lef.py writes the pin
+    # shapes themselves), so a pin shrunk or a piece of it left out is a LEF that no longer describes the GDS
+    for n in sorted(set(m["pins"]) & set(gp)):
+        for layer, pin_region in sorted(gp[n].items()):
+            cover = db.Region()
+            for lay, b in m["pins"][n]:
+                if lay == layer:
+                    cover += _box(b, dbu)
+            if not (pin_region - cover.merged()).is_empty():
+                problems.append(f"pin {n}: its {layer}.pin shapes are not all covered by the LEF's RECTs on {layer}")
     for layer, b in m["obs"]:
         if not (_box(b, dbu) - alld.get(layer, db.Region())).is_empty():
             problems.append(f"OBS RECT {b} on {layer} is not on drawn {layer}")

@@ -216,9 +216,9 @@ def arc_rows(cell: str, arc: dict, sim_ns: dict, si: int, li: int, tol: float) -
         err = abs(simv - libv) / abs(libv) if libv else float("inf")
         rows.append({"cell": cell, "arc": f"{arc['related']}->{arc['pin']}", "quantity": q,
                      "lib_ns": libv, "sim_ns": round(simv, 5), "err": round(err, 4)})
-        if err > tol:
+        if err > tol + 1e-12:      # an entry exactly at the tolerance passes (floating-point ties included)
             problems.append(f"{cell} {arc['related']}->{arc['pin']} {q}: Liberty {libv} ns, "
-                            f"re-simulated {simv:.5f} ns ({100 * err:.1f} % > {100 * tol:.0f} %)")
+                            f"re-simulated {simv:.5f} ns ({100 * err:.3f} % > {100 * tol:g} %)")
     return rows, problems
 
 

@@ -29,9 +29,11 @@ Read from the **built GDS** with `klayout.db`, never from the generator:
 The LEF-vs-GDS check (`psg/views/lefcheck.py`) fails when: SIZE differs from the prBoundary; a
 GDS pin is missing from the LEF or a LEF pin has no labelled pin shape; a PIN RECT is not covered
 by the drawn metal that GDS connectivity (metals through the kit's cut layers, nets named by the
-labels) puts on that pin's net, or not covered by that layer's pin shapes; an OBS RECT is not on
+labels) puts on that pin's net, or not covered by that layer's pin shapes; a pin's shapes on a layer
+are not all covered by its RECTs there (a pin shrunk or a piece of it left out); an OBS RECT is not on
 drawn metal. Tests move a pin rect off its shape, put a pin on another net's metal, change the
-SIZE and drop a pin: each must fail.
+SIZE and drop a pin: each must fail; `tests/test_limits_views.py` moves, grows and shrinks a pin rect and
+changes SIZE by one grid step (0.005 µm) each way.
 
 ## Verilog (`psg/views/verilog.py`, `templates/verilog/`)
 
