@@ -107,6 +107,7 @@ end
 track_nets = {}
 spec["bias"]["tracks"].each do |tr|
   net_name, y = tr["net"], tr["y"]
+  tag = net_name        # every message names the track it is about (a template track by its net)
   if tr["routed"]
     tag = "#{net_name} (routed, no template track)"
     net = nil

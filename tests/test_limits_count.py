@@ -5,7 +5,7 @@ The verdict (psg/circuits/sim.py dmp_checks, as psg/prescaler.py count_run appli
 count_waves reads): exactly 8 Clk cycles per Fout period with MODE low and 9 with MODE high over
 bench.count_fout_periods periods each (params/dmp8_9.yaml), every counted select pulse d in [T, 1.5T), and the
 L level held through every hold at least diff_threshold (params/function.yaml). count_run writes the select
-widths in ps with one decimal, the period in ps with two and the held level in V with three: the least step the
+widths and the period in ps with one decimal and the held level in V with three: the least step the
 verdict resolves is 0.1 ps for d and 1 mV for the held level.
 
 Synthetic waves: count_run's ngspice call (psg.spice.run) is replaced by one that writes a wave file of
@@ -45,16 +45,8 @@ UPTO = B["extracted_must_pass_ghz"]
 
 # Planted cases the product misjudges today (measured; see the module docstring): recorded as not caught, their
 # tests assert that the check ran to a verdict. Each has a row in params/targets.yaml (status open).
-MISSES = {
-    # a select pulse exactly T wide at 0.75 GHz: T = 1333.333 ps is written 1333.3 ps, the period 1333.33 ps,
-    # and 1333.3 < 1333.33 fails the d window
-    "d_at_T_0p75GHz",
-    # fmax_table with two clock amplitudes at one frequency: the stated amplitude's pass listed before the
-    # reduced amplitude's fail reads that frequency as passing
-    "fmax_table_amplitudes_stated_first",
-    # the same for the targets' reader of reports/benchmark.json count rows (max_pass_ghz)
-    "summary_amplitudes_stated_first",
-}
+MISSES: set[str] = set()     # every planted case here is caught (a case the product misjudged goes in here,
+                               # recorded as not caught, its row open in params/targets.yaml)
 
 
 def _judged(expected: bool, got) -> bool:

@@ -110,11 +110,10 @@ def test_resim_entry_one_step_inside_and_one_step_past(q, side):
 
 def test_resim_entry_exactly_at_tolerance():
     """An entry exactly at check_tolerance of its re-simulated value is 'within' the tolerance (docs/liberty.md
-    (c)) and arc_rows compares with '>': it should pass. Measured on every entry type of psg_c2c_diff's first arc
-    in each committed corner file, with the re-simulated value 10 % below and 10 % above the entry (both written to
-    the 0.1 ps the library uses): the float quotient |sim - entry| / entry lands on either side of 0.1, so some of
-    these entries are reported. Recorded in build/measured/limits_liberty_resim_at_tolerance.json; the test asserts
-    only that the check ran to a verdict on each."""
+    (c)), so it passes. Measured on every entry type of psg_c2c_diff's first arc in each committed corner file,
+    with the re-simulated value 10 % below and 10 % above the entry (both written to the 0.1 ps the library uses):
+    the float quotient |sim - entry| / entry lands on either side of 0.1 by a few 1e-17, and every one passes.
+    Recorded in build/measured/limits_liberty_resim_at_tolerance.json."""
     cases = []
     for corner in CFG["default_corners"]:
         base = {k: first_arc(corner, "psg_c2c_diff")["tables"][k][SI][LI] for k in QUANTITIES}
@@ -133,6 +132,7 @@ def test_resim_entry_exactly_at_tolerance():
         "at_limit_passes": not rejected, "rejected": len(rejected), "of": len(cases), "cases": cases})
     print(f"entries exactly at check_tolerance reported by arc_rows: {len(rejected)} of {len(cases)}")
     assert len(cases) == 2 * len(QUANTITIES) * len(CFG["default_corners"])
+    assert not rejected, rejected
 
 
 # ---- regeneration: one number against its committed value -----------------------------------------------

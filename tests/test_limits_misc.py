@@ -93,9 +93,8 @@ def _net_of(kind: str) -> str:
 
 def test_net_exactly_at_its_budget_passes():
     """A net whose total is its budget to the report's last digit (20.00 fF against 20; a swallow net 15.00
-    against 15), as one C card or as wire + coupling + junction, passes. Judged on the unrounded sum of
-    floats, several of these come out a few 1e-15 fF over (20.000000000000004): the miss is recorded
-    (limits_parasitics_at_budget)."""
+    against 15), as one C card or as wire + coupling + junction, passes: the budget judges the figure as the
+    report writes it (the float sum of a 20f card is 20.000000000000004 fF). Recorded: limits_parasitics_at_budget."""
     general, own = _input_rate()
     cases = {}
     for cid, kind, parts in _at_budget_cases():
@@ -115,6 +114,7 @@ def test_net_exactly_at_its_budget_passes():
         "caught": caught, "what": "every net exactly at its budget (two decimals, as the report writes it) passes",
         "cases": cases})
     assert missed == []
+    assert caught, cases
 
 
 OVER = {"general_one_card": ("general", lambda g: (_ff(g + 0.01), None, None)),
@@ -286,9 +286,8 @@ def _junit_times() -> list[float]:
 
 def test_test_time_sum_one_junit_step_past_the_budget(tmp_path, measured, monkeypatch):
     """tests/test_citime.py steps the sum 0.1 s past 110 min; pytest writes times to 1 ms. The table: the
-    sum at 6600.000 s is within, 6600.001 s is NO. The targets row ci_test_time_sum_2core reads the sum from
-    ci_time.json, where it is written to 0.1 s: 6600.001 s is written 6600.0 and the row calls it met
-    (recorded: limits_ci_test_sum_row); 6600.1 s, its own least step, it does not."""
+    sum at 6600.000 s is within, 6600.001 s is NO; the targets row ci_test_time_sum_2core reads the sum from
+    ci_time.json, written at the same 1 ms step, and agrees (recorded: limits_ci_test_sum_row)."""
     rest = _junit_times()[:1] + _junit_times()[2:]                 # the case file's other three tests
     row = next(r for r in targets.load() if r.id == "ci_test_time_sum_2core")
     assert row.target.value == SUM_BUDGET_S
@@ -296,13 +295,14 @@ def test_test_time_sum_one_junit_step_past_the_budget(tmp_path, measured, monkey
     for name, over in (("at", 0.0), ("one_junit_step", JUNIT_STEP_S), ("one_row_step", 0.1)):
         t = round(SUM_BUDGET_S + over - sum(rest), 3)
         line, run = _ci_run(tmp_path, name, rest + [t])
-        assert run["test_seconds"] == round(SUM_BUDGET_S + over, 1)
+        assert run["test_seconds"] == round(SUM_BUDGET_S + over, 3)
         assert line.endswith("| yes |" if over == 0 else "| NO |"), (name, line)
         (measured / "ci_time.json").write_text(json.dumps(run))
         res = targets.evaluate(row)
         seen[name] = {"sum_s": round(citime.test_seconds(tmp_path / name / "junit.xml"), 3),
                       "written_s": run["test_seconds"], "table_within": line.endswith("| yes |"), "row_met": res.met}
     assert seen["at"]["row_met"] and not seen["one_row_step"]["row_met"], seen
+    assert not seen["one_junit_step"]["row_met"], seen
     monkeypatch.undo()                  # the record goes to the run's build/measured/, not the cases' folder
     missed = targets.record("limits_ci_test_sum_row", {
         "caught": not seen["one_junit_step"]["row_met"],
@@ -312,9 +312,9 @@ def test_test_time_sum_one_junit_step_past_the_budget(tmp_path, measured, monkey
 
 
 def test_test_time_sum_exactly_at_the_budget_over_many_tests(tmp_path):
-    """2000 tests of 3.300 s each are 6600.000 s, exactly 110 min: within. Summed as floats they come to
-    6600.000000000231 s and the table says NO (recorded: limits_ci_test_sum_at_budget); 600 tests of
-    11.000 s (an exact float sum) are within, and 2000 of 3.300 s with one test 1 ms longer are NO."""
+    """2000 tests of 3.300 s each are 6600.000 s, exactly 110 min: within (summed as floats they come to
+    6600.000000000231 s; the table judges the sum at junit's 1 ms step). 600 tests of 11.000 s (an exact float
+    sum) are within, and 2000 of 3.300 s with one test 1 ms longer are NO. Recorded: limits_ci_test_sum_at_budget."""
     seen = {}
     for name, times in (("exact_floats", [11.0] * 600), ("many_tests", [3.3] * 2000),
                         ("many_tests_one_step_past", [3.3] * 1999 + [3.3 + JUNIT_STEP_S])):
@@ -328,6 +328,7 @@ def test_test_time_sum_exactly_at_the_budget_over_many_tests(tmp_path):
         "caught": seen["many_tests"]["within"],
         "what": "a test-time sum of exactly 110 min over 2000 tests is within the budget", "cases": seen})
     assert missed == []
+    assert seen["many_tests"]["within"], seen
 
 
 # ---- worst values in both orders -------------------------------------------------------------------------------
@@ -483,3 +484,37 @@ def test_datasheet_levels_lowest_high_highest_low_in_both_orders():
     for rows in _both(out):
         lv = datasheet._trim_function(_function(rows))["corners"]["tt"]["function"]["levels"]
         assert lv == {"high_min": 1.13, "low_max": 0.05}, lv
+
+
+@pytest.mark.parametrize("vds,verdict", [(0.35, "ok"), (0.349, "FAIL")], ids=["at_min_margin", "one_mv_under"])
+def test_headroom_margin_at_its_limit_and_one_mv_under(tmp_path, monkeypatch, vds, verdict):
+    """A saturated-role device with Vds - Vdsat exactly min_margin_v as written (0.35 - 0.30 V: 0.050, a float
+    0.04999...) is judged ok; one mV under is a FAIL. Every other device well clear."""
+    p, h = load_leaves(), headroom.load_headroom()
+    assert h["min_margin_v"] == pytest.approx(0.05)      # the case is built for params/headroom.yaml's limit
+    devs = headroom.stack_devices(fs_div2.circuits(p), fs_div2.DIV2)
+    probe = next(d for d in devs if d["role"] in h["saturated_roles"])
+    state = headroom.states(p, "fs_div2", load_corners()["tt"]["vdd"])[0]
+
+    def fake(deck, workdir, name="deck", timeout=600):
+        meas = {"ivdd": -1e-3}
+        for n, v in {"q": 1.15, "qb": 0.45, "m": 0.45, "mb": 1.15}.items():
+            meas[f"n_{n}"], meas[f"c_{n}"] = v, v
+        for d in devs:
+            k = f"d{d['key']}"
+            meas.update({f"{k}_ids": 1e-4, f"{k}_vds": vds if d is probe else 0.6, f"{k}_vdss": 0.30,
+                         f"{k}_vgs": 0.8, f"{k}_vth": 0.4})
+        return meas
+    monkeypatch.setattr(spice, "run", fake)
+    r = headroom.run_state(p, h, "tt", "fs_div2", state, tmp_path)
+    got = {d["device"]: d["verdict"] for d in r["devices"] if d["role"] in h["saturated_roles"]}
+    assert got[probe["device"]] == verdict and r["worst"]["device"] == probe["device"], got
+    assert [v for k, v in got.items() if k != probe["device"]] == ["ok"] * (len(got) - 1), got
+
+
+@pytest.mark.parametrize("op,target,measured,met", [
+    ("==", 0, False, False), ("==", 1, True, False), ("==", True, 1, False), ("==", False, 0, False),
+    (">=", 1, True, False), ("<=", 0, False, False), ("==", True, True, True), ("==", 0, 0, True)])
+def test_a_yes_no_figure_never_meets_a_number(op, target, measured, met):
+    """A row's operator compares a yes/no figure only with a yes/no target: False is not 0 errors, True is not 1."""
+    assert targets.OPS[op](measured, target) is met
