@@ -9,25 +9,80 @@ Each row is one file in tests/cases/faults/: a deliberate test bug that its test
 | 1_c_cb_swapped_block: c and cb (ON/ONB) swapped at the selective latch of the 8/9 block: the block schematic's XSL instance takes ONB on its ON pin and ON on its ONB pin, and the generator assembles and routes the block from that copy | 8/9 block psg_dmp8_9 | `tests/cases/faults/psg_dmp8_9/1_c_cb_swapped_block.sed` | kit LVS of the flat block against the original block schematic; extracted 8/9 count (Magic RC, tt 0.5 GHz) | passes | kit LVS (8/9 block): mismatch; extracted 8/9 count (tt 0.5 GHz): mode low [], mode high [], L NOT held (min /L-LB/ 0.00 V) | **caught** |
 | 2_hold_feedback_cut: the selective latch's hold feedback to a/ab cut: the hold pair's gates (HP, HN) moved off Q/QB onto nets of their own, in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/2_hold_feedback_cut.sed` | kit LVS of the drawn slice's context row against the original schematic; extracted simulation (selective-latch bench, tt) | passes | kit LVS: mismatch; cross-reference log error: Net CUT_HP is not matching any net from reference netlist; cross-reference log error: Net CUT_HN is not matching any net from reference netlist; extracted simulation: tt: 2 swallowed for 2 control pulses (exact), state NOT held (min /Q-QB/ 0.00 V), 0 without | **caught** |
 | 2_hold_feedback_cut_block: the selective latch's hold feedback to a/ab cut inside the 8/9 block: in the block schematic's psg_sel_latch the hold pair's gates (HP, HN) move off Q/QB onto nets of their own; the generator draws that slice from the copy and assembles the block | 8/9 block psg_dmp8_9 | `tests/cases/faults/psg_dmp8_9/2_hold_feedback_cut_block.sed` | kit LVS of the flat block against the original block schematic; extracted 8/9 count (Magic RC, tt 0.5 GHz) | passes | kit LVS (8/9 block): mismatch; extracted 8/9 count (tt 0.5 GHz): mode low [8], mode high [7], L NOT held (min /L-LB/ 0.00 V) | **caught** |
-| 3_bias_on_vss: the bias track merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the slice's left edge | leaf psg_bdiv2_d2 | `tests/cases/faults/psg_bdiv2_d2/3_bias_on_vss.py` | QA bias-track deck on the slice; kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | passes | QA bias track: VBN (Metal3, y=0.96): 34 gate finger(s) reach the track through its own connection, the schematic has 32; VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0; kit LVS: mismatch; cross-reference log error: Net MASTER.ntail is not matching any net from reference netlist; cross-reference log error: Net SLAVE.ntail is not matching any net from reference netlist | **caught** |
+| 3_bias_on_vss: the bias track merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the slice's left edge | leaf psg_bdiv2_d2 | `tests/cases/faults/psg_bdiv2_d2/3_bias_on_vss.py` | QA bias-track deck on the slice; kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | passes | QA bias track: VBN: 34 gate finger(s) reach the track through its own connection, the schematic has 32; VBN: bias net is connected to the VSS rail at y=0.0; kit LVS: mismatch; cross-reference log error: Net MASTER.ntail is not matching any net from reference netlist; cross-reference log error: Net SLAVE.ntail is not matching any net from reference netlist | **caught** |
 | 4a_tail_half_width: one tail-switch half (STB) of the selective latch 20 % wider (W 2 -> 2.4 µm), in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/4a_tail_half_width.sed` | QA pair symmetry deck; kit LVS of the drawn slice's context row against the original schematic | passes | QA pair symmetry: pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.234 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (18 region(s), 0.208 um2); kit LVS: mismatch; psg_sel_latch_ctx: net layout=OFF schematic=OFF; psg_sel_latch_ctx: net layout=VSS schematic=VSS | **caught** |
 | 4b_tail_half_finger: one tail-switch half (STB) of the selective latch with one finger more (4 -> 5) at the same total W, in a copy of the slice's schematic that the generator then draws | leaf psg_sel_latch | `tests/cases/faults/psg_sel_latch/4b_tail_half_finger.sed` | QA pair symmetry deck (total W is equal: the kit LVS is not required to see it; it is run and reported) | passes | QA pair symmetry: pair STA/STB: Activ of ONB mirrored about x=7.2 differs from OFF (1 region(s), 0.438 um2); pair STA/STB: Cont of ONB mirrored about x=7.2 differs from OFF (20 region(s), 0.1472 um2); kit LVS: match (reported, not required) | **caught** |
 | 5_metal1_spacing: a Metal1 shape moved closer than M1.b to its neighbour: the lower gate bar of the bias mirror moved 0.08 µm down, toward the source straps | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/5_metal1_spacing.py` | kit DRC (rule M1.b) of the slice's row | passes | kit DRC: M1.b ×1, Cnt.h ×2, M1.c ×2, M1.c1 ×2 | **caught** |
 | 6_contact_removed: the only poly contact of a gate on CTLB removed (the leftmost such lone contact: the output inverter's) | leaf psg_ctrl_gate | `tests/cases/faults/psg_ctrl_gate/6_contact_removed.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic; extracted simulation (control-gate bench, tt) | passes | kit LVS: mismatch; cross-reference log error: Net $9 is not matching any net from reference netlist; cross-reference log error: Net CTL is not matching any net from reference netlist; extracted simulation: tt: truth table 3/4 | **caught** |
 | 7_ctrl_inputs_swapped: inputs A and MODE of the control gate swapped: the pin labels A and MODE trade places, the wires stay (two pins connected the wrong way round) | leaf psg_ctrl_gate | `tests/cases/faults/psg_ctrl_gate/7_ctrl_inputs_swapped.py` | kit LVS of the slice's context row (between taps when it has none of its own) against the original schematic | passes | kit LVS: mismatch; cross-reference log error: Port mismatch 'A' vs. 'MODE'; cross-reference log error: Port mismatch 'MODE' vs. 'A' | **caught** |
 | 8_lef_pin_moved: a LEF pin rect moved 1 µm up, off its shape: the first RECT of pin Q | leaf psg_sel_latch | `tests/cases/faults/views/8_lef_pin_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck) against the freshly drawn slice | passes | pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by drawn Metal3 of net Q; pin Q: RECT (0.46, 1.42, 6.865, 1.62) on Metal3 is not covered by its Metal3.pin shapes | **caught** |
-| 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved: psg_c2c_diff's first arc, at the entry the re-simulation checks | leaf psg_c2c_diff | `tests/cases/faults/views/9_liberty_delay_halved.awk` | Liberty arc re-simulation (psg.views.libcheck, 10 % tolerance), tt | passes | psg_c2c_diff IN->OUT cell_rise: Liberty 0.226 ns, re-simulated 0.45203 ns (100.0 % > 10 %) | **caught** |
+| 9_liberty_delay_halved: one cell_rise entry of a Liberty arc halved: psg_c2c_diff's first arc, at the entry the re-simulation checks | leaf psg_c2c_diff | `tests/cases/faults/views/9_liberty_delay_halved.awk` | Liberty arc re-simulation (psg.views.libcheck, 10 % tolerance), tt | passes | psg_c2c_diff IN->OUT cell_rise: Liberty 0.226 ns, re-simulated 0.45203 ns (100.015 % > 10 %) | **caught** |
 | batch_m1_spacing: two Metal1 boxes 0.1 µm apart (M1.b is 0.18 µm) above the bias mirror's context row | leaf psg_bias_mirror (its sign-off layout, the middle one of three in one batched kit DRC) | `tests/cases/faults/psg_bias_mirror/batch_m1_spacing.py` | kit DRC, batched (M1.b marked on psg_bias_mirror alone, the other two slices clean) | passes | psg_tap: clean, psg_bias_mirror: {'M1.b': 1}, psg_fill_1: clean | **caught** |
 | block_row_upper_vss_contacts_removed: the taps of a hierarchical row lose their contacts under the upper VSS rail (nothing joins that rail to VSS) | leaf psg_tap, placed as tap | psg_fs_latch | tap in a hierarchical row | `tests/cases/faults/psg_tap/block_row_upper_vss_contacts_removed.py` | the block LVS verdict (block.judge: the kit log's Must-connect warning), not the kit script's match | passes | Warning: Must-connect subnets of VSS of circuit psg_fs_latch must be connected further up in the hierarchy - this is an error at chip top level.
 Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | div2_cml_hold_pairs_off: both latches' hold pairs with their gates on VSS in the extracted ÷2 (the clock switches stay) | leaf psg_fs_div2_cml (Magic's RC-extracted netlist) | `tests/cases/faults/psg_fs_div2_cml/div2_cml_hold_pairs_off.sed` | the ÷2 toggle bench at tt 0.5 GHz (the ÷2 loses its state while it holds) | passes | does not toggle at tt 0.5 GHz | **caught** |
-| fill4_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_fill_4 | `tests/cases/faults/psg_fill_4/fill4_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | passes | VBN (Metal3, y=0.96): track does not reach the cell edge x=0 | **caught** |
+| dlatch_db_m3_longer_1step: the DB input wire's Metal3 track (the DB half of the input pair TP/TN) one grid step longer at its right end, toward the cell edge (0.005 µm) | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_db_m3_longer_1step.py` | QA pair symmetry deck (routing: Metal3 of pair TP/TN's halves differs; DB is no other pair's net) | passes | pair TP/TN: Metal3 routing of D half mirrored differs from DB half (1 region(s), 0.001 um2) | **caught** |
+| dlatch_db_m3_shorter_1step: the DB input wire's Metal3 track (the DB half of the input pair TP/TN) one grid step shorter at its right end, toward the cell edge (0.005 µm) | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_db_m3_shorter_1step.py` | QA pair symmetry deck (routing: Metal3 of pair TP/TN's halves differs; DB is no other pair's net) | passes | pair TP/TN: Metal3 routing of D half mirrored differs from DB half (1 region(s), 0.001 um2) | **caught** |
+| dlatch_hn_narrower_1step: the QB half of the hold pair (HN, gate QB) one grid step narrower: its Activ top edge 0.005 µm down, so each finger is 0.005 µm narrower than HP's | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_hn_narrower_1step.py` | QA pair symmetry deck (symmetry: Activ of pair HP/HN differs between the halves) | passes | pair HP/HN: Activ of Q mirrored about x=7.68 differs from QB (1 region(s), 0.0066 um2) | **caught** |
+| dlatch_hn_wider_1step: the QB half of the hold pair (HN, gate QB) one grid step wider: its Activ top edge 0.005 µm up, so each finger is 0.005 µm wider than HP's | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_hn_wider_1step.py` | QA pair symmetry deck (symmetry: Activ of pair HP/HN differs between the halves) | passes | pair HP/HN: Activ of Q mirrored about x=7.68 differs from QB (1 region(s), 0.0066 um2) | **caught** |
+| dlatch_lp_longer_1step: the Q half's load resistor (LP, Q to VDD) one grid step longer: its VDD head, contacts and pad moved 0.005 µm away from the body, the body, SalBlock, EXTBlock and implants stretched with it | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_lp_longer_1step.py` | QA pair symmetry deck (symmetry: PolyRes of pair LN/LP differs between the halves) | passes | pair LN/LP: PolyRes of QB mirrored about x=7.68 differs from Q (1 region(s), 0.0025 um2); also names TP/TN | **caught** |
+| dlatch_lp_shorter_1step: the Q half's load resistor (LP, Q to VDD) one grid step shorter: its VDD head, contacts and pad moved 0.005 µm toward the body, the body, SalBlock, EXTBlock and implants shortened with it | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_lp_shorter_1step.py` | QA pair symmetry deck (symmetry: PolyRes of pair LN/LP differs between the halves) | passes | pair LN/LP: PolyRes of QB mirrored about x=7.68 differs from Q (1 region(s), 0.0025 um2); also names TP/TN | **caught** |
+| dlatch_tn_cont_down_1step: the lowest contact of TN's middle source/drain column (its drain, on Q; gate DB, the DB half of the input pair TP/TN) moved one grid step down (0.005 µm) | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_tn_cont_down_1step.py` | QA pair symmetry deck (symmetry: Cont of pair TP/TN differs between the halves) | passes | pair TP/TN: Cont of D mirrored about x=7.68 differs from DB (2 region(s), 0.0016 um2) | **caught** |
+| dlatch_tn_cont_left_1step: the lowest contact of TN's middle source/drain column (its drain, on Q; gate DB, the DB half of the input pair TP/TN) moved one grid step left (0.005 µm) | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_tn_cont_left_1step.py` | QA pair symmetry deck (symmetry: Cont of pair TP/TN differs between the halves) | passes | pair TP/TN: Cont of D mirrored about x=7.68 differs from DB (2 region(s), 0.0016 um2) | **caught** |
+| dlatch_tn_cont_right_1step: the lowest contact of TN's middle source/drain column (its drain, on Q; gate DB, the DB half of the input pair TP/TN) moved one grid step right (0.005 µm) | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_tn_cont_right_1step.py` | QA pair symmetry deck (symmetry: Cont of pair TP/TN differs between the halves) | passes | pair TP/TN: Cont of D mirrored about x=7.68 differs from DB (2 region(s), 0.0016 um2) | **caught** |
+| dlatch_tn_cont_up_1step: the lowest contact of TN's middle source/drain column (its drain, on Q; gate DB, the DB half of the input pair TP/TN) moved one grid step up (0.005 µm) | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_tn_cont_up_1step.py` | QA pair symmetry deck (symmetry: Cont of pair TP/TN differs between the halves) | passes | pair TP/TN: Cont of D mirrored about x=7.68 differs from DB (2 region(s), 0.0016 um2) | **caught** |
+| dlatch_tn_narrower_1step: the DB half of the input pair (TN, gate DB) one grid step narrower: its Activ top edge 0.005 µm down, so each finger is 0.005 µm narrower than TP's | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_tn_narrower_1step.py` | QA pair symmetry deck (symmetry: Activ of pair TP/TN differs between the halves) | passes | pair TP/TN: Activ of D mirrored about x=7.68 differs from DB (1 region(s), 0.0066 um2); also names LN/LP | **caught** |
+| dlatch_tn_stray_bottom_in_window: a stray SalBlock square on the DB half only, beside TN (gate DB) on its bottom, one grid step closer to TN's Activ than the pair deck's window margin (the test passes that gap: the spec's margin less 0.005 µm) | leaf psg_cml_dlatch (checked against a spec naming the input pair TP/TN alone) | `tests/cases/faults/limits_qa/dlatch_tn_stray_bottom_in_window.py` | QA pair symmetry deck (symmetry: SalBlock of pair TP/TN differs between the halves inside its window) | passes | pair TP/TN: SalBlock of D mirrored about x=7.68 differs from DB (1 region(s), 0.001 um2) | **caught** |
+| dlatch_tn_stray_left_in_window: a stray SalBlock square on the DB half only, beside TN (gate DB) on its left, one grid step closer to TN's Activ than the pair deck's window margin (the test passes that gap: the spec's margin less 0.005 µm) | leaf psg_cml_dlatch (checked against a spec naming the input pair TP/TN alone) | `tests/cases/faults/limits_qa/dlatch_tn_stray_left_in_window.py` | QA pair symmetry deck (symmetry: SalBlock of pair TP/TN differs between the halves inside its window) | passes | pair TP/TN: SalBlock of D mirrored about x=7.68 differs from DB (1 region(s), 0.001 um2) | **caught** |
+| dlatch_tn_stray_right_in_window: a stray SalBlock square on the DB half only, beside TN (gate DB) on its right, one grid step closer to TN's Activ than the pair deck's window margin (the test passes that gap: the spec's margin less 0.005 µm) | leaf psg_cml_dlatch (checked against a spec naming the input pair TP/TN alone) | `tests/cases/faults/limits_qa/dlatch_tn_stray_right_in_window.py` | QA pair symmetry deck (symmetry: SalBlock of pair TP/TN differs between the halves inside its window) | passes | pair TP/TN: SalBlock of D mirrored about x=7.68 differs from DB (1 region(s), 0.001 um2) | **caught** |
+| dlatch_tn_stray_top_in_window: a stray SalBlock square on the DB half only, beside TN (gate DB) on its top, one grid step closer to TN's Activ than the pair deck's window margin (the test passes that gap: the spec's margin less 0.005 µm) | leaf psg_cml_dlatch (checked against a spec naming the input pair TP/TN alone) | `tests/cases/faults/limits_qa/dlatch_tn_stray_top_in_window.py` | QA pair symmetry deck (symmetry: SalBlock of pair TP/TN differs between the halves inside its window) | passes | pair TP/TN: SalBlock of D mirrored about x=7.68 differs from DB (1 region(s), 0.001 um2) | **caught** |
+| dlatch_tn_wider_1step: the DB half of the input pair (TN, gate DB) one grid step wider: its Activ top edge 0.005 µm up, so each finger is 0.005 µm wider than TP's | leaf psg_cml_dlatch | `tests/cases/faults/limits_qa/dlatch_tn_wider_1step.py` | QA pair symmetry deck (symmetry: Activ of pair TP/TN differs between the halves) | passes | pair TP/TN: Activ of D mirrored about x=7.68 differs from DB (1 region(s), 0.0066 um2); also names LN/LP | **caught** |
+| fill4_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_fill_4 | `tests/cases/faults/psg_fill_4/fill4_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | passes | VBN: track does not reach the cell edge x=0 | **caught** |
 | lef_mirror_iout_missing: pin IOUT left out of psg_bias_mirror's LEF (its whole PIN ... END IOUT block) | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_iout_missing.awk` | LEF-vs-GDS check (psg.views.lefcheck: a pin of the slice is missing from the LEF) | passes | pin IOUT in the GDS (label on a pin shape) is missing from the LEF | **caught** |
 | lef_mirror_iout_on_vss: pin IOUT's port in psg_bias_mirror's LEF replaced by the first rect of the VSS rail (real drawn Metal1, of net VSS) | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_iout_on_vss.awk` | LEF-vs-GDS check (psg.views.lefcheck: IOUT's rect is not covered by drawn Metal1 of net IOUT) | passes | pin IOUT: RECT (0.0, -0.22, 4.32, 0.22) on Metal1 is not covered by drawn Metal1 of net IOUT | **caught** |
 | lef_mirror_size_wider: the SIZE of psg_bias_mirror's LEF 0.48 µm (one site) wider than the drawn slice | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_size_wider.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's boundary) | passes | SIZE (4.8, 7.56) != prBoundary (4.32, 7.56) | **caught** |
 | lef_mirror_vbn_moved: the first RECT of pin VBN in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vbn_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | passes | pin VBN: RECT (0.0, 1.83, 4.32, 2.09) on Metal3 is not covered by drawn Metal3 of net VBN | **caught** |
 | lef_mirror_vdd_moved: the first RECT of pin VDD in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vdd_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | passes | pin VDD: RECT (0.0, 4.56, 4.32, 5.0) on Metal1 is not covered by drawn Metal1 of net VDD | **caught** |
 | liberty_arc_on_missing_pin: the first timing arc related to pin IN made related to INX, a pin that does not exist | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_arc_on_missing_pin.sed` | the OpenSTA read of the library (a warning or error on the unknown pin) | passes | Warning 1294: bad.lib line 1655, port INX not found. | **caught** |
+| liberty_ff_regen_cap_down: the capacitance of cell (psg_bdiv2_d4) pin (CKB) moved down by the least step of its last digit past the regeneration tolerance for capacitances (relative branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_cap_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #745 (cap, after ...'pin : VSS;\n      capacitance :'): regenerated 0.01011 vs committed 0.01017 (limit 5.09e-05) | **caught** |
+| liberty_ff_regen_time_down: one fall_transition entry of psg_c2c's arc INB->OUTB (row 0, column 0) moved down by the least 4-decimal step past the regeneration tolerance for times (absolute branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_time_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #1187 (time, after ...'      values ( \\\n            "'): regenerated 0.0234 vs committed 0.0237 (limit 0.0002) | **caught** |
+| liberty_ff_regen_volt_up: the voh of output_voltage (psg_fs_div2_Q) moved up by the least step of its last digit past the regeneration tolerance for voltages (relative branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_volt_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #138 (volt, after ...';\n    voh :'): regenerated 1.4444 vs committed 1.4372 (limit 0.00719) | **caught** |
+| liberty_ff_resim_cell_fall_below: one cell_fall entry of psg_bdiv2_d2's first arc (CK->Q) at the check point moved below its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_resim_cell_fall_below.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ff, against the committed numbers as the re-simulated ones | passes | psg_bdiv2_d2 CK->Q cell_fall: Liberty 0.2211 ns, re-simulated 0.24330 ns (10.041 % > 10 %) | **caught** |
+| liberty_ff_resim_rise_transition_above: one rise_transition entry of psg_ctrl_gate's first arc (A->CTL) at the check point moved above its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_resim_rise_transition_above.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ff, against the committed numbers as the re-simulated ones | passes | psg_ctrl_gate A->CTL rise_transition: Liberty 0.0387 ns, re-simulated 0.03480 ns (10.078 % > 10 %) | **caught** |
+| liberty_ss_regen_cap_up: the capacitance of cell (psg_win_ff) pin (D) moved up by the least step of its last digit past the regeneration tolerance for capacitances (relative branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_cap_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #972 (cap, after ...'pin : VSS;\n      capacitance :'): regenerated 0.00537 vs committed 0.00534 (limit 2.67e-05) | **caught** |
+| liberty_ss_regen_time_up: one cell_fall entry of psg_fs_latch's arc CK->QB (row 2, column 0) moved up by the least 4-decimal step past the regeneration tolerance for times (relative branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_time_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #252 (time, after ...'", \\\n            "'): regenerated 0.2238 vs committed 0.2226 (limit 0.00111) | **caught** |
+| liberty_ss_regen_volt_down: the vol of output_voltage (psg_b_latch_d2_Q) moved down by the least step of its last digit past the regeneration tolerance for voltages (absolute branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_volt_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #55 (volt, after ...'_Q) {\n    vol :'): regenerated 0.0466 vs committed 0.0477 (limit 0.001) | **caught** |
+| liberty_ss_resim_cell_rise_above: one cell_rise entry of psg_sel_latch's first arc (CLK->Q) at the check point moved above its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_resim_cell_rise_above.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ss, against the committed numbers as the re-simulated ones | passes | psg_sel_latch CLK->Q cell_rise: Liberty 0.2169 ns, re-simulated 0.19520 ns (10.005 % > 10 %) | **caught** |
+| liberty_ss_resim_fall_transition_below: one fall_transition entry of psg_win_ff's first arc (CK->Q) at the check point moved below its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_resim_fall_transition_below.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ss, against the committed numbers as the re-simulated ones | passes | psg_win_ff CK->Q fall_transition: Liberty 0.4218 ns, re-simulated 0.46400 ns (10.005 % > 10 %) | **caught** |
+| lim_gds_q_metal3_short_bottom: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the bottom edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_bottom.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_gds_q_metal3_short_left: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the left edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_left.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_gds_q_metal3_short_right: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the right edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_right.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_gds_q_metal3_short_top: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the top edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_top.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_clk_grow_right: the right edge of pin CLK's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) outwards: still on CLK's drawn Metal3, which runs on to the right, but past the end of its pin shape (the rect still covers the whole pin shape) | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_clk_grow_right.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin CLK's rect is not covered by its Metal3.pin shape) | passes | pin CLK: RECT (3.41, 2.56, 6.905, 2.76) on Metal3 is not covered by its Metal3.pin shapes | **caught** |
+| lim_lef_q_down: the RECT of pin Q in psg_sel_latch's LEF moved 0.005 µm (one grid step) down, off its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_down.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.46, 0.415, 6.865, 0.615) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_grow_bottom: the bottom edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) outwards: the rect grown past its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_grow_bottom.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.46, 0.415, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_grow_left: the left edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) outwards: the rect grown past its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_grow_left.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.455, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_grow_right: the right edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) outwards: the rect grown past its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_grow_right.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.46, 0.42, 6.87, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_grow_top: the top edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) outwards: the rect grown past its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_grow_top.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.625) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_left: the RECT of pin Q in psg_sel_latch's LEF moved 0.005 µm (one grid step) left, off its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_left.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.455, 0.42, 6.86, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_right: the RECT of pin Q in psg_sel_latch's LEF moved 0.005 µm (one grid step) right, off its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_right.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.465, 0.42, 6.87, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_q_shrink_bottom: the bottom edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) inwards: the rect no longer the whole pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_shrink_bottom.awk` | LEF-vs-GDS check (psg.views.lefcheck), to fail a pin rect that is not the whole of its pin shape (psg/views/lef.py: a PORT holds its pin shapes) | passes | pin Q: its Metal3.pin shapes are not all covered by the LEF's RECTs on Metal3 | **caught** |
+| lim_lef_q_shrink_left: the left edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) inwards: the rect no longer the whole pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_shrink_left.awk` | LEF-vs-GDS check (psg.views.lefcheck), to fail a pin rect that is not the whole of its pin shape (psg/views/lef.py: a PORT holds its pin shapes) | passes | pin Q: its Metal3.pin shapes are not all covered by the LEF's RECTs on Metal3 | **caught** |
+| lim_lef_q_shrink_right: the right edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) inwards: the rect no longer the whole pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_shrink_right.awk` | LEF-vs-GDS check (psg.views.lefcheck), to fail a pin rect that is not the whole of its pin shape (psg/views/lef.py: a PORT holds its pin shapes) | passes | pin Q: its Metal3.pin shapes are not all covered by the LEF's RECTs on Metal3 | **caught** |
+| lim_lef_q_shrink_top: the top edge of pin Q's RECT in psg_sel_latch's LEF moved 0.005 µm (one grid step) inwards: the rect no longer the whole pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_shrink_top.awk` | LEF-vs-GDS check (psg.views.lefcheck), to fail a pin rect that is not the whole of its pin shape (psg/views/lef.py: a PORT holds its pin shapes) | passes | pin Q: its Metal3.pin shapes are not all covered by the LEF's RECTs on Metal3 | **caught** |
+| lim_lef_q_up: the RECT of pin Q in psg_sel_latch's LEF moved 0.005 µm (one grid step) up, off its pin shape | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_q_up.awk` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by its drawn Metal3 and Metal3.pin shape) | passes | pin Q: RECT (0.46, 0.425, 6.865, 0.625) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
+| lim_lef_size_narrower: the SIZE of psg_sel_latch's LEF 0.005 µm (one grid step) narrower than the drawn slice's prBoundary | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_size_narrower.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's prBoundary) | passes | SIZE (14.395, 7.56) != prBoundary (14.4, 7.56) | **caught** |
+| lim_lef_size_shorter: the SIZE of psg_sel_latch's LEF 0.005 µm (one grid step) shorter than the drawn slice's prBoundary | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_size_shorter.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's prBoundary) | passes | SIZE (14.4, 7.555) != prBoundary (14.4, 7.56) | **caught** |
+| lim_lef_size_taller: the SIZE of psg_sel_latch's LEF 0.005 µm (one grid step) taller than the drawn slice's prBoundary | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_size_taller.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's prBoundary) | passes | SIZE (14.4, 7.565) != prBoundary (14.4, 7.56) | **caught** |
+| lim_lef_size_wider: the SIZE of psg_sel_latch's LEF 0.005 µm (one grid step) wider than the drawn slice's prBoundary | view LEF of psg_sel_latch (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/limits_views/lim_lef_size_wider.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's prBoundary) | passes | SIZE (14.405, 7.56) != prBoundary (14.4, 7.56) | **caught** |
+| limits_mirror_act_a_stub: an Activ stub on the bias mirror's device, one grid step narrower than Act.a | leaf psg_bias_mirror (its sign-off row tap | mirror | tap, one copy in one batched kit DRC) | `tests/cases/faults/limits_drc/limits_mirror_act_a_stub.py` | kit DRC, batched (Act.a on this copy and nothing else new; the same stub exactly Act.a wide is clean) | passes | Act.a 0.15 µm: at 0.15 µm clean, at 0.145 µm {'Act.a': 1} | **caught** |
+| limits_mirror_act_b_box: an Activ box one grid step closer than Act.b to the bias mirror's device | leaf psg_bias_mirror (its sign-off row tap | mirror | tap, one copy in one batched kit DRC) | `tests/cases/faults/limits_drc/limits_mirror_act_b_box.py` | kit DRC, batched (Act.b on this copy and nothing else new; the same box exactly Act.b away is clean) | passes | Act.b 0.21 µm: at 0.21 µm clean, at 0.205 µm {'Act.b': 1} | **caught** |
+| limits_mirror_gat_a_stub: a GatPoly stub on the bias mirror's gate bar, one grid step narrower than Gat.a | leaf psg_bias_mirror (its sign-off row tap | mirror | tap, one copy in one batched kit DRC) | `tests/cases/faults/limits_drc/limits_mirror_gat_a_stub.py` | kit DRC, batched (Gat.a on this copy and nothing else new; the same stub exactly Gat.a wide is clean) | passes | Gat.a 0.13 µm: at 0.13 µm clean, at 0.125 µm {'Gat.a': 1} | **caught** |
+| limits_mirror_gat_b_box: a GatPoly box one grid step closer than Gat.b to the bias mirror's gate | leaf psg_bias_mirror (its sign-off row tap | mirror | tap, one copy in one batched kit DRC) | `tests/cases/faults/limits_drc/limits_mirror_gat_b_box.py` | kit DRC, batched (Gat.b on this copy and nothing else new; the same box exactly Gat.b away is clean) | passes | Gat.b 0.18 µm: at 0.18 µm clean, at 0.175 µm {'Gat.b': 1} | **caught** |
+| limits_mirror_m1_a_stub: a Metal1 stub on the bias mirror's Metal1 gate bar, one grid step narrower than M1.a | leaf psg_bias_mirror (its sign-off row tap | mirror | tap, one copy in one batched kit DRC) | `tests/cases/faults/limits_drc/limits_mirror_m1_a_stub.py` | kit DRC, batched (M1.a on this copy and nothing else new; the same stub exactly M1.a wide is clean) | passes | M1.a 0.16 µm: at 0.16 µm clean, at 0.155 µm {'M1.a': 1} | **caught** |
+| limits_mirror_m1_b_box: a Metal1 box one grid step closer than M1.b to the bias mirror's Metal1 gate bar | leaf psg_bias_mirror (its sign-off row tap | mirror | tap, one copy in one batched kit DRC) | `tests/cases/faults/limits_drc/limits_mirror_m1_b_box.py` | kit DRC, batched (M1.b on this copy and nothing else new; the same box exactly M1.b away is clean) | passes | M1.b 0.18 µm: at 0.18 µm clean, at 0.175 µm {'M1.b': 1} | **caught** |
+| limits_rail_m1_a_stub: a Metal1 stub on a slice's bottom rail, one grid step narrower than M1.a | leaf psg_fill_4 (its sign-off row, one of four rows in one batched kit DRC; psg_tap's and psg_fill_2's rows carry the stub exactly M1.a wide) | `tests/cases/faults/limits_drc/limits_rail_m1_a_stub.py` | kit DRC, batched (M1.a marked on this slice alone; the rows with the stub exactly M1.a wide and the clean row unmarked) | passes | psg_tap (at M1.a): clean, psg_fill_1 (as generated): clean, psg_fill_4 (one step under M1.a): {'M1.a': 1}, psg_fill_2 (at M1.a): clean | **caught** |
+| limits_rail_m1_b_box: a Metal1 box one grid step closer than M1.b to a slice's bottom rail | leaf psg_fill_2 (its sign-off row, one of four rows in one batched kit DRC; psg_fill_4's and psg_tap's rows carry the box exactly M1.b away) | `tests/cases/faults/limits_drc/limits_rail_m1_b_box.py` | kit DRC, batched (M1.b marked on this slice alone; the rows with the box exactly M1.b away and the clean row unmarked) | passes | psg_fill_4 (at M1.b): clean, psg_fill_2 (one step under M1.b): {'M1.b': 1}, psg_fill_1 (as generated): clean, psg_tap (at M1.b): clean | **caught** |
 | lvs_bias_mirror_out_w_doubled: the bias mirror's output device (MOUT) 1 µm wider in the schematic than drawn: W 1 -> 2 µm | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/lvs_bias_mirror_out_w_doubled.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 12 problem(s); first: cross-reference log error: Net IOUT is not matching any net from reference netlist | **caught** |
 | lvs_clk_rx_cmim_l_down: the coupling MIM (CC, cap_cmim) one grid step shorter in the schematic than drawn: l 3.28 -> 3.275 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
 | lvs_clk_rx_cmim_l_up: the coupling MIM (CC, cap_cmim) one grid step longer in the schematic than drawn: l 3.28 -> 3.285 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
@@ -35,6 +90,8 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | lvs_clk_rx_cmim_w_up: the coupling MIM (CC, cap_cmim) one grid step wider in the schematic than drawn: w 40.32 -> 40.325 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
 | lvs_clk_rx_cmim_w_wider: the coupling MIM (CC, cap_cmim) 0.5 µm wider in the schematic than drawn: w 40.32 -> 40.82 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_cmim_w_wider.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_clk_rx_half: net layout=CIN schematic=CIN | **caught** |
 | lvs_clk_rx_rhigh_l_longer: the feedback rhigh (RF) 0.5 µm longer in the schematic than drawn: l 7.5 -> 8 µm | leaf psg_clk_rx_half | `tests/cases/faults/psg_clk_rx_half/lvs_clk_rx_rhigh_l_longer.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_clk_rx_half: net layout=VDD schematic=VDD | **caught** |
+| lvs_cml_and2_ports_swapped: A and AB swapped in the .SUBCKT line of the CML control gate (psg_cml_and2) | leaf psg_cml_and2 | `tests/cases/faults/psg_cml_and2/lvs_cml_and2_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: cross-reference log error: Port mismatch 'A' vs. 'AB' | **caught** |
+| lvs_cml_and2_w_up: one device of the CML control gate (MSB, the B switch of psg_cml_and2) one grid step (5 nm) wider in the schematic than drawn, whatever its size in params/cml89.yaml | leaf psg_cml_and2 | `tests/cases/faults/psg_cml_and2/lvs_cml_and2_w_up.awk` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_cml_and2: net layout=B schematic=B | **caught** |
 | lvs_dmp8_9_l_down: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step shorter in the schematic than drawn: L 0.13 -> 0.125 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
 | lvs_dmp8_9_l_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step longer in the schematic than drawn: L 0.13 -> 0.135 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
 | lvs_dmp8_9_ports_swapped: CLK and CLKB swapped in the top .SUBCKT line of the 8/9 block (its port order; nets inside unchanged) | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: cross-reference log error: Port mismatch 'CLK' vs. 'CLKB' | **caught** |
@@ -42,7 +99,7 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | lvs_dmp8_9_w_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
 | lvs_fill_with_cut_rail: both VSS rails cut over each fill of the sign-off row (Metal1, its pin shape and the Activ under it, 0.1 µm in from the fill's edges), so the probe's sources are cut off from the taps' ties | leaf psg_fill_2 | `tests/cases/faults/psg_fill_2/lvs_fill_with_cut_rail.py` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 15 problem(s); first: cross-reference log error: Net VSS is not matching any net from reference netlist | **caught** |
 | lvs_fs_div2_cdl_unparsable: a stray token in one device card of the ÷2's latch (MCKB of psg_fs_div2_latch): a CDL the kit's reader cannot parse | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_cdl_unparsable.sed` | kit LVS (no .lvsdb written: psg.verify.lvs raises LvsError) | passes | kit LVS: no .lvsdb written (LvsError) | **caught** |
-| lvs_fs_div2_cml_latch_ports_swapped: D and DB swapped in the .SUBCKT line of the CML latch (psg_fs_latch_cml, instantiated twice by position) | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_latch_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: device layout=$6 schematic=PORTS.MASTER.TP | **caught** |
+| lvs_fs_div2_cml_latch_ports_swapped: D and DB swapped in the .SUBCKT line of the CML latch (psg_fs_latch_cml, instantiated twice by position) | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_latch_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: device layout=$12 schematic=PORTS.MASTER.TP | **caught** |
 | lvs_fs_div2_cml_rppd_l_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: l 1.68 -> 1.675 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
 | lvs_fs_div2_cml_rppd_l_up: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step longer in the schematic than drawn: l 1.68 -> 1.685 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
 | lvs_fs_div2_cml_rppd_w_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step narrower in the schematic than drawn: w 0.5 -> 0.495 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_w_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
@@ -56,14 +113,20 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | lvs_fs_latch_r_rln_l_longer: one rppd load (RLN) 0.2 µm longer in the schematic than drawn: l 6 -> 6.2 µm | leaf psg_fs_latch_r | `tests/cases/faults/psg_fs_latch_r/lvs_fs_latch_r_rln_l_longer.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_fs_latch_r_ctx: net layout=QB schematic=QB | **caught** |
 | lvs_fs_latch_r_rln_w_wider: one rppd load (RLN) 0.1 µm wider in the schematic than drawn: w 0.5 -> 0.6 µm | leaf psg_fs_latch_r | `tests/cases/faults/psg_fs_latch_r/lvs_fs_latch_r_rln_w_wider.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 2 problem(s); first: psg_fs_latch_r_ctx: net layout=QB schematic=QB | **caught** |
 | lvs_tap_without_substrate_ties: every tap of the sign-off row loses its p-ties (Activ and pSD in the bands of both VSS rails), so the probe's bulk is tied to nothing | leaf psg_tap | `tests/cases/faults/psg_tap/lvs_tap_without_substrate_ties.py` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 15 problem(s); first: cross-reference log error: Net VSS is not matching any net from reference netlist | **caught** |
-| mirror_m1_short_to_vss: Metal1 from the lower gate bar down to the VSS rail, away from the track itself | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m1_short_to_vss.py` | QA bias track deck (rails: no track shape touches the rail, only connectivity sees it) | passes | VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
-| mirror_m2_via_stub_to_vss: a Metal2 stub with a Via1 from the bias track's riser down onto the VSS rail | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m2_via_stub_to_vss.py` | QA bias track deck (rails: the track connected to the VSS rail) | passes | VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
+| mirror_m1_short_to_vss: Metal1 from the lower gate bar down to the VSS rail, away from the track itself | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m1_short_to_vss.py` | QA bias track deck (rails: no track shape touches the rail, only connectivity sees it) | passes | VBN: bias net is connected to the VSS rail at y=0.0 | **caught** |
+| mirror_m2_via_stub_to_vss: a Metal2 stub with a Via1 from the bias track's riser down onto the VSS rail | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_m2_via_stub_to_vss.py` | QA bias track deck (rails: the track connected to the VSS rail) | passes | VBN: bias net is connected to the VSS rail at y=0.0 | **caught** |
 | mirror_out_finger_removed: the first device card with a drain or source on IOUT commented out of the extracted netlist | leaf psg_bias_mirror (Magic's RC-extracted netlist of its context row) | `tests/cases/faults/psg_bias_mirror/mirror_out_finger_removed.sed` | the bias mirror's extracted DC test (output current off by more than 15 %) | passes | max error 0.54 (limit 0.15) | **caught** |
-| mirror_out_gate_bar_cut: a slit through the upper (OUT) gate bar between its last gate and the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_out_gate_bar_cut.py` | QA bias track deck (gates: OUT's fingers no longer reach the track; the count is the schematic's) | passes | VBN (Metal3, y=0.96): 2 gate finger(s) reach the track through its own connection, the schematic has 4 | **caught** |
-| mirror_track_down_0_02: the bias track (drawing, pin and label) moved 0.02 µm down, off its template y | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_down_0_02.py` | QA bias track deck (placement, edges) | passes | VBN (Metal3, y=0.96): full-width Metal3 spans y=0.81..1.07, template says 0.83..1.09 | **caught** |
-| mirror_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | passes | VBN (Metal3, y=0.96): track does not reach the cell edge x=0 | **caught** |
-| mirror_track_up_0_48: the bias track (drawing, pin and label) moved one track pitch up: its label moves with it, so the net found from the label no longer reaches the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_up_0_48.py` | QA bias track deck (placement, edges, gates) | passes | VBN (Metal3, y=0.96): no Metal3 at the track position x=2.16, y=0.96 | **caught** |
-| mirror_track_wider: the bias track 0.05 µm wider on top (it still covers the template's box) | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_wider.py` | QA bias track deck (placement: the full-width band's exact y extent) | passes | VBN (Metal3, y=0.96): full-width Metal3 spans y=0.83..1.14, template says 0.83..1.09 | **caught** |
+| mirror_out_gate_bar_cut: a slit through the upper (OUT) gate bar between its last gate and the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_out_gate_bar_cut.py` | QA bias track deck (gates: OUT's fingers no longer reach the track; the count is the schematic's) | passes | VBN: 2 gate finger(s) reach the track through its own connection, the schematic has 4 | **caught** |
+| mirror_track_bottom_down_1step: the bias track (drawing and pin) one grid step wider at its bottom edge: that edge 0.005 µm down | leaf psg_bias_mirror | `tests/cases/faults/limits_qa/mirror_track_bottom_down_1step.py` | QA bias track deck (placement: the full-width band's y extent) | passes | VBN: full-width Metal3 spans y=0.825..1.09, template says 0.83..1.09 | **caught** |
+| mirror_track_bottom_up_1step: the bias track (drawing and pin) one grid step narrower at its bottom edge: that edge 0.005 µm up | leaf psg_bias_mirror | `tests/cases/faults/limits_qa/mirror_track_bottom_up_1step.py` | QA bias track deck (placement: template box not covered, band's y extent; edges) | passes | VBN: full-width Metal3 spans y=0.835..1.09, template says 0.83..1.09 | **caught** |
+| mirror_track_down_0_02: the bias track (drawing, pin and label) moved 0.02 µm down, off its template y | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_down_0_02.py` | QA bias track deck (placement, edges) | passes | VBN: full-width Metal3 spans y=0.81..1.07, template says 0.83..1.09 | **caught** |
+| mirror_track_down_1step: the bias track (drawing, pin and label) moved one grid step down (0.005 µm), off its template y | leaf psg_bias_mirror | `tests/cases/faults/limits_qa/mirror_track_down_1step.py` | QA bias track deck (placement: template box not covered and the full-width band off; edges) | passes | VBN: full-width Metal3 spans y=0.825..1.085, template says 0.83..1.09 | **caught** |
+| mirror_track_short_of_left_edge: the bias track (drawing and pin) stops 0.3 µm short of the cell's left edge | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_short_of_left_edge.py` | QA bias track deck (edges: the track does not reach x=0, so it does not connect by abutment) | passes | VBN: track does not reach the cell edge x=0 | **caught** |
+| mirror_track_top_down_1step: the bias track (drawing and pin) one grid step narrower at its top edge: that edge 0.005 µm down | leaf psg_bias_mirror | `tests/cases/faults/limits_qa/mirror_track_top_down_1step.py` | QA bias track deck (placement: template box not covered, band's y extent; edges) | passes | VBN: full-width Metal3 spans y=0.83..1.085, template says 0.83..1.09 | **caught** |
+| mirror_track_top_up_1step: the bias track (drawing and pin) one grid step wider at its top edge: that edge 0.005 µm up | leaf psg_bias_mirror | `tests/cases/faults/limits_qa/mirror_track_top_up_1step.py` | QA bias track deck (placement: the full-width band's y extent) | passes | VBN: full-width Metal3 spans y=0.83..1.095, template says 0.83..1.09 | **caught** |
+| mirror_track_up_0_48: the bias track (drawing, pin and label) moved one track pitch up: its label moves with it, so the net found from the label no longer reaches the riser | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_up_0_48.py` | QA bias track deck (placement, edges, gates) | passes | VBN: no Metal3 at the track position x=2.16, y=0.96 | **caught** |
+| mirror_track_up_1step: the bias track (drawing, pin and label) moved one grid step up (0.005 µm), off its template y | leaf psg_bias_mirror | `tests/cases/faults/limits_qa/mirror_track_up_1step.py` | QA bias track deck (placement: template box not covered and the full-width band off; edges) | passes | VBN: full-width Metal3 spans y=0.835..1.095, template says 0.83..1.09 | **caught** |
+| mirror_track_wider: the bias track 0.05 µm wider on top (it still covers the template's box) | leaf psg_bias_mirror | `tests/cases/faults/psg_bias_mirror/mirror_track_wider.py` | QA bias track deck (placement: the full-width band's exact y extent) | passes | VBN: full-width Metal3 spans y=0.83..1.14, template says 0.83..1.09 | **caught** |
 | orfs_net_broken: one net broken in the routed block's LVS reference: instance XC2's first pin (IN, net X2) moved onto a net of its own | ORFS block psg_blk | `tests/cases/faults/orfs_block/orfs_net_broken.sed` | kit LVS (deep, hierarchical) of the routed GDS against the block's CDL, judged by psg.block.judge | passes | kit LVS (block): no match | **caught** |
 | orfs_taps_deleted: every tap slice instance deleted from the routed block's GDS: the slices' bodies (VNB/VPB) are then tied to nothing | ORFS block psg_blk | `tests/cases/faults/orfs_block/orfs_taps_deleted.py` | kit LVS (deep, hierarchical) of the copy against the block's CDL, judged by psg.block.judge | passes | kit LVS (block): no match | **caught** |
 | package_pins_swapped: the clock pins PCLK and PCLKB swapped in the package's LVS reference (the block's CLK port on PCLKB, CLKB on PCLK): the case a symmetric block could hide | package psg_pkg8_9 | `tests/cases/faults/package/package_pins_swapped.sed` | kit LVS (deep) of the package, kit IO cells reduced to their connectivity, judged by psg.block.judge | passes | no match | **caught** |
@@ -80,12 +143,13 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | sq_window_clock_delayed: the window's clock KW/KWB reaches the window's gates through an ideal 100 ps delay, so the select and the hold come later | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_window_clock_delayed.sed` | the 8/9 count check with wiring (psg.circuits.wired.count: the hold walks into L's next crossing, counts 8 and 10, release margin < 0) | passes | sq tt 4 GHz 0.4 V +20 fF: FAIL low [8]x11 high [8, 10]x13 d/T 1.096-1.098 hold start 120.2-123.2 ps (T/2 125) 11.89 mA; release margin -22.5 ps | **caught** |
 | sympair_contact_moved: the right-most contact of the lower row (the DB half's outer source) 0.02 µm up | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_contact_moved.py` | QA pair symmetry deck (symmetry: Cont differs between the halves) | passes | pair in: Cont of D mirrored about x=2.4 differs from DB (2 region(s), 0.0064 um2) | **caught** |
 | sympair_qb_metal2_jog: a Metal2 stub on QB's drain riser, mid-height, outside every device window | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_qb_metal2_jog.py` | QA pair symmetry deck (routing: the halves' drain wiring differs) | passes | pair in: Metal2 routing of D half mirrored differs from DB half (1 region(s), 0.08 um2) | **caught** |
-| tracking_bias_on_vss: the bias track of the tracking block merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the block's left edge | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_bias_on_vss.py` | QA bias-track deck on the signed-off flat block | passes | QA bias track: VBN (Metal3, y=0.96): 314 gate finger(s) reach the track through its own connection, the schematic has 276; VBN (Metal3, y=0.96): bias net is connected to the VSS rail at y=0.0 | **caught** |
+| tracking_bias_on_vss: the bias track of the tracking block merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the block's left edge | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_bias_on_vss.py` | QA bias-track deck on the signed-off flat block | passes | QA bias track: VBN: 314 gate finger(s) reach the track through its own connection, the schematic has 276; VBN: bias net is connected to the VSS rail at y=0.0 | **caught** |
 | tracking_net_broken: one net broken in the tracking block's schematic: instance XC2's first pin (net X2) moved onto a net of its own | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_net_broken.sed` | kit LVS of the signed-off flat block against the copy of its schematic | passes | kit LVS: mismatch | **caught** |
 | v89_mode_ignored: the control gate's MODE input tied to VDD in the generated 8/9 Verilog netlist (always 9) | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_mode_ignored.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 Clk cycles per Fout period with MODE 0) | passes | mode 0: [9]; mode 1: [9] | **caught** |
 | v89_on_onb_swapped: ON and ONB crossed at the selective latch instance of the generated 8/9 Verilog netlist | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_on_onb_swapped.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 then 9 Clk cycles per Fout period, no x) | passes | mode 0: no period; mode 1: no period | **caught** |
 | v89_vbn_undriven: the logic bench leaves VBN undriven (z), so every model that needs the bias outputs x | bench of the 8/9 logic models (tb_dmp_count.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_vbn_undriven.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: no x on Fout after settling, every period counted) | passes | mode 0: no period; mode 1: no period | **caught** |
-| verilog_div2_undeclared_net: one port connection of psg_fs_div2's model names Q_typo, a net the module never declares | view lib/verilog/psg_fs_div2.v (a copy of the generated model) | `tests/cases/faults/views/verilog_div2_undeclared_net.sed` | the model compile check (iverilog -Wall warns of the implicit net) | passes | /tmp/pytest-of-root/pytest-13/popen-gw1/test_compile_check_sees_a_warn0/psg_fs_div2.v:10: warning: implicit definition of wire 'Q_typo'. | **caught** |
+| vbn_pin_riser_to_vss: a Metal2 riser joins the VBN pin (the tails' gates) to the VSS rail | leaf psg_cml_dlatch | `tests/cases/faults/psg_cml_dlatch/vbn_pin_riser_to_vss.py` | QA bias track deck, routed bias net (rails: VBN connected to the VSS rail) | passes | VBN (routed, no template track): bias net is connected to the VSS rail at y=0.0 | **caught** |
+| verilog_div2_undeclared_net: one port connection of psg_fs_div2's model names Q_typo, a net the module never declares | view lib/verilog/psg_fs_div2.v (a copy of the generated model) | `tests/cases/faults/views/verilog_div2_undeclared_net.sed` | the model compile check (iverilog -Wall warns of the implicit net) | passes | /tmp/pytest-of-root/pytest-190/popen-gw0/test_compile_check_sees_a_warn0/psg_fs_div2.v:10: warning: implicit definition of wire 'Q_typo'. | **caught** |
 | xt_psg_b_latch_d2_bias_gates_on_vss: every gate on VBN of psg_b_latch_d2 tied to VSS (its tail devices off) | leaf psg_b_latch_d2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_bias_gates_on_vss.sed` | the operating point of the extracted latch bench (psg.benches.tail_devices and op_result: a tail device found, static supply current drawn) | passes | tail None, static supply 0.001 uA | **caught** |
 | xt_psg_b_latch_d2_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d2 (each clock source drives the other pin) | bench of leaf psg_b_latch_d2 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
 | xt_psg_b_latch_d4_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d4 (each clock source drives the other pin) | bench of leaf psg_b_latch_d4 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d4_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
