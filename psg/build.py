@@ -230,7 +230,7 @@ def main(argv: list[str] | None = None) -> int:
     root = paths.BUILD / "cells"
     root.mkdir(parents=True, exist_ok=True)
     if args.what == "prescaler":
-        print("note: the divide-by-8/9 assembly (params/dmp8_9.yaml) is not generated yet (issue 5); "
+        print("note: the divide-by-8/9 assembly (params/dmp8_9.yaml) is not generated yet (the issue \"Use case 1: generate a divide-by-8/9 prescaler from one parameter file\"); "
               "building and verifying the slices that exist so far.")
     if args.what == "arrays":
         res = check_arrays(root)

@@ -1,4 +1,4 @@
-"""`make package` (issue 14): the 8/9 prescaler packaged for the shuttle.
+"""`make package` (the issue "Use case 4: the shuttle block"): the 8/9 prescaler packaged for the shuttle.
 
     python -m psg.package [--params params/package.yaml] [--jobs N] [--checks drc,lvs,pex,sim,png]
 

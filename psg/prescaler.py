@@ -547,7 +547,7 @@ def fmax_table(rep: dict) -> list[str]:
     the schematic-level figure (build/circuits/results.json, make characterize), the targets and
     the paper."""
     import json
-    from .circuits.sim import corners
+    from .circuits.sim import corners, max_passing_ghz
     d = dmp.load_dmp(rep["params"])
     tg, pp = d.get("targets", {}), d.get("paper", {})
     sch = {}
@@ -562,15 +562,10 @@ def fmax_table(rep: dict) -> list[str]:
          "| corner | extracted max (GHz) | I(VDD) there (mA) | power (mW) | schematic max (GHz) | target (GHz) |",
          "|---|---|---|---|---|---|"]
     for c in sorted({r["corner"] for r in rep["count"]}, key=["tt", "ss", "ff"].index):
-        best = None
-        at: dict[float, list[dict]] = {}      # the runs at each frequency (one per clock amplitude counted)
-        for r in rep["count"]:
-            if r["corner"] == c and r["f_ghz"] >= floor:
-                at.setdefault(r["f_ghz"], []).append(r)
-        for f in sorted(at):
-            if not all(r["pass"] for r in at[f]):     # the least over the amplitudes: one failing run stops it
-                break
-            best = max(at[f], key=lambda r: r["ivdd_ma_mode_high"])   # the larger supply of the runs there
+        rows = [r for r in rep["count"] if r["corner"] == c and r["f_ghz"] >= floor]
+        f_best = max_passing_ghz(rows)          # the least over clock amplitudes where one frequency has several
+        best = max((r for r in rows if r["f_ghz"] == f_best), key=lambda r: r["ivdd_ma_mode_high"]) \
+            if f_best is not None else None        # the larger supply of the runs there
         s_best = None
         for r in sorted(sch.get(c, []), key=lambda r: r["f_ghz"]):
             if not r.get("ok"):

@@ -1,6 +1,6 @@
 <?xml version="1.0" encoding="utf-8"?>
 <klayout-macro>
- <description>PrescalerSliceGenerator QA: bias track (issue 4)</description>
+ <description>PrescalerSliceGenerator QA: bias track (the issue "Every leaf laid out on the template")</description>
  <version/>
  <category>drc</category>
  <prolog/>

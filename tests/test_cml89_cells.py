@@ -25,7 +25,7 @@ from psg.verify import drc_batch
 
 REG = registry(cml=True)
 NEW = [n for mod in CML89_MODULES for n in mod.slices()]
-PAIR = ["psg_sel_latch_cml", "psg_fs_div2_cml"]        # the CML template's input-rate pair (issue 28)
+PAIR = ["psg_sel_latch_cml", "psg_fs_div2_cml"]        # the CML template's input-rate pair (the issue "The input-rate pair fast after extraction")
 
 
 def test_the_registry_holds_every_new_slice():

@@ -12,12 +12,12 @@ MODULES = (tap, fill, bias_mirror, fs_latch, fs_div2, sel_latch, bdiv2, ctrl_gat
 # function) but not yet part of it (no views, not in the block): the rppd-load latch and the
 # tail-biased rppd-load ÷2 (resistors overlaid on the NMOS devices).
 DEMO_MODULES = (fs_latch_r, bdiv2_r)
-# The tracking swallow path's slices (issue 20): checked as placed in their block (params/dmp8_9_sq.yaml:
+# The tracking swallow path's slices (the issue "The new swallow path laid out compact"): checked as placed in their block (params/dmp8_9_sq.yaml:
 # kit DRC, kit LVS, both QA decks; tests/test_tracking.py) and one by one by `python -m psg.build cells
 # --cells NAME`; not in the library's abutment arrays (35-112 µm wide, they carry their own ties) and
 # without views yet.
 TRACKING_MODULES = (sel_latch_k, fs_div2_k, win_sync_ff, sel_ff, chain_drives, clock_rx)
-# The input-rate pair on the CML template (issue 28, params/template_cml.yaml) and that template's fill
+# The input-rate pair on the CML template (the issue "The input-rate pair fast after extraction", params/template_cml.yaml) and that template's fill
 # slices: signed off one by one and in abutment arrays (tests/test_cml_pair.py); without views yet.
 CML_MODULES = (sel_latch_cml, fs_div2_cml, cml_fill)
 # The new CML slices of the all-CML divide-by-8/9 on the same template (params/cml89.yaml): clock receiver,

@@ -185,9 +185,10 @@ def dmp_run(p: dict, d: dict, corner: str, f_ghz: float, workdir: Path) -> dict:
 
 
 def max_passing_ghz(rows: list[dict], key: str = "pass") -> float | None:
-    """Highest swept frequency whose row[KEY] holds with every lower swept frequency holding too."""
+    """Highest swept frequency whose row[KEY] holds with every lower swept frequency holding too. Several rows at
+    one frequency (clock amplitudes): a failing one comes first, so the least over them counts."""
     best = None
-    for r in sorted(rows, key=lambda r: r["f_ghz"]):
+    for r in sorted(rows, key=lambda r: (r["f_ghz"], bool(r[key]))):
         if not r[key]:
             break
         best = r["f_ghz"]

@@ -1,4 +1,4 @@
-"""Benches of the input-rate pair on the CML template (issue 28), on Magic-extracted netlists.
+"""Benches of the input-rate pair on the CML template (the issue "The input-rate pair fast after extraction"), on Magic-extracted netlists.
 
 - Levels: the extracted selective latch's L/LB at DC (K high, SEL low) per corner: the clock levels the
   ÷2 gets from it.
@@ -704,7 +704,7 @@ def signoff(out: Path) -> dict:
 def report_md(res: dict, made_by: dict, b: Bench) -> str:
     fm = res["fmax_ghz"]
     cs = res["corners"]
-    L = ["# The input-rate pair on the CML template (issue 28): extracted figures", "",
+    L = ["# The input-rate pair on the CML template (the issue \"The input-rate pair fast after extraction\"): extracted figures", "",
          f"Made at commit {made_by['commit']} by `{made_by['command']}`"
          + (f" with uncommitted changes in {', '.join(made_by['uncommitted'])}" if made_by["uncommitted"] else "")
          + f" in {res['seconds']:.0f} s. Cells drawn on params/template_cml.yaml from params/cml_pair.yaml; Magic RC "

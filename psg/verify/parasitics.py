@@ -1,4 +1,4 @@
-"""Capacitance per net of an extracted block, against the input-rate budget (issue 11).
+"""Capacitance per net of an extracted block, against the input-rate budget (the issue "Speed: real CML at input rate").
 
 Three parts per net, all from the extraction:
 - wire: Magic's capacitors from the net to VDD/VSS (substrate),
@@ -7,7 +7,8 @@ Three parts per net, all from the extraction:
 - junction: the drain/source junctions of the extracted devices on the net, as the kit's PSP model
   computes them (`cjd`, `cjs`) at the block's operating point, read from ngspice.
 Gate capacitance (`cgg`, at the same operating point) is listed beside them, not in the total: it is
-the load of the next stage, which the speed tables of ../shared/TOOLCHAIN.md count in the device,
+the load of the next stage, which the speed tables of the shared toolchain notes ("SG13G2 toolchain on these
+machines", section "What a CML ÷2 can reach here") count in the device,
 not in the "+C per node" column the budget is taken from.
 """
 from __future__ import annotations

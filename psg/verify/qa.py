@@ -1,4 +1,4 @@
-"""Project QA decks (qa/*.lydrc, issue 4): spec written from parameters, klayout run in batch.
+"""Project QA decks (qa/*.lydrc, the issue "Every leaf laid out on the template"): spec written from parameters, klayout run in batch.
 
     spec = spec_for(slice, template, pairs=[{"name": "in", "nets": ["D", "DB"], "by": "gate"}])
     r = run("bias_track", gds, top, spec, run_dir)      # {"pass", "violations", "notes", "seconds", ...}

@@ -152,7 +152,7 @@ build folder and must give its committed sheet; with a full build every sheet is
 `build/`; a `function.json` with a swing changed makes `psg_fs_div2.md` differ (reported with
 the line); a missing `function.json` is refused (exit 2, file and command named, nothing written).
 
-## Regeneration: committed views equal regenerated ones (issue 12)
+## Regeneration: committed views equal regenerated ones (the issue "The users' landing check, whole")
 
 `make cells` on a clean clone rewrites `lib/` and must leave `git status` clean. What each writer
 rounds to, and what `make test` compares:
