@@ -1,4 +1,4 @@
-"""The schematic 8/9 with wiring on every net (issue 18): both designs, both wiring conditions, every
+"""The schematic 8/9 with wiring on every net (the issue "The swallow path"): both designs, both wiring conditions, every
 corner and clock amplitude, beside the kit-cell 8/9 on the same count criteria.
 
     python -m psg.swallow_report [--corners tt,ss,ff] [--designs sq,dmp8_9] [--no-kitref] [--jobs N]
@@ -93,7 +93,7 @@ def kit_summary(rep: dict) -> dict:
 
 
 def report_md(snap: dict, results: list[dict], bench) -> str:
-    L = ["# Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (issue 18)", "",
+    L = ["# Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (the issue \"The swallow path\")", "",
          "Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. "
          f"Made at commit {snap['made_by']['commit']} by `{snap['made_by']['command']}` from "
          f"{len(snap['made_by']['sources'])} source files (their digests: `made_by` in reports/swallow.json).", "",
@@ -119,7 +119,7 @@ def report_md(snap: dict, results: list[dict], bench) -> str:
         g = lambda k: "-" if r[k] is None else f"{r[k]:g}"
         L.append(f"| {r['design']} | {r['condition']} | {r['corner']} | {r['amp_v']:g} | **{f}** | {ff} | {g('supply_ma')} | "
                  f"{g('power_mw')} | {g('hold_start_ps')} | {g('hold_start_margin_ps')} | {g('release_margin_ps')} |")
-    L += ["", f"Must pass (issue 18, sq, standard wiring, both amplitudes): "
+    L += ["", f"Must pass (the issue \"The swallow path\", sq, standard wiring, both amplitudes): "
           + ", ".join(f"{c} {f:g} GHz" for c, f in bench.must_pass_ghz.items()) + "; measured (lowest over the "
           "amplitudes): " + ", ".join(f"{c} {f:g} GHz" for c, f in snap["sq_standard_fmax_ghz"].items()), ""]
     if "kitref" in snap:
