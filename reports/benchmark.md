@@ -17,8 +17,8 @@ Extracted netlist, ngspice (counts of Clk cycles per Fout period after settling)
 
 | corner | f (GHz) | mode 0 counts | mode 1 counts | d / T | min abs(L-LB) in hold (V) | I(VDD) mA (mode 1) | verdict |
 |---|---|---|---|---|---|---|---|
-| tt | 0.25 | 8×11 | 9×11 | 1.09..1.09 | 0.97 | 1.029 | pass |
-| tt | 0.5 | 8×11 | 9×11 | 1.19..1.19 | 0.96 | 1.112 | pass |
+| tt | 0.25 | 8×11 | 9×11 | 1.09..1.09 | 0.97 | 1.028 | pass |
+| tt | 0.5 | 8×11 | 9×11 | 1.2..1.2 | 0.96 | 1.113 | pass |
 | tt | 0.75 | 8×11 | 9×11 | 1.31..1.31 | 0.57 | 1.197 | pass |
 | tt | 1 | 8×11 | 9×11 | 1.45..1.45 | 0.58 | 1.238 | pass |
 | ss | 0.25 | 8×11 | 9×11 | 1.15..1.15 | 0.86 | 0.666 | pass |
@@ -41,7 +41,7 @@ Benchmark (extracted block; maximum input frequency by grid and bisection, every
 
 | corner | max input (GHz) | first fail (GHz) | resolution | I(VDD) mA | power mW | GHz/mW | target (GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.3352 | 1.3542 | 1.4 % | 1.294 | 1.553 | 0.86 | ≥ 6 (goal 10) |
+| tt | 1.3352 | 1.3542 | 1.4 % | 1.297 | 1.556 | 0.858 | ≥ 6 (goal 10) |
 | ss | 0.5547 | 0.5625 | 1.4 % | 0.718 | 0.775 | 0.715 | ≥ 4 (goal 7) |
 | ff | 1.7881 | 1.8119 | 1.3 % | 2.051 | 2.707 | 0.66 | ≥ 6 (goal -) |
 
@@ -62,7 +62,7 @@ At reduced clock amplitude:
 | ss | 0.5 | 300 | pass |
 | ff | 0.5 | 300 | FAIL |
 
-Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS; input-rate budget: FAIL (3396.9 s)
+Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS; input-rate budget: FAIL (2137.4 s)
 - parasitics: FAIL
 
 ![input sensitivity](sensitivity_tt.png)

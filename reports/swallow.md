@@ -1,6 +1,6 @@
-# Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (issue 18)
+# Schematic 8/9 with wiring on every net, beside the kit-cell 8/9 (the issue "The swallow path")
 
-Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. Made at commit bf1c18e by `python -m psg.swallow_report --corners tt,ss,ff --jobs 2` from 92 source files (their digests: `made_by` in reports/swallow.json).
+Written by `python -m psg.swallow_report` (`make characterize`); every figure is read from a simulation. Made at commit c38fa48 by `python -m psg.swallow_report --corners tt,ss,ff --jobs 3` from 92 source files (their digests: `made_by` in reports/swallow.json).
 
 Wiring conditions: **standard** +20 fF/net, +40 fF on CLK/CLKB (every net that drives a gate; supplies, VBN and MODE excepted), **legacy** +0 fF/net, +0 fF on CLK/CLKB (the earlier schematic condition: only the 5 fF load on FOUT/FOUTB). Clock: differential sine around clock_in.vcm, the amplitude per side as listed. Pass = exactly 8 then 9 Clk periods per Fout period over 10 periods each after 3 settling periods, d (hold path enabled) in [T, 1.5T) and |L-LB| >= 0.1 V through every hold. fmax = highest point of the grid [0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0] GHz with every lower point passing.
 
@@ -37,7 +37,7 @@ Hold start: from L's last crossing to the start of each counted hold; release ma
 | sq | standard | tt | 0.3 | **4** | 5 | 12.074 | 14.488 | 42 | 83 | 56.7 |
 | sq | standard | tt | 0.4 | **4** | 5 | 12.604 | 15.125 | 45.2 | 79.8 | 54.1 |
 
-Must pass (issue 18, sq, standard wiring, both amplitudes): tt 4 GHz, ss 2 GHz, ff 4 GHz; measured (lowest over the amplitudes): ff 5 GHz, ss 2 GHz, tt 4 GHz
+Must pass (the issue "The swallow path", sq, standard wiring, both amplitudes): tt 4 GHz, ss 2 GHz, ff 4 GHz; measured (lowest over the amplitudes): ff 5 GHz, ss 2 GHz, tt 4 GHz
 
 ## Beside the kit-cell 8/9 (psg.verify.kitref, params/kitref.yaml)
 
