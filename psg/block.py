@@ -7,7 +7,8 @@ and the kit's LVS (deep, hierarchical) against the routed netlist.
 From params/block.yaml (and the 8/9's own parameter file) it writes into build/block/:
   psg_blk.v        the block's Verilog: our slices as instances (kept through synthesis), the counter
                    as RTL that synthesis maps to kit cells
-  psg_blk.sdc      the counter clock on the CML->CMOS converter output
+  psg_blk.sdc      the block's constraints (params `constraints`): the counter clock on the CML->CMOS
+                   converter output, uncertainty, I/O delays, input transition, output load, limits
   psg_cells.gds    our slices, drawn from parameters (ADDITIONAL_GDS)
   hooks/*.tcl      PRE_FLOORPLAN (dont_touch our cells and the nets between them; VBN onto the bias
                    pins) and POST_FLOORPLAN (the slice row placed FIRM on an even row pair, taps by
@@ -17,7 +18,9 @@ From params/block.yaml (and the 8/9's own parameter file) it writes into build/b
   psg_blk.cdl      the LVS reference: 6_final.v with every instance's schematic: ours written from
                    parameters with separate body pins (VNB/VPB, see with_body_pins), the kit's
                    from its CDL
-  drc/, lvs/       the kit decks' runs; sta.log per corner; report.json, report.md
+  drc/, lvs/       the kit decks' runs; report.json, report.md
+  rcx_<corner>.tcl, psg_blk_<corner>.spef   OpenRCX on 6_final.odb with the corner's rules (params `rc_rules`)
+  sta_<corner>.tcl, sta_<corner>.log        OpenSTA with the corner's Liberty, SPEF and derates
 
 Our slices are tapless library cells: a slice's NMOS bulk is the substrate and its PMOS bulk the
 NWell it shares with its neighbours; the ties live in psg_tap. So each slice's schematic, as a
@@ -51,6 +54,8 @@ LIB = paths.ROOT / "lib"
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 SUPPLIES = ("VDD", "VSS")
 BIAS = "VBN"
+RCX_DIR = paths.KIT / "libs.tech" / "librelane" / "openrcx"      # the kit's OpenRCX rules files
+LIMIT_KINDS = ("max_slew", "max_capacitance", "max_fanout")       # the STA's design-rule checks, per corner
 BODY = {"nmos": ("VNB", "VSS"), "pmos": ("VPB", "VDD")}   # body pin, the rail it is tied to
 
 
@@ -61,7 +66,7 @@ def load(path: Path | None = None) -> dict:
     raw = load_yaml(path)
     b = get(raw, "block", dict, src=path)
     src = f"{path}: block"
-    known = {"name", "prescaler", "extra", "row", "ports", "counter", "clock_ns", "floorplan", "slack_min_ns"}
+    known = {"name", "prescaler", "extra", "row", "ports", "counter", "constraints", "floorplan", "slack_min_ns"}
     for k in b:
         if k not in known:
             raise ParamError(f"{src}: unknown key '{k}'")
@@ -69,7 +74,7 @@ def load(path: Path | None = None) -> dict:
            "prescaler": paths.PARAMS / get(b, "prescaler", str, src=src),
            "extra": get(b, "extra", list, src=src), "row": get(b, "row", list, src=src),
            "ports": get(b, "ports", dict, src=src), "counter": get(b, "counter", dict, src=src),
-           "clock_ns": get(b, "clock_ns", src=src, positive=True),
+           "constraints": load_constraints(get(b, "constraints", dict, src=src), f"{src}.constraints"),
            "floorplan": get(b, "floorplan", dict, src=src)}
     for i, e in enumerate(cfg["extra"]):
         if not isinstance(e, dict) or set(e) != {"inst", "cell", "nets"}:
@@ -88,6 +93,103 @@ def load(path: Path | None = None) -> dict:
         raise ParamError(f"{src}: 'slack_min_ns' must be {{setup: ns, hold: ns}} (numbers), got {lim!r}")
     cfg["slack_min_ns"] = {k: float(v) for k, v in lim.items()}
     return cfg
+
+
+@dataclasses.dataclass(frozen=True)
+class Derate:
+    early: float          # set_timing_derate -early: factor on early (min) paths
+    late: float           # set_timing_derate -late: factor on late (max) paths
+
+
+@dataclasses.dataclass(frozen=True)
+class Constraints:
+    """params/block.yaml `constraints`, validated (units ns and pF, as the Liberty files)."""
+    clock_period_ns: float
+    uncertainty_setup_ns: float
+    uncertainty_hold_ns: float
+    input_delay_ns: float
+    output_delay_ns: float
+    input_transition_ns: float
+    output_load_pf: float
+    max_transition_ns: float
+    max_capacitance_pf: float
+    max_fanout: int
+    derate: dict          # corner -> Derate
+    rc_rules: dict        # corner -> OpenRCX rules file name in RCX_DIR
+
+    def rules_file(self, corner: str) -> Path:
+        return RCX_DIR / self.rc_rules[corner]
+
+
+CONSTRAINT_KEYS = ("clock_period_ns", "clock_uncertainty_ns", "input_delay_ns", "output_delay_ns",
+                   "input_transition_ns", "output_load_pf", "max_transition_ns", "max_capacitance_pf",
+                   "max_fanout", "derate", "rc_rules")
+
+
+def _number(d: dict, key: str, src: str, *, positive: bool = False) -> float:
+    """A finite number (not a bool, not a string); >= 0, or > 0 with POSITIVE."""
+    if key not in d:
+        raise ParamError(f"{src}: missing key '{key}'")
+    v = d[key]
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise ParamError(f"{src}: '{key}' must be a finite number, got {v!r}")
+    if v < 0 or (positive and v == 0):
+        raise ParamError(f"{src}: '{key}' must be {'> 0' if positive else '>= 0'}, got {v}")
+    return float(v)
+
+
+def _per_corner(d, key: str, src: str) -> dict:
+    """D[KEY] as {typ, slow, fast: ...}: a corner missing or one not in CORNERS is an error naming it."""
+    v = d.get(key) if isinstance(d, dict) else None
+    if not isinstance(v, dict):
+        raise ParamError(f"{src}: '{key}' must map each corner ({', '.join(CORNERS)}) to its value, got {v!r}")
+    unknown = [c for c in v if c not in CORNERS]
+    if unknown:
+        raise ParamError(f"{src}.{key}: unknown corner '{unknown[0]}' (corners: {', '.join(CORNERS)})")
+    missing = [c for c in CORNERS if c not in v]
+    if missing:
+        raise ParamError(f"{src}.{key}: corner '{missing[0]}' missing")
+    return v
+
+
+def load_constraints(c: dict, src: str) -> Constraints:
+    for k in c:
+        if k not in CONSTRAINT_KEYS:
+            raise ParamError(f"{src}: unknown key '{k}'")
+    for k in CONSTRAINT_KEYS:
+        if k not in c:
+            raise ParamError(f"{src}: missing key '{k}'")
+    unc = c["clock_uncertainty_ns"]
+    if not isinstance(unc, dict) or set(unc) != {"setup", "hold"}:
+        raise ParamError(f"{src}: 'clock_uncertainty_ns' must be {{setup: ns, hold: ns}}, got {unc!r}")
+    fan = c["max_fanout"]
+    if isinstance(fan, bool) or not isinstance(fan, int) or fan < 1:
+        raise ParamError(f"{src}: 'max_fanout' must be a whole number >= 1, got {fan!r}")
+    derate = {}
+    for corner, d in _per_corner(c, "derate", src).items():
+        s = f"{src}.derate.{corner}"
+        if not isinstance(d, dict) or set(d) != {"early", "late"}:
+            raise ParamError(f"{s}: must be {{early: factor, late: factor}}, got {d!r}")
+        e, l = _number(d, "early", s, positive=True), _number(d, "late", s, positive=True)
+        if e > 1.0 or l < 1.0:      # a derate that made early paths later or late paths earlier
+            raise ParamError(f"{s}: early must be <= 1 and late >= 1 (got early {e:g}, late {l:g})")
+        derate[corner] = Derate(e, l)
+    rules = {}
+    for corner, f in _per_corner(c, "rc_rules", src).items():
+        if not isinstance(f, str) or not f.endswith(".rules") or "/" in f:
+            raise ParamError(f"{src}.rc_rules.{corner}: must be a rules file name in the kit's "
+                             f"libs.tech/librelane/openrcx/ (*.rules), got {f!r}")
+        rules[corner] = f
+    return Constraints(
+        clock_period_ns=_number(c, "clock_period_ns", src, positive=True),
+        uncertainty_setup_ns=_number(unc, "setup", f"{src}.clock_uncertainty_ns"),
+        uncertainty_hold_ns=_number(unc, "hold", f"{src}.clock_uncertainty_ns"),
+        input_delay_ns=_number(c, "input_delay_ns", src), output_delay_ns=_number(c, "output_delay_ns", src),
+        input_transition_ns=_number(c, "input_transition_ns", src),
+        output_load_pf=_number(c, "output_load_pf", src),
+        max_transition_ns=_number(c, "max_transition_ns", src, positive=True),
+        max_capacitance_pf=_number(c, "max_capacitance_pf", src, positive=True),
+        max_fanout=fan, derate=derate, rc_rules=rules)
 
 
 def row_placements(cfg: dict) -> tuple[list[Placement], list[str], Circuit]:
@@ -182,17 +284,39 @@ def verilog(cfg: dict, row: list[Placement], dmp_ports: list[str]) -> str:
     return "\n".join(lines)
 
 
+def _tcl_num(v: float) -> str:
+    return repr(float(v)) if not isinstance(v, int) else str(v)
+
+
 def sdc(cfg: dict, row: list[Placement]) -> str:
+    """The block's SDC, from params/block.yaml `constraints` (read by ORFS and by each corner's STA).
+    Derates are per corner: each corner's STA script (sta_script) sets its own after reading this file; here
+    the strictest of them, for the flow's repairs."""
     c = cfg["counter"]
-    drv = [pl for pl in row if any(v == c["clock"] and k in ("OUT", "Q") for k, v in pl.nets.items())]
+    k: Constraints = cfg["constraints"]
+    drv = [pl for pl in row if any(v == c["clock"] and k2 in ("OUT", "Q") for k2, v in pl.nets.items())]
     if len(drv) != 1:
         raise ParamError(f"{cfg['src']}: counter clock '{c['clock']}' must be driven by one slice output")
-    pin = next(k for k, v in drv[0].nets.items() if v == c["clock"])
+    pin = next(k2 for k2, v in drv[0].nets.items() if v == c["clock"])
+    n = _tcl_num
     return "\n".join([
-        f"# {cfg['name']}: generated by psg/block.py. The counter runs on the CML->CMOS converter output.",
-        f"create_clock -name cclk -period {cfg['clock_ns']} [get_pins {_vname(drv[0].inst)}/{pin}]",
-        f"set_input_delay 0 -clock cclk [get_ports {c['reset_n']}]",
-        f"set_output_delay 0 -clock cclk [get_ports {c['out']}*]", ""])
+        f"# {cfg['name']}: generated by psg/block.py from {Path(cfg['src']).name} `constraints` (do not edit).",
+        "# The counter runs on the CML->CMOS converter output. Units as the Liberty files (checked here):",
+        "set_units -time ns -capacitance pF",
+        f"create_clock -name cclk -period {n(k.clock_period_ns)} [get_pins {_vname(drv[0].inst)}/{pin}]",
+        f"set_clock_uncertainty -setup {n(k.uncertainty_setup_ns)} [get_clocks cclk]",
+        f"set_clock_uncertainty -hold {n(k.uncertainty_hold_ns)} [get_clocks cclk]",
+        f"set_input_delay {n(k.input_delay_ns)} -clock cclk [get_ports {c['reset_n']}]",
+        f"set_output_delay {n(k.output_delay_ns)} -clock cclk [get_ports {c['out']}*]",
+        f"set_input_transition {n(k.input_transition_ns)} [all_inputs]",
+        f"set_load {n(k.output_load_pf)} [all_outputs]",
+        f"set_max_transition {n(k.max_transition_ns)} [current_design]",
+        f"set_max_capacitance {n(k.max_capacitance_pf)} [current_design]",
+        f"set_max_fanout {k.max_fanout} [current_design]",
+        "# the strictest derates of the corners, for the flow's own repairs (it optimizes every corner at once);",
+        "# each corner's STA script sets that corner's own after reading this file",
+        f"set_timing_derate -early {n(min(d.early for d in k.derate.values()))}",
+        f"set_timing_derate -late {n(max(d.late for d in k.derate.values()))}", ""])
 
 
 def post_pdn(x0: float, y0: float, width: float, height: float) -> str:
@@ -331,10 +455,12 @@ def config_mk(cfg: dict, out: Path, fp: dict, gds: Path, row: list[Placement]) -
              f"export ADDITIONAL_LEFS = {' '.join(lefs)}",
              f"export ADDITIONAL_GDS = {gds}",
              f"export ADDITIONAL_TYP_LIBS = {libs['typ']}",
-             f"export ADDITIONAL_SLOW_LIBS = {libs['slow']}"]
-    if libs["fast"].exists():
-        lines.append(f"export ADDITIONAL_FAST_LIBS = {libs['fast']}")
-    lines += ["# our cells are instanced, never picked by synthesis or the resizer",
+             f"export ADDITIONAL_SLOW_LIBS = {libs['slow']}",
+             f"export ADDITIONAL_FAST_LIBS = {libs['fast']}"]
+    lines += ["# the flow's timing repairs at every corner the block is signed off at (each with its Liberty files),",
+              "# not at typ alone: measured, a block repaired at typ alone missed hold at fast",
+              f"export CORNERS = {' '.join(CORNERS)}",
+              "# our cells are instanced, never picked by synthesis or the resizer",
               "export DONT_USE_CELLS += psg_*",
               f"export DIE_AREA = {r(fp['die'])}", f"export CORE_AREA = {r(fp['core'])}",
               f"export PLACE_DENSITY = {cfg['floorplan']['place_density']}",
@@ -484,34 +610,87 @@ def block_cdl(v_text: str) -> tuple[str, dict]:
 
 # ---- timing per corner -------------------------------------------------------------------------
 
-def sta_corners(res: Path, name: str, out: Path) -> dict:
-    """Worst setup/hold slack per corner on the routed block (its SPEF) with OpenROAD's STA."""
+def spef_path(out: Path, name: str, corner: str) -> Path:
+    return out / f"{name}_{corner}.spef"
+
+
+def rcx_script(res: Path, out: Path, name: str, corner: str, cons: Constraints) -> str:
+    """OpenRCX on the routed block with CORNER's rules file: that corner's SPEF."""
+    return "\n".join([
+        f"# {name}: generated by psg/block.py: parasitics of corner {corner} (rules from params `rc_rules`)",
+        f"read_db {res / '6_final.odb'}",
+        "define_process_corner -ext_model_index 0 X",
+        f"extract_parasitics -ext_model_file {cons.rules_file(corner)}",
+        f"write_spef {spef_path(out, name, corner)}",
+        "exit", ""])
+
+
+def sta_script(res: Path, out: Path, name: str, corner: str, cons: Constraints) -> str:
+    """OpenSTA at CORNER: the corner's Liberty files, the block's SDC, the corner's derates and SPEF; prints
+    the worst setup/hold slack (s) and the count of max slew / capacitance / fanout violations."""
+    suffix = CORNERS[corner]
     kit_lib = paths.KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
-    lefs = [paths.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef", paths.STDCELL_LEF]
+    d = cons.derate[corner]
+    return "\n".join([
+        f"# {name}: generated by psg/block.py: STA at corner {corner} (derates from params `derate`)",
+        f"read_liberty {kit_lib / f'sg13g2_stdcell_{suffix}.lib'}",
+        f"read_liberty {LIB / 'liberty' / f'psg_{suffix}.lib'}",
+        f"read_db {res / '6_final.odb'}",
+        f"read_sdc {out / (name + '.sdc')}",
+        "set_propagated_clock [all_clocks]",
+        f"set_timing_derate -early {_tcl_num(d.early)}",
+        f"set_timing_derate -late {_tcl_num(d.late)}",
+        f"read_spef {spef_path(out, name, corner)}",
+        "puts \"PSG setup [sta::worst_slack_cmd max]\"",
+        "puts \"PSG hold [sta::worst_slack_cmd min]\"",
+        "# the violators into the log; this report also sets up the fanout check that",
+        "# sta::max_fanout_violation_count needs (called first, it crashes this OpenROAD)",
+        "report_check_types -max_slew -max_capacitance -max_fanout -violators",
+        *(f"puts \"PSG {kind} [sta::{kind}_violation_count]\"" for kind in LIMIT_KINDS),
+        "exit", ""])
+
+
+def sta_corners(res: Path, name: str, out: Path, cons: Constraints | None = None) -> dict:
+    """Per corner: OpenRCX on the routed 6_final.odb with the corner's rules file (its own SPEF), then
+    OpenROAD's STA with that SPEF and the corner's derates: worst setup/hold slack and the design-rule
+    violation counts. Anything missing (Liberty, rules file, routed database, SPEF, a line of the STA output)
+    is an error of that corner, never a figure."""
+    cons = cons or load()["constraints"]
     res_out = {}
     for corner, suffix in CORNERS.items():
         ours = LIB / "liberty" / f"psg_{suffix}.lib"
         if not ours.exists():
             res_out[corner] = {"error": f"no Liberty {ours}: STA not run"}
             continue
-        if not (res / "6_final.spef").exists():   # the slack is the routed block's, with its extraction
-            res_out[corner] = {"error": f"no {res / '6_final.spef'}: STA not run"}
+        rules = cons.rules_file(corner)
+        if not rules.is_file():
+            res_out[corner] = {"error": f"no OpenRCX rules file {rules}: no SPEF, STA not run"}
+            continue
+        if not (res / "6_final.odb").exists():
+            res_out[corner] = {"error": f"no {res / '6_final.odb'}: no SPEF, STA not run"}
+            continue
+        spef = spef_path(out, name, corner)
+        spef.unlink(missing_ok=True)               # never a SPEF of an earlier run
+        rcx = out / f"rcx_{corner}.tcl"
+        rcx.write_text(rcx_script(res, out, name, corner, cons))
+        p = guards.run(["openroad", "-no_splash", "-exit", str(rcx)], f"OpenRCX ({corner})",
+                       guards.load().openroad_sta_s, capture_output=True, text=True)
+        (out / f"rcx_{corner}.log").write_text(p.stdout + p.stderr)
+        if p.returncode != 0 or not spef.is_file() or "*D_NET" not in spef.read_text():
+            res_out[corner] = {"error": f"no SPEF {spef} from OpenRCX (exit {p.returncode}, "
+                                        f"{out / f'rcx_{corner}.log'}): STA not run"}
             continue
         script = out / f"sta_{corner}.tcl"
-        script.write_text("\n".join([
-            f"read_liberty {kit_lib / f'sg13g2_stdcell_{suffix}.lib'}",
-            f"read_liberty {ours}",
-            f"read_db {res / '6_final.odb'}",
-            f"read_sdc {res / '6_final.sdc'}",
-            f"read_spef {res / '6_final.spef'}",
-            "puts \"PSG setup [sta::worst_slack_cmd max]\"",
-            "puts \"PSG hold [sta::worst_slack_cmd min]\"",
-            "exit", ""]))
+        script.write_text(sta_script(res, out, name, corner, cons))
         p = guards.run(["openroad", "-no_splash", "-exit", str(script)], f"OpenROAD STA ({corner})",
                        guards.load().openroad_sta_s, capture_output=True, text=True)
         (out / f"sta_{corner}.log").write_text(p.stdout + p.stderr)
         try:
-            res_out[corner] = parse_sta(p.stdout, out / f"sta_{corner}.log")
+            got = parse_sta(p.stdout, out / f"sta_{corner}.log")
+            got.update(parse_checks(p.stdout, out / f"sta_{corner}.log"))
+            got["spef"] = str(spef)
+            got["rc_rules"] = rules.name
+            res_out[corner] = got
         except StaError as exc:
             res_out[corner] = {"error": f"{exc} (exit {p.returncode})"}
     return res_out
@@ -565,6 +744,42 @@ def judge_slack(slack: dict, limits: dict) -> dict:
             elif got < limits[what]:
                 problems.append(f"{corner}: {what} slack {got:g} ns < {limits[what]:g} ns")
     return {"limits_ns": dict(limits), "pass": not problems, "problems": problems}
+
+
+def parse_checks(text: str, where: Path | str = "") -> dict:
+    """{max_slew, max_capacitance, max_fanout: violation count} from the lines `PSG <kind> <n>` the STA
+    script prints. A line missing, twice, or not a whole number >= 0 is a StaError naming it."""
+    out = {}
+    for kind in LIMIT_KINDS:
+        hits = re.findall(rf"^PSG {kind} (\S*)\s*$", text, re.M)
+        if len(hits) != 1:
+            raise StaError(f"{where}: {len(hits)} 'PSG {kind}' lines in the STA output (one expected)")
+        if not re.fullmatch(r"\d+", hits[0]):
+            raise StaError(f"{where}: unparsed {kind} violation count {hits[0]!r}")
+        out[kind] = int(hits[0])
+    return out
+
+
+def judge_limits(result: dict) -> dict:
+    """The block's design-rule verdict: every corner of CORNERS has its three violation counts (max slew,
+    capacitance, fanout against params/block.yaml `constraints`) and each is 0. A corner missing, its STA
+    in error, or a count missing fails it with a problem line."""
+    problems = []
+    for corner in CORNERS:
+        v = result.get(corner)
+        if not isinstance(v, dict):
+            problems.append(f"{corner}: no STA result")
+            continue
+        if "error" in v:
+            problems.append(f"{corner}: {v['error']}")
+            continue
+        for kind in LIMIT_KINDS:
+            got = v.get(kind)
+            if isinstance(got, bool) or not isinstance(got, int) or got < 0:
+                problems.append(f"{corner}: no {kind} violation count")
+            elif got > 0:
+                problems.append(f"{corner}: {got} {kind} violation{'s' if got > 1 else ''}")
+    return {"pass": not problems, "problems": problems}
 
 
 # ---- the run -----------------------------------------------------------------------------------
@@ -661,12 +876,20 @@ def report_table(rep: dict) -> str:
     if tm:
         corners += (f" (limits setup ≥ {tm['limits_ns']['setup']:g} / hold ≥ {tm['limits_ns']['hold']:g} ns: "
                     + ("met" if tm["pass"] else "FAIL: " + "; ".join(tm["problems"])) + ")")
+    lim = rep.get("limits")
+    drc_rules = "; ".join(f"{c}: " + ", ".join(f"{k} {v[k]}" for k in LIMIT_KINDS) if all(k in v for k in LIMIT_KINDS)
+                          else f"{c}: {v.get('error', 'no result')}" for c, v in sl.items())
+    if lim:
+        drc_rules += " (" + ("none: met" if lim["pass"] else "FAIL: " + "; ".join(lim["problems"])) + ")"
+    rc = "; ".join(f"{c}: {v['rc_rules']}" for c, v in sl.items() if "rc_rules" in v)
     cells = ", ".join(f"{k} ×{v}" for k, v in sorted(rep["cells_used"].items()))
     rows = [("cells used (ours)", cells),
             ("kit cells", f"{rep['kit_instances']} instances"),
             ("area", f"die {rep['die_um'][0]} × {rep['die_um'][1]} µm, core {rep['core_um'][0]} × "
                      f"{rep['core_um'][1]} µm, slice row {rep['row_width_um']} × 7.56 µm"),
-            ("worst slack (cclk, routed + SPEF)", corners),
+            ("worst slack (cclk, routed, each corner's own SPEF)", corners),
+            ("max slew / capacitance / fanout violations", drc_rules),
+            ("OpenRCX rules per corner", rc),
             ("kit DRC (--no_density)", f"{rep['drc']['errors']} errors {rep['drc']['by_rule'] or ''}"),
             ("kit LVS (deep, hierarchical)", ("match" if rep["lvs"]["pass"] else "NO MATCH") +
              f", {rep['lvs']['circuits']} circuits"),
@@ -707,11 +930,14 @@ def build(params: Path | None = None, out: Path | None = None, jobs: int = 2) ->
     t2 = time.time()
     rep["lvs"] = lvs_block(gds, v_text, cfg["name"], out / "lvs")
     t3 = time.time()
-    rep["slack"] = sta_corners(res, cfg["name"], out)
+    rep["slack"] = sta_corners(res, cfg["name"], out, cfg["constraints"])
     rep["timing"] = judge_slack(rep["slack"], cfg["slack_min_ns"])
+    rep["limits"] = judge_limits(rep["slack"])
+    rep["constraints"] = dataclasses.asdict(cfg["constraints"])
     rep["seconds"] = {"orfs": round(t_orfs), "drc": round(t2 - t1), "lvs": round(t3 - t2),
                       "total": round(time.time() - t0)}
-    rep["pass"] = rep["drc"]["pass"] and rep["lvs"]["pass"] and rep["all_row_cells"] and rep["timing"]["pass"]
+    rep["pass"] = (rep["drc"]["pass"] and rep["lvs"]["pass"] and rep["all_row_cells"] and rep["timing"]["pass"]
+                   and rep["limits"]["pass"])
     (out / "report.json").write_text(json.dumps(rep, indent=2) + "\n")
     table = report_table(rep)
     (out / "report.md").write_text(f"# {cfg['name']}: OpenROAD block with every row cell\n\n{table}\n")
@@ -742,6 +968,8 @@ def main(argv: list[str] | None = None) -> int:
     print(report_table(rep))
     for pr in rep["timing"]["problems"]:
         print(f"error: timing: {pr}", file=sys.stderr)
+    for pr in rep["limits"]["problems"]:
+        print(f"error: design rules: {pr}", file=sys.stderr)
     return 0 if rep["pass"] else 1
 
 

@@ -1,8 +1,10 @@
 """`make block` (issue 12 item 1): a block with every row cell through OpenROAD-flow-scripts, its
 merged GDS clean under the kit's DRC and matching under the kit's LVS (deep, hierarchical: every
-slice compared as its own subcircuit), with two planted faults on the same routed block (tests/cases/faults/
+slice compared as its own subcircuit), timed at typ, slow and fast on a SPEF of each corner's own (OpenRCX with
+the corner's rules file, params/block.yaml constraints), with two planted faults on the same routed block (tests/cases/faults/
 orfs_block/): one net broken in the netlist, and the tap slices deleted from the layout."""
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -19,9 +21,17 @@ def test_block_routes_every_row_cell_drc_clean_lvs_match(tmp_path):
     require_tools("openroad", "yosys", "klayout")
     r = block.build(out=tmp_path, jobs=cpus.share())
     planted = _planted_faults(r, tmp_path)
+    spef_pf = {c: _spef_total_pf(tmp_path / f"{r['block']}_{c}.spef") for c in block.CORNERS}
+    # the block's sign-off as before (DRC, LVS, every row cell, setup/hold slack per corner) ...
+    signoff = r["drc"]["pass"] and r["lvs"]["pass"] and r["all_row_cells"] and r["timing"]["pass"]
     missed = targets.record("orfs_block", {
-        "pass": r["pass"], "drc_errors": r["drc"]["errors"], "lvs_match": r["lvs"]["pass"],
+        "pass": signoff, "drc_errors": r["drc"]["errors"], "lvs_match": r["lvs"]["pass"],
         "cells": r["cells_used"], "slack_ns": r["slack"], "seconds": r["seconds"]})
+    # ... and its design rules per corner (max slew / capacitance / fanout, params/block.yaml constraints): a
+    # violation is the product's, recorded for its own row, not dropped
+    missed += targets.record("orfs_block_limits", {
+        "pass": r["limits"]["pass"], "problems": r["limits"]["problems"], "spef_total_pf": spef_pf,
+        "violations": {c: {k: r["slack"][c].get(k) for k in block.LIMIT_KINDS} for c in block.CORNERS}})
     shutil.rmtree(tmp_path / "orfs", ignore_errors=True)   # routed results are large; the report stays
     assert set(r["cells_used"]) == set(registry()), r["cells_used"]
     assert r["kit_instances"] > 0
@@ -32,14 +42,27 @@ def test_block_routes_every_row_cell_drc_clean_lvs_match(tmp_path):
     for c in r["cells_used"]:
         if reg[c].has_devices():
             assert r["lvs"]["circuit_status"].get(c) == "Match", (c, r["lvs"]["circuit_status"])
-    for c in ("typ", "slow"):
-        assert "setup_ns" in r["slack"][c], r["slack"][c]
-    assert json.loads((tmp_path / "report.json").read_text())["pass"]
+    # every corner ran to a verdict on its own SPEF, extracted with its own rules file (params rc_rules)
+    cons = block.load()["constraints"]
+    for c in block.CORNERS:
+        v = r["slack"][c]
+        assert "error" not in v and all(k in v for k in ("setup_ns", "hold_ns", *block.LIMIT_KINDS)), v
+        assert Path(v["spef"]).name == f"{r['block']}_{c}.spef" and v["rc_rules"] == cons.rc_rules[c], v
+    assert spef_pf["slow"] > spef_pf["typ"] > 0, spef_pf          # the max-RC rules give the slow corner more C
+    assert r["timing"]["pass"], r["timing"]["problems"]
+    assert json.loads((tmp_path / "report.json").read_text())["pass"] == r["pass"]
     # the planted faults on the same routed block
     for fault_id, (damaged_fails, detail) in planted.items():
         assert damaged_fails, f"{fault_id}: the block's LVS does not see it: {detail}"
-    assert r["pass"]
+    assert signoff and r["pass"] == (signoff and r["limits"]["pass"])
     assert missed == [], [f"{m.id}: {m.measured_text()} vs {m.target}" for m in missed]
+
+
+def _spef_total_pf(spef: Path) -> float:
+    """The sum of a SPEF's *D_NET total capacitances (this flow writes them in pF: *C_UNIT 1 PF)."""
+    text = spef.read_text()
+    assert "*C_UNIT 1 PF" in text, spef
+    return round(sum(float(x) for x in re.findall(r"^\*D_NET \S+ (\S+)", text, re.M)), 4)
 
 
 def _planted_faults(r: dict, tmp_path) -> dict:

@@ -406,7 +406,7 @@ def test_block_timing_fails_without_liberty_spef_or_parsed_sta(tmp_path, monkeyp
     lim = block.load()["slack_min_ns"]
     res = tmp_path / "res"
     res.mkdir()
-    (res / "6_final.spef").write_text("")
+    (res / "6_final.odb").write_text("")                          # the routed database the extraction reads
     monkeypatch.setattr(block, "LIB", tmp_path / "lib")           # no Liberty at all
     sl = block.sta_corners(res, "psg_blk", tmp_path)
     t = block.judge_slack(sl, lim)
@@ -415,17 +415,27 @@ def test_block_timing_fails_without_liberty_spef_or_parsed_sta(tmp_path, monkeyp
     for suffix in block.CORNERS.values():
         (tmp_path / "lib" / "liberty" / f"psg_{suffix}.lib").write_text("")
     sta = (GATES / "sta_typ.txt").read_text()
-    _stub(tmp_path / "good", "openroad", f"print({sta!r})")
+    # the stand-in: given an extraction script (rcx_<corner>.tcl) it writes the SPEF named on its write_spef
+    # line; given an STA script it prints the recorded STA output
+    rcx = ("import re\nscript = open(sys.argv[-1]).read()\n"
+           "if os.path.basename(sys.argv[-1]).startswith('rcx_'):\n"
+           "    spef = re.search(r'^write_spef\\s+(\\S+)', script, re.M).group(1)\n"
+           "    open(spef, 'w').write('*SPEF\\n*D_NET n1 0.001\\n')\n    sys.exit(0)\n")
+    _stub(tmp_path / "good", "openroad", rcx + f"print({sta!r})")
     monkeypatch.setenv("PATH", f"{tmp_path / 'good'}{os.pathsep}{os.environ['PATH']}")
     assert block.judge_slack(block.sta_corners(res, "psg_blk", tmp_path), lim)["pass"]      # the stand-in works
-    _stub(tmp_path / "bad", "openroad", "print('[ERROR STA-0001] cannot read 6_final.odb')\nsys.exit(1)")
+    _stub(tmp_path / "bad", "openroad", rcx + "print('[ERROR STA-0001] cannot read 6_final.odb')\nsys.exit(1)")
     monkeypatch.setenv("PATH", f"{tmp_path / 'bad'}{os.pathsep}{os.environ['PATH']}")
     t = block.judge_slack(block.sta_corners(res, "psg_blk", tmp_path), lim)
     assert not t["pass"] and all("0 'PSG setup' lines" in p for p in t["problems"]), t
-    monkeypatch.setenv("PATH", f"{tmp_path / 'good'}{os.pathsep}{os.environ['PATH']}")
-    (res / "6_final.spef").unlink()
+    _stub(tmp_path / "nospef", "openroad", "sys.exit(0)")          # the extraction writes no SPEF
+    monkeypatch.setenv("PATH", f"{tmp_path / 'nospef'}{os.pathsep}{os.environ['PATH']}")
     t = block.judge_slack(block.sta_corners(res, "psg_blk", tmp_path), lim)
-    assert not t["pass"] and all("6_final.spef" in p for p in t["problems"]), t
+    assert not t["pass"] and len(t["problems"]) == 3 and all("no SPEF" in p for p in t["problems"]), t
+    monkeypatch.setenv("PATH", f"{tmp_path / 'good'}{os.pathsep}{os.environ['PATH']}")
+    (res / "6_final.odb").unlink()
+    t = block.judge_slack(block.sta_corners(res, "psg_blk", tmp_path), lim)
+    assert not t["pass"] and len(t["problems"]) == 3 and all("6_final.odb" in p for p in t["problems"]), t
     t = block.judge_slack({"typ": {"setup_ns": 1.0, "hold_ns": 0.1}}, lim)                # corners missing
     assert t["problems"] == ["slow: no STA result", "fast: no STA result"]
 

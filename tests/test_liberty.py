@@ -92,3 +92,49 @@ def test_regen_comparison_catches_a_changed_number():
     assert C.compare_text(changed, frag, tol)
     assert C.compare_text(frag.replace("positive_unate", "negative_unate", 1), frag, tol)
 
+
+
+# ---- input capacitances, leakage and internal power (libcheck.power_check) ------------------------------------
+
+POWER_FAULTS = {   # fault id: (cell, the text of the one problem it must cause)
+    "liberty_pin_cap_missing": ("psg_sel_latch", "psg_sel_latch ON: no input capacitance"),
+    "liberty_leakage_value_differs": ("psg_fs_div2", "psg_fs_div2: leakage_power (related_pg_pin VDD, value 1"),
+    "liberty_internal_power_missing": ("psg_c2c_diff", "psg_c2c_diff OUTB: internal_power related pins []"),
+}
+
+
+def test_every_corner_file_has_capacitances_and_power():
+    """Every input pin of every characterized cell has a capacitance (the selective latch's static ON/ONB/OFF/OFFB
+    too, from runs of their own), every such cell its leakage (both forms, equal) and per output pin an
+    internal_power group per related pin of its timing arcs, tables of the grid's shape: in all three corners."""
+    cfg = L.config()
+    for corner in cfg["default_corners"]:
+        lib = C.library(committed(corner))
+        r = C.power_check(lib)
+        assert r["ok"], (corner, r["problems"])
+        c = lib.find("cell", "psg_sel_latch")[0]
+        assert all(float(c.find("pin", p)[0].attrs["capacitance"]) > 0.001 for p in ("ON", "ONB", "OFF", "OFFB"))
+
+
+def test_plan_runs_measure_every_static_input_and_the_static_current():
+    cfg = L.config()
+    ci, cj = cfg["check_point"]
+    runs = {(r["input"], r["si"], r["li"]) for r in L.plan_runs("psg_sel_latch", cfg)}
+    assert {(p, ci, cj) for p in ("ON", "ONB", "OFF", "OFFB", L.STATIC_RUN)} <= runs
+    for cell in cfg["cells"]:
+        assert (L.STATIC_RUN, ci, cj) in {(r["input"], r["si"], r["li"]) for r in L.plan_runs(cell, cfg)}
+
+
+@pytest.mark.parametrize("fault_id", sorted(POWER_FAULTS))
+def test_power_check_catches_each_fault(fault_id, tmp_path):
+    """A copy of the committed tt library with one input capacitance deleted, one leakage_power value changed, or
+    one internal_power group deleted: power_check passes the original and reports exactly that one problem."""
+    cell, text = POWER_FAULTS[fault_id]
+    src = committed()
+    bad = faults.apply(fault_id, src, tmp_path / src.name)
+    orig = C.power_check(C.library(src))
+    dmg = C.power_check(C.library(bad))
+    only = len(dmg["problems"]) == 1 and dmg["problems"][0].startswith(text)
+    faults.record(fault_id, orig["ok"], not dmg["ok"] and only, "; ".join(dmg["problems"]) or "passes")
+    assert orig["ok"], orig["problems"]
+    assert not dmg["ok"] and only, dmg["problems"]

@@ -7,14 +7,15 @@ table ENTRY, and the comparison is a strict '>' with no allowance for floating p
 tolerance passes in exact arithmetic but the float quotient lands on either side of 0.1
 (test_resim_entry_exactly_at_tolerance records what it does).
 Regeneration (libcheck.compare_text): a number fails when |regenerated - committed| > max(rel * |committed|,
-abs of its kind) + 1e-12 (params/liberty.yaml regen_tolerance; kinds time, volt, cap from the attribute before
-the number): exactly at the tolerance passes.
+abs of its kind) + 1e-12 (1 + |committed|) (params/liberty.yaml regen_tolerance; kinds time, volt, cap, leak from the
+attribute before the number, energy for the entries of psg_energy tables): exactly at the tolerance passes.
 Numbers are written (psg/views/liberty.py) with 4 decimals of ns for times, 4 of V for voltages, 5 of pF for
-capacitances: that last digit is the least step. The table kinds the library writes: the four below
+capacitances, 5 of pJ for internal energies, 1 of pW for leakage: that last digit is the least step. The table kinds the library writes: the four below
 (test_the_libraries_write_these_four_table_kinds)."""
 from __future__ import annotations
 
 import re
+import sys
 from decimal import Decimal
 from pathlib import Path
 
@@ -32,9 +33,11 @@ SI, LI = CFG["check_point"]
 RT = CFG["regen_tolerance"]
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 STEP = {"time": Decimal(1).scaleb(-L.TIME_DEC), "volt": Decimal(1).scaleb(-L.VOLT_DEC),
-        "cap": Decimal(1).scaleb(-L.CAP_DEC)}
+        "cap": Decimal(1).scaleb(-L.CAP_DEC), "energy": Decimal(1).scaleb(-L.ENERGY_DEC),
+        "leak": Decimal(1).scaleb(-L.LEAK_DEC)}
 ABS = {"time": Decimal(str(RT["abs_ps"])) / 1000, "volt": Decimal(str(RT["abs_mv"])) / 1000,
-       "cap": Decimal(str(RT["abs_ff"])) / 1000}          # in the file's units: ns, V, pF
+       "cap": Decimal(str(RT["abs_ff"])) / 1000, "energy": Decimal(str(RT["abs_fj"])) / 1000,
+       "leak": Decimal(str(RT["abs_pw"]))}          # in the file's units: ns, V, pF, pJ, pW
 REL = Decimal(str(RT["rel"]))
 NUM = re.compile(r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?|[-+]?\d+(?:[eE][-+]?\d+)?")   # a number, as the check splits text
 FAULT_DIR = faults.FAULTS / "limits_liberty"
@@ -147,6 +150,13 @@ def fragment(kind: str, x: str) -> str:
     if kind == "volt":
         return f"  output_voltage (psg_c2c_diff_OUT) {{\n    vol : {x};\n    voh : 1.1000;\n  }}\n" if \
             Decimal(x) < Decimal("0.5") else f"  output_voltage (psg_c2c_diff_OUT) {{\n    vol : 0.1000;\n    voh : {x};\n  }}\n"
+    if kind == "energy":
+        return ('  cell (psg_c2c_diff) {\n    pin (OUT) {\n      internal_power () {\n        related_pin : "IN";\n'
+                '        rise_power (psg_energy) {\n          values ( \\\n            "0.01000, 0.02000, 0.03000", \\\n'
+                f'            "0.01500, {x}, 0.03500", \\\n            "0.02000, 0.03000, 0.04000" \\\n          );\n'
+                '        }\n      }\n    }\n  }\n')
+    if kind == "leak":
+        return f"  cell (psg_c2c_diff) {{\n    cell_leakage_power : {x};\n  }}\n"
     return f"  cell (psg_c2c_diff) {{\n    pin (IN) {{\n      direction : input;\n      capacitance : {x};\n    }}\n  }}\n"
 
 
@@ -161,6 +171,11 @@ REGEN = [
     ("volt", "relative", "1.1000"),        # ss psg_b_latch_d2_Q voh
     ("cap", "absolute", "0.00150"),        # no committed input capacitance is under 2 fF
     ("cap", "relative", "0.00400"),
+    ("energy", "absolute", "0.00150"),     # internal energy (pJ): under 2 fJ the absolute 0.01 fJ rules
+    ("energy", "relative", "0.04000"),
+    ("energy", "absolute", "-0.00150"),    # an internal energy may be negative (the window draws less than static)
+    ("leak", "absolute", "120.0"),         # leakage power (pW) of a CMOS cell
+    ("leak", "relative", "63415840.0"),    # a CML cell's static power (about ss psg_sel_latch's 63.4 uW)
 ]
 
 
@@ -265,7 +280,7 @@ def test_regen_reports_only_the_number_past_tolerance(fault_id, tmp_path):
     as the regenerated one: compare_text passes the original, reports only that number on the copy, and passes it
     one step back."""
     corner, kind, before, direction = REGEN_SINGLE[fault_id]
-    assert RT == {"rel": 0.005, "abs_ps": 0.2, "abs_mv": 1.0, "abs_ff": 0.01}, \
+    assert RT == {"rel": 0.005, "abs_ps": 0.2, "abs_mv": 1.0, "abs_ff": 0.01, "abs_fj": 0.01, "abs_pw": 1.0}, \
         "the limits_liberty regen faults compute their least step past these tolerances"
     src = committed_lib(corner)
     bad = faults.apply(fault_id, src, tmp_path / src.name)
@@ -297,9 +312,14 @@ LEVELS = {"OUT": (0.25, 0.95), "OUTB": (0.90, 0.20)}
 EDGES = {"OUT": (40e-12, 100e-12, 55e-12, 150e-12), "OUTB": (45e-12, 120e-12, 50e-12, 80e-12)}
 
 
-def synthetic_waves(levels: dict, si: int) -> tuple[list[str], np.ndarray]:
+IDD_RUN, IDD_STATIC = 120e-6, 100e-6     # the synthetic VDD current of an arc run and of the static run (A)
+
+
+def synthetic_waves(levels: dict, si: int, edges: dict | None = None) -> tuple[list[str], np.ndarray]:
     """Waves as the bench's wrdata would hold them: IN/INB toggle as the bench drives them (liberty.simulate's
-    times), OUT follows IN (positive unate), OUTB its inverse, each a linear edge centred at its reference + delay."""
+    times), OUT follows IN (positive unate), OUTB its inverse, each a linear edge centred at its reference + delay
+    (EDGES, default EDGES); the VDD supply draws IDD_RUN throughout (ngspice's i(vdd) is negative)."""
+    edges = edges or EDGES
     c, b = CFG["cells"][CELL], CFG["bench"]
     T = c.get("period_ps", b["period_ps"]) * 1e-12
     t0, n = 0.1 * T, b["periods"]
@@ -310,7 +330,7 @@ def synthetic_waves(levels: dict, si: int) -> tuple[list[str], np.ndarray]:
     t = np.arange(0, round(n * T * 1e12) + 1) * 1e-12
     cols = [t]
     for o, (first, other) in levels.items():
-        dr, rr, df, rf = EDGES[o]
+        dr, rr, df, rf = edges[o]
         lo, hi = min(first, other), max(first, other)
         rise_at, fall_at = (ups, dns) if o == "OUT" else (dns, ups)
         pts = [(0.0, lo if o == "OUT" else hi)]
@@ -318,8 +338,29 @@ def synthetic_waves(levels: dict, si: int) -> tuple[list[str], np.ndarray]:
             pts += [(x[0] - x[1] / 2, x[2]), (x[0] + x[1] / 2, x[3])]
         pts.append((t[-1], pts[-1][1]))
         cols.append(np.interp(t, [p[0] for p in pts], [p[1] for p in pts]))
-    cols += [np.full_like(t, 0.61), np.zeros_like(t), np.zeros_like(t)]
-    return ["time", "v(out)", "v(outb)", "v(vbn)", "i(vin)", "i(vinb)"], np.column_stack(cols)
+    cols += [np.full_like(t, 0.61), np.zeros_like(t), np.zeros_like(t), np.full_like(t, -IDD_RUN)]
+    return ["time", "v(out)", "v(outb)", "v(vbn)", "i(vin)", "i(vinb)", "i(vdd)"], np.column_stack(cols)
+
+
+def fake_ngspice(monkeypatch, tmp_path: Path, levels: dict, edges: dict | None = None):
+    """spice.run replaced: an arc run's deck gets synthetic_waves; the extracted netlist a bare subckt line."""
+    pex = tmp_path / "cells" / CELL / "pex"
+    pex.mkdir(parents=True, exist_ok=True)
+    (pex / f"{CELL}_rc.spice").write_text(f".subckt {CELL} {' '.join(PORTS)}\n.ends\n")
+
+    def fake_run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> dict:
+        si = int(re.search(r"_s(\d+)_l\d+$", name).group(1))
+        names, data = synthetic_waves(levels, si, edges)
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        np.savetxt(Path(workdir) / f"{name}.txt", data, header=" ".join(names), comments="", fmt="%.12e")
+        return {}
+
+    monkeypatch.setattr(L.spice, "run", fake_run)
+
+
+def static_result() -> dict:
+    """What a static run of CELL returns: IDD_STATIC (no simulation)."""
+    return {"arcs": {}, "levels": {}, "cap": {}, "power": {}, "glitches": [], "idd": IDD_STATIC, "vbn": 0.61}
 
 
 @pytest.mark.parametrize("order", ["as_given", "swapped"])
@@ -332,18 +373,7 @@ def test_written_levels_are_min_and_max_of_each_output(order, tmp_path, monkeypa
     voh = vomax = the maximum of each pin, and the delays and 20-80 % transitions of the waves."""
     levels = dict(LEVELS) if order == "as_given" else {"OUT": (LEVELS["OUTB"][1], LEVELS["OUTB"][0]),
                                                        "OUTB": (LEVELS["OUT"][1], LEVELS["OUT"][0])}
-    pex = tmp_path / "cells" / CELL / "pex"
-    pex.mkdir(parents=True)
-    (pex / f"{CELL}_rc.spice").write_text(f".subckt {CELL} {' '.join(PORTS)}\n.ends\n")
-
-    def fake_run(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> dict:
-        si = int(re.search(r"_s(\d+)_l\d+$", name).group(1))
-        names, data = synthetic_waves(levels, si)
-        Path(workdir).mkdir(parents=True, exist_ok=True)
-        np.savetxt(Path(workdir) / f"{name}.txt", data, header=" ".join(names), comments="", fmt="%.12e")
-        return {}
-
-    monkeypatch.setattr(L.spice, "run", fake_run)
+    fake_ngspice(monkeypatch, tmp_path, levels)
     res = L.simulate(CELL, "tt", "IN", SI, LI, CFG, tmp_path / "sim", cells_root=tmp_path / "cells")
     for o, (first, other) in levels.items():
         assert res["levels"][o] == pytest.approx((min(first, other), max(first, other)), abs=1e-12), (o, res["levels"])
@@ -356,6 +386,7 @@ def test_written_levels_are_min_and_max_of_each_output(order, tmp_path, monkeypa
         assert got["fall_transition"] == pytest.approx(0.6 * rf, abs=1e-15), got
     # written: every grid point from this one run (the tables are not the point here)
     results = {(CELL, "tt", "IN", si, li): res for si in range(len(CFG["slews_ps"])) for li in range(len(CFG["loads_ff"]))}
+    results[(CELL, "tt", L.STATIC_RUN, SI, LI)] = static_result()
     text = L.render_lib("tt", L.assemble("tt", [CELL], results, CFG), CFG)
     lib = C.parse(text).find("library")[0]
     og = {g.args: g.attrs for g in lib.groups if g.kind == "output_voltage"}
@@ -365,3 +396,147 @@ def test_written_levels_are_min_and_max_of_each_output(order, tmp_path, monkeypa
     a = {f"{x['related']}->{x['pin']}": x["tables"] for x in C.arcs(lib, CELL)}
     assert a["IN->OUT"]["cell_rise"][SI][LI] == round(EDGES["OUT"][0] * 1e9, 4)
     assert a["IN->OUTB"]["fall_transition"][SI][LI] == round(0.6 * EDGES["OUTB"][3] * 1e9, 4)
+
+
+# ---- each output edge timed from the input event that caused it (liberty.simulate, liberty.pair_edges) ---------
+
+def ramp_s(si: int) -> float:
+    lo_f, hi_f = CFG["bench"].get("slew_thresholds", [0.2, 0.8])
+    return CFG["slews_ps"][si] * 1e-12 / (hi_f - lo_f)
+
+
+def run_synthetic(monkeypatch, tmp_path: Path, edges: dict) -> dict:
+    fake_ngspice(monkeypatch, tmp_path, LEVELS, edges)
+    return L.simulate(CELL, "tt", "IN", SI, LI, CFG, tmp_path / "sim", cells_root=tmp_path / "cells")
+
+
+@pytest.mark.parametrize("delay_ps", [-30.0, "start+1"])
+def test_negative_delay_is_stored_negative(delay_ps, monkeypatch, tmp_path):
+    """OUT crosses the middle of its swing BEFORE the input's reference (the middle of its ramp): 30 ps before, and
+    at the limit, 1 ps after the ramp starts (the earliest point of the window of the input edge that causes it).
+    The delay is measured and written negative, never with a period added."""
+    half = ramp_s(SI) / 2
+    d = -30e-12 if delay_ps == -30.0 else -half + 1e-12
+    edges = dict(EDGES, OUT=(d, 20e-12, EDGES["OUT"][2], EDGES["OUT"][3]))
+    res = run_synthetic(monkeypatch, tmp_path, edges)
+    assert res["arcs"]["IN->OUT"]["cell_rise"] == pytest.approx(d, abs=1e-15)
+    results = {(CELL, "tt", "IN", si, li): res for si in range(len(CFG["slews_ps"])) for li in range(len(CFG["loads_ff"]))}
+    results[(CELL, "tt", L.STATIC_RUN, SI, LI)] = static_result()
+    lib = C.parse(L.render_lib("tt", L.assemble("tt", [CELL], results, CFG), CFG)).find("library")[0]
+    a = {f"{x['related']}->{x['pin']}": x["tables"] for x in C.arcs(lib, CELL)}
+    assert a["IN->OUT"]["cell_rise"][SI][LI] == round(d * 1e9, 4) < 0
+
+
+def test_edge_before_its_event_is_not_timed_from_another(monkeypatch, tmp_path):
+    """One least step past the limit above: OUT crosses 1 ps before the input's ramp starts, so in the window of the
+    input's previous (falling) edge, where OUT also falls: that window holds OUT falling and rising again, and OUTB
+    does not keep its order, so the run stops naming the arc; it does not time the edge from the falling input edge
+    or add a period."""
+    edges = dict(EDGES, OUT=(-ramp_s(SI) / 2 - 1e-12, 20e-12, EDGES["OUT"][2], EDGES["OUT"][3]))
+    with pytest.raises(RuntimeError, match=r": OUT crosses the middle of its swing and back in the window of IN falling "
+                                           r"at .* while its complement does not keep its order: arc IN->OUT cannot be "
+                                           r"measured at this point"):
+        run_synthetic(monkeypatch, tmp_path, edges)
+
+
+def test_internal_energy_and_leakage_from_the_vdd_current(monkeypatch, tmp_path):
+    """The synthetic run draws IDD_RUN from VDD, the static run IDD_STATIC: leakage = VDD x IDD_STATIC (pW, in both
+    cell_leakage_power and leakage_power), and each output transition's energy = VDD x (IDD_RUN - IDD_STATIC) x the
+    event window (half a period) shared between OUT and OUTB, which both switch in every window (pJ)."""
+    res = run_synthetic(monkeypatch, tmp_path, EDGES)
+    results = {(CELL, "tt", "IN", si, li): res for si in range(len(CFG["slews_ps"])) for li in range(len(CFG["loads_ff"]))}
+    results[(CELL, "tt", L.STATIC_RUN, SI, LI)] = static_result()
+    vdd = float(L.corners()["tt"]["vdd"])
+    T = CFG["cells"][CELL].get("period_ps", CFG["bench"]["period_ps"]) * 1e-12
+    lib = C.parse(L.render_lib("tt", L.assemble("tt", [CELL], results, CFG), CFG)).find("library")[0]
+    lk = C.leakage(lib, CELL)
+    want = round(vdd * IDD_STATIC * 1e12, 1)
+    assert lk == {"cell_leakage_power": want, "leakage_power": [("VDD", want)]}
+    e = round(vdd * (IDD_RUN - IDD_STATIC) * T / 2 / 2 * 1e12, 5)
+    pw = {(x["related"], x["pin"]): x["tables"] for x in C.internal_power(lib, CELL)}
+    assert set(pw) == {("IN", "OUT"), ("IN", "OUTB")}
+    for tabs in pw.values():
+        assert tabs["rise_power"] == [[e] * 3] * 3 and tabs["fall_power"] == [[e] * 3] * 3, tabs
+    assert C.power_check(lib, [CELL])["ok"] is False     # the synthetic inputs draw no charge: capacitance 0
+    assert all("no input capacitance" in p for p in C.power_check(lib, [CELL])["problems"])
+
+
+def test_missing_inputs_to_the_writer_stop_it(monkeypatch, tmp_path):
+    """A run without the VDD current, a cell without its static run, an input pin without a measured capacitance
+    and an arc without its energies: each stops with one line naming the cell (and pin), nothing written."""
+    res = run_synthetic(monkeypatch, tmp_path, EDGES)
+    grid = [(si, li) for si in range(len(CFG["slews_ps"])) for li in range(len(CFG["loads_ff"]))]
+    results = {(CELL, "tt", "IN", si, li): res for si, li in grid}
+    with pytest.raises(RuntimeError, match=f"{CELL} tt: no static run"):
+        L.assemble("tt", [CELL], results, CFG)
+    results[(CELL, "tt", L.STATIC_RUN, SI, LI)] = static_result()
+    data = L.assemble("tt", [CELL], results, CFG)
+    no_cap = {CELL: dict(data[CELL], cap={k: v for k, v in data[CELL]["cap"].items() if k != "INB"})}
+    with pytest.raises(RuntimeError, match=f"^{CELL} tt: input pin INB has no measured capacitance$"):
+        L.render_lib("tt", no_cap, CFG)
+    no_pw = {CELL: dict(data[CELL], power={k: v for k, v in data[CELL]["power"].items() if k != "IN->OUTB"})}
+    with pytest.raises(RuntimeError, match=f"^{CELL} tt: output OUTB has 1 timing arcs and 0 internal power tables$"):
+        L.render_lib("tt", no_pw, CFG)
+    no_leak = {CELL: dict(data[CELL], leakage=float("nan"))}
+    with pytest.raises(RuntimeError, match=f"^{CELL} tt: no measured leakage power$"):
+        L.render_lib("tt", no_leak, CFG)
+    # the wave file without i(vdd)
+    orig = synthetic_waves
+
+    def without_idd(levels, si, edges=None):
+        names, data_ = orig(levels, si, edges)
+        return names[:-1], data_[:, :-1]
+
+    monkeypatch.setattr(sys.modules[__name__], "synthetic_waves", without_idd)
+    with pytest.raises(RuntimeError, match="holds no VDD current"):
+        L.simulate(CELL, "tt", "IN", SI, LI, CFG, tmp_path / "sim2", cells_root=tmp_path / "cells")
+
+
+# pair_edges fed crossings directly: events CK rising at 0, falling at 1 ns, rising at 2 ns, falling at 3 ns; Q's arc
+# is CK rising (both of Q's edges).
+EVENTS = [(0.0, "CK", True), (1e-9, "CK", False), (2e-9, "CK", True), (3e-9, "CK", False)]
+RISE_CAUSE = {True: ("CK", True), False: ("CK", True)}
+
+
+def windows(crossings: list[tuple[float, bool]]) -> dict[int, list]:
+    starts = np.array([e[0] for e in EVENTS])
+    out: dict[int, list] = {k: [] for k in range(len(EVENTS))}
+    for x, up in crossings:
+        out[L.window_index(starts, x)].append((x, up))
+    return out
+
+
+def test_pair_edges_window_start_is_the_limit():
+    """A crossing exactly at an event's ramp start belongs to that event; one femtosecond before, to the previous one."""
+    edges, gl = L.pair_edges(windows([(2e-9, False)]), EVENTS, RISE_CAUSE, lambda k: True, "Q", "CK->Q")
+    assert edges == {True: [], False: [(2e-9, 2)]} and gl == []
+    with pytest.raises(RuntimeError, match=r"Q falls at 2\.000 ns in the window of CK falling at 1\.000 ns"):
+        L.pair_edges(windows([(2e-9 - 1e-15, False)]), EVENTS, RISE_CAUSE, lambda k: True, "Q", "CK->Q")
+
+
+@pytest.mark.parametrize("held", [True, False, None])
+def test_pair_edges_glitch_in_another_window(held):
+    """Q rises after CK rises, dips through its middle and back after CK falls, falls after the next CK rise. The dip
+    is recorded as a glitch (not an edge) only when Q and its complement kept their order (held True); when they did
+    not (False), or Q has no complement (None), the arc cannot be measured: RuntimeError."""
+    cr = [(0.2e-9, True), (1.3e-9, False), (1.4e-9, True), (2.2e-9, False)]
+    if held:
+        edges, gl = L.pair_edges(windows(cr), EVENTS, RISE_CAUSE, lambda k: held, "Q", "CK->Q")
+        assert edges == {True: [(0.2e-9, 0)], False: [(2.2e-9, 2)]} and gl == [(1, 1.3e-9, False)]
+    else:
+        with pytest.raises(RuntimeError, match=r"Q crosses the middle of its swing and back in the window of CK "
+                                               r"falling at 1\.000 ns.*arc CK->Q cannot be measured"):
+            L.pair_edges(windows(cr), EVENTS, RISE_CAUSE, lambda k: held, "Q", "CK->Q")
+
+
+def test_pair_edges_ambiguous_window_and_wrong_sense():
+    """Three crossings with a net change in one window (a glitch and an edge: which is the edge cannot be told), and a
+    falling edge of a positive-unate output after its input rises: each stops naming the arc."""
+    with pytest.raises(RuntimeError, match="3 times in the window of CK rising at 0.000 ns"):
+        L.pair_edges(windows([(0.2e-9, True), (0.3e-9, False), (0.4e-9, True)]), EVENTS, RISE_CAUSE,
+                     lambda k: True, "Q", "CK->Q")
+    unate = {True: ("CK", True), False: ("CK", False)}
+    edges, _ = L.pair_edges(windows([(0.2e-9, True), (1.2e-9, False)]), EVENTS, unate, lambda k: True, "OUT", "CK->OUT")
+    assert edges == {True: [(0.2e-9, 0)], False: [(1.2e-9, 1)]}
+    with pytest.raises(RuntimeError, match=r"OUT falls at 0\.200 ns in the window of CK rising .* not after CK falling"):
+        L.pair_edges(windows([(0.2e-9, False)]), EVENTS, unate, lambda k: True, "OUT", "CK->OUT")

@@ -259,6 +259,42 @@ def test_one_corner_one_step_under_fails_alone(which, what, corner):
     assert res["problems"] == [f"{corner}: {what} slack {lim[what] - STEP_NS:g} ns < {lim[what]:g} ns"], res
 
 
+# the block's design rules per corner (psg/block.py judge_limits, params/block.yaml constraints max_*): the limit is
+# no violating pin, so 0 violations is at it and 1 (the least step of a count) is past it
+def _no_violations() -> dict:
+    return {c: {k: 0 for k in block.LIMIT_KINDS} for c in block.CORNERS}
+
+
+def test_no_limit_violation_at_any_corner_passes():
+    res = block.judge_limits(_no_violations())
+    assert res["pass"] and res["problems"] == [], res
+
+
+@pytest.mark.parametrize("kind", block.LIMIT_KINDS)
+@pytest.mark.parametrize("corner", list(block.CORNERS))
+def test_one_violation_at_one_corner_fails_alone(kind, corner):
+    """One pin over one limit at one corner, every other count 0: fails, with one problem naming that corner and
+    that limit."""
+    v = _no_violations()
+    v[corner][kind] = 1
+    res = block.judge_limits(v)
+    assert not res["pass"] and res["problems"] == [f"{corner}: 1 {kind} violation"], res
+
+
+@pytest.mark.parametrize("kind", block.LIMIT_KINDS)
+def test_a_missing_violation_count_fails(kind):
+    for bad in (None, "0", -1, True, 0.0):
+        v = _no_violations()
+        v["slow"][kind] = bad
+        if bad is None:
+            del v["slow"][kind]
+        res = block.judge_limits(v)
+        assert res["problems"] == [f"slow: no {kind} violation count"], (bad, res)
+    v = _no_violations()
+    del v["fast"]
+    assert block.judge_limits(v)["problems"] == ["fast: no STA result"]
+
+
 # ---- the CI time budget: the sum of the tests' own times (psg/citime.py) --------------------------------------
 JUNIT = CASES / "citime" / "junit.xml"
 SUM_BUDGET_S = citime.TEST_SUM_BUDGET_MIN * 60

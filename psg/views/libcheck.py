@@ -10,6 +10,9 @@
 (c) resim:  per characterized cell, its first timing arc re-simulated on the extracted netlist at
             the check_point (slew, load) lands within check_tolerance of the table entries
             (cell_rise, cell_fall, rise_transition, fall_transition).
+(d) power:  every input pin of a characterized cell has a capacitance; every such cell has its leakage
+            (cell_leakage_power and leakage_power, equal) and per output pin one internal_power group per
+            related pin of its timing arcs, tables on psg_energy of the grid's shape.
 A copy with one delay halved fails (c): tests/test_liberty.py.
 """
 from __future__ import annotations
@@ -105,6 +108,92 @@ def arcs(lib: Group, cell: str) -> list[dict]:
     return out
 
 
+def internal_power(lib: Group, cell: str) -> list[dict]:
+    """[{pin, related, tables: {rise_power: [[...]], fall_power: [[...]]}}] of CELL (energies in pJ)."""
+    out = []
+    for c in lib.find("cell", cell):
+        for p in c.find("pin"):
+            for g in p.find("internal_power"):
+                out.append({"pin": p.args, "related": g.attrs["related_pin"],
+                            "tables": {tg.kind: table(tg) for tg in g.groups}})
+    return out
+
+
+def leakage(lib: Group, cell: str) -> dict:
+    """{'cell_leakage_power': pW or None, 'leakage_power': [(related_pg_pin, pW)]} of CELL."""
+    c = lib.find("cell", cell)
+    if not c:
+        raise ValueError(f"no cell {cell}")
+    c = c[0]
+    v = c.attrs.get("cell_leakage_power")
+    return {"cell_leakage_power": float(v) if v is not None else None,
+            "leakage_power": [(g.attrs.get("related_pg_pin"), float(g.attrs["value"])) for g in c.find("leakage_power")]}
+
+
+# ---------------------------------------------------------------- (d) pin capacitances and power present
+
+def power_check(lib: Group, cells: list[str] | None = None) -> dict:
+    """Every characterized cell (params/liberty.yaml cells found in LIB) declares: a capacitance on every
+    input pin; cell_leakage_power and one leakage_power group (related_pg_pin VDD) of the same value; per
+    output pin and per related pin of its timing arcs one internal_power group with rise_power and
+    fall_power tables of the grid's shape on the template psg_energy, whose indices equal psg_slew_load's.
+    {ok, problems}."""
+    cfg = L.config()
+    ns, nl = len(cfg["slews_ps"]), len(cfg["loads_ff"])
+    problems = []
+    tmpl = {g.args: g.attrs for g in lib.groups if g.kind in ("lu_table_template", "power_lut_template")}
+    if "psg_energy" not in tmpl:
+        problems.append("no power_lut_template (psg_energy)")
+    elif any(tmpl["psg_energy"].get(k) != tmpl.get("psg_slew_load", {}).get(k) for k in ("index_1", "index_2")):
+        problems.append("psg_energy's indices differ from psg_slew_load's")
+    cells = cells or [c for c in cfg["cells"] if lib.find("cell", c)]
+    for cell in cells:
+        found = lib.find("cell", cell)
+        if not found:
+            problems.append(f"{cell}: not in the library")
+            continue
+        c = found[0]
+        for p in c.find("pin"):
+            if p.attrs.get("direction") == "input":
+                v = p.attrs.get("capacitance")
+                try:
+                    ok = v is not None and float(v) > 0
+                except ValueError:
+                    ok = False
+                if not ok:
+                    problems.append(f"{cell} {p.args}: no input capacitance ({v})")
+        lk = c.attrs.get("cell_leakage_power")
+        groups = c.find("leakage_power")
+        if lk is None or len(groups) != 1:
+            problems.append(f"{cell}: cell_leakage_power {lk}, {len(groups)} leakage_power groups (want one of each)")
+        else:
+            g = groups[0]
+            if g.attrs.get("related_pg_pin") != "VDD" or g.attrs.get("value") != lk:
+                problems.append(f"{cell}: leakage_power (related_pg_pin {g.attrs.get('related_pg_pin')}, value "
+                                f"{g.attrs.get('value')}) differs from cell_leakage_power {lk} / VDD")
+        for p in c.find("pin"):
+            rel = [t.attrs.get("related_pin") for t in p.find("timing")]
+            pw = p.find("internal_power")
+            if sorted(rel) != sorted(g.attrs.get("related_pin") for g in pw):
+                problems.append(f"{cell} {p.args}: internal_power related pins "
+                                f"{[g.attrs.get('related_pin') for g in pw]} differ from the timing arcs' {rel}")
+            for g in pw:
+                kinds = sorted(t.kind for t in g.groups)
+                if kinds != ["fall_power", "rise_power"] or any(t.args != "psg_energy" for t in g.groups):
+                    problems.append(f"{cell} {p.args} <- {g.attrs.get('related_pin')}: tables {kinds} "
+                                    f"(want rise_power and fall_power on psg_energy)")
+                    continue
+                for t in g.groups:
+                    try:
+                        tab = table(t)
+                    except (KeyError, ValueError) as exc:
+                        problems.append(f"{cell} {p.args} {t.kind}: unreadable values ({exc})")
+                        continue
+                    if len(tab) != ns or any(len(r) != nl for r in tab):
+                        problems.append(f"{cell} {p.args} {t.kind}: table shape {[len(r) for r in tab]}, want {ns}x{nl}")
+    return {"ok": not problems, "problems": problems}
+
+
 # ---------------------------------------------------------------- (a) OpenSTA
 
 def kit_lib(corner: str) -> Path:
@@ -149,12 +238,19 @@ report_checks -path_delay min -through [get_pins u_div/Q] -fields {{slew cap inp
 _NUM = re.compile(r"[-+]?\d+\.\d+(?:[eE][-+]?\d+)?|[-+]?\d+(?:[eE][-+]?\d+)?")
 
 
-def _kind_of(ctx: str) -> str:
+def _kind_of(ctx: str, table_kind: str = "time") -> str:
+    """The kind of the number written after CTX; TABLE_KIND: that of the table being read (time for
+    psg_slew_load tables, energy for psg_energy ones)."""
     if re.search(r"\b(capacitance)\s*:\s*$", ctx):
         return "cap"
     if re.search(r"\b(vol|voh|vomin|vomax|vil|vih|vimin|vimax)\s*:\s*$", ctx):
         return "volt"
-    return "time"
+    if re.search(r"\b(cell_leakage_power|value)\s*:\s*$", ctx):
+        return "leak"
+    return table_kind
+
+
+_TABLE = re.compile(r"\((psg_slew_load|psg_energy)\)")
 
 
 def compare_text(new: str, old: str, tol: dict) -> list[str]:
@@ -166,14 +262,19 @@ def compare_text(new: str, old: str, tol: dict) -> list[str]:
         import difflib
         diff = [d for d in difflib.unified_diff(old.splitlines(), new.splitlines(), lineterm="", n=0)][:20]
         return ["text differs:", *diff]
-    absol = {"time": tol["abs_ps"] * 1e-3, "volt": tol["abs_mv"] * 1e-3, "cap": tol["abs_ff"] * 1e-3}
+    absol = {"time": tol["abs_ps"] * 1e-3, "volt": tol["abs_mv"] * 1e-3, "cap": tol["abs_ff"] * 1e-3,
+             "energy": tol["abs_fj"] * 1e-3, "leak": tol["abs_pw"]}
     out = []
+    table_kind = "time"
     for k, (x, y) in enumerate(zip(nn, on)):
         a, b = float(x), float(y)
-        kind = _kind_of(na[k])          # the text just before the number names its attribute
+        m = _TABLE.findall(na[k])       # the last table template named before the number: its table's kind
+        if m:
+            table_kind = "energy" if m[-1] == "psg_energy" else "time"
+        kind = _kind_of(na[k], table_kind)          # the text just before the number names its attribute
         lim = max(tol["rel"] * abs(b), absol[kind])
         ctx = na[k].strip()[-30:]
-        if abs(a - b) > lim + 1e-12:
+        if abs(a - b) > lim + 1e-12 * (1 + abs(b)):     # floating-point slack: a number at the limit passes
             out.append(f"number #{k} ({kind}, after ...{ctx!r}): regenerated {x} vs committed {y} (limit {lim:.3g})")
     return out
 
@@ -196,8 +297,14 @@ def regen_check(corner: str, cell: str, lib_file: Path | None = None, jobs: int 
     return {"ok": not probs, "problems": probs, "cell": cell}
 
 
+_COMMENT = re.compile(r"[ \t]*/\*.*?\*/[ \t]*\n?", re.S)
+
+
 def same_structure(new: str, old: str) -> list[str]:
-    """Text outside numbers (groups, pins, arcs, table shapes) identical: [] or the first differences."""
+    """Text outside numbers (groups, pins, arcs, table shapes) identical: [] or the first differences.
+    Comments are left out: a cell's glitch notes come from its own corner's runs (NEW may be rendered
+    from another corner's numbers)."""
+    new, old = _COMMENT.sub("", new), _COMMENT.sub("", old)
     if _NUM.split(new) == _NUM.split(old) and len(_NUM.findall(new)) == len(_NUM.findall(old)):
         return []
     import difflib
@@ -296,6 +403,9 @@ def main(argv: list[str] | None = None) -> int:
         f = Path(a.lib) if a.lib else L.lib_path(corner, cfg)
         r = sta_check(f, corner)
         print(f"[{corner}] sta: {'ok' if r['ok'] else 'FAIL'} {r['problems']}")
+        bad += not r["ok"]
+        r = power_check(library(f))
+        print(f"[{corner}] capacitance and power: {'ok' if r['ok'] else 'FAIL'} {r['problems'][:10]}")
         bad += not r["ok"]
         r = resim_check(corner, f, jobs=a.jobs)
         for row in r["rows"]:

@@ -15,6 +15,8 @@ built on. What it misses is below, in "Not met".
     SG psg_cml_and2 (the control gate): SEL = S1 AND NOT S2 -> the selective latch holds L for one K period
 
 ## Why this structure
+The figures of this section are scratch schematic runs of the change committed at bf1c18e (2026-12-18), not
+re-measured since.
 - **Receiver with snap action.** The selective latch and the window latches race on K's edges: with the
   plain CML buffer a 0.5 GHz sine gave K edges of 250–440 ps (±0.2 V of K − KB), and the window's latches passed
   one input through two stages on one edge (the select lasted 0.1–0.5 T, no swallow, at tt/ss 0.5 GHz). A
@@ -30,7 +32,7 @@ built on. What it misses is below, in "Not met".
 - **Current set by tails.** Every stage after the full-speed ÷2, the window and both gates are tailed on VBN
   (20 µA into the bias mirror); rhigh loads (2–3.6 kΩ) keep their swing with 0.2–0.5 mA.
 
-## Measured (working tree of this change, parent a0b7399)
+## Measured (working tree of this change, parent a0b7399; committed at bf1c18e and 7cb0dc7)
 Schematic study (scratch decks, not committed; kit models, 10 fF on every net and 20 fF on K/KB, sine at
 0.55 V ± 0.4 V and ± 0.3 V, 10 Fout periods per mode, 20 µA into a diode for VBN). Grid 0.5–5 GHz (tt),
 0.5–3 (ss), 0.5–6 (ff) with the sizes of `params/cml89.yaml` before the last `win_skew` change and the control
@@ -86,7 +88,8 @@ full-length tracks over the row.
 
 ## What no floorplan of these slices can give
 Two measurements that take the block's wiring out altogether (`make test`, tests/test_cml89_block.py, on the
-working tree of the commit that added them; parent ebf12e4):
+working tree of the commit that added them, c11a419; parent ebf12e4; `make test` re-measures them into rows
+`cml89_slice_caps` and `cml89_nowire`):
 
 - **The slices' own capacitance per block net** (`test_cml89_slice_caps_below_block`, row `cml89_slice_caps`):
   every input-rate slice Magic-extracted alone (C only), its ports' wire + coupling summed per block net. This

@@ -35,7 +35,8 @@ by the load and the devices, not by a bias.
   see L directly: L's high level (VDD) turns one fully on, its low level (0.29–0.41 V over corners) leaves
   the other nearly off.
 
-Why these sizes (measured on the extracted cells unless said otherwise; every variant kit-DRC clean):
+Why these sizes (measured on the extracted cells unless said otherwise; every variant kit-DRC clean; scratch
+variants of the change committed at ab83e73, not re-measured since):
 
 | change | effect |
 |---|---|
@@ -111,7 +112,8 @@ the same (tests/test_cml_pair.py) and the rows of params/targets.yaml read that.
 | selective latch supply (K high, DC) | 0.89 mA | 0.62 mA | 1.12 mA | |
 
 Supply currents are the pair's or the ÷2's own at the named point (the benches' VDD source). Power at tt:
-2.4 mW for the pair at 8.25 GHz; the kit-cell 8/9 spends 0.35 mW at its 1.92 GHz (../shared/TOOLCHAIN.md).
+2.4 mW for the pair at 8.25 GHz; the kit-cell 8/9 spends 0.35 mW at its 1.92 GHz (`make characterize` at 1604059;
+reports/swallow.md).
 
 Capacitance per net (tt), wire + coupling, worst first: ÷2 Q 10.61, QB 10.08, MB 9.25, M 9.23, CKB 8.73,
 CK 8.31 fF (junctions 2.6 fF on each output); selective latch L 7.37, LB 7.28 fF (junctions about 3 fF).

@@ -123,7 +123,7 @@ test runs the deck on the original and on the copy and records both verdicts for
 | `pair_wrong_axis_fails` | axis off by one site | symmetry | the axis is used, not assumed |
 | `pairs_checked_against_schematic` | unknown net / wrong `by` | ValueError | spec validation |
 
-Run: `PDK=ihp-sg13g2 .venv/bin/python -m pytest -n 2 tests/test_qa.py`. Each klayout run takes about 2 s.
+Run: `PDK=ihp-sg13g2 .venv/bin/python -m pytest -n 2 tests/test_qa.py`. Each klayout run took about 2 s (measured at 9200419, not re-measured since).
 
 Limits: `sd_allowed` is a yes/no per net. It does not count the diode's drain regions, so an extra
 drain on an already-allowed net is not caught here; LVS sees that. The decks flatten the cell, so

@@ -125,6 +125,8 @@ rppd's, 1.23 fF). `tests/test_clock_rx.py`.
   with w/l, and `build.check_cell` fails when they differ from the schematic's.
 
 ## psg_fs_latch_r (measured)
+Measured at dcd0687 and, after the overlay, 803e1e2 (2026-12-16; `python -m psg.build cells --cells psg_fs_latch_r`,
+`psg.verify.function` on its extracted netlist); not re-measured since except what tests/test_rppd.py asserts.
 - Loads: rppd w 0.5, l 6.0 µm: 3.19 kΩ at tt/25 °C (ss/125 °C 3.55 kΩ, ff/−40 °C 2.86 kΩ), the same for
   the extracted card as for the schematic's. l 2 µm (1.16 kΩ) does **not** hold: with fs_latch's
   hold pair (half the track pair) the hold loop needs gm·R > 1. Schematic sweep of l at tt/ss:
@@ -146,6 +148,7 @@ rppd's, 1.23 fF). `tests/test_clock_rx.py`.
   `registry(demo=True)` (psg.build, test_cells, test_qa, function) does.
 
 ## psg_bdiv2_r (measured)
+Measured at 803e1e2 (2026-12-16), the same commands; not re-measured since except what tests/test_rppd.py asserts.
 Tail-biased CML ÷2 with rppd loads, the overlay's stress case (`psg/circuits/biased_div2.py`
 `latch_r`/`circuit_r`, wired like the biased ÷2: master D = slave QB, master transparent on CK,
 slave on CKB; `params/leaves.yaml: biased_r`): per latch a track pair, a hold pair and a clock pair

@@ -11,7 +11,8 @@ curve at tt (minimum clock amplitude per side by bisection to 10 mV) with a PNG,
 (exactly 8 then 9 over 10 Fout periods each, d in [T, 1.5T), L held).
 
 Measured on the current cells (`make prescaler` on a clean clone of 1604059, 6 cores, 20 min;
-reports/benchmark.md). The block is the package branch's re-route (port clearance); the count reads
+reports/benchmark.md), and every figure of the table the same in the committed run of 8692e6b
+(`make prescaler JOBS=3`, 2137 s, reports/benchmark.json; tests/test_quoted_figures.py compares the two). The block is the package branch's re-route (port clearance); the count reads
 Clk edges per Fout period in windows midway between Clk edges (psg.circuits.sim.clk_per_fout):
 
 | corner | max input | supply there | power | GHz/mW | issue-11 must-pass |
@@ -20,7 +21,8 @@ Clk edges per Fout period in windows midway between Clk edges (psg.circuits.sim.
 | ss | 0.555 GHz (0.563 fails) | 0.718 mA | 0.78 mW | 0.72 | ≥ 4 GHz |
 | ff | 1.788 GHz (1.812 fails) | 2.051 mA | 2.71 mW | 0.66 | ≥ 6 GHz |
 
-On the layout of commit 2c1769c, before the package's re-route (worktree, 8 shared cores, 105 min):
+On the layout of commit 2c1769c, before the package's re-route (`make prescaler` in a worktree, 8 shared cores, 105 min;
+committed at cd0a644):
 tt 1.373 GHz, ss 0.762 GHz (0.771 fails), ff 1.717 GHz. At 75 % amplitude ff 0.5 GHz now fails
 (tt 0.75 and ss 0.5 GHz pass).
 
@@ -40,18 +42,23 @@ wide (19.68). The window keeps `fs_latch` (hold 1 µm): with the stronger hold i
 ss 0.75 GHz grew from 1.47 T to 1.58 T (outside [T, 1.5T)), measured.
 
 Input sensitivity at tt: 281 / 299 / 323 / 358 mV per side at 0.5 / 0.75 / 1 / 1.25 GHz against the
-stated 400 mV. At 75 % amplitude (300 mV) tt 0.75 GHz and ss 0.5 GHz count right (tt 0.75 GHz failed
+stated 400 mV (the run on 2c1769c's layout, cd0a644; the committed reports/benchmark.md of 8692e6b gives
+the curve on today's layout, and README.md quotes its ends). At 75 % amplitude (300 mV) tt 0.75 GHz and ss 0.5 GHz count right (tt 0.75 GHz failed
 before).
 
 ## The extraction over-counted capacitance
 
 Magic's RC netlists carried every coupling capacitor twice (docs/circuits.md, "After layout and
-extraction"; `psg/verify/pex.py: substrate_from`). With the correction the extracted block counts to
-1.26 GHz at tt instead of 0.75–1 GHz. reports/parasitics.md gives the per-net figures: CLK 41 fF,
-the select nets 29–34 fF, L/LB 22–23 fF, mostly coupling to neighbouring Metal3 tracks inside the
+extraction"; `psg/verify/pex.py: substrate_from`). With the correction the extracted block counted to
+1.26 GHz at tt instead of 0.75–1 GHz (the layout of 7dd7542, when the correction came; not re-measured since:
+today's figures are the table above). reports/parasitics.md gives the per-net figures (at 7dd7542: CLK 41 fF,
+the select nets 29–34 fF, L/LB 22–23 fF; the committed report is of a later run, bf1c18e's `make prescaler`), mostly coupling to neighbouring Metal3 tracks inside the
 slices and the block's Metal5 tracks.
 
 ## What was tried at schematic level (scratch decks, not in the repository)
+
+The figures of this section and the next two were measured once with scratch decks in the sessions committed
+at 7dd7542, fb01330 and 2c1769c (2026-12-16); they are not re-measured since and no test re-measures them.
 
 A quick exploration of the issue's architecture, all devices `sg13_lv_*`, rppd loads, 20 fF added on
 every latch output, ideal sine clock 0.6 ± 0.25 V, to find what limits it before any layout:

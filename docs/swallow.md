@@ -32,7 +32,8 @@ hold start + (d − T), before T/2 as well. Here:
   clocks K/KB. The selective latch's pass pair switches on K; the select flip-flop switches on the
   same edges. Both are ratioed tail-less latches (the library's latch type), so their delays track
   over corners: the hold starts 28–45 ps after L's crossing at tt, 45–54 ps at ss and 14–24 ps at ff
-  over 0.5 GHz to fmax (reports/swallow.md), against T/2 = 125 ps at 4 GHz.
+  over 0.5 GHz to fmax (the run of 1604059; the committed snapshot of c38fa48, reports/swallow.md, differs in the
+  last digit), against T/2 = 125 ps at 4 GHz.
 * **SEL straight out of one flip-flop.** S1 synchronises CTL, S2 is S1 one period later, and the select
   flip-flop's master computes S1 & !S2 (one whole period of slack for the decode); its slave drives SEL
   and SELB through one CMOS inverter each, so both select edges are driven, not pulled up by a PMOS
@@ -75,7 +76,10 @@ The sweep was re-run at 69ee57d (`python -m psg.swallow_report --corners tt,ss,f
 machine) and at a575f42 (`make characterize JOBS=3`, 2274 s, the committed snapshot: every figure the same) for the snapshot's `made_by` stamp: every series gave the same points as below; the kit-cell 8/9's
 bisection (to 2 %) ended at 1.94 / 1.19 / 3.00 GHz (ratios 2.07 / 1.68 / 1.67), the table keeps the earlier run's.
 
-Every grid point from 0.5 GHz counts exactly 8 then 9 (10 periods each, d in [T, 1.5T), L held):
+Every grid point from 0.5 GHz counts exactly 8 then 9 (10 periods each, d in [T, 1.5T), L held). The table is
+the run of 1604059 (`make characterize`, `psg.swallow_report` with 7 jobs, 1183 s): its maxima are those of the
+committed snapshot (c38fa48, reports/swallow.json); its supply, power, hold-start and release figures differ from
+that snapshot's in the last digit, and the snapshot is the one to read:
 
 | corner | fmax at 0.4 V / 0.3 V per side | first fail | supply at fmax (0.4 V) | power | hold start after L's crossing | release before L's next crossing | kit-cell 8/9 (extracted, +10 fF, rail-to-rail clock) | ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -92,13 +96,15 @@ What fails first: tt 5 GHz at 0.4 V counts 8 and 16 (d grows to 1.19–1.24 T an
 next crossing); ss 3 GHz counts 8 and 12 (d 1.12 T at 0.4 V, 2.2 T at 0.3 V: the window's S2 is late, so
 S1 & !S2 stays high for two periods); ff 6 GHz counts 7, 8, 14 in mode high.
 
-Supply at tt 4 GHz (12.7 mA, by block, one supply source per top-level instance, MODE high): receiver
+Supply at tt 4 GHz (12.7 mA, by block, one supply source per top-level instance, MODE high; a scratch run of
+1604059's session, not re-measured since): receiver
 3.97 mA, window 3.35 (select flip-flop 1.47, S1 0.95, S2 0.94), selective latch 1.92, full-speed ÷2 1.52,
 chain 1.91 (d2 0.61, d4 0.34, converters 0.92, gate 0.05). At 0.5 GHz the total is 7.5 mA: the ratioed
 latches' static current. The kit-cell 8/9 spends 0.35 mW at its 1.92 GHz; this design is 2.1× as fast at
 tt and 44× the power, receiver included.
 
-Margin against more wiring (tt 4 GHz, 0.4 V, 15 fF more on one net pair): passes with L/LB, X2/X2B,
+Margin against more wiring (tt 4 GHz, 0.4 V, 15 fF more on one net pair; scratch runs of the sessions committed
+at 42fd416 and 1604059, not re-measured since): passes with L/LB, X2/X2B,
 SEL/SELB, K/KB, KW/KWB, S1 or the select slave outputs loaded. Before the receiver's K stage and window
 tap were re-sized, 15 fF more on L or X2 broke tt 4 GHz: after a swallow the first L-low came short
 (the slowly falling SEL kept the hold switch half on when L fell) and the ÷2's slave, flipping a fully
@@ -200,7 +206,8 @@ the full-speed ÷2 no longer divides (X2 0.65..1.23 V, 28 crossings in 8 ns inst
 edge comes.
 
 How much less wiring would do (schematic 8/9 with every net's extracted wire + coupling capacitance
-as a capacitor to ground, scaled; `build/i20`-style scratch, not a make target):
+as a capacitor to ground, scaled; `build/i20`-style scratch, not a make target; committed at 5d93dd9, not
+re-measured since):
 
 | scale of the extracted wiring | tt 3 GHz | ss 1.8 GHz | ff 3.1 GHz |
 |---|---|---|---|

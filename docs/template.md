@@ -156,7 +156,7 @@ Loaded and checked by `psg/template.py: load_cml` against the kit's rule file; e
 | resistor zone | y 0.50 .. 3.40, body along y in a slot of its own, VDD head at the top | a ~1 kΩ rppd (w 0.5, l up to 1.68) stands beside the devices instead of taking a band of the row, so the NMOS zone keeps its height. Bottom: pSD.b / EXTB.c (0.31) from the p-tie pSD at 0.18; top: under the VDD rail, 0.76 from the mirrored row's implants. Its slot keeps max(pSD.d, Sal.d) = 0.20 from a neighbour's Activ on both sides (`slicegen.res_margin_vertical`); its VDD head joins the rail in Metal1, its other head gets a riser like a device terminal |
 | resistor bulk | VSS | the body lies over the p-substrate (the kit LVS joins `rppd_sub` to the pwell); 0 V and 1.2 V bulk gave the same figures in the schematic study |
 | `bias` | none | the pair is tail-less: no VBN track through slices that do not use one (it was 9–11 fF on the ÷2's and the latch's internal nets in today's template, docs/swallow.md) |
-| `routing.track_choice` | nearest | each net's Metal3 track in its row is the one where its Metal2 risers, its Metal4 bridge to the other row and its run beside neighbouring tracks are shortest (`slicegen._track_cost`), not the lowest free one: the ÷2's worst net went from 12.2 to 10.6 fF wire + coupling (measured, Magic C) |
+| `routing.track_choice` | nearest | each net's Metal3 track in its row is the one where its Metal2 risers, its Metal4 bridge to the other row and its run beside neighbouring tracks are shortest (`slicegen._track_cost`), not the lowest free one: the ÷2's worst net went from 12.2 to 10.6 fF wire + coupling (measured, Magic C; 10.61 fF in `make cml-pair` at a575f42, reports/cml_pair.md) |
 | tap policy | `tied_slices`: p-ties under both VSS rails, edge to edge, in every slice | as the tap slice draws them; no n-ties (no well). A CML slice therefore ties VSS only: a slice of `params/template.yaml` beside it still needs a tap slice within LU.a (20 µm) on its other side (`psg_cml_today` array) |
 
 How it meets its neighbours (kit DRC 0 on each, `psg.verify.cml_pair.arrays`, tests/test_cml_pair.py):

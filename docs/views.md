@@ -121,8 +121,8 @@ result in `function.json` (existing keys unchanged):
 - `i_static_ua`, `tail`: the **operating point** of the same bench (its `op_only` variant,
   `bench/x_op.sp.j2`: same circuit and sources, no transient, the DC point of the t=0 inputs, with
   `.nodeset` Q/M high and QB/MB low so a latch settles into a state rather than its metastable
-  Q = QB point; measured: without it the extracted `psg_bdiv2_d2` reads 42.7 / 52.0 µA per latch at tt
-  instead of 29.4). Tail devices are selected by **connectivity** in the extracted netlist
+  Q = QB point; measured at 6f6c96d, before `psg_bdiv2_d2` was doubled, not re-measured since: without it the extracted
+  `psg_bdiv2_d2` read 42.7 / 52.0 µA per latch at tt instead of 29.4). Tail devices are selected by **connectivity** in the extracted netlist
   (`function.tail_devices`, Magic names devices X0..): `sg13_lv_nmos` instances of the DUT subcircuit
   with gate on VBN and VSS on one source/drain terminal (Magic's D/S order is arbitrary); their drain
   currents (`@n.xdut.<dev>.nsg13_lv_nmos[ids]`) are summed per cell and per drain prefix (`MASTER`,
