@@ -65,6 +65,19 @@ def test_committed_sheets_equal_the_ones_rendered_from_their_inputs():
     assert ds.differences(files) == []
 
 
+def test_every_sheet_names_the_run_that_measured_it():
+    """Each sheet and the index carry the commit and command of inputs.json's stamp; a partial
+    regeneration (no stamp: cells from more than one run) says that no single run made the figures."""
+    made_by = snapshot()["made_by"]
+    files = md(ds.from_snapshot())
+    want = f"Measured by `{made_by['command']}` at commit {made_by['commit']}"
+    assert all(want in text for text in files.values()), [k for k, v in files.items() if want not in v]
+    assert "no single run made these figures" in ds.run_line(None)
+    assert "no single run" in ds.run_line({})
+    line = ds.run_line({"commit": "1234567", "command": "make x", "uncommitted": ["psg/a.py"]})
+    assert line.startswith("Measured by `make x` at commit 1234567 with uncommitted changes to psg/a.py"), line
+
+
 def test_sheet_numbers_come_from_the_inputs():
     """Spot check that the figures are read, not typed: the ÷2 sheet shows the extracted delay and
     max toggle of its function.json, the reference's area and the mirror's DC test."""

@@ -516,8 +516,21 @@ def _env() -> jinja2.Environment:
     return env
 
 
-def render(data: dict) -> dict[str, str]:
-    """{file name: text} for every collected cell and the index."""
+def run_line(made_by: dict | None) -> str:
+    """The sentence naming the run that measured a sheet's figures: the commit and command of the stamp
+    inputs.json carries, or, for a partial regeneration (no stamp: runs mixed), that no single run made them."""
+    if not made_by:
+        return ("Measured by a partial regeneration (cells from more than one run, no stamp in inputs.json): "
+                "no single run made these figures; `make slices datasheets` measures them in one run.")
+    dirty = made_by.get("uncommitted") or []
+    return (f"Measured by `{made_by['command']}` at commit {made_by['commit']}"
+            + (f" with uncommitted changes to {', '.join(dirty)}" if dirty else "")
+            + " (the stamp `made_by` in inputs.json).")
+
+
+def render(data: dict, made_by: dict | None = None) -> dict[str, str]:
+    """{file name: text} for every collected cell and the index. MADE_BY: the stamp of the run that measured
+    DATA (inputs.json's made_by), named in every sheet."""
     env = _env()
     out = {}
     corners, fd = data["corners"], data["delay_freq_ghz"]
@@ -525,13 +538,15 @@ def render(data: dict) -> dict[str, str]:
     for n, d in data["cells"].items():
         out[f"{n}.md"] = env.get_template("datasheet.md.j2").render(
             d=d, corners=corners, fd=fd, rows=table_rows(d, corners, fd), ref=ref, vdd=data["vdd"],
-            load_ff=data["load_ff"], ratio=(d["area_um2"] / ref["area_um2"]) if ref else None)
+            load_ff=data["load_ff"], ratio=(d["area_um2"] / ref["area_um2"]) if ref else None,
+            run=run_line(made_by))
     return out
 
 
-def render_index(data: dict) -> str:
+def render_index(data: dict, made_by: dict | None = None) -> str:
     return _env().get_template("datasheet_index.md.j2").render(
-        cells=data["cells"], corners=data["corners"], ref=data["reference"], fd=data["delay_freq_ghz"])
+        cells=data["cells"], corners=data["corners"], ref=data["reference"], fd=data["delay_freq_ghz"],
+        run=run_line(made_by))
 
 
 # ------------------------------------------------------------------ files
@@ -562,8 +577,8 @@ def generate(names: list[str] | None = None, src: Inputs | None = None, lib: Pat
                 snapshot["made_by"] = src.snapshot["made_by"]
         else:                                 # measured by this build: the sources as they are now
             snapshot["made_by"] = provenance.stamp(ENTRIES, "make slices datasheets")
-    files = render(data)
-    files["README.md"] = render_index(full)
+    files = render(data, snapshot.get("made_by"))
+    files["README.md"] = render_index(full, snapshot.get("made_by"))
     files[INPUTS] = json.dumps(dict(sorted(snapshot.items())), indent=1) + "\n"
     return files
 
