@@ -46,14 +46,14 @@ tools:
 prescaler: tools $(STAMP)
 	$(PY) -m psg.prescaler --params $(PARAMS) --jobs $(JOBS)
 
-# The 8/9 packaged for the shuttle (issue 14): the block in a ring of the kit's sg13g2_io cells, the merged GDS,
+# The 8/9 packaged for the shuttle (the issue "Use case 4: the shuttle block"): the block in a ring of the kit's sg13g2_io cells, the merged GDS,
 # the package netlist, kit DRC (--no_density) and LVS, the extracted core path counted at tt/ss with the kit's
 # pad netlists -> build/package/<name>/ (reports/package.md and reports/package.png for the default file)
 PACKAGE ?= params/package.yaml
 package: tools $(STAMP)
 	$(PY) -m psg.package --params $(PACKAGE) --jobs $(JOBS)
 
-# The input-rate pair on the CML template (issue 28): both slices signed off, abutment arrays, Magic RC
+# The input-rate pair on the CML template (the issue "The input-rate pair fast after extraction"): both slices signed off, abutment arrays, Magic RC
 # extraction, the ÷2's and the kit flip-flop's toggle and the pair's count per corner -> reports/cml_pair.md
 cml-pair: tools $(STAMP)
 	$(PY) -m psg.verify.cml_pair --jobs $(JOBS)
@@ -102,7 +102,7 @@ kitxor: tools $(STAMP)
 block: tools $(STAMP)
 	$(PY) -m psg.block --jobs $(JOBS)
 
-# The kit's own standard cells as a divide-by-8/9 (issue 18), counted on our bench: fmax per corner by grid
+# The kit's own standard cells as a divide-by-8/9 (the issue "The swallow path"), counted on our bench: fmax per corner by grid
 # and bisection, power at fmax, area (params/kitref.yaml) -> build/kitref/report.md
 .PHONY: kitref
 kitref: tools $(STAMP)

@@ -62,7 +62,7 @@ At reduced clock amplitude:
 | ss | 0.5 | 300 | pass |
 | ff | 0.5 | 300 | FAIL |
 
-Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS; input-rate budget: FAIL (2137.4 s)
+Sign-off (DRC, LVS, QA, extraction): PASS; extracted 8/9 count from 0.5 GHz up to tt 0.75 GHz, ss 0.5 GHz, ff 0.5 GHz: PASS; input-rate budget: FAIL (2176.2 s)
 - parasitics: FAIL
 
 ![input sensitivity](sensitivity_tt.png)
