@@ -74,7 +74,7 @@ asked for: sign-off (DRC, LVS, QA, extraction), the claimed count (every point f
 `bench.extracted_from_ghz` up to `bench.extracted_must_pass_ghz` counts 8 then 9; none counted is a
 failure) and the input-rate capacitance budget (a budgeted net missing from the extraction fails it); it
 exits 1 when one fails and prints one `error:` line per failure. The benchmark's maxima are reported, not
-judged by the exit status. At 8692e6b (`make prescaler JOBS=3`, as at 218c0fd and bf1c18e) it exits 1 with `error: parasitics: FAIL`:
+judged by the exit status. At 903c69b (`make prescaler JOBS=3`, as at 8692e6b, 218c0fd and bf1c18e) it exits 1 with `error: parasitics: FAIL`:
 13 of the 41 input-rate nets are over the 20 fF budget (reports/parasitics.md; 14 at e254c20, ONB moving
 across the budget with its DC operating point); sign-off and the claimed
 count pass, and the reports are written.
@@ -90,7 +90,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Slice template (`params/template.yaml`, `docs/template.md`) | fixed in numbers, checked against the kit's LEF and rule file |
 | 17 slices: tap, fill ×3, bias mirror, full-speed latch and ÷2, selective latch, biased latch and ÷2 in drives d2/d4, control gate, control-window flip-flops ×2, CML→CMOS ×2 | every one kit-DRC clean (tapless ones between taps), kit-LVS match against its parameter-written schematic, bias-track and pair-symmetry decks clean; abutment arrays (every ordered pair, each beside its mirror image, two rows flipped) DRC clean |
 | Poly resistors (rppd, `docs/resistors.md`) | `netlist.Res` in schematics (CDL/SPICE), drawn by the slice generator in a row's PMOS zone (NWell band, bulk VDD) from the kit's Rppd/Sal/EXTB rules, in slots of their own or (row key `resistors`, rows without PMOS) overlaid on the row's NMOS devices, risers kept Mn.a + Mn.b apart; demonstration leaves (not yet in the library's views): `psg_fs_latch_r` (fs_latch with rppd loads w 0.5 l 6 µm over its track/clock pairs, 16.32 × 7.56 µm, was 21.60 with slots of their own; measured at d9fa309, docs/resistors.md) and `psg_bdiv2_r` (tail-biased CML ÷2, loads w 0.5 l 4 over each latch's NMOS, 35.04 × 7.56 µm, 47.52 sequential): kit DRC 0, kit LVS match (a load's l or w changed fails), both QA decks clean (a load 0.2 µm longer than its mate flagged), Magic extracts the loads' w/l; on the extracted netlists latch_r transparent/hold at tt and ss, bdiv2_r divides at 1 GHz tt/ss with CML-level clocks (0.5–2 GHz, not 4); l 2 µm does not hold |
-| Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %; lib/datasheet/psg_bias_mirror.md, `make slices datasheets` at 8692e6b, lib/datasheet/inputs.json) |
+| Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %; lib/datasheet/psg_bias_mirror.md, `make slices datasheets` at f775ea8, lib/datasheet/inputs.json) |
 | Schematic-level 8/9 (`docs/circuits.md`) | today's laid-out design: at 5 fF (the earlier condition) counts from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff (`make characterize` at f049a19; the committed reports/circuits.md, regenerated since with the full-speed ÷2's stronger hold pair, no longer gives these: docs/circuits.md); with +20 fF on every net (the condition schematic figures are judged at since the issue "The swallow path: a hold that starts at a fixed distance after L's crossing") 1.5 / 1 / 1.5 GHz tt/ss/ff at 0.4 V per side (reports/swallow.json, `make characterize` at c38fa48), and without wiring it fails at 0.5 GHz at tt and ff (reports/swallow.md) |
 | Tracking swallow path, schematic (the issue "The swallow path: a hold that starts at a fixed distance after L's crossing"; `params/swallow.yaml`, `docs/swallow.md`, `reports/swallow.md`) | the clock squared by an AC-coupled receiver, the selective latch and one select flip-flop racing from the same clock, SEL through skewed CMOS drivers, the window one receiver stage ahead: with +20 fF on every net and +40 fF on CLK/CLKB every grid point from 0.5 GHz counts exactly 8 then 9 (d in [T, 1.5T), L held) up to **4 GHz tt, 2 GHz ss, 5 GHz ff at both 0.4 and 0.3 V per side** (that issue's 4 / 2 / 4 met); 12.7 mA / 15.3 mW at tt 4 GHz, 6.8 mA at ss 2 GHz, 20.6 mA at ff 5 GHz; hold start 45 / 54 / 24 ps after L's crossing at each corner's maximum, release 55 / 166 / 61 ps before the next (supply, hold and release figures from `make characterize` at 1604059; the committed snapshot of c38fa48, reports/swallow.md, differs from them in the last digit); 15 fF more on any of L, X2, SEL, K, KW or the window nets still passed at tt 4 GHz (scratch runs of 1604059's session, not re-measured since); its layout: next row |
 | Tracking swallow path laid out (the issue "The new swallow path laid out compact", **blocked**; `params/dmp8_9_sq.yaml`, `docs/swallow.md` "Layout") | 13 slices (receiver halves with a cap_cmim and an rhigh drawn from the kit's rules, selective latch, ÷2, window and select flip-flops, the chain's x2/x4/x8 drives) in one row, 730.56 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (tests/test_tracking.py). Magic RC extracted (d26cbe4's layout, `python -m psg.prescaler --params params/dmp8_9_sq.yaml`, one count run per point; not re-measured since), 0.4 V per side, highest passing point **tt 1.75, ss 1.2, ff 2.5 GHz** (the same three also at 0.3 V) (tt 2 / ss 1.4 / ff 3.1 GHz fail; 11.4 mA at tt 1.75 GHz): not faster than the kit-cell 8/9 (1.92 / 1.19 / 3.00 GHz, the run of 1604059). 50 of 55 input-rate nets over budget (reports/parasitics_sq.md, the snapshot of d26cbe4; KW/KWB 122/153 fF wire + coupling, L 68, SEL 66, X2 46; nets inside one slice 20–48 fF); the schematic with that wiring (lumped, to ground) fails tt 3 / ss 1.8 GHz and passes them with 0.7 of it. Issue 20's 3 / 1.8 / 3.1 GHz **not met**: the template's 0.96 µm NMOS fingers make the loop's devices 13 µm long (docs/swallow.md) |
@@ -98,12 +98,12 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | All-CML 8/9, work in progress (`params/dmp8_9_cml.yaml`, `params/cml89.yaml`, docs/cml89.md) | receiver with snap action, the CML pair, tailed ÷2 stages, a window of two CML flip-flops sampling EN = X4 AND CTL on the fall of K, control gate SEL = S1 AND NOT S2; 13 slices (9 new on the CML template), 198.24 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (VBN checked as a routed bias net). Magic RC extracted it counts 8 then 9 at tt 0.5–2, ss 0.5–1, ff 1–2 GHz (d 0.97–1.01 T), 4.97 mA at tt 2 GHz (docs/cml89.md: `python -m psg.prescaler --params params/dmp8_9_cml.yaml` on the working tree of its change, parent a0b7399); it fails tt 3, ss 1.8, ff 4.5 GHz (K 56 fF, 11 of 43 input-rate nets over budget). With no block wiring at all (every slice extracted alone, joined by ideal nets) it still fails tt 3 GHz (d 0.98 T), ss 1.8 and ff 4.5 GHz (d 1.51 T), and the slices' own wiring puts K at 24.6 fF (budget 20): the slices, not only the floorplan, must change (docs/cml89.md). Not yet the default 8/9 (rows `cml89_*` open); `make test` builds and counts it (tests/test_cml89_block.py) |
 | Kit-cell 8/9 on our criteria (`make kitref`, `params/kitref.yaml`) | the kit's dfrbp/NAND/NOR cells as a ÷4/5 and ÷2, each Magic-extracted, +10 fF per net, rail-to-rail sine clock (no input converter): **1.94 / 1.19 / 3.00 GHz** tt/ss/ff at 0.35 / 0.17 / 0.67 mW, 241 µm²; the tracking schematic is 2.07 / 1.68 / 1.67 × as fast at 44 × the power at tt (reports/swallow.md: `python -m psg.swallow_report --corners tt,ss,ff --jobs 4` at 69ee57d; the kit-cell figures and the ratios are also those of the committed snapshot of c38fa48, reports/swallow.json, the 44 × is 1604059's 15.3 mW over 0.35 mW; its bisection to 2 % found 1.92 / 1.19 at tt / ss in an earlier run with other job counts) |
 | 8/9 block layout (217.92 × 7.56 µm, as `make prescaler` prints it) | kit DRC 0, kit LVS match, both QA decks clean |
-| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; the figures of the issue "Speed: real CML at input rate, laid out for low parasitics" (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine) and at a575f42 (`make prescaler JOBS=3`, 2042 s on a shared machine) and bf1c18e (`make prescaler JOBS=2`, about 3500 s with three other regenerations on the machine) and 218c0fd (`make prescaler JOBS=2`, 3397 s beside other runs) and 8692e6b (`make prescaler JOBS=3`, 2137 s beside other runs; reports/benchmark.json) |
+| 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; the figures of the issue "Speed: real CML at input rate, laid out for low parasitics" (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine) and at a575f42 (`make prescaler JOBS=3`, 2042 s on a shared machine) and bf1c18e (`make prescaler JOBS=2`, about 3500 s with three other regenerations on the machine) and 218c0fd (`make prescaler JOBS=2`, 3397 s beside other runs) and 903c69b (`make prescaler JOBS=3`, 2176 s beside other runs; reports/benchmark.json) |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block (`make prescaler` at e254c20): 27 of 41 within the 20 fF budget, worst CLKB 43.0 fF, select nets ON/OFF/OFFB 29–31 fF (ONB 20.15 fF), L/LB 22.9 fF, mostly coupling; the junction share comes from a DC operating point and moved ON/ONB by up to 0.3 fF against the run before (a575f42) |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block, a CML→CMOS output clocking a 3-bit counter of kit cells (synthesis, CTS and hold repair at typ, slow and fast); constraints from `params/block.yaml` (4 ns clock, 0.25 ns uncertainty, 0.8 ns I/O delays, 0.15 ns input transition, 6 fF loads, 5 % derates, the kit Liberty's max transition / capacitance / fanout), the SDC and each corner's extraction and STA scripts generated from them and compared value by value with the file (tests/test_block_constraints.py, 18 planted changes caught); each corner on its own OpenRCX SPEF (typ and fast: the kit's reference-extractor rules, slow: its max.magic rules; docs/block.md says why); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS (planted faults) each fail LVS; worst slack setup/hold: typ 2.476/0.368, slow 1.738/0.700, fast 2.632/0.165 ns (judged at every corner, one corner failing alone fails it); design rules: **2 max-transition violations at slow** (net FB, XB4/QB → XCF/INB: 4.23 ns against 2.5074 ns on 34.7 fF, beyond our Liberty's 15 fF load index; row `openroad_block_design_rules` open); 229 s on 2 cores (ORFS 125 s, DRC 87 s, LVS 12 s); figures from `make test` (tests/test_block.py) on the tree committed as 903c69b, re-measured by every `make test` |
 | Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins (planted faults, `make test`) each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s: the runs of 1a2dcd2 (e440db5) and before, docs/package.md "Time"); the verdicts are committed in `reports/package.json` (the run of 8692e6b, `make package JOBS=1`, 908 s, with the same verdicts as the runs of 218c0fd, bf1c18e, a575f42 and 69ee57d), which `make test` requires current |
-| Headroom (`reports/headroom.md`) | measured at tt/ss (`python -m psg.circuits.headroom --corners tt,ss` at f049a19; the datasheets' headroom tables are of 8692e6b's `make slices datasheets`): the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
-| Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 1 GHz ss (2 GHz before its hold pair was doubled), biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt (lib/datasheet/, `make slices datasheets` at 8692e6b; reports/leaves.md is older, of f049a19, before the ÷2's hold pair was doubled): ratio 1×, the 3× of the issue "Speed: real CML at input rate" **not met** |
+| Headroom (`reports/headroom.md`) | measured at tt/ss (`python -m psg.circuits.headroom --corners tt,ss` at f049a19; the datasheets' headroom tables are of f775ea8's `make slices datasheets`): the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
+| Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 1 GHz ss (2 GHz before its hold pair was doubled), biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt (lib/datasheet/, `make slices datasheets` at f775ea8; reports/leaves.md is older, of f049a19, before the ÷2's hold pair was doubled): ratio 1×, the 3× of the issue "Speed: real CML at input rate" **not met** |
 | Planted faults (`reports/damage.md`, `make damage`; tests/faults.py) | every planted fault is one file in `tests/cases/faults/<design>/` (a sed or awk patch of a copy of a generated CDL, SPICE deck, extracted netlist, Verilog bench, LEF or Liberty, or a short KLayout script on a copy of a generated GDS; its first line says it is a deliberate test bug, the next ones the design, the check that must catch it and the test that applies it); that test runs the real check on the original and on the copy and records both verdicts. They cover the leaves (kit LVS with one device's W or L one grid step above and below, an rppd's and the MIM's w and l likewise, two ports swapped in the `.SUBCKT` line; QA bias-track and pair-symmetry damages; c/cb swap, hold cut, bias on VSS, M1.b cut, lone contact removed; the extracted benches with clocks or inputs swapped, hold gates cut), the 8/9 block (W/L one grid step, CLK/CLKB swapped, c/cb swap and hold cut: kit LVS and the extracted 8/9 count), its schematic and Verilog benches, the tracking block, the ORFS block (a net broken, taps deleted), the package (pads moved, a stub cut, pins swapped) and the views (LEF pin moved, Liberty delay halved, an arc on a missing pin). All run in `make test`; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does, and is the one required). No product module can draw a damaged design (tests/test_faults.py scans psg/) |
 | Gates at their limit (docs/limits.md) | every gate has a case exactly at its limit that passes and one least step past it that fails, on each side: kit DRC (M1.a/b, Gat.a/b, Act.a/b at the rule and 0.005 µm under; LU.b at the kit's limit), the tap policy (one site past `max_tapless_run`), both QA decks, the LEF check, the XOR against the kit, the Liberty re-simulation and regeneration, the 8/9 count (d at T and 1.5T, the held level, one period more or fewer), the net budgets, the targets operators, block slack, the CI time and the headroom margin; one item failing alone where a check covers several; every worst value in both orders (`tests/test_limits_*.py`, in `make test`). They found eight gates that failed at their limit or passed one step past, now fixed (docs/limits.md); four pair-symmetry cases fail but also name a second pair (rows `limits_qa_*` open) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
