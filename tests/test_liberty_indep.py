@@ -462,7 +462,11 @@ def compare(lib_file: Path, corner: str, meas: dict, cells: list[str] | None = N
             if got is None:
                 probs.append(f"{cell}/{p}: no capacitance written, measured {cm * 1e3:.2f} fF")
                 continue
-            cl = float(got)
+            try:
+                cl = float(got)
+            except ValueError:
+                probs.append(f"{cell}/{p}: capacitance not a number ({got!r})")
+                continue
             ok = cap_ok(cm, cl)
             rows.append({"cell": cell, "pin": p, "entry": "capacitance", "lib": cl, "meas": cm, "ok": ok})
             if not ok:
@@ -820,7 +824,11 @@ def test_garbled_library_fails(bench, tmp_path):
         "cell missing": _cut_group(text, "cell (psg_c2c_diff) {"),
         "output pin missing": _cut_group(text, "pin (QB) {", "cell (psg_fs_div2)"),
         "input pin missing": _cut_group(text, "pin (CKB) {", "cell (psg_fs_div2)"),
-        "table unparsed": text.replace('"0.', '"x0.', 1),
+        # a value the compare reads, garbled: psg_fs_div2's first cell_rise row, its CK capacitance
+        "table unparsed": re.sub(r'(cell \(psg_fs_div2\) \{.*?cell_rise \(psg_slew_load\) \{\n\s*values \( \\\n\s*")',
+                                 r"\1x", text, count=1, flags=re.S),
+        "capacitance unparsed": re.sub(r'(cell \(psg_fs_div2\) \{.*?pin \(CK\) \{.*?capacitance : )', r"\1x", text,
+                                       count=1, flags=re.S),
         "table short a row": re.sub(r'(cell_rise \(psg_slew_load\) \{\n\s*values \( \\\n)\s*"[^"]*", \\\n', r"\1",
                                     text, count=1),
         "arc removed": _cut_group(text, "timing () {", "cell (psg_c2c_diff)"),
@@ -831,7 +839,7 @@ def test_garbled_library_fails(bench, tmp_path):
             assert t != text, what
             f.write_text(t)
         cells = ["psg_c2c_diff"] if what in ("cell missing", "arc removed") else \
-            ["psg_fs_div2"] if "pin" in what else None
+            ["psg_fs_div2"] if "pin" in what or "unparsed" in what else None
         r = compare(f, "tt", meas, cells, power=False)
         assert not r["ok"] and r["problems"], what
         print(f"{what}: {r['problems'][0]}")

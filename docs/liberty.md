@@ -1,4 +1,4 @@
-# Liberty views (issue 6)
+# Liberty views
 
     .venv/bin/python -m psg.views.liberty [--corners tt,ss,ff] [--jobs 8] [--out DIR] [--check]   # characterize -> lib/liberty/
     .venv/bin/python -m psg.views.libcheck [--corners tt,ss,ff] [--skip-regen]        # the three checks below
@@ -203,7 +203,7 @@ A regeneration on a clean clone (`make cells`) must reproduce the committed file
 * Extracted netlists are written in one canonical order (`psg.verify.pex.canonical`): Magic
   writes the coupling capacitors in a different order from run to run (and their sums move in the
   6th digit), so ngspice summed the same matrix in another order and a regenerated Liberty
-  differed in its last digit (issue 12). Every parasitic R/C card now has its nodes sorted, the
+  differed in its last digit (found in the landing check of the issue "The users' landing check, whole"). Every parasitic R/C card now has its nodes sorted, the
   cards are sorted and renumbered, and each value is rounded to 4 significant digits.
 * Liberty numbers are written with: times 4 decimals of ns (0.1 ps), capacitances 5 decimals of
   pF (0.01 fF), voltages and areas 4 decimals (0.1 mV, 0.0001 µm²), internal energies 5 decimals of

@@ -89,7 +89,38 @@ internal power doubled (psg_c2c IN→OUT; needs a library with power groups), an
 itself the ss one (name, voltages including the CMOS input levels, temperature), given as the ss library and
 judged on every cell whose entries pass on the committed ss library.
 
-### What was found (main 3d9bff7's lib/liberty/)
+### What is found on the committed Liberty (with power, regenerated at 903c69b)
+
+Run: `taskset -c 4,5,6,7 .venv/bin/python -m pytest -q -p no:cacheprovider -n 4 tests/test_liberty_indep.py ...`
+on the tree committed next after 1f69051 (the commit that adds this section); records
+`build/measured/liberty_indep_<corner>.json`; rows `liberty_indep_tt`, `_ss`, `_ff` of params/targets.yaml stay
+open while they hold findings. 351 entries compared per corner; findings tt 9, ss 9, ff 17.
+
+* Fixed by the regenerated library (each was a finding on 3d9bff7's files, below): the period-added negative
+  delays of `psg_sel_latch` and the glitch-timed `psg_fs_latch` row at ff, the selective latch's select-pin
+  capacitances, the missing power groups.
+* Leakage, every corner: `psg_c2c_diff` writes one static state (IN low: 8.9 nW at tt); its other state (IN
+  high) draws about 81 µW (pair on a VBN tail with a mirror load: the tail current flows only when the diode
+  side conducts). The library states one value for a state-dependent static power (ratio bench/table 4628 at tt,
+  1282 at ss, 7281 at ff).
+* Internal power, every corner: the supply energy above static of `psg_bdiv2_d2`/`_d4` (1.57–1.82),
+  `psg_b_latch_d2` (1.33–1.54) and `psg_c2c_diff` (1.45–1.52) exceeds the sum of the output-pin entries: the
+  characterizer drops the energy of windows in which no output switches (a ÷2's clock-rise window, a latch's
+  data edges while it holds), and `psg_c2c_diff`'s state-dependent static current lands in its windows. At ff
+  also `psg_fs_latch` (1.71–1.73, both sides negative) and `psg_win_ff` (0.22–0.32).
+* Timing at ff: `psg_b_latch_d2` CK→Q/QB fall_transition at 40 ps, 11 fF (0.65/0.66): the characterizer takes
+  the output levels as the run's extremes, and a 20 ps data edge kicks the held low output from about 0.15 V to
+  0.062 V, widening the swing so that its 20–80 % band reaches into the slow tail of the fall (from the
+  characterizer's own waves: 0.393 ns with the extremes, 0.289 ns with the settled levels at 20 ps, 2 fF).
+  `psg_sel_latch` CLK→Q fall_transition at 200 ps, 3 fF (1.31): the characterizer's own runs agree with its table
+  with either level choice; the difference is most likely the input edge shape (tanh against linear ramps), not
+  confirmed.
+* A second power form (two static states with `when`, each window's energy above the static current of the
+  state it ends in, input-pin internal power for windows with no output switching) and settled output levels
+  were drafted but not finished: the settled levels make `psg_c2c_diff`'s ss run at 250 ps / 15 fF cross its
+  middle twice in one window, which the characterizer refuses. Not in the product; the findings above stand.
+
+### What was found on 3d9bff7's lib/liberty/ (before the regeneration)
 
 Run: main 3d9bff7 with this check added (uncommitted working tree), `taskset -c 4 .venv/bin/python -m pytest -q
 -p no:cacheprovider tests/test_liberty_indep.py` (one core: extraction 26 s, tt 61 s, ss 61 s, ff 63 s, the
