@@ -104,7 +104,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins (planted faults, `make test`) each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s: the runs of 1a2dcd2 (e440db5) and before, docs/package.md "Time"); the verdicts are committed in `reports/package.json` (the run of 8692e6b, `make package JOBS=1`, 908 s, with the same verdicts as the runs of 218c0fd, bf1c18e, a575f42 and 69ee57d), which `make test` requires current |
 | Headroom (`reports/headroom.md`) | measured at tt/ss (`python -m psg.circuits.headroom --corners tt,ss` at f049a19; the datasheets' headroom tables are of f775ea8's `make slices datasheets`): the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 1 GHz ss (2 GHz before its hold pair was doubled), biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt (lib/datasheet/, `make slices datasheets` at f775ea8; reports/leaves.md is older, of f049a19, before the ÷2's hold pair was doubled): ratio 1×, the 3× of the issue "Speed: real CML at input rate" **not met** |
-| Planted faults (`reports/damage.md`, `make damage`; tests/faults.py) | every planted fault is one file in `tests/cases/faults/<design>/` (a sed or awk patch of a copy of a generated CDL, SPICE deck, extracted netlist, Verilog bench, LEF or Liberty, or a short KLayout script on a copy of a generated GDS; its first line says it is a deliberate test bug, the next ones the design, the check that must catch it and the test that applies it); that test runs the real check on the original and on the copy and records both verdicts. They cover the leaves (kit LVS with one device's W or L one grid step above and below, an rppd's and the MIM's w and l likewise, two ports swapped in the `.SUBCKT` line; QA bias-track and pair-symmetry damages; c/cb swap, hold cut, bias on VSS, M1.b cut, lone contact removed; the extracted benches with clocks or inputs swapped, hold gates cut), the 8/9 block (W/L one grid step, CLK/CLKB swapped, c/cb swap and hold cut: kit LVS and the extracted 8/9 count), its schematic and Verilog benches, the tracking block, the ORFS block (a net broken, taps deleted), the package (pads moved, a stub cut, pins swapped) and the views (LEF pin moved, Liberty delay halved, an arc on a missing pin). All run in `make test`; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does, and is the one required). No product module can draw a damaged design (tests/test_faults.py scans psg/) |
+| Planted faults (`reports/damage.md`, `make damage`; tests/faults.py) | every planted fault is one file in `tests/cases/faults/<design>/` (a sed or awk patch of a copy of a generated CDL, SPICE deck, extracted netlist, Verilog bench, LEF or Liberty, or a short KLayout script on a copy of a generated GDS; its first line says it is a deliberate test bug, the next ones the design, the check that must catch it and the test that applies it); that test runs the real check on the original and on the copy and records both verdicts. They cover the leaves (kit LVS with one device's W or L one grid step above and below, an rppd's and the MIM's w and l likewise, two ports swapped in the `.SUBCKT` line; QA bias-track and pair-symmetry damages; c/cb swap, hold cut, bias on VSS, M1.b cut, lone contact removed; the extracted benches with clocks or inputs swapped, hold gates cut), the 8/9 block (W/L one grid step, CLK/CLKB swapped, c/cb swap and hold cut: kit LVS and the extracted 8/9 count), its schematic and Verilog benches, the tracking block, the ORFS block (a net broken, taps deleted), the package (pads moved, a stub cut, pins swapped), the views (LEF pin moved, Liberty delay halved, an arc on a missing pin, a pin capacitance or power group missing), the block's generated SDC, extraction and STA scripts (each constraint changed, a corner reading another corner's SPEF, rules or Liberty: tests/cases/faults/block_constraints/), the Liberty against the independent bench (tests/cases/faults/liberty_indep/) and a README figure changed (tests/cases/faults/quoted_figures/). All run in `make test`; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does, and is the one required). No product module can draw a damaged design (tests/test_faults.py scans psg/) |
 | Gates at their limit (docs/limits.md) | every gate has a case exactly at its limit that passes and one least step past it that fails, on each side: kit DRC (M1.a/b, Gat.a/b, Act.a/b at the rule and 0.005 µm under; LU.b at the kit's limit), the tap policy (one site past `max_tapless_run`), both QA decks, the LEF check, the XOR against the kit, the Liberty re-simulation and regeneration, the 8/9 count (d at T and 1.5T, the held level, one period more or fewer), the net budgets, the targets operators, block slack, the CI time and the headroom margin; one item failing alone where a check covers several; every worst value in both orders (`tests/test_limits_*.py`, in `make test`). They found eight gates that failed at their limit or passed one step past, now fixed (docs/limits.md); four pair-symmetry cases fail but also name a second pair (rows `limits_qa_*` open) |
 | Views (`lib/`) | LEF per slice (checked against GDS); behavioural Verilog + gate-level 8/9 bench (counts 8 and 9); Liberty `typ_1p20V_25C`, `slow_1p08V_125C` and `fast_1p32V_m40C` characterized on the extracted netlists (NLDM 3×3; each output edge timed from the input event whose window it falls in, so a negative delay is written negative; every input pin's capacitance, the select pins from runs of their own; `cell_leakage_power` and `internal_power` from the measured VDD current; docs/liberty.md); an independent bench (tests/test_liberty_indep.py: its own deck, tanh edges between the index points, edges and senses measured) compares every entry type at tt, ss and ff and catches eight planted faults (halved delay, rise/fall swapped, flipped sense and edge, doubled capacitance, levels swapped, power ×2, the ff file given as ss); on the committed files it finds 9 / 9 / 17 entries off (tt/ss/ff: `psg_c2c_diff`'s state-dependent leakage, internal energy of windows with no output edge left out, two ff fall transitions; docs/liberty_indep.md; rows `liberty_indep_*` open); `make test` re-characterizes tt in full and compares it with the committed file (docs/liberty.md); `make cells` on a clean clone reproduces the committed views (docs/views.md, "Regeneration"); one datasheet per slice in `lib/datasheet/` (`make datasheets`), every figure read from the build's json, ÷2 leaves beside the extracted kit `sg13g2_dfrbp_1` |
 
