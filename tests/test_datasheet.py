@@ -45,8 +45,13 @@ def materialize(snap: dict, root: Path) -> Path:
 
 
 def md(files: dict) -> dict:
-    """The sheets and the index (inputs.json re-serialised from trimmed files may order keys differently)."""
-    return {k: v for k, v in files.items() if k.endswith(".md")}
+    """The sheets and the index (inputs.json re-serialised from trimmed files may order keys differently).
+    A build measured by a test names its own run (this commit, or no stamp): that line is set to the committed
+    sheets' run line, so that only the figures are compared (test_every_sheet_names_the_run_that_measured_it
+    checks the line itself)."""
+    committed = ds.run_line(snapshot().get("made_by"))
+    return {k: "\n".join(committed if ln.startswith("Measured by ") else ln for ln in v.split("\n"))
+            for k, v in files.items() if k.endswith(".md")}
 
 
 def test_every_registered_cell_has_a_committed_sheet():
@@ -69,7 +74,7 @@ def test_every_sheet_names_the_run_that_measured_it():
     """Each sheet and the index carry the commit and command of inputs.json's stamp; a partial
     regeneration (no stamp: cells from more than one run) says that no single run made the figures."""
     made_by = snapshot()["made_by"]
-    files = md(ds.from_snapshot())
+    files = {k: v for k, v in ds.from_snapshot().items() if k.endswith(".md")}
     want = f"Measured by `{made_by['command']}` at commit {made_by['commit']}"
     assert all(want in text for text in files.values()), [k for k, v in files.items() if want not in v]
     assert "no single run made these figures" in ds.run_line(None)
@@ -119,7 +124,7 @@ def test_fresh_measurement_of_one_slice_gives_the_committed_sheet(tmp_path):
     for key in ("build/circuits/results.json", f"build/reference/{ds.REF}/function.json"):
         (build / key.split("/", 1)[1]).parent.mkdir(parents=True, exist_ok=True)
         (build / key.split("/", 1)[1]).write_text(json.dumps(snap[key]))
-    files = ds.render(ds.collect([cell], ds.Inputs(build=build)))
+    files = md(ds.render(ds.collect([cell], ds.Inputs(build=build))))
     assert ds.differences({f"{cell}.md": files[f"{cell}.md"]}) == []
 
 

@@ -101,7 +101,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | 8/9 block after Magic RC extraction | `make prescaler`'s benchmark (reports/benchmark.md, docs/speed.md; grid from 0.5 GHz and bisection to 2 %, every count exactly 8 then 9 over 10 periods, d in [T, 1.5T), L held): maximum input **1.335 GHz tt** (1.297 mA, 1.56 mW, 0.86 GHz/mW; the tt edge is a band: earlier runs of this layout found 1.259–1.392 GHz), **0.555 GHz ss** (0.78 mW; it was 0.762 GHz before the package's re-route of the block), **1.788 GHz ff** (2.7 mW); tt 0.25 GHz counts right; input sensitivity at tt 275–352 mV per side (0.5–1.25 GHz) against the stated 400 mV; at 75 % amplitude tt 0.75 and ss 0.5 GHz count right, ff 0.5 GHz does not; `make test` counts the extracted block at tt 0.5 and ss 0.5 GHz (`bench.extracted_test_ghz`), and requires the committed `reports/benchmark.json` current, whose benchmark holds every point from 0.5 GHz up to tt 0.75 / ss 0.5 / ff 0.5 GHz; the figures of the issue "Speed: real CML at input rate, laid out for low parasitics" (6 / 4 / 6 GHz) and the goal (10 / 7 GHz) **not met**. Measured by `make prescaler` on a clean clone of 1604059 (6 cores, taskset, 20 min) and again, the same maxima, at 69ee57d (`make prescaler JOBS=3`, 4266 s on a shared machine) and at a575f42 (`make prescaler JOBS=3`, 2042 s on a shared machine) and bf1c18e (`make prescaler JOBS=2`, about 3500 s with three other regenerations on the machine) and 218c0fd (`make prescaler JOBS=2`, 3397 s beside other runs) and 903c69b (`make prescaler JOBS=3`, 2176 s beside other runs; reports/benchmark.json) |
 | Parasitics (reports/parasitics.md) | Magic's RC netlists counted every coupling capacitor twice; `psg/verify/pex.py` now scales each net's capacitance to VDD/VSS to the C-only extraction (docs/circuits.md). Input-rate nets of the block (`make prescaler` at e254c20): 27 of 41 within the 20 fF budget, worst CLKB 43.0 fF, select nets ON/OFF/OFFB 29–31 fF (ONB 20.15 fF), L/LB 22.9 fF, mostly coupling; the junction share comes from a DC operating point and moved ON/ONB by up to 0.3 fF against the run before (a575f42) |
 | OpenROAD block (`make block`, `params/block.yaml`, docs/block.md) | the 8/9 row plus every other row cell (16 slice types, 28 instances with 10 taps) placed FIRM on one R0 row pair of an ORFS ihp-sg13g2 block, a CML→CMOS output clocking a 3-bit counter of kit cells (synthesis, CTS and hold repair at typ, slow and fast); constraints from `params/block.yaml` (4 ns clock, 0.25 ns uncertainty, 0.8 ns I/O delays, 0.15 ns input transition, 6 fF loads, 5 % derates, the kit Liberty's max transition / capacitance / fanout), the SDC and each corner's extraction and STA scripts generated from them and compared value by value with the file (tests/test_block_constraints.py, 18 planted changes caught); each corner on its own OpenRCX SPEF (typ and fast: the kit's reference-extractor rules, slow: its max.magic rules; docs/block.md says why); kit DRC `--no_density` **0** errors; kit LVS deep, hierarchical: **match**, every slice a matched subcircuit of its own (schematics with body pins VNB/VPB, `--implicit_nets=VSS`); a net broken in the netlist and the taps deleted from the GDS (planted faults) each fail LVS; worst slack setup/hold: typ 2.476/0.368, slow 1.738/0.700, fast 2.632/0.165 ns (judged at every corner, one corner failing alone fails it); design rules: **2 max-transition violations at slow** (net FB, XB4/QB → XCF/INB: 4.23 ns against 2.5074 ns on 34.7 fF, beyond our Liberty's 15 fF load index; row `openroad_block_design_rules` open); 229 s on 2 cores (ORFS 125 s, DRC 87 s, LVS 12 s); figures from `make test` (tests/test_block.py) on the tree committed as 903c69b, re-measured by every `make test` |
-| Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins (planted faults, `make test`) each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s: the runs of 1a2dcd2 (e440db5) and before, docs/package.md "Time"); the verdicts are committed in `reports/package.json` (the run of 8692e6b, `make package JOBS=1`, 908 s, with the same verdicts as the runs of 218c0fd, bf1c18e, a575f42 and 69ee57d), which `make test` requires current |
+| Shuttle package (`make package`, `params/package.yaml`, docs/package.md) | the 8/9 block (with its bias mirror and CML→CMOS output) in a ring of the kit's `sg13g2_io` cells (instanced from the kit GDS, not copied): clock and bias on `IOPadAnalog` (`padres`; `IOPadIn` squares its input to CMOS and is rated for 100 MHz), Fout on `IOPadOut16mA`, MODE on `IOPadIn`, core 1.2 V and IO 3.3 V supply pads, the kit's bondpad PCell on each; 800 × 800 µm; clock DC-coupled at an external 0.55 V common mode. Kit DRC `--no_density` **0** errors; kit LVS deep **match** with the kit IO cells reduced to their connectivity (the kit's own IO cells do not pass the kit's LVS against the kit's CDL: measured per cell, row `package_lvs_kit_io_cells` open), a cut stub and two swapped pins (planted faults, `make test`) each fail it; extracted core path with the kit's clock-pad and output-pad netlists: **8 then 9 at tt 0.75 GHz and ss 0.5 GHz**; `make package` 16.5–23 min on 2 jobs on a shared machine (DRC 420–560 s, ngspice 400–675 s: the runs of 1a2dcd2 (e440db5) and before, docs/package.md "Time"); the verdicts are committed in `reports/package.json` (the run of d402531, `make package JOBS=1`, 663 s, with the same verdicts as the runs of 8692e6b, 218c0fd, bf1c18e, a575f42 and 69ee57d), which `make test` requires current |
 | Headroom (`reports/headroom.md`) | measured at tt/ss (`python -m psg.circuits.headroom --corners tt,ss` at f049a19; the datasheets' headroom tables are of f775ea8's `make slices datasheets`): the CML pairs, hold pairs and tails are **not** saturated (they switch in triode) |
 | Leaves after extraction (`reports/leaves.md`, `lib/datasheet/`) | every leaf does its function at tt and ss on its RC netlist, at reduced speed: datasheet toggle sweep (2, 4, … GHz for the full-speed ÷2) full-speed ÷2 2 GHz tt / 1 GHz ss (2 GHz before its hold pair was doubled), biased ÷2 d2 1 GHz, d4 0.5 GHz; the kit's `sg13g2_dfrbp_1` on the same bench 2 GHz tt (lib/datasheet/, `make slices datasheets` at f775ea8; reports/leaves.md is older, of f049a19, before the ÷2's hold pair was doubled): ratio 1×, the 3× of the issue "Speed: real CML at input rate" **not met** |
 | Planted faults (`reports/damage.md`, `make damage`; tests/faults.py) | every planted fault is one file in `tests/cases/faults/<design>/` (a sed or awk patch of a copy of a generated CDL, SPICE deck, extracted netlist, Verilog bench, LEF or Liberty, or a short KLayout script on a copy of a generated GDS; its first line says it is a deliberate test bug, the next ones the design, the check that must catch it and the test that applies it); that test runs the real check on the original and on the copy and records both verdicts. They cover the leaves (kit LVS with one device's W or L one grid step above and below, an rppd's and the MIM's w and l likewise, two ports swapped in the `.SUBCKT` line; QA bias-track and pair-symmetry damages; c/cb swap, hold cut, bias on VSS, M1.b cut, lone contact removed; the extracted benches with clocks or inputs swapped, hold gates cut), the 8/9 block (W/L one grid step, CLK/CLKB swapped, c/cb swap and hold cut: kit LVS and the extracted 8/9 count), its schematic and Verilog benches, the tracking block, the ORFS block (a net broken, taps deleted), the package (pads moved, a stub cut, pins swapped), the views (LEF pin moved, Liberty delay halved, an arc on a missing pin, a pin capacitance or power group missing), the block's generated SDC, extraction and STA scripts (each constraint changed, a corner reading another corner's SPEF, rules or Liberty: tests/cases/faults/block_constraints/), the Liberty against the independent bench (tests/cases/faults/liberty_indep/) and a README figure changed (tests/cases/faults/quoted_figures/). All run in `make test`; the kit LVS does **not** see a pair half with one finger more at equal total W (the symmetry deck does, and is the one required). No product module can draw a damaged design (tests/test_faults.py scans psg/) |

@@ -7,7 +7,7 @@ default parameter file it also writes `reports/package.md` and `reports/package.
 generated is committed. Every figure below is from those runs on this machine (8 cores shared with
 other sessions, load 4–27 during the runs): the runs up to e440db5 (committed at aeb25fd and 1a2dcd2,
 2026-12-16) unless another is named, not re-measured since. The committed verdicts are `make package`'s run of
-8692e6b (`make package JOBS=1`, 908 s; reports/package.json, reports/package.md), which `make test` requires
+d402531 (`make package JOBS=1`, 663 s; reports/package.json, reports/package.md), which `make test` requires
 current; its times and supply currents differ from the tables here, its verdicts do not.
 
 ![package](../reports/package.png)

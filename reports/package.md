@@ -19,8 +19,8 @@ Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block ps
 | check | result | time (s) |
 |---|---|---|
 | ring check (tiling, orientation, pad grid, pad order) | clean | 0.1 |
-| kit DRC (--no_density) on the merged GDS | 0 errors  | 288.0 |
-| kit LVS (deep), kit IO cells reduced to their connectivity | match (psg_dmp8_9 Match, psg_pkg8_9 Match) | 3.9 |
+| kit DRC (--no_density) on the merged GDS | 0 errors  | 264.4 |
+| kit LVS (deep), kit IO cells reduced to their connectivity | match (psg_dmp8_9 Match, psg_pkg8_9 Match) | 3.3 |
 | kit LVS of the kit's sg13g2_IOPadAnalog alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N20N0D NoMatch, sg13g2_Clamp_P20N0D NoMatch, sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_IOPadAnalog Skipped, sg13g2_SecondaryProtection NoMatch | |
 | kit LVS of the kit's sg13g2_IOPadIOVdd alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N43N43D4R NoMatch, sg13g2_IOPadIOVdd Skipped, sg13g2_RCClampInverter NoMatch | |
 | kit LVS of the kit's sg13g2_IOPadIOVss alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_IOPadIOVss Skipped | |
@@ -28,15 +28,15 @@ Die 800 × 800 µm (pad ring 640 µm square, core area 280 µm square); block ps
 | kit LVS of the kit's sg13g2_IOPadOut16mA alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N8N8D NoMatch, sg13g2_Clamp_P8N8D NoMatch, sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_GateLevelUpInv Skipped, sg13g2_IOPadOut16mA Skipped, sg13g2_LevelUpInv NoMatch | |
 | kit LVS of the kit's sg13g2_IOPadVdd alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_Clamp_N43N43D4R NoMatch, sg13g2_IOPadVdd Skipped, sg13g2_RCClampInverter NoMatch | |
 | kit LVS of the kit's sg13g2_IOPadVss alone against the kit's CDL | as shipped: Can't find a value for a R, C or L device in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/cdl/sg13g2_io.cdl, line 242 in Netlist::read; res_rppd renamed rppd: no match: sg13g2_DCNDiode NoMatch, sg13g2_DCPDiode NoMatch, sg13g2_IOPadVss Skipped | |
-| Magic RC extraction of the core | 390 devices, 1575 R, 1897 C | 1.9 |
+| Magic RC extraction of the core | 390 devices, 1575 R, 1897 C | 1.8 |
 
 The extracted core path with the kit's pad netlists (CLK, CLKB, FOUT: input pads whole, driven at their bondpads from 50 Ω per side; the output pad's core-side input stage), counts of Clk cycles per Fout period at the output pad's core-side input:
 
 | corner | f (GHz) | mode 0 | mode 1 | d / T | clock at the core (V peak per side) | I(VDD) mA | verdict | sim (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.75 | 8×11 | 9×11 | 1.33..1.33 | 0.385 | 1.087 | pass | 344.9 |
-| ss | 0.5 | 8×11 | 9×11 | 1.36..1.36 | 0.392 | 0.654 | pass | 210.8 |
+| tt | 0.75 | 8×11 | 9×11 | 1.33..1.33 | 0.384 | 1.089 | pass | 161.8 |
+| ss | 0.5 | 8×11 | 9×11 | 1.36..1.36 | 0.392 | 0.654 | pass | 182.6 |
 
-Sign-off (ring, DRC, LVS, extraction; their planted faults: reports/damage.md): PASS; count at tt/ss must-pass: PASS; times (s): generate 5.2, ring 0.1, drc 288.0, lvs 3.9, kitio 52.0, pex 1.9, sim 555.9, png 0.3, total 908.0
+Sign-off (ring, DRC, LVS, extraction; their planted faults: reports/damage.md): PASS; count at tt/ss must-pass: PASS; times (s): generate 4.4, ring 0.1, drc 264.4, lvs 3.3, kitio 43.9, pex 1.8, sim 344.5, png 0.3, total 663.3
 
 ![package](package.png)
