@@ -43,17 +43,28 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | lef_mirror_size_wider: the SIZE of psg_bias_mirror's LEF 0.48 µm (one site) wider than the drawn slice | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_size_wider.awk` | LEF-vs-GDS check (psg.views.lefcheck: SIZE differs from the slice's boundary) | passes | SIZE (4.8, 7.56) != prBoundary (4.32, 7.56) | **caught** |
 | lef_mirror_vbn_moved: the first RECT of pin VBN in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vbn_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | passes | pin VBN: RECT (0.0, 1.83, 4.32, 2.09) on Metal3 is not covered by drawn Metal3 of net VBN | **caught** |
 | lef_mirror_vdd_moved: the first RECT of pin VDD in psg_bias_mirror's LEF moved 1 µm up, off its drawn shape | view LEF of psg_bias_mirror (a copy of the LEF written from the freshly drawn slice) | `tests/cases/faults/views/lef_mirror_vdd_moved.awk` | LEF-vs-GDS check (psg.views.lefcheck: the pin's rect is not on drawn metal of its net) | passes | pin VDD: RECT (0.0, 4.56, 4.32, 5.0) on Metal1 is not covered by drawn Metal1 of net VDD | **caught** |
-| liberty_arc_on_missing_pin: the first timing arc related to pin IN made related to INX, a pin that does not exist | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_arc_on_missing_pin.sed` | the OpenSTA read of the library (a warning or error on the unknown pin) | passes | Warning 1294: bad.lib line 1655, port INX not found. | **caught** |
-| liberty_ff_regen_cap_down: the capacitance of cell (psg_bdiv2_d4) pin (CKB) moved down by the least step of its last digit past the regeneration tolerance for capacitances (relative branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_cap_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #745 (cap, after ...'pin : VSS;\n      capacitance :'): regenerated 0.01011 vs committed 0.01017 (limit 5.09e-05) | **caught** |
-| liberty_ff_regen_time_down: one fall_transition entry of psg_c2c's arc INB->OUTB (row 0, column 0) moved down by the least 4-decimal step past the regeneration tolerance for times (absolute branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_time_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #1187 (time, after ...'      values ( \\\n            "'): regenerated 0.0234 vs committed 0.0237 (limit 0.0002) | **caught** |
+| liberty_arc_on_missing_pin: the first timing arc related to pin IN made related to INX, a pin that does not exist | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_arc_on_missing_pin.sed` | the OpenSTA read of the library (a warning or error on the unknown pin) | passes | Warning 1294: bad.lib line 2129, port INX not found. | **caught** |
+| liberty_ff_regen_cap_down: the capacitance of cell (psg_bdiv2_d4) pin (CKB) moved down by the least step of its last digit past the regeneration tolerance for capacitances (relative branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_cap_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #1037 (cap, after ...'pin : VSS;\n      capacitance :'): regenerated 0.01011 vs committed 0.01017 (limit 5.09e-05) | **caught** |
+| liberty_ff_regen_time_down: one fall_transition entry of psg_c2c's arc INB->OUTB (row 0, column 0) moved down by the least 4-decimal step past the regeneration tolerance for times (absolute branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_time_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #1683 (time, after ...'      values ( \\\n            "'): regenerated 0.0234 vs committed 0.0237 (limit 0.0002) | **caught** |
 | liberty_ff_regen_volt_up: the voh of output_voltage (psg_fs_div2_Q) moved up by the least step of its last digit past the regeneration tolerance for voltages (relative branch); every other number as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_regen_volt_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ff, of the damaged copy against the committed library | passes | number #138 (volt, after ...';\n    voh :'): regenerated 1.4444 vs committed 1.4372 (limit 0.00719) | **caught** |
 | liberty_ff_resim_cell_fall_below: one cell_fall entry of psg_bdiv2_d2's first arc (CK->Q) at the check point moved below its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_resim_cell_fall_below.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ff, against the committed numbers as the re-simulated ones | passes | psg_bdiv2_d2 CK->Q cell_fall: Liberty 0.2211 ns, re-simulated 0.24330 ns (10.041 % > 10 %) | **caught** |
 | liberty_ff_resim_rise_transition_above: one rise_transition entry of psg_ctrl_gate's first arc (A->CTL) at the check point moved above its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_fast_1p32V_m40C.lib (a copy of the committed ff library) | `tests/cases/faults/limits_liberty/liberty_ff_resim_rise_transition_above.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ff, against the committed numbers as the re-simulated ones | passes | psg_ctrl_gate A->CTL rise_transition: Liberty 0.0387 ns, re-simulated 0.03480 ns (10.078 % > 10 %) | **caught** |
-| liberty_ss_regen_cap_up: the capacitance of cell (psg_win_ff) pin (D) moved up by the least step of its last digit past the regeneration tolerance for capacitances (relative branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_cap_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #972 (cap, after ...'pin : VSS;\n      capacitance :'): regenerated 0.00537 vs committed 0.00534 (limit 2.67e-05) | **caught** |
-| liberty_ss_regen_time_up: one cell_fall entry of psg_fs_latch's arc CK->QB (row 2, column 0) moved up by the least 4-decimal step past the regeneration tolerance for times (relative branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_time_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #252 (time, after ...'", \\\n            "'): regenerated 0.2238 vs committed 0.2226 (limit 0.00111) | **caught** |
+| liberty_indep_cap_doubled: psg_win_ff's CK input capacitance doubled (tt Liberty) | leaf psg_win_ff | `tests/cases/faults/liberty_indep/liberty_indep_cap_doubled.awk` | independent Liberty bench (tests/test_liberty_indep.py, input capacitance within 35 % of the driver's charge over the edge) | passes | 1 problems (0 delay/transition entries off), e.g. psg_win_ff/CK capacitance 36.64 fF, measured 18.96 fF | **caught** |
+| liberty_indep_delay_halved: every cell_rise entry of psg_fs_div2's CK->Q arc halved (tt Liberty) | leaf psg_fs_div2 | `tests/cases/faults/liberty_indep/liberty_indep_delay_halved.awk` | independent Liberty bench (tests/test_liberty_indep.py, cell_rise within 30 % or 15 ps of the bench) | passes | 2 problems (2 delay/transition entries off), e.g. psg_fs_div2 CK->Q cell_rise at 200 ps, 3 fF: table 0.1239 ns, measured 0.2432 ns | **caught** |
+| liberty_indep_edge_flipped: psg_fs_div2's CK->Q arc declared rising_edge (the bench measures Q moving after CK falls) | leaf psg_fs_div2 | `tests/cases/faults/liberty_indep/liberty_indep_edge_flipped.awk` | independent Liberty bench (tests/test_liberty_indep.py, timing_type against the measured clock edge) | passes | 1 problems (0 delay/transition entries off), e.g. psg_fs_div2 CK->Q: timing_type rising_edge, measured falling_edge | **caught** |
+| liberty_indep_fast_as_slow: the fast library (ff numbers) declaring itself the slow one: name, voltage, temperature | Liberty library of every leaf | `tests/cases/faults/liberty_indep/liberty_indep_fast_as_slow.sed` | independent Liberty bench (tests/test_liberty_indep.py): given as the ss library, its numbers against the ss bench | passes | 236 problems (194 delay/transition entries off), e.g. psg_b_latch_d2 CK->Q cell_rise at 200 ps, 3 fF: table 0.1876 ns, measured 0.4898 ns | **caught** |
+| liberty_indep_levels_swapped: psg_c2c's OUT output levels written min for max (vol <-> voh, vomin <-> vomax; tt Liberty) | leaf psg_c2c | `tests/cases/faults/liberty_indep/liberty_indep_levels_swapped.awk` | independent Liberty bench (tests/test_liberty_indep.py, vol/voh within 80 mV of the bench's extremes) | passes | 2 problems (0 delay/transition entries off), e.g. psg_c2c/OUT vol 1.2597 V, measured -0.0369 V | **caught** |
+| liberty_indep_power_doubled: psg_c2c's IN->OUT internal_power tables (rise_power and fall_power) doubled (tt Liberty) | leaf psg_c2c | `tests/cases/faults/liberty_indep/liberty_indep_power_doubled.awk` | independent Liberty bench (tests/test_liberty_indep.py, supply energy above static within 30 % of the summed internal_power entries) | passes | 2 problems (0 delay/transition entries off), e.g. psg_c2c copy Ain: supply energy over 4.0 ns above the library's static power 0.0494 pJ, the internal_power entries of its 4 output edges sum to 0.0994 pJ | **caught** |
+| liberty_indep_rise_fall_swapped: psg_ctrl_gate's A->CTL arc with cell_rise and cell_fall swapped, and rise_transition and fall_transition swapped (tt Liberty) | leaf psg_ctrl_gate | `tests/cases/faults/liberty_indep/liberty_indep_rise_fall_swapped.awk` | independent Liberty bench (tests/test_liberty_indep.py, each table within 30 % or 15 ps of the bench) | passes | 8 problems (8 delay/transition entries off), e.g. psg_ctrl_gate A->CTL cell_rise at 200 ps, 3 fF: table 0.4346 ns, measured 0.1792 ns | **caught** |
+| liberty_indep_sense_flipped: psg_c2c_diff's IN->OUT arc declared negative_unate (the bench measures OUT rising after IN rising) | leaf psg_c2c_diff | `tests/cases/faults/liberty_indep/liberty_indep_sense_flipped.awk` | independent Liberty bench (tests/test_liberty_indep.py, timing_sense against the measured edge directions) | passes | 1 problems (0 delay/transition entries off), e.g. psg_c2c_diff IN->OUT: timing_sense negative_unate, measured positive_unate | **caught** |
+| liberty_internal_power_missing: the internal_power group of output OUTB of psg_c2c_diff (related pin IN) deleted, its timing arc kept | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_internal_power_missing.awk` | the Liberty capacitance and power check (psg.views.libcheck.power_check, one internal_power group per related pin of an output's timing arcs) | passes | psg_c2c_diff OUTB: internal_power related pins [] differ from the timing arcs' ['IN'] | **caught** |
+| liberty_leakage_value_differs: the leakage_power value of psg_fs_div2 changed by a 1 put before its first digit, its cell_leakage_power left as committed | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_leakage_value_differs.sed` | the Liberty capacitance and power check (psg.views.libcheck.power_check, leakage_power value equals cell_leakage_power) | passes | psg_fs_div2: leakage_power (related_pg_pin VDD, value 1247454076.6) differs from cell_leakage_power 247454076.6 / VDD | **caught** |
+| liberty_pin_cap_missing: the capacitance line of input pin ON of psg_sel_latch deleted (a static select input left without a capacitance) | view lib/liberty/psg_typ_1p20V_25C.lib (a copy of the committed tt library) | `tests/cases/faults/views/liberty_pin_cap_missing.sed` | the Liberty capacitance and power check (psg.views.libcheck.power_check, every input pin has a capacitance) | passes | psg_sel_latch ON: no input capacitance (None) | **caught** |
+| liberty_ss_regen_cap_up: the capacitance of cell (psg_win_ff) pin (D) moved up by the least step of its last digit past the regeneration tolerance for capacitances (relative branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_cap_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #1364 (cap, after ...'pin : VSS;\n      capacitance :'): regenerated 0.00607 vs committed 0.00603 (limit 3.02e-05) | **caught** |
+| liberty_ss_regen_time_up: one cell_fall entry of psg_fs_latch's arc CK->QB (row 2, column 0) moved up by the least 4-decimal step past the regeneration tolerance for times (relative branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_time_up.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #282 (time, after ...'", \\\n            "'): regenerated 0.2238 vs committed 0.2226 (limit 0.00111) | **caught** |
 | liberty_ss_regen_volt_down: the vol of output_voltage (psg_b_latch_d2_Q) moved down by the least step of its last digit past the regeneration tolerance for voltages (absolute branch); every other number as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_regen_volt_down.awk` | the regenerated-vs-committed comparison (psg.views.libcheck.compare_text, params/liberty.yaml regen_tolerance), ss, of the damaged copy against the committed library | passes | number #55 (volt, after ...'_Q) {\n    vol :'): regenerated 0.0466 vs committed 0.0477 (limit 0.001) | **caught** |
 | liberty_ss_resim_cell_rise_above: one cell_rise entry of psg_sel_latch's first arc (CLK->Q) at the check point moved above its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_resim_cell_rise_above.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ss, against the committed numbers as the re-simulated ones | passes | psg_sel_latch CLK->Q cell_rise: Liberty 0.2169 ns, re-simulated 0.19520 ns (10.005 % > 10 %) | **caught** |
-| liberty_ss_resim_fall_transition_below: one fall_transition entry of psg_win_ff's first arc (CK->Q) at the check point moved below its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_resim_fall_transition_below.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ss, against the committed numbers as the re-simulated ones | passes | psg_win_ff CK->Q fall_transition: Liberty 0.4218 ns, re-simulated 0.46400 ns (10.005 % > 10 %) | **caught** |
+| liberty_ss_resim_fall_transition_below: one fall_transition entry of psg_win_ff's first arc (CK->Q) at the check point moved below its committed value, to the least 4-decimal value past check_tolerance; every other entry as committed | view lib/liberty/psg_slow_1p08V_125C.lib (a copy of the committed ss library) | `tests/cases/faults/limits_liberty/liberty_ss_resim_fall_transition_below.awk` | the Liberty re-simulation comparison (psg.views.libcheck.resim_compare, params/liberty.yaml check_tolerance 0.10), ss, against the committed numbers as the re-simulated ones | passes | psg_win_ff CK->Q fall_transition: Liberty 0.4294 ns, re-simulated 0.47240 ns (10.014 % > 10 %) | **caught** |
 | lim_gds_q_metal3_short_bottom: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the bottom edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_bottom.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
 | lim_gds_q_metal3_short_left: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the left edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_left.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
 | lim_gds_q_metal3_short_right: drawn Metal3 of net Q in psg_sel_latch cut back 0.005 µm (one grid step) along the right edge of Q's pin shape, which stays: the LEF's rect for Q (unchanged) then lies off drawn metal | leaf psg_sel_latch (a copy of the freshly drawn slice's GDS) | `tests/cases/faults/limits_views/lim_gds_q_metal3_short_right.py` | LEF-vs-GDS check (psg.views.lefcheck: pin Q's rect is not covered by drawn Metal3 of net Q) | passes | pin Q: RECT (0.46, 0.42, 6.865, 0.62) on Metal3 is not covered by drawn Metal3 of net Q | **caught** |
@@ -99,7 +110,7 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | lvs_dmp8_9_w_up: one device of the selective latch (MSTA of psg_sel_latch, instance SL) one grid step wider in the schematic than drawn: W 2 -> 2.005 µm | 8/9 block | `tests/cases/faults/psg_dmp8_9/lvs_dmp8_9_w_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 3 problem(s); first: psg_dmp8_9: net layout=ONB schematic=PORTS.ONB | **caught** |
 | lvs_fill_with_cut_rail: both VSS rails cut over each fill of the sign-off row (Metal1, its pin shape and the Activ under it, 0.1 µm in from the fill's edges), so the probe's sources are cut off from the taps' ties | leaf psg_fill_2 | `tests/cases/faults/psg_fill_2/lvs_fill_with_cut_rail.py` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 15 problem(s); first: cross-reference log error: Net VSS is not matching any net from reference netlist | **caught** |
 | lvs_fs_div2_cdl_unparsable: a stray token in one device card of the ÷2's latch (MCKB of psg_fs_div2_latch): a CDL the kit's reader cannot parse | leaf psg_fs_div2 | `tests/cases/faults/psg_fs_div2/lvs_fs_div2_cdl_unparsable.sed` | kit LVS (no .lvsdb written: psg.verify.lvs raises LvsError) | passes | kit LVS: no .lvsdb written (LvsError) | **caught** |
-| lvs_fs_div2_cml_latch_ports_swapped: D and DB swapped in the .SUBCKT line of the CML latch (psg_fs_latch_cml, instantiated twice by position) | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_latch_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: device layout=$12 schematic=PORTS.MASTER.TP | **caught** |
+| lvs_fs_div2_cml_latch_ports_swapped: D and DB swapped in the .SUBCKT line of the CML latch (psg_fs_latch_cml, instantiated twice by position) | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_latch_ports_swapped.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: device layout=$6 schematic=PORTS.MASTER.TP | **caught** |
 | lvs_fs_div2_cml_rppd_l_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step shorter in the schematic than drawn: l 1.68 -> 1.675 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
 | lvs_fs_div2_cml_rppd_l_up: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step longer in the schematic than drawn: l 1.68 -> 1.685 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_l_up.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
 | lvs_fs_div2_cml_rppd_w_down: one rppd load of the CML latch (RLP of psg_fs_latch_cml, used as MASTER and SLAVE) one grid step narrower in the schematic than drawn: w 0.5 -> 0.495 µm | leaf psg_fs_div2_cml | `tests/cases/faults/psg_fs_div2_cml/lvs_fs_div2_cml_rppd_w_down.sed` | kit LVS | passes | kit LVS: .lvsdb no match, log FAIL, 4 problem(s); first: psg_fs_div2_cml: net layout=M schematic=M | **caught** |
@@ -133,14 +144,33 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | package_stub_cut: the CLK stub cut between its pad and its route: the core's Metal3 pieces that touch the CLK pad's core-side pin, its via stack excepted, removed from the package's LVS layout | package psg_pkg8_9 | `tests/cases/faults/package/package_stub_cut.py` | kit LVS (deep) of the package, kit IO cells reduced to their connectivity, judged by psg.block.judge | passes | no match | **caught** |
 | pad_moved_off_grid: the package's first signal pad moved 0.5 µm along its side (off the 1 µm pad grid) | package psg_pkg8_9 | `tests/cases/faults/package/pad_moved_off_grid.py` | ring check (psg.package.ring_check: tiling, pad grid, pad order) | passes | sg13g2_IOPadAnalog on the east side at 220.5 µm: off the 1 µm pad grid; sg13g2_IOPadAnalog at (550,310.5;730,390.5) overlaps sg13g2_Filler4000 at (550,390;730,410) | **caught** |
 | pad_moved_onto_neighbour: the package's first signal pad moved 1.0 µm along its side (on the grid, overlapping its neighbour) | package psg_pkg8_9 | `tests/cases/faults/package/pad_moved_onto_neighbour.py` | ring check (psg.package.ring_check: tiling, pad grid, pad order) | passes | sg13g2_IOPadAnalog at (550,311;730,391) overlaps sg13g2_Filler4000 at (550,390;730,410) | **caught** |
+| rcx_fast_writes_typ_spef: the fast corner's OpenRCX script writes its SPEF over the typ corner's | ORFS block psg_blk | `tests/cases/faults/block_constraints/rcx_fast_writes_typ_spef.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | rcx_fast.tcl: SPEF /tmp/pytest-of-root/pytest-313/popen-gw0/block_constraints0/psg_blk_typ.spef is not /tmp/pytest-of-root/pytest-313/popen-gw0/block_constraints0/psg_blk_fast.spef | **caught** |
+| rcx_slow_nominal_rules: the slow corner's OpenRCX script extracts with the nominal rules file instead of max.magic | ORFS block psg_blk | `tests/cases/faults/block_constraints/rcx_slow_nominal_rules.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | rcx_slow.tcl: rules file /opt/pdk/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules is not /opt/pdk/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules | **caught** |
+| readme_tt_fmax_changed: the extracted 8/9's tt maximum that the README quotes from reports/benchmark.json moved from 1.335 to 1.345 GHz (every other figure as committed) | README.md (the page, quoting make prescaler's committed benchmark) | `tests/cases/faults/quoted_figures/readme_tt_fmax_changed.sed` | the quoted-figure check (tests/test_quoted_figures.py: check against reports/benchmark.json speed.fmax.tt.fmax_ghz) | passes | differs: README.md: 1.345 against reports/benchmark.json speed.fmax.tt.fmax_ghz = 1.3352 | **caught** |
 | rppd_psd_enclosure_short: one rppd load's pSD pulled in 0.05 µm on top and bottom (it encloses the poly by Rppd.b - 0.05) | leaf psg_fs_latch_r (its context row, flat) | `tests/cases/faults/psg_fs_latch_r/rppd_psd_enclosure_short.py` | kit DRC (rule Rppd.b) | passes | pSD.n ×2, Rppd.b ×2 | **caught** |
 | sch89_hold_cut: the selective latch's hold pair gates on VSS instead of Q/QB (its feedback cut: nothing keeps L through a hold) | 8/9 schematic (psg_dmp8_9, NAND window: psg/circuits/dmp.py, params/dmp8_9.yaml), netlist of the count bench | `tests/cases/faults/sch89/sch89_hold_cut.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: |L - LB| >= diff_threshold through every hold; the count alone can still come out 9) | passes | mode low [8], mode high [7], min /L-LB/ in hold 0.005 V | **caught** |
 | sch89_mode_never_high: the count bench never raises MODE (its MODE source held at 0 V), so no period of 9 is asked for | bench of the 8/9 schematic count (bench/dmp_count.sp.j2 as psg.circuits.sim.dmp_deck writes it) | `tests/cases/faults/sch89/sch89_mode_never_high.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: NEED periods of 9 in mode high) | passes | mode low [8], mode high [8], min /L-LB/ in hold - V | **caught** |
 | sch89_on_onb_swapped: ON and ONB crossed at the selective latch of the schematic 8/9 (its hold is selected outside the control pulse) | 8/9 schematic (psg_dmp8_9, NAND window: psg/circuits/dmp.py, params/dmp8_9.yaml), netlist of the count bench | `tests/cases/faults/sch89/sch89_on_onb_swapped.sed` | the 8/9 count check (psg.circuits.sim.dmp_count + dmp_ok: exactly 8 then 9 Clk periods per Fout period) | passes | mode low [], mode high [], min /L-LB/ in hold - V | **caught** |
+| sdc_clock_period: the block SDC's clock period 4.0 ns written as 4.4 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_clock_period.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: clock period 4.4 != 4.0 (params/block.yaml) | **caught** |
+| sdc_derate_early: the block SDC's strictest early derate 0.95 (for the flow's repairs) written as 0.98 | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_derate_early.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: strictest early derate 0.98 != 0.95 (params/block.yaml) | **caught** |
+| sdc_derate_late: the block SDC's strictest late derate 1.05 (for the flow's repairs) written as 1.0 | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_derate_late.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: strictest late derate 1.0 != 1.05 (params/block.yaml) | **caught** |
+| sdc_input_delay: the block SDC's input delay 0.8 ns written as 0.08 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_input_delay.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: input delay 0.08 != 0.8 (params/block.yaml) | **caught** |
+| sdc_input_transition: the block SDC's input transition 0.15 ns written as 0.015 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_input_transition.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: input transition 0.015 != 0.15 (params/block.yaml) | **caught** |
+| sdc_max_capacitance: the block SDC's max capacitance 0.3 pF written as 0.35 pF | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_max_capacitance.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: max capacitance 0.35 != 0.3 (params/block.yaml) | **caught** |
+| sdc_max_fanout: the block SDC's max fanout 8 written as 9 | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_max_fanout.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: max fanout 9 != 8 (params/block.yaml) | **caught** |
+| sdc_max_transition: the block SDC's max transition 2.5074 ns written as 2.6 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_max_transition.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: max transition 2.6 != 2.5074 (params/block.yaml) | **caught** |
+| sdc_output_delay: the block SDC's output delay 0.8 ns written as 0.9 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_output_delay.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: output delay 0.9 != 0.8 (params/block.yaml) | **caught** |
+| sdc_output_load: the block SDC's output load 0.006 pF written as 0.06 pF | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_output_load.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: output load 0.06 != 0.006 (params/block.yaml) | **caught** |
+| sdc_uncertainty_hold: the block SDC's hold uncertainty 0.25 ns written as 0.0 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_uncertainty_hold.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: hold uncertainty 0.0 != 0.25 (params/block.yaml) | **caught** |
+| sdc_uncertainty_setup: the block SDC's setup uncertainty 0.25 ns written as 0.2 ns | ORFS block psg_blk | `tests/cases/faults/block_constraints/sdc_uncertainty_setup.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | psg_blk.sdc: setup uncertainty 0.2 != 0.25 (params/block.yaml) | **caught** |
 | sel_latch_cml_hold_switch_open: the hold switch's gates on VSS instead of SEL in the extracted selective latch (it never closes) | leaf psg_sel_latch_cml (Magic's RC-extracted netlist) | `tests/cases/faults/psg_sel_latch_cml/sel_latch_cml_hold_switch_open.sed` | the pair's swallow bench at tt (L not held while SEL is high: not one 3-period per SEL pulse) | passes | 0 three-periods for 3 SEL pulses at tt 5 GHz | **caught** |
 | sq_hold_cut: the selective latch's hold pair gates on VSS instead of L/LB in the tracking 8/9 (nothing keeps L through a hold) | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_hold_cut.sed` | the 8/9 count check with wiring (psg.circuits.wired.count + sim.dmp_checks: |L - LB| >= diff_threshold through every hold; the count alone may still come out right) | passes | sq tt 2 GHz 0.4 V +20 fF: FAIL low [8]x13 high [9]x13 d/T 1.030-1.030 hold start 43.3-43.4 ps (T/2 250) 10.07 mA; min /L-LB/ in hold 0.0 V | **caught** |
 | sq_select_swapped: SEL and SELB crossed at the selective latch of the tracking 8/9 (it holds except during the select pulse) | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_select_swapped.sed` | the 8/9 count check with wiring (psg.circuits.wired.count + sim.dmp_checks: exactly 8 then 9) | passes | sq tt 2 GHz 0.4 V +20 fF: FAIL low []x0 high []x0 d/T no hold hold start --- ps (T/2 250) 8.83 mA; min /L-LB/ in hold - V | **caught** |
 | sq_window_clock_delayed: the window's clock KW/KWB reaches the window's gates through an ideal 100 ps delay, so the select and the hold come later | tracking block schematic (psg_dmp8_9_sq: params/swallow.yaml, psg/circuits/swallow.py), the wired count bench's flat netlist | `tests/cases/faults/swallow_wired/sq_window_clock_delayed.sed` | the 8/9 count check with wiring (psg.circuits.wired.count: the hold walks into L's next crossing, counts 8 and 10, release margin < 0) | passes | sq tt 4 GHz 0.4 V +20 fF: FAIL low [8]x11 high [8, 10]x13 d/T 1.096-1.098 hold start 120.2-123.2 ps (T/2 125) 11.89 mA; release margin -22.5 ps | **caught** |
+| sta_fast_derate_late: the fast corner's STA script sets the late derate 1.05 as 1.0 | ORFS block psg_blk | `tests/cases/faults/block_constraints/sta_fast_derate_late.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | sta_fast.tcl: late derate 1.0 != 1.05 (params/block.yaml) | **caught** |
+| sta_fast_reads_typ_liberty: the fast corner's STA script reads our typ Liberty instead of the fast one | ORFS block psg_blk | `tests/cases/faults/block_constraints/sta_fast_reads_typ_liberty.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | sta_fast.tcl: our Liberty /work/regen_dmg/lib/liberty/psg_typ_1p20V_25C.lib is not /work/regen_dmg/lib/liberty/psg_fast_1p32V_m40C.lib | **caught** |
+| sta_slow_derate_early: the slow corner's STA script sets the early derate 0.95 as 1.0 | ORFS block psg_blk | `tests/cases/faults/block_constraints/sta_slow_derate_early.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | sta_slow.tcl: early derate 1.0 != 0.95 (params/block.yaml) | **caught** |
+| sta_slow_reads_typ_spef: the slow corner's STA script reads the typ corner's SPEF instead of its own | ORFS block psg_blk | `tests/cases/faults/block_constraints/sta_slow_reads_typ_spef.sed` | the comparison of the generated SDC and STA scripts with params/block.yaml constraints (tests/test_block_constraints.py) | passes | sta_slow.tcl: SPEF /tmp/pytest-of-root/pytest-313/popen-gw0/block_constraints0/psg_blk_typ.spef is not /tmp/pytest-of-root/pytest-313/popen-gw0/block_constraints0/psg_blk_slow.spef | **caught** |
 | sympair_contact_moved: the right-most contact of the lower row (the DB half's outer source) 0.02 µm up | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_contact_moved.py` | QA pair symmetry deck (symmetry: Cont differs between the halves) | passes | pair in: Cont of D mirrored about x=2.4 differs from DB (2 region(s), 0.0064 um2) | **caught** |
 | sympair_qb_metal2_jog: a Metal2 stub on QB's drain riser, mid-height, outside every device window | leaf qa_sym_pair (the test pair of tests/cases/sym_pair_cell.py) | `tests/cases/faults/qa_sym_pair/sympair_qb_metal2_jog.py` | QA pair symmetry deck (routing: the halves' drain wiring differs) | passes | pair in: Metal2 routing of D half mirrored differs from DB half (1 region(s), 0.08 um2) | **caught** |
 | tracking_bias_on_vss: the bias track of the tracking block merged onto VSS: a Metal2 riser from the VSS rail (Via1) up to the VBN track (Via2), in the first free column at the block's left edge | tracking block psg_dmp8_9_sq | `tests/cases/faults/tracking/tracking_bias_on_vss.py` | QA bias-track deck on the signed-off flat block | passes | QA bias track: VBN: 314 gate finger(s) reach the track through its own connection, the schematic has 276; VBN: bias net is connected to the VSS rail at y=0.0 | **caught** |
@@ -149,7 +179,7 @@ Instance path: top/psg_fs_latch[r0 0.96,0]:$2 | **caught** |
 | v89_on_onb_swapped: ON and ONB crossed at the selective latch instance of the generated 8/9 Verilog netlist | bench of the 8/9 logic models (models/psg_dmp8_9.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_on_onb_swapped.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: 8 then 9 Clk cycles per Fout period, no x) | passes | mode 0: no period; mode 1: no period | **caught** |
 | v89_vbn_undriven: the logic bench leaves VBN undriven (z), so every model that needs the bias outputs x | bench of the 8/9 logic models (tb_dmp_count.v as psg.views.verilog.write_dmp_bench writes it) | `tests/cases/faults/verilog89/v89_vbn_undriven.sed` | the 8/9 logic count (psg.views.verilog.count_dmp_bench: no x on Fout after settling, every period counted) | passes | mode 0: no period; mode 1: no period | **caught** |
 | vbn_pin_riser_to_vss: a Metal2 riser joins the VBN pin (the tails' gates) to the VSS rail | leaf psg_cml_dlatch | `tests/cases/faults/psg_cml_dlatch/vbn_pin_riser_to_vss.py` | QA bias track deck, routed bias net (rails: VBN connected to the VSS rail) | passes | VBN (routed, no template track): bias net is connected to the VSS rail at y=0.0 | **caught** |
-| verilog_div2_undeclared_net: one port connection of psg_fs_div2's model names Q_typo, a net the module never declares | view lib/verilog/psg_fs_div2.v (a copy of the generated model) | `tests/cases/faults/views/verilog_div2_undeclared_net.sed` | the model compile check (iverilog -Wall warns of the implicit net) | passes | /tmp/pytest-of-root/pytest-190/popen-gw0/test_compile_check_sees_a_warn0/psg_fs_div2.v:10: warning: implicit definition of wire 'Q_typo'. | **caught** |
+| verilog_div2_undeclared_net: one port connection of psg_fs_div2's model names Q_typo, a net the module never declares | view lib/verilog/psg_fs_div2.v (a copy of the generated model) | `tests/cases/faults/views/verilog_div2_undeclared_net.sed` | the model compile check (iverilog -Wall warns of the implicit net) | passes | /tmp/pytest-of-root/pytest-313/popen-gw1/test_compile_check_sees_a_warn0/psg_fs_div2.v:10: warning: implicit definition of wire 'Q_typo'. | **caught** |
 | xt_psg_b_latch_d2_bias_gates_on_vss: every gate on VBN of psg_b_latch_d2 tied to VSS (its tail devices off) | leaf psg_b_latch_d2 (Magic RC extraction of its context row) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_bias_gates_on_vss.sed` | the operating point of the extracted latch bench (psg.benches.tail_devices and op_result: a tail device found, static supply current drawn) | passes | tail None, static supply 0.001 uA | **caught** |
 | xt_psg_b_latch_d2_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d2 (each clock source drives the other pin) | bench of leaf psg_b_latch_d2 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d2_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
 | xt_psg_b_latch_d4_clock_swapped: CK and CKB crossed in the latch bench of psg_b_latch_d4 (each clock source drives the other pin) | bench of leaf psg_b_latch_d4 (its extracted latch bench, psg.verify.function.latch_bench) | `tests/cases/faults/leaves_extracted/xt_psg_b_latch_d4_clock_swapped.sed` | the latch check on the extracted netlist (psg.verify.function.latch_result: transparent on CK, holds on CKB), at tt | passes | fails | **caught** |
