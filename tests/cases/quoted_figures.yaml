@@ -53,8 +53,8 @@ figures:
   - {doc: README.md, pattern: '3fc2a70, (\d+) passed', report: reports/ci-time.md, key: '(\d+) passed, 0 failed, 0 skipped \| exit 0 \| 3fc2a70'}
   - {doc: README.md, pattern: '3fc2a70, \d+ passed,\s+\*\*(\d+) min \d+ s\*\*', report: reports/ci-time.md, key: '\| (\d+) min \d+ s \| \d+ min \d+ s \| 497 passed'}
   - {doc: README.md, pattern: '(\d+) min 35 s of summed test time', report: reports/ci-time.md, key: '\| \d+ min \d+ s \| (\d+) min \d+ s \| 497 passed'}
-  - {doc: README.md, pattern: 'latest committed run of `.ci/run`: cd344a5, (\d+) passed', report: reports/ci-time.md, key: '(\d+) passed, 0 failed, 0 skipped \| exit 0 \| cd344a5'}
-  - {doc: README.md, pattern: 'cd344a5, \d+ passed, (\d+) min \d+ s quiet', report: reports/ci-time.md, key: '\| (\d+) min \d+ s \| \d+ min \d+ s \| 972 passed'}
+  - {doc: README.md, pattern: 'latest committed run of `.ci/run`: 95c5f53, (\d+) passed', report: reports/ci-time.md, key: '(\d+) passed, 0 failed, 0 skipped \| exit 0 \| 95c5f53'}
+  - {doc: README.md, pattern: '95c5f53, \d+ passed, (\d+) min \d+ s nearly quiet', report: reports/ci-time.md, key: '\| (\d+) min \d+ s \| \d+ min \d+ s \| 1209 passed'}
   # ---- docs/speed.md: the benchmark table (reports/benchmark.json, run of 8692e6b) ----
   - {doc: docs/speed.md, pattern: '\| tt \| (\d+\.\d+) GHz \(', report: reports/benchmark.json, key: speed.fmax.tt.fmax_ghz}
   - {doc: docs/speed.md, pattern: '\| tt \| [\d.]+ GHz \((\d+\.\d+) fails\)', report: reports/benchmark.json, key: speed.fmax.tt.first_fail_ghz}

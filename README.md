@@ -38,8 +38,8 @@ on clean clones, `taskset -c 0,1`, empty `HOME`, `git status` clean afterwards):
 ngspice runs, on cores 2-7), 66 min 35 s of summed test time, and 36 min 26 s quiet (71 min 49 s summed);
 4bf5313 (with the CML pair's tests, from the issue "The input-rate pair fast after extraction"), 554 passed, 27 min 45 s quiet (48 min 12 s summed); e78b07b, 564 passed,
 24 min 36 s quiet (48 min 25 s summed); e5f27a8 (every planted fault a test patch, the LVS one-step and port
-cases, the gate garbles), 686 passed, **26 min 24 s** quiet (50 min 27 s summed); the latest committed run of `.ci/run`: cd344a5, 972 passed, 37 min 9 s quiet
-(72 min 45 s summed; reports/ci-time.md).
+cases, the gate garbles), 686 passed, **26 min 24 s** quiet (50 min 27 s summed); cd344a5, 972 passed, 37 min 9 s quiet; the latest committed run of `.ci/run`: 95c5f53, 1209 passed, 38 min 54 s nearly quiet
+(73 min 30 s summed, 6 % load on the other cores in its first 9 minutes; reports/ci-time.md).
 Runs of the same suite vary on this machine by several minutes. The budget is 60 min of wall time
 and 110 min of summed test time on 2 cores. Before this change, `.ci/run` on a clean clone of 0d734e1 took
 55 min 12 s (104 min summed; the package build alone 1384 s) on cores 0,1 while other jobs ran on cores 2-7.
