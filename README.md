@@ -93,7 +93,7 @@ the leaves and the 8/9 into `reports/circuits.md`, then the 8/9 with +20 fF on e
 | Bias mirror | extracted, tt/ss: output copy within 14.7 % / 10.7 % of the reference over 0.3 V..VDD (limit 15 %; lib/datasheet/psg_bias_mirror.md, `make slices datasheets` at f775ea8, lib/datasheet/inputs.json) |
 | Schematic-level 8/9 (`docs/circuits.md`) | today's laid-out design: at 5 fF (the earlier condition) counts from 1 GHz up to 5 GHz at tt, 3 GHz at ss and ff (`make characterize` at f049a19; the committed reports/circuits.md, regenerated since with the full-speed ÷2's stronger hold pair, no longer gives these: docs/circuits.md); with +20 fF on every net (the condition schematic figures are judged at since the issue "The swallow path: a hold that starts at a fixed distance after L's crossing") 1.5 / 1 / 1.5 GHz tt/ss/ff at 0.4 V per side (reports/swallow.json, `make characterize` at c38fa48), and without wiring it fails at 0.5 GHz at tt and ff (reports/swallow.md) |
 | Tracking swallow path, schematic (the issue "The swallow path: a hold that starts at a fixed distance after L's crossing"; `params/swallow.yaml`, `docs/swallow.md`, `reports/swallow.md`) | the clock squared by an AC-coupled receiver, the selective latch and one select flip-flop racing from the same clock, SEL through skewed CMOS drivers, the window one receiver stage ahead: with +20 fF on every net and +40 fF on CLK/CLKB every grid point from 0.5 GHz counts exactly 8 then 9 (d in [T, 1.5T), L held) up to **4 GHz tt, 2 GHz ss, 5 GHz ff at both 0.4 and 0.3 V per side** (that issue's 4 / 2 / 4 met); 12.7 mA / 15.3 mW at tt 4 GHz, 6.8 mA at ss 2 GHz, 20.6 mA at ff 5 GHz; hold start 45 / 54 / 24 ps after L's crossing at each corner's maximum, release 55 / 166 / 61 ps before the next (supply, hold and release figures from `make characterize` at 1604059; the committed snapshot of c38fa48, reports/swallow.md, differs from them in the last digit); 15 fF more on any of L, X2, SEL, K, KW or the window nets still passed at tt 4 GHz (scratch runs of 1604059's session, not re-measured since); its layout: next row |
-| Tracking swallow path laid out (the issue "The new swallow path laid out compact", **blocked**; `params/dmp8_9_sq.yaml`, `docs/swallow.md` "Layout") | 13 slices (receiver halves with a cap_cmim and an rhigh drawn from the kit's rules, selective latch, ÷2, window and select flip-flops, the chain's x2/x4/x8 drives) in one row, 730.56 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (tests/test_tracking.py). Magic RC extracted (d26cbe4's layout, `python -m psg.prescaler --params params/dmp8_9_sq.yaml`, one count run per point; not re-measured since), 0.4 V per side, highest passing point **tt 1.75, ss 1.2, ff 2.5 GHz** (the same three also at 0.3 V) (tt 2 / ss 1.4 / ff 3.1 GHz fail; 11.4 mA at tt 1.75 GHz): not faster than the kit-cell 8/9 (1.92 / 1.19 / 3.00 GHz, the run of 1604059). 50 of 55 input-rate nets over budget (reports/parasitics_sq.md, the snapshot of d26cbe4; KW/KWB 122/153 fF wire + coupling, L 68, SEL 66, X2 46; nets inside one slice 20–48 fF); the schematic with that wiring (lumped, to ground) fails tt 3 / ss 1.8 GHz and passes them with 0.7 of it. Issue 20's 3 / 1.8 / 3.1 GHz **not met**: the template's 0.96 µm NMOS fingers make the loop's devices 13 µm long (docs/swallow.md) |
+| Tracking swallow path laid out (the issue "The new swallow path laid out compact", **blocked**; `params/dmp8_9_sq.yaml`, `docs/swallow.md` "Layout") | 13 slices (receiver halves with a cap_cmim and an rhigh drawn from the kit's rules, selective latch, ÷2, window and select flip-flops, the chain's x2/x4/x8 drives) in one row, 730.56 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (tests/test_tracking.py). Magic RC extracted (d26cbe4's layout, `python -m psg.prescaler --params params/dmp8_9_sq.yaml`, one count run per point; not re-measured since), 0.4 V per side, highest passing point **tt 1.75, ss 1.2, ff 2.5 GHz** (the same three also at 0.3 V) (tt 2 / ss 1.4 / ff 3.1 GHz fail; 11.4 mA at tt 1.75 GHz): not faster than the kit-cell 8/9 (1.92 / 1.19 / 3.00 GHz, the run of 1604059). 50 of 55 input-rate nets over budget (reports/parasitics_sq.md, the snapshot of d26cbe4; KW/KWB 122/153 fF wire + coupling, L 68, SEL 66, X2 46; nets inside one slice 20–48 fF); the schematic with that wiring (lumped, to ground) fails tt 3 / ss 1.8 GHz and passes them with 0.7 of it. That issue's 3 / 1.8 / 3.1 GHz **not met**: the template's 0.96 µm NMOS fingers make the loop's devices 13 µm long (docs/swallow.md) |
 | Input-rate pair on the CML template (the issue "The input-rate pair fast after extraction"; `params/template_cml.yaml`, `params/cml_pair.yaml`, docs/cml_pair.md) | `psg_sel_latch_cml` 18.24 µm and `psg_fs_div2_cml` 15.36 µm wide (7.56 µm high, NMOS fingers up to 2.52 µm, standing rppd loads, no NWell): kit DRC 0, kit LVS match, both QA decks clean, kit DRC 0 beside each other, today's slices and the kit's `sg13g2_dfrbp_1`. Magic RC extracted: the ÷2 toggles at every point from 0.5 GHz up to **11.25 / 8.0 / 13.375 GHz** tt/ss/ff (4.74 × the extracted `sg13g2_dfrbp_1` on the same bench, 2.375 GHz), the selective latch → ÷2 pair divides and swallows one K cycle per SEL pulse up to **8.25 / 5.5 / 10 GHz** (1.97 / 1.40 / 2.64 mA); every net ≤ 10.61 fF wire + coupling (budget 12). `make cml-pair` at a575f42, 532 s (reports/cml_pair.md); `make test` measures the same (tests/test_cml_pair.py). No views yet, not yet in an 8/9 (the issue "The 8/9 on the CML template") |
 | All-CML 8/9, work in progress (`params/dmp8_9_cml.yaml`, `params/cml89.yaml`, docs/cml89.md) | receiver with snap action, the CML pair, tailed ÷2 stages, a window of two CML flip-flops sampling EN = X4 AND CTL on the fall of K, control gate SEL = S1 AND NOT S2; 13 slices (9 new on the CML template), 198.24 × 7.56 µm: kit DRC 0, kit LVS match, both QA decks clean (VBN checked as a routed bias net). Magic RC extracted it counts 8 then 9 at tt 0.5–2, ss 0.5–1, ff 1–2 GHz (d 0.97–1.01 T), 4.97 mA at tt 2 GHz (docs/cml89.md: `python -m psg.prescaler --params params/dmp8_9_cml.yaml` on the working tree of its change, parent a0b7399); it fails tt 3, ss 1.8, ff 4.5 GHz (K 56 fF, 11 of 43 input-rate nets over budget). With no block wiring at all (every slice extracted alone, joined by ideal nets) it still fails tt 3 GHz (d 0.98 T), ss 1.8 and ff 4.5 GHz (d 1.51 T), and the slices' own wiring puts K at 24.6 fF (budget 20): the slices, not only the floorplan, must change (docs/cml89.md). Not yet the default 8/9 (rows `cml89_*` open); `make test` builds and counts it (tests/test_cml89_block.py) |
 | Kit-cell 8/9 on our criteria (`make kitref`, `params/kitref.yaml`) | the kit's dfrbp/NAND/NOR cells as a ÷4/5 and ÷2, each Magic-extracted, +10 fF per net, rail-to-rail sine clock (no input converter): **1.94 / 1.19 / 3.00 GHz** tt/ss/ff at 0.35 / 0.17 / 0.67 mW, 241 µm²; the tracking schematic is 2.07 / 1.68 / 1.67 × as fast at 44 × the power at tt (reports/swallow.md: `python -m psg.swallow_report --corners tt,ss,ff --jobs 4` at 69ee57d; the kit-cell figures and the ratios are also those of the committed snapshot of c38fa48, reports/swallow.json, the 44 × is 1604059's 15.3 mW over 0.35 mW; its bisection to 2 % found 1.92 / 1.19 at tt / ss in an earlier run with other job counts) |

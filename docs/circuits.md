@@ -1,4 +1,4 @@
-# CML leaves and the schematic-level divide-by-8/9 (issue 3)
+# CML leaves and the schematic-level divide-by-8/9 (the issue "CML leaf circuits at 1.2 V: sizing, schematics, and a schematic-level divide-by-8/9 that counts right")
 
 All schematics are written from `params/leaves.yaml` and `params/dmp8_9.yaml` (`circuit:` section)
 by `psg/circuits/*.py` through `psg/netlist.py`; they never come from a layout and are the LVS
@@ -89,7 +89,7 @@ to 6 / 4 / 10 GHz, and the schematic 8/9 below from 5 / 3 / 3 to 4 / 3 / none GH
 2 and 3 and mode high 4 (ff 2–5 GHz count right). This table is that run's; the ff failure at 1 GHz was not
 investigated (the tracking design replaces this window, docs/swallow.md).
 
-Since issue 18 schematic figures are judged with wiring on every net (+20 fF per gate-driving net,
+Since the issue "The swallow path" schematic figures are judged with wiring on every net (+20 fF per gate-driving net,
 +40 fF on CLK/CLKB): this design counts to 1.5 GHz tt there (reports/swallow.md, design dmp8_9), and
 the tracking swallow path that replaces its window and select is in docs/swallow.md. The 5 fF figures
 below are the earlier condition.

@@ -1,11 +1,11 @@
-# The input-rate pair on the CML template (issue 28)
+# The input-rate pair on the CML template (the issue "The input-rate pair fast after extraction")
 
 The selective latch and the full-speed ÷2 of the 8/9 ("Selective-latch dual-modulus prescaler",
 ../shared/seeds/, the selective latch that swallows one input cycle while its control is high and the
 full-speed ÷2 at input rate), re-designed for the wiring a layout really gives and laid out on the
-CML template (docs/template.md, "The CML template"). Issue 20's tracking 8/9 stopped at tt 1.75 /
+CML template (docs/template.md, "The CML template"). The tracking 8/9 of the issue "The new swallow path laid out compact" stopped at tt 1.75 /
 ss 1.2 / ff 2.5 GHz after extraction because its input-rate nets carried 20–150 fF of wiring
-(docs/swallow.md, "Layout"); this pair is the first step of its replacement (the 8/9 on it is issue 30).
+(docs/swallow.md, "Layout"); this pair is the first step of its replacement (the 8/9 on it is the issue "The 8/9 on the CML template").
 
 | what | where |
 |---|---|
@@ -100,7 +100,7 @@ Run: `make cml-pair` (`python -m psg.verify.cml_pair --jobs 2`) at commit a575f4
 machine; the whole table, every net and every conducting device in `reports/cml_pair.md`. `make test` measures
 the same (tests/test_cml_pair.py) and the rows of params/targets.yaml read that.
 
-| | tt | ss | ff | Accept (issue 28) |
+| | tt | ss | ff | Accept (the issue "The input-rate pair fast after extraction") |
 |---|---|---|---|---|
 | ÷2 toggle, every point from 0.5 GHz (clock between L's levels) | **11.25 GHz** (1.17 mA) | **8.0 GHz** (0.82 mA) | **13.375 GHz** (1.66 mA) | 9.5 / 6 / 8 |
 | kit `sg13g2_dfrbp_1`, extracted, same bench (rail to rail) | 2.375 GHz | 1.375 GHz | 3.75 GHz | |
@@ -118,7 +118,7 @@ reports/swallow.md).
 Capacitance per net (tt), wire + coupling, worst first: ÷2 Q 10.61, QB 10.08, MB 9.25, M 9.23, CKB 8.73,
 CK 8.31 fF (junctions 2.6 fF on each output); selective latch L 7.37, LB 7.28 fF (junctions about 3 fF).
 Every net is within the 12 fF budget (`params/cml_bench.yaml: net_budget_ff`). The tracking design's
-selective latch and ÷2 (issue 20) had 20–71 fF on the same nets.
+selective latch and ÷2 (the tracking layout of the issue "The new swallow path laid out compact") had 20–71 fF on the same nets.
 
 Sign-off: both slices kit DRC 0, kit LVS match, bias-track and pair-symmetry decks clean; kit DRC 0 on the
 three abutment arrays (docs/template.md, "The CML template"). Widths: selective latch 18.24 µm
@@ -133,7 +133,7 @@ both series pass the grid's top point, 10 GHz.
 
 - Views: the CML slices have no LEF, Liberty, Verilog or datasheet (row `cml_pair_views`, open). Their
   Liberty must state CML levels: L swings from about 0.3 V to VDD, not rail to rail.
-- The 8/9 on these cells (issue 30, row `cml_8_9`, open): the window and select path must drive SEL/SELB
+- The 8/9 on these cells (the issue "The 8/9 on the CML template", row `cml_8_9`, open): the window and select path must drive SEL/SELB
   rail to rail inside the SEL window above, and the chain after the ÷2 must take its 0.3 V–VDD outputs.
 - Shared diffusion and local Metal1/Metal2 wiring in the generator (above).
 - A CML slice ties VSS only; the slices of `params/template.yaml` beside it still need their taps.
